@@ -1,0 +1,107 @@
+# ngspice runs for the benches
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Return the corner header: signoff's, else PLL_HEADER
+proc spice::header {} {
+    foreach name {SIGNOFF_HEADER PLL_HEADER} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            if {![file readable $::env($name)]} {
+                error "header $::env($name) is not readable"
+            }
+            return $::env($name)
+        }
+    }
+    error "no corner header: set SIGNOFF_HEADER or PLL_HEADER"
+}
+
+# Return the cell netlist: signoff's, else one made from ip/ in the run folder
+proc spice::netlist {dir} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
+        return $::env(SIGNOFF_NETLIST)
+    }
+    set path [file join $dir cells.spice]
+    set out [open $path w]
+    puts $out "* leaf cells from ip/"
+    foreach cell [lsort [glob -directory [file join $root ip] *.spice]] {
+        if {[file tail $cell] in {pll.spice coil.spice}} {
+            continue
+        }
+        set in [open $cell]
+        puts $out [read $in]
+        close $in
+    }
+    close $out
+    return $path
+}
+
+# Return the run folder: signoff's, else PLL_RUN_DIR, created if missing
+proc spice::rundir {} {
+    foreach name {SIGNOFF_DIR PLL_RUN_DIR} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            file mkdir $::env($name)
+            return [file normalize $::env($name)]
+        }
+    }
+    error "no run folder: set SIGNOFF_DIR or PLL_RUN_DIR"
+}
+
+# Write a deck
+proc spice::write {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+# Run one deck in batch mode and fail on any simulator error
+proc spice::run {deck log} {
+    set dir [file dirname $deck]
+    set init [file join $dir .spiceinit]
+    if {![file exists $init]} {
+        spice::write $init "set num_threads=1\nset ng_nomodcheck\n"
+    }
+    set status [catch {
+        exec sh -c "cd [list $dir] && ngspice -b [list [file tail $deck]]" >& $log
+    } message]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|meas.*failed|no such vector|warning from checkvalid} $line]} {
+            error "ngspice reported '[string trim $line]' on $deck (see $log)"
+        }
+    }
+    return $text
+}
+
+# Collect 'name = number' lines from a log
+proc spice::values {text} {
+    set values [dict create]
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*(\[A-Za-z_\]\[A-Za-z0-9_.\]*)\\s*=\\s*($number)\\s*\$" $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+# Fetch named values and fail if one is missing
+proc spice::require {values args} {
+    set result {}
+    foreach name $args {
+        set key [string tolower $name]
+        if {![dict exists $values $key]} {
+            error "value '$name' was not printed"
+        }
+        lappend result [dict get $values $key]
+    }
+    return $result
+}

@@ -1,0 +1,347 @@
+# VCO characterisation runs
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] tuning.tcl]
+
+namespace eval vcochar {
+    variable script [file normalize [info script]]
+
+    # vtune ramp, tail sweep and measurement windows (ns, V)
+    variable hold 10.0
+    variable vstart 0.30
+    variable vstop 1.60
+    variable rate 0.01
+    variable vstep 0.05
+    variable cycles 10
+    variable settle 10.0
+    variable step 8.0
+    variable window 3.0
+    variable ramp_code 7
+    variable codes 16
+    variable jobs 3
+    if {[info exists ::env(PLL_JOBS)] && [string is integer -strict $::env(PLL_JOBS)]} {
+        set jobs [expr {max(1, min(3, $::env(PLL_JOBS)))}]
+    }
+}
+
+# Return the time in ns at which the ramp passes v
+proc vcochar::ramp_time {v} {
+    variable hold
+    variable vstart
+    variable rate
+    return [expr {$hold + ($v - $vstart) / $rate}]
+}
+
+# Return the vtune grid of the ramp
+proc vcochar::grid {} {
+    variable vstart
+    variable vstop
+    variable vstep
+    set points {}
+    set count [expr {int(round(($vstop - $vstart) / $vstep))}]
+    for {set j 0} {$j <= $count} {incr j} {
+        lappend points [format %.3f [expr {$vstart + $j * $vstep}]]
+    }
+    return $points
+}
+
+# Return a PWL of a logic pin that holds level before the sweep and code bits after
+proc vcochar::tail_pwl {bit start} {
+    variable step
+    variable codes
+    variable ramp_code
+    set high {{vdd}}
+    set level [expr {($ramp_code >> $bit) & 1 ? $high : 0}]
+    set points [list 0 $level [format %.4gn [expr {$start - 9.9}]] $level]
+    for {set code 0} {$code < $codes} {incr code} {
+        set level [expr {($code >> $bit) & 1 ? $high : 0}]
+        set begin [expr {$code == 0 ? $start - 9.85 : $start + $code * $step + 0.05}]
+        lappend points [format %.4gn $begin] $level
+        lappend points [format %.4gn [expr {$start + ($code + 1) * $step}]] $level
+    }
+    return "pwl([join $points { }])"
+}
+
+# Return the text of the load on the tank
+proc vcochar::load {cells} {
+    set text [read [set in [open $cells]]]
+    close $in
+    if {[regexp -nocase -line {^\s*\.subckt\s+cmldiv\s} $text]} {
+        return "Xdiv lp ln ibias ip in qp qn vdd 0 cmldiv\nCip ip 0 20f\nCin in 0 20f\nCqp qp 0 20f\nCqn qn 0 20f\n"
+    }
+
+    # stand in for the divider's clock pair with the same gate area
+    return [join {
+        "XLd ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6"
+        "XLp vdd lp ls 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6"
+        "XLn vdd ln ls 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6"
+        "XLt ls ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6"
+        ""
+    } \n]
+}
+
+# Return the shared part of a deck: blocks, load and supply
+proc vcochar::core {cells band} {
+    set text "* VCO with bias, detector and divider load\n"
+    append text ".include [spice::header]\n.include $cells\n"
+    append text ".include [file join $spice::root ip coil.spice]\n\n"
+    append text "Vdd vdd 0 {vdd}\nVvco vdd vddv 0\nVen en 0 {vdd}\n"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text "Vb$bit band$bit 0 [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]\n"
+    }
+    append text "Xbias en vbp ibias iref vmid vvar vth vdd 0 bias\n"
+    append text "Xvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vddv 0 vco\n"
+    append text "Xcoil lp ln 0 coil\n"
+    append text "Xamp lp ln aen vth amp_ok vdd 0 amp\n"
+    append text "XLi iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+    append text [vcochar::load $cells]
+    append text ".ic v(lp)=0.9 v(ln)=0.5\n"
+    return $text
+}
+
+# Write the deck of one band: vtune ramp at a fixed tail code, then the tail sweep
+proc vcochar::band_deck {dir band} {
+    variable hold
+    variable vstart
+    variable vstop
+    variable cycles
+    variable settle
+    variable step
+    variable window
+    variable codes
+
+    set cells [spice::netlist $dir]
+    set end [vcochar::ramp_time $vstop]
+    set start [expr {$end + $settle}]
+    set stop [expr {$start + $codes * $step}]
+
+    set text [vcochar::core $cells $band]
+    append text "Vt vtune 0 pwl(0 $vstart ${hold}n $vstart ${end}n $vstop ${start}n 0.9)\n"
+    append text "Vaen aen 0 pwl(0 {vdd} ${end}n {vdd} [expr {$end + 0.1}]n 0 [expr {$start - 0.1}]n 0 ${start}n {vdd})\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "Vt$bit tail$bit 0 [vcochar::tail_pwl $bit $start]\n"
+    }
+    append text ".tran 6p ${stop}n 0 6p\n.control\nset num_threads=1\noption method=trap\nrun\n"
+    append text "let vd = v(lp) - v(ln)\nlet cm = (v(lp) + v(ln)) / 2\n"
+    append text "meas tran supply avg v(vdd) from=1n to=${hold}n\n"
+
+    # frequency windows along the ramp
+    set j 0
+    foreach v [vcochar::grid] {
+        set centre [vcochar::ramp_time $v]
+        set td [format %.4g [expr {$centre - 0.5 * $cycles / 3.2}]]
+        append text "meas tran ta_$j when vd=0 rise=1 td=${td}n\n"
+        append text "meas tran tb_$j when vd=0 rise=[expr {$cycles + 1}] td=${td}n\n"
+        incr j
+    }
+
+    # amplitude, current and comparator at each tail code
+    for {set code 0} {$code < $codes} {incr code} {
+        set to [expr {$start + ($code + 1) * $step}]
+        set from [expr {$to - $window}]
+        append text "meas tran hi_$code max vd from=${from}n to=${to}n\n"
+        append text "meas tran lo_$code min vd from=${from}n to=${to}n\n"
+        append text "meas tran iv_$code avg i(vvco) from=${from}n to=${to}n\n"
+        append text "meas tran cm_$code avg cm from=${from}n to=${to}n\n"
+        append text "meas tran ok_$code find v(amp_ok) at=[expr {$to - 0.1}]n\n"
+        append text "echo \"amp_$code = \$&hi_$code \$&lo_$code\"\n"
+        append text "echo \"ivco_$code = \$&iv_$code\"\necho \"cmode_$code = \$&cm_$code\"\n"
+    }
+    append text "echo \"vdd_level = \$&supply\"\n.endc\n.end\n"
+
+    set deck [file join $dir band$band.spice]
+    spice::write $deck $text
+    return $deck
+}
+
+# Write a deck that steps the band at vtune = vmid and a fixed tail code
+proc vcochar::scan_deck {dir} {
+    variable cycles
+    variable ramp_code
+    set cells [spice::netlist $dir]
+    set dwell 8.0
+    set text [vcochar::core $cells 0]
+
+    # band bits stepped from the bench, so drop the static ones
+    regsub -all -line {^Vb[0-9] band[0-9] 0 .*\n} $text {} text
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set points {}
+        for {set band 0} {$band < 8} {incr band} {
+            set level [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]
+            set begin [expr {$band == 0 ? 0 : $band * $dwell + 0.05}]
+            lappend points [format %.4gn $begin] $level [format %.4gn [expr {($band + 1) * $dwell}]] $level
+        }
+        append text "Vb$bit band$bit 0 pwl([join $points { }])\n"
+    }
+    append text "Vt vtune vmid 0\nVaen aen 0 {vdd}\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "Vt$bit tail$bit 0 [expr {($ramp_code >> $bit) & 1 ? {{vdd}} : 0}]\n"
+    }
+    append text ".tran 6p [expr {8 * $dwell}]n 0 6p\n.control\nset num_threads=1\noption method=trap\nrun\n"
+    append text "let vd = v(lp) - v(ln)\n"
+    for {set band 0} {$band < 8} {incr band} {
+        set td [format %.4g [expr {($band + 1) * $dwell - 0.5 - $cycles / 3.0}]]
+        append text "meas tran ta_$band when vd=0 rise=1 td=${td}n\n"
+        append text "meas tran tb_$band when vd=0 rise=[expr {$cycles + 1}] td=${td}n\n"
+    }
+    append text "meas tran vmid_level avg v(vmid) from=2n to=[expr {8 * $dwell}]n\n"
+    append text ".endc\n.end\n"
+    set deck [file join $dir scan.spice]
+    spice::write $deck $text
+    return $deck
+}
+
+# Run decks, at most jobs at once, and return their logs' text in order
+proc vcochar::run_all {decks} {
+    variable script
+    variable jobs
+    variable pending
+    variable failures
+    set pending 0
+    set failures {}
+    set queue $decks
+    set texts {}
+
+    # start each ngspice in a child tclsh, so spice::run keeps its own checks
+    set started 0
+    set total [llength $decks]
+    while {[llength $queue] || $pending} {
+        while {[llength $queue] && $pending < $jobs} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set log [file rootname $deck].log
+            set chan [open "|[list [info nameofexecutable] $script run $deck $log] 2>@1" r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list vcochar::finished $chan $deck]
+            incr pending
+            incr started
+            puts stderr "vco: started [file tail $deck] ($started of $total)"
+        }
+        vwait ::vcochar::pending
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] run(s) failed:\n[join $failures \n]"
+    }
+    foreach deck $decks {
+        set in [open [file rootname $deck].log]
+        lappend texts [read $in]
+        close $in
+    }
+    return $texts
+}
+
+proc vcochar::finished {chan deck} {
+    variable pending
+    variable failures
+    append ::vcochar::output($chan) [read $chan]
+    if {![eof $chan]} {
+        return
+    }
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan} message]} {
+        lappend failures "[file tail $deck]: [string trim $::vcochar::output($chan)] $message"
+    }
+    unset ::vcochar::output($chan)
+    incr pending -1
+}
+
+# Return the tuning curve of a band from its log values
+proc vcochar::curve {values} {
+    variable vstart
+    variable hold
+    variable rate
+    variable cycles
+    set points {}
+    set j 0
+    foreach v [vcochar::grid] {
+        lassign [spice::require $values ta_$j tb_$j] first last
+        set frequency [tuning::frequency $first $last $cycles]
+        set middle [expr {0.5 * ($first + $last) * 1e9}]
+        set vtune [expr {$vstart + $rate * ($middle - $hold)}]
+        lappend points [list $vtune $frequency]
+        incr j
+    }
+    return $points
+}
+
+# Parse the log of one band into a dict
+proc vcochar::band_result {text band} {
+    variable codes
+    set values [spice::values $text]
+    set result [dict create band $band]
+    dict set result curve [vcochar::curve $values]
+    dict set result vdd [lindex [spice::require $values vdd_level] 0]
+
+    # echo lines carry two numbers, so take them by hand
+    set amplitudes {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![regexp -line "^amp_$code = (\\S+) (\\S+)\$" $text -> high low]} {
+            error "band $band: amplitude at code $code was not printed"
+        }
+        tuning::numbers "amplitude at code $code" [list $high $low] 2
+        lappend amplitudes [expr {0.5 * ($high - $low)}]
+    }
+    dict set result amplitudes $amplitudes
+    set currents {}
+    set modes {}
+    set levels {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend currents [expr {[lindex [spice::require $values ivco_$code] 0]}]
+        lappend modes [lindex [spice::require $values cmode_$code] 0]
+        lappend levels [lindex [spice::require $values ok_$code] 0]
+    }
+    dict set result currents $currents
+    dict set result modes $modes
+    dict set result levels $levels
+    dict set result border [tuning::border $amplitudes]
+    dict set result trip [tuning::trip $levels [expr {0.5 * [dict get $result vdd]}]]
+    return $result
+}
+
+# Characterise bands and return a dict of band results
+proc vcochar::bands {dir {bands {0 1 2 3 4 5 6 7}}} {
+    set decks {}
+    foreach band $bands {
+        lappend decks [vcochar::band_deck $dir $band]
+    }
+    set results [dict create]
+    foreach band $bands text [vcochar::run_all $decks] {
+        dict set results $band [vcochar::band_result $text $band]
+    }
+    return $results
+}
+
+# Frequency of each band at vtune = vmid from the scan deck
+proc vcochar::scan {dir} {
+    variable cycles
+    set text [lindex [vcochar::run_all [list [vcochar::scan_deck $dir]]] 0]
+    set values [spice::values $text]
+    set frequencies {}
+    for {set band 0} {$band < 8} {incr band} {
+        lassign [spice::require $values ta_$band tb_$band] first last
+        lappend frequencies [tuning::frequency $first $last $cycles]
+    }
+    return $frequencies
+}
+
+# Preset for a target: band nearest at vmid, trimmed tail, vtune and gain there
+proc vcochar::preset {dir target_hz} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set band [tuning::nearest [vcochar::scan $dir] $target_hz]
+    set result [dict get [vcochar::bands $dir [list $band]] $band]
+    set curve [dict get $result curve]
+    set vtune [tuning::solve $curve $target_hz]
+    return [dict create band $band tail [dict get $result trip] \
+        vtune $vtune f_per_v [tuning::gain $curve $vtune]]
+}
+
+# Child process entry: run one deck through spice::run
+if {[info exists ::argv0] && [file normalize $::argv0] eq $vcochar::script
+        && [lindex $::argv 0] eq "run"} {
+    if {[catch {spice::run [lindex $::argv 1] [lindex $::argv 2]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,356 @@
+#!/usr/bin/env tclsh
+# Reference buffer, PFD, charge pump and loop filter at one corner
+
+source [file join [file dirname [info script]] lib spice.tcl]
+
+set header [spice::header]
+set dir [spice::rundir]
+set cells [spice::netlist $dir]
+set period 10e-9
+set edge 80e-12
+
+# Write, run and collect one deck
+proc simulate {name body} {
+    global header cells dir
+    set deck [file join $dir pump_$name.spice]
+    spice::write $deck "* pump check: $name\n.include $header\n.include $cells\n$body\n.end\n"
+    puts "running $name"
+    return [spice::values [spice::run $deck [file join $dir pump_$name.log]]]
+}
+
+# Return a clock PWL with a rising edge at each given time, 5 ns high
+proc clock {starts} {
+    global edge
+    set points [list 0 0]
+    foreach start $starts {
+        set high [expr {$start + 5e-9}]
+        lappend points [format %.4e $start] 0 [format %.4e [expr {$start + $edge}]] "{vdd}" \
+            [format %.4e $high] "{vdd}" [format %.4e [expr {$high + $edge}]] 0
+    }
+    return "pwl([join $points])"
+}
+
+# Return the PFD with the pump and filter as its load
+# Iref stands in for the bias block's 40 uA, and each C is 10 fF of wire
+# between blocks (2 fF for the logic's input pin).
+proc pfd_with_load {tag ref fb vtune} {
+    return [string map [list @ref $ref @fb $fb @vt $vtune @ $tag] {
+Xpfd@ @ref @fb up@ upb@ dn@ dnb@ pe@ vddp 0 pfd
+Cwu@ up@ 0 10f
+Cwub@ upb@ 0 10f
+Cwd@ dn@ 0 10f
+Cwdb@ dnb@ 0 10f
+Cwp@ pe@ 0 10f
+Cin@ pe@ 0 2f
+Iref@ vddc iref@ 40u
+Xcp@ up@ upb@ dn@ dnb@ en 0 vmid iref@ 0 0 vddc @vt vddc 0 cp
+Xlf@ @vt 0 lf
+}]
+}
+
+set supplies {
+Vddp vddp 0 {vdd}
+Vddc vddc 0 {vdd}
+Ven en 0 {vdd}
+Vmid vmid 0 {vdd/2}
+}
+
+# Check the reference buffer into the PFD and the logic clock pin
+puts "reference buffer"
+set values [simulate refbuf "
+Vddr vddr 0 {vdd}
+Vddp vddp 0 {vdd}
+Vin src 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
+Rs src ref_in 50
+Xrb ref_in ref vddr 0 refbuf
+Cw ref 0 10f
+Clogic ref 0 5f
+Vfb fb 0 pulse(0 {vdd} 2.3n 80p 80p 5n 10n)
+Xpfd ref fb up upb dn dnb pe vddp 0 pfd
+Cu up 0 20f
+Cd dnb 0 20f
+.tran 10p 122n 0 20p
+.control
+run
+let half = v(vddr)\[0\]/2
+meas tran tin when v(ref_in)=\$&half rise=5
+meas tran tout when v(ref)=\$&half rise=5
+meas tran tfall when v(ref)=\$&half fall=5
+meas tran iavg avg i(vddr) from=22n to=122n
+meas tran r10 when v(ref)=0.1*\$&half*2 rise=5
+meas tran r90 when v(ref)=0.9*\$&half*2 rise=5
+let refbuf_delay_ps = (tout - tin)*1e12
+let ref_rise_ps = (r90 - r10)*1e12
+let ref_duty_pct = (tfall - tout)/10n*100
+let refbuf_mw = -iavg*v(vddr)\[0\]*1e3
+print refbuf_delay_ps ref_rise_ps ref_duty_pct refbuf_mw
+.endc"]
+dict for {name value} $values {
+    puts [format "%s = %.4g" $name $value]
+}
+
+# Check reset width and pe_wide at both signs of phase error
+puts "phase error sequence"
+set errors {ref 0 ref 100 ref 200 ref 500 ref 2000 fb 0 fb 100 fb 200 fb 500 fb 2000}
+set refs {}
+set fbs {}
+set k 0
+foreach {leader error} $errors {
+    set shift [expr {($leader eq "ref" ? 1 : -1) * $error * 1e-12}]
+    for {set n 0} {$n < 4} {incr n} {
+        set start [expr {4e-9 + $k * $period}]
+        lappend refs $start
+        lappend fbs [expr {$start + $shift}]
+        incr k
+    }
+}
+set stop [expr {4e-9 + $k * $period}]
+set probes {}
+set block 0
+foreach {leader error} $errors {
+    set at [expr {4e-9 + ($block + 1) * 4 * $period - 1e-9}]
+    set label $leader$error
+    append probes "meas tran pe_$label find v(pe) at=[format %.4e $at]\n"
+    append probes "let pe_$label = pe_$label gt half\nprint pe_$label\n"
+    incr block
+}
+set values [simulate sequence "
+$supplies
+Vref ref 0 [clock $refs]
+Vfb fb 0 [clock $fbs]
+[pfd_with_load {} ref fb vtune]
+.tran 10p [format %.4e $stop] 0 20p
+.control
+run
+let half = v(vddp)\[0\]/2
+meas tran tup1 when v(up)=\$&half rise=1 td=23n
+meas tran tup2 when v(up)=\$&half fall=1 td=23n
+meas tran tdn1 when v(dnb)=\$&half fall=1 td=23n
+meas tran tdn2 when v(dnb)=\$&half rise=1 td=23n
+let reset_ps = (tup2 - tup1)*1e12
+let reset_dn_ps = (tdn2 - tdn1)*1e12
+print reset_ps reset_dn_ps
+$probes
+let n = length(time)
+let last = n - 1
+let prior = n - 2
+let high = v(pe) gt half
+let change = high\[1,\$&last\] - high\[0,\$&prior\]
+let at = time\[1,\$&last\]
+let since = at - 4n - floor((at - 4n)/10n)*10n
+let pe_edges = mean(abs(change))*length(change)
+let pe_settle_ps = vecmax(abs(change)*since)*1e12
+print pe_edges pe_settle_ps
+.endc"]
+dict for {name value} $values {
+    puts [format "%s = %.4g" $name $value]
+}
+lassign [spice::require $values reset_ps pe_edges] reset pe_edges
+if {$pe_edges < 3} {
+    error "pe_wide changed $pe_edges times in the sequence, expected at least 3"
+}
+
+# Return pe_wide for ref leading by lead and fb leading by lag, in ps
+proc pe_pair {lead lag} {
+    global period supplies
+    set refs {}
+    set fbs {}
+    set leads {}
+    set lags {}
+    for {set k 0} {$k < 5} {incr k} {
+        set start [expr {2e-9 + $k * $period}]
+        lappend refs $start
+        lappend fbs [expr {$start + $lead * 1e-12}]
+        lappend lags $start
+        lappend leads [expr {$start + $lag * 1e-12}]
+    }
+    set values [simulate threshold "
+$supplies
+Vrefa refa 0 [clock $refs]
+Vfba fba 0 [clock $fbs]
+Vrefb refb 0 [clock $leads]
+Vfbb fbb 0 [clock $lags]
+[pfd_with_load a refa fba vta]
+[pfd_with_load b refb fbb vtb]
+.tran 10p 51n 0 20p
+.control
+run
+let half = v(vddp)\[0\]/2
+meas tran pa find v(pea) at=51n
+meas tran pb find v(peb) at=51n
+let pe_a = pa gt half
+let pe_b = pb gt half
+print pe_a pe_b
+.endc"]
+    return [spice::require $values pe_a pe_b]
+}
+
+# Bisect the smallest phase error that sets pe_wide, 5 ps steps
+puts "pe_wide thresholds"
+set low {0 0}
+set high {640 640}
+lassign [pe_pair 0 0] a b
+if {$a || $b} {
+    error "pe_wide set at zero phase error"
+}
+lassign [pe_pair 640 640] a b
+if {!$a || !$b} {
+    error "pe_wide clear at 640 ps of phase error"
+}
+for {set step 0} {$step < 7} {incr step} {
+    set middle [list [expr {([lindex $low 0] + [lindex $high 0]) / 2}] \
+        [expr {([lindex $low 1] + [lindex $high 1]) / 2}]]
+    set flags [pe_pair {*}$middle]
+    foreach side {0 1} {
+        if {[lindex $flags $side]} {
+            lset high $side [lindex $middle $side]
+        } else {
+            lset low $side [lindex $middle $side]
+        }
+    }
+}
+puts "pe_lead_ps = [lindex $high 0]"
+puts "pe_lag_ps = [lindex $high 1]"
+
+# Measure pump currents, mismatch, leakage and the force switch
+puts "pump currents"
+set values [simulate pump_dc "
+Vddc vddc 0 {vdd}
+Iref vddc iref 40u
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Ven en 0 {vdd}
+Vforce force 0 0
+Vmid vmid 0 {vdd/2}
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 {vdd}
+Vvt vtune 0 0.9
+Xcp up upb dn dnb en force vmid iref trim0 trim1 trim2 vtune vddc 0 cp
+.control
+op
+let cp_idle_ua = -i(vddc)*1e6 - 40
+print cp_idle_ua
+let supply = v(vddc)
+set on = \"\$&supply\"
+alter vup dc=\$on
+alter vupb dc=0
+dc vvt 0.45 1.35 0.05
+alter vup dc=0
+alter vupb dc=\$on
+alter vdn dc=\$on
+alter vdnb dc=0
+dc vvt 0.45 1.35 0.05
+let up = -dc1.i(vvt)*1e6
+let down = dc2.i(vvt)*1e6
+let icp_up_045_ua = up\[0\]
+let icp_up_090_ua = up\[9\]
+let icp_up_135_ua = up\[18\]
+let icp_dn_045_ua = down\[0\]
+let icp_dn_090_ua = down\[9\]
+let icp_dn_135_ua = down\[18\]
+let mismatch_pct = vecmax(abs(up - down)/(up + down)*200)
+foreach name icp_up_045_ua icp_up_090_ua icp_up_135_ua icp_dn_045_ua icp_dn_090_ua icp_dn_135_ua mismatch_pct
+  print \$name
+end
+alter vt2 dc=0
+alter vvt dc=0.9
+op
+let icp_trim0_ua = i(vvt)*1e6
+print icp_trim0_ua
+alter vt0 dc=\$on
+alter vt1 dc=\$on
+alter vt2 dc=\$on
+op
+let icp_trim7_ua = i(vvt)*1e6
+print icp_trim7_ua
+alter vup dc=\$on
+alter vupb dc=0
+alter ven dc=0
+alter iref dc=0
+dc vvt 0.35 1.45 0.05
+let leak_na = vecmax(abs(dc3.i(vvt)))*1e9
+let cp_off_ua = abs(dc3.i(vddc)\[0\])*1e6
+print leak_na
+print cp_off_ua
+alter ven dc=\$on
+alter vforce dc=\$on
+alter vvt dc=0.8
+op
+let force_ohm = 0.8 - v(vmid)
+let force_ohm = abs(force_ohm/i(vvt))
+print force_ohm
+.endc"]
+dict for {name value} $values {
+    puts [format "%s = %.4g" $name $value]
+}
+lassign [spice::require $values icp_up_045_ua icp_up_090_ua icp_up_135_ua \
+    icp_dn_045_ua icp_dn_090_ua icp_dn_135_ua] u045 u090 u135 d045 d090 d135
+puts [format "icp_up_ua = %.1f" $u090]
+puts [format "icp_dn_ua = %.1f" $d090]
+
+# Measure the static phase offset at the ends and middle of the lock window
+puts "static phase offset"
+set starts {}
+for {set k 0} {$k < 6} {incr k} {
+    lappend starts [expr {2e-9 + $k * $period}]
+}
+set values [simulate offset "
+$supplies
+Vref ref 0 [clock $starts]
+Vfb fb 0 [clock $starts]
+[pfd_with_load l ref fb vtl]
+[pfd_with_load m ref fb vtm]
+[pfd_with_load h ref fb vth]
+Vtl vtl 0 0.45
+Vtm vtm 0 0.9
+Vth vth 0 1.35
+.tran 10p 62n 0 20p
+.control
+run
+meas tran ql integ i(vtl) from=51n to=61n
+meas tran qm integ i(vtm) from=51n to=61n
+meas tran qh integ i(vth) from=51n to=61n
+meas tran ip avg i(vddp) from=51n to=61n
+meas tran ic avg i(vddc) from=51n to=61n
+let charge_045_fc = ql*1e15
+let charge_090_fc = qm*1e15
+let charge_135_fc = qh*1e15
+let pfd_ua = -ip*1e6/3
+let cp_ua = -ic*1e6/3 - 40
+print charge_045_fc charge_090_fc charge_135_fc pfd_ua cp_ua
+.endc"]
+dict for {name value} $values {
+    puts [format "%s = %.4g" $name $value]
+}
+lassign [spice::require $values charge_045_fc charge_090_fc charge_135_fc] q045 q090 q135
+puts [format "offset_045_ps = %.2f" [expr {$q045 * 1e-15 / ($u045 * 1e-6) * 1e12}]]
+puts [format "offset_090_ps = %.2f" [expr {$q090 * 1e-15 / ($u090 * 1e-6) * 1e12}]]
+puts [format "offset_135_ps = %.2f" [expr {$q135 * 1e-15 / ($u135 * 1e-6) * 1e12}]]
+
+# Extract R1, C1 and C2 of the filter from its admittance
+puts "loop filter"
+set values [simulate filter {
+Vt vtune 0 dc 0.9 ac 1
+Xlf vtune 0 lf
+.control
+ac lin 1 1e3 1e3
+let c_total = -imag(i(vt))/(2*pi*1e3)
+ac lin 1 100e6 100e6
+let r1 = -1/real(i(vt))
+let c2 = -imag(i(vt))/(2*pi*100e6)
+let c1 = ac1.c_total - c2
+let lf_r1_kohm = r1/1e3
+let lf_c1_pf = c1*1e12
+let lf_c2_pf = c2*1e12
+let lf_zero_khz = 1/(2*pi*r1*c1)/1e3
+let lf_pole_mhz = 1/(2*pi*r1*c1*c2/(c1 + c2))/1e6
+print lf_r1_kohm lf_c1_pf lf_c2_pf lf_zero_khz lf_pole_mhz
+.endc
+}]
+dict for {name value} $values {
+    puts [format "%s = %.4g" $name $value]
+}
+spice::require $values lf_r1_kohm lf_c1_pf lf_c2_pf

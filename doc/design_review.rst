@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below is a failing case worked by hand from the requirements and the plan, with the fix that the plan now carries and the run that covers it. Cases C1 to C4 come from a second reading of the plan. A row whose covering run is not built yet says so, and its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 400 uA and 12 kohm the bandwidth is 3.06 MHz at 100 MHz/V but 5.5 MHz at 150 MHz/V with Icp R1 at +15 %, above 4.5 MHz.
+     - blocking
+     - Icp of 320 uA centred on 122 MHz/V, C2 counts the vtune parasitics, pump trim indexed by band, pump reference a V/R with R1's resistor type.
+     - Filter and pump values are in ``lf`` and ``cp``, and the transistor loop locks at tt (bench ``loop``). The bandwidth and peaking rows need the model bench, which is not built yet.
+   * - R2
+     - Varactor gates on the tank with S/D on vtune cannot invert below about 0.7 V of vtune, so Kvco is near zero in the lower half of the window.
+     - blocking
+     - Gates AC-coupled through MIM and biased at vvar from a PMOS replica, so the C-V midpoint sits at vmid.
+     - Bench ``vco`` prints Kvco at 0.45 and 1.35 V in every band.
+   * - R3
+     - Kvco is negative but up sourced into vtune, so a 0.3 rad lag rails vtune.
+     - blocking
+     - Up makes the pump sink.
+     - Bench ``loop``: the transistor loop starts 0.3 rad behind and locks at tt.
+   * - R4
+     - A two-flop synchroniser on fb samples a same-frequency reference at a fixed phase and sees no edge, so LOR fires in lock.
+     - blocking
+     - Reference toggle sampled on fb's falling edge, counter restarts on each change, Gray-coded counts, LOL tolerates one count.
+     - Logic bench and model ``ref_loss_periods``, not built yet.
+   * - R5
+     - Rp rises across the bank, so a tail trimmed in the reset band is about one step off the border in another.
+     - risk
+     - Retrim two codes either side in the chosen band.
+     - Bench ``vco`` prints ``trim_offset_steps`` for every band. The retrim step belongs to the logic, not built yet.
+   * - R6
+     - A threshold at a fixed share of vdd trips late or never at the slow corner, and a stale detector trips at code 0.
+     - risk
+     - vth from a replica of the tail's headroom, detector cleared by en, amp_ok required low at the start, TAIL_RANGE error.
+     - Bench ``vco`` ``trim_offset_steps`` at three corners. The TAIL_RANGE case belongs to the logic bench, not built yet.
+   * - R7
+     - Bands of 2 % reach 3.54 GHz at the fast corner, so a 110 MHz reference finds a band and locks.
+     - blocking
+     - LSB about 1.1 %, top band below 3.47 GHz at every corner, BAND_RANGE when the nearest band misses by more than 3 counts.
+     - Bench ``vco`` row ``vco_ceiling``. The 110 MHz case belongs to the logic bench, not built yet.
+   * - R8
+     - Four equal count windows flag lock 0.64 us after close with 200 ps of phase error still moving.
+     - risk
+     - pe_wide from the PFD, lock after 64 clean periods with counts within one.
+     - The PFD's ``pe_wide`` is built. The lock detector and the model's cold start belong to the logic and the model bench, not built yet.
+   * - R9
+     - The quadrature budget counted one buffer and one spacing, so the worst of 10 samples fails 52 to 88 % of seed sets.
+     - risk
+     - 0.6 degree sigma per spacing, about 0.6 ps sigma for the divider and each buffer, input pairs of at least 1.5 um2.
+     - Quad bench, 10 samples at three corners, not built yet.
+   * - R10
+     - C1 as an inversion MOS capacitor gives half its capacitance near threshold, and peaking reaches 1.8 dB.
+     - blocking if chosen
+     - C1 is MIM.
+     - ``lf`` uses MIM for C1 and C2. The model bench's AC run of ``lf`` is not built yet.
+   * - R11
+     - An asynchronous reset rings the tank down before the gates close, and a band override while ungated gives a 278 ps phase.
+     - risk
+     - The enable drops first, and tail, band and force change only after ``gated`` returns.
+     - Gate bench and logic bench cases, not built yet.
+   * - R12
+     - A duty floor of 46 % leaves 283 ps at 101.5 MHz against 281 ps.
+     - minor
+     - Duty within 50 +/- 3 %.
+     - Gate bench at 1.624 GHz, not built yet. ``benches/divider_check.tcl`` prints the duty at one corner.
+   * - R13
+     - At tail code 0 there is no fb clock, so LOR stays low with the reference absent.
+     - minor
+     - The lowest tail code oscillates at the slow corner, LOR is set by reset.
+     - Bench ``vco`` at the slow corner. The logic case is not built yet.
+   * - R14
+     - The MIM high corner is +13.6 % with its edge term, and one band-search count is 12.5 MHz.
+     - minor
+     - Numbers corrected in the plan.
+     - Bench ``vco`` at the slow corner.
+   * - C1
+     - With fb leading ref by 2 ns, up is low 400 ps after ref, so a sampler of up alone never flags the error and lock is asserted with fb early.
+     - blocking
+     - A second sampler takes dn after fb, and the OR of both is retimed to ref. The samplers wait 650 ps, not 400 ps, because the PFD's own clock-to-output delay is about 340 ps.
+     - ``benches/pump_check.tcl`` finds the smallest flagged error for each sign on the transistor PFD: 125 ps with ref leading and 150 ps with fb leading at tt, 195 and 205 ps at the slow corner, 80 and 105 ps at the fast corner (schematic). The lock detector that uses the flag is not built yet.
+   * - C2
+     - At power-up a gate latch can wake at 1 with its clock stopped high, so the first narrow pulses of the starting VCO pass, and ``gated`` is undefined.
+     - risk
+     - Clear the synchroniser and the gate latches asynchronously while the bias is off, and switch the bias off only after ``gated``.
+     - Not built yet: the enable synchroniser and the gate bench's cold start are listed as pending.
+   * - C3
+     - With the reference stopped, the lock flag sits in the dead reference domain and stays at 1 while the outputs are gated.
+     - risk
+     - The lock pin and status bit read lock and not LOR, and lock stays low after LOR clears until a new detection.
+     - Logic bench case with the reference stopped, not built yet.
+   * - C4
+     - A reference that drops out during the first tail trim restarts at band search, and a retrim of two codes never reaches the border.
+     - risk
+     - Restart at tail trim unless a full trim has completed, and report an error when retrim finds no border.
+     - Logic bench case with reference loss during trim, not built yet.

@@ -1,0 +1,95 @@
+* Bias generator
+
+.subckt bias en vbp ibias iref vmid vvar vth vdd vss
+
+* enable inverter
+XIEn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIEp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Cwenb enb vss 4f $ estimated wire
+
+* beta multiplier, K = 4, about 20 uA a branch
+* Long channels keep the loop gain's dependence on Vds low.
+XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 pg nb rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+XRS rs vss vss sky130_fd_pr__res_high_po_1p41 l=26
+XMP1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+XMP2 nb pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Cwnb nb vss 6f $ estimated wire
+Cwpg pg vss 10f $ estimated wire
+Cwrs rs vss 2f $ estimated wire
+
+* start-up
+* The weak pull-up holds su high until nb rises, and su then pulls pg down once.
+XMS1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2 su nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwsu su vss 2f $ estimated wire
+
+* shutdown
+XMO1 pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO2 nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO3 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO4 og enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* tail reference, one 5/0.5 finger of the VCO's 16-finger unit at 20 uA
+XMRT vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMN3 vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwvbp vbp vss 10f $ estimated wire
+
+* divider bias, 5 x 20 uA into the divider's diode
+XMP3 ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+
+* pump reference, vr across a resistor of the filter's type
+* The reference voltage is a ratio of vdd, so Icp*R1 moves only with the supply.
+XRA vdd vr vss sky130_fd_pr__res_xhigh_po_1p41 l=150
+XRB vr rbb vss sky130_fd_pr__res_xhigh_po_1p41 l=30
+XMRB rbb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1 ot pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 oa vr ot vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 og vfb ot vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA5 og oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCC og vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XMF pi og vfb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+XRI vfb vss vss sky130_fd_pr__res_high_po_1p41 l=30.7
+XMI1 pi pi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+XMI2 iref pi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+Cwvr vr vss 4f $ estimated wire
+Cwrbb rbb vss 2f $ estimated wire
+Cwot ot vss 2f $ estimated wire
+Cwoa oa vss 2f $ estimated wire
+Cwog og vss 4f $ estimated wire
+Cwfb vfb vss 4f $ estimated wire
+Cwpi pi vss 4f $ estimated wire
+
+* mid-supply divider, switched at both ends so vmid stays at vdd/2
+XMM1 mt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRM1 mt vmid vss sky130_fd_pr__res_high_po_1p41 l=88
+XRM2 vmid mb vss sky130_fd_pr__res_high_po_1p41 l=88
+XMM2 mb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwmt mt vss 2f $ estimated wire
+Cwmb mb vss 2f $ estimated wire
+Cwvm vmid vss 10f $ estimated wire
+
+* varactor bias, an LVT finger of the varactor hanging from vmid
+* The same current is fed into vmid from above, so the divider carries no load.
+XMV1 vmid pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVR vmid vvar vvar vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMV2 nl pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV3 nl nl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+XMV4 vvar nl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+XMV5 vvar enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwnl nl vss 2f $ estimated wire
+Cwvv vvar vss 10f $ estimated wire
+
+* amplitude threshold from a replica tail finger at the unit's current density
+* The detector reads about 0.17 V under the single-ended peak at the regime border,
+* so the divider puts vth 0.66 of a tail finger's Vsg below vdd (tt schematic).
+XMH1 vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMH2 vtr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRH1 vdd vth vss sky130_fd_pr__res_xhigh_po_1p41 l=198
+XRH2 vth vtr vss sky130_fd_pr__res_xhigh_po_1p41 l=102
+Cwvtr vtr vss 4f $ estimated wire
+Cwvth vth vss 10f $ estimated wire
+.ends bias

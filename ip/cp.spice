@@ -1,0 +1,141 @@
+* Cascoded charge pump
+
+* Kvco is negative, so up (reference leads) sinks from vtune and dn
+* sources into it, the reverse of the usual convention.
+.subckt cp up upb dn dnb en force vmid iref trim0 trim1 trim2 vtune vdd vss
+
+* Decode the enable, pon = en and not force
+XN1 forceb force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN2 ponb en nx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN3 nx forceb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XP2 ponb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XP3 ponb forceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN4 pon ponb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP4 pon ponb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cw1 pon vss 4f $ estimated wire
+Cw2 ponb vss 4f $ estimated wire
+
+* Tie vtune to vmid while forced; low-threshold devices, since both see
+* only half the supply of gate drive at vmid
+XN5 vtune force vmid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP5 vtune forceb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Take iref in a diode of four 10 uA units; disconnect and ground it when off
+XN6 iref pon vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN7 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN8 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN9 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN10 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN11 vref ponb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cw3 vref vss 5f $ estimated wire
+
+* Sum 10 uA x (4 + trim) into the PMOS reference
+XN12 t4 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN13 t4 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN14 t4 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN15 t4 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN16 vbp pon t4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN17 t0 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN18 vbp trim0 t0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN19 t1 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN20 t1 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN21 vbp trim1 t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN22 t2 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN23 t2 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN24 t2 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN25 t2 vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN26 vbp trim2 t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Mirror units are repeated so that every ratio is a count of equal devices.
+* A unit carries 40 uA at trim 4: NMOS 16/0.5 and PMOS 24/0.5 for about
+* 0.2 V of overdrive, cascodes 6/0.15 and 16/0.15 to keep the steered nodes
+* small; the stack then fits 0.45 V at either end of the lock window.
+* PMOS reference, two units with their cascodes, gate at the cascode drain
+XP6 p0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP7 vbp vcp p0 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP8 p0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP9 vbp vcp p0 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP10 vbp pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cw4 vbp vss 20f $ estimated wire
+
+* NMOS reference, one unit fed by one PMOS unit
+XP11 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP12 vbn vcp p1 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN27 vbn vcn n1 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN28 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN29 vbn ponb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cw5 vbn vss 20f $ estimated wire
+
+* Cascode gate biases, set so each mirror device sits about 0.05 V above
+* saturation (n2 0.25 V, p2 0.32 V below vdd at tt)
+XP13 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN30 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN31 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP14 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw6 vcn vss 10f $ estimated wire
+Cw7 vcp vss 10f $ estimated wire
+
+* Output sink, eight units, steered to vtune by up
+XN32 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN33 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN34 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN35 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN36 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN37 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN38 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN39 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN40 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN41 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN42 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN43 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN44 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN45 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN46 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN47 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN48 vtune up xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN49 dump upb xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw8 n2 vss 5f $ estimated wire
+Cw9 xn vss 2f $ estimated wire
+
+* Output source, eight units, steered to vtune by dn
+* Low-threshold switches keep their drive at vtune = 1.35 V, where a
+* standard PMOS has only about 0.3 V of overdrive.
+XP15 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP16 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP17 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP18 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP19 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP20 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP21 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP22 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP23 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP24 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP25 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP26 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP27 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP28 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP29 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP30 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP31 vtune dnb xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP32 dump dn xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Cw10 p2 vss 5f $ estimated wire
+Cw11 xp vss 2f $ estimated wire
+
+* Hold the dump node at vtune with two followers, PMOS pair for the low
+* end and NMOS pair for the high end, so that the steered nodes do not
+* share charge with vtune when they switch over.
+XP33 tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP34 ap vtune tp vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP35 dump dump tp vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN50 ap ap vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN51 dump ap vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN52 tn vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN53 an vtune tn vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN54 dump dump tn vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP36 an an vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP37 dump an vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XC1 dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Cw12 dump vss 5f $ estimated wire
+Cw13 vtune vss 5f $ estimated wire
+.ends cp

@@ -1,0 +1,128 @@
+* Tri-state PFD with reset delay and phase-error flag
+
+.subckt pfd ref fb up upb dn dnb pe_wide vdd vss
+
+* Gates local to the PFD
+.subckt inv a y vdd vss wn=0.5 wp=1 l=0.15
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends inv
+
+.subckt nand2 a b y vdd vss wn=1 wp=1
+XN1 y a x vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XN2 x b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends nand2
+
+.subckt nor2 a b y vdd vss wn=0.5 wp=2
+XN1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XN2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XP2 y b x vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends nor2
+
+.subckt tg a b gn gp vdd vss w=0.42
+XN a gn b vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+XP a gp b vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends tg
+
+* Flop with D tied high and asynchronous reset
+* Reset pulls the master node low directly, so the master has flipped
+* before reset ends and Q cannot set again while the clock stays high.
+.subckt dffr ck q rst vdd vss
+Xckb ck ckb vdd vss inv
+Xckd ckb ckd vdd vss inv
+Xt1 vdd m ckb ckd vdd vss tg
+XNr m rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xmb m mb vdd vss inv wn=1 wp=2
+Xmf mb mf vdd vss inv wn=0.42 wp=0.42
+Xt2 mf m ckd ckb vdd vss tg
+Xt3 mb s ckd ckb vdd vss tg w=0.84
+Xq s rst q vdd vss nor2 wn=1 wp=2
+Xsf q sf vdd vss inv wn=0.42 wp=0.42
+Xt4 sf s ckb ckd vdd vss tg
+Cw1 m vss 2f $ estimated wire
+Cw2 s vss 2f $ estimated wire
+.ends dffr
+
+* Plain flop
+.subckt dff ck d q vdd vss
+Xckb ck ckb vdd vss inv
+Xckd ckb ckd vdd vss inv
+Xt1 d m ckb ckd vdd vss tg
+Xmb m mb vdd vss inv
+Xmf mb mf vdd vss inv wn=0.42 wp=0.42
+Xt2 mf m ckd ckb vdd vss tg
+Xt3 mb s ckd ckb vdd vss tg
+Xq s q vdd vss inv
+Xsf q sf vdd vss inv wn=0.42 wp=0.42
+Xt4 sf s ckb ckd vdd vss tg
+Cw1 m vss 2f $ estimated wire
+Cw2 s vss 2f $ estimated wire
+.ends dff
+
+* Phase flops
+Xfup ref qu rst vdd vss dffr
+Xfdn fb qd rst vdd vss dffr
+Cw1 qu vss 3f $ estimated wire
+Cw2 qd vss 3f $ estimated wire
+
+* Reset delay
+* NAND, one inverter and the flop's NOR set the pulse, 175 ps at tt from
+* gates alone; gate delay spreads about 1.7x from the fast to the slow
+* corner, which fits the 120 to 250 ps window.
+Xr0 qu qd r0 vdd vss nand2
+Xr1 r0 rst vdd vss inv wn=1 wp=2
+Cw3 r0 vss 2f $ estimated wire
+Cw4 rst vss 4f $ estimated wire
+
+* Pump switch drivers
+* The vtune switches (up, dnb) move one stage ahead of the dump switches
+* (upb, dn), so each steered node reaches vtune while it is still held by
+* the dump. dn and dnb drive the large low-threshold PMOS switches.
+Xu1 qu u1 vdd vss inv wn=0.8 wp=1.6
+Xu2 u1 up vdd vss inv wn=2 wp=4
+Xu3 u1 u3 vdd vss inv
+Xu4 u3 upb vdd vss inv wn=2 wp=4
+Xd1 qd d1 vdd vss inv wn=0.8 wp=1.6
+Xd2 d1 d2 vdd vss inv wn=1 wp=2
+Xd3 d2 dnb vdd vss inv wn=4 wp=8
+Xd4 d2 d4 vdd vss inv
+Xd5 d4 dn vdd vss inv wn=4 wp=8
+
+* Sampling clocks, 650 ps after each input edge at tt
+* The delay is the up pulse at zero phase error (clock to Q plus reset,
+* about 500 ps) plus the 150 ps flag threshold.
+Xa1 ref a1 vdd vss inv l=0.35
+Xa2 a1 a2 vdd vss inv l=0.35
+Xa3 a2 a3 vdd vss inv l=0.35
+Xa4 a3 a4 vdd vss inv l=0.35
+Xa5 a4 a5 vdd vss inv l=0.35
+Xa6 a5 a6 vdd vss inv l=0.35
+Xa7 a6 a7 vdd vss inv l=0.35
+Xa8 a7 dref vdd vss inv
+Xb1 fb b1 vdd vss inv l=0.35
+Xb2 b1 b2 vdd vss inv l=0.35
+Xb3 b2 b3 vdd vss inv l=0.35
+Xb4 b3 b4 vdd vss inv l=0.35
+Xb5 b4 b5 vdd vss inv l=0.35
+Xb6 b5 b6 vdd vss inv l=0.35
+Xb7 b6 b7 vdd vss inv l=0.35
+Xb8 b7 dfb vdd vss inv
+
+* Phase-error samplers, OR and retime to ref
+* Both samplers take the copy two stages after Q, so the two signs match.
+* The retime flop takes the reference itself, so pe_wide moves about 300 ps
+* after a rising ref edge and holds for the rest of the period.
+Xsu dref up eu vdd vss dff
+Xds d1 ds vdd vss inv wn=0.42 wp=0.84
+Xsd dfb ds ed vdd vss dff
+Xor eu ed sn vdd vss nor2
+Xoi sn sor vdd vss inv
+Xrt ref sor pe vdd vss dff
+Xpe pe peb vdd vss inv
+Xpw peb pe_wide vdd vss inv wn=1 wp=2
+Cw5 dref vss 4f $ estimated wire
+Cw6 dfb vss 4f $ estimated wire
+.ends pfd

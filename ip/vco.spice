@@ -1,0 +1,125 @@
+* LC VCO
+
+.subckt vco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vdd vss
+
+* cross-coupled pairs
+* 60 and 120 um, because narrower pairs took the headroom from the tail at 1.8 V
+XMN1 lp ln vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=137 ps=137
+XMN2 ln lp vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=137 ps=137
+XMP1 lp ln top vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=40 ad=34.8 as=34.8 pd=263 ps=263
+XMP2 ln lp top vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=40 ad=34.8 as=34.8 pd=263 ps=263
+Cwtop top vss 8f $ estimated wire
+
+* tail DAC, unit 80/0.5, 16 fingers of the bias reference (about 0.3 mA)
+* Three base units stay on, so code 0 still oscillates (0.68 mA at tt).
+XMT0a top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
+XMT0b top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
+XMT0c top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
+
+* switched units
+* Switches sit in the drains, not the gates, because parking a gate at vdd dumps
+* its charge onto vbp and starves every unit for tens of ns after a code step.
+XMT1 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
+XMT2 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=340 ps=340
+XMT3 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=64 ad=92.8 as=92.8 pd=680 ps=680
+XMT4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=0.5 nf=128 ad=186 as=186 pd=1360 ps=1360
+XSW0 top tailb0 d0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=26 ps=26
+XSW1 top tailb1 d1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=52 ps=52
+XSW2 top tailb2 d2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=104 ps=104
+XSW3 top tailb3 d3 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=208 ps=208
+Cwd0 d0 vss 4f $ estimated wire
+Cwd1 d1 vss 6f $ estimated wire
+Cwd2 d2 vss 10f $ estimated wire
+Cwd3 d3 vss 20f $ estimated wire
+
+* tail bit inverters
+XIT0n tailb0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT0p tailb0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT1n tailb1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIT1p tailb1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT2n tailb2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT2p tailb2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XIT3n tailb3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIT3p tailb3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Cwtb0 tailb0 vss 2f $ estimated wire
+Cwtb1 tailb1 vss 2f $ estimated wire
+Cwtb2 tailb2 vss 3f $ estimated wire
+Cwtb3 tailb3 vss 4f $ estimated wire
+
+* vbp filter against tank feedthrough
+XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Cwbp vbp vss 20f $ estimated wire
+
+* fixed tank capacitance, sets band 4 at 3.2 GHz with vtune at 0.9 V (tt)
+XCfp lp vss sky130_fd_pr__cap_mim_m3_1 w=34.45 l=34.45
+XCfn ln vss sky130_fd_pr__cap_mim_m3_1 w=34.45 l=34.45
+
+* band bank, 6x6 um LSB pair for about 1.1 %, a set bit removes its capacitor so a higher code runs faster
+* Each bit is a pair of MIMs joined by a switch. The small devices hold the
+* open plates at vdd to keep the switch junctions reverse biased.
+XIB0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIB0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCB0p lp bp0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCB0n ln bn0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XSB0 bp0 bandb0 bn0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=13 ps=13
+XDB0p bp0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDB0n bn0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUB0p bp0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUB0n bn0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwbp0 bp0 vss 2f $ estimated wire
+Cwbn0 bn0 vss 2f $ estimated wire
+Cwbb0 bandb0 vss 2f $ estimated wire
+XIB1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIB1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCB1p lp bp1 sky130_fd_pr__cap_mim_m3_1 w=6 l=12
+XCB1n ln bn1 sky130_fd_pr__cap_mim_m3_1 w=6 l=12
+XSB1 bp1 bandb1 bn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=2.9 pd=26 ps=26
+XDB1p bp1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDB1n bn1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUB1p bp1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUB1n bn1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwbp1 bp1 vss 3f $ estimated wire
+Cwbn1 bn1 vss 3f $ estimated wire
+Cwbb1 bandb1 vss 2f $ estimated wire
+XIB2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIB2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCB2p lp bp2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCB2n ln bn2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XSB2 bp2 bandb2 bn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=16 ad=5.8 as=5.8 pd=52 ps=52
+XDB2p bp2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDB2n bn2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUB2p bp2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XUB2n bn2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwbp2 bp2 vss 4f $ estimated wire
+Cwbn2 bn2 vss 4f $ estimated wire
+Cwbb2 bandb2 vss 2f $ estimated wire
+
+* varactor, gates AC-coupled and biased at vvar, S/D on vtune, well on vdd
+* LVT so the C-V midpoint reaches vmid with vvar near 0.2 V. The 2.4 pF coupling
+* keeps over 0.8 of the tank swing on the varactor.
+* The 3.5 kohm gate resistors settle the gates' average in under 10 ns after the swing
+* builds up, because the varactors draw charge from vtune until it has settled. They
+* load the tank by under 4 % of Rp.
+XCvp lp gvp sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCvn ln gvn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XRvp gvp vvar vss sky130_fd_pr__res_xhigh_po_1p41 l=2.5
+XRvn gvn vvar vss sky130_fd_pr__res_xhigh_po_1p41 l=2.5
+XMVp vlocal gvp vlocal vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=40 ad=23.2 as=23.2 pd=183 ps=183
+XMVn vlocal gvn vlocal vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=40 ad=23.2 as=23.2 pd=183 ps=183
+Cwgvp gvp vss 4f $ estimated wire
+Cwgvn gvn vss 4f $ estimated wire
+Cwvt vtune vss 10f $ estimated wire
+
+* varactor feed
+* The varactor channels draw their charge at twice the tank frequency. A local MIM
+* and a 2 kohm feed keep that ripple off vtune, where the pump would rectify it
+* into a static phase offset. The feed's pole sits near 150 MHz, far above the loop.
+XRfeed vtune vlocal vss sky130_fd_pr__res_high_po_1p41 l=8
+XClocal vlocal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Cwvl vlocal vss 5f $ estimated wire
+Cwvv vvar vss 10f $ estimated wire
+
+* tank wiring
+Cwlp lp vss 20f $ estimated wire
+Cwln ln vss 20f $ estimated wire
+.ends vco

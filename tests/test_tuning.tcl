@@ -1,0 +1,93 @@
+# Tests of the VCO tuning arithmetic
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib tuning.tcl]
+
+# count results ourselves, so the last line has a fixed form
+set passed 0
+set failed 0
+proc tcltest::cleanupTestsHook {} {}
+customMatch near [list apply {{expected actual} {
+    expr {abs($expected - $actual) <= 1e-6 * max(1.0, abs($expected))}
+}}]
+proc check {name body args} {
+    puts "running $name"
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list test $name $name -body $body {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} {
+        incr ::failed
+    } else {
+        incr ::passed
+    }
+}
+
+# a band that falls 120 MHz/V from 3.3 GHz at 0.3 V
+set line {}
+foreach v {0.3 0.5 0.7 0.9 1.1 1.3 1.5} {
+    lappend line [list $v [expr {3.3e9 - 120e6 * ($v - 0.3)}]]
+}
+
+# frequency from crossings
+check frequency-known {tuning::frequency 1.0e-9 4.125e-9 10} -match near -result 3.2e9
+check frequency-backwards {tuning::frequency 4e-9 1e-9 10} -returnCodes error -match glob -result *frequency*
+check frequency-garbled {tuning::frequency 1e-9 abc 10} -returnCodes error -match glob -result *number*
+
+# interpolation and gain, sign kept
+check at-known {tuning::at $line 0.8} -match near -result 3.24e9
+check gain-sign {tuning::gain $line 0.45} -match near -result -120e6
+check gain-outside {tuning::gain $line 1.45} -returnCodes error -match glob -result *outside*
+check curve-not-rising {tuning::at {{0.5 3e9} {0.4 3.1e9}} 0.45} -returnCodes error -match glob -result *rising*
+check curve-garbled {tuning::at {{0.5 3e9} {0.6}} 0.55} -returnCodes error -match glob -result *pair*
+check curve-empty {tuning::at {} 0.5} -returnCodes error -match glob -result *points*
+
+# range over a window
+check range-known {lmap x [tuning::range $line 0.35 1.45] {format %.4g $x}} -result {3.162e+09 3.294e+09}
+check solve-known {tuning::solve $line 3.2e9} -match near -result [expr {0.3 + 100e6 / 120e6}]
+check solve-missing {tuning::solve $line 3.5e9} -returnCodes error -match glob -result *outside*
+
+# overlap as a share of the wider band, both orders
+check overlap-known {tuning::overlap {3.0e9 3.1e9} {3.05e9 3.15e9}} -match near -result 50.0
+check overlap-wider {tuning::overlap {3.0e9 3.1e9} {3.06e9 3.26e9}} -match near -result 20.0
+check overlap-least-first {tuning::least_overlap {{3.0e9 3.1e9} {3.08e9 3.18e9} {3.12e9 3.22e9}}} -match near -result 20.0
+check overlap-least-last {tuning::least_overlap {{3.0e9 3.1e9} {3.04e9 3.14e9} {3.12e9 3.22e9}}} -match near -result 20.0
+check overlap-none {tuning::overlap {3.0e9 3.1e9} {3.2e9 3.3e9}} -match near -result -100.0
+check overlap-garbled {tuning::overlap {3.0e9 x} {3.2e9 3.3e9}} -returnCodes error -match glob -result *number*
+
+# band step
+check band-step {tuning::band_step {3.0e9 3.03e9 3.0603e9}} -match near -result 1.0
+check band-step-short {tuning::band_step {3.0e9}} -returnCodes error -match glob -result *least*
+
+# regime border: slope 0.2 V a code, then 0.05
+set sweep {0.2 0.4 0.6 0.8 1.0 1.05 1.1 1.15}
+check border-known {tuning::border $sweep} -result 4
+check border-late {tuning::border {0.1 0.3 0.5 0.7 0.9 1.1 1.15 1.2}} -result 5
+check border-none {tuning::border {0.1 0.2 0.3 0.4 0.5 0.6}} -returnCodes error -match glob -result *border*
+check border-slow-start {tuning::border {0.04 0.11 0.42 0.57 0.71 0.83 0.93 1.01 1.07 1.12}} -result 7
+check border-flat {tuning::border {0.5 0.5 0.5 0.5 0.5 0.5}} -returnCodes error -match glob -result *rise*
+check border-garbled {tuning::border {0.1 0.2 nan? 0.4 0.5 0.6}} -returnCodes error -match glob -result *number*
+check border-short {tuning::border {0.1 0.2}} -returnCodes error -match glob -result *least*
+
+# comparator trip
+check trip-known {tuning::trip {0.0 0.01 0.02 1.79 1.8} 0.9} -result 3
+check trip-never {tuning::trip {0.0 0.01 0.02} 0.9} -returnCodes error -match glob -result *never*
+check trip-garbled {tuning::trip {0.0 - 1.8} 0.9} -returnCodes error -match glob -result *number*
+
+# trim offset, worst picked in both orders
+check offset-first {tuning::trim_offset {7 5 6} {5 5 6}} -result 2
+check offset-last {tuning::trim_offset {5 5 4} {5 5 7}} -result 3
+check offset-mismatch {tuning::trim_offset {5 5} {5}} -returnCodes error -match glob -result *against*
+
+# worst gain magnitude in both orders
+check largest-first {tuning::largest {-150e6 -110e6 -120e6}} -match near -result -150e6
+check largest-last {tuning::largest {-110e6 -120e6 -150e6}} -match near -result -150e6
+check smallest-first {tuning::smallest {-100e6 -120e6 -150e6}} -match near -result -100e6
+check smallest-last {tuning::smallest {-150e6 -120e6 -100e6}} -match near -result -100e6
+check largest-empty {tuning::largest {}} -returnCodes error -match glob -result *least*
+
+# band nearest a target
+check nearest-known {tuning::nearest {3.10e9 3.15e9 3.19e9 3.22e9} 3.2e9} -result 2
+check nearest-garbled {tuning::nearest {3.1e9 oops} 3.2e9} -returnCodes error -match glob -result *number*
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

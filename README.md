@@ -1,0 +1,71 @@
+# Prairie-Strobe
+
+Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz. The VCO tail is trimmed to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank runs at its best phase noise for the current it draws. A peak detector and a comparator with a threshold taken from a replica of the tail's headroom report that border.
+
+```
+ ref_in --50R--> refbuf --> PFD ==up/dn==> CP --vtune--+--> VCO <== coil (pi model, outside the IP)
+                            ^  |pe_wide       |         |    |  ^ band[2:0]  tail[3:0]
+                            |  v           LF (R1 C1 || C2)   |  |
+                            |  logic                          peak det + comp --> amp_ok
+                            |                                 v
+  fb (100 MHz) <-- TSPC /2 x4 <-- feed buf <-- CML /2 (I/Q, 1.6 GHz) --> 4 x clkbuf (convert, gate, drive)
+                                    dummy buf on Q                        clk0 clk90 clk180 clk270
+  bias (beta multiplier + start-up, pump reference V/R, vmid, varactor bias, amplitude threshold)
+```
+
+Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, and `ip/pll.spice` only instantiates them. The coil (`ip/coil.spice`) is a pi model of 1.5 nH with Q = 10 at 3.2 GHz and sits outside the IP. The logic (sequencer, lock detection, loss of reference, registers) is not built yet, so the benches preset the band, tail and pump codes.
+
+## Results
+
+Every figure below is from a schematic simulation (transistors with junction areas and estimated wire loads) at the typical corner unless the row says otherwise. Nothing is extracted from a layout yet. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| lock_typical | locked | RESULT_LOCKED | bench `loop` at tt: settling on the phase-model oscillator with transistor refbuf, PFD, pump, filter and bias, then ten reference cycles on all transistors (see below) |
+| vco_low | at most 3.15 GHz | 3.029 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.187 GHz) |
+| vco_high | at least 3.25 GHz | 3.356 GHz at tt | bench `vco`, schematic; not met at the slow corner (3.190 GHz) |
+| vco_ceiling | at most 3.47 GHz | 3.356 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.530 GHz) |
+| band_overlap | at least 30 % | 66.4 % at tt | bench `vco`, schematic |
+| trim_border | at most 1 step | 1 step at tt | bench `vco`, schematic |
+| Kvco at 0.45 / 1.35 V | -100 to -150 MHz/V (plan) | -36 to -49 / -45 to -65 MHz/V over the bands at tt | bench `vco`, schematic; not met |
+
+The slow and fast figures of the VCO rows come from single runs of the vco bench made while the blocks were designed, before the last VCO changes, and `signoff run` repeats them at every corner.
+
+The loop bench starts from the band, tail code and vtune that the VCO's own sweep gives at the corner, and tunes vtune on short open-loop runs of the whole transistor deck until fb runs at 100 MHz. One nanosecond of the whole deck costs about 3 CPU seconds, so a 2 us transistor settling run would take about 100 minutes a corner. The bench therefore settles on two runs, as the specification allows when the whole run would exceed 30 minutes:
+
+1. The settling run replaces the VCO and dividers with the OpenVAF phase model (`model/vco_phase.va`), fitted at the corner to the transistor VCO's measured frequency and gain, and keeps the transistor refbuf, PFD, pump, filter and bias. It starts 0.3 rad behind and runs 2 us.
+2. Ten reference cycles then run on the whole transistor deck, started in lock at the settled phase error plus 10 ps of extra lag. They must hold exactly 32 VCO cycles in every period, a phase error within 25 ps that moves less than 2 ps a period, and a pump correction of the right sign (the filter's C1 voltage must fall and the lag must shrink).
+
+`locked` is 1 only when both runs pass.
+
+RESULT_LOOP_TABLE
+
+The plots are made by `doc/plots.py` from the last runs at tt (`make plots` after `make lock` and the vco bench).
+
+![VCO tuning curves at tt](doc/tuning.png)
+
+![Lock transient at tt](doc/lock.png)
+
+## Running
+
+You need the machine's tools on the PATH: ngspice, OpenVAF, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. `signoff` runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make lock` | Runs the loop bench at tt (about 35 minutes on one core) and prints `locked` and the settling figures |
+| `make check` | Builds the phase model, runs the measurement tests and then `signoff run signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
+| `make test` | Runs the measurement tests alone |
+| `make plots` | Redraws the two plots from the last runs |
+
+`signoff sim signoff/pll.toml vco --corner tt` runs one bench at one corner while you design. The block benches `benches/pump_check.tcl` and `benches/divider_check.tcl` run one block group at one corner outside sign-off, with `PLL_HEADER` set to a corner header and `PLL_RUN_DIR` to a scratch folder.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ip/` | The leaf blocks and `pll.spice`, the level above |
+| `model/` | The OpenVAF phase model, the behavioural PFD and pump, and the behavioural loop |
+| `benches/` | The sign-off benches (`vco.tcl`, `loop.tcl`), the block benches, and `lib/` with the shared run and measurement code |
+| `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and the list of open items `pending` |
+| `tests/` | tcltest files for the measurement code, run by `tests/run.tcl` |
+| `doc/` | The design review, the design failures, and the plots with their generator |
