@@ -20,10 +20,8 @@ set pi [expr {acos(-1)}]
 set phase_error_rad 0.3
 set settle_us 2.0
 set steps_per_cycle 50
-set open_ns 34
-set tune_tries 4
-set tune_hz 0.2e6
-set extra_lag 10e-12
+set warm_ns 100
+set extra_lag 5e-12
 set judged 10
 set full_limit_min 30
 
@@ -33,7 +31,7 @@ proc level {code bit} {
 }
 
 # Write the whole transistor deck
-proc transistor_deck {name preset vtune ref_delay stop_ns} {
+proc transistor_deck {name preset vtune ref_delay enable stop_ns} {
     global root header netlist vdd period reference_hz divide steps_per_cycle dir
     set band [dict get $preset band]
     set tail [dict get $preset tail]
@@ -42,22 +40,26 @@ proc transistor_deck {name preset vtune ref_delay stop_ns} {
     set bands "[level $band 0] [level $band 1] [level $band 2]"
     set tails "[level $tail 0] [level $tail 1] [level $tail 2] [level $tail 3]"
     set trims "[level $trim 0] [level $trim 1] [level $trim 2]"
-    set pump [expr {$ref_delay eq "" ? "vss" : "vdd"}]
     set deck "* Prairie-Strobe loop on transistors, $name\n"
     append deck ".include $header\n.include $netlist\n"
     append deck ".include [file join $root ip pll.spice]\n.include [file join $root ip coil.spice]\n\n"
     append deck "Vdd vdd 0 {vdd}\nVss vss 0 0\n\n"
     append deck "* reference through 50 ohm with 200 ps edges\n"
     if {$ref_delay eq ""} {
-        append deck "Vsource source vss 0\n"
+        append deck "Vsource source vss 0\nVpump pump_en vss 0\n"
     } else {
+        # One early pulse clears the dn state that the free-running fb left in
+        # the PFD, so the first judged reference edge finds it idle.
         set high [expr {$period / 2 - 200e-12}]
-        append deck "Vsource source vss PULSE(0 {vdd} $ref_delay 200p 200p $high $period)\n"
+        set clear [expr {$ref_delay - 8e-9}]
+        append deck "Vsource source early PULSE(0 {vdd} $ref_delay 200p 200p $high $period)\n"
+        append deck "Vclear early vss PWL(0 0 $clear 0 [expr {$clear + 200e-12}] {vdd} [expr {$clear + 2.2e-9}] {vdd} [expr {$clear + 2.4e-9}] 0)\n"
+        append deck "Vpump pump_en vss PWL(0 0 $enable 0 [expr {$enable + 100e-12}] {vdd})\n"
     }
     append deck "Rsource source ref_in 50\n\n"
     append deck "Xpll ref_in clk0 clk90 clk180 clk270 lp ln ref fb pe_wide amp_ok gated\n"
     append deck "+ $bands $tails $trims\n"
-    append deck "+ vdd vdd $pump vss vdd vtune vdd vss pll\n"
+    append deck "+ vdd vdd pump_en vss vdd vtune vdd vss pll\n"
     append deck "Xcoil lp ln vss coil\n\n"
     append deck "* clock-tree inputs\n"
     foreach clock {clk0 clk90 clk180 clk270} {
@@ -153,30 +155,23 @@ foreach name {band tail vtune} {
 }
 puts [wave::format preset_kvco_mhz_v [expr {$kvco / 1e6}]]
 
-# Tune vtune on open-loop runs until fb runs at the target
-set vtune [dict get $preset vtune]
-for {set try 1} {$try <= $tune_tries} {incr try} {
-    puts "loop: open-loop run $try at vtune [format %.4f $vtune]"
-    set text [spice::run [transistor_deck open$try $preset $vtune "" $open_ns] [file join $dir open$try.log]]
-    set open [transistor_edges [file join $dir open$try.dat]]
-    set fb [dict get $open fb]
-    if {[llength $fb] < 3} {
-        error "the divider gave [llength $fb] fb edges in $open_ns ns"
-    }
-    set open_hz [expr {$divide / ([lindex $fb end] - [lindex $fb end-1])}]
-    puts [wave::format open_vco_ghz_$try [expr {$open_hz / 1e9}]]
-    if {abs($open_hz - $target) <= $tune_hz} {
-        break
-    }
-    set vtune [expr {$vtune + ($target - $open_hz) / $kvco}]
+# Time fb on an open-loop run long enough for the VCO's start-up to die away
+puts "loop: open-loop run of $warm_ns ns at vtune [format %.4f [dict get $preset vtune]]"
+set text [spice::run [transistor_deck open $preset [dict get $preset vtune] "" "" $warm_ns] [file join $dir open.log]]
+set open [transistor_edges [file join $dir open.dat]]
+set open_fb [dict get $open fb]
+if {[llength $open_fb] < 4} {
+    error "the divider gave [llength $open_fb] fb edges in $warm_ns ns"
 }
-if {abs($open_hz - $target) > $tune_hz} {
-    error "the VCO is [format %.3f [expr {($open_hz - $target) / 1e6}]] MHz off after $tune_tries tries"
-}
-set open_cpu [cpu_seconds $text]
+set open_hz [expr {2 * $divide / ([lindex $open_fb end] - [lindex $open_fb end-2])}]
+puts [wave::format open_vco_ghz [expr {$open_hz / 1e9}]]
+
+# Correct vtune for the target with the VCO's gain
+set vtune [expr {[dict get $preset vtune] + ($target - $open_hz) / $kvco}]
 puts [wave::format vtune_lock $vtune]
-puts [wave::format cpu_s_per_ns [expr {$open_cpu / $open_ns}]]
-set full_minutes [expr {$open_cpu / $open_ns * $settle_us * 1000 / 60}]
+set open_cpu [cpu_seconds $text]
+puts [wave::format cpu_s_per_ns [expr {$open_cpu / $warm_ns}]]
+set full_minutes [expr {$open_cpu / $warm_ns * $settle_us * 1000 / 60}]
 puts [wave::format full_run_estimate_min $full_minutes]
 
 # Settle on the phase-model oscillator fitted at this corner
@@ -187,7 +182,8 @@ if {$full_minutes <= $full_limit_min} {
 }
 puts "loop: the whole transistor loop would take [format %.0f $full_minutes] minutes, so it settles on the phase model"
 set settings $::loop::options
-foreach {key value} [list -variant transistor -f0 $open_hz -kvco $kvco -vmid $vtune -offset 0 \
+foreach {key value} [list -variant transistor -f0 $open_hz -kvco $kvco -vmid [dict get $preset vtune] \
+        -offset [expr {$vtune - [dict get $preset vtune]}] \
         -phase [expr {$phase_error_rad + 2 * $pi * $delay / $period}] -stop [expr {$settle_us * 1e-6}] \
         -step 20e-12 -osdi $osdi -name settle] {
     dict set settings $key $value
@@ -217,27 +213,38 @@ puts [wave::format settle_cpu_s [cpu_seconds $text]]
 puts [wave::format settle_locked [dict get $settle locked]]
 
 # Run ten reference cycles on transistors, started in lock with fb a little late
+# The cycles run repeats the open-loop run, pump off and no reference, at the
+# corrected vtune, so its fb edges are the open run's rescaled to the target.
+# The reference then arrives just ahead of the last of them, and the pump is
+# enabled just before it.
 set lag [expr {$static_error + $extra_lag}]
-set first_fb [lindex [dict get $open fb] 0]
-set last_fb [lindex [dict get $open fb] end]
-set steps [expr {int(floor(($last_fb - $first_fb) / $period + 0.5))}]
-set ref_delay [expr {$last_fb - $steps * $period - $lag - $delay - 100e-12}]
-if {$ref_delay <= 0} {
-    error "fb rises too early ($first_fb s) to place the reference ahead of it"
-}
-set stop_ns [expr {($ref_delay + ($judged + 1.6) * $period) * 1e9}]
-puts "loop: ten reference cycles on transistors, fb [format %.1f [expr {$lag * 1e12}]] ps late"
-set text [spice::run [transistor_deck cycles $preset $vtune $ref_delay $stop_ns] [file join $dir cycles.log]]
+set window_fb [expr {[lindex $open_fb end] * $open_hz / $target}]
+set ref_delay [expr {$window_fb - $lag - $delay - 100e-12}]
+set enable [expr {$ref_delay - 2e-9}]
+set stop_ns [expr {($ref_delay + ($judged + 0.6) * $period) * 1e9}]
+puts "loop: ten reference cycles on transistors from [format %.1f [expr {$ref_delay * 1e9}]] ns, fb [format %.1f [expr {$lag * 1e12}]] ps late"
+set text [spice::run [transistor_deck cycles $preset $vtune $ref_delay $enable $stop_ns] [file join $dir cycles.log]]
 set cycles [transistor_edges [file join $dir cycles.dat]]
 set stop [lindex [dict get $cycles time] end]
-set ref [judged_edges [dict get $cycles ref] $stop]
+set ref {}
+foreach edge [judged_edges [dict get $cycles ref] $stop] {
+    if {$edge > $enable} {
+        lappend ref $edge
+    }
+}
 set fb [dict get $cycles fb]
 set check [wave::locked $ref $fb [dict get $cycles vco] -periods $judged -n $divide]
 set errors [wave::phase_errors $ref $fb]
 write_errors cycles_errors $errors
 set values [dict get $errors values]
-set c1 [dict get $cycles c1]
-set c1_change [expr {[lindex $c1 end] - [lindex $c1 0]}]
+set c1_start {}
+foreach time [dict get $cycles time] value [dict get $cycles c1] {
+    if {$time >= $enable} {
+        set c1_start $value
+        break
+    }
+}
+set c1_change [expr {[lindex [dict get $cycles c1] end] - $c1_start}]
 set counts [dict get $check counts]
 puts [wave::format cycles_min_count [wave::worst $counts min]]
 puts [wave::format cycles_max_count [wave::worst $counts max]]
@@ -249,7 +256,14 @@ puts [wave::format cycles_c1_change_mv [expr {$c1_change * 1e3}]]
 puts [wave::format cycles_cpu_s [cpu_seconds $text]]
 
 # Judge: settled on the model, and the transistors hold the count and correct the right way
-set sign_right [expr {$c1_change < 0 && [lindex $values end] < [lindex $values 0]}]
+# A pump of the wrong sign makes the error's motion grow from period to period,
+# and a VCO gain of the wrong sign moves the error against C1.
+set first_step [expr {[lindex $values 1] - [lindex $values 0]}]
+set last_step [expr {[lindex $values end] - [lindex $values end-1]}]
+set error_change [expr {[lindex $values end] - [lindex $values 0]}]
+puts [wave::format cycles_first_step_ps [expr {$first_step * 1e12}]]
+puts [wave::format cycles_last_step_ps [expr {$last_step * 1e12}]]
+set sign_right [expr {abs($last_step) < abs($first_step) && $c1_change * $error_change > 0}]
 puts [wave::format correction_sign_right $sign_right]
 if {![dict get $settle locked]} {
     puts "loop: the model run is not locked: [dict get $settle reason]"

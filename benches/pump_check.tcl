@@ -88,6 +88,7 @@ print refbuf_delay_ps ref_rise_ps ref_duty_pct refbuf_mw
 dict for {name value} $values {
     puts [format "%s = %.4g" $name $value]
 }
+lassign [spice::require $values refbuf_delay_ps] refbuf_delay_ps
 
 # Check reset width and pe_wide at both signs of phase error
 puts "phase error sequence"
@@ -329,6 +330,101 @@ lassign [spice::require $values charge_045_fc charge_090_fc charge_135_fc] q045 
 puts [format "offset_045_ps = %.2f" [expr {$q045 * 1e-15 / ($u045 * 1e-6) * 1e12}]]
 puts [format "offset_090_ps = %.2f" [expr {$q090 * 1e-15 / ($u090 * 1e-6) * 1e12}]]
 puts [format "offset_135_ps = %.2f" [expr {$q135 * 1e-15 / ($u135 * 1e-6) * 1e12}]]
+
+# Return the phase difference at which a straight line through the
+# (phase, drift) points crosses zero drift
+proc zero_drift {phases drifts} {
+    set count [llength $phases]
+    if {$count < 2 || $count != [llength $drifts]} {
+        error "zero_drift needs two or more phase and drift pairs"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $phases y $drifts {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        error "zero_drift needs distinct phases"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    if {$slope >= 0} {
+        error "C1 drift does not fall as fb lags (slope $slope)"
+    }
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    return [expr {-$intercept / $slope}]
+}
+
+# Measure the static offset in the loop's own setting
+# The reference comes through the buffer and fb through 50 ohm, the pump
+# takes iref from the bias block, and vtune is the filter node with the
+# VCO's input on it. The flops start cleared, because a pump pulse left
+# over from the operating point takes several periods to leave C2.
+puts "in-situ static offset"
+set vtune_start 0.97
+set shifts {-40 0 40}
+set body ""
+set probes ""
+set k 0
+foreach shift $shifts {
+    set fb_start [expr {1e-9 + 50e-12 + ($refbuf_delay_ps + $shift) * 1e-12}]
+    append body [string map [list @start [format %.4e $fb_start] @vt0 $vtune_start @ $k] {
+Vfb@ fbsource@ 0 pulse(0 {vdd} @start 100p 100p 4.9n 10n)
+Rfb@ fbsource@ fb@ 50
+Xrb@ ref_in ref@ vdd 0 refbuf
+Xpfd@ ref@ fb@ up@ upb@ dn@ dnb@ pe@ vdd 0 pfd
+Cwr@ ref@ 0 10f
+Cwf@ fb@ 0 10f
+Cwu@ up@ 0 10f
+Cwub@ upb@ 0 10f
+Cwd@ dn@ 0 10f
+Cwdb@ dnb@ 0 10f
+Cwp@ pe@ 0 12f
+Xbias@ vdd vbp@ ibias@ iref@ vmid@ vvar@ vth@ vdd 0 bias
+XNdiv@ ibias@ ibias@ 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwi@ iref@ 0 10f
+Xcp@ up@ upb@ dn@ dnb@ vdd 0 vmid@ iref@ 0 0 vdd vt@ vdd 0 cp
+Xlf@ vt@ 0 lf
+Cwv@ vt@ 0 10f
+* VCO's vtune input, the varactor feed and its local capacitor
+XRfeed@ vt@ vl@ 0 sky130_fd_pr__res_high_po_1p41 l=8
+XClocal@ vl@ 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ic v(vt@)=@vt0 v(xlf@.zero)=@vt0 v(vl@)=@vt0 v(xpfd@.xfup.s)={vdd} v(xpfd@.xfdn.s)={vdd}
+}]
+    append probes "meas tran za$k find v(xlf$k.zero) at=10.9n\n"
+    append probes "meas tran zb$k find v(xlf$k.zero) at=40.9n\n"
+    append probes "meas tran tr$k when v(ref$k)=half rise=4\n"
+    append probes "meas tran tf$k when v(fb$k)=half rise=4\n"
+    append probes "let phase_${k}_ps = (tf$k - tr$k)*1e12\n"
+    append probes "let drift_${k}_uv = (zb$k - za$k)/3*1e6\n"
+    append probes "print phase_${k}_ps drift_${k}_uv\n"
+    incr k
+}
+set values [simulate insitu "
+Vdd vdd 0 {vdd}
+Vref refsource 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
+Rref refsource ref_in 50
+$body
+.options method=trap
+.control
+tran 5p 41n 0 5p
+let half = v(vdd)\[0\]/2
+$probes
+.endc"]
+set phases {}
+set drifts {}
+for {set k 0} {$k < [llength $shifts]} {incr k} {
+    lassign [spice::require $values phase_${k}_ps drift_${k}_uv] phase drift
+    puts [format "phase %.1f ps: C1 drift %.1f uV a period" $phase $drift]
+    lappend phases $phase
+    lappend drifts $drift
+}
+puts [format "offset_loop_ps = %.2f" [zero_drift $phases $drifts]]
 
 # Extract R1, C1 and C2 of the filter from its admittance
 puts "loop filter"

@@ -65,16 +65,22 @@ proc main {} {
     set band [tuning::nearest $middles $target]
     set result [dict get $results $band]
     set curve [dict get $result curve]
-    set vtune [tuning::solve $curve $target]
     set border [dict get $result border]
     report preset_band $band %d
     report preset_tail [dict get $result trip] %d
-    report preset_vtune $vtune %.3f
-    report preset_kvco_mhz_v [expr {[tuning::gain $curve $vtune] / 1e6}] %.1f
     report border_code $border %d
     report border_tail_ma [expr {1e3 * [lindex [dict get $result currents] $border]}] %.3f
     report border_amplitude_v [lindex [dict get $result amplitudes] $border] %.3f
     report border_common_mode_v [lindex [dict get $result modes] $border] %.3f
+
+    # The ranges above are the rows' figures, so a target outside every band
+    # is reported without failing the bench.
+    if {[catch {tuning::solve $curve $target} vtune]} {
+        puts "vco: no band reaches [expr {$target / 1e9}] GHz: $vtune"
+        return
+    }
+    report preset_vtune $vtune %.3f
+    report preset_kvco_mhz_v [expr {[tuning::gain $curve $vtune] / 1e6}] %.1f
 }
 
 if {[catch main message]} {

@@ -86,3 +86,15 @@ OpenVAF's analysis("static") is false during ngspice's transient operating point
 Bounded time steps with kit transistors
 ---------------------------------------
 The phase model bounds the time step near fb's rising edge so the XSPICE PFD sees each crossing at once. With kit transistors in the deck, that bound ended in "timestep too small" at the next source breakpoint, so the bound is applied only when the PFD and pump are both behavioural.
+
+Tail bias settled for 40 ns after start-up
+------------------------------------------
+The tail reference was one 5/0.5 finger at 20 uA driving about 6 pF of tail gates, so vbp recovered from the start-up kick with a time constant near 35 ns. The amplitude, and through the varactor the frequency, drifted for over 100 ns. The reference is now four fingers at 20 uA each, which settles the amplitude within about 40 ns of start-up.
+
+PFD state from the operating point
+----------------------------------
+With the pump enabled from the start of a transistor run, the PFD took a state with dn high in the operating point, and the pump drove vtune to 1.58 V before the first reference edge. The loop bench now starts the reference a period before the first fb edge, which clears that state, and enables the pump only once the PFD runs in step, as the sequencer will.
+
+Pump draws current while disabled
+---------------------------------
+With en low and the PFD still switching (reference and fb both running), the pump drew about 3.3 uA from vtune, and C1 fell by about 0.08 mV/ns (transistor loop deck at tt, pump disabled for 90 ns). The sequencer disables the pump only with force high or with the reference lost, when vtune is held or the PFD stops switching, so the loop bench keeps the reference off while the pump is disabled. This is not fixed yet: the switches must be parked when en is low.

@@ -69,9 +69,11 @@ Cw5 vbn vss 20f $ estimated wire
 
 * Cascode gate biases, set so each mirror device sits about 0.05 V above
 * saturation (n2 0.25 V, p2 0.32 V below vdd at tt)
+* The PMOS cascode bias hangs from vref, not vbn. Taken from vbn it held
+* vbn, vbp and vcp in a zero-current state for tens of ns after en rose.
 XP13 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN30 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN31 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN31 vcp vref vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP14 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw6 vcn vss 10f $ estimated wire
 Cw7 vcp vss 10f $ estimated wire

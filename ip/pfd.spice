@@ -69,27 +69,34 @@ Cw1 qu vss 3f $ estimated wire
 Cw2 qd vss 3f $ estimated wire
 
 * Reset delay
-* NAND, one inverter and the flop's NOR set the pulse, 175 ps at tt from
-* gates alone; gate delay spreads about 1.7x from the fast to the slow
-* corner, which fits the 120 to 250 ps window.
-Xr0 qu qd r0 vdd vss nand2
-Xr1 r0 rst vdd vss inv wn=1 wp=2
+* NAND, one inverter and the flop's NOR set the pulse, about 180 ps at tt
+* with the switch drivers on qu and qd; gate delay spreads about 1.7x from
+* the fast to the slow corner, which fits the 120 to 250 ps window. The
+* NAND and inverter are doubled to carry the 2/4 driver inputs.
+Xr0 qu qd r0 vdd vss nand2 wn=2 wp=2
+Xr1 r0 rst vdd vss inv wn=2 wp=4
 Cw3 r0 vss 2f $ estimated wire
 Cw4 rst vss 4f $ estimated wire
 
 * Pump switch drivers
-* The vtune switches (up, dnb) move one stage ahead of the dump switches
-* (upb, dn), so each steered node reaches vtune while it is still held by
-* the dump. dn and dnb drive the large low-threshold PMOS switches.
-Xu1 qu u1 vdd vss inv wn=0.8 wp=1.6
-Xu2 u1 up vdd vss inv wn=2 wp=4
-Xu3 u1 u3 vdd vss inv
-Xu4 u3 upb vdd vss inv wn=2 wp=4
-Xd1 qd d1 vdd vss inv wn=0.8 wp=1.6
-Xd2 d1 d2 vdd vss inv wn=1 wp=2
-Xd3 d2 dnb vdd vss inv wn=4 wp=8
-Xd4 d2 d4 vdd vss inv
-Xd5 d4 dn vdd vss inv wn=4 wp=8
+* Every switch gate is one inverter, then an inverter or a pass gate, then
+* a driver, so each complementary pair crosses at the same time. The dn
+* chain is scaled about 3x for the 60 fF of its low-threshold PMOS switch
+* gates, so that up and dn see the same delay from their flops.
+Xu1 qu u1 vdd vss inv wn=2 wp=4
+Xu2 u1 u2 vdd vss vdd vss tg w=1
+Xu3 u1 u3 vdd vss inv wn=1 wp=2
+Xu4 u2 up vdd vss inv wn=1.5 wp=3
+Xu5 u3 upb vdd vss inv wn=1.5 wp=3
+Xd1 qd d1 vdd vss inv wn=2 wp=4
+Xd2 d1 d2 vdd vss vdd vss tg w=2
+Xd3 d1 d3 vdd vss inv wn=2 wp=4
+Xd4 d2 dn vdd vss inv wn=5 wp=10
+Xd5 d3 dnb vdd vss inv wn=5 wp=10
+Cw7 u2 vss 2f $ estimated wire
+Cw8 u3 vss 2f $ estimated wire
+Cw9 d2 vss 2f $ estimated wire
+Cw10 d3 vss 2f $ estimated wire
 
 * Sampling clocks, 650 ps after each input edge at tt
 * The delay is the up pulse at zero phase error (clock to Q plus reset,
@@ -115,7 +122,8 @@ Xb8 b7 dfb vdd vss inv
 * Both samplers take the copy two stages after Q, so the two signs match.
 * The retime flop takes the reference itself, so pe_wide moves about 300 ps
 * after a rising ref edge and holds for the rest of the period.
-Xsu dref up eu vdd vss dff
+Xus u1 us vdd vss inv wn=0.42 wp=0.84
+Xsu dref us eu vdd vss dff
 Xds d1 ds vdd vss inv wn=0.42 wp=0.84
 Xsd dfb ds ed vdd vss dff
 Xor eu ed sn vdd vss nor2

@@ -31,10 +31,10 @@ Every figure below is from a schematic simulation (transistors with junction are
 
 The slow and fast figures of the VCO rows come from single runs of the vco bench made while the blocks were designed, before the last VCO changes, and `signoff run` repeats them at every corner.
 
-The loop bench starts from the band, tail code and vtune that the VCO's own sweep gives at the corner, and tunes vtune on short open-loop runs of the whole transistor deck until fb runs at 100 MHz. One nanosecond of the whole deck costs about 3 CPU seconds, so a 2 us transistor settling run would take about 100 minutes a corner. The bench therefore settles on two runs, as the specification allows when the whole run would exceed 30 minutes:
+The loop bench starts from the band, tail code (the comparator's trip in that band) and vtune that the VCO's own sweep gives at the corner. A 100 ns open-loop run of the whole transistor deck then measures the VCO's frequency once its start-up has died away, and vtune is corrected with the measured gain. One nanosecond of the whole deck costs about 3 CPU seconds, so a 2 us transistor settling run would take about 100 minutes a corner. The bench therefore settles on two runs, as the specification allows when the whole run would exceed 30 minutes:
 
-1. The settling run replaces the VCO and dividers with the OpenVAF phase model (`model/vco_phase.va`), fitted at the corner to the transistor VCO's measured frequency and gain, and keeps the transistor refbuf, PFD, pump, filter and bias. It starts 0.3 rad behind and runs 2 us.
-2. Ten reference cycles then run on the whole transistor deck, started in lock at the settled phase error plus 10 ps of extra lag. They must hold exactly 32 VCO cycles in every period, a phase error within 25 ps that moves less than 2 ps a period, and a pump correction of the right sign (the filter's C1 voltage must fall and the lag must shrink).
+1. The settling run replaces the VCO and dividers with the OpenVAF phase model (`model/vco_phase.va`), fitted at the corner to the transistor VCO's measured frequency and gain, and keeps the transistor refbuf, PFD, pump, filter and bias. It starts 0.3 rad behind at the PFD and runs 2 us.
+2. The whole transistor deck then runs with the reference placed so that, 100 ns in, fb lags it by the settled phase error plus 5 ps. The pump is enabled just before that edge, and the next ten reference periods must hold exactly 32 VCO cycles each, a phase error within 25 ps that moves less than 2 ps a period, and a correction of the right sign: the error's motion must shrink from the first period to the last, as it does only with a pump of the right sign, and the error must move with C1's voltage, as it does only with a negative VCO gain.
 
 `locked` is 1 only when both runs pass.
 
@@ -52,7 +52,7 @@ You need the machine's tools on the PATH: ngspice, OpenVAF, Tcl 8.6 with tcllib,
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the loop bench at tt (about 35 minutes on one core) and prints `locked` and the settling figures |
+| `make lock` | Runs the loop bench at tt (about 40 minutes on one core) and prints `locked` and the settling figures |
 | `make check` | Builds the phase model, runs the measurement tests and then `signoff run signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
 | `make test` | Runs the measurement tests alone |
 | `make plots` | Redraws the two plots from the last runs |
