@@ -2,6 +2,7 @@
 # Reference buffer, PFD, charge pump and loop filter at one corner
 
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib wave.tcl]
 
 set header [spice::header]
 set dir [spice::rundir]
@@ -331,34 +332,6 @@ puts [format "offset_045_ps = %.2f" [expr {$q045 * 1e-15 / ($u045 * 1e-6) * 1e12
 puts [format "offset_090_ps = %.2f" [expr {$q090 * 1e-15 / ($u090 * 1e-6) * 1e12}]]
 puts [format "offset_135_ps = %.2f" [expr {$q135 * 1e-15 / ($u135 * 1e-6) * 1e12}]]
 
-# Return the phase difference at which a straight line through the
-# (phase, drift) points crosses zero drift
-proc zero_drift {phases drifts} {
-    set count [llength $phases]
-    if {$count < 2 || $count != [llength $drifts]} {
-        error "zero_drift needs two or more phase and drift pairs"
-    }
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $phases y $drifts {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set spread [expr {$count * $sxx - $sx * $sx}]
-    if {$spread <= 0} {
-        error "zero_drift needs distinct phases"
-    }
-    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
-    if {$slope >= 0} {
-        error "C1 drift does not fall as fb lags (slope $slope)"
-    }
-    set intercept [expr {($sy - $slope * $sx) / $count}]
-    return [expr {-$intercept / $slope}]
-}
 
 # Measure the static offset in the loop's own setting
 # The reference comes through the buffer and fb through 50 ohm, the pump
@@ -424,7 +397,11 @@ for {set k 0} {$k < [llength $shifts]} {incr k} {
     lappend phases $phase
     lappend drifts $drift
 }
-puts [format "offset_loop_ps = %.2f" [zero_drift $phases $drifts]]
+lassign [wave::line_zero $phases $drifts] offset slope
+if {$slope >= 0} {
+    error "C1 drift does not fall as fb lags (slope $slope)"
+}
+puts [format "offset_loop_ps = %.2f" $offset]
 
 # Extract R1, C1 and C2 of the filter from its admittance
 puts "loop filter"

@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - With fb leading ref by 2 ns, up is low 400 ps after ref, so a sampler of up alone never flags the error and lock is asserted with fb early.
      - blocking
      - A second sampler takes dn after fb, and the OR of both is retimed to ref. The samplers wait 650 ps, not 400 ps, because the PFD's own clock-to-output delay is about 340 ps.
-     - ``benches/pump_check.tcl`` finds the smallest flagged error for each sign on the transistor PFD: 125 ps with ref leading and 150 ps with fb leading at tt, 195 and 205 ps at the slow corner, 80 and 105 ps at the fast corner (schematic). The lock detector that uses the flag is not built yet.
+     - ``benches/pump_check.tcl`` finds the smallest flagged error for each sign on the transistor PFD: 135 ps with ref leading and 105 ps with fb leading at tt, 190 and 145 ps at the slow corner, 90 and 70 ps at the fast corner (schematic). The thresholds spread further than the plan's 150 ps, which is not yet corrected. The lock detector that uses the flag is not built yet.
    * - C2
      - At power-up a gate latch can wake at 1 with its clock stopped high, so the first narrow pulses of the starting VCO pass, and ``gated`` is undefined.
      - risk

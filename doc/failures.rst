@@ -75,9 +75,17 @@ Pump source current sagged at 1.35 V
 ------------------------------------
 The standard PMOS switches had about 0.3 V of gate drive at the top of the window, and the source current fell by 6 %. They are low-threshold PMOS devices of 0.35 um length, the shortest that device allows.
 
+PFD switch drivers out of step
+------------------------------
+The dn gate signal ran one inverter stage behind dnb through an undersized inverter, so the pump's vtune and dump switches on the source side did not hand over together, and the pump sank net charge with ref and fb aligned. The loop settled with fb 34 ps behind ref (loop bench at tt, phase model with the transistor pump). Every switch gate is now driven through an equal inverter or pass-gate path, with the dn chain scaled for its gate load, and the offset at vtune 0.97 V is within 6 ps at every corner (pump_check bench, in the loop's own setting).
+
 Pump offset at the top of the window
 ------------------------------------
-The pump's static offset is -12 ps at vtune 0.9 V but -72 ps at 1.35 V (tt), -89 ps at the slow corner (pump_check bench). It moves with the load on the dn driver, so it comes from the timing of the switch edges. This is not fixed yet: the dn and dnb edges must overlap as up and upb do. The loop at tt locks at about 0.97 V, where the offset is small.
+With vtune held at 1.35 V the pump's offset is still -53 ps at tt and -94 ps at the slow corner (pump_check bench). The dump follower sits about 106 mV below vtune there, so the PMOS steered node jumps at each hand-over and its charge lands on vtune. This is not fixed yet. The loop at tt locks near 0.96 V, where the offset is small.
+
+Pump dead after enable
+----------------------
+The pump's PMOS cascode bias was taken from a node that itself needed that bias, so the pump carried almost no current for about 25 ns after en rose. The bias now comes from the iref diode.
 
 Phase-model start state in the operating point
 ----------------------------------------------
@@ -98,3 +106,11 @@ With the pump enabled from the start of a transistor run, the PFD took a state w
 Pump draws current while disabled
 ---------------------------------
 With en low and the PFD still switching (reference and fb both running), the pump drew about 3.3 uA from vtune, and C1 fell by about 0.08 mV/ns (transistor loop deck at tt, pump disabled for 90 ns). The sequencer disables the pump only with force high or with the reference lost, when vtune is held or the PFD stops switching, so the loop bench keeps the reference off while the pump is disabled. This is not fixed yet: the switches must be parked when en is low.
+
+Phase-model settling run started in the wrong PFD state
+-------------------------------------------------------
+The settling run enabled the pump from the start, and the PFD took a dn state in the operating point. The loop swung through several nanoseconds of phase error before it caught the reference, and was still 25 ps off after 2 us (loop bench at tt). The run now clears the PFD with an early reference pulse and enables the pump after the first reference and fb edges.
+
+Transistor loop settles 32 ps early
+-----------------------------------
+Started 30 ps late, the whole transistor loop corrects with the right sign but converges near -32 ps (ten reference cycles at tt), while the pump alone holds its offset within 6 ps in the same setting. The difference must come from the VCO and divider side, for example a current that the VCO's vtune input draws while running or the fb edge's shape at the PFD. This is not traced yet, and lock_typical stays pending.

@@ -7,6 +7,8 @@ source [file join $here .. benches lib wave.tcl]
 source [file join $here response.tcl]
 
 namespace eval loop {
+    # first reference edge, after a clearing pulse for the PFD's start state
+    variable ref_start 5e-9
     variable here $::here
     variable options [dict create \
         -variant behav \
@@ -51,7 +53,7 @@ proc loop::osdi {dir path} {
 proc loop::start_phase {settings} {
     dict with settings {}
     set pi [expr {acos(-1)}]
-    set ref_cross [expr {1e-9 + 100e-12}]
+    set ref_cross [expr {$loop::ref_start + 100e-12}]
     set target [expr {$ref_cross + ${-phase}/(2*$pi)/${-fref}}]
     set fvco [expr {${-f0} + ${-kvco}*${-offset} + ${-kvco2}*${-offset}*${-offset}}]
     set cycles [expr {-$fvco/${-ndiv}*$target}]
@@ -95,9 +97,9 @@ proc loop::blocks {settings root} {
 
     append text "\n* pump into the filter\n"
     if {[dict get $choice cp] eq "transistor"} {
-        append text "Xcp up upb dn dnb en force vmid iref trim0 trim1 trim2 vtune vdd 0 cp\n"
+        append text "Xcp up upb dn dnb pump_en force vmid iref trim0 trim1 trim2 vtune vdd 0 cp\n"
     } else {
-        append text "Xcp up upb dn dnb en force vmid iref trim0 trim1 trim2 vtune vdd 0 cp_behav\n"
+        append text "Xcp up upb dn dnb pump_en force vmid iref trim0 trim1 trim2 vtune vdd 0 cp_behav\n"
     }
     append text "Xlf vtune 0 lf\n"
 
@@ -121,6 +123,11 @@ proc loop::deck {dir settings} {
     set high [expr {$period/2 - 200e-12}]
     set start [expr {${-vmid} + ${-offset}}]
     set phase0 [loop::start_phase $settings]
+
+    # Enable the pump once the first reference and fb edges have set the PFD
+    # in step. The clearing pulse ahead of them takes the PFD out of any dn
+    # state that it found in the operating point.
+    set enable [expr {$loop::ref_start + $period / 2}]
 
     # Bound the step at fb edges only when every block is behavioural. With
     # transistors in the deck, the bound ends in "timestep too small" at the
@@ -150,13 +157,15 @@ Xinput vtune 0 vco_input
 * supply and static controls
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+Vpump pump_en 0 pwl(0 0 $enable 0 [expr {$enable + 100e-12}] {vdd})
 Vforce force 0 0
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 {vdd}
 
 * reference
-Vref ref_source 0 pulse(0 {vdd} 1n 200p 200p $high $period)
+Vref ref_source ref_clear pulse(0 {vdd} $loop::ref_start 200p 200p $high $period)
+Vclear ref_clear 0 pwl(0 0 1n 0 1.2n {vdd} 3.2n {vdd} 3.4n 0)
 [loop::blocks $settings $root]
 .ic v(vtune)=$start
 

@@ -373,5 +373,25 @@ test wave-1.21 {a table whose scale is not the one asked for must fail} -body {
     wave::read [Scratch ac2.txt "frequency gain_db\n1e4 0.1\n"] time
 } -returnCodes error -match glob -result {*not time*}
 
+test wave-8.1 {a line through known points crosses zero where expected} -body {
+    lassign [wave::line_zero {-40 0 40} {300 -100 -500}] zero slope
+    list [format %.3f $zero] [format %.3f $slope]
+} -result {-10.000 -10.000}
+
+test wave-8.2 {a rising line gives a positive slope} -body {
+    lassign [wave::line_zero {1 2 3} {-1 0 1}] zero slope
+    list [format %.3f $zero] [format %.3f $slope]
+} -result {2.000 1.000}
+
+test wave-8.3 {points in either order give the same zero} -body {
+    set a [lindex [wave::line_zero {-40 0 40} {300 -100 -500}] 0]
+    set b [lindex [wave::line_zero {40 0 -40} {-500 -100 300}] 0]
+    expr {abs($a - $b) < 1e-9}
+} -result 1
+
+test wave-8.4 {one point, unequal lists and equal x values must fail} -body {
+    list [catch {wave::line_zero {1} {2}}] [catch {wave::line_zero {1 2} {2}}] [catch {wave::line_zero {1 1} {2 3}}]
+} -result {1 1 1}
+
 file delete -force $scratch
 cleanupTests

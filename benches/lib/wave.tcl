@@ -357,3 +357,31 @@ proc wave::format {name value} {
     }
     return "$name = [::format %.6g $value]"
 }
+
+# Return where the least-squares line through (x, y) crosses zero, and its slope
+proc wave::line_zero {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "line_zero needs two or more equal-length points"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        error "line_zero needs distinct x values"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    if {$slope == 0} {
+        error "line_zero has a flat line"
+    }
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    return [list [expr {-$intercept / $slope}] $slope]
+}

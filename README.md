@@ -21,7 +21,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| lock_typical | locked | RESULT_LOCKED | bench `loop` at tt: settling on the phase-model oscillator with transistor refbuf, PFD, pump, filter and bias, then ten reference cycles on all transistors (see below) |
+| lock_typical | locked | not met: 32 VCO cycles in every period and a correction of the right sign, but the phase error ends at -30.3 ps against 25 ps | bench `loop` at tt, ten reference cycles on all transistors (see below) |
 | vco_low | at most 3.15 GHz | 3.029 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.187 GHz) |
 | vco_high | at least 3.25 GHz | 3.356 GHz at tt | bench `vco`, schematic; not met at the slow corner (3.190 GHz) |
 | vco_ceiling | at most 3.47 GHz | 3.356 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.530 GHz) |
@@ -38,7 +38,21 @@ The loop bench starts from the band, tail code (the comparator's trip in that ba
 
 `locked` is 1 only when both runs pass.
 
-RESULT_LOOP_TABLE
+The loop bench's figures at tt (schematic, run of `signoff run` on this tree) are:
+
+| Figure | Value |
+|---|---|
+| Preset band, tail code, vtune | 4, 7, 0.960 V |
+| VCO gain at the preset | -136.7 MHz/V |
+| Open-loop frequency after 100 ns | 3.19979 GHz |
+| vtune after correction | 0.9586 V |
+| CPU time of the whole deck | 3.7 s per ns, so about 123 minutes for 2 us |
+| Transistor cycles: VCO cycles per reference period | 32 in each of the ten |
+| Transistor cycles: phase error, first and last | +29.6 ps, -30.3 ps |
+| Transistor cycles: largest move in a period | 9.5 ps, falling to 1.1 ps in the last period |
+| Transistor cycles: CPU time | 710 s |
+
+The transistor loop converges on a phase error near -32 ps (fb early), which is outside the 25 ps lock window, so `locked` is 0 and lock_typical stays in `signoff/pending`. The pump alone, measured in the loop's own setting with the VCO's input network, holds its offset within 6 ps (pump_check bench), so the rest comes from the VCO and divider side of the transistor deck and is not yet traced.
 
 The plots are made by `doc/plots.py` from the last runs at tt (`make plots` after `make lock` and the vco bench).
 
