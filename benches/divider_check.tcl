@@ -28,7 +28,7 @@ proc divider::deck {header netlist freq stop} {
         append text "Vdd_$name vdd_$name 0 {vdd}\n"
     }
     append text "Ven en 0 {vdd}\n"
-    append text "Ibias vdd_ref ibias 100u\n\n"
+    append text "Xbias vdd_ref vbp ibias iref vmid vvar vth vdd_ref 0 bias\n\n"
 
     append text "* tank-like clock through 100 ohm a side\n"
     append text "Vckp srcp 0 SIN(0.7 0.7 $freq 0 0 0)\n"

@@ -43,8 +43,8 @@ Cwd@ dn@ 0 10f
 Cwdb@ dnb@ 0 10f
 Cwp@ pe@ 0 10f
 Cin@ pe@ 0 2f
-Iref@ vddc iref@ 40u
-Xcp@ up@ upb@ dn@ dnb@ en 0 vmid iref@ 0 0 vddc @vt vddc 0 cp
+Xbias@ en vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddc 0 bias
+Xcp@ up@ upb@ dn@ dnb@ en 0 vmid@ iref@ 0 0 vddc @vt vddc 0 cp
 Xlf@ @vt 0 lf
 }]
 }
@@ -53,7 +53,6 @@ set supplies {
 Vddp vddp 0 {vdd}
 Vddc vddc 0 {vdd}
 Ven en 0 {vdd}
-Vmid vmid 0 {vdd/2}
 }
 
 # Check the reference buffer into the PFD and the logic clock pin
@@ -218,14 +217,13 @@ puts "pe_lag_ps = [lindex $high 1]"
 puts "pump currents"
 set values [simulate pump_dc "
 Vddc vddc 0 {vdd}
-Iref vddc iref 40u
+Xbias en vbp ibias iref vmid vvar vth vddc 0 bias
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Ven en 0 {vdd}
 Vforce force 0 0
-Vmid vmid 0 {vdd/2}
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 {vdd}
@@ -271,7 +269,6 @@ print icp_trim7_ua
 alter vup dc=\$on
 alter vupb dc=0
 alter ven dc=0
-alter iref dc=0
 dc vvt 0.35 1.45 0.05
 let leak_na = vecmax(abs(dc3.i(vvt)))*1e9
 let cp_off_ua = abs(dc3.i(vddc)\[0\])*1e6

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - With 400 uA and 12 kohm the bandwidth is 3.06 MHz at 100 MHz/V but 5.5 MHz at 150 MHz/V with Icp R1 at +15 %, above 4.5 MHz.
      - blocking
      - Icp of 320 uA centred on 122 MHz/V, C2 counts the vtune parasitics, pump trim indexed by band, pump reference a V/R with R1's resistor type.
-     - Filter and pump values are in ``lf`` and ``cp``, and the transistor loop locks at tt (bench ``loop``). The bandwidth and peaking rows need the model bench, which is not built yet.
+     - Filter and pump values are in ``lf`` and ``cp``. A phase-domain AC run of the real filter with 320 uA and -122 MHz/V gives 2.94 MHz and 0.87 dB (``model/loop_behav.tcl`` at tt, model). The bandwidth and peaking rows need the fitted model bench, which is not built yet.
    * - R2
      - Varactor gates on the tank with S/D on vtune cannot invert below about 0.7 V of vtune, so Kvco is near zero in the lower half of the window.
      - blocking
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - Kvco is negative but up sourced into vtune, so a 0.3 rad lag rails vtune.
      - blocking
      - Up makes the pump sink.
-     - Bench ``loop``: the transistor loop starts 0.3 rad behind and locks at tt.
+     - Bench ``loop``: the settling run on the phase model starts 0.3 rad behind, and the ten transistor cycles at tt correct with the right sign. The transistor loop settles 32 ps early, so lock_typical is still pending.
    * - R4
      - A two-flop synchroniser on fb samples a same-frequency reference at a fixed phase and sees no edge, so LOR fires in lock.
      - blocking

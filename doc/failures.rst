@@ -114,3 +114,7 @@ The settling run enabled the pump from the start, and the PFD took a dn state in
 Transistor loop settles 32 ps early
 -----------------------------------
 Started 30 ps late, the whole transistor loop corrects with the right sign but converges near -32 ps (ten reference cycles at tt), while the pump alone holds its offset within 6 ps in the same setting. The difference must come from the VCO and divider side, for example a current that the VCO's vtune input draws while running or the fb edge's shape at the PFD. This is not traced yet, and lock_typical stays pending.
+
+Repeated time point in a waveform
+---------------------------------
+ngspice wrote one time point twice at a reference breakpoint in the settling run, and the waveform reader refused the file, so the loop bench stopped at tt. The reader now refuses only a step back in time, and a crossing across a repeated point is taken at that point.

@@ -131,9 +131,14 @@ test wave-1.7 {fails on a truncated row} -body {
     wave::read [file join $cases wave_truncated.txt]
 } -returnCodes error -match glob -result {*line 4 has 2 fields, not 3*}
 
-test wave-1.8 {fails when time does not increase} -body {
-    wave::read [Scratch repeat.txt " time v(a)\n 0 1\n 1e-10 1\n 1e-10 2\n"]
-} -returnCodes error -match glob -result {*line 4: time 1e-10 does not increase*}
+test wave-1.8 {fails when time goes back} -body {
+    wave::read [Scratch back.txt " time v(a)\n 0 1\n 2e-10 1\n 1e-10 2\n"]
+} -returnCodes error -match glob -result {*line 4: time 1e-10 goes back*}
+
+test wave-1.8b {a repeated breakpoint time is kept and a crossing there is found} -body {
+    set data [wave::read [Scratch repeat.txt " time v(a)\n 0 0\n 1e-10 0\n 1e-10 1\n 2e-10 1\n"]]
+    wave::crossings [wave::column $data time] [wave::column $data v(a)] 0.5 rise
+} -result 1e-10
 
 test wave-1.9 {refuses an octal-looking field} -body {
     wave::read [Scratch octal.txt " time v(a)\n 0 1\n 1e-10 017\n"]

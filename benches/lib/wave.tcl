@@ -63,8 +63,10 @@ proc wave::read {path {scale time}} {
             error "waveform $path line $lineNumber is unreadable"
         }
         set time [lindex $line 0]
-        if {$previous ne "" && $time <= $previous} {
-            error "waveform $path line $lineNumber: $scale $time does not increase"
+        # ngspice repeats a time point at some breakpoints, so only a step
+        # back in time is refused.
+        if {$previous ne "" && $time < $previous} {
+            error "waveform $path line $lineNumber: $scale $time goes back"
         }
         set previous $time
         set index 0

@@ -22,14 +22,14 @@ Every figure below is from a schematic simulation (transistors with junction are
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | lock_typical | locked | not met: 32 VCO cycles in every period and a correction of the right sign, but the phase error ends at -30.3 ps against 25 ps | bench `loop` at tt, ten reference cycles on all transistors (see below) |
-| vco_low | at most 3.15 GHz | 3.029 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.187 GHz) |
-| vco_high | at least 3.25 GHz | 3.356 GHz at tt | bench `vco`, schematic; not met at the slow corner (3.190 GHz) |
-| vco_ceiling | at most 3.47 GHz | 3.356 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.530 GHz) |
-| band_overlap | at least 30 % | 66.4 % at tt | bench `vco`, schematic |
-| trim_border | at most 1 step | 1 step at tt | bench `vco`, schematic |
+| vco_low | at most 3.15 GHz | 3.030 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.189 GHz) |
+| vco_high | at least 3.25 GHz | 3.360 GHz at tt | bench `vco`, schematic; not met at the slow corner (3.193 GHz) |
+| vco_ceiling | at most 3.47 GHz | 3.360 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.536 GHz) |
+| band_overlap | at least 30 % | 66.9 % at tt, 61.3 % slow, 71.3 % fast | bench `vco`, schematic; met at every corner |
+| trim_border | at most 1 step | 1 step at tt and fast | bench `vco`, schematic; not met at the slow corner (4 steps) |
 | Kvco at 0.45 / 1.35 V | -100 to -150 MHz/V (plan) | -36 to -49 / -45 to -65 MHz/V over the bands at tt | bench `vco`, schematic; not met |
 
-The slow and fast figures of the VCO rows come from single runs of the vco bench made while the blocks were designed, before the last VCO changes, and `signoff run` repeats them at every corner.
+The VCO figures come from one `signoff run` of this tree, which runs the vco bench at the typical, slow and fast corners.
 
 The loop bench starts from the band, tail code (the comparator's trip in that band) and vtune that the VCO's own sweep gives at the corner. A 100 ns open-loop run of the whole transistor deck then measures the VCO's frequency once its start-up has died away, and vtune is corrected with the measured gain. One nanosecond of the whole deck costs about 3 CPU seconds, so a 2 us transistor settling run would take about 100 minutes a corner. The bench therefore settles on two runs, as the specification allows when the whole run would exceed 30 minutes:
 
@@ -38,7 +38,7 @@ The loop bench starts from the band, tail code (the comparator's trip in that ba
 
 `locked` is 1 only when both runs pass.
 
-The loop bench's figures at tt (schematic, run of `signoff run` on this tree) are:
+The loop bench's figures at tt are below (schematic). The preset, open-loop and transistor-cycle figures come from a `signoff run` whose settling run still started the PFD in the wrong state, so its cycles started 30 ps late. The settling figures come from a run of `model/loop_behav.tcl` with the same fitted values after that start was corrected.
 
 | Figure | Value |
 |---|---|
@@ -47,18 +47,21 @@ The loop bench's figures at tt (schematic, run of `signoff run` on this tree) ar
 | Open-loop frequency after 100 ns | 3.19979 GHz |
 | vtune after correction | 0.9586 V |
 | CPU time of the whole deck | 3.7 s per ns, so about 123 minutes for 2 us |
+| Settling run: phase error at the start and at 2 us | 476 ps, 9.7 ps |
+| Settling run: time to stay within 25 ps | 275 ns |
+| Settling run: closed-loop bandwidth and peaking (AC, real filter, 320 uA, -136.7 MHz/V) | 3.07 MHz, 0.75 dB |
 | Transistor cycles: VCO cycles per reference period | 32 in each of the ten |
 | Transistor cycles: phase error, first and last | +29.6 ps, -30.3 ps |
-| Transistor cycles: largest move in a period | 9.5 ps, falling to 1.1 ps in the last period |
-| Transistor cycles: CPU time | 710 s |
+| Transistor cycles: move in the first and last period | -7.1 ps, -1.1 ps |
+| Transistor cycles: correction of the right sign | 1 |
+| locked | 0 |
 
 The transistor loop converges on a phase error near -32 ps (fb early), which is outside the 25 ps lock window, so `locked` is 0 and lock_typical stays in `signoff/pending`. The pump alone, measured in the loop's own setting with the VCO's input network, holds its offset within 6 ps (pump_check bench), so the rest comes from the VCO and divider side of the transistor deck and is not yet traced.
 
-The plots are made by `doc/plots.py` from the last runs at tt (`make plots` after `make lock` and the vco bench).
+The tuning plot is made by `doc/plots.py` from the last vco run at tt (`make plots`). The same script draws the lock transient from the loop bench's phase-error files once a loop run at tt has finished, and that plot is not committed yet.
 
 ![VCO tuning curves at tt](doc/tuning.png)
 
-![Lock transient at tt](doc/lock.png)
 
 ## Running
 
