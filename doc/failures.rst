@@ -77,7 +77,7 @@ The standard PMOS switches had about 0.3 V of gate drive at the top of the windo
 
 PFD switch drivers out of step
 ------------------------------
-The dn gate signal ran one inverter stage behind dnb through an undersized inverter, so the pump's vtune and dump switches on the source side did not hand over together, and the pump sank net charge with ref and fb aligned. The loop settled with fb 34 ps behind ref (loop bench at tt, phase model with the transistor pump). Every switch gate is now driven through an equal inverter or pass-gate path, with the dn chain scaled for its gate load, and the offset at vtune 0.97 V is within 6 ps at every corner (pump_check bench, in the loop's own setting).
+The dn gate signal ran one inverter stage behind dnb through an undersized inverter, so the pump's vtune and dump switches on the source side did not hand over together, and the pump sank net charge with ref and fb aligned: -12 ps of offset at vtune 0.9 V with vtune held (pump_check bench at tt). Every switch gate is now driven through an equal inverter or pass-gate path, with the dn chain scaled for its gate load. The held offset at 0.9 V is now -4.5 ps, and the offset in the loop's own setting at vtune 0.97 V is -2.1 ps (pump_check bench at tt, pump fed from the bias block). At the slow and fast corners it was +2.1 and -5.5 ps in an earlier version of the bench that fed the pump from a 40 uA bench source. The 34 ps that the first loop run showed was later traced to the settling run's PFD start state, described below.
 
 Pump offset at the top of the window
 ------------------------------------
@@ -113,7 +113,7 @@ The settling run enabled the pump from the start, and the PFD took a dn state in
 
 Transistor loop settles 32 ps early
 -----------------------------------
-Started 30 ps late, the whole transistor loop corrects with the right sign but converges near -32 ps (ten reference cycles at tt), while the pump alone holds its offset within 6 ps in the same setting. The difference must come from the VCO and divider side, for example a current that the VCO's vtune input draws while running or the fb edge's shape at the PFD. This is not traced yet, and lock_typical stays pending.
+Started 30 ps late, the whole transistor loop corrects with the right sign but converges near -32 ps (ten reference cycles at tt), while the pump alone holds -2.1 ps in the same setting (pump_check bench at tt). The difference must come from the VCO and divider side, for example a current that the VCO's vtune input draws while running or the fb edge's shape at the PFD. This is not traced yet, and lock_typical stays pending.
 
 Repeated time point in a waveform
 ---------------------------------

@@ -56,7 +56,7 @@ The loop bench's figures at tt are below (schematic). The preset, open-loop and 
 | Transistor cycles: correction of the right sign | 1 |
 | locked | 0 |
 
-The transistor loop converges on a phase error near -32 ps (fb early), which is outside the 25 ps lock window, so `locked` is 0 and lock_typical stays in `signoff/pending`. The pump alone, measured in the loop's own setting with the VCO's input network, holds its offset within 6 ps (pump_check bench), so the rest comes from the VCO and divider side of the transistor deck and is not yet traced.
+The transistor loop converges on a phase error near -32 ps (fb early), which is outside the 25 ps lock window, so `locked` is 0 and lock_typical stays in `signoff/pending`. The pump alone, measured in the loop's own setting with the VCO's input network, holds -2.1 ps at tt (pump_check bench), so the rest comes from the VCO and divider side of the transistor deck and is not yet traced.
 
 The tuning plot is made by `doc/plots.py` from the last vco run at tt (`make plots`). The same script draws the lock transient from the loop bench's phase-error files once a loop run at tt has finished, and that plot is not committed yet.
 
