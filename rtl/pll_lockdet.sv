@@ -4,7 +4,7 @@
 
 module pll_lockdet #(
     parameter int WINDOW   = 16,
-    parameter int CLEAN    = 64,
+    parameter int CLEAN    = 128,
     parameter int PE_LIMIT = 4
 ) (
     input  logic       clk,

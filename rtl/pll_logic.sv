@@ -117,6 +117,7 @@ module pll_logic (
       .gated_s     (gated_s),
       .amp_ok_s    (amp_ok_s),
       .lor_s       (lor_s),
+      .lor         (lor),
       .count       (count),
       .lock_found  (lock_found),
       .lol_event   (lol_event),

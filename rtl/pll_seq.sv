@@ -18,6 +18,7 @@ module pll_seq #(
     input  logic       gated_s,
     input  logic       amp_ok_s,
     input  logic       lor_s,
+    input  logic       lor,
     input  logic [9:0] count,
     input  logic       lock_found,
     input  logic       lol_event,
@@ -94,7 +95,9 @@ module pll_seq #(
 
   // events that close the gates and leave the step
   assign active = state != OFF && state != HOLD;
-  assign leave = active && (!start || lor_s || (state == LOCKED && lol_event) ||
+  // A returning reference shows LOR on the pin before lor_s, and its first
+  // windows and phase errors are not a loss of lock.
+  assign leave = active && (!start || lor_s || (state == LOCKED && lol_event && !lor) ||
                  (state != BIAS && (override != override_last ||
                                     (override && (tail_pending || band_pending)))));
 
@@ -145,7 +148,7 @@ module pll_seq #(
         lock_q     <= 1'b0;
         amp_en     <= 1'b0;
         resume_off <= !start;
-        if (state == LOCKED && lol_event && start && !lor_s) lol_q <= 1'b1;
+        if (state == LOCKED && lol_event && start && !lor_s && !lor) lol_q <= 1'b1;
         state <= HOLD;
         timer <= '0;
       end else begin

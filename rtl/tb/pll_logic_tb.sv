@@ -1,0 +1,542 @@
+// Self-checking testbench of the logic
+
+`timescale 1ns / 1fs
+
+module pll_logic_tb;
+
+  localparam logic [2:0] OFF     = 3'd0;
+  localparam logic [2:0] BIAS    = 3'd1;
+  localparam logic [2:0] TRIM    = 3'd2;
+  localparam logic [2:0] SEARCH  = 3'd3;
+  localparam logic [2:0] RETRIM  = 3'd4;
+  localparam logic [2:0] ACQUIRE = 3'd5;
+  localparam logic [2:0] LOCKED  = 3'd6;
+  localparam logic [2:0] HOLD    = 3'd7;
+
+  localparam logic [2:0] CTRL   = 3'd0;
+  localparam logic [2:0] STATUS = 3'd1;
+  localparam logic [2:0] TAIL   = 3'd2;
+  localparam logic [2:0] BAND   = 3'd3;
+
+  logic       ref_clk;
+  logic       rst_n;
+  logic [2:0] addr;
+  logic [7:0] wdata;
+  logic       we;
+  logic       fb;
+  logic       pe_wide;
+  logic       amp_ok;
+  logic       gated;
+  logic       bias_en;
+  logic       amp_en;
+  logic [3:0] tail;
+  logic [2:0] band;
+  logic [2:0] trim;
+  logic       force_mid;
+  logic       pump_en;
+  logic       out_en;
+  logic       lock;
+  logic       lol;
+  logic       lor;
+  logic [7:0] rdata;
+
+  pll_logic dut (
+      .ref_clk(ref_clk),
+      .fb     (fb),
+      .rst_n  (rst_n),
+      .pe_wide(pe_wide),
+      .amp_ok (amp_ok),
+      .gated  (gated),
+      .addr   (addr),
+      .wdata  (wdata),
+      .we     (we),
+      .bias_en(bias_en),
+      .amp_en (amp_en),
+      .tail   (tail),
+      .band   (band),
+      .trim   (trim),
+      .\force (force_mid),
+      .pump_en(pump_en),
+      .out_en (out_en),
+      .lock   (lock),
+      .lol    (lol),
+      .lor    (lor),
+      .rdata  (rdata)
+  );
+
+  pll_analog analog (
+      .ref_clk  (ref_clk),
+      .bias_en  (bias_en),
+      .amp_en   (amp_en),
+      .tail     (tail),
+      .band     (band),
+      .trim     (trim),
+      .force_mid(force_mid),
+      .pump_en  (pump_en),
+      .out_en   (out_en),
+      .fb       (fb),
+      .pe_wide  (pe_wide),
+      .amp_ok   (amp_ok),
+      .gated    (gated)
+  );
+
+  string case_name;
+  int    failed;
+  int    checks;
+  int    control_violations;
+  int    ungate_violations;
+  int    relock_violations;
+  real   ref_half;
+  real   last_ref_edge;
+  real   lock_time;
+  real   lock_error_ps;
+  bit    ref_run;
+  bit    ref_stop_high;
+  bit    monitor_on;
+
+  // reference with stops at either level
+  initial begin
+    ref_clk       = 1'b0;
+    ref_run       = 1'b0;
+    ref_stop_high = 1'b0;
+    ref_half      = 5.0;
+    last_ref_edge = 0.0;
+  end
+
+  always begin
+    wait (ref_run);
+    ref_clk       = 1'b1;
+    last_ref_edge = $realtime;
+    #(ref_half);
+    if (!ref_run && ref_stop_high) wait (ref_run);
+    ref_clk = 1'b0;
+    #(ref_half);
+  end
+
+  // check helpers
+  function automatic void check(input string name, input bit ok);
+    checks++;
+    if (ok) begin
+      $display("  check %s: ok", name);
+    end else begin
+      failed++;
+      $display("  check %s: FAIL at %0.1f ns", name, $realtime);
+    end
+  endfunction
+
+  // Codes, force and bias may move only while every output is gated.
+  logic [3:0] tail_seen;
+  logic [2:0] band_seen;
+  logic       force_seen;
+  logic       bias_seen;
+
+  always @(tail or band or force_mid or bias_en) begin
+    if (monitor_on && (tail !== tail_seen || band !== band_seen ||
+                       force_mid !== force_seen || bias_en !== bias_seen) &&
+        !(gated === 1'b1 && out_en === 1'b0)) begin
+      control_violations++;
+      $display("  control change while ungated at %0.1f ns", $realtime);
+    end
+    tail_seen  = tail;
+    band_seen  = band;
+    force_seen = force_mid;
+    bias_seen  = bias_en;
+  end
+
+  // outputs only with lock, and lock only from a fresh detection
+  logic [2:0] state_before;
+  logic       lock_before;
+
+  always @(posedge ref_clk) begin
+    #2.0;
+    if (monitor_on && out_en === 1'b1 && lock !== 1'b1) begin
+      ungate_violations++;
+      $display("  out_en without lock at %0.1f ns", $realtime);
+    end
+    if (monitor_on && lock === 1'b1 && lock_before !== 1'b1 && state_before !== ACQUIRE) begin
+      relock_violations++;
+      $display("  lock rose from state %0d at %0.1f ns", state_before, $realtime);
+    end
+    state_before = dut.state;
+    lock_before  = lock;
+  end
+
+  always @(posedge lock) begin
+    lock_time     = $realtime;
+    lock_error_ps = analog.last_error_ps;
+  end
+
+  // register port, driven between reference edges
+  task automatic write_reg(input logic [2:0] address, input logic [7:0] data);
+    @(negedge ref_clk);
+    addr  = address;
+    wdata = data;
+    we    = 1'b1;
+    @(negedge ref_clk);
+    we   = 1'b0;
+    addr = STATUS;
+  endtask
+
+  task automatic read_reg(input logic [2:0] address, output logic [7:0] data);
+    @(negedge ref_clk);
+    addr = address;
+    #1.0;
+    data = rdata;
+    addr = STATUS;
+  endtask
+
+  function automatic logic [2:0] state_now();
+    return dut.state;
+  endfunction
+
+  task automatic wait_state(input logic [2:0] target, input real limit_us, output bit reached);
+    real deadline;
+    deadline = $realtime + limit_us * 1.0e3;
+    reached  = 1'b0;
+    while ($realtime < deadline && !reached) begin
+      #1.0;
+      if (state_now() == target) reached = 1'b1;
+    end
+  endtask
+
+  task automatic wait_leave_hold(input real limit_us);
+    real deadline;
+    deadline = $realtime + limit_us * 1.0e3;
+    while ($realtime < deadline && (lor !== 1'b0 || state_now() == HOLD)) #1.0;
+  endtask
+
+  task automatic wait_lor_clear(input real limit_us);
+    real deadline;
+    deadline = $realtime + limit_us * 1.0e3;
+    while ($realtime < deadline && lor !== 1'b0) #1.0;
+  endtask
+
+  task automatic wait_gated(input real limit_ns);
+    real deadline;
+    deadline = $realtime + limit_ns;
+    while ($realtime < deadline && gated !== 1'b1) #0.1;
+  endtask
+
+  task automatic wait_lock(input real limit_us, output bit reached);
+    real deadline;
+    deadline = $realtime + limit_us * 1.0e3;
+    reached  = 1'b0;
+    while ($realtime < deadline && !reached) begin
+      #1.0;
+      if (lock === 1'b1) reached = 1'b1;
+    end
+  endtask
+
+  task automatic power_up(input real ref_mhz);
+    ref_half   = 500.0 / ref_mhz;
+    rst_n      = 1'b0;
+    we         = 1'b0;
+    addr       = STATUS;
+    wdata      = 8'h00;
+    monitor_on = 1'b0;
+    #1.0;
+    monitor_on = 1'b1;
+    ref_run    = 1'b1;
+    #200.0;
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+  endtask
+
+  // cold start to lock at one reference frequency
+  task automatic cold_start(input real ref_mhz);
+    bit   reached;
+    real  release_time;
+    logic [7:0] status;
+    power_up(ref_mhz);
+    release_time = $realtime;
+    wait_lock(30.0, reached);
+    check("lock within 30 us", reached);
+    if (reached) $display("  lock after %0.2f us, phase error %0.1f ps at lock",
+                          (lock_time - release_time) / 1.0e3, lock_error_ps);
+    check("phase error under 25 ps at lock", reached && lock_error_ps < 25.0 && lock_error_ps > -25.0);
+    #500.0;
+    check("outputs ungated after lock", out_en === 1'b1 && gated === 1'b0);
+    read_reg(STATUS, status);
+    check("status reads lock, no error", status[7] == 1'b1 && status[1:0] == 2'd0 && status[4:2] == LOCKED);
+    check("no lol and no lor", lol === 1'b0 && lor === 1'b0);
+    #3000.0;
+    check("lock holds for 3 us", lock === 1'b1 && out_en === 1'b1);
+  endtask
+
+  task automatic lock_first(input real ref_mhz, output bit reached);
+    power_up(ref_mhz);
+    wait_lock(30.0, reached);
+    check("locked before the event", reached);
+    #1000.0;
+  endtask
+
+  // reference stopped in lock at one level
+  task automatic stop_in_lock(input bit high);
+    bit  reached;
+    real stop_edge;
+    real vc1_before;
+    real lor_time;
+    real gated_time;
+    logic [2:0] resumed;
+    lock_first(100.0, reached);
+    if (!reached) return;
+    ref_stop_high = high;
+    @(posedge ref_clk);
+    #0.5;
+    ref_run    = 1'b0;
+    stop_edge  = last_ref_edge;
+    vc1_before = analog.vc1;
+    fork
+      begin
+        @(posedge lor);
+        lor_time = $realtime;
+      end
+      begin
+        #500.0;
+        lor_time = 1.0e9;
+      end
+    join_any
+    disable fork;
+    wait_gated(stop_edge + 500.0 - $realtime);
+    gated_time = $realtime;
+    $display("  LOR after %0.2f periods, gated after %0.2f periods",
+             (lor_time - stop_edge) / (2.0 * ref_half), (gated_time - stop_edge) / (2.0 * ref_half));
+    check("LOR within 8 periods", lor_time - stop_edge <= 16.0 * ref_half);
+    check("gated within 8 periods", gated === 1'b1 && gated_time - stop_edge <= 16.0 * ref_half);
+    check("lock low", lock === 1'b0);
+    check("pump parked", pump_en === 1'b0);
+    #2000.0;
+    check("vtune held within 5 mV", analog.vc1 - vc1_before < 0.005 && vc1_before - analog.vc1 < 0.005);
+    check("LOR still set", lor === 1'b1 && lock === 1'b0 && gated === 1'b1);
+
+    // reference returns
+    ref_run = 1'b1;
+    wait_lor_clear(3.0);
+    check("LOR clears", lor === 1'b0);
+    check("lock low after LOR clears", lock === 1'b0);
+    wait_leave_hold(1.0);
+    resumed = state_now();
+    check("restarts at band search", resumed == SEARCH);
+    wait_lock(30.0, reached);
+    check("locks again", reached);
+  endtask
+
+  // fb stepped in lock
+  task automatic fb_step(input real step_ns);
+    bit reached;
+    logic [7:0] status;
+    lock_first(100.0, reached);
+    if (!reached) return;
+    @(posedge ref_clk);
+    #3.0;
+    analog.kick_ns = analog.kick_ns + step_ns;
+    #500.0;
+    check("LOL raised", lol === 1'b1);
+    check("outputs gated", out_en === 1'b0 && gated === 1'b1 && lock === 1'b0);
+    check("no LOR", lor === 1'b0);
+    wait_lock(30.0, reached);
+    check("locks again", reached);
+    read_reg(STATUS, status);
+    check("LOL sticky after relock", status[6] == 1'b1 && lol === 1'b1);
+    write_reg(STATUS, 8'h40);
+    #20.0;
+    check("LOL cleared by writing one", lol === 1'b0 && lock === 1'b1);
+  endtask
+
+  // fb seen by the logic swept through a whole period
+  task automatic fb_sweep();
+    bit reached;
+    bit lost;
+    lock_first(100.0, reached);
+    if (!reached) return;
+    lost = 1'b0;
+    for (int step = 0; step <= 1000; step++) begin
+      analog.fb_delay = step * 0.01;
+      @(posedge ref_clk);
+      if (lor !== 1'b0 || lol !== 1'b0 || lock !== 1'b1 || out_en !== 1'b1) lost = 1'b1;
+    end
+    check("no LOR, no LOL, lock held through the sweep", !lost);
+  endtask
+
+  // reference lost in the first tail trim
+  task automatic loss_in_trim();
+    bit reached;
+    logic [2:0] resumed;
+    power_up(100.0);
+    wait_state(TRIM, 5.0, reached);
+    check("tail trim reached", reached);
+    if (!reached) return;
+    while (tail != 4'd3 && state_now() == TRIM) #1.0;
+    ref_stop_high = 1'b0;
+    @(posedge ref_clk);
+    #0.5;
+    ref_run = 1'b0;
+    #1000.0;
+    check("LOR set in trim", lor === 1'b1);
+    ref_run = 1'b1;
+    wait_lor_clear(3.0);
+    wait_leave_hold(1.0);
+    resumed = state_now();
+    check("restarts at tail trim", resumed == TRIM && tail == 4'd0);
+    wait_lock(30.0, reached);
+    check("locks after the restart", reached);
+  endtask
+
+  // no reference at reset release
+  task automatic absent_at_reset();
+    bit reached;
+    ref_half   = 5.0;
+    rst_n      = 1'b0;
+    we         = 1'b0;
+    addr       = STATUS;
+    wdata      = 8'h00;
+    monitor_on = 1'b1;
+    #200.0;
+    rst_n = 1'b1;
+    #2000.0;
+    check("LOR set with no reference", lor === 1'b1);
+    check("sequence waits", bias_en === 1'b0 && out_en === 1'b0 && lock === 1'b0);
+    ref_run = 1'b1;
+    #100.0;
+    check("LOR still set 10 periods after the reference starts", lor === 1'b1);
+    #200.0;
+    check("LOR cleared", lor === 1'b0);
+    wait_lock(30.0, reached);
+    check("locks once the reference runs", reached);
+  endtask
+
+  // band search that must fail
+  task automatic band_range();
+    logic [7:0] status;
+    bit reached;
+    power_up(110.0);
+    wait_lock(30.0, reached);
+    read_reg(STATUS, status);
+    $display("  status %08b, band %0d", status, band);
+    check("error BAND_RANGE", status[1:0] == 2'd2);
+    check("lock low and outputs gated", !reached && lock === 1'b0 && out_en === 1'b0 && gated === 1'b1);
+  endtask
+
+  task automatic tail_range();
+    logic [7:0] status;
+    bit reached;
+    analog.border_base = 99;
+    power_up(100.0);
+    wait_lock(30.0, reached);
+    read_reg(STATUS, status);
+    $display("  status %08b, tail %0d", status, tail);
+    check("error TAIL_RANGE", status[1:0] == 2'd1);
+    check("lock low and outputs gated", !reached && lock === 1'b0 && out_en === 1'b0 && gated === 1'b1);
+  endtask
+
+  // static phase error of either sign
+  task automatic wide_error(input real leak_amps);
+    bit reached;
+    bit flagged;
+    analog.leak = leak_amps;
+    power_up(100.0);
+    wait_state(ACQUIRE, 30.0, reached);
+    check("loop closed", reached);
+    flagged = 1'b0;
+    wait_lock(20.0, reached);
+    $display("  phase error %0.1f ps", analog.last_error_ps);
+    check("phase error above the flag", analog.last_error_ps > 150.0 || analog.last_error_ps < -150.0);
+    check("lock blocked", !reached && lock === 1'b0 && out_en === 1'b0);
+  endtask
+
+  // reset pulse at every step
+  task automatic reset_each_step();
+    bit reached;
+    logic [2:0] steps[6];
+    steps = '{BIAS, TRIM, SEARCH, RETRIM, ACQUIRE, LOCKED};
+    power_up(100.0);
+    foreach (steps[i]) begin
+      wait_state(steps[i], 30.0, reached);
+      check($sformatf("state %0d reached", steps[i]), reached);
+      if (!reached) return;
+      #300.0;
+      @(negedge ref_clk);
+      rst_n = 1'b0;
+      #40.0;
+      check($sformatf("out_en low in reset at state %0d", steps[i]), out_en === 1'b0 && lock === 1'b0);
+      #60.0;
+      rst_n = 1'b1;
+      #100.0;
+      check($sformatf("codes at reset values after state %0d", steps[i]),
+            bias_en === 1'b0 && tail === 4'd0 && band === 3'd4 && force_mid === 1'b1);
+    end
+    wait_lock(30.0, reached);
+    check("locks after the last reset", reached);
+  endtask
+
+  // BAND write with override at every step
+  task automatic band_write_each_step();
+    bit reached;
+    logic [2:0] steps[6];
+    logic [2:0] chosen;
+    steps = '{BIAS, TRIM, SEARCH, RETRIM, ACQUIRE, LOCKED};
+    power_up(100.0);
+    wait_lock(30.0, reached);
+    chosen = band;
+    check("first lock", reached);
+    write_reg(CTRL, 8'h01);
+    write_reg(CTRL, 8'h00);
+    foreach (steps[i]) begin
+      if (steps[i] == BIAS) write_reg(CTRL, 8'h01);
+      wait_state(steps[i], 30.0, reached);
+      check($sformatf("state %0d reached", steps[i]), reached);
+      if (!reached) return;
+      #100.0;
+      write_reg(CTRL, 8'h03);
+      write_reg(BAND, {5'b0, chosen});
+      wait_lock(30.0, reached);
+      check($sformatf("locks in the written band after state %0d", steps[i]), reached && band == chosen);
+      write_reg(CTRL, 8'h01);
+    end
+  endtask
+
+  // a case that runs past its time is a failed case
+  initial begin
+    #200000.0;
+    $display("verdict %s fail (time-out at 200 us)", case_name);
+    $finish;
+  end
+
+  initial begin
+    failed             = 0;
+    checks             = 0;
+    control_violations = 0;
+    ungate_violations  = 0;
+    relock_violations  = 0;
+    monitor_on         = 1'b0;
+    if (!$value$plusargs("case=%s", case_name)) case_name = "";
+    $display("case %s", case_name);
+    if (case_name == "cold_98p5") cold_start(98.5);
+    else if (case_name == "cold_100") cold_start(100.0);
+    else if (case_name == "cold_101p5") cold_start(101.5);
+    else if (case_name == "ref_110") band_range();
+    else if (case_name == "tail_range") tail_range();
+    else if (case_name == "stop_high") stop_in_lock(1'b1);
+    else if (case_name == "stop_low") stop_in_lock(1'b0);
+    else if (case_name == "loss_in_trim") loss_in_trim();
+    else if (case_name == "fb_early") fb_step(2.0);
+    else if (case_name == "fb_late") fb_step(-2.0);
+    else if (case_name == "fb_sweep") fb_sweep();
+    else if (case_name == "absent_at_reset") absent_at_reset();
+    else if (case_name == "reset_steps") reset_each_step();
+    else if (case_name == "band_write") band_write_each_step();
+    else if (case_name == "wide_lead") wide_error(10.0e-6);
+    else if (case_name == "wide_lag") wide_error(-10.0e-6);
+    else begin
+      $display("unknown case '%s'", case_name);
+      $fatal(1);
+    end
+    check("codes moved only while gated", control_violations == 0);
+    check("outputs ungated only with lock", ungate_violations == 0);
+    check("lock only from a new detection", relock_violations == 0);
+    $display("verdict %s %s (%0d of %0d checks failed)", case_name, failed == 0 ? "pass" : "fail",
+             failed, checks);
+    $finish;
+  end
+
+endmodule
