@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model test lock signoff check plots clean
+.PHONY: all model test rtl logic lock signoff check plots clean
 
 all: model
 
@@ -13,6 +13,34 @@ model: $(OSDI)
 $(OSDI): model/vco_phase.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Synthesise the logic to the kit's standard cells at tt
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RTL := $(sort $(wildcard rtl/*.sv))
+NETLIST := $(BUILD)/rtl/pll_logic.v
+
+rtl: $(NETLIST)
+
+# Latches fail the build both before and after mapping.
+$(NETLIST): $(RTL)
+	mkdir -p $(dir $@)
+	test -r $(LIBERTY)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -p "\
+	    read_slang $(RTL) --top pll_logic; \
+	    synth -top pll_logic -flatten; \
+	    select -assert-none t:\$$dlatch* t:\$$adlatch* t:\$$_DLATCH* t:\$$_SR_*; \
+	    dfflibmap -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; \
+	    abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; \
+	    opt_clean; \
+	    select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:\$$*; \
+	    tee -o $(BUILD)/rtl/stat.txt stat -liberty $(LIBERTY); \
+	    write_verilog -noattr $@.tmp"
+	mv $@.tmp $@
+	@awk '/cells$$/ && !done { print "cells:", $$1; done = 1 } /Chip area/ { print "area:", $$NF, "um2" }' $(BUILD)/rtl/stat.txt
+
+# Run the logic testbench and the reset test
+logic:
+	tclsh benches/logic.tcl
 
 # Run the measurement tests
 test:
@@ -27,7 +55,7 @@ signoff: model
 	signoff run signoff/pll.toml
 
 # Build, test and sign off, as CI does
-check: model test signoff
+check: model test rtl signoff
 	@echo "pending items:"
 	@cat signoff/pending
 
