@@ -299,8 +299,10 @@ module pll_logic_tb;
     disable fork;
     wait_gated(stop_edge + 500.0 - $realtime);
     gated_time = $realtime;
-    $display("  LOR after %0.2f periods, gated after %0.2f periods",
-             (lor_time - stop_edge) / (2.0 * ref_half), (gated_time - stop_edge) / (2.0 * ref_half));
+    if (lor === 1'b1 && gated === 1'b1)
+      $display("  LOR after %0.2f periods, gated after %0.2f periods",
+               (lor_time - stop_edge) / (2.0 * ref_half), (gated_time - stop_edge) / (2.0 * ref_half));
+    else $display("  no LOR or no gating within 500 ns");
     check("LOR within 8 periods", lor_time - stop_edge <= 16.0 * ref_half);
     check("gated within 8 periods", gated === 1'b1 && gated_time - stop_edge <= 16.0 * ref_half);
     check("lock low", lock === 1'b0);
