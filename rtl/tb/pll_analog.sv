@@ -53,6 +53,7 @@ module pll_analog (
   logic   running;
   logic   fb_pfd;
   int     border_base;
+  int     border_shift;
   int     plan;
 
   // band gain rises as the cube of frequency
@@ -105,6 +106,7 @@ module pll_analog (
     wide_seen     = 1'b0;
     last_error_ps = 0.0;
     border_base   = 9;
+    border_shift  = 1;
     running       = 1'b0;
     fb_pfd        = 1'b0;
     fb            = 1'b0;
@@ -200,13 +202,13 @@ module pll_analog (
     wide_seen = 1'b0;
   end
 
-  // peak detector and comparator, border one code higher in the upper bands
+  // peak detector and comparator, border shifted in the upper bands
   always begin
     #5.0;
     if (!amp_en) begin
       amp_ok   = 1'b0;
       above_ns = 0.0;
-    end else if (running && tail >= border_base + (band >= 4)) begin
+    end else if (running && tail >= border_base + (band >= 4 ? border_shift : 0)) begin
       above_ns = above_ns + 5.0;
       if (above_ns >= TRIP_NS) amp_ok = 1'b1;
     end else begin

@@ -336,6 +336,8 @@ module pll_logic_tb;
     check("LOL raised", lol === 1'b1);
     check("outputs gated", out_en === 1'b0 && gated === 1'b1 && lock === 1'b0);
     check("no LOR", lor === 1'b0);
+    wait_leave_hold(1.0);
+    check("restarts at band search", state_now() == SEARCH);
     wait_lock(30.0, reached);
     check("locks again", reached);
     read_reg(STATUS, status);
@@ -425,6 +427,23 @@ module pll_logic_tb;
     analog.border_base = 99;
     power_up(100.0);
     wait_lock(30.0, reached);
+    read_reg(STATUS, status);
+    $display("  status %08b, tail %0d", status, tail);
+    check("error TAIL_RANGE", status[1:0] == 2'd1);
+    check("lock low and outputs gated", !reached && lock === 1'b0 && out_en === 1'b0 && gated === 1'b1);
+  endtask
+
+  // Retrim in band 3 after a trim in band 4, with the border moved out of
+  // reach on either side
+  task automatic retrim_miss(input int shift);
+    logic [7:0] status;
+    bit reached;
+    analog.border_shift = shift;
+    power_up(98.5);
+    wait_state(RETRIM, 20.0, reached);
+    check("retrim reached", reached);
+    check("retrim in band 3", band == 3'd3);
+    wait_lock(20.0, reached);
     read_reg(STATUS, status);
     $display("  status %08b, tail %0d", status, tail);
     check("error TAIL_RANGE", status[1:0] == 2'd1);
@@ -527,6 +546,8 @@ module pll_logic_tb;
     else if (case_name == "absent_at_reset") absent_at_reset();
     else if (case_name == "reset_steps") reset_each_step();
     else if (case_name == "band_write") band_write_each_step();
+    else if (case_name == "retrim_above") retrim_miss(-4);
+    else if (case_name == "retrim_below") retrim_miss(4);
     else if (case_name == "wide_lead") wide_error(10.0e-6);
     else if (case_name == "wide_lag") wide_error(-10.0e-6);
     else begin
