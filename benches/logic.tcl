@@ -20,6 +20,7 @@ namespace eval logic {
         absent_at_reset 0
         reset_steps     0
         band_write      0
+        registers       0
         retrim_above    0
         retrim_below    0
         wide_lead       0

@@ -7,6 +7,7 @@ module pll_seq #(
     parameter int CLEAR_WAIT    = 4,
     parameter int STEP_WAIT     = 25,
     parameter int SETTLE_WAIT   = 16,
+    parameter int FORCE_WAIT    = 64,
     parameter int COUNT_PERIODS = 256,
     parameter int MISS_MAX      = 6,
     parameter int HOLD_MIN      = 4
@@ -218,9 +219,11 @@ module pll_seq #(
             end
           end
 
+          // Give force five time constants of vmid's path before the first
+          // count, and the VCO a short settle after each band change.
           SEARCH:
           if (!step) begin
-            if (timer == SETTLE_WAIT - 1) begin
+            if (timer == (bit_index == 2'd2 && !final_count ? FORCE_WAIT : SETTLE_WAIT) - 1) begin
               count_start <= count;
               step        <= 1'b1;
               timer       <= '0;
@@ -253,7 +256,7 @@ module pll_seq #(
 
           ACQUIRE:
           if (!step) begin
-            if (timer == SETTLE_WAIT - 1) begin
+            if (timer == FORCE_WAIT - 1) begin
               // close the loop
               force_mid <= 1'b0;
               pump_q    <= 1'b1;

@@ -17,6 +17,7 @@ module pll_logic_tb;
   localparam logic [2:0] STATUS = 3'd1;
   localparam logic [2:0] TAIL   = 3'd2;
   localparam logic [2:0] BAND   = 3'd3;
+  localparam logic [2:0] ICP    = 3'd4;
 
   logic       ref_clk;
   logic       rst_n;
@@ -450,6 +451,34 @@ module pll_logic_tb;
     check("lock low and outputs gated", !reached && lock === 1'b0 && out_en === 1'b0 && gated === 1'b1);
   endtask
 
+  // register port in lock
+  task automatic registers();
+    bit reached;
+    logic [7:0] value;
+    logic [2:0] band_locked;
+    lock_first(100.0, reached);
+    if (!reached) return;
+    band_locked = band;
+    read_reg(CTRL, value);
+    check("CTRL reads start after reset", value == 8'h01);
+    read_reg(TAIL, value);
+    check("TAIL reads the tail code", value == {4'b0, tail});
+    read_reg(BAND, value);
+    check("BAND reads the band code", value == {5'b0, band});
+    read_reg(ICP, value);
+    check("ICP reads the default trim of band 4", band == 3'd4 && value == 8'h04 && trim == 3'd4);
+    write_reg(ICP, 8'h06);
+    read_reg(ICP, value);
+    check("ICP write sets the pump trim", value == 8'h06 && trim == 3'd6);
+    write_reg(BAND, 8'h01);
+    write_reg(TAIL, 8'h02);
+    #500.0;
+    check("BAND and TAIL writes without override are ignored",
+          band == band_locked && tail != 4'd2 && out_en === 1'b1 && lock === 1'b1);
+    read_reg(3'd5, value);
+    check("unused address reads zero", value == 8'h00);
+  endtask
+
   // static phase error of either sign
   task automatic wide_error(input real leak_amps);
     bit reached;
@@ -546,6 +575,7 @@ module pll_logic_tb;
     else if (case_name == "absent_at_reset") absent_at_reset();
     else if (case_name == "reset_steps") reset_each_step();
     else if (case_name == "band_write") band_write_each_step();
+    else if (case_name == "registers") registers();
     else if (case_name == "retrim_above") retrim_miss(-4);
     else if (case_name == "retrim_below") retrim_miss(4);
     else if (case_name == "wide_lead") wide_error(10.0e-6);
