@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model test rtl logic lock signoff check plots clean
+.PHONY: all model test rtl logic logic-netlist lock signoff check plots clean
 
 all: model
 
@@ -41,6 +41,10 @@ $(NETLIST): $(RTL)
 # Run the logic testbench and the reset test
 logic:
 	tclsh benches/logic.tcl
+
+# Run the same cases on the synthesised netlist
+logic-netlist: rtl
+	LOGIC_NETLIST=$(NETLIST) SIGNOFF_DIR=$(BUILD)/logic-netlist tclsh benches/logic.tcl
 
 # Run the measurement tests
 test:

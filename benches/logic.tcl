@@ -89,6 +89,20 @@ proc logic::main {} {
     set sources [lsort [glob -directory [file join $root rtl] *.sv]]
     set tb [file join $root rtl tb]
 
+    # LOGIC_NETLIST swaps the RTL for a synthesised netlist on the kit's cell models
+    if {[info exists ::env(LOGIC_NETLIST)] && $::env(LOGIC_NETLIST) ne ""} {
+        set netlist [file normalize $::env(LOGIC_NETLIST)]
+        set models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+        foreach path [list $netlist [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]] {
+            if {![file readable $path]} {
+                error "$path is not readable"
+            }
+        }
+        set sources [list -DFUNCTIONAL -DUNIT_DELAY=#0.05 [file join $models primitives.v] \
+            [file join $models sky130_fd_sc_hd.v] $netlist]
+        puts "logic: netlist $netlist"
+    }
+
     # compile both testbenches
     puts "logic: compiling in $dir"
     run iverilog -g2012 -Wall -o [file join $dir logic_tb.vvp] {*}$sources \
