@@ -482,15 +482,14 @@ module pll_logic_tb;
   // static phase error of either sign
   task automatic wide_error(input real leak_amps);
     bit reached;
-    bit flagged;
     analog.leak = leak_amps;
     power_up(100.0);
     wait_state(ACQUIRE, 30.0, reached);
     check("loop closed", reached);
-    flagged = 1'b0;
     wait_lock(20.0, reached);
     $display("  phase error %0.1f ps", analog.last_error_ps);
     check("phase error above the flag", analog.last_error_ps > 150.0 || analog.last_error_ps < -150.0);
+    check("pe_wide high", pe_wide === 1'b1);
     check("lock blocked", !reached && lock === 1'b0 && out_en === 1'b0);
   endtask
 
