@@ -28,20 +28,19 @@ proc main {} {
     set vdd [dict get $results 0 vdd]
     set vlow 0.35
     set vhigh [expr {$vdd - 0.35}]
+    set points {0.45 0.9 1.35}
     set ranges {}
     set middles {}
-    set low045 {}
-    set high135 {}
+    set gains [dict create]
     foreach band [lsort -integer [dict keys $results]] {
         set curve [dict get $results $band curve]
         lappend ranges [tuning::range $curve $vlow $vhigh]
         lappend middles [tuning::at $curve [expr {0.5 * $vdd}]]
-        set gain045 [expr {[tuning::gain $curve 0.45] / 1e6}]
-        set gain135 [expr {[tuning::gain $curve 1.35] / 1e6}]
-        lappend low045 $gain045
-        lappend high135 $gain135
-        report kvco_b${band}_045 $gain045 %.1f
-        report kvco_b${band}_135 $gain135 %.1f
+        foreach v $points {
+            set gain [expr {[tuning::gain $curve $v] / 1e6}]
+            dict lappend gains $v $gain
+            report kvco_b${band}_[format %03d [expr {round(100 * $v)}]] $gain %.1f
+        }
         report border_code_b$band [dict get $results $band border] %d
         report trip_code_b$band [dict get $results $band trip] %d
     }
@@ -51,10 +50,18 @@ proc main {} {
     report f_high_ghz [expr {[tcl::mathfunc::max {*}$highs] / 1e9}]
     report overlap_pct [tuning::least_overlap $ranges] %.1f
     report band_step_pct [tuning::band_step $middles] %.3f
-    report kvco_low_mhz_v [tuning::largest $low045] %.1f
-    report kvco_high_mhz_v [tuning::largest $high135] %.1f
-    report kvco_low_least_mhz_v [tuning::smallest $low045] %.1f
-    report kvco_high_least_mhz_v [tuning::smallest $high135] %.1f
+
+    # gain extremes over the bands at each point
+    foreach v $points {
+        set tag [format %03d [expr {round(100 * $v)}]]
+        report kvco_least_$tag [tuning::smallest [dict get $gains $v]] %.1f
+        report kvco_largest_$tag [tuning::largest [dict get $gains $v]] %.1f
+    }
+
+    # pump trim that holds Icp*Kvco at its nominal in each band
+    foreach band [lsort -integer [dict keys $results]] gain [dict get $gains 0.9] {
+        report pump_trim_b$band [tuning::pump_trim [expr {$gain * 1e6}]] %d
+    }
 
     # trim against the regime border in every band
     set borders [lmap band [dict keys $results] {dict get $results $band border}]

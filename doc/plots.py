@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the last sign-off runs at the typical corner."""
+"""Datasheet plots from the last sign-off runs."""
 
 import csv
 import glob
@@ -14,12 +14,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 
 
-def run_folder(bench):
-    """Return the newest run folder of a bench at tt, from a run or a sim."""
-    pattern = os.path.join(ROOT, "build", "signoff", "pll*", "spec", bench, "tt")
+def run_folder(bench, corner="tt"):
+    """Return the newest run folder of a bench at a corner, from a run or a sim."""
+    pattern = os.path.join(ROOT, "build", "signoff", "pll*", "spec", bench, corner)
     folders = sorted(glob.glob(pattern), key=os.path.getmtime)
     if not folders:
-        sys.exit(f"plots: no run of bench {bench} at tt under build/signoff")
+        sys.exit(f"plots: no run of bench {bench} at {corner} under build/signoff")
     return folders[-1]
 
 
@@ -29,24 +29,41 @@ def read_errors(path):
         return [(float(row["time_s"]), float(row["error_s"])) for row in csv.DictReader(handle)]
 
 
-def tuning_plot(folder, output):
-    """Frequency against vtune for every band."""
+CORNERS = ("tt", "slow", "fast")
+
+
+def read_tuning(folder):
+    """Read the tuning curves that the vco bench wrote, one list a band."""
+    path = os.path.join(folder, "tuning.csv")
+    if not os.path.exists(path):
+        sys.exit(f"plots: {path} is missing")
     curves = {}
-    with open(os.path.join(folder, "tuning.csv")) as handle:
+    with open(path) as handle:
         for row in csv.DictReader(handle):
             band = int(row["band"])
             curves.setdefault(band, []).append((float(row["vtune_v"]), float(row["frequency_hz"])))
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.axvspan(0.45, 1.35, color="0.92", label="lock window")
-    axes.axhspan(3.152, 3.248, color="#dde8f5", label="required range")
-    for band in sorted(curves):
-        points = sorted(curves[band])
-        axes.plot([p[0] for p in points], [p[1] / 1e9 for p in points], label=f"band {band}")
-    axes.set_xlabel("vtune (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("VCO tuning at tt (schematic, vco bench)")
-    axes.legend(fontsize=7, ncol=2)
-    axes.grid(alpha=0.3)
+    if sorted(curves) != list(range(8)):
+        sys.exit(f"plots: {path} holds bands {sorted(curves)}, not 0 to 7")
+    return curves
+
+
+def tuning_plot(folders, output):
+    """Frequency against vtune for every band, one panel a corner."""
+    figure, panels = plt.subplots(1, len(folders), figsize=(12, 4), dpi=100, sharey=True)
+    for axes, (corner, folder) in zip(panels, folders.items()):
+        curves = read_tuning(folder)
+        axes.axvspan(0.45, 1.35, color="0.92", label="lock window")
+        axes.axhspan(3.152, 3.248, color="#dde8f5", label="required range")
+        axes.axhline(3.47, color="0.5", linestyle="--", linewidth=0.8, label="ceiling")
+        for band in sorted(curves):
+            points = sorted(curves[band])
+            axes.plot([p[0] for p in points], [p[1] / 1e9 for p in points], label=f"band {band}")
+        axes.set_xlabel("vtune (V)")
+        axes.set_title(f"{corner} (schematic, vco bench)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("frequency (GHz)")
+    panels[-1].legend(fontsize=7, ncol=2)
+    figure.suptitle("VCO tuning")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -74,7 +91,8 @@ def lock_plot(folder, output):
 
 def main():
     print("plots: tuning curves")
-    tuning_plot(run_folder("vco"), os.path.join(ROOT, "doc", "tuning.png"))
+    folders = {corner: run_folder("vco", corner) for corner in CORNERS}
+    tuning_plot(folders, os.path.join(ROOT, "doc", "tuning.png"))
     print("plots: lock transient")
     lock_plot(run_folder("loop"), os.path.join(ROOT, "doc", "lock.png"))
 

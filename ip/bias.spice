@@ -80,10 +80,12 @@ Cwmt mt vss 2f $ estimated wire
 Cwmb mb vss 2f $ estimated wire
 Cwvm vmid vss 10f $ estimated wire
 
-* varactor bias, an LVT finger of the varactor hanging from vmid
+* varactor bias, an LVT varactor finger hanging from vmid, well on its source as in the VCO
 * The same current is fed into vmid from above, so the divider carries no load.
+* The 0.42/1 finger runs at about 6 uA a square, near the middle of the C-V
+* transition, so vvar sits where the middle slice's midpoint lands on vmid.
 XMV1 vmid pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVR vmid vvar vvar vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVR vmid vvar vvar vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMV2 nl pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV3 nl nl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 XMV4 vvar nl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
@@ -91,13 +93,21 @@ XMV5 vvar enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 Cwnl nl vss 2f $ estimated wire
 Cwvv vvar vss 10f $ estimated wire
 
-* amplitude threshold from a replica tail finger at the unit's current density
-* The detector reads about 0.17 V under the single-ended peak at the regime border,
-* so the divider puts vth 0.66 of a tail finger's Vsg below vdd (tt schematic).
+* amplitude threshold from the tail's headroom
+* A tail finger at the unit's current density sets vtr = vdd - Vsg. A wide PMOS
+* follower in weak inversion adds back about one threshold, so vsat sits near
+* vdd - Vdsat of the tail, the top node's limit at the regime border. vth is
+* taken 0.68 of the way from vsat down to vtr, for the detector's peak shortfall
+* and the PMOS pair's drop, which both grow with the devices' Vsg. At code
+* steps of band 4 this keeps the trip within one step of the border at tt,
+* slow and fast (schematic, vco bench).
 XMH1 vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMH2 vtr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRH1 vdd vth vss sky130_fd_pr__res_xhigh_po_1p41 l=198
-XRH2 vth vtr vss sky130_fd_pr__res_xhigh_po_1p41 l=102
+XMH3 vsat vtr vss vsat sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMH4 vsat pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRH1 vsat vth vss sky130_fd_pr__res_xhigh_po_1p41 l=204
+XRH2 vth vtr vss sky130_fd_pr__res_xhigh_po_1p41 l=96
 Cwvtr vtr vss 4f $ estimated wire
+Cwvsat vsat vss 4f $ estimated wire
 Cwvth vth vss 10f $ estimated wire
 .ends bias

@@ -10,11 +10,14 @@ XMP1 lp ln top vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=40 ad=34.8 as=34.8 pd
 XMP2 ln lp top vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=40 ad=34.8 as=34.8 pd=263 ps=263
 Cwtop top vss 8f $ estimated wire
 
-* tail DAC, unit 80/0.5, 16 fingers of the bias reference (about 0.3 mA)
-* Three base units stay on, so code 0 still oscillates (0.68 mA at tt).
+* tail DAC, unit 80/0.5, 16 fingers of the bias reference (about 0.25 mA)
+* Five base units stay on, so code 0 still starts the tank at the slow corner,
+* where three units (0.77 mA) did not.
 XMT0a top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
 XMT0b top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
 XMT0c top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
+XMT0d top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
+XMT0e top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=170 ps=170
 
 * switched units
 * Switches sit in the drains, not the gates, because parking a gate at vdd dumps
@@ -50,9 +53,16 @@ Cwtb3 tailb3 vss 4f $ estimated wire
 XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Cwbp vbp vss 20f $ estimated wire
 
-* fixed tank capacitance, sets band 4 at 3.2 GHz with vtune at 0.9 V (tt)
-XCfp lp vss sky130_fd_pr__cap_mim_m3_1 w=34.45 l=34.45
-XCfn ln vss sky130_fd_pr__cap_mim_m3_1 w=34.45 l=34.45
+* fixed tank capacitance, sets band 4 near 3.2 GHz with vtune at 0.9 V (tt)
+* Most of it is accumulation-mode PMOS (well and S/D on vss, gate on the tank),
+* whose capacitance falls slightly at the slow corner while MIM rises 11 %. The
+* MIM share is chosen so the two cancel: the top band moves 1.6 % from slow to
+* fast (hand runs at code 7), against 10.7 % for an all-MIM fixed part.
+* L = 0.5 keeps the well's series resistance small at 3.2 GHz.
+XCfp lp vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XCfn ln vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XCap vss lp vss vss sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=41 ps=41
+XCan vss ln vss vss sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=41 ps=41
 
 * band bank, 6x6 um LSB pair for about 1.1 %, a set bit removes its capacitor so a higher code runs faster
 * Each bit is a pair of MIMs joined by a switch. The small devices hold the
@@ -94,27 +104,61 @@ Cwbp2 bp2 vss 4f $ estimated wire
 Cwbn2 bn2 vss 4f $ estimated wire
 Cwbb2 bandb2 vss 2f $ estimated wire
 
-* varactor, gates AC-coupled and biased at vvar, S/D on vtune, well on vdd
-* LVT so the C-V midpoint reaches vmid with vvar near 0.2 V. The 2.4 pF coupling
-* keeps over 0.8 of the tank swing on the varactor.
-* The 3.5 kohm gate resistors settle the gates' average in under 10 ns after the swing
-* builds up, because the varactors draw charge from vtune until it has settled. They
-* load the tank by under 4 % of Rp.
-XCvp lp gvp sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCvn ln gvn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XRvp gvp vvar vss sky130_fd_pr__res_xhigh_po_1p41 l=2.5
-XRvn gvn vvar vss sky130_fd_pr__res_xhigh_po_1p41 l=2.5
-XMVp vlocal gvp vlocal vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=40 ad=23.2 as=23.2 pd=183 ps=183
-XMVn vlocal gvn vlocal vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=40 ad=23.2 as=23.2 pd=183 ps=183
-Cwgvp gvp vss 4f $ estimated wire
-Cwgvn gvn vss 4f $ estimated wire
+* varactor, three slices with staggered gate biases, S/D and well on vtune
+* One slice's C-V spans only about 0.6 V of vtune under the tank swing, so the
+* slices sit at vss, vvar and about vvar + 0.65 V (slice 3, from the ladder below) to
+* spread the gain over the lock window. Slice 1 is the largest because the low
+* end of the window has no slice below it. The well sits on vtune (no body
+* effect), which brings the C-V midpoint down to vtune near 0.9 V.
+* Each coupling MIM is about 7 times its slice's largest capacitance, so about
+* 0.85 of the tank swing reaches the gates. The gate resistors (4.3, 7.1 and
+* 5 kohm) load the tank by about 9 % of Rp all together. They settle the gates
+* in about 13 ns, because a vtune step first moves the gates by about a tenth
+* of the step, and the tuning curve only holds once they have returned.
+XCv1p lp g1p sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCv1n ln g1n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCv2p lp g2p sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCv2n ln g2n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCv3p lp g3p sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XCv3n ln g3n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XRv1p g1p vss vss sky130_fd_pr__res_xhigh_po_1p41 l=3
+XRv1n g1n vss vss sky130_fd_pr__res_xhigh_po_1p41 l=3
+XRv2p g2p vvar vss sky130_fd_pr__res_xhigh_po_1p41 l=5
+XRv2n g2n vvar vss sky130_fd_pr__res_xhigh_po_1p41 l=5
+XRv3p g3p vhi vss sky130_fd_pr__res_xhigh_po_1p41 l=3.5
+XRv3n g3n vhi vss sky130_fd_pr__res_xhigh_po_1p41 l=3.5
+XMV1p vlocal g1p vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=45 ad=26.1 as=26.1 pd=207 ps=207
+XMV1n vlocal g1n vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=45 ad=26.1 as=26.1 pd=207 ps=207
+XMV2p vlocal g2p vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=46.4 ps=46.4
+XMV2n vlocal g2n vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=46.4 ps=46.4
+XMV3p vlocal g3p vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=75 l=0.5 nf=38 ad=21.8 as=21.8 pd=173 ps=173
+XMV3n vlocal g3n vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=75 l=0.5 nf=38 ad=21.8 as=21.8 pd=173 ps=173
+Cwg1p g1p vss 3f $ estimated wire
+Cwg1n g1n vss 3f $ estimated wire
+Cwg2p g2p vss 3f $ estimated wire
+Cwg2n g2n vss 3f $ estimated wire
+Cwg3p g3p vss 3f $ estimated wire
+Cwg3n g3n vss 3f $ estimated wire
 Cwvt vtune vss 10f $ estimated wire
+
+* slice 3 bias, 5 uA from the tail reference through a resistor above vvar
+* An equal mirrored sink on vvar takes the current back, so the replica's level
+* is not moved.
+XML1 vhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+XRL1 vhi vvar vss sky130_fd_pr__res_xhigh_po_1p41 l=75
+XML2 nsk vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+XML3 nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML4 vvar nsk vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XChi vhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Cwnsk nsk vss 2f $ estimated wire
+Cwhi vhi vss 5f $ estimated wire
 
 * varactor feed
 * The varactor channels draw their charge at twice the tank frequency. A local MIM
-* and a 2 kohm feed keep that ripple off vtune, where the pump would rectify it
-* into a static phase offset. The feed's pole sits near 150 MHz, far above the loop.
-XRfeed vtune vlocal vss sky130_fd_pr__res_high_po_1p41 l=8
+* and a 0.9 kohm feed keep that ripple off vtune, where the pump would rectify it
+* into a static phase offset. With the channels' own capacitance on vlocal
+* (about 1 pF) the feed's pole sits near 100 MHz, far above the loop.
+XRfeed vtune vlocal vss sky130_fd_pr__res_high_po_1p41 l=4
 XClocal vlocal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Cwvl vlocal vss 5f $ estimated wire
 Cwvv vvar vss 10f $ estimated wire

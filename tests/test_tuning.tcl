@@ -3,6 +3,8 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. benches lib tuning.tcl]
+source [file join [file dirname [info script]] .. benches lib vcochar.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
 
 # count results ourselves, so the last line has a fixed form
 set passed 0
@@ -88,6 +90,41 @@ check largest-empty {tuning::largest {}} -returnCodes error -match glob -result 
 # band nearest a target
 check nearest-known {tuning::nearest {3.10e9 3.15e9 3.19e9 3.22e9} 3.2e9} -result 2
 check nearest-garbled {tuning::nearest {3.1e9 oops} 3.2e9} -returnCodes error -match glob -result *number*
+
+# pump trim, sign ignored, held to the code range
+check trim-nominal {tuning::pump_trim -122e6} -result 4
+check trim-low-gain {tuning::pump_trim -100e6} -result 6
+check trim-high-gain {tuning::pump_trim -150e6} -result 3
+check trim-factor-two {tuning::pump_trim -61e6} -result 7
+check trim-floor {tuning::pump_trim -400e6} -result 0
+check trim-zero {tuning::pump_trim 0} -returnCodes error -match glob -result *trim*
+check trim-garbled {tuning::pump_trim fast} -returnCodes error -match glob -result *number*
+
+# ramp curve: frequency from crossings, vtune from the feed's mean in the window
+set grid [vcochar::grid]
+set ramp [dict create]
+set j 0
+foreach v $grid {
+    dict set ramp ta_$j [expr {100e-9 + $j * 10e-9}]
+    dict set ramp tb_$j [expr {100e-9 + $j * 10e-9 + 10 / (3.3e9 - 120e6 * $v)}]
+    dict set ramp vfeed_$j [expr {$v - 0.02}]
+    incr j
+}
+check curve-ramp-known {tuning::gain [vcochar::curve $ramp] 0.9} -match near -result -120e6
+check curve-ramp-vtune {lindex [vcochar::curve $ramp] 0 0} -match near -result [expr {[lindex $grid 0] - 0.02}]
+check curve-ramp-missing {vcochar::curve [dict remove $ramp vfeed_3]} -returnCodes error -match glob -result *vfeed_3*
+check curve-ramp-falling {vcochar::curve [dict set ramp vfeed_4 0.1]} -returnCodes error -match glob -result *rising*
+
+# tail code bits: ramp code until the ramp ends, then 0 to 15 a step apart
+check tail-bit0 {lrange [regexp -all -inline {[0-9.]+n [^ )]+} [vcochar::tail_pwl 0 100 106]] 0 4} \
+    -result {{100n {vdd}} {100.05n 0} {110n 0} {110.05n {vdd}} {114n {vdd}}}
+check tail-bit3 {lrange [regexp -all -inline {[0-9.]+n [^ )]+} [vcochar::tail_pwl 3 100 106]] 0 2} \
+    -result {{100n 0} {100.05n 0} {110n 0}}
+
+# divider load as the IP has it, and a netlist that lacks a cell
+check load-buffers {llength [regexp -all -inline -line {^X\S+ .* clkbuf$} [vcochar::load [file join $cases cells_load.spice]]]} -result 6
+check load-trees {llength [regexp -all -inline -line {^X\S+ .* treeload$} [vcochar::load [file join $cases cells_load.spice]]]} -result 5
+check load-missing {vcochar::load [file join $cases cells_no_tspc.spice]} -returnCodes error -match glob -result *tspc*
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -228,3 +228,14 @@ proc tuning::nearest {values target} {
     }
     return $index
 }
+
+# Pump trim code that holds Icp*Kvco at the nominal 320 uA and 122 MHz/V
+# Icp is 40 uA x (4 + trim), so the code is rounded and held to 0 to 7.
+proc tuning::pump_trim {gain {nominal 122e6}} {
+    tuning::numbers "gain" [list $gain $nominal] 2
+    if {$gain == 0 || $nominal <= 0} {
+        error "gain $gain or nominal $nominal gives no pump trim"
+    }
+    set code [expr {round(8.0 * $nominal / abs($gain)) - 4}]
+    return [expr {max(0, min(7, $code))}]
+}

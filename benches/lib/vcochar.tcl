@@ -7,15 +7,15 @@ namespace eval vcochar {
     variable script [file normalize [info script]]
 
     # vtune ramp, tail sweep and measurement windows (ns, V)
-    variable hold 10.0
+    variable hold 6.0
     variable vstart 0.30
     variable vstop 1.60
-    variable rate 0.01
+    variable rate 0.035
     variable vstep 0.05
     variable cycles 10
-    variable settle 10.0
-    variable step 8.0
-    variable window 3.0
+    variable settle 5.0
+    variable step 4.0
+    variable window 2.0
     variable ramp_code 7
     variable codes 16
     variable jobs 3
@@ -45,37 +45,58 @@ proc vcochar::grid {} {
     return $points
 }
 
-# Return a PWL of a logic pin that holds level before the sweep and code bits after
-proc vcochar::tail_pwl {bit start} {
+# Return a PWL of a logic pin that holds the ramp code until end and code bits after
+proc vcochar::tail_pwl {bit end start} {
     variable step
     variable codes
     variable ramp_code
     set high {{vdd}}
     set level [expr {($ramp_code >> $bit) & 1 ? $high : 0}]
-    set points [list 0 $level [format %.4gn [expr {$start - 9.9}]] $level]
+    set points [list 0 $level [format %.6gn $end] $level]
     for {set code 0} {$code < $codes} {incr code} {
         set level [expr {($code >> $bit) & 1 ? $high : 0}]
-        set begin [expr {$code == 0 ? $start - 9.85 : $start + $code * $step + 0.05}]
-        lappend points [format %.4gn $begin] $level
-        lappend points [format %.4gn [expr {$start + ($code + 1) * $step}]] $level
+        set begin [expr {$code == 0 ? $end + 0.05 : $start + $code * $step + 0.05}]
+        lappend points [format %.6gn $begin] $level
+        lappend points [format %.6gn [expr {$start + ($code + 1) * $step}]] $level
     }
     return "pwl([join $points { }])"
 }
 
-# Return the text of the load on the tank
+# Return the text of the load on the tank: the divider with its buffers as the IP has them
 proc vcochar::load {cells} {
     set text [read [set in [open $cells]]]
     close $in
-    if {[regexp -nocase -line {^\s*\.subckt\s+cmldiv\s} $text]} {
-        return "Xdiv lp ln ibias ip in qp qn vdd 0 cmldiv\nCip ip 0 20f\nCin in 0 20f\nCqp qp 0 20f\nCqn qn 0 20f\n"
+    foreach cell {cmldiv clkbuf treeload tspc} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            error "cell $cell is missing from $cells"
+        }
     }
-
-    # stand in for the divider's clock pair with the same gate area
     return [join {
-        "XLd ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6"
-        "XLp vdd lp ls 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6"
-        "XLn vdd ln ls 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6"
-        "XLt ls ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6"
+        "Xdiv lp ln ibias ip in qp qn vdd 0 cmldiv"
+        "Xclk0 ip in vdd clk0 gated0 vdd 0 clkbuf"
+        "Xclk90 qp qn vdd clk90 gated90 vdd 0 clkbuf"
+        "Xclk180 in ip vdd clk180 gated180 vdd 0 clkbuf"
+        "Xclk270 qn qp vdd clk270 gated270 vdd 0 clkbuf"
+        "Xfeed ip in vdd feed feed_gated vdd 0 clkbuf"
+        "Xdummy qp qn vdd dummy dummy_gated vdd 0 clkbuf"
+        "Xtree0 clk0 vdd 0 treeload"
+        "Xtree90 clk90 vdd 0 treeload"
+        "Xtree180 clk180 vdd 0 treeload"
+        "Xtree270 clk270 vdd 0 treeload"
+        "Xtreed dummy vdd 0 treeload"
+        "Xtspc1 feed div2 div2b vdd 0 tspc"
+        "Xtspc2 div2 div4 div4b vdd 0 tspc"
+        "Xtspc3 div4 div8 div8b vdd 0 tspc"
+        "Xtspc4 div8 fb fbb vdd 0 tspc"
+        "Cwip ip 0 10f"
+        "Cwin in 0 10f"
+        "Cwqp qp 0 10f"
+        "Cwqn qn 0 10f"
+        "Cwfeed feed 0 10f"
+        "Cwdiv2 div2 0 10f"
+        "Cwdiv4 div4 0 10f"
+        "Cwdiv8 div8 0 10f"
+        "Cwfb fb 0 10f"
         ""
     } \n]
 }
@@ -119,7 +140,7 @@ proc vcochar::band_deck {dir band} {
     append text "Vt vtune 0 pwl(0 $vstart ${hold}n $vstart ${end}n $vstop ${start}n 0.9)\n"
     append text "Vaen aen 0 pwl(0 {vdd} ${end}n {vdd} [expr {$end + 0.1}]n 0 [expr {$start - 0.1}]n 0 ${start}n {vdd})\n"
     for {set bit 0} {$bit < 4} {incr bit} {
-        append text "Vt$bit tail$bit 0 [vcochar::tail_pwl $bit $start]\n"
+        append text "Vt$bit tail$bit 0 [vcochar::tail_pwl $bit $end $start]\n"
     }
     append text ".tran 6p ${stop}n 0 6p\n.control\nset num_threads=1\noption method=trap\nrun\n"
     append text "let vd = v(lp) - v(ln)\nlet cm = (v(lp) + v(ln)) / 2\n"
@@ -132,6 +153,8 @@ proc vcochar::band_deck {dir band} {
         set td [format %.4g [expr {$centre - 0.5 * $cycles / 3.2}]]
         append text "meas tran ta_$j when vd=0 rise=1 td=${td}n\n"
         append text "meas tran tb_$j when vd=0 rise=[expr {$cycles + 1}] td=${td}n\n"
+        append text "meas tran vl_$j avg v(xvco.vlocal) from=${td}n to=[format %.4g [expr {$td + $cycles / 3.2}]]n\n"
+        append text "echo \"vfeed_$j = \$&vl_$j\"\n"
         incr j
     }
 
@@ -246,22 +269,19 @@ proc vcochar::finished {chan deck} {
 }
 
 # Return the tuning curve of a band from its log values
+# Each point's vtune is the varactor feed's mean over its own window, so the
+# feed's lag behind the ramp does not shift the curve.
 proc vcochar::curve {values} {
-    variable vstart
-    variable hold
-    variable rate
     variable cycles
     set points {}
     set j 0
     foreach v [vcochar::grid] {
-        lassign [spice::require $values ta_$j tb_$j] first last
+        lassign [spice::require $values ta_$j tb_$j vfeed_$j] first last vtune
         set frequency [tuning::frequency $first $last $cycles]
-        set middle [expr {0.5 * ($first + $last) * 1e9}]
-        set vtune [expr {$vstart + $rate * ($middle - $hold)}]
         lappend points [list $vtune $frequency]
         incr j
     }
-    return $points
+    return [tuning::curve $points]
 }
 
 # Parse the log of one band into a dict
