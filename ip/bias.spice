@@ -98,9 +98,7 @@ Cwvv vvar vss 10f $ estimated wire
 * follower in weak inversion adds back about one threshold, so vsat sits near
 * vdd - Vdsat of the tail, the top node's limit at the regime border. vth is
 * taken 0.68 of the way from vsat down to vtr, for the detector's peak shortfall
-* and the PMOS pair's drop, which both grow with the devices' Vsg. At code
-* steps of band 4 this keeps the trip within one step of the border at tt,
-* slow and fast (schematic, vco bench).
+* and the PMOS pair's drop, which both grow with the devices' Vsg.
 XMH1 vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMH2 vtr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH3 vsat vtr vss vsat sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6

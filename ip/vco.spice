@@ -56,8 +56,8 @@ Cwbp vbp vss 20f $ estimated wire
 * fixed tank capacitance, sets band 4 near 3.2 GHz with vtune at 0.9 V (tt)
 * Most of it is accumulation-mode PMOS (well and S/D on vss, gate on the tank),
 * whose capacitance falls slightly at the slow corner while MIM rises 11 %. The
-* MIM share is chosen so the two cancel: the top band moves 1.6 % from slow to
-* fast (hand runs at code 7), against 10.7 % for an all-MIM fixed part.
+* MIM share is chosen so that the two nearly cancel, since an all-MIM fixed
+* part moved the band plan by 10.7 % between the slow and fast corners.
 * L = 0.5 keeps the well's series resistance small at 3.2 GHz.
 XCfp lp vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 XCfn ln vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
