@@ -9,7 +9,7 @@ namespace eval vcochar {
     # vtune ramp, tail sweep and measurement windows (ns, V)
     variable hold 6.0
     variable vstart 0.30
-    variable vstop 1.60
+    variable vstop 1.70
     variable rate 0.035
     variable vstep 0.05
     variable cycles 10
@@ -25,6 +25,8 @@ namespace eval vcochar {
 }
 
 # Return the time in ns at which the ramp passes v
+# The ramp runs to 1.70 V, because the feed lags it by about 0.07 V and the
+# window must still reach vdd - 0.35 V (1.54 V) at the fast corner.
 proc vcochar::ramp_time {v} {
     variable hold
     variable vstart
