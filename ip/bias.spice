@@ -60,7 +60,7 @@ XMA4 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMA5 og oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCC og vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XMF pi og vfb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-XRI vfb vss vss sky130_fd_pr__res_high_po_1p41 l=30.7
+XRI vfb vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
 XMI1 pi pi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 XMI2 iref pi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 Cwvr vr vss 4f $ estimated wire

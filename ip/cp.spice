@@ -22,7 +22,10 @@ XN5 vtune force vmid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 
 XP5 vtune forceb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Take iref in a diode of four 10 uA units; disconnect and ground it when off
-XN6 iref pon vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The switch sees only vdd less the diode's Vgs, with body effect, as gate
+* drive. At 2 um it saturated near 36 uA and pushed the bias mirror into
+* triode, so it is 8 um wide and stays in triode at every corner.
+XN6 iref pon vref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN7 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN8 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN9 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
