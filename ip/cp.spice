@@ -62,9 +62,10 @@ XP9 vbp vcp p0 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.5
 XP10 vbp pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Cw4 vbp vss 20f $ estimated wire
 
-* NMOS reference, one unit fed by one PMOS unit
-XP11 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP12 vbn vcp p1 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS reference, one unit fed by three quarters of a PMOS unit
+* The replica amplifier below adds the rest, so it can move vbn either way.
+XP11 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.0 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XP12 vbn vcp p1 vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XN27 vbn vcn n1 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN28 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN29 vbn ponb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -126,6 +127,40 @@ XP31 vtune dnb xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 
 XP32 dump dn xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Cw10 p2 vss 5f $ estimated wire
 Cw11 xp vss 2f $ estimated wire
+
+* Replica of one output unit on each side, both switches held on
+* An error amplifier moves vbn until the replica's sink equals its source
+* with the replica node at vtune, so up and dn match wherever the PMOS side
+* runs short of headroom near the top of the window.
+XP38 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP39 xr vcp p3 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP40 rep vss xr vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN55 rep vdd yr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN56 yr vcn n3 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN57 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XC2 rep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Cw14 p3 vss 2f $ estimated wire
+Cw15 xr vss 2f $ estimated wire
+Cw16 yr vss 2f $ estimated wire
+Cw17 n3 vss 2f $ estimated wire
+Cw18 rep vss 4f $ estimated wire
+
+* Replica error amplifier, a low-threshold PMOS pair for the lower half of
+* the window and a standard NMOS pair for the upper half. Each adds current
+* into the vbn diode as the replica node rises above vtune.
+XP41 ta vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP42 vss rep ta vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP43 vbn vtune ta vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN58 tb vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN61 tb vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN59 mp rep tb vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN60 vdd vtune tb vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP44 mp mp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP45 vbn mp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP46 mp pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cw19 ta vss 2f $ estimated wire
+Cw20 tb vss 2f $ estimated wire
+Cw21 mp vss 2f $ estimated wire
 
 * Hold the dump node at vtune with two followers, PMOS pair for the low
 * end and NMOS pair for the high end, so that the steered nodes do not
