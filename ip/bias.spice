@@ -71,13 +71,33 @@ Cwog og vss 4f $ estimated wire
 Cwfb vfb vss 4f $ estimated wire
 Cwpi pi vss 4f $ estimated wire
 
-* mid-supply divider, switched at both ends so vmid stays at vdd/2
+* mid-supply divider, switched at both ends so vmr stays at vdd/2
 XMM1 mt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRM1 mt vmid vss sky130_fd_pr__res_high_po_1p41 l=88
-XRM2 vmid mb vss sky130_fd_pr__res_high_po_1p41 l=88
+XRM1 mt vmr vss sky130_fd_pr__res_high_po_1p41 l=88
+XRM2 vmr mb vss sky130_fd_pr__res_high_po_1p41 l=88
 XMM2 mb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwmt mt vss 2f $ estimated wire
 Cwmb mb vss 2f $ estimated wire
+Cwvmr vmr vss 2f $ estimated wire
+
+* vmid buffer, NMOS pair into a PMOS source with a 60 uA sink
+* Force ties vtune and, through R1, the 40 pF C1 to vmid. The sink covers the
+* 46 uA that C1 draws from the top of the window, and the source stage
+* covers the bottom, so vtune holds within a few mV while C1 moves.
+XMB1 bt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 bl vmid bt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 bo vmr bt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 bl bl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB5 bo bl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB6 vmid bo vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+XMB7 vmid nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB8 vmid nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB9 vmid nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB10 bo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCB bo vmid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Cwbt bt vss 2f $ estimated wire
+Cwbl bl vss 2f $ estimated wire
+Cwbo bo vss 2f $ estimated wire
 Cwvm vmid vss 10f $ estimated wire
 
 * varactor bias, an LVT finger of the varactor hanging from vmid

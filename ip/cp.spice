@@ -16,10 +16,34 @@ XP4 pon ponb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 Cw1 pon vss 4f $ estimated wire
 Cw2 ponb vss 4f $ estimated wire
 
+* Switch gates, parked while pon is low
+* Every switch is driven through a gate on pon, so a disabled or forced pump
+* keeps its vtune switches off while the PFD runs, and steers both sides to dump.
+XG1 g1 ponb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XG2 su upb g1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XG3 su upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG4 su ponb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG5 sub up g2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG6 g2 pon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG7 sub up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG8 sub pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG9 sdb dn g3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XG10 g3 pon vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XG11 sdb dn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XG12 sdb pon vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XG13 g4 ponb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XG14 sd dnb g4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XG15 sd dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG16 sd ponb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw22 su vss 2f $ estimated wire
+Cw23 sub vss 2f $ estimated wire
+Cw24 sdb vss 4f $ estimated wire
+Cw25 sd vss 4f $ estimated wire
+
 * Tie vtune to vmid while forced; low-threshold devices, since both see
 * only half the supply of gate drive at vmid
-XN5 vtune force vmid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP5 vtune forceb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN5 vtune force vmid vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XP5 vtune forceb vmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Take iref in a diode of four 10 uA units; disconnect and ground it when off
 * The switch sees only vdd less the diode's Vgs, with body effect, as gate
@@ -82,7 +106,7 @@ XP14 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58
 Cw6 vcn vss 10f $ estimated wire
 Cw7 vcp vss 10f $ estimated wire
 
-* Output sink, eight units, steered to vtune by up
+* Output sink, eight units, steered to vtune while up is high
 XN32 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN33 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN34 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -99,12 +123,12 @@ XN44 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.5
 XN45 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN46 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN47 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN48 vtune up xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN49 dump upb xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN48 vtune su xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN49 dump sub xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw8 n2 vss 5f $ estimated wire
 Cw9 xn vss 2f $ estimated wire
 
-* Output source, eight units, steered to vtune by dn
+* Output source, eight units, steered to vtune while dn is high
 * Low-threshold switches keep their drive at vtune = 1.35 V, where a
 * standard PMOS has only about 0.3 V of overdrive.
 XP15 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -123,8 +147,8 @@ XP27 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.5
 XP28 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XP29 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP30 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP31 vtune dnb xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP32 dump dn xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP31 vtune sdb xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP32 dump sd xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Cw10 p2 vss 5f $ estimated wire
 Cw11 xp vss 2f $ estimated wire
 
