@@ -62,9 +62,21 @@ Cw1 m vss 2f $ estimated wire
 Cw2 s vss 2f $ estimated wire
 .ends dff
 
+* Input buffers, identical on ref and fb
+* The first stage is small, so the slow TSPC edge on fb sees little load, and
+* both flops then trigger on the same regenerated edge whatever drives the pin.
+Xir1 ref ir vdd vss inv wn=0.5 wp=1
+Xir2 ir bref vdd vss inv wn=1.5 wp=3
+Xif1 fb if vdd vss inv wn=0.5 wp=1
+Xif2 if bfb vdd vss inv wn=1.5 wp=3
+Cw11 ir vss 2f $ estimated wire
+Cw12 if vss 2f $ estimated wire
+Cw13 bref vss 4f $ estimated wire
+Cw14 bfb vss 4f $ estimated wire
+
 * Phase flops
-Xfup ref qu rst vdd vss dffr
-Xfdn fb qd rst vdd vss dffr
+Xfup bref qu rst vdd vss dffr
+Xfdn bfb qd rst vdd vss dffr
 Cw1 qu vss 3f $ estimated wire
 Cw2 qd vss 3f $ estimated wire
 
@@ -98,39 +110,27 @@ Cw8 u3 vss 2f $ estimated wire
 Cw9 d2 vss 2f $ estimated wire
 Cw10 d3 vss 2f $ estimated wire
 
-* Sampling clocks, 650 ps after each input edge at tt
-* The delay is the up pulse at zero phase error (clock to Q plus reset,
-* about 500 ps) plus the 150 ps flag threshold.
-Xa1 ref a1 vdd vss inv l=0.35
-Xa2 a1 a2 vdd vss inv l=0.35
-Xa3 a2 a3 vdd vss inv l=0.35
-Xa4 a3 a4 vdd vss inv l=0.35
-Xa5 a4 a5 vdd vss inv l=0.35
-Xa6 a5 a6 vdd vss inv l=0.35
-Xa7 a6 a7 vdd vss inv l=0.35
-Xa8 a7 dref vdd vss inv
-Xb1 fb b1 vdd vss inv l=0.35
-Xb2 b1 b2 vdd vss inv l=0.35
-Xb3 b2 b3 vdd vss inv l=0.35
-Xb4 b3 b4 vdd vss inv l=0.35
-Xb5 b4 b5 vdd vss inv l=0.35
-Xb6 b5 b6 vdd vss inv l=0.35
-Xb7 b6 b7 vdd vss inv l=0.35
-Xb8 b7 dfb vdd vss inv
+* Phase-error flag
+* Each input, delayed by the flag threshold, samples the other input. A low
+* sample means the other edge is later than the threshold, so the flag
+* depends on one short delay chain rather than on the reset timing.
+Xa1 bref a1 vdd vss inv l=0.35
+Xa2 a1 dref vdd vss inv l=0.35
+Xb1 bfb b1 vdd vss inv l=0.35
+Xb2 b1 dfb vdd vss inv l=0.35
+Xsu dref bfb fseen vdd vss dff
+Xsd dfb bref rseen vdd vss dff
+Xor fseen rseen sor vdd vss nand2 wn=0.5 wp=0.5
+Cw5 dref vss 2f $ estimated wire
+Cw6 dfb vss 2f $ estimated wire
+Cw15 a1 vss 2f $ estimated wire
+Cw16 b1 vss 2f $ estimated wire
 
-* Phase-error samplers, OR and retime to ref
-* Both samplers take the copy two stages after Q, so the two signs match.
-* The retime flop takes the reference itself, so pe_wide moves about 300 ps
-* after a rising ref edge and holds for the rest of the period.
-Xus u1 us vdd vss inv wn=0.42 wp=0.84
-Xsu dref us eu vdd vss dff
-Xds d1 ds vdd vss inv wn=0.42 wp=0.84
-Xsd dfb ds ed vdd vss dff
-Xor eu ed sn vdd vss nor2
-Xoi sn sor vdd vss inv
-Xrt ref sor pe vdd vss dff
+* Retime to ref
+* The retime flop's clock load on bref is matched by a dummy input on bfb.
+Xrt bref sor pe vdd vss dff
+Xdm bfb dm vdd vss inv
 Xpe pe peb vdd vss inv
 Xpw peb pe_wide vdd vss inv wn=1 wp=2
-Cw5 dref vss 4f $ estimated wire
-Cw6 dfb vss 4f $ estimated wire
+Cw17 dm vss 2f $ estimated wire
 .ends pfd
