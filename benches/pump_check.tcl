@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib wave.tcl]
+source [file join [file dirname [info script]] lib pump.tcl]
 
 set header [spice::header]
 set dir [spice::rundir]
@@ -43,7 +44,7 @@ Cwd@ dn@ 0 10f
 Cwdb@ dnb@ 0 10f
 Cwp@ pe@ 0 10f
 Cin@ pe@ 0 2f
-Xbias@ en vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddc 0 bias
+Xbias@ en vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddb 0 bias
 Xcp@ up@ upb@ dn@ dnb@ en 0 vmid@ iref@ 0 0 vddc @vt vddc 0 cp
 Xlf@ @vt 0 lf
 }]
@@ -52,43 +53,73 @@ Xlf@ @vt 0 lf
 set supplies {
 Vddp vddp 0 {vdd}
 Vddc vddc 0 {vdd}
+Vddb vddb 0 {vdd}
 Ven en 0 {vdd}
 }
 
-# Check the reference buffer into the PFD and the logic clock pin
-puts "reference buffer"
+# Check the reference buffer and the last divider stage into the PFD
+# fb comes from a TSPC stage clocked at 200 MHz through 50 ohm, as in the
+# divider chain, with 10 fF of wire to the PFD.
+puts "reference buffer and fb driver"
 set values [simulate refbuf "
 Vddr vddr 0 {vdd}
 Vddp vddp 0 {vdd}
+Vddt vddt 0 {vdd}
 Vin src 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
 Rs src ref_in 50
 Xrb ref_in ref vddr 0 refbuf
 Cw ref 0 10f
 Clogic ref 0 5f
-Vfb fb 0 pulse(0 {vdd} 2.3n 80p 80p 5n 10n)
+Vck cksource 0 pulse(0 {vdd} 2.2n 100p 100p 2.4n 5n)
+Rck cksource ck 50
+Cwck ck 0 10f
+Xt ck fb fbb vddt 0 tspc
+Cwfb fb 0 10f
 Xpfd ref fb up upb dn dnb pe vddp 0 pfd
-Cu up 0 20f
-Cd dnb 0 20f
-.tran 10p 122n 0 20p
+Cu up 0 10f
+Cub upb 0 10f
+Cd dn 0 10f
+Cdb dnb 0 10f
+.tran 10p 122n 0 10p
 .control
 run
 let half = v(vddr)\[0\]/2
+let full = 2*half
 meas tran tin when v(ref_in)=\$&half rise=5
 meas tran tout when v(ref)=\$&half rise=5
 meas tran tfall when v(ref)=\$&half fall=5
 meas tran iavg avg i(vddr) from=22n to=122n
-meas tran r10 when v(ref)=0.1*\$&half*2 rise=5
-meas tran r90 when v(ref)=0.9*\$&half*2 rise=5
+meas tran r10 when v(ref)=0.1*\$&full rise=5
+meas tran r90 when v(ref)=0.9*\$&full rise=5
+meas tran f10 when v(fb)=0.1*\$&full rise=5
+meas tran f90 when v(fb)=0.9*\$&full rise=5
+meas tran br10 when v(xpfd.bref)=0.1*\$&full rise=5
+meas tran br90 when v(xpfd.bref)=0.9*\$&full rise=5
+meas tran bf10 when v(xpfd.bfb)=0.1*\$&full rise=5
+meas tran bf90 when v(xpfd.bfb)=0.9*\$&full rise=5
+meas tran tfb when v(fb)=\$&half rise=5
+meas tran tbr when v(xpfd.bref)=\$&half rise=5
+meas tran tbf when v(xpfd.bfb)=\$&half rise=5
 let refbuf_delay_ps = (tout - tin)*1e12
 let ref_rise_ps = (r90 - r10)*1e12
+let fb_rise_ps = (f90 - f10)*1e12
+let ref_flop_rise_ps = (br90 - br10)*1e12
+let fb_flop_rise_ps = (bf90 - bf10)*1e12
+let ref_buffer_ps = (tbr - tout)*1e12
+let fb_buffer_ps = (tbf - tfb)*1e12
 let ref_duty_pct = (tfall - tout)/10n*100
 let refbuf_mw = -iavg*v(vddr)\[0\]*1e3
-print refbuf_delay_ps ref_rise_ps ref_duty_pct refbuf_mw
+print refbuf_delay_ps ref_rise_ps fb_rise_ps ref_flop_rise_ps fb_flop_rise_ps
+print ref_buffer_ps fb_buffer_ps tfb ref_duty_pct refbuf_mw
 .endc"]
 dict for {name value} $values {
     puts [format "%s = %.4g" $name $value]
 }
-lassign [spice::require $values refbuf_delay_ps] refbuf_delay_ps
+lassign [spice::require $values refbuf_delay_ps tfb] refbuf_delay_ps fb_time
+
+# Take the TSPC delay from the clock's last 50 % point, every 5 ns from 2.25 ns
+set tspc_delay_ps [expr {fmod($fb_time - 2.25e-9, 5e-9) * 1e12}]
+puts [wave::format tspc_delay_ps $tspc_delay_ps]
 
 # Check reset width and pe_wide at both signs of phase error
 puts "phase error sequence"
@@ -130,30 +161,35 @@ meas tran tdn1 when v(dnb)=\$&half fall=1 td=23n
 meas tran tdn2 when v(dnb)=\$&half rise=1 td=23n
 let reset_ps = (tup2 - tup1)*1e12
 let reset_dn_ps = (tdn2 - tdn1)*1e12
-print reset_ps reset_dn_ps
+let supply_v = v(vddp)\[0\]
+print reset_ps reset_dn_ps supply_v
 $probes
-let n = length(time)
-let last = n - 1
-let prior = n - 2
-let high = v(pe) gt half
-let change = high\[1,\$&last\] - high\[0,\$&prior\]
-let at = time\[1,\$&last\]
-let since = at - 4n - floor((at - 4n)/10n)*10n
-let pe_edges = mean(abs(change))*length(change)
-let pe_settle_ps = vecmax(abs(change)*since)*1e12
-print pe_edges pe_settle_ps
+set wr_singlescale
+set wr_vecnames
+wrdata pump_sequence.txt v(pe)
 .endc"]
 dict for {name value} $values {
     puts [format "%s = %.4g" $name $value]
 }
-lassign [spice::require $values reset_ps pe_edges] reset pe_edges
-if {$pe_edges < 3} {
-    error "pe_wide changed $pe_edges times in the sequence, expected at least 3"
-}
+lassign [spice::require $values reset_ps supply_v] reset supply
 
-# Return pe_wide for ref leading by lead and fb leading by lag, in ps
-proc pe_pair {lead lag} {
+# Time pe_wide's changes from the reference edge before each
+set data [wave::read [file join $dir pump_sequence.txt]]
+set pe [wave::column $data v(pe)]
+set half [expr {$supply / 2}]
+set changes [llength [concat [wave::crossings [wave::column $data time] $pe $half rise] \
+    [wave::crossings [wave::column $data time] $pe $half fall]]]
+if {$changes < 3} {
+    error "pe_wide changed $changes times in the sequence, expected at least 3"
+}
+set settle [pump::latest_change [wave::column $data time] $pe $half $refs]
+puts [wave::format pe_edges $changes]
+puts [wave::format pe_settle_ps [expr {$settle * 1e12}]]
+
+# Return pe_wide for ref leading and for fb leading by the given ps
+proc pe_pair {errors} {
     global period supplies
+    lassign $errors lead lag
     set refs {}
     set fbs {}
     set leads {}
@@ -183,41 +219,28 @@ let pe_a = pa gt half
 let pe_b = pb gt half
 print pe_a pe_b
 .endc"]
-    return [spice::require $values pe_a pe_b]
+    set flags {}
+    foreach flag [spice::require $values pe_a pe_b] {
+        lappend flags [expr {$flag > 0.5 ? 1 : 0}]
+    }
+    return $flags
 }
 
-# Bisect the smallest phase error that sets pe_wide, 5 ps steps
+# Bisect the least phase error of each sign that sets pe_wide, 5 ps steps
 puts "pe_wide thresholds"
-set low {0 0}
-set high {640 640}
-lassign [pe_pair 0 0] a b
-if {$a || $b} {
-    error "pe_wide set at zero phase error"
-}
-lassign [pe_pair 640 640] a b
-if {!$a || !$b} {
-    error "pe_wide clear at 640 ps of phase error"
-}
-for {set step 0} {$step < 7} {incr step} {
-    set middle [list [expr {([lindex $low 0] + [lindex $high 0]) / 2}] \
-        [expr {([lindex $low 1] + [lindex $high 1]) / 2}]]
-    set flags [pe_pair {*}$middle]
-    foreach side {0 1} {
-        if {[lindex $flags $side]} {
-            lset high $side [lindex $middle $side]
-        } else {
-            lset low $side [lindex $middle $side]
-        }
-    }
-}
-puts "pe_lead_ps = [lindex $high 0]"
-puts "pe_lag_ps = [lindex $high 1]"
+lassign [pump::bisect pe_pair {0 0} {640 640} 7] lead lag
+puts [wave::format pe_lead_ps $lead]
+puts [wave::format pe_lag_ps $lag]
 
 # Measure pump currents, mismatch, leakage and the force switch
 puts "pump currents"
 set values [simulate pump_dc "
 Vddc vddc 0 {vdd}
-Xbias en vbp ibias iref vmid vvar vth vddc 0 bias
+Vddb vddb 0 {vdd}
+Xbias en vbp ibias iref vmid vvar vth vddb 0 bias
+XNdiv ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwi iref 0 10f
+Vpen pen 0 {vdd}
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
@@ -228,11 +251,13 @@ Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 {vdd}
 Vvt vtune 0 0.9
-Xcp up upb dn dnb en force vmid iref trim0 trim1 trim2 vtune vddc 0 cp
+Xcp up upb dn dnb pen force vmid iref trim0 trim1 trim2 vtune vddc 0 cp
 .control
 op
-let cp_idle_ua = -i(vddc)*1e6 - 40
-print cp_idle_ua
+let cp_idle_ua = -i(vddc)*1e6
+let bias_ua = -i(vddb)*1e6
+let bias_mw = -i(vddb)*v(vddb)*1e3
+print cp_idle_ua bias_ua bias_mw
 let supply = v(vddc)
 set on = \"\$&supply\"
 alter vup dc=\$on
@@ -268,13 +293,13 @@ let icp_trim7_ua = i(vvt)*1e6
 print icp_trim7_ua
 alter vup dc=\$on
 alter vupb dc=0
-alter ven dc=0
+alter vpen dc=0
 dc vvt 0.35 1.45 0.05
-let leak_na = vecmax(abs(dc3.i(vvt)))*1e9
+let leak_dc_na = vecmax(abs(dc3.i(vvt)))*1e9
 let cp_off_ua = abs(dc3.i(vddc)\[0\])*1e6
-print leak_na
+print leak_dc_na
 print cp_off_ua
-alter ven dc=\$on
+alter vpen dc=\$on
 alter vforce dc=\$on
 alter vvt dc=0.8
 op
@@ -318,7 +343,7 @@ let charge_045_fc = ql*1e15
 let charge_090_fc = qm*1e15
 let charge_135_fc = qh*1e15
 let pfd_ua = -ip*1e6/3
-let cp_ua = -ic*1e6/3 - 40
+let cp_ua = -ic*1e6/3
 print charge_045_fc charge_090_fc charge_135_fc pfd_ua cp_ua
 .endc"]
 dict for {name value} $values {
@@ -330,24 +355,21 @@ puts [format "offset_090_ps = %.2f" [expr {$q090 * 1e-15 / ($u090 * 1e-6) * 1e12
 puts [format "offset_135_ps = %.2f" [expr {$q135 * 1e-15 / ($u135 * 1e-6) * 1e12}]]
 
 
-# Measure the static offset in the loop's own setting
-# The reference comes through the buffer and fb through 50 ohm, the pump
-# takes iref from the bias block, and vtune is the filter node with the
-# VCO's input on it. The flops start cleared, because a pump pulse left
-# over from the operating point takes several periods to leave C2.
-puts "in-situ static offset"
-set vtune_start 0.97
-set shifts {-40 0 40}
-set body ""
-set probes ""
-set k 0
-foreach shift $shifts {
-    set fb_start [expr {1e-9 + 50e-12 + ($refbuf_delay_ps + $shift) * 1e-12}]
-    append body [string map [list @start [format %.4e $fb_start] @vt0 $vtune_start @ $k] {
-Vfb@ fbsource@ 0 pulse(0 {vdd} @start 100p 100p 4.9n 10n)
-Rfb@ fbsource@ fb@ 50
+# Return one PFD, pump and filter in the loop's own setting, vtune at level
+# ref comes through the buffer and fb from a TSPC stage, the pump takes iref
+# from the bias block, and vtune is the filter node with the VCO's input
+# network on it. Each block has its own supply for the power figures.
+proc loop_copy {tag ck_start level enable} {
+    return [string map [list @start [format %.4e $ck_start] @vt0 $level @en $enable @ $tag] {
+Vddp@ vddp@ 0 {vdd}
+Vddc@ vddc@ 0 {vdd}
+Vddb@ vddb@ 0 {vdd}
+Vck@ cksource@ 0 pulse(0 {vdd} @start 100p 100p 2.4n 5n)
+Rck@ cksource@ ck@ 50
+Cwck@ ck@ 0 10f
+Xt@ ck@ fb@ fbb@ vdd 0 tspc
 Xrb@ ref_in ref@ vdd 0 refbuf
-Xpfd@ ref@ fb@ up@ upb@ dn@ dnb@ pe@ vdd 0 pfd
+Xpfd@ ref@ fb@ up@ upb@ dn@ dnb@ pe@ vddp@ 0 pfd
 Cwr@ ref@ 0 10f
 Cwf@ fb@ 0 10f
 Cwu@ up@ 0 10f
@@ -355,27 +377,54 @@ Cwub@ upb@ 0 10f
 Cwd@ dn@ 0 10f
 Cwdb@ dnb@ 0 10f
 Cwp@ pe@ 0 12f
-Xbias@ vdd vbp@ ibias@ iref@ vmid@ vvar@ vth@ vdd 0 bias
+Xbias@ vdd vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddb@ 0 bias
 XNdiv@ ibias@ ibias@ 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwi@ iref@ 0 10f
-Xcp@ up@ upb@ dn@ dnb@ vdd 0 vmid@ iref@ 0 0 vdd vt@ vdd 0 cp
+Xcp@ up@ upb@ dn@ dnb@ @en 0 vmid@ iref@ 0 0 vdd vt@ vddc@ 0 cp
 Xlf@ vt@ 0 lf
 Cwv@ vt@ 0 10f
-* VCO's vtune input, the varactor feed and its local capacitor
 XRfeed@ vt@ vl@ 0 sky130_fd_pr__res_high_po_1p41 l=8
 XClocal@ vl@ 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-.ic v(vt@)=@vt0 v(xlf@.zero)=@vt0 v(vl@)=@vt0 v(xpfd@.xfup.s)={vdd} v(xpfd@.xfdn.s)={vdd}
+.ic v(vt@)=@vt0 v(xlf@.zero)=@vt0 v(vl@)=@vt0 v(xpfd@.xfup.s)={vdd} v(xpfd@.xfdn.s)={vdd} v(xt@.s)={vdd}
 }]
-    append probes "meas tran za$k find v(xlf$k.zero) at=10.9n\n"
-    append probes "meas tran zb$k find v(xlf$k.zero) at=40.9n\n"
-    append probes "meas tran tr$k when v(ref$k)=half rise=4\n"
-    append probes "meas tran tf$k when v(fb$k)=half rise=4\n"
-    append probes "let phase_${k}_ps = (tf$k - tr$k)*1e12\n"
-    append probes "let drift_${k}_uv = (zb$k - za$k)/3*1e6\n"
-    append probes "print phase_${k}_ps drift_${k}_uv\n"
-    incr k
 }
-set values [simulate insitu "
+
+# Return the start of the TSPC clock that puts fb shift ps after ref at the PFD
+# The TSPC starts with its state node high, so its first clock edge raises fb.
+proc clock_start {shift} {
+    global refbuf_delay_ps tspc_delay_ps
+    return [expr {1.1e-9 + ($refbuf_delay_ps + $shift - $tspc_delay_ps) * 1e-12 - 50e-12}]
+}
+
+# Measure the static offset in the loop's own setting at three levels
+# The flops start cleared, because a pump pulse left over from the operating
+# point takes several periods to leave C2. The zero of C1's drift against
+# the phase at the PFD pins is the offset.
+set shifts {-40 0 40}
+foreach level {0.45 0.9 1.35} {
+    set label [format %03d [expr {round($level * 100)}]]
+    puts "in-situ static offset at vtune $level V"
+    set body ""
+    set probes ""
+    set k 0
+    foreach shift $shifts {
+        append body [loop_copy $k [clock_start $shift] $level vdd]
+        append probes "meas tran za$k find v(xlf$k.zero) at=10.9n\n"
+        append probes "meas tran zb$k find v(xlf$k.zero) at=40.9n\n"
+        append probes "meas tran tr$k when v(ref$k)=half rise=4\n"
+        append probes "meas tran tf$k when v(fb$k)=half rise=4\n"
+        append probes "meas tran ip$k avg i(vddp$k) from=30.9n to=40.9n\n"
+        append probes "meas tran ic$k avg i(vddc$k) from=30.9n to=40.9n\n"
+        append probes "meas tran ib$k avg i(vddb$k) from=30.9n to=40.9n\n"
+        append probes "let phase_${k}_ps = (tf$k - tr$k)*1e12\n"
+        append probes "let drift_${k}_uv = (zb$k - za$k)/3*1e6\n"
+        append probes "let pfd_${k}_ua = -ip$k*1e6\n"
+        append probes "let cp_${k}_ua = -ic$k*1e6\n"
+        append probes "let bias_${k}_ua = -ib$k*1e6\n"
+        append probes "print phase_${k}_ps drift_${k}_uv pfd_${k}_ua cp_${k}_ua bias_${k}_ua\n"
+        incr k
+    }
+    set values [simulate insitu_$label "
 Vdd vdd 0 {vdd}
 Vref refsource 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Rref refsource ref_in 50
@@ -386,19 +435,96 @@ tran 5p 41n 0 5p
 let half = v(vdd)\[0\]/2
 $probes
 .endc"]
-set phases {}
-set drifts {}
-for {set k 0} {$k < [llength $shifts]} {incr k} {
-    lassign [spice::require $values phase_${k}_ps drift_${k}_uv] phase drift
-    puts [format "phase %.1f ps: C1 drift %.1f uV a period" $phase $drift]
-    lappend phases $phase
-    lappend drifts $drift
+    set phases {}
+    set drifts {}
+    for {set k 0} {$k < [llength $shifts]} {incr k} {
+        lassign [spice::require $values phase_${k}_ps drift_${k}_uv] phase drift
+        puts [format "phase %.1f ps: C1 drift %.1f uV a period" $phase $drift]
+        lappend phases $phase
+        lappend drifts $drift
+    }
+    lassign [wave::line_zero $phases $drifts] offset slope
+    if {$slope >= 0} {
+        error "C1 drift does not fall as fb lags at vtune $level V (slope $slope)"
+    }
+    puts [wave::format offset_loop_${label}_ps $offset]
+    if {$level == 0.9} {
+        lassign [spice::require $values pfd_1_ua cp_1_ua bias_1_ua] pfd cp bias
+        puts [wave::format pfd_supply_ua $pfd]
+        puts [wave::format cp_supply_ua $cp]
+        puts [wave::format bias_supply_ua $bias]
+    }
 }
-lassign [wave::line_zero $phases $drifts] offset slope
-if {$slope >= 0} {
-    error "C1 drift does not fall as fb lags (slope $slope)"
+
+# Measure the disabled pump's charge into vtune while the PFD runs
+# fb lags by 2 ns so that every up pulse is wide, and vtune is held by a
+# source at each level.
+puts "disabled pump"
+set body ""
+set probes ""
+foreach level {0.45 0.9 1.35} {
+    set label [format %03d [expr {round($level * 100)}]]
+    append body [loop_copy $label [clock_start 2000] $level 0]
+    append body "Vhold$label vt$label 0 $level\n"
+    append probes "meas tran q$label integ i(vhold$label) from=20.9n to=50.9n\n"
+    append probes "let leak_${label}_na = abs(q$label)/30n*1e9\n"
+    append probes "print leak_${label}_na\n"
 }
-puts [format "offset_loop_ps = %.2f" $offset]
+set values [simulate disabled "
+Vdd vdd 0 {vdd}
+Vref refsource 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
+Rref refsource ref_in 50
+$body
+.options method=trap
+.control
+tran 10p 51n 0 10p
+$probes
+.endc"]
+set leaks [spice::require $values leak_045_na leak_090_na leak_135_na]
+puts [wave::format leak_na [wave::worst $leaks max]]
+
+# Measure force settling from both ends of the vtune window
+# The PFD outputs are held low, since force parks the switches anyway.
+puts "force settling"
+set values [simulate force "
+Vdd vdd 0 {vdd}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vforce force 0 pwl(0 0 10n 0 10.1n {vdd})
+XbiasL vdd vbpL ibiasL irefL vmidL vvarL vthL vdd 0 bias
+XNdivL ibiasL ibiasL 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XcpL up upb dn dnb vdd force vmidL irefL 0 0 vdd vtL vdd 0 cp
+XlfL vtL 0 lf
+XRfL vtL vlL 0 sky130_fd_pr__res_high_po_1p41 l=8
+XClL vlL 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XbiasH vdd vbpH ibiasH irefH vmidH vvarH vthH vdd 0 bias
+XNdivH ibiasH ibiasH 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XcpH up upb dn dnb vdd force vmidH irefH 0 0 vdd vtH vdd 0 cp
+XlfH vtH 0 lf
+XRfH vtH vlH 0 sky130_fd_pr__res_high_po_1p41 l=8
+XClH vlH 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Cwm1 vmidL 0 10f
+Cwm2 vmidH 0 10f
+.ic v(vtL)=0.35 v(xlfL.zero)=0.35 v(vlL)=0.35 v(vtH)={vdd-0.35} v(xlfH.zero)={vdd-0.35} v(vlH)={vdd-0.35}
+.options method=trap
+.control
+tran 1n 4u 0 2n
+let vt_low = v(vtL) - v(vmidL)
+let c1_low = v(xlfL.zero) - v(vmidL)
+let vt_high = v(vtH) - v(vmidH)
+let c1_high = v(xlfH.zero) - v(vmidH)
+set wr_singlescale
+set wr_vecnames
+wrdata pump_force.txt vt_low c1_low vt_high c1_high
+.endc"]
+set data [wave::read [file join $dir pump_force.txt]]
+set times [wave::column $data time]
+foreach name {vt_low vt_high c1_low c1_high} {
+    set settle [expr {[pump::settle_time $times [wave::column $data $name] 0.0 0.005] - 10.1e-9}]
+    puts [wave::format force_${name}_ns [expr {$settle * 1e9}]]
+}
 
 # Extract R1, C1 and C2 of the filter from its admittance
 puts "loop filter"

@@ -49,10 +49,14 @@ Cwvbp vbp vss 10f $ estimated wire
 XMP3 ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
 
 * pump reference, vr across a resistor of the filter's type
-* The reference voltage is a ratio of vdd, so Icp*R1 moves only with the supply.
-XRA vdd vr vss sky130_fd_pr__res_xhigh_po_1p41 l=150
-XRB vr rbb vss sky130_fd_pr__res_xhigh_po_1p41 l=30
-XMRB rbb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vr is about four fifths a ratio of vdd and one fifth the beta multiplier's
+* current through the divider. That current's share rises with temperature
+* and slow process by about as much as the supply falls at the slow corner,
+* and the other way at the fast corner, so Icp*R1 holds within about 1 %.
+XRA vdd vr vss sky130_fd_pr__res_high_po_1p41 l=309
+XRB vr rbb vss sky130_fd_pr__res_high_po_1p41 l=45.3
+XMRB rbb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRI vr pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
 XMA1 ot pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2 oa vr ot vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA3 og vfb ot vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -63,12 +63,13 @@ Cw2 s vss 2f $ estimated wire
 .ends dff
 
 * Input buffers, identical on ref and fb
-* The first stage is small, so the slow TSPC edge on fb sees little load, and
-* both flops then trigger on the same regenerated edge whatever drives the pin.
-Xir1 ref ir vdd vss inv wn=0.5 wp=1
-Xir2 ir bref vdd vss inv wn=1.5 wp=3
-Xif1 fb if vdd vss inv wn=0.5 wp=1
-Xif2 if bfb vdd vss inv wn=1.5 wp=3
+* The first stage is skewed to a strong NMOS. A slow rising edge then trips
+* it early by about as much as its slower output adds, so the 190 ps TSPC
+* edge on fb and the 65 ps edge on ref reach the flops within a few ps.
+Xir1 ref ir vdd vss inv wn=4 wp=0.42
+Xir2 ir bref vdd vss inv wn=1 wp=2
+Xif1 fb if vdd vss inv wn=4 wp=0.42
+Xif2 if bfb vdd vss inv wn=1 wp=2
 Cw11 ir vss 2f $ estimated wire
 Cw12 if vss 2f $ estimated wire
 Cw13 bref vss 4f $ estimated wire
@@ -93,8 +94,9 @@ Cw4 rst vss 4f $ estimated wire
 * Pump switch drivers
 * Every switch gate is one inverter, then an inverter or a pass gate, then
 * a driver, so each complementary pair crosses at the same time. The dn
-* chain is scaled about 3x for the 60 fF of its low-threshold PMOS switch
-* gates, so that up and dn see the same delay from their flops.
+* chain is scaled about 3x for the pump's wide gates on the dn side, which
+* drive its 60 fF low-threshold PMOS switches, so that up and dn see the
+* same delay from their flops.
 Xu1 qu u1 vdd vss inv wn=2 wp=4
 Xu2 u1 u2 vdd vss vdd vss tg w=1
 Xu3 u1 u3 vdd vss inv wn=1 wp=2
