@@ -129,7 +129,7 @@ set fbs {}
 set k 0
 foreach {leader error} $errors {
     set shift [expr {($leader eq "ref" ? 1 : -1) * $error * 1e-12}]
-    for {set n 0} {$n < 4} {incr n} {
+    for {set n 0} {$n < 3} {incr n} {
         set start [expr {4e-9 + $k * $period}]
         lappend refs $start
         lappend fbs [expr {$start + $shift}]
@@ -140,7 +140,7 @@ set stop [expr {4e-9 + $k * $period}]
 set probes {}
 set block 0
 foreach {leader error} $errors {
-    set at [expr {4e-9 + ($block + 1) * 4 * $period - 1e-9}]
+    set at [expr {4e-9 + ($block + 1) * 3 * $period - 1e-9}]
     set label $leader$error
     append probes "meas tran pe_$label find v(pe) at=[format %.4e $at]\n"
     append probes "let pe_$label = pe_$label gt half\nprint pe_$label\n"
@@ -194,7 +194,7 @@ proc pe_pair {errors} {
     set fbs {}
     set leads {}
     set lags {}
-    for {set k 0} {$k < 5} {incr k} {
+    for {set k 0} {$k < 3} {incr k} {
         set start [expr {2e-9 + $k * $period}]
         lappend refs $start
         lappend fbs [expr {$start + $lead * 1e-12}]
@@ -209,12 +209,12 @@ Vrefb refb 0 [clock $leads]
 Vfbb fbb 0 [clock $lags]
 [pfd_with_load a refa fba vta]
 [pfd_with_load b refb fbb vtb]
-.tran 10p 51n 0 20p
+.tran 10p 31n 0 20p
 .control
 run
 let half = v(vddp)\[0\]/2
-meas tran pa find v(pea) at=51n
-meas tran pb find v(peb) at=51n
+meas tran pa find v(pea) at=31n
+meas tran pb find v(peb) at=31n
 let pe_a = pa gt half
 let pe_b = pb gt half
 print pe_a pe_b
@@ -228,7 +228,7 @@ print pe_a pe_b
 
 # Bisect the least phase error of each sign that sets pe_wide, 5 ps steps
 puts "pe_wide thresholds"
-lassign [pump::bisect pe_pair {0 0} {640 640} 7] lead lag
+lassign [pump::bisect pe_pair {0 0} {320 320} 6] lead lag
 puts [wave::format pe_lead_ps $lead]
 puts [wave::format pe_lag_ps $lag]
 

@@ -76,9 +76,10 @@ Cwfb vfb vss 4f $ estimated wire
 Cwpi pi vss 4f $ estimated wire
 
 * mid-supply divider, switched at both ends so vmr stays at vdd/2
+* The buffer draws nothing from it, so it is 200 kohm of the high-value poly.
 XMM1 mt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRM1 mt vmr vss sky130_fd_pr__res_high_po_1p41 l=88
-XRM2 vmr mb vss sky130_fd_pr__res_high_po_1p41 l=88
+XRM1 mt vmr vss sky130_fd_pr__res_xhigh_po_1p41 l=68
+XRM2 vmr mb vss sky130_fd_pr__res_xhigh_po_1p41 l=68
 XMM2 mb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwmt mt vss 2f $ estimated wire
 Cwmb mb vss 2f $ estimated wire

@@ -116,10 +116,10 @@ Cw10 d3 vss 2f $ estimated wire
 * Each input, delayed by the flag threshold, samples the other input. A low
 * sample means the other edge is later than the threshold, so the flag
 * depends on one short delay chain rather than on the reset timing.
-Xa1 bref a1 vdd vss inv l=0.35
-Xa2 a1 dref vdd vss inv l=0.35
-Xb1 bfb b1 vdd vss inv l=0.35
-Xb2 b1 dfb vdd vss inv l=0.35
+Xa1 bref a1 vdd vss inv l=0.25
+Xa2 a1 dref vdd vss inv l=0.25
+Xb1 bfb b1 vdd vss inv l=0.25
+Xb2 b1 dfb vdd vss inv l=0.25
 Xsu dref bfb fseen vdd vss dff
 Xsd dfb bref rseen vdd vss dff
 Xor fseen rseen sor vdd vss nand2 wn=0.5 wp=0.5
