@@ -33,7 +33,7 @@ proc clock {starts} {
 }
 
 # Return the PFD with the pump and filter as its load
-# Iref stands in for the bias block's 40 uA, and each C is 10 fF of wire
+# The bias block feeds iref from its own supply, and each C is 10 fF of wire
 # between blocks (2 fF for the logic's input pin).
 proc pfd_with_load {tag ref fb vtune} {
     return [string map [list @ref $ref @fb $fb @vt $vtune @ $tag] {
@@ -120,117 +120,6 @@ lassign [spice::require $values refbuf_delay_ps tfb] refbuf_delay_ps fb_time
 # Take the TSPC delay from the clock's last 50 % point, every 5 ns from 2.25 ns
 set tspc_delay_ps [expr {fmod($fb_time - 2.25e-9, 5e-9) * 1e12}]
 puts [wave::format tspc_delay_ps $tspc_delay_ps]
-
-# Check reset width and pe_wide at both signs of phase error
-puts "phase error sequence"
-set errors {ref 0 ref 100 ref 200 ref 500 ref 2000 fb 0 fb 100 fb 200 fb 500 fb 2000}
-set refs {}
-set fbs {}
-set k 0
-foreach {leader error} $errors {
-    set shift [expr {($leader eq "ref" ? 1 : -1) * $error * 1e-12}]
-    for {set n 0} {$n < 3} {incr n} {
-        set start [expr {4e-9 + $k * $period}]
-        lappend refs $start
-        lappend fbs [expr {$start + $shift}]
-        incr k
-    }
-}
-set stop [expr {4e-9 + $k * $period}]
-set probes {}
-set block 0
-foreach {leader error} $errors {
-    set at [expr {4e-9 + ($block + 1) * 3 * $period - 1e-9}]
-    set label $leader$error
-    append probes "meas tran pe_$label find v(pe) at=[format %.4e $at]\n"
-    append probes "let pe_$label = pe_$label gt half\nprint pe_$label\n"
-    incr block
-}
-set values [simulate sequence "
-$supplies
-Vref ref 0 [clock $refs]
-Vfb fb 0 [clock $fbs]
-[pfd_with_load {} ref fb vtune]
-.tran 10p [format %.4e $stop] 0 20p
-.control
-run
-let half = v(vddp)\[0\]/2
-meas tran tup1 when v(up)=\$&half rise=1 td=23n
-meas tran tup2 when v(up)=\$&half fall=1 td=23n
-meas tran tdn1 when v(dnb)=\$&half fall=1 td=23n
-meas tran tdn2 when v(dnb)=\$&half rise=1 td=23n
-let reset_ps = (tup2 - tup1)*1e12
-let reset_dn_ps = (tdn2 - tdn1)*1e12
-let supply_v = v(vddp)\[0\]
-print reset_ps reset_dn_ps supply_v
-$probes
-set wr_singlescale
-set wr_vecnames
-wrdata pump_sequence.txt v(pe)
-.endc"]
-dict for {name value} $values {
-    puts [format "%s = %.4g" $name $value]
-}
-lassign [spice::require $values reset_ps supply_v] reset supply
-
-# Time pe_wide's changes from the reference edge before each
-set data [wave::read [file join $dir pump_sequence.txt]]
-set pe [wave::column $data v(pe)]
-set half [expr {$supply / 2}]
-set changes [llength [concat [wave::crossings [wave::column $data time] $pe $half rise] \
-    [wave::crossings [wave::column $data time] $pe $half fall]]]
-if {$changes < 3} {
-    error "pe_wide changed $changes times in the sequence, expected at least 3"
-}
-set settle [pump::latest_change [wave::column $data time] $pe $half $refs]
-puts [wave::format pe_edges $changes]
-puts [wave::format pe_settle_ps [expr {$settle * 1e12}]]
-
-# Return pe_wide for ref leading and for fb leading by the given ps
-proc pe_pair {errors} {
-    global period supplies
-    lassign $errors lead lag
-    set refs {}
-    set fbs {}
-    set leads {}
-    set lags {}
-    for {set k 0} {$k < 3} {incr k} {
-        set start [expr {2e-9 + $k * $period}]
-        lappend refs $start
-        lappend fbs [expr {$start + $lead * 1e-12}]
-        lappend lags $start
-        lappend leads [expr {$start + $lag * 1e-12}]
-    }
-    set values [simulate threshold "
-$supplies
-Vrefa refa 0 [clock $refs]
-Vfba fba 0 [clock $fbs]
-Vrefb refb 0 [clock $leads]
-Vfbb fbb 0 [clock $lags]
-[pfd_with_load a refa fba vta]
-[pfd_with_load b refb fbb vtb]
-.tran 10p 31n 0 20p
-.control
-run
-let half = v(vddp)\[0\]/2
-meas tran pa find v(pea) at=31n
-meas tran pb find v(peb) at=31n
-let pe_a = pa gt half
-let pe_b = pb gt half
-print pe_a pe_b
-.endc"]
-    set flags {}
-    foreach flag [spice::require $values pe_a pe_b] {
-        lappend flags [expr {$flag > 0.5 ? 1 : 0}]
-    }
-    return $flags
-}
-
-# Bisect the least phase error of each sign that sets pe_wide, 5 ps steps
-puts "pe_wide thresholds"
-lassign [pump::bisect pe_pair {0 0} {320 320} 6] lead lag
-puts [wave::format pe_lead_ps $lead]
-puts [wave::format pe_lag_ps $lag]
 
 # Measure pump currents, mismatch, leakage and the force switch
 puts "pump currents"
@@ -525,6 +414,117 @@ foreach name {vt_low vt_high c1_low c1_high} {
     set settle [expr {[pump::settle_time $times [wave::column $data $name] 0.0 0.005] - 10.1e-9}]
     puts [wave::format force_${name}_ns [expr {$settle * 1e9}]]
 }
+
+# Check reset width and pe_wide at both signs of phase error
+puts "phase error sequence"
+set errors {ref 0 ref 100 ref 200 ref 500 ref 2000 fb 0 fb 100 fb 200 fb 500 fb 2000}
+set refs {}
+set fbs {}
+set k 0
+foreach {leader error} $errors {
+    set shift [expr {($leader eq "ref" ? 1 : -1) * $error * 1e-12}]
+    for {set n 0} {$n < 3} {incr n} {
+        set start [expr {4e-9 + $k * $period}]
+        lappend refs $start
+        lappend fbs [expr {$start + $shift}]
+        incr k
+    }
+}
+set stop [expr {4e-9 + $k * $period}]
+set probes {}
+set block 0
+foreach {leader error} $errors {
+    set at [expr {4e-9 + ($block + 1) * 3 * $period - 1e-9}]
+    set label $leader$error
+    append probes "meas tran pe_$label find v(pe) at=[format %.4e $at]\n"
+    append probes "let pe_$label = pe_$label gt half\nprint pe_$label\n"
+    incr block
+}
+set values [simulate sequence "
+$supplies
+Vref ref 0 [clock $refs]
+Vfb fb 0 [clock $fbs]
+[pfd_with_load {} ref fb vtune]
+.tran 10p [format %.4e $stop] 0 20p
+.control
+run
+let half = v(vddp)\[0\]/2
+meas tran tup1 when v(up)=\$&half rise=1 td=23n
+meas tran tup2 when v(up)=\$&half fall=1 td=23n
+meas tran tdn1 when v(dnb)=\$&half fall=1 td=23n
+meas tran tdn2 when v(dnb)=\$&half rise=1 td=23n
+let reset_ps = (tup2 - tup1)*1e12
+let reset_dn_ps = (tdn2 - tdn1)*1e12
+let supply_v = v(vddp)\[0\]
+print reset_ps reset_dn_ps supply_v
+$probes
+set wr_singlescale
+set wr_vecnames
+wrdata pump_sequence.txt v(pe)
+.endc"]
+dict for {name value} $values {
+    puts [format "%s = %.4g" $name $value]
+}
+lassign [spice::require $values reset_ps supply_v] reset supply
+
+# Time pe_wide's changes from the reference edge before each
+set data [wave::read [file join $dir pump_sequence.txt]]
+set pe [wave::column $data v(pe)]
+set half [expr {$supply / 2}]
+set changes [llength [concat [wave::crossings [wave::column $data time] $pe $half rise] \
+    [wave::crossings [wave::column $data time] $pe $half fall]]]
+if {$changes < 3} {
+    error "pe_wide changed $changes times in the sequence, expected at least 3"
+}
+set settle [pump::latest_change [wave::column $data time] $pe $half $refs]
+puts [wave::format pe_edges $changes]
+puts [wave::format pe_settle_ps [expr {$settle * 1e12}]]
+
+# Return pe_wide for ref leading and for fb leading by the given ps
+proc pe_pair {errors} {
+    global period supplies
+    lassign $errors lead lag
+    set refs {}
+    set fbs {}
+    set leads {}
+    set lags {}
+    for {set k 0} {$k < 3} {incr k} {
+        set start [expr {2e-9 + $k * $period}]
+        lappend refs $start
+        lappend fbs [expr {$start + $lead * 1e-12}]
+        lappend lags $start
+        lappend leads [expr {$start + $lag * 1e-12}]
+    }
+    set values [simulate threshold "
+$supplies
+Vrefa refa 0 [clock $refs]
+Vfba fba 0 [clock $fbs]
+Vrefb refb 0 [clock $leads]
+Vfbb fbb 0 [clock $lags]
+[pfd_with_load a refa fba vta]
+[pfd_with_load b refb fbb vtb]
+.tran 10p 31n 0 20p
+.control
+run
+let half = v(vddp)\[0\]/2
+meas tran pa find v(pea) at=31n
+meas tran pb find v(peb) at=31n
+let pe_a = pa gt half
+let pe_b = pb gt half
+print pe_a pe_b
+.endc"]
+    set flags {}
+    foreach flag [spice::require $values pe_a pe_b] {
+        lappend flags [expr {$flag > 0.5 ? 1 : 0}]
+    }
+    return $flags
+}
+
+# Bisect the least phase error of each sign that sets pe_wide, 5 ps steps
+puts "pe_wide thresholds"
+lassign [pump::bisect pe_pair {0 0} {320 320} 6] lead lag
+puts [wave::format pe_lead_ps $lead]
+puts [wave::format pe_lag_ps $lag]
 
 # Extract R1, C1 and C2 of the filter from its admittance
 puts "loop filter"
