@@ -99,7 +99,7 @@ proc loop::blocks {settings root} {
     if {[dict get $choice cp] eq "transistor"} {
         append text "Xcp up upb dn dnb pump_en force vmid iref trim0 trim1 trim2 vtune vdd 0 cp\n"
     } else {
-        append text "Xcp up upb dn dnb pump_en force vmid iref trim0 trim1 trim2 vtune vdd 0 cp_behav\n"
+        append text "Xcp up upb dn dnb pump_en force vmid trim0 trim1 trim2 vtune vdd 0 cp_behav i_up=${-icp} i_dn=${-icp}\n"
     }
     append text "Xlf vtune 0 lf\n"
 
@@ -149,9 +149,9 @@ proc loop::deck {dir settings} {
         append text ".include [file normalize $extra]\n"
     }
     append text "
-* oscillator
-.model oscillator vco_phase f0=${-f0} kvco=${-kvco} kvco2=${-kvco2} vmid=${-vmid} ndiv=${-ndiv} phase0=$phase0 edge_step=$edge_step
-Nvco vtune fb vp vn vdd 0 oscillator
+* oscillator, one band in use
+.model oscillator vco_phase f0_0=${-f0} kvco_0=${-kvco} kvco2_0=${-kvco2} vcentre=${-vmid} ndiv=${-ndiv} phase0=$phase0 edge_step=$edge_step
+Nvco vtune 0 0 0 0 0 0 0 0 fb vp vn amp_ok vdd 0 oscillator
 Xinput vtune 0 vco_input
 
 * supply and static controls

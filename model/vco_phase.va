@@ -3,66 +3,126 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_phase(vtune, fb, vp, vn, vdd, vss);
-    input vtune;
-    output fb, vp, vn;
+// Smooth logic level of a pin, 0 or 1
+`define level(pin) (0.5*(1 + tanh((V(pin, vss) - 0.5*supply)/0.05)))
+
+module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
+                 fb, vp, vn, amp_ok, vdd, vss);
+    input vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en;
+    output fb, vp, vn, amp_ok;
     inout vdd, vss;
-    electrical vtune, fb, vp, vn, vdd, vss;
+    electrical vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en;
+    electrical fb, vp, vn, amp_ok, vdd, vss;
 
-    // Phase of fb as a unit vector, so the state stays bounded over long runs
-    electrical x, y;
+    // Phase of fb in radians. It is integrated directly, not as a rotating
+    // vector, because the trapezoidal rule runs a rotation slow by (omega h)^2/12,
+    // which at 50 steps a cycle is about 4 MHz at the VCO.
+    electrical phase;
 
-    parameter real f0 = 3.2e9 from (0:inf);
-    parameter real kvco = -122e6;
-    parameter real kvco2 = 0;
-    parameter real vmid = 0.9;
+    // Band table: frequency at vcentre, gain and curvature
+    parameter real f0_0 = 3.2e9 from (0:inf);
+    parameter real f0_1 = 3.2e9 from (0:inf);
+    parameter real f0_2 = 3.2e9 from (0:inf);
+    parameter real f0_3 = 3.2e9 from (0:inf);
+    parameter real f0_4 = 3.2e9 from (0:inf);
+    parameter real f0_5 = 3.2e9 from (0:inf);
+    parameter real f0_6 = 3.2e9 from (0:inf);
+    parameter real f0_7 = 3.2e9 from (0:inf);
+    parameter real kvco_0 = -122e6;
+    parameter real kvco_1 = -122e6;
+    parameter real kvco_2 = -122e6;
+    parameter real kvco_3 = -122e6;
+    parameter real kvco_4 = -122e6;
+    parameter real kvco_5 = -122e6;
+    parameter real kvco_6 = -122e6;
+    parameter real kvco_7 = -122e6;
+    parameter real kvco2_0 = 0;
+    parameter real kvco2_1 = 0;
+    parameter real kvco2_2 = 0;
+    parameter real kvco2_3 = 0;
+    parameter real kvco2_4 = 0;
+    parameter real kvco2_5 = 0;
+    parameter real kvco2_6 = 0;
+    parameter real kvco2_7 = 0;
+
+    // Tail code at which amp_ok trips in each band
+    parameter real trip_0 = 8;
+    parameter real trip_1 = 8;
+    parameter real trip_2 = 8;
+    parameter real trip_3 = 8;
+    parameter real trip_4 = 8;
+    parameter real trip_5 = 8;
+    parameter real trip_6 = 8;
+    parameter real trip_7 = 8;
+
+    parameter real vcentre = 0.9;
     parameter integer ndiv = 32 from [1:inf);
     parameter real fmin = 0.5e9 from (0:inf);
     parameter real phase0 = 0;
     parameter real sharpness = 90 from (0:inf);
     parameter real swing = 0.8 from [0:inf);
-    parameter real restore = 0.05 from (0:1];
     parameter real edge_step = 0.5e-12 from [0:inf);
     parameter real edge_window = 200e-12 from [0:inf);
 
-    real dv, fvco, omega, rate, radius2, sine, theta, supply;
+    real supply, b0, b1, b2, w0, w1, w2, w3, w4, w5, w6, w7;
+    real f0, kvco, kvco2, trip, code, enable;
+    real dv, fvco, omega, sine, cosine;
 
     analog begin
+        supply = V(vdd, vss);
+
+        // Blend the band table by the band bits, exact at settled levels
+        b0 = `level(band0);
+        b1 = `level(band1);
+        b2 = `level(band2);
+        w0 = (1 - b2)*(1 - b1)*(1 - b0);
+        w1 = (1 - b2)*(1 - b1)*b0;
+        w2 = (1 - b2)*b1*(1 - b0);
+        w3 = (1 - b2)*b1*b0;
+        w4 = b2*(1 - b1)*(1 - b0);
+        w5 = b2*(1 - b1)*b0;
+        w6 = b2*b1*(1 - b0);
+        w7 = b2*b1*b0;
+        f0 = w0*f0_0 + w1*f0_1 + w2*f0_2 + w3*f0_3 + w4*f0_4 + w5*f0_5 + w6*f0_6 + w7*f0_7;
+        kvco = w0*kvco_0 + w1*kvco_1 + w2*kvco_2 + w3*kvco_3
+            + w4*kvco_4 + w5*kvco_5 + w6*kvco_6 + w7*kvco_7;
+        kvco2 = w0*kvco2_0 + w1*kvco2_1 + w2*kvco2_2 + w3*kvco2_3
+            + w4*kvco2_4 + w5*kvco2_5 + w6*kvco2_6 + w7*kvco2_7;
+        trip = w0*trip_0 + w1*trip_1 + w2*trip_2 + w3*trip_3
+            + w4*trip_4 + w5*trip_5 + w6*trip_6 + w7*trip_7;
+
         // Tuning curve, floored smoothly at fmin
-        dv = V(vtune, vss) - vmid;
+        dv = V(vtune, vss) - vcentre;
         fvco = f0 + kvco*dv + kvco2*dv*dv - fmin;
         fvco = fmin + 0.5*(fvco + sqrt(fvco*fvco + 1e-4*fmin*fmin));
         omega = `M_TWO_PI*fvco/ndiv;
 
-        // Rotate (x, y) at omega and pull its radius back to 1
-        radius2 = V(x)*V(x) + V(y)*V(y);
-        rate = restore*`M_TWO_PI*f0/ndiv*(1 - radius2);
-        I(x) <+ ddt(1e-12*V(x));
-        I(y) <+ ddt(1e-12*V(y));
+        // Integrate phase; hold the start phase through the operating point,
+        // since an OSDI flag for static analysis is not raised during the
+        // transient operating point
+        I(phase) <+ ddt(1e-12*V(phase));
+        if ($abstime > 0)
+            I(phase) <+ -1e-12*omega;
+        else
+            I(phase) <+ 1e-3*(V(phase) - phase0);
 
-        // Hold the start phase through the operating point; an OSDI flag for
-        // static analysis is not raised during the transient operating point
-        if ($abstime > 0) begin
-            I(x) <+ 1e-12*(omega*V(y) - rate*V(x));
-            I(y) <+ -1e-12*(omega*V(x) + rate*V(y));
-        end else begin
-            I(x) <+ 1e-3*(V(x) - cos(phase0));
-            I(y) <+ 1e-3*(V(y) - sin(phase0));
-        end
-
-        // Divided clock, rising where the phase crosses zero
-        supply = V(vdd, vss);
-        sine = V(y)/sqrt(radius2 + 1e-6);
+        // Divided clock, rising where the phase crosses a whole cycle
+        sine = sin(V(phase));
+        cosine = cos(V(phase));
         V(fb, vss) <+ 0.5*supply*(1 + tanh(sharpness*sine));
 
         // Bound the step around each rising fb edge, because the PFD's
         // adc_bridge sees a crossing only at the next time point
-        theta = atan2(V(y), V(x));
-        if (edge_step > 0 && abs(theta) < omega*edge_window)
+        if (edge_step > 0 && cosine > 0 && abs(sine) < omega*edge_window)
             $bound_step(edge_step);
 
         // Full-rate differential output, rising with fb
-        V(vp, vss) <+ 0.5*supply + 0.5*swing*tanh(4*sin(ndiv*theta));
-        V(vn, vss) <+ 0.5*supply - 0.5*swing*tanh(4*sin(ndiv*theta));
+        V(vp, vss) <+ 0.5*supply + 0.5*swing*tanh(4*sin(ndiv*V(phase)));
+        V(vn, vss) <+ 0.5*supply - 0.5*swing*tanh(4*sin(ndiv*V(phase)));
+
+        // Amplitude flag, set from the band's trip code while the detector is enabled
+        code = `level(tail0) + 2*`level(tail1) + 4*`level(tail2) + 8*`level(tail3);
+        enable = `level(amp_en);
+        V(amp_ok, vss) <+ supply*enable*0.5*(1 + tanh((code - trip + 0.5)/0.1));
     end
 endmodule

@@ -1,0 +1,1217 @@
+# Block characterisation and loop-model fit
+
+set model_here [file dirname [file normalize [info script]]]
+source [file join $model_here .. benches lib vcochar.tcl]
+source [file join $model_here .. benches lib wave.tcl]
+source [file join $model_here response.tcl]
+
+namespace eval model {
+    variable here $::model_here
+    variable root [file normalize [file join $::model_here ..]]
+    variable ndiv 32
+    variable references {98.5e6 100e6 101.5e6}
+    variable edge 200e-12
+    variable lock_limit 25e-12
+
+    # PFD sequence: reference shifts in ps against the clock edges that make
+    # fb, one a period of 5 ns
+    variable shifts {900 -700}
+    for {set shift 300} {$shift >= -360} {incr shift -20} {
+        lappend shifts $shift
+    }
+    variable period 5e-9
+    variable pfd_start 6e-9
+
+    # admittance frequencies, Hz
+    variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
+
+    # pump trims by band until the logic supplies its own table
+    variable trims {4 4 4 4 4 4 4 4}
+}
+
+# Return the corner supply
+proc model::supply {} {
+    if {[info exists ::env(SIGNOFF_VDD)] && [string is double -strict $::env(SIGNOFF_VDD)]} {
+        return $::env(SIGNOFF_VDD)
+    }
+    return 1.8
+}
+
+# Return a level of one bit of a code as a voltage expression
+proc model::bit {code bit} {
+    expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}
+}
+
+# Write a deck with the corner header and the cells
+proc model::deck {dir name body} {
+    set text "* $name\n.include [spice::header]\n.include [spice::netlist $dir]\n$body\n.end\n"
+    return [spice::write [file join $dir $name.spice] $text]
+}
+
+# Return the PWL of a reference with rising edges at the given times
+proc model::clock_pwl {starts period {edge 200e-12}} {
+    set points [list 0 0]
+    set high [expr {$period / 2 - $edge}]
+    foreach start $starts {
+        lappend points [format %.6e $start] 0 [format %.6e [expr {$start + $edge}]] "{vdd}" \
+            [format %.6e [expr {$start + $edge + $high}]] "{vdd}" \
+            [format %.6e [expr {$start + 2 * $edge + $high}]] 0
+    }
+    return "pwl([join $points])"
+}
+
+# PFD deck: reference through 50 ohm and the buffer, fb from a TSPC stage,
+# the pump with its bias and the filter as load. The fb stage's own delay is
+# not known here, so the sequence of reference shifts is wide and fine, and
+# every phase error is taken from the edges as they come out.
+proc model::pfd_deck {dir} {
+    variable shifts
+    variable period
+    set refs {}
+    set count 0
+    foreach shift $shifts {
+        lappend refs [expr {$model::pfd_start + $count * $period + $shift * 1e-12}]
+        incr count
+    }
+    set stop [expr {$model::pfd_start + ($count + 0.5) * $period}]
+    set clock_period [expr {$period / 2}]
+    set body "
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsource source 0 [model::clock_pwl $refs $period]
+Rsource source ref_in 50
+Xrefbuf ref_in ref vdd 0 refbuf
+Cwref ref 0 10f
+
+* fb from the last TSPC stage, clocked through a stage-like driver
+Vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p [expr {$clock_period / 2 - 100e-12}] $clock_period)
+Xdrive clock_source div8 vdd 0 tspc_driver
+Xtspc div8 fb fbb vdd 0 tspc
+Cwdiv8 div8 0 10f
+Cwfb fb 0 10f
+
+Xpfd ref fb up upb dn dnb pe_wide vdd 0 pfd
+Cwup up 0 10f
+Cwupb upb 0 10f
+Cwdn dn 0 10f
+Cwdnb dnb 0 10f
+Cwpe pe_wide 0 10f
+Xbias en vbp ibias iref vmid vvar vth vdd 0 bias
+Cwiref iref 0 10f
+Xcp up upb dn dnb en 0 vmid iref 0 0 vdd vtune vdd 0 cp
+Xlf vtune 0 lf
+Cwvt vtune 0 10f
+
+* inverter pair standing in for the previous stage's static output
+.subckt tspc_driver a y vdd vss
+XN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+.ends tspc_driver
+
+.ic v(vtune)=0.9 v(xlf.zero)=0.9 v(xpfd.xfup.s)={vdd} v(xpfd.xfdn.s)={vdd}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p [format %.6e $stop] 0 20p
+rusage time
+wrdata pfd.data v(ref_in) v(ref) v(fb) v(up) v(dnb) v(pe_wide)
+.endc"
+    return [model::deck $dir pfd $body]
+}
+
+# Pump deck: up and dn currents over vtune at trim 4, and the trim ends
+proc model::pump_deck {dir} {
+    set body {
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias en vbp ibias iref vmid vvar vth vdd 0 bias
+Cwiref iref 0 10f
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vforce force 0 0
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 {vdd}
+Vvt vtune 0 0.9
+Xcp up upb dn dnb en force vmid iref trim0 trim1 trim2 vtune vdd 0 cp
+.control
+set num_threads=1
+op
+print v(vmid)
+let vmid_level = v(vmid)
+print vmid_level
+let supply = v(vdd)
+set on = "$&supply"
+alter vup dc=$on
+alter vupb dc=0
+dc vvt 0.3 1.5 0.05
+alter vup dc=0
+alter vupb dc=$on
+alter vdn dc=$on
+alter vdnb dc=0
+dc vvt 0.3 1.5 0.05
+let up = -dc1.i(vvt)
+let down = dc2.i(vvt)
+let k = 0
+while k < length(up)
+  let value = up[k]
+  echo "up_$&k = $&value"
+  let value = down[k]
+  echo "dn_$&k = $&value"
+  let k = k + 1
+end
+alter vdn dc=0
+alter vdnb dc=$on
+alter vup dc=$on
+alter vupb dc=0
+alter vt2 dc=0
+alter vvt dc=0.9
+op
+let up_trim0 = -i(vvt)
+print up_trim0
+alter vt0 dc=$on
+alter vt1 dc=$on
+alter vt2 dc=$on
+op
+let up_trim7 = -i(vvt)
+print up_trim7
+alter vup dc=0
+alter vupb dc=$on
+alter vforce dc=$on
+alter vvt dc=1.0
+op
+let force_ohm = abs((1.0 - v(vmid))/i(vvt))
+print force_ohm
+.endc
+}
+    return [model::deck $dir pump $body]
+}
+
+# Divider deck: the quadrature divider from a tank-like clock, the six
+# buffers with their loads as in the top level, and the TSPC chain
+proc model::divider_deck {dir frequency} {
+    set step [expr {1.0 / $frequency / 60}]
+    set stop [expr {4.0 / ($frequency / 32) + 4e-9}]
+    set body "
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias en vbp ibias iref vmid vvar vth vdd 0 bias
+Cwiref iref 0 10f
+Cwibias ibias 0 10f
+
+* tank-like clock through 100 ohm a side, the tank's swing about its common mode
+Vckp srcp 0 sin(0.65 0.7 $frequency 0 0 0)
+Vckn srcn 0 sin(0.65 0.7 $frequency 0 0 180)
+Rckp srcp lp 100
+Rckn srcn ln 100
+Xcmldiv lp ln ibias ip in qp qn vdd 0 cmldiv
+Xclk0 ip in vdd clk0 gated0 vdd 0 clkbuf
+Xclk90 qp qn vdd clk90 gated90 vdd 0 clkbuf
+Xclk180 in ip vdd clk180 gated180 vdd 0 clkbuf
+Xclk270 qn qp vdd clk270 gated vdd 0 clkbuf
+Xfeed ip in vdd feed feed_gated vdd 0 clkbuf
+Xdummy qp qn vdd dummy dummy_gated vdd 0 clkbuf
+Xdummy_load dummy vdd 0 treeload
+Xload0 clk0 vdd 0 treeload
+Xload90 clk90 vdd 0 treeload
+Xload180 clk180 vdd 0 treeload
+Xload270 clk270 vdd 0 treeload
+Xtspc1 feed div2 div2b vdd 0 tspc
+Xtspc2 div2 div4 div4b vdd 0 tspc
+Xtspc3 div4 div8 div8b vdd 0 tspc
+Xtspc4 div8 fb fbb vdd 0 tspc
+Cwip ip 0 10f
+Cwin in 0 10f
+Cwqp qp 0 10f
+Cwqn qn 0 10f
+Cwfeed feed 0 10f
+Cwdiv2 div2 0 10f
+Cwdiv4 div4 0 10f
+Cwdiv8 div8 0 10f
+
+* fb into one PFD input buffer and its wire
+Xpfd 0 fb up upb dn dnb pe_wide vdd 0 pfd
+Cwfb fb 0 10f
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran [format %.4e $step] [format %.4e $stop] 0 [format %.4e $step]
+rusage time
+let tank = v(lp) - v(ln)
+let quad = v(ip) - v(in)
+wrdata divider.data tank quad v(feed) v(div2) v(div4) v(div8) v(fb)
+.endc"
+    return [model::deck $dir divider $body]
+}
+
+# Admittance deck: vtune's load besides the filter at the lock point's vtune,
+# band and tail, that is the pump output with its switches open and the VCO
+# input. The tank is at its DC operating point, not oscillating.
+proc model::admittance_deck {dir name band tail vtune} {
+    variable admittance_points
+    set body "
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias en vbp ibias iref vmid vvar vth vdd 0 bias
+Cwiref iref 0 10f
+Cwvbp vbp 0 10f
+Cwvvar vvar 0 10f
+Cwvth vth 0 10f
+Cwvmid vmid 0 10f
+Xcp 0 vdd 0 vdd en 0 vmid iref 0 0 vdd vtune vdd 0 cp
+Xvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vdd 0 vco
+Xcoil lp ln 0 coil
+Xamp lp ln en vth amp_ok vdd 0 amp
+Xcmldiv lp ln ibias ip in qp qn vdd 0 cmldiv
+Cwibias ibias 0 10f
+Cwvtune vtune 0 10f
+Vb0 band0 0 [model::bit $band 0]
+Vb1 band1 0 [model::bit $band 1]
+Vb2 band2 0 [model::bit $band 2]
+Vt0 tail0 0 [model::bit $tail 0]
+Vt1 tail1 0 [model::bit $tail 1]
+Vt2 tail2 0 [model::bit $tail 2]
+Vt3 tail3 0 [model::bit $tail 3]
+Vvt vtune 0 dc $vtune ac 1
+.include [file join $model::root ip coil.spice]
+.control
+set num_threads=1
+op
+"
+    set index 0
+    foreach frequency $admittance_points {
+        append body "ac lin 1 $frequency $frequency\n"
+        append body "let g = -real(i(vvt))\nlet b = -imag(i(vvt))\n"
+        append body "echo \"g_$index = \$&g\"\necho \"b_$index = \$&b\"\n"
+        incr index
+    }
+    append body ".endc"
+    return [model::deck $dir $name $body]
+}
+
+# Return the value of a waveform at a time, by interpolation
+proc model::value_at {times values time} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "value_at needs equal lists of at least two points"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Return the first edge at or after a time, or "" when there is none
+proc model::next_edge {edges time {within Inf}} {
+    foreach edge $edges {
+        if {$edge >= $time} {
+            if {$edge - $time > $within} {
+                return ""
+            }
+            return $edge
+        }
+    }
+    return ""
+}
+
+# Return the last edge at or before a time, or "" when there is none
+proc model::last_edge {edges time} {
+    set found ""
+    foreach edge $edges {
+        if {$edge > $time} {
+            break
+        }
+        set found $edge
+    }
+    return $found
+}
+
+# Return the median of a list of numbers
+proc model::median {values} {
+    tuning::numbers "median" $values
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {0.5 * ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]])}]
+}
+
+# Return the phase error threshold of a flag from errors and flags of one
+# sign, as the midpoint between the largest clear and the smallest set error.
+# Flags must rise with the error, once.
+proc model::threshold {errors flags} {
+    if {[llength $errors] != [llength $flags] || [llength $errors] < 2} {
+        error "threshold needs equal lists of at least two errors and flags"
+    }
+    tuning::numbers "threshold errors" $errors
+    set pairs {}
+    foreach error $errors flag $flags {
+        if {$flag ni {0 1}} {
+            error "threshold: flag '$flag' is not 0 or 1"
+        }
+        lappend pairs [list [expr {abs($error)}] $flag]
+    }
+    set clear {}
+    set set {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair size flag
+        if {$flag} {
+            if {$set eq ""} {
+                set set $size
+            }
+        } else {
+            if {$set ne ""} {
+                error "threshold: flag clear at $size after it was set at $set"
+            }
+            set clear $size
+        }
+    }
+    if {$clear eq ""} {
+        error "threshold: the flag is set at every error"
+    }
+    if {$set eq ""} {
+        error "threshold: the flag is never set"
+    }
+    return [expr {0.5 * ($clear + $set)}]
+}
+
+# Return the PFD's delays, reset width, flag thresholds and fb edge from the
+# sequence's waveforms. Delays run from each input pin's crossing to the
+# pump switch drive, and the thresholds are taken from the balance point,
+# where the up and dn pulses start together.
+proc model::pfd_result {data vdd period} {
+    set time [wave::column $data time]
+    set half [expr {0.5 * $vdd}]
+    set sources [wave::crossings $time [wave::column $data v(ref_in)] $half rise]
+    set refs [wave::crossings $time [wave::column $data v(ref)] $half rise]
+    set fbs [wave::crossings $time [wave::column $data v(fb)] $half rise]
+    set up [wave::column $data v(up)]
+    set up_rise [wave::crossings $time $up $half rise]
+    set up_fall [wave::crossings $time $up $half fall]
+    set dnb [wave::column $data v(dnb)]
+    set dn_rise [wave::crossings $time $dnb $half fall]
+    set dn_fall [wave::crossings $time $dnb $half rise]
+    set flag [wave::column $data v(pe_wide)]
+    if {[llength $refs] < 10 || [llength $fbs] < 10} {
+        error "PFD sequence gave [llength $refs] reference and [llength $fbs] fb edges"
+    }
+
+    # buffer delay from the 50 ohm node to the PFD's reference pin
+    set buffer {}
+    foreach source $sources {
+        set edge [model::next_edge $refs $source [expr {$period / 2}]]
+        if {$edge ne ""} {
+            lappend buffer [expr {$edge - $source}]
+        }
+    }
+
+    # pair each reference edge with its fb edge, skipping the first two periods
+    set ref_delays {}
+    set fb_delays {}
+    set widths {}
+    set samples {}
+    foreach pair [wave::Pairs $refs $fbs] {
+        lassign $pair index fb error
+        if {$index < 2 || $index + 2 >= [llength $refs]} {
+            continue
+        }
+        set ref [lindex $refs $index]
+        set up_edge [model::next_edge $up_rise $ref [expr {$period / 2}]]
+        set dn_edge [model::next_edge $dn_rise $fb [expr {$period / 2}]]
+        if {$up_edge eq "" || $dn_edge eq ""} {
+            error "PFD gave no up or dn pulse at the reference edge at $ref"
+        }
+        lappend ref_delays [expr {$up_edge - $ref}]
+        lappend fb_delays [expr {$dn_edge - $fb}]
+
+        # the later pulse of the pair lasts for the reset alone
+        set skew [expr {$dn_edge - $up_edge}]
+        if {$skew > 100e-12} {
+            lappend widths [expr {[model::next_edge $dn_fall $dn_edge] - $dn_edge}]
+        } elseif {$skew < -100e-12} {
+            lappend widths [expr {[model::next_edge $up_fall $up_edge] - $up_edge}]
+        }
+
+        # pe_wide is retimed on the next reference edge
+        set level [model::value_at $time $flag [expr {[lindex $refs [expr {$index + 2}]] - 0.3e-9}]]
+        lappend samples [list $error [expr {$level > $half ? 1 : 0}]]
+    }
+    if {[llength $widths] < 2} {
+        error "PFD sequence has too few wide errors for the reset width"
+    }
+    set ref_delay [model::median $ref_delays]
+    set fb_delay [model::median $fb_delays]
+    set balance [expr {$ref_delay - $fb_delay}]
+    set lag_errors {}
+    set lag_flags {}
+    set lead_errors {}
+    set lead_flags {}
+    foreach sample $samples {
+        lassign $sample error high
+        set error [expr {$error - $balance}]
+        if {$error >= 0} {
+            lappend lag_errors $error
+            lappend lag_flags $high
+        } else {
+            lappend lead_errors $error
+            lappend lead_flags $high
+        }
+    }
+
+    # fb rise, 10 to 90 %
+    set rises {}
+    set fb_wave [wave::column $data v(fb)]
+    set low_cross [wave::crossings $time $fb_wave [expr {0.1 * $vdd}] rise]
+    set high_cross [wave::crossings $time $fb_wave [expr {0.9 * $vdd}] rise]
+    foreach edge [lrange $low_cross 2 end] {
+        set top [model::next_edge $high_cross $edge [expr {$period / 4}]]
+        if {$top ne ""} {
+            lappend rises [expr {$top - $edge}]
+        }
+    }
+    return [dict create \
+        buffer_delay [model::median $buffer] \
+        ref_delay $ref_delay \
+        fb_delay $fb_delay \
+        reset_width [model::median $widths] \
+        pe_lag [model::threshold $lag_errors $lag_flags] \
+        pe_lead [model::threshold $lead_errors $lead_flags] \
+        fb_rise [model::median $rises]]
+}
+
+# Return the pump currents over vtune and at the trim ends from the pump log
+proc model::pump_result {text} {
+    set values [spice::values $text]
+    set vtunes {}
+    set ups {}
+    set downs {}
+    for {set k 0} {[dict exists $values up_$k]} {incr k} {
+        lappend vtunes [format %.3f [expr {0.3 + 0.05 * $k}]]
+        lassign [spice::require $values up_$k dn_$k] up down
+        lappend ups $up
+        lappend downs $down
+    }
+    if {[llength $vtunes] < 20} {
+        error "pump sweep printed [llength $vtunes] points"
+    }
+    lassign [spice::require $values vmid_level up_trim0 up_trim7 force_ohm] vmid trim0 trim7 force
+    return [dict create vtune $vtunes up $ups down $downs vmid $vmid \
+        up_trim0 $trim0 up_trim7 $trim7 force_ohm $force]
+}
+
+# Return a current at vtune from a pump sweep
+proc model::pump_at {pump which vtune} {
+    set points {}
+    foreach v [dict get $pump vtune] i [dict get $pump $which] {
+        lappend points [list $v $i]
+    }
+    return [tuning::at $points $vtune]
+}
+
+# Return the divider's delay from the tank's rising crossing to fb, and the
+# number of tank cycles in an fb period, from the divider waveforms
+proc model::divider_result {data vdd} {
+    set time [wave::column $data time]
+    set half [expr {0.5 * $vdd}]
+    set tank [wave::crossings $time [wave::column $data tank] 0 rise]
+    set quad [wave::crossings $time [wave::column $data quad] 0 rise]
+    set chain {}
+    foreach name {v(feed) v(div2) v(div4) v(div8) v(fb)} {
+        lappend chain [wave::crossings $time [wave::column $data $name] $half rise]
+    }
+    set fb [lindex $chain end]
+    if {[llength $fb] < 3} {
+        error "the divider gave [llength $fb] fb edges"
+    }
+
+    # walk back from the last fb edge through each stage's clock
+    set edge [lindex $fb end]
+    set total 0.0
+    foreach edges [lreverse [concat [list $tank $quad] [lrange $chain 0 end-1]]] {
+        set before [model::last_edge $edges $edge]
+        if {$before eq ""} {
+            error "no clock edge ahead of the divider edge at $edge"
+        }
+        set total [expr {$total + $edge - $before}]
+        set edge $before
+    }
+    set count 0
+    foreach crossing $tank {
+        if {$crossing > [lindex $fb end-1] && $crossing <= [lindex $fb end]} {
+            incr count
+        }
+    }
+    return [dict create delay $total cycles $count]
+}
+
+# Return the shunt C, series R and C and leak conductance that fit an admittance
+# The lowest point gives the total capacitance and the leak, and the point of
+# largest conductance splits the capacitance.
+proc model::admittance_fit {frequencies conductances susceptances} {
+    set count [llength $frequencies]
+    if {$count < 3 || [llength $conductances] != $count || [llength $susceptances] != $count} {
+        error "admittance fit needs equal lists of at least three points"
+    }
+    tuning::numbers "admittance" [concat $frequencies $conductances $susceptances]
+    set pi [expr {acos(-1)}]
+    set omega [expr {2 * $pi * [lindex $frequencies 0]}]
+    set total [expr {[lindex $susceptances 0] / $omega}]
+    set leak [expr {max([lindex $conductances 0], 0.0)}]
+    if {$total <= 0} {
+        error "admittance is not capacitive at [lindex $frequencies 0] Hz"
+    }
+
+    # take the point with the largest conductance
+    set best 1
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $conductances $i] > [lindex $conductances $best]} {
+            set best $i
+        }
+    }
+    set omega [expr {2 * $pi * [lindex $frequencies $best]}]
+    set low [expr {2 * $pi * [lindex $frequencies 0]}]
+    set b [lindex $susceptances $best]
+
+    # With a = omega Rs Cs, the branch gives omega Ctotal - B = a G exactly.
+    # The second pass takes the branch's own conductance out of the leak.
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set g [expr {[lindex $conductances $best] - $leak}]
+        if {$g <= 0} {
+            return [dict create shunt $total series_r 0.0 series_c 0.0 leak $leak]
+        }
+        set a [expr {($omega * $total - $b) / $g}]
+        if {$a <= 0} {
+            error "admittance at [lindex $frequencies $best] Hz has no series branch"
+        }
+        set series [expr {$g * (1 + $a * $a) / ($omega * $a)}]
+        if {$series > $total} {
+            error "admittance's series capacitance exceeds its total"
+        }
+        set resistance [expr {$a / ($omega * $series)}]
+        set x [expr {$low * $resistance * $series}]
+        set leak [expr {max([lindex $conductances 0] - $low * $series * $x / (1 + $x * $x), 0.0)}]
+    }
+    return [dict create shunt [expr {$total - $series}] series_r $resistance series_c $series leak $leak]
+}
+
+# Return f0, gain and curvature of a quadratic fit to a tuning curve about
+# a centre voltage, over a vtune window
+proc model::curve_fit {curve centre {low 0.4} {high 1.4}} {
+    tuning::curve $curve
+    set s0 0.0; set s1 0.0; set s2 0.0; set s3 0.0; set s4 0.0
+    set t0 0.0; set t1 0.0; set t2 0.0
+    set count 0
+    foreach point $curve {
+        lassign $point v f
+        if {$v < $low || $v > $high} {
+            continue
+        }
+        set x [expr {$v - $centre}]
+        set y [expr {$f - 3e9}]
+        set s0 [expr {$s0 + 1}]
+        set s1 [expr {$s1 + $x}]
+        set s2 [expr {$s2 + $x * $x}]
+        set s3 [expr {$s3 + $x * $x * $x}]
+        set s4 [expr {$s4 + $x * $x * $x * $x}]
+        set t0 [expr {$t0 + $y}]
+        set t1 [expr {$t1 + $x * $y}]
+        set t2 [expr {$t2 + $x * $x * $y}]
+        incr count
+    }
+    if {$count < 3} {
+        error "tuning curve has $count points in $low to $high V, need 3"
+    }
+
+    # normal equations by Cramer's rule
+    set det [model::det3 $s0 $s1 $s2 $s1 $s2 $s3 $s2 $s3 $s4]
+    if {abs($det) < 1e-30} {
+        error "tuning curve points do not fix a quadratic"
+    }
+    set a [expr {[model::det3 $t0 $s1 $s2 $t1 $s2 $s3 $t2 $s3 $s4] / $det}]
+    set b [expr {[model::det3 $s0 $t0 $s2 $s1 $t1 $s3 $s2 $t2 $s4] / $det}]
+    set c [expr {[model::det3 $s0 $s1 $t0 $s1 $s2 $t1 $s2 $s3 $t2] / $det}]
+    return [dict create f0 [expr {$a + 3e9}] kvco $b kvco2 $c]
+}
+
+proc model::det3 {a b c d e f g h i} {
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
+# Return the nearest measured band to a band
+proc model::nearest_band {bands band} {
+    set best [lindex $bands 0]
+    foreach candidate $bands {
+        if {abs($candidate - $band) < abs($best - $band)} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# Fit the loop model to a characterisation and return its parameters
+#   measured: the dict from model::characterise
+proc model::fit {measured} {
+    variable ndiv
+    foreach key {vdd scan curves trips pfd pump divider admittance trims} {
+        if {![dict exists $measured $key]} {
+            error "characterisation has no '$key'"
+        }
+    }
+    set pump [dict get $measured pump]
+    set vcentre [dict get $pump vmid]
+    set fit [dict create vdd [dict get $measured vdd] vcentre $vcentre ndiv $ndiv \
+        trims [dict get $measured trims]]
+
+    # band table: measured curves where there are any, the scan elsewhere
+    set curves [dict get $measured curves]
+    set measured_bands [lsort -integer [dict keys $curves]]
+    if {[llength $measured_bands] == 0} {
+        error "characterisation has no tuning curve"
+    }
+    dict set fit curve_bands $measured_bands
+    set scan [dict get $measured scan]
+    if {[llength $scan] != 8} {
+        error "band scan has [llength $scan] bands, not 8"
+    }
+    for {set band 0} {$band < 8} {incr band} {
+        set source [model::nearest_band $measured_bands $band]
+        set shape [model::curve_fit [dict get $curves $source] $vcentre]
+        if {$band == $source} {
+            dict set fit f0_$band [dict get $shape f0]
+        } else {
+            dict set fit f0_$band [lindex $scan $band]
+        }
+        dict set fit kvco_$band [dict get $shape kvco]
+        dict set fit kvco2_$band [dict get $shape kvco2]
+        dict set fit trip_$band [dict get $measured trips [model::nearest_band [dict keys [dict get $measured trips]] $band]]
+    }
+
+    # PFD and fb edge
+    set pfd [dict get $measured pfd]
+    foreach key {ref_delay fb_delay reset_width pe_lag pe_lead buffer_delay fb_rise} {
+        dict set fit $key [dict get $pfd $key]
+    }
+    set pi [expr {acos(-1)}]
+    dict set fit sharpness [expr {2 * atanh(0.8) / (2 * $pi * 100e6 * [dict get $pfd fb_rise])}]
+    dict set fit divider_delay [dict get $measured divider delay]
+
+    # pump at trim 4 and vcentre, slopes over the lock window, trim step
+    set up [model::pump_at $pump up $vcentre]
+    set down [model::pump_at $pump down $vcentre]
+    if {$up <= 0 || $down <= 0} {
+        error "pump currents at vcentre are $up and $down A"
+    }
+    dict set fit i_up $up
+    dict set fit i_dn $down
+    dict set fit slope_up [expr {([model::pump_at $pump up 1.35] - [model::pump_at $pump up 0.45]) / (0.9 * $up)}]
+    dict set fit slope_dn [expr {([model::pump_at $pump down 1.35] - [model::pump_at $pump down 0.45]) / (0.9 * $down)}]
+    dict set fit trim_step [expr {([dict get $pump up_trim7] - [dict get $pump up_trim0]) / (7 * $up)}]
+    dict set fit ron [dict get $pump force_ohm]
+
+    # vtune's load at each reference's lock point
+    dict for {label point} [dict get $measured admittance] {
+        dict set fit load_$label [model::admittance_fit [dict get $point frequencies] \
+            [dict get $point conductances] [dict get $point susceptances]]
+    }
+    return $fit
+}
+
+# Return a reference's label, 985 for 98.5 MHz
+proc model::label {fref} {
+    return [format %.0f [expr {$fref / 1e5}]]
+}
+
+# Return the band whose frequency at vcentre is nearest a target, as band search picks it
+proc model::band_for {fit target} {
+    set frequencies {}
+    for {set band 0} {$band < 8} {incr band} {
+        lappend frequencies [dict get $fit f0_$band]
+    }
+    return [tuning::nearest $frequencies $target]
+}
+
+# Return the vtune at which the model's band reaches a target, and the gain there
+proc model::solve_vtune {fit band target} {
+    set f0 [dict get $fit f0_$band]
+    set k1 [dict get $fit kvco_$band]
+    set k2 [dict get $fit kvco2_$band]
+    set x 0.0
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set slope [expr {$k1 + 2 * $k2 * $x}]
+        if {$slope == 0} {
+            error "band $band has no gain at vtune [expr {$x + [dict get $fit vcentre]}]"
+        }
+        set x [expr {$x - ($f0 + $k1 * $x + $k2 * $x * $x - $target) / $slope}]
+    }
+    set vtune [expr {[dict get $fit vcentre] + $x}]
+    if {abs($f0 + $k1 * $x + $k2 * $x * $x - $target) > 1e3 || $vtune < 0.2 || $vtune > [dict get $fit vdd] - 0.2} {
+        error "band $band does not reach [expr {$target / 1e9}] GHz inside the pump's range"
+    }
+    return [list $vtune [expr {$k1 + 2 * $k2 * $x}]]
+}
+
+# Return the pump's mean current at a trim and vtune
+proc model::icp {fit trim vtune} {
+    set scale [expr {1 + [dict get $fit trim_step] * ($trim - 4)}]
+    set x [expr {$vtune - [dict get $fit vcentre]}]
+    set up [expr {[dict get $fit i_up] * (1 + [dict get $fit slope_up] * $x)}]
+    set down [expr {[dict get $fit i_dn] * (1 + [dict get $fit slope_dn] * $x)}]
+    return [expr {0.5 * $scale * ($up + $down)}]
+}
+
+# Return what the sequencer settles to at a reference, as the model predicts,
+# with the model's time to stay within 25 ps from a 0.3 rad phase error
+#   fit: parameters from model::fit; fref: reference frequency in Hz
+proc model::preset {fit fref} {
+    variable ndiv
+    set target [expr {$ndiv * $fref}]
+    set band [model::band_for $fit $target]
+    if {$band ni [dict get $fit curve_bands]} {
+        error "band $band, nearest [expr {$target / 1e9}] GHz, has no measured tuning curve"
+    }
+    lassign [model::solve_vtune $fit $band $target] vtune kvco
+    set trim [lindex [dict get $fit trims] $band]
+    set preset [dict create fref $fref band $band tail [expr {int(round([dict get $fit trip_$band]))}] \
+        trim $trim vtune $vtune kvco $kvco icp [model::icp $fit $trim $vtune]]
+
+    # settle from a 0.3 rad lag
+    set dir [file join [spice::rundir] preset_[model::label $fref]]
+    file mkdir $dir
+    set lag [expr {0.3 / (2 * acos(-1)) / $fref}]
+    set errors [model::transient $dir $fit $preset [dict create lag $lag duration 2e-6]]
+    if {[catch {wave::settling [dict get $errors times] [dict get $errors values] $model::lock_limit} settled]} {
+        error "the model does not settle within 25 ps at [expr {$fref / 1e6}] MHz: $settled"
+    }
+    dict set preset settle_s [expr {$settled - [dict get $errors start]}]
+    dict set preset final_error_s [lindex [dict get $errors values] end]
+    return $preset
+}
+
+# Return the compiled oscillator in a folder, building it there if needed
+proc model::osdi {dir} {
+    variable here
+    set path [file join $dir vco_phase.osdi]
+    if {![file exists $path]} {
+        exec openvaf [file join $here vco_phase.va] -o $path >& [file join $dir openvaf.log]
+    }
+    return $path
+}
+
+# Return the reference PWL: rising edges at the given times, with a point at
+# each mid-supply crossing so that the PFD's bridge sees the crossing on time
+proc model::reference_pwl {starts period vdd} {
+    variable edge
+    set points [list 0 0]
+    set high [expr {$period / 2 - $edge}]
+    set step 0.5e-12
+    set slope [expr {$vdd / $edge}]
+    foreach start $starts {
+        set middle [expr {$start + $edge / 2}]
+        lappend points [format %.8e $start] 0 \
+            [format %.8e $middle] [format %.6g [expr {$vdd / 2}]] \
+            [format %.8e [expr {$middle + $step}]] [format %.6g [expr {$vdd / 2 + $slope * $step}]] \
+            [format %.8e [expr {$start + $edge}]] $vdd \
+            [format %.8e [expr {$start + $edge + $high}]] $vdd \
+            [format %.8e [expr {$start + 2 * $edge + $high}]] 0
+    }
+    return "pwl([join $points])"
+}
+
+# Return the oscillator's model line
+proc model::oscillator_line {fit phase0} {
+    set text ".model oscillator vco_phase vcentre=[dict get $fit vcentre] ndiv=[dict get $fit ndiv]"
+    append text "\n+ sharpness=[format %.4g [dict get $fit sharpness]] phase0=$phase0 edge_step=2e-12 edge_window=40e-12"
+    for {set band 0} {$band < 8} {incr band} {
+        append text "\n+ f0_$band=[dict get $fit f0_$band] kvco_$band=[dict get $fit kvco_$band]"
+        append text " kvco2_$band=[dict get $fit kvco2_$band] trip_$band=[dict get $fit trip_$band]"
+    }
+    return $text
+}
+
+# Return the PFD, pump, filter and load lines of a model deck
+proc model::loop_lines {fit label} {
+    set load [dict get $fit load_$label]
+    return "
+Xpfd ref fb up upb dn dnb pe_wide vdd 0 pfd_behav ref_delay=[dict get $fit ref_delay]
++ fb_delay=[dict get $fit fb_delay] reset_width=[dict get $fit reset_width]
++ lag_threshold=[dict get $fit pe_lag] lead_threshold=[dict get $fit pe_lead]
+Xcp up upb dn dnb pump_en force vmid trim0 trim1 trim2 vtune vdd 0 cp_behav
++ i_up=[dict get $fit i_up] i_dn=[dict get $fit i_dn] slope_up=[dict get $fit slope_up]
++ slope_dn=[dict get $fit slope_dn] trim_step=[dict get $fit trim_step]
++ vcentre=[dict get $fit vcentre] ron=[dict get $fit ron]
+Xlf vtune 0 lf
+Xload vtune 0 vtune_load shunt=[dict get $load shunt] series_r=[dict get $load series_r]
++ series_c=[dict get $load series_c] leak=[dict get $load leak]
+Vmid vmid 0 [dict get $fit vcentre]
+"
+}
+
+# Return the start phase that puts the first fb rising crossing at a time
+proc model::start_phase {frequency ndiv time} {
+    set pi [expr {acos(-1)}]
+    set cycles [expr {-$frequency / $ndiv * $time}]
+    return [expr {2 * $pi * ($cycles - floor($cycles))}]
+}
+
+# Run the behavioural loop from a preset with static controls and return its
+# phase errors at the PFD pins, positive when fb lags
+#   options: lag (fb's start lag past the balance point, s), duration (s),
+#   step_at and step (reference edges from step_at on come later by step)
+proc model::transient {dir fit preset options} {
+    set vdd [dict get $fit vdd]
+    set fref [dict get $preset fref]
+    set period [expr {1.0 / $fref}]
+    set label [model::label $fref]
+    set duration [dict get $options duration]
+    set step_at [expr {[dict exists $options step_at] ? [dict get $options step_at] : Inf}]
+    set step [expr {[dict exists $options step] ? [dict get $options step] : 0.0}]
+    set lag [expr {[dict exists $options lag] ? [dict get $options lag] : 0.0}]
+
+    # reference edges, and the first fb crossing at the balance point plus the lag
+    set first 5e-9
+    set starts {}
+    for {set time $first} {$time < $duration} {set time [expr {$time + $period}]} {
+        lappend starts [expr {$time >= $step_at ? $time + $step : $time}]
+    }
+    set balance [expr {[dict get $fit ref_delay] - [dict get $fit fb_delay]}]
+    set crossing [expr {$first + $model::edge / 2 + $balance + $lag}]
+    set phase0 [model::start_phase [expr {[dict get $fit ndiv] * $fref}] [dict get $fit ndiv] $crossing]
+    set band [dict get $preset band]
+    set tail [dict get $preset tail]
+    set trim [dict get $preset trim]
+    set vtune [dict get $preset vtune]
+
+    set text "* Behavioural loop at $label
+.control
+pre_osdi [model::osdi $dir]
+.endc
+.include [spice::header]
+.include [spice::netlist $dir]
+.include [file join $model::here behav.spice]
+
+Vdd vdd 0 {vdd}
+Vsource ref_source 0 [model::reference_pwl $starts $period $vdd]
+Rsource ref_source ref 50
+[model::loop_lines $fit $label]
+[model::oscillator_line $fit $phase0]
+Nvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 amp_en fb vp vn amp_ok vdd 0 oscillator
+
+* preset controls
+Vpump pump_en 0 {vdd}
+Vforce force 0 0
+Vamp amp_en 0 0
+"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text "Vband$bit band$bit 0 [model::bit $band $bit]\nVtrim$bit trim$bit 0 [model::bit $trim $bit]\n"
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "Vtail$bit tail$bit 0 [model::bit $tail $bit]\n"
+    }
+    append text "
+.ic v(vtune)=$vtune v(xlf.zero)=$vtune v(xlf.r1)=$vtune v(xlf.r2)=$vtune v(xlf.r3)=$vtune v(xload.inner)=$vtune
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 200p [format %.6e $duration] 0 200p
+rusage time
+wrdata loop.data v(ref) v(fb) v(vtune)
+.endc
+.end
+"
+    set deck [spice::write [file join $dir loop.spice] $text]
+    set log [spice::run $deck [file join $dir loop.log]]
+    set data [wave::read [file join $dir loop.data]]
+    set time [wave::column $data time]
+    set refs [wave::crossings $time [wave::column $data v(ref)] [expr {$vdd / 2}] rise]
+    set fbs [wave::crossings $time [wave::column $data v(fb)] [expr {$vdd / 2}] rise]
+    set stop [lindex $time end]
+    set refs [lmap edge $refs {expr {$edge < $stop - 0.5 * $period ? $edge : [continue]}}]
+    set errors [wave::phase_errors $refs $fbs]
+    dict set errors start [lindex $refs 0]
+    dict set errors refs $refs
+    dict set errors cpu [model::log_cpu $log]
+    dict set errors vtune_end [lindex [wave::column $data v(vtune)] end]
+    return $errors
+}
+
+# Return the analysis CPU seconds that a log printed
+proc model::log_cpu {text} {
+    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> seconds]} {
+        error "ngspice printed no analysis time"
+    }
+    return $seconds
+}
+
+# Return the closed-loop -3 dB frequency and peaking of the linear loop at a preset
+proc model::bandwidth {dir fit preset} {
+    set label [model::label [dict get $preset fref]]
+    set load [dict get $fit load_$label]
+    set pi [expr {acos(-1)}]
+    set detector [expr {[dict get $preset icp] / (2 * $pi)}]
+    set gain [expr {2 * $pi * [dict get $preset kvco] / [dict get $fit ndiv]}]
+    set text "* Linear loop at $label
+.include [spice::header]
+.include [spice::netlist $dir]
+.include [file join $model::here behav.spice]
+
+* reference phase, rad
+Vphase ref_phase 0 dc 0 ac 1
+
+* detector and pump, sinking from vtune while fb lags
+Gpump vtune 0 ref_phase fb_late $detector
+Xlf vtune 0 lf
+Xload vtune 0 vtune_load shunt=[dict get $load shunt] series_r=[dict get $load series_r]
++ series_c=[dict get $load series_c] leak=[dict get $load leak]
+
+* oscillator and divider: an integrator of vtune, then the divider's delay
+Gvco 0 fb_phase vtune 0 $gain
+Cphase fb_phase 0 1
+Rphase fb_phase 0 1e12
+Edrive drive 0 fb_phase 0 2
+Rdrive drive line 1
+Tdivider line 0 fb_late 0 z0=1 td=[dict get $fit divider_delay]
+Rline fb_late 0 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 100 1e4 1e9
+let gain_db = vdb(fb_phase)
+wrdata loop_ac.data gain_db
+.endc
+.end
+"
+    set deck [spice::write [file join $dir loop_ac.spice] $text]
+    spice::run $deck [file join $dir loop_ac.log]
+    set table [wave::read [file join $dir loop_ac.data] frequency]
+    return [response::bandwidth [wave::column $table frequency] [wave::column $table gain_db]]
+}
+
+# Return the frequencies of the band scan from its log
+proc model::scan_result {text} {
+    set values [spice::values $text]
+    set frequencies {}
+    for {set band 0} {$band < 8} {incr band} {
+        lassign [spice::require $values ta_$band tb_$band] first last
+        lappend frequencies [tuning::frequency $first $last $vcochar::cycles]
+    }
+    return $frequencies
+}
+
+# Return the admittance points of one lock point from its log
+proc model::admittance_result {text} {
+    variable admittance_points
+    set values [spice::values $text]
+    set conductances {}
+    set susceptances {}
+    for {set index 0} {$index < [llength $admittance_points]} {incr index} {
+        lassign [spice::require $values g_$index b_$index] g b
+        lappend conductances $g
+        lappend susceptances $b
+    }
+    return [dict create frequencies $admittance_points conductances $conductances susceptances $susceptances]
+}
+
+# Return the CPU seconds used so far by this process and its finished children
+proc model::cpu_seconds {} {
+    set in [open /proc/[pid]/stat]
+    set fields [split [lindex [split [read $in] )] end]]
+    close $in
+    set ticks 0
+    foreach index {12 13 14 15} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
+
+# Measure the blocks at the corner and return a dict of the results
+#   dir: run folder for the decks
+proc model::characterise {dir} {
+    variable references
+    variable ndiv
+    variable trims
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set vcochar::jobs [expr {min($vcochar::jobs, 2)}]
+    set vdd [model::supply]
+    set measured [dict create vdd $vdd trims $trims]
+
+    # band scan, PFD, pump and divider
+    puts "model: band scan, PFD, pump and divider runs"
+    set texts [vcochar::run_all [list [vcochar::scan_deck $dir] [model::pfd_deck $dir] \
+        [model::pump_deck $dir] [model::divider_deck $dir [expr {$ndiv * 100e6}]]]]
+    lassign $texts scan_text pfd_text pump_text divider_text
+    dict set measured scan [model::scan_result $scan_text]
+    dict set measured pfd [model::pfd_result [wave::read [file join $dir pfd.data]] $vdd $model::period]
+    dict set measured pump [model::pump_result $pump_text]
+    dict set measured divider [model::divider_result [wave::read [file join $dir divider.data]] $vdd]
+
+    # tuning curves and tail sweeps in the bands that band search picks
+    set bands {}
+    foreach fref $references {
+        lappend bands [tuning::nearest [dict get $measured scan] [expr {$ndiv * $fref}]]
+    }
+    set bands [lsort -integer -unique $bands]
+    puts "model: tuning curves and tail sweeps in bands [join $bands {, }]"
+    set results [vcochar::bands $dir $bands]
+    set curves [dict create]
+    set trips [dict create]
+    foreach band $bands {
+        dict set curves $band [dict get $results $band curve]
+        dict set trips $band [dict get $results $band trip]
+    }
+    dict set measured curves $curves
+    dict set measured trips $trips
+
+    # vtune's admittance at each lock point, the window's edge where a target is out of reach
+    set decks {}
+    set points {}
+    foreach fref $references {
+        set target [expr {$ndiv * $fref}]
+        set band [tuning::nearest [dict get $measured scan] $target]
+        set curve [dict get $curves $band]
+        if {[catch {tuning::solve $curve $target} vtune]} {
+            set low [tuning::at $curve 0.45]
+            set vtune [expr {abs($target - $low) < abs($target - [tuning::at $curve 1.35]) ? 0.45 : 1.35}]
+        }
+        set label [model::label $fref]
+        lappend points $label [list $band [dict get $trips $band] $vtune]
+        lappend decks [model::admittance_deck $dir admittance_$label $band [dict get $trips $band] $vtune]
+    }
+    puts "model: vtune admittance at the three lock points"
+    set admittance [dict create]
+    foreach {label point} $points text [vcochar::run_all $decks] {
+        lassign $point band tail vtune
+        set result [model::admittance_result $text]
+        dict set result band $band
+        dict set result tail $tail
+        dict set result vtune $vtune
+        dict set admittance $label $result
+    }
+    dict set measured admittance $admittance
+    return $measured
+}
+
+# Run the model from its settled state and return its response to a reference
+# phase step as {time_since_step phase_error_s} pairs, one at each reference
+# edge after the step. The phase error is fb less the reference at the PFD
+# pins, positive when fb lags, less its settled value before the step, so
+# the response starts near -step_s and returns to 0.
+#   dir: run folder; fit: from model::fit; preset: from model::preset
+#   step_s: reference edges later by this, s; duration_s: time after the step, s
+proc model::step_response {dir fit preset step_s duration_s} {
+    tuning::numbers "step response" [list $step_s $duration_s] 2
+    if {$duration_s <= 0} {
+        error "step response needs a positive duration"
+    }
+    file mkdir $dir
+    set period [expr {1.0 / [dict get $preset fref]}]
+    set before 400e-9
+    set step_at [expr {5e-9 + round($before / $period) * $period}]
+    set errors [model::transient $dir $fit $preset [dict create duration [expr {$step_at + $duration_s + $period}] \
+        step_at [expr {$step_at - 0.25 * $period}] step $step_s]]
+    return [model::response_pairs [dict get $errors refs] [dict get $errors times] [dict get $errors values] \
+        [expr {$step_at - 0.25 * $period}] [expr {$step_at + $model::edge / 2}]]
+}
+
+# Return {time_since_step error_less_settled} pairs from reference edges and
+# phase errors, split at a boundary ahead of the first shifted edge and timed
+# from that edge's unshifted time; the settled value is the mean of the last
+# five errors before the step
+proc model::response_pairs {refs times values boundary origin} {
+    if {[llength $times] != [llength $values]} {
+        error "response: [llength $times] times but [llength $values] errors"
+    }
+    set settled {}
+    set after {}
+    foreach time $times value $values {
+        if {$time < $boundary} {
+            lappend settled $value
+        } else {
+            lappend after [list $time $value]
+        }
+    }
+    if {[llength $settled] < 5 || [llength $after] < 2} {
+        error "response has [llength $settled] errors before the step and [llength $after] after it"
+    }
+    set base [expr {[tcl::mathop::+ {*}[lrange $settled end-4 end]] / 5.0}]
+    set pairs {}
+    foreach sample $after {
+        lassign $sample time value
+        set ref [model::last_edge $refs [expr {$time + 0.5 * ([lindex $refs 1] - [lindex $refs 0])}]]
+        lappend pairs [list [expr {$ref - $origin}] [expr {$value - $base}]]
+    }
+    return $pairs
+}
+
+# Return the largest difference between two step responses, matched by
+# reference edge after the step, as a percentage of the step
+#   transistor, model: lists of {time_since_step phase_error_s}; step_s: the step, s
+proc model::step_error {transistor model step_s} {
+    tuning::numbers "step" [list $step_s]
+    if {$step_s == 0} {
+        error "step error needs a nonzero step"
+    }
+    set count [expr {min([llength $transistor], [llength $model])}]
+    if {$count < 3} {
+        error "step error needs three samples in each response, got [llength $transistor] and [llength $model]"
+    }
+    set worst 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set first [lindex $transistor $index]
+        set second [lindex $model $index]
+        if {[llength $first] != 2 || [llength $second] != 2} {
+            error "step error: sample $index is not a time and error pair"
+        }
+        tuning::numbers "step response sample" [concat $first $second] 4
+        set worst [expr {max($worst, abs([lindex $first 1] - [lindex $second 1]))}]
+    }
+    return [expr {100.0 * $worst / abs($step_s)}]
+}
+
+# Return the value with the least margin to the nearer of two limits; a value
+# outside the limits has a negative margin
+proc model::least_margin {values low high} {
+    foreach value [concat $values [list $low $high]] {
+        if {![wave::Number $value]} {
+            error "least margin: '$value' is not a number"
+        }
+    }
+    set best {}
+    foreach value $values {
+        set margin [expr {min($value - $low, $high - $value)}]
+        if {$best eq "" || $margin < $least} {
+            set best $value
+            set least $margin
+        }
+    }
+    return $best
+}
