@@ -717,7 +717,8 @@ proc model::fit {measured} {
         dict set fit $key [dict get $pfd $key]
     }
     set pi [expr {acos(-1)}]
-    dict set fit sharpness [expr {2 * atanh(0.8) / (2 * $pi * 100e6 * [dict get $pfd fb_rise])}]
+    # tanh runs from 10 to 90 % over 2 atanh(0.8) = ln 9
+    dict set fit sharpness [expr {log(9.0) / (2 * $pi * 100e6 * [dict get $pfd fb_rise])}]
     dict set fit divider_delay [dict get $measured divider delay]
 
     # pump at trim 4 and vcentre, slopes over the lock window, trim step
@@ -785,7 +786,8 @@ proc model::icp {fit trim vtune} {
 }
 
 # Return what the sequencer settles to at a reference, as the model predicts,
-# with the model's time to stay within 25 ps from a 0.3 rad phase error
+# with the model's time to stay within 25 ps of its static offset from a
+# 0.3 rad phase error, and that offset (fb less the reference at the PFD pins)
 #   fit: parameters from model::fit; fref: reference frequency in Hz
 proc model::preset {fit fref} {
     variable ndiv
@@ -804,11 +806,21 @@ proc model::preset {fit fref} {
     file mkdir $dir
     set lag [expr {0.3 / (2 * acos(-1)) / $fref}]
     set errors [model::transient $dir $fit $preset [dict create lag $lag duration 2e-6]]
-    if {[catch {wave::settling [dict get $errors times] [dict get $errors values] $model::lock_limit} settled]} {
+    set values [dict get $errors values]
+    if {[llength $values] < 20} {
+        error "the settling run gave [llength $values] phase errors"
+    }
+
+    # Settle about the static offset that the PFD's path delays leave, which
+    # is reported on its own
+    set offset [expr {[tcl::mathop::+ {*}[lrange $values end-4 end]] / 5.0}]
+    set moves [lmap value $values {expr {$value - $offset}}]
+    if {[catch {wave::settling [dict get $errors times] $moves $model::lock_limit} settled]} {
         error "the model does not settle within 25 ps at [expr {$fref / 1e6}] MHz: $settled"
     }
     dict set preset settle_s [expr {$settled - [dict get $errors start]}]
-    dict set preset final_error_s [lindex [dict get $errors values] end]
+    dict set preset offset_s $offset
+    dict set preset settle_cpu_s [dict get $errors cpu]
     return $preset
 }
 
@@ -845,7 +857,7 @@ proc model::reference_pwl {starts period vdd} {
 # Return the oscillator's model line
 proc model::oscillator_line {fit phase0} {
     set text ".model oscillator vco_phase vcentre=[dict get $fit vcentre] ndiv=[dict get $fit ndiv]"
-    append text "\n+ sharpness=[format %.4g [dict get $fit sharpness]] phase0=$phase0 edge_step=2e-12 edge_window=40e-12"
+    append text "\n+ sharpness=[format %.4g [dict get $fit sharpness]] phase0=$phase0 edge_step=1e-12 edge_window=1e-9"
     for {set band 0} {$band < 8} {incr band} {
         append text "\n+ f0_$band=[dict get $fit f0_$band] kvco_$band=[dict get $fit kvco_$band]"
         append text " kvco2_$band=[dict get $fit kvco2_$band] trip_$band=[dict get $fit trip_$band]"
@@ -883,6 +895,8 @@ proc model::start_phase {frequency ndiv time} {
 #   options: lag (fb's start lag past the balance point, s), duration (s),
 #   step_at and step (reference edges from step_at on come later by step)
 proc model::transient {dir fit preset options} {
+    set dir [file normalize $dir]
+    file mkdir $dir
     set vdd [dict get $fit vdd]
     set fref [dict get $preset fref]
     set period [expr {1.0 / $fref}]
@@ -971,6 +985,8 @@ proc model::log_cpu {text} {
 
 # Return the closed-loop -3 dB frequency and peaking of the linear loop at a preset
 proc model::bandwidth {dir fit preset} {
+    set dir [file normalize $dir]
+    file mkdir $dir
     set label [model::label [dict get $preset fref]]
     set load [dict get $fit load_$label]
     set pi [expr {acos(-1)}]
@@ -1128,6 +1144,8 @@ proc model::characterise {dir} {
 #   dir: run folder; fit: from model::fit; preset: from model::preset
 #   step_s: reference edges later by this, s; duration_s: time after the step, s
 proc model::step_response {dir fit preset step_s duration_s} {
+    set dir [file normalize $dir]
+    file mkdir $dir
     tuning::numbers "step response" [list $step_s $duration_s] 2
     if {$duration_s <= 0} {
         error "step response needs a positive duration"
@@ -1214,4 +1232,226 @@ proc model::least_margin {values low high} {
         }
     }
     return $best
+}
+
+# Read a VCD of single-bit event nodes into a dict of name -> {time value} lists, times in s
+proc model::vcd_read {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "event dump $path is missing or unreadable"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp {\$timescale\s+([0-9]+)\s*(s|ms|us|ns|ps|fs)\s*\$end} $text -> count unit]} {
+        error "event dump $path has no timescale"
+    }
+    set scale [expr {$count * [dict get {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
+    set codes [dict create]
+    foreach {-> code name} [regexp -all -inline {\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end} $text] {
+        dict set codes $code $name
+    }
+    if {[dict size $codes] == 0} {
+        error "event dump $path declares no signals"
+    }
+    if {![regexp -indices {\$enddefinitions\s+\$end} $text where]} {
+        error "event dump $path has no end of definitions"
+    }
+    set events [dict create]
+    dict for {code name} $codes {
+        dict set events $name {}
+    }
+    set time 0.0
+    foreach token [regexp -all -inline {\S+} [string range $text [lindex $where 1]+1 end]] {
+        if {$token in {$dumpvars $end}} {
+            continue
+        }
+        if {[string index $token 0] eq "#"} {
+            set value [string range $token 1 end]
+            if {![string is wideinteger -strict $value]} {
+                error "event dump $path has a bad time '$token'"
+            }
+            set time [expr {$value * $scale}]
+            continue
+        }
+        set level [string index $token 0]
+        set code [string range $token 1 end]
+        if {$level ni {0 1 x z X Z} || ![dict exists $codes $code]} {
+            error "event dump $path has an unreadable change '$token'"
+        }
+        dict lappend events [dict get $codes $code] [list $time $level]
+    }
+    return $events
+}
+
+# Return the times at which an event node rises or falls, after a time
+proc model::event_edges {events name edge {after -Inf}} {
+    if {![dict exists $events $name]} {
+        error "no event node '$name'"
+    }
+    set want [expr {$edge eq "rise" ? 1 : 0}]
+    set last {}
+    set result {}
+    foreach change [dict get $events $name] {
+        lassign $change time level
+        if {$level == $want && $last ne $want && $time > $after} {
+            lappend result $time
+        }
+        set last $level
+    }
+    return $result
+}
+
+# Return the level of an event node at a time, 0, 1 or x
+proc model::event_level {events name time} {
+    if {![dict exists $events $name]} {
+        error "no event node '$name'"
+    }
+    set level x
+    foreach change [dict get $events $name] {
+        if {[lindex $change 0] > $time} {
+            break
+        }
+        set level [lindex $change 1]
+    }
+    return $level
+}
+
+# Return a code from event nodes named prefix0, prefix1 and so on, at a time
+proc model::event_code {events prefix bits time} {
+    set code 0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set level [model::event_level $events $prefix$bit $time]
+        if {$level ni {0 1}} {
+            error "$prefix$bit is unknown at $time"
+        }
+        incr code [expr {$level << $bit}]
+    }
+    return $code
+}
+
+# Return the pump trims by band from the logic's default table
+proc model::trim_table {path} {
+    if {![file readable $path]} {
+        error "logic source $path is not readable"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp {ICP_DEFAULT\s*=\s*\{([^\}]*)\}} $text -> body]} {
+        error "$path has no ICP_DEFAULT table"
+    }
+    set trims {}
+    foreach field [split $body ,] {
+        if {![regexp {^\s*3'd([0-7])\s*$} $field -> value]} {
+            error "$path: ICP_DEFAULT entry '[string trim $field]' is not a 3-bit decimal"
+        }
+        lappend trims $value
+    }
+    if {[llength $trims] != 8} {
+        error "$path: ICP_DEFAULT has [llength $trims] entries, not 8"
+    }
+
+    # the table is written from band 7 down to band 0
+    return [lreverse $trims]
+}
+
+# Build the logic for the model in a folder and return the compiled file
+proc model::logic_build {dir} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    variable root
+    set sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
+    if {[llength $sources] == 0} {
+        error "no logic sources in [file join $root rtl]"
+    }
+    set output [file join $dir pll_logic.vvp]
+    if {[catch {exec iverilog -g2012 -s pll_logic -o $output {*}$sources} message]} {
+        error "iverilog failed on the logic: $message"
+    }
+    return $output
+}
+
+# Run the behavioural loop with the logic from reset, stop the reference
+# at a level once the run has locked, and return the logic's events
+#   level: high or low, the level at which the reference stops
+proc model::logic_run {dir fit fref level vvp} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    variable ndiv
+    set vdd [dict get $fit vdd]
+    set period [expr {1.0 / $fref}]
+    set label [model::label $fref]
+    set release 50e-9
+    set stop_at [expr {$release + 26e-6}]
+    set duration [expr {$stop_at + 20 * $period}]
+
+    # reference edges up to the stop, then held
+    set first 5e-9
+    set starts {}
+    for {set time $first} {$time < $stop_at} {set time [expr {$time + $period}]} {
+        lappend starts $time
+    }
+    set pwl [model::reference_pwl $starts $period $vdd]
+    if {$level eq "high"} {
+        set pwl [string map [list ")" " [format %.8e [expr {[lindex $starts end] + $period}]] 0 \
+            [format %.8e [expr {[lindex $starts end] + $period + $model::edge}]] $vdd)"] $pwl]
+    } elseif {$level ne "low"} {
+        error "reference stops high or low, not '$level'"
+    }
+
+    set text "* Behavioural loop with the logic at $label, reference stopped $level
+.control
+pre_osdi [model::osdi $dir]
+.endc
+.include [spice::header]
+.include [spice::netlist $dir]
+.include [file join $model::here behav.spice]
+
+Vdd vdd 0 {vdd}
+Vsource ref_source 0 $pwl
+Rsource ref_source ref 50
+Vreset reset 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] {vdd})
+[model::loop_lines $fit $label]
+[model::oscillator_line $fit 0]
+Nvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 amp_en fb vp vn amp_ok vdd 0 oscillator
+
+* logic, with its register port idle
+Asense \[ref fb reset pe_wide amp_ok\] \[d_ref d_fb d_reset d_pe d_amp\] logic_sense
+.model logic_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+Azero d_zero logic_zero
+.model logic_zero d_pulldown(load=0)
+Alogic \[d_ref d_fb d_reset d_pe d_amp d_gated d_zero d_zero d_zero
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero\]
++ \[d_bias_en d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0
++ d_trim2 d_trim1 d_trim0 d_force d_pump_en d_out_en d_lock d_lol d_lor
++ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0\] logic
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p
+Aout \[d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0
++ d_force d_pump_en\] \[amp_en tail3 tail2 tail1 tail0 band2 band1 band0 trim2 trim1 trim0
++ force pump_en\] logic_drive
+.model logic_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* The output gates report gated a fixed 1.5 ns after out_en falls, an estimate
+* of two 1.6 GHz cycles through the gate chain, since the gates are not in the model.
+Agate d_out_en d_gated logic_gate
+.model logic_gate d_inverter(rise_delay=1.5n fall_delay=1.5n)
+
+.ic v(vtune)=[dict get $fit vcentre] v(xlf.zero)=[dict get $fit vcentre] v(xlf.r1)=[dict get $fit vcentre]
++ v(xlf.r2)=[dict get $fit vcentre] v(xlf.r3)=[dict get $fit vcentre] v(xload.inner)=[dict get $fit vcentre]
+.options method=trap
+.control
+set num_threads=1
+tran 200p [format %.6e $duration] 0 200p
+rusage time
+eprvcd d_ref d_fb d_reset d_pe d_amp d_gated d_amp_en d_tail0 d_tail1 d_tail2 d_tail3
++ d_band0 d_band1 d_band2 d_trim0 d_trim1 d_trim2 d_force d_pump_en d_out_en d_lock d_lol d_lor > logic.vcd
+.endc
+.end
+"
+    set deck [spice::write [file join $dir logic.spice] $text]
+    set log [spice::run $deck [file join $dir logic.log]]
+    set events [model::vcd_read [file join $dir logic.vcd]]
+    return [dict create events $events release $release stop_at $stop_at period $period \
+        last_edge [expr {[lindex $starts end] + $model::edge / 2 + ($level eq "high" ? $period : $period / 2)}] \
+        cpu [model::log_cpu $log]]
 }

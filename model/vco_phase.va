@@ -62,11 +62,11 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     parameter real sharpness = 90 from (0:inf);
     parameter real swing = 0.8 from [0:inf);
     parameter real edge_step = 0.5e-12 from [0:inf);
-    parameter real edge_window = 200e-12 from [0:inf);
+    parameter real edge_window = 1e-9 from [0:inf);
 
     real supply, b0, b1, b2, w0, w1, w2, w3, w4, w5, w6, w7;
     real f0, kvco, kvco2, trip, code, enable;
-    real dv, fvco, omega, sine, cosine;
+    real dv, fvco, omega, sine, cosine, wrapped;
 
     analog begin
         supply = V(vdd, vss);
@@ -111,10 +111,12 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
         cosine = cos(V(phase));
         V(fb, vss) <+ 0.5*supply*(1 + tanh(sharpness*sine));
 
-        // Bound the step around each rising fb edge, because the PFD's
-        // adc_bridge sees a crossing only at the next time point
-        if (edge_step > 0 && cosine > 0 && abs(sine) < omega*edge_window)
-            $bound_step(edge_step);
+        // Shrink the step towards each rising fb edge, halving the phase left
+        // at each point, because the PFD's adc_bridge sees a crossing only at
+        // the next time point
+        wrapped = atan2(sine, cosine);
+        if (edge_step > 0 && abs(wrapped) < omega*edge_window)
+            $bound_step(max(edge_step, 0.5*abs(wrapped)/omega));
 
         // Full-rate differential output, rising with fb
         V(vp, vss) <+ 0.5*supply + 0.5*swing*tanh(4*sin(ndiv*V(phase)));
