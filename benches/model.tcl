@@ -1,3 +1,128 @@
-puts "header = $env(SIGNOFF_HEADER)"
-foreach n [lsort [array names env SIGNOFF*]] {puts stderr "$n=$env($n)"}
-exit 1
+# Behavioural loop bench
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model fit.tcl]
+
+proc report {name value} {
+    puts [wave::format $name $value]
+}
+
+# Print the fitted values, each a schematic measurement at the corner
+proc report_fit {fit} {
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "the header's corner"}]
+    puts "model: fitted from schematic block runs at $corner"
+    for {set band 0} {$band < 8} {incr band} {
+        report fit_f0_b${band}_ghz [expr {[dict get $fit f0_$band] / 1e9}]
+    }
+    foreach band [dict get $fit curve_bands] {
+        report fit_kvco_b${band}_mhz_v [expr {[dict get $fit kvco_$band] / 1e6}]
+        report fit_kvco2_b${band}_mhz_v2 [expr {[dict get $fit kvco2_$band] / 1e6}]
+        report fit_trip_b$band [dict get $fit trip_$band]
+    }
+    report fit_vcentre_v [dict get $fit vcentre]
+    report fit_icp_up_ua [expr {[dict get $fit i_up] * 1e6}]
+    report fit_icp_dn_ua [expr {[dict get $fit i_dn] * 1e6}]
+    report fit_icp_slope_up_pct_v [expr {[dict get $fit slope_up] * 100}]
+    report fit_icp_slope_dn_pct_v [expr {[dict get $fit slope_dn] * 100}]
+    report fit_trim_step_pct [expr {[dict get $fit trim_step] * 100}]
+    report fit_force_ohm [dict get $fit ron]
+    report fit_refbuf_delay_ps [expr {[dict get $fit buffer_delay] * 1e12}]
+    report fit_pfd_ref_delay_ps [expr {[dict get $fit ref_delay] * 1e12}]
+    report fit_pfd_fb_delay_ps [expr {[dict get $fit fb_delay] * 1e12}]
+    report fit_reset_width_ps [expr {[dict get $fit reset_width] * 1e12}]
+    report fit_pe_lag_ps [expr {[dict get $fit pe_lag] * 1e12}]
+    report fit_pe_lead_ps [expr {[dict get $fit pe_lead] * 1e12}]
+    report fit_fb_rise_ps [expr {[dict get $fit fb_rise] * 1e12}]
+    report fit_divider_delay_ps [expr {[dict get $fit divider_delay] * 1e12}]
+    foreach fref $model::references {
+        set label [model::label $fref]
+        set load [dict get $fit load_$label]
+        report fit_vtune_shunt_pf_$label [expr {[dict get $load shunt] * 1e12}]
+        report fit_vtune_series_kohm_$label [expr {[dict get $load series_r] / 1e3}]
+        report fit_vtune_series_pf_$label [expr {[dict get $load series_c] * 1e12}]
+    }
+}
+
+proc main {} {
+    global root
+    set started [clock milliseconds]
+    set dir [spice::rundir]
+
+    # measure the blocks and fit the model
+    set measured [model::characterise $dir]
+    set fit [model::fit $measured]
+    report_fit $fit
+    puts "model: characterisation took [format %.0f [expr {([clock milliseconds] - $started) / 1e3}]] s"
+
+    # linear loop at each reference's lock point
+    set presets [dict create]
+    set widths {}
+    set peaks {}
+    foreach fref $model::references {
+        set label [model::label $fref]
+        set preset [model::preset_codes $fit $fref]
+        dict set presets $label $preset
+        lassign [model::bandwidth [file join $dir ac_$label] $fit $preset] corner peaking
+        lappend widths [expr {$corner / 1e6}]
+        lappend peaks $peaking
+        report band_$label [dict get $preset band]
+        report tail_$label [dict get $preset tail]
+        report trim_$label [dict get $preset trim]
+        report vtune_$label [dict get $preset vtune]
+        report kvco_mhz_v_$label [expr {[dict get $preset kvco] / 1e6}]
+        report icp_ua_$label [expr {[dict get $preset icp] * 1e6}]
+        report bw_mhz_$label [expr {$corner / 1e6}]
+        report peaking_db_$label $peaking
+    }
+
+    # settling runs, and cold starts with the logic that end in a stopped reference
+    puts "model: settling and logic runs"
+    set vvp [model::logic_build [file join $dir logic]]
+    set decks {}
+    foreach fref $model::references {
+        set label [model::label $fref]
+        lappend decks [model::settle_deck [file join $dir settle_$label] $fit [dict get $presets $label]]
+        foreach level {high low} {
+            lappend decks [model::logic_deck [file join $dir logic_${label}_$level] $fit $fref $level $vvp]
+        }
+    }
+    vcochar::run_all $decks
+
+    set starts {}
+    set losses {}
+    foreach fref $model::references {
+        set label [model::label $fref]
+        set preset [model::settle_result [file join $dir settle_$label] $fit [dict get $presets $label]]
+        report settle_ns_$label [expr {[dict get $preset settle_s] * 1e9}]
+        report static_offset_ps_$label [expr {[dict get $preset offset_s] * 1e12}]
+        foreach level {high low} {
+            set result [model::logic_result [model::logic_run [file join $dir logic_${label}_$level] $fref $level]]
+            if {$level eq "high"} {
+                lappend starts [expr {[dict get $result cold_start_s] * 1e6}]
+                report cold_start_us_$label [expr {[dict get $result cold_start_s] * 1e6}]
+                report lock_band_$label [dict get $result band]
+                report lock_tail_$label [dict get $result tail]
+                report lock_trim_$label [dict get $result trim]
+                report lock_error_ps_$label [expr {[dict get $result lock_error_s] * 1e12}]
+            }
+            lappend losses [dict get $result loss_periods]
+            report ref_loss_periods_${label}_$level [dict get $result loss_periods]
+            report lor_periods_${label}_$level [expr {[dict get $result lor_s] * $fref}]
+        }
+    }
+
+    # row figures, each the worst of the three references
+    report bw_mhz [model::least_margin $widths 2.0 4.5]
+    report bw_min_mhz [tcl::mathfunc::min {*}$widths]
+    report bw_max_mhz [tcl::mathfunc::max {*}$widths]
+    report peaking_db [tcl::mathfunc::max {*}$peaks]
+    report cold_start_us [tcl::mathfunc::max {*}$starts]
+    report ref_loss_periods [tcl::mathfunc::max {*}$losses]
+    report cpu_s [model::cpu_seconds]
+    report wall_s [expr {([clock milliseconds] - $started) / 1e3}]
+}
+
+if {[catch main message]} {
+    puts stderr "model bench failed: $message"
+    exit 1
+}

@@ -12,6 +12,7 @@ namespace eval model {
     variable references {98.5e6 100e6 101.5e6}
     variable edge 200e-12
     variable lock_limit 25e-12
+    variable release 50e-9
 
     # PFD sequence: reference shifts in ps against the clock edges that make
     # fb, one a period of 5 ns
@@ -25,8 +26,6 @@ namespace eval model {
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
 
-    # pump trims by band until the logic supplies its own table
-    variable trims {4 4 4 4 4 4 4 4}
 }
 
 # Return the corner supply
@@ -110,7 +109,7 @@ XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 p
 XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends tspc_driver
 
-.ic v(vtune)=0.9 v(xlf.zero)=0.9 v(xpfd.xfup.s)={vdd} v(xpfd.xfdn.s)={vdd}
+.ic v(vtune)=0.9 v(xlf.zero)=0.9
 .options method=trap
 .control
 set num_threads=1
@@ -790,6 +789,14 @@ proc model::icp {fit trim vtune} {
 # 0.3 rad phase error, and that offset (fb less the reference at the PFD pins)
 #   fit: parameters from model::fit; fref: reference frequency in Hz
 proc model::preset {fit fref} {
+    set preset [model::preset_codes $fit $fref]
+    set dir [file join [spice::rundir] preset_[model::label $fref]]
+    spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]
+    return [model::settle_result $dir $fit $preset]
+}
+
+# Return the band, tail, trim, vtune, gain and pump current at a reference
+proc model::preset_codes {fit fref} {
     variable ndiv
     set target [expr {$ndiv * $fref}]
     set band [model::band_for $fit $target]
@@ -798,14 +805,19 @@ proc model::preset {fit fref} {
     }
     lassign [model::solve_vtune $fit $band $target] vtune kvco
     set trim [lindex [dict get $fit trims] $band]
-    set preset [dict create fref $fref band $band tail [expr {int(round([dict get $fit trip_$band]))}] \
+    return [dict create fref $fref band $band tail [expr {int(round([dict get $fit trip_$band]))}] \
         trim $trim vtune $vtune kvco $kvco icp [model::icp $fit $trim $vtune]]
+}
 
-    # settle from a 0.3 rad lag
-    set dir [file join [spice::rundir] preset_[model::label $fref]]
-    file mkdir $dir
-    set lag [expr {0.3 / (2 * acos(-1)) / $fref}]
-    set errors [model::transient $dir $fit $preset [dict create lag $lag duration 2e-6]]
+# Write the settling run from a 0.3 rad lag at a preset
+proc model::settle_deck {dir fit preset} {
+    set lag [expr {0.3 / (2 * acos(-1)) / [dict get $preset fref]}]
+    return [model::transient_deck $dir $fit $preset [dict create lag $lag duration 2e-6]]
+}
+
+# Return the preset with the settling time and static offset of its settling run
+proc model::settle_result {dir fit preset} {
+    set errors [model::transient_result $dir $fit $preset]
     set values [dict get $errors values]
     if {[llength $values] < 20} {
         error "the settling run gave [llength $values] phase errors"
@@ -816,7 +828,7 @@ proc model::preset {fit fref} {
     set offset [expr {[tcl::mathop::+ {*}[lrange $values end-4 end]] / 5.0}]
     set moves [lmap value $values {expr {$value - $offset}}]
     if {[catch {wave::settling [dict get $errors times] $moves $model::lock_limit} settled]} {
-        error "the model does not settle within 25 ps at [expr {$fref / 1e6}] MHz: $settled"
+        error "the model does not settle within 25 ps at [expr {[dict get $preset fref] / 1e6}] MHz: $settled"
     }
     dict set preset settle_s [expr {$settled - [dict get $errors start]}]
     dict set preset offset_s $offset
@@ -890,11 +902,11 @@ proc model::start_phase {frequency ndiv time} {
     return [expr {2 * $pi * ($cycles - floor($cycles))}]
 }
 
-# Run the behavioural loop from a preset with static controls and return its
-# phase errors at the PFD pins, positive when fb lags
+# Write a run of the behavioural loop from a preset with static controls; its
+# phase errors are taken at the PFD pins, positive when fb lags
 #   options: lag (fb's start lag past the balance point, s), duration (s),
 #   step_at and step (reference edges from step_at on come later by step)
-proc model::transient {dir fit preset options} {
+proc model::transient_deck {dir fit preset options} {
     set dir [file normalize $dir]
     file mkdir $dir
     set vdd [dict get $fit vdd]
@@ -959,8 +971,16 @@ wrdata loop.data v(ref) v(fb) v(vtune)
 .endc
 .end
 "
-    set deck [spice::write [file join $dir loop.spice] $text]
-    set log [spice::run $deck [file join $dir loop.log]]
+    return [spice::write [file join $dir loop.spice] $text]
+}
+
+# Return the phase errors of a run written by model::transient_deck
+proc model::transient_result {dir fit preset} {
+    set vdd [dict get $fit vdd]
+    set period [expr {1.0 / [dict get $preset fref]}]
+    set in [open [file join $dir loop.log]]
+    set log [read $in]
+    close $in
     set data [wave::read [file join $dir loop.data]]
     set time [wave::column $data time]
     set refs [wave::crossings $time [wave::column $data v(ref)] [expr {$vdd / 2}] rise]
@@ -1073,12 +1093,15 @@ proc model::cpu_seconds {} {
 proc model::characterise {dir} {
     variable references
     variable ndiv
-    variable trims
     set dir [file normalize $dir]
     file mkdir $dir
     set vcochar::jobs [expr {min($vcochar::jobs, 2)}]
     set vdd [model::supply]
-    set measured [dict create vdd $vdd trims $trims]
+    set measured [dict create vdd $vdd trims [model::trim_table [file join $model::root rtl pll_regs.sv]]]
+
+    # A faster vtune ramp than the VCO bench's halves the curve runs; ten
+    # cycles then average over 60 mV of vtune.
+    set vcochar::rate 0.02
 
     # band scan, PFD, pump and divider
     puts "model: band scan, PFD, pump and divider runs"
@@ -1154,8 +1177,10 @@ proc model::step_response {dir fit preset step_s duration_s} {
     set period [expr {1.0 / [dict get $preset fref]}]
     set before 400e-9
     set step_at [expr {5e-9 + round($before / $period) * $period}]
-    set errors [model::transient $dir $fit $preset [dict create duration [expr {$step_at + $duration_s + $period}] \
+    set deck [model::transient_deck $dir $fit $preset [dict create duration [expr {$step_at + $duration_s + $period}] \
         step_at [expr {$step_at - 0.25 * $period}] step $step_s]]
+    spice::run $deck [file join $dir loop.log]
+    set errors [model::transient_result $dir $fit $preset]
     return [model::response_pairs [dict get $errors refs] [dict get $errors times] [dict get $errors values] \
         [expr {$step_at - 0.25 * $period}] [expr {$step_at + $model::edge / 2}]]
 }
@@ -1371,34 +1396,33 @@ proc model::logic_build {dir} {
     return $output
 }
 
-# Run the behavioural loop with the logic from reset, stop the reference
-# at a level once the run has locked, and return the logic's events
+# Write a run of the behavioural loop with the logic from reset, which stops
+# the reference at a level a while after lock
 #   level: high or low, the level at which the reference stops
-proc model::logic_run {dir fit fref level vvp} {
+proc model::logic_deck {dir fit fref level vvp} {
     set dir [file normalize $dir]
     file mkdir $dir
-    variable ndiv
+    variable edge
     set vdd [dict get $fit vdd]
     set period [expr {1.0 / $fref}]
     set label [model::label $fref]
-    set release 50e-9
-    set stop_at [expr {$release + 26e-6}]
-    set duration [expr {$stop_at + 20 * $period}]
-
-    # reference edges up to the stop, then held
-    set first 5e-9
-    set starts {}
-    for {set time $first} {$time < $stop_at} {set time [expr {$time + $period}]} {
-        lappend starts $time
-    }
-    set pwl [model::reference_pwl $starts $period $vdd]
+    set release $model::release
+    set limit 40e-6
+    set vcentre [dict get $fit vcentre]
     if {$level eq "high"} {
-        set pwl [string map [list ")" " [format %.8e [expr {[lindex $starts end] + $period}]] 0 \
-            [format %.8e [expr {[lindex $starts end] + $period + $model::edge}]] $vdd)"] $pwl]
-    } elseif {$level ne "low"} {
+        set clock d_ref
+        set held "{vdd}"
+    } elseif {$level eq "low"} {
+        set clock d_ref_inverse
+        set held 0
+    } else {
         error "reference stops high or low, not '$level'"
     }
 
+    # The reference is two series pulses, each half the swing, so that a
+    # breakpoint falls on every mid-supply crossing.
+    set half_edge [expr {$edge / 2}]
+    set width [expr {$period / 2 - $edge}]
     set text "* Behavioural loop with the logic at $label, reference stopped $level
 .control
 pre_osdi [model::osdi $dir]
@@ -1408,7 +1432,9 @@ pre_osdi [model::osdi $dir]
 .include [file join $model::here behav.spice]
 
 Vdd vdd 0 {vdd}
-Vsource ref_source 0 $pwl
+Vlower clock_half 0 pulse(0 {vdd/2} 5n $half_edge $half_edge [expr {$width + $edge}] $period)
+Vupper clock clock_half pulse(0 {vdd/2} [expr {5e-9 + $half_edge}] $half_edge $half_edge $width $period)
+Bsource ref_source 0 V = V(clock)*(1 - V(stopped)/{vdd}) + $held*V(stopped)/{vdd}
 Rsource ref_source ref 50
 Vreset reset 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] {vdd})
 [model::loop_lines $fit $label]
@@ -1417,7 +1443,7 @@ Nvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 amp_en fb vp vn amp_ok vdd 
 
 * logic, with its register port idle
 Asense \[ref fb reset pe_wide amp_ok\] \[d_ref d_fb d_reset d_pe d_amp\] logic_sense
-.model logic_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic_sense adc_bridge(in_low={vdd/2 - 1m} in_high={vdd/2 - 1m} rise_delay=1p fall_delay=1p)
 Azero d_zero logic_zero
 .model logic_zero d_pulldown(load=0)
 Alogic \[d_ref d_fb d_reset d_pe d_amp d_gated d_zero d_zero d_zero
@@ -1436,22 +1462,90 @@ Aout \[d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0 d_trim2 
 Agate d_out_en d_gated logic_gate
 .model logic_gate d_inverter(rise_delay=1.5n fall_delay=1.5n)
 
-.ic v(vtune)=[dict get $fit vcentre] v(xlf.zero)=[dict get $fit vcentre] v(xlf.r1)=[dict get $fit vcentre]
-+ v(xlf.r2)=[dict get $fit vcentre] v(xlf.r3)=[dict get $fit vcentre] v(xload.inner)=[dict get $fit vcentre]
+* Stop the reference 50 periods after lock, on the edge that leaves it at its
+* held level, and end the run 20 periods later
+Aask d_lock d_ask stop_wait
+.model stop_wait d_buffer(rise_delay=[expr {50 * $period}] fall_delay=1p)
+Ainvert d_ref d_ref_inverse stop_invert
+.model stop_invert d_inverter(rise_delay=1p fall_delay=1p)
+Aone d_one stop_one
+.model stop_one d_pullup(load=0)
+Astop d_ask $clock NULL NULL d_stop d_stop_inverse stop_flop
+.model stop_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+Alatch d_one d_stop NULL NULL d_stopped d_stopped_inverse stop_flop
+Aend d_stopped d_end end_wait
+.model end_wait d_buffer(rise_delay=[expr {20 * $period}] fall_delay=1p)
+Amix \[d_stopped d_end\] \[stopped finished\] stop_drive
+.model stop_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)
+
+.ic v(vtune)=$vcentre v(xlf.zero)=$vcentre v(xlf.r1)=$vcentre v(xlf.r2)=$vcentre
++ v(xlf.r3)=$vcentre v(xload.inner)=$vcentre
 .options method=trap
 .control
 set num_threads=1
-tran 200p [format %.6e $duration] 0 200p
+stop when v(finished) > {[format %.4g [expr {$vdd / 2}]]}
+tran 200p [format %.6e $limit] 0 200p
 rusage time
 eprvcd d_ref d_fb d_reset d_pe d_amp d_gated d_amp_en d_tail0 d_tail1 d_tail2 d_tail3
-+ d_band0 d_band1 d_band2 d_trim0 d_trim1 d_trim2 d_force d_pump_en d_out_en d_lock d_lol d_lor > logic.vcd
++ d_band0 d_band1 d_band2 d_trim0 d_trim1 d_trim2 d_force d_pump_en d_out_en d_lock d_lol d_lor d_stopped > logic.vcd
 .endc
 .end
 "
-    set deck [spice::write [file join $dir logic.spice] $text]
-    set log [spice::run $deck [file join $dir logic.log]]
-    set events [model::vcd_read [file join $dir logic.vcd]]
-    return [dict create events $events release $release stop_at $stop_at period $period \
-        last_edge [expr {[lindex $starts end] + $model::edge / 2 + ($level eq "high" ? $period : $period / 2)}] \
-        cpu [model::log_cpu $log]]
+    return [spice::write [file join $dir logic.spice] $text]
+}
+
+# Return the events of a run written by model::logic_deck
+proc model::logic_run {dir fref level} {
+    set in [open [file join $dir logic.log]]
+    set log [read $in]
+    close $in
+    return [dict create events [model::vcd_read [file join $dir logic.vcd]] release $model::release \
+        period [expr {1.0 / $fref}] level $level cpu [model::log_cpu $log]]
+}
+
+# Return the cold start and reference loss figures of a logic run
+#   run: the dict from model::logic_run
+proc model::logic_result {run} {
+    set events [dict get $run events]
+    set period [dict get $run period]
+    set release [dict get $run release]
+    set locks [model::event_edges $events d_lock rise]
+    if {[llength $locks] == 0} {
+        error "the model did not lock"
+    }
+    set lock [lindex $locks 0]
+    set result [dict create cold_start_s [expr {$lock - $release}] \
+        band [model::event_code $events d_band 3 $lock] \
+        tail [model::event_code $events d_tail 4 $lock] \
+        trim [model::event_code $events d_trim 3 $lock]]
+
+    # phase error at the PFD pins on the reference edge ahead of lock
+    set ref [model::last_edge [model::event_edges $events d_ref rise] $lock]
+    set fb {}
+    foreach edge [model::event_edges $events d_fb rise [expr {$ref - 0.5 * $period}]] {
+        set fb $edge
+        break
+    }
+    if {$ref eq "" || $fb eq ""} {
+        error "no reference or fb edge ahead of lock"
+    }
+    dict set result lock_error_s [expr {$fb - $ref}]
+
+    # the loss, half a period after the reference's last edge
+    set stops [model::event_edges $events d_stopped rise]
+    if {[llength $stops] == 0} {
+        error "the reference was never stopped"
+    }
+    set edge [expr {[dict get $run level] eq "high" ? "rise" : "fall"}]
+    set last [model::last_edge [model::event_edges $events d_ref $edge] [lindex $stops 0]]
+    set loss [expr {$last + 0.5 * $period}]
+    set flagged [model::event_edges $events d_lor rise $loss]
+    set gated [model::event_edges $events d_gated rise $loss]
+    if {[llength $flagged] == 0 || [llength $gated] == 0} {
+        error "LOR or gated did not rise after the reference stopped [dict get $run level]"
+    }
+    dict set result lor_s [expr {[lindex $flagged 0] - $loss}]
+    dict set result gated_s [expr {[lindex $gated 0] - $loss}]
+    dict set result loss_periods [expr {(max([lindex $flagged 0], [lindex $gated 0]) - $loss) / $period}]
+    return $result
 }
