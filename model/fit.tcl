@@ -1318,7 +1318,7 @@ proc model::event_edges {events name edge {after -Inf}} {
     set result {}
     foreach change [dict get $events $name] {
         lassign $change time level
-        if {$level == $want && $last ne $want && $time > $after} {
+        if {$level eq $want && $last ne "" && $last ne $want && $time > $after} {
             lappend result $time
         }
         set last $level

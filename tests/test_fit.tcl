@@ -153,4 +153,100 @@ test value-at-outside {a time outside the waveform must fail} -body {
     model::value_at {0 1 2} {0 1 2} 3
 } -returnCodes error -match glob -result {*outside*}
 
+set cases [file join $here cases]
+
+test vcd-read {event times come out in seconds with their levels} -body {
+    set events [model::vcd_read [file join $cases model_events.vcd]]
+    list [model::event_edges $events d_ref rise] [model::event_edges $events d_ref fall] \
+        [model::event_edges $events d_lock rise]
+} -result {{5e-9 1.5e-8} {1e-8 2e-8} 1.75e-8}
+
+test vcd-code {a code is read from its bits at a time, bit 0 first} -body {
+    set events [model::vcd_read [file join $cases model_events.vcd]]
+    list [model::event_code $events d_band 3 10e-9] [model::event_code $events d_band 3 16e-9]
+} -result {4 5}
+
+test vcd-after {edges are taken after a time only} -body {
+    set events [model::vcd_read [file join $cases model_events.vcd]]
+    model::event_edges $events d_ref rise 6e-9
+} -result 1.5e-8
+
+test vcd-garbled {a dump with a bad time must fail} -body {
+    model::vcd_read [file join $cases model_events_garbled.vcd]
+} -returnCodes error -match glob -result {*bad time*}
+
+test vcd-missing {a missing dump must fail} -body {
+    model::vcd_read [file join $cases no_such.vcd]
+} -returnCodes error -match glob -result {*missing*}
+
+test vcd-node {an unknown node must fail} -body {
+    model::event_edges [model::vcd_read [file join $cases model_events.vcd]] d_fb rise
+} -returnCodes error -match glob -result {*no event node*}
+
+test trim-table {the table is read from band 7 down to band 0} -body {
+    model::trim_table [file join $cases model_regs.sv]
+} -result {6 5 4 4 4 4 3 3}
+
+test trim-table-short {a table of other than eight entries must fail} -body {
+    model::trim_table [file join $cases model_regs_short.sv]
+} -returnCodes error -match glob -result {*7 entries*}
+
+# Events of a run with lock at 10 us and a reference stopped after an edge at 20 us
+proc run_events {level lor gated} {
+    set period 10e-9
+    set refs {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set rise [expr {5e-9 + $k * $period}]
+        lappend refs [list $rise 1]
+        if {$level eq "low" || $k < 2000} {
+            lappend refs [list [expr {$rise + 5e-9}] 0]
+        }
+    }
+    set fbs {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        lappend fbs [list [expr {5e-9 + $k * $period - 80e-12}] 1] [list [expr {10e-9 + $k * $period}] 0]
+    }
+    set last [expr {5e-9 + 2000 * $period + ($level eq "high" ? 0 : 5e-9)}]
+    set loss [expr {$last + 5e-9}]
+    set events [dict create d_ref $refs d_fb $fbs \
+        d_lock [list {0 0} [list 10.003e-6 1]] \
+        d_stopped [list {0 0} [list [expr {$last + 1e-12}] 1]] \
+        d_lor [list {0 1} {1e-6 0} [list [expr {$loss + $lor * $period}] 1]] \
+        d_gated [list {0 1} {10.1e-6 0} [list [expr {$loss + $gated * $period}] 1]] \
+        d_band0 {{0 0}} d_band1 {{0 0}} d_band2 {{0 1}} \
+        d_tail0 {{0 1}} d_tail1 {{0 1}} d_tail2 {{0 1}} d_tail3 {{0 0}} \
+        d_trim0 {{0 0}} d_trim1 {{0 0}} d_trim2 {{0 1}}]
+    return [dict create events $events release 50e-9 period $period level $level]
+}
+
+test logic-result {cold start, codes, phase error and loss come from the events} -body {
+    set result [model::logic_result [run_events high 6.5 7.0]]
+    list [format %.3f [expr {[dict get $result cold_start_s] * 1e6}]] [dict get $result band] \
+        [dict get $result tail] [dict get $result trim] \
+        [format %.1f [expr {[dict get $result lock_error_s] * 1e12}]] \
+        [format %.2f [dict get $result loss_periods]]
+} -result {9.953 4 7 4 -80.0 7.00}
+
+test logic-result-order {the later of LOR and gated sets the loss, in both orders} -body {
+    list [format %.2f [dict get [model::logic_result [run_events low 7.5 6.0]] loss_periods]] \
+        [format %.2f [dict get [model::logic_result [run_events low 6.0 7.5]] loss_periods]]
+} -result {7.50 7.50}
+
+test logic-result-stopped-low {a reference stopped low is lost half a period after its last fall} -body {
+    set result [model::logic_result [run_events low 3.0 4.0]]
+    format %.2f [expr {[dict get $result lor_s] / 10e-9}]
+} -result 3.00
+
+test logic-result-unlocked {a run that never locks must fail} -body {
+    set run [run_events high 6 7]
+    dict set run events d_lock {{0 0}}
+    model::logic_result $run
+} -returnCodes error -match glob -result {*did not lock*}
+
+test logic-result-no-flag {a loss that raises no LOR must fail} -body {
+    set run [run_events high 6 7]
+    dict set run events d_lor {{0 1} {1e-6 0}}
+    model::logic_result $run
+} -returnCodes error -match glob -result {*did not rise*}
+
 cleanupTests
