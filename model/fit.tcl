@@ -14,6 +14,9 @@ namespace eval model {
     variable lock_limit 25e-12
     variable release 50e-9
 
+    # band that the logic holds from reset and trims the tail in
+    variable start_band 4
+
     # PFD sequence: reference shifts in ps against the clock edges that make
     # fb, one a period of 5 ns
     variable shifts {900 -700}
@@ -1113,8 +1116,9 @@ proc model::characterise {dir} {
     dict set measured pump [model::pump_result $pump_text]
     dict set measured divider [model::divider_result [wave::read [file join $dir divider.data]] $vdd]
 
-    # tuning curves and tail sweeps in the bands that band search picks
-    set bands {}
+    # tuning curves and tail sweeps in the bands that band search picks, and
+    # in the band where the logic trims the tail first
+    set bands [list $model::start_band]
     foreach fref $references {
         lappend bands [tuning::nearest [dict get $measured scan] [expr {$ndiv * $fref}]]
     }
