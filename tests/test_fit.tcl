@@ -249,4 +249,163 @@ test logic-result-no-flag {a loss that raises no LOR must fail} -body {
     model::logic_result $run
 } -returnCodes error -match glob -result {*did not rise*}
 
+# Square waves as ramps of 20 ps between levels at the given times
+proc square {changes} {
+    set points {{0 0}}
+    set level 0
+    foreach change [lsort -real -index 0 $changes] {
+        lassign $change time value
+        lappend points [list $time $level] [list [expr {$time + 20e-12}] $value]
+        set level $value
+    }
+    return $points
+}
+
+# Sample PWL signals on the union of their corners as a wrdata table
+proc table {signals} {
+    set times {}
+    dict for {name points} $signals {
+        foreach point $points {
+            lappend times [lindex $point 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set data [dict create time $times]
+    dict for {name points} $signals {
+        set values {}
+        set index 0
+        foreach time $times {
+            while {$index < [llength $points] - 1 && [lindex $points $index+1 0] <= $time} {
+                incr index
+            }
+            lassign [lindex $points $index] t0 v0
+            if {$index + 1 < [llength $points] && $time > $t0} {
+                lassign [lindex $points $index+1] t1 v1
+                lappend values [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+            } else {
+                lappend values $v0
+            }
+        }
+        dict set data $name $values
+    }
+    return $data
+}
+
+# PFD sequence with a 250 ps buffer, 500 and 600 ps paths, an 80 ps reset and
+# flags past 270 ps of lag and 150 ps of lead from the balance point at -100 ps
+proc pfd_sequence {errors} {
+    set changes [dict create ref_in {} ref {} fb {} up {} dnb {} pe {}]
+    set k 0
+    set period 5e-9
+    set flags {}
+    foreach error $errors {
+        set ref [expr {10e-9 + $k * $period}]
+        set fb [expr {$ref + $error}]
+        set up [expr {$ref + 500e-12}]
+        set dn [expr {$fb + 600e-12}]
+        set end [expr {max($up, $dn) + 80e-12}]
+        dict lappend changes ref_in [list [expr {$ref - 250e-12}] 1.8] [list [expr {$ref - 250e-12 + $period / 2}] 0]
+        dict lappend changes ref [list $ref 1.8] [list [expr {$ref + $period / 2}] 0]
+        dict lappend changes fb [list [expr {$fb - 112.5e-12}] 1.8] [list [expr {$fb + $period / 2}] 0]
+        dict lappend changes up [list $up 1.8] [list $end 0]
+        dict lappend changes dnb [list $dn 0] [list $end 1.8]
+        set internal [expr {$error + 100e-12}]
+        set flag [expr {$internal > 270e-12 || $internal < -150e-12 ? 1.8 : 0}]
+        dict lappend changes pe [list [expr {$ref + $period + 300e-12}] $flag]
+        incr k
+    }
+    set signals [dict create]
+    foreach {name column} {ref_in v(ref_in) ref v(ref) up v(up) pe v(pe_wide)} {
+        dict set signals $column [square [dict get $changes $name]]
+    }
+    dict set signals v(dnb) [linsert [square [dict get $changes dnb]] 1 {1e-12 1.8}]
+
+    # fb rises over 180 ps, 10 to 90 %, centred on its crossing
+    set points {{0 0}}
+    foreach change [dict get $changes fb] {
+        lassign $change time value
+        if {$value > 0} {
+            lappend points [list $time 0] [list [expr {$time + 225e-12}] 1.8]
+        } else {
+            lappend points [list $time 1.8] [list [expr {$time + 20e-12}] 0]
+        }
+    }
+    dict set signals v(fb) $points
+    return [table $signals]
+}
+
+test pfd-result {delays, reset width, thresholds and fb edge come back from a known sequence} -body {
+    set errors {}
+    for {set error -600} {$error <= 500} {incr error 20} {
+        lappend errors [expr {$error * 1e-12}]
+    }
+    set result [model::pfd_result [pfd_sequence $errors] 1.8 5e-9]
+    lmap key {buffer_delay ref_delay fb_delay reset_width pe_lag pe_lead fb_rise} {
+        format %.0f [expr {[dict get $result $key] * 1e12}]
+    }
+} -result {250 500 600 80 270 150 180}
+
+test pfd-result-order {a sequence run from lag to lead gives the same fit} -body {
+    set errors {}
+    for {set error 500} {$error >= -600} {incr error -20} {
+        lappend errors [expr {$error * 1e-12}]
+    }
+    set result [model::pfd_result [pfd_sequence $errors] 1.8 5e-9]
+    lmap key {ref_delay fb_delay pe_lag pe_lead} {
+        format %.0f [expr {[dict get $result $key] * 1e12}]
+    }
+} -result {500 600 270 150}
+
+test pfd-result-short {a sequence without wide errors of one sign must fail} -body {
+    set errors {}
+    for {set error -100} {$error <= 100} {incr error 20} {
+        lappend errors [expr {$error * 1e-12}]
+    }
+    model::pfd_result [pfd_sequence $errors] 1.8 5e-9
+} -returnCodes error -match glob -result {*}
+
+test pfd-result-missing {a table without the flag column must fail} -body {
+    set data [pfd_sequence {-5e-10 0 5e-10 -5e-10 0 5e-10 -5e-10 0 5e-10 0 0 0}]
+    model::pfd_result [dict remove $data v(pe_wide)] 1.8 5e-9
+} -returnCodes error -match glob -result {no column*}
+
+# Divider chain: tank at 3.2 GHz, each stage rising a set delay after its clock
+proc divider_chain {} {
+    set period [expr {1 / 3.2e9}]
+    set delays {60e-12 150e-12 120e-12 110e-12 100e-12 130e-12}
+    set stage_periods {2 2 4 8 16 32}
+    set stop 40e-9
+    set signals [dict create]
+    set tank {}
+    for {set time 0} {$time < $stop} {set time [expr {$time + $period}]} {
+        lappend tank [list $time -0.5] [list [expr {$time + $period / 2}] 0.5]
+    }
+    dict set signals tank $tank
+    set names {quad v(feed) v(div2) v(div4) v(div8) v(fb)}
+    set offset 0.0
+    foreach name $names delay $delays count $stage_periods {
+        set offset [expr {$offset + $delay}]
+        set points {{0 0}}
+        set high [expr {$name eq "quad" ? 0.3 : 1.8}]
+        set low [expr {$name eq "quad" ? -0.3 : 0}]
+        for {set time [expr {$period / 4 + $offset}]} {$time < $stop} {set time [expr {$time + $count * $period}]} {
+            lappend points [list $time $low] [list [expr {$time + 10e-12}] $high] \
+                [list [expr {$time + $count * $period / 2}] $high] [list [expr {$time + $count * $period / 2 + 10e-12}] $low]
+        }
+        dict set signals $name $points
+    }
+    return [table $signals]
+}
+
+test divider-result {the chain's delays add up from the tank's crossing to fb} -body {
+    set result [model::divider_result [divider_chain] 1.8]
+    list [format %.0f [expr {[dict get $result delay] * 1e12}]] [dict get $result cycles]
+} -result {675 32}
+
+test divider-result-missing {a chain without fb edges must fail} -body {
+    set data [divider_chain]
+    dict set data v(fb) [lrepeat [llength [dict get $data time]] 0]
+    model::divider_result $data 1.8
+} -returnCodes error -match glob -result {*fb edges*}
+
 cleanupTests
