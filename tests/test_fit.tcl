@@ -306,7 +306,7 @@ proc pfd_sequence {errors} {
         set end [expr {max($up, $dn) + 80e-12}]
         dict lappend changes ref_in [list [expr {$ref - 250e-12}] 1.8] [list [expr {$ref - 250e-12 + $period / 2}] 0]
         dict lappend changes ref [list $ref 1.8] [list [expr {$ref + $period / 2}] 0]
-        dict lappend changes fb [list [expr {$fb - 112.5e-12}] 1.8] [list [expr {$fb + $period / 2}] 0]
+        dict lappend changes fb [list [expr {$fb - 102.5e-12}] 1.8] [list [expr {$fb + $period / 2}] 0]
         dict lappend changes up [list $up 1.8] [list $end 0]
         dict lappend changes dnb [list $dn 0] [list $end 1.8]
         set internal [expr {$error + 100e-12}]
@@ -320,7 +320,8 @@ proc pfd_sequence {errors} {
     }
     dict set signals v(dnb) [linsert [square [dict get $changes dnb]] 1 {1e-12 1.8}]
 
-    # fb rises over 180 ps, 10 to 90 %, centred on its crossing
+    # fb rises over 180 ps, 10 to 90 %, crossing mid-supply 10 ps after its
+    # time as the 20 ps ramps of the other signals do
     set points {{0 0}}
     foreach change [dict get $changes fb] {
         lassign $change time value
