@@ -19,8 +19,8 @@ namespace eval model {
 
     # PFD sequence: reference shifts in ps against the clock edges that make
     # fb, one a period of 5 ns
-    variable shifts {900 -700}
-    for {set shift 300} {$shift >= -360} {incr shift -20} {
+    variable shifts {0 0 900 -700}
+    for {set shift 500} {$shift >= -500} {incr shift -25} {
         lappend shifts $shift
     }
     variable period 5e-9
@@ -402,6 +402,14 @@ proc model::threshold {errors flags} {
     return [expr {0.5 * ($clear + $set)}]
 }
 
+# Return a flag threshold, naming the side of the balance point if it fails
+proc model::side_threshold {side errors flags} {
+    if {[catch {model::threshold $errors $flags} result]} {
+        error "pe_wide on the $side side, [llength $errors] errors up to [format %.0f [expr {1e12 * [tcl::mathfunc::max 0 {*}[lmap e $errors {expr {abs($e)}}]]}]] ps: $result"
+    }
+    return $result
+}
+
 # Return the PFD's delays, reset width, flag thresholds and fb edge from the
 # sequence's waveforms. Delays run from each input pin's crossing to the
 # pump switch drive, and the thresholds are taken from the balance point,
@@ -501,8 +509,8 @@ proc model::pfd_result {data vdd period} {
         ref_delay $ref_delay \
         fb_delay $fb_delay \
         reset_width [model::median $widths] \
-        pe_lag [model::threshold $lag_errors $lag_flags] \
-        pe_lead [model::threshold $lead_errors $lead_flags] \
+        pe_lag [model::side_threshold lag $lag_errors $lag_flags] \
+        pe_lead [model::side_threshold lead $lead_errors $lead_flags] \
         fb_rise [model::median $rises]]
 }
 
