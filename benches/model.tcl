@@ -56,15 +56,18 @@ proc main {} {
 
     # linear loop at each reference's lock point
     set presets [dict create]
-    set widths {}
-    set peaks {}
+    set failures {}
     foreach fref $model::references {
         set label [model::label $fref]
-        set preset [model::preset_codes $fit $fref]
+        if {[catch {model::preset_codes $fit $fref} preset]} {
+            lappend failures "$label: $preset"
+            puts "model: no lock point at [expr {$fref / 1e6}] MHz: $preset"
+            continue
+        }
         dict set presets $label $preset
         lassign [model::bandwidth [file join $dir ac_$label] $fit $preset] corner peaking
-        lappend widths [expr {$corner / 1e6}]
-        lappend peaks $peaking
+        dict set presets $label bw_mhz [expr {$corner / 1e6}]
+        dict set presets $label peaking_db $peaking
         report band_$label [dict get $preset band]
         report tail_$label [dict get $preset tail]
         report trim_$label [dict get $preset trim]
@@ -79,24 +82,34 @@ proc main {} {
     puts "model: settling and logic runs"
     set vvp [model::logic_build [file join $dir logic]]
     set decks {}
-    foreach fref $model::references {
-        set label [model::label $fref]
-        lappend decks [model::settle_deck [file join $dir settle_$label] $fit [dict get $presets $label]]
+    dict for {label preset} $presets {
+        set fref [dict get $preset fref]
+        lappend decks [model::settle_deck [file join $dir settle_$label] $fit $preset]
         foreach level {high low} {
             lappend decks [model::logic_deck [file join $dir logic_${label}_$level] $fit $fref $level $vvp]
         }
     }
     vcochar::run_all $decks
 
+    set widths {}
+    set peaks {}
     set starts {}
     set losses {}
-    foreach fref $model::references {
-        set label [model::label $fref]
-        set preset [model::settle_result [file join $dir settle_$label] $fit [dict get $presets $label]]
-        report settle_ns_$label [expr {[dict get $preset settle_s] * 1e9}]
-        report static_offset_ps_$label [expr {[dict get $preset offset_s] * 1e12}]
+    dict for {label preset} $presets {
+        set fref [dict get $preset fref]
+        lappend widths [dict get $preset bw_mhz]
+        lappend peaks [dict get $preset peaking_db]
+        if {[catch {model::settle_result [file join $dir settle_$label] $fit $preset} settled]} {
+            lappend failures "$label: $settled"
+        } else {
+            report settle_ns_$label [expr {[dict get $settled settle_s] * 1e9}]
+            report static_offset_ps_$label [expr {[dict get $settled offset_s] * 1e12}]
+        }
         foreach level {high low} {
-            set result [model::logic_result [model::logic_run [file join $dir logic_${label}_$level] $fref $level]]
+            if {[catch {model::logic_result [model::logic_run [file join $dir logic_${label}_$level] $fref $level]} result]} {
+                lappend failures "$label, reference stopped $level: $result"
+                continue
+            }
             if {$level eq "high"} {
                 lappend starts [expr {[dict get $result cold_start_s] * 1e6}]
                 report cold_start_us_$label [expr {[dict get $result cold_start_s] * 1e6}]
@@ -110,16 +123,19 @@ proc main {} {
             report lor_periods_${label}_$level [expr {[dict get $result lor_s] * $fref}]
         }
     }
+    report cpu_s [model::cpu_seconds]
+    report wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 
     # row figures, each the worst of the three references
+    if {[llength $failures]} {
+        error "no row figures, because [llength $failures] measurement(s) could not be made:\n[join $failures \n]"
+    }
     report bw_mhz [model::least_margin $widths 2.0 4.5]
     report bw_min_mhz [tcl::mathfunc::min {*}$widths]
     report bw_max_mhz [tcl::mathfunc::max {*}$widths]
     report peaking_db [tcl::mathfunc::max {*}$peaks]
     report cold_start_us [tcl::mathfunc::max {*}$starts]
     report ref_loss_periods [tcl::mathfunc::max {*}$losses]
-    report cpu_s [model::cpu_seconds]
-    report wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 }
 
 if {[catch main message]} {
