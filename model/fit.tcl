@@ -28,15 +28,18 @@ namespace eval model {
 
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
-
 }
 
-# Return the corner supply
+# Return the corner supply from the header's vdd parameter
 proc model::supply {} {
-    if {[info exists ::env(SIGNOFF_VDD)] && [string is double -strict $::env(SIGNOFF_VDD)]} {
-        return $::env(SIGNOFF_VDD)
+    set path [spice::header]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $text -> vdd] || ![wave::Number $vdd]} {
+        error "header $path sets no vdd parameter"
     }
-    return 1.8
+    return $vdd
 }
 
 # Return a level of one bit of a code as a voltage expression

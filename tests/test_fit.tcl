@@ -409,4 +409,25 @@ test divider-result-missing {a chain without fb edges must fail} -body {
     model::divider_result $data 1.8
 } -returnCodes error -match glob -result {*fb edges*}
 
+# Run a body with a given corner header in place of any other
+proc with_header {path body} {
+    set saved [array get ::env *HEADER]
+    foreach name [array names ::env *HEADER] {
+        unset ::env($name)
+    }
+    set ::env(PLL_HEADER) $path
+    set status [catch {uplevel 1 $body} result]
+    unset ::env(PLL_HEADER)
+    array set ::env $saved
+    return -code $status $result
+}
+
+test supply {the supply is the header's vdd parameter} -body {
+    with_header [file join $cases model_header.spice] {model::supply}
+} -result 1.71
+
+test supply-missing {a header without vdd must fail} -body {
+    with_header [file join $cases model_header_bare.spice] {model::supply}
+} -returnCodes error -match glob -result {*sets no vdd*}
+
 cleanupTests

@@ -1,0 +1,3 @@
+* corner header for a test
+.temp 125
+.param vdd=1.71

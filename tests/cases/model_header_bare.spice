@@ -1,0 +1,2 @@
+* corner header without a supply
+.temp 125
