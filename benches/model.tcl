@@ -74,6 +74,9 @@ proc main {} {
         report vtune_$label [dict get $preset vtune]
         report kvco_mhz_v_$label [expr {[dict get $preset kvco] / 1e6}]
         report icp_ua_$label [expr {[dict get $preset icp] * 1e6}]
+        if {[dict get $preset vtune] < 0.45 || [dict get $preset vtune] > [dict get $fit vdd] - 0.45} {
+            puts "model: the lock point at [expr {$fref / 1e6}] MHz lies outside the lock window (0.45 V to vdd - 0.45 V)"
+        }
         report bw_mhz_$label [expr {$corner / 1e6}]
         report peaking_db_$label $peaking
     }
