@@ -18,13 +18,15 @@ namespace eval model {
     variable start_band 4
 
     # PFD sequence: reference shifts in ps against the clock edges that make
-    # fb, one a period of 5 ns
+    # fb, one a period of 4 ns
     variable shifts {0 0 900 -700}
-    for {set shift 500} {$shift >= -500} {incr shift -25} {
+    for {set shift 510} {$shift >= -510} {incr shift -30} {
         lappend shifts $shift
     }
-    variable period 5e-9
-    variable pfd_start 6e-9
+    variable period 4e-9
+
+    # first reference edge, one period after the fb stage's first clock edge
+    variable pfd_start 5e-9
 
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
@@ -201,8 +203,8 @@ print force_ohm
 # Divider deck: the quadrature divider from a tank-like clock, the six
 # buffers with their loads as in the top level, and the TSPC chain
 proc model::divider_deck {dir frequency} {
-    set step [expr {1.0 / $frequency / 60}]
-    set stop [expr {4.0 / ($frequency / 32) + 4e-9}]
+    set step [expr {1.0 / $frequency / 40}]
+    set stop [expr {3.0 / ($frequency / 32) + 2e-9}]
     set body "
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
