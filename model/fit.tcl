@@ -1360,11 +1360,16 @@ proc model::event_level {events name time} {
 
 # Return a code from event nodes named prefix0, prefix1 and so on, at a time
 proc model::event_code {events prefix bits time} {
+    return [model::event_code_from $events $prefix 0 $bits $time]
+}
+
+# Return a code from event nodes prefix<first> upwards, at a time
+proc model::event_code_from {events prefix first bits time} {
     set code 0
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set level [model::event_level $events $prefix$bit $time]
+        set level [model::event_level $events $prefix[expr {$first + $bit}] $time]
         if {$level ni {0 1}} {
-            error "$prefix$bit is unknown at $time"
+            error "$prefix[expr {$first + $bit}] is unknown at $time"
         }
         incr code [expr {$level << $bit}]
     }
@@ -1458,12 +1463,14 @@ Vreset reset 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] {vdd})
 [model::oscillator_line $fit 0]
 Nvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 amp_en fb vp vn amp_ok vdd 0 oscillator
 
-* logic, with its register port idle
+* logic, with its register port reading STATUS
 Asense \[ref fb reset pe_wide amp_ok\] \[d_ref d_fb d_reset d_pe d_amp\] logic_sense
 .model logic_sense adc_bridge(in_low={vdd/2 - 1m} in_high={vdd/2 - 1m} rise_delay=1p fall_delay=1p)
 Azero d_zero logic_zero
 .model logic_zero d_pulldown(load=0)
-Alogic \[d_ref d_fb d_reset d_pe d_amp d_gated d_zero d_zero d_zero
+Aone d_one logic_one
+.model logic_one d_pullup(load=0)
+Alogic \[d_ref d_fb d_reset d_pe d_amp d_gated d_zero d_zero d_one
 + d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero\]
 + \[d_bias_en d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0
 + d_trim2 d_trim1 d_trim0 d_force d_pump_en d_out_en d_lock d_lol d_lor
@@ -1485,14 +1492,19 @@ Aask d_lock d_ask stop_wait
 .model stop_wait d_buffer(rise_delay=[expr {50 * $period}] fall_delay=1p)
 Ainvert d_ref d_ref_inverse stop_invert
 .model stop_invert d_inverter(rise_delay=1p fall_delay=1p)
-Aone d_one stop_one
-.model stop_one d_pullup(load=0)
 Astop d_ask $clock NULL NULL d_stop d_stop_inverse stop_flop
 .model stop_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 Alatch d_one d_stop NULL NULL d_stopped d_stopped_inverse stop_flop
 Aend d_stopped d_end end_wait
 .model end_wait d_buffer(rise_delay=[expr {20 * $period}] fall_delay=1p)
-Amix \[d_stopped d_end\] \[stopped finished\] stop_drive
+
+* end the run too once the logic has reported an error for 1 us
+Aerror \[d_rdata1 d_rdata0\] d_error error_or
+.model error_or d_or(rise_delay=1p fall_delay=1p)
+Aerror_wait d_error d_error_late error_wait
+.model error_wait d_buffer(rise_delay=1u fall_delay=1p)
+Afinish \[d_end d_error_late\] d_finish error_or
+Amix \[d_stopped d_finish\] \[stopped finished\] stop_drive
 .model stop_drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p)
 
 .ic v(vtune)=$vcentre v(xlf.zero)=$vcentre v(xlf.r1)=$vcentre v(xlf.r2)=$vcentre
@@ -1504,7 +1516,8 @@ stop when v(finished) > {[format %.4g [expr {$vdd / 2}]]}
 tran 200p [format %.6e $limit] 0 200p
 rusage time
 eprvcd d_ref d_fb d_reset d_pe d_amp d_gated d_amp_en d_tail0 d_tail1 d_tail2 d_tail3
-+ d_band0 d_band1 d_band2 d_trim0 d_trim1 d_trim2 d_force d_pump_en d_out_en d_lock d_lol d_lor d_stopped > logic.vcd
++ d_band0 d_band1 d_band2 d_trim0 d_trim1 d_trim2 d_force d_pump_en d_out_en d_lock d_lol d_lor d_stopped
++ d_rdata0 d_rdata1 d_rdata2 d_rdata3 d_rdata4 > logic.vcd
 .endc
 .end
 "
@@ -1528,7 +1541,11 @@ proc model::logic_result {run} {
     set release [dict get $run release]
     set locks [model::event_edges $events d_lock rise]
     if {[llength $locks] == 0} {
-        error "the model did not lock"
+        set end [lindex [dict get $events d_ref] end 0]
+        set error [lindex {none TAIL_RANGE BAND_RANGE unknown} [model::event_code $events d_rdata 2 $end]]
+        set state [lindex {OFF BIAS TRIM SEARCH RETRIM ACQUIRE LOCKED HOLD} [model::event_code_from $events d_rdata 2 3 $end]]
+        error "the model did not lock: the logic ends in $state with error $error,\
+            band [model::event_code $events d_band 3 $end] and tail [model::event_code $events d_tail 4 $end]"
     }
     set lock [lindex $locks 0]
     set result [dict create cold_start_s [expr {$lock - $release}] \

@@ -215,7 +215,8 @@ proc run_events {level lor gated} {
         d_gated [list {0 1} {10.1e-6 0} [list [expr {$loss + $gated * $period}] 1]] \
         d_band0 {{0 0}} d_band1 {{0 0}} d_band2 {{0 1}} \
         d_tail0 {{0 1}} d_tail1 {{0 1}} d_tail2 {{0 1}} d_tail3 {{0 0}} \
-        d_trim0 {{0 0}} d_trim1 {{0 0}} d_trim2 {{0 1}}]
+        d_trim0 {{0 0}} d_trim1 {{0 0}} d_trim2 {{0 1}} \
+        d_rdata0 {{0 0}} d_rdata1 {{0 1}} d_rdata2 {{0 1}} d_rdata3 {{0 1}} d_rdata4 {{0 1}}]
     return [dict create events $events release 50e-9 period $period level $level]
 }
 
@@ -237,11 +238,11 @@ test logic-result-stopped-low {a reference stopped low is lost half a period aft
     format %.2f [expr {[dict get $result lor_s] / 10e-9}]
 } -result 3.00
 
-test logic-result-unlocked {a run that never locks must fail} -body {
+test logic-result-unlocked {a run that never locks must fail with the logic's state and error} -body {
     set run [run_events high 6 7]
     dict set run events d_lock {{0 0}}
     model::logic_result $run
-} -returnCodes error -match glob -result {*did not lock*}
+} -returnCodes error -match glob -result {*did not lock*HOLD with error BAND_RANGE*}
 
 test logic-result-no-flag {a loss that raises no LOR must fail} -body {
     set run [run_events high 6 7]
