@@ -18,15 +18,15 @@ namespace eval model {
     variable start_band 4
 
     # PFD sequence: reference shifts in ps against the clock edges that make
-    # fb, one a period of 4 ns
+    # fb, one a period of 5 ns. At 4 ns the flag of a 760 ps error cleared.
     variable shifts {0 0 900 -700}
     for {set shift 510} {$shift >= -510} {incr shift -30} {
         lappend shifts $shift
     }
-    variable period 4e-9
+    variable period 5e-9
 
     # first reference edge, one period after the fb stage's first clock edge
-    variable pfd_start 5e-9
+    variable pfd_start 6e-9
 
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
