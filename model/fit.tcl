@@ -1115,9 +1115,6 @@ proc model::characterise {dir} {
     set vdd [model::supply]
     set measured [dict create vdd $vdd trims [model::trim_table [file join $model::root rtl pll_regs.sv]]]
 
-    # A faster vtune ramp than the VCO bench's halves the curve runs; ten
-    # cycles then average over 60 mV of vtune.
-    set vcochar::rate 0.02
 
     # band scan, PFD, pump and divider
     puts "model: band scan, PFD, pump and divider runs"
