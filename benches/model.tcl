@@ -43,6 +43,13 @@ proc report_fit {fit} {
     }
 }
 
+# Return the levels at which the reference stops in the runs at a reference.
+# Every run gives a cold start; the loss is counted in periods of fb, which
+# follows the reference, so the low stop runs at 100 MHz alone.
+proc levels {fref} {
+    return [expr {$fref == 100e6 ? {high low} : {high}}]
+}
+
 proc main {} {
     global root
     set started [clock milliseconds]
@@ -88,7 +95,7 @@ proc main {} {
     dict for {label preset} $presets {
         set fref [dict get $preset fref]
         lappend decks [model::settle_deck [file join $dir settle_$label] $fit $preset]
-        foreach level {high low} {
+        foreach level [levels $fref] {
             lappend decks [model::logic_deck [file join $dir logic_${label}_$level] $fit $fref $level $vvp]
         }
     }
@@ -108,7 +115,7 @@ proc main {} {
             report settle_ns_$label [expr {[dict get $settled settle_s] * 1e9}]
             report static_offset_ps_$label [expr {[dict get $settled offset_s] * 1e12}]
         }
-        foreach level {high low} {
+        foreach level [levels $fref] {
             if {[catch {model::logic_result [model::logic_run [file join $dir logic_${label}_$level] $fref $level]} result]} {
                 lappend failures "$label, reference stopped $level: $result"
                 continue

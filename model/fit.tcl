@@ -1116,33 +1116,36 @@ proc model::characterise {dir} {
     set measured [dict create vdd $vdd trims [model::trim_table [file join $model::root rtl pll_regs.sv]]]
 
 
-    # band scan, PFD, pump and divider
-    puts "model: band scan, PFD, pump and divider runs"
-    set texts [vcochar::run_all [list [vcochar::scan_deck $dir] [model::pfd_deck $dir] \
-        [model::pump_deck $dir] [model::divider_deck $dir [expr {$ndiv * 100e6}]]]]
-    lassign $texts scan_text pfd_text pump_text divider_text
+    # band scan, PFD and pump
+    puts "model: band scan, PFD and pump runs"
+    set texts [vcochar::run_all [list [vcochar::scan_deck $dir] [model::pfd_deck $dir] [model::pump_deck $dir]]]
+    lassign $texts scan_text pfd_text pump_text
     dict set measured scan [model::scan_result $scan_text]
     dict set measured pfd [model::pfd_result [wave::read [file join $dir pfd.data]] $vdd $model::period]
     dict set measured pump [model::pump_result $pump_text]
-    dict set measured divider [model::divider_result [wave::read [file join $dir divider.data]] $vdd]
 
     # tuning curves and tail sweeps in the bands that band search picks, and
-    # in the band where the logic trims the tail first
+    # in the band where the logic trims the tail first; the divider run fills
+    # the odd slot
     set bands [list $model::start_band]
     foreach fref $references {
         lappend bands [tuning::nearest [dict get $measured scan] [expr {$ndiv * $fref}]]
     }
     set bands [lsort -integer -unique $bands]
-    puts "model: tuning curves and tail sweeps in bands [join $bands {, }]"
-    set results [vcochar::bands $dir $bands]
+    puts "model: tuning curves and tail sweeps in bands [join $bands {, }], and the divider run"
+    set decks [lmap band $bands {vcochar::band_deck $dir $band}]
+    lappend decks [model::divider_deck $dir [expr {$ndiv * 100e6}]]
+    set texts [vcochar::run_all $decks]
     set curves [dict create]
     set trips [dict create]
-    foreach band $bands {
-        dict set curves $band [dict get $results $band curve]
-        dict set trips $band [dict get $results $band trip]
+    foreach band $bands text [lrange $texts 0 end-1] {
+        set result [vcochar::band_result $text $band]
+        dict set curves $band [dict get $result curve]
+        dict set trips $band [dict get $result trip]
     }
     dict set measured curves $curves
     dict set measured trips $trips
+    dict set measured divider [model::divider_result [wave::read [file join $dir divider.data]] $vdd]
 
     # vtune's admittance at each lock point, the window's edge where a target is out of reach
     set decks {}
