@@ -204,7 +204,9 @@ print force_ohm
 # buffers with their loads as in the top level, and the TSPC chain
 proc model::divider_deck {dir frequency} {
     set step [expr {1.0 / $frequency / 40}]
-    set stop [expr {3.0 / ($frequency / 32) + 2e-9}]
+
+    # The chain takes up to about 12 ns to start at the slow corner.
+    set stop [expr {4.0 / ($frequency / 32) + 4e-9}]
     set body "
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
