@@ -1,0 +1,434 @@
+# Loop-model fit tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. model fit.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+test threshold-lag {the flag threshold lies between the largest clear and smallest set error} -body {
+    format %.1f [expr {1e12 * [model::threshold {10e-12 20e-12 30e-12 40e-12 50e-12} {0 0 1 1 1}]}]
+} -result 25.0
+
+test threshold-order {errors in reverse order give the same threshold} -body {
+    format %.1f [expr {1e12 * [model::threshold {50e-12 40e-12 30e-12 20e-12 10e-12} {1 1 1 0 0}]}]
+} -result 25.0
+
+test threshold-lead {leading errors are taken by size} -body {
+    format %.1f [expr {1e12 * [model::threshold {-10e-12 -20e-12 -70e-12 -90e-12} {0 0 1 1}]}]
+} -result 45.0
+
+test threshold-broken {a flag that clears again must fail} -body {
+    model::threshold {10 20 30 40} {0 1 0 1}
+} -returnCodes error -match glob -result {*clear at 30*}
+
+test threshold-never {a flag that is never set must fail} -body {
+    model::threshold {10 20 30} {0 0 0}
+} -returnCodes error -match glob -result {*never set*}
+
+test threshold-garbled {a flag other than 0 or 1 must fail} -body {
+    model::threshold {10 20 30} {0 2 1}
+} -returnCodes error -match glob -result {*is not 0 or 1*}
+
+# Admittance of a shunt C with a series R and C branch and a leak
+proc admittance {frequencies shunt resistance series leak} {
+    set pi [expr {acos(-1)}]
+    set g {}
+    set b {}
+    foreach f $frequencies {
+        set w [expr {2 * $pi * $f}]
+        set x [expr {-1.0 / ($w * $series)}]
+        set magnitude [expr {$resistance * $resistance + $x * $x}]
+        lappend g [expr {$leak + $resistance / $magnitude}]
+        lappend b [expr {$w * $shunt - $x / $magnitude}]
+    }
+    return [list $g $b]
+}
+
+test admittance-fit {a shunt 0.9 pF with 2 kohm and 0.5 pF in series is recovered} -body {
+    set frequencies {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
+    lassign [admittance $frequencies 0.9e-12 2e3 0.5e-12 1e-9] g b
+    set fit [model::admittance_fit $frequencies $g $b]
+    list [near [dict get $fit shunt] 0.9e-12 0.02e-12] [near [dict get $fit series_r] 2e3 40] \
+        [near [dict get $fit series_c] 0.5e-12 0.01e-12] [near [dict get $fit leak] 1e-9 1e-10]
+} -result {1 1 1 1}
+
+test admittance-swapped {a larger series than shunt capacitance is told apart} -body {
+    set frequencies {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
+    lassign [admittance $frequencies 0.4e-12 1e3 1.0e-12 0] g b
+    set fit [model::admittance_fit $frequencies $g $b]
+    list [near [dict get $fit shunt] 0.4e-12 0.02e-12] [near [dict get $fit series_c] 1.0e-12 0.02e-12] \
+        [near [dict get $fit series_r] 1e3 20]
+} -result {1 1 1}
+
+test admittance-garbled {unequal lists must fail} -body {
+    model::admittance_fit {1e5 1e6 1e7} {0 0} {1e-7 1e-6 1e-5}
+} -returnCodes error -match glob -result {*equal lists*}
+
+test admittance-inductive {an admittance that is not capacitive must fail} -body {
+    model::admittance_fit {1e5 1e6 1e7} {0 0 0} {-1e-7 -1e-6 -1e-5}
+} -returnCodes error -match glob -result {*not capacitive*}
+
+test curve-fit {a quadratic tuning curve gives its frequency, gain and curvature} -body {
+    set curve {}
+    for {set i 0} {$i <= 26} {incr i} {
+        set v [expr {0.3 + 0.05 * $i}]
+        set x [expr {$v - 0.9}]
+        lappend curve [list $v [expr {3.2e9 - 130e6 * $x + 20e6 * $x * $x}]]
+    }
+    set fit [model::curve_fit $curve 0.9]
+    list [near [dict get $fit f0] 3.2e9 1e3] [near [dict get $fit kvco] -130e6 1e3] \
+        [near [dict get $fit kvco2] 20e6 1e3]
+} -result {1 1 1}
+
+test curve-fit-short {a curve with too few points in the window must fail} -body {
+    model::curve_fit {{0.1 3.3e9} {0.2 3.28e9} {1.5 3.1e9}} 0.9
+} -returnCodes error -match glob -result {*points in*}
+
+test step-error {the largest difference is taken as a share of the step} -body {
+    set first {{1e-8 -1e-10} {2e-8 -5e-11} {3e-8 -2e-11} {4e-8 -1e-11}}
+    set second {{1e-8 -1e-10} {2e-8 -6e-11} {3e-8 0} {4e-8 -1.5e-11}}
+    list [format %.3f [model::step_error $first $second 1e-10]] \
+        [format %.3f [model::step_error $second $first 1e-10]]
+} -result {20.000 20.000}
+
+test step-error-sign {a response of the wrong sign differs by twice its size} -body {
+    set first {{1e-8 -1e-10} {2e-8 -5e-11} {3e-8 -2e-11}}
+    set second {{1e-8 1e-10} {2e-8 5e-11} {3e-8 2e-11}}
+    format %.1f [model::step_error $first $second -1e-10]
+} -result 200.0
+
+test step-error-short {responses of fewer than three samples must fail} -body {
+    model::step_error {{0 1} {1 2}} {{0 1} {1 2}} 1
+} -returnCodes error -match glob -result {*three samples*}
+
+test step-error-garbled {a sample that is not a pair of numbers must fail} -body {
+    model::step_error {{0 1} {1 x} {2 0}} {{0 1} {1 2} {2 0}} 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test step-error-zero {a zero step must fail} -body {
+    model::step_error {{0 1} {1 2} {2 0}} {{0 1} {1 2} {2 0}} 0
+} -returnCodes error -match glob -result {*nonzero step*}
+
+test response-pairs {errors after the step are timed from it and less the settled value} -body {
+    set refs {}
+    set times {}
+    set values {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend refs [expr {$k * 10e-9}]
+        lappend times [expr {$k * 10e-9 + 1e-10}]
+        lappend values [expr {$k < 6 ? 20e-12 : 20e-12 - 100e-12 / ($k - 5)}]
+    }
+    set pairs [model::response_pairs $refs $times $values 57.5e-9 60e-9]
+    list [llength $pairs] [lmap pair $pairs {format %.1f [expr {[lindex $pair 0] * 1e9}]}] \
+        [lmap pair $pairs {format %.1f [expr {[lindex $pair 1] * 1e12}]}]
+} -result {4 {0.0 10.0 20.0 30.0} {-100.0 -50.0 -33.3 -25.0}}
+
+test response-pairs-short {a response with too few settled errors must fail} -body {
+    model::response_pairs {0 1e-8 2e-8} {1e-10 1.01e-8 2.01e-8} {0 0 0} 1.5e-8 1.5e-8
+} -returnCodes error -match glob -result {*before the step*}
+
+test least-margin {the value nearest either limit is picked} -body {
+    list [model::least_margin {2.5 4.4 3.0} 2.0 4.5] [model::least_margin {3.0 4.4 2.5} 2.0 4.5] \
+        [model::least_margin {2.2 4.1} 2.0 4.5] [model::least_margin {4.1 2.2} 2.0 4.5]
+} -result {4.4 4.4 2.2 2.2}
+
+test least-margin-outside {a value outside the limits wins} -body {
+    model::least_margin {2.1 1.9 4.4} 2.0 4.5
+} -result 1.9
+
+test least-margin-garbled {a value that is not a number must fail} -body {
+    model::least_margin {2.1 nan} 2.0 4.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test value-at {a waveform is interpolated between its points} -body {
+    model::value_at {0 1 2 3} {0 10 20 40} 2.5
+} -result 30.0
+
+test value-at-outside {a time outside the waveform must fail} -body {
+    model::value_at {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {*outside*}
+
+set cases [file join $here cases]
+
+test vcd-read {event times come out in seconds with their levels} -body {
+    set events [model::vcd_read [file join $cases model_events.vcd]]
+    list [model::event_edges $events d_ref rise] [model::event_edges $events d_ref fall] \
+        [model::event_edges $events d_lock rise]
+} -result {{5e-9 1.5e-8} {1e-8 2e-8} 1.75e-8}
+
+test vcd-code {a code is read from its bits at a time, bit 0 first} -body {
+    set events [model::vcd_read [file join $cases model_events.vcd]]
+    list [model::event_code $events d_band 3 10e-9] [model::event_code $events d_band 3 16e-9]
+} -result {4 5}
+
+test vcd-after {edges are taken after a time only} -body {
+    set events [model::vcd_read [file join $cases model_events.vcd]]
+    model::event_edges $events d_ref rise 6e-9
+} -result 1.5e-8
+
+test vcd-garbled {a dump with a bad time must fail} -body {
+    model::vcd_read [file join $cases model_events_garbled.vcd]
+} -returnCodes error -match glob -result {*bad time*}
+
+test vcd-missing {a missing dump must fail} -body {
+    model::vcd_read [file join $cases no_such.vcd]
+} -returnCodes error -match glob -result {*missing*}
+
+test vcd-node {an unknown node must fail} -body {
+    model::event_edges [model::vcd_read [file join $cases model_events.vcd]] d_fb rise
+} -returnCodes error -match glob -result {*no event node*}
+
+test trim-table {the table is read from band 7 down to band 0} -body {
+    model::trim_table [file join $cases model_regs.sv]
+} -result {6 5 4 4 4 4 3 3}
+
+test trim-table-short {a table of other than eight entries must fail} -body {
+    model::trim_table [file join $cases model_regs_short.sv]
+} -returnCodes error -match glob -result {*7 entries*}
+
+# Events of a run with lock at 10 us and a reference stopped after an edge at 20 us
+proc run_events {level lor gated} {
+    set period 10e-9
+    set refs {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set rise [expr {5e-9 + $k * $period}]
+        lappend refs [list $rise 1]
+        if {$level eq "low" || $k < 2000} {
+            lappend refs [list [expr {$rise + 5e-9}] 0]
+        }
+    }
+    set fbs {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        lappend fbs [list [expr {5e-9 + $k * $period - 80e-12}] 1] [list [expr {10e-9 + $k * $period}] 0]
+    }
+    set last [expr {5e-9 + 2000 * $period + ($level eq "high" ? 0 : 5e-9)}]
+    set loss [expr {$last + 5e-9}]
+    set events [dict create d_ref $refs d_fb $fbs \
+        d_lock [list {0 0} [list 10.003e-6 1]] \
+        d_stopped [list {0 0} [list [expr {$last + 1e-12}] 1]] \
+        d_lor [list {0 1} {1e-6 0} [list [expr {$loss + $lor * $period}] 1]] \
+        d_gated [list {0 1} {10.1e-6 0} [list [expr {$loss + $gated * $period}] 1]] \
+        d_band0 {{0 0}} d_band1 {{0 0}} d_band2 {{0 1}} \
+        d_tail0 {{0 1}} d_tail1 {{0 1}} d_tail2 {{0 1}} d_tail3 {{0 0}} \
+        d_trim0 {{0 0}} d_trim1 {{0 0}} d_trim2 {{0 1}} \
+        d_rdata0 {{0 0}} d_rdata1 {{0 1}} d_rdata2 {{0 1}} d_rdata3 {{0 1}} d_rdata4 {{0 1}}]
+    return [dict create events $events release 50e-9 period $period level $level]
+}
+
+test logic-result {cold start, codes, phase error and loss come from the events} -body {
+    set result [model::logic_result [run_events high 6.5 7.0]]
+    list [format %.3f [expr {[dict get $result cold_start_s] * 1e6}]] [dict get $result band] \
+        [dict get $result tail] [dict get $result trim] \
+        [format %.1f [expr {[dict get $result lock_error_s] * 1e12}]] \
+        [format %.2f [dict get $result loss_periods]]
+} -result {9.953 4 7 4 -80.0 7.00}
+
+test logic-result-order {the later of LOR and gated sets the loss, in both orders} -body {
+    list [format %.2f [dict get [model::logic_result [run_events low 7.5 6.0]] loss_periods]] \
+        [format %.2f [dict get [model::logic_result [run_events low 6.0 7.5]] loss_periods]]
+} -result {7.50 7.50}
+
+test logic-result-stopped-low {a reference stopped low is lost half a period after its last fall} -body {
+    set result [model::logic_result [run_events low 3.0 4.0]]
+    format %.2f [expr {[dict get $result lor_s] / 10e-9}]
+} -result 3.00
+
+test logic-result-unlocked {a run that never locks must fail with the logic's state and error} -body {
+    set run [run_events high 6 7]
+    dict set run events d_lock {{0 0}}
+    model::logic_result $run
+} -returnCodes error -match glob -result {*did not lock*HOLD with error BAND_RANGE*}
+
+test logic-result-no-flag {a loss that raises no LOR must fail} -body {
+    set run [run_events high 6 7]
+    dict set run events d_lor {{0 1} {1e-6 0}}
+    model::logic_result $run
+} -returnCodes error -match glob -result {*did not rise*}
+
+# Square waves as ramps of 20 ps between levels at the given times
+proc square {changes} {
+    set points {{0 0}}
+    set level 0
+    foreach change [lsort -real -index 0 $changes] {
+        lassign $change time value
+        lappend points [list $time $level] [list [expr {$time + 20e-12}] $value]
+        set level $value
+    }
+    return $points
+}
+
+# Sample PWL signals on the union of their corners as a wrdata table
+proc table {signals} {
+    set times {}
+    dict for {name points} $signals {
+        foreach point $points {
+            lappend times [lindex $point 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set data [dict create time $times]
+    dict for {name points} $signals {
+        set values {}
+        set index 0
+        foreach time $times {
+            while {$index < [llength $points] - 1 && [lindex $points $index+1 0] <= $time} {
+                incr index
+            }
+            lassign [lindex $points $index] t0 v0
+            if {$index + 1 < [llength $points] && $time > $t0} {
+                lassign [lindex $points $index+1] t1 v1
+                lappend values [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+            } else {
+                lappend values $v0
+            }
+        }
+        dict set data $name $values
+    }
+    return $data
+}
+
+# PFD sequence with a 250 ps buffer, 500 and 600 ps paths, an 80 ps reset and
+# flags past 270 ps of lag and 150 ps of lead from the balance point at -100 ps
+proc pfd_sequence {errors} {
+    set changes [dict create ref_in {} ref {} fb {} up {} dnb {} pe {}]
+    set k 0
+    set period 5e-9
+    set flags {}
+    foreach error $errors {
+        set ref [expr {10e-9 + $k * $period}]
+        set fb [expr {$ref + $error}]
+        set up [expr {$ref + 500e-12}]
+        set dn [expr {$fb + 600e-12}]
+        set end [expr {max($up, $dn) + 80e-12}]
+        dict lappend changes ref_in [list [expr {$ref - 250e-12}] 1.8] [list [expr {$ref - 250e-12 + $period / 2}] 0]
+        dict lappend changes ref [list $ref 1.8] [list [expr {$ref + $period / 2}] 0]
+        dict lappend changes fb [list [expr {$fb - 102.5e-12}] 1.8] [list [expr {$fb + $period / 2}] 0]
+        dict lappend changes up [list $up 1.8] [list $end 0]
+        dict lappend changes dnb [list $dn 0] [list $end 1.8]
+        set internal [expr {$error + 100e-12}]
+        set flag [expr {$internal > 270e-12 || $internal < -150e-12 ? 1.8 : 0}]
+        dict lappend changes pe [list [expr {$ref + $period + 300e-12}] $flag]
+        incr k
+    }
+    set signals [dict create]
+    foreach {name column} {ref_in v(ref_in) ref v(ref) up v(up) pe v(pe_wide)} {
+        dict set signals $column [square [dict get $changes $name]]
+    }
+    dict set signals v(dnb) [linsert [square [dict get $changes dnb]] 1 {1e-12 1.8}]
+
+    # fb rises over 180 ps, 10 to 90 %, crossing mid-supply 10 ps after its
+    # time as the 20 ps ramps of the other signals do
+    set points {{0 0}}
+    foreach change [dict get $changes fb] {
+        lassign $change time value
+        if {$value > 0} {
+            lappend points [list $time 0] [list [expr {$time + 225e-12}] 1.8]
+        } else {
+            lappend points [list $time 1.8] [list [expr {$time + 20e-12}] 0]
+        }
+    }
+    dict set signals v(fb) $points
+    return [table $signals]
+}
+
+test pfd-result {delays, reset width, thresholds and fb edge come back from a known sequence} -body {
+    set errors {}
+    for {set error -600} {$error <= 500} {incr error 20} {
+        lappend errors [expr {$error * 1e-12}]
+    }
+    set result [model::pfd_result [pfd_sequence $errors] 1.8 5e-9]
+    lmap key {buffer_delay ref_delay fb_delay reset_width pe_lag pe_lead fb_rise} {
+        format %.0f [expr {[dict get $result $key] * 1e12}]
+    }
+} -result {250 500 600 80 270 150 180}
+
+test pfd-result-order {a sequence run from lag to lead gives the same fit} -body {
+    set errors {}
+    for {set error 500} {$error >= -600} {incr error -20} {
+        lappend errors [expr {$error * 1e-12}]
+    }
+    set result [model::pfd_result [pfd_sequence $errors] 1.8 5e-9]
+    lmap key {ref_delay fb_delay pe_lag pe_lead} {
+        format %.0f [expr {[dict get $result $key] * 1e12}]
+    }
+} -result {500 600 270 150}
+
+test pfd-result-short {a sequence without wide errors of one sign must fail} -body {
+    set errors {}
+    for {set error -100} {$error <= 100} {incr error 20} {
+        lappend errors [expr {$error * 1e-12}]
+    }
+    model::pfd_result [pfd_sequence $errors] 1.8 5e-9
+} -returnCodes error -match glob -result {*}
+
+test pfd-result-missing {a table without the flag column must fail} -body {
+    set data [pfd_sequence {-5e-10 0 5e-10 -5e-10 0 5e-10 -5e-10 0 5e-10 0 0 0}]
+    model::pfd_result [dict remove $data v(pe_wide)] 1.8 5e-9
+} -returnCodes error -match glob -result {no column*}
+
+# Divider chain: tank at 3.2 GHz, each stage rising a set delay after its clock
+proc divider_chain {} {
+    set period [expr {1 / 3.2e9}]
+    set delays {60e-12 150e-12 120e-12 110e-12 100e-12 130e-12}
+    set stage_periods {2 2 4 8 16 32}
+    set stop 40e-9
+    set signals [dict create]
+    set tank {}
+    for {set time 0} {$time < $stop} {set time [expr {$time + $period}]} {
+        lappend tank [list $time -0.5] [list [expr {$time + $period / 2}] 0.5]
+    }
+    dict set signals tank $tank
+    set names {quad v(feed) v(div2) v(div4) v(div8) v(fb)}
+    set offset 0.0
+    foreach name $names delay $delays count $stage_periods {
+        set offset [expr {$offset + $delay}]
+        set points {{0 0}}
+        set high [expr {$name eq "quad" ? 0.3 : 1.8}]
+        set low [expr {$name eq "quad" ? -0.3 : 0}]
+        for {set time [expr {$period / 4 + $offset}]} {$time < $stop} {set time [expr {$time + $count * $period}]} {
+            lappend points [list $time $low] [list [expr {$time + 10e-12}] $high] \
+                [list [expr {$time + $count * $period / 2}] $high] [list [expr {$time + $count * $period / 2 + 10e-12}] $low]
+        }
+        dict set signals $name $points
+    }
+    return [table $signals]
+}
+
+test divider-result {the chain's delays add up from the tank's crossing to fb} -body {
+    set result [model::divider_result [divider_chain] 1.8]
+    list [format %.0f [expr {[dict get $result delay] * 1e12}]] [dict get $result cycles]
+} -result {675 32}
+
+test divider-result-missing {a chain without fb edges must fail} -body {
+    set data [divider_chain]
+    dict set data v(fb) [lrepeat [llength [dict get $data time]] 0]
+    model::divider_result $data 1.8
+} -returnCodes error -match glob -result {*fb edges*}
+
+# Run a body with a given corner header in place of any other
+proc with_header {path body} {
+    set saved [array get ::env *HEADER]
+    foreach name [array names ::env *HEADER] {
+        unset ::env($name)
+    }
+    set ::env(PLL_HEADER) $path
+    set status [catch {uplevel 1 $body} result]
+    unset ::env(PLL_HEADER)
+    array set ::env $saved
+    return -code $status $result
+}
+
+test supply {the supply is the header's vdd parameter} -body {
+    with_header [file join $cases model_header.spice] {model::supply}
+} -result 1.71
+
+test supply-missing {a header without vdd must fail} -body {
+    with_header [file join $cases model_header_bare.spice] {model::supply}
+} -returnCodes error -match glob -result {*sets no vdd*}
+
+cleanupTests
