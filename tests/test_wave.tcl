@@ -398,5 +398,45 @@ test wave-8.4 {one point, unequal lists and equal x values must fail} -body {
     list [catch {wave::line_zero {1} {2}}] [catch {wave::line_zero {1 2} {2}}] [catch {wave::line_zero {1 1} {2 3}}]
 } -result {1 1 1}
 
+# Mean, trend and operating point
+
+test wave-9.1 {takes the mean of values of either sign} -body {
+    list [wave::mean {1 -3 8}] [wave::mean {-2e-12}]
+} -result {2.0 -2e-12}
+
+test wave-9.2 {mean fails on no values or a non-number} -body {
+    list [catch {wave::mean {}}] [catch {wave::mean {1 x}}] [catch {wave::mean {1 nan}}]
+} -result {1 1 1}
+
+test wave-9.3 {gives a falling error a negative trend and a rising one a positive trend} -body {
+    set falling {}
+    foreach k {0 1 2 3 4 5 6 7 8 9 10} {
+        lappend falling [expr {(-20 - 1.5 * $k + ($k % 2 ? 0.2 : -0.2)) * 1e-12}]
+    }
+    list [format %.4f [expr {[wave::trend $falling] * 1e12}]] \
+        [format %.4f [expr {[wave::trend [lreverse $falling]] * 1e12}]] \
+        [format %.4f [expr {[wave::trend {3 3 3 3}]}]]
+} -result {-1.5000 1.5000 0.0000}
+
+test wave-9.4 {trend is per value, not per unit of time} -body {
+    format %.3f [wave::trend {10 12 14}]
+} -result 2.000
+
+test wave-9.5 {trend fails on one value or a garbled one} -body {
+    list [catch {wave::trend {1}}] [catch {wave::trend {1 2 {}}}] [catch {wave::trend {1 2e}}]
+} -result {1 1 1}
+
+test wave-9.6 {finds each failed operating point in a log} -body {
+    set logs [list \
+        "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+        "Note: Starting source stepping\nWarning: source stepping failed\n" \
+        "Note: Transient op started\n"]
+    lmap log $logs {wave::operating_point_failure $log}
+} -result {{Warning: Dynamic gmin stepping failed} {Warning: source stepping failed} {Note: Transient op started}}
+
+test wave-9.7 {passes an operating point found by gmin stepping} -body {
+    wave::operating_point_failure "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n"
+} -result {}
+
 file delete -force $scratch
 cleanupTests

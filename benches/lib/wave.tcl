@@ -387,3 +387,55 @@ proc wave::line_zero {xs ys} {
     set intercept [expr {($sy - $slope * $sx) / $count}]
     return [list [expr {-$intercept / $slope}] $slope]
 }
+
+# Mean of a list of numbers
+proc wave::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean: no values"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![Number $value]} {
+            error "mean: '$value' is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Least-squares slope of values taken once a period, per period
+proc wave::trend {values} {
+    if {[llength $values] < 2} {
+        error "trend: needs two or more values, got [llength $values]"
+    }
+    set indices {}
+    set index 0
+    foreach value $values {
+        if {![Number $value]} {
+            error "trend: '$value' is not a number"
+        }
+        lappend indices $index
+        incr index
+    }
+    set mean_x [mean $indices]
+    set mean_y [mean $values]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $indices y $values {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# Return the first log line that shows a failed DC operating point, or ""
+# gmin or source stepping that failed, and the transient operating point
+# that ngspice then falls back to, all count as a failure.
+proc wave::operating_point_failure {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {gmin stepping failed|source stepping failed|transient op started|^\s*transient op\M} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
