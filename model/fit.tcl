@@ -14,10 +14,13 @@ namespace eval model {
     variable lock_limit 25e-12
     variable release 50e-9
 
+    # band that the logic holds from reset and trims the tail in
+    variable start_band 4
+
     # PFD sequence: reference shifts in ps against the clock edges that make
     # fb, one a period of 5 ns
-    variable shifts {900 -700}
-    for {set shift 300} {$shift >= -360} {incr shift -20} {
+    variable shifts {0 0 900 -700}
+    for {set shift 500} {$shift >= -500} {incr shift -25} {
         lappend shifts $shift
     }
     variable period 5e-9
@@ -25,15 +28,18 @@ namespace eval model {
 
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
-
 }
 
-# Return the corner supply
+# Return the corner supply from the header's vdd parameter
 proc model::supply {} {
-    if {[info exists ::env(SIGNOFF_VDD)] && [string is double -strict $::env(SIGNOFF_VDD)]} {
-        return $::env(SIGNOFF_VDD)
+    set path [spice::header]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $text -> vdd] || ![wave::Number $vdd]} {
+        error "header $path sets no vdd parameter"
     }
-    return 1.8
+    return $vdd
 }
 
 # Return a level of one bit of a code as a voltage expression
@@ -399,6 +405,14 @@ proc model::threshold {errors flags} {
     return [expr {0.5 * ($clear + $set)}]
 }
 
+# Return a flag threshold, naming the side of the balance point if it fails
+proc model::side_threshold {side errors flags} {
+    if {[catch {model::threshold $errors $flags} result]} {
+        error "pe_wide on the $side side, [llength $errors] errors up to [format %.0f [expr {1e12 * [tcl::mathfunc::max 0 {*}[lmap e $errors {expr {abs($e)}}]]}]] ps: $result"
+    }
+    return $result
+}
+
 # Return the PFD's delays, reset width, flag thresholds and fb edge from the
 # sequence's waveforms. Delays run from each input pin's crossing to the
 # pump switch drive, and the thresholds are taken from the balance point,
@@ -498,8 +512,8 @@ proc model::pfd_result {data vdd period} {
         ref_delay $ref_delay \
         fb_delay $fb_delay \
         reset_width [model::median $widths] \
-        pe_lag [model::threshold $lag_errors $lag_flags] \
-        pe_lead [model::threshold $lead_errors $lead_flags] \
+        pe_lag [model::side_threshold lag $lag_errors $lag_flags] \
+        pe_lead [model::side_threshold lead $lead_errors $lead_flags] \
         fb_rise [model::median $rises]]
 }
 
@@ -1113,8 +1127,9 @@ proc model::characterise {dir} {
     dict set measured pump [model::pump_result $pump_text]
     dict set measured divider [model::divider_result [wave::read [file join $dir divider.data]] $vdd]
 
-    # tuning curves and tail sweeps in the bands that band search picks
-    set bands {}
+    # tuning curves and tail sweeps in the bands that band search picks, and
+    # in the band where the logic trims the tail first
+    set bands [list $model::start_band]
     foreach fref $references {
         lappend bands [tuning::nearest [dict get $measured scan] [expr {$ndiv * $fref}]]
     }
