@@ -1,142 +1,155 @@
 # Closed loop on transistors
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches lib spice.tcl]
-source [file join $root benches lib wave.tcl]
-source [file join $root benches lib vcochar.tcl]
-source [file join $root model loop_behav.tcl]
+source [file join $root model fit.tcl]
 
-set dir [spice::rundir]
-set header [spice::header]
-set netlist [spice::netlist $dir]
-set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.8}]
-set osdi [file join $root build model vco_phase.osdi]
+namespace eval loop {
+    variable fref 100e6
+    variable ndiv 32
+    variable period [expr {1.0 / $fref}]
+    variable target [expr {$ndiv * $fref}]
+    variable phase_error_rad 0.3
+    variable steps_per_cycle 50
+    variable judged 10
+    variable lock_limit 25e-12
+    variable edge 200e-12
 
-set reference_hz 100e6
-set divide 32
-set target [expr {$reference_hz * $divide}]
-set period [expr {1.0 / $reference_hz}]
-set pi [expr {acos(-1)}]
-set phase_error_rad 0.3
-set settle_us 2.0
-set steps_per_cycle 50
-set warm_ns 100
-set extra_lag 5e-12
-set judged 10
-set full_limit_min 30
+    # open-loop probe, long enough for the first fb edge and a settled VCO
+    variable probe_ns 30
+
+    # whole runs above this many CPU minutes settle on the model instead
+    variable full_limit_min 30
+
+    # two-run method: lead-in on transistors and the handover tolerance
+    variable lead_ns 50
+    variable handover_ppm 20
+
+    # reference phase step after the judged window
+    variable step_s 100e-12
+    variable response_ns 150
+}
 
 # Return the level of a control bit as a net name
-proc level {code bit} {
+proc loop::level {code bit} {
     expr {(($code >> $bit) & 1) ? "vdd" : "vss"}
 }
 
 # Write the whole transistor deck
-proc transistor_deck {name preset vtune ref_delay enable stop_ns} {
-    global root header netlist vdd period reference_hz divide steps_per_cycle dir
+# starts: rising edges of the reference source; pump: 1 runs the pump from
+# the start, 0 parks it; stop: s; vtune: preset on the filter
+proc loop::deck {dir name preset vtune starts pump stop} {
+    variable period
+    variable target
+    variable steps_per_cycle
+    variable edge
     set band [dict get $preset band]
     set tail [dict get $preset tail]
     set trim [dict get $preset trim]
-    set step [expr {1.0 / ($reference_hz * $divide * $steps_per_cycle)}]
+    set step [expr {1.0 / ($target * $steps_per_cycle)}]
     set bands "[level $band 0] [level $band 1] [level $band 2]"
     set tails "[level $tail 0] [level $tail 1] [level $tail 2] [level $tail 3]"
     set trims "[level $trim 0] [level $trim 1] [level $trim 2]"
-    set deck "* Prairie-Strobe loop on transistors, $name\n"
-    append deck ".include $header\n.include $netlist\n"
-    append deck ".include [file join $root ip pll.spice]\n.include [file join $root ip coil.spice]\n\n"
-    append deck "Vdd vdd 0 {vdd}\nVss vss 0 0\n\n"
-    append deck "* reference through 50 ohm with 200 ps edges\n"
-    if {$ref_delay eq ""} {
-        append deck "Vsource source vss 0\nVpump pump_en vss 0\n"
-    } else {
-        # One early pulse clears the dn state that the free-running fb left in
-        # the PFD, so the first judged reference edge finds it idle.
-        set high [expr {$period / 2 - 200e-12}]
-        set clear [expr {$ref_delay - 8e-9}]
-        append deck "Vsource source early PULSE(0 {vdd} $ref_delay 200p 200p $high $period)\n"
-        append deck "Vclear early vss PWL(0 0 $clear 0 [expr {$clear + 200e-12}] {vdd} [expr {$clear + 2.2e-9}] {vdd} [expr {$clear + 2.4e-9}] 0)\n"
-        append deck "Vpump pump_en vss PWL(0 0 $enable 0 [expr {$enable + 100e-12}] {vdd})\n"
-    }
-    append deck "Rsource source ref_in 50\n\n"
-    append deck "Xpll ref_in clk0 clk90 clk180 clk270 lp ln ref fb pe_wide amp_ok gated\n"
-    append deck "+ $bands $tails $trims\n"
-    append deck "+ vdd vdd pump_en vss vdd vtune vdd vss pll\n"
-    append deck "Xcoil lp ln vss coil\n\n"
-    append deck "* clock-tree inputs\n"
+    set enable [expr {$pump ? "vdd" : "vss"}]
+
+    set text "* Prairie-Strobe loop on transistors, $name\n"
+    append text ".include [spice::header]\n.include [spice::netlist $dir]\n"
+    append text ".include [file join $::root ip pll.spice]\n.include [file join $::root ip coil.spice]\n\n"
+    append text "Vdd vdd 0 {vdd}\nVss vss 0 0\n\n"
+
+    append text "* reference through 50 ohm with 200 ps edges\n"
+    append text "Vsource source vss [model::clock_pwl $starts $period $edge]\n"
+    append text "Rsource source ref_in 50\n\n"
+
+    append text "Xpll ref_in clk0 clk90 clk180 clk270 lp ln ref fb pe_wide amp_ok gated\n"
+    append text "+ $bands $tails $trims\n"
+    append text "+ vdd vdd $enable vss vdd vtune vdd vss pll\n"
+    append text "Xcoil lp ln vss coil\n\n"
+    append text "* clock-tree inputs\n"
     foreach clock {clk0 clk90 clk180 clk270} {
-        append deck "Xload_$clock $clock vdd vss treeload\n"
+        append text "Xload_$clock $clock vdd vss treeload\n"
     }
-    append deck "\n* preset vtune and a kick to the tank at its running common mode\n"
-    append deck ".ic v(vtune)=$vtune v(lp)=0.74 v(ln)=0.54\n\n"
-    append deck ".option method=trap\n.save v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)\n"
-    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran $step ${stop_ns}n 0 $step\n"
-    append deck "rusage time\n"
-    append deck "wrdata $name.dat v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)\n.endc\n.end\n"
-    return [spice::write [file join $dir $name.sp] $deck]
+
+    # The filter holds the preset through the operating point, and the
+    # tank gets a kick at its running common mode.
+    append text "\n* preset vtune and a kick to the tank\n"
+    append text ".ic v(vtune)=$vtune v(xpll.xlf.zero)=$vtune v(lp)=0.74 v(ln)=0.54\n\n"
+    append text ".option method=trap\n.save v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $step [format %.6e $stop] 0 $step\n"
+    append text "rusage time\n"
+    append text "wrdata $name.data v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)\n.endc\n.end\n"
+    return [spice::write [file join $dir $name.spice] $text]
 }
 
-# Return the CPU seconds that ngspice reported
-proc cpu_seconds {text} {
-    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $text -> seconds]} {
-        error "ngspice printed no analysis time"
+# Run a deck, and stop it at once if its operating point fails
+# ngspice falls back to a transient operating point that can take tens of
+# CPU minutes, so the log is watched while it runs.
+proc loop::run {deck} {
+    set dir [file dirname $deck]
+    set log [file rootname $deck].log
+    set init [file join $dir .spiceinit]
+    if {![file exists $init]} {
+        spice::write $init "set num_threads=1\nset ng_nomodcheck\n"
     }
-    return $seconds
+    file delete -force $log.status
+    set pid [exec sh -c "cd [list $dir] && ngspice -b [list [file tail $deck]] > [list $log] 2>&1; echo \$? > [list $log.status]" &]
+    while {![file exists $log.status]} {
+        after 2000
+        if {![file exists $log]} {
+            continue
+        }
+        set in [open $log]
+        set failure [wave::operating_point_failure [read $in]]
+        close $in
+        if {$failure ne ""} {
+            catch {exec pkill -P $pid}
+            catch {exec kill $pid}
+            error "the operating point of $deck failed ('$failure'), so the run was stopped (see $log)"
+        }
+    }
+    after 200
+    set in [open $log.status]
+    set status [string trim [read $in]]
+    close $in
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status ne "0"} {
+        error "ngspice exited with $status on $deck (see $log)"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|no such vector|warning from checkvalid} $line]} {
+            error "ngspice reported '[string trim $line]' on $deck (see $log)"
+        }
+    }
+    set failure [wave::operating_point_failure $text]
+    if {$failure ne ""} {
+        error "the operating point of $deck failed ('$failure') (see $log)"
+    }
+    return $text
 }
 
 # Read the edges and filter voltages of one transistor run
-proc transistor_edges {path} {
-    global vdd
+proc loop::edges {path vdd} {
     set data [wave::read $path]
     set time [wave::column $data time]
     set half [expr {$vdd / 2}]
-    set difference {}
-    foreach p [wave::column $data v(lp)] n [wave::column $data v(ln)] {
-        lappend difference [expr {$p - $n}]
-    }
+    set difference [lmap p [wave::column $data v(lp)] n [wave::column $data v(ln)] {expr {$p - $n}}]
     return [dict create time $time \
         ref [wave::crossings $time [wave::column $data v(ref)] $half rise] \
         fb [wave::crossings $time [wave::column $data v(fb)] $half rise] \
         vco [wave::crossings $time $difference 0.0 rise] \
+        vtune [wave::column $data v(vtune)] \
         c1 [wave::column $data v(xpll.xlf.zero)]]
 }
 
-# Keep the reference edges that a lagging fb edge can still follow
-proc judged_edges {edges stop} {
-    global period
-    set kept {}
-    foreach edge $edges {
-        if {$edge < $stop - 0.5 * $period} {
-            lappend kept $edge
-        }
-    }
-    return $kept
+# Return the reference edges at or before a time
+proc loop::before {edges time} {
+    return [lmap edge $edges {expr {$edge <= $time ? $edge : [continue]}}]
 }
 
-# Measure the reference buffer's delay with its PFD load
-proc refbuf_delay {} {
-    global header netlist dir vdd period
-    set deck "* Reference buffer delay\n.include $header\n.include $netlist\n\n"
-    append deck "Vdd vdd 0 {vdd}\n"
-    append deck "Vsource source 0 PULSE(0 {vdd} 1n 200p 200p [expr {$period / 2 - 200e-12}] $period)\n"
-    append deck "Rsource source ref_in 50\nXrefbuf ref_in ref vdd 0 refbuf\n"
-    append deck "Xpfd ref 0 up upb dn dnb pe_wide vdd 0 pfd\nCwref ref 0 10f\n"
-    append deck ".option method=trap\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran 1p 3n 0 2p\nwrdata refbuf.dat v(source) v(ref)\n.endc\n.end\n"
-    spice::run [spice::write [file join $dir refbuf.sp] $deck] [file join $dir refbuf.log]
-    set data [wave::read [file join $dir refbuf.dat]]
-    set time [wave::column $data time]
-    set half [expr {$vdd / 2}]
-    set source [lindex [wave::crossings $time [wave::column $data v(source)] $half rise] 0]
-    set buffered [lindex [wave::crossings $time [wave::column $data v(ref)] $half rise] 0]
-    if {$source eq "" || $buffered eq ""} {
-        error "the reference buffer gave no edge"
-    }
-    return [expr {$buffered - $source}]
-}
-
-# Keep a phase-error series for the datasheet plot
-proc write_errors {name errors} {
-    global dir
+# Keep a phase-error series for the lock-transient plot
+proc loop::write_errors {dir name errors} {
     set out [open [file join $dir $name.csv] w]
     puts $out "time_s,error_s"
     foreach time [dict get $errors times] value [dict get $errors values] {
@@ -145,130 +158,228 @@ proc write_errors {name errors} {
     close $out
 }
 
-# Find the preset band, tail code and vtune at this corner
-puts "loop: finding the preset band, tail code and vtune"
-set preset [vcochar::preset $dir $target]
-dict set preset trim 4
-set kvco [dict get $preset f_per_v]
-foreach name {band tail vtune} {
-    puts [wave::format preset_$name [dict get $preset $name]]
+proc loop::report {name value} {
+    puts [wave::format $name $value]
 }
-puts [wave::format preset_kvco_mhz_v [expr {$kvco / 1e6}]]
 
-# Time fb on an open-loop run long enough for the VCO's start-up to die away
-puts "loop: open-loop run of $warm_ns ns at vtune [format %.4f [dict get $preset vtune]]"
-set text [spice::run [transistor_deck open $preset [dict get $preset vtune] "" "" $warm_ns] [file join $dir open.log]]
-set open [transistor_edges [file join $dir open.dat]]
-set open_fb [dict get $open fb]
-if {[llength $open_fb] < 4} {
-    error "the divider gave [llength $open_fb] fb edges in $warm_ns ns"
+# Judge the ten periods that end at a reference edge, and print the figures
+proc loop::judge {run window_end prefix} {
+    variable judged
+    variable ndiv
+    variable target
+    set ref [loop::before [dict get $run ref] $window_end]
+    set check [wave::locked $ref [dict get $run fb] [dict get $run vco] -periods $judged -n $ndiv]
+    set window [lrange $ref end-$judged end]
+    set errors [wave::phase_errors $window [dict get $run fb]]
+    set values [dict get $errors values]
+    set counts [dict get $check counts]
+    set cycles [wave::counts [list [lindex $window 0] [lindex $window end]] [dict get $run vco]]
+    set frequency [expr {[lindex $cycles 0] / ([lindex $window end] - [lindex $window 0])}]
+    report ${prefix}min_count [wave::worst $counts min]
+    report ${prefix}max_count [wave::worst $counts max]
+    report ${prefix}static_offset_ps [expr {[wave::mean $values] * 1e12}]
+    report ${prefix}offset_trend_ps_per_period [expr {[wave::trend $values] * 1e12}]
+    report ${prefix}worst_error_ps [expr {[dict get $check worst_error] * 1e12}]
+    report ${prefix}worst_step_ps [expr {[dict get $check worst_step] * 1e12}]
+    report ${prefix}vco_final_ghz [expr {$frequency / 1e9}]
+    report ${prefix}vco_error_ppm [expr {($frequency / $target - 1) * 1e6}]
+    if {![dict get $check locked]} {
+        puts "loop: not locked: [dict get $check reason]"
+    }
+    return [dict get $check locked]
 }
-set open_hz [expr {2 * $divide / ([lindex $open_fb end] - [lindex $open_fb end-2])}]
-puts [wave::format open_vco_ghz [expr {$open_hz / 1e9}]]
 
-# Correct vtune for the target with the VCO's gain
-set vtune [expr {[dict get $preset vtune] + ($target - $open_hz) / $kvco}]
-puts [wave::format vtune_lock $vtune]
-set open_cpu [cpu_seconds $text]
-puts [wave::format cpu_s_per_ns [expr {$open_cpu / $warm_ns}]]
-set full_minutes [expr {$open_cpu / $warm_ns * $settle_us * 1000 / 60}]
-puts [wave::format full_run_estimate_min $full_minutes]
+# Reference source edges from a first edge: count of them, the later ones
+# moved by a step from a given index on
+proc loop::starts {first count {step_index -1} {step 0.0}} {
+    variable period
+    set starts {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$first + $index * $period}]
+        if {$step_index >= 0 && $index >= $step_index} {
+            set time [expr {$time + $step}]
+        }
+        lappend starts $time
+    }
+    return $starts
+}
 
-# Settle on the phase-model oscillator fitted at this corner
-set delay [refbuf_delay]
-puts [wave::format refbuf_delay_ps [expr {$delay * 1e12}]]
-if {$full_minutes <= $full_limit_min} {
-    error "the whole transistor loop fits in $full_limit_min minutes here; run it instead of the two-run method"
+# Characterise the blocks, fit the model and return the fit and its preset
+proc loop::fitted {dir} {
+    variable fref
+    puts "loop: characterising the blocks and fitting the model"
+    set measured [model::characterise [file join $dir model]]
+    set fit [model::fit $measured]
+    set preset [model::preset $fit $fref]
+    foreach name {band tail trim vtune} {
+        report preset_$name [dict get $preset $name]
+    }
+    report preset_kvco_mhz_v [expr {[dict get $preset kvco] / 1e6}]
+    report model_settle_ns [expr {[dict get $preset settle_s] * 1e9}]
+    report model_offset_ps [expr {[dict get $preset offset_s] * 1e12}]
+    return [list $fit $preset]
 }
-puts "loop: the whole transistor loop would take [format %.0f $full_minutes] minutes, so it settles on the phase model"
-set settings $::loop::options
-foreach {key value} [list -variant transistor -f0 $open_hz -kvco $kvco -vmid [dict get $preset vtune] \
-        -offset [expr {$vtune - [dict get $preset vtune]}] \
-        -phase [expr {$phase_error_rad + 2 * $pi * $delay / $period}] -stop [expr {$settle_us * 1e-6}] \
-        -step 20e-12 -osdi $osdi -name settle] {
-    dict set settings $key $value
-}
-set text [spice::run [loop::deck $dir $settings] [file join $dir settle.log]]
-set data [wave::read [file join $dir settle.data]]
-set time [wave::column $data time]
-set half [expr {$vdd / 2}]
-set ref [judged_edges [wave::crossings $time [wave::column $data v(ref)] $half rise] [lindex $time end]]
-set fb [wave::crossings $time [wave::column $data v(fb)] $half rise]
-set vco [wave::crossings $time [wave::column $data v(vp)] $half rise]
-set errors [wave::phase_errors $ref $fb]
-write_errors settle_errors $errors
-set values [dict get $errors values]
-set settle [wave::locked $ref $fb $vco -periods $judged -n $divide]
-set static_error [lindex $values end]
-puts [wave::format settle_initial_error_ps [expr {[lindex $values 0] * 1e12}]]
-puts [wave::format settle_final_error_ps [expr {$static_error * 1e12}]]
-puts [wave::format settle_worst_step_ps [expr {[dict get $settle worst_step] * 1e12}]]
-if {[catch {wave::settling [dict get $errors times] $values 25e-12} settled]} {
-    puts "loop: the model run never settled within 25 ps"
-} else {
-    puts [wave::format settle_ns [expr {$settled * 1e9}]]
-}
-puts [wave::format settle_vtune [lindex [wave::column $data v(vtune)] end]]
-puts [wave::format settle_cpu_s [cpu_seconds $text]]
-puts [wave::format settle_locked [dict get $settle locked]]
 
-# Run ten reference cycles on transistors, started in lock with fb a little late
-# The cycles run repeats the open-loop run, pump off and no reference, at the
-# corrected vtune, so its fb edges are the open run's rescaled to the target.
-# The reference then arrives just ahead of the last of them, and the pump is
-# enabled just before it.
-set lag [expr {$static_error + $extra_lag}]
-set window_fb [expr {[lindex $open_fb end] * $open_hz / $target}]
-set ref_delay [expr {$window_fb - $lag - $delay - 100e-12}]
-set enable [expr {$ref_delay - 2e-9}]
-set stop_ns [expr {($ref_delay + ($judged + 0.6) * $period) * 1e9}]
-puts "loop: ten reference cycles on transistors from [format %.1f [expr {$ref_delay * 1e9}]] ns, fb [format %.1f [expr {$lag * 1e12}]] ps late"
-set text [spice::run [transistor_deck cycles $preset $vtune $ref_delay $enable $stop_ns] [file join $dir cycles.log]]
-set cycles [transistor_edges [file join $dir cycles.dat]]
-set stop [lindex [dict get $cycles time] end]
-set ref {}
-foreach edge [judged_edges [dict get $cycles ref] $stop] {
-    if {$edge > $enable} {
-        lappend ref $edge
+proc loop::closed {dir fit preset} {
+    variable fref
+    variable ndiv
+    variable period
+    variable target
+    variable phase_error_rad
+    variable judged
+    variable lock_limit
+    variable edge
+    variable probe_ns
+    variable full_limit_min
+    variable lead_ns
+    variable handover_ppm
+    variable step_s
+    variable response_ns
+
+    set vdd [model::supply]
+    set pi [expr {acos(-1)}]
+    set settle [dict get $preset settle_s]
+
+    # Probe the deck open-loop: first fb edge, VCO frequency and CPU rate
+    puts "loop: open-loop probe of $probe_ns ns on transistors"
+    set probe_dir [file join $dir probe]
+    file mkdir $probe_dir
+    set text [loop::run [loop::deck $probe_dir probe $preset [dict get $preset vtune] {} 0 [expr {$probe_ns * 1e-9}]]]
+    set probe [loop::edges [file join $probe_dir probe.data] $vdd]
+    set probe_cpu [model::log_cpu $text]
+    set rate [expr {$probe_cpu / $probe_ns}]
+    set fb [dict get $probe fb]
+    set vco [dict get $probe vco]
+    if {[llength $fb] < 1 || [llength $vco] < 40} {
+        error "the probe gave [llength $fb] fb edges and [llength $vco] VCO edges in $probe_ns ns"
+    }
+    set late [lrange $vco end-32 end]
+    set probe_hz [expr {32 / ([lindex $late end] - [lindex $late 0])}]
+    report probe_vco_ghz [expr {$probe_hz / 1e9}]
+    report probe_error_ppm [expr {($probe_hz / $target - 1) * 1e6}]
+    report cpu_s_per_ns $rate
+
+    # Place the reference so fb lags it by 0.3 rad at the PFD pins
+    set balance [expr {[dict get $fit ref_delay] - [dict get $fit fb_delay]}]
+    set lag [expr {$phase_error_rad / (2 * $pi) * $period}]
+    set delay [dict get $fit buffer_delay]
+    set first_fb [lindex $fb 0]
+    set first [expr {$first_fb - $balance - $lag - $delay - $edge / 2}]
+    if {$first < 1e-9} {
+        error "the first fb edge comes at [format %.2f [expr {$first_fb * 1e9}]] ns, too early for a reference edge 0.3 rad ahead of it"
+    }
+
+    # Choose the whole run, or the two runs where it would be too long
+    set settle_periods [expr {int(ceil(2 * $settle / $period))}]
+    set window_index [expr {$settle_periods + $judged}]
+    set response_periods [expr {int(ceil($response_ns * 1e-9 / $period))}]
+    set whole_ns [expr {($first + ($window_index + 0.6) * $period) * 1e9}]
+    set whole_min [expr {$rate * $whole_ns / 60}]
+    report whole_run_estimate_min $whole_min
+    set fallback [expr {$whole_min > $full_limit_min}]
+    report fallback $fallback
+
+    if {!$fallback} {
+        puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, then a [format %.0f [expr {$step_s * 1e12}]] ps reference step"
+        set count [expr {$window_index + 1 + $response_periods}]
+        set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
+        set stop [expr {[lindex $starts end] + 0.6 * $period}]
+        set vtune [dict get $preset vtune]
+    } else {
+        # Settled on the model; start the transistors in lock, with the
+        # reference placed at the model's offset and vtune corrected by the probe
+        puts "loop: the whole run would take [format %.0f $whole_min] CPU minutes, over $full_limit_min, so it settles on the fitted model and ten transistor cycles start in lock"
+        set vtune [expr {[dict get $preset vtune] + ($target - $probe_hz) / [dict get $preset kvco]}]
+        set first [expr {$first_fb - $balance - [dict get $preset offset_s] - $delay - $edge / 2}]
+        set lead [expr {int(ceil($lead_ns * 1e-9 / $period))}]
+        set window_index [expr {$lead + $judged}]
+        set count [expr {$window_index + 1 + $response_periods}]
+        set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
+        set stop [expr {[lindex $starts end] + 0.6 * $period}]
+        report vtune_start $vtune
+    }
+    set window_end [expr {[lindex $starts $window_index] + 0.5 * $period}]
+    set step_start [lindex $starts [expr {$window_index + 1}]]
+
+    # Run the transistors closed, pump and reference from the start
+    set run_dir [file join $dir closed]
+    file mkdir $run_dir
+    set text [loop::run [loop::deck $run_dir closed $preset $vtune $starts 1 $stop]]
+    set cpu [model::log_cpu $text]
+    set run [loop::edges [file join $run_dir closed.data] $vdd]
+    report cpu_s $cpu
+    report sim_ns [expr {$stop * 1e9}]
+    report cpu_s_per_ns_closed [expr {$cpu / ($stop * 1e9)}]
+
+    # Phase error from the start to the judged window
+    set ref [loop::before [dict get $run ref] $window_end]
+    set errors [wave::phase_errors $ref [dict get $run fb]]
+    loop::write_errors $dir phase_error $errors
+    set values [dict get $errors values]
+    report initial_error_ps [expr {[lindex $values 0] * 1e12}]
+    if {$fallback} {
+        set lead_end [lindex $starts $lead]
+        set early [wave::counts [list [lindex $ref 0] [lindex [loop::before $ref $lead_end] end]] [dict get $run vco]]
+        set span [expr {[lindex [loop::before $ref $lead_end] end] - [lindex $ref 0]}]
+        set handover [expr {([lindex $early 0] / $span / $target - 1) * 1e6}]
+        report handover_error_ppm $handover
+    }
+    if {[catch {wave::settling [dict get $errors times] $values $lock_limit} settled]} {
+        puts "loop: the phase error never stays within 25 ps"
+    } else {
+        report settle_ns [expr {($settled - [lindex $ref 0]) * 1e9}]
+    }
+    set locked [loop::judge $run $window_end ""]
+    if {$fallback && abs($handover) > $handover_ppm} {
+        puts "loop: the VCO was [format %.1f $handover] ppm off the target at the handover, over $handover_ppm ppm"
+        set locked 0
+    }
+    if {$fallback} {
+        puts "loop: two-run method, settling figures from the fitted model and the count from ten transistor cycles started in lock"
+    }
+    report locked $locked
+
+    return [dict create run $run starts $starts step_start $step_start delay $delay]
+}
+
+# Compare the transistors' response to the reference step with the model's
+proc loop::compare {dir fit preset closed} {
+    variable period
+    variable edge
+    variable step_s
+    variable response_ns
+    set run [dict get $closed run]
+    set step_start [dict get $closed step_start]
+    set delay [dict get $closed delay]
+    set all [dict get $run ref]
+    set boundary [expr {$step_start + $delay - 0.25 * $period}]
+    set origin [expr {$step_start - $step_s + $edge / 2}]
+    set after [wave::phase_errors $all [dict get $run fb]]
+    set transistor [model::response_pairs $all [dict get $after times] [dict get $after values] $boundary $origin]
+    set out [open [file join $dir step_response.csv] w]
+    puts $out "time_since_step_s,transistor_error_s,model_error_s"
+    set model [model::step_response [file join $dir model_step] $fit $preset $step_s [expr {$response_ns * 1e-9}]]
+    foreach pair $transistor other $model {
+        puts $out "[lindex $pair 0],[lindex $pair 1],[lindex $other 1]"
+    }
+    close $out
+    report step_first_ps [expr {[lindex $transistor 0 1] * 1e12}]
+    report model_step_first_ps [expr {[lindex $model 0 1] * 1e12}]
+    report step_error_pct [model::step_error $transistor $model $step_s]
+}
+
+
+proc loop::main {} {
+    set dir [spice::rundir]
+    lassign [loop::fitted $dir] fit preset
+    set closed [loop::closed $dir $fit $preset]
+    loop::compare $dir $fit $preset $closed
+    report bench_cpu_s [model::cpu_seconds]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch loop::main message]} {
+        puts stderr "loop bench failed: $message"
+        exit 1
     }
 }
-set fb [dict get $cycles fb]
-set check [wave::locked $ref $fb [dict get $cycles vco] -periods $judged -n $divide]
-set errors [wave::phase_errors $ref $fb]
-write_errors cycles_errors $errors
-set values [dict get $errors values]
-set c1_start {}
-foreach time [dict get $cycles time] value [dict get $cycles c1] {
-    if {$time >= $enable} {
-        set c1_start $value
-        break
-    }
-}
-set c1_change [expr {[lindex [dict get $cycles c1] end] - $c1_start}]
-set counts [dict get $check counts]
-puts [wave::format cycles_min_count [wave::worst $counts min]]
-puts [wave::format cycles_max_count [wave::worst $counts max]]
-puts [wave::format cycles_first_error_ps [expr {[lindex $values 0] * 1e12}]]
-puts [wave::format cycles_last_error_ps [expr {[lindex $values end] * 1e12}]]
-puts [wave::format cycles_worst_error_ps [expr {[dict get $check worst_error] * 1e12}]]
-puts [wave::format cycles_worst_step_ps [expr {[dict get $check worst_step] * 1e12}]]
-puts [wave::format cycles_c1_change_mv [expr {$c1_change * 1e3}]]
-puts [wave::format cycles_cpu_s [cpu_seconds $text]]
-
-# Judge: settled on the model, and the transistors hold the count and correct the right way
-# A pump of the wrong sign makes the error's motion grow from period to period,
-# and a VCO gain of the wrong sign moves the error against C1.
-set first_step [expr {[lindex $values 1] - [lindex $values 0]}]
-set last_step [expr {[lindex $values end] - [lindex $values end-1]}]
-set error_change [expr {[lindex $values end] - [lindex $values 0]}]
-puts [wave::format cycles_first_step_ps [expr {$first_step * 1e12}]]
-puts [wave::format cycles_last_step_ps [expr {$last_step * 1e12}]]
-set sign_right [expr {abs($last_step) < abs($first_step) && $c1_change * $error_change > 0}]
-puts [wave::format correction_sign_right $sign_right]
-if {![dict get $settle locked]} {
-    puts "loop: the model run is not locked: [dict get $settle reason]"
-}
-if {![dict get $check locked]} {
-    puts "loop: the transistor cycles are not locked: [dict get $check reason]"
-}
-puts [wave::format locked [expr {[dict get $settle locked] && [dict get $check locked] && $sign_right}]]
