@@ -279,6 +279,9 @@ proc loop::closed {dir fit preset} {
     set fallback [expr {$whole_min > $full_limit_min}]
     report fallback $fallback
 
+    if {$fallback && [dict exists $preset unfitted]} {
+        error "the whole run is too long here and there is no fitted model to settle on"
+    }
     if {!$fallback} {
         puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, then a [format %.0f [expr {$step_s * 1e12}]] ps reference step"
         set count [expr {$window_index + 1 + $response_periods}]
@@ -369,11 +372,37 @@ proc loop::compare {dir fit preset closed} {
 }
 
 
+# Return a preset from the VCO's own sweep, for a corner where the model fails
+# The settling time is then the plan's 275 ns, and the reference is placed
+# with no PFD or buffer delays, so the first error shows how near 0.3 rad it is.
+proc loop::unfitted {dir} {
+    variable target
+    set sweep [vcochar::preset [file join $dir sweep] $target]
+    set preset [dict create fref $loop::fref band [dict get $sweep band] tail [dict get $sweep tail] \
+        trim 4 vtune [dict get $sweep vtune] kvco [dict get $sweep f_per_v] settle_s 275e-9 offset_s 0.0 \
+        unfitted 1]
+    foreach name {band tail trim vtune} {
+        report preset_$name [dict get $preset $name]
+    }
+    report preset_kvco_mhz_v [expr {[dict get $preset kvco] / 1e6}]
+    return [list [dict create ref_delay 0.0 fb_delay 0.0 buffer_delay 0.0] $preset]
+}
+
 proc loop::main {} {
     set dir [spice::rundir]
-    lassign [loop::fitted $dir] fit preset
+    set fitted [expr {![catch {loop::fitted $dir} result]}]
+    report preset_from_model $fitted
+    if {$fitted} {
+        lassign $result fit preset
+    } else {
+        puts "loop: the model could not be fitted at this corner ($result)"
+        puts "loop: the preset comes from the VCO sweep and the settling time from the plan, and no step comparison is made"
+        lassign [loop::unfitted $dir] fit preset
+    }
     set closed [loop::closed $dir $fit $preset]
-    loop::compare $dir $fit $preset $closed
+    if {$fitted} {
+        loop::compare $dir $fit $preset $closed
+    }
     report bench_cpu_s [model::cpu_seconds]
 }
 
