@@ -293,7 +293,7 @@ proc loop::closed {dir fit preset} {
         # reference placed at the model's offset and vtune corrected by the probe
         puts "loop: the whole run would take [format %.0f $whole_min] CPU minutes, over $full_limit_min, so it settles on the fitted model and ten transistor cycles start in lock"
         set vtune [expr {[dict get $preset vtune] + ($target - $probe_hz) / [dict get $preset kvco]}]
-        set first [expr {$first_fb - $balance - [dict get $preset offset_s] - $delay - $edge / 2}]
+        set first [expr {$first_fb - [dict get $preset offset_s] - $delay - $edge / 2}]
         set lead [expr {int(ceil($lead_ns * 1e-9 / $period))}]
         set window_index [expr {$lead + $judged}]
         set count [expr {$window_index + 1 + $response_periods}]
