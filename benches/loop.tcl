@@ -277,13 +277,17 @@ proc loop::closed {dir fit preset} {
     set whole_min [expr {$rate * $whole_ns / 60}]
     report whole_run_estimate_min $whole_min
     set fallback [expr {$whole_min > $full_limit_min}]
+    if {[dict exists $preset unfitted]} {
+        set response_periods 0
+        if {$fallback} {
+            puts "loop: the whole run is over $full_limit_min minutes here, but there is no fitted model to settle on, so it runs whole"
+            set fallback 0
+        }
+    }
     report fallback $fallback
 
-    if {$fallback && [dict exists $preset unfitted]} {
-        error "the whole run is too long here and there is no fitted model to settle on"
-    }
     if {!$fallback} {
-        puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, then a [format %.0f [expr {$step_s * 1e12}]] ps reference step"
+        puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, then $response_periods periods after a [format %.0f [expr {$step_s * 1e12}]] ps reference step"
         set count [expr {$window_index + 1 + $response_periods}]
         set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
         set stop [expr {[lindex $starts end] + 0.6 * $period}]
