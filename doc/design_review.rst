@@ -102,3 +102,101 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - risk
      - Restart at tail trim unless a full trim has completed, and report an error when retrim finds no border.
      - Logic bench case with reference loss during trim, not built yet.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first landed loop was reviewed from its netlists, benches and one whole sign-off run. Each finding below names the run that now covers it. A row whose fix is not complete says so, and its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ten transistor cycles did not start in lock: enabling the pump 2 ns before the judged edge kicked vtune by 20 mV, and the judged error was that kick's phase.
+     - blocking
+     - The loop bench runs the whole deck closed from the preset with a 0.3 rad error, reference and pump running from the start, and prints the static offset, its trend, the final frequency and the CPU time. The two-run method remains only where the whole run exceeds 30 CPU minutes, with reference and pump running 50 ns before the judged window.
+     - Bench ``loop`` at three corners. Lock is not yet shown (lock_typical and lock_corners pending).
+   * - L2
+     - The fb edge at the PFD rose in 226 ps against 65 ps for the reference, so the flops triggered at different points.
+     - blocking
+     - Identical input buffers with a strong NMOS first stage; the pump bench drives fb from a real TSPC stage; the model fits fb's edge and both path delays.
+     - ``benches/pump_check.tcl``: 104 and 106 ps at the flops at tt, 120 and 122 ps slow, 95 and 97 ps fast (schematic). Bench ``model`` prints the fitted delays.
+   * - L3
+     - The tank was 72 % MIM, so the band plan moved by 1.107 between the slow and fast corners.
+     - blocking
+     - Fixed tank capacitance from MIM and accumulation-mode PMOS, whose corner trends cancel.
+     - Bench ``vco``: the top band moves by 1.017 from slow to fast, and vco_low, vco_high and vco_ceiling hold at three corners (schematic).
+   * - L4
+     - Kvco varied by about 5 over the window, bands and corners.
+     - blocking
+     - Three varactor slices with staggered gate biases, the well on vtune, and a band-indexed pump trim.
+     - Bench ``vco`` prints Kvco at 0.45, 0.9 and 1.35 V in every band: -80 to -192 MHz/V over the corners (kvco_window pending). Bench ``model`` meets bandwidth and peaking at 98.5, 100 and 101.5 MHz.
+   * - L5
+     - vmid came from an 11 kohm source, so force settled C1 slowly and the disabled pump pulled vtune off vmid.
+     - risk
+     - vmid from a two-stage buffer, 32 um force switches, pump switches parked while disabled, and the logic waits 64 periods after force.
+     - ``benches/pump_check.tcl``: vtune within 5 mV of vmid in 12 to 22 ns at tt. C1 itself takes 2.28 us, bound by R1 C1 (force_c1_settling pending). Bench ``model`` uses the measured force path.
+   * - L6
+     - The model's filter held only lf, while vtune carries about 1.4 pF more.
+     - risk
+     - The model takes vtune's load from an AC run of the pump output and VCO input at each lock point.
+     - Bench ``model``: 0.13 pF shunt plus 1.23 kohm and 1.5 pF in series at tt (model fit to schematic).
+   * - L7
+     - Icp was 282 uA, not 320 uA.
+     - blocking
+     - An 8 um reference input switch; a fifth of the reference voltage from the beta multiplier's current, so Icp R1 holds.
+     - ``benches/pump_check.tcl``: 320.9 uA at tt, Icp R1 within 1.1 % over corners (icp_corners pending for Icp itself).
+   * - L8
+     - The pump's offset reached -53 ps at 1.35 V, and a disabled pump drew 3.3 uA.
+     - risk
+     - A replica branch held at vtune by an error amplifier on the sink mirror; gates in front of every switch park them while disabled.
+     - ``benches/pump_check.tcl``: up and dn within 1.6 % at every corner, leak under 0.1 nA at tt and fast; offsets -10 to -21 ps (pump_offset_window pending).
+   * - L9
+     - The comparator tripped 4 codes from the border at the slow corner.
+     - blocking
+     - vth from a tail finger at the unit's current density through a weak-inversion follower.
+     - Bench ``vco``: within 1 step at tt and fast, 2 steps at the slow corner (trim_border pending).
+   * - L10
+     - The whole deck's operating point failed at the fast corner and fell back to a transient operating point.
+     - blocking
+     - Weak keepers on the TSPC stages' dynamic nodes, which had no DC path with the clock parked. The loop bench stops at once on a failed operating point.
+     - Whole-deck operating points converge by dynamic gmin stepping at three corners (loop bench probes, schematic).
+
+Changes to the plan found in simulation
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With a band-search miss of 3 counts as BAND_RANGE, a bottom band that meets vco_low only at the window's edge misses the 98.5 MHz target by 5.3 counts, so cold start fails.
+     - blocking
+     - BAND_RANGE above 6 counts. The 110 MHz case still misses by 9.5 counts on the ceiling plan.
+     - Bench ``logic``: cold_98p5 and ref_110.
+   * - D2
+     - Lock after 64 clean periods rose with 29 ps of phase error, because the pole near 1/(R1 C1) takes about 400 ns.
+     - risk
+     - Lock after 128 clean periods.
+     - Bench ``logic``: cold starts lock with 6 ps of error in the logic's own analog model.
+   * - D3
+     - Icp of 320 uA within 5 % at every corner and Icp R1 within 5 % cannot both hold, because R1 moves by +19 and -16 %.
+     - minor
+     - Icp R1 is held, since the bandwidth follows it.
+     - ``benches/pump_check.tcl`` and bench ``model`` bandwidth at three corners.
+   * - D4
+     - The varactor's well on vdd put its C-V midpoint out of the window once sliced.
+     - minor
+     - The varactor well sits on vtune.
+     - Bench ``vco``.

@@ -25,11 +25,11 @@ At the slow corner, taking the low-code slope as the steepest of the first three
 
 VCO range shifts by 5 % over corners
 ------------------------------------
-The tank is mostly MIM (two 2.4 pF fixed capacitors and the band bank), and MIM moves by about 11.5 % at the capacitor corners, so the band plan shifts by about 5.3 %. No placement at tt can then meet 3.25 GHz at the slow corner and the 3.47 GHz ceiling at the fast corner. This is not fixed yet: the fixed capacitance must come mostly from MOS devices so the shift stays within 3 %. The rows vco_low, vco_high, vco_ceiling and lock_corners stay pending.
+The tank was mostly MIM (two 2.4 pF fixed capacitors and the band bank), and MIM moves by about 11.5 % at the capacitor corners, so the band plan shifted by a ratio of 1.107 between the slow and fast corners. An all-MOS fixed part overshot the other way (0.965), because accumulation-mode PMOS capacitance falls slightly at the slow corner. The fixed part is now a mix of 18.4 um MIM squares and 19 accumulation-mode PMOS devices a side, sized so the two trends cancel. The top band's highest frequency moves by 1.017 from slow to fast (vco bench, schematic).
 
 Kvco falls at the ends of the lock window
 -----------------------------------------
-One large-swing varactor gives about -132 MHz/V at 0.9 V but only -36 to -65 MHz/V at 0.45 and 1.35 V (vco bench at tt). This is not fixed yet: splitting the varactor into halves biased either side of vvar flattens the curve, and needs a second bias output.
+One large-swing varactor gave about -132 MHz/V at 0.9 V but only -36 to -65 MHz/V at 0.45 and 1.35 V (vco bench at tt). The varactor is now three slices with their well on vtune, whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco is now -80 to -192 MHz/V over bands and corners. What is left comes from the f cubed spread across bands and from the lowest slice, which cannot be biased below ground, so the kvco_window item stays open.
 
 CML divider stack out of headroom
 ---------------------------------
@@ -81,7 +81,7 @@ The dn gate signal ran one inverter stage behind dnb through an undersized inver
 
 Pump offset at the top of the window
 ------------------------------------
-With vtune held at 1.35 V the pump's offset is still -53 ps at tt and -94 ps at the slow corner (pump_check bench). The dump follower sits about 106 mV below vtune there, so the PMOS steered node jumps at each hand-over and its charge lands on vtune. This is not fixed yet. The loop at tt locks near 0.96 V, where the offset is small.
+With vtune held at 1.35 V the pump's offset was -53 ps at tt and -94 ps at the slow corner (pump_check bench). The dump follower sat about 106 mV below vtune there, so the PMOS steered node jumped at each hand-over and its charge landed on vtune. A replica output unit is now held at vtune by an error amplifier that trims the sink mirror. The offset in the loop's own setting is now -12.8, -9.6 and -20.9 ps at 0.45, 0.9 and 1.35 V at tt (pump_check bench, schematic), which is still over the 10 ps aimed at, so pump_offset_window stays open.
 
 Pump dead after enable
 ----------------------
@@ -105,7 +105,7 @@ With the pump enabled from the start of a transistor run, the PFD took a state w
 
 Pump draws current while disabled
 ---------------------------------
-With en low and the PFD still switching (reference and fb both running), the pump drew about 3.3 uA from vtune, and C1 fell by about 0.08 mV/ns (transistor loop deck at tt, pump disabled for 90 ns). The sequencer disables the pump only with force high or with the reference lost, when vtune is held or the PFD stops switching, so the loop bench keeps the reference off while the pump is disabled. This is not fixed yet: the switches must be parked when en is low.
+With en low and the PFD still switching (reference and fb both running), the pump drew about 3.3 uA from vtune, and C1 fell by about 0.08 mV/ns (transistor loop deck at tt, pump disabled for 90 ns). A NOR or NAND gate on the pump's enable now sits in front of every switch, so a disabled or forced pump keeps its switches off. The leak with the PFD switching is 0.032 nA at tt and 0.048 nA at the fast corner (pump_check bench, schematic).
 
 Phase-model settling run started in the wrong PFD state
 -------------------------------------------------------
@@ -113,8 +113,72 @@ The settling run enabled the pump from the start, and the PFD took a dn state in
 
 Transistor loop settles 32 ps early
 -----------------------------------
-Started 30 ps late, the whole transistor loop corrects with the right sign but converges near -32 ps (ten reference cycles at tt), while the pump alone holds -2.1 ps in the same setting (pump_check bench at tt). The difference must come from the VCO and divider side, for example a current that the VCO's vtune input draws while running or the fb edge's shape at the PFD. This is not traced yet, and lock_typical stays pending.
+Started 30 ps late, the first whole transistor loop corrected with the right sign but converged near -32 ps (ten reference cycles at tt). Most of that was the kick of the pump's late enable (review L1), and the rest the different edges of ref and fb at the PFD (review L2). The bench now runs the loop closed from the start, and the PFD has identical input buffers. Closed runs of 250 ns on the repaired blocks end at -21 ps at tt and are still moving, so lock is not yet shown.
 
 Repeated time point in a waveform
 ---------------------------------
 ngspice wrote one time point twice at a reference breakpoint in the settling run, and the waveform reader refused the file, so the loop bench stopped at tt. The reader now refuses only a step back in time, and a crossing across a repeated point is taken at that point.
+
+Tank would not start at the slow corner
+---------------------------------------
+Once the fixed tank capacitance became mostly MOS, tail code 0 (three base units, 0.77 mA) no longer started the oscillator at the slow corner. The tail now keeps five base units on. At the slow corner, band 0 and code 0 grow from a 5 fC kick to 0.26 V of differential swing in 60 ns (hand run, schematic).
+
+Varactor gates settled slower than the tuning steps
+---------------------------------------------------
+With 10 kohm gate resistors behind about 2 pF of coupling, the varactor gates took about 20 ns to return after a vtune step, so hand decks with 8 ns steps read Kvco up to 50 % high. The gate resistors are now 4.3, 7.1 and 5 kohm (about 13 ns), and tuning points are read after 20 ns.
+
+Varactor feed lagged the tuning ramp
+------------------------------------
+The larger varactor made the vtune feed lag the bench's ramp by about 70 mV, so the curve at the fast corner ended short of the window's top (1.514 V against 1.54 V) and the bench stopped. The feed resistor is now 0.9 kohm, each curve point takes the feed's own mean voltage as its vtune, and the ramp runs to 1.70 V.
+
+VCO bench over its time limit
+-----------------------------
+Loading the divider with the six real clock buffers, their tree loads and the TSPC chain, as ip/pll.spice does, made each band deck about 2.5 times dearer, so the vco bench passed its 20 minute limit on a loaded machine. The ramp is now faster, the tail steps are 4 ns, and the bench's limit is an hour.
+
+Threshold trips two codes late at the slow corner
+-------------------------------------------------
+With vth taken 0.68 of the way from a tail finger's headroom towards its gate voltage, the comparator trips within one code of the border at tt and fast, but two codes late in five bands at the slow corner, because vth falls less than the border amplitude from tt to slow. This is not fixed yet, and trim_border stays pending.
+
+Pump reference held only by the ratio of vdd
+--------------------------------------------
+With the pump's reference voltage a pure ratio of vdd, Icp times R1 moved by -4.7 % at the slow corner and +5.1 % at the fast corner. A fifth of the reference voltage now comes from the beta multiplier's current through the divider, and Icp times R1 holds within 1.1 % (pump_check bench).
+
+Icp of 282 uA
+-------------
+The pump's 2 um reference input switch had only vdd less the diode's Vgs as its gate drive. It saturated near 36 uA and pushed the bias mirror's output into triode. The switch is now 8 um, and Icp is 320.9 uA at tt.
+
+Replica amplifier could only raise vbn
+--------------------------------------
+With a whole unit feeding the vbn diode, the replica amplifier could only add current, so the replica node sat 0.12 to 0.7 V below vtune and the mismatch reached 4.2 % at the slow corner. The diode is now fed by three quarters of a unit, and the mismatch is under 1.6 % at every corner.
+
+Force switches carried C1's current
+-----------------------------------
+With vmid buffered, vtune still took about 0.4 us to settle under force, because the 260 ohm force switches carried C1's charging current. They are now 32 um wide (about 58 ohm at tt), and vtune settles within 5 mV in 22 ns at tt. C1 itself still needs R1 C1 (0.48 us) several times over.
+
+PFD inputs saw different edges
+------------------------------
+Plain input buffers left 30 ps of skew between the 190 ps TSPC edge and the 65 ps reference edge. The first stage of both buffers now has a strong NMOS, and both edges reach the flops in 104 and 106 ps at tt.
+
+Band search rejected the lowest band at 98.5 MHz
+------------------------------------------------
+With a band-search miss of 3 counts taken as BAND_RANGE, a bottom band that meets vco_low only at the edge of the window misses a 98.5 MHz target by 5.3 counts at vmid, so band search failed (logic bench, floor band plan). The threshold is now 6 counts, and the 110 MHz case still misses by 9.5 counts on the ceiling plan.
+
+Lock flagged with 29 ps of error
+--------------------------------
+Lock after 64 clean periods left 28.7 to 29.7 ps of phase error when lock rose (logic bench), because the slow closed-loop pole near 1/(R1 C1) takes about 400 ns. Lock now needs 128 clean periods.
+
+Phase model ran slow under trapezoidal integration
+--------------------------------------------------
+The oscillator model rotated a unit vector, which trapezoidal integration slows by (omega h) squared over 12, about 4 MHz at 50 steps a cycle. The model now integrates phase directly.
+
+Model saw fb edges late
+-----------------------
+A step bound narrower than one maximum step let the XSPICE PFD see fb's crossings up to about 100 ps late at the next breakpoint, which put a plateau of about 1 us in the settling. The step now shrinks geometrically towards each rising fb edge.
+
+Whole deck's operating point failed at the fast corner
+------------------------------------------------------
+With the clock parked, each TSPC stage's dynamic nodes have no DC path (s while the clock is low, x and y while it is high), so the operating point rested on leakage, each stage's s sat near mid-rail, and gmin stepping failed down the chain. The clock buffers' inputs were not the cause. Long-channel keepers of 2 to 4 um stopped the chain dividing at 3.47 GHz, and a y keeper driven from qb gave double fb edges. Weak keepers now hold s from q, y high from s and low through a stack with the clock, and x low through a stack with the clock. The whole deck converges by dynamic gmin stepping at every corner, and the chain divides 3.47 GHz at the slow and fast corners (divider_check bench).
+
+Model's PFD sequence started in the wrong divider phase
+-------------------------------------------------------
+With the TSPC keepers, the stage that makes fb in the model's PFD sequence came out of the operating point in the other state, so fb rose 2.5 ns away from the reference edges and the flag fit failed at every corner. The deck now starts that stage with s high, and the fit passes at tt, slow and fast.

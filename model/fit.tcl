@@ -117,7 +117,10 @@ XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 p
 XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends tspc_driver
 
-.ic v(vtune)=0.9 v(xlf.zero)=0.9
+* Start the TSPC with s high, so fb rises on the clock's second edge, one
+* period ahead of the first reference edge. Its keepers hold either state
+* in the operating point.
+.ic v(vtune)=0.9 v(xlf.zero)=0.9 v(xtspc.s)=[model::supply]
 .options method=trap
 .control
 set num_threads=1

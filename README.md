@@ -13,64 +13,65 @@ Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller,
   bias (beta multiplier + start-up, pump reference V/R, vmid, varactor bias, amplitude threshold)
 ```
 
-Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, and `ip/pll.spice` only instantiates them. The coil (`ip/coil.spice`) is a pi model of 1.5 nH with Q = 10 at 3.2 GHz and sits outside the IP. The logic (sequencer, lock detection, loss of reference, registers) is not built yet, so the benches preset the band, tail and pump codes.
+Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file, and `ip/pll.spice` only instantiates them. The coil (`ip/coil.spice`) is a pi model of 1.5 nH with Q = 10 at 3.2 GHz and sits outside the IP. The logic under `rtl/` (SystemVerilog, synthesised to sky130_fd_sc_hd) holds the start-up sequencer, lock and loss-of-lock detection, the loss-of-reference counter and the register block. The behavioural loop under `model/` (an OpenVAF oscillator, an XSPICE PFD, a behavioural pump and the real RTL through d_cosim in Icarus) is fitted to block runs at each corner.
 
 ## Results
 
-Every figure below is from a schematic simulation (transistors with junction areas and estimated wire loads) at the typical corner unless the row says otherwise. Nothing is extracted from a layout yet. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
+Every figure below is from a schematic simulation (transistors with junction areas and estimated wire loads) or from the model fitted to such runs, as the source column says. Nothing is extracted from a layout yet. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| lock_typical | locked | not met: 32 VCO cycles in every period and a correction of the right sign, but the phase error ends at -30.3 ps against 25 ps | bench `loop` at tt, ten reference cycles on all transistors (see below) |
-| vco_low | at most 3.15 GHz | 3.030 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.189 GHz) |
-| vco_high | at least 3.25 GHz | 3.360 GHz at tt | bench `vco`, schematic; not met at the slow corner (3.193 GHz) |
-| vco_ceiling | at most 3.47 GHz | 3.360 GHz at tt | bench `vco`, schematic; not met at the fast corner (3.536 GHz) |
-| band_overlap | at least 30 % | 66.9 % at tt, 61.3 % slow, 71.3 % fast | bench `vco`, schematic; met at every corner |
-| trim_border | at most 1 step | 1 step at tt and fast | bench `vco`, schematic; not met at the slow corner (4 steps) |
-| Kvco at 0.45 / 1.35 V | -100 to -150 MHz/V (plan) | -36 to -49 / -45 to -65 MHz/V over the bands at tt | bench `vco`, schematic; not met |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| vco_low | at most 3.15 GHz | 3.016 | 2.982 | 3.067 | bench `vco`, schematic |
+| vco_high | at least 3.25 GHz | 3.392 | 3.375 | 3.434 | bench `vco`, schematic |
+| vco_ceiling | at most 3.47 GHz | 3.392 | 3.375 | 3.434 | bench `vco`, schematic |
+| band_overlap | at least 30 % | 74.6 | 66.5 | 79.5 | bench `vco`, schematic |
+| trim_border | at most 1 step | 1 | 2 (not met) | 1 | bench `vco`, schematic |
+| bandwidth | 2.0 to 4.5 MHz | 3.63 to 3.93 | 3.11 to 3.52 | 4.01 to 4.47 | bench `model`, model |
+| peaking | at most 1.5 dB | 0.97 | 0.89 | 1.13 | bench `model`, model |
+| cold_start | at most 30 us | 16.0 | 16.7 | 18.0 | bench `model`, model with the RTL |
+| ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
+| lock_typical, lock_corners | locked | not shown | not shown | not shown | bench `loop`, schematic |
+| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 19, 0 | | | bench `logic`, RTL |
 
-The VCO figures come from one `signoff run` of this tree, which runs the vco bench at the typical, slow and fast corners.
+The vco figures at tt and fast come from `signoff sim signoff/pll.toml vco` runs of this tree, and those at the slow corner from a run made before the last change to the bench's vtune ramp. The model figures at tt and fast come from `signoff sim` runs of the model bench before the last block changes, and the slow corner's from the same bench completed by hand after a failed divider run. CI's own `signoff run` of this tree gives the figures that count.
 
-The loop bench starts from the band, tail code (the comparator's trip in that band) and vtune that the VCO's own sweep gives at the corner. A 100 ns open-loop run of the whole transistor deck then measures the VCO's frequency once its start-up has died away, and vtune is corrected with the measured gain. One nanosecond of the whole deck costs about 3 CPU seconds, so a 2 us transistor settling run would take about 100 minutes a corner. The bench therefore settles on two runs, as the specification allows when the whole run would exceed 30 minutes:
+The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
-1. The settling run replaces the VCO and dividers with the OpenVAF phase model (`model/vco_phase.va`), fitted at the corner to the transistor VCO's measured frequency and gain, and keeps the transistor refbuf, PFD, pump, filter and bias. It starts 0.3 rad behind at the PFD and runs 2 us.
-2. The whole transistor deck then runs with the reference placed so that, 100 ns in, fb lags it by the settled phase error plus 5 ps. The pump is enabled just before that edge, and the next ten reference periods must hold exactly 32 VCO cycles each, a phase error within 25 ps that moves less than 2 ps a period, and a correction of the right sign: the error's motion must shrink from the first period to the last, as it does only with a pump of the right sign, and the error must move with C1's voltage, as it does only with a negative VCO gain.
+The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 1.35 V (1.5 % at the slow corner), and holds Icp times R1 within 1.1 % over the corners, so Icp itself follows R1 (268.6 uA at slow, 387.2 uA at fast). A disabled pump leaks under 0.1 nA while the PFD switches (`benches/pump_check.tcl`, schematic).
 
-`locked` is 1 only when both runs pass.
+### Closed loop on transistors
 
-The loop bench's figures at tt are below (schematic). The preset, open-loop and transistor-cycle figures come from a `signoff run` whose settling run still started the PFD in the wrong state, so its cycles started 30 ps late. The settling figures come from a run of `model/loop_behav.tcl` with the same fitted values after that start was corrected.
+The loop bench takes the band, tail code, pump trim and vtune that the fitted model predicts at 100 MHz, probes the whole transistor deck open-loop for 30 ns to measure its frequency and CPU cost, and then runs the whole deck closed from that preset with the reference 0.3 rad ahead of fb, the reference and the pump running from the start. The run lasts twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. After the judged window the reference steps 100 ps later, and the transistors' response is compared with the model's (model_agreement).
 
-| Figure | Value |
-|---|---|
-| Preset band, tail code, vtune | 4, 7, 0.960 V |
-| VCO gain at the preset | -136.7 MHz/V |
-| Open-loop frequency after 100 ns | 3.19979 GHz |
-| vtune after correction | 0.9586 V |
-| CPU time of the whole deck | 3.7 s per ns, so about 123 minutes for 2 us |
-| Settling run: phase error at the start and at 2 us | 476 ps, 9.7 ps |
-| Settling run: time to stay within 25 ps | 275 ns |
-| Settling run: closed-loop bandwidth and peaking (AC, real filter, 320 uA, -136.7 MHz/V) | 3.07 MHz, 0.75 dB |
-| Transistor cycles: VCO cycles per reference period | 32 in each of the ten |
-| Transistor cycles: phase error, first and last | +29.6 ps, -30.3 ps |
-| Transistor cycles: move in the first and last period | -7.1 ps, -1.1 ps |
-| Transistor cycles: correction of the right sign | 1 |
-| locked | 0 |
+Where the whole run would take over 30 CPU minutes, the bench settles on the fitted model and runs ten reference cycles on transistors alone, started in lock with the reference and pump running 50 ns before the judged window and the VCO within 20 ppm of the target. The whole deck costs about 5 CPU s per simulated ns on a loaded machine (1.07 s on an idle core), and the model settles in 530 to 630 ns at tt and fast, so the bench takes the two-run method under CI's load.
 
-The transistor loop converges on a phase error near -32 ps (fb early), which is outside the 25 ps lock window, so `locked` is 0 and lock_typical stays in `signoff/pending`. The pump alone, measured in the loop's own setting with the VCO's input network, holds -2.1 ps at tt (pump_check bench), so the rest comes from the VCO and divider side of the transistor deck and is not yet traced.
+Lock is not yet shown. Closed runs of 250 ns from the sweep's preset held exactly 32 VCO cycles in every period at every corner and ended at -21 ps (tt), -30.5 ps (slow) and -105 ps (fast), still moving 1.3 to 4.5 ps a period (hand runs of the bench's closed deck, schematic). The model places the PFD's static offset at -63 ps (tt), from the delays between the input pins and the pump switches, while the pump bench in the loop's own setting holds -10 to -21 ps. The two-run method starts its transistor cycles at the model's offset, so its ten judged cycles still move.
 
-The tuning plot is made by `doc/plots.py` from the last vco run at tt (`make plots`). The same script draws the lock transient from the loop bench's phase-error files once a loop run at tt has finished, and that plot is not committed yet.
+### Bench cost
 
-![VCO tuning curves at tt](doc/tuning.png)
+| Bench | Longest run seen, one corner | Source |
+|---|---|---|
+| vco | about 42 CPU minutes, 22 minutes wall on a loaded machine | `signoff sim` at tt |
+| model | 1804 CPU s, 1132 s wall | `signoff sim` at tt |
+| loop | characterisation as the model bench, then about 5 CPU s per simulated ns | hand runs |
+| logic | 10 s | `signoff sim` |
 
+In CI every bench runs at every corner at the same time on the machine's cores, so CI takes over an hour.
+
+The tuning plot is made by `doc/plots.py` from the last vco runs at the three corners (`make plots`), and is not yet redrawn for this tank.
+
+![VCO tuning curves](doc/tuning.png)
 
 ## Running
 
-You need the machine's tools on the PATH: ngspice, OpenVAF, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. `signoff` runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivlng), OpenVAF, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. `signoff` runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the loop bench at tt (about 40 minutes on one core) and prints `locked` and the settling figures |
-| `make check` | Builds the phase model, runs the measurement tests and then `signoff run signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
+| `make lock` | Runs the loop bench at tt and prints `locked`, the static offset and the step comparison |
+| `make rtl` | Synthesises the logic to sky130_fd_sc_hd and fails on any latch (952 cells, 9,632 um2 unplaced) |
+| `make logic` | Runs the logic testbench and the reset test in Icarus |
+| `make check` | Builds the phase model, runs the measurement tests, synthesises the logic and then `signoff run signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
 | `make test` | Runs the measurement tests alone |
 | `make plots` | Redraws the two plots from the last runs |
 
@@ -81,8 +82,9 @@ You need the machine's tools on the PATH: ngspice, OpenVAF, Tcl 8.6 with tcllib,
 | Path | Contents |
 |---|---|
 | `ip/` | The leaf blocks and `pll.spice`, the level above |
-| `model/` | The OpenVAF phase model, the behavioural PFD and pump, and the behavioural loop |
-| `benches/` | The sign-off benches (`vco.tcl`, `loop.tcl`), the block benches, and `lib/` with the shared run and measurement code |
+| `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
+| `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the fit and runs of the loop model (`fit.tcl`) |
+| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`), the block benches, and `lib/` with the shared run and measurement code |
 | `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and the list of open items `pending` |
-| `tests/` | tcltest files for the measurement code, run by `tests/run.tcl` |
+| `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic fault in `tests/faults/` |
 | `doc/` | The design review, the design failures, and the plots with their generator |
