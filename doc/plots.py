@@ -69,22 +69,16 @@ def tuning_plot(folders, output):
 
 
 def lock_plot(folder, output):
-    """Phase error and vtune of the settling run, and the transistor cycles."""
-    pairs = read_errors(os.path.join(folder, "settle_errors.csv"))
-    transistor = read_errors(os.path.join(folder, "cycles_errors.csv"))
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=False)
-    upper.plot([p[0] * 1e6 for p in pairs], [p[1] * 1e12 for p in pairs], ".-", label="phase model, transistor PFD and pump")
-    upper.axhspan(-25, 25, color="0.92", label="lock window, 25 ps")
-    upper.set_xlabel("time (us)")
-    upper.set_ylabel("fb - ref (ps)")
-    upper.set_title("Lock from a 0.3 rad phase error at tt")
-    upper.legend(fontsize=7)
-    upper.grid(alpha=0.3)
-    lower.plot([p[0] * 1e9 for p in transistor], [p[1] * 1e12 for p in transistor], "o-", label="all transistors, started in lock")
-    lower.set_xlabel("time (ns)")
-    lower.set_ylabel("fb - ref (ps)")
-    lower.legend(fontsize=7)
-    lower.grid(alpha=0.3)
+    """Phase error of the closed transistor run, from its preset to the judged window."""
+    pairs = read_errors(os.path.join(folder, "phase_error.csv"))
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot([p[0] * 1e9 for p in pairs], [p[1] * 1e12 for p in pairs], ".-", label="all transistors (schematic, loop bench)")
+    axes.axhspan(-25, 25, color="0.92", label="lock window, 25 ps")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("fb - ref at the PFD (ps)")
+    axes.set_title("Closed loop at tt")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
 

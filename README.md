@@ -24,16 +24,17 @@ Every figure below is from a schematic simulation (transistors with junction are
 | vco_low | at most 3.15 GHz | 3.016 | 2.982 | 3.067 | bench `vco`, schematic |
 | vco_high | at least 3.25 GHz | 3.392 | 3.375 | 3.434 | bench `vco`, schematic |
 | vco_ceiling | at most 3.47 GHz | 3.392 | 3.375 | 3.434 | bench `vco`, schematic |
-| band_overlap | at least 30 % | 74.6 | 66.5 | 79.5 | bench `vco`, schematic |
+| band_overlap | at least 30 % | 74.6 | 66.6 | 79.5 | bench `vco`, schematic |
 | trim_border | at most 1 step | 1 | 2 (not met) | 1 | bench `vco`, schematic |
-| bandwidth | 2.0 to 4.5 MHz | 3.63 to 3.93 | 3.11 to 3.52 | 4.01 to 4.47 | bench `model`, model |
-| peaking | at most 1.5 dB | 0.97 | 0.89 | 1.13 | bench `model`, model |
-| cold_start | at most 30 us | 16.0 | 16.7 | 18.0 | bench `model`, model with the RTL |
+| bandwidth | 2.0 to 4.5 MHz | 3.65 to 3.95 | 3.12 to 3.54 | 4.03 to 4.49 | bench `model`, model, over 98.5, 100 and 101.5 MHz |
+| peaking | at most 1.5 dB | 0.98 | 0.89 | 1.14 | bench `model`, model |
+| cold_start | at most 30 us | 16.0 | 16.6 | 18.0 | bench `model`, model with the RTL |
 | ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
-| lock_typical, lock_corners | locked | not shown | not shown | not shown | bench `loop`, schematic |
-| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknown | 0, 19, 0 | | | bench `logic`, RTL |
+| lock_typical, lock_corners | locked | 0 | 0 | 0 | bench `loop`, two-run method, schematic cycles |
+| model_agreement | at most 20 % | 14.7 | 11.0 | 57.2 (not met) | bench `loop`, model against schematic |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | bench `logic`, RTL |
 
-The vco figures at tt and fast come from `signoff sim signoff/pll.toml vco` runs of this tree, and those at the slow corner from a run made before the last change to the bench's vtune ramp. The model figures at tt and fast come from `signoff sim` runs of the model bench before the last block changes, and the slow corner's from the same bench completed by hand after a failed divider run. CI's own `signoff run` of this tree gives the figures that count.
+Every figure in the table comes from one `signoff run signoff/pll.toml` of this tree in CI's own script (`.ci/run` on a clean clone with an empty home). The bandwidth at the fast corner is 4.49 MHz, inside the 4.5 MHz limit by 0.2 %: the logic's default pump trims (5, 5, 4, 4, 4, 4, 3, 3 for bands 0 to 7) follow a cube law, while the vco bench at tt asks for 3, 3, 2, 2, 2, 2, 2, 2 to hold the loop gain of the plan, so the loop runs about a third above its planned gain (item icp_table in `signoff/pending`).
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
@@ -45,22 +46,24 @@ The loop bench takes the band, tail code, pump trim and vtune that the fitted mo
 
 Where the whole run would take over 30 CPU minutes, the bench settles on the fitted model and runs ten reference cycles on transistors alone, started in lock with the reference and pump running 50 ns before the judged window and the VCO within 20 ppm of the target. The whole deck costs about 5 CPU s per simulated ns on a loaded machine (1.07 s on an idle core), and the model settles in 530 to 630 ns at tt and fast, so the bench takes the two-run method under CI's load.
 
-Lock is not yet shown. Closed runs of 250 ns from the sweep's preset held exactly 32 VCO cycles in every period at every corner and ended at -21 ps (tt), -30.5 ps (slow) and -105 ps (fast), still moving 1.3 to 4.5 ps a period (hand runs of the bench's closed deck, schematic). The model places the PFD's static offset at -63 ps (tt), from the delays between the input pins and the pump switches, while the pump bench in the loop's own setting holds -10 to -21 ps. The two-run method starts its transistor cycles at the model's offset, so its ten judged cycles still move.
+Lock is not yet shown. Under CI's load the whole deck costs 4.5 to 5.8 CPU s per simulated ns, so the whole run would take 64 to 112 CPU minutes and every corner takes the two-run method. In that CI run the ten transistor cycles held exactly 32 VCO cycles in every period, and the VCO was within 6 ppm of the target at the handover. They start at the model's static offset (-62 ps at tt), which the model takes from the delays between the PFD's pins and the pump switches, while the transistors' own balance lies near 0 ps: the error moved from -61.7 ps to +0.1 ps at tt (-80.7 to -2.8 ps at slow), so it still moved 9.9 ps (13.1 ps at slow) in a period and reached -25.7 ps (-45.3 ps) inside the judged window. The step comparison after the window shows the loop's dynamics: a 100 ps reference step gave -103.2 ps on transistors and -100.1 ps in the model in the first period, and the largest difference over 150 ns was 14.7 % of the step at tt and 11.0 % at slow. At the fast corner the probe's vtune correction left the VCO 7809 ppm off the target at the handover, so the transistor cycles started 586 ps late, the loop had not settled before the step, and the difference was 57.2 %.
 
 ### Bench cost
 
-| Bench | Longest run seen, one corner | Source |
-|---|---|---|
-| vco | about 42 CPU minutes, 22 minutes wall on a loaded machine | `signoff sim` at tt |
-| model | 1804 CPU s, 1132 s wall | `signoff sim` at tt |
-| loop | characterisation as the model bench, then about 5 CPU s per simulated ns | hand runs |
-| logic | 10 s | `signoff sim` |
+| Bench | CPU, one corner | Wall in CI | Source |
+|---|---|---|---|
+| vco | about 42 CPU minutes | about 40 minutes | CI run |
+| model | 1680 to 1853 CPU s | 34 to 36 minutes | CI run |
+| loop | 3020 to 3180 CPU s | about 60 minutes | CI run |
+| logic | 10 s | under a minute | CI run |
 
-In CI every bench runs at every corner at the same time on the machine's cores, so CI takes over an hour.
+signoff runs up to eight bench runs at once, so the loop bench at the fast corner starts only when a vco or model run has finished, and CI took 78 minutes against its 60 minute aim.
 
-The tuning plot is made by `doc/plots.py` from the last vco runs at the three corners (`make plots`), and is not yet redrawn for this tank.
+The plots are made by `doc/plots.py` (`make plots`) from the CI run above: the tuning curves of every band at the three corners, and the phase error of the ten transistor cycles at tt, which start at the model's offset and settle near +6 ps.
 
 ![VCO tuning curves](doc/tuning.png)
+
+![Transistor cycles at tt](doc/lock.png)
 
 ## Running
 
