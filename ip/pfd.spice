@@ -64,8 +64,8 @@ Cw2 s vss 2f $ estimated wire
 
 * Input buffers, identical on ref and fb
 * The first stage is skewed to a strong NMOS. A slow rising edge then trips
-* it early by about as much as its slower output adds, so the 190 ps TSPC
-* edge on fb and the 65 ps edge on ref reach the flops within a few ps.
+* it early by about as much as its slower output adds, which narrows the
+* skew between fb's slow TSPC edge and ref's sharp one at the flops.
 Xir1 ref ir vdd vss inv wn=4 wp=0.42
 Xir2 ir bref vdd vss inv wn=1 wp=2
 Xif1 fb if vdd vss inv wn=4 wp=0.42
