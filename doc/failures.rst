@@ -182,3 +182,7 @@ With the clock parked, each TSPC stage's dynamic nodes have no DC path (s while 
 Model's PFD sequence started in the wrong divider phase
 -------------------------------------------------------
 With the TSPC keepers, the stage that makes fb in the model's PFD sequence came out of the operating point in the other state, so fb rose 2.5 ns away from the reference edges and the flag fit failed at every corner. The deck now starts that stage with s high, and the fit passes at tt, slow and fast.
+
+Model bench measurements that failed on the blocks
+--------------------------------------------------
+Four faults in the model bench's own measurements each stopped a corner before it was fixed. The PFD delays were first taken from the 50 ohm node, so they included the reference buffer and the flag thresholds looked lopsided; they now run from the PFD's pins. The slow corner's lead threshold lay outside the first PFD sequence, which now spans +/-500 ps. A fixed-point fit of vtune's admittance converged on the wrong root and was replaced by the closed form. A 32 ns divider run gave only two fb edges at the slow corner, so it now runs 44 ns.
