@@ -20,9 +20,11 @@ namespace eval loop {
     # whole runs above this many CPU minutes settle on the model instead
     variable full_limit_min 30
 
-    # two-run method: lead-in on transistors and the handover tolerance
-    variable lead_ns 50
+    # two-run method: lead-in on transistors, the handover tolerance and the
+    # most open-loop probes that may bring the VCO within it
+    variable lead_ns 100
     variable handover_ppm 20
+    variable probes_max 3
 
     # reference phase step after the judged window
     variable step_s 100e-12
@@ -204,12 +206,14 @@ proc loop::starts {first count {step_index -1} {step 0.0}} {
     return $starts
 }
 
-# Characterise the blocks, fit the model and return the fit and its preset
+# Characterise the blocks at the reference's lock point, fit the model and
+# return the fit and its preset
 proc loop::fitted {dir} {
     variable fref
-    puts "loop: characterising the blocks and fitting the model"
-    set measured [model::characterise [file join $dir model]]
-    set fit [model::fit $measured]
+    puts "loop: characterising the blocks at the lock point and fitting the model"
+    set measured [model::characterise [file join $dir model] [list $fref] 0]
+    set fit [model::calibrate [model::fit $measured] $fref]
+    report pump_balance_ps [expr {[dict get $fit balance] * 1e12}]
     set preset [model::preset $fit $fref]
     foreach name {band tail trim vtune} {
         report preset_$name [dict get $preset $name]
@@ -218,6 +222,26 @@ proc loop::fitted {dir} {
     report model_settle_ns [expr {[dict get $preset settle_s] * 1e9}]
     report model_offset_ps [expr {[dict get $preset offset_s] * 1e12}]
     return [list $fit $preset]
+}
+
+# Run the deck open-loop at a vtune, with the pump parked and no reference,
+# and return its first fb edge, its VCO frequency over the last 32 cycles and
+# its CPU seconds. The closed run at the same vtune starts from the same
+# operating point, so its first fb edge comes at the same time.
+proc loop::probe {dir name preset vtune} {
+    variable probe_ns
+    set probe_dir [file join $dir $name]
+    file mkdir $probe_dir
+    set text [loop::run [loop::deck $probe_dir $name $preset $vtune {} 0 [expr {$probe_ns * 1e-9}]]]
+    set probe [loop::edges [file join $probe_dir $name.data] [model::supply]]
+    set fb [dict get $probe fb]
+    set vco [dict get $probe vco]
+    if {[llength $fb] < 1 || [llength $vco] < 40} {
+        error "the probe at vtune $vtune V gave [llength $fb] fb edges and [llength $vco] VCO edges in $probe_ns ns"
+    }
+    set late [lrange $vco end-32 end]
+    return [dict create vtune $vtune first_fb [lindex $fb 0] \
+        hz [expr {32 / ([lindex $late end] - [lindex $late 0])}] cpu [model::log_cpu $text]]
 }
 
 proc loop::closed {dir fit preset} {
@@ -233,6 +257,7 @@ proc loop::closed {dir fit preset} {
     variable full_limit_min
     variable lead_ns
     variable handover_ppm
+    variable probes_max
     variable step_s
     variable response_ns
 
@@ -242,19 +267,10 @@ proc loop::closed {dir fit preset} {
 
     # Probe the deck open-loop: first fb edge, VCO frequency and CPU rate
     puts "loop: open-loop probe of $probe_ns ns on transistors"
-    set probe_dir [file join $dir probe]
-    file mkdir $probe_dir
-    set text [loop::run [loop::deck $probe_dir probe $preset [dict get $preset vtune] {} 0 [expr {$probe_ns * 1e-9}]]]
-    set probe [loop::edges [file join $probe_dir probe.data] $vdd]
-    set probe_cpu [model::log_cpu $text]
-    set rate [expr {$probe_cpu / $probe_ns}]
-    set fb [dict get $probe fb]
-    set vco [dict get $probe vco]
-    if {[llength $fb] < 1 || [llength $vco] < 40} {
-        error "the probe gave [llength $fb] fb edges and [llength $vco] VCO edges in $probe_ns ns"
-    }
-    set late [lrange $vco end-32 end]
-    set probe_hz [expr {32 / ([lindex $late end] - [lindex $late 0])}]
+    set probe [loop::probe $dir probe $preset [dict get $preset vtune]]
+    set rate [expr {[dict get $probe cpu] / $probe_ns}]
+    set probe_hz [dict get $probe hz]
+    set first_fb [dict get $probe first_fb]
     report probe_vco_ghz [expr {$probe_hz / 1e9}]
     report probe_error_ppm [expr {($probe_hz / $target - 1) * 1e6}]
     report cpu_s_per_ns $rate
@@ -263,7 +279,6 @@ proc loop::closed {dir fit preset} {
     set balance [expr {[dict get $fit ref_delay] - [dict get $fit fb_delay]}]
     set lag [expr {$phase_error_rad / (2 * $pi) * $period}]
     set delay [dict get $fit buffer_delay]
-    set first_fb [lindex $fb 0]
     set first [expr {$first_fb - $balance - $lag - $delay - $edge / 2}]
     if {$first < 1e-9} {
         error "the first fb edge comes at [format %.2f [expr {$first_fb * 1e9}]] ns, too early for a reference edge 0.3 rad ahead of it"
@@ -294,9 +309,31 @@ proc loop::closed {dir fit preset} {
         set vtune [dict get $preset vtune]
     } else {
         # Settled on the model; start the transistors in lock, with the
-        # reference placed at the model's offset and vtune corrected by the probe
-        puts "loop: the whole run would take [format %.0f $whole_min] CPU minutes, over $full_limit_min, so it settles on the fitted model and ten transistor cycles start in lock"
-        set vtune [expr {[dict get $preset vtune] + ($target - $probe_hz) / [dict get $preset kvco]}]
+        # reference placed at the model's offset (the pump's measured balance)
+        # and vtune corrected by open-loop probes until the VCO is within
+        # the handover tolerance, each step by the gain that the last two
+        # probes show
+        puts "loop: the whole run would take [format %.0f $whole_min] CPU minutes, over $full_limit_min, so it settles on the fitted model and the transistors start in lock"
+        set gain [dict get $preset kvco]
+        set count 1
+        while {abs(([dict get $probe hz] / $target - 1) * 1e6) > $handover_ppm && $count < $probes_max} {
+            set vtune [expr {[dict get $probe vtune] + ($target - [dict get $probe hz]) / $gain}]
+            incr count
+            puts "loop: probe $count at vtune [format %.6f $vtune] V"
+            set next [loop::probe $dir probe$count $preset $vtune]
+            set moved [expr {[dict get $next vtune] - [dict get $probe vtune]}]
+            set measured_gain [expr {([dict get $next hz] - [dict get $probe hz]) / $moved}]
+            if {$measured_gain * $gain > 0} {
+                set gain $measured_gain
+            }
+            set probe $next
+        }
+        set vtune [dict get $probe vtune]
+        set first_fb [dict get $probe first_fb]
+        set handover [expr {([dict get $probe hz] / $target - 1) * 1e6}]
+        report probes $count
+        report probe_gain_mhz_v [expr {$gain / 1e6}]
+        report handover_error_ppm $handover
         set first [expr {$first_fb - [dict get $preset offset_s] - $delay - $edge / 2}]
         set lead [expr {int(ceil($lead_ns * 1e-9 / $period))}]
         set window_index [expr {$lead + $judged}]
@@ -328,8 +365,7 @@ proc loop::closed {dir fit preset} {
         set lead_end [lindex $starts $lead]
         set early [wave::counts [list [lindex $ref 0] [lindex [loop::before $ref $lead_end] end]] [dict get $run vco]]
         set span [expr {[lindex [loop::before $ref $lead_end] end] - [lindex $ref 0]}]
-        set handover [expr {([lindex $early 0] / $span / $target - 1) * 1e6}]
-        report handover_error_ppm $handover
+        report lead_error_ppm [expr {([lindex $early 0] / $span / $target - 1) * 1e6}]
     }
     if {[catch {wave::settling [dict get $errors times] $values $lock_limit} settled]} {
         puts "loop: the phase error never stays within 25 ps"
@@ -342,7 +378,7 @@ proc loop::closed {dir fit preset} {
         set locked 0
     }
     if {$fallback} {
-        puts "loop: two-run method, settling figures from the fitted model and the count from ten transistor cycles started in lock"
+        puts "loop: two-run method, settling figures from the fitted model, and lock judged on the transistors after a lead-in of $lead periods started in lock"
     }
     report locked $locked
 

@@ -29,6 +29,8 @@ proc report_fit {fit} {
     report fit_refbuf_delay_ps [expr {[dict get $fit buffer_delay] * 1e12}]
     report fit_pfd_ref_delay_ps [expr {[dict get $fit ref_delay] * 1e12}]
     report fit_pfd_fb_delay_ps [expr {[dict get $fit fb_delay] * 1e12}]
+    report fit_pump_balance_ps [expr {[dict get $fit balance] * 1e12}]
+    report fit_delay_offset_ps [expr {[dict get $fit delay_offset] * 1e12}]
     report fit_reset_width_ps [expr {[dict get $fit reset_width] * 1e12}]
     report fit_pe_lag_ps [expr {[dict get $fit pe_lag] * 1e12}]
     report fit_pe_lead_ps [expr {[dict get $fit pe_lead] * 1e12}]
@@ -57,7 +59,7 @@ proc main {} {
 
     # measure the blocks and fit the model
     set measured [model::characterise $dir]
-    set fit [model::fit $measured]
+    set fit [model::calibrate [model::fit $measured] 100e6]
     report_fit $fit
     puts "model: characterisation took [format %.0f [expr {([clock milliseconds] - $started) / 1e3}]] s"
 

@@ -28,6 +28,9 @@ namespace eval model {
     # first reference edge, one period after the fb stage's first clock edge
     variable pfd_start 6e-9
 
+    # balance deck: fb phases about the pin delays' balance, ps
+    variable balance_shifts {-40 0 40}
+
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
 }
@@ -128,7 +131,7 @@ set wr_singlescale
 set wr_vecnames
 tran 10p [format %.6e $stop] 0 20p
 rusage time
-wrdata pfd.data v(ref_in) v(ref) v(fb) v(up) v(dnb) v(pe_wide)
+wrdata pfd.data v(ref_in) v(ref) v(fb) v(up) v(dnb) v(pe_wide) v(clock_source)
 .endc"
     return [model::deck $dir pfd $body]
 }
@@ -307,6 +310,100 @@ op
     }
     append body ".endc"
     return [model::deck $dir $name $body]
+}
+
+# Balance deck: the PFD and pump's static offset in the loop's own setting.
+# Three copies, each a reference through 50 ohm and the buffer, fb from a TSPC
+# stage, the PFD, the pump at the band's trim with its bias, the filter and the
+# VCO's input feed, start from vtune with fb at three phases about the pin
+# delays' balance. The flops start cleared, and C1's drift over four periods
+# after two is taken against the phase at the PFD pins; its zero is the offset.
+# The VCO's tank does not run here, so the ripple that its varactors draw on
+# vtune is not in this figure.
+#   pfd: from model::pfd_result; trim: pump trim code; vtune: lock point, V
+proc model::balance_deck {dir pfd trim vtune} {
+    variable balance_shifts
+    variable edge
+    set guess [expr {[dict get $pfd ref_delay] - [dict get $pfd fb_delay]}]
+    set ref_pin [expr {1e-9 + $edge / 2 + [dict get $pfd buffer_delay]}]
+    set body "
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+"
+    set probes ""
+    set k 0
+    foreach shift $balance_shifts {
+        set clock [expr {$ref_pin + $guess + $shift * 1e-12 - [dict get $pfd fb_stage_delay] - 50e-12}]
+        append body [string map [list @clock [format %.5e $clock] @vt $vtune \
+            @t0 [model::bit $trim 0] @t1 [model::bit $trim 1] @t2 [model::bit $trim 2] @ $k] {
+Vsrc@ src@ 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
+Rsrc@ src@ ref_in@ 50
+Xrb@ ref_in@ ref@ vdd 0 refbuf
+Cwr@ ref@ 0 10f
+Vck@ ck@ 0 pulse(0 {vdd} @clock 100p 100p 2.4n 5n)
+Xdrv@ ck@ div8@ vdd 0 tspc_driver
+Cwdiv@ div8@ 0 10f
+Xt@ div8@ fb@ fbb@ vdd 0 tspc
+Cwf@ fb@ 0 10f
+Xpfd@ ref@ fb@ up@ upb@ dn@ dnb@ pe@ vdd 0 pfd
+Cwu@ up@ 0 10f
+Cwub@ upb@ 0 10f
+Cwdn@ dn@ 0 10f
+Cwdb@ dnb@ 0 10f
+Cwp@ pe@ 0 10f
+Xbias@ en vbp@ ibias@ iref@ vmid@ vvar@ vth@ vdd 0 bias
+Cwi@ iref@ 0 10f
+XNdiv@ ibias@ ibias@ 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcp@ up@ upb@ dn@ dnb@ en 0 vmid@ iref@ @t0 @t1 @t2 vt@ vdd 0 cp
+Xlf@ vt@ 0 lf
+Cwv@ vt@ 0 10f
+XRfeed@ vt@ vl@ 0 sky130_fd_pr__res_high_po_1p41 l=4
+XClocal@ vl@ 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ic v(vt@)=@vt v(xlf@.zero)=@vt v(vl@)=@vt v(xpfd@.xfup.s)={vdd} v(xpfd@.xfdn.s)={vdd} v(xt@.s)={vdd}
+}]
+        append probes "meas tran za$k find v(xlf$k.zero) at=20.9n\n"
+        append probes "meas tran zb$k find v(xlf$k.zero) at=60.9n\n"
+        append probes "meas tran tr$k when v(ref$k)=half rise=4\n"
+        append probes "meas tran tf$k when v(fb$k)=half rise=4\n"
+        append probes "let phase_$k = tf$k - tr$k\nlet drift_$k = (zb$k - za$k)/4\n"
+        append probes "echo \"phase_$k = \$&phase_$k\"\necho \"drift_$k = \$&drift_$k\"\n"
+        incr k
+    }
+    append body "
+* inverter pair standing in for the previous stage's static output
+.subckt tspc_driver a y vdd vss
+XN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+.ends tspc_driver
+.options method=trap
+.control
+set num_threads=1
+tran 10p 61n 0 10p
+rusage time
+let half = v(vdd)\[0\]/2
+$probes.endc"
+    return [model::deck $dir balance $body]
+}
+
+# Return the static offset from the balance deck's log: the phase at the PFD
+# pins, fb less the reference, at which C1 does not drift
+proc model::balance_result {text} {
+    variable balance_shifts
+    set values [spice::values $text]
+    set phases {}
+    set drifts {}
+    for {set k 0} {$k < [llength $balance_shifts]} {incr k} {
+        lassign [spice::require $values phase_$k drift_$k] phase drift
+        lappend phases $phase
+        lappend drifts $drift
+    }
+    lassign [wave::line_zero $phases $drifts] offset slope
+    if {$slope >= 0} {
+        error "C1's drift does not fall as fb lags (slope $slope V/s a period)"
+    }
+    return [dict create offset $offset phases $phases drifts $drifts]
 }
 
 # Return the value of a waveform at a time, by interpolation
@@ -503,6 +600,20 @@ proc model::pfd_result {data vdd period} {
         }
     }
 
+    # fb stage delay, from the clock source's rising mid-supply crossing
+    # through the driver and the TSPC to fb's, for placing fb in other decks
+    set clocks [wave::crossings $time [wave::column $data v(clock_source)] $half rise]
+    set stage {}
+    foreach fb [lrange $fbs 2 end] {
+        set clock [model::last_edge $clocks $fb]
+        if {$clock ne ""} {
+            lappend stage [expr {$fb - $clock}]
+        }
+    }
+    if {[llength $stage] < 5} {
+        error "PFD sequence gave [llength $stage] fb stage delays"
+    }
+
     # fb rise, 10 to 90 %
     set rises {}
     set fb_wave [wave::column $data v(fb)]
@@ -521,7 +632,8 @@ proc model::pfd_result {data vdd period} {
         reset_width [model::median $widths] \
         pe_lag [model::side_threshold lag $lag_errors $lag_flags] \
         pe_lead [model::side_threshold lead $lead_errors $lead_flags] \
-        fb_rise [model::median $rises]]
+        fb_rise [model::median $rises] \
+        fb_stage_delay [model::median $stage]]
 }
 
 # Return the pump currents over vtune and at the trim ends from the pump log
@@ -697,7 +809,7 @@ proc model::nearest_band {bands band} {
 #   measured: the dict from model::characterise
 proc model::fit {measured} {
     variable ndiv
-    foreach key {vdd scan curves trips pfd pump divider admittance trims} {
+    foreach key {vdd scan curves trips pfd pump divider admittance trims balance} {
         if {![dict exists $measured $key]} {
             error "characterisation has no '$key'"
         }
@@ -740,6 +852,7 @@ proc model::fit {measured} {
     # tanh runs from 10 to 90 % over 2 atanh(0.8) = ln 9
     dict set fit sharpness [expr {log(9.0) / (2 * $pi * 100e6 * [dict get $pfd fb_rise])}]
     dict set fit divider_delay [dict get $measured divider delay]
+    dict set fit balance [dict get $measured balance offset]
 
     # pump at trim 4 and vcentre, slopes over the lock window, trim step
     set up [model::pump_at $pump up $vcentre]
@@ -803,6 +916,22 @@ proc model::icp {fit trim vtune} {
     set up [expr {[dict get $fit i_up] * (1 + [dict get $fit slope_up] * $x)}]
     set down [expr {[dict get $fit i_dn] * (1 + [dict get $fit slope_dn] * $x)}]
     return [expr {0.5 * $scale * ($up + $down)}]
+}
+
+# Return the fit with the PFD's fb delay moved so that the model settles at
+# the measured static offset (the balance deck's) rather than at the balance
+# of the pin-to-switch delays, which leaves out the pump's own skew and
+# mismatch. One settling run at the reference measures the model's offset.
+#   fit: parameters from model::fit; fref: reference frequency in Hz
+proc model::calibrate {fit fref} {
+    set preset [model::preset_codes $fit $fref]
+    set dir [file join [spice::rundir] calibrate_[model::label $fref]]
+    spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]
+    set settled [model::settle_result $dir $fit $preset]
+    set shift [expr {[dict get $settled offset_s] - [dict get $fit balance]}]
+    dict set fit delay_offset [dict get $settled offset_s]
+    dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
+    return $fit
 }
 
 # Return what the sequencer settles to at a reference, as the model predicts,
@@ -1111,9 +1240,13 @@ proc model::cpu_seconds {} {
 
 # Measure the blocks at the corner and return a dict of the results
 #   dir: run folder for the decks
-proc model::characterise {dir} {
-    variable references
+#   references: reference frequencies whose lock points are measured, Hz
+#   start: 1 also measures the band that the logic trims the tail in
+proc model::characterise {dir {references ""} {start 1}} {
     variable ndiv
+    if {$references eq ""} {
+        set references $model::references
+    }
     set dir [file normalize $dir]
     file mkdir $dir
     set vcochar::jobs [expr {min($vcochar::jobs, 2)}]
@@ -1132,7 +1265,7 @@ proc model::characterise {dir} {
     # tuning curves and tail sweeps in the bands that band search picks, and
     # in the band where the logic trims the tail first; the divider run fills
     # the odd slot
-    set bands [list $model::start_band]
+    set bands [expr {$start ? [list $model::start_band] : {}}]
     foreach fref $references {
         lappend bands [tuning::nearest [dict get $measured scan] [expr {$ndiv * $fref}]]
     }
@@ -1167,9 +1300,16 @@ proc model::characterise {dir} {
         lappend points $label [list $band [dict get $trips $band] $vtune]
         lappend decks [model::admittance_deck $dir admittance_$label $band [dict get $trips $band] $vtune]
     }
-    puts "model: vtune admittance at the three lock points"
+    # the PFD and pump's static offset at the lock point nearest 100 MHz
+    set centre [lindex $references [expr {[llength $references] / 2}]]
+    lassign [dict get $points [model::label $centre]] band tail vtune
+    lappend decks [model::balance_deck $dir [dict get $measured pfd] \
+        [lindex [dict get $measured trims] $band] $vtune]
+    puts "model: vtune admittance at [llength $references] lock point(s), and the pump's balance"
+    set texts [vcochar::run_all $decks]
+    dict set measured balance [model::balance_result [lindex $texts end]]
     set admittance [dict create]
-    foreach {label point} $points text [vcochar::run_all $decks] {
+    foreach {label point} $points text [lrange $texts 0 end-1] {
         lassign $point band tail vtune
         set result [model::admittance_result $text]
         dict set result band $band

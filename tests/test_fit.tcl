@@ -295,7 +295,7 @@ proc table {signals} {
 # PFD sequence with a 250 ps buffer, 500 and 600 ps paths, an 80 ps reset and
 # flags past 270 ps of lag and 150 ps of lead from the balance point at -100 ps
 proc pfd_sequence {errors} {
-    set changes [dict create ref_in {} ref {} fb {} up {} dnb {} pe {}]
+    set changes [dict create ref_in {} ref {} fb {} up {} dnb {} pe {} clock {}]
     set k 0
     set period 5e-9
     set flags {}
@@ -313,10 +313,16 @@ proc pfd_sequence {errors} {
         set internal [expr {$error + 100e-12}]
         set flag [expr {$internal > 270e-12 || $internal < -150e-12 ? 1.8 : 0}]
         dict lappend changes pe [list [expr {$ref + $period + 300e-12}] $flag]
+
+        # the fb stage's clock rises 170 ps before fb at mid-supply, and
+        # again half a period later
+        set clock [expr {$fb - 170e-12}]
+        dict lappend changes clock [list $clock 1.8] [list [expr {$clock + $period / 4}] 0] \
+            [list [expr {$clock + $period / 2}] 1.8] [list [expr {$clock + 3 * $period / 4}] 0]
         incr k
     }
     set signals [dict create]
-    foreach {name column} {ref_in v(ref_in) ref v(ref) up v(up) pe v(pe_wide)} {
+    foreach {name column} {ref_in v(ref_in) ref v(ref) up v(up) pe v(pe_wide) clock v(clock_source)} {
         dict set signals $column [square [dict get $changes $name]]
     }
     dict set signals v(dnb) [linsert [square [dict get $changes dnb]] 1 {1e-12 1.8}]
@@ -342,10 +348,10 @@ test pfd-result {delays, reset width, thresholds and fb edge come back from a kn
         lappend errors [expr {$error * 1e-12}]
     }
     set result [model::pfd_result [pfd_sequence $errors] 1.8 5e-9]
-    lmap key {buffer_delay ref_delay fb_delay reset_width pe_lag pe_lead fb_rise} {
+    lmap key {buffer_delay ref_delay fb_delay reset_width pe_lag pe_lead fb_rise fb_stage_delay} {
         format %.0f [expr {[dict get $result $key] * 1e12}]
     }
-} -result {250 500 600 80 270 150 180}
+} -result {250 500 600 80 270 150 180 170}
 
 test pfd-result-order {a sequence run from lag to lead gives the same fit} -body {
     set errors {}
@@ -370,6 +376,34 @@ test pfd-result-missing {a table without the flag column must fail} -body {
     set data [pfd_sequence {-5e-10 0 5e-10 -5e-10 0 5e-10 -5e-10 0 5e-10 0 0 0}]
     model::pfd_result [dict remove $data v(pe_wide)] 1.8 5e-9
 } -returnCodes error -match glob -result {no column*}
+
+# Balance deck log: C1 falls 2 mV a period for each 10 ps that fb lags past -12 ps
+proc balance_log {phases} {
+    set text ""
+    set k 0
+    foreach phase $phases {
+        append text "phase_$k = [expr {$phase * 1e-12}]\n"
+        append text "drift_$k = [expr {-2e-3 * ($phase + 12) / 10}]\n"
+        incr k
+    }
+    return $text
+}
+
+test balance-result {the zero of C1's drift against the phase is the offset} -body {
+    format %.2f [expr {[dict get [model::balance_result [balance_log {-52 -12 28}]] offset] * 1e12}]
+} -result {-12.00}
+
+test balance-result-order {phases given from lag to lead give the same offset} -body {
+    format %.2f [expr {[dict get [model::balance_result [balance_log {28 -12 -52}]] offset] * 1e12}]
+} -result {-12.00}
+
+test balance-result-sign {a drift that rises as fb lags must fail} -body {
+    model::balance_result "phase_0 = -4e-11\ndrift_0 = -1e-3\nphase_1 = 0\ndrift_1 = 0\nphase_2 = 4e-11\ndrift_2 = 1e-3\n"
+} -returnCodes error -match glob -result {*does not fall*}
+
+test balance-result-missing {a log without one copy's drift must fail} -body {
+    model::balance_result "phase_0 = -4e-11\ndrift_0 = 1e-3\nphase_1 = 0\nphase_2 = 4e-11\ndrift_2 = -1e-3\n"
+} -returnCodes error -match glob -result {*drift_1*}
 
 # Divider chain: tank at 3.2 GHz, each stage rising a set delay after its clock
 proc divider_chain {} {

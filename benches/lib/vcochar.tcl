@@ -18,7 +18,7 @@ namespace eval vcochar {
     variable window 2.0
     variable ramp_code 7
     variable codes 16
-    variable jobs 3
+    variable jobs 1
     if {[info exists ::env(PLL_JOBS)] && [string is integer -strict $::env(PLL_JOBS)]} {
         set jobs [expr {max(1, min(3, $::env(PLL_JOBS)))}]
     }
