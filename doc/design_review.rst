@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - With 400 uA and 12 kohm the bandwidth is 3.06 MHz at 100 MHz/V but 5.5 MHz at 150 MHz/V with Icp R1 at +15 %, above 4.5 MHz.
      - blocking
      - Icp of 320 uA centred on 122 MHz/V, C2 counts the vtune parasitics, pump trim indexed by band, pump reference a V/R with R1's resistor type.
-     - Filter and pump values are in ``lf`` and ``cp``. A phase-domain AC run of the real filter with 320 uA and -122 MHz/V gives 2.94 MHz and 0.87 dB (``model/loop_behav.tcl`` at tt, model). The bandwidth and peaking rows need the fitted model bench, which is not built yet.
+     - Bench ``model`` rows bandwidth and peaking at 98.5, 100 and 101.5 MHz at three corners (model fitted to schematic runs), and bench ``vco`` Kvco at 0.45, 0.9 and 1.35 V in every band.
    * - R2
      - Varactor gates on the tank with S/D on vtune cannot invert below about 0.7 V of vtune, so Kvco is near zero in the lower half of the window.
      - blocking
@@ -26,32 +26,32 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - Kvco is negative but up sourced into vtune, so a 0.3 rad lag rails vtune.
      - blocking
      - Up makes the pump sink.
-     - Bench ``loop``: the settling run on the phase model starts 0.3 rad behind, and the ten transistor cycles at tt correct with the right sign. The transistor loop settles 32 ps early, so lock_typical is still pending.
+     - Bench ``loop``: the model's settling run starts 0.3 rad behind fb, and the transistor run's phase error and its response to a 100 ps reference step move towards lock at three corners (schematic).
    * - R4
      - A two-flop synchroniser on fb samples a same-frequency reference at a fixed phase and sees no edge, so LOR fires in lock.
      - blocking
      - Reference toggle sampled on fb's falling edge, counter restarts on each change, Gray-coded counts, LOL tolerates one count.
-     - Logic bench and model ``ref_loss_periods``, not built yet.
+     - Bench ``logic`` case fb_sweep (fb swept across the reference edge in lock, no LOR), and bench ``model`` row ref_loss with the reference stopped high and low at three corners.
    * - R5
      - Rp rises across the bank, so a tail trimmed in the reset band is about one step off the border in another.
      - risk
      - Retrim two codes either side in the chosen band.
-     - Bench ``vco`` prints ``trim_offset_steps`` for every band. The retrim step belongs to the logic, not built yet.
+     - Bench ``vco`` prints ``trim_offset_steps`` for every band. Bench ``logic`` cases retrim_above and retrim_below run the retrim in a second band.
    * - R6
      - A threshold at a fixed share of vdd trips late or never at the slow corner, and a stale detector trips at code 0.
      - risk
      - vth from a replica of the tail's headroom, detector cleared by en, amp_ok required low at the start, TAIL_RANGE error.
-     - Bench ``vco`` ``trim_offset_steps`` at three corners. The TAIL_RANGE case belongs to the logic bench, not built yet.
+     - Bench ``vco`` ``trim_offset_steps`` at three corners (2 steps at the slow corner, trim_border pending), and bench ``logic`` case tail_range.
    * - R7
      - Bands of 2 % reach 3.54 GHz at the fast corner, so a 110 MHz reference finds a band and locks.
      - blocking
      - LSB about 1.1 %, top band below 3.47 GHz at every corner, BAND_RANGE when the nearest band misses by more than 3 counts.
-     - Bench ``vco`` row ``vco_ceiling``. The 110 MHz case belongs to the logic bench, not built yet.
+     - Bench ``vco`` row vco_ceiling at three corners, and bench ``logic`` case ref_110, which ends in BAND_RANGE with the outputs gated and lock low.
    * - R8
      - Four equal count windows flag lock 0.64 us after close with 200 ps of phase error still moving.
      - risk
      - pe_wide from the PFD, lock after 64 clean periods with counts within one.
-     - The PFD's ``pe_wide`` is built. The lock detector and the model's cold start belong to the logic and the model bench, not built yet.
+     - Bench ``logic`` cold-start cases (lock after 128 clean periods, D2), and bench ``model`` row cold_start, which prints the phase error at the PFD when lock rises.
    * - R9
      - The quadrature budget counted one buffer and one spacing, so the worst of 10 samples fails 52 to 88 % of seed sets.
      - risk
@@ -61,12 +61,12 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - C1 as an inversion MOS capacitor gives half its capacitance near threshold, and peaking reaches 1.8 dB.
      - blocking if chosen
      - C1 is MIM.
-     - ``lf`` uses MIM for C1 and C2. The model bench's AC run of ``lf`` is not built yet.
+     - ``lf`` uses MIM for C1 and C2, and bench ``model`` simulates the kit's ``lf`` itself in every model run, so its capacitance over the window is the kit's.
    * - R11
      - An asynchronous reset rings the tank down before the gates close, and a band override while ungated gives a 278 ps phase.
      - risk
      - The enable drops first, and tail, band and force change only after ``gated`` returns.
-     - Gate bench and logic bench cases, not built yet.
+     - Bench ``logic`` cases reset_steps and band_write (the enable drops first, and controls change only after ``gated``). The gate bench, which measures the pulses themselves, is not built yet.
    * - R12
      - A duty floor of 46 % leaves 283 ps at 101.5 MHz against 281 ps.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - At tail code 0 there is no fb clock, so LOR stays low with the reference absent.
      - minor
      - The lowest tail code oscillates at the slow corner, LOR is set by reset.
-     - Bench ``vco`` at the slow corner. The logic case is not built yet.
+     - Bench ``vco`` at the slow corner (the lowest tail code starts), and bench ``logic`` case absent_at_reset.
    * - R14
      - The MIM high corner is +13.6 % with its edge term, and one band-search count is 12.5 MHz.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - With fb leading ref by 2 ns, up is low 400 ps after ref, so a sampler of up alone never flags the error and lock is asserted with fb early.
      - blocking
      - A second sampler takes dn after fb, and the OR of both is retimed to ref. The samplers wait 650 ps, not 400 ps, because the PFD's own clock-to-output delay is about 340 ps.
-     - ``benches/pump_check.tcl`` finds the smallest flagged error for each sign on the transistor PFD: 135 ps with ref leading and 105 ps with fb leading at tt, 190 and 145 ps at the slow corner, 90 and 70 ps at the fast corner (schematic). The thresholds spread further than the plan's 150 ps, which is not yet corrected. The lock detector that uses the flag is not built yet.
+     - ``benches/pump_check.tcl`` finds the smallest flagged error for each sign on the transistor PFD: 135 ps with ref leading and 105 ps with fb leading at tt, 190 and 145 ps at the slow corner, 90 and 70 ps at the fast corner (schematic). Bench ``logic`` cases wide_lead and wide_lag hold lock low for a wide error of either sign.
    * - C2
      - At power-up a gate latch can wake at 1 with its clock stopped high, so the first narrow pulses of the starting VCO pass, and ``gated`` is undefined.
      - risk
@@ -96,12 +96,12 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - With the reference stopped, the lock flag sits in the dead reference domain and stays at 1 while the outputs are gated.
      - risk
      - The lock pin and status bit read lock and not LOR, and lock stays low after LOR clears until a new detection.
-     - Logic bench case with the reference stopped, not built yet.
+     - Bench ``logic`` cases stop_high and stop_low.
    * - C4
      - A reference that drops out during the first tail trim restarts at band search, and a retrim of two codes never reaches the border.
      - risk
      - Restart at tail trim unless a full trim has completed, and report an error when retrim finds no border.
-     - Logic bench case with reference loss during trim, not built yet.
+     - Bench ``logic`` cases loss_in_trim, retrim_above and retrim_below.
 
 Review of the first transistor loop
 -----------------------------------

@@ -28,8 +28,9 @@ namespace eval model {
     # first reference edge, one period after the fb stage's first clock edge
     variable pfd_start 6e-9
 
-    # balance deck: fb phases about the pin delays' balance, ps
-    variable balance_shifts {-40 0 40}
+    # balance deck: fb phases after the pin delays' balance, ps
+    # The pump's own balance lies about 60 to 90 ps later at tt.
+    variable balance_shifts {0 50 100}
 
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
@@ -315,8 +316,8 @@ op
 # Balance deck: the PFD and pump's static offset in the loop's own setting.
 # Three copies, each a reference through 50 ohm and the buffer, fb from a TSPC
 # stage, the PFD, the pump at the band's trim with its bias, the filter and the
-# VCO's input feed, start from vtune with fb at three phases about the pin
-# delays' balance. The flops start cleared, and C1's drift over four periods
+# VCO's input feed, start from vtune with fb at three phases from the pin
+# delays' balance on. The flops start cleared, and C1's drift over four periods
 # after two is taken against the phase at the PFD pins; its zero is the offset.
 # The VCO's tank does not run here, so the ripple that its varactors draw on
 # vtune is not in this figure.
@@ -334,8 +335,9 @@ Ven en 0 {vdd}
     set k 0
     foreach shift $balance_shifts {
         set clock [expr {$ref_pin + $guess + $shift * 1e-12 - [dict get $pfd fb_stage_delay] - 50e-12}]
+        set bits [lmap bit {0 1 2} {expr {($trim >> $bit) & 1 ? "vdd" : "0"}}]
         append body [string map [list @clock [format %.5e $clock] @vt $vtune \
-            @t0 [model::bit $trim 0] @t1 [model::bit $trim 1] @t2 [model::bit $trim 2] @ $k] {
+            @t0 [lindex $bits 0] @t1 [lindex $bits 1] @t2 [lindex $bits 2] @ $k] {
 Vsrc@ src@ 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Rsrc@ src@ ref_in@ 50
 Xrb@ ref_in@ ref@ vdd 0 refbuf

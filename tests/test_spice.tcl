@@ -44,5 +44,11 @@ test run-missing-vector {printing a missing vector must fail} -body {
     spice::run $deck [file join $scratch missing.log]
 } -returnCodes error -match glob -result {*}
 
+test run-operating-point {a node with no DC path fails its operating point} -body {
+    set deck [spice::write [file join $scratch floating.sp] \
+        "* floating\nI1 0 a 1m\nC1 a 0 1p\nV1 b 0 1\nR1 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"]
+    spice::run $deck [file join $scratch floating.log]
+} -returnCodes error -match glob -result {*operating point*failed*}
+
 file delete -force $scratch
 cleanupTests

@@ -77,6 +77,12 @@ proc spice::run {deck log} {
         if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted|meas.*failed|no such vector|warning from checkvalid} $line]} {
             error "ngspice reported '[string trim $line]' on $deck (see $log)"
         }
+
+        # A transient operating point after failed stepping is a failed run,
+        # not a slow one
+        if {[regexp -nocase {source stepping failed|transient op started} $line]} {
+            error "the operating point of $deck failed ('[string trim $line]') (see $log)"
+        }
     }
     return $text
 }
