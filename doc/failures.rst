@@ -186,3 +186,16 @@ With the TSPC keepers, the stage that makes fb in the model's PFD sequence came 
 Model bench measurements that failed on the blocks
 --------------------------------------------------
 Four faults in the model bench's own measurements each stopped a corner before it was fixed. The PFD delays were first taken from the 50 ohm node, so they included the reference buffer and the flag thresholds looked lopsided; they now run from the PFD's pins. The slow corner's lead threshold lay outside the first PFD sequence, which now spans +/-500 ps. A fixed-point fit of vtune's admittance converged on the wrong root and was replaced by the closed form. A 32 ns divider run gave only two fb edges at the slow corner, so it now runs 44 ns.
+
+Model settled at the pin delays' offset
+---------------------------------------
+The model took the PFD's static offset from the delays between its pins and the pump switches (-62 ps at tt), while the transistor loop settles near 0 ps, so the transistor run began 62 ps from its balance and still moved 9.9 ps a period in the judged window. A balance deck now finds the phase at which C1 does not drift (-10.3 ps at tt), and the model's fb delay is moved so that it settles there. The loop locks at tt (loop bench, schematic). The deck has no running tank, so the ripple that the pump rectifies is still left out.
+
+Closed run started in another divider state
+-------------------------------------------
+At the fast corner the closed run's first fb edge came 624 ps (two VCO cycles) after its open-loop probe's, although both started from the same vtune. The pump enable differs between the two decks, and the operating point settled the divider in another state. The divider's state nodes are to be pinned with .ic, so both runs start alike.
+
+Balance deck passed a failed operating point
+--------------------------------------------
+The balance deck wired the pump trim to a node named after the supply expression, so its operating point failed and ngspice fell back to a transient one, and the bench read a balance of +163 ps without an error. Every ngspice run now fails when the operating point falls back, and the trim bits are wired to vdd and ground.
+
