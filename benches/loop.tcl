@@ -14,6 +14,10 @@ namespace eval loop {
     variable lock_limit 25e-12
     variable edge 200e-12
 
+    # the pump enable of a closed run rises here, before the first reference
+    # edge
+    variable enable_at 1e-9
+
     # open-loop probe, long enough for the first fb edge and a settled VCO
     variable probe_ns 30
 
@@ -21,8 +25,10 @@ namespace eval loop {
     variable full_limit_min 30
 
     # two-run method: lead-in on transistors, the handover tolerance and the
-    # most open-loop probes that may bring the VCO within it
-    variable lead_ns 100
+    # most open-loop probes that may bring the VCO within it. The pump's
+    # enable moves the phase error by up to 65 ps at the slow corner, and the
+    # loop rings out of it in about 250 ns.
+    variable lead_ns 250
     variable handover_ppm 20
     variable probes_max 3
 
@@ -37,13 +43,15 @@ proc loop::level {code bit} {
 }
 
 # Write the whole transistor deck
-# starts: rising edges of the reference source; pump: 1 runs the pump from
-# the start, 0 parks it; stop: s; vtune: preset on the filter
+# starts: rising edges of the reference source; pump: 1 enables the pump
+# before the first reference edge, 0 parks it; stop: s; vtune: preset on the
+# filter
 proc loop::deck {dir name preset vtune starts pump stop} {
     variable period
     variable target
     variable steps_per_cycle
     variable edge
+    variable enable_at
     set band [dict get $preset band]
     set tail [dict get $preset tail]
     set trim [dict get $preset trim]
@@ -51,7 +59,7 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     set bands "[level $band 0] [level $band 1] [level $band 2]"
     set tails "[level $tail 0] [level $tail 1] [level $tail 2] [level $tail 3]"
     set trims "[level $trim 0] [level $trim 1] [level $trim 2]"
-    set enable [expr {$pump ? "vdd" : "vss"}]
+    set enable [expr {$pump ? "pump_en" : "vss"}]
 
     set text "* Prairie-Strobe loop on transistors, $name\n"
     append text ".include [spice::header]\n.include [spice::netlist $dir]\n"
@@ -61,6 +69,15 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     append text "* reference through 50 ohm with 200 ps edges\n"
     append text "Vsource source vss [model::clock_pwl $starts $period $edge]\n"
     append text "Rsource source ref_in 50\n\n"
+
+    # The pump enable rises after the operating point, as the logic drives
+    # it, so a probe with the pump parked and the closed run that follows it
+    # share one operating point and start with the divider in one state.
+    if {$pump} {
+        append text "* pump enable from the logic, rising before the first reference edge\n"
+        append text "Venable enable_source vss pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] {vdd})\n"
+        append text "Renable enable_source pump_en 1k\n\n"
+    }
 
     append text "Xpll ref_in clk0 clk90 clk180 clk270 lp ln ref fb pe_wide amp_ok gated\n"
     append text "+ $bands $tails $trims\n"
@@ -74,7 +91,15 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     # The filter holds the preset through the operating point, and the
     # tank gets a kick at its running common mode.
     append text "\n* preset vtune and a kick to the tank\n"
-    append text ".ic v(vtune)=$vtune v(xpll.xlf.zero)=$vtune v(lp)=0.74 v(ln)=0.54\n\n"
+    append text ".ic v(vtune)=$vtune v(xpll.xlf.zero)=$vtune v(lp)=0.74 v(ln)=0.54\n"
+    # The CML latches sit balanced in the operating point, since no DC
+    # reaches their clock inputs, and which way each falls would then rest on
+    # numerical noise. They start in one state instead: the I latch tracks
+    # its data while the tank sits at lp above ln, so ip is the inverse of qp.
+    set vdd [model::supply]
+    set low [format %.3f [expr {$vdd - 0.4}]]
+    append text "* CML divider in one state\n"
+    append text ".ic v(xpll.ip)=$vdd v(xpll.in)=$low v(xpll.qp)=$low v(xpll.qn)=$vdd\n\n"
     append text ".option method=trap\n.save v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
@@ -260,6 +285,7 @@ proc loop::closed {dir fit preset} {
     variable probes_max
     variable step_s
     variable response_ns
+    variable enable_at
 
     set vdd [model::supply]
     set pi [expr {acos(-1)}]
@@ -280,8 +306,8 @@ proc loop::closed {dir fit preset} {
     set lag [expr {$phase_error_rad / (2 * $pi) * $period}]
     set delay [dict get $fit buffer_delay]
     set first [expr {$first_fb - $balance - $lag - $delay - $edge / 2}]
-    if {$first < 1e-9} {
-        error "the first fb edge comes at [format %.2f [expr {$first_fb * 1e9}]] ns, too early for a reference edge 0.3 rad ahead of it"
+    if {$first < 2 * $enable_at} {
+        error "the first fb edge comes at [format %.2f [expr {$first_fb * 1e9}]] ns, too early for a reference edge 0.3 rad ahead of it after the pump enable"
     }
 
     # Choose the whole run, or the two runs where it would be too long
@@ -306,7 +332,12 @@ proc loop::closed {dir fit preset} {
         set count [expr {$window_index + 1 + $response_periods}]
         set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
         set stop [expr {[lindex $starts end] + 0.6 * $period}]
-        set vtune [dict get $preset vtune]
+        # The preset's vtune is corrected by the probe's frequency error at
+        # the preset's gain, since the charge that a frequency error leaves on
+        # C1 settles only with the slow pole near 1/(R1 C1). The first fb
+        # edge moves by under 1 ps for each 100 ppm of correction.
+        set vtune [expr {[dict get $probe vtune] + ($target - $probe_hz) / [dict get $preset kvco]}]
+        report vtune_start $vtune
     } else {
         # Settled on the model; start the transistors in lock, with the
         # reference placed at the model's offset (the pump's measured balance)

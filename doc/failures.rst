@@ -193,7 +193,7 @@ The model took the PFD's static offset from the delays between its pins and the 
 
 Closed run started in another divider state
 -------------------------------------------
-At the fast corner the closed run's first fb edge came 624 ps (two VCO cycles) after its open-loop probe's, although both started from the same vtune. The pump enable differs between the two decks, and the operating point settled the divider in another state. The divider's state nodes are to be pinned with .ic, so both runs start alike.
+At the fast corner the closed run's first fb edge came 624 ps (two VCO cycles) after its open-loop probe's, although both started from the same vtune. The pump enable differed between the two decks, and the operating point settled the TSPC chain in another state; the CML latches sat balanced, since no DC reaches their clock inputs, so their first decision rested on numerical noise. Pinning the TSPC states with .ic made dynamic gmin stepping fail in one deck or the other at the fast corner, whichever states were pinned. The closed run now holds the pump enable low through the operating point and raises it at 1 ns, before the first reference edge, as the logic would, so both decks share one operating point; the CML latches start in one state from .ic.
 
 Balance deck passed a failed operating point
 --------------------------------------------
