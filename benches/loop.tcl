@@ -474,7 +474,7 @@ proc loop::main {} {
     if {$fitted} {
         loop::compare $dir $fit $preset $closed
     }
-    report bench_cpu_s [model::cpu_seconds]
+    report bench_cpu_s [spice::cpu_seconds]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -135,7 +135,7 @@ proc main {} {
             report lor_periods_${label}_$level [expr {[dict get $result lor_s] * $fref}]
         }
     }
-    report cpu_s [model::cpu_seconds]
+    report cpu_s [spice::cpu_seconds]
     report wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 
     # row figures, each the worst of the three references

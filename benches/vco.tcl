@@ -79,6 +79,7 @@ proc main {} {
     report border_tail_ma [expr {1e3 * [lindex [dict get $result currents] $border]}] %.3f
     report border_amplitude_v [lindex [dict get $result amplitudes] $border] %.3f
     report border_common_mode_v [lindex [dict get $result modes] $border] %.3f
+    report bench_cpu_s [spice::cpu_seconds] %.1f
 
     # The ranges above are the rows' figures, so a target outside every band
     # is reported without failing the bench.

@@ -121,7 +121,7 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
      - The ten transistor cycles did not start in lock: enabling the pump 2 ns before the judged edge kicked vtune by 20 mV, and the judged error was that kick's phase.
      - blocking
      - The loop bench runs the whole deck closed from the preset with a 0.3 rad error, reference and pump running from the start, and prints the static offset, its trend, the final frequency and the CPU time. The two-run method remains only where the whole run exceeds 30 CPU minutes, with reference and pump running 50 ns before the judged window.
-     - Bench ``loop`` at three corners. Lock is not yet shown (lock_typical and lock_corners pending).
+     - Bench ``loop`` at three corners: whole closed runs from a 0.3 rad error lock at tt, slow and fast (static offsets -9.3, -20.0 and +6.6 ps, single-corner runs, schematic), and the two-run method, which shares the probe's operating point, locks at tt and fast with a 150 ns lead-in and at slow with 250 ns. The sign-off run's own figures are in the README's table.
    * - L2
      - The fb edge at the PFD rose in 226 ps against 65 ps for the reference, so the flops triggered at different points.
      - blocking
@@ -166,7 +166,7 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
      - The whole deck's operating point failed at the fast corner and fell back to a transient operating point.
      - blocking
      - Weak keepers on the TSPC stages' dynamic nodes, which had no DC path with the clock parked. The loop bench stops at once on a failed operating point.
-     - Whole-deck operating points converge by dynamic gmin stepping at three corners (loop bench probes, schematic).
+     - Whole-deck operating points converge by dynamic gmin stepping at three corners, with the pump parked and the CML latches started in one state; the closed run shares its probe's operating point (loop bench probes and closed runs, schematic). Any failed gmin or source stepping stops the run.
 
 Changes to the plan found in simulation
 ---------------------------------------

@@ -199,3 +199,11 @@ Balance deck passed a failed operating point
 --------------------------------------------
 The balance deck wired the pump trim to a node named after the supply expression, so its operating point failed and ngspice fell back to a transient one, and the bench read a balance of +163 ps without an error. Every ngspice run now fails when the operating point falls back, and the trim bits are wired to vdd and ground.
 
+
+Whole run at the slow corner had not settled
+--------------------------------------------
+The whole closed run at the slow corner started at the model's vtune, where the VCO ran 688 ppm fast, and the charge that this frequency error left on C1 settled only with the slow pole near 1/(R1 C1): after 1.35 us the phase error was -53.5 ps and still moved 0.6 ps a period, so the loop was not judged locked. The whole run now starts from the preset's vtune corrected by the open-loop probe's frequency error at the preset's gain, and it locks at -20.0 ps with a trend of 0.003 ps a period (loop bench, slow, schematic).
+
+Pump enable disturbed the two-run lead-in
+-----------------------------------------
+Once the closed run raised the pump enable at 1 ns, the enable moved the phase error from -16 to -80 ps at the slow corner, and after a 150 ns lead-in the loop still moved 3.88 ps in one judged period. The lead-in is now 250 ns, and the slow corner locks with its largest move 1.22 ps a period (loop bench, two-run method, schematic).

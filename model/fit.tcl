@@ -1228,18 +1228,6 @@ proc model::admittance_result {text} {
     return [dict create frequencies $admittance_points conductances $conductances susceptances $susceptances]
 }
 
-# Return the CPU seconds used so far by this process and its finished children
-proc model::cpu_seconds {} {
-    set in [open /proc/[pid]/stat]
-    set fields [split [lindex [split [read $in] )] end]]
-    close $in
-    set ticks 0
-    foreach index {12 13 14 15} {
-        incr ticks [lindex $fields $index]
-    }
-    return [expr {$ticks / 100.0}]
-}
-
 # Measure the blocks at the corner and return a dict of the results
 #   dir: run folder for the decks
 #   references: reference frequencies whose lock points are measured, Hz

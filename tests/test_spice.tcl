@@ -50,5 +50,35 @@ test run-operating-point {a node with no DC path fails its operating point} -bod
     spice::run $deck [file join $scratch floating.log]
 } -returnCodes error -match glob -result {*operating point*failed*}
 
+# stat fields from the state on: flags ... cmajflt 7777, utime 150, stime 50,
+# cutime 200, cstime 100, priority 9999
+set stat_line "42 (tcl sh) x) R 1 42 42 0 -1 4194304 11 22 33 7777 150 50 200 100 9999 0 1 0 1000"
+
+test stat-cpu-known {user and system ticks of the process and its children, at 100 a second} -body {
+    spice::stat_cpu $stat_line
+} -result 5.0
+
+test stat-cpu-children {the children's ticks count, so a bench's ngspice runs are in its figure} -body {
+    spice::stat_cpu "1 (b) S 1 1 1 0 -1 0 0 0 0 0 0 0 300 0 0 0 1 0 1"
+} -result 3.0
+
+test stat-cpu-short {a stat line cut short must fail} -body {
+    spice::stat_cpu "42 (tclsh) R 1 42 42 0 -1 4194304 11 22"
+} -returnCodes error -match glob -result {*too few fields*}
+
+test stat-cpu-garbled {a field that is not a tick count must fail} -body {
+    spice::stat_cpu "42 (tclsh) R 1 42 42 0 -1 4194304 11 22 33 7777 150 x 200 100 9999 0 1 0 1000"
+} -returnCodes error -match glob -result {*field 15*not a tick count*}
+
+test stat-cpu-missing {an empty stat must fail} -body {
+    spice::stat_cpu ""
+} -returnCodes error -match glob -result {*no process name*}
+
+test stat-cpu-self {this process's own figure is a number that does not fall} -body {
+    set first [spice::cpu_seconds]
+    set second [spice::cpu_seconds]
+    expr {$first >= 0 && $second >= $first}
+} -result 1
+
 file delete -force $scratch
 cleanupTests

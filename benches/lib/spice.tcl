@@ -111,3 +111,34 @@ proc spice::require {values args} {
     }
     return $result
 }
+
+# Return the CPU seconds in a /proc stat line: user and system time of the
+# process and of its finished children, at 100 ticks a second
+proc spice::stat_cpu {text} {
+    set close [string last ) $text]
+    if {$close < 0} {
+        error "no process name in the stat line '$text'"
+    }
+    set fields [string range $text [expr {$close + 1}] end]
+    if {![string is list $fields] || [llength $fields] < 15} {
+        error "too few fields in the stat line '$text'"
+    }
+    # fields from the state on: utime, stime, cutime and cstime are 11 to 14
+    set ticks 0
+    foreach index {11 12 13 14} {
+        set value [lindex $fields $index]
+        if {![string is integer -strict $value] || $value < 0} {
+            error "field [expr {$index + 3}] of the stat line is '$value', not a tick count"
+        }
+        incr ticks $value
+    }
+    return [expr {$ticks / 100.0}]
+}
+
+# Return the CPU seconds used so far by this process and its finished children
+proc spice::cpu_seconds {} {
+    set in [open /proc/[pid]/stat]
+    set text [read $in]
+    close $in
+    return [spice::stat_cpu $text]
+}

@@ -30,11 +30,12 @@ Every figure below is from a schematic simulation (transistors with junction are
 | peaking | at most 1.5 dB | 0.98 | 0.89 | 1.14 | bench `model`, model |
 | cold_start | at most 30 us | 16.0 | 16.6 | 18.0 | bench `model`, model with the RTL |
 | ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
-| lock_typical, lock_corners | locked | 0 | 0 | 0 | bench `loop`, two-run method, schematic cycles |
-| model_agreement | at most 20 % | 14.7 | 11.0 | 57.2 (not met) | bench `loop`, model against schematic |
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, whole closed run from a 0.3 rad error, schematic |
+| static offset at the end of that run | | -9.3 ps | -20.0 ps | +6.6 ps | bench `loop`, schematic |
+| model_agreement | at most 20 % | 15.4 | 12.8 | 28.5 (not met) | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | bench `logic`, RTL |
 
-Every figure in the table comes from one `signoff run signoff/pll.toml` of this tree in CI's own script (`.ci/run` on a clean clone with an empty home). The bandwidth at the fast corner is 4.49 MHz, inside the 4.5 MHz limit by 0.2 %: the logic's default pump trims (5, 5, 4, 4, 4, 4, 3, 3 for bands 0 to 7) follow a cube law, while the vco bench at tt asks for 3, 3, 2, 2, 2, 2, 2, 2 to hold the loop gain of the plan, so the loop runs about a third above its planned gain (item icp_table in `signoff/pending`).
+Every figure in the table comes from one `signoff run signoff/pll.toml` of this tree in CI's own script (`.ci/run` on a clean clone with an empty home, SIGNOFF OPEN). The bandwidth at the fast corner is 4.49 MHz, inside the 4.5 MHz limit by 0.2 %: the logic's default pump trims (5, 5, 4, 4, 4, 4, 3, 3 for bands 0 to 7) follow a cube law, while the vco bench at tt asks for 3, 3, 2, 2, 2, 2, 2, 2 to hold the loop gain of the plan, so the loop runs about a third above its planned gain (item icp_table in `signoff/pending`).
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
@@ -42,28 +43,47 @@ The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 
 
 ### Closed loop on transistors
 
-The loop bench takes the band, tail code, pump trim and vtune that the fitted model predicts at 100 MHz, probes the whole transistor deck open-loop for 30 ns to measure its frequency and CPU cost, and then runs the whole deck closed from that preset with the reference 0.3 rad ahead of fb, the reference and the pump running from the start. The run lasts twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. After the judged window the reference steps 100 ps later, and the transistors' response is compared with the model's (model_agreement).
+The loop bench characterises the blocks at the 100 MHz lock point, fits the model and takes from it the band, tail code, pump trim and vtune of the preset. It probes the whole transistor deck open-loop for 30 ns with the pump parked, which gives the VCO's frequency at the preset, the time of the first fb edge and the deck's CPU cost. The whole deck then runs closed from the preset, with vtune corrected by the probe's frequency error and the reference placed 0.3 rad ahead of fb at the PFD. The reference runs from the start, and the pump enable rises at 1 ns, before the first reference edge, so the closed run shares its probe's operating point and its divider state. The run lasts twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
-Where the whole run would take over 30 CPU minutes, the bench settles on the fitted model and runs ten reference cycles on transistors alone, started in lock with the reference and pump running 50 ns before the judged window and the VCO within 20 ppm of the target. The whole deck costs about 5 CPU s per simulated ns on a loaded machine (1.07 s on an idle core), and the model settles in 530 to 630 ns at tt and fast, so the bench takes the two-run method under CI's load.
+Where the whole run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset (the pump's measured balance), with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target. Reference and pump run for 250 ns before the judged window, since the pump's enable moves the phase error by up to 65 ps at the slow corner and the loop rings out of it in about 250 ns.
 
-Lock is not yet shown. Under CI's load the whole deck costs 4.5 to 5.8 CPU s per simulated ns, so the whole run would take 64 to 112 CPU minutes and every corner takes the two-run method. In that CI run the ten transistor cycles held exactly 32 VCO cycles in every period, and the VCO was within 6 ppm of the target at the handover. They start at the model's static offset (-62 ps at tt), which the model takes from the delays between the PFD's pins and the pump switches, while the transistors' own balance lies near 0 ps: the error moved from -61.7 ps to +0.1 ps at tt (-80.7 to -2.8 ps at slow), so it still moved 9.9 ps (13.1 ps at slow) in a period and reached -25.7 ps (-45.3 ps) inside the judged window. The step comparison after the window shows the loop's dynamics: a 100 ps reference step gave -103.2 ps on transistors and -100.1 ps in the model in the first period, and the largest difference over 150 ns was 14.7 % of the step at tt and 11.0 % at slow. At the fast corner the probe's vtune correction left the VCO 7809 ppm off the target at the handover, so the transistor cycles started 586 ps late, the loop had not settled before the step, and the difference was 57.2 %.
+Whole closed runs (`signoff sim signoff/pll.toml loop --corner C` one corner at a time, and the same figures in the sign-off run; schematic; the whole run was taken because each estimate was 19 to 23 CPU minutes):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| preset band, tail code, pump trim | 4, 5, 4 | 4, 7, 4 | 2, 6, 4 |
+| VCO at the preset vtune, open loop | -376 ppm | +688 ppm | +875 ppm |
+| initial phase error | 466.6 ps | 469.9 ps | 486.6 ps |
+| settled within 25 ps after | 340 ns | 230 ns | 210 ns |
+| static offset at the end | -9.3 ps | -20.0 ps | +6.6 ps |
+| its trend | +0.05 ps a period | +0.003 ps a period | +0.004 ps a period |
+| largest move in a judged period | 0.07 ps | 0.006 ps | 0.05 ps |
+| VCO cycles in each judged period | 32 | 32 | 32 |
+| VCO at the end | 3.2 GHz, under 0.1 ppm off | 3.2 GHz | 3.2 GHz |
+| locked | 1 | 1 | 1 |
+| step_error_pct (model_agreement, at most 20) | 15.4 | 12.8 | 28.5 (not met) |
+| CPU of the closed run | 1357 s for 1353 ns | 1449 s for 1516 ns | 1516 s for 1392 ns |
+
+The lock plot below is the tt run of this table. The same corners run by the two-run method (forced by a lower time limit in a copy of the bench, single-corner runs) held the VCO within 4 ppm at the handover and locked at tt (-1.5 ps, largest move 0.56 ps a period) and fast (+6.9 ps, 0.73 ps), and at slow once the lead-in was 250 ns (-3.1 ps, 1.22 ps); with 150 ns the slow corner moved 3.88 ps in a judged period. At the fast corner the transistors recover from the reference step faster than the model: the error crosses zero 70 ns after the step against 120 ns in the model, so model_agreement is not met there (`signoff/pending`).
+
+In the sign-off run under CI's load the probes cost 0.97 to 1.0 CPU s per simulated ns, so every corner ran whole, and the figures were those of the table above to the last digit: the runs are deterministic.
 
 ### Bench cost
 
-| Bench | CPU, one corner | Wall in CI | Source |
+| Bench | Longest CPU, one corner | Wall in CI | Source |
 |---|---|---|---|
-| vco | about 42 CPU minutes | about 40 minutes | CI run |
-| model | 1680 to 1853 CPU s | 34 to 36 minutes | CI run |
-| loop | 3020 to 3180 CPU s | about 60 minutes | CI run |
-| logic | 10 s | under a minute | CI run |
+| loop | 1961 CPU s (fast; 1623 s in the closed run of 1392 ns) | 28 to 33 minutes | CI run |
+| vco | 620 CPU s at tt (`signoff sim`, one corner; the bench prints bench_cpu_s) | 10 to 11 minutes | CI run (wall), single-corner run (CPU) |
+| model | 542 CPU s (tt, the whole bench with its ngspice runs) | 8 to 9 minutes | CI run |
+| logic | under 10 s | under a minute | CI run |
 
-signoff runs up to eight bench runs at once, so the loop bench at the fast corner starts only when a vco or model run has finished, and CI took 78 minutes against its 60 minute aim.
+signoff started all ten bench runs at once, and the sign-off check took 2444 s; the whole of CI took 41 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the fast corner.
 
-The plots are made by `doc/plots.py` (`make plots`) from the CI run above: the tuning curves of every band at the three corners, and the phase error of the ten transistor cycles at tt, which start at the model's offset and settle near +6 ps.
+The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the CI run above: the tuning curves of every band at the three corners, and the phase error of the whole closed transistor loop at tt, from the 0.3 rad error to the judged window.
 
 ![VCO tuning curves](doc/tuning.png)
 
-![Transistor cycles at tt](doc/lock.png)
+![Whole closed loop at tt](doc/lock.png)
 
 ## Running
 
