@@ -206,4 +206,4 @@ The whole closed run at the slow corner started at the model's vtune, where the 
 
 Pump enable disturbed the two-run lead-in
 -----------------------------------------
-Once the closed run raised the pump enable at 1 ns, the enable moved the phase error from -16 to -80 ps at the slow corner, and after a 150 ns lead-in the loop still moved 3.88 ps in one judged period. The lead-in is now 250 ns, and the slow corner locks with its largest move 1.22 ps a period (loop bench, two-run method, schematic).
+Once the closed run raised the pump enable at 1 ns, the enable moved the phase error from -16 to -80 ps at the slow corner, and after a 150 ns lead-in the loop still moved 3.88 ps in one judged period. A lead-in of 250 ns is now used, and the slow corner locks with its largest move 1.22 ps a period (loop bench, two-run method, schematic).

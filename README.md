@@ -64,7 +64,7 @@ Whole closed runs (`signoff sim signoff/pll.toml loop --corner C` one corner at 
 | step_error_pct (model_agreement, at most 20) | 15.4 | 12.8 | 28.5 (not met) |
 | CPU of the closed run | 1357 s for 1353 ns | 1449 s for 1516 ns | 1516 s for 1392 ns |
 
-The lock plot below is the tt run of this table. The same corners run by the two-run method (forced by a lower time limit in a copy of the bench, single-corner runs) held the VCO within 4 ppm at the handover and locked at tt (-1.5 ps, largest move 0.56 ps a period) and fast (+6.9 ps, 0.73 ps), and at slow once the lead-in was 250 ns (-3.1 ps, 1.22 ps); with 150 ns the slow corner moved 3.88 ps in a judged period. At the fast corner the transistors recover from the reference step faster than the model: the error crosses zero 70 ns after the step against 120 ns in the model, so model_agreement is not met there (`signoff/pending`).
+The lock plot below is the tt run of this table. The same corners run by the two-run method (forced by a lower time limit in a copy of the bench, single-corner runs) held the VCO within 4 ppm at the handover and locked at tt (-1.5 ps, largest move 0.56 ps a period) and fast (+6.9 ps, 0.73 ps), and at slow with a 250 ns lead-in (-3.1 ps, 1.22 ps); with 150 ns the slow corner moved 3.88 ps in a judged period. At the fast corner the transistors recover from the reference step faster than the model: the error crosses zero 70 ns after the step against 120 ns in the model, so model_agreement is not met there (`signoff/pending`).
 
 In the sign-off run under CI's load the probes cost 0.97 to 1.0 CPU s per simulated ns, so every corner ran whole, and the figures were those of the table above to the last digit: the runs are deterministic.
 
