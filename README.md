@@ -47,7 +47,7 @@ The loop bench characterises the blocks at the 100 MHz lock point, fits the mode
 
 Where the whole run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset (the pump's measured balance), with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target. Reference and pump run for 250 ns before the judged window, since the pump's enable moves the phase error by up to 65 ps at the slow corner and the loop rings out of it in about 250 ns.
 
-Whole closed runs (`signoff sim signoff/pll.toml loop --corner C` one corner at a time, and the same figures in the sign-off run; schematic; the whole run was taken because each estimate was 19 to 23 CPU minutes):
+Whole closed runs (`signoff sim signoff/pll.toml loop --corner C` one corner at a time, and the same figures in the sign-off run; schematic; the whole run was taken because each estimate was 19 to 26 CPU minutes):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -66,18 +66,18 @@ Whole closed runs (`signoff sim signoff/pll.toml loop --corner C` one corner at 
 
 The lock plot below is the tt run of this table. The same corners run by the two-run method (forced by a lower time limit in a copy of the bench, single-corner runs) held the VCO within 4 ppm at the handover and locked at tt (-1.5 ps, largest move 0.56 ps a period) and fast (+6.9 ps, 0.73 ps), and at slow with a 250 ns lead-in (-3.1 ps, 1.22 ps); with 150 ns the slow corner moved 3.88 ps in a judged period. At the fast corner the transistors recover from the reference step faster than the model: the error crosses zero 70 ns after the step against 120 ns in the model, so model_agreement is not met there (`signoff/pending`).
 
-In the sign-off run under CI's load the probes cost 0.97 to 1.0 CPU s per simulated ns, so every corner ran whole, and the figures were those of the table above to the last digit: the runs are deterministic.
+In the sign-off runs under CI's load the probes cost 0.97 to 1.21 CPU s per simulated ns (whole-run estimates of 19 to 26 CPU minutes), so every corner ran whole, and the figures were those of the table above to the last digit: the runs are deterministic.
 
 ### Bench cost
 
 | Bench | Longest CPU, one corner | Wall in CI | Source |
 |---|---|---|---|
-| loop | 1961 CPU s (fast; 1623 s in the closed run of 1392 ns) | 28 to 33 minutes | CI run |
-| vco | 620 CPU s at tt (`signoff sim`, one corner; the bench prints bench_cpu_s) | 10 to 11 minutes | CI run (wall), single-corner run (CPU) |
-| model | 542 CPU s (tt, the whole bench with its ngspice runs) | 8 to 9 minutes | CI run |
+| loop | 2223 CPU s (fast, the whole bench; the closed run simulates 1392 ns) | 31 to 37 minutes | CI run |
+| vco | 721 CPU s (fast) | 11 to 12 minutes | CI run |
+| model | 610 CPU s (fast) | 9 to 10 minutes | CI run |
 | logic | under 10 s | under a minute | CI run |
 
-signoff started all ten bench runs at once, and the sign-off check took 2444 s; the whole of CI took 41 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the fast corner.
+Each figure is the bench's own bench_cpu_s or cpu_s, which counts its ngspice runs, and CPU time grows with the machine's load. signoff started all ten bench runs at once, and the sign-off check took 2757 s; the whole of CI took 46 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the fast corner.
 
 The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the CI run above: the tuning curves of every band at the three corners, and the phase error of the whole closed transistor loop at tt, from the 0.3 rad error to the judged window.
 
