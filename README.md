@@ -66,7 +66,7 @@ Whole closed runs (`signoff sim signoff/pll.toml loop --corner C` one corner at 
 
 The lock plot below is the tt run of this table. The same corners run by the two-run method (forced by a lower time limit in a copy of the bench, single-corner runs) held the VCO within 4 ppm at the handover and locked at tt (-1.5 ps, largest move 0.56 ps a period) and fast (+6.9 ps, 0.73 ps), and at slow with a 250 ns lead-in (-3.1 ps, 1.22 ps); with 150 ns the slow corner moved 3.88 ps in a judged period. At the fast corner the transistors recover from the reference step faster than the model: the error crosses zero 70 ns after the step against 120 ns in the model, so model_agreement is not met there (`signoff/pending`).
 
-In the sign-off runs under CI's load the probes cost 0.97 to 1.21 CPU s per simulated ns (whole-run estimates of 19 to 26 CPU minutes), so every corner ran whole, and the figures were those of the table above to the last digit: the runs are deterministic.
+Which method a corner takes depends on the machine's load. In three CI runs the probes cost 0.97 to 1.49 CPU s per simulated ns. Every corner ran whole, with the figures of the table above to the last digit, except the fast corner in the last run, whose estimate was 30.6 CPU minutes: it took the two-run method and locked too (+6.57 ps, largest move 0.11 ps a period, step_error_pct 28.5).
 
 ### Bench cost
 
