@@ -1,7 +1,7 @@
 # Closed loop on transistors
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root model fit.tcl]
+source [file join $root model model.tcl]
 
 namespace eval loop {
     variable fref 100e6

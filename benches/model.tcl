@@ -1,7 +1,7 @@
 # Behavioural loop bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root model fit.tcl]
+source [file join $root model model.tcl]
 
 proc report {name value} {
     puts [wave::format $name $value]

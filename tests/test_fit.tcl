@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. model fit.tcl]
+source [file join $here .. model model.tcl]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}

@@ -1,0 +1,24 @@
+# Behavioural loop model
+
+set model_here [file dirname [file normalize [info script]]]
+source [file join $model_here .. benches lib vcochar.tcl]
+source [file join $model_here .. benches lib wave.tcl]
+source [file join $model_here response.tcl]
+
+namespace eval model {
+    variable here $::model_here
+    variable root [file normalize [file join $::model_here ..]]
+    variable ndiv 32
+    variable references {98.5e6 100e6 101.5e6}
+    variable edge 200e-12
+    variable lock_limit 25e-12
+    variable release 50e-9
+
+    # band that the logic holds from reset and trims the tail in
+    variable start_band 4
+}
+
+# Load the steps in the order the data flows
+foreach step {blocks fit runs logic} {
+    source [file join $model_here $step.tcl]
+}

@@ -106,7 +106,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 |---|---|
 | `ip/` | The leaf blocks and `pll.spice`, the level above |
 | `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
-| `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the fit and runs of the loop model (`fit.tcl`) |
+| `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (`blocks.tcl`), fit (`fit.tcl`), runs (`runs.tcl`) and the logic runs (`logic.tcl`), loaded by `model.tcl` |
 | `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`), the block benches, and `lib/` with the shared run and measurement code |
 | `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and the list of open items `pending` |
 | `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic fault in `tests/faults/` |
