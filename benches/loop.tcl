@@ -24,6 +24,12 @@ namespace eval loop {
     # whole runs above this many CPU minutes settle on the model instead
     variable full_limit_min 30
 
+    # The method is chosen from this fixed cost, never from the cost measured
+    # under the machine's load, so every run of one tree takes the same
+    # method. A 100 ns open-loop probe of the whole deck at tt took 105.4 CPU
+    # s on an idle core.
+    variable cpu_s_per_ns 1.054
+
     # two-run method: lead-in on transistors, the handover tolerance and the
     # most open-loop probes that may bring the VCO within it. The pump's
     # enable moves the phase error by up to 65 ps at the slow corner, and the
@@ -286,6 +292,7 @@ proc loop::closed {dir fit preset} {
     variable step_s
     variable response_ns
     variable enable_at
+    variable cpu_s_per_ns
 
     set vdd [model::supply]
     set pi [expr {acos(-1)}]
@@ -315,7 +322,7 @@ proc loop::closed {dir fit preset} {
     set window_index [expr {$settle_periods + $judged}]
     set response_periods [expr {int(ceil($response_ns * 1e-9 / $period))}]
     set whole_ns [expr {($first + ($window_index + 0.6) * $period) * 1e9}]
-    set whole_min [expr {$rate * $whole_ns / 60}]
+    set whole_min [expr {$cpu_s_per_ns * $whole_ns / 60}]
     report whole_run_estimate_min $whole_min
     set fallback [expr {$whole_min > $full_limit_min}]
     if {[dict exists $preset unfitted]} {
@@ -326,6 +333,7 @@ proc loop::closed {dir fit preset} {
         }
     }
     report fallback $fallback
+    puts "loop: method [expr {$fallback ? {two runs} : {whole}}], from [format %.0f $whole_ns] simulated ns at a fixed $cpu_s_per_ns CPU s per ns"
 
     if {!$fallback} {
         puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, then $response_periods periods after a [format %.0f [expr {$step_s * 1e12}]] ps reference step"
@@ -440,6 +448,16 @@ proc loop::compare {dir fit preset closed} {
     report step_first_ps [expr {[lindex $transistor 0 1] * 1e12}]
     report model_step_first_ps [expr {[lindex $model 0 1] * 1e12}]
     report step_error_pct [model::step_error $transistor $model $step_s]
+
+    # early slope and zero crossing of each response
+    set early 50e-9
+    set ours [model::response_figures $transistor $early]
+    set theirs [model::response_figures $model $early]
+    report step_change_50ns_ps [expr {[dict get $ours change_s] * 1e12}]
+    report model_step_change_50ns_ps [expr {[dict get $theirs change_s] * 1e12}]
+    report step_change_ratio [expr {[dict get $ours change_s] / [dict get $theirs change_s]}]
+    report step_zero_ns [expr {[dict get $ours crossing_s] * 1e9}]
+    report model_step_zero_ns [expr {[dict get $theirs crossing_s] * 1e9}]
 }
 
 

@@ -309,6 +309,50 @@ proc model::response_pairs {refs times values boundary origin} {
     return $pairs
 }
 
+# Return the change of a step response over its first span and the time of
+# its first zero crossing, interpolated between the pairs that straddle it
+#   pairs: {time_since_step phase_error_s} from model::response_pairs;
+#   span: s
+proc model::response_figures {pairs span} {
+    if {[llength $pairs] < 2} {
+        error "response figures need two or more samples, got [llength $pairs]"
+    }
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "response figures: '$pair' is not a time and error pair"
+        }
+        tuning::numbers "response sample" $pair 2
+    }
+    tuning::numbers "response span" [list $span]
+    lassign [lindex $pairs 0] start first
+    if {$first == 0} {
+        error "the response starts at zero, so it has no crossing to find"
+    }
+
+    # change over the span, interpolated at its end
+    set times [lmap pair $pairs {lindex $pair 0}]
+    set values [lmap pair $pairs {lindex $pair 1}]
+    if {[lindex $times end] < $start + $span} {
+        error "the response ends [format %.1f [expr {([lindex $times end] - $start) * 1e9}]] ns after its first sample, short of the span"
+    }
+    set change [expr {[model::value_at $times $values [expr {$start + $span}]] - $first}]
+
+    # first sign change against the first sample
+    set crossing {}
+    for {set index 1} {$index < [llength $pairs]} {incr index} {
+        lassign [lindex $pairs [expr {$index - 1}]] t0 v0
+        lassign [lindex $pairs $index] t1 v1
+        if {$v1 * $first <= 0} {
+            set crossing [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+            break
+        }
+    }
+    if {$crossing eq ""} {
+        error "the response never crosses zero"
+    }
+    return [dict create change_s $change crossing_s $crossing]
+}
+
 # Return the largest difference between two step responses, matched by
 # reference edge after the step, as a percentage of the step
 #   transistor, model: lists of {time_since_step phase_error_s}; step_s: the step, s
