@@ -207,3 +207,7 @@ The whole closed run at the slow corner started at the model's vtune, where the 
 Pump enable disturbed the two-run lead-in
 -----------------------------------------
 Once the closed run raised the pump enable at 1 ns, the enable moved the phase error from -16 to -80 ps at the slow corner, and after a 150 ns lead-in the loop still moved 3.88 ps in one judged period. A lead-in of 250 ns is now used, and the slow corner locks with its largest move 1.22 ps a period (loop bench, two-run method, schematic).
+
+Loop bench method followed the machine's load
+---------------------------------------------
+The loop bench estimated each corner's whole run from the CPU cost of its own open-loop probe, which rose from about 1.0 to 1.9 CPU s per simulated ns as other benches shared the machine. In one CI run the slow and fast corners took the two-run method, while earlier runs of the same tree ran them whole, so one tree could meet or miss lock_corners by different methods. The method is now chosen from the simulated length at a fixed 1.054 CPU s per ns, from a 100 ns probe of the whole deck at tt on an idle core, and the bench prints the method it took.
