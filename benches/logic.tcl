@@ -25,6 +25,22 @@ namespace eval logic {
         retrim_below    0
         wide_lead       0
         wide_lag        0
+        ref_up_0p3      0
+        ref_down_0p3    0
+        ref_up_1p5      0
+        ref_down_1p5    0
+        band_end_low    0
+        band_end_high   0
+    }
+
+    # figures that a case prints, each on a line "figure NAME VALUE"
+    variable figures {
+        ref_up_0p3    {peak_ps wide_periods lol gated_us}
+        ref_down_0p3  {peak_ps wide_periods lol gated_us}
+        ref_up_1p5    {peak_ps wide_periods lol gated_us}
+        ref_down_1p5  {peak_ps wide_periods lol gated_us}
+        band_end_low  {lol_us gated_ns}
+        band_end_high {lol_us gated_ns}
     }
 }
 
@@ -48,6 +64,33 @@ proc logic::verdict {text name} {
         error "no verdict for '$name'"
     }
     return $found
+}
+
+# Read the figures that one case prints, in the order of names; every name
+# must appear once and no other may
+proc logic::figures {text names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![string match "figure*" $line]} continue
+        if {![regexp {^figure ([a-z_0-9]+) (-?[0-9]+(\.[0-9]+)?)$} $line -> name value]} {
+            error "unreadable figure line '$line'"
+        }
+        if {$name ni $names} {
+            error "unexpected figure '$name'"
+        }
+        if {[dict exists $found $name]} {
+            error "two figures '$name'"
+        }
+        dict set found $name $value
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no figure '$name'"
+        }
+        dict set result $name [dict get $found $name]
+    }
+    return $result
 }
 
 # Read the unknown output bits that one reset run reports
@@ -80,12 +123,28 @@ proc logic::run {args} {
     return $output
 }
 
+# Run a simulation under a time limit, so that a hang fails the bench
+proc logic::simulate {seconds args} {
+    if {[catch {exec timeout $seconds {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            error "[file tail [lindex $args 0]] ran past its limit of $seconds s"
+        }
+        if {[lindex $code 0] ne "NONE"} {
+            error "[file tail [lindex $args 0]] failed: $output"
+        }
+    }
+    return $output
+}
+
 proc logic::main {} {
     variable root
     variable cases
+    variable figures
     set dir [file normalize [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""
         ? $::env(SIGNOFF_DIR) : [file join $root build logic]}]]
     file mkdir $dir
+    set flags {}
     set sources [lsort [glob -directory [file join $root rtl] *.sv]]
     set tb [file join $root rtl tb]
 
@@ -98,47 +157,71 @@ proc logic::main {} {
                 error "$path is not readable"
             }
         }
-        set sources [list -DFUNCTIONAL -DUNIT_DELAY=#0.05 [file join $models primitives.v] \
-            [file join $models sky130_fd_sc_hd.v] $netlist]
+        set flags [list -DFUNCTIONAL -DUNIT_DELAY=#0.05]
+        set sources [list [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v] $netlist]
         puts "logic: netlist $netlist"
     }
 
-    # compile both testbenches
+    # Compile both testbenches with the files in order and reversed, so that
+    # a race at time 0 that hangs on file order fails a case.
     puts "logic: compiling in $dir"
-    run iverilog -g2012 -Wall -o [file join $dir logic_tb.vvp] {*}$sources \
-        [file join $tb pll_analog.sv] [file join $tb pll_logic_tb.sv]
-    run iverilog -g2012 -Wall -o [file join $dir reset_tb.vvp] {*}$sources \
-        [file join $tb pll_reset_tb.sv]
-
-    # cases, each with its own verdict
-    set failures 0
-    set count 0
-    set started [clock milliseconds]
-    foreach {name plan} $cases {
-        puts "logic: case $name"
-        flush stdout
-        set output [run vvp -n [file join $dir logic_tb.vvp] +case=$name +plan=$plan]
-        set log [open [file join $dir $name.log] w]
-        puts $log $output
-        close $log
-        foreach line [split $output \n] {
-            if {[string match "  *" $line]} { puts $line }
+    set logic_files [concat $sources [list [file join $tb pll_analog.sv] [file join $tb pll_logic_tb.sv]]]
+    set reset_files [concat $sources [list [file join $tb pll_reset_tb.sv]]]
+    set orders {forward reversed}
+    foreach order $orders {
+        if {$order eq "reversed"} {
+            set logic_files [lreverse $logic_files]
+            set reset_files [lreverse $reset_files]
         }
-        set result [verdict $output $name]
-        puts "logic: case $name $result"
-        incr count
-        if {$result ne "pass"} { incr failures }
+        run iverilog -g2012 -Wall {*}$flags -o [file join $dir logic_tb_$order.vvp] {*}$logic_files
+        run iverilog -g2012 -Wall {*}$flags -o [file join $dir reset_tb_$order.vvp] {*}$reset_files
     }
 
-    # reset test with and without a reference
+    # cases, each with its own verdict in every order
+    set failures 0
+    set count 0
+    set printed {}
+    set started [clock milliseconds]
+    foreach {name plan} $cases {
+        foreach order $orders {
+            puts "logic: case $name, files $order"
+            flush stdout
+            set output [simulate 300 vvp -n [file join $dir logic_tb_$order.vvp] +case=$name +plan=$plan]
+            set log [open [file join $dir ${name}_$order.log] w]
+            puts $log $output
+            close $log
+            foreach line [split $output \n] {
+                if {[string match "  *" $line]} { puts $line }
+            }
+            set result [verdict $output $name]
+            if {[dict exists $figures $name]} {
+                set values [logic::figures $output [dict get $figures $name]]
+                if {$order eq "forward"} {
+                    dict for {figure value} $values {
+                        lappend printed ${name}_$figure $value
+                    }
+                }
+            }
+            puts "logic: case $name, files $order: $result"
+            if {$result ne "pass"} { incr failures }
+        }
+        incr count
+    }
+
+    # reset test with and without a reference, in both orders
     set unknown 0
-    foreach reference {1 0} {
-        set output [run vvp -n [file join $dir reset_tb.vvp] +reference=$reference]
-        puts [lindex [split $output \n] 0]
-        incr unknown [unknown_bits $output]
+    foreach order $orders {
+        foreach reference {1 0} {
+            set output [simulate 300 vvp -n [file join $dir reset_tb_$order.vvp] +reference=$reference]
+            puts "[lindex [split $output \n] 0] (files $order)"
+            incr unknown [unknown_bits $output]
+        }
     }
     puts "logic: [expr {([clock milliseconds] - $started) / 1000.0}] s of simulation"
 
+    foreach {figure value} $printed {
+        puts "$figure = $value"
+    }
     puts "failures = $failures"
     puts "cases = $count"
     puts "unknown_outputs = $unknown"

@@ -52,6 +52,12 @@ proc levels {fref} {
     return [expr {$fref == 100e6 ? {high low} : {high}}]
 }
 
+# Reference steps in lock at 100 MHz: up by 0.3 % well after the cold
+# start, and back to 100 MHz, each with 3 us for LOL to rise
+proc steps {} {
+    return {22e-6 0.003 25e-6 0.0}
+}
+
 proc main {} {
     global root
     set started [clock milliseconds]
@@ -100,6 +106,9 @@ proc main {} {
         foreach level [levels $fref] {
             lappend decks [model::logic_deck [file join $dir logic_${label}_$level] $fit $fref $level $vvp]
         }
+        if {$fref == 100e6} {
+            lappend decks [model::step_deck [file join $dir step_$label] $fit $fref [steps] 28e-6 $vvp]
+        }
     }
     vcochar::run_all $decks
 
@@ -133,6 +142,21 @@ proc main {} {
             lappend losses [dict get $result loss_periods]
             report ref_loss_periods_${label}_$level [dict get $result loss_periods]
             report lor_periods_${label}_$level [expr {[dict get $result lor_s] * $fref}]
+        }
+        if {$fref == 100e6} {
+            if {[catch {model::step_result [file join $dir step_$label] [steps]} stepped]} {
+                lappend failures "$label, reference step: $stepped"
+                continue
+            }
+            report lol_on_step [dict get $stepped lol]
+            report step_gated [dict get $stepped gated]
+            report step_peak_error_ps [expr {[dict get $stepped peak_s] * 1e12}]
+            report step_offset_ps [expr {[dict get $stepped offset_s] * 1e12}]
+            foreach name {up back} value [dict get $stepped step_error_s] flagged [dict get $stepped step_flagged] {
+                report step_${name}_error_ps [expr {$value * 1e12}]
+                report step_${name}_flagged_periods $flagged
+            }
+            report step_cpu_s [dict get $stepped cpu]
         }
     }
     report cpu_s [spice::cpu_seconds]

@@ -116,6 +116,33 @@ proc model::logic_build {dir} {
     return $output
 }
 
+# Return the lines that put the logic into a model deck, its register port
+# reading STATUS, with the gates' report of gated
+proc model::logic_lines {vvp} {
+    return "* logic, with its register port reading STATUS
+Asense \[ref fb reset pe_wide amp_ok\] \[d_ref d_fb d_reset d_pe d_amp\] logic_sense
+.model logic_sense adc_bridge(in_low={vdd/2 - 1m} in_high={vdd/2 - 1m} rise_delay=1p fall_delay=1p)
+Azero d_zero logic_zero
+.model logic_zero d_pulldown(load=0)
+Aone d_one logic_one
+.model logic_one d_pullup(load=0)
+Alogic \[d_ref d_fb d_reset d_pe d_amp d_gated d_zero d_zero d_one
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero\]
++ \[d_bias_en d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0
++ d_trim2 d_trim1 d_trim0 d_force d_pump_en d_out_en d_lock d_lol d_lor
++ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0\] logic
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p
+Aout \[d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0
++ d_force d_pump_en\] \[amp_en tail3 tail2 tail1 tail0 band2 band1 band0 trim2 trim1 trim0
++ force pump_en\] logic_drive
+.model logic_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* The output gates report gated a fixed 1.5 ns after out_en falls, an estimate
+* of two 1.6 GHz cycles through the gate chain, since the gates are not in the model.
+Agate d_out_en d_gated logic_gate
+.model logic_gate d_inverter(rise_delay=1.5n fall_delay=1.5n)"
+}
+
 # Write a run of the behavioural loop with the logic from reset, which stops
 # the reference at a level a while after lock
 #   level: high or low, the level at which the reference stops
@@ -161,29 +188,7 @@ Vreset reset 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] {vdd})
 [model::oscillator_line $fit 0]
 Nvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 amp_en fb vp vn amp_ok vdd 0 oscillator
 
-* logic, with its register port reading STATUS
-Asense \[ref fb reset pe_wide amp_ok\] \[d_ref d_fb d_reset d_pe d_amp\] logic_sense
-.model logic_sense adc_bridge(in_low={vdd/2 - 1m} in_high={vdd/2 - 1m} rise_delay=1p fall_delay=1p)
-Azero d_zero logic_zero
-.model logic_zero d_pulldown(load=0)
-Aone d_one logic_one
-.model logic_one d_pullup(load=0)
-Alogic \[d_ref d_fb d_reset d_pe d_amp d_gated d_zero d_zero d_one
-+ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero\]
-+ \[d_bias_en d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0
-+ d_trim2 d_trim1 d_trim0 d_force d_pump_en d_out_en d_lock d_lol d_lor
-+ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p
-Aout \[d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0
-+ d_force d_pump_en\] \[amp_en tail3 tail2 tail1 tail0 band2 band1 band0 trim2 trim1 trim0
-+ force pump_en\] logic_drive
-.model logic_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-
-* The output gates report gated a fixed 1.5 ns after out_en falls, an estimate
-* of two 1.6 GHz cycles through the gate chain, since the gates are not in the model.
-Agate d_out_en d_gated logic_gate
-.model logic_gate d_inverter(rise_delay=1.5n fall_delay=1.5n)
-
+[model::logic_lines $vvp]
 * Stop the reference 50 periods after lock, on the edge that leaves it at its
 * held level, and end the run 20 periods later
 Aask d_lock d_ask stop_wait
@@ -279,5 +284,144 @@ proc model::logic_result {run} {
     dict set result lor_s [expr {[lindex $flagged 0] - $loss}]
     dict set result gated_s [expr {[lindex $gated 0] - $loss}]
     dict set result loss_periods [expr {(max([lindex $flagged 0], [lindex $gated 0]) - $loss) / $period}]
+    return $result
+}
+
+# Write a run of the behavioural loop with the logic from reset at 100 MHz
+# whose reference steps by a fraction at a fixed time and back at a second
+#   steps: {time fraction} pairs, each applied from the reference edge at or
+#   after its time, the fraction taken from the starting frequency
+proc model::step_deck {dir fit fref steps end vvp} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set vdd [dict get $fit vdd]
+    set period [expr {1.0 / $fref}]
+    set label [model::label $fref]
+    set release $model::release
+    set vcentre [dict get $fit vcentre]
+
+    # precompute the edges, each step on a rising edge
+    set starts {}
+    set time 5e-9
+    set now $period
+    set pending $steps
+    while {$time < $end} {
+        if {[llength $pending] && $time >= [lindex $pending 0]} {
+            set now [expr {$period / (1.0 + [lindex $pending 1])}]
+            set pending [lrange $pending 2 end]
+        }
+        lappend starts $time
+        set time [expr {$time + $now}]
+    }
+
+    set text "* Behavioural loop with the logic at $label, reference stepped in lock
+.control
+pre_osdi [model::osdi $dir]
+.endc
+.include [spice::header]
+.include [spice::netlist $dir]
+.include [file join $model::here behav.spice]
+
+Vdd vdd 0 {vdd}
+Vsource ref_source 0 [model::reference_pwl $starts $period $vdd]
+Rsource ref_source ref 50
+Vreset reset 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] {vdd})
+[model::loop_lines $fit $label]
+[model::oscillator_line $fit 0]
+Nvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 amp_en fb vp vn amp_ok vdd 0 oscillator
+
+[model::logic_lines $vvp]
+
+.ic v(vtune)=$vcentre v(xlf.zero)=$vcentre v(xlf.r1)=$vcentre v(xlf.r2)=$vcentre
++ v(xlf.r3)=$vcentre v(xload.inner)=$vcentre
+.options method=trap
+.control
+set num_threads=1
+tran 200p [format %.6e $end] 0 200p
+rusage time
+eprvcd d_ref d_fb d_reset d_pe d_gated d_out_en d_lock d_lol d_lor > logic.vcd
+.endc
+.end
+"
+    return [spice::write [file join $dir logic.spice] $text]
+}
+
+# Return the figures of a run written by model::step_deck: whether LOL rose
+# or the outputs were gated after the first step, the largest phase error at
+# the PFD pins from the first step to the end or to LOL, and the error and
+# the flagged periods after each step
+proc model::step_result {dir steps} {
+    set in [open [file join $dir logic.log]]
+    set log [read $in]
+    close $in
+    set result [model::step_figures [model::vcd_read [file join $dir logic.vcd]] $steps]
+    dict set result cpu [model::log_cpu $log]
+    return $result
+}
+
+# Return the figures of model::step_result from the events of a run
+proc model::step_figures {events steps} {
+    set first [lindex $steps 0]
+
+    # lock must stand, with no LOL, before the first step
+    set locks [model::event_edges $events d_lock rise]
+    if {[llength $locks] == 0 || [lindex $locks 0] >= $first} {
+        error "lock had not risen by the step at [format %.1f [expr {$first * 1e6}]] us"
+    }
+    set early [model::event_edges $events d_lol rise]
+    if {[llength $early] && [lindex $early 0] < $first} {
+        error "LOL rose before the step"
+    }
+    if {[model::event_level $events d_lock $first] ne "1" || [model::event_level $events d_gated $first] ne "0"} {
+        error "the loop was not locked and ungated at the step"
+    }
+
+    # loss of lock and gating after the step
+    set lols [model::event_edges $events d_lol rise $first]
+    set gates [model::event_edges $events d_gated rise $first]
+    set stop [lindex [dict get $events d_ref] end 0]
+    set until [expr {[llength $lols] ? [lindex $lols 0] : $stop}]
+    set result [dict create lol [expr {[llength $lols] > 0}] gated [expr {[llength $gates] > 0}] \
+        lock_s [lindex $locks 0]]
+
+    # phase errors, fb less the reference at the pins
+    set refs [model::event_edges $events d_ref rise]
+    set errors [wave::phase_errors $refs [model::event_edges $events d_fb rise]]
+    set before {}
+    foreach time [dict get $errors times] value [dict get $errors values] {
+        if {$time < $first} { set before $value }
+    }
+    if {$before eq ""} {
+        error "no phase error ahead of the step"
+    }
+    dict set result offset_s $before
+    set peak 0.0
+    set bounds [concat [dict keys [dict create {*}$steps]] $until]
+    set index 0
+    foreach {time fraction} $steps {
+        set next [lindex $bounds $index+1]
+        incr index
+        set largest 0.0
+        set seen 0
+        foreach at [dict get $errors times] value [dict get $errors values] {
+            if {$at >= $time && $at < min($next, $until)} {
+                incr seen
+                if {abs($value) > abs($largest)} { set largest $value }
+            }
+        }
+        if {$seen == 0 && $time < $until} {
+            error "no phase error after the step at [format %.1f [expr {$time * 1e6}]] us"
+        }
+        set flagged 0
+        foreach edge $refs {
+            if {$edge >= $time && $edge < min($next, $until) && [model::event_level $events d_pe $edge] eq "1"} {
+                incr flagged
+            }
+        }
+        dict lappend result step_error_s $largest
+        dict lappend result step_flagged $flagged
+        set peak [expr {max($peak, abs($largest))}]
+    }
+    dict set result peak_s $peak
     return $result
 }

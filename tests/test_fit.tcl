@@ -465,4 +465,71 @@ test supply-missing {a header without vdd must fail} -body {
     with_header [file join $cases model_header_bare.spice] {model::supply}
 } -returnCodes error -match glob -result {*sets no vdd*}
 
+# Events of a run locked at 10 us whose reference steps at 20 and 25 us, with
+# fb at the given errors (s) after each reference edge time (s) and pe_wide
+# high on the given reference edges
+proc step_events {errors flags {lol {}}} {
+    set refs {}
+    set fbs {}
+    set offset -10e-12
+    set pe {{0 0}}
+    for {set k 0} {$k < 3000} {incr k} {
+        set rise [expr {5e-9 + $k * 10e-9}]
+        lappend refs [list $rise 1] [list [expr {$rise + 5e-9}] 0]
+        foreach {time value} $errors {
+            if {abs($rise - $time) < 1e-12} { set offset $value }
+        }
+        lappend fbs [list [expr {$rise + $offset}] 1] [list [expr {$rise + 5e-9}] 0]
+        foreach flag $flags {
+            if {abs($rise - $flag) < 1e-12} {
+                lappend pe [list [expr {$rise - 1e-9}] 1] [list [expr {$rise + 1e-9}] 0]
+            }
+        }
+    }
+    set events [dict create d_ref $refs d_fb $fbs d_pe $pe \
+        d_lock [list {0 0} {10.003e-6 1}] d_gated [list {0 1} {10.1e-6 0}] d_lol {{0 0}}]
+    if {$lol ne ""} {
+        dict set events d_lol [list {0 0} [list $lol 1]]
+        dict set events d_gated [list {0 1} {10.1e-6 0} [list [expr {$lol + 1.5e-9}] 1]]
+        dict set events d_lock [list {0 0} {10.003e-6 1} [list $lol 0]]
+    }
+    return $events
+}
+
+set step_times {20e-6 0.003 25e-6 0.0}
+
+test step-figures {errors and flags after each step come from the events} -body {
+    set result [model::step_figures [step_events {20.005e-6 50e-12 20.205e-6 150e-12 20.305e-6 40e-12
+        25.005e-6 -120e-12 25.305e-6 -10e-12} {20.105e-6 20.205e-6 20.305e-6 25.105e-6 25.205e-6}] $step_times]
+    list [dict get $result lol] [dict get $result gated] \
+        [format %.1f [expr {[dict get $result offset_s] * 1e12}]] \
+        [lmap value [dict get $result step_error_s] {format %.1f [expr {$value * 1e12}]}] \
+        [dict get $result step_flagged] [format %.1f [expr {[dict get $result peak_s] * 1e12}]]
+} -result {0 0 -10.0 {150.0 -120.0} {3 2} 150.0}
+
+test step-figures-order {the peak is the larger error of either step, in both orders} -body {
+    set first [model::step_figures [step_events {20.005e-6 90e-12 20.305e-6 0 25.005e-6 -200e-12 25.305e-6 0} {}] $step_times]
+    set second [model::step_figures [step_events {20.005e-6 -200e-12 20.305e-6 0 25.005e-6 90e-12 25.305e-6 0} {}] $step_times]
+    list [format %.1f [expr {[dict get $first peak_s] * 1e12}]] [format %.1f [expr {[dict get $second peak_s] * 1e12}]]
+} -result {200.0 200.0}
+
+test step-figures-lol {LOL and gating after the step are seen, and errors after LOL are left out} -body {
+    set result [model::step_figures [step_events {20.005e-6 180e-12 22.005e-6 900e-12} {} 22e-6] $step_times]
+    list [dict get $result lol] [dict get $result gated] [format %.1f [expr {[dict get $result peak_s] * 1e12}]]
+} -result {1 1 180.0}
+
+test step-figures-unlocked {a run that has not locked by the step must fail} -body {
+    set events [step_events {} {}]
+    dict set events d_lock {{0 0} {21e-6 1}}
+    model::step_figures $events $step_times
+} -returnCodes error -match glob -result {lock had not risen by the step at 20.0 us}
+
+test step-figures-early-lol {LOL ahead of the step must fail} -body {
+    model::step_figures [step_events {} {} 15e-6] $step_times
+} -returnCodes error -match glob -result {LOL rose before the step}
+
+test step-result-missing {a run with no log must fail} -body {
+    model::step_result [file join $cases no_such_run] $step_times
+} -returnCodes error -match glob -result {*no_such_run*}
+
 cleanupTests

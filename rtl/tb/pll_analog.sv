@@ -12,9 +12,9 @@ module pll_analog (
     input  logic       force_mid,
     input  logic       pump_en,
     input  logic       out_en,
-    output logic       fb,
-    output logic       pe_wide,
-    output logic       amp_ok,
+    output logic       fb      = 1'b0,
+    output logic       pe_wide = 1'b0,
+    output logic       amp_ok  = 1'b0,
     output logic       gated
 );
 
@@ -36,85 +36,74 @@ module pll_analog (
   localparam real WIDE_PS    = 150.0;
   localparam real GATE_NS    = 3.0;
 
-  real    band_ghz[8];
-  real    vc1;
-  real    vc1_time;
-  real    leak;
-  real    kick_ns;
-  real    fb_delay;
-  real    up_start;
-  real    dn_start;
-  real    last_error_ps;
-  real    bias_time;
-  real    above_ns;
-  logic   up;
-  logic   dn;
-  logic   wide_seen;
-  logic   running;
-  logic   fb_pfd;
-  int     border_base;
-  int     border_shift;
-  int     plan;
-
-  // band gain rises as the cube of frequency
-  function automatic real kvco(input int code);
-    return KVCO_MID * (band_ghz[code] / 3.2) ** 3;
-  endfunction
-
-  function automatic real vtune_now();
-    return vc1 < VTUNE_LOW ? VTUNE_LOW : (vc1 > VTUNE_HIGH ? VTUNE_HIGH : vc1);
-  endfunction
-
-  function automatic real vco_ghz();
-    return band_ghz[band] - kvco(band) * (vtune_now() - VMID);
+  function automatic int plan_from_args();
+    int value;
+    if (!$value$plusargs("plan=%d", value)) value = NOMINAL;
+    return value;
   endfunction
 
   // Band tables from the specification's bounds: the nominal plan puts
   // band 4 at 3.2 GHz, the ceiling plan ends the top band at 3.47 GHz at
   // the low end of the window, the floor plan starts the bottom band at
   // 3.15 GHz at its high end.
-  function automatic void plan_bands();
+  function automatic real band_from_plan(input int which, input int code);
     real top;
     real bottom;
-    case (plan)
+    case (which)
       CEILING: begin
         top = 3.4;
         repeat (20) top = 3.47 - KVCO_MID * (top / 3.2) ** 3 * (VMID - VTUNE_LOW);
-        for (int b = 0; b < 8; b++) band_ghz[b] = top / BAND_STEP ** (7 - b);
+        return top / BAND_STEP ** (7 - code);
       end
       FLOOR: begin
         bottom = 3.2;
         repeat (20) bottom = 3.15 + KVCO_MID * (bottom / 3.2) ** 3 * (VTUNE_HIGH - VMID);
-        for (int b = 0; b < 8; b++) band_ghz[b] = bottom * BAND_STEP ** b;
+        return bottom * BAND_STEP ** code;
       end
-      default: for (int b = 0; b < 8; b++) band_ghz[b] = 3.2 * BAND_STEP ** (b - 4);
+      default: return 3.2 * BAND_STEP ** (code - 4);
     endcase
   endfunction
 
-  initial begin
-    if (!$value$plusargs("plan=%d", plan)) plan = NOMINAL;
-    plan_bands();
-    vc1           = VMID;
-    vc1_time      = 0.0;
-    leak          = 0.0;
-    kick_ns       = 0.0;
-    fb_delay      = 0.0;
-    up            = 1'b0;
-    dn            = 1'b0;
-    up_start      = 0.0;
-    dn_start      = 0.0;
-    wide_seen     = 1'b0;
-    last_error_ps = 0.0;
-    border_base   = 9;
-    border_shift  = 1;
-    running       = 1'b0;
-    fb_pfd        = 1'b0;
-    fb            = 1'b0;
-    pe_wide       = 1'b0;
-    amp_ok        = 1'b0;
-    bias_time     = 0.0;
-    above_ns      = 0.0;
-  end
+  // Every state takes its value here, ahead of any process, since an
+  // initial block would race with the testbench's own writes at time 0.
+  int     plan          = plan_from_args();
+  real    band_ghz[8]   = '{band_from_plan(plan, 0), band_from_plan(plan, 1), band_from_plan(plan, 2),
+                            band_from_plan(plan, 3), band_from_plan(plan, 4), band_from_plan(plan, 5),
+                            band_from_plan(plan, 6), band_from_plan(plan, 7)};
+  real    vc1           = VMID;
+  real    vc1_time      = 0.0;
+  real    leak          = 0.0;
+  real    kick_ns       = 0.0;
+  real    fb_delay      = 0.0;
+  real    up_start      = 0.0;
+  real    dn_start      = 0.0;
+  real    last_error_ps = 0.0;
+  real    bias_time     = 0.0;
+  real    above_ns      = 0.0;
+  logic   up            = 1'b0;
+  logic   dn            = 1'b0;
+  logic   wide_seen     = 1'b0;
+  logic   running       = 1'b0;
+  logic   fb_pfd        = 1'b0;
+  int     border_base   = 9;
+  int     border_shift  = 1;
+  int     band_end      = 0;
+
+  // band gain rises as the cube of frequency
+  function automatic real kvco(input int code);
+    return KVCO_MID * (band_ghz[code] / 3.2) ** 3;
+  endfunction
+
+  // band_end pins the VCO at one end of its band (1 low, -1 high)
+  function automatic real vtune_now();
+    if (band_end > 0) return VTUNE_HIGH;
+    if (band_end < 0) return VTUNE_LOW;
+    return vc1 < VTUNE_LOW ? VTUNE_LOW : (vc1 > VTUNE_HIGH ? VTUNE_HIGH : vc1);
+  endfunction
+
+  function automatic real vco_ghz();
+    return band_ghz[band] - kvco(band) * (vtune_now() - VMID);
+  endfunction
 
   // filter between pump events: force pulls C1 to vmid, leakage charges it
   function automatic void settle_filter();

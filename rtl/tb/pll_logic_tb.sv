@@ -19,7 +19,7 @@ module pll_logic_tb;
   localparam logic [2:0] BAND   = 3'd3;
   localparam logic [2:0] ICP    = 3'd4;
 
-  logic       ref_clk;
+  logic       ref_clk = 1'b0;
   logic       rst_n;
   logic [2:0] addr;
   logic [7:0] wdata;
@@ -81,29 +81,28 @@ module pll_logic_tb;
       .gated    (gated)
   );
 
-  string case_name;
-  int    failed;
-  int    checks;
-  int    control_violations;
-  int    ungate_violations;
-  int    relock_violations;
-  real   ref_half;
-  real   last_ref_edge;
-  real   lock_time;
-  real   lock_error_ps;
-  bit    ref_run;
-  bit    ref_stop_high;
-  bit    monitor_on;
+  string case_name          = "";
+  int    failed             = 0;
+  int    checks             = 0;
+  int    control_violations = 0;
+  int    ungate_violations  = 0;
+  int    relock_violations  = 0;
+  real   ref_half           = 5.0;
+  real   last_ref_edge      = 0.0;
+  real   lock_time          = 0.0;
+  real   lock_error_ps      = 0.0;
+  bit    ref_run            = 1'b0;
+  bit    ref_stop_high      = 1'b0;
+  bit    monitor_on         = 1'b0;
+
+  // excursion seen after an event in lock
+  bit    watching           = 1'b0;
+  bit    lol_seen           = 1'b0;
+  int    wide_periods       = 0;
+  real   peak_error_ps      = 0.0;
+  real   gated_ns           = 0.0;
 
   // reference with stops at either level
-  initial begin
-    ref_clk       = 1'b0;
-    ref_run       = 1'b0;
-    ref_stop_high = 1'b0;
-    ref_half      = 5.0;
-    last_ref_edge = 0.0;
-  end
-
   always begin
     wait (ref_run);
     ref_clk       = 1'b1;
@@ -228,6 +227,30 @@ module pll_logic_tb;
     end
   endtask
 
+  always @(posedge ref_clk)
+    if (watching && pe_wide === 1'b1) wide_periods++;
+
+  // Track the largest phase error ahead of any LOL, LOL itself and the gated
+  // time over a span. Sampling each 1 ns sees every pump pulse, since each
+  // error is held for a period.
+  task automatic watch(input real span_ns);
+    real deadline;
+    deadline      = $realtime + span_ns;
+    lol_seen      = 1'b0;
+    wide_periods  = 0;
+    peak_error_ps = 0.0;
+    gated_ns      = 0.0;
+    watching      = 1'b1;
+    while ($realtime < deadline) begin
+      #1.0;
+      if (lol === 1'b1) lol_seen = 1'b1;
+      if (!lol_seen && (analog.last_error_ps > peak_error_ps || -analog.last_error_ps > peak_error_ps))
+        peak_error_ps = analog.last_error_ps > 0.0 ? analog.last_error_ps : -analog.last_error_ps;
+      if (gated !== 1'b0) gated_ns += 1.0;
+    end
+    watching = 1'b0;
+  endtask
+
   task automatic power_up(input real ref_mhz);
     ref_half   = 500.0 / ref_mhz;
     rst_n      = 1'b0;
@@ -324,19 +347,84 @@ module pll_logic_tb;
     check("locks again", reached);
   endtask
 
-  // fb stepped in lock
+  // fb stepped in lock, which the loop corrects without a slip
   task automatic fb_step(input real step_ns);
     bit reached;
-    logic [7:0] status;
     lock_first(100.0, reached);
     if (!reached) return;
     @(posedge ref_clk);
     #3.0;
     analog.kick_ns = analog.kick_ns + step_ns;
-    #500.0;
-    check("LOL raised", lol === 1'b1);
-    check("outputs gated", out_en === 1'b0 && gated === 1'b1 && lock === 1'b0);
-    check("no LOR", lor === 1'b0);
+    watch(3000.0);
+    $display("  peak phase error %0.1f ps, pe_wide in %0d periods", peak_error_ps, wide_periods);
+    check("LOL stays low", !lol_seen && lol === 1'b0);
+    check("outputs never gated", gated_ns == 0.0 && out_en === 1'b1);
+    check("lock held, no LOR", lock === 1'b1 && lor === 1'b0);
+  endtask
+
+  // Reference frequency stepped in lock on a rising edge. A judged step must
+  // ride through; the others print whether LOL rose and the gated time.
+  task automatic ref_step(input real step_pct, input bit judged);
+    bit reached;
+    logic [7:0] status;
+    lock_first(100.0, reached);
+    if (!reached) return;
+    @(posedge ref_clk);
+    ref_half = 5.0 / (1.0 + step_pct / 100.0);
+    watch(judged ? 10000.0 : 25000.0);
+    $display("  step %0.1f %%: peak phase error %0.1f ps, pe_wide in %0d periods, LOL %0d, gated %0.3f us",
+             step_pct, peak_error_ps, wide_periods, lol_seen, gated_ns / 1.0e3);
+    $display("figure peak_ps %0.1f", peak_error_ps);
+    $display("figure wide_periods %0d", wide_periods);
+    $display("figure lol %0d", lol_seen);
+    $display("figure gated_us %0.3f", gated_ns / 1.0e3);
+    if (judged) begin
+      check("LOL stays low", !lol_seen);
+      check("outputs never gated", gated_ns == 0.0);
+    end
+    check("locked at the end, no LOR", lock === 1'b1 && out_en === 1'b1 && lor === 1'b0);
+    read_reg(STATUS, status);
+    check("status LOL bit matches the pin", status[6] == lol);
+  endtask
+
+  // Loss of lock: the VCO pinned at one end of its band (1 low, -1 high), as
+  // when the band runs out. LOL must rise within 4 us and gate within 20 ns.
+  task automatic band_end_loss(input int side);
+    bit reached;
+    real pinned;
+    real lol_time;
+    real gated_time;
+    logic [7:0] status;
+    lock_first(100.0, reached);
+    if (!reached) return;
+    @(posedge ref_clk);
+    analog.band_end = side;
+    pinned          = $realtime;
+    fork
+      begin
+        @(posedge lol);
+        lol_time = $realtime;
+      end
+      begin
+        #10000.0;
+        lol_time = 1.0e9;
+      end
+    join_any
+    disable fork;
+    wait_gated(100.0);
+    gated_time = $realtime;
+    if (lol === 1'b1 && gated === 1'b1) begin
+      $display("  VCO at the %0s end of its band: LOL after %0.3f us, gated %0.1f ns after LOL",
+               side > 0 ? "low" : "high", (lol_time - pinned) / 1.0e3, gated_time - lol_time);
+      $display("figure lol_us %0.3f", (lol_time - pinned) / 1.0e3);
+      $display("figure gated_ns %0.1f", gated_time - lol_time);
+    end else begin
+      $display("  no LOL or no gating within 10 us");
+    end
+    check("LOL within 4 us", lol === 1'b1 && lol_time - pinned <= 4000.0);
+    check("gated within 20 ns of LOL", gated === 1'b1 && gated_time - lol_time <= 20.0);
+    check("lock low, out_en low, no LOR", lock === 1'b0 && out_en === 1'b0 && lor === 1'b0);
+    analog.band_end = 0;
     wait_leave_hold(1.0);
     check("restarts at band search", state_now() == SEARCH);
     wait_lock(30.0, reached);
@@ -552,12 +640,6 @@ module pll_logic_tb;
   end
 
   initial begin
-    failed             = 0;
-    checks             = 0;
-    control_violations = 0;
-    ungate_violations  = 0;
-    relock_violations  = 0;
-    monitor_on         = 1'b0;
     if (!$value$plusargs("case=%s", case_name)) case_name = "";
     $display("case %s", case_name);
     if (case_name == "cold_98p5") cold_start(98.5);
@@ -579,6 +661,12 @@ module pll_logic_tb;
     else if (case_name == "retrim_below") retrim_miss(4);
     else if (case_name == "wide_lead") wide_error(10.0e-6);
     else if (case_name == "wide_lag") wide_error(-10.0e-6);
+    else if (case_name == "ref_up_0p3") ref_step(0.3, 1'b1);
+    else if (case_name == "ref_down_0p3") ref_step(-0.3, 1'b1);
+    else if (case_name == "ref_up_1p5") ref_step(1.5, 1'b0);
+    else if (case_name == "ref_down_1p5") ref_step(-1.5, 1'b0);
+    else if (case_name == "band_end_low") band_end_loss(1);
+    else if (case_name == "band_end_high") band_end_loss(-1);
     else begin
       $display("unknown case '%s'", case_name);
       $fatal(1);
