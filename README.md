@@ -68,6 +68,21 @@ The lock plot below is the tt run of this table. The same corners run by the two
 
 Which method a corner takes depends on the machine's load. In three CI runs the probes cost 0.97 to 1.49 CPU s per simulated ns. Every corner ran whole, with the figures of the table above to the last digit, except the fast corner in the last run, whose estimate was 30.6 CPU minutes: it took the two-run method and locked too (+6.57 ps, largest move 0.11 ps a period, step_error_pct 28.5).
 
+### Lock detection
+
+While locked, the logic raises LOL when a window of 16 reference periods holds more than one fb count too many or too few, or when pe_wide has outscored the clean periods by 256 reference periods (2.56 us). Each flagged period adds one to the score and each clean period takes one away, so a reference step that the loop corrects without a cycle slip rides through, while a VCO held at a band end, whose error is flagged in nearly every period, reaches the limit and gates the outputs on the edge that raises LOL. LOL is sticky and restarts the sequence at band search. The hold comes from a linear model of the loop (R1 12 kohm, C1 40 pF, C2 0.8 pF, an estimate): at 2.2 MHz, the low end of the planned bandwidth over corners, a 0.3 % reference step keeps the error above 70 ps, the smallest flag at the fast corner, for 0.75 us, and a 1.5 % step for 1.3 us.
+
+| Case | Peak phase error | Periods with pe_wide | LOL | Outputs gated | Source |
+|---|---|---|---|---|---|
+| reference +0.3 % | 166.1 ps | 16 | 0 | never | bench `logic`, RTL with its analog model |
+| reference -0.3 % | 167.6 ps | 17 | 0 | never | bench `logic`, RTL |
+| reference +1.5 % | 823.1 ps | 92 | 0 | never | bench `logic`, RTL |
+| reference -1.5 % | 845.9 ps | 91 | 0 | never | bench `logic`, RTL |
+| VCO pinned at the low or high end of its band | | | after 2.59 us | 3.0 ns after LOL | bench `logic`, RTL |
+| reference +0.3 % at 100 MHz, then back | +169.0 ps, -190.4 ps | 0, 51 | 0 (lol_on_step) | never | bench `model` at tt, model with the RTL |
+
+The logic bench figures are from `signoff sim signoff/pll.toml logic`, and the model figures from `signoff sim signoff/pll.toml model --corner tt`, both single runs of this tree. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset of -9.3 ps. The step run cost 42.6 CPU s at tt. The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
+
 ### Bench cost
 
 | Bench | Longest CPU, one corner | Wall in CI | Source |
@@ -92,7 +107,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the loop bench at tt and prints `locked`, the static offset and the step comparison |
-| `make rtl` | Synthesises the logic to sky130_fd_sc_hd and fails on any latch (952 cells, 9,632 um2 unplaced) |
+| `make rtl` | Synthesises the logic to sky130_fd_sc_hd and fails on any latch (1,027 cells, 10,127 um2 unplaced) |
 | `make logic` | Runs the logic testbench and the reset test in Icarus |
 | `make check` | Builds the phase model, runs the measurement tests, synthesises the logic and then `signoff run signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
 | `make test` | Runs the measurement tests alone |
