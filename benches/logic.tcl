@@ -31,6 +31,7 @@ namespace eval logic {
         ref_down_1p5    0
         band_end_low    0
         band_end_high   0
+        ref_jump_20     0
     }
 
     # figures that a case prints, each on a line "figure NAME VALUE"
@@ -41,6 +42,7 @@ namespace eval logic {
         ref_down_1p5  {peak_ps wide_periods lol gated_us}
         band_end_low  {lol_us gated_ns}
         band_end_high {lol_us gated_ns}
+        ref_jump_20   {lol_us gated_ns}
     }
 }
 

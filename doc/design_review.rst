@@ -217,7 +217,7 @@ Review of the locked loop
      - In the logic bench's analog model, locked at 100 MHz, a 0.3 % reference step held pe_wide for four periods, raised LOL, gated the outputs and restarted band search, so the clock stopped for about 10 us.
      - risk
      - While locked, flagged periods score up and clean periods down, and LOL rises when the score reaches 256 periods (2.56 us), or at once on a window count that misses by more than one. A phase excursion that the loop corrects without a slip rides through, and LOL still gates at once.
-     - Bench ``logic``: ref_up_0p3 and ref_down_0p3 pass with LOL low and the outputs never gated, ref_up_1p5 and ref_down_1p5 print LOL and the gated time, band_end_low and band_end_high raise LOL 2.59 us after the VCO is pinned at a band end (RTL). Bench ``model`` prints lol_on_step for a 0.3 % step up and back at 100 MHz (model with the RTL).
+     - Bench ``logic``: ref_up_0p3 and ref_down_0p3 pass with LOL low and the outputs never gated, ref_up_1p5 and ref_down_1p5 print LOL and the gated time, band_end_low and band_end_high raise LOL 2.59 us after the VCO is pinned at a band end, and ref_jump_20 raises it on a window count after 0.559 us (RTL). Bench ``model`` prints lol_on_step for a 0.3 % step up and back at 100 MHz (model with the RTL).
    * - L14
      - The logic bench's analog model set ``running`` and its band table in an initial block, so with another file first its oscillator loop could run with an unknown ``running`` at time 0.
      - minor

@@ -436,6 +436,48 @@ module pll_logic_tb;
     check("LOL cleared by writing one", lol === 1'b0 && lock === 1'b1);
   endtask
 
+  // Reference jumped far out of the band in lock, so that a window count
+  // misses. LOL must rise within 1 us, ahead of the wide-error hold.
+  task automatic ref_jump(input real step_pct);
+    bit reached;
+    real jumped;
+    real lol_time;
+    real gated_time;
+    lock_first(100.0, reached);
+    if (!reached) return;
+    @(posedge ref_clk);
+    ref_half = 5.0 / (1.0 + step_pct / 100.0);
+    jumped   = $realtime;
+    fork
+      begin
+        @(posedge lol);
+        lol_time = $realtime;
+      end
+      begin
+        #5000.0;
+        lol_time = 1.0e9;
+      end
+    join_any
+    disable fork;
+    wait_gated(100.0);
+    gated_time = $realtime;
+    if (lol === 1'b1 && gated === 1'b1) begin
+      $display("  reference up %0.1f %%: LOL after %0.3f us, gated %0.1f ns after LOL",
+               step_pct, (lol_time - jumped) / 1.0e3, gated_time - lol_time);
+      $display("figure lol_us %0.3f", (lol_time - jumped) / 1.0e3);
+      $display("figure gated_ns %0.1f", gated_time - lol_time);
+    end else begin
+      $display("  no LOL or no gating within 5 us");
+    end
+    check("LOL within 1 us", lol === 1'b1 && lol_time - jumped <= 1000.0);
+    check("gated within 20 ns of LOL", gated === 1'b1 && gated_time - lol_time <= 20.0);
+    check("lock low, out_en low, no LOR", lock === 1'b0 && out_en === 1'b0 && lor === 1'b0);
+    @(posedge ref_clk);
+    ref_half = 5.0;
+    wait_lock(30.0, reached);
+    check("locks again at 100 MHz", reached);
+  endtask
+
   // fb seen by the logic swept through a whole period
   task automatic fb_sweep();
     bit reached;
@@ -667,6 +709,7 @@ module pll_logic_tb;
     else if (case_name == "ref_down_1p5") ref_step(-1.5, 1'b0);
     else if (case_name == "band_end_low") band_end_loss(1);
     else if (case_name == "band_end_high") band_end_loss(-1);
+    else if (case_name == "ref_jump_20") ref_jump(20.0);
     else begin
       $display("unknown case '%s'", case_name);
       $fatal(1);
