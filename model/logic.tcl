@@ -396,11 +396,15 @@ proc model::step_figures {events steps} {
     }
     dict set result offset_s $before
     set peak 0.0
-    set bounds [concat [dict keys [dict create {*}$steps]] $until]
+    set bounds {}
+    foreach {time fraction} $steps {
+        lappend bounds $time
+    }
+    lappend bounds $until
     set index 0
     foreach {time fraction} $steps {
-        set next [lindex $bounds $index+1]
         incr index
+        set next [lindex $bounds $index]
         set largest 0.0
         set seen 0
         foreach at [dict get $errors times] value [dict get $errors values] {
