@@ -80,9 +80,11 @@ While locked, the logic raises LOL when a window of 16 reference periods holds m
 | reference -1.5 % | 845.9 ps | 91 | 0 | never | bench `logic`, RTL |
 | VCO pinned at the low or high end of its band | | | after 2.59 us | 3.0 ns after LOL | bench `logic`, RTL |
 | reference +20 % in lock, a window count missed by two | | | after 0.559 us | 3.0 ns after LOL | bench `logic`, RTL |
-| reference +0.3 % at 100 MHz, then back | +169.0 ps, -190.4 ps | 0, 51 | 0 (lol_on_step) | never | bench `model` at tt, model with the RTL |
+| reference +0.3 % at 100 MHz, then back, tt | +169.0 ps, -190.4 ps | 0, 51 | 0 (lol_on_step) | never | bench `model`, model with the RTL |
+| the same, slow | +169.3 ps, -206.1 ps | 0, 56 | 0 | never | bench `model`, model with the RTL |
+| the same, fast | +157.9 ps, -154.3 ps | 8, 48 | 0 | never | bench `model`, model with the RTL |
 
-The logic bench figures are from `signoff sim signoff/pll.toml logic`, and the model figures from `signoff sim signoff/pll.toml model --corner tt`, both single runs of this tree. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset of -9.3 ps. The step run cost 42.6 CPU s at tt. The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
+The logic bench figures are from `signoff sim signoff/pll.toml logic`, and the model figures from `signoff sim signoff/pll.toml model --corner C`, one single-corner run each. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-9.3, -20.6 and -2.1 ps at tt, slow and fast). The step run cost 42.6, 48.7 and 46.4 CPU s at tt, slow and fast, against 609 to 648 CPU s for the whole bench. The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
 
 ### Bench cost
 
