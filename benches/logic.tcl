@@ -196,9 +196,12 @@ proc logic::main {} {
                 if {[string match "  *" $line]} { puts $line }
             }
             set result [verdict $output $name]
+            # a case whose figures are missing or unreadable fails
             if {[dict exists $figures $name]} {
-                set values [logic::figures $output [dict get $figures $name]]
-                if {$order eq "forward"} {
+                if {[catch {logic::figures $output [dict get $figures $name]} values]} {
+                    puts "logic: case $name, files $order: $values"
+                    set result fail
+                } elseif {$order eq "forward"} {
                     dict for {figure value} $values {
                         lappend printed ${name}_$figure $value
                     }
