@@ -35,10 +35,11 @@ module pll_lockdet #(
 
   // A linear model of the loop (R1 12 kohm, C1 40 pF, C2 0.8 pF, an estimate)
   // at its lowest bandwidth of 2.2 MHz holds the error of a 0.3 % reference
-  // step above the fast corner's 70 ps flag for 0.75 us, and of a 1.5 % step
-  // for 1.3 us. PE_HOLD of 256 periods (2.56 us) rides through both with
-  // margin, and LOL still rises 2.59 us after the VCO is pinned at a band end
-  // (logic bench cases band_end_low and band_end_high, RTL).
+  // step above 59 ps, the smallest flag fitted at the fast corner, for 0.80 us,
+  // and of a 1.5 % step for 1.38 us. PE_HOLD of 256 periods (2.56 us) rides
+  // through both with margin, and LOL still rises 2.59 us after the VCO is
+  // pinned at a band end (logic bench cases band_end_low and band_end_high,
+  // RTL).
   assign wide_held  = pe_q && wide_score >= PE_HOLD - 1;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -70,7 +70,7 @@ Which method a corner takes depends on the machine's load. In three CI runs the 
 
 ### Lock detection
 
-While locked, the logic raises LOL when a window of 16 reference periods holds more than one fb count too many or too few, or when pe_wide has outscored the clean periods by 256 reference periods (2.56 us). Each flagged period adds one to the score and each clean period takes one away, so a reference step that the loop corrects without a cycle slip rides through, while a VCO held at a band end, whose error is flagged in nearly every period, reaches the limit and gates the outputs on the edge that raises LOL. LOL is sticky and restarts the sequence at band search. The hold comes from a linear model of the loop (R1 12 kohm, C1 40 pF, C2 0.8 pF, an estimate): at 2.2 MHz, the low end of the planned bandwidth over corners, a 0.3 % reference step keeps the error above 70 ps, the smallest flag at the fast corner, for 0.75 us, and a 1.5 % step for 1.3 us.
+While locked, the logic raises LOL when a window of 16 reference periods holds more than one fb count too many or too few, or when pe_wide has outscored the clean periods by 256 reference periods (2.56 us). Each flagged period adds one to the score and each clean period takes one away, so a reference step that the loop corrects without a cycle slip rides through, while a VCO held at a band end, whose error is flagged in nearly every period, reaches the limit and gates the outputs on the edge that raises LOL. LOL is sticky and restarts the sequence at band search. The hold comes from a linear model of the loop (R1 12 kohm, C1 40 pF, C2 0.8 pF, an estimate). At 2.2 MHz, the low end of the planned bandwidth over corners, it keeps the error of a 0.3 % reference step above 59 ps, the smallest flag fitted at the fast corner, for 0.80 us, and that of a 1.5 % step for 1.38 us. At the model's tt bandwidth of 3.95 MHz and its 80 ps flag, the same linear model flags about 45 periods after the step back, where the fitted model with the RTL flags 51 (table below).
 
 | Case | Peak phase error | Periods with pe_wide | LOL | Outputs gated | Source |
 |---|---|---|---|---|---|
