@@ -21,6 +21,9 @@ namespace eval loop {
     # open-loop probe, long enough for the first fb edge and a settled VCO
     variable probe_ns 30
 
+    # a preset that the probe finds further off than this is corrected
+    variable preset_ppm 100
+
     # whole runs above this many CPU minutes settle on the model instead
     variable full_limit_min 30
 
@@ -244,6 +247,7 @@ proc loop::fitted {dir} {
         report preset_$name [dict get $preset $name]
     }
     report preset_kvco_mhz_v [expr {[dict get $preset kvco] / 1e6}]
+    report preset_start_vtune [dict get $preset start_vtune]
     report model_settle_ns [expr {[dict get $preset settle_s] * 1e9}]
     report model_offset_ps [expr {[dict get $preset offset_s] * 1e12}]
     return [list $fit $preset]
@@ -279,6 +283,7 @@ proc loop::closed {dir fit preset} {
     variable lock_limit
     variable edge
     variable probe_ns
+    variable preset_ppm
     variable full_limit_min
     variable lead_ns
     variable handover_ppm
@@ -293,7 +298,8 @@ proc loop::closed {dir fit preset} {
 
     # Probe the deck open-loop: first fb edge, VCO frequency and CPU rate
     puts "loop: open-loop probe of $probe_ns ns on transistors"
-    set probe [loop::probe $dir probe $preset [dict get $preset vtune]]
+    set start [expr {[dict exists $preset start_vtune] ? [dict get $preset start_vtune] : [dict get $preset vtune]}]
+    set probe [loop::probe $dir probe $preset $start]
     set rate [expr {[dict get $probe cpu] / $probe_ns}]
     set probe_hz [dict get $probe hz]
     set first_fb [dict get $probe first_fb]
@@ -332,11 +338,17 @@ proc loop::closed {dir fit preset} {
         set count [expr {$window_index + 1 + $response_periods}]
         set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
         set stop [expr {[lindex $starts end] + 0.6 * $period}]
-        # The preset's vtune is corrected by the probe's frequency error at
-        # the preset's gain, since the charge that a frequency error leaves on
-        # C1 settles only with the slow pole near 1/(R1 C1). The first fb
-        # edge moves by under 1 ps for each 100 ppm of correction.
-        set vtune [expr {[dict get $probe vtune] + ($target - $probe_hz) / [dict get $preset kvco]}]
+        # A preset further off than preset_ppm is corrected by the probe's
+        # frequency error at the preset's gain, since the charge that a
+        # frequency error leaves on C1 settles only with the slow pole near
+        # 1/(R1 C1). The first fb edge moves by under 1 ps for each 100 ppm
+        # of correction.
+        set vtune [dict get $probe vtune]
+        set corrected [expr {abs(($probe_hz / $target - 1) * 1e6) > $preset_ppm}]
+        if {$corrected} {
+            set vtune [expr {$vtune + ($target - $probe_hz) / [dict get $preset kvco]}]
+        }
+        report vtune_corrected $corrected
         report vtune_start $vtune
     } else {
         # Settled on the model; start the transistors in lock, with the

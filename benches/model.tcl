@@ -15,9 +15,31 @@ proc report_fit {fit} {
         report fit_f0_b${band}_ghz [expr {[dict get $fit f0_$band] / 1e9}]
     }
     foreach band [dict get $fit curve_bands] {
+        report fit_vlock_b${band}_v [dict get $fit vlock_$band]
         report fit_kvco_b${band}_mhz_v [expr {[dict get $fit kvco_$band] / 1e6}]
         report fit_kvco2_b${band}_mhz_v2 [expr {[dict get $fit kvco2_$band] / 1e6}]
+        report fit_kvco3_b${band}_mhz_v3 [expr {[dict get $fit kvco3_$band] / 1e6}]
         report fit_trip_b$band [dict get $fit trip_$band]
+    }
+
+    # lock points from the VCO's starts at its trip code, against the model
+    foreach band [dict get $fit lock_bands] {
+        report fit_lock_tail_b$band [dict get $fit lock_tail_$band]
+    }
+    foreach fref $model::references {
+        set label [model::label $fref]
+        if {![dict exists $fit lock_$label]} {
+            continue
+        }
+        set lock [dict get $fit lock_$label]
+        set band [dict get $lock band]
+        report fit_lock_band_$label $band
+        report fit_lock_tail_$label [dict get $lock tail]
+        report fit_lock_vtune_v_$label [dict get $lock vtune]
+        report fit_lock_kvco_mhz_v_$label [expr {[dict get $lock kvco] / 1e6}]
+        lassign [model::band_at $fit $band [dict get $lock vtune]] frequency gain
+        report fit_model_lock_error_ppm_$label [expr {($frequency / [dict get $lock frequency] - 1) * 1e6}]
+        report fit_model_lock_kvco_mhz_v_$label [expr {$gain / 1e6}]
     }
     report fit_vcentre_v [dict get $fit vcentre]
     report fit_icp_up_ua [expr {[dict get $fit i_up] * 1e6}]

@@ -779,8 +779,60 @@ proc model::characterise {dir {references ""} {start 1}} {
     lassign [dict get $points [model::label $centre]] band tail vtune
     lappend decks [model::balance_deck $dir [dict get $measured pfd] \
         [lindex [dict get $measured trims] $band] $vtune]
-    puts "model: vtune admittance at [llength $references] lock point(s), and the pump's balance"
+    set count [llength $decks]
+
+    # the VCO started at its trip code at vcentre and about each lock point
+    set vcentre [dict get $measured pump vmid]
+    set starts [dict create]
+    foreach {label point} $points fref $references {
+        lassign $point band tail vtune
+        if {![dict exists $starts $band]} {
+            dict set starts $band [dict create tail $tail centre $vcentre locks {}]
+            lappend decks [vcochar::start_deck $dir start_b${band}_centre $band $tail $vcentre]
+        }
+        set levels [list [expr {$vtune - $model::lock_span}] $vtune [expr {$vtune + $model::lock_span}]]
+        set locks [dict get $starts $band locks]
+        lappend locks [dict create label $label target [expr {$ndiv * $fref}] levels $levels]
+        dict set starts $band locks $locks
+        set index 0
+        foreach level $levels {
+            lappend decks [vcochar::start_deck $dir start_b${band}_${label}_$index $band $tail $level]
+            incr index
+        }
+    }
+    puts "model: vtune admittance at [llength $references] lock point(s), the pump's balance, and [expr {[llength $decks] - $count}] VCO starts about the lock points"
     set texts [vcochar::run_all $decks]
+    set start_texts [lrange $texts $count end]
+    set texts [lrange $texts 0 [expr {$count - 1}]]
+
+    # starts in deck order: a band's centre ahead of its first lock point
+    set seen {}
+    foreach {label point} $points {
+        set band [lindex $point 0]
+        if {$band ni $seen} {
+            lappend seen $band
+            dict set starts $band centre [vcochar::start_result [lindex $start_texts 0] $vcentre]
+            dict set starts $band sags [list [expr {$vcentre - [lindex [dict get $starts $band centre] 0]}]]
+            set start_texts [lrange $start_texts 1 end]
+        }
+        set locks {}
+        foreach lock [dict get $starts $band locks] {
+            if {[dict get $lock label] eq $label} {
+                set results {}
+                foreach level [dict get $lock levels] {
+                    set result [vcochar::start_result [lindex $start_texts 0] $level]
+                    lappend results $result
+                    dict lappend starts $band sags [expr {$level - [lindex $result 0]}]
+                    set start_texts [lrange $start_texts 1 end]
+                }
+                dict set lock points $results
+            }
+            lappend locks $lock
+        }
+        dict set starts $band locks $locks
+    }
+    dict set measured starts $starts
+
     dict set measured balance [model::balance_result [lindex $texts end]]
     set admittance [dict create]
     foreach {label point} $points text [lrange $texts 0 end-1] {

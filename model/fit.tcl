@@ -89,6 +89,98 @@ proc model::curve_fit {curve centre {low 0.4} {high 1.4}} {
     return [dict create f0 [expr {$a + 3e9}] kvco $b kvco2 $c]
 }
 
+# Return the lock point on the quadratic through three points of a tuning
+# curve: the vtune where it reaches the target (the middle point when
+# no target is given), the frequency, gain and curvature there
+proc model::lock_point {points {target ""}} {
+    if {[llength $points] != 3} {
+        error "lock point needs three points, got [llength $points]"
+    }
+    tuning::curve [lsort -real -index 0 $points]
+    lassign [lsort -real -index 0 $points] first middle last
+    lassign $first v0 f0
+    lassign $middle v1 f1
+    lassign $last v2 f2
+
+    # Newton form about the middle point
+    set low [expr {($f1 - $f0) / ($v1 - $v0)}]
+    set high [expr {($f2 - $f1) / ($v2 - $v1)}]
+    set curvature [expr {($high - $low) / ($v2 - $v0)}]
+    set slope [expr {$low + $curvature * ($v1 - $v0)}]
+    if {$slope == 0} {
+        error "points at $v0 to $v2 V have no gain"
+    }
+
+    # root nearest the middle point, in the form that keeps its precision
+    set x 0.0
+    if {$target ne ""} {
+        tuning::numbers "target" [list $target]
+        set c [expr {$f1 - $target}]
+        set discriminant [expr {$slope * $slope - 4 * $curvature * $c}]
+        if {$discriminant < 0} {
+            error "points at $v0 to $v2 V never reach [expr {$target / 1e9}] GHz"
+        }
+        set root [expr {$slope < 0 ? -sqrt($discriminant) : sqrt($discriminant)}]
+        set x [expr {-2 * $c / ($slope + $root)}]
+        if {$x < $v0 - $v1 - ($v2 - $v0) || $x > $v2 - $v1 + ($v2 - $v0)} {
+            error "[expr {$target / 1e9}] GHz lies beyond the points at $v0 to $v2 V"
+        }
+    }
+    return [dict create vtune [expr {$v1 + $x}] \
+        frequency [expr {$f1 + $slope * $x + $curvature * $x * $x}] \
+        kvco [expr {$slope + 2 * $curvature * $x}] kvco2 $curvature]
+}
+
+# Return a band's tuning curve as an expansion about its lock point that
+# holds the lock point's frequency, gain and curvature and passes through
+# the frequency at vcentre. A vcentre within span of the lock point is
+# already held by the quadratic, and the cubic term stays 0.
+proc model::band_curve {centre lock {span 0.05}} {
+    if {[llength $centre] != 2} {
+        error "band centre '$centre' is not a vtune and frequency pair"
+    }
+    tuning::numbers "band centre" $centre 2
+    foreach key {vtune frequency kvco kvco2} {
+        if {![dict exists $lock $key]} {
+            error "lock point has no '$key'"
+        }
+        tuning::numbers "lock point $key" [list [dict get $lock $key]]
+    }
+    lassign $centre vcentre fcentre
+    set vlock [dict get $lock vtune]
+    set flock [dict get $lock frequency]
+    set k1 [dict get $lock kvco]
+    set k2 [dict get $lock kvco2]
+    set x [expr {$vcentre - $vlock}]
+    set k3 0.0
+    if {abs($x) >= $span} {
+        set k3 [expr {($fcentre - $flock - $k1 * $x - $k2 * $x * $x) / ($x * $x * $x)}]
+    }
+    return [dict create vlock $vlock flock $flock kvco $k1 kvco2 $k2 kvco3 $k3]
+}
+
+# Return a band's frequency and gain in the model at a vtune
+proc model::band_at {fit band vtune} {
+    set x [expr {$vtune - [dict get $fit vlock_$band]}]
+    set k1 [dict get $fit kvco_$band]
+    set k2 [dict get $fit kvco2_$band]
+    set k3 [dict get $fit kvco3_$band]
+    return [list [expr {[dict get $fit flock_$band] + $k1 * $x + $k2 * $x * $x + $k3 * $x * $x * $x}] \
+        [expr {$k1 + 2 * $k2 * $x + 3 * $k3 * $x * $x}]]
+}
+
+# Check that a band's gain keeps its sign from low to high vtune
+proc model::monotonic {fit band low high} {
+    set sign [expr {[dict get $fit kvco_$band] < 0 ? -1 : 1}]
+    for {set step 0} {$step <= 40} {incr step} {
+        set v [expr {$low + ($high - $low) * $step / 40.0}]
+        set gain [lindex [model::band_at $fit $band $v] 1]
+        if {$gain * $sign <= 0} {
+            error "band $band's curve turns at vtune [format %.3f $v] V"
+        }
+    }
+}
+
 proc model::det3 {a b c d e f g h i} {
     expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
 }
@@ -158,14 +250,54 @@ proc model::fit {measured} {
     for {set band 0} {$band < 8} {incr band} {
         set source [model::nearest_band $measured_bands $band]
         set shape [model::curve_fit [dict get $curves $source] $vcentre]
+        dict set fit vlock_$band $vcentre
         if {$band == $source} {
-            dict set fit f0_$band [dict get $shape f0]
+            dict set fit flock_$band [dict get $shape f0]
         } else {
-            dict set fit f0_$band [lindex $scan $band]
+            dict set fit flock_$band [lindex $scan $band]
         }
         dict set fit kvco_$band [dict get $shape kvco]
         dict set fit kvco2_$band [dict get $shape kvco2]
+        dict set fit kvco3_$band 0.0
         dict set fit trip_$band [dict get $measured trips [model::nearest_band [dict keys [dict get $measured trips]] $band]]
+    }
+
+    # Bands started at their trip code about their lock points follow those
+    # starts instead: the lock point of the reference nearest the centre one
+    # sets the expansion, and the others are kept to be reported
+    set lock_bands {}
+    if {[dict exists $measured starts]} {
+        set middle [expr {$ndiv * [lindex $model::references [expr {[llength $model::references] / 2}]]}]
+        dict for {band start} [dict get $measured starts] {
+            set best {}
+            foreach lock [dict get $start locks] {
+                set point [model::lock_point [dict get $lock points] [dict get $lock target]]
+                dict set point tail [dict get $start tail]
+                dict set point band $band
+                dict set fit lock_[dict get $lock label] $point
+                if {$best eq "" || abs([dict get $lock target] - $middle) < abs([dict get $best target] - $middle)} {
+                    set best [dict merge $point [dict create target [dict get $lock target]]]
+                }
+            }
+            if {$best eq ""} {
+                error "band $band has starts but no lock point"
+            }
+            dict for {key value} [model::band_curve [dict get $start centre] $best $model::lock_span] {
+                dict set fit ${key}_$band $value
+            }
+            dict set fit lock_tail_$band [dict get $start tail]
+            set sags [dict get $start sags]
+            tuning::numbers "band $band's start sags" $sags
+            dict set fit lock_sag_$band [expr {[tcl::mathop::+ {*}$sags] / [llength $sags]}]
+            lappend lock_bands $band
+        }
+    }
+    dict set fit lock_bands [lsort -integer $lock_bands]
+    for {set band 0} {$band < 8} {incr band} {
+        dict set fit f0_$band [lindex [model::band_at $fit $band $vcentre] 0]
+    }
+    foreach band $lock_bands {
+        model::monotonic $fit $band 0.45 [expr {[dict get $fit vdd] - 0.45}]
     }
 
     # PFD and fb edge
@@ -216,22 +348,22 @@ proc model::band_for {fit target} {
 
 # Return the vtune at which the model's band reaches a target, and the gain there
 proc model::solve_vtune {fit band target} {
-    set f0 [dict get $fit f0_$band]
-    set k1 [dict get $fit kvco_$band]
-    set k2 [dict get $fit kvco2_$band]
-    set x 0.0
+    set vtune [dict get $fit vlock_$band]
     for {set pass 0} {$pass < 50} {incr pass} {
-        set slope [expr {$k1 + 2 * $k2 * $x}]
+        lassign [model::band_at $fit $band $vtune] frequency slope
         if {$slope == 0} {
-            error "band $band has no gain at vtune [expr {$x + [dict get $fit vcentre]}]"
+            error "band $band has no gain at vtune $vtune"
         }
-        set x [expr {$x - ($f0 + $k1 * $x + $k2 * $x * $x - $target) / $slope}]
+        set vtune [expr {$vtune - ($frequency - $target) / $slope}]
+        if {$vtune < -1.0 || $vtune > [dict get $fit vdd] + 1.0} {
+            break
+        }
     }
-    set vtune [expr {[dict get $fit vcentre] + $x}]
-    if {abs($f0 + $k1 * $x + $k2 * $x * $x - $target) > 1e3 || $vtune < 0.2 || $vtune > [dict get $fit vdd] - 0.2} {
+    lassign [model::band_at $fit $band $vtune] frequency slope
+    if {abs($frequency - $target) > 1e3 || $vtune < 0.2 || $vtune > [dict get $fit vdd] - 0.2} {
         error "band $band does not reach [expr {$target / 1e9}] GHz inside the pump's range"
     }
-    return [list $vtune [expr {$k1 + 2 * $k2 * $x}]]
+    return [list $vtune $slope]
 }
 
 # Return the pump's mean current at a trim and vtune
@@ -253,8 +385,12 @@ proc model::preset_codes {fit fref} {
     }
     lassign [model::solve_vtune $fit $band $target] vtune kvco
     set trim [lindex [dict get $fit trims] $band]
+
+    # The transistors' filter starts above the lock point by the feed's sag
+    # while the tank starts, and the model's filter at it
+    set sag [expr {[dict exists $fit lock_sag_$band] ? [dict get $fit lock_sag_$band] : 0.0}]
     return [dict create fref $fref band $band tail [expr {int(round([dict get $fit trip_$band]))}] \
-        trim $trim vtune $vtune kvco $kvco icp [model::icp $fit $trim $vtune]]
+        trim $trim vtune $vtune start_vtune [expr {$vtune + $sag}] kvco $kvco icp [model::icp $fit $trim $vtune]]
 }
 
 # Return the fit with the PFD's fb delay moved so that the model settles at

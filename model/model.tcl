@@ -14,6 +14,9 @@ namespace eval model {
     variable lock_limit 25e-12
     variable release 50e-9
 
+    # vtune either side of a lock point for its local gain
+    variable lock_span 0.05
+
     # band that the logic holds from reset and trims the tail in
     variable start_band 4
 }

@@ -32,11 +32,12 @@ proc model::reference_pwl {starts period vdd} {
 
 # Return the oscillator's model line
 proc model::oscillator_line {fit phase0} {
-    set text ".model oscillator vco_phase vcentre=[dict get $fit vcentre] ndiv=[dict get $fit ndiv]"
+    set text ".model oscillator vco_phase ndiv=[dict get $fit ndiv]"
     append text "\n+ sharpness=[format %.4g [dict get $fit sharpness]] phase0=$phase0 edge_step=1e-12 edge_window=1e-9"
     for {set band 0} {$band < 8} {incr band} {
-        append text "\n+ f0_$band=[dict get $fit f0_$band] kvco_$band=[dict get $fit kvco_$band]"
-        append text " kvco2_$band=[dict get $fit kvco2_$band] trip_$band=[dict get $fit trip_$band]"
+        append text "\n+ flock_$band=[dict get $fit flock_$band] vlock_$band=[dict get $fit vlock_$band]"
+        append text " kvco_$band=[dict get $fit kvco_$band] kvco2_$band=[dict get $fit kvco2_$band]"
+        append text " kvco3_$band=[dict get $fit kvco3_$band] trip_$band=[dict get $fit trip_$band]"
     }
     return $text
 }

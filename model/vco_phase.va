@@ -19,15 +19,24 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     // which at 50 steps a cycle is about 4 MHz at the VCO.
     electrical phase;
 
-    // Band table: frequency at vcentre, gain and curvature
-    parameter real f0_0 = 3.2e9 from (0:inf);
-    parameter real f0_1 = 3.2e9 from (0:inf);
-    parameter real f0_2 = 3.2e9 from (0:inf);
-    parameter real f0_3 = 3.2e9 from (0:inf);
-    parameter real f0_4 = 3.2e9 from (0:inf);
-    parameter real f0_5 = 3.2e9 from (0:inf);
-    parameter real f0_6 = 3.2e9 from (0:inf);
-    parameter real f0_7 = 3.2e9 from (0:inf);
+    // Band table: each band's curve is a cubic about its own lock voltage,
+    // with the frequency, gain and curvature there
+    parameter real flock_0 = 3.2e9 from (0:inf);
+    parameter real flock_1 = 3.2e9 from (0:inf);
+    parameter real flock_2 = 3.2e9 from (0:inf);
+    parameter real flock_3 = 3.2e9 from (0:inf);
+    parameter real flock_4 = 3.2e9 from (0:inf);
+    parameter real flock_5 = 3.2e9 from (0:inf);
+    parameter real flock_6 = 3.2e9 from (0:inf);
+    parameter real flock_7 = 3.2e9 from (0:inf);
+    parameter real vlock_0 = 0.9;
+    parameter real vlock_1 = 0.9;
+    parameter real vlock_2 = 0.9;
+    parameter real vlock_3 = 0.9;
+    parameter real vlock_4 = 0.9;
+    parameter real vlock_5 = 0.9;
+    parameter real vlock_6 = 0.9;
+    parameter real vlock_7 = 0.9;
     parameter real kvco_0 = -122e6;
     parameter real kvco_1 = -122e6;
     parameter real kvco_2 = -122e6;
@@ -44,6 +53,14 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     parameter real kvco2_5 = 0;
     parameter real kvco2_6 = 0;
     parameter real kvco2_7 = 0;
+    parameter real kvco3_0 = 0;
+    parameter real kvco3_1 = 0;
+    parameter real kvco3_2 = 0;
+    parameter real kvco3_3 = 0;
+    parameter real kvco3_4 = 0;
+    parameter real kvco3_5 = 0;
+    parameter real kvco3_6 = 0;
+    parameter real kvco3_7 = 0;
 
     // Tail code at which amp_ok trips in each band
     parameter real trip_0 = 8;
@@ -55,7 +72,6 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     parameter real trip_6 = 8;
     parameter real trip_7 = 8;
 
-    parameter real vcentre = 0.9;
     parameter integer ndiv = 32 from [1:inf);
     parameter real fmin = 0.5e9 from (0:inf);
     parameter real phase0 = 0;
@@ -65,7 +81,7 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     parameter real edge_window = 1e-9 from [0:inf);
 
     real supply, b0, b1, b2, w0, w1, w2, w3, w4, w5, w6, w7;
-    real f0, kvco, kvco2, trip, code, enable;
+    real flock, vlock, kvco, kvco2, kvco3, trip, code, enable;
     real dv, fvco, omega, sine, cosine, wrapped;
 
     analog begin
@@ -83,17 +99,22 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
         w5 = b2*(1 - b1)*b0;
         w6 = b2*b1*(1 - b0);
         w7 = b2*b1*b0;
-        f0 = w0*f0_0 + w1*f0_1 + w2*f0_2 + w3*f0_3 + w4*f0_4 + w5*f0_5 + w6*f0_6 + w7*f0_7;
+        flock = w0*flock_0 + w1*flock_1 + w2*flock_2 + w3*flock_3
+            + w4*flock_4 + w5*flock_5 + w6*flock_6 + w7*flock_7;
+        vlock = w0*vlock_0 + w1*vlock_1 + w2*vlock_2 + w3*vlock_3
+            + w4*vlock_4 + w5*vlock_5 + w6*vlock_6 + w7*vlock_7;
         kvco = w0*kvco_0 + w1*kvco_1 + w2*kvco_2 + w3*kvco_3
             + w4*kvco_4 + w5*kvco_5 + w6*kvco_6 + w7*kvco_7;
         kvco2 = w0*kvco2_0 + w1*kvco2_1 + w2*kvco2_2 + w3*kvco2_3
             + w4*kvco2_4 + w5*kvco2_5 + w6*kvco2_6 + w7*kvco2_7;
+        kvco3 = w0*kvco3_0 + w1*kvco3_1 + w2*kvco3_2 + w3*kvco3_3
+            + w4*kvco3_4 + w5*kvco3_5 + w6*kvco3_6 + w7*kvco3_7;
         trip = w0*trip_0 + w1*trip_1 + w2*trip_2 + w3*trip_3
             + w4*trip_4 + w5*trip_5 + w6*trip_6 + w7*trip_7;
 
         // Tuning curve, floored smoothly at fmin
-        dv = V(vtune, vss) - vcentre;
-        fvco = f0 + kvco*dv + kvco2*dv*dv - fmin;
+        dv = V(vtune, vss) - vlock;
+        fvco = flock + kvco*dv + kvco2*dv*dv + kvco3*dv*dv*dv - fmin;
         fvco = fmin + 0.5*(fvco + sqrt(fvco*fvco + 1e-4*fmin*fmin));
         omega = `M_TWO_PI*fvco/ndiv;
 

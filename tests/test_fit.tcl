@@ -89,6 +89,108 @@ test curve-fit-short {a curve with too few points in the window must fail} -body
     model::curve_fit {{0.1 3.3e9} {0.2 3.28e9} {1.5 3.1e9}} 0.9
 } -returnCodes error -match glob -result {*points in*}
 
+# Three points about 0.95 V of f = 3.2 GHz - 160 MHz/V u + 60 MHz/V2 u^2, u = v - 0.95
+proc lock_curve {v} {
+    set u [expr {$v - 0.95}]
+    return [expr {3.2e9 - 160e6 * $u + 60e6 * $u * $u}]
+}
+set lock_points [lmap v {0.9 0.95 1.0} {list $v [lock_curve $v]}]
+
+test lock-point {the target's vtune, gain and curvature come from three points} -body {
+    set lock [model::lock_point $lock_points [lock_curve 0.97]]
+    list [near [dict get $lock vtune] 0.97 1e-6] [near [dict get $lock frequency] [lock_curve 0.97] 1] \
+        [near [dict get $lock kvco] [expr {-160e6 + 2 * 60e6 * 0.02}] 1e3] [near [dict get $lock kvco2] 60e6 1e3]
+} -result {1 1 1 1}
+
+test lock-point-order {points in any order give the same lock point} -body {
+    set lock [model::lock_point [lreverse $lock_points] [lock_curve 0.93]]
+    list [near [dict get $lock vtune] 0.93 1e-6] [near [dict get $lock kvco] [expr {-160e6 - 2 * 60e6 * 0.02}] 1e3]
+} -result {1 1}
+
+test lock-point-rising {a rising curve keeps its sign} -body {
+    set points [lmap point $lock_points {list [lindex $point 0] [expr {6.4e9 - [lindex $point 1]}]}]
+    set lock [model::lock_point $points 3.2e9]
+    list [near [dict get $lock vtune] 0.95 1e-6] [near [dict get $lock kvco] 160e6 1e3] [near [dict get $lock kvco2] -60e6 1e3]
+} -result {1 1 1}
+
+test lock-point-middle {without a target the middle point is taken} -body {
+    set lock [model::lock_point $lock_points]
+    list [dict get $lock vtune] [near [dict get $lock kvco] -160e6 1e3]
+} -result {0.95 1}
+
+test lock-point-far {a target far beyond the points must fail} -body {
+    model::lock_point $lock_points 3.3e9
+} -returnCodes error -match glob -result {*beyond*}
+
+test lock-point-unreached {a target that the quadratic never reaches must fail} -body {
+    model::lock_point $lock_points 3.0e9
+} -returnCodes error -match glob -result {*never reach*}
+
+test lock-point-short {two points must fail} -body {
+    model::lock_point [lrange $lock_points 0 1] 3.2e9
+} -returnCodes error -match glob -result {*three points*}
+
+test lock-point-garbled {a point that is not a number must fail} -body {
+    model::lock_point [lreplace $lock_points 1 1 {0.95 fast}] 3.2e9
+} -returnCodes error -match glob -result {*not a number*}
+
+test lock-point-repeated {a repeated vtune must fail} -body {
+    model::lock_point [lreplace $lock_points 2 2 [lindex $lock_points 1]] 3.2e9
+} -returnCodes error -match glob -result {*not rising*}
+
+# Cubic about 1.1 V; its frequency at 0.9 V fixes the cubic term
+proc band_cubic {v} {
+    set u [expr {$v - 1.1}]
+    return [expr {3.18e9 - 150e6 * $u + 50e6 * $u * $u + 100e6 * $u * $u * $u}]
+}
+
+test band-curve {a cubic is recovered from its lock point and its frequency at vcentre} -body {
+    set lock [dict create vtune 1.1 frequency 3.18e9 kvco -150e6 kvco2 50e6]
+    set curve [model::band_curve [list 0.9 [band_cubic 0.9]] $lock 0.05]
+    list [dict get $curve vlock] [near [dict get $curve kvco] -150e6 1] [near [dict get $curve kvco2] 50e6 1] \
+        [near [dict get $curve kvco3] 100e6 1e3]
+} -result {1.1 1 1 1}
+
+test band-curve-near {a vcentre within the span leaves the cubic term at 0} -body {
+    set lock [dict create vtune 0.92 frequency 3.2e9 kvco -150e6 kvco2 50e6]
+    dict get [model::band_curve {0.9 3.203e9} $lock 0.05] kvco3
+} -result 0.0
+
+test band-curve-missing {a lock point without its gain must fail} -body {
+    model::band_curve {0.9 3.2e9} [dict create vtune 1.1 frequency 3.18e9 kvco2 0]
+} -returnCodes error -match glob -result {*no 'kvco'*}
+
+test band-curve-garbled {a centre that is not a pair of numbers must fail} -body {
+    model::band_curve {0.9 x} [dict create vtune 1.1 frequency 3.18e9 kvco -150e6 kvco2 0]
+} -returnCodes error -match glob -result {*not a number*}
+
+# A fit of one band from the cubic above
+proc cubic_fit {} {
+    return [dict create vdd 1.8 vlock_3 1.1 flock_3 3.18e9 kvco_3 -150e6 kvco2_3 50e6 kvco3_3 100e6]
+}
+
+test band-at {the model's frequency and gain follow the cubic} -body {
+    lassign [model::band_at [cubic_fit] 3 0.8] frequency gain
+    list [near $frequency [band_cubic 0.8] 1] [near $gain [expr {-150e6 - 2 * 50e6 * 0.3 + 3 * 100e6 * 0.09}] 1]
+} -result {1 1}
+
+test solve-vtune {the preset lands where the cubic reaches the target} -body {
+    lassign [model::solve_vtune [cubic_fit] 3 [band_cubic 0.85]] vtune gain
+    list [near $vtune 0.85 1e-6] [near $gain [lindex [model::band_at [cubic_fit] 3 0.85] 1] 1]
+} -result {1 1}
+
+test solve-vtune-out {a target out of the band's reach must fail} -body {
+    model::solve_vtune [cubic_fit] 3 3.5e9
+} -returnCodes error -match glob -result {*does not reach*}
+
+test monotonic {a curve whose gain keeps its sign passes} -body {
+    model::monotonic [cubic_fit] 3 0.45 1.35
+} -result {}
+
+test monotonic-turn {a curve that turns inside the window must fail} -body {
+    model::monotonic [dict replace [cubic_fit] kvco3_3 400e6] 3 0.45 1.35
+} -returnCodes error -match glob -result {*turns*}
+
 test step-error {the largest difference is taken as a share of the step} -body {
     set first {{1e-8 -1e-10} {2e-8 -5e-11} {3e-8 -2e-11} {4e-8 -1e-11}}
     set second {{1e-8 -1e-10} {2e-8 -6e-11} {3e-8 0} {4e-8 -1.5e-11}}

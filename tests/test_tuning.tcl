@@ -126,5 +126,17 @@ check load-buffers {llength [regexp -all -inline -line {^X\S+ .* clkbuf$} [vcoch
 check load-trees {llength [regexp -all -inline -line {^X\S+ .* treeload$} [vcochar::load [file join $cases cells_load.spice]]]} -result 5
 check load-missing {vcochar::load [file join $cases cells_no_tspc.spice]} -returnCodes error -match glob -result *tspc*
 
+# VCO start: frequency over 32 cycles, and the feed held at vtune
+proc case_text {name} {
+    set in [open [file join $::cases $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+check start-known {lindex [vcochar::start_result [case_text start_good.txt] 0.9] 1} -match near -result 3.2e9
+check start-feed-mean {lindex [vcochar::start_result [case_text start_good.txt] 0.9] 0} -result 8.960000e-01
+check start-missing {vcochar::start_result [case_text start_missing.txt] 0.9} -returnCodes error -match glob -result *sb*
+check start-feed {vcochar::start_result [case_text start_feed.txt] 0.9} -returnCodes error -match glob -result *feed*
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -19,6 +19,17 @@ namespace eval vcochar {
     variable ramp_code 7
     variable codes 16
     variable jobs 1
+
+    # Lock-point starts (ns): each runs from the operating point at a fixed
+    # vtune for as long as the loop bench's open-loop probe, and takes the
+    # frequency over its last 32 cycles, because the tank's frequency creeps
+    # for hundreds of ns after the start. The step is the loop deck's, since
+    # trapezoidal integration runs the tank slow by about (omega h)^2/12, some
+    # 1300 ppm at 50 steps a cycle, and 6 against 6.25 ps moves it by 110 ppm.
+    variable start_ns 31.0
+    variable start_window 11.4
+    variable start_cycles 32
+    variable start_step 6.25
     if {[info exists ::env(PLL_JOBS)] && [string is integer -strict $::env(PLL_JOBS)]} {
         set jobs [expr {max(1, min(3, $::env(PLL_JOBS)))}]
     }
@@ -177,6 +188,47 @@ proc vcochar::band_deck {dir band} {
     set deck [file join $dir band$band.spice]
     spice::write $deck $text
     return $deck
+}
+
+# Write the deck of one band started at one tail code with the loop filter
+# preset to a vtune, and the tank and divider started as the loop deck
+# starts them
+proc vcochar::start_deck {dir name band tail vtune} {
+    variable start_ns
+    variable start_window
+    variable start_cycles
+    variable start_step
+    tuning::numbers "start vtune and tail code" [list $vtune $tail] 2
+    set text [vcochar::core [spice::netlist $dir] $band]
+    regsub -line {^\.ic .*$} $text ".ic v(lp)=0.74 v(ln)=0.54 v(ip)={vdd} v(in)={vdd - 0.4} v(qp)={vdd - 0.4} v(qn)={vdd}" text
+    append text ".ic v(vtune)=$vtune v(xlf.zero)=$vtune\n"
+    append text "Xlf vtune 0 lf\nCwvtune vtune 0 10f\nVaen aen 0 {vdd}\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "Vt$bit tail$bit 0 [expr {($tail >> $bit) & 1 ? {{vdd}} : 0}]\n"
+    }
+    set td [expr {$start_ns - $start_window}]
+    append text ".tran ${start_step}p ${start_ns}n 0 ${start_step}p\n.control\nset num_threads=1\noption method=trap\nrun\n"
+    append text "let vd = v(lp) - v(ln)\n"
+    append text "meas tran sa when vd=0 rise=1 td=${td}n\n"
+    append text "meas tran sb when vd=0 rise=[expr {$start_cycles + 1}] td=${td}n\n"
+    append text "meas tran sv avg v(xvco.vlocal) from=${td}n to=${start_ns}n\n"
+    append text "echo \"start_vfeed = \$&sv\"\n.endc\n.end\n"
+    set deck [file join $dir $name.spice]
+    spice::write $deck $text
+    return $deck
+}
+
+# Return the varactor feed's mean and the frequency from a start deck's log
+# The feed sags a few mV below the filter's preset while the tank starts, so
+# a feed far from the preset means a broken run.
+proc vcochar::start_result {text vtune} {
+    variable start_cycles
+    set values [spice::values $text]
+    lassign [spice::require $values sa sb start_vfeed] first last feed
+    if {abs($feed - $vtune) > 0.02} {
+        error "the varactor feed sits at $feed V, not near the preset $vtune V"
+    }
+    return [list $feed [tuning::frequency $first $last $start_cycles]]
 }
 
 # Write a deck that steps the band at vtune = vmid and a fixed tail code
