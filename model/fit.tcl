@@ -271,7 +271,11 @@ proc model::fit {measured} {
         dict for {band start} [dict get $measured starts] {
             set best {}
             foreach lock [dict get $start locks] {
-                set point [model::lock_point [dict get $lock points] [dict get $lock target]]
+                # a target out of the band's reach keeps the window's edge,
+                # and the preset then fails there
+                if {[catch {model::lock_point [dict get $lock points] [dict get $lock target]} point]} {
+                    set point [model::lock_point [dict get $lock points]]
+                }
                 dict set point tail [dict get $start tail]
                 dict set point band $band
                 dict set fit lock_[dict get $lock label] $point

@@ -138,5 +138,33 @@ check start-feed-mean {lindex [vcochar::start_result [case_text start_good.txt] 
 check start-missing {vcochar::start_result [case_text start_missing.txt] 0.9} -returnCodes error -match glob -result *sb*
 check start-feed {vcochar::start_result [case_text start_feed.txt] 0.9} -returnCodes error -match glob -result *feed*
 
+# VCO start deck: tail bits, filter preset and the probe's window
+set saved [array get ::env *_NETLIST]
+set ::env(SIGNOFF_NETLIST) [file join $cases cells_load.spice]
+set saved_header [array get ::env *HEADER]
+foreach name [array names ::env *HEADER] {
+    unset ::env($name)
+}
+set ::env(PLL_HEADER) [file join $cases model_header.spice]
+set start_dir [file join [tcltest::temporaryDirectory] start_deck]
+file mkdir $start_dir
+proc start_text {args} {
+    set in [open [vcochar::start_deck $::start_dir start {*}$args]]
+    set text [read $in]
+    close $in
+    return $text
+}
+check start-deck-tail {regexp -all -inline -line {^Vt[0-3] tail[0-3] 0 \S+$} [start_text 4 5 0.95]} \
+    -result {{Vt0 tail0 0 {vdd}} {Vt1 tail1 0 0} {Vt2 tail2 0 {vdd}} {Vt3 tail3 0 0}}
+check start-deck-filter {regexp -inline -line {^\.ic v\(vtune\).*$} [start_text 4 5 0.95]} \
+    -result {{.ic v(vtune)=0.95 v(xlf.zero)=0.95}}
+check start-deck-window {regexp -inline -line {^meas tran sb .*$} [start_text 2 6 0.9]} \
+    -result {{meas tran sb when vd=0 rise=33 td=19.6n}}
+check start-deck-garbled {start_text 4 five 0.9} -returnCodes error -match glob -result *number*
+file delete -force $start_dir
+unset ::env(SIGNOFF_NETLIST) ::env(PLL_HEADER)
+array set ::env $saved
+array set ::env $saved_header
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
