@@ -19,8 +19,8 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     // which at 50 steps a cycle is about 4 MHz at the VCO.
     electrical phase;
 
-    // Band table: each band's curve is a cubic about its own lock voltage,
-    // with the frequency, gain and curvature there
+    // Band table: frequency at each band's lock voltage, and the linear,
+    // square and cube coefficients of its curve about it
     parameter real flock_0 = 3.2e9 from (0:inf);
     parameter real flock_1 = 3.2e9 from (0:inf);
     parameter real flock_2 = 3.2e9 from (0:inf);

@@ -174,6 +174,10 @@ test band-at {the model's frequency and gain follow the cubic} -body {
     list [near $frequency [band_cubic 0.8] 1] [near $gain [expr {-150e6 - 2 * 50e6 * 0.3 + 3 * 100e6 * 0.09}] 1]
 } -result {1 1}
 
+test band-at-missing {a fit without the band's cube term must fail} -body {
+    model::band_at [dict remove [cubic_fit] kvco3_3] 3 0.9
+} -returnCodes error -match glob -result {*kvco3_3*}
+
 test solve-vtune {the preset lands where the cubic reaches the target} -body {
     lassign [model::solve_vtune [cubic_fit] 3 [band_cubic 0.85]] vtune gain
     list [near $vtune 0.85 1e-6] [near $gain [lindex [model::band_at [cubic_fit] 3 0.85] 1] 1]
