@@ -18,7 +18,6 @@ proc report_fit {fit} {
         report fit_vlock_b${band}_v [dict get $fit vlock_$band]
         report fit_kvco_b${band}_mhz_v [expr {[dict get $fit kvco_$band] / 1e6}]
         report fit_kvco2_b${band}_mhz_v2 [expr {[dict get $fit kvco2_$band] / 1e6}]
-        report fit_kvco3_b${band}_mhz_v3 [expr {[dict get $fit kvco3_$band] / 1e6}]
         report fit_trip_b$band [dict get $fit trip_$band]
     }
 

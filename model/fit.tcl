@@ -131,10 +131,10 @@ proc model::lock_point {points {target ""}} {
         kvco [expr {$slope + 2 * $curvature * $x}] kvco2 $curvature]
 }
 
-# Return a band's tuning curve as an expansion about its lock point that
-# holds the lock point's frequency, gain and curvature and passes through
-# the frequency at vcentre. A vcentre within span of the lock point is
-# already held by the quadratic, and the cubic term stays 0.
+# Return a band's tuning curve as a quadratic about its lock point that
+# holds the lock point's frequency and gain and passes through the
+# frequency at vcentre. A vcentre within span of the lock point fixes no
+# curvature, so the lock point's own is kept there.
 proc model::band_curve {centre lock {span 0.05}} {
     if {[llength $centre] != 2} {
         error "band centre '$centre' is not a vtune and frequency pair"
@@ -152,11 +152,10 @@ proc model::band_curve {centre lock {span 0.05}} {
     set k1 [dict get $lock kvco]
     set k2 [dict get $lock kvco2]
     set x [expr {$vcentre - $vlock}]
-    set k3 0.0
     if {abs($x) >= $span} {
-        set k3 [expr {($fcentre - $flock - $k1 * $x - $k2 * $x * $x) / ($x * $x * $x)}]
+        set k2 [expr {($fcentre - $flock - $k1 * $x) / ($x * $x)}]
     }
-    return [dict create vlock $vlock flock $flock kvco $k1 kvco2 $k2 kvco3 $k3]
+    return [dict create vlock $vlock flock $flock kvco $k1 kvco2 $k2]
 }
 
 # Return a band's frequency and gain in the model at a vtune
@@ -164,9 +163,7 @@ proc model::band_at {fit band vtune} {
     set x [expr {$vtune - [dict get $fit vlock_$band]}]
     set k1 [dict get $fit kvco_$band]
     set k2 [dict get $fit kvco2_$band]
-    set k3 [dict get $fit kvco3_$band]
-    return [list [expr {[dict get $fit flock_$band] + $k1 * $x + $k2 * $x * $x + $k3 * $x * $x * $x}] \
-        [expr {$k1 + 2 * $k2 * $x + 3 * $k3 * $x * $x}]]
+    return [list [expr {[dict get $fit flock_$band] + $k1 * $x + $k2 * $x * $x}] [expr {$k1 + 2 * $k2 * $x}]]
 }
 
 # Check that a band's gain keeps its sign from low to high vtune
@@ -258,7 +255,6 @@ proc model::fit {measured} {
         }
         dict set fit kvco_$band [dict get $shape kvco]
         dict set fit kvco2_$band [dict get $shape kvco2]
-        dict set fit kvco3_$band 0.0
         dict set fit trip_$band [dict get $measured trips [model::nearest_band [dict keys [dict get $measured trips]] $band]]
     }
 
@@ -300,8 +296,13 @@ proc model::fit {measured} {
     for {set band 0} {$band < 8} {incr band} {
         dict set fit f0_$band [lindex [model::band_at $fit $band $vcentre] 0]
     }
+
+    # The curve is fitted between vcentre and the lock point, and the
+    # model's vtune stays near that span from band search to lock
     foreach band $lock_bands {
-        model::monotonic $fit $band 0.45 [expr {[dict get $fit vdd] - 0.45}]
+        set low [expr {min($vcentre, [dict get $fit vlock_$band]) - 0.2}]
+        set high [expr {max($vcentre, [dict get $fit vlock_$band]) + 0.2}]
+        model::monotonic $fit $band [expr {max(0.45, $low)}] [expr {min([dict get $fit vdd] - 0.45, $high)}]
     }
 
     # PFD and fb edge

@@ -37,7 +37,7 @@ proc model::oscillator_line {fit phase0} {
     for {set band 0} {$band < 8} {incr band} {
         append text "\n+ flock_$band=[dict get $fit flock_$band] vlock_$band=[dict get $fit vlock_$band]"
         append text " kvco_$band=[dict get $fit kvco_$band] kvco2_$band=[dict get $fit kvco2_$band]"
-        append text " kvco3_$band=[dict get $fit kvco3_$band] trip_$band=[dict get $fit trip_$band]"
+        append text " trip_$band=[dict get $fit trip_$band]"
     }
     return $text
 }

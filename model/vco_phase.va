@@ -19,8 +19,8 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     // which at 50 steps a cycle is about 4 MHz at the VCO.
     electrical phase;
 
-    // Band table: frequency at each band's lock voltage, and the linear,
-    // square and cube coefficients of its curve about it
+    // Band table: frequency at each band's lock voltage, and the gain and
+    // curvature of its curve about it
     parameter real flock_0 = 3.2e9 from (0:inf);
     parameter real flock_1 = 3.2e9 from (0:inf);
     parameter real flock_2 = 3.2e9 from (0:inf);
@@ -53,14 +53,6 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     parameter real kvco2_5 = 0;
     parameter real kvco2_6 = 0;
     parameter real kvco2_7 = 0;
-    parameter real kvco3_0 = 0;
-    parameter real kvco3_1 = 0;
-    parameter real kvco3_2 = 0;
-    parameter real kvco3_3 = 0;
-    parameter real kvco3_4 = 0;
-    parameter real kvco3_5 = 0;
-    parameter real kvco3_6 = 0;
-    parameter real kvco3_7 = 0;
 
     // Tail code at which amp_ok trips in each band
     parameter real trip_0 = 8;
@@ -81,7 +73,7 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
     parameter real edge_window = 1e-9 from [0:inf);
 
     real supply, b0, b1, b2, w0, w1, w2, w3, w4, w5, w6, w7;
-    real flock, vlock, kvco, kvco2, kvco3, trip, code, enable;
+    real flock, vlock, kvco, kvco2, trip, code, enable;
     real dv, fvco, omega, sine, cosine, wrapped;
 
     analog begin
@@ -107,14 +99,12 @@ module vco_phase(vtune, band0, band1, band2, tail0, tail1, tail2, tail3, amp_en,
             + w4*kvco_4 + w5*kvco_5 + w6*kvco_6 + w7*kvco_7;
         kvco2 = w0*kvco2_0 + w1*kvco2_1 + w2*kvco2_2 + w3*kvco2_3
             + w4*kvco2_4 + w5*kvco2_5 + w6*kvco2_6 + w7*kvco2_7;
-        kvco3 = w0*kvco3_0 + w1*kvco3_1 + w2*kvco3_2 + w3*kvco3_3
-            + w4*kvco3_4 + w5*kvco3_5 + w6*kvco3_6 + w7*kvco3_7;
         trip = w0*trip_0 + w1*trip_1 + w2*trip_2 + w3*trip_3
             + w4*trip_4 + w5*trip_5 + w6*trip_6 + w7*trip_7;
 
         // Tuning curve, floored smoothly at fmin
         dv = V(vtune, vss) - vlock;
-        fvco = flock + kvco*dv + kvco2*dv*dv + kvco3*dv*dv*dv - fmin;
+        fvco = flock + kvco*dv + kvco2*dv*dv - fmin;
         fvco = fmin + 0.5*(fvco + sqrt(fvco*fvco + 1e-4*fmin*fmin));
         omega = `M_TWO_PI*fvco/ndiv;
 

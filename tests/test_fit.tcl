@@ -138,23 +138,28 @@ test lock-point-repeated {a repeated vtune must fail} -body {
     model::lock_point [lreplace $lock_points 2 2 [lindex $lock_points 1]] 3.2e9
 } -returnCodes error -match glob -result {*not rising*}
 
-# Cubic about 1.1 V; its frequency at 0.9 V fixes the cubic term
-proc band_cubic {v} {
+# Quadratic about 1.1 V; its frequency at 0.9 V fixes the curvature
+proc band_quadratic {v} {
     set u [expr {$v - 1.1}]
-    return [expr {3.18e9 - 150e6 * $u + 50e6 * $u * $u + 100e6 * $u * $u * $u}]
+    return [expr {3.18e9 - 150e6 * $u + 50e6 * $u * $u}]
 }
 
-test band-curve {a cubic is recovered from its lock point and its frequency at vcentre} -body {
-    set lock [dict create vtune 1.1 frequency 3.18e9 kvco -150e6 kvco2 50e6]
-    set curve [model::band_curve [list 0.9 [band_cubic 0.9]] $lock 0.05]
-    list [dict get $curve vlock] [near [dict get $curve kvco] -150e6 1] [near [dict get $curve kvco2] 50e6 1] \
-        [near [dict get $curve kvco3] 100e6 1e3]
-} -result {1.1 1 1 1}
+test band-curve {the curvature comes from the lock point and the frequency at vcentre} -body {
+    set lock [dict create vtune 1.1 frequency 3.18e9 kvco -150e6 kvco2 -20e6]
+    set curve [model::band_curve [list 0.9 [band_quadratic 0.9]] $lock 0.05]
+    list [dict get $curve vlock] [near [dict get $curve kvco] -150e6 1] [near [dict get $curve kvco2] 50e6 1e3]
+} -result {1.1 1 1}
 
-test band-curve-near {a vcentre within the span leaves the cubic term at 0} -body {
-    set lock [dict create vtune 0.92 frequency 3.2e9 kvco -150e6 kvco2 50e6]
-    dict get [model::band_curve {0.9 3.203e9} $lock 0.05] kvco3
-} -result 0.0
+test band-curve-above {a vcentre above the lock point gives the same curvature} -body {
+    set lock [dict create vtune 0.8 frequency [band_quadratic 0.8] kvco [expr {-150e6 - 2 * 50e6 * 0.3}] kvco2 0]
+    set curve [model::band_curve [list 1.1 3.18e9] $lock 0.05]
+    near [dict get $curve kvco2] 50e6 1e3
+} -result 1
+
+test band-curve-near {a vcentre within the span keeps the lock point's curvature} -body {
+    set lock [dict create vtune 0.92 frequency 3.2e9 kvco -150e6 kvco2 40e6]
+    dict get [model::band_curve {0.9 3.203e9} $lock 0.05] kvco2
+} -result 40e6
 
 test band-curve-missing {a lock point without its gain must fail} -body {
     model::band_curve {0.9 3.2e9} [dict create vtune 1.1 frequency 3.18e9 kvco2 0]
@@ -164,36 +169,40 @@ test band-curve-garbled {a centre that is not a pair of numbers must fail} -body
     model::band_curve {0.9 x} [dict create vtune 1.1 frequency 3.18e9 kvco -150e6 kvco2 0]
 } -returnCodes error -match glob -result {*not a number*}
 
-# A fit of one band from the cubic above
-proc cubic_fit {} {
-    return [dict create vdd 1.8 vlock_3 1.1 flock_3 3.18e9 kvco_3 -150e6 kvco2_3 50e6 kvco3_3 100e6]
+# A fit of one band from the quadratic above
+proc band_fit {} {
+    return [dict create vdd 1.8 vlock_3 1.1 flock_3 3.18e9 kvco_3 -150e6 kvco2_3 50e6]
 }
 
-test band-at {the model's frequency and gain follow the cubic} -body {
-    lassign [model::band_at [cubic_fit] 3 0.8] frequency gain
-    list [near $frequency [band_cubic 0.8] 1] [near $gain [expr {-150e6 - 2 * 50e6 * 0.3 + 3 * 100e6 * 0.09}] 1]
+test band-at {the model's frequency and gain follow the quadratic about the lock point} -body {
+    lassign [model::band_at [band_fit] 3 0.8] frequency gain
+    list [near $frequency [band_quadratic 0.8] 1] [near $gain [expr {-150e6 - 2 * 50e6 * 0.3}] 1]
 } -result {1 1}
 
-test band-at-missing {a fit without the band's cube term must fail} -body {
-    model::band_at [dict remove [cubic_fit] kvco3_3] 3 0.9
-} -returnCodes error -match glob -result {*kvco3_3*}
+test band-at-missing {a fit without the band's lock voltage must fail} -body {
+    model::band_at [dict remove [band_fit] vlock_3] 3 0.9
+} -returnCodes error -match glob -result {*vlock_3*}
 
-test solve-vtune {the preset lands where the cubic reaches the target} -body {
-    lassign [model::solve_vtune [cubic_fit] 3 [band_cubic 0.85]] vtune gain
-    list [near $vtune 0.85 1e-6] [near $gain [lindex [model::band_at [cubic_fit] 3 0.85] 1] 1]
+test solve-vtune {the preset lands where the curve reaches the target} -body {
+    lassign [model::solve_vtune [band_fit] 3 [band_quadratic 0.85]] vtune gain
+    list [near $vtune 0.85 1e-6] [near $gain [expr {-150e6 - 2 * 50e6 * 0.25}] 1]
 } -result {1 1}
 
 test solve-vtune-out {a target out of the band's reach must fail} -body {
-    model::solve_vtune [cubic_fit] 3 3.5e9
+    model::solve_vtune [band_fit] 3 3.5e9
 } -returnCodes error -match glob -result {*does not reach*}
 
 test monotonic {a curve whose gain keeps its sign passes} -body {
-    model::monotonic [cubic_fit] 3 0.45 1.35
+    model::monotonic [band_fit] 3 0.45 1.35
 } -result {}
 
 test monotonic-turn {a curve that turns inside the window must fail} -body {
-    model::monotonic [dict replace [cubic_fit] kvco3_3 400e6] 3 0.45 1.35
-} -returnCodes error -match glob -result {*turns*}
+    model::monotonic [dict replace [band_fit] kvco2_3 -200e6] 3 0.45 1.35
+} -returnCodes error -match glob -result {*turns at vtune 0.450 V}
+
+test monotonic-span {the same curve passes above its turn at 0.725 V} -body {
+    model::monotonic [dict replace [band_fit] kvco2_3 -200e6] 3 0.75 1.35
+} -result {}
 
 test step-error {the largest difference is taken as a share of the step} -body {
     set first {{1e-8 -1e-10} {2e-8 -5e-11} {3e-8 -2e-11} {4e-8 -1e-11}}
