@@ -45,9 +45,9 @@ The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 
 
 The loop bench characterises the blocks at the 100 MHz lock point, fits the model and takes from it the band, tail code, pump trim and vtune of the preset. It probes the whole transistor deck open-loop for 30 ns with the pump parked, which gives the VCO's frequency at the preset, the time of the first fb edge and the deck's CPU cost. The whole deck then runs closed from the preset, with the reference placed 0.3 rad ahead of fb at the PFD. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain, and the bench prints `vtune_corrected`. The reference runs from the start, and the pump enable rises at 1 ns, before the first reference edge, so the closed run shares its probe's operating point and its divider state. The run lasts twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
-The model's tuning curve in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve is a cubic about its lock vtune that holds all four. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7.
+The model's tuning curve in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Where vcentre lies within 50 mV of the lock vtune, the curvature of the three starts is kept instead. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7.
 
-The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt, tail code 5, the VCO alone with vtune on a source, schematic), so a settled curve does not predict the probe. The filter's vtune also sags by 3.5 to 5 mV while the tank starts. Each point's vtune is therefore the varactor feed's mean over its window, and the transistor preset is raised by the band's mean sag. Fitted this way at the lock point of 100 MHz, the probes found the VCO -15.0, +6.9 and -14.5 ppm off the target at tt, slow and fast, with Kvco -152.7, -137.4 and -180.3 MHz/V (loop bench's fit and probe run alone at each corner, schematic). The model's loop gain rises with it, and the model bench at tt gives a bandwidth of 4.22, 4.15 and 4.60 MHz at 98.5, 100 and 101.5 MHz, over the 4.5 MHz limit at 101.5 MHz, with peaking of 0.90, 0.91 and 0.86 dB (`signoff sim signoff/pll.toml model --corner tt`, model). The results table above is from the CI run before this fit.
+The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt, tail code 5, the VCO alone with vtune on a source, schematic), so a settled curve does not predict the probe. The filter's vtune also sags by 3.5 to 5 mV while the tank starts. Each point's vtune is therefore the varactor feed's mean over its window, and the transistor preset is raised by the band's mean sag. Fitted this way at the lock point of 100 MHz, the probes found the VCO -15.0, +6.9 and -14.5 ppm off the target at tt, slow and fast, with Kvco -152.7, -137.4 and -180.3 MHz/V (loop bench's fit and probe run alone at each corner, schematic). From that preset, with no vtune correction, the whole closed loop at the fast corner settled within 25 ps in 230 ns, ended at +1.3 ps and gave step_error_pct 18.2 (`signoff sim signoff/pll.toml loop --corner fast`, schematic). The model's loop gain rises with it, and the model bench at tt gives a bandwidth of 4.22, 4.15 and 4.60 MHz at 98.5, 100 and 101.5 MHz, over the 4.5 MHz limit at 101.5 MHz, with peaking of 0.90, 0.91 and 0.86 dB (`signoff sim signoff/pll.toml model --corner tt`, model). The results table above is from the CI run before this fit.
 
 Where the whole run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset (the pump's measured balance), with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target. Reference and pump run for 250 ns before the judged window, since the pump's enable moves the phase error by up to 65 ps at the slow corner and the loop rings out of it in about 250 ns.
 
