@@ -47,7 +47,16 @@ The loop bench characterises the blocks at the 100 MHz lock point, fits the mode
 
 The model's tuning curve in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Where vcentre lies within 50 mV of the lock vtune, the curvature of the three starts is kept instead. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7.
 
-The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt, tail code 5, the VCO alone with vtune on a source, schematic), so a settled curve does not predict the probe. The filter's vtune also sags by 3.5 to 5 mV while the tank starts. Each point's vtune is therefore the varactor feed's mean over its window, and the transistor preset is raised by the band's mean sag. Fitted this way at the lock point of 100 MHz, the probes found the VCO -15.0, +6.9 and -14.5 ppm off the target at tt, slow and fast, with Kvco -152.7, -137.4 and -180.3 MHz/V (loop bench's fit and probe run alone at each corner, schematic). From that preset, with no vtune correction, the whole closed loop at the fast corner settled within 25 ps in 230 ns, ended at +1.3 ps and gave step_error_pct 18.2 (`signoff sim signoff/pll.toml loop --corner fast`, schematic). The model's loop gain rises with it, and the model bench at tt gives a bandwidth of 4.22, 4.15 and 4.60 MHz at 98.5, 100 and 101.5 MHz, over the 4.5 MHz limit at 101.5 MHz, with peaking of 0.90, 0.91 and 0.86 dB (`signoff sim signoff/pll.toml model --corner tt`, model). The results table above is from the CI run before this fit.
+The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt, tail code 5, the VCO alone with vtune on a source, schematic), so a settled curve does not predict the probe. The filter's vtune also sags by 3.5 to 5 mV while the tank starts. Each point's vtune is therefore the varactor feed's mean over its window, and the transistor preset is raised by the band's mean sag. Fitted this way at the lock point of 100 MHz, the probes found the VCO -15.0, +6.9 and -14.5 ppm off the target at tt, slow and fast, with Kvco -152.7, -137.4 and -180.3 MHz/V (loop bench's fit and probe run alone at each corner, schematic). From that preset, with no vtune correction, the whole closed loop at the fast corner settled within 25 ps in 230 ns, ended at +1.3 ps and gave step_error_pct 18.2 (`signoff sim signoff/pll.toml loop --corner fast`, schematic). The model's loop gain rises with it, and the bandwidth with it:
+
+| Figure at 98.5, 100 and 101.5 MHz | tt | slow | fast |
+|---|---|---|---|
+| Kvco at the lock point (MHz/V) | -154.7, -152.7, -169.3 | -127.4, -137.4, -127.9 | -156.1, -180.3, -180.9 |
+| bandwidth (MHz) | 4.22, 4.15, 4.60 | 3.47, 3.75, 3.02 | 4.82, 4.97, 4.98 |
+| peaking (dB) | 0.90, 0.91, 0.86 | 0.83, 0.79, 0.91 | 1.03, 1.00, 1.01 |
+| cold start, worst (us) | 15.9 | 16.2 | 17.8 |
+
+These come from `signoff sim signoff/pll.toml model --corner C`, one corner at a time (model). The bandwidth is over the 4.5 MHz limit at 101.5 MHz at tt and at every reference at fast, so the pump trims by band must be re-centred (item icp_table in `signoff/pending`). The results table above is from the CI run before this fit.
 
 Where the whole run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset (the pump's measured balance), with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target. Reference and pump run for 250 ns before the judged window, since the pump's enable moves the phase error by up to 65 ps at the slow corner and the loop rings out of it in about 250 ns.
 
