@@ -12,12 +12,19 @@ namespace eval model {
     # first reference edge, one period after the fb stage's first clock edge
     variable pfd_start 6e-9
 
-    # balance deck: fb phases after the pin delays' balance, ps
-    # The pump's own balance lies about 60 to 90 ps later at tt.
-    variable balance_shifts {0 50 100}
+    # balance decks: fb phases after the pin delays' balance, ps
+    # The pump's own balance lies 50 to 60 ps later at tt and the slow corner.
+    variable balance_shifts {-70 -45 -20 5 30 55 80 105 130 155 180}
+
+    # errors from the balance at which the pump's gain is fitted, s
+    variable gain_errors {20e-12 40e-12 60e-12 80e-12}
 
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
+
+    # The filter's capacitance is read at 1 kHz, since at 100 kHz R1 already
+    # hides 7 % of C1.
+    variable filter_points {1e3 1e5 1e6 1e7 1e8 3e8}
 }
 
 # Return the corner supply from the header's vdd parameter
@@ -297,31 +304,31 @@ op
     return [model::deck $dir $name $body]
 }
 
-# Balance deck: the PFD and pump's static offset in the loop's own setting.
-# Three copies, each a reference through 50 ohm and the buffer, fb from a TSPC
-# stage, the PFD, the pump at the band's trim with its bias, the filter and the
-# VCO's input feed, start from vtune with fb at three phases from the pin
-# delays' balance on. The flops start cleared, and C1's drift over four periods
-# after two is taken against the phase at the PFD pins; its zero is the offset.
-# The VCO's tank does not run here, so the ripple that its varactors draw on
-# vtune is not in this figure.
+# Balance decks: the PFD and pump's static offset and gain in the loop's own
+# setting. Each deck is a reference through 50 ohm and the buffer, fb from a
+# TSPC stage, the PFD, the pump at the band's trim with its bias, the filter
+# and the VCO's input feed, started from vtune with fb at one phase from the
+# pin delays' balance. The flops start cleared, and C1's and vtune's drift over
+# four periods after two are taken against the phase at the PFD pins. The
+# copies run as separate decks, because in one deck every copy's edges refine
+# the time step of all the others and the cost grows as the square of the
+# count. The VCO's tank does not run here, so the ripple that its varactors
+# draw on vtune is not in these figures.
 #   pfd: from model::pfd_result; trim: pump trim code; vtune: lock point, V
-proc model::balance_deck {dir pfd trim vtune} {
+proc model::balance_decks {dir pfd trim vtune} {
     variable balance_shifts
     variable edge
     set guess [expr {[dict get $pfd ref_delay] - [dict get $pfd fb_delay]}]
     set ref_pin [expr {1e-9 + $edge / 2 + [dict get $pfd buffer_delay]}]
-    set body "
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-"
-    set probes ""
+    set bits [lmap bit {0 1 2} {expr {($trim >> $bit) & 1 ? "vdd" : "0"}}]
+    set decks {}
     set k 0
     foreach shift $balance_shifts {
         set clock [expr {$ref_pin + $guess + $shift * 1e-12 - [dict get $pfd fb_stage_delay] - 50e-12}]
-        set bits [lmap bit {0 1 2} {expr {($trim >> $bit) & 1 ? "vdd" : "0"}}]
-        append body [string map [list @clock [format %.5e $clock] @vt $vtune \
+        set body [string map [list @clock [format %.5e $clock] @vt $vtune \
             @t0 [lindex $bits 0] @t1 [lindex $bits 1] @t2 [lindex $bits 2] @ $k] {
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
 Vsrc@ src@ 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Rsrc@ src@ ref_in@ 50
 Xrb@ ref_in@ ref@ vdd 0 refbuf
@@ -346,16 +353,7 @@ Cwv@ vt@ 0 10f
 XRfeed@ vt@ vl@ 0 sky130_fd_pr__res_high_po_1p41 l=4
 XClocal@ vl@ 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ic v(vt@)=@vt v(xlf@.zero)=@vt v(vl@)=@vt v(xpfd@.xfup.s)={vdd} v(xpfd@.xfdn.s)={vdd} v(xt@.s)={vdd}
-}]
-        append probes "meas tran za$k find v(xlf$k.zero) at=20.9n\n"
-        append probes "meas tran zb$k find v(xlf$k.zero) at=60.9n\n"
-        append probes "meas tran tr$k when v(ref$k)=half rise=4\n"
-        append probes "meas tran tf$k when v(fb$k)=half rise=4\n"
-        append probes "let phase_$k = tf$k - tr$k\nlet drift_$k = (zb$k - za$k)/4\n"
-        append probes "echo \"phase_$k = \$&phase_$k\"\necho \"drift_$k = \$&drift_$k\"\n"
-        incr k
-    }
-    append body "
+
 * inverter pair standing in for the previous stage's static output
 .subckt tspc_driver a y vdd vss
 XN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -368,28 +366,159 @@ XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 p
 set num_threads=1
 tran 10p 61n 0 10p
 rusage time
-let half = v(vdd)\[0\]/2
-$probes.endc"
-    return [model::deck $dir balance $body]
+let half = v(vdd)[0]/2
+}]
+        append body [model::balance_probes $k]
+        append body ".endc"
+        lappend decks [model::deck $dir balance_$k $body]
+        incr k
+    }
+    return $decks
 }
 
-# Return the static offset from the balance deck's log: the phase at the PFD
-# pins, fb less the reference, at which C1 does not drift
-proc model::balance_result {text} {
-    variable balance_shifts
+# Return the control lines that print one copy's phase at the PFD pins and
+# its C1 and vtune drift a period
+proc model::balance_probes {k} {
+    set probes ""
+    append probes "meas tran za$k find v(xlf$k.zero) at=20.9n\n"
+    append probes "meas tran zb$k find v(xlf$k.zero) at=60.9n\n"
+    append probes "meas tran va$k find v(vt$k) at=20.9n\n"
+    append probes "meas tran vb$k find v(vt$k) at=60.9n\n"
+    append probes "meas tran tr$k when v(ref$k)=half rise=4\n"
+    append probes "meas tran tf$k when v(fb$k)=half rise=4\n"
+    append probes "let phase_$k = tf$k - tr$k\nlet drift_$k = (zb$k - za$k)/4\nlet tune_$k = (vb$k - va$k)/4\n"
+    append probes "echo \"phase_$k = \$&phase_$k\"\necho \"drift_$k = \$&drift_$k\"\necho \"tune_$k = \$&tune_$k\"\n"
+    return $probes
+}
+
+# Return the static offset and the pump's gain from the balance deck's log,
+# with the filter's capacitances from model::filter_result. Each copy's charge
+# a period is taken from C1's drift and vtune's, sampled a whole number of
+# periods apart.
+proc model::balance_result {text filter} {
     set values [spice::values $text]
+    set count 0
+    foreach key [dict keys $values] {
+        if {[regexp {^(?:phase|drift|tune)_([0-9]+)$} $key -> index]} {
+            set count [expr {max($count, $index + 1)}]
+        }
+    }
+    if {$count < 2} {
+        error "balance deck printed $count phases"
+    }
     set phases {}
-    set drifts {}
-    for {set k 0} {$k < [llength $balance_shifts]} {incr k} {
-        lassign [spice::require $values phase_$k drift_$k] phase drift
+    set charges {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [spice::require $values phase_$k drift_$k tune_$k] phase drift tune
         lappend phases $phase
-        lappend drifts $drift
+        lappend charges [expr {[dict get $filter c1] * $drift + [dict get $filter vtune] * $tune}]
     }
-    lassign [wave::line_zero $phases $drifts] offset slope
-    if {$slope >= 0} {
-        error "C1's drift does not fall as fb lags (slope $slope V/s a period)"
+    return [model::charge_gain $phases $charges]
+}
+
+# Return the phase at which the charge a period crosses zero (fb less the
+# reference at the PFD pins), and the charge per unit phase error on either
+# side of it, up from the lagging phases and dn from the leading ones. Each
+# side's slope is fitted through the charges at the gain errors from the
+# crossing, interpolated between the phases measured.
+#   phases: s; charges: C a period into vtune, falling as fb lags
+proc model::charge_gain {phases charges} {
+    variable gain_errors
+    if {[llength $phases] != [llength $charges] || [llength $phases] < 2} {
+        error "charge gain needs equal lists of at least two phases and charges"
     }
-    return [dict create offset $offset phases $phases drifts $drifts]
+    tuning::numbers "balance phases and charges" [concat $phases $charges]
+    set points [lsort -real -index 0 [lmap phase $phases charge $charges {list $phase $charge}]]
+
+    # zero crossing by interpolation between its neighbours
+    set crossings {}
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        lassign [lindex $points [expr {$k - 1}]] p0 q0
+        lassign [lindex $points $k] p1 q1
+        if {$q0 >= 0 && $q1 < 0} {
+            lappend crossings [expr {$p0 + $q0 * ($p1 - $p0) / ($q0 - $q1)}]
+        } elseif {$q0 < 0 && $q1 >= 0} {
+            error "the charge rises from [format %.3g $q0] to [format %.3g $q1] C as fb lags at [format %.1f [expr {$p1 * 1e12}]] ps"
+        }
+    }
+    if {[llength $crossings] != 1} {
+        error "the charge crosses zero [llength $crossings] times over [format %.1f [expr {[lindex $points 0 0] * 1e12}]] to [format %.1f [expr {[lindex $points end 0] * 1e12}]] ps"
+    }
+    set offset [lindex $crossings 0]
+
+    # slope on each side, through the charges interpolated at the gain errors
+    set sorted_phases [lmap point $points {lindex $point 0}]
+    set sorted_charges [lmap point $points {lindex $point 1}]
+    set gains {}
+    foreach side {lag lead} sign {1 -1} {
+        set xs {}
+        set ys {}
+        foreach error $gain_errors {
+            set phase [expr {$offset + $sign * $error}]
+            if {$phase < [lindex $sorted_phases 0] || $phase > [lindex $sorted_phases end]} {
+                error "the $side side needs a charge at [format %.1f [expr {$phase * 1e12}]] ps, outside the phases measured"
+            }
+            lappend xs $phase
+            lappend ys [model::value_at $sorted_phases $sorted_charges $phase]
+        }
+        set slope [lindex [wave::line_zero $xs $ys] 1]
+        if {$slope >= 0} {
+            error "the charge does not fall as fb lags on the $side side (slope $slope C/s)"
+        }
+        lappend gains [expr {-$slope}]
+    }
+    return [dict create offset $offset up [lindex $gains 0] dn [lindex $gains 1] \
+        phases $phases charges $charges]
+}
+
+# Filter deck: the capacitances that turn the balance deck's filter state into
+# charge. The filter alone gives C1 and the shunt side, and the rest of a
+# balance copy's load on vtune (wire, varactor feed, parked pump output) is
+# read at the lowest frequency.
+proc model::filter_deck {dir vtune} {
+    variable filter_points
+    set body "
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias en vbp ibias iref vmid vvar vth vdd 0 bias
+Cwiref iref 0 10f
+Xlf filter 0 lf
+Vfilter filter 0 dc $vtune ac 1
+Xcp 0 vdd 0 vdd en 0 vmid iref 0 0 vdd rest vdd 0 cp
+Cwv rest 0 10f
+XRfeed rest vl 0 sky130_fd_pr__res_high_po_1p41 l=4
+XClocal vl 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Vrest rest 0 dc $vtune ac 1
+.control
+set num_threads=1
+op
+"
+    set index 0
+    foreach frequency $filter_points {
+        append body "ac lin 1 $frequency $frequency\n"
+        append body "let g = -real(i(vfilter))\nlet b = -imag(i(vfilter))\n"
+        append body "echo \"g_$index = \$&g\"\necho \"b_$index = \$&b\"\n"
+        if {$index == 0} {
+            append body "let c_rest = -imag(i(vrest))/(2*pi*$frequency)\necho \"c_rest = \$&c_rest\"\n"
+        }
+        incr index
+    }
+    append body ".endc"
+    return [model::deck $dir filter $body]
+}
+
+# Return C1, the filter's shunt side and the rest of vtune's capacitance from
+# the filter deck's log
+proc model::filter_result {text} {
+    set filter [model::admittance_result $text $model::filter_points]
+    set fit [model::admittance_fit [dict get $filter frequencies] [dict get $filter conductances] \
+        [dict get $filter susceptances]]
+    lassign [spice::require [spice::values $text] c_rest] rest
+    set c1 [dict get $fit series_c]
+    if {$c1 <= 0 || $rest < 0} {
+        error "filter deck gives C1 $c1 F and $rest F on vtune besides the filter"
+    }
+    return [dict create c1 $c1 vtune [expr {[dict get $fit shunt] + $rest}]]
 }
 
 # Return the value of a waveform at a time, by interpolation
@@ -699,17 +828,19 @@ proc model::scan_result {text} {
 }
 
 # Return the admittance points of one lock point from its log
-proc model::admittance_result {text} {
-    variable admittance_points
+proc model::admittance_result {text {points ""}} {
+    if {$points eq ""} {
+        set points $model::admittance_points
+    }
     set values [spice::values $text]
     set conductances {}
     set susceptances {}
-    for {set index 0} {$index < [llength $admittance_points]} {incr index} {
+    for {set index 0} {$index < [llength $points]} {incr index} {
         lassign [spice::require $values g_$index b_$index] g b
         lappend conductances $g
         lappend susceptances $b
     }
-    return [dict create frequencies $admittance_points conductances $conductances susceptances $susceptances]
+    return [dict create frequencies $points conductances $conductances susceptances $susceptances]
 }
 
 # Measure the blocks at the corner and return a dict of the results
@@ -777,13 +908,20 @@ proc model::characterise {dir {references ""} {start 1}} {
     # the PFD and pump's static offset at the lock point nearest 100 MHz
     set centre [lindex $references [expr {[llength $references] / 2}]]
     lassign [dict get $points [model::label $centre]] band tail vtune
-    lappend decks [model::balance_deck $dir [dict get $measured pfd] \
-        [lindex [dict get $measured trims] $band] $vtune]
-    puts "model: vtune admittance at [llength $references] lock point(s), and the pump's balance"
+    set trim [lindex [dict get $measured trims] $band]
+    set balances [model::balance_decks $dir [dict get $measured pfd] $trim $vtune]
+    lappend decks [model::filter_deck $dir $vtune] {*}$balances
+    puts "model: vtune admittance at [llength $references] lock point(s), and the pump's balance and gain"
     set texts [vcochar::run_all $decks]
-    dict set measured balance [model::balance_result [lindex $texts end]]
+    set count [llength $balances]
+    set filter [model::filter_result [lindex $texts end-$count]]
+    dict set measured filter $filter
+    set balance [model::balance_result [join [lrange $texts end-[expr {$count - 1}] end] \n] $filter]
+    dict set balance trim $trim
+    dict set balance vtune $vtune
+    dict set measured balance $balance
     set admittance [dict create]
-    foreach {label point} $points text [lrange $texts 0 end-1] {
+    foreach {label point} $points text [lrange $texts 0 [expr {[llength $points] / 2 - 1}]] {
         lassign $point band tail vtune
         set result [model::admittance_result $text]
         dict set result band $band

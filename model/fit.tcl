@@ -134,7 +134,7 @@ proc model::trim_table {path} {
 #   measured: the dict from model::characterise
 proc model::fit {measured} {
     variable ndiv
-    foreach key {vdd scan curves trips pfd pump divider admittance trims balance} {
+    foreach key {vdd scan curves trips pfd pump divider admittance trims balance filter} {
         if {![dict exists $measured $key]} {
             error "characterisation has no '$key'"
         }
@@ -177,20 +177,37 @@ proc model::fit {measured} {
     # tanh runs from 10 to 90 % over 2 atanh(0.8) = ln 9
     dict set fit sharpness [expr {log(9.0) / (2 * $pi * 100e6 * [dict get $pfd fb_rise])}]
     dict set fit divider_delay [dict get $measured divider delay]
-    dict set fit balance [dict get $measured balance offset]
+    set balance [dict get $measured balance]
+    dict set fit balance [dict get $balance offset]
 
-    # pump at trim 4 and vcentre, slopes over the lock window, trim step
+    # DC pump at trim 4 and vcentre, slopes over the lock window, trim step
     set up [model::pump_at $pump up $vcentre]
     set down [model::pump_at $pump down $vcentre]
     if {$up <= 0 || $down <= 0} {
         error "pump currents at vcentre are $up and $down A"
     }
-    dict set fit i_up $up
-    dict set fit i_dn $down
+    dict set fit i_up_dc $up
+    dict set fit i_dn_dc $down
     dict set fit slope_up [expr {([model::pump_at $pump up 1.35] - [model::pump_at $pump up 0.45]) / (0.9 * $up)}]
     dict set fit slope_dn [expr {([model::pump_at $pump down 1.35] - [model::pump_at $pump down 0.45]) / (0.9 * $down)}]
     dict set fit trim_step [expr {([dict get $pump up_trim7] - [dict get $pump up_trim0]) / (7 * $up)}]
     dict set fit ron [dict get $pump force_ohm]
+
+    # The pump's currents are the charge per unit phase error that the
+    # balance deck measured at the lock point, referred back to trim 4 and
+    # vcentre through the DC slopes and trim step, so that a trim still scales
+    # them.
+    set trim [dict get $balance trim]
+    set vtune [dict get $balance vtune]
+    set x [expr {$vtune - $vcentre}]
+    set scale [expr {1 + [dict get $fit trim_step] * ($trim - 4)}]
+    dict set fit balance_trim $trim
+    dict set fit balance_vtune $vtune
+    dict set fit gain_up [dict get $balance up]
+    dict set fit gain_dn [dict get $balance dn]
+    dict set fit i_up [expr {[dict get $balance up] / ($scale * (1 + [dict get $fit slope_up] * $x))}]
+    dict set fit i_dn [expr {[dict get $balance dn] / ($scale * (1 + [dict get $fit slope_dn] * $x))}]
+    dict set fit filter [dict get $measured filter]
 
     # vtune's load at each reference's lock point
     dict for {label point} [dict get $measured admittance] {
@@ -270,5 +287,14 @@ proc model::calibrate {fit fref} {
     set shift [expr {[dict get $settled offset_s] - [dict get $fit balance]}]
     dict set fit delay_offset [dict get $settled offset_s]
     dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
+
+    # measure the model's own gain as the balance decks measure the transistors'
+    set dir [file join [spice::rundir] gain]
+    set shifts [lmap ps {-150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150} {expr {$ps * 1e-12}}]
+    set text [spice::run [model::gain_deck $dir $fit $shifts] [file join $dir gain.log]]
+    set gain [model::balance_result $text [dict get $fit filter]]
+    dict set fit model_gain_up [dict get $gain up]
+    dict set fit model_gain_dn [dict get $gain dn]
+    dict set fit model_balance [dict get $gain offset]
     return $fit
 }

@@ -59,6 +59,74 @@ Vmid vmid 0 [dict get $fit vcentre]
 "
 }
 
+# Write the behavioural PFD and pump in copies of the balance deck's setting,
+# each with fb at its own phase from the model's offset, so that the model's
+# charge per unit phase error can be set against the transistors'
+#   fit: from model::fit; shifts: phases from the offset, s
+proc model::gain_deck {dir fit shifts} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set vdd [dict get $fit vdd]
+    set period 10e-9
+    set vtune [dict get $fit balance_vtune]
+    set trim [dict get $fit balance_trim]
+    set text "* Behavioural PFD and pump gain
+.include [spice::header]
+.include [spice::netlist $dir]
+.include [file join $model::here behav.spice]
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vmid vmid 0 [dict get $fit vcentre]
+"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text "Vtrim$bit trim$bit 0 [model::bit $trim $bit]\n"
+    }
+    set refs {}
+    for {set k 0} {$k < 7} {incr k} {
+        lappend refs [expr {1e-9 + $k * $period}]
+    }
+    set probes ""
+    set k 0
+    foreach shift $shifts {
+        set fbs [lmap ref $refs {expr {$ref + [dict get $fit balance] + $shift}}]
+        append text [string map [list @ref [model::reference_pwl $refs $period $vdd] \
+            @fb [model::reference_pwl $fbs $period $vdd] @vt $vtune @ $k] {
+Vsrc@ src@ 0 @ref
+Rsrc@ src@ ref@ 50
+Vfb@ fbsrc@ 0 @fb
+Rfb@ fbsrc@ fb@ 50
+}]
+        append text "Xpfd$k ref$k fb$k up$k upb$k dn$k dnb$k pe$k vdd 0 pfd_behav ref_delay=[dict get $fit ref_delay]
++ fb_delay=[dict get $fit fb_delay] reset_width=[dict get $fit reset_width]
++ lag_threshold=[dict get $fit pe_lag] lead_threshold=[dict get $fit pe_lead]
+Xcp$k up$k upb$k dn$k dnb$k en 0 vmid trim0 trim1 trim2 vt$k vdd 0 cp_behav
++ i_up=[dict get $fit i_up] i_dn=[dict get $fit i_dn] slope_up=[dict get $fit slope_up]
++ slope_dn=[dict get $fit slope_dn] trim_step=[dict get $fit trim_step]
++ vcentre=[dict get $fit vcentre] ron=[dict get $fit ron]
+"
+        append text [string map [list @vt $vtune @ $k] {Xlf@ vt@ 0 lf
+Cwv@ vt@ 0 10f
+XRfeed@ vt@ vl@ 0 sky130_fd_pr__res_high_po_1p41 l=4
+XClocal@ vl@ 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ic v(vt@)=@vt v(xlf@.zero)=@vt v(vl@)=@vt
+}]
+        append probes [model::balance_probes $k]
+        incr k
+    }
+    append text "
+.options method=trap
+.control
+set num_threads=1
+tran 10p 61n 0 10p
+rusage time
+let half = v(vdd)\[0\]/2
+$probes.endc
+.end
+"
+    return [spice::write [file join $dir gain.spice] $text]
+}
+
 # Return the start phase that puts the first fb rising crossing at a time
 proc model::start_phase {frequency ndiv time} {
     set pi [expr {acos(-1)}]

@@ -377,33 +377,119 @@ test pfd-result-missing {a table without the flag column must fail} -body {
     model::pfd_result [dict remove $data v(pe_wide)] 1.8 5e-9
 } -returnCodes error -match glob -result {no column*}
 
-# Balance deck log: C1 falls 2 mV a period for each 10 ps that fb lags past -12 ps
+# Charge a period into vtune about a balance at -12 ps: up sinks 300 uA and dn
+# sources 280 uA for each second of phase error
+proc balance_charge {phase {up 300e-6} {dn 280e-6}} {
+    set error [expr {$phase + 12e-12}]
+    expr {$error >= 0 ? -$up * $error : -$dn * $error}
+}
+
+proc balance_phases {} {
+    lmap ps {-92 -72 -52 -32 -12 8 28 48 68} {expr {$ps * 1e-12}}
+}
+
+test charge-gain {the crossing and each side's slope come back from a known charge} -body {
+    set phases [balance_phases]
+    set result [model::charge_gain $phases [lmap phase $phases {balance_charge $phase}]]
+    list [format %.2f [expr {[dict get $result offset] * 1e12}]] \
+        [format %.1f [expr {[dict get $result up] * 1e6}]] [format %.1f [expr {[dict get $result dn] * 1e6}]]
+} -result {-12.00 300.0 280.0}
+
+test charge-gain-order {phases given from lag to lead give the same fit} -body {
+    set phases [lreverse [balance_phases]]
+    set result [model::charge_gain $phases [lmap phase $phases {balance_charge $phase}]]
+    list [format %.2f [expr {[dict get $result offset] * 1e12}]] \
+        [format %.1f [expr {[dict get $result up] * 1e6}]] [format %.1f [expr {[dict get $result dn] * 1e6}]]
+} -result {-12.00 300.0 280.0}
+
+test charge-gain-swapped {a stronger dn side is told from a stronger up side} -body {
+    set phases [balance_phases]
+    set result [model::charge_gain $phases [lmap phase $phases {balance_charge $phase 280e-6 300e-6}]]
+    list [format %.1f [expr {[dict get $result up] * 1e6}]] [format %.1f [expr {[dict get $result dn] * 1e6}]]
+} -result {280.0 300.0}
+
+test charge-gain-far {charges beyond the gain errors are left out of the slope} -body {
+    set phases [concat [balance_phases] {-300e-12 300e-12}]
+    set charges [lmap phase $phases {balance_charge $phase}]
+    lset charges end-1 1e-12
+    lset charges end -1e-12
+    set result [model::charge_gain $phases $charges]
+    list [format %.1f [expr {[dict get $result up] * 1e6}]] [format %.1f [expr {[dict get $result dn] * 1e6}]]
+} -result {300.0 280.0}
+
+test charge-gain-sign {a charge that rises as fb lags must fail} -body {
+    set phases [balance_phases]
+    model::charge_gain $phases [lmap phase $phases {expr {-[balance_charge $phase]}}]
+} -returnCodes error -match glob -result {*rises*}
+
+test charge-gain-no-zero {a charge that never crosses zero must fail} -body {
+    set phases [balance_phases]
+    model::charge_gain $phases [lmap phase $phases {expr {[balance_charge $phase] - 1e-12}}]
+} -returnCodes error -match glob -result {*crosses zero 0 times*}
+
+test charge-gain-one-side {a side not measured out to the largest gain error must fail} -body {
+    set phases [lmap ps {-32 -12 8 28 48 68} {expr {$ps * 1e-12}}]
+    model::charge_gain $phases [lmap phase $phases {balance_charge $phase}]
+} -returnCodes error -match glob -result {*lead side needs a charge at -52.0 ps*}
+
+test charge-gain-garbled {a charge that is not a number must fail} -body {
+    model::charge_gain {-1e-11 0 1e-11} {1e-15 nan -1e-15}
+} -returnCodes error -match glob -result {*}
+
+test charge-gain-unequal {unequal lists must fail} -body {
+    model::charge_gain {-1e-11 0 1e-11} {1e-15 -1e-15}
+} -returnCodes error -match glob -result {*equal lists*}
+
+# Balance deck log: C1 and vtune drift by a charge split 36 to 1 over C1 of
+# 36 pF and 1 pF on vtune, so each carries the same share
 proc balance_log {phases} {
     set text ""
     set k 0
     foreach phase $phases {
+        set charge [balance_charge [expr {$phase * 1e-12}]]
         append text "phase_$k = [expr {$phase * 1e-12}]\n"
-        append text "drift_$k = [expr {-2e-3 * ($phase + 12) / 10}]\n"
+        append text "drift_$k = [expr {$charge / 37e-12}]\n"
+        append text "tune_$k = [expr {$charge / 37e-12}]\n"
         incr k
     }
     return $text
 }
 
-test balance-result {the zero of C1's drift against the phase is the offset} -body {
-    format %.2f [expr {[dict get [model::balance_result [balance_log {-52 -12 28}]] offset] * 1e12}]
-} -result {-12.00}
+set filter [dict create c1 36e-12 vtune 1e-12]
 
-test balance-result-order {phases given from lag to lead give the same offset} -body {
-    format %.2f [expr {[dict get [model::balance_result [balance_log {28 -12 -52}]] offset] * 1e12}]
-} -result {-12.00}
+test balance-result {the charge from C1's and vtune's drift gives the offset and gains} -body {
+    set result [model::balance_result [balance_log {-92 -72 -52 -32 -12 8 28 48 68}] $filter]
+    list [format %.2f [expr {[dict get $result offset] * 1e12}]] \
+        [format %.1f [expr {[dict get $result up] * 1e6}]] [format %.1f [expr {[dict get $result dn] * 1e6}]]
+} -result {-12.00 300.0 280.0}
+
+test balance-result-filter {a filter of half the capacitance halves the gains} -body {
+    set result [model::balance_result [balance_log {-92 -72 -52 -32 -12 8 28 48 68}] \
+        [dict create c1 18e-12 vtune 0.5e-12]]
+    list [format %.1f [expr {[dict get $result up] * 1e6}]] [format %.1f [expr {[dict get $result dn] * 1e6}]]
+} -result {150.0 140.0}
 
 test balance-result-sign {a drift that rises as fb lags must fail} -body {
-    model::balance_result "phase_0 = -4e-11\ndrift_0 = -1e-3\nphase_1 = 0\ndrift_1 = 0\nphase_2 = 4e-11\ndrift_2 = 1e-3\n"
-} -returnCodes error -match glob -result {*does not fall*}
+    model::balance_result "phase_0 = -4e-11\ndrift_0 = -1e-3\ntune_0 = -1e-3\nphase_1 = 0\ndrift_1 = 0\ntune_1 = 0\nphase_2 = 4e-11\ndrift_2 = 1e-3\ntune_2 = 1e-3\n" $filter
+} -returnCodes error -match glob -result {*rises*}
 
-test balance-result-missing {a log without one copy's drift must fail} -body {
-    model::balance_result "phase_0 = -4e-11\ndrift_0 = 1e-3\nphase_1 = 0\nphase_2 = 4e-11\ndrift_2 = -1e-3\n"
-} -returnCodes error -match glob -result {*drift_1*}
+test balance-result-missing {a log without one copy's vtune drift must fail} -body {
+    set text [balance_log {-92 -72 -52 -32 -12 8 28 48 68}]
+    regsub {tune_3 = [^\n]*\n} $text {} text
+    model::balance_result $text $filter
+} -returnCodes error -match glob -result {*tune_3*}
+
+test balance-result-garbled {a log whose phase line is garbled must fail} -body {
+    set text [balance_log {-92 -72 -52 -32 -12 8 28 48 68}]
+    regsub {phase_4 = [^\n]*\n} $text "phase_4 = 1.2e-1x1\n" text
+    model::balance_result $text $filter
+} -returnCodes error -match glob -result {*phase_4*}
+
+test balance-result-last {a log whose last copy's phase is garbled must fail} -body {
+    set text [balance_log {-92 -72 -52 -32 -12 8 28 48 68}]
+    regsub {phase_8 = [^\n]*\n} $text "phase_8 = none\n" text
+    model::balance_result $text $filter
+} -returnCodes error -match glob -result {*phase_8*}
 
 # Divider chain: tank at 3.2 GHz, each stage rising a set delay after its clock
 proc divider_chain {} {
