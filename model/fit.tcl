@@ -199,14 +199,14 @@ proc model::fit {measured} {
     # them.
     set trim [dict get $balance trim]
     set vtune [dict get $balance vtune]
-    set x [expr {$vtune - $vcentre}]
-    set scale [expr {1 + [dict get $fit trim_step] * ($trim - 4)}]
     dict set fit balance_trim $trim
     dict set fit balance_vtune $vtune
     dict set fit gain_up [dict get $balance up]
     dict set fit gain_dn [dict get $balance dn]
-    dict set fit i_up [expr {[dict get $balance up] / ($scale * (1 + [dict get $fit slope_up] * $x))}]
-    dict set fit i_dn [expr {[dict get $balance dn] / ($scale * (1 + [dict get $fit slope_dn] * $x))}]
+    foreach side {up dn} {
+        dict set fit i_$side [model::refer_current [dict get $balance $side] $trim $vtune \
+            [dict get $fit trim_step] [dict get $fit slope_$side] $vcentre]
+    }
     dict set fit filter [dict get $measured filter]
 
     # vtune's load at each reference's lock point
@@ -215,6 +215,17 @@ proc model::fit {measured} {
             [dict get $point conductances] [dict get $point susceptances]]
     }
     return $fit
+}
+
+# Return the current at trim 4 and vcentre that the pump's trim step and
+# slope over vtune turn into a current at another trim and vtune
+proc model::refer_current {current trim vtune trim_step slope vcentre} {
+    tuning::numbers "pump current" [list $current $trim $vtune $trim_step $slope $vcentre] 6
+    set scale [expr {(1 + $trim_step * ($trim - 4)) * (1 + $slope * ($vtune - $vcentre))}]
+    if {$scale <= 0} {
+        error "trim $trim and vtune $vtune leave the pump no current"
+    }
+    return [expr {$current / $scale}]
 }
 
 # Return a reference's label, 985 for 98.5 MHz

@@ -491,6 +491,40 @@ test balance-result-last {a log whose last copy's phase is garbled must fail} -b
     model::balance_result $text $filter
 } -returnCodes error -match glob -result {*phase_8*}
 
+test refer-current {a gain at trim 6 and 0.2 V above vcentre is referred to trim 4 and vcentre} -body {
+    list [format %.2f [expr {1e6 * [model::refer_current 450e-6 6 1.1 0.125 0.02 0.9]}]] \
+        [format %.2f [expr {1e6 * [model::refer_current 450e-6 2 0.7 0.125 0.02 0.9]}]]
+} -result {358.57 602.41}
+
+test refer-current-garbled {a trim that is not a number must fail} -body {
+    model::refer_current 450e-6 x 0.9 0.125 0 0.9
+} -returnCodes error -match glob -result {*}
+
+# Filter deck log: C1 of 37 pF behind 12 kohm, 0.27 pF across it, and 0.6 pF
+# on vtune besides the filter
+proc filter_log {{rest 1}} {
+    lassign [admittance $model::filter_points 0.27e-12 12e3 37e-12 0] g b
+    set text ""
+    set index 0
+    foreach conductance $g susceptance $b {
+        append text "g_$index = $conductance\nb_$index = $susceptance\n"
+        incr index
+    }
+    if {$rest} {
+        append text "c_rest = 0.6e-12\n"
+    }
+    return $text
+}
+
+test filter-result {C1 and the rest of vtune's capacitance come back from the filter's admittance} -body {
+    set result [model::filter_result [filter_log]]
+    list [format %.2f [expr {[dict get $result c1] * 1e12}]] [format %.2f [expr {[dict get $result vtune] * 1e12}]]
+} -result {37.00 0.87}
+
+test filter-result-missing {a log without the rest of vtune's capacitance must fail} -body {
+    model::filter_result [filter_log 0]
+} -returnCodes error -match glob -result {*c_rest*}
+
 # Divider chain: tank at 3.2 GHz, each stage rising a set delay after its clock
 proc divider_chain {} {
     set period [expr {1 / 3.2e9}]
