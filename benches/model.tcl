@@ -41,6 +41,7 @@ proc report_fit {fit} {
     report fit_pfd_fb_delay_ps [expr {[dict get $fit fb_delay] * 1e12}]
     report fit_pump_balance_ps [expr {[dict get $fit balance] * 1e12}]
     report fit_delay_offset_ps [expr {[dict get $fit delay_offset] * 1e12}]
+    report fit_calibrate_residual_ps [expr {[dict get $fit calibrate_residual] * 1e12}]
     report fit_reset_width_ps [expr {[dict get $fit reset_width] * 1e12}]
     report fit_pe_lag_ps [expr {[dict get $fit pe_lag] * 1e12}]
     report fit_pe_lead_ps [expr {[dict get $fit pe_lead] * 1e12}]

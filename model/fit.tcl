@@ -288,16 +288,30 @@ proc model::preset_codes {fit fref} {
 # Return the fit with the PFD's fb delay moved so that the model settles at
 # the measured static offset (the balance deck's) rather than at the balance
 # of the pin-to-switch delays, which leaves out the pump's own skew and
-# mismatch. One settling run at the reference measures the model's offset.
+# mismatch. Settling runs at the reference measure the model's offset.
 #   fit: parameters from model::fit; fref: reference frequency in Hz
 proc model::calibrate {fit fref} {
+    variable calibrate_passes
+    variable calibrate_tolerance
     set preset [model::preset_codes $fit $fref]
-    set dir [file join [spice::rundir] calibrate_[model::label $fref]]
-    spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]
-    set settled [model::settle_result $dir $fit $preset]
-    set shift [expr {[dict get $settled offset_s] - [dict get $fit balance]}]
-    dict set fit delay_offset [dict get $settled offset_s]
-    dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
+
+    # The settled offset moves by only about 0.9 of a change in the fb delay
+    # once up and dn differ, so one step leaves several ps. Repeat the step
+    # until the model settles within the tolerance of the balance.
+    for {set pass 0} {$pass < $calibrate_passes} {incr pass} {
+        set dir [file join [spice::rundir] calibrate_[model::label $fref]_$pass]
+        spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]
+        set settled [model::settle_result $dir $fit $preset]
+        set shift [expr {[dict get $settled offset_s] - [dict get $fit balance]}]
+        if {$pass == 0} {
+            dict set fit delay_offset [dict get $settled offset_s]
+        }
+        dict set fit calibrate_residual $shift
+        if {abs($shift) <= $calibrate_tolerance || $pass == $calibrate_passes - 1} {
+            break
+        }
+        dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
+    }
 
     # measure the model's own gain as the balance decks measure the transistors'
     set dir [file join [spice::rundir] gain]

@@ -14,6 +14,10 @@ namespace eval model {
     variable lock_limit 25e-12
     variable release 50e-9
 
+    # settling runs that may place the model's offset, and how near, s
+    variable calibrate_passes 4
+    variable calibrate_tolerance 1e-12
+
     # band that the logic holds from reset and trims the tail in
     variable start_band 4
 }
