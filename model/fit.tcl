@@ -295,9 +295,10 @@ proc model::calibrate {fit fref} {
     variable calibrate_tolerance
     set preset [model::preset_codes $fit $fref]
 
-    # The settled offset moves by only about 0.9 of a change in the fb delay
-    # once up and dn differ, so one step leaves several ps. Repeat the step
-    # until the model settles within the tolerance of the balance.
+    # Once up and dn differ, the settled offset does not follow the fb delay
+    # one for one (0.2 to 1.4 times at tt), so one step can leave 7 ps.
+    # Repeat the step until the model settles within the tolerance of the
+    # balance or the passes run out, and keep the residual.
     for {set pass 0} {$pass < $calibrate_passes} {incr pass} {
         set dir [file join [spice::rundir] calibrate_[model::label $fref]_$pass]
         spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]

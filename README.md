@@ -41,6 +41,18 @@ The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized s
 
 The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 1.35 V (1.5 % at the slow corner), and holds Icp times R1 within 1.1 % over the corners, so Icp itself follows R1 (268.6 uA at slow, 387.2 uA at fast). A disabled pump leaks under 0.1 nA while the PFD switches (`benches/pump_check.tcl`, schematic).
 
+In the loop's own setting the PFD and pump deliver more charge per unit phase error than their DC current, and more on the lag side than on the lead side. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with C1 and the rest of vtune's capacitance taken from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope fitted through the charges 20, 40, 60 and 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred back to trim 4 and vcentre through the DC deck's vtune slope and trim step, so that a trim still scales them. The same decks on the model's own PFD and pump check the result.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| DC current, up and dn | 320.9 and 320.2 uA | 268.2 and 267.5 uA | 387.2 and 386.0 uA |
+| Charge per unit phase error, lag (up) | 471.1 uA | 409.5 uA | 577.4 uA |
+| Charge per unit phase error, lead (dn) | 380.5 uA | 344.5 uA | 438.0 uA |
+| Static offset | -7.4 ps | -21.2 ps | +2.6 ps |
+| The model's own charge per unit phase error, lag and lead | 465.8 and 377.0 uA | 400.6 and 342.3 uA | 568.4 and 444.6 uA |
+
+The tt column comes from `signoff sim signoff/pll.toml model --corner tt` at the lock point (trim 4, vtune 0.972 V), the transistor figures from the schematic and the last row from the model. The slow and fast columns come from the same decks run alone at trim 4 and vtune 0.9 V, with the model's fb delay placed at the balance instead of calibrated, and have not yet been run in the model bench. With these currents the model's bandwidth at tt is 4.84, 5.06 and 5.19 MHz at 98.5, 100 and 101.5 MHz, over the 4.5 MHz limit, with 0.84 dB of peaking, a cold start of 16.0 us and a loss of reference in 5.9 periods (the same run). The bandwidth figures in the table above predate the change.
+
 ### Closed loop on transistors
 
 The loop bench characterises the blocks at the 100 MHz lock point, fits the model and takes from it the band, tail code, pump trim and vtune of the preset. It probes the whole transistor deck open-loop for 30 ns with the pump parked, which gives the VCO's frequency at the preset, the time of the first fb edge and the deck's CPU cost. The whole deck then runs closed from the preset, with vtune corrected by the probe's frequency error and the reference placed 0.3 rad ahead of fb at the PFD. The reference runs from the start, and the pump enable rises at 1 ns, before the first reference edge, so the closed run shares its probe's operating point and its divider state. The run lasts twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
