@@ -314,9 +314,15 @@ proc model::calibrate {fit fref} {
         dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
     }
 
-    # measure the model's own gain as the balance decks measure the transistors'
+    # Measure the model's own gain as the balance decks measure the
+    # transistors'. The phases are 10 ps apart, because the model's kink
+    # between the up and dn slopes is sharp, and at 25 ps the nearest gain
+    # error interpolated across it and read 4.7 % low at the fast corner.
     set dir [file join [spice::rundir] gain]
-    set shifts [lmap ps {-150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150} {expr {$ps * 1e-12}}]
+    set shifts {}
+    for {set ps -120} {$ps <= 120} {incr ps 10} {
+        lappend shifts [expr {$ps * 1e-12}]
+    }
     set text [spice::run [model::gain_deck $dir $fit $shifts] [file join $dir gain.log]]
     set gain [model::balance_result $text [dict get $fit filter]]
     dict set fit model_gain_up [dict get $gain up]
