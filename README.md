@@ -41,17 +41,18 @@ The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized s
 
 The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 1.35 V (1.5 % at the slow corner), and holds Icp times R1 within 1.1 % over the corners, so Icp itself follows R1 (268.6 uA at slow, 387.2 uA at fast). A disabled pump leaks under 0.1 nA while the PFD switches (`benches/pump_check.tcl`, schematic).
 
-In the loop's own setting the PFD and pump deliver more charge per unit phase error than their DC current, and more on the lag side than on the lead side. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with C1 and the rest of vtune's capacitance taken from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope fitted through the charges 20, 40, 60 and 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred back to trim 4 and vcentre through the DC deck's vtune slope and trim step, so that a trim still scales them. The same decks on the model's own PFD and pump check the result.
+In the loop's own setting the PFD and pump deliver more charge per unit phase error than their DC current, and more on the lag side than on the lead side. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with C1 and the rest of vtune's capacitance taken from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope fitted through the charges 20, 40, 60 and 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred back to trim 4 and vcentre through the DC deck's vtune slope and trim step, so that a trim still scales them, and the same decks run on the model's own PFD and pump check the result.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| DC current, up and dn | 320.9 and 320.2 uA | 268.2 and 267.5 uA | 387.2 and 386.0 uA |
-| Charge per unit phase error, lag (up) | 471.1 uA | 409.5 uA | 577.4 uA |
-| Charge per unit phase error, lead (dn) | 380.5 uA | 344.5 uA | 438.0 uA |
-| Static offset | -7.4 ps | -21.2 ps | +2.6 ps |
-| The model's own charge per unit phase error, lag and lead | 465.8 and 377.0 uA | 400.6 and 342.3 uA | 568.4 and 444.6 uA |
+| DC current, up and dn | 320.9 and 320.2 uA | 268.2 and 267.5 uA | 387.0 and 385.8 uA |
+| Charge per unit phase error, lag (up) | 471.1 uA | 409.5 uA | 577.3 uA |
+| Charge per unit phase error, lead (dn) | 380.5 uA | 344.5 uA | 436.7 uA |
+| Static offset | -7.4 ps | -21.2 ps | +3.0 ps |
+| Bandwidth at 98.5, 100 and 101.5 MHz | 4.84, 5.06, 5.19 MHz | | 5.86, 5.29, 5.58 MHz |
+| Peaking | 0.84 dB | | 0.97 dB |
 
-The tt column comes from `signoff sim signoff/pll.toml model --corner tt` at the lock point (trim 4, vtune 0.972 V), the transistor figures from the schematic and the last row from the model. The slow and fast columns come from the same decks run alone at trim 4 and vtune 0.9 V, with the model's fb delay placed at the balance instead of calibrated, and have not yet been run in the model bench. With these currents the model's bandwidth at tt is 4.84, 5.06 and 5.19 MHz at 98.5, 100 and 101.5 MHz, over the 4.5 MHz limit, with 0.84 dB of peaking, a cold start of 16.0 us and a loss of reference in 5.9 periods (the same run). The bandwidth figures in the table above predate the change.
+The tt and fast columns come from `signoff sim signoff/pll.toml model --corner tt` and `--corner fast` at the lock point (trim 4, vtune 0.97 V at tt and 0.92 V at fast), the currents from the schematic and the bandwidth and peaking from the model. The slow column comes from the same decks run alone at trim 4 and vtune 0.9 V (schematic). Run alone at trim 4 and vtune 0.9 V with a 10 ps grid of phases, the model's own PFD and pump give within 0.9 % of the transistors' figures for either sign at every corner. With these currents the bandwidth is over the 4.5 MHz limit until the pump trims by band are re-centred, and the bandwidth figures in the table above predate the change.
 
 ### Closed loop on transistors
 
