@@ -223,7 +223,7 @@ proc model::trim_table {path} {
 #   measured: the dict from model::characterise
 proc model::fit {measured} {
     variable ndiv
-    foreach key {vdd scan curves trips pfd pump divider admittance trims balance} {
+    foreach key {vdd scan curves trips pfd pump divider admittance trims balance filter} {
         if {![dict exists $measured $key]} {
             error "characterisation has no '$key'"
         }
@@ -314,20 +314,37 @@ proc model::fit {measured} {
     # tanh runs from 10 to 90 % over 2 atanh(0.8) = ln 9
     dict set fit sharpness [expr {log(9.0) / (2 * $pi * 100e6 * [dict get $pfd fb_rise])}]
     dict set fit divider_delay [dict get $measured divider delay]
-    dict set fit balance [dict get $measured balance offset]
+    set balance [dict get $measured balance]
+    dict set fit balance [dict get $balance offset]
 
-    # pump at trim 4 and vcentre, slopes over the lock window, trim step
+    # DC pump at trim 4 and vcentre, slopes over the lock window, trim step
     set up [model::pump_at $pump up $vcentre]
     set down [model::pump_at $pump down $vcentre]
     if {$up <= 0 || $down <= 0} {
         error "pump currents at vcentre are $up and $down A"
     }
-    dict set fit i_up $up
-    dict set fit i_dn $down
+    dict set fit i_up_dc $up
+    dict set fit i_dn_dc $down
     dict set fit slope_up [expr {([model::pump_at $pump up 1.35] - [model::pump_at $pump up 0.45]) / (0.9 * $up)}]
     dict set fit slope_dn [expr {([model::pump_at $pump down 1.35] - [model::pump_at $pump down 0.45]) / (0.9 * $down)}]
     dict set fit trim_step [expr {([dict get $pump up_trim7] - [dict get $pump up_trim0]) / (7 * $up)}]
     dict set fit ron [dict get $pump force_ohm]
+
+    # The pump's currents are the charge per unit phase error that the
+    # balance deck measured at the lock point, referred back to trim 4 and
+    # vcentre through the DC slopes and trim step, so that a trim still scales
+    # them.
+    set trim [dict get $balance trim]
+    set vtune [dict get $balance vtune]
+    dict set fit balance_trim $trim
+    dict set fit balance_vtune $vtune
+    dict set fit gain_up [dict get $balance up]
+    dict set fit gain_dn [dict get $balance dn]
+    foreach side {up dn} {
+        dict set fit i_$side [model::refer_current [dict get $balance $side] $trim $vtune \
+            [dict get $fit trim_step] [dict get $fit slope_$side] $vcentre]
+    }
+    dict set fit filter [dict get $measured filter]
 
     # vtune's load at each reference's lock point
     dict for {label point} [dict get $measured admittance] {
@@ -335,6 +352,17 @@ proc model::fit {measured} {
             [dict get $point conductances] [dict get $point susceptances]]
     }
     return $fit
+}
+
+# Return the current at trim 4 and vcentre that the pump's trim step and
+# slope over vtune turn into a current at another trim and vtune
+proc model::refer_current {current trim vtune trim_step slope vcentre} {
+    tuning::numbers "pump current" [list $current $trim $vtune $trim_step $slope $vcentre] 6
+    set scale [expr {(1 + $trim_step * ($trim - 4)) * (1 + $slope * ($vtune - $vcentre))}]
+    if {$scale <= 0} {
+        error "trim $trim and vtune $vtune leave the pump no current"
+    }
+    return [expr {$current / $scale}]
 }
 
 # Return a reference's label, 985 for 98.5 MHz
@@ -401,15 +429,45 @@ proc model::preset_codes {fit fref} {
 # Return the fit with the PFD's fb delay moved so that the model settles at
 # the measured static offset (the balance deck's) rather than at the balance
 # of the pin-to-switch delays, which leaves out the pump's own skew and
-# mismatch. One settling run at the reference measures the model's offset.
+# mismatch. Settling runs at the reference measure the model's offset.
 #   fit: parameters from model::fit; fref: reference frequency in Hz
 proc model::calibrate {fit fref} {
+    variable calibrate_passes
+    variable calibrate_tolerance
     set preset [model::preset_codes $fit $fref]
-    set dir [file join [spice::rundir] calibrate_[model::label $fref]]
-    spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]
-    set settled [model::settle_result $dir $fit $preset]
-    set shift [expr {[dict get $settled offset_s] - [dict get $fit balance]}]
-    dict set fit delay_offset [dict get $settled offset_s]
-    dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
+
+    # Once up and dn differ, the settled offset does not follow the fb delay
+    # one for one (0.2 to 1.4 times at tt), so one step can leave 7 ps.
+    # Repeat the step until the model settles within the tolerance of the
+    # balance or the passes run out, and keep the residual.
+    for {set pass 0} {$pass < $calibrate_passes} {incr pass} {
+        set dir [file join [spice::rundir] calibrate_[model::label $fref]_$pass]
+        spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]
+        set settled [model::settle_result $dir $fit $preset]
+        set shift [expr {[dict get $settled offset_s] - [dict get $fit balance]}]
+        if {$pass == 0} {
+            dict set fit delay_offset [dict get $settled offset_s]
+        }
+        dict set fit calibrate_residual $shift
+        if {abs($shift) <= $calibrate_tolerance || $pass == $calibrate_passes - 1} {
+            break
+        }
+        dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
+    }
+
+    # Measure the model's own gain as the balance decks measure the
+    # transistors'. The phases are 10 ps apart, because the model's kink
+    # between the up and dn slopes is sharp, and at 25 ps the nearest gain
+    # error interpolated across it and read 4.7 % low at the fast corner.
+    set dir [file join [spice::rundir] gain]
+    set shifts {}
+    for {set ps -120} {$ps <= 120} {incr ps 10} {
+        lappend shifts [expr {$ps * 1e-12}]
+    }
+    set text [spice::run [model::gain_deck $dir $fit $shifts] [file join $dir gain.log]]
+    set gain [model::balance_result $text [dict get $fit filter]]
+    dict set fit model_gain_up [dict get $gain up]
+    dict set fit model_gain_dn [dict get $gain dn]
+    dict set fit model_balance [dict get $gain offset]
     return $fit
 }

@@ -17,6 +17,10 @@ namespace eval model {
     # vtune either side of a lock point for its local gain
     variable lock_span 0.05
 
+    # settling runs that may place the model's offset, and how near, s
+    variable calibrate_passes 4
+    variable calibrate_tolerance 1e-12
+
     # band that the logic holds from reset and trims the tail in
     variable start_band 4
 }
