@@ -211,3 +211,23 @@ Once the closed run raised the pump enable at 1 ns, the enable moved the phase e
 Loop bench method followed the machine's load
 ---------------------------------------------
 The loop bench estimated each corner's whole run from the CPU cost of its own open-loop probe, which rose from about 1.0 to 1.9 CPU s per simulated ns as other benches shared the machine. In one CI run the slow and fast corners took the two-run method, while earlier runs of the same tree ran them whole, so one tree could meet or miss lock_corners by different methods. The method is now chosen from the simulated length at a fixed 1.054 CPU s per ns, from a 100 ns probe of the whole deck at tt on an idle core, and the bench prints the method it took.
+
+Model's Kvco from a quadratic at tail code 7
+--------------------------------------------
+The model took each band's curve from a vtune ramp at tail code 7 and fitted a quadratic over 0.4 to 1.4 V, while the loop runs at the trimmed code (5 at tt, 6 at fast) and the three-slice varactor curve is not a quadratic. The model's Kvco at the fast corner's lock point was -146 MHz/V where the whole deck's probes measured -180 MHz/V, and the preset missed the target by -376, +688 and +875 ppm at tt, slow and fast. Each lock band is now started at its trip code at the lock vtune and 50 mV either side, and its curve is a quadratic about the lock vtune that holds that frequency and slope. The probes find the VCO -15.0, +6.9 and -14.5 ppm off the target, and the fast corner's Kvco is -180.3 MHz/V (loop bench's fit and probe, schematic).
+
+Settled tuning curves did not predict the probe
+-----------------------------------------------
+At a fixed vtune the tank's frequency creeps for hundreds of nanoseconds after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt, tail code 5, the VCO alone with vtune on a source, schematic), so a curve taken from settled points could not predict the 30 ns open-loop probe. The lock-point starts now run 30 ns from the operating point, as the probe does, and take the frequency over the last 32 cycles.
+
+Lock-point starts with vtune on a source
+----------------------------------------
+With vtune held by a source the starts left the probe +206, +206 and +237 ppm off at tt, slow and fast, because on the real filter vtune sags by 3.5 to 4.9 mV while the tank starts. The starts now carry the loop filter on vtune, each point is taken at the varactor feed's mean voltage, and the transistor preset is raised by the band's mean sag. A check start at tt matched the whole deck's probe within 4 ppm.
+
+Cubic band curve turned over
+----------------------------
+A cubic that also held the measured local curvature lost its gain at 1.44 V in band 1 at the fast corner, and the model bench stopped. The band curve is a quadratic again, and the fit checks that each lock band's gain keeps its sign over the span that the model can reach.
+
+Loss of lock on a small reference step
+--------------------------------------
+The lock detector raised LOL after four consecutive periods with pe_wide. After a 0.3 % reference step the error decays with the slow pole near 1/(R1 C1), so pe_wide stayed high for more than four periods, LOL rose and the clock stopped for about 10 us while band search ran again (logic bench, RTL). While locked, each period with pe_wide now adds one to a score and each clean period takes one away, and LOL rises when the score reaches 256 periods. A count miss of more than one in a window still raises LOL at once. The 0.3 % steps ride through, and a VCO pinned at a band end raises LOL after 2.59 us (logic bench, RTL).
