@@ -296,9 +296,11 @@ proc model::calibrate {fit fref} {
     set preset [model::preset_codes $fit $fref]
 
     # Once up and dn differ, the settled offset does not follow the fb delay
-    # one for one (0.2 to 1.4 times at tt), so one step can leave 7 ps.
-    # Repeat the step until the model settles within the tolerance of the
-    # balance or the passes run out, and keep the residual.
+    # one for one (0.2 to 1.4 times at tt, and a 30 ps jump for 9 ps at the
+    # slow corner), so one step can leave 7 ps. Repeat the step until the
+    # model settles within the tolerance of the balance or the passes run
+    # out, and keep the fb delay of the pass that settled nearest.
+    set best ""
     for {set pass 0} {$pass < $calibrate_passes} {incr pass} {
         set dir [file join [spice::rundir] calibrate_[model::label $fref]_$pass]
         spice::run [model::settle_deck $dir $fit $preset] [file join $dir loop.log]
@@ -307,12 +309,17 @@ proc model::calibrate {fit fref} {
         if {$pass == 0} {
             dict set fit delay_offset [dict get $settled offset_s]
         }
-        dict set fit calibrate_residual $shift
-        if {abs($shift) <= $calibrate_tolerance || $pass == $calibrate_passes - 1} {
+        if {$best eq "" || abs($shift) < abs([lindex $best 0])} {
+            set best [list $shift [dict get $fit fb_delay]]
+        }
+        if {abs($shift) <= $calibrate_tolerance} {
             break
         }
         dict set fit fb_delay [expr {[dict get $fit fb_delay] + $shift}]
     }
+    lassign $best residual delay
+    dict set fit calibrate_residual $residual
+    dict set fit fb_delay $delay
 
     # Measure the model's own gain as the balance decks measure the
     # transistors'. The phases are 10 ps apart, because the model's kink
