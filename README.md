@@ -45,14 +45,14 @@ In the loop's own setting the PFD and pump deliver more charge per unit phase er
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| DC current, up and dn | 320.9 and 320.2 uA | 268.2 and 267.5 uA | 387.0 and 385.8 uA |
-| Charge per unit phase error, lag (up) | 471.1 uA | 409.5 uA | 577.3 uA |
-| Charge per unit phase error, lead (dn) | 380.5 uA | 344.5 uA | 436.7 uA |
-| Static offset | -7.4 ps | -21.2 ps | +3.0 ps |
-| Bandwidth at 98.5, 100 and 101.5 MHz | 4.84, 5.06, 5.19 MHz | | 5.86, 5.29, 5.58 MHz |
-| Peaking | 0.84 dB | | 0.97 dB |
+| DC current, up and dn | 320.9 and 320.2 uA | 268.7 and 268.1 uA | 387.0 and 385.8 uA |
+| Charge per unit phase error, lag (up) | 471.1 uA | 413.8 uA | 577.3 uA |
+| Charge per unit phase error, lead (dn) | 380.5 uA | 346.1 uA | 436.7 uA |
+| Static offset | -7.4 ps | -23.5 ps | +3.0 ps |
+| Bandwidth at 98.5, 100 and 101.5 MHz | 4.84, 5.06, 5.19 MHz | 4.66, 4.87, 4.33 MHz | 5.86, 5.29, 5.58 MHz |
+| Peaking | 0.84 dB | 0.80 dB | 0.97 dB |
 
-The tt and fast columns come from `signoff sim signoff/pll.toml model --corner tt` and `--corner fast` at the lock point (trim 4, vtune 0.97 V at tt and 0.92 V at fast), the currents from the schematic and the bandwidth and peaking from the model. The slow column comes from the same decks run alone at trim 4 and vtune 0.9 V (schematic). Run alone at trim 4 and vtune 0.9 V with a 10 ps grid of phases, the model's own PFD and pump give within 0.9 % of the transistors' figures for either sign at every corner. With these currents the bandwidth is over the 4.5 MHz limit until the pump trims by band are re-centred, and the bandwidth figures in the table above predate the change.
+Each column comes from `signoff sim signoff/pll.toml model --corner C` at the lock point (trim 4, vtune 0.97 V at tt, 0.74 V at slow and 0.92 V at fast), the currents from the schematic and the bandwidth and peaking from the model. Run alone at trim 4 and vtune 0.9 V with a 10 ps grid of phases, the model's own PFD and pump give within 0.9 % of the transistors' figures for either sign at every corner. With these currents the bandwidth is over the 4.5 MHz limit until the pump trims by band are re-centred, and the bandwidth figures in the table above predate the change.
 
 ### Closed loop on transistors
 
