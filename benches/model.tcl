@@ -134,6 +134,22 @@ proc main {} {
         report peaking_db_$label $peaking
     }
 
+    # bandwidth as vtune drifts to either end of the lock window after lock at
+    # 100 MHz, with Kvco from the band's vtune ramp at tail code 7
+    if {[dict exists $presets 1000]} {
+        set preset [dict get $presets 1000]
+        set curve [dict get $measured curves [dict get $preset band]]
+        foreach vtune {0.45 1.35} {
+            set tag [format %03d [expr {round(100 * $vtune)}]]
+            set drifted [dict merge $preset [dict create vtune $vtune kvco [tuning::gain $curve $vtune] \
+                icp [model::icp $fit [dict get $preset trim] $vtune]]]
+            lassign [model::bandwidth [file join $dir ac_1000_$tag] $fit $drifted] corner peaking
+            report kvco_mhz_v_1000_at_$tag [expr {[dict get $drifted kvco] / 1e6}]
+            report bw_mhz_1000_at_$tag [expr {$corner / 1e6}]
+            report peaking_db_1000_at_$tag $peaking
+        }
+    }
+
     # settling runs, and cold starts with the logic that end in a stopped reference
     puts "model: settling and logic runs"
     set vvp [model::logic_build [file join $dir logic]]
