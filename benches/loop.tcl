@@ -68,7 +68,6 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     set bands "[level $band 0] [level $band 1] [level $band 2]"
     set tails "[level $tail 0] [level $tail 1] [level $tail 2] [level $tail 3]"
     set trims "[level $trim 0] [level $trim 1] [level $trim 2]"
-    set enable [expr {$pump ? "pump_en" : "vss"}]
 
     set text "* Prairie-Strobe loop on transistors, $name\n"
     append text ".include [spice::header]\n.include [spice::netlist $dir]\n"
@@ -80,17 +79,20 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     append text "Rsource source ref_in 50\n\n"
 
     # The pump enable rises after the operating point, as the logic drives
-    # it, so a probe with the pump parked and the closed run that follows it
-    # share one operating point and start with the divider in one state.
+    # it. A probe keeps the same source and only holds it low, so the probe
+    # and the closed run that follows it solve one circuit at the operating
+    # point and start with the divider in one state.
+    append text "* pump enable from the logic\n"
     if {$pump} {
-        append text "* pump enable from the logic, rising before the first reference edge\n"
         append text "Venable enable_source vss pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] {vdd})\n"
-        append text "Renable enable_source pump_en 1k\n\n"
+    } else {
+        append text "Venable enable_source vss 0\n"
     }
+    append text "Renable enable_source pump_en 1k\n\n"
 
     append text "Xpll ref_in clk0 clk90 clk180 clk270 lp ln ref fb pe_wide amp_ok gated\n"
     append text "+ $bands $tails $trims\n"
-    append text "+ vdd vdd $enable vss vdd vtune vdd vss pll\n"
+    append text "+ vdd vdd pump_en vss vdd vtune vdd vss pll\n"
     append text "Xcoil lp ln vss coil\n\n"
     append text "* clock-tree inputs\n"
     foreach clock {clk0 clk90 clk180 clk270} {

@@ -428,11 +428,15 @@ test wave-9.5 {trend fails on one value or a garbled one} -body {
 
 test wave-9.6 {finds each failed operating point in a log} -body {
     set logs [list \
-        "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+        "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n" \
         "Note: Starting source stepping\nWarning: source stepping failed\n" \
         "Note: Transient op started\n"]
     lmap log $logs {wave::operating_point_failure $log}
-} -result {{Warning: Dynamic gmin stepping failed} {Warning: source stepping failed} {Note: Transient op started}}
+} -result {{Warning: True gmin stepping failed} {Warning: source stepping failed} {Note: Transient op started}}
+
+test wave-9.8 {passes an operating point that true gmin stepping found after dynamic stepping failed} -body {
+    wave::operating_point_failure "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nInitial Transient Solution\n"
+} -result {}
 
 test wave-9.7 {passes an operating point found by gmin stepping} -body {
     wave::operating_point_failure "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n"

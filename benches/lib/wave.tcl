@@ -429,10 +429,15 @@ proc wave::trend {values} {
 }
 
 # Return the first log line that shows a failed DC operating point, or ""
-# gmin or source stepping that failed, and the transient operating point
-# that ngspice then falls back to, all count as a failure.
+# True gmin or source stepping that failed, and the transient operating
+# point that ngspice then falls back to, all count as a failure. A failed
+# dynamic gmin stepping does not, since ngspice goes on to true gmin
+# stepping, whose failure is caught in its turn.
 proc wave::operating_point_failure {text} {
     foreach line [split $text \n] {
+        if {[regexp -nocase {dynamic gmin stepping failed} $line]} {
+            continue
+        }
         if {[regexp -nocase {gmin stepping failed|source stepping failed|transient op started|^\s*transient op\M} $line]} {
             return [string trim $line]
         }
