@@ -166,7 +166,7 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
      - The whole deck's operating point failed at the fast corner and fell back to a transient operating point.
      - blocking
      - Weak keepers on the TSPC stages' dynamic nodes, which had no DC path with the clock parked. The loop bench stops at once on a failed operating point.
-     - Whole-deck operating points converge by dynamic gmin stepping at three corners, with the pump parked and the CML latches started in one state; the closed run shares its probe's operating point (loop bench probes and closed runs, schematic). Any failed gmin or source stepping stops the run.
+     - Whole-deck operating points converge by dynamic gmin stepping at three corners, with the pump parked and the CML latches started in one state; the closed run shares its probe's operating point (loop bench probes and closed runs, schematic). A failed true gmin or source stepping, or a fall-back to a transient operating point, stops the run. The probe and the closed run drive the pump enable from one source, so both decks solve one circuit at the operating point.
 
 Changes to the plan found in simulation
 ---------------------------------------

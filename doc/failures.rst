@@ -231,3 +231,7 @@ A cubic that also held the measured local curvature lost its gain at 1.44 V in b
 Loss of lock on a small reference step
 --------------------------------------
 The lock detector raised LOL after four consecutive periods with pe_wide. After a 0.3 % reference step the error decays with the slow pole near 1/(R1 C1), so pe_wide stayed high for more than four periods, LOL rose and the clock stopped for about 10 us while band search ran again (logic bench, RTL). While locked, each period with pe_wide now adds one to a score and each clean period takes one away, and LOL rises when the score reaches 256 periods. A count miss of more than one in a window still raises LOL at once. The 0.3 % steps ride through, and a VCO pinned at a band end raises LOL after 2.59 us (logic bench, RTL).
+
+Two-run deck found another divider state at the fast corner
+-----------------------------------------------------------
+Once the pump trims sat at code 0, the two-run closed deck at the fast corner failed dynamic gmin stepping, and the bench stopped it as a failed operating point. Left to run, true gmin stepping converged, but the TSPC chain came out in another state, with the first fb edge at 12.89 ns against the probe's 6.65 ns, 20 VCO cycles away, so the transistors could not have started in lock. The probe had its pump enable tied to ground while the closed run drove it through 1 kohm from a source, so the two decks were different circuits at the operating point. The probe now has the same source, held low, and both decks put the first fb edge at 12.892 ns at fast. An operating point that true gmin stepping finds after dynamic stepping fails is now accepted, while failed true gmin or source stepping and a fall-back to a transient operating point still fail the run.
