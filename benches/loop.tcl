@@ -470,8 +470,15 @@ proc loop::compare {dir fit preset closed} {
     report step_change_50ns_ps [expr {[dict get $ours change_s] * 1e12}]
     report model_step_change_50ns_ps [expr {[dict get $theirs change_s] * 1e12}]
     report step_change_ratio [expr {[dict get $ours change_s] / [dict get $theirs change_s]}]
-    report step_zero_ns [expr {[dict get $ours crossing_s] * 1e9}]
-    report model_step_zero_ns [expr {[dict get $theirs crossing_s] * 1e9}]
+    report step_half_ns [expr {[dict get $ours half_s] * 1e9}]
+    report model_step_half_ns [expr {[dict get $theirs half_s] * 1e9}]
+    foreach figures [list $ours $theirs] name {step_zero_ns model_step_zero_ns} who {transistor model} {
+        if {[dict get $figures crossing_s] eq ""} {
+            puts "loop: the $who response does not cross zero within $response_ns ns of the step"
+        } else {
+            report $name [expr {[dict get $figures crossing_s] * 1e9}]
+        }
+    }
 }
 
 

@@ -378,8 +378,10 @@ proc model::response_pairs {refs times values boundary origin} {
     return $pairs
 }
 
-# Return the change of a step response over its first span and the time of
-# its first zero crossing, interpolated between the pairs that straddle it
+# Return the change of a step response over its first span, the time at
+# which it has come back by half its first value, and the time of its first
+# zero crossing ("" where it does not cross), each interpolated between the
+# pairs that straddle it
 #   pairs: {time_since_step phase_error_s} from model::response_pairs;
 #   span: s
 proc model::response_figures {pairs span} {
@@ -395,7 +397,7 @@ proc model::response_figures {pairs span} {
     tuning::numbers "response span" [list $span]
     lassign [lindex $pairs 0] start first
     if {$first == 0} {
-        error "the response starts at zero, so it has no crossing to find"
+        error "the response starts at zero, so it has no recovery to time"
     }
 
     # change over the span, interpolated at its end
@@ -406,20 +408,22 @@ proc model::response_figures {pairs span} {
     }
     set change [expr {[model::value_at $times $values [expr {$start + $span}]] - $first}]
 
-    # first sign change against the first sample
+    # first passes through half the first value and through zero
+    set half {}
     set crossing {}
     for {set index 1} {$index < [llength $pairs]} {incr index} {
         lassign [lindex $pairs [expr {$index - 1}]] t0 v0
         lassign [lindex $pairs $index] t1 v1
-        if {$v1 * $first <= 0} {
-            set crossing [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
-            break
+        foreach level [list [expr {0.5 * $first}] 0.0] name {half crossing} {
+            if {[set $name] eq "" && ($v1 - $level) * $first <= 0} {
+                set $name [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1)}]
+            }
         }
     }
-    if {$crossing eq ""} {
-        error "the response never crosses zero"
+    if {$half eq ""} {
+        error "the response never comes back by half its first value"
     }
-    return [dict create change_s $change crossing_s $crossing]
+    return [dict create change_s $change half_s $half crossing_s $crossing]
 }
 
 # Return the largest difference between two step responses, matched by

@@ -247,26 +247,33 @@ test response-pairs-short {a response with too few settled errors must fail} -bo
     model::response_pairs {0 1e-8 2e-8} {1e-10 1.01e-8 2.01e-8} {0 0 0} 1.5e-8 1.5e-8
 } -returnCodes error -match glob -result {*before the step*}
 
-test response-figures {the change over the span and the zero crossing of a known ramp} -body {
+test response-figures {the change over the span, the half-way time and the zero crossing of a known ramp} -body {
     set pairs {}
     for {set k 0} {$k < 15} {incr k} {
         lappend pairs [list [expr {$k * 10e-9}] [expr {-100e-12 + $k * 8e-12}]]
     }
     set figures [model::response_figures $pairs 50e-9]
     list [format %.1f [expr {[dict get $figures change_s] * 1e12}]] \
+        [format %.2f [expr {[dict get $figures half_s] * 1e9}]] \
         [format %.2f [expr {[dict get $figures crossing_s] * 1e9}]]
-} -result {40.0 125.00}
+} -result {40.0 62.50 125.00}
 
 test response-figures-sign {a response from above crosses downwards, and its change is negative} -body {
     set pairs {{0 1e-10} {1e-8 6e-11} {2e-8 2e-11} {3e-8 -2e-11} {4e-8 -1e-11} {5e-8 0} {6e-8 0}}
     set figures [model::response_figures $pairs 50e-9]
     list [format %.1f [expr {[dict get $figures change_s] * 1e12}]] \
+        [format %.2f [expr {[dict get $figures half_s] * 1e9}]] \
         [format %.2f [expr {[dict get $figures crossing_s] * 1e9}]]
-} -result {-100.0 25.00}
+} -result {-100.0 12.50 25.00}
 
-test response-figures-none {a response that never crosses zero must fail} -body {
-    model::response_figures {{0 -1e-10} {1e-8 -5e-11} {2e-8 -2e-11} {6e-8 -1e-11}} 50e-9
-} -returnCodes error -match glob -result {*never crosses*}
+test response-figures-no-crossing {a response that does not cross zero gives its half-way time and no crossing} -body {
+    set figures [model::response_figures {{0 -1e-10} {1e-8 -6e-11} {2e-8 -2e-11} {6e-8 -1e-11}} 50e-9]
+    list [format %.2f [expr {[dict get $figures half_s] * 1e9}]] [dict get $figures crossing_s]
+} -result {12.50 {}}
+
+test response-figures-none {a response that never comes back by half must fail} -body {
+    model::response_figures {{0 -1e-10} {1e-8 -9e-11} {2e-8 -8e-11} {6e-8 -7e-11}} 50e-9
+} -returnCodes error -match glob -result {*never comes back*}
 
 test response-figures-short {a response shorter than the span must fail} -body {
     model::response_figures {{0 -1e-10} {1e-8 5e-11}} 50e-9
