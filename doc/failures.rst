@@ -235,3 +235,27 @@ The lock detector raised LOL after four consecutive periods with pe_wide. After 
 Two-run deck found another divider state at the fast corner
 -----------------------------------------------------------
 Once the pump trims sat at code 0, the two-run closed deck at the fast corner failed dynamic gmin stepping, and the bench stopped it as a failed operating point. Left to run, true gmin stepping converged, but the TSPC chain came out in another state, with the first fb edge at 12.89 ns against the probe's 6.65 ns, 20 VCO cycles away, so the transistors could not have started in lock. The probe had its pump enable tied to ground while the closed run drove it through 1 kohm from a source, so the two decks were different circuits at the operating point. The probe now has the same source, held low, and both decks put the first fb edge at 12.892 ns at fast. An operating point that true gmin stepping finds after dynamic stepping fails is now accepted, while failed true gmin or source stepping and a fall-back to a transient operating point still fail the run.
+
+Pump gain taken from the DC current
+-----------------------------------
+The model's pump ran at the DC current of the pump deck, while in the loop the PFD and pump deliver 1.47 to 1.53 times that charge per unit phase error on the lag side and 1.13 to 1.28 times on the lead side (balance decks at trim 4, schematic). Together with the low Kvco this made the model's loop slower than the transistors' after a reference step. The model's pump now takes the measured currents of each sign.
+
+Balance copies in one deck
+--------------------------
+Eleven balance copies in one deck cost 635 CPU s at tt, because every copy's edges refined the time step of all the others. As eleven decks they cost 172 to 189 CPU s in all.
+
+Filter capacitance read at 100 kHz
+----------------------------------
+C1 read from an AC run at 100 kHz came out 5 to 7 % low, because R1 hides part of C1 there. It is read at 1 kHz, and a test catches the error.
+
+Model's own gain check interpolated across its kink
+---------------------------------------------------
+The check of the model's own charge per unit phase error read 4.7 % low at fast on a 25 ps grid of phases, because it interpolated across the sharp kink at the balance. It uses a 10 ps grid and agrees within 0.9 %.
+
+Offset calibration with unequal up and dn gains
+-----------------------------------------------
+Once the model's up and dn gains differed, one step of moving the PFD's fb delay no longer put the model's static offset on the balance deck's, since the offset does not follow the delay one for one (0.2 to 1.4 times at tt). The calibration now repeats up to four times and keeps the pass nearest the balance. At tt and fast it ends within 2.2 and 1.0 ps. At the slow corner the model still settles at -35.9 ps against the balance's -21.0 ps (loop bench's fit), which is not understood yet (model_pfd_offset in ``signoff/pending``).
+
+Bandwidth over its limit once the loop gain was fitted
+------------------------------------------------------
+With Kvco at the lock point and the pump's measured gain, the model's bandwidth at the old pump trims (5, 5, 4, 4, 4, 4, 3, 3) was 5.4 to 6.0 MHz at tt and 6.3 to 6.4 MHz at fast (model bench, model). At trims three codes lower it was 3.6 to 4.4 MHz at tt and fast, and the trims are now 1, 1, 0, 0, 0, 0, 0, 0, which give 2.54 to 3.72 MHz over the corners and references.
