@@ -121,7 +121,7 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
      - The ten transistor cycles did not start in lock: enabling the pump 2 ns before the judged edge kicked vtune by 20 mV, and the judged error was that kick's phase.
      - blocking
      - The loop bench runs the whole deck closed from the preset with a 0.3 rad error, reference and pump running from the start, and prints the static offset, its trend, the final frequency and the CPU time. The two-run method remains only where the whole run exceeds 30 CPU minutes, with reference and pump running 50 ns before the judged window.
-     - Bench ``loop`` at three corners: whole closed runs from a 0.3 rad error lock at tt, slow and fast (static offsets -9.3, -20.0 and +6.6 ps, single-corner runs, schematic), and the two-run method, which shares the probe's operating point, locks at tt and fast with a 150 ns lead-in and at slow with 250 ns. The sign-off run's own figures are in the README's table.
+     - Bench ``loop`` at three corners. At the re-centred pump trims the model settles in 880 to 890 ns at tt and fast, so the whole run's estimate is 33 minutes there and those corners take the two-run method, which locks at +7.0 and +12.3 ps. The slow corner runs whole from a 0.3 rad error, settles within 25 ps in 460 ns and locks at -17.7 ps (single-corner runs, schematic). At the earlier trims the whole closed runs locked at every corner (-9.3, -20.0 and +6.6 ps).
    * - L2
      - The fb edge at the PFD rose in 226 ps against 65 ps for the reference, so the flops triggered at different points.
      - blocking
@@ -217,7 +217,7 @@ Review of the locked loop
      - The model's loop gain was low: after a 100 ps reference step the transistors' phase error fell 1.45 times as fast as the model's over the first 50 ns at fast (1.23 at tt, 1.13 at slow), because the model's Kvco was a quadratic's slope at tail code 7 (-146 MHz/V at fast where the whole deck measured -180 MHz/V) and its Icp the pump's DC current, so the bandwidth row passed on the model while the transistors ran near 6.5 MHz at fast (estimate).
      - blocking
      - Kvco is the local slope at each lock vtune from 30 ns VCO starts at the trimmed tail code with the top level's loads and the filter, Icp is the charge per unit phase error of each sign from eleven balance decks in the loop's setting (1.13 to 1.53 times the DC current), the preset is solved on that curve, and the default pump trims by band are re-centred on the measured gain (1, 1, 0, 0, 0, 0, 0, 0).
-     - Bench ``loop``: the probes find the VCO -15.0, +6.9 and -22.2 ppm off the target at tt, slow and fast with no vtune correction, and step_error_pct is @AGREE@ (schematic against model), with the early change and half-way time of both responses printed. Bench ``model``: bandwidth 2.97 to 3.31, 2.54 to 2.77 and 3.45 to 3.72 MHz at tt, slow and fast over 98.5, 100 and 101.5 MHz, peaking at most 1.25 dB (model).
+     - Bench ``loop``: the probes find the VCO -15.0, +6.9 and -22.2 ppm off the target at tt, slow and fast with no vtune correction, and step_error_pct is 8.4, 6.8 and 10.9 % (schematic against model, single-corner runs), with the early change and half-way time of both responses printed. Bench ``model``: bandwidth 2.97 to 3.31, 2.54 to 2.77 and 3.45 to 3.72 MHz at tt, slow and fast over 98.5, 100 and 101.5 MHz, peaking at most 1.25 dB (model).
    * - L12
      - The loop bench chose its method from the CPU cost that its probe measured under the machine's load (1.42 to 1.91 CPU s per ns in one CI run), so the same tree ran a corner whole in one run and by the two-run method in another.
      - risk

@@ -23,16 +23,17 @@ def run_folder(bench, corner="tt"):
     return folders[-1]
 
 
-def whole_loop_folder(corner="tt"):
-    """Return the newest loop run at a corner that ran the whole loop closed, not the two-run method."""
-    pattern = os.path.join(ROOT, "build", "signoff", "pll*", "spec", "loop", corner)
-    for folder in sorted(glob.glob(pattern), key=os.path.getmtime, reverse=True):
-        log = os.path.join(folder, "command.log")
-        if os.path.exists(log):
-            with open(log) as handle:
-                if "fallback = 0" in handle.read().splitlines():
-                    return folder
-    sys.exit(f"plots: no whole closed loop run at {corner} under build/signoff")
+def whole_loop_folder():
+    """Return the newest loop run that ran the whole loop closed, not the two-run method, and its corner."""
+    for corner in CORNERS:
+        pattern = os.path.join(ROOT, "build", "signoff", "pll*", "spec", "loop", corner)
+        for folder in sorted(glob.glob(pattern), key=os.path.getmtime, reverse=True):
+            log = os.path.join(folder, "command.log")
+            if os.path.exists(log):
+                with open(log) as handle:
+                    if "fallback = 0" in handle.read().splitlines():
+                        return folder, corner
+    sys.exit("plots: no whole closed loop run under build/signoff")
 
 
 def read_errors(path):
@@ -80,7 +81,7 @@ def tuning_plot(folders, output):
     figure.savefig(output)
 
 
-def lock_plot(folder, output):
+def lock_plot(folder, corner, output):
     """Phase error of the whole closed transistor run, from its preset with a 0.3 rad error to the judged window."""
     pairs = read_errors(os.path.join(folder, "phase_error.csv"))
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
@@ -88,7 +89,7 @@ def lock_plot(folder, output):
     axes.axhspan(-25, 25, color="0.92", label="lock window, 25 ps")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("fb - ref at the PFD (ps)")
-    axes.set_title("Whole closed loop at tt from a 0.3 rad error")
+    axes.set_title(f"Whole closed loop at {corner} from a 0.3 rad error")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -100,7 +101,8 @@ def main():
     folders = {corner: run_folder("vco", corner) for corner in CORNERS}
     tuning_plot(folders, os.path.join(ROOT, "doc", "tuning.png"))
     print("plots: lock transient")
-    lock_plot(whole_loop_folder(), os.path.join(ROOT, "doc", "lock.png"))
+    folder, corner = whole_loop_folder()
+    lock_plot(folder, corner, os.path.join(ROOT, "doc", "lock.png"))
 
 
 if __name__ == "__main__":

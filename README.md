@@ -26,108 +26,110 @@ Every figure below is from a schematic simulation (transistors with junction are
 | vco_ceiling | at most 3.47 GHz | 3.392 | 3.375 | 3.434 | bench `vco`, schematic |
 | band_overlap | at least 30 % | 74.6 | 66.6 | 79.5 | bench `vco`, schematic |
 | trim_border | at most 1 step | 1 | 2 (not met) | 1 | bench `vco`, schematic |
-| bandwidth | 2.0 to 4.5 MHz | 3.65 to 3.95 | 3.12 to 3.54 | 4.03 to 4.49 | bench `model`, model, over 98.5, 100 and 101.5 MHz |
-| peaking | at most 1.5 dB | 0.98 | 0.89 | 1.14 | bench `model`, model |
-| cold_start | at most 30 us | 16.0 | 16.6 | 18.0 | bench `model`, model with the RTL |
+| bandwidth | 2.0 to 4.5 MHz | 2.97 to 3.31 | 2.54 to 2.77 | 3.45 to 3.72 | bench `model`, model, over 98.5, 100 and 101.5 MHz |
+| peaking | at most 1.5 dB | 1.12 | 1.01 | 1.25 | bench `model`, model |
+| cold_start | at most 30 us | 16.2 | 16.6 | 17.8 | bench `model`, model with the RTL |
 | ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
-| lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, whole closed run from a 0.3 rad error, schematic |
-| static offset at the end of that run | | -9.3 ps | -20.0 ps | +6.6 ps | bench `loop`, schematic |
-| model_agreement | at most 20 % | 15.4 | 12.8 | 28.5 (not met) | bench `loop`, model against schematic |
-| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 19, 0 | | | bench `logic`, RTL |
+| lol_on_step (0.3 % step in lock) | | 0 | 0 | 0 | bench `model`, model with the RTL |
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
+| model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
+| logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
 
-Every figure in the table comes from one `signoff run signoff/pll.toml` of this tree in CI's own script (`.ci/run` on a clean clone with an empty home, SIGNOFF OPEN). The bandwidth at the fast corner is 4.49 MHz, inside the 4.5 MHz limit by 0.2 %: the logic's default pump trims (5, 5, 4, 4, 4, 4, 3, 3 for bands 0 to 7) follow a cube law, while the vco bench at tt asks for 3, 3, 2, 2, 2, 2, 2, 2 to hold the loop gain of the plan, so the loop runs about a third above its planned gain (item icp_table in `signoff/pending`).
+The vco rows come from the last CI run before the loop gain was refitted, since the VCO, its loads and the vco bench have not changed since. The other figures come from `signoff sim signoff/pll.toml BENCH --corner C` of this tree, one bench and one corner a run.
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
 The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 1.35 V (1.5 % at the slow corner), and holds Icp times R1 within 1.1 % over the corners, so Icp itself follows R1 (268.6 uA at slow, 387.2 uA at fast). A disabled pump leaks under 0.1 nA while the PFD switches (`benches/pump_check.tcl`, schematic).
 
-In the loop's own setting the PFD and pump deliver more charge per unit phase error than their DC current, and more on the lag side than on the lead side. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with C1 and the rest of vtune's capacitance taken from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope fitted through the charges 20, 40, 60 and 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred back to trim 4 and vcentre through the DC deck's vtune slope and trim step, so that a trim still scales them, and the same decks run on the model's own PFD and pump check the result.
+### Loop gain
 
-| Figure | tt | slow | fast |
+The model's loop gain is the transistors' at the lock point. Its Kvco in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the loop bench's probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve in the oscillator is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7. The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt), and because the filter's vtune sags by 3.5 to 5 mV while the tank starts, each point's vtune is the varactor feed's mean over its window and the transistor preset is raised by the band's mean sag.
+
+The PFD and pump deliver more charge per unit phase error in the loop than their DC current, and more on the lag side than on the lead side. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with the capacitances from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope through the charges 20 to 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred to trim 4 through the DC deck's trim step, and the same decks run on the model's own PFD and pump check it within 0.9 % at every corner (scratch runs at trim 4).
+
+| Figure at trim 4 (model bench, schematic) | tt | slow | fast |
 |---|---|---|---|
 | DC current, up and dn | 320.9 and 320.2 uA | 268.7 and 268.1 uA | 387.0 and 385.8 uA |
 | Charge per unit phase error, lag (up) | 471.1 uA | 413.8 uA | 577.3 uA |
 | Charge per unit phase error, lead (dn) | 380.5 uA | 346.1 uA | 436.7 uA |
-| Static offset | -7.4 ps | -23.5 ps | +3.0 ps |
-| Bandwidth at 98.5, 100 and 101.5 MHz | 4.84, 5.06, 5.19 MHz | 4.66, 4.87, 4.33 MHz | 5.86, 5.29, 5.58 MHz |
-| Peaking | 0.84 dB | 0.80 dB | 0.97 dB |
 
-Each column comes from `signoff sim signoff/pll.toml model --corner C` at the lock point (trim 4, vtune 0.97 V at tt, 0.74 V at slow and 0.92 V at fast), the currents from the schematic and the bandwidth and peaking from the model. Run alone at trim 4 and vtune 0.9 V with a 10 ps grid of phases, the model's own PFD and pump give within 0.9 % of the transistors' figures for either sign at every corner. With these currents the bandwidth is over the 4.5 MHz limit until the pump trims by band are re-centred, and the bandwidth figures in the table above predate the change.
+With the loop gain so fitted, the default pump trims by band are 1, 1, 0, 0, 0, 0, 0, 0 for bands 0 to 7, which hold the bandwidth near 3 MHz at tt and within 2.2 to 4.1 MHz at every corner and reference. Code 0 is the lowest, so the ICP register can raise the gain but not lower it (item icp_range in `signoff/pending`).
+
+| At 98.5, 100 and 101.5 MHz (model bench, model) | tt | slow | fast |
+|---|---|---|---|
+| band | 2, 4, 5 | 3, 4, 6 | 1, 2, 4 |
+| pump trim | 0, 0, 0 | 0, 0, 0 | 1, 0, 0 |
+| Kvco at the lock point (MHz/V) | -154.7, -152.7, -169.3 | -127.4, -137.4, -127.9 | -156.1, -180.3, -180.9 |
+| pump current in the model (uA) | 230.6, 230.2, 230.4 | 198.7, 199.3, 197.1 | 335.2, 270.0, 269.7 |
+| bandwidth (MHz) | 3.01, 2.97, 3.31 | 2.55, 2.77, 2.54 | 3.72, 3.45, 3.47 |
+| peaking (dB) | 1.10, 1.12, 1.04 | 1.00, 0.94, 1.01 | 1.20, 1.25, 1.25 |
+| bandwidth at 100 MHz with Kvco at vtune 0.45 and 1.35 V (MHz) | 1.80, 2.18 | 2.10, 2.12 | 1.60, 2.06 |
+| peaking there (dB) | 1.56, 1.37 | 1.13, 1.12 | 2.15, 1.78 |
+
+The last two rows take Kvco from the lock band's vtune ramp at tail code 7 at the ends of the lock window, where it falls to -80 to -114 MHz/V. They show how far the bandwidth moves if vtune drifts across the window after lock, for example with temperature: at the window's low end it leaves the bandwidth and peaking rows at tt and fast (item kvco_window in `signoff/pending`).
 
 ### Closed loop on transistors
 
-The loop bench characterises the blocks at the 100 MHz lock point, fits the model and takes from it the band, tail code, pump trim and vtune of the preset. It probes the whole transistor deck open-loop for 30 ns with the pump parked, which gives the VCO's frequency at the preset, the time of the first fb edge and the deck's CPU cost. The whole deck then runs closed from the preset, with the reference placed 0.3 rad ahead of fb at the PFD. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain, and the bench prints `vtune_corrected`. The reference runs from the start, and the pump enable rises at 1 ns, before the first reference edge, so the closed run shares its probe's operating point and its divider state. The run lasts twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+The loop bench characterises the blocks at the 100 MHz lock point, fits the model and takes from it the band, tail code, pump trim and vtune of the preset. It probes the whole transistor deck open-loop for 30 ns with the pump parked, which gives the VCO's frequency at the preset and the time of the first fb edge. The probe and the closed run drive the pump enable from one source, held low in the probe and raised at 1 ns in the closed run, before the first reference edge, so both decks solve one circuit at the operating point and start with the divider in one state. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (`vtune_corrected`).
 
-The model's tuning curve in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Where vcentre lies within 50 mV of the lock vtune, the curvature of the three starts is kept instead. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7.
+The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with reference and pump running 250 ns before the judged window. The method is chosen from the simulated length at a fixed 1.054 CPU s per simulated ns, measured once with a 100 ns probe of the whole deck at tt on an idle core, so two runs of one tree take the same method. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
-The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt, tail code 5, the VCO alone with vtune on a source, schematic), so a settled curve does not predict the probe. The filter's vtune also sags by 3.5 to 5 mV while the tank starts. Each point's vtune is therefore the varactor feed's mean over its window, and the transistor preset is raised by the band's mean sag. Fitted this way at the lock point of 100 MHz, the probes found the VCO -15.0, +6.9 and -14.5 ppm off the target at tt, slow and fast, with Kvco -152.7, -137.4 and -180.3 MHz/V (loop bench's fit and probe run alone at each corner, schematic). From that preset, with no vtune correction, the whole closed loop at the fast corner settled within 25 ps in 230 ns, ended at +1.3 ps and gave step_error_pct 18.2 (`signoff sim signoff/pll.toml loop --corner fast`, schematic). The model's loop gain rises with it, and the bandwidth with it:
-
-| Figure at 98.5, 100 and 101.5 MHz | tt | slow | fast |
+| Figure (loop bench, schematic) | tt | slow | fast |
 |---|---|---|---|
-| Kvco at the lock point (MHz/V) | -154.7, -152.7, -169.3 | -127.4, -137.4, -127.9 | -156.1, -180.3, -180.9 |
-| bandwidth (MHz) | 4.22, 4.15, 4.60 | 3.47, 3.75, 3.02 | 4.82, 4.97, 4.98 |
-| peaking (dB) | 0.90, 0.91, 0.86 | 0.83, 0.79, 0.91 | 1.03, 1.00, 1.01 |
-| cold start, worst (us) | 15.9 | 16.2 | 17.8 |
-
-These come from `signoff sim signoff/pll.toml model --corner C`, one corner at a time (model). The bandwidth is over the 4.5 MHz limit at 101.5 MHz at tt and at every reference at fast, so the pump trims by band must be re-centred (item icp_table in `signoff/pending`). The results table above is from the CI run before this fit.
-
-Where the whole run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset (the pump's measured balance), with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target. Reference and pump run for 250 ns before the judged window, since the pump's enable moves the phase error by up to 65 ps at the slow corner and the loop rings out of it in about 250 ns.
-
-Whole closed runs (`signoff sim signoff/pll.toml loop --corner C` one corner at a time, and the same figures in the sign-off run; schematic; the whole run was taken because each estimate was 19 to 26 CPU minutes):
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| preset band, tail code, pump trim | 4, 5, 4 | 4, 7, 4 | 2, 6, 4 |
-| VCO at the preset vtune, open loop | -376 ppm | +688 ppm | +875 ppm |
-| initial phase error | 466.6 ps | 469.9 ps | 486.6 ps |
-| settled within 25 ps after | 340 ns | 230 ns | 210 ns |
-| static offset at the end | -9.3 ps | -20.0 ps | +6.6 ps |
-| its trend | +0.05 ps a period | +0.003 ps a period | +0.004 ps a period |
-| largest move in a judged period | 0.07 ps | 0.006 ps | 0.05 ps |
+| preset band, tail code, pump trim | 4, 5, 0 | 4, 7, 0 | 2, 6, 0 |
+| VCO at the preset vtune, open loop | -15.0 ppm | +6.9 ppm | -22.2 ppm |
+| model's settling time, and the whole run's estimate | 880 ns, 32.9 minutes | 390 ns, 15.7 minutes | 890 ns, 33.3 minutes |
+| method | two runs | whole | two runs |
+| initial phase error | -1.7 ps, started in lock | 486.6 ps | +6.6 ps, started in lock |
+| settled within 25 ps | after 880 ns in the model | after 460 ns on transistors | after 890 ns in the model |
+| VCO at the handover | -15.0 ppm, one probe | | +7.3 ppm, two probes |
+| static offset at the end | +7.0 ps | -17.7 ps | +12.3 ps |
+| its trend | -0.21 ps a period | +0.11 ps a period | -0.04 ps a period |
+| largest move in a judged period | 0.24 ps | 0.11 ps | 0.06 ps |
 | VCO cycles in each judged period | 32 | 32 | 32 |
-| VCO at the end | 3.2 GHz, under 0.1 ppm off | 3.2 GHz | 3.2 GHz |
 | locked | 1 | 1 | 1 |
-| step_error_pct (model_agreement, at most 20) | 15.4 | 12.8 | 28.5 (not met) |
-| CPU of the closed run | 1357 s for 1353 ns | 1449 s for 1516 ns | 1516 s for 1392 ns |
+| step_error_pct (model_agreement, at most 20) | 8.4 | 6.8 | 10.9 |
+| change of the error over 50 ns after the step, transistors and model | 35.1 and 31.2 ps | 29.5 and 35.5 ps | 45.0 and 40.0 ps |
+| back by half the step, transistors and model | 67.0 and 76.4 ns | 75.1 and 67.4 ns | 55.1 and 61.1 ns |
+| zero crossing within 150 ns, transistors and model | none, none | none, none | 123 ns, none |
+| CPU of the closed run | 628 s for 533 ns | 1172 s for 1056 ns | 661 s for 539 ns |
 
-The lock plot below is the tt run of this table. The same corners run by the two-run method (forced by a lower time limit in a copy of the bench, single-corner runs) held the VCO within 4 ppm at the handover and locked at tt (-1.5 ps, largest move 0.56 ps a period) and fast (+6.9 ps, 0.73 ps), and at slow with a 250 ns lead-in (-3.1 ps, 1.22 ps); with 150 ns the slow corner moved 3.88 ps in a judged period. At the fast corner the transistors recover from the reference step faster than the model: the error crosses zero 70 ns after the step against 120 ns in the model, so model_agreement is not met there (`signoff/pending`).
-
-Which method a corner takes depends on the machine's load. In three CI runs the probes cost 0.97 to 1.49 CPU s per simulated ns. Every corner ran whole, with the figures of the table above to the last digit, except the fast corner in the last run, whose estimate was 30.6 CPU minutes: it took the two-run method and locked too (+6.57 ps, largest move 0.11 ps a period, step_error_pct 28.5).
+The transistors now recover from the reference step within 0.83 to 1.13 times the model's early change at every corner, where they ran 1.13 to 1.45 times faster before the loop gain was refitted, and no run needed a vtune correction. At the lower bandwidth neither response crosses zero within 150 ns except the transistors' at fast, so the half-way time is given beside the crossing. Each column comes from one `signoff sim signoff/pll.toml loop --corner C` (schematic against model). The tt and slow runs were made before the probe took the closed run's enable source, which changes only the probe's deck. The last three response rows were computed by `model::response_figures` from each run's `step_response.csv`, because these runs stopped at an earlier form of that procedure that required a zero crossing; the bench now prints them.
 
 ### Lock detection
 
-While locked, the logic raises LOL when a window of 16 reference periods holds more than one fb count too many or too few, or when pe_wide has outscored the clean periods by 256 reference periods (2.56 us). Each flagged period adds one to the score and each clean period takes one away, so a reference step that the loop corrects without a cycle slip rides through, while a VCO held at a band end, whose error is flagged in nearly every period, reaches the limit and gates the outputs on the edge that raises LOL. LOL is sticky and restarts the sequence at band search. The hold comes from a linear model of the loop (R1 12 kohm, C1 40 pF, C2 0.8 pF, an estimate). At 2.2 MHz, the low end of the planned bandwidth over corners, it keeps the error of a 0.3 % reference step above 59 ps, the smallest flag fitted at the fast corner, for 0.80 us, and that of a 1.5 % step for 1.38 us. At the model's tt bandwidth of 3.95 MHz and its 80 ps flag, the same linear model flags about 45 periods after the step back, where the fitted model with the RTL flags 51 (table below).
+While locked, the logic raises LOL when a window of 16 reference periods holds more than one fb count too many or too few, or when pe_wide has outscored the clean periods by 256 reference periods (2.56 us). Each flagged period adds one to the score and each clean period takes one away, so a reference step that the loop corrects without a cycle slip rides through, while a VCO held at a band end, whose error is flagged in nearly every period, reaches the limit and gates the outputs on the edge that raises LOL. LOL is sticky and restarts the sequence at band search. The hold comes from a linear model of the loop (R1 12 kohm, C1 40 pF, C2 0.8 pF, an estimate). At 2.2 MHz, the low end of the bandwidth aimed at over corners, it keeps the error of a 0.3 % reference step above 59 ps, the smallest flag fitted at the fast corner, for 0.80 us, and that of a 1.5 % step for 1.38 us.
 
 | Case | Peak phase error | Periods with pe_wide | LOL | Outputs gated | Source |
 |---|---|---|---|---|---|
-| reference +0.3 % | 166.1 ps | 16 | 0 | never | bench `logic`, RTL with its analog model |
-| reference -0.3 % | 167.6 ps | 17 | 0 | never | bench `logic`, RTL |
-| reference +1.5 % | 823.1 ps | 92 | 0 | never | bench `logic`, RTL |
-| reference -1.5 % | 845.9 ps | 91 | 0 | never | bench `logic`, RTL |
-| VCO pinned at the low or high end of its band | | | after 2.59 us | 3.0 ns after LOL | bench `logic`, RTL |
-| reference +20 % in lock, a window count missed by two | | | after 0.559 us | 3.0 ns after LOL | bench `logic`, RTL |
-| reference +0.3 % at 100 MHz, then back, tt | +169.0 ps, -190.4 ps | 0, 51 | 0 (lol_on_step) | never | bench `model`, model with the RTL |
-| the same, slow | +169.3 ps, -206.1 ps | 0, 56 | 0 | never | bench `model`, model with the RTL |
-| the same, fast | +157.9 ps, -154.3 ps | 8, 48 | 0 | never | bench `model`, model with the RTL |
+| reference +0.3 % | 298.1 ps | 60 | 0 | never | bench `logic`, RTL with its analog model |
+| reference -0.3 % | 299.6 ps | 60 | 0 | never | bench `logic`, RTL |
+| reference +1.5 % | 1475.7 ps | 117 | 0 | never | bench `logic`, RTL |
+| reference -1.5 % | 1513.7 ps | 114 | 0 | never | bench `logic`, RTL |
+| VCO pinned at the low or high end of its band | | | after 2.58 us | 3.0 ns after LOL | bench `logic`, RTL |
+| reference +20 % in lock, a window count missed | | | after 0.218 us | 3.0 ns after LOL | bench `logic`, RTL |
+| reference +0.3 % at 100 MHz, then back, tt | +193.6 ps, -224.5 ps | 3, 73 | 0 (lol_on_step) | never | bench `model`, model with the RTL |
+| the same, slow | +187.0 ps, -281.4 ps | 0, 84 | 0 | never | bench `model`, model with the RTL |
+| the same, fast | +166.2 ps, -185.6 ps | 2, 62 | 0 | never | bench `model`, model with the RTL |
 
-The logic bench figures are from `signoff sim signoff/pll.toml logic`, and the model figures from `signoff sim signoff/pll.toml model --corner C`, one single-corner run each. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-9.3, -20.6 and -2.1 ps at tt, slow and fast). The step run cost 42.6, 48.7 and 46.4 CPU s at tt, slow and fast, against 609 to 648 CPU s for the whole bench. The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
+The logic bench figures are from `make logic` and the model figures from `signoff sim signoff/pll.toml model --corner C`, one single-corner run each. The logic bench's analog model runs the pump as 40 uA times 4 plus the trim, with the plan's Kvco, so at the default trims its loop is slower than the fitted model's and its steps peak higher. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-2.2, -20.0 and +7.0 ps at tt, slow and fast). The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
 
 ### Bench cost
 
-| Bench | Longest CPU, one corner | Wall in CI | Source |
-|---|---|---|---|
-| loop | 2223 CPU s (fast, the whole bench; the closed run simulates 1392 ns) | 31 to 37 minutes | CI run |
-| vco | 721 CPU s (fast) | 11 to 12 minutes | CI run |
-| model | 610 CPU s (fast) | 9 to 10 minutes | CI run |
-| logic | under 10 s | under a minute | CI run |
+| Bench | CPU, one corner | Source |
+|---|---|---|
+| loop | 661 to 1172 CPU s for the closed run, after a characterisation of about 15 minutes | single-corner `signoff sim` runs, three at once beside three model benches |
+| model | 1039 to 1122 CPU s | the same runs |
+| vco | 721 CPU s (fast) | the last CI run before the loop gain was refitted |
+| logic | under 10 s | `make logic` |
 
-Each figure is the bench's own bench_cpu_s or cpu_s, which counts its ngspice runs, and CPU time grows with the machine's load. signoff started all ten bench runs at once, and the sign-off check took 2757 s; the whole of CI took 46 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the fast corner.
+Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz.
 
-The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the CI run above: the tuning curves of every band at the three corners, and the phase error of the whole closed transistor loop at tt, from the 0.3 rad error to the judged window.
+The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the last runs under `build/signoff`: the tuning curves of every band at the three corners, and the phase error of the newest whole closed transistor loop, from the 0.3 rad error to the judged window. The tuning plot is from the last CI run before the loop gain was refitted, and the lock plot from the whole closed run at tt in that CI run, at the old pump trims (5, 5, 4, 4, 4, 4, 3, 3); at the new trims the tt corner takes the two-run method.
 
 ![VCO tuning curves](doc/tuning.png)
 
-![Whole closed loop at tt](doc/lock.png)
+![Whole closed loop](doc/lock.png)
 
 ## Running
 
