@@ -18,7 +18,9 @@ namespace eval loop {
     # edge
     variable enable_at 1e-9
 
-    # open-loop probe, long enough for the first fb edge and a settled VCO
+    # Open-loop probe, long enough for the first fb edge. The tank's
+    # frequency still creeps for hundreds of ns after it starts, so the
+    # model's lock-point starts are timed like the probe.
     variable probe_ns 30
 
     # a preset that the probe finds further off than this is corrected

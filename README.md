@@ -138,7 +138,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the loop bench at tt and prints `locked`, the static offset and the step comparison |
-| `make rtl` | Synthesises the logic to sky130_fd_sc_hd and fails on any latch (1,027 cells, 10,127 um2 unplaced) |
+| `make rtl` | Synthesises the logic to sky130_fd_sc_hd and fails on any latch (1,027 cells, 10,115 um2 unplaced) |
 | `make logic` | Runs the logic testbench and the reset test in Icarus |
 | `make check` | Builds the phase model, runs the measurement tests, synthesises the logic and then `signoff run signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
 | `make test` | Runs the measurement tests alone |
