@@ -217,7 +217,7 @@ Review of the locked loop
      - The model's loop gain was low: after a 100 ps reference step the transistors' phase error fell 1.45 times as fast as the model's over the first 50 ns at fast (1.23 at tt, 1.13 at slow), because the model's Kvco was a quadratic's slope at tail code 7 (-146 MHz/V at fast where the whole deck measured -180 MHz/V) and its Icp the pump's DC current, so the bandwidth row passed on the model while the transistors ran near 6.5 MHz at fast (estimate).
      - blocking
      - Kvco is the local slope at each lock vtune from 30 ns VCO starts at the trimmed tail code with the top level's loads and the filter, Icp is the charge per unit phase error of each sign from eleven balance decks in the loop's setting (1.13 to 1.53 times the DC current), the preset is solved on that curve, and the default pump trims by band are re-centred on the measured gain (1, 1, 0, 0, 0, 0, 0, 0).
-     - Bench ``loop``: the probes find the VCO -15.0, +6.9 and -22.2 ppm off the target at tt, slow and fast with no vtune correction, and step_error_pct is 8.4, 6.8 and 10.9 % (schematic against model, single-corner runs), with the early change and half-way time of both responses printed. Bench ``model``: bandwidth 2.97 to 3.31, 2.54 to 2.77 and 3.45 to 3.72 MHz at tt, slow and fast over 98.5, 100 and 101.5 MHz, peaking at most 1.25 dB (model).
+     - Bench ``loop``: the probes find the VCO -14.9, +7.0 and -22.2 ppm off the target at tt, slow and fast with no vtune correction, and step_error_pct is 8.4, 6.8 and 10.9 % (schematic against model, CI run), with the early change and half-way time of both responses printed. Bench ``model``: bandwidth 2.97 to 3.31, 2.54 to 2.77 and 3.45 to 3.72 MHz at tt, slow and fast over 98.5, 100 and 101.5 MHz, peaking at most 1.25 dB (model).
    * - L12
      - The loop bench chose its method from the CPU cost that its probe measured under the machine's load (1.42 to 1.91 CPU s per ns in one CI run), so the same tree ran a corner whole in one run and by the two-run method in another.
      - risk

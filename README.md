@@ -35,7 +35,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
 
-The vco rows come from the last CI run before the loop gain was refitted, since the VCO, its loads and the vco bench have not changed since. The other figures come from `signoff sim signoff/pll.toml BENCH --corner C` of this tree, one bench and one corner a run.
+Every figure in the table comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures.
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
@@ -77,12 +77,12 @@ The whole deck runs closed from the preset with the reference placed 0.3 rad ahe
 | Figure (loop bench, schematic) | tt | slow | fast |
 |---|---|---|---|
 | preset band, tail code, pump trim | 4, 5, 0 | 4, 7, 0 | 2, 6, 0 |
-| VCO at the preset vtune, open loop | -15.0 ppm | +6.9 ppm | -22.2 ppm |
+| VCO at the preset vtune, open loop | -14.9 ppm | +7.0 ppm | -22.2 ppm |
 | model's settling time, and the whole run's estimate | 880 ns, 32.9 minutes | 390 ns, 15.7 minutes | 890 ns, 33.3 minutes |
 | method | two runs | whole | two runs |
 | initial phase error | -1.7 ps, started in lock | 486.6 ps | +6.6 ps, started in lock |
 | settled within 25 ps | after 880 ns in the model | after 460 ns on transistors | after 890 ns in the model |
-| VCO at the handover | -15.0 ppm, one probe | | +7.3 ppm, two probes |
+| VCO at the handover | -14.9 ppm, one probe | | +7.3 ppm, two probes |
 | static offset at the end | +7.0 ps | -17.7 ps | +12.3 ps |
 | its trend | -0.21 ps a period | +0.11 ps a period | -0.04 ps a period |
 | largest move in a judged period | 0.24 ps | 0.11 ps | 0.06 ps |
@@ -90,11 +90,11 @@ The whole deck runs closed from the preset with the reference placed 0.3 rad ahe
 | locked | 1 | 1 | 1 |
 | step_error_pct (model_agreement, at most 20) | 8.4 | 6.8 | 10.9 |
 | change of the error over 50 ns after the step, transistors and model | 35.1 and 31.2 ps | 29.5 and 35.5 ps | 45.0 and 40.0 ps |
-| back by half the step, transistors and model | 67.0 and 76.4 ns | 75.1 and 67.4 ns | 55.1 and 61.1 ns |
+| back by half the step, transistors and model | 67.0 and 76.1 ns | 75.1 and 67.1 ns | 55.1 and 60.8 ns |
 | zero crossing within 150 ns, transistors and model | none, none | none, none | 123 ns, none |
-| CPU of the closed run | 628 s for 533 ns | 1172 s for 1056 ns | 661 s for 539 ns |
+| CPU of the closed run | 802 s for 533 ns | 1754 s for 1056 ns | 1331 s for 539 ns |
 
-The transistors now recover from the reference step within 0.83 to 1.13 times the model's early change at every corner, where they ran 1.13 to 1.45 times faster before the loop gain was refitted, and no run needed a vtune correction. At the lower bandwidth neither response crosses zero within 150 ns except the transistors' at fast, so the half-way time is given beside the crossing. Each column comes from one `signoff sim signoff/pll.toml loop --corner C` (schematic against model). The tt and slow runs were made before the probe took the closed run's enable source, which changes only the probe's deck. The last three response rows were computed by `model::response_figures` from each run's `step_response.csv`, because these runs stopped at an earlier form of that procedure that required a zero crossing; the bench now prints them.
+The transistors now recover from the reference step within 0.83 to 1.13 times the model's early change at every corner, where they ran 1.13 to 1.45 times faster before the loop gain was refitted, and no run needed a vtune correction. At the lower bandwidth neither response crosses zero within 150 ns except the transistors' at fast, so the half-way time is given beside the crossing. Each column comes from the loop bench in the CI run above (schematic against model).
 
 ### Lock detection
 
@@ -118,14 +118,14 @@ The logic bench figures are from `make logic` and the model figures from `signof
 
 | Bench | CPU, one corner | Source |
 |---|---|---|
-| loop | 661 to 1172 CPU s for the closed run, after a characterisation of about 15 minutes | single-corner `signoff sim` runs, three at once beside three model benches |
-| model | 1039 to 1122 CPU s | the same runs |
-| vco | 721 CPU s (fast) | the last CI run before the loop gain was refitted |
-| logic | under 10 s | `make logic` |
+| loop | 1400 CPU s (tt), 2372 (slow, whole), 2179 (fast) | CI run |
+| model | 1080 to 1221 CPU s | CI run |
+| vco | 664 to 727 CPU s | CI run |
+| logic | under 10 s | CI run |
 
-Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz.
+Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
 
-The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the last runs under `build/signoff`: the tuning curves of every band at the three corners, and the phase error of the newest whole closed transistor loop, from the 0.3 rad error to the judged window. The tuning plot is from the last CI run before the loop gain was refitted, and the lock plot from the whole closed run at tt in that CI run, at the old pump trims (5, 5, 4, 4, 4, 4, 3, 3); at the new trims the tt corner takes the two-run method.
+The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the last runs under `build/signoff`: the tuning curves of every band at the three corners, and the phase error of the newest whole closed transistor loop, from the 0.3 rad error to the judged window. Both plots are drawn from the CI run above, and the lock plot is the slow corner's, the only corner that runs whole at the present trims.
 
 ![VCO tuning curves](doc/tuning.png)
 
