@@ -238,7 +238,7 @@ Once the pump trims sat at code 0, the two-run closed deck at the fast corner fa
 
 Pump gain taken from the DC current
 -----------------------------------
-The model's pump ran at the DC current of the pump deck, while in the loop the PFD and pump deliver 1.47 to 1.53 times that charge per unit phase error on the lag side and 1.13 to 1.28 times on the lead side (balance decks at trim 4, schematic). Together with the low Kvco this made the model's loop slower than the transistors' after a reference step. The model's pump now takes the measured currents of each sign.
+The model's pump ran at the DC current of the pump deck, while in the loop the PFD and pump deliver 1.47 to 1.53 times that charge per unit phase error while fb lags and 1.13 to 1.28 times while it leads (balance decks at trim 4, schematic). Together with the low Kvco this made the model's loop slower than the transistors' after a reference step. The model's pump now takes the measured currents of each sign.
 
 Balance copies in one deck
 --------------------------
@@ -259,3 +259,7 @@ Once the model's up and dn gains differed, one step of moving the PFD's fb delay
 Bandwidth over its limit once the loop gain was fitted
 ------------------------------------------------------
 With Kvco at the lock point and the pump's measured gain, the model's bandwidth at the old pump trims (5, 5, 4, 4, 4, 4, 3, 3) was 5.4 to 6.0 MHz at tt and 6.3 to 6.4 MHz at fast (model bench, model). At trims three codes lower it was 3.6 to 4.4 MHz at tt and fast, and the trims are now 1, 1, 0, 0, 0, 0, 0, 0, which give 2.54 to 3.72 MHz over the corners and references.
+
+Step figures stopped the loop bench
+-----------------------------------
+The first form of the step figures required each response to cross zero within the 150 ns window. At the re-centred trims the responses settle without crossing at tt and slow, so the loop bench stopped after printing step_error_pct, and lock_typical would have read as not measured. The figures now give the time at which each response is back by half the step, and the zero crossing only where there is one.

@@ -45,7 +45,7 @@ The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 
 
 The model's loop gain is the transistors' at the lock point. Its Kvco in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the loop bench's probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve in the oscillator is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7. The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt), and because the filter's vtune sags by 3.5 to 5 mV while the tank starts, each point's vtune is the varactor feed's mean over its window and the transistor preset is raised by the band's mean sag.
 
-The PFD and pump deliver more charge per unit phase error in the loop than their DC current, and more on the lag side than on the lead side. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with the capacitances from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope through the charges 20 to 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred to trim 4 through the DC deck's trim step, and the same decks run on the model's own PFD and pump check it within 0.9 % at every corner (scratch runs at trim 4).
+The PFD and pump deliver more charge per unit phase error in the loop than their DC current, and more while fb lags than while it leads. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with the capacitances from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope through the charges 20 to 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred to trim 4 through the DC deck's trim step, and the same decks run on the model's own PFD and pump check it within 0.9 % at every corner (scratch runs at trim 4).
 
 | Figure at trim 4 (model bench, schematic) | tt | slow | fast |
 |---|---|---|---|
