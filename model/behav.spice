@@ -71,9 +71,3 @@ Rseries vtune inner {max(series_r, 1e-3)}
 Cseries inner vss {max(series_c, 1e-18)}
 Rleak vtune vss {1/max(leak, 1e-15)}
 .ends vtune_load
-
-* Oscillator input network, the varactor feed of ip/vco.spice
-.subckt vco_input vtune vss
-XRfeed vtune vlocal vss sky130_fd_pr__res_high_po_1p41 l=8
-XClocal vlocal vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-.ends vco_input
