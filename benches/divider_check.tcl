@@ -12,7 +12,7 @@ namespace eval divider {
 }
 
 # Build the chain deck for one input frequency
-proc divider::deck {header netlist freq stop} {
+proc divider::deck {header netlist freq stop on off} {
     variable buffers
     variable tspcs
     if {![info exists ::env(PDK_ROOT)]} {
@@ -24,7 +24,7 @@ proc divider::deck {header netlist freq stop} {
     append text ".include $header\n.include $netlist\n.include $cells\n\n"
 
     append text "* supplies, one per block for its power\n"
-    foreach name [concat div ref load $buffers $tspcs] {
+    foreach name [concat div ref load sync $buffers $tspcs] {
         append text "Vdd_$name vdd_$name 0 {vdd}\n"
     }
     append text "Ven en 0 {vdd}\n"
@@ -35,13 +35,22 @@ proc divider::deck {header netlist freq stop} {
     append text "Vckn srcn 0 SIN(0.7 0.7 $freq 0 0 180)\n"
     append text "Rckp srcp ckp 100\nRckn srcn ckn 100\n\n"
 
-    append text "* divider and buffers\n"
+    append text "* enable from a logic cell, high from on to off\n"
+    append text "Ven_src en_src 0 PWL(0 {vdd} [format %.4gn [expr {$on * 1e9}]] {vdd} [format %.4gn [expr {$on * 1e9 + 0.1}]] 0 [format %.4gn [expr {$off * 1e9}]] 0 [format %.4gn [expr {$off * 1e9 + 0.1}]] {vdd})\n"
+    append text "Xenable en_src 0 0 vdd_ref vdd_ref out_en sky130_fd_sc_hd__inv_2\n"
+    append text "Cwout_en out_en 0 10f\n\n"
+
+    append text "* divider, synchroniser and buffers as in the top level\n"
     append text "Xdiv ckp ckn ibias ip in qp qn vdd_div 0 cmldiv\n"
-    foreach {name inp inn out} {
-        b0 ip in out0  b90 qp qn out90  b180 in ip out180  b270 qn qp out270
-        bfeed ip in feed  bdummy qp qn dummy
+    append text "Xsync feed out_en en en0 vdd_sync 0 ensync\n"
+    foreach {name inp inn enable out next} {
+        b0 ip in en0 out0 en90  b90 qp qn en90 out90 en180  b180 in ip en180 out180 en270
+        b270 qn qp en270 out270 en_last  bfeed ip in vdd_bfeed feed feed_en  bdummy qp qn vdd_bdummy dummy dummy_en
     } {
-        append text "X$name $inp $inn en $out gated_$name vdd_$name 0 clkbuf\n"
+        append text "X$name $inp $inn $enable en $out $next gated_$name vdd_$name 0 clkbuf\n"
+    }
+    foreach net {en0 en90 en180 en270} {
+        append text "Cw$net $net 0 10f\n"
     }
     foreach out {out0 out90 out180 out270 dummy} {
         append text "Xload_$out $out vdd_load 0 treeload\n"
@@ -59,7 +68,7 @@ proc divider::deck {header netlist freq stop} {
     }
     append text "Cwfb fb 0 10f\n\n"
 
-    set vectors {v(ckp)-v(ckn) v(ip)-v(in) out0 out90 out180 out270 feed t1 t2 t3 fb}
+    set vectors {v(ckp)-v(ckn) v(ip)-v(in) out0 out90 out180 out270 feed t1 t2 t3 fb v(qp)-v(qn) out_en gated_b270}
     foreach name [concat div $buffers $tspcs] {
         lappend vectors "i(vdd_$name)"
     }
@@ -89,6 +98,17 @@ proc divider::after {times start} {
     set result {}
     foreach time $times {
         if {$time >= $start} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+# Keep the times from start up to end
+proc divider::window {times start end} {
+    set result {}
+    foreach time $times {
+        if {$time >= $start && $time <= $end} {
             lappend result $time
         }
     }
@@ -213,6 +233,67 @@ proc divider::worst_duty {duties} {
     return $worst
 }
 
+# Return the mean delay from each output edge back to the input crossing
+# before it, taking only crossings less than a period before the edge
+proc divider::delay {crossings edges period} {
+    set total 0.0
+    set used 0
+    foreach edge $edges {
+        set last ""
+        foreach crossing $crossings {
+            if {$crossing >= $edge} {
+                break
+            }
+            set last $crossing
+        }
+        if {$last eq "" || $edge - $last >= $period} {
+            continue
+        }
+        set total [expr {$total + $edge - $last}]
+        incr used
+    }
+    if {$used < 2} {
+        error "too few edges for a delay measurement"
+    }
+    return [expr {$total / $used}]
+}
+
+# Return the first edge after a time, or fail
+proc divider::first_after {edges time} {
+    foreach edge $edges {
+        if {$edge > $time} {
+            return $edge
+        }
+    }
+    error "no edge after [format %.4g $time]"
+}
+
+# Return the last edge before a time, or fail
+proc divider::last_before {edges time} {
+    set last ""
+    foreach edge $edges {
+        if {$edge >= $time} {
+            break
+        }
+        set last $edge
+    }
+    if {$last eq ""} {
+        error "no edge before [format %.4g $time]"
+    }
+    return $last
+}
+
+# Return the span from the first to the last of a list of times that must
+# come in the order given, or fail on the first one out of order
+proc divider::in_order {times} {
+    foreach first [lrange $times 0 end-1] second [lrange $times 1 end] {
+        if {$second <= $first} {
+            error "edges out of order at [format %.4g $second]"
+        }
+    }
+    return [expr {[lindex $times end] - [lindex $times 0]}]
+}
+
 proc divider::main {argv} {
     variable outputs
     variable stages
@@ -240,10 +321,13 @@ proc divider::main {argv} {
         error "no vdd parameter in $header"
     }
 
-    # simulate 20 input cycles of the last stage after 5 ns of start-up
+    # simulate 20 input cycles of the last stage after 5 ns of start-up, with
+    # the outputs enabled from 10 ns until 5 ns before the end
     set settle 5e-9
     set stop [expr {$settle + 22 * 16 / $freq}]
-    set deck [spice::write [file join $dir divider_chain.spice] [deck $header $netlist $freq $stop]]
+    set on 10e-9
+    set off [expr {$stop - 5e-9}]
+    set deck [spice::write [file join $dir divider_chain.spice] [deck $header $netlist $freq $stop $on $off]]
     puts "simulating the divider chain at [expr {$freq / 1e9}] GHz for [format %.0f [expr {$stop * 1e9}]] ns"
     set begin [clock milliseconds]
     spice::run $deck [file join $dir divider_chain.log]
@@ -251,7 +335,7 @@ proc divider::main {argv} {
     puts "simulation took $seconds s, [format %.2f [expr {$seconds / ($stop * 1e9)}]] s per ns"
 
     # read the waveforms
-    set names [concat ck ip $outputs feed $tspcs]
+    set names [concat ck ip $outputs feed $tspcs iq out_en gated]
     foreach name [concat div $buffers $tspcs] {
         lappend names i_$name
     }
@@ -274,23 +358,66 @@ proc divider::main {argv} {
     }
     puts "div_ok = $ok"
 
-    # measure duty, phases and quadrature over the last 20 output cycles
-    set start [expr {$stop - 20 * 2 / $freq}]
+    # measure duty and quadrature over 20 output cycles before the disable,
+    # and the shortest phase over the whole run, gating included
+    set end [expr {$off - 2e-9}]
+    set start [expr {$end - 20 * 2 / $freq}]
     set duties {}
     set shortest {}
     set rise_lists {}
+    set all_rises {}
     foreach output $outputs {
         set values [dict get $data $output]
-        set rises [after [wave::crossings $times $values $middle rise] $start]
-        set falls [after [wave::crossings $times $values $middle fall] $start]
-        lassign [phases $rises $falls] period duty phase
+        set rises [after [wave::crossings $times $values $middle rise] $settle]
+        set falls [after [wave::crossings $times $values $middle fall] $settle]
+        lassign [phases [window $rises $start $end] [window $falls $start $end]] period duty
         lappend duties $duty
-        lappend shortest $phase
-        lappend rise_lists $rises
+        lappend shortest [lindex [phases $rises $falls] 2]
+        lappend rise_lists [window $rises $start $end]
+        lappend all_rises $rises
+        dict set edges $output [list $rises $falls]
     }
     puts "duty_pct_worst = [format %.3f [worst_duty $duties]]"
     puts "min_phase_ps = [format %.2f [expr {[tcl::mathfunc::min {*}$shortest] * 1e12}]]"
     puts "quad_error_deg = [format %.4f [quadrature $rise_lists $period]]"
+
+    # measure each buffer's delay from its differential input crossing
+    set crossing_i [wave::crossings $times [dict get $data ip] 0.0 rise]
+    set crossing_ib [wave::crossings $times [dict get $data ip] 0.0 fall]
+    set crossing_q [wave::crossings $times [dict get $data iq] 0.0 rise]
+    set crossing_qb [wave::crossings $times [dict get $data iq] 0.0 fall]
+    foreach output $outputs rising {crossing_i crossing_q crossing_ib crossing_qb} falling {crossing_ib crossing_qb crossing_i crossing_q} {
+        lassign [dict get $edges $output] rises falls
+        set rise_delay [delay [set $rising] [window $rises $start $end] $period]
+        set fall_delay [delay [set $falling] [window $falls $start $end] $period]
+        puts "delay_rise_ps_$output = [format %.3f [expr {$rise_delay * 1e12}]]"
+        puts "delay_fall_ps_$output = [format %.3f [expr {$fall_delay * 1e12}]]"
+    }
+
+    # check the outputs start and stop in phase order within one cycle
+    set out_en [dict get $data out_en]
+    set enabled [lindex [wave::crossings $times $out_en $middle rise] 0]
+    set disabled [lindex [wave::crossings $times $out_en $middle fall] end]
+    if {$enabled eq "" || $disabled eq ""} {
+        error "out_en has no enable or disable edge"
+    }
+    set firsts {}
+    set lasts {}
+    foreach rises $all_rises {
+        lappend firsts [first_after $rises $enabled]
+        lappend lasts [last_before $rises [expr {$disabled + 10e-9}]]
+    }
+    set start_span [in_order $firsts]
+    set stop_span [in_order $lasts]
+    puts "start_span_ps = [format %.2f [expr {$start_span * 1e12}]]"
+    puts "stop_span_ps = [format %.2f [expr {$stop_span * 1e12}]]"
+    puts "start_cycles = [format %.3f [expr {([lindex $firsts 0] - $enabled) / $period}]]"
+    set ordered [expr {$start_span < $period && $stop_span < $period}]
+    puts "order_ok = $ordered"
+
+    # measure out_en falling to the last gate's gated rising
+    set gated [wave::crossings $times [dict get $data gated] $middle rise]
+    puts "gated_delay_ns = [format %.4f [expr {([first_after $gated $disabled] - $disabled) * 1e9}]]"
 
     # measure the feedback clock over its last periods
     set fb_rises [after [wave::crossings $times [dict get $data fb] $middle rise] $settle]

@@ -263,3 +263,19 @@ With Kvco at the lock point and the pump's measured gain, the model's bandwidth 
 Step figures stopped the loop bench
 -----------------------------------
 The first form of the step figures required each response to cross zero within the 150 ns window. At the re-centred trims the responses settle without crossing at tt and slow, so the loop bench stopped after printing step_error_pct, and lock_typical would have read as not measured. The figures now give the time at which each response is back by half the step, and the zero crossing only where there is one.
+
+Complementary slicer without headroom
+-------------------------------------
+A self-biased slicer with an NMOS and a PMOS input pair on the AC-coupled inputs near 0.9 V left the standard-threshold PMOS pair and its tail no headroom, so its output swung only 0.6 to 1.0 V and the buffer did not switch (divider and buffers, tt, schematic). Low-threshold pairs still gave 0.6 to 1.0 V. The slicers are now NMOS pairs with mirror loads, biased at about 1.0 V.
+
+Slicer slewing across the supply
+--------------------------------
+With about 100 uA a slicer took its high-impedance drain from 0.2 to 1.5 V in a ramp that filled half a cycle, so the buffer's delay from the crossing was over 450 ps and set by slew (slow corner, schematic). The first inverter after each slicer now has 12 kohm of resistive feedback and takes the slicer's current at a low impedance.
+
+Duty from a shared output node
+------------------------------
+Driving one rail from both slicers through two inverters in parallel held the duty at 46.5 % at the slow corner, because while the two drivers disagreed the rail followed the stronger NMOS (divider and buffers, schematic). A C-element in the same place switched each edge on a path with one more inverter in one direction than the other and gave 54 to 57 %. The rails are now two inverter chains joined by a cross-coupled pair at half their drive.
+
+Gate chain slower than a quarter cycle
+--------------------------------------
+Each gate latch passed the enable in about 200 ps at tt, more than the 156 ps between the outputs, so the 90- and 270-degree outputs started a cycle late and one latch closed on a half-written node (divider_check, tt, schematic). At the slow corner a clocked-inverter latch and a latch whose AND took two inverters after the storage node were slower still. The latch is now a transmission gate, a NAND with clear_n and a wide inverter that drives en_out, the AND and the feedback, and the synchroniser's second stage takes the clock without an inverter.

@@ -1,73 +1,113 @@
 * CML-to-CMOS clock buffer with gate
 
-.subckt clkbuf inp inn en out gated vdd vss
+.subckt clkbuf inp inn en_in clear_n out en_out gated vdd vss
 
-* couple each CML output onto a self-biased inverter
-* The CML common mode (about 1.5 V) is too high for a converter that swings to
-* the rails, so both sides are AC-coupled (98 fF against about 20 fF of gate).
-* Each input is biased through 59 kohm from its own inverter's output, so the
-* input mean follows the output mean. This pulls the duty toward 50 % although
-* a single CML output is not symmetric about its mean.
+* couple the CML pair down to the slicers' input range
+* Both inputs are biased from one divider through equal resistors. No DC
+* flows in them, so their mismatch adds no differential offset. 98 fF in
+* series with the slicer gates keeps the divider's load near 20 fF a buffer.
 XCcp inp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCcn inn an sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRbp bn ap vss sky130_fd_pr__res_xhigh_po_1p41 l=40
-XRbn bp an vss sky130_fd_pr__res_xhigh_po_1p41 l=40
+XRtop vdd vb vss sky130_fd_pr__res_xhigh_po_1p41 l=32 $ vb near 1.0 V, room for the tails
+XRbot vb vss vss sky130_fd_pr__res_xhigh_po_1p41 l=40
+XRbp vb ap vss sky130_fd_pr__res_xhigh_po_1p41 l=40
+XRbn vb an vss sky130_fd_pr__res_xhigh_po_1p41 l=40
 
-* input inverters, trip near mid-supply, 2 um2 of gate a side for matching
-XMpinp bn ap vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMninp bn ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpinn bp an vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMninn bp an vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* slicer A, ya follows inp
+* Each slicer is a differential pair with a mirror load, so it trips at the
+* differential crossing. The tail runs from vb, about 100 uA at tt.
+XMna1 xa ap sa vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 um2 for matching
+XMna2 ya an sa vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMpa1 xa xa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=0.3 for mirror matching
+XMpa2 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMta sa vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w=5 for the 100 uA
 
-* restore full swing
-XMpcp cp bn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMncp cp bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpcn cn bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMncn cn bp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slicer B, the same with the inputs swapped, yb follows inn
+XMnb1 xb an sb vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnb2 yb ap sb vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMpb1 xb xb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb2 yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtb sb vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* sample the enable while the clock is high
-* en comes from the reference domain at any phase. This extra latch makes the
-* gate latch below change only just after a falling edge, so an enable edge
-* near a rising edge can never shorten the first or last pulse.
-XMnt1 en cp m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpt1 en cn m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMpm1 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMnm1 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpm2 mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMnm2 mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMnt2 mf cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpt2 mf cp m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* square up each slicer
+* The first inverter of each side has resistive feedback, so it takes the
+* slicer's output current at a low impedance. The slicer then switches in
+* current instead of slewing its drain across the supply, and a1 crosses
+* mid-supply where that current crosses zero.
+XRfa ya a1 vss sky130_fd_pr__res_xhigh_po_1p41 l=8 $ about 12 kohm
+XRfb yb b1 vss sky130_fd_pr__res_xhigh_po_1p41 l=8
+XMpqa1 a1 ya vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnqa1 a1 ya vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMpqb1 b1 yb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnqb1 b1 yb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMpqa2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnqa2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpqb2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnqb2 b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tie the two sides into complementary rails
+* The slicers are equal, with the inputs swapped, so a late rising edge on
+* one side meets a late falling edge on the other. The cross-coupled pair
+* makes each rail switch with the other and splits that difference.
+XMpka a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the drive of a2
+XMnka a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpkb b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnkb b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* clock rails for the gate
+XMpcn cn a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMncn cn a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpcp cp b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMncp cp b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate latch, transparent while the clock is low
-XMnt3 mb cn s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpt3 mb cp s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMps1 enl s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns1 enl s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMps2 gated enl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns2 gated enl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMnt4 gated cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpt4 gated cn s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Each gate in the chain has a quarter cycle (156 ps) to pass the enable, so
+* en_out is a transmission gate, a NAND and one wide inverter from en_in, and
+* the clock's AND and the feedback take en_out too. The NAND with clear_n
+* forces gated high and en_out low at once, and the feedback gate writes that
+* state into s while the clock is high.
+XMnti en_in cn s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMpti en_in cp s vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMpg1 gated s vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpg2 gated clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMng1 gated s g vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMng2 g clear_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpo en_out gated vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 fF wire and the next gate
+XMno en_out gated vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMntf en_out cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMptf en_out cn s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * AND with the clock
-XMpnd1 nd cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpnd2 nd enl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnnd1 nd cp k vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnnd2 k enl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The NAND's pull-down and pull-up are sized so that nd rises and falls
+* alike, which holds the output duty within 2 % of 50 % at every corner.
+XMpnd1 nd cp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMpnd2 nd en_out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnnd1 nd cp k vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMnnd2 k en_out vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * drive the clock-tree input
-* PMOS at 4 um, not 6, trims out the 3 % duty left by the input stage at tt.
-XMpdrv out nd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpdrv out nd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 65 fF of tree input
 XMndrv out nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 Cwap ap vss 2f $ estimated wire
 Cwan an vss 2f $ estimated wire
-Cwbp bp vss 2f $ estimated wire
-Cwbn bn vss 2f $ estimated wire
+Cwvb vb vss 2f $ estimated wire
+Cwxa xa vss 2f $ estimated wire
+Cwxb xb vss 2f $ estimated wire
+Cwya ya vss 2f $ estimated wire
+Cwyb yb vss 2f $ estimated wire
+Cwsa sa vss 2f $ estimated wire
+Cwsb sb vss 2f $ estimated wire
+Cwa1 a1 vss 2f $ estimated wire
+Cwa2 a2 vss 2f $ estimated wire
+Cwb1 b1 vss 2f $ estimated wire
+Cwb2 b2 vss 2f $ estimated wire
 Cwcp cp vss 3f $ estimated wire
 Cwcn cn vss 3f $ estimated wire
-Cwm m vss 2f $ estimated wire
 Cws s vss 2f $ estimated wire
-Cwenl enl vss 2f $ estimated wire
+Cwg g vss 1f $ estimated wire
+Cwk k vss 2f $ estimated wire
 Cwnd nd vss 2f $ estimated wire
+Cwenout en_out vss 2f $ estimated wire
 Cwgated gated vss 5f $ estimated wire
 .ends clkbuf

@@ -20,15 +20,16 @@ Xbias bias_en vbp ibias iref vmid vvar vth vdd vss bias
 * quadrature divider
 Xcmldiv lp ln ibias ip in qp qn vdd vss cmldiv
 
-* output buffers and gates
-Xclk0 ip in out_en clk0 gated0 vdd vss clkbuf
-Xclk90 qp qn out_en clk90 gated90 vdd vss clkbuf
-Xclk180 in ip out_en clk180 gated180 vdd vss clkbuf
-Xclk270 qn qp out_en clk270 gated vdd vss clkbuf
+* enable synchroniser and output gates
+Xsync feed out_en bias_en en0 vdd vss ensync
+Xclk0 ip in en0 bias_en clk0 en90 gated0 vdd vss clkbuf
+Xclk90 qp qn en90 bias_en clk90 en180 gated90 vdd vss clkbuf
+Xclk180 in ip en180 bias_en clk180 en270 gated180 vdd vss clkbuf
+Xclk270 qn qp en270 bias_en clk270 en_last gated vdd vss clkbuf
 
 * ungated divider feed on I and its dummy on Q
-Xfeed ip in vdd feed feed_gated vdd vss clkbuf
-Xdummy qp qn vdd dummy dummy_gated vdd vss clkbuf
+Xfeed ip in vdd vdd feed feed_en feed_gated vdd vss clkbuf
+Xdummy qp qn vdd vdd dummy dummy_en dummy_gated vdd vss clkbuf
 Xdummy_load dummy vdd vss treeload
 
 * divider chain to the reference rate
@@ -61,4 +62,8 @@ Cw_div4 div4 vss 10f
 Cw_div8 div8 vss 10f
 Cw_pe pe_wide vss 10f
 Cw_amp amp_ok vss 10f
+Cw_en0 en0 vss 10f
+Cw_en90 en90 vss 10f
+Cw_en180 en180 vss 10f
+Cw_en270 en270 vss 10f
 .ends pll

@@ -78,4 +78,41 @@ test phases-1 {no edges fails} -body {
     divider::phases {} {}
 } -returnCodes error -match glob -result {*too few edges*}
 
+
+test delay-1 {delay from crossings to later edges} -body {
+    format %.2f [divider::delay {0 1 2 3} {0.3 1.3 2.3 3.3} 1.0]
+} -result 0.30
+
+test delay-2 {an edge just before its crossing takes the crossing a period earlier} -body {
+    format %.2f [divider::delay {0.5 1.5 2.5 3.5} {0.3 1.3 2.3 3.3} 1.0]
+} -result 0.80
+
+test delay-3 {too few edges fail} -body {
+    divider::delay {0 1} {} 1.0
+} -returnCodes error -match glob -result {*too few edges*}
+
+test order-1 {span of edges in phase order} -body {
+    format %.2f [divider::in_order {1.0 1.25 1.5 1.75}]
+} -result 0.75
+
+test order-2 {a swapped pair fails, in either place} -body {
+    list [catch {divider::in_order {1.0 1.5 1.25 1.75}}] [catch {divider::in_order {1.75 1.5 1.25 1.0}}]
+} -result {1 1}
+
+test edges-1 {first edge after and last edge before a time} -body {
+    list [divider::first_after {1 2 3 4} 2.5] [divider::last_before {1 2 3 4} 2.5]
+} -result {3 2}
+
+test edges-2 {no edge after the last one fails} -body {
+    divider::first_after {1 2 3} 3.5
+} -returnCodes error -match glob -result {*no edge after*}
+
+test edges-3 {no edge before the first one fails} -body {
+    divider::last_before {1 2 3} 0.5
+} -returnCodes error -match glob -result {*no edge before*}
+
+test window-1 {times inside a window} -body {
+    divider::window {1 2 3 4 5} 2 4
+} -result {2 3 4}
+
 cleanupTests
