@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - At power-up a gate latch can wake at 1 with its clock stopped high, so the first narrow pulses of the starting VCO pass, and ``gated`` is undefined.
      - risk
      - Clear the synchroniser and the gate latches asynchronously while the bias is off, and switch the bias off only after ``gated``.
-     - Not built yet: the enable synchroniser and the gate bench's cold start are listed as pending.
+     - The synchroniser and the gate latches clear from bias_en. This was checked once outside the benches, on one buffer and the synchroniser with the clock stopped high, stopped low and not running, at three corners (schematic). The gate bench's cold start is listed as pending.
    * - C3
      - With the reference stopped, the lock flag sits in the dead reference domain and stays at 1 while the outputs are gated.
      - risk

@@ -35,7 +35,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
 
-Every figure in the table comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures.
+Every figure in the table comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. Those runs used the previous clock buffers, which sliced each CML output on its own inverter, and the vco, model and loop benches have not been run again with the present buffers.
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
@@ -113,6 +113,25 @@ While locked, the logic raises LOL when a window of 16 reference periods holds m
 | the same, fast | +166.2 ps, -185.6 ps | 2, 62 | 0 | never | bench `model`, model with the RTL |
 
 The logic bench figures are from `make logic` and the model figures from `signoff sim signoff/pll.toml model --corner C`, one single-corner run each. The logic bench's analog model runs the pump as 40 uA times 4 plus the trim, with the plan's Kvco, so at the default trims its loop is slower than the fitted model's and its steps peak higher. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-2.2, -20.0 and +7.0 ps at tt, slow and fast). The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
+
+### Clock buffers and output gates
+
+Each output buffer AC-couples its CML pair to about 1.0 V and slices it in two equal differential pairs with mirror loads, the second with its inputs swapped. Each slicer drives an inverter with 12 kohm of resistive feedback and a second inverter, and a cross-coupled pair at half drive joins the two sides into complementary rails. A slicer's slow edge in one direction meets its fast edge on the other side, so the rails cross near the middle and the duty does not hang on the slicers' rise and fall. The rail that follows inp is ANDed with the gate latch's enable and drives the clock-tree input.
+
+The gate latch is transparent while its own clock is low. It takes en_in and hands en_out to the next phase, so an enable passes 0, 90, 180 and 270 degrees within one cycle and no pulse is cut. The synchroniser brings out_en into the 0-degree domain through two rising-edge stages clocked by the feed buffer, and gives its first stage a full cycle to settle. bias_en low clears the synchroniser and every gate latch at once, with gated high, whatever the clocks do.
+
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Worst duty at 1.6 / 1.624 GHz | 49.98 / 49.98 % | 51.31 / 51.32 % | 49.80 / 49.81 % | `divider_check`, schematic |
+| Shortest high or low phase, one enable and one disable included, 1.6 / 1.624 GHz | 311.8 / 307.0 ps | 303.7 / 299.3 ps | 310.9 / 306.3 ps | `divider_check`, schematic |
+| Delay from the CML crossing, rising / falling edge | 350.4 / 350.3 ps | 447.6 / 455.8 ps | 271.1 / 269.9 ps | `divider_check`, schematic |
+| Sigma of the rising-edge delay a buffer, 10 mismatch samples (0.6 ps aimed at, not met) | 2.8 to 3.7 ps | not run | not run | `divider_check`, schematic |
+| Quadrature error with the divider, worst of 10 mismatch samples | 6.74 deg | not run | not run | `divider_check`, schematic |
+| Power of the busiest of the six buffers (the ungated dummy with its tree load) | 1.357 mW | 1.113 mW | 1.719 mW | `divider_check`, schematic |
+| First to last output's first edge after enable / last edge before disable | 468.1 / 468.7 ps | 467.2 / 468.8 ps | 468.8 / 468.7 ps | `divider_check`, schematic |
+| out_en falling to gated rising | 1.98 ns | 2.18 ns | 1.60 ns | `divider_check`, schematic |
+
+Each figure is from one run of `benches/divider_check.tcl` at 1.6 GHz unless it says otherwise, with out_en raised at 10 ns and dropped 5 ns before the end. The delay to gated includes the synchroniser's wait for the next rising edge of the feed clock, so it moves by up to a cycle with the phase of out_en. The quadrature row of the specification is judged on the extracted layout, which is not drawn yet.
 
 ### Bench cost
 
