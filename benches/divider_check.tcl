@@ -15,10 +15,7 @@ namespace eval divider {
 proc divider::deck {header netlist freq stop} {
     variable buffers
     variable tspcs
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set cells [spice::standard_cells]
     set step [expr {1.0 / $freq / 50}]
     set text "* divider chain\n"
     append text ".include $header\n.include $netlist\n.include $cells\n\n"
@@ -68,31 +65,6 @@ proc divider::deck {header netlist freq stop} {
     append text "tran [format %.4g [expr {$step / 2}]] $stop 0 [format %.4g $step]\n"
     append text "wrdata chain.txt [join $vectors { }]\n.endc\n.end\n"
     return $text
-}
-
-# Read a wrdata table and name its columns in order
-proc divider::table {path names} {
-    set raw [wave::read $path]
-    set columns [dict keys $raw]
-    if {[llength $columns] != [llength $names] + 1} {
-        error "$path has [llength $columns] columns, expected [expr {[llength $names] + 1}]"
-    }
-    set data [dict create time [dict get $raw [lindex $columns 0]]]
-    foreach name $names column [lrange $columns 1 end] {
-        dict set data $name [dict get $raw $column]
-    }
-    return $data
-}
-
-# Keep the times from start on
-proc divider::after {times start} {
-    set result {}
-    foreach time $times {
-        if {$time >= $start} {
-            lappend result $time
-        }
-    }
-    return $result
 }
 
 # Return 1 when every output period holds exactly two input periods, over at
@@ -230,15 +202,7 @@ proc divider::main {argv} {
     set dir [spice::rundir]
     set header [spice::header]
     set netlist [spice::netlist $dir]
-    set vdd ""
-    set in [open $header]
-    foreach line [split [read $in] \n] {
-        regexp -nocase {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $line -> vdd
-    }
-    close $in
-    if {![string is double -strict $vdd]} {
-        error "no vdd parameter in $header"
-    }
+    set vdd [spice::vdd $header]
 
     # simulate 20 input cycles of the last stage after 5 ns of start-up
     set settle 5e-9
@@ -255,7 +219,7 @@ proc divider::main {argv} {
     foreach name [concat div $buffers $tspcs] {
         lappend names i_$name
     }
-    set data [table [file join $dir chain.txt] $names]
+    set data [wave::table [file join $dir chain.txt] $names]
     set times [dict get $data time]
     set middle [expr {$vdd / 2}]
 
@@ -264,9 +228,9 @@ proc divider::main {argv} {
     foreach pair $stages {
         lassign $pair input output
         set level [expr {$input in {ck ip} ? 0.0 : $middle}]
-        set input_edges [after [wave::crossings $times [dict get $data $input] $level rise] $settle]
+        set input_edges [wave::since [wave::crossings $times [dict get $data $input] $level rise] $settle]
         set level [expr {$output eq "ip" ? 0.0 : $middle}]
-        set output_edges [after [wave::crossings $times [dict get $data $output] $level rise] $settle]
+        set output_edges [wave::since [wave::crossings $times [dict get $data $output] $level rise] $settle]
         if {![divides $input_edges $output_edges 10]} {
             puts "stage $input to $output does not divide by two"
             set ok 0
@@ -281,8 +245,8 @@ proc divider::main {argv} {
     set rise_lists {}
     foreach output $outputs {
         set values [dict get $data $output]
-        set rises [after [wave::crossings $times $values $middle rise] $start]
-        set falls [after [wave::crossings $times $values $middle fall] $start]
+        set rises [wave::since [wave::crossings $times $values $middle rise] $start]
+        set falls [wave::since [wave::crossings $times $values $middle fall] $start]
         lassign [phases $rises $falls] period duty phase
         lappend duties $duty
         lappend shortest $phase
@@ -293,7 +257,7 @@ proc divider::main {argv} {
     puts "quad_error_deg = [format %.4f [quadrature $rise_lists $period]]"
 
     # measure the feedback clock over its last periods
-    set fb_rises [after [wave::crossings $times [dict get $data fb] $middle rise] $settle]
+    set fb_rises [wave::since [wave::crossings $times [dict get $data fb] $middle rise] $settle]
     if {[llength $fb_rises] < 3} {
         error "fb has too few edges"
     }

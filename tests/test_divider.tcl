@@ -65,13 +65,13 @@ test average-1 {trapezoidal mean} -body {
 test table-1 {garbled line fails} -setup {
     set f [makeFile "time a\n0 1\n1 x y\n" garbled.txt]
 } -body {
-    divider::table $f {a}
+    wave::table $f {a}
 } -cleanup {
     removeFile garbled.txt
 } -returnCodes error -match glob -result {*line 3*}
 
 test table-2 {missing file fails} -body {
-    divider::table /nonexistent/chain.txt {a}
+    wave::table /nonexistent/chain.txt {a}
 } -returnCodes error -match glob -result {*}
 
 test phases-1 {no edges fails} -body {

@@ -49,6 +49,32 @@ proc spice::rundir {} {
     error "no run folder: set SIGNOFF_DIR or PLL_RUN_DIR"
 }
 
+# Return the kit's standard-cell SPICE
+proc spice::standard_cells {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file readable $path]} {
+        error "standard-cell SPICE $path is not readable"
+    }
+    return $path
+}
+
+# Return the supply that a corner header sets with .param vdd
+proc spice::vdd {header} {
+    set vdd ""
+    set in [open $header]
+    foreach line [split [read $in] \n] {
+        regexp -nocase {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $line -> vdd
+    }
+    close $in
+    if {![string is double -strict $vdd]} {
+        error "no vdd parameter in $header"
+    }
+    return $vdd
+}
+
 # Write a deck
 proc spice::write {path text} {
     set out [open $path w]

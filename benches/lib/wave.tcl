@@ -86,6 +86,31 @@ proc wave::read {path {scale time}} {
     return $data
 }
 
+# Read a wrdata table and name its columns in order
+proc wave::table {path names} {
+    set raw [wave::read $path]
+    set columns [dict keys $raw]
+    if {[llength $columns] != [llength $names] + 1} {
+        error "$path has [llength $columns] columns, expected [expr {[llength $names] + 1}]"
+    }
+    set data [dict create time [dict get $raw [lindex $columns 0]]]
+    foreach name $names column [lrange $columns 1 end] {
+        dict set data $name [dict get $raw $column]
+    }
+    return $data
+}
+
+# Keep the times from start on
+proc wave::since {times start} {
+    set result {}
+    foreach time $times {
+        if {$time >= $start} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
 # Fetch one column
 proc wave::column {data name} {
     if {![dict exists $data $name]} {
