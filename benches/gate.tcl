@@ -1,0 +1,387 @@
+#!/usr/bin/env tclsh
+# Output gate bench
+
+source [file join [file dirname [file normalize [info script]]] lib spice.tcl]
+source [file join [file dirname [file normalize [info script]]] lib wave.tcl]
+source [file join [file dirname [file normalize [info script]]] lib gating.tcl]
+
+namespace eval gate {
+    variable outputs {clk0 clk90 clk180 clk270}
+    variable tspcs {{feed div2} {div2 div4} {div4 div8} {div8 fb}}
+
+    # 101.5 MHz times 32, the shortest period that the specification allows
+    variable freq 3.248e9
+    # one band down, with the phase slipped by a third of an input cycle
+    variable band_step -36e6
+    variable band_jump 2.1
+    variable amplitude 0.7
+    variable common 0.7
+    variable edge 100e-12
+
+    # Storage nodes that hold an enable of 1, and their levels in that state
+    # (1 high, 0 low). The cold start forces them so while bias_en is low, to
+    # show that the clear, not the power-up state, closes the gates.
+    variable latches {
+        clkbuf {s 0 enl 1}
+        ensync {xstage1.a_543_47# 0 xstage1.a_761_289# 1 xstage1.a_1108_47# 1 xstage1.a_1283_21# 0 m 1
+                xstage2.a_543_47# 0 xstage2.a_761_289# 1 xstage2.a_1108_47# 1 xstage2.a_1283_21# 0}
+    }
+}
+
+# Build the stimulus times: clock, bias_en and out_en edges and the cases
+proc gate::schedule {} {
+    variable freq
+    variable band_step
+    set cycle [expr {2.0 / $freq}]
+
+    # cold start: clock ramps up, then the bias comes on, out_en still low
+    set plan [dict create cycle $cycle clock_on 2e-9 clock_ramp 3e-9 bias_rise 3e-9]
+    set first 70e-9
+
+    # eight phases over one output cycle, both edges at each
+    # Each burst lasts a whole number of output cycles, so a fall keeps its
+    # rise's phase.
+    set rises {}
+    set falls {}
+    set cases {}
+    set spacing [expr {13 * $cycle}]
+    for {set index 0} {$index < 8} {incr index} {
+        set rise [expr {$first + $index * $spacing + $index * $cycle / 8.0}]
+        lappend rises $rise
+        lappend falls [expr {$rise + 6 * $cycle}]
+        lappend cases phase$index
+    }
+
+    # band change: gated, then the step, then ungated at the new frequency
+    set rise [expr {[lindex $rises end] + $spacing}]
+    set fall [expr {$rise + 6 * $cycle}]
+    lappend rises $rise
+    lappend falls $fall
+    lappend cases band_off
+    set step [expr {$fall + 5e-9}]
+    set cycle_after [expr {2.0 / ($freq + $band_step)}]
+    set rise [expr {$step + 3e-9}]
+    lappend rises $rise
+    lappend falls [expr {$rise + 6 * $cycle_after}]
+    lappend cases band_on
+    dict set plan band_time $step
+
+    # reset: out_en drops, then bias_en once gated, then the tank rings down
+    set rise [expr {[lindex $falls end] + 5e-9}]
+    set fall [expr {$rise + 6 * $cycle_after}]
+    lappend rises $rise
+    lappend falls $fall
+    lappend cases reset
+    dict set plan bias_fall [expr {$fall + 5e-9}]
+    dict set plan clock_down [expr {[dict get $plan bias_fall] + 0.3e-9}]
+    dict set plan clock_decay 1e-9
+    dict set plan stop [expr {[dict get $plan bias_fall] + 4e-9}]
+
+    dict set plan rises $rises
+    dict set plan falls $falls
+    dict set plan cases $cases
+    return $plan
+}
+
+# Return PWL points for a logic source with the given rising and falling times
+proc gate::pwl {vdd rises falls} {
+    variable edge
+    set points [list 0 0]
+    set times {}
+    foreach time $rises {
+        lappend times [list $time $vdd]
+    }
+    foreach time $falls {
+        lappend times [list $time 0]
+    }
+    set level 0
+    foreach pair [lsort -real -index 0 $times] {
+        lassign $pair time value
+        lappend points [format %.6e $time] $level [format %.6e [expr {$time + $edge}]] $value
+        set level $value
+    }
+    return "PWL([join $points { }])"
+}
+
+# Return the tank-like clock, one side, as a B-source expression
+proc gate::tank {plan sign} {
+    variable freq
+    variable band_step
+    variable band_jump
+    variable amplitude
+    variable common
+    set on [dict get $plan clock_on]
+    set ramp [dict get $plan clock_ramp]
+    set down [dict get $plan clock_down]
+    set decay [dict get $plan clock_decay]
+    set step [dict get $plan band_time]
+    set grow "min(1, max(0, (time - $on) / $ramp))"
+    set fade "min(1, max(0, 1 - (time - $down) / $decay))"
+    # The jump is spread over 100 ps, as a switched bank slews the tank.
+    set phase "2 * pi * $freq * time + u(time - $step) * (2 * pi * ($band_step) * (time - $step)\
+        + $band_jump * min(1, (time - $step) / 100e-12))"
+    return "V = $common $sign $amplitude * $grow * $fade * sin($phase)"
+}
+
+# Build the deck
+proc gate::deck {header netlist vdd plan} {
+    variable latches
+    variable freq
+    set cells [spice::standard_cells]
+    set step [expr {1.0 / $freq / 50}]
+
+    set text "* output gate bench\n"
+    append text ".include $header\n.include $netlist\n.include $cells\n\n"
+
+    append text "* supply, bias and logic-level controls\n"
+    append text "Vdd vdd 0 {vdd}\n"
+    append text "Vout_en out_en_src 0 [pwl $vdd [dict get $plan rises] [dict get $plan falls]]\n"
+    append text "Vbias_en bias_en_src 0 [pwl $vdd [dict get $plan bias_rise] [dict get $plan bias_fall]]\n"
+    append text "Xout_en_drive out_en_src 0 0 vdd vdd out_en sky130_fd_sc_hd__buf_2\n"
+    append text "Xbias_en_drive bias_en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2\n"
+    append text "Xbias bias_en vbp ibias iref vmid vvar vth vdd 0 bias\n\n"
+
+    append text "* tank-like clock through 100 ohm a side\n"
+    append text "Bckp srcp 0 [tank $plan +]\n"
+    append text "Bckn srcn 0 [tank $plan -]\n"
+    append text "Rckp srcp ckp 100\nRckn srcn ckn 100\n\n"
+
+    append text "* divider, synchroniser and gates as the top level wires them\n"
+    append text "Xcmldiv ckp ckn ibias ip in qp qn vdd 0 cmldiv\n"
+    append text "Xsync feed out_en bias_en en0 vdd 0 ensync\n"
+    append text "Xclk0 ip in en0 bias_en clk0 en90 gated0 vdd 0 clkbuf\n"
+    append text "Xclk90 qp qn en90 bias_en clk90 en180 gated90 vdd 0 clkbuf\n"
+    append text "Xclk180 in ip en180 bias_en clk180 en270 gated180 vdd 0 clkbuf\n"
+    append text "Xclk270 qn qp en270 bias_en clk270 en_last gated vdd 0 clkbuf\n"
+    append text "Xfeed ip in vdd vdd feed feed_en feed_gated vdd 0 clkbuf\n"
+    append text "Xdummy qp qn vdd vdd dummy dummy_en dummy_gated vdd 0 clkbuf\n"
+    foreach output {clk0 clk90 clk180 clk270 dummy} {
+        append text "Xload_$output $output vdd 0 treeload\n"
+    }
+    append text "\n* TSPC chain, fb loaded by a few gates\n"
+    append text "Xtspc1 feed div2 div2b vdd 0 tspc\n"
+    append text "Xtspc2 div2 div4 div4b vdd 0 tspc\n"
+    append text "Xtspc3 div4 div8 div8b vdd 0 tspc\n"
+    append text "Xtspc4 div8 fb fbb vdd 0 tspc\n"
+    foreach index {1 2 3} {
+        append text "Xfb_load$index fb 0 0 vdd vdd fb_load$index sky130_fd_sc_hd__inv_2\n"
+    }
+
+    append text "\n* estimated wires between blocks, 10 fF each\n"
+    foreach net {ibias vbp iref vmid vvar vth ip in qp qn feed div2 div4 div8 fb
+            out_en bias_en en0 en90 en180 en270 en_last gated} {
+        append text "Cw_$net $net 0 10f\n"
+    }
+
+    append text "\n* every gate and synchroniser latch open at power-up\n"
+    set forced [forced $vdd]
+    foreach {node value} $forced {
+        append text ".ic v($node)=$value\n"
+    }
+
+    set vectors {v(clk0) v(clk90) v(clk180) v(clk270) v(gated) v(out_en) v(bias_en) v(feed) v(fb)}
+    append text "\n.options method=trap\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran [format %.4g [expr {$step / 2}]] [format %.6e [dict get $plan stop]] 0 [format %.4g $step]\n"
+    append text "wrdata gate.txt [join $vectors { }]\n"
+    foreach {node value} $forced {
+        append text "print v($node)\[0\]\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Return the forced storage nodes of every gate and the synchroniser with their voltages
+proc gate::forced {vdd} {
+    variable latches
+    set result {}
+    foreach {cell names} {clkbuf {xclk0 xclk90 xclk180 xclk270} ensync {xsync}} {
+        foreach name $names {
+            foreach {node level} [dict get $latches $cell] {
+                lappend result $name.$node [expr {$level ? $vdd : 0}]
+            }
+        }
+    }
+    return $result
+}
+
+# Fail unless the run started with every forced node at its level
+# ngspice ignores an .ic on a node that does not exist, so the first sample
+# of each node is read back.
+proc gate::check_forced {log forced vdd} {
+    foreach {node value} $forced {
+        set pattern "^\\s*v\\([string map {. \\. # \\#} [string tolower $node]]\\)\\\[0\\\]\\s*=\\s*(\\S+)"
+        if {![regexp -line -nocase $pattern $log -> start]} {
+            error "the log gives no start value of $node"
+        }
+        if {![string is double -strict $start] || abs($start - $value) > 0.1 * $vdd} {
+            error "$node starts at $start V, not at the forced $value V"
+        }
+    }
+}
+
+# Fail unless every forced node is a net somewhere in the deck's cells
+proc gate::check_latches {files} {
+    variable latches
+    set text ""
+    foreach file $files {
+        set in [open $file]
+        append text [string tolower [read $in]] \n
+        close $in
+    }
+    set nets [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*[*.+]} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            dict set nets $word 1
+        }
+    }
+    foreach {cell nodes} $latches {
+        if {![regexp -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            error "the netlist has no subcircuit $cell"
+        }
+        foreach {node level} $nodes {
+            if {![dict exists $nets [lindex [split $node .] end]]} {
+                error "storage node $node of $cell is no net in the netlist"
+            }
+        }
+    }
+}
+
+proc gate::report {name value {format %.4f}} {
+    puts [wave::format $name [format $format $value]]
+}
+
+proc gate::main {} {
+    variable outputs
+    variable freq
+    variable band_step
+
+    # set up the run
+    set dir [spice::rundir]
+    set header [spice::header]
+    set netlist [spice::netlist $dir]
+    set vdd [spice::vdd $header]
+    check_latches [list $netlist [spice::standard_cells]]
+    set plan [schedule]
+    set stop [dict get $plan stop]
+
+    set deck [spice::write [file join $dir gate.spice] [deck $header $netlist $vdd $plan]]
+    puts "simulating [llength [dict get $plan cases]] gate cases over [format %.0f [expr {$stop * 1e9}]] ns"
+    flush stdout
+    set begin [clock milliseconds]
+    set log [spice::run $deck [file join $dir gate.log]]
+    puts "simulation took [expr {([clock milliseconds] - $begin) / 1000.0}] s"
+
+    check_forced $log [forced $vdd] $vdd
+
+    # read the waveforms
+    set names [concat $outputs gated out_en bias_en feed fb]
+    set data [wave::table [file join $dir gate.txt] $names]
+    set times [dict get $data time]
+    if {[lindex $times end] < 0.999 * $stop} {
+        error "the run ends at [lindex $times end] s, not $stop s"
+    }
+    set middle [expr {$vdd / 2}]
+    set edges [dict create]
+    foreach name $names {
+        dict set edges $name [gating::edges $times [dict get $data $name] $middle]
+    }
+    set enable_rises [lmap edge [dict get $edges out_en] {
+        expr {[lindex $edge 1] eq "rise" ? [lindex $edge 0] : [continue]}
+    }]
+    set enable_falls [lmap edge [dict get $edges out_en] {
+        expr {[lindex $edge 1] eq "fall" ? [lindex $edge 0] : [continue]}
+    }]
+    set cases [dict get $plan cases]
+    if {[llength $enable_rises] != [llength $cases] || [llength $enable_falls] != [llength $cases]} {
+        error "out_en gives [llength $enable_rises] rises and [llength $enable_falls] falls for [llength $cases] cases"
+    }
+    set gated_rises [lmap edge [dict get $edges gated] {
+        expr {[lindex $edge 1] eq "rise" ? [lindex $edge 0] : [continue]}
+    }]
+
+    # cold start: no pulse, and gated high before out_en first rises
+    set opened [lindex $enable_rises 0]
+    set total 0
+    foreach output $outputs {
+        set count [gating::pulses $times [dict get $data $output] $middle 0 $opened]
+        report cold_pulses_$output $count %d
+        incr total $count
+    }
+    report cold_pulses $total %d
+    set gated_low_times {}
+    foreach edge [dict get $edges gated] {
+        if {[lindex $edge 0] < $opened} {
+            lappend gated_low_times $edge
+        }
+    }
+    set cold_gated [expr {[gating::at $times [dict get $data gated] $opened] > $middle}]
+    report cold_gated_ok $cold_gated %d
+
+    # shortest phase of every output over the whole run
+    set phases {}
+    foreach output $outputs {
+        set list [gating::phases [dict get $edges $output]]
+        lappend phases $output $list
+        if {[llength $list]} {
+            set least [lindex [lsort -real -index 0 $list] 0]
+            report min_phase_${output}_ps [expr {[lindex $least 0] * 1e12}] %.2f
+        }
+    }
+    lassign [gating::shortest $phases] output length start kind
+    puts "shortest phase: $output $kind for [format %.2f [expr {$length * 1e12}]] ps from [format %.4f [expr {$start * 1e9}]] ns"
+    report min_phase_ps [expr {$length * 1e12}] %.2f
+
+    # start and stop order in each case, and the delay to gated
+    set order_ok 1
+    set sequence_ok 1
+    set worst_delay 0.0
+    foreach case $cases rise $enable_rises fall $enable_falls next [concat [lrange $enable_rises 1 end] $stop] {
+        set period [expr {$case in {band_on reset} ? 2.0 / ($freq + $band_step) : 2.0 / $freq}]
+        set starts {}
+        set stops {}
+        foreach output $outputs {
+            lappend starts [gating::first [dict get $edges $output] rise $rise $next]
+            lappend stops [gating::last [dict get $edges $output] fall $rise $next]
+        }
+        set ok [expr {[gating::in_order $starts $period] && [gating::in_order $stops $period]}]
+        if {!$ok} {
+            puts "case $case: outputs start at {$starts} and stop at {$stops}, not in order within [format %.1f [expr {$period * 1e12}]] ps"
+            set order_ok 0
+        }
+        set delay [gating::delay $fall $gated_rises $next]
+        if {$delay eq ""} {
+            puts "case $case: gated did not rise after out_en fell at [format %.3f [expr {$fall * 1e9}]] ns"
+            set delay [expr {$next - $fall}]
+            set sequence_ok 0
+        }
+        set worst_delay [expr {max($worst_delay, $delay)}]
+    }
+    report order_ok $order_ok %d
+    report gated_delay_ns [expr {$worst_delay * 1e9}] %.3f
+
+    # the band step and the bias turn-off each wait for gated
+    foreach event {band_time bias_fall} {
+        set time [dict get $plan $event]
+        if {[gating::at $times [dict get $data gated] $time] <= $middle} {
+            puts "gated is low at the $event, [format %.3f [expr {$time * 1e9}]] ns"
+            set sequence_ok 0
+        }
+    }
+    report sequence_ok $sequence_ok %d
+
+    # the TSPC chain keeps dividing
+    set fb_edges [llength [gating::phases [dict get $edges fb]]]
+    report fb_phases $fb_edges %d
+    report bench_cpu_s [spice::cpu_seconds] %.1f
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch gate::main message]} {
+        puts stderr "gate bench failed: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,220 @@
+# Output gate measurement tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib wave.tcl]
+source [file join $here .. benches lib gating.tcl]
+set argv0 test
+source [file join $here .. benches gate.tcl]
+set cases [file join $here cases]
+
+# Sample a level that steps between 0 and 1 at the given times, 1 ps a sample
+proc Steps {stop first transitions} {
+    set times {}
+    set values {}
+    set level $first
+    set next 0
+    for {set index 0} {$index <= round($stop / 1e-12)} {incr index} {
+        set time [expr {$index * 1e-12}]
+        while {$next < [llength $transitions] && [lindex $transitions $next] <= $time} {
+            set level [expr {1 - $level}]
+            incr next
+        }
+        lappend times $time
+        lappend values $level
+    }
+    return [list $times $values]
+}
+
+# Round a phase list to whole picoseconds for comparison
+proc Picoseconds {phases} {
+    lmap phase $phases {
+        list [expr {round([lindex $phase 0] * 1e12)}] [lindex $phase 2]
+    }
+}
+
+test phases-burst {a gated burst with a first pulse cut to 120 ps and a last one to 200 ps} -body {
+    # gated low, cut first high, full low, full high, full low, cut last high, gated low
+    lassign [Steps 3e-9 0 {500e-12 620e-12 930e-12 1240e-12 1550e-12 1750e-12}] times values
+    Picoseconds [gating::phases [gating::edges $times $values 0.5]]
+} -result {{120 high} {310 low} {310 high} {310 low} {200 high}}
+
+test phases-inverted {the same burst inverted swaps high and low} -body {
+    lassign [Steps 3e-9 1 {500e-12 620e-12 930e-12}] times values
+    Picoseconds [gating::phases [gating::edges $times $values 0.5]]
+} -result {{120 low} {310 high}}
+
+test phases-flat {a level that never crosses gives no phase} -body {
+    lassign [Steps 1e-9 0 {}] times values
+    gating::phases [gating::edges $times $values 0.5]
+} -result {}
+
+test phases-below {a bump that stays under the threshold is no pulse} -body {
+    set times {0 1e-10 2e-10 3e-10 4e-10}
+    set values {0 0.2 0.45 0.2 0}
+    gating::phases [gating::edges $times $values 0.5]
+} -result {}
+
+test phases-runt {a bump that crosses and returns at once is a runt} -body {
+    set times {0 1e-10 2e-10 3e-10 4e-10}
+    set values {0 0.2 0.7 0.2 0}
+    set phase [lindex [gating::phases [gating::edges $times $values 0.5]] 0]
+    list [format %.1f [expr {[lindex $phase 0] * 1e12}]] [lindex $phase 2]
+} -result {80.0 high}
+
+test phases-repeated {two rises in a row fail} -body {
+    gating::phases {{1e-9 rise} {2e-9 rise}}
+} -returnCodes error -match glob -result {*two edges of one direction*}
+
+test phases-garbled {a garbled edge fails} -body {
+    gating::phases {{1e-9 rise} {x fall}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test phases-direction {an unknown direction fails} -body {
+    gating::phases {{1e-9 up}}
+} -returnCodes error -match glob -result {*neither rise nor fall*}
+
+test shortest-order {the shortest phase is found in either order of outputs} -body {
+    set a {{310e-12 1e-9 high} {150e-12 2e-9 low}}
+    set b {{290e-12 3e-9 high}}
+    set forward [gating::shortest [list clk0 $a clk90 $b]]
+    set backward [gating::shortest [list clk90 $b clk0 $a]]
+    list [lindex $forward 0] [expr {round([lindex $forward 1] * 1e12)}] \
+        [lindex $backward 0] [expr {round([lindex $backward 1] * 1e12)}]
+} -result {clk0 150 clk0 150}
+
+test shortest-within {the shortest phase is found in either order within an output} -body {
+    set forward {{310e-12 1e-9 high} {280e-12 2e-9 low}}
+    set backward [lreverse $forward]
+    list [lindex [gating::shortest [list clk0 $forward]] 3] [lindex [gating::shortest [list clk0 $backward]] 3]
+} -result {low low}
+
+test shortest-empty {no phase at all fails} -body {
+    gating::shortest {clk0 {} clk90 {}}
+} -returnCodes error -match glob -result {*no output has a whole phase*}
+
+test shortest-garbled {a garbled phase length fails} -body {
+    gating::shortest {clk0 {{abc 1e-9 high}}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test pulses-count {three pulses in the window, and one that opens it high} -body {
+    lassign [Steps 3e-9 0 {500e-12 620e-12 930e-12 1240e-12 1550e-12 1750e-12}] times values
+    list [gating::pulses $times $values 0.5 0 3e-9] [gating::pulses $times $values 0.5 600e-12 3e-9] \
+        [gating::pulses $times $values 0.5 0 900e-12] [gating::pulses $times $values 0.5 2e-9 3e-9]
+} -result {3 3 1 0}
+
+test pulses-missing {a window with no samples fails} -body {
+    gating::pulses {0 1e-9} {0 0} 0.5 2e-9 3e-9
+} -returnCodes error -match glob -result {*no samples*}
+
+test pulses-garbled {a garbled sample fails} -body {
+    gating::pulses {0 1e-9 2e-9} {0 x 0} 0.5 0 3e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test at-interpolate {the value between samples is interpolated} -body {
+    list [format %.3f [gating::at {0 1e-9 2e-9} {0 1.8 0} 0.5e-9]] \
+        [format %.3f [gating::at {0 1e-9 2e-9} {0 1.8 0} 1.25e-9]]
+} -result {0.900 1.350}
+
+test at-outside {a time outside the run fails} -body {
+    gating::at {0 1e-9} {0 1} 2e-9
+} -returnCodes error -match glob -result {*outside the run*}
+
+test order-good {outputs a quarter period apart are in order} -body {
+    gating::in_order {1.0e-9 1.154e-9 1.308e-9 1.462e-9} 616e-12
+} -result 1
+
+test order-swapped {90 and 180 swapped fail} -body {
+    gating::in_order {1.0e-9 1.308e-9 1.154e-9 1.462e-9} 616e-12
+} -result 0
+
+test order-late {the 270-degree output a cycle late fails} -body {
+    gating::in_order {1.0e-9 1.154e-9 1.308e-9 2.078e-9} 616e-12
+} -result 0
+
+test order-half {the same spacing fails against half the period} -body {
+    gating::in_order {1.0e-9 1.154e-9 1.308e-9 1.462e-9} 308e-12
+} -result 0
+
+test order-absent {an output that never starts fails the order} -body {
+    gating::in_order {1.0e-9 1.154e-9 {} 1.462e-9} 616e-12
+} -result 0
+
+test order-count {three outputs fail} -body {
+    gating::in_order {1.0e-9 1.154e-9 1.308e-9} 616e-12
+} -returnCodes error -match glob -result {*four edge times*}
+
+test order-garbled {a garbled time fails} -body {
+    gating::in_order {1.0e-9 abc 1.308e-9 1.462e-9} 616e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+test first-last {first rise and last fall of a window} -body {
+    set edges {{1e-9 rise} {1.3e-9 fall} {1.6e-9 rise} {1.9e-9 fall} {5e-9 rise}}
+    list [gating::first $edges rise 0.5e-9 4e-9] [gating::last $edges fall 0.5e-9 4e-9] \
+        [gating::first $edges rise 2e-9 4e-9]
+} -result {1e-9 1.9e-9 {}}
+
+test delay-known {delay from trigger to the next response} -body {
+    list [format %.2e [gating::delay 1e-9 {0.5e-9 3.5e-9 6e-9} 5e-9]] [gating::delay 1e-9 {0.5e-9 6e-9} 5e-9]
+} -result {2.50e-09 {}}
+
+test delay-garbled {a garbled response fails} -body {
+    gating::delay 1e-9 {2e-9 x} 5e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-case {the bench reads a waveform of its own columns} -body {
+    set data [wave::table [file join $cases gate_short.txt] {clk0 clk90 clk180 clk270 gated out_en bias_en feed fb}]
+    list [llength [dict get $data time]] [lindex [dict get $data clk90] 2]
+} -result {4 1.8}
+
+test table-garbled {a garbled waveform line fails} -body {
+    wave::table [file join $cases gate_garbled.txt] {clk0 clk90 clk180 clk270 gated out_en bias_en feed fb}
+} -returnCodes error -match glob -result {*line 3*}
+
+test table-missing {a missing waveform fails} -body {
+    wave::table [file join $cases no_such_gate.txt] {clk0}
+} -returnCodes error -match glob -result {*missing*}
+
+test forced-log {every forced node must read back its level} -body {
+    set log "v(xclk0.s)\[0\] = 0.000000e+00\nv(xclk0.enl)\[0\] = 1.790000e+00\n"
+    gate::check_forced $log {xclk0.s 0 xclk0.enl 1.8} 1.8
+} -result {}
+
+test forced-absent {a forced node missing from the log fails} -body {
+    gate::check_forced "v(xclk0.s)\[0\] = 0.0\n" {xclk0.s 0 xclk0.enl 1.8} 1.8
+} -returnCodes error -match glob -result {*no start value of xclk0.enl*}
+
+test forced-wrong {a forced node that starts at the other level fails} -body {
+    gate::check_forced "v(xclk0.s)\[0\] = 1.8\n" {xclk0.s 0} 1.8
+} -returnCodes error -match glob -result {*not at the forced*}
+
+test pwl-edges {logic source edges alternate with real ramps} -body {
+    set gate::edge 100e-12
+    gate::pwl 1.8 {1e-9 3e-9} {2e-9}
+} -result {PWL(0 0 1.000000e-09 0 1.100000e-09 1.8 2.000000e-09 1.8 2.100000e-09 0 3.000000e-09 0 3.100000e-09 1.8)}
+
+test schedule-phases {the eight enable edges step by an eighth of an output cycle} -body {
+    set plan [gate::schedule]
+    set cycle [dict get $plan cycle]
+    set offsets {}
+    foreach rise [lrange [dict get $plan rises] 0 7] fall [lrange [dict get $plan falls] 0 7] {
+        set phase [expr {fmod($rise, $cycle) / $cycle}]
+        lappend offsets [expr {round(8 * fmod($phase - fmod([lindex [dict get $plan rises] 0], $cycle) / $cycle + 1.0, 1.0)) % 8}]
+        if {abs(fmod(($fall - $rise) / $cycle + 0.5, 1.0) - 0.5) > 1e-6} {
+            error "fall at $fall does not keep its rise's phase"
+        }
+    }
+    set offsets
+} -result {0 1 2 3 4 5 6 7}
+
+test schedule-order {the band step and the bias turn-off follow out_en falling} -body {
+    set plan [gate::schedule]
+    set falls [dict get $plan falls]
+    list [expr {[dict get $plan band_time] > [lindex $falls 8] + 3e-9}] \
+        [expr {[dict get $plan bias_fall] > [lindex $falls end] + 3e-9}] \
+        [expr {[dict get $plan stop] > [dict get $plan bias_fall]}]
+} -result {1 1 1}
+
+cleanupTests
