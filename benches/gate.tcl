@@ -44,7 +44,7 @@ proc gate::schedule {} {
     set rises {}
     set falls {}
     set cases {}
-    set spacing [expr {13 * $cycle}]
+    set spacing [expr {16 * $cycle}]
     for {set index 0} {$index < 8} {incr index} {
         set rise [expr {$first + $index * $spacing + $index * $cycle / 8.0}]
         lappend rises $rise
@@ -58,7 +58,7 @@ proc gate::schedule {} {
     lappend rises $rise
     lappend falls $fall
     lappend cases band_off
-    set step [expr {$fall + 5e-9}]
+    set step [expr {$fall + 8e-9}]
     set cycle_after [expr {2.0 / ($freq + $band_step)}]
     set rise [expr {$step + 3e-9}]
     lappend rises $rise
@@ -67,12 +67,12 @@ proc gate::schedule {} {
     dict set plan band_time $step
 
     # reset: out_en drops, then bias_en once gated, then the tank rings down
-    set rise [expr {[lindex $falls end] + 5e-9}]
+    set rise [expr {[lindex $falls end] + 8e-9}]
     set fall [expr {$rise + 6 * $cycle_after}]
     lappend rises $rise
     lappend falls $fall
     lappend cases reset
-    dict set plan bias_fall [expr {$fall + 5e-9}]
+    dict set plan bias_fall [expr {$fall + 8e-9}]
     dict set plan clock_down [expr {[dict get $plan bias_fall] + 0.3e-9}]
     dict set plan clock_decay 1e-9
     dict set plan stop [expr {[dict get $plan bias_fall] + 4e-9}]
@@ -304,20 +304,21 @@ proc gate::main {} {
     }]
 
     # cold start: no pulse, and gated high before out_en first rises
+    # Counting starts when the clock does. The forced latches may hold an
+    # output high for the first moments, which a supply ramp would not show,
+    # so that state is given apart.
     set opened [lindex $enable_rises 0]
     set total 0
+    set high 0
     foreach output $outputs {
-        set count [gating::pulses $times [dict get $data $output] $middle 0 $opened]
+        set values [dict get $data $output]
+        set count [gating::pulses $times $values $middle [dict get $plan clock_on] $opened]
         report cold_pulses_$output $count %d
         incr total $count
+        incr high [expr {[lindex $values 0] > $middle}]
     }
     report cold_pulses $total %d
-    set gated_low_times {}
-    foreach edge [dict get $edges gated] {
-        if {[lindex $edge 0] < $opened} {
-            lappend gated_low_times $edge
-        }
-    }
+    report cold_high_outputs $high %d
     set cold_gated [expr {[gating::at $times [dict get $data gated] $opened] > $middle}]
     report cold_gated_ok $cold_gated %d
 
