@@ -114,6 +114,33 @@ While locked, the logic raises LOL when a window of 16 reference periods holds m
 
 The logic bench figures are from `make logic` and the model figures from `signoff sim signoff/pll.toml model --corner C`, one single-corner run each. The logic bench's analog model runs the pump as 40 uA times 4 plus the trim, with the plan's Kvco, so at the default trims its loop is slower than the fitted model's and its steps peak higher. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-2.2, -20.0 and +7.0 ps at tt, slow and fast). The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
 
+### Output gates
+
+The gate bench (`benches/gate.tcl`) holds the runt row. Its deck is the CML divider with its bias, the six buffers and the enable synchroniser wired as the top level wires them, the four TSPC stages to fb (loaded by three inverters and 10 fF of wire), and a clock-tree load on every output and on the dummy. A tank-like differential clock at 3.248 GHz, the rate of a 101.5 MHz reference and the worst case for the row, drives the divider through 100 ohm a side. out_en and bias_en (the gates' clear_n) reach the cells through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. One transient holds every case in turn:
+
+| Case | Stimulus |
+|---|---|
+| Cold start | Every gate and synchroniser latch is forced to 1 at power-up (.ic on its storage nodes) with bias_en low and the clock stopped. The clock's amplitude ramps up over 3 ns from 2 ns, bias_en rises at 3 ns, and out_en stays low until 70 ns. |
+| Eight phases | out_en is raised for six output cycles at eight phases an eighth of an output cycle apart, so each fall keeps its rise's phase. |
+| Band change | out_en drops, and 8 ns later the clock steps down by 36 MHz (one band) while its phase slips by 2.1 rad over 100 ps. out_en rises 3 ns after the step. |
+| Reset | out_en drops, bias_en drops 8 ns later, and the clock rings down over 1 ns. |
+
+The stimulus is fixed, so the bench checks that gated has risen before the band step and before bias_en drops, as the logic waits for it. Every figure covers the four outputs over the whole run, at a threshold of vdd/2.
+
+| Figure | Meaning |
+|---|---|
+| min_phase_ps | Shortest high or low phase between successive crossings. A first or last pulse that a gate cuts counts with its real length, and a bump that never crosses is no pulse. |
+| order_ok | 1 when, in every case, the first rising edges and the last falling edges come in the order 0, 90, 180, 270 within one output period |
+| gated_delay_ns | Longest time from out_en falling to gated rising |
+| sequence_ok | 1 when gated rises after every fall of out_en and is high at the band step and when bias_en drops |
+| cold_pulses | Pulses on the four outputs from the clock's start to the first rise of out_en (also given for each output) |
+| cold_high_outputs | Outputs that sit high at power-up with the latches forced open, before the clear acts |
+| cold_gated_ok | 1 when gated is high as out_en first rises |
+| fb_phases | Phases of fb, which show that the TSPC chain divides |
+| bench_cpu_s | CPU seconds of the bench and its ngspice run |
+
+The bench is written for the buffer with the ports en_in, clear_n, en_out and gated and for the synchroniser cell ensync. Until both are in `ip/`, it stops with an error and the runt row stays open (`signoff/pending`).
+
 ### Bench cost
 
 | Bench | CPU, one corner | Source |
@@ -153,7 +180,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `ip/` | The leaf blocks and `pll.spice`, the level above |
 | `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
 | `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (`blocks.tcl`), fit (`fit.tcl`), runs (`runs.tcl`) and the logic runs (`logic.tcl`), loaded by `model.tcl` |
-| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`), the block benches, and `lib/` with the shared run and measurement code |
+| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`, `gate.tcl`), the block benches, and `lib/` with the shared run and measurement code |
 | `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and the list of open items `pending` |
 | `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic fault in `tests/faults/` |
 | `doc/` | The design review, the design failures, and the plots with their generator |
