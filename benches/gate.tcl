@@ -238,10 +238,12 @@ proc gate::check_latches {files} {
             dict set nets $word 1
         }
     }
-    foreach {cell nodes} $latches {
+    foreach cell [dict keys $latches] {
         if {![regexp -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
             error "the netlist has no subcircuit $cell"
         }
+    }
+    foreach {cell nodes} $latches {
         foreach {node level} $nodes {
             if {![dict exists $nets [lindex [split $node .] end]]} {
                 error "storage node $node of $cell is no net in the netlist"

@@ -217,4 +217,44 @@ test schedule-order {the band step and the bias turn-off follow out_en falling} 
         [expr {[dict get $plan stop] > [dict get $plan bias_fall]}]
 } -result {1 1 1}
 
+# Write a netlist that holds every forced storage node, less the ones named
+proc LatchNetlist {path {drop {}}} {
+    set out [open $path w]
+    foreach {cell nodes} $gate::latches {
+        puts $out ".subckt $cell a b vdd vss"
+        set index 0
+        foreach {node level} $nodes {
+            set net [lindex [split $node .] end]
+            if {$net ni $drop} {
+                puts $out "R$index a $net 1k"
+            }
+            incr index
+        }
+        puts $out ".ends $cell"
+    }
+    close $out
+    return $path
+}
+
+test latches-present {a netlist with every storage node passes} -body {
+    gate::check_latches [list [LatchNetlist [file join [temporaryDirectory] latches_all.spice]]]
+} -result {}
+
+test latches-absent {a storage node missing from the netlist fails} -body {
+    set node [lindex [split [lindex [dict get $gate::latches clkbuf] 0] .] end]
+    gate::check_latches [list [LatchNetlist [file join [temporaryDirectory] latches_less.spice] $node]]
+} -returnCodes error -match glob -result {*storage node*is no net*}
+
+test latches-cell {a netlist without the synchroniser fails} -body {
+    set path [file join [temporaryDirectory] latches_nosync.spice]
+    set out [open $path w]
+    puts $out ".subckt clkbuf a b vdd vss\n.ends clkbuf"
+    close $out
+    gate::check_latches [list $path]
+} -returnCodes error -match glob -result {*no subcircuit*}
+
+test latches-file {a missing netlist fails} -body {
+    gate::check_latches [list [file join [temporaryDirectory] no_such_cells.spice]]
+} -returnCodes error -match glob -result {*no_such_cells*}
+
 cleanupTests
