@@ -22,9 +22,8 @@ namespace eval gate {
     # (1 high, 0 low). The cold start forces them so while bias_en is low, to
     # show that the clear, not the power-up state, closes the gates.
     variable latches {
-        clkbuf {s 0 enl 1}
-        ensync {xstage1.a_543_47# 0 xstage1.a_761_289# 1 xstage1.a_1108_47# 1 xstage1.a_1283_21# 0 m 1
-                xstage2.a_543_47# 0 xstage2.a_761_289# 1 xstage2.a_1108_47# 1 xstage2.a_1283_21# 0}
+        clkbuf {s 1}
+        ensync {m1 1 s1 1 m2 1 s2 1}
     }
 }
 

@@ -10,6 +10,10 @@ set argv0 test
 source [file join $here .. benches gate.tcl]
 set cases [file join $here cases]
 
+# Keep scratch files out of the repository
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gate-test-[pid]]
+file mkdir $scratch
+
 # Sample a level that steps between 0 and 1 at the given times, 1 ps a sample
 proc Steps {stop first transitions} {
     set times {}
@@ -237,16 +241,16 @@ proc LatchNetlist {path {drop {}}} {
 }
 
 test latches-present {a netlist with every storage node passes} -body {
-    gate::check_latches [list [LatchNetlist [file join [temporaryDirectory] latches_all.spice]]]
+    gate::check_latches [list [LatchNetlist [file join $::scratch latches_all.spice]]]
 } -result {}
 
 test latches-absent {a storage node missing from the netlist fails} -body {
     set node [lindex [split [lindex [dict get $gate::latches clkbuf] 0] .] end]
-    gate::check_latches [list [LatchNetlist [file join [temporaryDirectory] latches_less.spice] $node]]
+    gate::check_latches [list [LatchNetlist [file join $::scratch latches_less.spice] $node]]
 } -returnCodes error -match glob -result {*storage node*is no net*}
 
 test latches-cell {a netlist without the synchroniser fails} -body {
-    set path [file join [temporaryDirectory] latches_nosync.spice]
+    set path [file join $::scratch latches_nosync.spice]
     set out [open $path w]
     puts $out ".subckt clkbuf a b vdd vss\n.ends clkbuf"
     close $out
@@ -254,7 +258,8 @@ test latches-cell {a netlist without the synchroniser fails} -body {
 } -returnCodes error -match glob -result {*no subcircuit*}
 
 test latches-file {a missing netlist fails} -body {
-    gate::check_latches [list [file join [temporaryDirectory] no_such_cells.spice]]
+    gate::check_latches [list [file join $::scratch no_such_cells.spice]]
 } -returnCodes error -match glob -result {*no_such_cells*}
 
+file delete -force $scratch
 cleanupTests
