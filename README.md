@@ -31,6 +31,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | cold_start | at most 30 us | 16.2 | 16.6 | 17.8 | bench `model`, model with the RTL |
 | ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
 | lol_on_step (0.3 % step in lock) | | 0 | 0 | 0 | bench `model`, model with the RTL |
+| runt | at least 281 ps | 303.65 | 299.60 | 303.91 | bench `gate`, schematic, at 101.5 MHz |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
@@ -139,7 +140,18 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
 | fb_phases | Phases of fb, which show that the TSPC chain divides |
 | bench_cpu_s | CPU seconds of the bench and its ngspice run |
 
-The bench is written for the buffer with the ports en_in, clear_n, en_out and gated and for the synchroniser cell ensync. Until both are in `ip/`, it stops with an error and the runt row stays open (`signoff/pending`).
+| Figure (gate bench, schematic) | tt | slow | fast |
+|---|---|---|---|
+| min_phase_ps | 303.65 | 299.60 | 303.91 |
+| order_ok | 1 | 1 | 1 |
+| gated_delay_ns | 2.008 | 2.116 | 2.022 |
+| sequence_ok | 1 | 1 | 1 |
+| cold_pulses | 0 | 0 | 0 |
+| cold_high_outputs | 0 | 0 | 0 |
+| cold_gated_ok | 1 | 1 | 1 |
+| bench_cpu_s | 204.7 | 164.4 | 233.3 |
+
+Each column is one run of `signoff sim signoff/pll.toml gate --corner C`, with two corners running side by side on a shared machine. At tt the last high phase before a gate closes is 303.7 to 304.0 ps in every case, about 4 ps shorter than the phases of the burst (307.8 ps), and it sets the figure. The first pulse after a gate opens is whole. Every output started and stopped in order within one output period in all eleven cases.
 
 ### Bench cost
 
@@ -149,6 +161,7 @@ The bench is written for the buffer with the ports en_in, clear_n, en_out and ga
 | model | 1080 to 1221 CPU s | CI run |
 | vco | 664 to 727 CPU s | CI run |
 | logic | under 10 s | CI run |
+| gate | 164 to 233 CPU s | single-corner runs above |
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
 
