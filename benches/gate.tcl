@@ -7,7 +7,6 @@ source [file join [file dirname [file normalize [info script]]] lib gating.tcl]
 
 namespace eval gate {
     variable outputs {clk0 clk90 clk180 clk270}
-    variable tspcs {{feed div2} {div2 div4} {div4 div8} {div8 fb}}
 
     # 101.5 MHz times 32, the shortest period that the specification allows
     variable freq 3.248e9
