@@ -15,10 +15,7 @@ namespace eval divider {
 proc divider::deck {header netlist freq stop on off} {
     variable buffers
     variable tspcs
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set cells [spice::standard_cells]
     set step [expr {1.0 / $freq / 50}]
     set text "* divider chain\n"
     append text ".include $header\n.include $netlist\n.include $cells\n\n"
@@ -77,31 +74,6 @@ proc divider::deck {header netlist freq stop on off} {
     append text "tran [format %.4g [expr {$step / 2}]] $stop 0 [format %.4g $step]\n"
     append text "wrdata chain.txt [join $vectors { }]\n.endc\n.end\n"
     return $text
-}
-
-# Read a wrdata table and name its columns in order
-proc divider::table {path names} {
-    set raw [wave::read $path]
-    set columns [dict keys $raw]
-    if {[llength $columns] != [llength $names] + 1} {
-        error "$path has [llength $columns] columns, expected [expr {[llength $names] + 1}]"
-    }
-    set data [dict create time [dict get $raw [lindex $columns 0]]]
-    foreach name $names column [lrange $columns 1 end] {
-        dict set data $name [dict get $raw $column]
-    }
-    return $data
-}
-
-# Keep the times from start on
-proc divider::after {times start} {
-    set result {}
-    foreach time $times {
-        if {$time >= $start} {
-            lappend result $time
-        }
-    }
-    return $result
 }
 
 # Keep the times from start up to end
@@ -311,15 +283,7 @@ proc divider::main {argv} {
     set dir [spice::rundir]
     set header [spice::header]
     set netlist [spice::netlist $dir]
-    set vdd ""
-    set in [open $header]
-    foreach line [split [read $in] \n] {
-        regexp -nocase {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $line -> vdd
-    }
-    close $in
-    if {![string is double -strict $vdd]} {
-        error "no vdd parameter in $header"
-    }
+    set vdd [spice::vdd $header]
 
     # simulate 20 input cycles of the last stage after 5 ns of start-up, with
     # the outputs enabled from 10 ns until 5 ns before the end
@@ -339,7 +303,7 @@ proc divider::main {argv} {
     foreach name [concat div $buffers $tspcs] {
         lappend names i_$name
     }
-    set data [table [file join $dir chain.txt] $names]
+    set data [wave::table [file join $dir chain.txt] $names]
     set times [dict get $data time]
     set middle [expr {$vdd / 2}]
 
@@ -348,9 +312,9 @@ proc divider::main {argv} {
     foreach pair $stages {
         lassign $pair input output
         set level [expr {$input in {ck ip} ? 0.0 : $middle}]
-        set input_edges [after [wave::crossings $times [dict get $data $input] $level rise] $settle]
+        set input_edges [wave::since [wave::crossings $times [dict get $data $input] $level rise] $settle]
         set level [expr {$output eq "ip" ? 0.0 : $middle}]
-        set output_edges [after [wave::crossings $times [dict get $data $output] $level rise] $settle]
+        set output_edges [wave::since [wave::crossings $times [dict get $data $output] $level rise] $settle]
         if {![divides $input_edges $output_edges 10]} {
             puts "stage $input to $output does not divide by two"
             set ok 0
@@ -368,8 +332,8 @@ proc divider::main {argv} {
     set all_rises {}
     foreach output $outputs {
         set values [dict get $data $output]
-        set rises [after [wave::crossings $times $values $middle rise] $settle]
-        set falls [after [wave::crossings $times $values $middle fall] $settle]
+        set rises [wave::since [wave::crossings $times $values $middle rise] $settle]
+        set falls [wave::since [wave::crossings $times $values $middle fall] $settle]
         lassign [phases [window $rises $start $end] [window $falls $start $end]] period duty
         lappend duties $duty
         lappend shortest [lindex [phases $rises $falls] 2]
@@ -420,7 +384,7 @@ proc divider::main {argv} {
     puts "gated_delay_ns = [format %.4f [expr {([first_after $gated $disabled] - $disabled) * 1e9}]]"
 
     # measure the feedback clock over its last periods
-    set fb_rises [after [wave::crossings $times [dict get $data fb] $middle rise] $settle]
+    set fb_rises [wave::since [wave::crossings $times [dict get $data fb] $middle rise] $settle]
     if {[llength $fb_rises] < 3} {
         error "fb has too few edges"
     }

@@ -31,6 +31,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | cold_start | at most 30 us | 16.2 | 16.6 | 17.8 | bench `model`, model with the RTL |
 | ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
 | lol_on_step (0.3 % step in lock) | | 0 | 0 | 0 | bench `model`, model with the RTL |
+| runt | at least 281 ps | 303.65 | 299.60 | 303.91 | bench `gate`, schematic, at 101.5 MHz |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
@@ -133,6 +134,44 @@ The gate latch is transparent while its own clock is low. It takes en_in and han
 
 Each figure is from one run of `benches/divider_check.tcl` at 1.6 GHz unless it says otherwise, with out_en raised at 10 ns and dropped 5 ns before the end. The delay to gated includes the synchroniser's wait for the next rising edge of the feed clock, so it moves by up to a cycle with the phase of out_en. The quadrature row of the specification is judged on the extracted layout, which is not drawn yet.
 
+### Output gates
+
+The gate bench (`benches/gate.tcl`) holds the runt row. Its deck is the CML divider with its bias, the six buffers and the enable synchroniser wired as the top level wires them, the four TSPC stages to fb (loaded by three inverters and 10 fF of wire), and a clock-tree load on every output and on the dummy. A tank-like differential clock at 3.248 GHz, the rate of a 101.5 MHz reference and the worst case for the row, drives the divider through 100 ohm a side. out_en and bias_en (the gates' clear_n) reach the cells through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. One transient holds every case in turn:
+
+| Case | Stimulus |
+|---|---|
+| Cold start | Every gate and synchroniser latch is forced to 1 at power-up (.ic on its storage nodes) with bias_en low and the clock stopped. The clock's amplitude ramps up over 3 ns from 2 ns, bias_en rises at 3 ns, and out_en stays low until 70 ns. |
+| Eight phases | out_en is raised for six output cycles at eight phases an eighth of an output cycle apart, so each fall keeps its rise's phase. |
+| Band change | out_en drops, and 8 ns later the clock steps down by 36 MHz (one band) while its phase slips by 2.1 rad over 100 ps. out_en rises 3 ns after the step. |
+| Reset | out_en drops, bias_en drops 8 ns later, and the clock rings down over 1 ns. |
+
+The stimulus is fixed, so the bench checks that gated has risen before the band step and before bias_en drops, as the logic waits for it. Every figure covers the four outputs over the whole run, at a threshold of vdd/2.
+
+| Figure | Meaning |
+|---|---|
+| min_phase_ps | Shortest high or low phase between successive crossings. A first or last pulse that a gate cuts counts with its real length, and a bump that never crosses is no pulse. |
+| order_ok | 1 when, in every case, the first rising edges and the last falling edges come in the order 0, 90, 180, 270 within one output period |
+| gated_delay_ns | Longest time from out_en falling to gated rising |
+| sequence_ok | 1 when gated rises after every fall of out_en and is high at the band step and when bias_en drops |
+| cold_pulses | Pulses on the four outputs from the clock's start to the first rise of out_en (also given for each output) |
+| cold_high_outputs | Outputs that sit high at power-up with the latches forced open, before the clear acts |
+| cold_gated_ok | 1 when gated is high as out_en first rises |
+| fb_phases | Phases of fb, which show that the TSPC chain divides |
+| bench_cpu_s | CPU seconds of the bench and its ngspice run |
+
+| Figure (gate bench, schematic) | tt | slow | fast |
+|---|---|---|---|
+| min_phase_ps | 303.65 | 299.60 | 303.91 |
+| order_ok | 1 | 1 | 1 |
+| gated_delay_ns | 2.008 | 2.116 | 2.022 |
+| sequence_ok | 1 | 1 | 1 |
+| cold_pulses | 0 | 0 | 0 |
+| cold_high_outputs | 0 | 0 | 0 |
+| cold_gated_ok | 1 | 1 | 1 |
+| bench_cpu_s | 204.7 | 164.4 | 233.3 |
+
+Each column is one run of `signoff sim signoff/pll.toml gate --corner C`, with two corners running side by side on a shared machine. At tt the last high phase before a gate closes is 303.7 to 304.0 ps in every case, about 4 ps shorter than the phases of the burst (307.8 ps), and it sets the figure. The first pulse after a gate opens is whole. Every output started and stopped in order within one output period in all eleven cases.
+
 ### Bench cost
 
 | Bench | CPU, one corner | Source |
@@ -141,6 +180,7 @@ Each figure is from one run of `benches/divider_check.tcl` at 1.6 GHz unless it 
 | model | 1080 to 1221 CPU s | CI run |
 | vco | 664 to 727 CPU s | CI run |
 | logic | under 10 s | CI run |
+| gate | 164 to 233 CPU s | single-corner runs above |
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
 
@@ -172,7 +212,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `ip/` | The leaf blocks and `pll.spice`, the level above |
 | `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
 | `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (`blocks.tcl`), fit (`fit.tcl`), runs (`runs.tcl`) and the logic runs (`logic.tcl`), loaded by `model.tcl` |
-| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`), the block benches, and `lib/` with the shared run and measurement code |
+| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`, `gate.tcl`), the block benches, and `lib/` with the shared run and measurement code |
 | `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and the list of open items `pending` |
 | `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic fault in `tests/faults/` |
 | `doc/` | The design review, the design failures, and the plots with their generator |
