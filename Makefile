@@ -3,9 +3,9 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model test rtl logic logic-netlist lock signoff check plots clean
+.PHONY: all model layout layout-plot test rtl logic logic-netlist lock signoff check plots clean
 
-all: model
+all: model layout
 
 # Compile the behavioural oscillator
 model: $(OSDI)
@@ -13,6 +13,20 @@ model: $(OSDI)
 $(OSDI): model/vco_phase.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Draw the divider in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := $(BUILD)/gds/cmldiv.gds
+
+layout: $(GDS)
+
+$(GDS): layout/cmldiv.tcl
+	test -r $(MAGICRC)
+	rm -f $@
+	mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmldiv.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	test -s $@
+	@grep '^cmldiv:' $(BUILD)/layout.log
 
 # Synthesise the logic to the kit's standard cells at tt
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -54,12 +68,13 @@ test:
 lock: model
 	signoff sim signoff/pll.toml loop --corner tt
 
-# Run every sign-off check on every corner
-signoff: model
+# Run every sign-off check on every corner, for the IP and the drawn divider
+signoff: model layout
+	signoff run signoff/divider.toml --out $(BUILD)/signoff/divider
 	signoff run signoff/pll.toml
 
 # Build, test and sign off, as CI does
-check: model test rtl signoff
+check: model layout test rtl signoff
 	@echo "pending items:"
 	@cat signoff/pending
 

@@ -8,7 +8,6 @@
 * 0.26 V is left across the tails at the clock crossing.
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-Cwbias ibias vss 2f $ estimated wire
 
 * clock coupling
 * The tank is AC-coupled so the clock pairs sit at vcb whatever the tank's common mode.
@@ -18,15 +17,12 @@ XCcp ckp ckpi sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCcn ckn ckni sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRbp vcb ckpi vss sky130_fd_pr__res_xhigh_po_1p41 l=10
 XRbn vcb ckni vss sky130_fd_pr__res_xhigh_po_1p41 l=10
-Cwckp ckpi vss 3f $ estimated wire
-Cwckn ckni vss 3f $ estimated wire
 
 * clock bias near 0.62 vdd
 * Keeps the tails saturated at the clock crossing and the data pairs out of triode.
 XRtop vdd vcb vss sky130_fd_pr__res_xhigh_po_1p41 l=14
 XRbot vcb vss vss sky130_fd_pr__res_xhigh_po_1p41 l=23
 XCvcb vcb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Cwvcb vcb vss 2f $ estimated wire
 
 * latch I, tracks on ckp, takes the inverted Q
 XMtaili tsi ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=34.8 as=34.8 pd=240.6 ps=240.6
@@ -44,9 +40,6 @@ XRip1 vdd ip vss sky130_fd_pr__res_high_po_1p41 l=2.3
 XRip2 vdd ip vss sky130_fd_pr__res_high_po_1p41 l=2.3
 XRin1 vdd in vss sky130_fd_pr__res_high_po_1p41 l=2.3
 XRin2 vdd in vss sky130_fd_pr__res_high_po_1p41 l=2.3
-Cwtsi tsi vss 2f $ estimated wire
-Cwsni sni vss 2f $ estimated wire
-Cwhni hni vss 2f $ estimated wire
 
 * latch Q, tracks on ckn, takes I
 XMtailq tsq ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=34.8 as=34.8 pd=240.6 ps=240.6
@@ -60,14 +53,5 @@ XRqp1 vdd qp vss sky130_fd_pr__res_high_po_1p41 l=2.3
 XRqp2 vdd qp vss sky130_fd_pr__res_high_po_1p41 l=2.3
 XRqn1 vdd qn vss sky130_fd_pr__res_high_po_1p41 l=2.3
 XRqn2 vdd qn vss sky130_fd_pr__res_high_po_1p41 l=2.3
-Cwtsq tsq vss 2f $ estimated wire
-Cwsnq snq vss 2f $ estimated wire
-Cwhnq hnq vss 2f $ estimated wire
-
-* output routing to three buffers each
-Cwip ip vss 15f $ estimated wire
-Cwin in vss 15f $ estimated wire
-Cwqp qp vss 15f $ estimated wire
-Cwqn qn vss 15f $ estimated wire
 
 .ends cmldiv
