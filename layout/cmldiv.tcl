@@ -48,10 +48,29 @@ proc place {name device x y args} {
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
 }
 
-# Run a metal1 stub from a terminal at x, y to the metal2 line at line_y
-proc stub {x y line_y} {
+# Run a metal1 stub from a terminal at x, y to the metal2 line at line_y;
+# reach carries it on past the line, so the stubs of a matched pair have one
+# length whichever of the pair's lines they end on
+proc stub {x y line_y {reach ""}} {
     vline metal1 $x $y $line_y 0.26
     via via1 $x $line_y
+    if {$reach ne ""} {
+        vline metal1 $x $line_y $reach 0.26
+    }
+}
+
+# Return how far a stub to net must reach to match its partner's line
+proc reach {lines net} {
+    set pairs {op on dop don}
+    set index [lsearch $pairs $net]
+    if {$index < 0} {
+        return ""
+    }
+    set partner [lindex $pairs [expr {$index ^ 1}]]
+    if {![dict exists $lines $partner]} {
+        return ""
+    }
+    dict get $lines $partner
 }
 
 # Join a metal2 line to a metal3 riser
@@ -67,6 +86,19 @@ proc lines {base names} {
         dict set result $name $y
         set y [expr {$y + 0.6}]
     }
+    return $result
+}
+
+# Stack a channel or a row on the latch, from the running height
+proc channel {names} {
+    set result [lines $::level $names]
+    set ::level [expr {$::level + 0.6 * [llength $names] + 0.3}]
+    return $result
+}
+
+proc row {height} {
+    set result $::level
+    set ::level [expr {$::level + $height}]
     return $result
 }
 
@@ -86,16 +118,25 @@ set x0 5.4
 set width 30.6
 
 # Rows and channels, bottom to top
-set ch0 [lines 0 {ts vss}]
-set row0 1.5
-set ch1 [lines 6.76 {ibias ts sn hn}]
-set row1 9.46
-set ch2 [lines 16.72 {cka ckb sn hn op on}]
-set row2 20.62
-set ch3 [lines 25.88 {dop don op on}]
-set row3 28.58
-set ch4 [lines 36.17 {vdd}]
-set top 37.07
+# Every output line lies between two grounded lines, so op and on, and the
+# other latch's outputs on the data gates, see the same neighbours.
+set names [dict create \
+    ch0 {ts vss} \
+    ch1 {ibias ts sn hn} \
+    ch2 {cka ckb sn hn vss1 op vss2 on vss3} \
+    ch3 {vss1 dop vss2 don vss3 op vss4 on vss5} \
+    ch4 {vdd}]
+set level 0
+set ch0 [channel [dict get $names ch0]]
+set row0 [row 5.26]
+set ch1 [channel [dict get $names ch1]]
+set row1 [row 7.26]
+set ch2 [channel [dict get $names ch2]]
+set row2 [row 5.26]
+set ch3 [channel [dict get $names ch3]]
+set row3 [row 7.59]
+set ch4 [channel [dict get $names ch4]]
+set top $level
 
 # Tail, 30 fingers of 4/0.5 with every gate contact on top
 place tail nfet_01v8 $x0 $row0 w 4 l 0.5 nf 30 topc 1 botc 0 viagl 100
@@ -122,8 +163,12 @@ proc active {name x y w source drain gate below above} {
     place $name nfet_01v8_lvt $x $y w $w l 0.15 nf 1 topc 1 botc 0
     set height [expr {$w + 1.26}]
     stub [expr {$x + 0.57}] [expr {$y + 1.0}] [dict get $below $source]
-    stub [expr {$x + 1.01}] [expr {$y + 1.0}] [dict get $below $drain]
-    stub [expr {$x + 0.79}] [expr {$y + $height - 0.5}] [dict get $above $gate]
+    set line [dict get $below $drain]
+    set other [reach $below $drain]
+    stub [expr {$x + 1.01}] [expr {$y + 1.0}] $line [expr {$other ne "" && $other < $line ? $other : ""}]
+    set line [dict get $above $gate]
+    set other [reach $above $gate]
+    stub [expr {$x + 0.79}] [expr {$y + $height - 0.5}] $line [expr {$other ne "" && $other > $line ? $other : ""}]
 }
 
 # Clock pair, A B B A between dummies
@@ -171,23 +216,23 @@ foreach net {op on on op} {
     } else {
         place r$index res_high_po_1p41 $x $row3 l 2.3
     }
-    stub [expr {$x + 1.27}] [expr {$row3 + 1.0}] [dict get $ch3 $net]
+    stub [expr {$x + 1.27}] [expr {$row3 + 1.0}] [dict get $ch3 $net] [expr {$net eq "on" ? [dict get $ch3 op] : ""}]
     stub [expr {$x + 1.27}] [expr {$row3 + 6.6}] [dict get $ch4 vdd]
     incr index
 }
 
 # Channel lines: inner ones end at the side risers, outer ones reach the
 # inner edge for the level above
-foreach {channel names} {
-    ch0 {ts vss} ch1 {ibias ts sn hn} ch2 {cka ckb sn hn op on} ch3 {dop don op on} ch4 {vdd}
-} {
-    foreach name $names {
+foreach channel {ch0 ch1 ch2 ch3 ch4} {
+    foreach name [dict get $names $channel] {
         set y [dict get [set $channel] $name]
-        set start [expr {[dict exists $riser $name] ? [dict get $riser $name] - 0.25 : $x0 - 0.3}]
-        set end [expr {$name in {ts sn hn} || ($channel eq "ch2" && $name in {op on}) ? $x0 + 24.5 : $width}]
-        hline metal2 $y $start $end
-        if {[dict exists $riser $name]} {
-            tap [dict get $riser $name] $y
+        set net [regsub {^vss[0-9]$} $name vss]
+        set start [expr {[dict exists $riser $net] ? [dict get $riser $net] - 0.25 : $x0 - 0.3}]
+        set inner [expr {$net in {ts sn hn} || ($channel eq "ch2" && $net in {op on})
+            || ($channel eq "ch2" && $net eq "vss")}]
+        hline metal2 $y $start [expr {$inner ? $x0 + 24.5 : $width}]
+        if {[dict exists $riser $net]} {
+            tap [dict get $riser $net] $y
         }
     }
 }
@@ -216,7 +261,7 @@ puts "cmldiv: latch drawn"
 load cmldiv
 
 set edge 1.2
-set gap 7.6
+set gap 14.8
 set total [expr {2 * ($edge + $width) + $gap}]
 set left [expr {$edge + $width}]
 set right [expr {$left + $gap}]
@@ -246,10 +291,14 @@ foreach {channel name} {ch0 vss ch1 ibias ch4 vdd} {
     hline metal2 [expr {$base + [dict get [set $channel] $name]}] $left $right
 }
 
-# Middle risers, four in each half
+# Middle risers, four in each half, each between two grounded risers
 set slots {}
+set shields {}
 for {set index 0} {$index < 4} {incr index} {
-    lappend slots [expr {$left + 0.6 + 0.8 * $index}]
+    lappend slots [expr {$left + 1.4 + 1.6 * $index}]
+}
+for {set index 0} {$index <= 4} {incr index} {
+    lappend shields [expr {$left + 0.6 + 1.6 * $index}]
 }
 set trunk_base [expr {$base + $top + 0.5}]
 set edge_top [expr {$trunk_base + 7.2}]
@@ -291,6 +340,12 @@ foreach {line net_i} $outputs_i {line_q net_q} $outputs_q slot {0 1 2 3} {
     lappend output_risers [mirror $x] $net_q
 }
 
+set shield_base [expr {$base + [dict get $ch3 vss1] - 0.2}]
+foreach x $shields {
+    vline metal3 $x $shield_base $edge_top
+    vline metal3 [mirror $x] $shield_base $edge_top
+}
+
 # Bias and ground risers in the middle
 set x [expr {$middle - 0.4}]
 vline metal3 $x [expr {[dict get $chb ibias] - 0.2}] [expr {$base + [dict get $ch1 ibias] + 0.2}]
@@ -316,7 +371,7 @@ set ground_x [expr {$edge + [dict get $riser vss]}]
 for {set index 0} {$index <= 4} {incr index} {
     set y [expr {$trunk_base + 0.2 + 1.6 * $index}]
     hline metal4 $y [expr {$ground_x - 0.2}] [expr {[mirror $ground_x] + 0.2}] 0.4
-    foreach x [list $ground_x [mirror $ground_x]] {
+    foreach x [concat $ground_x [mirror $ground_x] $shields [lmap x $shields {mirror $x}]] {
         via via3 $x $y
     }
 }
@@ -329,10 +384,14 @@ foreach {x net} $output_risers {
     via via3 $x [dict get $trunk_y $net]
 }
 
-# Buffer taps along the top edge: clk0, clk90, clk180, clk270, feed, dummy
-set span [expr {[mirror $ground_x] - $ground_x - 1.6}]
-foreach pair {{ip in} {qp qn} {in ip} {qn qp} {ip in} {qp qn}} index {0 1 2 3 4 5} {
-    set x [expr {$ground_x + 0.8 + $span * ($index + 0.5) / 6}]
+# Buffer taps along the top edge: clk0, clk180 and feed over the I latch,
+# clk90, clk270 and dummy mirrored over the Q latch
+set span [expr {$left - $ground_x - 0.8}]
+foreach pair {{ip in} {in ip} {ip in} {qp qn} {qn qp} {qp qn}} index {0 1 2 0 1 2} side {i i i q q q} {
+    set x [expr {$ground_x + 0.8 + $span * ($index + 0.5) / 3}]
+    if {$side eq "q"} {
+        set x [mirror $x]
+    }
     foreach net $pair offset {-0.5 0.5} {
         set position [expr {$x + $offset}]
         vline metal3 $position [expr {$trunk_base + 0.5}] $edge_top
