@@ -82,5 +82,11 @@ check: model layout test rtl signoff
 plots:
 	python3 doc/plots.py
 
+# Redraw the layout plot, with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/layout.py
+
 clean:
 	rm -rf $(BUILD)

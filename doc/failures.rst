@@ -263,3 +263,27 @@ With Kvco at the lock point and the pump's measured gain, the model's bandwidth 
 Step figures stopped the loop bench
 -----------------------------------
 The first form of the step figures required each response to cross zero within the 150 ns window. At the re-centred trims the responses settle without crossing at tt and slow, so the loop bench stopped after printing step_error_pct, and lock_typical would have read as not measured. The figures now give the time at which each response is back by half the step, and the zero crossing only where there is one.
+
+Generated devices came out empty
+--------------------------------
+Magic's device generator reads a cell of the same name from the working folder before it draws one, and a folder left from an earlier run held empty copies, so every device in the GDS was blank. The layout script now deletes and recreates its own folder under build/ before it places anything.
+
+Resistor guard rings abutted at different heights
+-------------------------------------------------
+The two clock bias resistors were first abutted, but their lengths differ (14 and 23 um), so the contacts of the shared guard-ring side were offset and broke licon.2, li.3 and difftap.3 in both decks. The resistors now stand 0.86 um apart, each with its own tie to ground. Units of equal height in the latch rows still share their guard rings.
+
+Via enclosures that pass Magic fail the kit deck
+------------------------------------------------
+Vias drawn as Magic's bare contact boxes met Magic's rules but failed via.5a, m2.5 and via2.5 in the kit's KLayout deck, which asks for 0.085 um of metal on two adjacent sides. Every via in the script now carries a square pad on both metals (0.32 um for via1, 0.4 um for via2 and via3).
+
+Metal3 too close to the MIM plates
+----------------------------------
+The middle risers ended 0.85 um above the vcb capacitor's bottom plate, against 1.2 um (capm.2b_a) and 1.34 um (capm.11). Two empty tracks now sit between the capacitors' tops and the bias channel.
+
+Clock nets coupled along the bias channel
+-----------------------------------------
+With ckpi and ckni on adjacent full-width lines, extraction gave 14.6 fF between them and 6.7 fF from ckpi to ibias against 0.8 fF from ckni. The two nets now share one track, ckpi on the left and ckni on the right, with two short links across the middle, and the ibias line spans only the bias devices. Their ground capacitance now matches within 0.5 % (39.8 and 40.0 fF, `signoff extract`).
+
+Output lines with unequal neighbours
+------------------------------------
+In the first layout the four outputs differed by 7 % in extracted capacitance (53.6 to 57.4 fF), because op ran beside hn and sn while on ran at the edge of its channel, and the middle risers were neighbours of one another. Grounded lines now lie between the output and data lines, the middle risers are shielded, and each drain, gate and load stub of a matched pair reaches the farther of the pair's two lines, so the spread is 2.4 % (65.2 to 66.8 fF).

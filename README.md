@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a f
 
 ## Results
 
-Every figure below is from a schematic simulation (transistors with junction areas and estimated wire loads) or from the model fitted to such runs, as the source column says. Nothing is extracted from a layout yet. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
+Every figure below is from a schematic simulation (transistors with junction areas and estimated wire loads) or from the model fitted to such runs, as the source column says. The CML divider is now drawn, and the section on its layout gives the figures taken with its extracted netlist. The table comes from a CI run made before the divider was drawn. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -131,18 +131,56 @@ The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from
 
 ![Whole closed loop](doc/lock.png)
 
+### Layout of the CML divider
+
+The divider is drawn in Magic by one script, `layout/cmldiv.tcl` (`make layout`), which places the kit's generated devices and draws every wire, and writes `build/gds/cmldiv.gds`. The I and Q latches are one cell placed twice, the Q copy mirrored about the middle, so both have the same wiring. Each latch stacks its tail, the clock pair, the data and hold pairs and the four loads in rows, with the wires between rows on metal2 channels and the joins between channels on metal3 risers at the outer side. The clock pair (A B B A) and the data and hold pairs (X Y Y X X Y Y X and U V V U) are single-finger units with dummies at the row ends, so the schematic's fingers are kept but interleaved. The four outputs run as shielded metal4 trunks along the top edge, with three taps each for the six buffers: clk0, clk180 and the feed over the I latch, and clk90, clk270 and the dummy over the Q latch. The data gates of each latch reach the trunks through risers in the middle, so the trunks close the cross connection between the latches. The bias resistors and MIM capacitors sit in a row below, with the coupling capacitors at the two ends and their top plates as the ckp and ckn ports.
+
+| Figure (divider configuration, `signoff/divider.toml`) | Value | Run |
+|---|---|---|
+| Area | 6,529 um2 (78.4 um wide) | `signoff run signoff/divider.toml --only drc,lvs,pex --out build/signoff/div` |
+| DRC, Magic's full rules and the kit's KLayout deck | no error | the same run |
+| LVS, Magic extraction and netgen | match | the same run |
+| Extracted capacitance of ip, in, qp, qn | 66.8, 65.2, 66.5, 65.4 fF (spread 2.4 %) | `signoff extract signoff/divider.toml cmldiv` |
+| Extracted capacitance of ckp, ckn | 14.66 and 14.68 fF | the same extraction |
+| Extracted capacitance of ckpi, ckni | 39.8 and 40.0 fF | the same extraction |
+
+The outputs were aimed at 2 % of one another and reach 2.4 %, because op still couples to sn, hn and vdd about 1.5 fF more than on does inside each latch. The planted layout fault (`tests/faults/layout_q_data_swapped.patch`) swaps the Q latch's data-pair wires at the trunks, and LVS catches it.
+
+With the extracted divider in place of the schematic (and its estimated 15 fF a output), the VCO bench at tt gives the figures below. The divider check (`benches/divider_check.tcl`, a scratch run at tt with the corner's header) shows how much slower the drawn divider is.
+
+| Figure at tt | Schematic | Extracted divider | Run of the extracted figure |
+|---|---|---|---|
+| f_low_ghz | 3.016 | 3.0053 | `signoff sim signoff/pll.toml vco --corner tt --out build/signoff/vco_ext2` |
+| f_high_ghz | 3.392 | 3.3783 | the same run |
+| band_overlap | 74.6 % | 74.6 % | the same run |
+| Kvco at vtune 0.45 V | -86 to -93 MHz/V | -85.7 to -92.9 MHz/V | the same run |
+| Kvco at vtune 0.9 V | -145 to -175 MHz/V | -138.1 to -172.0 MHz/V | the same run |
+| Kvco at vtune 1.35 V | -101 to -118 MHz/V | -104.3 to -118.9 MHz/V | the same run |
+| Clock crossing to output crossing | 29.8 ps | 47.3 ps | divider check, scratch run |
+| Divider supply current | 2.654 mA | 2.662 mA | divider check, scratch run |
+| Quadrature error at the buffers, no mismatch | 0.003 deg | 0.186 deg | divider check, scratch run |
+| Shortest output phase | 304.7 ps | 303.6 ps | divider check, scratch run |
+
+The schematic column of the VCO rows is the CI run in the table above, and that of the divider rows a scratch divider check of the schematic at tt. The extracted divider lowers the tuning range by about 0.4 % and leaves Kvco within a few MHz/V. Its output delay grows by 17.5 ps, because the outputs now carry about 66 fF of real wire and shielding. The quadrature row is still open, because its bench is not built, and no mismatch run of the extracted layout has been made.
+
+![Divider layout](doc/layout.png)
+
+The plot is drawn by `doc/layout.py` (`make layout-plot`) with KLayout's Python module and the kit's layer colours.
+
 ## Running
 
-You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivlng), OpenVAF, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. `signoff` runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivlng), OpenVAF, Icarus Verilog, Yosys, Magic, netgen and KLayout (with its Python module for the layout plot), Tcl 8.6 with tcllib, and `signoff`, the project's sign-off command. `signoff` runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/pll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the loop bench at tt and prints `locked`, the static offset and the step comparison |
 | `make rtl` | Synthesises the logic to sky130_fd_sc_hd and fails on any latch (1,027 cells, 10,115 um2 unplaced) |
 | `make logic` | Runs the logic testbench and the reset test in Icarus |
-| `make check` | Builds the phase model, runs the measurement tests, synthesises the logic and then `signoff run signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
+| `make check` | Builds the phase model and the divider's layout, runs the measurement tests, synthesises the logic and then `signoff run` on `signoff/divider.toml` and `signoff/pll.toml` at every corner, as CI does (`.ci/run`) |
 | `make test` | Runs the measurement tests alone |
 | `make plots` | Redraws the two plots from the last runs |
+| `make layout` | Draws the divider in Magic and writes `build/gds/cmldiv.gds` |
+| `make layout-plot` | Redraws the layout plot |
 
 `signoff sim signoff/pll.toml vco --corner tt` runs one bench at one corner while you design. The block benches `benches/pump_check.tcl` and `benches/divider_check.tcl` run one block group at one corner outside sign-off, with `PLL_HEADER` set to a corner header and `PLL_RUN_DIR` to a scratch folder.
 
@@ -154,6 +192,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
 | `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (`blocks.tcl`), fit (`fit.tcl`), runs (`runs.tcl`) and the logic runs (`logic.tcl`), loaded by `model.tcl` |
 | `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`), the block benches, and `lib/` with the shared run and measurement code |
-| `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and the list of open items `pending` |
-| `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic fault in `tests/faults/` |
+| `layout/` | The Magic script that draws the CML divider |
+| `signoff/` | `pll.toml` and `divider.toml`, the locked limits `pll.limits.toml` and `divider.limits.toml`, and the list of open items `pending` |
+| `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic and layout faults in `tests/faults/` |
 | `doc/` | The design review, the design failures, and the plots with their generator |
