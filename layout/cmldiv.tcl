@@ -102,13 +102,9 @@ proc row {height} {
     return $result
 }
 
-# Unit geometry of the generated devices, from their boundary
+# Pitch of the abutted single-finger units
 set unit 1.58
-set strip_left 0.57
-set strip_right 1.01
-set gate_x 0.79
 
-# ---------------------------------------------------------------------------
 # Latch, drawn once and placed twice, the Q copy mirrored
 load latch
 
@@ -117,8 +113,7 @@ set riser [dict create op 0.5 on 1.3 sn 2.1 hn 2.9 ts 3.7 vss 4.5]
 set x0 5.4
 set width 30.6
 
-# Rows and channels, bottom to top
-# Every output line lies between two grounded lines, so op and on, and the
+# Rows and channels, bottom to top. Every output line lies between two grounded lines, so op and on, and the
 # other latch's outputs on the data gates, see the same neighbours.
 set names [dict create \
     ch0 {ts vss} \
@@ -221,15 +216,14 @@ foreach net {op on on op} {
     incr index
 }
 
-# Channel lines: inner ones end at the side risers, outer ones reach the
-# inner edge for the level above
+# Channel lines start at their side risers; lines that leave the latch run
+# to its inner edge for the level above
 foreach channel {ch0 ch1 ch2 ch3 ch4} {
     foreach name [dict get $names $channel] {
         set y [dict get [set $channel] $name]
         set net [regsub {^vss[0-9]$} $name vss]
         set start [expr {[dict exists $riser $net] ? [dict get $riser $net] - 0.25 : $x0 - 0.3}]
-        set inner [expr {$net in {ts sn hn} || ($channel eq "ch2" && $net in {op on})
-            || ($channel eq "ch2" && $net eq "vss")}]
+        set inner [expr {$net in {ts sn hn} || ($channel eq "ch2" && $net in {op on vss})}]
         hline metal2 $y $start [expr {$inner ? $x0 + 24.5 : $width}]
         if {[dict exists $riser $net]} {
             tap [dict get $riser $net] $y
@@ -256,7 +250,6 @@ foreach {guard y} [list $x0 [expr {$row0 + 2.6}] $x1 [expr {$row1 + 3.6}] \
 save latch
 puts "cmldiv: latch drawn"
 
-# ---------------------------------------------------------------------------
 # Top cell
 load cmldiv
 
