@@ -282,7 +282,7 @@ The middle risers ended 0.85 um above the vcb capacitor's bottom plate, against 
 
 Clock nets coupled along the bias channel
 -----------------------------------------
-With ckpi and ckni on adjacent full-width lines, extraction gave 14.6 fF between them and 6.7 fF from ckpi to ibias against 0.8 fF from ckni. The two nets now share one track, ckpi on the left and ckni on the right, with two short links across the middle, and the ibias line spans only the bias devices. Their ground capacitance now matches within 0.5 % (39.8 and 40.0 fF, `signoff extract`).
+With ckpi and ckni on adjacent full-width lines, extraction gave 14.6 fF between them and 6.7 fF from ckpi to ibias against 0.8 fF from ckni. The two nets now share one track, ckpi on the left and ckni on the right, with two short links across the middle, and the ibias line spans only the bias devices. Their extracted capacitance now matches within 0.5 % (39.8 and 40.0 fF, `signoff extract`).
 
 Output lines with unequal neighbours
 ------------------------------------
