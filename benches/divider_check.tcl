@@ -2,12 +2,10 @@
 # Divider chain check
 
 source [file join [file dirname [file normalize [info script]]] lib spice.tcl]
-source [file join [file dirname [file normalize [info script]]] lib wave.tcl]
+source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 
 namespace eval divider {
-    variable outputs {out0 out90 out180 out270}
     variable stages {{ck ip} {feed t1} {t1 t2} {t2 t3} {t3 fb}}
-    variable buffers {b0 b90 b180 b270 bfeed bdummy}
     variable tspcs {t1 t2 t3 fb}
 }
 
@@ -23,31 +21,11 @@ proc divider::deck {header netlist freq stop} {
     set text "* divider chain\n"
     append text ".include $header\n.include $netlist\n.include $cells\n\n"
 
-    append text "* supplies, one per block for its power\n"
-    foreach name [concat div ref load $buffers $tspcs] {
+    append text "* TSPC supplies\n"
+    foreach name $tspcs {
         append text "Vdd_$name vdd_$name 0 {vdd}\n"
     }
-    append text "Ven en 0 {vdd}\n"
-    append text "Xbias vdd_ref vbp ibias iref vmid vvar vth vdd_ref 0 bias\n\n"
-
-    append text "* tank-like clock through 100 ohm a side\n"
-    append text "Vckp srcp 0 SIN(0.7 0.7 $freq 0 0 0)\n"
-    append text "Vckn srcn 0 SIN(0.7 0.7 $freq 0 0 180)\n"
-    append text "Rckp srcp ckp 100\nRckn srcn ckn 100\n\n"
-
-    append text "* divider and buffers\n"
-    append text "Xdiv ckp ckn ibias ip in qp qn vdd_div 0 cmldiv\n"
-    foreach {name inp inn out} {
-        b0 ip in out0  b90 qp qn out90  b180 in ip out180  b270 qn qp out270
-        bfeed ip in feed  bdummy qp qn dummy
-    } {
-        append text "X$name $inp $inn en $out gated_$name vdd_$name 0 clkbuf\n"
-    }
-    foreach out {out0 out90 out180 out270 dummy} {
-        append text "Xload_$out $out vdd_load 0 treeload\n"
-    }
-    append text "Cwfeed feed 0 10f\n\n"
-
+    append text "\n[clock_path $freq]\n"
     append text "* TSPC chain, fb loaded by a few gates and 10 fF of wire\n"
     set clock feed
     foreach name $tspcs {
@@ -70,31 +48,6 @@ proc divider::deck {header netlist freq stop} {
     return $text
 }
 
-# Read a wrdata table and name its columns in order
-proc divider::table {path names} {
-    set raw [wave::read $path]
-    set columns [dict keys $raw]
-    if {[llength $columns] != [llength $names] + 1} {
-        error "$path has [llength $columns] columns, expected [expr {[llength $names] + 1}]"
-    }
-    set data [dict create time [dict get $raw [lindex $columns 0]]]
-    foreach name $names column [lrange $columns 1 end] {
-        dict set data $name [dict get $raw $column]
-    }
-    return $data
-}
-
-# Keep the times from start on
-proc divider::after {times start} {
-    set result {}
-    foreach time $times {
-        if {$time >= $start} {
-            lappend result $time
-        }
-    }
-    return $result
-}
-
 # Return 1 when every output period holds exactly two input periods, over at
 # least count output periods
 proc divider::divides {input_edges output_edges count} {
@@ -115,104 +68,6 @@ proc divider::divides {input_edges output_edges count} {
     return 1
 }
 
-# Return mean period, duty in percent, and shortest high and low phase
-proc divider::phases {rises falls} {
-    if {[llength $rises] < 3 || [llength $falls] < 2} {
-        error "too few edges for a duty measurement"
-    }
-    set periods {}
-    set highs {}
-    set lows {}
-    foreach first [lrange $rises 0 end-1] second [lrange $rises 1 end] {
-        set fall ""
-        foreach edge $falls {
-            if {$edge > $first && $edge < $second} {
-                set fall $edge
-                break
-            }
-        }
-        if {$fall eq ""} {
-            error "no falling edge between rising edges at $first and $second"
-        }
-        lappend periods [expr {$second - $first}]
-        lappend highs [expr {$fall - $first}]
-        lappend lows [expr {$second - $fall}]
-    }
-    set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
-    set high [expr {[tcl::mathop::+ {*}$highs] / [llength $highs]}]
-    set shortest [tcl::mathfunc::min {*}$highs {*}$lows]
-    return [list $period [expr {100.0 * $high / $period}] $shortest]
-}
-
-# Return the worst deviation from 90 degrees of the spacings between the rising
-# edges of the outputs, in phase order, averaged over the window
-proc divider::quadrature {edge_lists period} {
-    set first [lindex $edge_lists 0]
-    set count [expr {[llength $first] - 1}]
-    set worst 0.0
-    set phases [llength $edge_lists]
-    for {set index 0} {$index < $phases} {incr index} {
-        set from [lindex $edge_lists $index]
-        set to [lindex $edge_lists [expr {($index + 1) % $phases}]]
-        set total 0.0
-        set used 0
-        foreach edge [lrange $from 0 $count-1] {
-            set next ""
-            foreach candidate $to {
-                if {$candidate > $edge} {
-                    set next $candidate
-                    break
-                }
-            }
-            if {$next eq ""} {
-                continue
-            }
-            set total [expr {$total + $next - $edge}]
-            incr used
-        }
-        if {$used < 2} {
-            error "too few edges for the quadrature spacing after output $index"
-        }
-        set spacing [expr {360.0 * $total / $used / $period}]
-        set error [expr {$spacing - 90.0}]
-        if {abs($error) > abs($worst)} {
-            set worst $error
-        }
-    }
-    return [expr {abs($worst)}]
-}
-
-# Return the mean of values over times from start to the end, trapezoidal
-proc divider::average {times values start} {
-    set area 0.0
-    set span 0.0
-    set previous_time ""
-    foreach time $times value $values {
-        if {$previous_time ne "" && $previous_time >= $start} {
-            set width [expr {$time - $previous_time}]
-            set area [expr {$area + 0.5 * $width * ($value + $previous)}]
-            set span [expr {$span + $width}]
-        }
-        set previous_time $time
-        set previous $value
-    }
-    if {$span <= 0} {
-        error "empty averaging window"
-    }
-    return [expr {$area / $span}]
-}
-
-# Return the duty value farthest from 50 percent
-proc divider::worst_duty {duties} {
-    set worst [lindex $duties 0]
-    foreach duty $duties {
-        if {abs($duty - 50.0) > abs($worst - 50.0)} {
-            set worst $duty
-        }
-    }
-    return $worst
-}
-
 proc divider::main {argv} {
     variable outputs
     variable stages
@@ -230,15 +85,7 @@ proc divider::main {argv} {
     set dir [spice::rundir]
     set header [spice::header]
     set netlist [spice::netlist $dir]
-    set vdd ""
-    set in [open $header]
-    foreach line [split [read $in] \n] {
-        regexp -nocase {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $line -> vdd
-    }
-    close $in
-    if {![string is double -strict $vdd]} {
-        error "no vdd parameter in $header"
-    }
+    set vdd [supply $header]
 
     # simulate 20 input cycles of the last stage after 5 ns of start-up
     set settle 5e-9

@@ -46,6 +46,10 @@ namespace eval loop {
     # reference phase step after the judged window
     variable step_s 100e-12
     variable response_ns 150
+
+    # top level of the deck, and vectors written beside the loop's own
+    variable top [file join $::root ip pll.spice]
+    variable vectors {}
 }
 
 # Return the level of a control bit as a net name
@@ -63,6 +67,8 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     variable steps_per_cycle
     variable edge
     variable enable_at
+    variable top
+    variable vectors
     set band [dict get $preset band]
     set tail [dict get $preset tail]
     set trim [dict get $preset trim]
@@ -73,7 +79,7 @@ proc loop::deck {dir name preset vtune starts pump stop} {
 
     set text "* Prairie-Strobe loop on transistors, $name\n"
     append text ".include [spice::header]\n.include [spice::netlist $dir]\n"
-    append text ".include [file join $::root ip pll.spice]\n.include [file join $::root ip coil.spice]\n\n"
+    append text ".include $top\n.include [file join $::root ip coil.spice]\n\n"
     append text "Vdd vdd 0 {vdd}\nVss vss 0 0\n\n"
 
     append text "* reference through 50 ohm with 200 ps edges\n"
@@ -113,11 +119,12 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     set low [format %.3f [expr {$vdd - 0.4}]]
     append text "* CML divider in one state\n"
     append text ".ic v(xpll.ip)=$vdd v(xpll.in)=$low v(xpll.qp)=$low v(xpll.qn)=$vdd\n\n"
-    append text ".option method=trap\n.save v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)\n"
+    set saved [concat {v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)} $vectors]
+    append text ".option method=trap\n.save [join $saved { }]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
     append text "rusage time\n"
-    append text "wrdata $name.data v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)\n.endc\n.end\n"
+    append text "wrdata $name.data [join $saved { }]\n.endc\n.end\n"
     return [spice::write [file join $dir $name.spice] $text]
 }
 

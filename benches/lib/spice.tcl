@@ -142,3 +142,38 @@ proc spice::cpu_seconds {} {
     close $in
     return [spice::stat_cpu $text]
 }
+
+# Return the subcircuit names that a netlist defines, in lower case
+proc spice::defined {path} {
+    if {![file readable $path]} {
+        error "netlist $path is missing or unreadable"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set names {}
+    foreach {-> name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# Return the netlist and, for each cell that it lacks, that cell's schematic
+# A configuration that lists only its drawn cells leaves the others out of
+# its netlist, so the bench takes them from ip/.
+proc spice::completed {netlist cells} {
+    variable root
+    set defined [spice::defined $netlist]
+    set paths [list $netlist]
+    foreach cell $cells {
+        if {[string tolower $cell] in $defined} {
+            continue
+        }
+        set path [file join $root ip $cell.spice]
+        if {![file readable $path]} {
+            error "cell $cell is neither in $netlist nor in ip/"
+        }
+        lappend paths $path
+    }
+    return $paths
+}

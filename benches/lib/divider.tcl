@@ -1,0 +1,209 @@
+# CML divider and output buffer decks and measurements
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval divider {
+    variable outputs {out0 out90 out180 out270}
+    variable buffers {b0 b90 b180 b270 bfeed bdummy}
+
+    # cells of the clock path, and blocks with a supply of their own
+    variable cells {bias cmldiv clkbuf ensync treeload}
+    variable supplies {div ref load sync b0 b90 b180 b270 bfeed bdummy}
+}
+
+# Return the clock path's deck lines: the bias block, a tank-like clock
+# through 100 ohm a side, the CML divider, the enable synchroniser, the six
+# buffers with their gate chain, and a clock-tree input on each output
+# The feed output is left for the bench to load with its next stage.
+proc divider::clock_path {freq} {
+    variable supplies
+    set text "* supplies, one per block for its power\n"
+    foreach name $supplies {
+        append text "Vdd_$name vdd_$name 0 {vdd}\n"
+    }
+    append text "Ven en 0 {vdd}\n"
+    append text "Xbias vdd_ref vbp ibias iref vmid vvar vth vdd_ref 0 bias\n\n"
+
+    append text "* tank-like clock through 100 ohm a side\n"
+    append text "Vckp srcp 0 SIN(0.7 0.7 $freq 0 0 0)\n"
+    append text "Vckn srcn 0 SIN(0.7 0.7 $freq 0 0 180)\n"
+    append text "Rckp srcp ckp 100\nRckn srcn ckn 100\n\n"
+
+    append text "* divider, enables held high\n"
+    append text "Xdiv ckp ckn ibias ip in qp qn vdd_div 0 cmldiv\n"
+    append text "Xsync feed en en en0 vdd_sync 0 ensync\n\n"
+
+    append text "* buffers, the gates chained from 0 to 270 degrees\n"
+    foreach {name inp inn en_in out en_out} {
+        b0 ip in en0 out0 en90
+        b90 qp qn en90 out90 en180
+        b180 in ip en180 out180 en270
+        b270 qn qp en270 out270 en_last
+    } {
+        append text "X$name $inp $inn $en_in en $out $en_out gated_$name vdd_$name 0 clkbuf\n"
+    }
+    append text "Xbfeed ip in vdd_bfeed vdd_bfeed feed feed_en gated_bfeed vdd_bfeed 0 clkbuf\n"
+    append text "Xbdummy qp qn vdd_bdummy vdd_bdummy dummy dummy_en gated_bdummy vdd_bdummy 0 clkbuf\n"
+    foreach out {out0 out90 out180 out270 dummy} {
+        append text "Xload_$out $out vdd_load 0 treeload\n"
+    }
+    append text "Cwfeed feed 0 10f\n"
+    return $text
+}
+
+# Return the corner's vdd from a header
+proc divider::supply {header} {
+    set in [open $header]
+    set text [read $in]
+    close $in
+    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} $text -> vdd] || ![wave::Number $vdd]} {
+        error "no vdd parameter in $header"
+    }
+    return $vdd
+}
+
+# Read a wrdata table and name its columns in order
+proc divider::table {path names} {
+    set raw [wave::read $path]
+    set columns [dict keys $raw]
+    if {[llength $columns] != [llength $names] + 1} {
+        error "$path has [llength $columns] columns, expected [expr {[llength $names] + 1}]"
+    }
+    set data [dict create time [dict get $raw [lindex $columns 0]]]
+    foreach name $names column [lrange $columns 1 end] {
+        dict set data $name [dict get $raw $column]
+    }
+    return $data
+}
+
+# Keep the times from start on
+proc divider::after {times start} {
+    set result {}
+    foreach time $times {
+        if {$time >= $start} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+# Return mean period, duty in percent, and shortest high and low phase
+proc divider::phases {rises falls} {
+    if {[llength $rises] < 3 || [llength $falls] < 2} {
+        error "too few edges for a duty measurement"
+    }
+    set periods {}
+    set highs {}
+    set lows {}
+    foreach first [lrange $rises 0 end-1] second [lrange $rises 1 end] {
+        set fall ""
+        foreach edge $falls {
+            if {$edge > $first && $edge < $second} {
+                set fall $edge
+                break
+            }
+        }
+        if {$fall eq ""} {
+            error "no falling edge between rising edges at $first and $second"
+        }
+        lappend periods [expr {$second - $first}]
+        lappend highs [expr {$fall - $first}]
+        lappend lows [expr {$second - $fall}]
+    }
+    set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+    set high [expr {[tcl::mathop::+ {*}$highs] / [llength $highs]}]
+    set shortest [tcl::mathfunc::min {*}$highs {*}$lows]
+    return [list $period [expr {100.0 * $high / $period}] $shortest]
+}
+
+# Return the spacing in degrees from each output's rising edges to the next
+# output's, in phase order and back to the first, averaged over the window
+proc divider::spacings {edge_lists period} {
+    if {![wave::Number $period] || $period <= 0} {
+        error "spacings: the period '$period' is not a positive number"
+    }
+    set phases [llength $edge_lists]
+    if {$phases < 2} {
+        error "spacings: need two or more outputs, got $phases"
+    }
+    set count [expr {[llength [lindex $edge_lists 0]] - 1}]
+    set result {}
+    for {set index 0} {$index < $phases} {incr index} {
+        set from [lindex $edge_lists $index]
+        set to [lindex $edge_lists [expr {($index + 1) % $phases}]]
+        set total 0.0
+        set used 0
+        foreach edge [lrange $from 0 $count-1] {
+            set next ""
+            foreach candidate $to {
+                if {$candidate > $edge} {
+                    set next $candidate
+                    break
+                }
+            }
+            if {$next eq ""} {
+                continue
+            }
+            set total [expr {$total + $next - $edge}]
+            incr used
+        }
+        if {$used < 2} {
+            error "too few edges for the quadrature spacing after output $index"
+        }
+        lappend result [expr {360.0 * $total / $used / $period}]
+    }
+    return $result
+}
+
+# Return the largest deviation of the spacings from an even share of the cycle
+proc divider::spacing_error {spacings} {
+    if {[llength $spacings] < 2} {
+        error "spacing_error: need two or more spacings"
+    }
+    set ideal [expr {360.0 / [llength $spacings]}]
+    set worst 0.0
+    foreach spacing $spacings {
+        if {![wave::Number $spacing]} {
+            error "spacing_error: '$spacing' is not a number"
+        }
+        set worst [expr {max($worst, abs($spacing - $ideal))}]
+    }
+    return $worst
+}
+
+# Return the worst deviation from 90 degrees of the spacings between the rising
+# edges of the outputs, in phase order, averaged over the window
+proc divider::quadrature {edge_lists period} {
+    return [spacing_error [spacings $edge_lists $period]]
+}
+
+# Return the mean of values over times from start to the end, trapezoidal
+proc divider::average {times values start} {
+    set area 0.0
+    set span 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $previous_time >= $start} {
+            set width [expr {$time - $previous_time}]
+            set area [expr {$area + 0.5 * $width * ($value + $previous)}]
+            set span [expr {$span + $width}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {$span <= 0} {
+        error "empty averaging window"
+    }
+    return [expr {$area / $span}]
+}
+
+# Return the duty value farthest from 50 percent
+proc divider::worst_duty {duties} {
+    set worst [lindex $duties 0]
+    foreach duty $duties {
+        if {abs($duty - 50.0) > abs($worst - 50.0)} {
+            set worst $duty
+        }
+    }
+    return $worst
+}

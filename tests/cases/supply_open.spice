@@ -1,0 +1,3 @@
+* no end
+.subckt top in vdd vss
+Xa in vdd vss stage
