@@ -9,6 +9,10 @@ namespace eval power {
     # loop rings out of it in about 250 ns at the slow corner, less at tt.
     variable lead_periods 15
     variable judged 4
+
+    # CPU of the ngspice runs that loop::run starts in the background, which
+    # this process never waits for, so they are taken from their logs
+    variable background 0.0
 }
 
 proc power::report {name value} {
@@ -35,12 +39,14 @@ proc power::handover {dir preset} {
     set start [expr {[dict exists $preset start_vtune] ? [dict get $preset start_vtune] : [dict get $preset vtune]}]
     puts "power: open-loop probe of $loop::probe_ns ns at vtune [format %.6f $start] V"
     set probe [loop::probe $dir probe $preset $start]
+    set power::background [expr {$power::background + [dict get $probe cpu]}]
     set count 1
     while {abs(([dict get $probe hz] / $target - 1) * 1e6) > $loop::handover_ppm && $count < $loop::probes_max} {
         set vtune [expr {[dict get $probe vtune] + ($target - [dict get $probe hz]) / $gain}]
         incr count
         puts "power: probe $count at vtune [format %.6f $vtune] V"
         set next [loop::probe $dir probe$count $preset $vtune]
+        set power::background [expr {$power::background + [dict get $next cpu]}]
         set measured [expr {([dict get $next hz] - [dict get $probe hz]) / ([dict get $next vtune] - [dict get $probe vtune])}]
         if {$measured * $gain > 0} {
             set gain $measured
@@ -83,6 +89,7 @@ proc power::main {} {
     file mkdir $run_dir
     set text [loop::run [loop::deck $run_dir closed $preset [dict get $probe vtune] $starts 1 $stop]]
     set cpu [model::log_cpu $text]
+    set power::background [expr {$power::background + $cpu}]
     report cpu_s_closed $cpu
     report sim_ns [expr {$stop * 1e9}]
     set path [file join $run_dir closed.data]
@@ -103,7 +110,7 @@ proc power::main {} {
     if {!$locked} {
         puts "power: not locked: [dict get $check reason]"
         puts "power: no power figure is given, since the loop did not hold lock"
-        report bench_cpu_s [spice::cpu_seconds]
+        report bench_cpu_s [expr {[spice::cpu_seconds] + $power::background}]
         return
     }
 
@@ -118,7 +125,7 @@ proc power::main {} {
     report total_mw $total
     report window_ns [expr {([lindex $window end] - [lindex $window 0]) * 1e9}]
     puts "power: the logic (standard cells) is not in the deck, so total_mw leaves it out"
-    report bench_cpu_s [spice::cpu_seconds]
+    report bench_cpu_s [expr {[spice::cpu_seconds] + $power::background}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -8,7 +8,7 @@ namespace eval quad {
 
     # The buffers' AC-coupled inputs settle for a few ns after the operating
     # point, so the window starts late.
-    variable settle 6e-9
+    variable settle 10e-9
     variable cycles 24
     variable steps_per_cycle 100
     variable names {clk0 clk90 clk180 clk270}
