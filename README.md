@@ -34,6 +34,8 @@ Every figure below is from a schematic simulation (transistors with junction are
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
+| quadrature | at most 2.0 deg, worst of 10 samples | 9.19 (not met) | 9.09 (not met) | 6.83 over 9 samples (not met) | bench `quad`, schematic of the present buffer behind the new gate ports; the row itself is judged on the extracted layout |
+| power | at most 36 mW | 15.19 | | | bench `power`, schematic in lock, logic not simulated |
 
 Every figure in the table comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures.
 
@@ -114,6 +116,45 @@ While locked, the logic raises LOL when a window of 16 reference periods holds m
 
 The logic bench figures are from `make logic` and the model figures from `signoff sim signoff/pll.toml model --corner C`, one single-corner run each. The logic bench's analog model runs the pump as 40 uA times 4 plus the trim, with the plan's Kvco, so at the default trims its loop is slower than the fitted model's and its steps peak higher. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-2.2, -20.0 and +7.0 ps at tt, slow and fast). The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
 
+### Quadrature
+
+The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 10 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. Moving the window's start from 6 to 40 ns moved every spacing by under 0.1 degree (tt, sample 1).
+
+The present buffer slices each CML output single-ended (item clkbuf_slicer in `signoff/pending`). The figures below come from `signoff sim signoff/pll.toml quad --samples 10` at each corner, on that buffer placed behind the new ports, with the enable passed straight along the gate chain and the synchroniser replaced by a wire, so they show the bench working rather than the redesigned gate.
+
+| Figure (quad bench, schematic, 10 samples) | tt | slow | fast |
+|---|---|---|---|
+| error_deg, worst | 9.19 | 9.09 | 6.83 |
+| error_deg, best | 1.14 | 0.70 | 1.19 |
+| error_deg, mean and sigma | 5.01, 2.32 | 4.93, 2.16 | 4.32, 1.77 |
+| duty, range over outputs and samples (%) | 49.5 to 53.8 | 46.8 to 51.6 | 50.2 to 55.2 |
+| CPU a run | 22 to 24 s | 22 to 24 s | 22 to 26 s |
+
+At the fast corner sample 10 fails its operating point (the buffer's AC-coupled dummy input, node `an`, after gmin and source stepping), so the bench stops and the fast column holds 9 samples.
+
+The drawn divider and buffers get a configuration of kind analog, whose netlist holds only the drawn cells. The bench then takes each other cell it needs (bias, ensync, treeload, tspc) from `ip/` and fails if a cell is in neither place.
+
+### Power
+
+The power bench runs the whole IP in lock at tt. It writes the top level from the instance lines of `ip/pll.spice`, with each instance's supply node renamed and fed by a source of its own, so the split follows `pll.spice` when it changes. A port tied to vdd as a logic level moves to its block's own supply. Like the loop bench, it characterises the blocks at the 100 MHz lock point, fits the model and takes its preset, then probes the deck open-loop until the VCO is within 20 ppm of 3.2 GHz. The closed run starts in lock at the model's offset, with the reference through 50 ohm and the pump enabled, and runs 15 reference periods before it judges 4. Locked means that each judged period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps. The supply currents are averaged over the judged whole periods, and no power figure is given when the loop is not locked. The logic (standard cells) is not in the deck, so `total_mw` leaves it out (0.5 mW in the plan's budget).
+
+| Block (power bench, schematic, tt) | Instances | mW |
+|---|---|---|
+| VCO (vco_mw) | 1 | 4.72 |
+| CML divider (cmldiv_mw) | 1 | 4.72 |
+| buffers and gates (clkbuf_mw) | 6 | 3.67 |
+| bias (bias_mw) | 1 | 0.76 |
+| charge pump (cp_mw) | 1 | 0.61 |
+| TSPC dividers (tspc_mw) | 4 | 0.37 |
+| dummy's clock-tree load (treeload_mw) | 1 | 0.15 |
+| PFD (pfd_mw) | 1 | 0.15 |
+| amplitude detector (amp_mw) | 1 | 0.02 |
+| reference buffer (refbuf_mw) | 1 | 0.02 |
+| logic | | not simulated |
+| total_mw | | 15.19 |
+
+The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the preset at band 4, tail code 5 and pump trim 0, and the VCO 13 ppm under 3.2 GHz in the probe. Every judged period held 32 VCO cycles, the phase error stayed within 10.2 ps (locked = 1), and the supplies were averaged over 40 ns. The bench took 947 CPU s, of which the closed run of 203 ns took 292 s, on a machine running other jobs.
+
 ### Bench cost
 
 | Bench | CPU, one corner | Source |
@@ -122,6 +163,8 @@ The logic bench figures are from `make logic` and the model figures from `signof
 | model | 1080 to 1221 CPU s | CI run |
 | vco | 664 to 727 CPU s | CI run |
 | logic | under 10 s | CI run |
+| quad | 22 to 26 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each |
+| power | 947 CPU s (tt) | `signoff sim`, tt |
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
 
@@ -153,7 +196,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `ip/` | The leaf blocks and `pll.spice`, the level above |
 | `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
 | `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (`blocks.tcl`), fit (`fit.tcl`), runs (`runs.tcl`) and the logic runs (`logic.tcl`), loaded by `model.tcl` |
-| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`), the block benches, and `lib/` with the shared run and measurement code |
+| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`, `quad.tcl`, `power.tcl`), the block benches, and `lib/` with the shared run and measurement code |
 | `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and the list of open items `pending` |
 | `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic fault in `tests/faults/` |
 | `doc/` | The design review, the design failures, and the plots with their generator |
