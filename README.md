@@ -37,7 +37,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | quadrature | at most 2.0 deg, worst of 10 samples | 9.19 (not met) | 9.09 (not met) | 6.83 over 9 samples (not met) | bench `quad`, schematic of the present buffer behind the new gate ports; the row itself is judged on the extracted layout |
 | power | at most 36 mW | 15.19 | | | bench `power`, schematic in lock, logic not simulated |
 
-Every figure in the table comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures.
+Every figure in the table up to the logic rows comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. The quadrature and power rows come from `signoff sim` runs of their benches, given in their own sections below.
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
