@@ -12,10 +12,11 @@ namespace eval divider {
 }
 
 # Return the clock path's deck lines: the bias block, a tank-like clock
-# through 100 ohm a side, the CML divider, the enable synchroniser, the six
-# buffers with their gate chain, and a clock-tree input on each output
+# through 100 ohm a side, the CML divider, the enable synchroniser on the
+# enable net, the six buffers with their gate chain, and a clock-tree input on
+# each output
 # The feed output is left for the bench to load with its next stage.
-proc divider::clock_path {freq} {
+proc divider::clock_path {freq {enable en}} {
     variable supplies
     set text "* supplies, one per block for its power\n"
     foreach name $supplies {
@@ -29,11 +30,9 @@ proc divider::clock_path {freq} {
     append text "Vckn srcn 0 SIN(0.7 0.7 $freq 0 0 180)\n"
     append text "Rckp srcp ckp 100\nRckn srcn ckn 100\n\n"
 
-    append text "* divider, enables held high\n"
+    append text "* divider, synchroniser and buffers as in the top level\n"
     append text "Xdiv ckp ckn ibias ip in qp qn vdd_div 0 cmldiv\n"
-    append text "Xsync feed en en en0 vdd_sync 0 ensync\n\n"
-
-    append text "* buffers, the gates chained from 0 to 270 degrees\n"
+    append text "Xsync feed $enable en en0 vdd_sync 0 ensync\n"
     foreach {name inp inn en_in out en_out} {
         b0 ip in en0 out0 en90
         b90 qp qn en90 out90 en180
@@ -44,6 +43,9 @@ proc divider::clock_path {freq} {
     }
     append text "Xbfeed ip in vdd_bfeed vdd_bfeed feed feed_en gated_bfeed vdd_bfeed 0 clkbuf\n"
     append text "Xbdummy qp qn vdd_bdummy vdd_bdummy dummy dummy_en gated_bdummy vdd_bdummy 0 clkbuf\n"
+    foreach net {en0 en90 en180 en270} {
+        append text "Cw$net $net 0 10f\n"
+    }
     foreach out {out0 out90 out180 out270 dummy} {
         append text "Xload_$out $out vdd_load 0 treeload\n"
     }
