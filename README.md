@@ -34,7 +34,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
-| quadrature | at most 2.0 deg, worst of 10 samples | 9.19 (not met) | 9.09 (not met) | 6.83 over 9 samples (not met) | bench `quad`, schematic of the present buffer behind the new gate ports; the row itself is judged on the extracted layout |
+| quadrature | at most 2.0 deg, worst of 10 samples | 6.28 (not met) | 8.41 (not met) | 5.45 (not met) | bench `quad`, schematic; the row itself is judged on the extracted layout |
 | power | at most 36 mW | 15.19 | | | bench `power`, schematic in lock, logic not simulated |
 
 Every figure in the table up to the logic rows comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. The quadrature and power rows come from `signoff sim` runs of their benches, given in their own sections below.
@@ -120,17 +120,17 @@ The logic bench figures are from `make logic` and the model figures from `signof
 
 The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 10 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. Moving the window's start from 6 to 40 ns moved every spacing by under 0.1 degree (tt, sample 1).
 
-The present buffer slices each CML output single-ended (item clkbuf_slicer in `signoff/pending`). The figures below come from `signoff sim signoff/pll.toml quad --samples 10` at each corner, on that buffer placed behind the new ports, with the enable passed straight along the gate chain and the synchroniser replaced by a wire, so they show the bench working rather than the redesigned gate.
+The figures below come from `signoff sim signoff/pll.toml quad --corner tt,slow,fast --samples 10`, on the schematics of the divider, the differential buffers and the enable synchroniser.
 
 | Figure (quad bench, schematic, 10 samples) | tt | slow | fast |
 |---|---|---|---|
-| error_deg, worst | 9.19 | 9.09 | 6.83 |
-| error_deg, best | 1.14 | 0.70 | 1.19 |
-| error_deg, mean and sigma | 5.01, 2.32 | 4.93, 2.16 | 4.32, 1.77 |
-| duty, range over outputs and samples (%) | 49.5 to 53.8 | 46.8 to 51.6 | 50.2 to 55.2 |
-| CPU a run | 22 to 24 s | 22 to 24 s | 22 to 26 s |
+| error_deg, worst | 6.28 | 8.41 | 5.45 |
+| error_deg, best | 0.75 | 1.35 | 0.66 |
+| error_deg, mean and sigma | 3.41, 2.30 | 4.96, 2.94 | 2.59, 1.88 |
+| duty, range over outputs and samples (%) | 48.3 to 51.6 | 48.9 to 53.9 | 48.6 to 50.9 |
+| CPU a run | 40 to 62 s | 43 to 55 s | 39 to 57 s |
 
-At the fast corner sample 10 fails its operating point (the buffer's AC-coupled dummy input, node `an`, after gmin and source stepping), so the bench stops and the fast column holds 9 samples.
+In the worst samples the spacings alternate about 90 degrees (96.3, 86.1, 92.1 and 85.5 degrees at tt, sample 4), so most of the error is a skew of the Q outputs against the I outputs (about 4 degrees there), with each pair's two edges a further 2 degrees off 180. A skew shared by both Q buffers suggests the divider's latches rather than a single buffer, but the bench does not separate the two.
 
 The drawn divider and buffers get a configuration of kind analog, whose netlist holds only the drawn cells. The bench then takes each other cell it needs (bias, ensync, treeload, tspc) from `ip/` and fails if a cell is in neither place.
 
@@ -163,7 +163,7 @@ The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the
 | model | 1080 to 1221 CPU s | CI run |
 | vco | 664 to 727 CPU s | CI run |
 | logic | under 10 s | CI run |
-| quad | 22 to 26 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each |
+| quad | 39 to 62 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each, two at a time |
 | power | 947 CPU s (tt) | `signoff sim`, tt |
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
