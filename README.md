@@ -187,7 +187,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `make test` | Runs the measurement tests alone |
 | `make plots` | Redraws the two plots from the last runs |
 
-`signoff sim signoff/pll.toml vco --corner tt` runs one bench at one corner while you design. The block benches `benches/pump_check.tcl` and `benches/divider_check.tcl` run one block group at one corner outside sign-off, with `PLL_HEADER` set to a corner header and `PLL_RUN_DIR` to a scratch folder.
+`signoff sim signoff/pll.toml vco --corner tt` runs one bench at one corner while you design. The quad bench runs its 10 mismatch samples by default, so give `-j 2` to hold it to two ngspice runs at a time, or `--samples 2` for a quick look. The block benches `benches/pump_check.tcl` and `benches/divider_check.tcl` run one block group at one corner outside sign-off, with `PLL_HEADER` set to a corner header and `PLL_RUN_DIR` to a scratch folder.
 
 ## Layout of the repository
 
