@@ -6,9 +6,10 @@ source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 namespace eval quad {
     variable freq 3.2e9
 
-    # The buffers' AC-coupled inputs settle for a few ns after the operating
-    # point, so the window starts late.
-    variable settle 10e-9
+    # The buffers' AC-coupled inputs settle with a time constant near 7 ns
+    # after the operating point, and a window from 10 ns read the error 0.2
+    # degree low, so the window starts at 20 ns.
+    variable settle 20e-9
     variable cycles 24
     variable steps_per_cycle 100
     variable names {clk0 clk90 clk180 clk270}
