@@ -35,7 +35,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
 | quadrature | at most 2.0 deg, worst of 10 samples | 6.28 (not met) | 8.41 (not met) | 5.45 (not met) | bench `quad`, schematic; the row itself is judged on the extracted layout |
-| power | at most 36 mW | 15.19 | | | bench `power`, schematic in lock, logic not simulated |
+| power | at most 36 mW | 19.59 | | | bench `power`, schematic in lock, logic not simulated |
 
 Every figure in the table up to the logic rows comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. The quadrature and power rows come from `signoff sim` runs of their benches, given in their own sections below.
 
@@ -118,7 +118,7 @@ The logic bench figures are from `make logic` and the model figures from `signof
 
 ### Quadrature
 
-The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 10 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. Moving the window's start from 6 to 40 ns moved every spacing by under 0.1 degree (tt, sample 1).
+The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. The inputs settle with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns.
 
 The figures below come from `signoff sim signoff/pll.toml quad --corner tt,slow,fast --samples 10`, on the schematics of the divider, the differential buffers and the enable synchroniser.
 
@@ -140,20 +140,21 @@ The power bench runs the whole IP in lock at tt. It writes the top level from th
 
 | Block (power bench, schematic, tt) | Instances | mW |
 |---|---|---|
+| buffers and gates (clkbuf_mw) | 6 | 7.96 |
+| CML divider (cmldiv_mw) | 1 | 4.73 |
 | VCO (vco_mw) | 1 | 4.72 |
-| CML divider (cmldiv_mw) | 1 | 4.72 |
-| buffers and gates (clkbuf_mw) | 6 | 3.67 |
 | bias (bias_mw) | 1 | 0.76 |
 | charge pump (cp_mw) | 1 | 0.61 |
 | TSPC dividers (tspc_mw) | 4 | 0.37 |
 | dummy's clock-tree load (treeload_mw) | 1 | 0.15 |
 | PFD (pfd_mw) | 1 | 0.15 |
+| enable synchroniser (ensync_mw) | 1 | 0.10 |
 | amplitude detector (amp_mw) | 1 | 0.02 |
 | reference buffer (refbuf_mw) | 1 | 0.02 |
 | logic | | not simulated |
-| total_mw | | 15.19 |
+| total_mw | | 19.59 |
 
-The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the preset at band 4, tail code 5 and pump trim 0, and the VCO 13 ppm under 3.2 GHz in the probe. Every judged period held 32 VCO cycles, the phase error stayed within 10.2 ps (locked = 1), and the supplies were averaged over 40 ns. The bench took 947 CPU s, of which the closed run of 203 ns took 292 s, on a machine running other jobs.
+The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the preset at band 4, tail code 5 and pump trim 0, and the VCO 11 ppm under 3.2 GHz in the probe. Every judged period held 32 VCO cycles, the phase error stayed within 10.9 ps (locked = 1), and the supplies were averaged over 40 ns. The six buffers draw 1.33 mW each, against 1.5 mW in the plan. The bench took 1431 CPU s, of which the closed run of 209 ns took 473 s, on a machine running other jobs.
 
 ### Bench cost
 
@@ -164,7 +165,7 @@ The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the
 | vco | 664 to 727 CPU s | CI run |
 | logic | under 10 s | CI run |
 | quad | 39 to 62 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each, two at a time |
-| power | 947 CPU s (tt) | `signoff sim`, tt |
+| power | 1431 CPU s (tt) | `signoff sim`, tt |
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
 
