@@ -34,7 +34,7 @@ Every figure below is from a schematic simulation (transistors with junction are
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
-| quadrature | at most 2.0 deg, worst of 10 samples | 6.28 (not met) | 8.41 (not met) | 5.45 (not met) | bench `quad`, schematic; the row itself is judged on the extracted layout |
+| quadrature | at most 2.0 deg, worst of 10 samples | 5.98 (not met) | 7.72 (not met) | 5.25 (not met) | bench `quad`, schematic; the row itself is judged on the extracted layout |
 | power | at most 36 mW | 19.59 | | | bench `power`, schematic in lock, logic not simulated |
 
 Every figure in the table up to the logic rows comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. The quadrature and power rows come from `signoff sim` runs of their benches, given in their own sections below.
@@ -120,17 +120,17 @@ The logic bench figures are from `make logic` and the model figures from `signof
 
 The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. The inputs settle with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns.
 
-The figures below come from `signoff sim signoff/pll.toml quad --corner tt,slow,fast --samples 10`, on the schematics of the divider, the differential buffers and the enable synchroniser.
+The figures below come from `signoff sim signoff/pll.toml quad --corner C --samples 10 -j 1`, one run for each corner, on the schematics of the divider, the differential buffers and the enable synchroniser.
 
 | Figure (quad bench, schematic, 10 samples) | tt | slow | fast |
 |---|---|---|---|
-| error_deg, worst | 6.28 | 8.41 | 5.45 |
-| error_deg, best | 0.75 | 1.35 | 0.66 |
-| error_deg, mean and sigma | 3.41, 2.30 | 4.96, 2.94 | 2.59, 1.88 |
-| duty, range over outputs and samples (%) | 48.3 to 51.6 | 48.9 to 53.9 | 48.6 to 50.9 |
-| CPU a run | 40 to 62 s | 43 to 55 s | 39 to 57 s |
+| error_deg, worst | 5.98 | 7.72 | 5.25 |
+| error_deg, best | 0.68 | 1.58 | 0.73 |
+| error_deg, mean and sigma | 3.33, 2.17 | 4.75, 2.79 | 2.59, 1.76 |
+| duty, range over outputs and samples (%) | 48.4 to 51.5 | 49.1 to 53.7 | 48.6 to 50.9 |
+| CPU a run | 53 to 75 s | 51 to 64 s | 55 to 92 s |
 
-In the worst samples the spacings alternate about 90 degrees (96.3, 86.1, 92.1 and 85.5 degrees at tt, sample 4), so most of the error is a skew of the Q outputs against the I outputs (about 4 degrees there), with each pair's two edges a further 2 degrees off 180. A skew shared by both Q buffers suggests the divider's latches rather than a single buffer, but the bench does not separate the two.
+In the worst samples the spacings alternate about 90 degrees (95.98, 86.15, 92.46 and 85.41 degrees at tt, sample 4), so most of the error is a skew of the Q outputs against the I outputs (about 4 degrees there), with each pair's two edges a further 1 to 2 degrees off 180. A skew shared by both Q buffers suggests the divider's latches rather than a single buffer, but the bench does not separate the two.
 
 The drawn divider and buffers get a configuration of kind analog, whose netlist holds only the drawn cells. The bench then takes each other cell it needs (bias, ensync, treeload, tspc) from `ip/` and fails if a cell is in neither place.
 
@@ -164,7 +164,7 @@ The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the
 | model | 1080 to 1221 CPU s | CI run |
 | vco | 664 to 727 CPU s | CI run |
 | logic | under 10 s | CI run |
-| quad | 39 to 62 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each, two at a time |
+| quad | 51 to 92 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each |
 | power | 1431 CPU s (tt) | `signoff sim`, tt |
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
