@@ -35,8 +35,10 @@ Every figure below is from a schematic simulation (transistors with junction are
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
+| quadrature | at most 2.0 deg, worst of 10 samples | 5.98 (not met) | 7.72 (not met) | 5.25 (not met) | bench `quad`, schematic; the row itself is judged on the extracted layout |
+| power | at most 36 mW | 19.59 | | | bench `power`, schematic in lock, logic not simulated |
 
-Every figure in the table comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. Those runs used the previous clock buffers, which sliced each CML output on its own inverter, and the vco, model and loop benches have not been run again with the present buffers.
+Every figure in the table up to the logic rows comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. The quadrature and power rows come from `signoff sim` runs of their benches, given in their own sections below. Those runs used the previous clock buffers, which sliced each CML output on its own inverter, and the vco, model and loop benches have not been run again with the present buffers.
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
@@ -172,6 +174,46 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
 
 Each column is one run of `signoff sim signoff/pll.toml gate --corner C`, with two corners running side by side on a shared machine. At tt the last high phase before a gate closes is 303.7 to 304.0 ps in every case, about 4 ps shorter than the phases of the burst (307.8 ps), and it sets the figure. The first pulse after a gate opens is whole. Every output started and stopped in order within one output period in all eleven cases.
 
+### Quadrature
+
+The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. The inputs settle with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns.
+
+The figures below come from `signoff sim signoff/pll.toml quad --corner C --samples 10 -j 1`, one run for each corner, on the schematics of the divider, the differential buffers and the enable synchroniser.
+
+| Figure (quad bench, schematic, 10 samples) | tt | slow | fast |
+|---|---|---|---|
+| error_deg, worst | 5.98 | 7.72 | 5.25 |
+| error_deg, best | 0.68 | 1.58 | 0.73 |
+| error_deg, mean and sigma | 3.33, 2.17 | 4.75, 2.79 | 2.59, 1.76 |
+| duty, range over outputs and samples (%) | 48.4 to 51.5 | 49.1 to 53.7 | 48.6 to 50.9 |
+| CPU a run | 53 to 75 s | 51 to 64 s | 55 to 92 s |
+
+In the worst samples the spacings alternate about 90 degrees (95.98, 86.15, 92.46 and 85.41 degrees at tt, sample 4), so most of the error is a skew of the Q outputs against the I outputs (about 4 degrees there), with each pair's two edges a further 1 to 2 degrees off 180. A skew shared by both Q buffers suggests the divider's latches rather than a single buffer, but the bench does not separate the two.
+
+The drawn divider and buffers get a configuration of kind analog, whose netlist holds only the drawn cells. The bench then takes each other cell it needs (bias, ensync, treeload, tspc) from `ip/` and fails if a cell is in neither place.
+
+### Power
+
+The power bench runs the whole IP in lock at tt. It writes the top level from the instance lines of `ip/pll.spice`, with each instance's supply node renamed and fed by a source of its own, so the split follows `pll.spice` when it changes. A port tied to vdd as a logic level moves to its block's own supply. Like the loop bench, it characterises the blocks at the 100 MHz lock point, fits the model and takes its preset, then probes the deck open-loop until the VCO is within 20 ppm of 3.2 GHz. The closed run starts in lock at the model's offset, with the reference through 50 ohm and the pump enabled, and runs 15 reference periods before it judges 4. Locked means that each judged period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps. The supply currents are averaged over the judged whole periods, and no power figure is given when the loop is not locked. The logic (standard cells) is not in the deck, so `total_mw` leaves it out (0.5 mW in the plan's budget).
+
+| Block (power bench, schematic, tt) | Instances | mW |
+|---|---|---|
+| buffers and gates (clkbuf_mw) | 6 | 7.96 |
+| CML divider (cmldiv_mw) | 1 | 4.73 |
+| VCO (vco_mw) | 1 | 4.72 |
+| bias (bias_mw) | 1 | 0.76 |
+| charge pump (cp_mw) | 1 | 0.61 |
+| TSPC dividers (tspc_mw) | 4 | 0.37 |
+| dummy's clock-tree load (treeload_mw) | 1 | 0.15 |
+| PFD (pfd_mw) | 1 | 0.15 |
+| enable synchroniser (ensync_mw) | 1 | 0.10 |
+| amplitude detector (amp_mw) | 1 | 0.02 |
+| reference buffer (refbuf_mw) | 1 | 0.02 |
+| logic | | not simulated |
+| total_mw | | 19.59 |
+
+The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the preset at band 4, tail code 5 and pump trim 0, and the VCO 11 ppm under 3.2 GHz in the probe. Every judged period held 32 VCO cycles, the phase error stayed within 10.9 ps (locked = 1), and the supplies were averaged over 40 ns. The six buffers draw 1.33 mW each, against 1.5 mW in the plan. The bench took 1431 CPU s, of which the closed run of 209 ns took 473 s, on a machine running other jobs.
+
 ### Bench cost
 
 | Bench | CPU, one corner | Source |
@@ -181,6 +223,8 @@ Each column is one run of `signoff sim signoff/pll.toml gate --corner C`, with t
 | vco | 664 to 727 CPU s | CI run |
 | logic | under 10 s | CI run |
 | gate | 164 to 233 CPU s | single-corner runs above |
+| quad | 51 to 92 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each |
+| power | 1431 CPU s (tt) | `signoff sim`, tt |
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
 
@@ -241,7 +285,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `make layout` | Draws the divider in Magic and writes `build/gds/cmldiv.gds` |
 | `make layout-plot` | Redraws the layout plot |
 
-`signoff sim signoff/pll.toml vco --corner tt` runs one bench at one corner while you design. The block benches `benches/pump_check.tcl` and `benches/divider_check.tcl` run one block group at one corner outside sign-off, with `PLL_HEADER` set to a corner header and `PLL_RUN_DIR` to a scratch folder.
+`signoff sim signoff/pll.toml vco --corner tt` runs one bench at one corner while you design. The quad bench runs its 10 mismatch samples by default, so give `-j 2` to hold it to two ngspice runs at a time, or `--samples 2` for a quick look. The block benches `benches/pump_check.tcl` and `benches/divider_check.tcl` run one block group at one corner outside sign-off, with `PLL_HEADER` set to a corner header and `PLL_RUN_DIR` to a scratch folder.
 
 ## Layout of the repository
 
@@ -250,7 +294,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `ip/` | The leaf blocks and `pll.spice`, the level above |
 | `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
 | `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (`blocks.tcl`), fit (`fit.tcl`), runs (`runs.tcl`) and the logic runs (`logic.tcl`), loaded by `model.tcl` |
-| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`, `gate.tcl`), the block benches, and `lib/` with the shared run and measurement code |
+| `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`, `gate.tcl`, `quad.tcl`, `power.tcl`), the block benches, and `lib/` with the shared run and measurement code |
 | `layout/` | The Magic script that draws the CML divider |
 | `signoff/` | `pll.toml` and `divider.toml`, the locked limits `pll.limits.toml` and `divider.limits.toml`, and the list of open items `pending` |
 | `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic and layout faults in `tests/faults/` |
