@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout layout-plot test rtl logic logic-netlist lock signoff check plots clean
+.PHONY: all model layout layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots clean
 
 all: model layout
 
@@ -69,8 +69,15 @@ lock: model
 	signoff sim signoff/pll.toml loop --corner tt
 
 # Run every sign-off check on every corner, for the IP and the drawn divider
+# The two runs go side by side, the divider's on one core, so the IP's eight
+# slots keep the long loop runs moving; each run's output is printed whole.
 signoff: model layout
-	signoff run signoff/divider.toml --out $(BUILD)/signoff/divider
+	$(MAKE) --no-print-directory -j2 -O signoff-divider signoff-pll
+
+signoff-divider: model layout
+	signoff run signoff/divider.toml -j 1 --out $(BUILD)/signoff/divider
+
+signoff-pll: model layout
 	signoff run signoff/pll.toml
 
 # Build, test and sign off, as CI does
