@@ -303,3 +303,27 @@ With ckpi and ckni on adjacent full-width lines, extraction gave 14.6 fF between
 Output lines with unequal neighbours
 ------------------------------------
 In the first layout the four outputs differed by 7 % in extracted capacitance (53.6 to 57.4 fF), because op ran beside hn and sn while on ran at the edge of its channel, and the middle risers were neighbours of one another. Grounded lines now lie between the output and data lines, the middle risers are shielded, and each drain, gate and load stub of a matched pair reaches the farther of the pair's two lines, so the spread is 2.4 % (65.2 to 66.8 fF).
+
+Delay spread from slow edges after the slicers
+----------------------------------------------
+With the mismatch of one group of devices at a time (the others given a large mult, which the kit uses only in its mismatch terms), the delay spread of the first mirror-load buffer came from every stage rather than one. With no buffer mismatch at all 0.75 ps remained over 10 tt seeds. Taking that out in quadrature, the pairs gave 1.1 ps, the mirrors 1.5, the feedback inverters 1.1, the second inverters 1.7, the rails 1.3, the cross-coupled pair 0.5 and the gate 0.8 (divider and six buffers, schematic). Each trip point is read on an edge of at most 17 to 28 mV/ps, so the second inverters were removed and the pairs made shorter.
+
+Wider inverters and rails
+-------------------------
+Doubling the width of both inverters of each side, the cross-coupled pair and the rails took the delay sigma only from 3.5 to 2.9 ps a buffer (10 tt seeds, schematic), and added 0.25 mW.
+
+More slicer current with a lower feedback resistor
+--------------------------------------------------
+Twice the tail, mirror and first-inverter widths with 6 kohm of feedback gave 3.0 ps against 2.3 ps without them (10 tt seeds, schematic), probably because the lower resistor gives back the gain that the current adds.
+
+Longer mirror devices
+---------------------
+Mirror devices of 4/0.6 um beside the short pairs gave 2.2 ps against 1.8 ps with 4/0.3 um, and the duty under mismatch fell to 44.9 % (10 tt seeds, schematic), which points to the longer mirror's slower pole skewing the slicer's rising edge against its falling edge.
+
+Larger feedback, first inverters, rails and pairs
+-------------------------------------------------
+On the short pairs a 24 kohm feedback resistor gave 2.0 ps, doubling the first inverters 1.8 ps, doubling them with the rails and the cross-coupled pair 1.8 ps, and pairs of 3 um2 as well 2.2 ps, against 1.8 ps without any of these (10 tt seeds, schematic). None is beyond the spread of ten samples, so the smaller cell is kept.
+
+Short pairs with one inverter a side
+------------------------------------
+With the second inverters removed, each rail driven from a first inverter and the slicer pairs at 6/0.25 um, the delay sigma fell to 1.8 ps at tt, 3.0 ps at slow and 1.5 ps at fast (10 seeds each, divider and six buffers, schematic), and the quadrature error to 4.58, 6.11 and 3.04 deg worst of 10 at tt, slow and fast (divider_check, schematic). That is still about three times the 0.6 ps a buffer that the 2.0 deg row allows. The gate alone adds about 1 ps at tt, and the deck keeps 0.75 ps with no buffer mismatch.
