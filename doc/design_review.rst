@@ -233,3 +233,38 @@ Review of the locked loop
      - minor
      - Every state of the model takes its value at its declaration.
      - Bench ``logic`` compiles and runs every case and the reset test twice, with the source files in order and reversed.
+
+Output buffers, gates and the drawn divider
+-------------------------------------------
+
+Each row below is a fault met while the output buffers and gates were redesigned and the divider and buffers were drawn, with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Each buffer sliced each CML output single-ended on its own self-biased inverter, so about 10 mV of one inverter's offset moved that side's edges by about 2 ps, against about 0.6 ps sigma a buffer in the quadrature budget.
+     - blocks quadrature
+     - Each CML pair is sliced differentially by two pairs with mirror loads and swapped inputs, whose sides are joined into complementary rails by a cross-coupled pair. The slicers run at about 360 uA with one inverter a side, so the buffer has five stages from the crossing to its output.
+     - Bench ``quad`` over 10 samples at three corners on the extracted divider and buffers, in both configurations. The row is not met, and its attempts are listed in ``signoff/pending``.
+   * - G2
+     - The four gates shared one enable, which each buffer sampled on its own clock, so the order in which the outputs started and stopped depended on the phase of the enable.
+     - risk
+     - One synchroniser in the 0-degree domain, clocked by the feed buffer, and a chain of gate latches that passes the enable 0, 90, 180 and 270 degrees within one cycle. The 270-degree gate reports ``gated``.
+     - Bench ``gate`` order_ok and gated_delay_ns at three corners.
+   * - G3
+     - Drawn, the first differential buffer carried 6 to 18 fF of wire on its inner nets against the 2 fF estimates, so its delay grew from 350 to 545 ps at tt and 717 ps at slow, and at slow its duty reached 55.7 %, its shortest phase 241 ps and the gate chain lost its order (divider check, extracted divider and buffers).
+     - blocks runt
+     - The buffer was redesigned for 12 fF on every inner net, with wider devices and one inverter a side, and redrawn with short wires.
+     - Bench ``gate`` min_phase_ps and order_ok at three corners, and bench ``quad`` duty, on the extracted cells.
+   * - G4
+     - In the divider's first layout the four outputs differed by 7 % in extracted capacitance, because one line of each pair ran beside the latch's inner nets and the other at the edge of its channel.
+     - risk
+     - Grounded lines between the output and data lines, shielded risers and matched stubs, which leave 2.4 %.
+     - ``signoff extract signoff/divider.toml cmldiv``, and bench ``quad`` on the extracted divider.
