@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - The quadrature budget counted one buffer and one spacing, so the worst of 10 samples fails 52 to 88 % of seed sets.
      - risk
      - 0.6 degree sigma per spacing, about 0.6 ps sigma for the divider and each buffer, input pairs of at least 1.5 um2.
-     - Quad bench, 10 samples at three corners, not built yet.
+     - Bench ``quad``, 10 samples at three corners on the extracted divider and buffers, in ``signoff/pll.toml`` and ``signoff/divider.toml``. The row is not met (row G1).
    * - R10
      - C1 as an inversion MOS capacitor gives half its capacitance near threshold, and peaking reaches 1.8 dB.
      - blocking if chosen
