@@ -28,6 +28,19 @@ $(GDS): layout/cmldiv.tcl
 	test -s $@
 	@grep '^cmldiv:' $(BUILD)/layout.log
 
+# Draw the clock buffer in Magic
+CLKBUF_GDS := $(BUILD)/gds/clkbuf.gds
+
+layout: $(CLKBUF_GDS)
+
+$(CLKBUF_GDS): layout/clkbuf.tcl
+	test -r $(MAGICRC)
+	rm -f $@
+	mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/clkbuf.tcl < /dev/null > $(BUILD)/layout-clkbuf.log 2>&1 || { tail -20 $(BUILD)/layout-clkbuf.log; exit 1; }
+	test -s $@
+	@grep '^clkbuf:' $(BUILD)/layout-clkbuf.log
+
 # Synthesise the logic to the kit's standard cells at tt
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := $(sort $(wildcard rtl/*.sv))

@@ -88,26 +88,4 @@ XMnnd2 k en_out vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 p
 * drive the clock-tree input
 XMpdrv out nd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 65 fF of tree input
 XMndrv out nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-Cwap ap vss 2f $ estimated wire
-Cwan an vss 2f $ estimated wire
-Cwvb vb vss 2f $ estimated wire
-Cwxa xa vss 2f $ estimated wire
-Cwxb xb vss 2f $ estimated wire
-Cwya ya vss 2f $ estimated wire
-Cwyb yb vss 2f $ estimated wire
-Cwsa sa vss 2f $ estimated wire
-Cwsb sb vss 2f $ estimated wire
-Cwa1 a1 vss 2f $ estimated wire
-Cwa2 a2 vss 2f $ estimated wire
-Cwb1 b1 vss 2f $ estimated wire
-Cwb2 b2 vss 2f $ estimated wire
-Cwcp cp vss 3f $ estimated wire
-Cwcn cn vss 3f $ estimated wire
-Cws s vss 2f $ estimated wire
-Cwg g vss 1f $ estimated wire
-Cwk k vss 2f $ estimated wire
-Cwnd nd vss 2f $ estimated wire
-Cwenout en_out vss 2f $ estimated wire
-Cwgated gated vss 5f $ estimated wire
 .ends clkbuf

@@ -1,0 +1,455 @@
+# Clock buffer layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build layout clkbuf]
+set gds [file join $root build gds clkbuf.gds]
+
+# Start from an empty folder, because Magic reads a stale generated cell of
+# the same name in place of a fresh one
+file delete -force $work
+file mkdir $work [file dirname $gds]
+cd $work
+puts "clkbuf: drawing in $work"
+
+# Drawing helpers, in um
+proc um {value} {
+    format %.3fum [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Pads around a via give the kit deck's wider enclosure on every side
+proc via {layer x y} {
+    lassign [dict get {
+        via1 {0.13 0.16 metal1 metal2} via2 {0.14 0.2 metal2 metal3} via3 {0.16 0.2 metal3 metal4}
+    } $layer] half pad below above
+    foreach metal [list $below $above] {
+        rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hline {layer y x1 x2 {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc vline {layer x y1 y2 {width 0.4}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+# Place a kit device with its boundary's lower left at x y
+# Magic names a generated cell by a 30-bit hash of its parameters and reuses
+# any cell of that name, and two sizes in this cell collide. A parameter that
+# the generator ignores, variant, is raised until the name is free.
+set generated {}
+proc place {name device x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    set params [dict merge [sky130::sky130_fd_pr__${device}_defaults] $args]
+    set variant 0
+    while 1 {
+        set key ${device}_[magic::get_gencell_hash $params]
+        if {![dict exists $::generated $key] || [dict get $::generated $key] eq $params} {
+            break
+        }
+        dict set params variant [incr variant]
+    }
+    dict set ::generated $key $params
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+}
+
+# Channels hold metal2 lines 0.6 um apart, one line for each entry; an
+# entry a|b holds two nets on the two halves of the cell
+set cursor 0
+set track {}
+set reach {}
+set pads {}
+
+proc channel {name entries} {
+    set y [expr {$::cursor + 0.45}]
+    foreach entry $entries {
+        foreach net [split $entry |] {
+            dict set ::track $name,$net $y
+        }
+        set last $y
+        set y [expr {$y + 0.6}]
+    }
+    set ::cursor [expr {$last + 0.45}]
+}
+
+# Note where a net's line must reach
+proc touch {channel net x} {
+    dict lappend ::reach $channel,$net $x
+}
+
+# Run a metal1 stub from a terminal at x, y to a channel line
+proc stub {x y channel net} {
+    set line_y [dict get $::track $channel,$net]
+    vline metal1 $x $y $line_y 0.26
+    via via1 $x $line_y
+    touch $channel $net $x
+    dict lappend ::pads $channel,$net $x
+}
+
+# Metal3 riser through the channels that a net uses, from low if given
+proc riser {net x channels {low ""}} {
+    set ys {}
+    foreach channel $channels {
+        set y [dict get $::track $channel,$net]
+        lappend ys $y
+        via via2 $x $y
+        touch $channel $net $x
+    }
+    set bottom [expr {$low eq "" ? [tcl::mathfunc::min {*}$ys] - 0.2 : $low}]
+    vline metal3 $x $bottom [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# Mirror an x position about the cell's middle
+proc mirror {x} {
+    expr {$::total - $x}
+}
+
+# ---------------------------------------------------------------------------
+# Transistor rows
+
+# One single-finger unit: up puts the gate contact on top, so the source and
+# drain stubs go down; down is the reverse. A dummy ties its gate, source and
+# drain to the guard ring on the side that gate names (gl or gr).
+proc unit {name device w l x y dir below above left right gate {first 0} {last 0}} {
+    set width [expr {$l + 1.43}]
+    set height [expr {$w + ([string match p* $device] ? 1.31 : 1.26)}]
+    set params [list w $w l $l nf 1 topc [expr {$dir eq "up"}] botc [expr {$dir eq "down"}] grc $last]
+    set side [expr {$gate in {gl gr} ? $gate : ($first ? "gl" : "")}]
+    if {$side ne ""} {
+        lappend params via$side 100
+    }
+    place $name $device $x $y {*}$params
+
+    if {$gate in {gl gr}} {
+        set x1 [expr {$gate eq "gl" ? $x - 0.115 : $x + 0.44}]
+        set x2 [expr {$gate eq "gl" ? $x + $width - 0.44 : $x + $width + 0.115}]
+        rect metal1 $x1 [expr {$y + $w + 0.3}] $x2 [expr {$y + $height - 0.395}]
+        return [list $width $height]
+    }
+
+    if {$dir eq "up"} {
+        set strip_y [expr {$y + 0.475 + $w / 2}]
+        set strips $below
+        stub [expr {$x + $width / 2}] [expr {$y + $height - 0.51}] $above $gate
+    } else {
+        set strip_y [expr {$y + $height - 0.475 - $w / 2}]
+        set strips $above
+        stub [expr {$x + $width / 2}] [expr {$y + 0.51}] $below $gate
+    }
+    stub [expr {$x + 0.57}] $strip_y $strips $left
+    stub [expr {$x + $width - 0.57}] $strip_y $strips $right
+    return [list $width $height]
+}
+
+# Height of a row of units
+proc height {units} {
+    set top 0
+    foreach spec $units {
+        lassign $spec name device w
+        set top [expr {max($top, $w + ([string match p* $device] ? 1.31 : 1.26))}]
+    }
+    return $top
+}
+
+# Width of a row of units
+proc span {units} {
+    set total 0
+    foreach spec $units {
+        set total [expr {$total + [lindex $spec 3] + 1.43}]
+    }
+    return $total
+}
+
+# A row of abutting units at x y, whose first unit ties the shared guard
+# ring to the supply line in the channel on its strip side. Only the last
+# unit keeps the contacts of its right ring side, because the contact
+# columns of two abutting units of unequal height collide.
+proc row {units x y dir below above} {
+    set x0 $x
+    set first 1
+    set count [llength $units]
+    foreach spec $units {
+        lassign $spec name device w l left right gate
+        set last [expr {[incr count -1] == 0}]
+        lassign [unit $name $device $w $l $x $y $dir $below $above $left $right $gate $first $last] width height
+        if {$first} {
+            set supply [expr {[string match p* $device] ? "vdd" : "vss"}]
+            if {$dir eq "up"} {
+                stub $x [expr {$y + 0.3}] $below $supply
+            } else {
+                stub $x [expr {$y + $height - 0.3}] $above $supply
+            }
+            set first 0
+        }
+        set x [expr {$x + $width}]
+    }
+
+    # Cover the whole row in one well, so shorter units leave no notch
+    if {[string match p* $device]} {
+        rect nwell [expr {$x0 - 0.265}] [expr {$y - 0.265}] [expr {$x + 0.265}] [expr {$y + [height $units] + 0.265}]
+    }
+}
+
+# Mirror a list of units for the B side: reverse the order, swap the
+# strips, the dummies' ring sides and the nets of the two sides
+set swap {xa xb ya yb sa sb a1 b1 a2 b2 cn cp ap an gl gr}
+foreach {a b} $swap {
+    dict set swap $b $a
+}
+proc flip {units} {
+    set result {}
+    foreach spec [lreverse $units] {
+        lassign $spec name device w l left right gate
+        set nets {}
+        foreach net [list $right $left $gate] {
+            lappend nets [expr {[dict exists $::swap $net] ? [dict get $::swap $net] : $net}]
+        }
+        lappend result [list ${name}_b $device $w $l {*}$nets]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+load clkbuf
+
+# Cell width from the bottom band: capacitors at the corners, the bias
+# resistors between them
+set edge 0.6
+set cap 8.86
+set segment 2.54
+set band_y 0.6
+set total [expr {2 * ($edge + $cap + 0.4) + 8 * $segment}]
+set middle [expr {$total / 2}]
+
+# Coupling capacitors, inp and inn on metal4 at the bottom edge
+place ccp cap_mim_m3_1 $edge $band_y w 7 l 7
+place ccn cap_mim_m3_1 [expr {$total - $edge - $cap}] $band_y w 7 l 7
+select cell ccn
+sideways
+select clear
+set plate_x [expr {$edge + 3.7}]
+set plate_y [expr {$band_y + 4.4}]
+foreach x [list $plate_x [mirror $plate_x]] {
+    vline metal4 $x 0 $plate_y 1.0
+}
+
+# Bias resistors in pairs of series segments joined at the bottom: Rbp,
+# Rtop, Rbot and Rbn, the outer pairs mirrored
+set res_x [expr {$edge + $cap + 0.4}]
+set tops {ap vb vb vdd vss vb vb an}
+set lengths {20 20 16 16 20 20 20 20}
+set names {rbp1 rbp2 rtop1 rtop2 rbot1 rbot2 rbn2 rbn1}
+set res_top 0
+for {set index 0} {$index < 8} {incr index} {
+    set x [expr {$res_x + $segment * $index}]
+    set length [lindex $lengths $index]
+    set extra [expr {$index == 0 ? "viagl 100 grc 0" : ($index == 7 ? "" : "grc 0")}]
+    place [lindex $names $index] res_xhigh_po_1p41 $x $band_y l $length {*}$extra
+    set res_top [expr {max($res_top, $band_y + $length + 5.29)}]
+}
+for {set index 0} {$index < 8} {incr index 2} {
+    set x [expr {$res_x + $segment * $index + 1.27}]
+    hline metal1 [expr {$band_y + 1.0}] [expr {$x - 0.13}] [expr {$x + $segment + 0.13}] 0.4
+}
+
+# Slicer pairs A1 A2 A2 A1 and B1 B2 B2 B1 between dummies, with the tails
+# at the ends. Each 3/0.5 input device is drawn as two units of 1.5/0.5 and
+# each 4/0.3 load as two units of 2/0.3, so the halves can be interleaved.
+set half {
+    {mta nfet_01v8 5 0.3 vss sa vb}
+    {mda0 nfet_01v8 1.5 0.5 vss vss gl}
+    {mna1_0 nfet_01v8 1.5 0.5 sa xa ap}
+    {mna2_0 nfet_01v8 1.5 0.5 sa ya an}
+    {mna2_1 nfet_01v8 1.5 0.5 sa ya an}
+    {mna1_1 nfet_01v8 1.5 0.5 sa xa ap}
+}
+set inputs [concat $half {{mdm nfet_01v8 1.5 0.5 vss vss gl}} [flip $half]]
+
+set half {
+    {mpda0 pfet_01v8 2 0.3 vdd vdd gl}
+    {mpa1_0 pfet_01v8 2 0.3 vdd xa xa}
+    {mpa2_0 pfet_01v8 2 0.3 vdd ya xa}
+    {mpa2_1 pfet_01v8 2 0.3 vdd ya xa}
+    {mpa1_1 pfet_01v8 2 0.3 vdd xa xa}
+}
+set loads [concat $half {{mpdm pfet_01v8 2 0.3 vdd vdd gl}} [flip $half]]
+
+# Square-up chains, cross-coupled pair and clock rails, A side on the left
+set half {
+    {mpqa1 pfet_01v8 3 0.15 vdd a1 ya}
+    {mpqa2 pfet_01v8 2 0.15 vdd a2 a1}
+    {mpka pfet_01v8 1 0.15 vdd a2 b2}
+    {mpcn pfet_01v8 2 0.15 vdd cn a2}
+}
+set chain_p [concat $half [flip $half]]
+set half {
+    {mnqa1 nfet_01v8 1.5 0.15 vss a1 ya}
+    {mnqa2 nfet_01v8 1 0.15 vss a2 a1}
+    {mnka nfet_01v8 0.5 0.15 vss a2 b2}
+    {mncn nfet_01v8 1 0.15 vss cn a2}
+}
+set chain_n [concat $half [flip $half]]
+
+# Gate latch, AND and driver in columns of one pfet over one nfet
+set logic_n {
+    {mntf nfet_01v8 0.42 0.15 en_out s cp}
+    {mnti nfet_01v8 1.26 0.15 en_in s cn}
+    {mng1 nfet_01v8 5 0.15 g gated s}
+    {mng2 nfet_01v8 5 0.15 g vss clear_n}
+    {mno nfet_01v8 4 0.15 vss en_out gated}
+    {mnnd2 nfet_01v8 2.7 0.15 vss k en_out}
+    {mnnd1 nfet_01v8 2.7 0.15 k nd cp}
+    {mndrv nfet_01v8 3 0.15 vss out nd}
+}
+set logic_p {
+    {mpti pfet_01v8 2.52 0.15 en_in s cp}
+    {mptf pfet_01v8 0.84 0.15 en_out s cn}
+    {mpg1 pfet_01v8 4 0.15 vdd gated s}
+    {mpg2 pfet_01v8 4 0.15 gated vdd clear_n}
+    {mpo pfet_01v8 8 0.15 vdd en_out gated}
+    {mpnd2 pfet_01v8 3 0.15 vdd nd en_out}
+    {mpnd1 pfet_01v8 3 0.15 nd vdd cp}
+    {mpdrv pfet_01v8 6 0.15 vdd out nd}
+}
+
+# Rows and channels, bottom to top
+set cursor $res_top
+channel ch1 {ap|an vb vdd vss sa|sb xa|xb ya|yb}
+set row1 $cursor
+set cursor [expr {$cursor + [height $inputs]}]
+channel ch2 {vb ap an vdd xa|xb ya|yb}
+set row2 $cursor
+set cursor [expr {$cursor + [height $loads]}]
+channel ch3 {xa|xb vdd ya|yb a1|b1 a2|b2 cn|cp}
+set row3 $cursor
+set cursor [expr {$cursor + [height $chain_p]}]
+channel ch4 {ya|yb a1|b1 a2 b2}
+set row4 $cursor
+set cursor [expr {$cursor + [height $chain_n]}]
+channel ch5 {a1|b1 a2|b2 cn|cp vss s|g|k|out en_in|gated|nd en_out}
+set row5 $cursor
+set cursor [expr {$cursor + [height $logic_n]}]
+channel ch6 {cp cn s clear_n gated en_out nd}
+set row6 $cursor
+set cursor [expr {$cursor + [height $logic_p]}]
+channel ch7 {vdd s|gated|nd|out en_in en_out}
+set top [expr {$cursor + 0.3}]
+
+# Transistor rows, each centred
+row $inputs [expr {$middle - [span $inputs] / 2}] $row1 up ch1 ch2
+row $loads [expr {$middle - [span $loads] / 2}] $row2 up ch2 ch3
+set chain_x [expr {$middle - [span $chain_p] / 2}]
+row $chain_p $chain_x $row3 up ch3 ch4
+row $chain_n $chain_x $row4 down ch4 ch5
+set logic_x [expr {$middle - [span $logic_p] / 2}]
+row $logic_n $logic_x $row5 up ch5 ch6
+row $logic_p $logic_x $row6 down ch6 ch7
+puts "clkbuf: transistor rows placed"
+
+# Resistor tops to the bias channel, and the guard ring to ground
+for {set index 0} {$index < 8} {incr index} {
+    set x [expr {$res_x + $segment * $index}]
+    set length [lindex $lengths $index]
+    stub [expr {$x + 1.27}] [expr {$band_y + $length + 4.29}] ch1 [lindex $tops $index]
+}
+stub $res_x [expr {$band_y + 24.99}] ch1 vss
+
+# Feedback resistors beside the chains, from y to the first inverter's output
+set length 8
+set res_height [expr {$length + 5.29}]
+set y [expr {[dict get $track ch5,a1] + 0.2 - $res_height}]
+set x [expr {$chain_x - 1.0 - $segment}]
+place rfa res_xhigh_po_1p41 $x $y l $length viagl 100
+place rfb res_xhigh_po_1p41 [mirror [expr {$x + $segment}]] $y l $length viagr 100
+foreach {x1 near far guard} [list [expr {$x + 1.27}] ya a1 $x [mirror [expr {$x + 1.27}]] yb b1 [mirror $x]] {
+    stub $x1 [expr {$y + 1.0}] ch3 $near
+    stub $x1 [expr {$y + $res_height - 1.0}] ch5 $far
+    stub $guard [expr {$y + $res_height - 0.3}] ch5 vss
+}
+
+# Side risers, A side on the left and mirrored for B
+set ap_x [expr {$edge + $cap - 0.5}]
+foreach {net x channels} [list \
+        ya 2.1 {ch1 ch2 ch3 ch4} xa 2.9 {ch1 ch2 ch3} a1 3.7 {ch3 ch4 ch5} \
+        a2 4.5 {ch3 ch4 ch5} cn 5.3 {ch3 ch5 ch6}] {
+    riser $net $x $channels
+    riser [dict get $swap $net] [mirror $x] $channels
+}
+riser ap $ap_x {ch1 ch2} [expr {$band_y + 4.0}]
+riser an [mirror $ap_x] {ch1 ch2} [expr {$band_y + 4.0}]
+riser vb $middle {ch1 ch2}
+
+# Supply risers at both edges
+foreach x [list 0.5 [mirror 0.5]] {
+    riser vss $x {ch1 ch5}
+}
+foreach x [list 1.3 [mirror 1.3]] {
+    riser vdd $x {ch1 ch2 ch3 ch7}
+}
+
+# Logic risers over the logic rows
+foreach {net offset channels} {
+    en_in 0.4 {ch5 ch7} s 1.6 {ch5 ch6 ch7} en_out 2.8 {ch5 ch6 ch7}
+    gated 5.6 {ch5 ch6 ch7} nd 10.4 {ch5 ch6 ch7} out 12.2 {ch5 ch7}
+} {
+    riser $net [expr {$logic_x + $offset}] $channels
+}
+
+# Enable lines out to the sides, for buffers placed in a chain
+touch ch7 en_in 0
+touch ch7 en_out $total
+touch ch6 clear_n 0
+
+# Channel lines, each from its first to its last connection
+dict for {key xs} $reach {
+    lassign [split $key ,] channel net
+    set y [dict get $track $key]
+    set x1 [expr {max(0, [tcl::mathfunc::min {*}$xs] - 0.16)}]
+    set x2 [expr {min($total, [tcl::mathfunc::max {*}$xs] + 0.16)}]
+    hline metal2 $y $x1 $x2 0.32
+}
+
+# Join the metal1 pads of a line that lie closer than the spacing rule
+dict for {key xs} $pads {
+    set y [dict get $track $key]
+    set xs [lsort -real $xs]
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        if {$x2 - $x1 < 0.6} {
+            hline metal1 $y $x1 $x2 0.32
+        }
+    }
+}
+
+# Output riser up to the top edge
+set out_x [expr {$logic_x + 12.2}]
+vline metal3 $out_x [dict get $track ch7,out] $top
+
+# Ports
+proc pin {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+pin inp metal4 $plate_x 0.3
+pin inn metal4 [mirror $plate_x] 0.3
+pin out metal3 $out_x [expr {$top - 0.3}]
+pin en_in metal2 0.3 [dict get $track ch7,en_in]
+pin en_out metal2 [expr {$total - 0.3}] [dict get $track ch7,en_out]
+pin clear_n metal2 0.3 [dict get $track ch6,clear_n]
+pin gated metal2 [expr {$logic_x + 5.6}] [dict get $track ch7,gated]
+pin vdd metal2 $middle [dict get $track ch1,vdd]
+pin vss metal2 $middle [dict get $track ch5,vss]
+
+# Write the layout
+save clkbuf
+gds write $gds
+puts "clkbuf: wrote $gds, [format %.1f $total] by [format %.1f $top] um"
+quit -noprompt
