@@ -117,21 +117,27 @@ proc mirror {x} {
 
 # One single-finger unit: up puts the gate contact on top, so the source and
 # drain stubs go down; down is the reverse. A dummy ties its gate, source and
-# drain to the guard ring on the side that gate names (gl or gr).
+# drain to the guard ring on the side that gate names: gl, gr, or gm for both.
 proc unit {name device w l x y dir below above left right gate {first 0} {last 0}} {
     set width [expr {$l + 1.43}]
     set height [expr {$w + ([string match p* $device] ? 1.31 : 1.26)}]
     set params [list w $w l $l nf 1 topc [expr {$dir eq "up"}] botc [expr {$dir eq "down"}] grc $last]
-    set side [expr {$gate in {gl gr} ? $gate : ($first ? "gl" : "")}]
-    if {$side ne ""} {
-        lappend params via$side 100
+    set sides [dict get {gl gl gr gr gm {gl gr}} [expr {$gate in {gl gr gm} ? $gate : "gl"}]]
+    if {$gate in {gl gr gm} || $first} {
+        foreach side $sides {
+            lappend params via$side 100
+        }
     }
     place $name $device $x $y {*}$params
 
-    if {$gate in {gl gr}} {
-        set x1 [expr {$gate eq "gl" ? $x - 0.115 : $x + 0.44}]
-        set x2 [expr {$gate eq "gl" ? $x + $width - 0.44 : $x + $width + 0.115}]
-        rect metal1 $x1 [expr {$y + $w + 0.3}] $x2 [expr {$y + $height - 0.395}]
+    if {$gate in {gl gr gm}} {
+        set x1 [expr {"gl" in $sides ? $x - 0.115 : $x + 0.44}]
+        set x2 [expr {"gr" in $sides ? $x + $width + 0.115 : $x + $width - 0.44}]
+        if {$dir eq "up"} {
+            rect metal1 $x1 [expr {$y + $w + 0.3}] $x2 [expr {$y + $height - 0.395}]
+        } else {
+            rect metal1 $x1 [expr {$y + 0.395}] $x2 [expr {$y + $height - $w - 0.3}]
+        }
         return [list $width $height]
     }
 
@@ -200,7 +206,7 @@ proc row {units x y dir below above} {
 
 # Mirror a list of units for the B side: reverse the order, swap the
 # strips, the dummies' ring sides and the nets of the two sides
-set swap {xa xb ya yb sa sb a1 b1 a2 b2 cn cp ap an gl gr}
+set swap {xa xb ya yb sa sb a1 b1 a2 b2 a2x b2x cn cp ap an gl gr}
 foreach {a b} $swap {
     dict set swap $b $a
 }
@@ -271,7 +277,7 @@ set half {
     {mna2_1 nfet_01v8 1.5 0.5 sa ya an}
     {mna1_1 nfet_01v8 1.5 0.5 sa xa ap}
 }
-set inputs [concat $half {{mdm nfet_01v8 1.5 0.5 vss vss gl}} [flip $half]]
+set inputs [concat $half {{mdm nfet_01v8 1.5 0.5 vss vss gm}} [flip $half]]
 
 set half {
     {mpda0 pfet_01v8 2 0.3 vdd vdd gl}
@@ -280,23 +286,26 @@ set half {
     {mpa2_1 pfet_01v8 2 0.3 vdd ya xa}
     {mpa1_1 pfet_01v8 2 0.3 vdd xa xa}
 }
-set loads [concat $half {{mpdm pfet_01v8 2 0.3 vdd vdd gl}} [flip $half]]
+set loads [concat $half {{mpdm pfet_01v8 2 0.3 vdd vdd gm}} [flip $half]]
 
 # Square-up chains, cross-coupled pair and clock rails, A side on the left
+# and a dummy between the sides. The cross-coupled gates take b2x and a2x,
+# the halves of the gate channel's outer line, which cross over to b2 and a2
+# in the middle.
 set half {
     {mpqa1 pfet_01v8 3 0.15 vdd a1 ya}
     {mpqa2 pfet_01v8 2 0.15 vdd a2 a1}
-    {mpka pfet_01v8 1 0.15 vdd a2 b2}
+    {mpka pfet_01v8 1 0.15 vdd a2 b2x}
     {mpcn pfet_01v8 2 0.15 vdd cn a2}
 }
-set chain_p [concat $half [flip $half]]
+set chain_p [concat $half {{mpdc pfet_01v8 1 0.15 vdd vdd gm}} [flip $half]]
 set half {
     {mnqa1 nfet_01v8 1.5 0.15 vss a1 ya}
     {mnqa2 nfet_01v8 1 0.15 vss a2 a1}
-    {mnka nfet_01v8 0.5 0.15 vss a2 b2}
+    {mnka nfet_01v8 0.5 0.15 vss a2 b2x}
     {mncn nfet_01v8 1 0.15 vss cn a2}
 }
-set chain_n [concat $half [flip $half]]
+set chain_n [concat $half {{mndc nfet_01v8 0.5 0.15 vss vss gm}} [flip $half]]
 
 # Gate latch, AND and driver in columns of one pfet over one nfet
 set logic_n {
@@ -331,7 +340,7 @@ set cursor [expr {$cursor + [height $loads]}]
 channel ch3 {xa|xb vdd ya|yb a1|b1 a2|b2 cn|cp}
 set row3 $cursor
 set cursor [expr {$cursor + [height $chain_p]}]
-channel ch4 {ya|yb a1|b1 a2 b2}
+channel ch4 {ya|yb a1|b1 a2|b2 b2x|a2x}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
 channel ch5 {a1|b1 a2|b2 cn|cp vss s|g|k|out en_in|gated|nd en_out}
@@ -379,10 +388,27 @@ foreach {x1 near far guard} [list [expr {$x + 1.27}] ya a1 $x [mirror [expr {$x 
 set ap_x [expr {$edge + $cap - 0.5}]
 foreach {net x channels} [list \
         ya 2.1 {ch1 ch2 ch3 ch4} xa 2.9 {ch1 ch2 ch3} a1 3.7 {ch3 ch4 ch5} \
-        a2 4.5 {ch3 ch4 ch5} cn 5.3 {ch3 ch5 ch6}] {
+        a2 4.5 {ch3 ch4 ch5} cn [expr {$middle - 1.2}] {ch3 ch5 ch6}] {
     riser $net $x $channels
     riser [dict get $swap $net] [mirror $x] $channels
 }
+# Cross a2 over to the outer line on metal3 and b2 to the inner line on
+# metal1, in the gap over the middle dummies
+set inner [dict get $track ch4,a2]
+set outer [dict get $track ch4,a2x]
+riser a2 $middle {ch4}
+via via2 $middle $outer
+vline metal3 $middle $inner $outer
+touch ch4 a2x $middle
+set x1 [expr {$middle - 0.55}]
+set x2 [expr {$middle + 0.55}]
+via via1 $x1 $outer
+via via1 $x2 $inner
+vline metal1 $x1 $inner $outer 0.32
+hline metal1 $inner $x1 $x2 0.32
+touch ch4 b2x $x1
+touch ch4 b2 $x2
+
 riser ap $ap_x {ch1 ch2} [expr {$band_y + 4.0}]
 riser an [mirror $ap_x] {ch1 ch2} [expr {$band_y + 4.0}]
 riser vb $middle {ch1 ch2}
@@ -398,7 +424,7 @@ foreach x [list 1.3 [mirror 1.3]] {
 # Logic risers over the logic rows
 foreach {net offset channels} {
     en_in 0.4 {ch5 ch7} s 1.6 {ch5 ch6 ch7} en_out 2.8 {ch5 ch6 ch7}
-    gated 5.6 {ch5 ch6 ch7} nd 10.4 {ch5 ch6 ch7} out 12.2 {ch5 ch7}
+    gated 4.17 {ch5 ch6 ch7} nd 10.4 {ch5 ch6 ch7} out 12.2 {ch5 ch7}
 } {
     riser $net [expr {$logic_x + $offset}] $channels
 }
@@ -444,7 +470,7 @@ pin out metal3 $out_x [expr {$top - 0.3}]
 pin en_in metal2 0.3 [dict get $track ch7,en_in]
 pin en_out metal2 [expr {$total - 0.3}] [dict get $track ch7,en_out]
 pin clear_n metal2 0.3 [dict get $track ch6,clear_n]
-pin gated metal2 [expr {$logic_x + 5.6}] [dict get $track ch7,gated]
+pin gated metal2 [expr {$logic_x + 4.74}] [dict get $track ch7,gated]
 pin vdd metal2 $middle [dict get $track ch1,vdd]
 pin vss metal2 $middle [dict get $track ch5,vss]
 
