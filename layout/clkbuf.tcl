@@ -392,13 +392,15 @@ foreach {net x channels} [list \
     riser $net $x $channels
     riser [dict get $swap $net] [mirror $x] $channels
 }
-# Cross a2 over to the outer line on metal3 and b2 to the inner line on
+
+# Cross a2 over to the outer gate line on metal3 and b2 to the inner one on
 # metal1, in the gap over the middle dummies
 set inner [dict get $track ch4,a2]
 set outer [dict get $track ch4,a2x]
-riser a2 $middle {ch4}
+via via2 $middle $inner
 via via2 $middle $outer
 vline metal3 $middle $inner $outer
+touch ch4 a2 $middle
 touch ch4 a2x $middle
 set x1 [expr {$middle - 0.55}]
 set x2 [expr {$middle + 0.55}]
@@ -409,6 +411,7 @@ hline metal1 $inner $x1 $x2 0.32
 touch ch4 b2x $x1
 touch ch4 b2 $x2
 
+# Input and bias risers
 riser ap $ap_x {ch1 ch2} [expr {$band_y + 4.0}]
 riser an [mirror $ap_x] {ch1 ch2} [expr {$band_y + 4.0}]
 riser vb $middle {ch1 ch2}
@@ -429,7 +432,8 @@ foreach {net offset channels} {
     riser $net [expr {$logic_x + $offset}] $channels
 }
 
-# Enable lines out to the sides, for buffers placed in a chain
+# Enable lines out to the sides, for buffers placed in a chain, and the
+# clear line out beside en_in
 touch ch7 en_in 0
 touch ch7 en_out $total
 touch ch6 clear_n 0
