@@ -268,9 +268,11 @@ for {set index 0} {$index < 8} {incr index 2} {
 
 # Slicer pairs A1 A2 A2 A1 and B1 B2 B2 B1 between dummies, with the tails
 # at the ends. Each 3/0.5 input device is drawn as two units of 1.5/0.5 and
-# each 4/0.3 load as two units of 2/0.3, so the halves can be interleaved.
+# each 4/0.3 load as two units of 2/0.3, so the halves can be interleaved,
+# and each 5/0.3 tail as two units of 2.5/0.3, so the row stays low.
 set half {
-    {mta nfet_01v8 5 0.3 vss sa vb}
+    {mta_0 nfet_01v8 2.5 0.3 vss sa vb}
+    {mta_1 nfet_01v8 2.5 0.3 sa vss vb}
     {mda0 nfet_01v8 1.5 0.5 vss vss gl}
     {mna1_0 nfet_01v8 1.5 0.5 sa xa ap}
     {mna2_0 nfet_01v8 1.5 0.5 sa ya an}
@@ -331,19 +333,19 @@ set logic_p {
 
 # Rows and channels, bottom to top
 set cursor $res_top
-channel ch1 {ap|an vb vdd vss sa|sb xa|xb ya|yb}
+channel ch1 {ap|an vb vdd vss xa|xb sa|sb ya|yb}
 set row1 $cursor
 set cursor [expr {$cursor + [height $inputs]}]
-channel ch2 {vb ap an vdd xa|xb ya|yb}
+channel ch2 {vb ap an xa|xb vdd ya|yb}
 set row2 $cursor
 set cursor [expr {$cursor + [height $loads]}]
-channel ch3 {xa|xb vdd ya|yb a1|b1 a2|b2 cn|cp}
+channel ch3 {xa|xb vdd a1|b1 cn|cp a2|b2}
 set row3 $cursor
 set cursor [expr {$cursor + [height $chain_p]}]
-channel ch4 {ya|yb a1|b1 a2|b2 b2x|a2x}
+channel ch4 {ya|yb a2|b2 b2x|a2x a1|b1}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
-channel ch5 {a1|b1 a2|b2 cn|cp vss s|g|k|out en_in|gated|nd en_out}
+channel ch5 {a1|b1 cn|cp a2|b2 vss s|g|k|out en_in|gated|nd en_out}
 set row5 $cursor
 set cursor [expr {$cursor + [height $logic_n]}]
 channel ch6 {cp cn s clear_n gated en_out nd}
@@ -371,26 +373,28 @@ for {set index 0} {$index < 8} {incr index} {
 }
 stub $res_x [expr {$band_y + 24.99}] ch1 vss
 
-# Feedback resistors beside the chains, from y to the first inverter's output
+# Feedback resistors beside the loads and chains, from y in the loads'
+# channel to a1 in the chains' gate channel, their guard rings up to ground
 set length 8
 set res_height [expr {$length + 5.29}]
-set y [expr {[dict get $track ch5,a1] + 0.2 - $res_height}]
-set x [expr {$chain_x - 1.0 - $segment}]
+set y [expr {[dict get $track ch2,ya] + 0.5}]
+set x [expr {$middle - [span $loads] / 2 - 1.0 - $segment}]
 place rfa res_xhigh_po_1p41 $x $y l $length viagl 100
 place rfb res_xhigh_po_1p41 [mirror [expr {$x + $segment}]] $y l $length viagr 100
 foreach {x1 near far guard} [list [expr {$x + 1.27}] ya a1 $x [mirror [expr {$x + 1.27}]] yb b1 [mirror $x]] {
-    stub $x1 [expr {$y + 1.0}] ch3 $near
-    stub $x1 [expr {$y + $res_height - 1.0}] ch5 $far
+    stub $x1 [expr {$y + 1.0}] ch2 $near
+    stub $x1 [expr {$y + $res_height - 1.0}] ch4 $far
     stub $guard [expr {$y + $res_height - 0.3}] ch5 vss
 }
 
-# Side risers, A side on the left and mirrored for B
-set ap_x [expr {$edge + $cap - 0.5}]
-foreach {net x channels} [list \
-        ya 2.1 {ch1 ch2 ch3 ch4} xa 2.9 {ch1 ch2 ch3} a1 3.7 {ch3 ch4 ch5} \
-        a2 4.5 {ch3 ch4 ch5} cn [expr {$middle - 1.2}] {ch3 ch5 ch6}] {
-    riser $net $x $channels
-    riser [dict get $swap $net] [mirror $x] $channels
+# Signal risers beside their devices, A side left of the middle and
+# mirrored for B. Those of successive stages are kept over 1.3 um apart.
+foreach {net offset channels} {
+    xa 7.62 {ch1 ch2 ch3} a1 6.72 {ch3 ch4 ch5} ya 4.17 {ch1 ch2 ch4}
+    a2 2.82 {ch3 ch4 ch5} cn 1.2 {ch3 ch5 ch6}
+} {
+    riser $net [expr {$middle - $offset}] $channels
+    riser [dict get $swap $net] [expr {$middle + $offset}] $channels
 }
 
 # Cross a2 over to the outer gate line on metal3 and b2 to the inner one on
@@ -412,6 +416,7 @@ touch ch4 b2x $x1
 touch ch4 b2 $x2
 
 # Input and bias risers
+set ap_x [expr {$edge + $cap - 0.5}]
 riser ap $ap_x {ch1 ch2} [expr {$band_y + 4.0}]
 riser an [mirror $ap_x] {ch1 ch2} [expr {$band_y + 4.0}]
 riser vb $middle {ch1 ch2}
