@@ -348,7 +348,7 @@ set cursor [expr {$cursor + [height $chain_n]}]
 channel ch5 {a1|b1 cn|cp a2|b2 vss s|g|k|out en_in|gated|nd en_out}
 set row5 $cursor
 set cursor [expr {$cursor + [height $logic_n]}]
-channel ch6 {cp cn s clear_n gated en_out nd}
+channel ch6 {gated cp s cn en_out clear_n nd}
 set row6 $cursor
 set cursor [expr {$cursor + [height $logic_p]}]
 channel ch7 {vdd s|gated|nd|out en_in en_out}
@@ -429,9 +429,9 @@ foreach x [list 1.3 [mirror 1.3]] {
     riser vdd $x {ch1 ch2 ch3 ch7}
 }
 
-# Logic risers over the logic rows
+# Logic risers over the logic rows, each gate's input and output apart
 foreach {net offset channels} {
-    en_in 0.4 {ch5 ch7} s 1.6 {ch5 ch6 ch7} en_out 2.8 {ch5 ch6 ch7}
+    en_in 0.4 {ch5 ch7} s 1.6 {ch5 ch6 ch7} en_out 6.5 {ch5 ch6 ch7}
     gated 4.17 {ch5 ch6 ch7} nd 10.4 {ch5 ch6 ch7} out 12.2 {ch5 ch7}
 } {
     riser $net [expr {$logic_x + $offset}] $channels
