@@ -309,26 +309,36 @@ set half {
 }
 set chain_n [concat $half {{mndc nfet_01v8 0.5 0.15 vss vss gm}} [flip $half]]
 
-# Gate latch, AND and driver in columns of one pfet over one nfet
+# Gate latch, AND and driver in columns of one pfet over one nfet, with the
+# clock gates in the middle under the clock risers. The devices over 2.5 um
+# wide are drawn as two units of half the width, so the rows stay low.
 set logic_n {
+    {mndrv_0 nfet_01v8 1.5 0.15 vss out nd}
+    {mndrv_1 nfet_01v8 1.5 0.15 out vss nd}
+    {mnnd2 nfet_01v8 2.7 0.15 k vss en_out}
+    {mnnd1 nfet_01v8 2.7 0.15 k nd cp}
     {mntf nfet_01v8 0.42 0.15 en_out s cp}
     {mnti nfet_01v8 1.26 0.15 en_in s cn}
-    {mng1 nfet_01v8 5 0.15 g gated s}
-    {mng2 nfet_01v8 5 0.15 g vss clear_n}
-    {mno nfet_01v8 4 0.15 vss en_out gated}
-    {mnnd2 nfet_01v8 2.7 0.15 vss k en_out}
-    {mnnd1 nfet_01v8 2.7 0.15 k nd cp}
-    {mndrv nfet_01v8 3 0.15 vss out nd}
+    {mng1_0 nfet_01v8 2.5 0.15 g gated s}
+    {mng1_1 nfet_01v8 2.5 0.15 g gated s}
+    {mng2_0 nfet_01v8 2.5 0.15 g vss clear_n}
+    {mng2_1 nfet_01v8 2.5 0.15 g vss clear_n}
+    {mno_0 nfet_01v8 2 0.15 vss en_out gated}
+    {mno_1 nfet_01v8 2 0.15 vss en_out gated}
 }
 set logic_p {
-    {mpti pfet_01v8 2.52 0.15 en_in s cp}
-    {mptf pfet_01v8 0.84 0.15 en_out s cn}
-    {mpg1 pfet_01v8 4 0.15 vdd gated s}
-    {mpg2 pfet_01v8 4 0.15 gated vdd clear_n}
-    {mpo pfet_01v8 8 0.15 vdd en_out gated}
+    {mpdrv_0 pfet_01v8 3 0.15 vdd out nd}
+    {mpdrv_1 pfet_01v8 3 0.15 out vdd nd}
     {mpnd2 pfet_01v8 3 0.15 vdd nd en_out}
     {mpnd1 pfet_01v8 3 0.15 nd vdd cp}
-    {mpdrv pfet_01v8 6 0.15 vdd out nd}
+    {mpti pfet_01v8 2.52 0.15 en_in s cp}
+    {mptf pfet_01v8 0.84 0.15 en_out s cn}
+    {mpg1_0 pfet_01v8 2 0.15 vdd gated s}
+    {mpg1_1 pfet_01v8 2 0.15 vdd gated s}
+    {mpg2_0 pfet_01v8 2 0.15 gated vdd clear_n}
+    {mpg2_1 pfet_01v8 2 0.15 gated vdd clear_n}
+    {mpo_0 pfet_01v8 4 0.15 vdd en_out gated}
+    {mpo_1 pfet_01v8 4 0.15 vdd en_out gated}
 }
 
 # Rows and channels, bottom to top
@@ -345,13 +355,13 @@ set cursor [expr {$cursor + [height $chain_p]}]
 channel ch4 {ya|yb a2|b2 b2x|a2x a1|b1}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
-channel ch5 {a1|b1 cn|cp a2|b2 vss s|g|k|out en_in|gated|nd en_out}
+channel ch5 {a1|b1 cn|cp a2|b2 vss en_out out|k|s|g nd|en_in|gated}
 set row5 $cursor
 set cursor [expr {$cursor + [height $logic_n]}]
 channel ch6 {gated cp s cn en_out clear_n nd}
 set row6 $cursor
 set cursor [expr {$cursor + [height $logic_p]}]
-channel ch7 {vdd s|gated|nd|out en_in en_out}
+channel ch7 {vdd out|nd|s|gated en_in en_out}
 set top [expr {$cursor + 0.3}]
 
 # Transistor rows, each centred
@@ -431,8 +441,8 @@ foreach x [list 1.3 [mirror 1.3]] {
 
 # Logic risers over the logic rows, each gate's input and output apart
 foreach {net offset channels} {
-    en_in 0.4 {ch5 ch7} s 1.6 {ch5 ch6 ch7} en_out 6.5 {ch5 ch6 ch7}
-    gated 4.17 {ch5 ch6 ch7} nd 10.4 {ch5 ch6 ch7} out 12.2 {ch5 ch7}
+    out 1.58 {ch5 ch7} nd 3.4 {ch5 ch6 ch7} en_out 6.0 {ch5 ch6 ch7}
+    en_in 7.1 {ch5 ch7} s 9.4 {ch5 ch6 ch7} gated 11.9 {ch5 ch6 ch7}
 } {
     riser $net [expr {$logic_x + $offset}] $channels
 }
@@ -464,7 +474,7 @@ dict for {key xs} $pads {
 }
 
 # Output riser up to the top edge
-set out_x [expr {$logic_x + 12.2}]
+set out_x [expr {$logic_x + 1.58}]
 vline metal3 $out_x [dict get $track ch7,out] $top
 
 # Ports
@@ -479,7 +489,7 @@ pin out metal3 $out_x [expr {$top - 0.3}]
 pin en_in metal2 0.3 [dict get $track ch7,en_in]
 pin en_out metal2 [expr {$total - 0.3}] [dict get $track ch7,en_out]
 pin clear_n metal2 0.3 [dict get $track ch6,clear_n]
-pin gated metal2 [expr {$logic_x + 4.74}] [dict get $track ch7,gated]
+pin gated metal2 [expr {$logic_x + 13.0}] [dict get $track ch7,gated]
 pin vdd metal2 $middle [dict get $track ch1,vdd]
 pin vss metal2 $middle [dict get $track ch5,vss]
 
