@@ -47,6 +47,26 @@ Buffer duty near 60 %
 ---------------------
 A single CML output is not symmetric about its mean (resistive rise, current-steered fall), so an inverter biased from a replica slices off-centre. Each input inverter is now biased from its own output through a resistor, and the driver's P/N ratio takes out the remaining 3 % at tt. The duty therefore depends on a ratio set at tt, and holds 48.0 to 52.1 % at the slow and fast corners.
 
+Generated devices sharing a cell name
+-------------------------------------
+Magic names each generated device cell by a 30-bit hash of its parameters and reuses any cell of that name. In the clock buffer the 3/0.15 driver nfet hashed to the name of the 4/0.15 nfet, so it was drawn 4 um wide, and the extraction found out shorted to the substrate (divider sign-off, lvs and drc). The layout script now adds a parameter that the generator ignores until every parameter set has a name of its own.
+
+Guard rings of abutting units
+-----------------------------
+The single-finger units of a row abut with their guard rings overlapping. Where two units differ in width, the contact columns of the two rings are centred on different heights and fell under 0.17 um apart (licon.2, 249 errors in both decks), and the shorter pfets left notches in the well (nwell.2a). Every unit but the last in a row now leaves out the contacts on its right ring side, and each pfet row lies in one well.
+
+Via pads 0.44 um apart
+----------------------
+Two stubs of one net that meet a channel line at the two strips of a unit, or of two units in facing rows, leave 0.12 um between their via pads, under the 0.14 um spacing of metal1 and metal2 (met1.2, met2.2). Pads closer than 0.6 um are now joined in metal1, and the channel lines are as wide as the pads.
+
+Buffer's cross-coupled lines on one side
+----------------------------------------
+The gate lines of the cross-coupled pair first ran across the whole cell at fixed heights, so a1's line lay beside a2 for its full length while b1's lay beside nothing. a1 and a2 carried 0.51 and 0.50 fF more wiring than b1 and b2 (clkbuf extraction). The two lines now change heights in the middle, over a dummy column, and the differences are 0.10 and 0.07 fF.
+
+Buffer chain held by its own wiring
+-----------------------------------
+The first extracted clock buffer did not switch. Its outputs stayed low and the feed reached only 1.43 V (divider_check, tt, extracted divider and buffers). Every slicer and chain net ran on long lines to risers at the sides of the cell, beside the net of the next stage, so a1 and a2 shared 4.2 fF and xa and ya 4.4 fF, which the inverting stages multiply. The risers now stand beside their devices and successive stages are kept off neighbouring lines, which leaves 0.2 and 0.8 fF, and in the same bench the buffers now switch with 534 to 541 ps of delay and 51.2 % duty.
+
 Varactor gates settled for tens of nanoseconds
 ----------------------------------------------
 The varactor gates were biased through 14 kohm behind 2.4 pF of coupling, so their average took about 40 ns to follow the tank's common mode after the swing built up, and the varactors drew charge from vtune all that time. The gate resistors are now 3.5 kohm, which settles the gates within about 10 ns and loads the tank by under 4 % of Rp.
@@ -279,19 +299,3 @@ Driving one rail from both slicers through two inverters in parallel held the du
 Gate chain slower than a quarter cycle
 --------------------------------------
 Each gate latch passed the enable in about 200 ps at tt, more than the 156 ps between the outputs, so the 90- and 270-degree outputs started a cycle late and one latch closed on a half-written node (divider_check, tt, schematic). At the slow corner a clocked-inverter latch and a latch whose AND took two inverters after the storage node were slower still. The latch is now a transmission gate, a NAND with clear_n and a wide inverter that drives en_out, the AND and the feedback, and the synchroniser's second stage takes the clock without an inverter.
-
-Generated devices sharing a cell name
--------------------------------------
-Magic names each generated device cell by a 30-bit hash of its parameters and reuses any cell of that name. In the clock buffer the 3/0.15 driver nfet hashed to the name of the 4/0.15 nfet, so it was drawn 4 um wide, and the extraction found out shorted to the substrate (divider sign-off, lvs and drc). The layout script now adds a parameter that the generator ignores until every parameter set has a name of its own.
-
-Guard rings of abutting units
------------------------------
-The single-finger units of a row abut with their guard rings overlapping. Where two units differ in width, the contact columns of the two rings are centred on different heights and fell under 0.17 um apart (licon.2, 249 errors in both decks), and the shorter pfets left notches in the well (nwell.2a). Every unit but the last in a row now leaves out the contacts on its right ring side, and each pfet row lies in one well.
-
-Via pads 0.44 um apart
-----------------------
-Two stubs of one net that meet a channel line at the two strips of a unit, or of two units in facing rows, leave 0.12 um between their via pads, under the 0.14 um spacing of metal1 and metal2 (met1.2, met2.2). Pads closer than 0.6 um are now joined in metal1, and the channel lines are as wide as the pads.
-
-Buffer's cross-coupled lines on one side
-----------------------------------------
-The gate lines of the cross-coupled pair first ran across the whole cell at fixed heights, so a1's line lay beside a2 for its full length while b1's lay beside nothing. a1 and a2 carried 0.51 and 0.50 fF more wiring than b1 and b2 (clkbuf extraction). The two lines now change heights in the middle, over a dummy column, and the differences are 0.09 and 0.16 fF.

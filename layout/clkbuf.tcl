@@ -381,9 +381,9 @@ for {set index 0} {$index < 8} {incr index} {
     set length [lindex $lengths $index]
     stub [expr {$x + 1.27}] [expr {$band_y + $length + 4.29}] ch1 [lindex $tops $index]
 }
-stub $res_x [expr {$band_y + 24.99}] ch1 vss
+stub $res_x [expr {$band_y + [lindex $lengths 0] + 4.99}] ch1 vss
 
-# Feedback resistors beside the loads and chains, from y in the loads'
+# Feedback resistors beside the loads and chains, from ya in the loads'
 # channel to a1 in the chains' gate channel, their guard rings up to ground
 set length 8
 set res_height [expr {$length + 5.29}]
