@@ -15,13 +15,13 @@ XRbn vb an vss sky130_fd_pr__res_xhigh_po_1p41 l=40
 
 * slicer A, ya follows inp
 * Each slicer is a differential pair with a mirror load, so it trips at the
-* differential crossing. The tail runs from vb, about 400 uA at tt, so the
+* differential crossing. The tail runs from vb, about 360 uA at tt, so the
 * pair charges the drawn wiring on ya in a few tens of ps.
 XMna1 xa ap sa vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.8 um2 for matching
 XMna2 ya an sa vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMpa1 xa xa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ l=0.3 for mirror matching
 XMpa2 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMta sa vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w=20 for the 400 uA
+XMta sa vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w=20 for the 360 uA
 
 * slicer B, the same with the inputs swapped, yb follows inn
 XMnb1 xb an sb vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
