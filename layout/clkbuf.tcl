@@ -206,7 +206,7 @@ proc row {units x y dir below above} {
 
 # Mirror a list of units for the B side: reverse the order, swap the
 # strips, the dummies' ring sides and the nets of the two sides
-set swap {xa xb ya yb sa sb a1 b1 a2 b2 a2x b2x cn cp ap an gl gr}
+set swap {xa xb ya yb sa sb a1 b1 a1x b1x cn cp ap an gl gr}
 foreach {a b} $swap {
     dict set swap $b $a
 }
@@ -267,78 +267,105 @@ for {set index 0} {$index < 8} {incr index 2} {
 }
 
 # Slicer pairs A1 A2 A2 A1 and B1 B2 B2 B1 between dummies, with the tails
-# at the ends. Each 3/0.5 input device is drawn as two units of 1.5/0.5 and
-# each 4/0.3 load as two units of 2/0.3, so the halves can be interleaved,
-# and each 5/0.3 tail as two units of 2.5/0.3, so the row stays low.
+# at the ends. Each 6/0.3 input device is drawn as two units of 3/0.3 and
+# each 8/0.3 load as two units of 4/0.3, so the halves can be interleaved,
+# and each 20/0.3 tail as four units of 5/0.3, so the row stays low.
 set half {
-    {mta_0 nfet_01v8 2.5 0.3 vss sa vb}
-    {mta_1 nfet_01v8 2.5 0.3 sa vss vb}
-    {mda0 nfet_01v8 1.5 0.5 vss vss gl}
-    {mna1_0 nfet_01v8 1.5 0.5 sa xa ap}
-    {mna2_0 nfet_01v8 1.5 0.5 sa ya an}
-    {mna2_1 nfet_01v8 1.5 0.5 sa ya an}
-    {mna1_1 nfet_01v8 1.5 0.5 sa xa ap}
+    {mta_0 nfet_01v8 5 0.3 vss sa vb}
+    {mta_1 nfet_01v8 5 0.3 sa vss vb}
+    {mta_2 nfet_01v8 5 0.3 vss sa vb}
+    {mta_3 nfet_01v8 5 0.3 sa vss vb}
+    {mda0 nfet_01v8 3 0.3 vss vss gl}
+    {mna1_0 nfet_01v8 3 0.3 sa xa ap}
+    {mna2_0 nfet_01v8 3 0.3 sa ya an}
+    {mna2_1 nfet_01v8 3 0.3 sa ya an}
+    {mna1_1 nfet_01v8 3 0.3 sa xa ap}
 }
-set inputs [concat $half {{mdm nfet_01v8 1.5 0.5 vss vss gm}} [flip $half]]
+set inputs [concat $half {{mdm nfet_01v8 3 0.3 vss vss gm}} [flip $half]]
 
 set half {
-    {mpda0 pfet_01v8 2 0.3 vdd vdd gl}
-    {mpa1_0 pfet_01v8 2 0.3 vdd xa xa}
-    {mpa2_0 pfet_01v8 2 0.3 vdd ya xa}
-    {mpa2_1 pfet_01v8 2 0.3 vdd ya xa}
-    {mpa1_1 pfet_01v8 2 0.3 vdd xa xa}
+    {mpda0 pfet_01v8 4 0.3 vdd vdd gl}
+    {mpa1_0 pfet_01v8 4 0.3 vdd xa xa}
+    {mpa2_0 pfet_01v8 4 0.3 vdd ya xa}
+    {mpa2_1 pfet_01v8 4 0.3 vdd ya xa}
+    {mpa1_1 pfet_01v8 4 0.3 vdd xa xa}
 }
-set loads [concat $half {{mpdm pfet_01v8 2 0.3 vdd vdd gm}} [flip $half]]
+set loads [concat $half {{mpdm pfet_01v8 4 0.3 vdd vdd gm}} [flip $half]]
 
-# Square-up chains, cross-coupled pair and clock rails, A side on the left
-# and a dummy between the sides. The cross-coupled gates take b2x and a2x,
-# the halves of the gate channel's outer line, which cross over to b2 and a2
-# in the middle.
+# Square-up inverters, cross-coupled pair and clock rails, A side on the
+# left and a dummy between the sides. The cross-coupled gates take b1x and
+# a1x, the halves of the gate channel's outer line, which cross over to b1
+# and a1 in the middle. The 16 um pfets are four units of 4 um and the 8 um
+# nfets four units of 2 um, so each nfet's gate stub lines up with the gate
+# stub of the same net on the pfet below.
 set half {
-    {mpqa1 pfet_01v8 3 0.15 vdd a1 ya}
-    {mpqa2 pfet_01v8 2 0.15 vdd a2 a1}
-    {mpka pfet_01v8 1 0.15 vdd a2 b2x}
-    {mpcn pfet_01v8 2 0.15 vdd cn a2}
+    {mpqa1_0 pfet_01v8 4 0.15 vdd a1 ya}
+    {mpqa1_1 pfet_01v8 4 0.15 a1 vdd ya}
+    {mpqa1_2 pfet_01v8 4 0.15 vdd a1 ya}
+    {mpqa1_3 pfet_01v8 4 0.15 a1 vdd ya}
+    {mpka pfet_01v8 1 0.15 vdd a1 b1x}
+    {mpcp_0 pfet_01v8 4 0.15 vdd cp a1}
+    {mpcp_1 pfet_01v8 4 0.15 cp vdd a1}
+    {mpcp_2 pfet_01v8 4 0.15 vdd cp a1}
+    {mpcp_3 pfet_01v8 4 0.15 cp vdd a1}
 }
 set chain_p [concat $half {{mpdc pfet_01v8 1 0.15 vdd vdd gm}} [flip $half]]
 set half {
-    {mnqa1 nfet_01v8 1.5 0.15 vss a1 ya}
-    {mnqa2 nfet_01v8 1 0.15 vss a2 a1}
-    {mnka nfet_01v8 0.5 0.15 vss a2 b2x}
-    {mncn nfet_01v8 1 0.15 vss cn a2}
+    {mnqa1_0 nfet_01v8 2 0.15 vss a1 ya}
+    {mnqa1_1 nfet_01v8 2 0.15 a1 vss ya}
+    {mnqa1_2 nfet_01v8 2 0.15 vss a1 ya}
+    {mnqa1_3 nfet_01v8 2 0.15 a1 vss ya}
+    {mnka nfet_01v8 0.5 0.15 vss a1 b1x}
+    {mncp_0 nfet_01v8 2 0.15 vss cp a1}
+    {mncp_1 nfet_01v8 2 0.15 cp vss a1}
+    {mncp_2 nfet_01v8 2 0.15 vss cp a1}
+    {mncp_3 nfet_01v8 2 0.15 cp vss a1}
 }
 set chain_n [concat $half {{mndc nfet_01v8 0.5 0.15 vss vss gm}} [flip $half]]
 
-# Gate latch, AND and driver in columns of one pfet over one nfet, with the
-# clock gates in the middle under the clock risers. The devices over 2.5 um
-# wide are drawn as two units of half the width, so the rows stay low.
+# Gate latch, AND and driver in columns of one pfet unit over one nfet unit
+# of the same gate net, with the clock gates in the middle under the clock
+# risers. Wide devices are split into units of 5 um or less, so the rows
+# stay low.
 set logic_n {
-    {mndrv_0 nfet_01v8 1.5 0.15 vss out nd}
-    {mndrv_1 nfet_01v8 1.5 0.15 out vss nd}
-    {mnnd2 nfet_01v8 2.7 0.15 k vss en_out}
-    {mnnd1 nfet_01v8 2.7 0.15 k nd cp}
+    {mndrv_0 nfet_01v8 2.5 0.15 vss out nd}
+    {mndrv_1 nfet_01v8 2.5 0.15 out vss nd}
+    {mndrv_2 nfet_01v8 2.5 0.15 vss out nd}
+    {mndrv_3 nfet_01v8 2.5 0.15 out vss nd}
+    {mnnd2_0 nfet_01v8 4.5 0.15 vss k en_out}
+    {mnnd2_1 nfet_01v8 4.5 0.15 k vss en_out}
+    {mnnd1_0 nfet_01v8 4.5 0.15 nd k cp}
+    {mnnd1_1 nfet_01v8 4.5 0.15 k nd cp}
     {mntf nfet_01v8 0.42 0.15 en_out s cp}
-    {mnti nfet_01v8 1.26 0.15 en_in s cn}
-    {mng1_0 nfet_01v8 2.5 0.15 g gated s}
-    {mng1_1 nfet_01v8 2.5 0.15 g gated s}
-    {mng2_0 nfet_01v8 2.5 0.15 g vss clear_n}
-    {mng2_1 nfet_01v8 2.5 0.15 g vss clear_n}
+    {mnti nfet_01v8 2.52 0.15 en_in s cn}
+    {mng1_0 nfet_01v8 5 0.15 g gated s}
+    {mng1_1 nfet_01v8 5 0.15 gated g s}
+    {mng2_0 nfet_01v8 5 0.15 g vss clear_n}
+    {mng2_1 nfet_01v8 5 0.15 vss g clear_n}
     {mno_0 nfet_01v8 2 0.15 vss en_out gated}
-    {mno_1 nfet_01v8 2 0.15 vss en_out gated}
+    {mno_1 nfet_01v8 2 0.15 en_out vss gated}
+    {mno_2 nfet_01v8 2 0.15 vss en_out gated}
+    {mno_3 nfet_01v8 2 0.15 en_out vss gated}
 }
 set logic_p {
-    {mpdrv_0 pfet_01v8 3 0.15 vdd out nd}
-    {mpdrv_1 pfet_01v8 3 0.15 out vdd nd}
-    {mpnd2 pfet_01v8 3 0.15 vdd nd en_out}
-    {mpnd1 pfet_01v8 3 0.15 nd vdd cp}
-    {mpti pfet_01v8 2.52 0.15 en_in s cp}
+    {mpdrv_0 pfet_01v8 5 0.15 vdd out nd}
+    {mpdrv_1 pfet_01v8 5 0.15 out vdd nd}
+    {mpdrv_2 pfet_01v8 5 0.15 vdd out nd}
+    {mpdrv_3 pfet_01v8 5 0.15 out vdd nd}
+    {mpnd2_0 pfet_01v8 5 0.15 vdd nd en_out}
+    {mpnd2_1 pfet_01v8 5 0.15 nd vdd en_out}
+    {mpnd1_0 pfet_01v8 5 0.15 vdd nd cp}
+    {mpnd1_1 pfet_01v8 5 0.15 nd vdd cp}
+    {mpti pfet_01v8 5.04 0.15 en_in s cp}
     {mptf pfet_01v8 0.84 0.15 en_out s cn}
-    {mpg1_0 pfet_01v8 2 0.15 vdd gated s}
-    {mpg1_1 pfet_01v8 2 0.15 vdd gated s}
-    {mpg2_0 pfet_01v8 2 0.15 gated vdd clear_n}
-    {mpg2_1 pfet_01v8 2 0.15 gated vdd clear_n}
+    {mpg1_0 pfet_01v8 4 0.15 vdd gated s}
+    {mpg1_1 pfet_01v8 4 0.15 gated vdd s}
+    {mpg2_0 pfet_01v8 4 0.15 vdd gated clear_n}
+    {mpg2_1 pfet_01v8 4 0.15 gated vdd clear_n}
     {mpo_0 pfet_01v8 4 0.15 vdd en_out gated}
-    {mpo_1 pfet_01v8 4 0.15 vdd en_out gated}
+    {mpo_1 pfet_01v8 4 0.15 en_out vdd gated}
+    {mpo_2 pfet_01v8 4 0.15 vdd en_out gated}
+    {mpo_3 pfet_01v8 4 0.15 en_out vdd gated}
 }
 
 # Rows and channels, bottom to top
@@ -349,19 +376,19 @@ set cursor [expr {$cursor + [height $inputs]}]
 channel ch2 {vb ap an xa|xb vdd ya|yb}
 set row2 $cursor
 set cursor [expr {$cursor + [height $loads]}]
-channel ch3 {xa|xb vdd a1|b1 cn|cp a2|b2}
+channel ch3 {xa|xb vdd a1|b1 cp|cn}
 set row3 $cursor
 set cursor [expr {$cursor + [height $chain_p]}]
-channel ch4 {ya|yb a2|b2 b2x|a2x a1|b1}
+channel ch4 {ya|yb a1|b1 b1x|a1x}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
-channel ch5 {a1|b1 cn|cp a2|b2 vss en_out out|k|s|g nd|en_in|gated}
+channel ch5 {a1|b1 cp|cn vss en_out out|k|s|g nd|en_in|gated}
 set row5 $cursor
 set cursor [expr {$cursor + [height $logic_n]}]
 channel ch6 {gated cp s cn en_out clear_n nd}
 set row6 $cursor
 set cursor [expr {$cursor + [height $logic_p]}]
-channel ch7 {vdd out|nd|s|gated en_in en_out}
+channel ch7 {vdd out|nd|gated s en_in en_out}
 set top [expr {$cursor + 0.3}]
 
 # Transistor rows, each centred
@@ -383,47 +410,48 @@ for {set index 0} {$index < 8} {incr index} {
 }
 stub $res_x [expr {$band_y + [lindex $lengths 0] + 4.99}] ch1 vss
 
-# Feedback resistors beside the loads and chains, from ya in the loads'
-# channel to a1 in the chains' gate channel, their guard rings up to ground
-set length 8
+# Feedback resistors beside the loads, from ya in the loads' channel to a1
+# in the channel above, with the upper contact on the a1 line, and their
+# guard rings up to ground
+set length 2
 set res_height [expr {$length + 5.29}]
-set y [expr {[dict get $track ch2,ya] + 0.5}]
-set x [expr {$middle - [span $loads] / 2 - 1.0 - $segment}]
+set y [expr {[dict get $track ch3,a1] - $res_height + 1.0}]
+set x [expr {$middle - [span $chain_p] / 2 - 1.0 - $segment}]
 place rfa res_xhigh_po_1p41 $x $y l $length viagl 100
 place rfb res_xhigh_po_1p41 [mirror [expr {$x + $segment}]] $y l $length viagr 100
 foreach {x1 near far guard} [list [expr {$x + 1.27}] ya a1 $x [mirror [expr {$x + 1.27}]] yb b1 [mirror $x]] {
     stub $x1 [expr {$y + 1.0}] ch2 $near
-    stub $x1 [expr {$y + $res_height - 1.0}] ch4 $far
+    stub $x1 [expr {$y + $res_height - 1.0}] ch3 $far
     stub $guard [expr {$y + $res_height - 0.3}] ch5 vss
 }
 
 # Signal risers beside their devices, A side left of the middle and
 # mirrored for B. Those of successive stages are kept over 1.3 um apart.
 foreach {net offset channels} {
-    xa 7.62 {ch1 ch2 ch3} a1 6.72 {ch3 ch4 ch5} ya 4.17 {ch1 ch2 ch4}
-    a2 2.82 {ch3 ch4 ch5} cn 1.2 {ch3 ch5 ch6}
+    xa 6.0 {ch1 ch2 ch3} a1 6.72 {ch3 ch4 ch5} ya 4.17 {ch1 ch2 ch4}
+    cp 2.94 {ch3 ch5 ch6}
 } {
     riser $net [expr {$middle - $offset}] $channels
     riser [dict get $swap $net] [expr {$middle + $offset}] $channels
 }
 
-# Cross a2 over to the outer gate line on metal3 and b2 to the inner one on
+# Cross a1 over to the outer gate line on metal3 and b1 to the inner one on
 # metal1, in the gap over the middle dummies
-set inner [dict get $track ch4,a2]
-set outer [dict get $track ch4,a2x]
+set inner [dict get $track ch4,a1]
+set outer [dict get $track ch4,a1x]
 via via2 $middle $inner
 via via2 $middle $outer
 vline metal3 $middle $inner $outer
-touch ch4 a2 $middle
-touch ch4 a2x $middle
+touch ch4 a1 $middle
+touch ch4 a1x $middle
 set x1 [expr {$middle - 0.55}]
 set x2 [expr {$middle + 0.55}]
 via via1 $x1 $outer
 via via1 $x2 $inner
 vline metal1 $x1 $inner $outer 0.32
 hline metal1 $inner $x1 $x2 0.32
-touch ch4 b2x $x1
-touch ch4 b2 $x2
+touch ch4 b1x $x1
+touch ch4 b1 $x2
 
 # Input and bias risers
 set ap_x [expr {$edge + $cap - 0.5}]
@@ -441,8 +469,8 @@ foreach x [list 1.3 [mirror 1.3]] {
 
 # Logic risers over the logic rows, each gate's input and output apart
 foreach {net offset channels} {
-    out 1.58 {ch5 ch7} nd 3.4 {ch5 ch6 ch7} en_out 6.0 {ch5 ch6 ch7}
-    en_in 7.1 {ch5 ch7} s 9.4 {ch5 ch6 ch7} gated 11.9 {ch5 ch6 ch7}
+    out 1.58 {ch5 ch7} nd 6.2 {ch5 ch6 ch7} en_out 15.8 {ch5 ch6 ch7}
+    en_in 12.6 {ch5 ch7} s 14.4 {ch5 ch6 ch7} gated 19.0 {ch5 ch6 ch7}
 } {
     riser $net [expr {$logic_x + $offset}] $channels
 }
@@ -452,6 +480,21 @@ foreach {net offset channels} {
 touch ch7 en_in 0
 touch ch7 en_out $total
 touch ch6 clear_n 0
+
+# Stop on nets whose lines overlap on a shared track
+set spans {}
+dict for {key xs} $reach {
+    lassign [split $key ,] channel net
+    dict lappend spans $channel,[dict get $track $key] [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
+}
+dict for {key lines} $spans {
+    set lines [lsort -real -index 0 $lines]
+    foreach one [lrange $lines 0 end-1] two [lrange $lines 1 end] {
+        if {[lindex $two 0] - [lindex $one 1] < 0.5} {
+            error "clkbuf: [lindex $one 2] and [lindex $two 2] overlap on $key"
+        }
+    }
+}
 
 # Channel lines, each from its first to its last connection
 dict for {key xs} $reach {
@@ -489,7 +532,7 @@ pin out metal3 $out_x [expr {$top - 0.3}]
 pin en_in metal2 0.3 [dict get $track ch7,en_in]
 pin en_out metal2 [expr {$total - 0.3}] [dict get $track ch7,en_out]
 pin clear_n metal2 0.3 [dict get $track ch6,clear_n]
-pin gated metal2 [expr {$logic_x + 13.0}] [dict get $track ch7,gated]
+pin gated metal2 [expr {$logic_x + 19.0}] [dict get $track ch7,gated]
 pin vdd metal2 $middle [dict get $track ch1,vdd]
 pin vss metal2 $middle [dict get $track ch5,vss]
 
