@@ -67,6 +67,10 @@ Buffer chain held by its own wiring
 -----------------------------------
 The first extracted clock buffer did not switch. Its outputs stayed low and the feed reached only 1.43 V (divider_check, tt, extracted divider and buffers). Every slicer and chain net ran on long lines to risers at the sides of the cell, beside the net of the next stage, so a1 and a2 shared 4.2 fF and xa and ya 4.4 fF, which the inverting stages multiply. The risers now stand beside their devices and successive stages are kept off neighbouring lines, which leaves 0.2 and 0.8 fF, and in the same bench the buffers now switch with 534 to 541 ps of delay and 51.2 % duty.
 
+Gate stubs of facing rows split unequally
+-----------------------------------------
+When the widened clock buffer was first drawn, its inverter pfets were split into 4 um units and the nfets below them into fewer 4 um units, and the latch rows likewise. The gate stubs of the two rows that share a gate channel then met at the same x on different nets and overlapped in metal1, which shorted ya to a1 and b1 and clear_n to the clock rails (divider sign-off, lvs). Two rows that share a gate channel are now split into the same columns, each column with one gate net.
+
 Varactor gates settled for tens of nanoseconds
 ----------------------------------------------
 The varactor gates were biased through 14 kohm behind 2.4 pF of coupling, so their average took about 40 ns to follow the tank's common mode after the swing built up, and the varactors drew charge from vtune all that time. The gate resistors are now 3.5 kohm, which settles the gates within about 10 ns and loads the tank by under 4 % of Rp.
