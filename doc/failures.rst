@@ -47,6 +47,30 @@ Buffer duty near 60 %
 ---------------------
 A single CML output is not symmetric about its mean (resistive rise, current-steered fall), so an inverter biased from a replica slices off-centre. Each input inverter is now biased from its own output through a resistor, and the driver's P/N ratio takes out the remaining 3 % at tt. The duty therefore depends on a ratio set at tt, and holds 48.0 to 52.1 % at the slow and fast corners.
 
+Generated devices sharing a cell name
+-------------------------------------
+Magic names each generated device cell by a 30-bit hash of its parameters and reuses any cell of that name. In the clock buffer the 3/0.15 driver nfet hashed to the name of the 4/0.15 nfet, so it was drawn 4 um wide, and the extraction found out shorted to the substrate (divider sign-off, lvs and drc). The layout script now adds a parameter that the generator ignores until every parameter set has a name of its own.
+
+Guard rings of abutting units
+-----------------------------
+The single-finger units of a row abut with their guard rings overlapping. Where two units differ in width, the contact columns of the two rings are centred on different heights and fell under 0.17 um apart (licon.2, 249 errors in both decks), and the shorter pfets left notches in the well (nwell.2a). Every unit but the last in a row now leaves out the contacts on its right ring side, and each pfet row lies in one well.
+
+Via pads 0.44 um apart
+----------------------
+Two stubs of one net that meet a channel line at the two strips of a unit, or of two units in facing rows, leave 0.12 um between their via pads, under the 0.14 um spacing of metal1 and metal2 (met1.2, met2.2). Pads closer than 0.6 um are now joined in metal1, and the channel lines are as wide as the pads.
+
+Buffer's cross-coupled lines on one side
+----------------------------------------
+The gate lines of the cross-coupled pair first ran across the whole cell at fixed heights, so a1's line lay beside a2 for its full length while b1's lay beside nothing. a1 and a2 carried 0.51 and 0.50 fF more wiring than b1 and b2 (clkbuf extraction). The two lines now change heights in the middle, over a dummy column, and the differences are 0.10 and 0.07 fF.
+
+Buffer chain held by its own wiring
+-----------------------------------
+The first extracted clock buffer did not switch. Its outputs stayed low and the feed reached only 1.43 V (divider_check, tt, extracted divider and buffers). Every slicer and chain net ran on long lines to risers at the sides of the cell, beside the net of the next stage, so a1 and a2 shared 4.2 fF and xa and ya 4.4 fF, which the inverting stages multiply. The risers now stand beside their devices and successive stages are kept off neighbouring lines, which leaves 0.2 and 0.8 fF, and in the same bench the buffers now switch with 534 to 541 ps of delay and 51.2 % duty.
+
+Gate stubs of facing rows split unequally
+-----------------------------------------
+When the widened clock buffer was first drawn, its inverter pfets were split into 4 um units and the nfets below them into fewer 4 um units, and the latch rows likewise. The gate stubs of the two rows that share a gate channel then met at the same x on different nets and overlapped in metal1, which shorted ya to a1 and b1 and clear_n to the clock rails (divider sign-off, lvs). Two rows that share a gate channel are now split into the same columns, each column with one gate net.
+
 Varactor gates settled for tens of nanoseconds
 ----------------------------------------------
 The varactor gates were biased through 14 kohm behind 2.4 pF of coupling, so their average took about 40 ns to follow the tank's common mode after the swing built up, and the varactors drew charge from vtune all that time. The gate resistors are now 3.5 kohm, which settles the gates within about 10 ns and loads the tank by under 4 % of Rp.
@@ -327,3 +351,11 @@ On the short pairs a 24 kohm feedback resistor gave 2.0 ps, doubling the first i
 Short pairs with one inverter a side
 ------------------------------------
 With the second inverters removed, each rail driven from a first inverter and the slicer pairs at 6/0.25 um, the delay sigma fell to 1.8 ps at tt, 3.0 ps at slow and 1.5 ps at fast (10 seeds each, divider and six buffers, schematic), and the quadrature error to 4.58, 6.11 and 3.04 deg worst of 10 at tt, slow and fast (divider_check, schematic). That is still about three times the 0.6 ps a buffer that the 2.0 deg row allows. The gate alone adds about 1 ps at tt, and the deck keeps 0.75 ps with no buffer mismatch.
+
+Wide slicers behind a narrow chain
+----------------------------------
+With slicer pairs of 6/0.3 um at about 250 uA ahead of the 1.5 to 6 um inverters, one buffer's delay from the input crossing was 331 ps at tt and 420 ps at slow with 12 fF of wire on every inner net, and at slow the gate chain fell out of order (divider_check, run fastbuf/v1_tt and v1_slow, schematic with wire loads). The feedback inverter and the rail inverters spent about 90 and 55 ps charging their wiring. The chain devices are now 8 to 20 um wide and each side has one inverter ahead of its rail.
+
+Gate chain behind a wide clock NAND
+-----------------------------------
+Widening the clock NAND to 10/9 um while the latch kept its 1.26/2.52 um transmission gate made the 180-degree output's first pulse a 236 ps runt at slow and started the 270-degree output a cycle late (divider_check, run fastbuf/s_slow, schematic with 12 fF wire loads). The transmission gate is now 2.52/5.04 um and the gated NAND 8/10 um, which restores the order with 301 ps of shortest phase.
