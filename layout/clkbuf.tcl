@@ -379,7 +379,9 @@ set cursor [expr {$cursor + [height $loads]}]
 channel ch3 {xa|xb vdd a1|b1 cp|cn}
 set row3 $cursor
 set cursor [expr {$cursor + [height $chain_p]}]
-channel ch4 {ya|yb a1|b1 b1x|a1x}
+# Leave an empty track between a1 and b1 and the cross-coupled gate lines,
+# because lines of the two sides swing in opposite directions
+channel ch4 {ya|yb a1|b1 {} b1x|a1x}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
 channel ch5 {a1|b1 cp|cn vss en_out out|k|s|g nd|en_in|gated}
