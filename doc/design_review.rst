@@ -261,8 +261,8 @@ Each row below is a fault met while the output buffers and gates were redesigned
    * - G3
      - Drawn, the first differential buffer carried 6 to 18 fF of wire on its inner nets against the 2 fF estimates, so its delay grew from 350 to 545 ps at tt and 717 ps at slow, and at slow its duty reached 55.7 %, its shortest phase 241 ps and the gate chain lost its order (divider check, extracted divider and buffers).
      - blocks runt
-     - The buffer was redesigned for 12 fF on every inner net, with wider devices and one inverter a side, and redrawn with short wires.
-     - Bench ``gate`` min_phase_ps and order_ok at three corners, and bench ``quad`` duty, on the extracted cells.
+     - The buffer was redesigned for 12 fF on every inner net, with wider devices and one inverter a side, and redrawn. Drawn, its inner nets still carry 12 to 24 fF, and the gate chain's en_out path needs more drive.
+     - Bench ``gate`` min_phase_ps, order_ok and cold_pulses at three corners on the extracted cells: met at tt only, so the runt row stands in ``signoff/pending`` with its attempts.
    * - G4
      - In the divider's first layout the four outputs differed by 7 % in extracted capacitance, because one line of each pair ran beside the latch's inner nets and the other at the edge of its channel.
      - risk

@@ -119,22 +119,20 @@ The logic bench figures are from `make logic` and the model figures from `signof
 
 ### Clock buffers and output gates
 
-Each output buffer AC-couples its CML pair to about 1.0 V and slices it in two equal differential pairs with mirror loads, the second with its inputs swapped. Each slicer drives an inverter with 12 kohm of resistive feedback and a second inverter, and a cross-coupled pair at half drive joins the two sides into complementary rails. A slicer's slow edge in one direction meets its fast edge on the other side, so the rails cross near the middle and the duty does not hang on the slicers' rise and fall. The rail that follows inp is ANDed with the gate latch's enable and drives the clock-tree input.
+Each output buffer AC-couples its CML pair to about 1.0 V and slices it in two equal differential pairs (6/0.3 um) with mirror loads and 360 uA tails at tt, the second with its inputs swapped. Each slicer drives one wide inverter with 3 kohm of resistive feedback, and each inverter drives one rail, so the buffer has five stages from the input crossing to its output. A weak cross-coupled pair joins the two sides, and a late rising edge on one side meets a late falling edge on the other, so the rails cross near the middle and the duty does not hang on the slicers' rise and fall. The rail that follows inp is ANDed with the gate latch's enable and drives the clock-tree input. The devices are wide so that the buffer keeps its delay with about 12 fF of drawn wire on every inner net.
 
 The gate latch is transparent while its own clock is low. It takes en_in and hands en_out to the next phase, so an enable passes 0, 90, 180 and 270 degrees within one cycle and no pulse is cut. The synchroniser brings out_en into the 0-degree domain through two rising-edge stages clocked by the feed buffer, and gives its first stage a full cycle to settle. bias_en low clears the synchroniser and every gate latch at once, with gated high, whatever the clocks do.
 
-| Figure | tt | slow | fast | Source |
-|---|---|---|---|---|
-| Worst duty at 1.6 / 1.624 GHz | 49.98 / 49.98 % | 51.31 / 51.32 % | 49.80 / 49.81 % | `divider_check`, schematic |
-| Shortest high or low phase, one enable and one disable included, 1.6 / 1.624 GHz | 311.8 / 307.0 ps | 303.7 / 299.3 ps | 310.9 / 306.3 ps | `divider_check`, schematic |
-| Delay from the CML crossing, rising / falling edge | 350.4 / 350.3 ps | 447.6 / 455.8 ps | 271.1 / 269.9 ps | `divider_check`, schematic |
-| Sigma of the rising-edge delay a buffer, 10 mismatch samples (0.6 ps aimed at, not met) | 2.8 to 3.7 ps | not run | not run | `divider_check`, schematic |
-| Quadrature error with the divider, worst of 10 mismatch samples | 6.74 deg | not run | not run | `divider_check`, schematic |
-| Power of the busiest of the six buffers (the ungated dummy with its tree load) | 1.357 mW | 1.113 mW | 1.719 mW | `divider_check`, schematic |
-| First to last output's first edge after enable / last edge before disable | 468.1 / 468.7 ps | 467.2 / 468.8 ps | 468.8 / 468.7 ps | `divider_check`, schematic |
-| out_en falling to gated rising | 1.98 ns | 2.18 ns | 1.60 ns | `divider_check`, schematic |
+| Figure (divider check, schematic with 12 fF on every inner net of the buffer) | tt | slow | fast |
+|---|---|---|---|
+| Delay from the input crossing, rising / falling edge | 221 / 219 ps | 276 / 273 ps | 159 / 158 ps |
+| Worst duty | 49.71 % | 49.61 % | 49.89 % |
+| Shortest high or low phase, one enable and one disable included | 310.7 ps | 301.4 ps | 307.1 ps |
+| Power a buffer | 3.73 mW | 3.07 mW | 5.00 mW |
+| Sigma of the delay a buffer, 10 mismatch samples | 1.47 to 2.09 ps | not run | not run |
+| Quadrature error with the divider, worst of the 10 samples | 3.48 deg | not run | not run |
 
-Each figure is from one run of `benches/divider_check.tcl` at 1.6 GHz unless it says otherwise, with out_en raised at 10 ns and dropped 5 ns before the end. The delay to gated includes the synchroniser's wait for the next rising edge of the feed clock, so it moves by up to a cycle with the phase of out_en. The quadrature row of the specification is judged on the extracted layout, which is not drawn yet.
+The tt column is at 1.6 GHz and the slow and fast columns at 1.624 GHz, each one run of `benches/divider_check.tcl` with the corner's header. The sigma of 1.5 to 2.1 ps is about three times the 0.6 ps a buffer that the quadrature budget allows. A study of the earlier buffer, with the mismatch of one group of devices at a time, found every stage adding its share, because each trip point is read on an edge of 17 to 28 mV/ps (see the design failures). Drawn, the buffer's inner nets carry 12 to 24 fF (item clkbuf_wiring in `signoff/pending`), and at the slow corner the gate chain then runs out of its quarter cycle, so the runt row is missed there (item pll:spec:runt).
 
 ### Output gates
 
@@ -234,9 +232,11 @@ The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from
 
 ![Whole closed loop](doc/lock.png)
 
-### Layout of the CML divider
+### Layout
 
 The divider is drawn in Magic by one script, `layout/cmldiv.tcl` (`make layout`), which places the kit's generated devices and draws every wire, and writes `build/gds/cmldiv.gds`. The I and Q latches are one cell placed twice, the Q copy mirrored about the middle, so both have the same wiring. Each latch stacks its tail, the clock pair, the data and hold pairs and the four loads in rows, with the wires between rows on metal2 channels and the joins between channels on metal3 risers at the outer side. The clock pair (A B B A) and the data and hold pairs (X Y Y X X Y Y X and U V V U) are single-finger units with dummies at the row ends, so the schematic's fingers are kept but interleaved. The four outputs run as shielded metal4 trunks along the top edge, with three taps each for the six buffers: clk0, clk180 and the feed over the I latch, and clk90, clk270 and the dummy over the Q latch. The data gates of each latch reach the trunks through risers in the middle, so the trunks close the cross connection between the latches. The bias resistors and MIM capacitors sit in a row below, with the coupling capacitors at the two ends and their top plates as the ckp and ckn ports.
+
+The clock buffer is drawn by `layout/clkbuf.tcl` in the same way, in 40.0 by 84.4 um. The two slicers are mirror images about the cell's middle, with each input pair split into two units interleaved A1 A2 A2 A1 between dummies, and the coupling capacitors, bias resistors, inverters and rails are mirrored too, with the cross-coupled gate lines crossing in the middle. inp and inn enter on the edge that faces the divider and out leaves on the far edge. en_in and clear_n enter on one side and en_out leaves on the other, so the four buffers chain side by side. Wide devices are split into units of 5 um or less, which LVS merges.
 
 | Figure (divider configuration, `signoff/divider.toml`) | Value | Run |
 |---|---|---|
