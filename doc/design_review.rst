@@ -66,12 +66,12 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - An asynchronous reset rings the tank down before the gates close, and a band override while ungated gives a 278 ps phase.
      - risk
      - The enable drops first, and tail, band and force change only after ``gated`` returns.
-     - Bench ``logic`` cases reset_steps and band_write (the enable drops first, and controls change only after ``gated``). Bench ``gate`` cases band change and reset measure the pulses themselves: no phase under 299.6 ps at any corner, with gated high before the band step and before bias_en drops (schematic).
+     - Bench ``logic`` cases reset_steps and band_write (the enable drops first, and controls change only after ``gated``). Bench ``gate`` cases band change and reset measure the pulses themselves, with gated high before the band step and before bias_en drops at every corner. On the extracted divider and buffers the shortest phase is 305.6 ps at tt but 76.2 ps at slow and 229.4 ps at fast, so the runt row stands in ``signoff/pending`` (row G3).
    * - R12
      - A duty floor of 46 % leaves 283 ps at 101.5 MHz against 281 ps.
      - minor
      - Duty within 50 +/- 3 %.
-     - Bench ``gate`` at 1.624 GHz: min_phase_ps of 303.65, 299.60 and 303.91 ps at tt, slow and fast (schematic). ``benches/divider_check.tcl`` prints the duty at one corner.
+     - Bench ``gate`` at 1.624 GHz: min_phase_ps of 305.6, 76.2 and 229.4 ps at tt, slow and fast on the extracted cells, missed at slow and fast (row G3). Bench ``quad`` prints each output's duty over the mismatch samples.
    * - R13
      - At tail code 0 there is no fb clock, so LOR stays low with the reference absent.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - At power-up a gate latch can wake at 1 with its clock stopped high, so the first narrow pulses of the starting VCO pass, and ``gated`` is undefined.
      - risk
      - Clear the synchroniser and the gate latches asynchronously while the bias is off, and switch the bias off only after ``gated``.
-     - Bench ``gate`` cold start with every gate and synchroniser latch forced to 1: no pulse on any output and gated high before out_en rises, at three corners (schematic).
+     - Bench ``gate`` cold start with every gate and synchroniser latch forced to 1: gated is high before out_en rises at every corner, and no output pulses at tt and slow, but the 180- and 270-degree outputs give one pulse each at fast (extracted divider and buffers), so the item stands under the runt row in ``signoff/pending``.
    * - C3
      - With the reference stopped, the lock flag sits in the dead reference domain and stays at 1 while the outputs are gated.
      - risk
