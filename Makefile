@@ -20,7 +20,7 @@ GDS := $(BUILD)/gds/cmldiv.gds
 
 layout: $(GDS)
 
-$(GDS): layout/cmldiv.tcl
+$(GDS): layout/cmldiv.tcl layout/draw.tcl
 	test -r $(MAGICRC)
 	rm -f $@
 	mkdir -p $(BUILD)
@@ -33,7 +33,7 @@ CLKBUF_GDS := $(BUILD)/gds/clkbuf.gds
 
 layout: $(CLKBUF_GDS)
 
-$(CLKBUF_GDS): layout/clkbuf.tcl
+$(CLKBUF_GDS): layout/clkbuf.tcl layout/draw.tcl
 	test -r $(MAGICRC)
 	rm -f $@
 	mkdir -p $(BUILD)
