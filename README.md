@@ -17,28 +17,28 @@ Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a f
 
 ## Results
 
-Every figure below is from a schematic simulation (transistors with junction areas and estimated wire loads) or from the model fitted to such runs, as the source column says. The CML divider is now drawn, and the section on its layout gives the figures taken with its extracted netlist. The table comes from a CI run made before the divider was drawn. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
+Every figure below says whether it comes from a schematic simulation (transistors with junction areas and estimated wire loads), from the extracted layout of the divider and buffers, or from the model fitted to such runs. The full list of rows that are not met or not built is `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| vco_low | at most 3.15 GHz | 3.016 | 2.982 | 3.067 | bench `vco`, schematic |
-| vco_high | at least 3.25 GHz | 3.392 | 3.375 | 3.434 | bench `vco`, schematic |
-| vco_ceiling | at most 3.47 GHz | 3.392 | 3.375 | 3.434 | bench `vco`, schematic |
-| band_overlap | at least 30 % | 74.6 | 66.6 | 79.5 | bench `vco`, schematic |
-| trim_border | at most 1 step | 1 | 2 (not met) | 1 | bench `vco`, schematic |
+| vco_low | at most 3.15 GHz | 3.005 | 2.973 | 3.056 | bench `vco`, extracted divider and buffers |
+| vco_high | at least 3.25 GHz | 3.378 | 3.361 | 3.419 | bench `vco`, extracted divider and buffers |
+| vco_ceiling | at most 3.47 GHz | 3.378 | 3.361 | 3.419 | bench `vco`, extracted divider and buffers |
+| band_overlap | at least 30 % | 74.6 | 66.5 | 79.5 | bench `vco`, extracted divider and buffers |
+| trim_border | at most 1 step | 1 | 2 (not met) | 1 | bench `vco`, extracted divider and buffers |
 | bandwidth | 2.0 to 4.5 MHz | 2.97 to 3.31 | 2.54 to 2.77 | 3.45 to 3.72 | bench `model`, model, over 98.5, 100 and 101.5 MHz |
 | peaking | at most 1.5 dB | 1.12 | 1.01 | 1.25 | bench `model`, model |
 | cold_start | at most 30 us | 16.2 | 16.6 | 17.8 | bench `model`, model with the RTL |
 | ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
 | lol_on_step (0.3 % step in lock) | | 0 | 0 | 0 | bench `model`, model with the RTL |
-| runt | at least 281 ps | 303.65 | 299.60 | 303.91 | bench `gate`, schematic, at 101.5 MHz |
+| runt | at least 281 ps | 305.55 | 76.23 (not met) | 229.44 (not met) | bench `gate`, extracted divider and buffers, at 101.5 MHz |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
-| quadrature | at most 2.0 deg, worst of 10 samples | 5.98 (not met) | 7.72 (not met) | 5.25 (not met) | bench `quad`, schematic; the row itself is judged on the extracted layout |
-| power | at most 36 mW | 19.59 | | | bench `power`, schematic in lock, logic not simulated |
+| quadrature | at most 2.0 deg, worst of 10 samples | 4.97 (not met) | 5.46 (not met) | 3.90 (not met) | bench `quad`, extracted divider and buffers |
+| power | at most 36 mW | 32.46 | | | bench `power`, schematic of the present cells without wire loads, logic not simulated, a run outside CI |
 
-Every figure in the table up to the logic rows comes from one `.ci/run` of this tree on a clean clone with an empty home (SIGNOFF OPEN, 14 of 22 rows met), and single-corner `signoff sim` runs gave the same figures. The quadrature and power rows come from `signoff sim` runs of their benches, given in their own sections below. Those runs used the previous clock buffers, which sliced each CML output on its own inverter, and the vco, model and loop benches have not been run again with the present buffers.
+The vco, runt and quadrature rows come from a `.ci/run` of commit ed56217 on a clean clone with an empty home, which simulated the extracted divider and buffers in every bench. That run was stopped before its loop bench finished. With the drawn cells the whole-IP decks cost about three times as much CPU as with the schematics (the vco bench took 2,147 to 2,509 CPU s a corner, against 664 to 727 before), so the loop bench's 70 minute limit and CI's 60 minutes would not hold at that cost (item ci_cost in `signoff/pending`). The bandwidth, peaking, cold start, loss-of-reference, lock and model-agreement rows therefore still come from the last whole CI run, made before the divider and buffers were drawn and with the previous single-ended buffers. The power row comes from one `signoff sim signoff/pll.toml power --corner tt --schematic` run outside CI, on the present buffer's schematic, which has no wire loads now that the cell is drawn.
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
@@ -159,34 +159,34 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
 | fb_phases | Phases of fb, which show that the TSPC chain divides |
 | bench_cpu_s | CPU seconds of the bench and its ngspice run |
 
-| Figure (gate bench, schematic) | tt | slow | fast |
+| Figure (gate bench, extracted divider and buffers) | tt | slow | fast |
 |---|---|---|---|
-| min_phase_ps | 303.65 | 299.60 | 303.91 |
-| order_ok | 1 | 1 | 1 |
-| gated_delay_ns | 2.008 | 2.116 | 2.022 |
+| min_phase_ps (at least 281) | 305.55 | 76.23 (not met) | 229.44 (not met) |
+| order_ok | 1 | 0 | 1 |
+| gated_delay_ns | 2.092 | 2.638 | 2.006 |
 | sequence_ok | 1 | 1 | 1 |
-| cold_pulses | 0 | 0 | 0 |
+| cold_pulses | 0 | 0 | 2 (clk180 and clk270, one each) |
 | cold_high_outputs | 0 | 0 | 0 |
 | cold_gated_ok | 1 | 1 | 1 |
-| bench_cpu_s | 204.7 | 164.4 | 233.3 |
+| bench_cpu_s | 456.8 | 428.5 | 437.7 |
 
-Each column is one run of `signoff sim signoff/pll.toml gate --corner C`, with two corners running side by side on a shared machine. At tt the last high phase before a gate closes is 303.7 to 304.0 ps in every case, about 4 ps shorter than the phases of the burst (307.8 ps), and it sets the figure. The first pulse after a gate opens is whole. Every output started and stopped in order within one output period in all eleven cases.
+Each column is the gate bench in the CI run of this tree that the Results section describes. At the slow corner the gate chain's latch, NAND and en_out inverter, each loaded by 12 to 24 fF of drawn wire, no longer pass the enable within the quarter cycle between successive outputs, so the outputs lose their order and a pulse is cut. At the fast corner the 180- and 270-degree outputs each give one pulse during the cold start, before out_en is ever raised. The same bench on the first differential buffer's schematic, with 2 fF wire estimates, had met the row at every corner (299.60 ps at slow). Both misses stand in `signoff/pending` under pll:spec:runt, with the attempts.
 
 ### Quadrature
 
 The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. The inputs settle with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns.
 
-The figures below come from `signoff sim signoff/pll.toml quad --corner C --samples 10 -j 1`, one run for each corner, on the schematics of the divider, the differential buffers and the enable synchroniser.
+The figures below come from the quad bench in the CI run of commit ed56217 (see Results), on the extracted divider and buffers, with the other cells on their schematics. `signoff/divider.toml` runs the same bench on the same cells, and its 20 runs at tt and slow that had finished when the CI run was stopped gave the same figures, sample for sample.
 
-| Figure (quad bench, schematic, 10 samples) | tt | slow | fast |
+| Figure (quad bench, extracted divider and buffers, 10 samples) | tt | slow | fast |
 |---|---|---|---|
-| error_deg, worst | 5.98 | 7.72 | 5.25 |
-| error_deg, best | 0.68 | 1.58 | 0.73 |
-| error_deg, mean and sigma | 3.33, 2.17 | 4.75, 2.79 | 2.59, 1.76 |
-| duty, range over outputs and samples (%) | 48.4 to 51.5 | 49.1 to 53.7 | 48.6 to 50.9 |
-| CPU a run | 53 to 75 s | 51 to 64 s | 55 to 92 s |
+| error_deg, worst (at most 2.0) | 4.97 | 5.46 | 3.90 |
+| error_deg, best | 1.27 | 2.01 | 0.66 |
+| error_deg, mean and sigma | 3.30, 1.24 | 3.78, 1.26 | 2.72, 1.11 |
+| duty, range over outputs and samples (%) | 48.9 to 51.4 | 49.0 to 51.9 | 49.8 to 51.9 |
+| CPU a run | 126 to 161 s over the 30 runs | | |
 
-In the worst samples the spacings alternate about 90 degrees (95.98, 86.15, 92.46 and 85.41 degrees at tt, sample 4), so most of the error is a skew of the Q outputs against the I outputs (about 4 degrees there), with each pair's two edges a further 1 to 2 degrees off 180. A skew shared by both Q buffers suggests the divider's latches rather than a single buffer, but the bench does not separate the two.
+The same bench on the first differential buffer's schematic gave 5.98, 7.72 and 5.25 degrees worst at tt, slow and fast. The error comes mostly from the buffers' delay spread, about 1.5 to 2.1 ps a buffer on the schematic with 12 fF wire estimates, where the budget allows about 0.6 ps. The divider and the bias alone leave about 0.75 ps of spread with no buffer mismatch, in a deck that switched the mismatch of one group of devices on at a time.
 
 The drawn divider and buffers get a configuration of kind analog, whose netlist holds only the drawn cells. The bench then takes each other cell it needs (bias, ensync, treeload, tspc) from `ip/` and fails if a cell is in neither place.
 
@@ -194,37 +194,37 @@ The drawn divider and buffers get a configuration of kind analog, whose netlist 
 
 The power bench runs the whole IP in lock at tt. It writes the top level from the instance lines of `ip/pll.spice`, with each instance's supply node renamed and fed by a source of its own, so the split follows `pll.spice` when it changes. A port tied to vdd as a logic level moves to its block's own supply. Like the loop bench, it characterises the blocks at the 100 MHz lock point, fits the model and takes its preset, then probes the deck open-loop until the VCO is within 20 ppm of 3.2 GHz. The closed run starts in lock at the model's offset, with the reference through 50 ohm and the pump enabled, and runs 15 reference periods before it judges 4. Locked means that each judged period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps. The supply currents are averaged over the judged whole periods, and no power figure is given when the loop is not locked. The logic (standard cells) is not in the deck, so `total_mw` leaves it out (0.5 mW in the plan's budget).
 
-| Block (power bench, schematic, tt) | Instances | mW |
-|---|---|---|
-| buffers and gates (clkbuf_mw) | 6 | 7.96 |
-| CML divider (cmldiv_mw) | 1 | 4.73 |
-| VCO (vco_mw) | 1 | 4.72 |
-| bias (bias_mw) | 1 | 0.76 |
-| charge pump (cp_mw) | 1 | 0.61 |
-| TSPC dividers (tspc_mw) | 4 | 0.37 |
-| dummy's clock-tree load (treeload_mw) | 1 | 0.15 |
-| PFD (pfd_mw) | 1 | 0.15 |
-| enable synchroniser (ensync_mw) | 1 | 0.10 |
-| amplitude detector (amp_mw) | 1 | 0.02 |
-| reference buffer (refbuf_mw) | 1 | 0.02 |
-| logic | | not simulated |
-| total_mw | | 19.59 |
+| Block (power bench, tt) | Instances | mW, present buffers | mW, first differential buffers |
+|---|---|---|---|
+| buffers and gates (clkbuf_mw) | 6 | 20.82 | 7.96 |
+| CML divider (cmldiv_mw) | 1 | 4.73 | 4.73 |
+| VCO (vco_mw) | 1 | 4.72 | 4.72 |
+| bias (bias_mw) | 1 | 0.76 | 0.76 |
+| charge pump (cp_mw) | 1 | 0.61 | 0.61 |
+| TSPC dividers (tspc_mw) | 4 | 0.37 | 0.37 |
+| dummy's clock-tree load (treeload_mw) | 1 | 0.16 | 0.15 |
+| PFD (pfd_mw) | 1 | 0.15 | 0.15 |
+| enable synchroniser (ensync_mw) | 1 | 0.11 | 0.10 |
+| amplitude detector (amp_mw) | 1 | 0.02 | 0.02 |
+| reference buffer (refbuf_mw) | 1 | 0.02 | 0.02 |
+| logic | | not simulated | not simulated |
+| total_mw | | 32.46 | 19.59 |
 
-The figures come from `signoff sim signoff/pll.toml power --corner tt`, with the preset at band 4, tail code 5 and pump trim 0, and the VCO 11 ppm under 3.2 GHz in the probe. Every judged period held 32 VCO cycles, the phase error stayed within 10.9 ps (locked = 1), and the supplies were averaged over 40 ns. The six buffers draw 1.33 mW each, against 1.5 mW in the plan. The bench took 1431 CPU s, of which the closed run of 209 ns took 473 s, on a machine running other jobs.
+Both columns come from `signoff sim signoff/pll.toml power --corner tt`, on schematics, with every judged period holding 32 VCO cycles (locked = 1). The first column is one run with `--schematic` on the present cells, made outside CI (1,220 CPU s). Its buffer schematic has no wire loads, because the drawn cell's extraction carries them, so the drawn buffers will draw somewhat more. The second column is the first differential buffer's schematic with 2 fF wire estimates (1,431 CPU s), with the preset at band 4, tail code 5 and pump trim 0 and the VCO 11 ppm under 3.2 GHz in the probe. The present buffers draw 3.47 mW each, against 1.5 mW in the plan, because their slicers run at 360 uA and their stages are sized for the drawn wiring (item clkbuf_power in `signoff/pending`). The power bench has not yet run in CI on the extracted cells.
 
 ### Bench cost
 
-| Bench | CPU, one corner | Source |
+| Bench | CPU, one corner, schematic divider and buffers | CPU, one corner, extracted divider and buffers |
 |---|---|---|
-| loop | 1400 CPU s (tt), 2372 (slow, whole), 2179 (fast) | CI run |
-| model | 1080 to 1221 CPU s | CI run |
-| vco | 664 to 727 CPU s | CI run |
-| logic | under 10 s | CI run |
-| gate | 164 to 233 CPU s | single-corner runs above |
-| quad | 51 to 92 CPU s a run, 30 runs a configuration | `signoff sim`, three corners, 10 samples each |
-| power | 1431 CPU s (tt) | `signoff sim`, tt |
+| loop | 1400 CPU s (tt), 2372 (slow, whole), 2179 (fast), last whole CI run | not finished in the CI run of ed56217 |
+| model | 1080 to 1221 CPU s, last whole CI run | not finished when the CI run was stopped |
+| vco | 664 to 727 CPU s, last whole CI run | 2147 to 2509 CPU s, CI run of ed56217 |
+| gate | 164 to 233 CPU s, single-corner runs | 428 to 457 CPU s, CI run of ed56217 |
+| quad | 51 to 92 CPU s a run, single-corner runs | 126 to 161 CPU s a run, CI run of ed56217 |
+| power | 1220 to 1431 CPU s (tt), runs outside CI | not finished when the CI run was stopped |
+| logic | under 10 s | under 10 s |
 
-Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The lock-point starts (about 8 CPU minutes) and the eleven balance decks (about 3 CPU minutes) lengthen the model bench's characterisation, and the loop bench runs the same characterisation at 100 MHz. signoff started all ten bench runs at once, and the sign-off check took 2836 s. The whole of CI took 48 minutes, inside its 60 minute limit but over the 30 minute aim, set by the loop bench at the slow corner, which runs whole.
+Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The drawn cells make every deck that holds them dearer: the extracted buffer has 116 device instances against the schematic's 46, because the layout splits wide devices into units of 5 um or less and adds dummies, and the extracted divider 120 against 31. signoff dispatches the runs in the order of the rows in the locked limits, eight at a time, so the loop bench, whose rows come last, starts only after the 30 quad samples. If the loop bench's decks grow in cost as the vco bench's did (3.2 to 3.5 times), its slow corner would take about 2 hours against its 70 minute limit, an estimate that was not run to the end, and CI would exceed its 60 minutes.
 
 The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the last runs under `build/signoff`: the tuning curves of every band at the three corners, and the phase error of the newest whole closed transistor loop, from the 0.3 rad error to the judged window. Both plots are drawn from the CI run above, and the lock plot is the slow corner's, the only corner that runs whole at the present trims.
 
@@ -238,14 +238,17 @@ The divider is drawn in Magic by one script, `layout/cmldiv.tcl` (`make layout`)
 
 The clock buffer is drawn by `layout/clkbuf.tcl` in the same way, in 40.0 by 84.4 um. The two slicers are mirror images about the cell's middle, with each input pair split into two units interleaved A1 A2 A2 A1 between dummies, and the coupling capacitors, bias resistors, inverters and rails are mirrored too, with the cross-coupled gate lines crossing in the middle. inp and inn enter on the edge that faces the divider and out leaves on the far edge. en_in and clear_n enter on one side and en_out leaves on the other, so the four buffers chain side by side. Wide devices are split into units of 5 um or less, which LVS merges.
 
-| Figure (divider configuration, `signoff/divider.toml`) | Value | Run |
-|---|---|---|
-| Area | 6,529 um2 (78.4 um wide) | `signoff run signoff/divider.toml --only drc,lvs,pex --out build/signoff/div` |
-| DRC, Magic's full rules and the kit's KLayout deck | no error | the same run |
-| LVS, Magic extraction and netgen | match | the same run |
-| Extracted capacitance of ip, in, qp, qn | 66.8, 65.2, 66.5, 65.4 fF (spread 2.4 %) | `signoff extract signoff/divider.toml cmldiv` |
-| Extracted capacitance of ckp, ckn | 14.66 and 14.68 fF | the same extraction |
-| Extracted capacitance of ckpi, ckni | 39.8 and 40.0 fF | the same extraction |
+| Figure (`signoff/divider.toml`) | cmldiv | clkbuf | Run |
+|---|---|---|---|
+| Area | 6,529 um2 (78.4 um wide) | 3,381 um2 (40.0 by 84.4 um) | `signoff run signoff/divider.toml --only drc,lvs,pex` |
+| DRC, Magic's full rules and the kit's KLayout deck | no error | no error | the same runs |
+| LVS, Magic extraction and netgen | match | match | the same runs |
+| Device instances, extracted against schematic | 120 against 31 | 116 against 46 | `signoff extract signoff/divider.toml` |
+| Extracted inputs | ckp, ckn 14.66 and 14.68 fF, ckpi, ckni 39.8 and 40.0 fF | inp, inn 5.71 and 5.70 fF | the same extraction |
+| Extracted outputs | ip, in, qp, qn 66.8, 65.2, 66.5 and 65.4 fF (spread 2.4 %) | out 13.6 fF, en_out 23.7 fF, gated 17.3 fF | the same extraction |
+| Extracted inner nets | | 6.9 to 22.3 fF (a1 and b1 22.3 and 22.2 fF, the two sides within 0.4 fF of each other) | the same extraction |
+
+The drawn block, the divider and its six buffers, holds 26,815 um2 of cells (6,529 plus six times 3,381), before the wiring between them. For comparison, C1 alone is 20,000 um2 of MIM.
 
 The outputs were aimed at 2 % of one another and reach 2.4 %, because op still couples to sn, hn and vdd about 1.5 fF more than on does inside each latch. The planted layout fault (`tests/faults/layout_q_data_swapped.patch`) swaps the Q latch's data-pair wires at the trunks, and LVS catches it.
 
@@ -264,11 +267,13 @@ With the extracted divider in place of the schematic (and its estimated 15 fF a 
 | Quadrature error at the buffers, no mismatch | 0.003 deg | 0.186 deg | divider check, scratch run |
 | Shortest output phase | 304.7 ps | 303.6 ps | divider check, scratch run |
 
-The schematic column of the VCO rows is the CI run in the table above, and that of the divider rows a scratch divider check of the schematic at tt. The extracted divider lowers the tuning range by about 0.4 % and leaves Kvco within a few MHz/V. Its output delay grows by 17.5 ps, because the outputs now carry about 66 fF of real wire and shielding. The quadrature row is still open, because its bench is not built, and no mismatch run of the extracted layout has been made.
+The schematic column of the VCO rows is the last whole CI run before the divider was drawn, and that of the divider rows a scratch divider check of the schematic at tt. The extracted column holds the drawn divider with the schematic of the first differential buffers. The extracted divider lowers the tuning range by about 0.4 % and leaves Kvco within a few MHz/V. Its output delay grows by 17.5 ps, because the outputs now carry about 66 fF of real wire and shielding. With the drawn buffers as well, the vco bench gives the same range at tt (3.005 to 3.378 GHz, the Results table), so the buffers, which sit behind the divider's AC coupling, do not move the tuning.
 
 ![Divider layout](doc/layout.png)
 
-The plot is drawn by `doc/layout.py` (`make layout-plot`) with KLayout's Python module and the kit's layer colours.
+![Clock buffer layout](doc/layout_clkbuf.png)
+
+The two plots are drawn by `doc/layout.py` (`make layout-plot`) with KLayout's Python module and the kit's layer colours, from the GDS that `make layout` builds.
 
 ## Running
 
