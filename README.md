@@ -300,7 +300,7 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
 | `rtl/` | The logic, with its testbench and analog model in `rtl/tb/` |
 | `model/` | The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (`blocks.tcl`), fit (`fit.tcl`), runs (`runs.tcl`) and the logic runs (`logic.tcl`), loaded by `model.tcl` |
 | `benches/` | The sign-off benches (`vco.tcl`, `model.tcl`, `loop.tcl`, `logic.tcl`, `gate.tcl`, `quad.tcl`, `power.tcl`), the block benches, and `lib/` with the shared run and measurement code |
-| `layout/` | The Magic script that draws the CML divider |
+| `layout/` | The Magic scripts that draw the CML divider and the clock buffer, and their shared drawing helpers |
 | `signoff/` | `pll.toml` and `divider.toml`, the locked limits `pll.limits.toml` and `divider.limits.toml`, and the list of open items `pending` |
 | `tests/` | tcltest files for the measurement code, run by `tests/run.tcl`, and the planted logic and layout faults in `tests/faults/` |
 | `doc/` | The design review, the design failures, and the plots with their generator |
