@@ -26,11 +26,11 @@ Every figure below says whether it comes from a schematic simulation (transistor
 | vco_ceiling | at most 3.47 GHz | 3.378 | 3.361 | 3.419 | bench `vco`, extracted divider and buffers |
 | band_overlap | at least 30 % | 74.6 | 66.5 | 79.5 | bench `vco`, extracted divider and buffers |
 | trim_border | at most 1 step | 1 | 2 (not met) | 1 | bench `vco`, extracted divider and buffers |
-| bandwidth | 2.0 to 4.5 MHz | 2.97 to 3.31 | 2.54 to 2.77 | 3.45 to 3.72 | bench `model`, model, over 98.5, 100 and 101.5 MHz |
-| peaking | at most 1.5 dB | 1.12 | 1.01 | 1.25 | bench `model`, model |
-| cold_start | at most 30 us | 16.2 | 16.6 | 17.8 | bench `model`, model with the RTL |
-| ref_loss | at most 8 periods | 5.9 | 5.8 | 5.9 | bench `model`, model with the RTL |
-| lol_on_step (0.3 % step in lock) | | 0 | 0 | 0 | bench `model`, model with the RTL |
+| bandwidth | 2.0 to 4.5 MHz | 2.79 to 3.35 | 2.49 to 2.71 (100 and 101.5 MHz) | 3.22 to 4.08 | bench `model`, model fitted to the extracted divider and buffers, over 98.5, 100 and 101.5 MHz |
+| peaking | at most 1.5 dB | 1.16 | 1.02 (100 and 101.5 MHz) | 1.31 | bench `model`, model fitted to the extracted divider and buffers |
+| cold_start | at most 30 us | 15.19 | 15.42 (100 and 101.5 MHz) | 18.05 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
+| ref_loss | at most 8 periods | 5.89 | 5.78 (100 and 101.5 MHz) | 5.93 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
+| lol_on_step (0.3 % step in lock) | | 0 | 0 | 0 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
 | runt | at least 281 ps | 305.55 | 76.23 (not met) | 229.44 (not met) | bench `gate`, extracted divider and buffers, at 101.5 MHz |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
 | model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
@@ -38,7 +38,7 @@ Every figure below says whether it comes from a schematic simulation (transistor
 | quadrature | at most 2.0 deg, worst of 10 samples | 4.97 (not met) | 5.46 (not met) | 3.90 (not met) | bench `quad`, extracted divider and buffers |
 | power | at most 36 mW | 32.46 | | | bench `power`, schematic of the present cells without wire loads, logic not simulated, a run outside CI |
 
-The vco, runt and quadrature rows come from a `.ci/run` of commit ed56217 on a clean clone with an empty home, which simulated the extracted divider and buffers in every bench. That run was stopped before its loop bench finished. With the drawn cells the whole-IP decks cost about three times as much CPU as with the schematics (the vco bench took 2,147 to 2,509 CPU s a corner, against 664 to 727 before), so the loop bench's 70 minute limit and CI's 60 minutes would not hold at that cost (item ci_cost in `signoff/pending`). The bandwidth, peaking, cold start, loss-of-reference, lock and model-agreement rows therefore still come from the last whole CI run, made before the divider and buffers were drawn and with the previous single-ended buffers. The power row comes from one `signoff sim signoff/pll.toml power --corner tt --schematic` run outside CI, on the present buffer's schematic, which has no wire loads now that the cell is drawn.
+The vco, runt and quadrature rows come from a `.ci/run` of commit ed56217 on a clean clone with an empty home, which simulated the extracted divider and buffers in every bench. That run was stopped before its loop bench finished. With the drawn cells the whole-IP decks cost about three times as much CPU as with the schematics (the vco bench took 2,147 to 2,509 CPU s a corner, against 664 to 727 before), so the loop bench's 70 minute limit and CI's 60 minutes would not hold at that cost (item ci_cost in `signoff/pending`). The model rows come from the same run, which had finished the model bench at tt and fast and, at the slow corner, its 100 and 101.5 MHz references when it was stopped. The lock and model-agreement rows therefore still come from the last whole CI run, made before the divider and buffers were drawn and with the previous single-ended buffers. The power row comes from one `signoff sim signoff/pll.toml power --corner tt --schematic` run outside CI, on the present buffer's schematic, which has no wire loads now that the cell is drawn.
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
