@@ -46,6 +46,8 @@ The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 
 
 ### Loop gain
 
+The figures in this section and the next two come from the last whole CI run, made on the schematics before the divider and buffers were drawn, unless a row says otherwise.
+
 The model's loop gain is the transistors' at the lock point. Its Kvco in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the loop bench's probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve in the oscillator is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7. The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt), and because the filter's vtune sags by 3.5 to 5 mV while the tank starts, each point's vtune is the varactor feed's mean over its window and the transistor preset is raised by the band's mean sag.
 
 The PFD and pump deliver more charge per unit phase error in the loop than their DC current, and more while fb lags than while it leads. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with the capacitances from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope through the charges 20 to 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred to trim 4 through the DC deck's trim step, and the same decks run on the model's own PFD and pump check it within 0.9 % at every corner (scratch runs at trim 4).
@@ -97,7 +99,7 @@ The whole deck runs closed from the preset with the reference placed 0.3 rad ahe
 | zero crossing within 150 ns, transistors and model | none, none | none, none | 123 ns, none |
 | CPU of the closed run | 802 s for 533 ns | 1754 s for 1056 ns | 1331 s for 539 ns |
 
-The transistors now recover from the reference step within 0.83 to 1.13 times the model's early change at every corner, where they ran 1.13 to 1.45 times faster before the loop gain was refitted, and no run needed a vtune correction. At the lower bandwidth neither response crosses zero within 150 ns except the transistors' at fast, so the half-way time is given beside the crossing. Each column comes from the loop bench in the CI run above (schematic against model).
+The transistors now recover from the reference step within 0.83 to 1.13 times the model's early change at every corner, where they ran 1.13 to 1.45 times faster before the loop gain was refitted, and no run needed a vtune correction. At the lower bandwidth neither response crosses zero within 150 ns except the transistors' at fast, so the half-way time is given beside the crossing. Each column comes from the loop bench in the last whole CI run, made before the divider and buffers were drawn (schematic against model).
 
 ### Lock detection
 
@@ -226,7 +228,7 @@ Both columns come from `signoff sim signoff/pll.toml power --corner tt`, on sche
 
 Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The drawn cells make every deck that holds them dearer: the extracted buffer has 116 device instances against the schematic's 46, because the layout splits wide devices into units of 5 um or less and adds dummies, and the extracted divider 120 against 31. signoff dispatches the runs in the order of the rows in the locked limits, eight at a time, so the loop bench, whose rows come last, starts only after the 30 quad samples. If the loop bench's decks grow in cost as the vco bench's did (3.2 to 3.5 times), its slow corner would take about 2 hours against its 70 minute limit, an estimate that was not run to the end, and CI would exceed its 60 minutes.
 
-The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the last runs under `build/signoff`: the tuning curves of every band at the three corners, and the phase error of the newest whole closed transistor loop, from the 0.3 rad error to the judged window. Both plots are drawn from the CI run above, and the lock plot is the slow corner's, the only corner that runs whole at the present trims.
+The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the last runs under `build/signoff`: the tuning curves of every band at the three corners, and the phase error of the newest whole closed transistor loop, from the 0.3 rad error to the judged window. Both plots are drawn from the last whole CI run, made before the divider and buffers were drawn, and the lock plot is the slow corner's, the only corner that runs whole at the present trims.
 
 ![VCO tuning curves](doc/tuning.png)
 
