@@ -354,8 +354,8 @@ With the second inverters removed, each rail driven from a first inverter and th
 
 Wide slicers behind a narrow chain
 ----------------------------------
-With slicer pairs of 6/0.3 um at about 250 uA ahead of the 1.5 to 6 um inverters, one buffer's delay from the input crossing was 331 ps at tt and 420 ps at slow with 12 fF of wire on every inner net, and at slow the gate chain fell out of order (divider_check, run fastbuf/v1_tt and v1_slow, schematic with wire loads). The feedback inverter and the rail inverters spent about 90 and 55 ps charging their wiring. The chain devices are now 8 to 20 um wide and each side has one inverter ahead of its rail.
+With slicer pairs of 6/0.3 um at about 250 uA ahead of the 1.5 to 6 um inverters, one buffer's delay from the input crossing was 331 ps at tt and 420 ps at slow with 12 fF of wire on every inner net, and at slow the gate chain fell out of order (divider_check, scratch runs at tt and slow, schematic with wire loads). The feedback inverter and the rail inverters spent about 90 and 55 ps charging their wiring. The chain devices are now 8 to 20 um wide and each side has one inverter ahead of its rail.
 
 Gate chain behind a wide clock NAND
 -----------------------------------
-Widening the clock NAND to 10/9 um while the latch kept its 1.26/2.52 um transmission gate made the 180-degree output's first pulse a 236 ps runt at slow and started the 270-degree output a cycle late (divider_check, run fastbuf/s_slow, schematic with 12 fF wire loads). The transmission gate is now 2.52/5.04 um and the gated NAND 8/10 um, which restores the order with 301 ps of shortest phase.
+Widening the clock NAND to 10/9 um while the latch kept its 1.26/2.52 um transmission gate made the 180-degree output's first pulse a 236 ps runt at slow and started the 270-degree output a cycle late (divider_check, a scratch run at slow, schematic with 12 fF wire loads). The transmission gate is now 2.52/5.04 um and the gated NAND 8/10 um, which restores the order with 301 ps of shortest phase.
