@@ -178,7 +178,7 @@ Each column is the gate bench in the CI run of this tree that the Results sectio
 
 The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. The inputs settle with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns.
 
-The figures below come from the quad bench in the CI run of commit ed56217 (see Results), on the extracted divider and buffers, with the other cells on their schematics. `signoff/divider.toml` runs the same bench on the same cells, and its 20 runs at tt and slow that had finished when the CI run was stopped gave the same figures, sample for sample.
+The figures below come from the quad bench in the CI run of commit ed56217 (see Results), on the extracted divider and buffers, with the other cells on their schematics. `signoff/divider.toml` runs the same bench on the same cells, and its 30 runs gave the same figures, sample for sample. That configuration finished in the same CI run with SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and extraction for both cells, the layout fault caught by LVS, and quadrature open (5.46 degrees worst of the 30 runs).
 
 | Figure (quad bench, extracted divider and buffers, 10 samples) | tt | slow | fast |
 |---|---|---|---|
