@@ -359,3 +359,11 @@ With slicer pairs of 6/0.3 um at about 250 uA ahead of the 1.5 to 6 um inverters
 Gate chain behind a wide clock NAND
 -----------------------------------
 Widening the clock NAND to 10/9 um while the latch kept its 1.26/2.52 um transmission gate made the 180-degree output's first pulse a 236 ps runt at slow and started the 270-degree output a cycle late (divider_check, a scratch run at slow, schematic with 12 fF wire loads). The transmission gate is now 2.52/5.04 um and the gated NAND 8/10 um, which restores the order with 301 ps of shortest phase.
+
+Drawn gate chain out of time at the slow corner
+-----------------------------------------------
+With the widened buffer drawn, the latch, its NAND and the en_out inverter each drive 12 to 24 fF of wire, so at the slow corner the enable no longer crosses from one gate to the next within the quarter cycle between outputs. The outputs lost their order and a pulse was cut to 76.2 ps, and at the fast corner the 180- and 270-degree outputs each gave one pulse during the cold start (gate bench, extracted divider and buffers). Passing the enable 0 to 90 to 270 and 0 to 180 gave 261.3 ps at slow in a scratch run, still short. The en_out path needs drive for its drawn load, and the cold-start pulses are not explained yet, so the runt row stays open.
+
+Drawn cells tripled the cost of the whole-IP decks
+--------------------------------------------------
+The layouts split wide devices into units of 5 um or less and add dummies, so the extracted buffer has 116 device instances against 46 and the divider 120 against 31. With them in every bench the vco bench took 2,147 to 2,509 CPU s a corner against 664 to 727, and CI was stopped after 77 minutes with the loop bench unfinished. The cost item stays open until the devices are drawn with shared diffusion or the extraction merges the units.
