@@ -3,9 +3,9 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots clean
+.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots clean
 
-all: model layout
+all: model layout merged
 
 # Compile the behavioural oscillator
 model: $(OSDI)
@@ -40,6 +40,22 @@ $(CLKBUF_GDS): layout/clkbuf.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/clkbuf.tcl < /dev/null > $(BUILD)/layout-clkbuf.log 2>&1 || { tail -20 $(BUILD)/layout-clkbuf.log; exit 1; }
 	test -s $@
 	@grep '^clkbuf:' $(BUILD)/layout-clkbuf.log
+
+# Magic's extraction of the drawn cells, through signoff's own match, with
+# the parallel units merged, which both configurations simulate. signoff
+# extract reads a configuration's own extraction where it names one, so it
+# is given signoff/divider.toml without its extracted keys.
+MERGED := $(BUILD)/merged/cmldiv.spice $(BUILD)/merged/clkbuf.spice
+
+merged: $(MERGED)
+
+$(MERGED) &: $(GDS) $(CLKBUF_GDS) layout/merge.tcl ip/cmldiv.spice ip/clkbuf.spice signoff/divider.toml
+	rm -rf $(BUILD)/merged $(BUILD)/extracted
+	mkdir -p $(BUILD)/merged
+	sed '/^extracted = /d' signoff/divider.toml > $(BUILD)/merged/magic.toml
+	signoff extract $(BUILD)/merged/magic.toml cmldiv clkbuf --to $(BUILD)/extracted
+	tclsh layout/merge.tcl $(BUILD)/extracted/cmldiv.spice $(BUILD)/merged/cmldiv.spice
+	tclsh layout/merge.tcl $(BUILD)/extracted/clkbuf.spice $(BUILD)/merged/clkbuf.spice
 
 # Synthesise the logic to the kit's standard cells at tt
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -78,20 +94,22 @@ test:
 	tclsh tests/run.tcl
 
 # Run the transistor loop at the typical corner
-lock: model
+lock: model merged
 	signoff sim signoff/pll.toml loop --corner tt
 
 # Run every sign-off check on every corner, for the IP and the drawn divider
-# The two runs go side by side, the divider's on one core, so the IP's eight
-# slots keep the long loop runs moving; each run's output is printed whole.
-signoff: model layout
+# The two runs go side by side and print their output whole. signoff starts
+# the runs in the order of the locked rows, which puts the loop runs after
+# the 30 quad samples; the IP gets ten slots and the divider two, on eight
+# cores, so that the loop runs start while the vco and model runs still go.
+signoff: model layout merged
 	$(MAKE) --no-print-directory -j2 -O signoff-divider signoff-pll
 
-signoff-divider: model layout
-	signoff run signoff/divider.toml -j 1 --out $(BUILD)/signoff/divider
+signoff-divider: model layout merged
+	signoff run signoff/divider.toml -j 2 --out $(BUILD)/signoff/divider
 
-signoff-pll: model layout
-	signoff run signoff/pll.toml
+signoff-pll: model layout merged
+	signoff run signoff/pll.toml -j 10
 
 # Build, test and sign off, as CI does
 check: model layout test rtl signoff

@@ -20,8 +20,15 @@ namespace eval loop {
 
     # Open-loop probe, long enough for the first fb edge. The tank's
     # frequency still creeps for hundreds of ns after it starts, so the
-    # model's lock-point starts are timed like the probe.
-    variable probe_ns 30
+    # model's lock-point starts are timed like the probe. The buffers'
+    # coupling capacitors charge to the divider's initial state in the
+    # operating point, so at the slow corner the feed buffer starts 8.5 ns
+    # later and the first TSPC stage toggles only from 22 ns, so a 30 ns
+    # probe saw no fb edge (slow corner, merged extraction). The VCO's
+    # frequency is still read over the 32 cycles before 30 ns, where the
+    # model's lock-point starts read it.
+    variable probe_ns 60
+    variable probe_hz_ns 30
 
     # a preset that the probe finds further off than this is corrected
     variable preset_ppm 100
@@ -31,9 +38,10 @@ namespace eval loop {
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 105.4 CPU
-    # s on an idle core.
-    variable cpu_s_per_ns 1.054
+    # method. A 100 ns open-loop probe of the whole deck at tt took 165.5 CPU
+    # s on a lightly loaded machine, with the merged extraction of the drawn
+    # divider and buffers (105.4 CPU s with their schematics).
+    variable cpu_s_per_ns 1.655
 
     # two-run method: lead-in on transistors, the handover tolerance and the
     # most open-loop probes that may bring the VCO within it. The pump's
@@ -255,8 +263,8 @@ proc loop::starts {first count {step_index -1} {step 0.0}} {
 # return the fit and its preset
 proc loop::fitted {dir} {
     variable fref
-    puts "loop: characterising the blocks at the lock point and fitting the model"
-    set measured [model::characterise [file join $dir model] [list $fref] 0]
+    puts "loop: characterising the blocks at the model bench's lock points, or reading its characterisation, and fitting the model"
+    set measured [model::characterised [file join $dir model]]
     set fit [model::calibrate [model::fit $measured] $fref]
     report pump_balance_ps [expr {[dict get $fit balance] * 1e12}]
     set preset [model::preset $fit $fref]
@@ -271,11 +279,12 @@ proc loop::fitted {dir} {
 }
 
 # Run the deck open-loop at a vtune, with the pump parked and no reference,
-# and return its first fb edge, its VCO frequency over the last 32 cycles and
-# its CPU seconds. The closed run at the same vtune starts from the same
+# and return its first fb edge, its VCO frequency over the 32 cycles before
+# probe_hz_ns and its CPU seconds. The closed run at the same vtune starts from the same
 # operating point, so its first fb edge comes at the same time.
 proc loop::probe {dir name preset vtune} {
     variable probe_ns
+    variable probe_hz_ns
     set probe_dir [file join $dir $name]
     file mkdir $probe_dir
     set text [loop::run [loop::deck $probe_dir $name $preset $vtune {} 0 [expr {$probe_ns * 1e-9}]]]
@@ -285,7 +294,7 @@ proc loop::probe {dir name preset vtune} {
     if {[llength $fb] < 1 || [llength $vco] < 40} {
         error "the probe at vtune $vtune V gave [llength $fb] fb edges and [llength $vco] VCO edges in $probe_ns ns"
     }
-    set late [lrange $vco end-32 end]
+    set late [lrange [loop::before $vco [expr {$probe_hz_ns * 1e-9}]] end-32 end]
     return [dict create vtune $vtune first_fb [lindex $fb 0] \
         hz [expr {32 / ([lindex $late end] - [lindex $late 0])}] cpu [model::log_cpu $text]]
 }

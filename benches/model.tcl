@@ -102,7 +102,7 @@ proc main {} {
     set dir [spice::rundir]
 
     # measure the blocks and fit the model
-    set measured [model::characterise $dir]
+    set measured [model::characterised $dir]
     set fit [model::calibrate [model::fit $measured] 100e6]
     report_fit $fit
     puts "model: characterisation took [format %.0f [expr {([clock milliseconds] - $started) / 1e3}]] s"

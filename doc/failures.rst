@@ -366,4 +366,12 @@ With the widened buffer drawn, the latch, its NAND and the en_out inverter each 
 
 Drawn cells tripled the cost of the whole-IP decks
 --------------------------------------------------
-The layouts split wide devices into units of 5 um or less and add dummies, so the extracted buffer has 116 device instances against 46 and the divider 120 against 31. With them in every bench the vco bench took 2,147 to 2,509 CPU s a corner against 664 to 727, and CI was stopped after 77 minutes with the loop bench unfinished. The cost item stays open until the devices are drawn with shared diffusion or the extraction merges the units.
+The layouts split wide devices into units of 5 um or less and add dummies, so the extracted buffer has 116 device instances against 46 and the divider 120 against 31. With them in every bench the vco bench took 2,147 to 2,509 CPU s a corner against 664 to 727, and CI was stopped after 77 minutes with the loop bench unfinished. The benches now simulate Magic's extraction with the parallel units merged (layout/merge.tcl): units with the same model, gate, bulk, length and width between the same two nets become one instance with m and mult set to their count, so the buffer has 38 transistors and the divider 15, and the shorted dummies are dropped; signoff checks that the merged netlist matches the schematic and holds Magic's capacitance. With it the gate bench took 247.9 CPU s at tt against 428 to 457, the vco bench 1,122 CPU s at tt and a quad sample 57.5 CPU s against 126 to 161 (single-corner runs). Without mismatch the quad bench gives the same four spacings and duties on the merged netlist and on Magic's own to the fourth decimal, 0.0184 degree of error on both, for 57.0 against 97.4 CPU s (scratch runs of the quad bench with the tt header and no mismatch).
+
+Probe too short for the drawn buffers at the slow corner
+--------------------------------------------------------
+The loop bench's 30 ns open-loop probe found no fb edge at the slow corner on the merged extraction. The buffers' coupling capacitors charge to the divider's initial state in the operating point, so the feed buffer gave its first edge only 8.5 ns in, with a duty that grew from about 16 % over the next 14 ns, and the first TSPC stage toggled only from 22 ns (a scratch copy of the probe deck at slow). The probe now runs 60 ns and still reads the VCO's frequency over the 32 cycles before 30 ns, where the model's lock-point starts read it.
+
+Every bench that fits the model characterised the blocks again
+--------------------------------------------------------------
+The model, loop and power benches each simulated the same block characterisation at a corner, one deck at a time, about 1,300 CPU s each at tt (model bench, merged extraction), and the loop and power runs started only after the 30 quad samples. The first of them now makes the characterisation with three decks at once and stores it under build/characterise, keyed by the corner's header, the cells' netlist and the sources; the others wait for it and read it. The loop bench therefore fits the model to all three references, as the model bench does, and judges its preset on that same fit.

@@ -854,7 +854,9 @@ proc model::characterise {dir {references ""} {start 1}} {
     }
     set dir [file normalize $dir]
     file mkdir $dir
-    set vcochar::jobs [expr {min($vcochar::jobs, 2)}]
+    # The loop and power benches at this corner wait for this
+    # characterisation, so it runs three decks at once (one thread each)
+    set vcochar::jobs 3
     set vdd [model::supply]
     set measured [dict create vdd $vdd trims [model::trim_table [file join $model::root rtl pll_regs.sv]]]
 
@@ -983,5 +985,95 @@ proc model::characterise {dir {references ""} {start 1}} {
         dict set admittance $label $result
     }
     dict set measured admittance $admittance
+    return $measured
+}
+
+# Return the characterisation's key: a hash of the corner's header, the
+# cells' netlist without its comments and blank lines, the references, the start band's
+# inclusion and every source that writes or reads its decks
+proc model::characterisation_key {dir references start} {
+    variable root
+    package require sha256
+    set text "references $references start $start\n"
+    set sources [list [spice::header] [spice::netlist $dir] [file join $root rtl pll_regs.sv]]
+    foreach pattern {model/*.tcl model/*.va benches/lib/*.tcl ip/*.spice} {
+        lappend sources {*}[lsort [glob -nocomplain -directory $root $pattern]]
+    }
+    foreach path $sources {
+        set in [open $path]
+        set body [read $in]
+        close $in
+        set label [file tail $path]
+        if {$path eq [spice::header]} {
+            set label header
+        }
+        if {$path eq [spice::netlist $dir]} {
+            set label cells
+            set body [join [lsearch -all -inline -not -regexp [split $body "\n"] {^\s*(\*|$)}] "\n"]
+        }
+        append text "== $label\n$body\n"
+    }
+    return [sha2::sha256 -hex $text]
+}
+
+# Characterise the blocks once for every bench that fits the model at a corner
+#   The model, loop and power benches fit the same blocks at the same
+#   corner. The first run that needs a characterisation simulates it in its
+#   own folder and writes the measured dict under build/characterise, keyed
+#   by model::characterisation_key; a run that finds another simulating it
+#   waits for that result, and takes over if that run has ended without one.
+proc model::characterised {dir {references ""} {start 1}} {
+    if {$references eq ""} {
+        set references $model::references
+    }
+    set key [model::characterisation_key $dir $references $start]
+    set store [file join $model::store $key]
+    file mkdir $store
+    set result [file join $store measured.dict]
+    set lock [file join $store lock]
+    set waited 0
+    while 1 {
+        if {[file exists $result]} {
+            set in [open $result]
+            set measured [read $in]
+            close $in
+            if {[catch {dict size $measured}] || ![dict exists $measured admittance]} {
+                error "the stored characterisation $result is not a whole measured dict"
+            }
+            puts "model: characterisation $key read from build/characterise, made by another run at this corner"
+            return $measured
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} out]} {
+            puts $out [pid]
+            close $out
+            break
+        }
+        # another run holds the lock: wait while its process lives
+        set holder ""
+        catch {
+            set in [open $lock]
+            set holder [string trim [read $in]]
+            close $in
+        }
+        if {[string is integer -strict $holder] && ![file exists /proc/$holder]} {
+            puts "model: the run $holder that held characterisation $key ended without a result, so this run makes it"
+            file delete $lock
+            continue
+        }
+        if {!$waited} {
+            puts "model: waiting for characterisation $key, which run $holder is making"
+            set waited 1
+        }
+        after 5000
+    }
+    if {[catch {model::characterise $dir $references $start} measured options]} {
+        file delete $lock
+        return -options $options $measured
+    }
+    set out [open $result.[pid] w]
+    puts -nonewline $out $measured
+    close $out
+    file rename -force $result.[pid] $result
+    file delete $lock
     return $measured
 }
