@@ -14,20 +14,27 @@ namespace eval loop {
     variable lock_limit 25e-12
     variable edge 200e-12
 
-    # the pump enable of a closed run rises here, before the first reference
-    # edge
-    variable enable_at 1e-9
+    # The divider starts balanced, so fb runs from about 8 ns, while the
+    # tank's frequency still creeps. A closed run's reference runs from the
+    # first fb edge, and its pump enable rises half a period after a
+    # reference edge, once the tank has run for probe_hz_ns: the PFD is then
+    # between events, and the loop closes where the probe read the VCO's
+    # frequency. Closed from the first edge at 7.8 ns, the slow corner's
+    # error grew to -169 ps as the tank crept, and was still moving 7.4 ps a
+    # period in the judged window after 26 periods (loop bench at slow).
 
     # Open-loop probe, long enough for the first fb edge. The tank's
     # frequency still creeps for hundreds of ns after it starts, so the
     # model's lock-point starts are timed like the probe. The buffers'
     # coupling capacitors charge to the divider's initial state in the
-    # operating point, so at the slow corner the feed buffer starts 8.5 ns
-    # later and the first TSPC stage toggles only from 22 ns, so a 30 ns
-    # probe saw no fb edge (slow corner, merged extraction). The VCO's
-    # frequency is still read over the 32 cycles before 30 ns, where the
-    # model's lock-point starts read it.
-    variable probe_ns 60
+    # operating point, and with the divider started in one latch state the
+    # feed buffer started 8.5 ns later at the slow corner and the first TSPC
+    # stage toggled only from 22 ns, so a 30 ns probe saw no fb edge (slow
+    # corner, merged extraction). The divider now starts balanced (see
+    # loop::deck), and the probe keeps the margin. The VCO's frequency is
+    # still read over the 32 cycles before 30 ns, where the model's
+    # lock-point starts read it.
+    variable probe_ns 40
     variable probe_hz_ns 30
 
     # a preset that the probe finds further off than this is corrected
@@ -43,11 +50,15 @@ namespace eval loop {
     # divider and buffers (105.4 CPU s with their schematics).
     variable cpu_s_per_ns 1.655
 
-    # two-run method: lead-in on transistors, the handover tolerance and the
-    # most open-loop probes that may bring the VCO within it. The pump's
-    # enable moves the phase error by up to 65 ps at the slow corner, and the
-    # loop rings out of it in about 250 ns.
-    variable lead_ns 250
+    # two-run method: lead-in on transistors after the pump enable, the
+    # handover tolerance and the most open-loop probes that may bring the
+    # VCO within it. The pump's bias takes tens of ns to settle after its
+    # enable, and the charge that the PFD's pulses leave meanwhile pulled
+    # vtune 76 mV down and moved the phase error to -166 ps at the slow
+    # corner (about 11 ps at tt and fast), and the loop rang out of it in
+    # about 400 ns, so a 250 ns lead-in missed lock at slow (loop bench at
+    # three corners, merged extraction).
+    variable lead_ns 450
     variable handover_ppm 20
     variable probes_max 3
 
@@ -65,16 +76,25 @@ proc loop::level {code bit} {
     expr {(($code >> $bit) & 1) ? "vdd" : "vss"}
 }
 
+# Return the pump enable's time for a closed run whose reference starts at
+# first, and the number of reference edges before it
+proc loop::enable {first} {
+    variable period
+    variable probe_hz_ns
+    set ahead [expr {int(ceil(($probe_hz_ns * 1e-9 - $first) / $period - 0.5))}]
+    set ahead [expr {max(0, $ahead)}]
+    return [list [expr {$first + ($ahead + 0.5) * $period}] [expr {$ahead + 1}]]
+}
+
 # Write the whole transistor deck
-# starts: rising edges of the reference source; pump: 1 enables the pump
-# before the first reference edge, 0 parks it; stop: s; vtune: preset on the
+# starts: rising edges of the reference source; enable_at: the time at which
+# the pump enable rises, or 0 to park the pump; stop: s; vtune: preset on the
 # filter
-proc loop::deck {dir name preset vtune starts pump stop} {
+proc loop::deck {dir name preset vtune starts enable_at stop} {
     variable period
     variable target
     variable steps_per_cycle
     variable edge
-    variable enable_at
     variable top
     variable vectors
     set band [dict get $preset band]
@@ -99,7 +119,7 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     # and the closed run that follows it solve one circuit at the operating
     # point and start with the divider in one state.
     append text "* pump enable from the logic\n"
-    if {$pump} {
+    if {$enable_at > 0} {
         append text "Venable enable_source vss pwl(0 0 $enable_at 0 [expr {$enable_at + 100e-12}] {vdd})\n"
     } else {
         append text "Venable enable_source vss 0\n"
@@ -119,14 +139,20 @@ proc loop::deck {dir name preset vtune starts pump stop} {
     # tank gets a kick at its running common mode.
     append text "\n* preset vtune and a kick to the tank\n"
     append text ".ic v(vtune)=$vtune v(xpll.xlf.zero)=$vtune v(lp)=0.74 v(ln)=0.54\n"
-    # The CML latches sit balanced in the operating point, since no DC
-    # reaches their clock inputs, and which way each falls would then rest on
-    # numerical noise. They start in one state instead: the I latch tracks
-    # its data while the tank sits at lp above ln, so ip is the inverse of qp.
+    # The CML outputs start balanced at their running common mode, as they
+    # stand before the bias comes up. With one latch state held instead
+    # (ip and qn at vdd, in and qp 0.4 V lower), the buffers' coupling
+    # capacitors took that state into the operating point, the feed buffer
+    # started only 8.5 ns later at the slow corner with narrow pulses, and
+    # the pump's enable changed how many of them the first TSPC stage
+    # missed, so the closed run's fb lost the probe's first two edges (slow
+    # corner, merged extraction). Balanced, the feed starts within 2.2 ns,
+    # fb comes at 7.8 ns, and the probe and a run with the pump enabled give
+    # the same first fb edges within 1 ps (scratch copies of the slow probe).
     set vdd [model::supply]
-    set low [format %.3f [expr {$vdd - 0.4}]]
-    append text "* CML divider in one state\n"
-    append text ".ic v(xpll.ip)=$vdd v(xpll.in)=$low v(xpll.qp)=$low v(xpll.qn)=$vdd\n\n"
+    set middle [format %.3f [expr {$vdd - 0.2}]]
+    append text "* CML divider outputs balanced\n"
+    append text ".ic v(xpll.ip)=$middle v(xpll.in)=$middle v(xpll.qp)=$middle v(xpll.qn)=$middle\n\n"
     set saved [concat {v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)} $vectors]
     append text ".option method=trap\n.save [join $saved { }]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -339,13 +365,14 @@ proc loop::closed {dir fit preset} {
     set lag [expr {$phase_error_rad / (2 * $pi) * $period}]
     set delay [dict get $fit buffer_delay]
     set first [expr {$first_fb - $balance - $lag - $delay - $edge / 2}]
-    if {$first < 2 * $enable_at} {
-        error "the first fb edge comes at [format %.2f [expr {$first_fb * 1e9}]] ns, too early for a reference edge 0.3 rad ahead of it after the pump enable"
+    if {$first < 1e-9} {
+        error "the first fb edge comes at [format %.2f [expr {$first_fb * 1e9}]] ns, too early for a whole reference edge 0.3 rad ahead of it"
     }
+    lassign [loop::enable $first] enable_at ahead
 
     # Choose the whole run, or the two runs where it would be too long
     set settle_periods [expr {int(ceil(2 * $settle / $period))}]
-    set window_index [expr {$settle_periods + $judged}]
+    set window_index [expr {$ahead + $settle_periods + $judged}]
     set response_periods [expr {int(ceil($response_ns * 1e-9 / $period))}]
     set whole_ns [expr {($first + ($window_index + 0.6) * $period) * 1e9}]
     set whole_min [expr {$cpu_s_per_ns * $whole_ns / 60}]
@@ -406,8 +433,9 @@ proc loop::closed {dir fit preset} {
         report probe_gain_mhz_v [expr {$gain / 1e6}]
         report handover_error_ppm $handover
         set first [expr {$first_fb - [dict get $preset offset_s] - $delay - $edge / 2}]
+        lassign [loop::enable $first] enable_at ahead
         set lead [expr {int(ceil($lead_ns * 1e-9 / $period))}]
-        set window_index [expr {$lead + $judged}]
+        set window_index [expr {$ahead + $lead + $judged}]
         set count [expr {$window_index + 1 + $response_periods}]
         set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
         set stop [expr {[lindex $starts end] + 0.6 * $period}]
@@ -419,7 +447,9 @@ proc loop::closed {dir fit preset} {
     # Run the transistors closed, pump and reference from the start
     set run_dir [file join $dir closed]
     file mkdir $run_dir
-    set text [loop::run [loop::deck $run_dir closed $preset $vtune $starts 1 $stop]]
+    puts "loop: reference from [format %.2f [expr {$first * 1e9}]] ns, pump enabled at [format %.2f [expr {$enable_at * 1e9}]] ns after $ahead reference edges"
+    report enable_ns [expr {$enable_at * 1e9}]
+    set text [loop::run [loop::deck $run_dir closed $preset $vtune $starts $enable_at $stop]]
     set cpu [model::log_cpu $text]
     set run [loop::edges [file join $run_dir closed.data] $vdd]
     report cpu_s $cpu
@@ -433,7 +463,7 @@ proc loop::closed {dir fit preset} {
     set values [dict get $errors values]
     report initial_error_ps [expr {[lindex $values 0] * 1e12}]
     if {$fallback} {
-        set lead_end [lindex $starts $lead]
+        set lead_end [lindex $starts [expr {$ahead + $lead}]]
         set early [wave::counts [list [lindex $ref 0] [lindex [loop::before $ref $lead_end] end]] [dict get $run vco]]
         set span [expr {[lindex [loop::before $ref $lead_end] end] - [lindex $ref 0]}]
         report lead_error_ppm [expr {([lindex $early 0] / $span / $target - 1) * 1e6}]

@@ -75,19 +75,20 @@ proc power::main {} {
     # Start in lock with the reference at the model's offset
     set period $loop::period
     set first [expr {[dict get $probe first_fb] - [dict get $preset offset_s] - [dict get $fit buffer_delay] - $loop::edge / 2}]
-    if {$first < 2 * $loop::enable_at} {
-        error "the first fb edge comes too early for a reference edge after the pump enable"
+    if {$first < 1e-9} {
+        error "the first fb edge comes too early for a whole reference edge"
     }
-    set count [expr {$lead_periods + $judged + 1}]
+    lassign [loop::enable $first] enable_at ahead
+    set count [expr {$ahead + $lead_periods + $judged + 1}]
     set starts [loop::starts $first $count]
     set stop [expr {[lindex $starts end] + 0.6 * $period}]
     set window_end [expr {[lindex $starts end] + 0.5 * $period}]
     puts "power: closed loop from the lock point for [format %.0f [expr {$stop * 1e9}]] ns, $judged periods judged after $lead_periods"
 
-    # run closed with the reference and the pump from the start
+    # run closed, the reference from the start and the pump as in the loop bench
     set run_dir [file join $dir closed]
     file mkdir $run_dir
-    set text [loop::run [loop::deck $run_dir closed $preset [dict get $probe vtune] $starts 1 $stop]]
+    set text [loop::run [loop::deck $run_dir closed $preset [dict get $probe vtune] $starts $enable_at $stop]]
     set cpu [model::log_cpu $text]
     set power::background [expr {$power::background + $cpu}]
     report cpu_s_closed $cpu

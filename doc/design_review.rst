@@ -221,7 +221,7 @@ Review of the locked loop
    * - L12
      - The loop bench chose its method from the CPU cost that its probe measured under the machine's load (1.42 to 1.91 CPU s per ns in one CI run), so the same tree ran a corner whole in one run and by the two-run method in another.
      - risk
-     - The method is chosen from the simulated length at a fixed 1.054 CPU s per ns, from a 100 ns probe of the whole deck at tt on an idle core, and the bench prints the method.
+     - The method is chosen from the simulated length at a fixed cost per simulated ns, and the bench prints the method. The cost is 1.655 CPU s per ns, from a 100 ns probe of the whole deck at tt with the merged extraction of the drawn divider and buffers on a lightly loaded machine (1.054 from the schematics on an idle core).
      - Bench ``loop`` prints the method it takes, ``fallback`` and ``whole_run_estimate_min`` at every corner. The estimate depends only on the tree, so two runs of one tree take the same method.
    * - L13
      - In the logic bench's analog model, locked at 100 MHz, a 0.3 % reference step held pe_wide for four periods, raised LOL, gated the outputs and restarted band search, so the clock stopped for about 10 us.

@@ -370,7 +370,11 @@ The layouts split wide devices into units of 5 um or less and add dummies, so th
 
 Probe too short for the drawn buffers at the slow corner
 --------------------------------------------------------
-The loop bench's 30 ns open-loop probe found no fb edge at the slow corner on the merged extraction. The buffers' coupling capacitors charge to the divider's initial state in the operating point, so the feed buffer gave its first edge only 8.5 ns in, with a duty that grew from about 16 % over the next 14 ns, and the first TSPC stage toggled only from 22 ns (a scratch copy of the probe deck at slow). The probe now runs 60 ns and still reads the VCO's frequency over the 32 cycles before 30 ns, where the model's lock-point starts read it.
+The loop bench's 30 ns open-loop probe found no fb edge at the slow corner on the merged extraction. The decks started the divider in one latch state (ip and qn at vdd, in and qp 0.4 V lower), the buffers' coupling capacitors took that state into the operating point, and the feed buffer gave its first edge only 8.5 ns in, with a duty that grew from about 16 % over the next 14 ns, so the first TSPC stage toggled only from 22 ns. A 60 ns probe found fb at 34.7 ns, but the closed run, whose pump is enabled at 1 ns, lost that edge and the next, because the enable changed how many of the narrow pulses the TSPC stage missed, and the loop started 4.8 ns off and did not lock (loop bench at slow, and scratch copies of its probe with the pump enabled at 1 and at 28 ns). The loop and lock-point start decks now start the divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up: the feed starts within 2.2 ns, fb comes at 7.8 ns, and the probe and a run with the pump enabled at 1 ns give the same first fb edges within 1 ps (scratch copies of the slow probe). The probe runs 40 ns and still reads the VCO's frequency over the 32 cycles before 30 ns, where the model's lock-point starts read it.
+
+Loop closed while the tank still crept
+--------------------------------------
+With the divider started balanced, the two-run method's reference and pump both ran from the first fb edge at 7.8 ns. The tank's frequency was still creeping, so at the slow corner the phase error grew from -13.5 to -169 ps in 120 ns and was still moving 7.4 ps a period in the judged window after the 26-period lead-in, and lock_corners was missed at slow (loop bench at slow). The reference still runs from the first fb edge, but the pump enable now rises half a period after the first reference edge past 30 ns, when the PFD is between events and the VCO is where the probe read its frequency, as the logic closes the loop while both clocks run. The excursion stayed: vtune fell 76 mV between 40 and 80 ns, while C1 moved 5 mV, because the pump's bias takes tens of ns to settle after its enable and the PFD's pulses leave charge meanwhile, and the phase error reached -166 ps at slow against about 11 ps at tt and fast (loop bench at three corners). The loop rings out of it in about 400 ns, so the lead-in after the enable is now 450 ns (item pump_enable_transient).
 
 Every bench that fits the model characterised the blocks again
 --------------------------------------------------------------

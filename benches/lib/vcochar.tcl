@@ -200,7 +200,8 @@ proc vcochar::start_deck {dir name band tail vtune} {
     variable start_step
     tuning::numbers "start vtune and tail code" [list $vtune $tail] 2
     set text [vcochar::core [spice::netlist $dir] $band]
-    regsub -line {^\.ic .*$} $text ".ic v(lp)=0.74 v(ln)=0.54 v(ip)={vdd} v(in)={vdd - 0.4} v(qp)={vdd - 0.4} v(qn)={vdd}" text
+    # the divider's outputs start balanced, as in the loop bench's decks
+    regsub -line {^\.ic .*$} $text ".ic v(lp)=0.74 v(ln)=0.54 v(ip)={vdd - 0.2} v(in)={vdd - 0.2} v(qp)={vdd - 0.2} v(qn)={vdd - 0.2}" text
     append text ".ic v(vtune)=$vtune v(xlf.zero)=$vtune\n"
     append text "Xlf vtune 0 lf\nCwvtune vtune 0 10f\nVaen aen 0 {vdd}\n"
     for {set bit 0} {$bit < 4} {incr bit} {

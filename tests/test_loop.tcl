@@ -1,0 +1,32 @@
+# Loop bench timing
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches loop.tcl]
+
+proc ns {values} {
+    lmap value $values {format %.3f [expr {$value * 1e9}]}
+}
+
+test enable-1 {a reference from 7.3 ns gets its pump enable half a period after the third edge} -body {
+    lassign [loop::enable 7.3e-9] at ahead
+    list [ns $at] $ahead
+} -result {32.300 3}
+
+test enable-2 {a reference that starts after 30 ns gets its enable after its first edge} -body {
+    lassign [loop::enable 40e-9] at ahead
+    list [ns $at] $ahead
+} -result {45.000 1}
+
+test enable-3 {an enable never comes before 30 ns, on either side of the boundary} -body {
+    set results {}
+    foreach first {25.1e-9 24.9e-9} {
+        lassign [loop::enable $first] at ahead
+        lappend results [ns $at] $ahead
+    }
+    set results
+} -result {30.100 1 39.900 2}
+
+cleanupTests
