@@ -48,7 +48,7 @@ The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 
 
 The figures in this section and the next two come from the last whole CI run, made on the schematics before the divider and buffers were drawn, unless a row says otherwise.
 
-The model's loop gain is the transistors' at the lock point. Its Kvco in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 30 ns from the operating point, as the loop bench's probe does, and its frequency is taken over the last 32 cycles. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve in the oscillator is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7. The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt), and because the filter's vtune sags by 3.5 to 5 mV while the tank starts, each point's vtune is the varactor feed's mean over its window and the transistor preset is raised by the band's mean sag.
+The model's loop gain is the transistors' at the lock point. Its Kvco in each band that holds a lock point comes from the VCO started at that band's trip code, with the divider, buffers, TSPC stages and clock-tree loads of the top level and the loop filter on vtune. Each start runs 31 ns from the operating point with the divider's outputs balanced, as the loop bench's decks start, and its frequency is taken over the last 32 cycles, where the loop bench's probe reads it. Starts at the lock vtune and 50 mV either side give the frequency, Kvco and curvature at the lock point, and one at vcentre gives the frequency that band search sees. The band's curve in the oscillator is a quadratic about its lock vtune that holds the lock point's frequency and Kvco and passes through the frequency at vcentre. Bands without a lock point keep a quadratic about vcentre, fitted from 0.4 to 1.4 V to the vtune ramp at tail code 7. The starts are short because the tank's frequency at a fixed vtune creeps for hundreds of ns after it starts (about +590 ppm from 25 to 160 ns in band 4 at tt), and because the filter's vtune sags by 3.5 to 5 mV while the tank starts, each point's vtune is the varactor feed's mean over its window and the transistor preset is raised by the band's mean sag.
 
 The PFD and pump deliver more charge per unit phase error in the loop than their DC current, and more while fb lags than while it leads. The model bench measures this in eleven balance decks, each a reference through 50 ohm and the buffer, fb from a TSPC stage, the PFD, the pump at the lock band's trim with its bias, the filter and the varactor feed, with fb at its own phase about the balance. The charge a period is read from the drift of C1 and vtune over four periods, with the capacitances from an AC run of the filter at 1 kHz. The zero of the charge is the static offset, and the slope through the charges 20 to 80 ps either side of it is the pump's effective current for that sign. The model's pump takes these currents, referred to trim 4 through the DC deck's trim step, and the same decks run on the model's own PFD and pump check it within 0.9 % at every corner (scratch runs at trim 4).
 
@@ -75,9 +75,9 @@ The last two rows take Kvco from the lock band's vtune ramp at tail code 7 at th
 
 ### Closed loop on transistors
 
-The loop bench characterises the blocks at the 100 MHz lock point, fits the model and takes from it the band, tail code, pump trim and vtune of the preset. It probes the whole transistor deck open-loop for 30 ns with the pump parked, which gives the VCO's frequency at the preset and the time of the first fb edge. The probe and the closed run drive the pump enable from one source, held low in the probe and raised at 1 ns in the closed run, before the first reference edge, so both decks solve one circuit at the operating point and start with the divider in one state. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (`vtune_corrected`).
+The loop bench fits the model to the block characterisation of its corner and takes from it the band, tail code, pump trim and vtune of the 100 MHz preset. The model, loop and power benches share one characterisation a corner: the first of them to need it simulates it, three decks at once, and stores the result under `build/characterise`, keyed by the corner's header, the cells' netlist and the sources; the others wait for it and read it, so the loop bench fits the model at the three references, as the model bench does. The bench probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency over the 32 cycles before 30 ns and the time of the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, so the buffers' coupling capacitors take no latch state into the operating point and fb starts at about 8 ns. The reference runs from the first fb edge, and the pump enable rises half a period after the first reference edge past 30 ns, while the PFD is between events, as the logic closes the loop while both clocks run. The probe holds the same enable source low, so both decks solve one circuit at the operating point. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (`vtune_corrected`).
 
-The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with reference and pump running 250 ns before the judged window. The method is chosen from the simulated length at a fixed 1.054 CPU s per simulated ns, measured once with a 100 ns probe of the whole deck at tt on an idle core, so two runs of one tree take the same method. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with the pump running 450 ns before the judged window. The lead-in waits out the pump's enable transient: its bias takes tens of ns to settle, and the charge that the PFD's pulses leave meanwhile moves the phase error by up to 166 ps at the slow corner (item pump_enable_transient in `signoff/pending`). The method is chosen from the simulated length at a fixed 1.655 CPU s per simulated ns, measured with a 100 ns probe of the whole deck at tt with the merged extraction on a lightly loaded machine, so two runs of one tree take the same method; at that cost every corner's whole run is estimated at over 30 minutes, and every corner takes the two-run method. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
 | Figure (loop bench, schematic) | tt | slow | fast |
 |---|---|---|---|
