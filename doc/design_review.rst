@@ -120,8 +120,8 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
    * - L1
      - The ten transistor cycles did not start in lock: enabling the pump 2 ns before the judged edge kicked vtune by 20 mV, and the judged error was that kick's phase.
      - blocking
-     - The loop bench runs the whole deck closed from the preset with a 0.3 rad error, reference and pump running from the start, and prints the static offset, its trend, the final frequency and the CPU time. The two-run method remains only where the whole run exceeds 30 CPU minutes, with reference and pump running 50 ns before the judged window.
-     - Bench ``loop`` at three corners. At the re-centred pump trims the model settles in 880 to 890 ns at tt and fast, so the whole run's estimate is 33 minutes there and those corners take the two-run method, which locks at +7.0 and +12.3 ps. The slow corner runs whole from a 0.3 rad error, settles within 25 ps in 460 ns and locks at -17.7 ps (single-corner runs, schematic). At the earlier trims the whole closed runs locked at every corner (-9.3, -20.0 and +6.6 ps).
+     - The loop bench runs the whole deck closed from the preset with a 0.3 rad error and the reference running from the first fb edge, and prints the static offset, its trend, the final frequency and the CPU time. The pump enable rises half a period after the first reference edge past 30 ns, between PFD events, as the logic closes the loop while both clocks run. The two-run method remains only where the whole run exceeds 30 CPU minutes, with the pump running 450 ns before the judged window, which waits out the pump's own enable transient (item pump_enable_transient).
+     - Bench ``loop`` at three corners. On the merged extraction of the drawn divider and buffers the deck costs 1.655 CPU s per ns, so the whole runs are estimated at 52 to 78 minutes and every corner takes the two-run method, which locks at +2.2, +18.2 and +2.3 ps at tt, slow and fast (single-corner runs of this tree). On the schematics the slow corner ran whole from a 0.3 rad error, settled within 25 ps in 460 ns and locked at -17.7 ps.
    * - L2
      - The fb edge at the PFD rose in 226 ps against 65 ps for the reference, so the flops triggered at different points.
      - blocking

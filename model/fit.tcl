@@ -414,7 +414,19 @@ proc model::preset_codes {fit fref} {
     set target [expr {$ndiv * $fref}]
     set band [model::band_for $fit $target]
     if {$band ni [dict get $fit curve_bands]} {
-        error "band $band, nearest [expr {$target / 1e9}] GHz, has no measured tuning curve"
+        # The characterisation picks its bands from the band scan, and the
+        # fit's band frequencies come from the lock-point starts, so near a
+        # tie the two can pick neighbours (98.5 MHz at the slow corner: 18
+        # and 22 MHz from bands 3 and 4). The nearest band with a curve then
+        # serves, and the choice is printed.
+        set measured [dict get $fit curve_bands]
+        set frequencies [lmap one $measured {dict get $fit f0_$one}]
+        set nearest [lindex $measured [tuning::nearest $frequencies $target]]
+        if {abs([dict get $fit f0_$nearest] - $target) > 2 * abs([dict get $fit f0_$band] - $target) + 10e6} {
+            error "band $band, nearest [expr {$target / 1e9}] GHz, has no measured tuning curve"
+        }
+        puts "model: band $band is nearest [expr {$target / 1e9}] GHz in the fit but has no measured tuning curve, so band $nearest, which the band scan picked, serves"
+        set band $nearest
     }
     lassign [model::solve_vtune $fit $band $target] vtune kvco
     set trim [lindex [dict get $fit trims] $band]

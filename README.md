@@ -79,27 +79,27 @@ The loop bench fits the model to the block characterisation of its corner and ta
 
 The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with the pump running 450 ns before the judged window. The lead-in waits out the pump's enable transient: its bias takes tens of ns to settle, and the charge that the PFD's pulses leave meanwhile moves the phase error by up to 166 ps at the slow corner (item pump_enable_transient in `signoff/pending`). The method is chosen from the simulated length at a fixed 1.655 CPU s per simulated ns, measured with a 100 ns probe of the whole deck at tt with the merged extraction on a lightly loaded machine, so two runs of one tree take the same method; at that cost every corner's whole run is estimated at over 30 minutes, and every corner takes the two-run method. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
-| Figure (loop bench, schematic) | tt | slow | fast |
+| Figure (loop bench, merged extraction of the drawn divider and buffers) | tt | slow | fast |
 |---|---|---|---|
-| preset band, tail code, pump trim | 4, 5, 0 | 4, 7, 0 | 2, 6, 0 |
-| VCO at the preset vtune, open loop | -14.9 ppm | +7.0 ppm | -22.2 ppm |
-| model's settling time, and the whole run's estimate | 880 ns, 32.9 minutes | 390 ns, 15.7 minutes | 890 ns, 33.3 minutes |
-| method | two runs | whole | two runs |
-| initial phase error | -1.7 ps, started in lock | 486.6 ps | +6.6 ps, started in lock |
-| settled within 25 ps | after 880 ns in the model | after 460 ns on transistors | after 890 ns in the model |
-| VCO at the handover | -14.9 ppm, one probe | | +7.3 ppm, two probes |
-| static offset at the end | +7.0 ps | -17.7 ps | +12.3 ps |
-| its trend | -0.21 ps a period | +0.11 ps a period | -0.04 ps a period |
-| largest move in a judged period | 0.24 ps | 0.11 ps | 0.06 ps |
+| preset band, tail code, pump trim | 4, 5, 0 | 5, 6, 0 | 3, 6, 0 |
+| VCO at the preset vtune, open loop | +8.0 ppm | -6.2 ppm | -21.5 ppm |
+| model's settling time, and the whole run's estimate | 970 ns, 57.4 minutes | 1350 ns, 78.4 minutes | 870 ns, 51.9 minutes |
+| method | two runs | two runs | two runs |
+| VCO at the handover | +8.0 ppm, one probe | -6.2 ppm, one probe | -0.9 ppm, two probes |
+| pump enable | 30.9 ns | 32.4 ns | 31.3 ns |
+| initial phase error | +1.2 ps, started in lock | -14.3 ps, started in lock | +11.9 ps, started in lock |
+| static offset at the end | +2.2 ps | +18.2 ps | +2.3 ps |
+| its trend | -0.09 ps a period | -0.03 ps a period | -0.14 ps a period |
+| largest error and move in a judged period | 2.6 ps, 0.12 ps | 18.4 ps, 0.18 ps | 3.1 ps, 0.20 ps |
 | VCO cycles in each judged period | 32 | 32 | 32 |
 | locked | 1 | 1 | 1 |
-| step_error_pct (model_agreement, at most 20) | 8.4 | 6.8 | 10.9 |
-| change of the error over 50 ns after the step, transistors and model | 35.1 and 31.2 ps | 29.5 and 35.5 ps | 45.0 and 40.0 ps |
-| back by half the step, transistors and model | 67.0 and 76.1 ns | 75.1 and 67.1 ns | 55.1 and 60.8 ns |
-| zero crossing within 150 ns, transistors and model | none, none | none, none | 123 ns, none |
-| CPU of the closed run | 802 s for 533 ns | 1754 s for 1056 ns | 1331 s for 539 ns |
+| step_error_pct (model_agreement, at most 20) | 8.4 | 4.8 | 11.1 |
+| change of the error over 50 ns after the step, transistors and model | 37.3 and 33.3 ps | 26.6 and 30.9 ps | 38.2 and 37.3 ps |
+| back by half the step, transistors and model | 63.9 and 72.2 ns | 80.4 and 75.5 ns | 63.1 and 65.0 ns |
+| zero crossing within 150 ns, transistors and model | 144 ns, none | none, none | 138 ns, none |
+| CPU of the closed run | 1,484 s for 752 ns | 1,367 s for 754 ns | 1,509 s for 752 ns |
 
-The transistors now recover from the reference step within 0.83 to 1.13 times the model's early change at every corner, where they ran 1.13 to 1.45 times faster before the loop gain was refitted, and no run needed a vtune correction. At the lower bandwidth neither response crosses zero within 150 ns except the transistors' at fast, so the half-way time is given beside the crossing. Each column comes from the loop bench in the last whole CI run, made before the divider and buffers were drawn (schematic against model).
+The transistors recover from the reference step within 0.86 to 1.12 times the model's early change at every corner, and no run needed a vtune correction. Neither response crosses zero within 150 ns except the transistors' at tt and fast, so the half-way time is given beside the crossing. Each column is one `signoff sim signoff/pll.toml loop` run of this tree at its corner, on the merged extraction of the drawn divider and buffers with the other cells on their schematics; the transistor loop is simulated, the settling before the handover is the model's.
 
 ### Lock detection
 
