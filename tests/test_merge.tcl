@@ -7,10 +7,7 @@ source [file join $here .. layout merge.tcl]
 set cases [file join $here cases]
 
 proc case_text {name} {
-    set in [open [file join $::cases $name]]
-    set text [read $in]
-    close $in
-    return $text
+    return [viewFile $name $::cases]
 }
 
 proc merged_lines {name} {
