@@ -379,3 +379,7 @@ With the divider started balanced, the two-run method's reference and pump both 
 Every bench that fits the model characterised the blocks again
 --------------------------------------------------------------
 The model, loop and power benches each simulated the same block characterisation at a corner, one deck at a time, about 1,300 CPU s each at tt (model bench, merged extraction), and the loop and power runs started only after the 30 quad samples. The first of them now makes the characterisation with three decks at once and stores it under build/characterise, keyed by the corner's header, the cells' netlist and the sources; the others wait for it and read it. The loop bench therefore fits the model to all three references, as the model bench does, and judges its preset on that same fit.
+
+Model bench stopped at the slow corner on an unmeasured band
+------------------------------------------------------------
+At the slow corner the fit put 98.5 MHz (3.152 GHz) in band 3, 18 MHz from its centre against 22 MHz from band 4's, while the characterisation, which picks its bands from the band scan, had measured tuning curves only in bands 4 to 6. The bench stopped with no figure for bandwidth, peaking, cold_start or ref_loss (model bench in the `.ci/run` of 4f679ef). Where the fit's band has no measured curve, the nearest measured band now serves and the bench prints it. The slow corner then gives 2.33 to 2.71 MHz and 1.07 dB at worst, with band 4 serving 98.5 MHz (model bench at slow, merged extraction). The two band choices still come from two frequency estimates, the scan's and the fit's.

@@ -26,19 +26,19 @@ Every figure below says whether it comes from a schematic simulation (transistor
 | vco_ceiling | at most 3.47 GHz | 3.378 | 3.361 | 3.419 | bench `vco`, extracted divider and buffers |
 | band_overlap | at least 30 % | 74.6 | 66.5 | 79.5 | bench `vco`, extracted divider and buffers |
 | trim_border | at most 1 step | 1 | 2 (not met) | 1 | bench `vco`, extracted divider and buffers |
-| bandwidth | 2.0 to 4.5 MHz | 2.79 to 3.35 | 2.49 to 2.71 (100 and 101.5 MHz) | 3.22 to 4.08 | bench `model`, model fitted to the extracted divider and buffers, over 98.5, 100 and 101.5 MHz |
-| peaking | at most 1.5 dB | 1.16 | 1.02 (100 and 101.5 MHz) | 1.31 | bench `model`, model fitted to the extracted divider and buffers |
-| cold_start | at most 30 us | 15.19 | 15.42 (100 and 101.5 MHz) | 18.05 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
-| ref_loss | at most 8 periods | 5.89 | 5.78 (100 and 101.5 MHz) | 5.93 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
+| bandwidth | 2.0 to 4.5 MHz | 2.79 to 3.35 | 2.33 to 2.71 | 3.22 to 4.08 | bench `model`, model fitted to the extracted divider and buffers, over 98.5, 100 and 101.5 MHz |
+| peaking | at most 1.5 dB | 1.16 | 1.07 | 1.31 | bench `model`, model fitted to the extracted divider and buffers |
+| cold_start | at most 30 us | 15.18 | 15.96 | 18.06 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
+| ref_loss | at most 8 periods | 5.89 | 5.78 | 5.94 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
 | lol_on_step (0.3 % step in lock) | | 0 | 0 | 0 | bench `model`, model with the RTL, fitted to the extracted divider and buffers |
-| runt | at least 281 ps | 305.55 | 76.23 (not met) | 229.44 (not met) | bench `gate`, extracted divider and buffers, at 101.5 MHz |
-| lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, schematic (two runs at tt and fast, whole at slow) |
-| model_agreement | at most 20 % | 8.4 | 6.8 | 10.9 | bench `loop`, model against schematic |
+| runt | at least 281 ps | 305.56 | 76.23 (not met) | 229.44 (not met) | bench `gate`, extracted divider and buffers, at 101.5 MHz |
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | bench `loop`, transistors with the extracted divider and buffers, two runs at every corner |
+| model_agreement | at most 20 % | 8.4 | 4.8 | 11.1 | bench `loop`, model against transistors with the extracted divider and buffers |
 | logic_bench, logic_cases, logic_reset | 0, at least 8, 0 | 0, 26, 0 | | | bench `logic`, RTL |
-| quadrature | at most 2.0 deg, worst of 10 samples | 4.97 (not met) | 5.46 (not met) | 3.90 (not met) | bench `quad`, extracted divider and buffers |
-| power | at most 36 mW | 32.46 | | | bench `power`, schematic of the present cells without wire loads, logic not simulated, a run outside CI |
+| quadrature | at most 2.0 deg, worst of 10 samples | 5.51 (not met) | 6.02 (not met) | 4.45 (not met) | bench `quad`, extracted divider and buffers |
+| power | at most 36 mW | 34.14 | | | bench `power`, transistors with the extracted divider and buffers, logic not simulated |
 
-The vco, runt and quadrature rows come from a `.ci/run` of commit ed56217 on a clean clone with an empty home, which simulated the extracted divider and buffers in every bench. That run was stopped before its loop bench finished. With the drawn cells the whole-IP decks cost about three times as much CPU as with the schematics (the vco bench took 2,147 to 2,509 CPU s a corner, against 664 to 727 before), so the loop bench's 70 minute limit and CI's 60 minutes would not hold at that cost (item ci_cost in `signoff/pending`). The model rows come from the same run, which had finished the model bench at tt and fast and, at the slow corner, its 100 and 101.5 MHz references when it was stopped. The lock and model-agreement rows therefore still come from the last whole CI run, made before the divider and buffers were drawn and with the previous single-ended buffers. The power row comes from one `signoff sim signoff/pll.toml power --corner tt --schematic` run outside CI, on the present buffer's schematic, which has no wire loads now that the cell is drawn.
+Every figure except the slow column of the model rows comes from one `.ci/run` of commit 4f679ef on a clean clone with an empty home, which simulated the merged extraction of the drawn divider and buffers in every bench (3,169 s). In that run the model bench stopped at the slow corner, because the fit put the 98.5 MHz lock point in a band that the characterisation had not measured. The slow column of the model rows comes from one run of `signoff sim signoff/pll.toml model --corner slow` of commit 5ca2715 on a clean clone (1,321 CPU s), which simulated the same merged extraction, after the fix (the nearest measured band serves, and the bench prints it).
 
 The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the plan's -100 to -150 MHz/V (bench `vco`, schematic). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
 
@@ -170,25 +170,25 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
 | cold_pulses | 0 | 0 | 2 (clk180 and clk270, one each) |
 | cold_high_outputs | 0 | 0 | 0 |
 | cold_gated_ok | 1 | 1 | 1 |
-| bench_cpu_s | 456.8 | 428.5 | 437.7 |
+| bench_cpu_s | 314.5 | 298.4 | 328.2 |
 
-Each column is the gate bench in the CI run of this tree that the Results section describes. At the slow corner the gate chain's latch, NAND and en_out inverter, each loaded by 12 to 24 fF of drawn wire, no longer pass the enable within the quarter cycle between successive outputs, so the outputs lose their order and a pulse is cut. At the fast corner the 180- and 270-degree outputs each give one pulse during the cold start, before out_en is ever raised. The same bench on the first differential buffer's schematic, with 2 fF wire estimates, had met the row at every corner (299.60 ps at slow). Both misses stand in `signoff/pending` under pll:spec:runt, with the attempts.
+Each column is the gate bench in the CI run of commit 4f679ef that the Results section describes, on the merged extraction. At the slow corner the gate chain's latch, NAND and en_out inverter, each loaded by 12 to 24 fF of drawn wire, no longer pass the enable within the quarter cycle between successive outputs, so the outputs lose their order and a pulse is cut. At the fast corner the 180- and 270-degree outputs each give one pulse during the cold start, before out_en is ever raised. The same bench on the first differential buffer's schematic, with 2 fF wire estimates, had met the row at every corner (299.60 ps at slow). Both misses stand in `signoff/pending` under pll:spec:runt, with the attempts.
 
 ### Quadrature
 
 The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and `error_deg` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. The inputs settle with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns.
 
-The figures below come from the quad bench in the CI run of commit ed56217 (see Results), on the extracted divider and buffers, with the other cells on their schematics. `signoff/divider.toml` runs the same bench on the same cells, and its 30 runs gave the same figures, sample for sample. That configuration finished in the same CI run with SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and extraction for both cells, the layout fault caught by LVS, and quadrature open (5.46 degrees worst of the 30 runs).
+The figures below come from the quad bench in the CI run of commit 4f679ef (see Results), on the merged extraction of the divider and buffers, with the other cells on their schematics. `signoff/divider.toml` runs the same bench on the same cells, and its 30 runs gave the same worst figure (6.02 degrees at slow). That configuration finished in the same CI run with SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and extraction for both cells, the layout fault caught by LVS, and quadrature open.
 
 | Figure (quad bench, extracted divider and buffers, 10 samples) | tt | slow | fast |
 |---|---|---|---|
-| error_deg, worst (at most 2.0) | 4.97 | 5.46 | 3.90 |
-| error_deg, best | 1.27 | 2.01 | 0.66 |
-| error_deg, mean and sigma | 3.30, 1.24 | 3.78, 1.26 | 2.72, 1.11 |
-| duty, range over outputs and samples (%) | 48.9 to 51.4 | 49.0 to 51.9 | 49.8 to 51.9 |
-| CPU a run | 126 to 161 s over the 30 runs | | |
+| error_deg, worst (at most 2.0) | 5.51 | 6.02 | 4.45 |
+| error_deg, best | 1.97 | 1.53 | 1.60 |
+| error_deg, mean and sigma | 3.41, 1.22 | 3.58, 1.70 | 2.92, 0.90 |
+| duty, range over outputs and samples (%) | 48.7 to 51.3 | 48.8 to 51.7 | 49.7 to 51.9 |
+| CPU a run | 75 to 99 s | 72 to 90 s | 68 to 77 s |
 
-The same bench on the first differential buffer's schematic gave 5.98, 7.72 and 5.25 degrees worst at tt, slow and fast. The error comes mostly from the buffers' delay spread, about 1.5 to 2.1 ps a buffer on the schematic with 12 fF wire estimates, where the budget allows about 0.6 ps. The divider and the bias alone leave about 0.75 ps of spread with no buffer mismatch, in a deck that switched the mismatch of one group of devices on at a time.
+The same bench gave 4.97, 5.46 and 3.90 degrees worst on the raw extraction of the same cells (CI run of commit ed56217), and 5.98, 7.72 and 5.25 degrees on the first differential buffer's schematic. The merged extraction draws one mismatch value for each group of parallel units instead of one for each unit, so its samples differ from the raw extraction's, while without mismatch both give the same spacings (0.0184 degrees). The error comes mostly from the buffers' delay spread, about 1.5 to 2.1 ps a buffer on the schematic with 12 fF wire estimates, where the budget allows about 0.6 ps. The divider and the bias alone leave about 0.75 ps of spread with no buffer mismatch, in a deck that switched the mismatch of one group of devices on at a time.
 
 The drawn divider and buffers get a configuration of kind analog, whose netlist holds only the drawn cells. The bench then takes each other cell it needs (bias, ensync, treeload, tspc) from `ip/` and fails if a cell is in neither place.
 
@@ -196,37 +196,37 @@ The drawn divider and buffers get a configuration of kind analog, whose netlist 
 
 The power bench runs the whole IP in lock at tt. It writes the top level from the instance lines of `ip/pll.spice`, with each instance's supply node renamed and fed by a source of its own, so the split follows `pll.spice` when it changes. A port tied to vdd as a logic level moves to its block's own supply. Like the loop bench, it characterises the blocks at the 100 MHz lock point, fits the model and takes its preset, then probes the deck open-loop until the VCO is within 20 ppm of 3.2 GHz. The closed run starts in lock at the model's offset, with the reference through 50 ohm and the pump enabled, and runs 15 reference periods before it judges 4. Locked means that each judged period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps. The supply currents are averaged over the judged whole periods, and no power figure is given when the loop is not locked. The logic (standard cells) is not in the deck, so `total_mw` leaves it out (0.5 mW in the plan's budget).
 
-| Block (power bench, tt) | Instances | mW, present buffers | mW, first differential buffers |
+| Block (power bench, tt) | Instances | mW, extracted divider and buffers | mW, first differential buffers (schematic) |
 |---|---|---|---|
-| buffers and gates (clkbuf_mw) | 6 | 20.82 | 7.96 |
+| buffers and gates (clkbuf_mw) | 6 | 22.50 | 7.96 |
 | CML divider (cmldiv_mw) | 1 | 4.73 | 4.73 |
 | VCO (vco_mw) | 1 | 4.72 | 4.72 |
 | bias (bias_mw) | 1 | 0.76 | 0.76 |
 | charge pump (cp_mw) | 1 | 0.61 | 0.61 |
 | TSPC dividers (tspc_mw) | 4 | 0.37 | 0.37 |
-| dummy's clock-tree load (treeload_mw) | 1 | 0.16 | 0.15 |
+| dummy's clock-tree load (treeload_mw) | 1 | 0.15 | 0.15 |
 | PFD (pfd_mw) | 1 | 0.15 | 0.15 |
 | enable synchroniser (ensync_mw) | 1 | 0.11 | 0.10 |
 | amplitude detector (amp_mw) | 1 | 0.02 | 0.02 |
 | reference buffer (refbuf_mw) | 1 | 0.02 | 0.02 |
 | logic | | not simulated | not simulated |
-| total_mw | | 32.46 | 19.59 |
+| total_mw | | 34.14 | 19.59 |
 
-Both columns come from `signoff sim signoff/pll.toml power --corner tt`, on schematics, with every judged period holding 32 VCO cycles (locked = 1). The first column is one run with `--schematic` on the present cells, made outside CI (1,220 CPU s). Its buffer schematic has no wire loads, because the drawn cell's extraction carries them, so the drawn buffers will draw somewhat more. The second column is the first differential buffer's schematic with 2 fF wire estimates (1,431 CPU s), with the preset at band 4, tail code 5 and pump trim 0 and the VCO 11 ppm under 3.2 GHz in the probe. The present buffers draw 3.47 mW each, against 1.5 mW in the plan, because their slicers run at 360 uA and their stages are sized for the drawn wiring (item clkbuf_power in `signoff/pending`). The power bench has not yet run in CI on the extracted cells.
+The first column is the power bench in the CI run of commit 4f679ef, on the merged extraction of the divider and buffers, with every judged period holding 32 VCO cycles (locked = 1, 648 CPU s). The drawn wiring adds 1.68 mW to the buffers against the same cells' schematic without wire loads (32.46 mW in all, a run outside CI). The second column, a run of `signoff sim signoff/pll.toml power --corner tt` outside CI, is the first differential buffer's schematic with 2 fF wire estimates (1,431 CPU s), with the preset at band 4, tail code 5 and pump trim 0 and the VCO 11 ppm under 3.2 GHz in the probe. The present buffers draw 3.75 mW each, against 1.5 mW in the plan, because their slicers run at 360 uA and their stages are sized for the drawn wiring (item clkbuf_power in `signoff/pending`).
 
 ### Bench cost
 
-| Bench | CPU, one corner, schematic divider and buffers | CPU, one corner, extracted divider and buffers |
+| Bench | CPU, one corner, merged extraction (CI run of 4f679ef) | CPU, one corner, raw extraction (CI run of ed56217) |
 |---|---|---|
-| loop | 1400 CPU s (tt), 2372 (slow, whole), 2179 (fast), last whole CI run | not finished in the CI run of ed56217 |
-| model | 1080 to 1221 CPU s, last whole CI run | not finished when the CI run was stopped |
-| vco | 664 to 727 CPU s, last whole CI run | 2147 to 2509 CPU s, CI run of ed56217 |
-| gate | 164 to 233 CPU s, single-corner runs | 428 to 457 CPU s, CI run of ed56217 |
-| quad | 51 to 92 CPU s a run, single-corner runs | 126 to 161 CPU s a run, CI run of ed56217 |
-| power | 1220 to 1431 CPU s (tt), runs outside CI | not finished when the CI run was stopped |
+| loop | 1,336 (tt), 1,221 (slow) and 1,459 (fast) CPU s, two runs each, with the characterisation shared | not finished |
+| model | 1,812 to 1,978 CPU s, the characterisation included | not finished |
+| vco | 1,239 to 1,366 CPU s | 2,147 to 2,509 CPU s |
+| gate | 298 to 328 CPU s | 428 to 457 CPU s |
+| quad | 68 to 99 CPU s a run | 126 to 161 CPU s a run |
+| power | 648 CPU s (tt), with the characterisation shared | not finished |
 | logic | under 10 s | under 10 s |
 
-Each figure is the bench's own cpu_s or the CPU that its ngspice runs printed, and CPU time grows with the machine's load. The drawn cells make every deck that holds them dearer: the extracted buffer has 116 device instances against the schematic's 46, because the layout splits wide devices into units of 5 um or less and adds dummies, and the extracted divider 120 against 31. signoff dispatches the runs in the order of the rows in the locked limits, eight at a time, so the loop bench, whose rows come last, starts only after the 30 quad samples. If the loop bench's decks grow in cost as the vco bench's did (3.2 to 3.5 times), its slow corner would take about 2 hours against its 70 minute limit, an estimate that was not run to the end, and CI would exceed its 60 minutes.
+Each figure is the bench's own cpu_s or bench_cpu_s, and CPU time grows with the machine's load. Magic's extraction splits wide devices into units of 5 um or less and adds dummies, so the raw extraction of the buffer has 104 transistors and that of the divider 104. `layout/merge.tcl` merges the parallel units of each device into one instance with m and mult set to the count (the kit's mismatch then takes the group's whole area) and drops the shorted dummies, which leaves 38 and 15. signoff checks the merged netlist against the schematic and its capacitance against Magic's own extraction. The model, loop and power benches at a corner share one characterisation, so the loop and power benches wait for the model bench's instead of simulating their own. The whole `.ci/run` took 3,169 s (52.8 minutes), of which the loop bench, whose rows come last in the locked limits, sets the end (item ci_cost in `signoff/pending`).
 
 The plots are made by `doc/plots.py` (`make plots`, which needs matplotlib) from the last runs under `build/signoff`: the tuning curves of every band at the three corners, and the phase error of the newest whole closed transistor loop, from the 0.3 rad error to the judged window. Both plots are drawn from the last whole CI run, made before the divider and buffers were drawn, and the lock plot is the slow corner's, the only corner that runs whole at the present trims.
 
@@ -245,7 +245,7 @@ The clock buffer is drawn by `layout/clkbuf.tcl` in the same way, in 40.0 by 84.
 | Area | 6,529 um2 (78.4 um wide) | 3,381 um2 (40.0 by 84.4 um) | `signoff run signoff/divider.toml --only drc,lvs,pex` |
 | DRC, Magic's full rules and the kit's KLayout deck | no error | no error | the same runs |
 | LVS, Magic extraction and netgen | match | match | the same runs |
-| Device instances, extracted against schematic | 120 against 31 | 116 against 46 | `signoff extract signoff/divider.toml` |
+| Device instances, extracted against schematic | 120 against 31, 15 transistors after merging | 116 against 46, 38 transistors after merging | `signoff extract signoff/divider.toml`, `make merged` |
 | Extracted inputs | ckp, ckn 14.66 and 14.68 fF, ckpi, ckni 39.8 and 40.0 fF | inp, inn 5.71 and 5.70 fF | the same extraction |
 | Extracted outputs | ip, in, qp, qn 66.8, 65.2, 66.5 and 65.4 fF (spread 2.4 %) | out 13.6 fF, en_out 23.7 fF, gated 17.3 fF | the same extraction |
 | Extracted inner nets | | 6.9 to 22.3 fF (a1 and b1 22.3 and 22.2 fF, the two sides within 0.4 fF of each other) | the same extraction |
