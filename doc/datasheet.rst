@@ -1,0 +1,648 @@
+Prairie-Strobe datasheet
+========================
+
+Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz for the clock trees of the command, data and write-strobe paths. The outputs stay gated until the loop is locked and are gated again when lock or the reference is lost. The gates pass the enable from phase to phase so that no output pulse is cut short, which the drawn buffers do not yet achieve at the slow and fast corners (the runt row).
+
+The VCO tail current is trimmed at start-up to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank runs at its best phase noise for the current it draws. A peak detector and a comparator, whose threshold is taken from a replica of the tail's headroom, report that border to the logic. A sequencer in synthesised logic trims the tail, selects one of eight VCO bands, trims again in that band, closes the loop and ungates the outputs.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.8 V, 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 125 C
+   * - Reference
+     - 98.5 to 101.5 MHz, through 50 ohm
+   * - Division ratio
+     - 32 (CML divide-by-2, then four TSPC divide-by-2 stages)
+   * - VCO
+     - 3.152 to 3.248 GHz in use, eight bands
+   * - Outputs
+     - four clocks at 1.6 GHz, 0, 90, 180 and 270 degrees, each into one clock-tree root
+   * - Loop filter
+     - R1 12 kohm, C1 40 pF, C2 0.8 pF (vtune parasitics included)
+   * - Coil
+     - 1.5 nH with Q = 10 at 3.2 GHz, outside the IP
+
+Block diagram
+-------------
+
+::
+
+   ref_in --50R--> refbuf --> PFD ==up/dn==> CP --vtune--+--> VCO <== coil (pi model, outside the IP)
+                              ^  |pe_wide       |         |    |  ^ band[2:0]  tail[3:0]
+                              |  v           LF (R1 C1 || C2)   |  |
+                              |  logic                          peak det + comp --> amp_ok
+                              |                                 v
+    fb (100 MHz) <-- TSPC /2 x4 <-- feed buf <-- CML /2 (I/Q, 1.6 GHz) --> 4 x clkbuf (convert, gate, drive)
+                                      dummy buf on Q                        clk0 clk90 clk180 clk270
+    bias (beta multiplier + start-up, pump reference V/R, vmid, varactor bias, amplitude threshold)
+    logic (SystemVerilog, sky130_fd_sc_hd): sequencer, lock / LOL / LOR, registers
+
+The analog top level is the subcircuit ``pll`` and the logic is the module ``pll_logic``. The six clock buffers are the four outputs, an ungated feed on I for the TSPC chain and a dummy on Q, so that I and Q carry equal loads.
+
+Pins
+----
+
+.. list-table:: Pins of the IP
+   :header-rows: 1
+   :widths: 22 10 22 46
+
+   * - Pin
+     - Direction
+     - Domain or level
+     - Description
+   * - ref_in
+     - input
+     - CMOS, 0 to vdd
+     - Reference clock, 98.5 to 101.5 MHz, fed through 50 ohm. The buffer has a Schmitt input with about 0.25 V of hysteresis.
+   * - clk0, clk90, clk180, clk270
+     - output
+     - CMOS, 0 to vdd, 1.6 GHz
+     - Quadrature clocks, held low while gated. Each drives the input of one sky130_fd_sc_hd__clkbuf_16 (the root of its clock tree) through about 50 fF of wire.
+   * - lp, ln
+     - analog
+     - tank
+     - Coil terminals. The coil is not part of the IP.
+   * - vtune
+     - analog
+     - 0.45 to 1.35 V in lock
+     - VCO control voltage on the loop filter, brought out for observation. Any load on it adds to C2.
+   * - rst_n
+     - input
+     - asynchronous, active low
+     - Reset of the logic. lor rises at once and gates the outputs, and the rest of the logic is reset once the gates report ``gated``.
+   * - addr[2:0], wdata[7:0], we
+     - input
+     - reference domain
+     - Register port, sampled on the rising edge of the buffered reference.
+   * - rdata[7:0]
+     - output
+     - reference domain
+     - Register read data, selected by addr without a clock.
+   * - lock
+     - output
+     - reference domain
+     - The loop is locked. It rises one reference period before the outputs are enabled, and drops at once with lor.
+   * - lol
+     - output
+     - reference domain
+     - Loss of lock, sticky until it is cleared through STATUS.
+   * - lor
+     - output
+     - asynchronous
+     - Loss of reference. It is set at once by rst_n or by the fb-domain counter and cleared in the reference domain.
+   * - vdd, vss
+     - supply
+     - 1.8 V
+     - Supply of every block.
+
+The analog top level and the logic are joined by the nets below. The logic's outputs change on the rising edge of ``ref`` and drive static CMOS levels into the analog blocks.
+
+.. list-table:: Nets between the analog top level and the logic
+   :header-rows: 1
+   :widths: 16 18 18 48
+
+   * - Net
+     - Driven by
+     - Received by
+     - Description
+   * - ref
+     - reference buffer
+     - ref_clk
+     - Buffered reference, the clock of the reference domain
+   * - fb
+     - fourth TSPC stage
+     - fb
+     - 100 MHz feedback, the clock of the fb domain (fb counts and the loss-of-reference counter)
+   * - pe_wide
+     - PFD
+     - pe_wide
+     - High in a period whose phase error is wider than about 150 ps at tt
+   * - amp_ok
+     - amplitude comparator
+     - amp_ok
+     - The tank amplitude has reached the regime border. Synchronised in the logic.
+   * - gated
+     - 270-degree gate
+     - gated
+     - Every output gate is closed. Synchronised in the logic.
+   * - bias_en
+     - logic
+     - bias, enable synchroniser, gate clear
+     - Enables the bias. While low it clears the synchroniser and every gate latch.
+   * - amp_en
+     - logic
+     - amplitude detector
+     - Enables the peak detector, which is cleared while it is low.
+   * - tail[3:0]
+     - logic
+     - VCO tail
+     - Tail current code, five fixed units plus 0 to 15 switched units
+   * - band[2:0]
+     - logic
+     - VCO band bank
+     - Band code. A set bit removes a MIM pair from the tank, so a higher code runs faster.
+   * - trim[2:0]
+     - logic
+     - charge pump
+     - Pump trim. The pump current is 4 + trim units of about 40 uA at tt.
+   * - force
+     - logic
+     - charge pump
+     - Ties vtune to vmid (0.9 V) for band search.
+   * - pump_en
+     - logic
+     - charge pump
+     - Enables the pump. While low its switches are parked and vtune holds.
+   * - out_en
+     - logic
+     - enable synchroniser
+     - Enables the outputs.
+
+Registers
+---------
+
+The register port is synchronous to the buffered reference. A write takes effect on the rising edge of the reference while ``we`` is high, and ``rdata`` shows the register that ``addr`` selects.
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 8 10 24 14 44
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Description
+   * - 0
+     - CTRL
+     - bit 0 start, bit 1 override
+     - start 1, override 0
+     - Clearing start gates the outputs and turns the bias off. Setting it starts the sequence from the bias step. Setting override gates the outputs and hands the tail and band codes to TAIL and BAND.
+   * - 1
+     - STATUS
+     - bit 7 lock, bit 6 lol, bit 5 lor, bits 4:2 state, bits 1:0 error
+     - lor 1, others 0
+     - Read only, except that writing 1 to bit 6 clears lol.
+   * - 2
+     - TAIL
+     - bits 3:0 tail code
+     - 0
+     - Reads the applied code. A write is taken only while override is set, and is applied with the outputs gated.
+   * - 3
+     - BAND
+     - bits 2:0 band code
+     - 4
+     - Reads the applied code. A write is taken only while override is set, and is applied with the outputs gated.
+   * - 4
+     - ICP
+     - bits 2:0 pump trim
+     - by band
+     - Pump trim of the present band, read and written through one table with an entry for each band. The defaults are 1, 1, 0, 0, 0, 0, 0, 0 for bands 0 to 7. A write acts at once.
+   * - 5 to 7
+     -
+     -
+     -
+     - Read as 0.
+
+.. list-table:: STATUS state field
+   :header-rows: 1
+   :widths: 10 18 72
+
+   * - Code
+     - State
+     - Meaning
+   * - 0
+     - OFF
+     - Bias off, waiting for start and for lor to clear
+   * - 1
+     - BIAS
+     - Bias on, waiting for it to settle
+   * - 2
+     - TRIM
+     - Tail trim in the reset band
+   * - 3
+     - SEARCH
+     - Band search with vtune forced to vmid
+   * - 4
+     - RETRIM
+     - Tail trim in the chosen band
+   * - 5
+     - ACQUIRE
+     - Loop closed, waiting for lock
+   * - 6
+     - LOCKED
+     - Locked, outputs enabled
+   * - 7
+     - HOLD
+     - Outputs gated, codes held until ``gated`` returns, or halted after an error
+
+.. list-table:: STATUS error field
+   :header-rows: 1
+   :widths: 10 18 72
+
+   * - Code
+     - Error
+     - Cause
+   * - 0
+     - none
+     -
+   * - 1
+     - TAIL_RANGE
+     - amp_ok was high at the lowest tail code before any step (a stale detector, or a border below the lowest code), or the comparator did not trip by code 15 (or by two codes above the first border during the retrim)
+   * - 2
+     - BAND_RANGE
+     - The nearest band misses the target count of 256 fb periods in 256 reference periods by more than 6 counts, as it must with a 110 MHz reference
+
+After an error the sequence halts in HOLD with the outputs gated and the bias on. You restart it by clearing and setting start in CTRL, which also clears the error, or through rst_n.
+
+Operation
+---------
+
+Start-up
+~~~~~~~~
+
+After reset, lor stays high for about 16 reference periods, and the sequencer then starts by itself because start resets to 1. Every step counts reference periods.
+
+.. list-table:: Start-up sequence
+   :header-rows: 1
+   :widths: 16 64 20
+
+   * - Step
+     - Action
+     - Length at 100 MHz
+   * - Bias
+     - bias_en rises and the tail starts at code 0.
+     - 100 periods
+   * - Tail trim
+     - The detector is cleared for 4 periods, and the tail code steps up every 25 periods until amp_ok rises. That code is the border.
+     - 25 periods a code
+   * - Band search
+     - force holds vtune at vmid for 64 periods. A binary search over the three band bits counts fb over 256 periods for each trial, with 16 periods of settling after each band change, and the band nearest 256 counts is taken.
+     - 64 + 256 and then 272 periods a trial
+   * - Retrim
+     - The tail code steps up from two codes below the border to two above, 25 periods a code, until amp_ok rises in the chosen band.
+     - up to 5 codes
+   * - Loop close
+     - The band's pump trim is applied, force is held for 64 periods, and force is then released and the pump enabled.
+     - 64 periods
+   * - Lock detect
+     - lock rises after 128 consecutive periods with pe_wide low and every 16-period window count within one of 16.
+     - 128 periods or more
+   * - Ungate
+     - out_en rises on the next reference edge.
+     -
+
+The cold start from reset to lock takes at most 15.2, 16.0 and 18.1 us at tt, slow and fast over the three references (model with the RTL, see the specification table).
+
+Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~
+
+While locked, the logic raises lol when a window of 16 reference periods holds more than one fb count too many or too few, or when periods with pe_wide have outscored the clean periods by 256 (2.56 us). A reference step that the loop follows without a cycle slip does not raise lol (0.3 % and 1.5 % steps in the logic bench, and a 0.3 % step at every corner in the model bench), while a VCO held at a band end raises it after 2.58 us (logic bench). lol gates the outputs on the edge that raises it and restarts the sequence at band search with the trimmed tail. lol stays high until you write 1 to STATUS bit 6.
+
+Loss of reference
+~~~~~~~~~~~~~~~~~
+
+Each reference edge toggles a flop whose state is sampled on fb's falling edge. When four fb periods pass without a change, lor rises. lor drops out_en, pump_en and lock at once, so the outputs are gated and the parked pump leaves vtune where it was. The flag and the gating take at most 5.9 reference periods at every corner, with the reference stopped high or low (model with the RTL). When the reference returns, lor clears after 16 reference periods and the sequence restarts at band search.
+
+Output gating
+~~~~~~~~~~~~~
+
+out_en enters the 0-degree domain through a two-stage synchroniser clocked by the feed buffer. Each output gate is a latch, transparent while its own clock is low, followed by an AND, and it passes the enable on to the next phase, so the outputs start and stop in the order 0, 90, 180 and 270 degrees within one 1.6 GHz cycle. The 270-degree gate returns ``gated`` to the logic, 2.0 to 2.6 ns after out_en falls (gate bench, extracted divider and buffers). Whenever the logic leaves lock, on reset, lol, lor, a cleared start or an override, it drops out_en first and changes tail, band and force only after ``gated`` has returned, so the VCO keeps running while the gates close. bias_en low clears the synchroniser and every gate latch at once.
+
+Register overrides
+~~~~~~~~~~~~~~~~~~
+
+Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued, and once the outputs are gated they are applied with vtune forced to vmid, after which the loop closes as in the start-up sequence. Clearing override restarts the sequence at band search, or at the tail trim if the tail has not been trimmed since the bias came up. An ICP write changes the pump trim of the present band at once, including while locked. The default trims hold the bandwidth near 3 MHz at tt, and code 0 is the lowest, so ICP can raise the loop gain but not lower it in bands 2 to 7.
+
+Specification
+-------------
+
+Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit 4f679ef, except the slow column of the model rows, which comes from the slow model run of commit 5ca2715 (both described under Runs). The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``. A row marked not measured has no bench or measurement yet.
+
+.. list-table:: Specification rows (signoff/pll.limits.toml and signoff/divider.limits.toml)
+   :header-rows: 1
+   :widths: 13 12 10 10 10 19 26
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Margin at the worst corner
+     - Source
+   * - vco_low
+     - at most 3.15 GHz
+     - 3.005
+     - 2.973
+     - 3.056
+     - 94 MHz (fast)
+     - vco bench, VCO schematic loaded by the extracted divider and buffers
+   * - vco_high
+     - at least 3.25 GHz
+     - 3.378
+     - 3.361
+     - 3.419
+     - 111 MHz (slow)
+     - vco bench, as above
+   * - vco_ceiling
+     - at most 3.47 GHz
+     - 3.378
+     - 3.361
+     - 3.419
+     - 51 MHz (fast)
+     - vco bench, as above
+   * - band_overlap
+     - at least 30 %
+     - 74.6
+     - 66.5
+     - 79.5
+     - 36.5 points (slow)
+     - vco bench, as above
+   * - trim_border
+     - at most 1 step
+     - 1
+     - 2
+     - 1
+     - **unmet** by 1 step (slow). The comparator trips 2 codes above the border in five bands at slow, because vth falls less than the border amplitude.
+     - vco bench, as above
+   * - bandwidth
+     - 2.0 to 4.5 MHz
+     - 2.79 to 3.35
+     - 2.33 to 2.71
+     - 3.22 to 4.08
+     - 0.33 MHz (slow, low end)
+     - model bench, model fitted to block runs with the extracted divider and buffers, at 98.5, 100 and 101.5 MHz
+   * - peaking
+     - at most 1.5 dB
+     - 1.16
+     - 1.07
+     - 1.31
+     - 0.19 dB (fast)
+     - model bench, as above
+   * - cold_start
+     - at most 30 us
+     - 15.18
+     - 15.96
+     - 18.06
+     - 11.9 us (fast)
+     - model bench, model with the RTL, as above
+   * - ref_loss
+     - at most 8 periods
+     - 5.89
+     - 5.78
+     - 5.94
+     - 2.06 periods (fast)
+     - model bench, model with the RTL, as above
+   * - jitter
+     - at most 1.5 ps rms, 10 kHz to 50 MHz
+     - not measured
+     - not measured
+     - not measured
+     - The noise budget is not built yet.
+     - model bench, an estimate from ISF, .noise and pump noise
+   * - runt
+     - at least 281 ps
+     - 305.56
+     - 76.23
+     - 229.44
+     - **unmet** by 204.8 ps (slow). At slow the gate chain does not pass the enable within a quarter cycle with its drawn wiring, and at fast two outputs give one pulse each during the cold start.
+     - gate bench, extracted divider and buffers, at 101.5 MHz
+   * - quadrature
+     - at most 2.0 deg, worst of 10 samples
+     - 5.51
+     - 6.02
+     - 4.45
+     - **unmet** by 4.02 deg (slow). Best samples 1.97, 1.53 and 1.60 deg. The buffers' delay spread is about three times the budget.
+     - quad bench, extracted divider and buffers
+   * - power
+     - at most 36 mW, tt only
+     - 34.14
+     -
+     -
+     - 1.86 mW (tt)
+     - power bench, in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW)
+   * - ref_spur (stretch)
+     - at most -42 dBc
+     - not measured
+     - not measured
+     - not measured
+     - The pump bench is not built yet.
+     - pump bench, PFD and pump with the measured VCO gain
+   * - vco_fom (stretch)
+     - at least 174 dB at 1 MHz
+     - not measured
+     - not measured
+     - not measured
+     - The noise budget is not built yet.
+     - model bench, an estimate from ISF and .noise
+   * - lock_typical
+     - locked, tt only
+     - 1
+     -
+     -
+     - met
+     - loop bench, transistors with the extracted divider and buffers, two-run method
+   * - lock_corners
+     - locked
+     - 1
+     - 1
+     - 1
+     - met
+     - loop bench, as above
+   * - model_agreement
+     - at most 20 %
+     - 8.4
+     - 4.8
+     - 11.1
+     - 8.9 points (fast)
+     - loop bench, model against the same transistors after a 100 ps reference step
+   * - logic_bench
+     - 0 failed checks
+     - 0
+     -
+     -
+     - met
+     - logic bench, RTL
+   * - logic_cases
+     - at least 8 cases
+     - 26
+     -
+     -
+     - 18 cases
+     - logic bench, RTL
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     -
+     -
+     - met
+     - Icarus reset test, RTL
+   * - logic_slack_slow
+     - at least 0 ns
+     - not measured
+     -
+     -
+     - The logic's flow is not built yet.
+     - flow, routed logic at ss_100C_1v60 with a 5 % derate
+   * - logic_slack_fast
+     - at least 0 ns
+     - not measured
+     -
+     -
+     - The logic's flow is not built yet.
+     - flow, routed logic at ff_n40C_1v95 with a 5 % derate
+   * - logic_route
+     - 0 violations
+     - not measured
+     -
+     -
+     - The logic's flow is not built yet.
+     - flow, routed logic
+   * - divider quadrature
+     - at most 2.0 deg, worst of 10 samples
+     - 5.51
+     - 6.02
+     - 4.45
+     - **unmet** by 4.02 deg (slow), as quadrature
+     - quad bench in the drawn block's own configuration, extracted divider and buffers
+
+The jitter, vco_fom and ref_spur rows and the three flow rows are built at the same time as this datasheet and have no figure in the run above. The jitter and vco_fom figures will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient, and they will be labelled as estimates. SIGNOFF PASS needs these rows as well as the unmet ones.
+
+The drawn divider and buffers also pass their own checks in the same run: zero DRC errors with Magic's full rules and with the kit's KLayout deck, an LVS match with netgen (31 devices and 9 ports for the divider, 46 devices and 9 ports for the buffer), and the planted layout fault caught by LVS.
+
+Power
+-----
+
+.. list-table:: Supply power by block, in lock at tt (power bench, CI run of 4f679ef, extracted divider and buffers)
+   :header-rows: 1
+   :widths: 46 14 20
+
+   * - Block
+     - Instances
+     - mW
+   * - Clock buffers and gates
+     - 6
+     - 22.50
+   * - CML divider
+     - 1
+     - 4.73
+   * - VCO
+     - 1
+     - 4.72
+   * - Bias
+     - 1
+     - 0.76
+   * - Charge pump
+     - 1
+     - 0.61
+   * - TSPC dividers
+     - 4
+     - 0.37
+   * - Dummy's clock-tree load
+     - 1
+     - 0.15
+   * - PFD
+     - 1
+     - 0.15
+   * - Enable synchroniser
+     - 1
+     - 0.11
+   * - Amplitude detector
+     - 1
+     - 0.02
+   * - Reference buffer
+     - 1
+     - 0.02
+   * - Logic
+     -
+     - not simulated
+   * - Total
+     -
+     - 34.14
+
+Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The buffers draw 3.75 mW each, because their slicers run at 360 uA and their stages are sized for the drawn wiring.
+
+Area
+----
+
+.. list-table:: Area by block
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - Block
+     - Area (um2)
+     - How it was obtained
+   * - C1
+     - 20,000
+     - Estimate of device area before layout: eight 50 by 50 um MIM capacitors. R1 and C2 add 192 um2 of resistor body and MIM.
+   * - VCO
+     - 11,035
+     - Estimate of device area before layout: 7,489 um2 of MIM (varactor coupling, fixed tank, band bank and filter capacitors), 1,486 um2 of transistor gate and 1,916 um2 of source and drain (the junction areas of the schematic), and 144 um2 of resistor body.
+   * - CML divider
+     - 6,529
+     - Drawn, 77.8 by 83.9 um (bounding box of the layout that ``make layout`` writes, and the area that the divider's configuration prints in the CI run)
+   * - Clock buffer
+     - 3,381 each, 20,286 for six
+     - Drawn, 40.0 by 84.4 um (the same layout run)
+   * - Drawn divider and buffers
+     - 26,815
+     - Sum of the drawn cells, before the wiring between them
+   * - Logic
+     - 10,115
+     - Synthesised standard-cell area, 1,027 cells of sky130_fd_sc_hd, before placement (``make rtl``)
+   * - Other analog blocks
+     - not estimated
+     - Reference buffer, PFD, charge pump, bias, amplitude detector, enable synchroniser, TSPC dividers and the dummy's load
+
+The estimates of C1 and the VCO sum the areas of the devices alone, without spacing, wells, guard rings or wiring. The same count on the schematics of the drawn cells gives 931 um2 for the divider and 575 um2 for the buffer, against 6,529 and 3,381 um2 drawn, so a drawn block of small devices is six to seven times its device area. C1 and the VCO are mostly MIM plates, which need only their own enclosure and spacing, so their layout is expected to add less. The logic's area will grow with placement utilisation and is replaced by the placed figure once the flow is built.
+
+Plots
+-----
+
+VCO tuning curves
+~~~~~~~~~~~~~~~~~
+
+.. figure:: tuning.png
+   :alt: VCO frequency against vtune for the eight bands at tt, slow and fast
+
+   Frequency against vtune for every band at the three corners, vco bench in the CI run of commit 4f679ef (VCO schematic loaded by the extracted divider and buffers). The grey band is the lock window and the blue band the range that the reference requires.
+
+Lock transient
+~~~~~~~~~~~~~~
+
+.. figure:: lock.png
+   :alt: Phase error of the closed transistor loop at three corners and its reference step response
+
+   Loop bench in the CI run of commit 4f679ef, all transistors with the extracted divider and buffers, at the three corners. Every corner took the two-run method, so the transistor run starts in lock at the model's offset, after the model has settled from a 0.3 rad error (970, 1350 and 870 ns at tt, slow and fast). Left, the phase error over the transistor run, with the ten judged periods shaded. The dip at slow is the pump's enable transient. Right, the response to a 100 ps reference step after the judged periods, transistors against the model.
+
+Layout
+~~~~~~
+
+.. figure:: layout.png
+   :alt: Layout of the CML divider
+
+   The CML divider as drawn by ``make layout``.
+
+.. figure:: layout_clkbuf.png
+   :alt: Layout of the clock buffer
+
+   The clock buffer as drawn by ``make layout``.
+
+Phase noise by source
+~~~~~~~~~~~~~~~~~~~~~
+
+This plot is not made yet. It will show the phase noise of the locked loop by source (VCO, pump and PFD, R1, dividers and reference buffer) from the noise budget of the model bench, which is not built yet.
+
+The tuning and lock plots are drawn by ``doc/plots.py`` with ``--build`` set to the CI run's sign-off folder, and the layout plots by ``doc/layout.py``. The PNG files are generated and committed with their generators.
+
+Runs
+----
+
+The CI run of commit 4f679ef is one ``.ci/run`` on a clean clone with an empty home, which took 3,169 s. It simulated the merged extraction of the drawn divider and buffers in every bench. The IP's configuration ended SIGNOFF FAIL, because the model bench stopped at the slow corner (the fit put the 98.5 MHz lock point in a band that the characterisation had not measured), and its rows that are unmet or not built are open in ``signoff/pending``. The drawn block's configuration ended SIGNOFF OPEN, with quadrature its only open row. The model bench's tt and fast figures are read from its log in that run.
+
+The slow model run is one ``signoff sim signoff/pll.toml model --corner slow`` of commit 5ca2715 on a clean clone (1,321 CPU s), on the same merged extraction, after the fix by which the nearest measured band serves such a lock point. The circuits of the present tree are those of commit 4f679ef.
