@@ -17,10 +17,13 @@ module pll_fbcount #(
   logic [WIDTH-1:0] gray;
   logic [WIDTH-1:0] gray_ref;
 
+  // Fold the Gray code in doubling shifts, which makes the conversion
+  // log2(WIDTH) gates deep. A bit-serial fold is WIDTH - 1 gates deep, and
+  // ahead of the band-search arithmetic it misses 100 MHz at the slow corner.
   function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] code);
     logic [WIDTH-1:0] value;
-    value[WIDTH-1] = code[WIDTH-1];
-    for (int i = WIDTH - 2; i >= 0; i--) value[i] = value[i+1] ^ code[i];
+    value = code;
+    for (int shift = 1; shift < WIDTH; shift *= 2) value ^= value >> shift;
     return value;
   endfunction
 

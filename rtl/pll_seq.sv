@@ -57,7 +57,9 @@ module pll_seq #(
   localparam logic [1:0] TAIL_RANGE = 2'd1;
   localparam logic [1:0] BAND_RANGE = 2'd2;
 
-  localparam logic [9:0] TARGET = 10'(COUNT_PERIODS);
+  localparam logic [9:0] TARGET    = 10'(COUNT_PERIODS);
+  localparam logic [9:0] NEAR_LOW  = 10'(COUNT_PERIODS - MISS_MAX);
+  localparam logic [9:0] NEAR_HIGH = 10'(COUNT_PERIODS + MISS_MAX);
 
   logic        step;
   logic [8:0]  timer;
@@ -80,6 +82,7 @@ module pll_seq #(
   logic        better;
   logic [2:0]  pick_band;
   logic [9:0]  pick_miss;
+  logic        pick_far;
   logic [2:0]  kept;
   logic        active;
   logic        leave;
@@ -92,6 +95,10 @@ module pll_seq #(
   assign better    = miss < best_miss;
   assign pick_band = better ? band : best_band;
   assign pick_miss = better ? miss : best_miss;
+  // Judge the miss from the window itself, beside the subtractions rather
+  // than after them, which keeps the band search within 100 MHz at the slow
+  // corner. It equals pick_miss > MISS_MAX.
+  assign pick_far  = better ? window < NEAR_LOW || window > NEAR_HIGH : best_miss > MISS_MAX;
   assign kept      = slow ? band : band & ~(3'b001 << bit_index);
 
   // events that close the gates and leave the step
@@ -240,7 +247,7 @@ module pll_seq #(
               // band 0 is never a trial of the binary search
               band        <= '0;
               final_count <= 1'b1;
-            end else if (pick_miss > MISS_MAX) begin
+            end else if (pick_far) begin
               error  <= BAND_RANGE;
               halted <= 1'b1;
               state  <= HOLD;
