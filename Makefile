@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots clean
+.PHONY: all model layout merged layout-plot test rtl logic logic-netlist flow lock signoff signoff-divider signoff-pll check plots clean
 
 all: model layout merged
 
@@ -88,6 +88,10 @@ logic:
 # Run the same cases on the synthesised netlist
 logic-netlist: rtl
 	LOGIC_NETLIST=$(NETLIST) SIGNOFF_DIR=$(BUILD)/logic-netlist tclsh benches/logic.tcl
+
+# Take the logic through the stock OpenROAD flow and time it at the slow and fast corners
+flow:
+	tclsh benches/flow.tcl
 
 # Run the measurement tests
 test:
