@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots clean
+.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock spur signoff signoff-divider signoff-pll check plots clean
 
 all: model layout merged
 
@@ -96,6 +96,10 @@ test:
 # Run the transistor loop at the typical corner
 lock: model merged
 	signoff sim signoff/pll.toml loop --corner tt
+
+# Run the reference spur bench at the typical corner
+spur: merged
+	signoff sim signoff/pll.toml pump --corner tt
 
 # Run every sign-off check on every corner, for the IP and the drawn divider
 # The two runs go side by side and print their output whole. signoff starts

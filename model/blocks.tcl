@@ -320,13 +320,33 @@ proc model::balance_decks {dir pfd trim vtune} {
     variable edge
     set guess [expr {[dict get $pfd ref_delay] - [dict get $pfd fb_delay]}]
     set ref_pin [expr {1e-9 + $edge / 2 + [dict get $pfd buffer_delay]}]
-    set bits [lmap bit {0 1 2} {expr {($trim >> $bit) & 1 ? "vdd" : "0"}}]
     set decks {}
     set k 0
     foreach shift $balance_shifts {
         set clock [expr {$ref_pin + $guess + $shift * 1e-12 - [dict get $pfd fb_stage_delay] - 50e-12}]
-        set body [string map [list @clock [format %.5e $clock] @vt $vtune \
-            @t0 [lindex $bits 0] @t1 [lindex $bits 1] @t2 [lindex $bits 2] @ $k] {
+        set body [model::balance_copy $k $clock $trim $vtune]
+        append body {.options method=trap
+.control
+set num_threads=1
+tran 10p 61n 0 10p
+rusage time
+let half = v(vdd)[0]/2
+}
+        append body [model::balance_probes $k]
+        append body ".endc"
+        lappend decks [model::deck $dir balance_$k $body]
+        incr k
+    }
+    return $decks
+}
+
+# Return one balance copy: the reference through 50 ohm and the buffer, fb
+# from a TSPC stage whose clock rises first at clock, the PFD, the pump at a
+# trim code with its bias, the filter preset to vtune and the varactor feed
+proc model::balance_copy {k clock trim vtune} {
+    set bits [lmap bit {0 1 2} {expr {($trim >> $bit) & 1 ? "vdd" : "0"}}]
+    return [string map [list @clock [format %.5e $clock] @vt $vtune \
+        @t0 [lindex $bits 0] @t1 [lindex $bits 1] @t2 [lindex $bits 2] @ $k] {
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vsrc@ src@ 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
@@ -361,19 +381,7 @@ XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 p
 XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends tspc_driver
-.options method=trap
-.control
-set num_threads=1
-tran 10p 61n 0 10p
-rusage time
-let half = v(vdd)[0]/2
 }]
-        append body [model::balance_probes $k]
-        append body ".endc"
-        lappend decks [model::deck $dir balance_$k $body]
-        incr k
-    }
-    return $decks
 }
 
 # Return the control lines that print one copy's phase at the PFD pins and
