@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots clean
+.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots phase-noise-plot clean
 
 all: model layout merged
 
@@ -92,6 +92,7 @@ logic-netlist: rtl
 # Run the measurement tests
 test:
 	tclsh tests/run.tcl
+	python3 tests/test_noise.py
 
 # Run the transistor loop at the typical corner
 lock: model merged
@@ -119,6 +120,10 @@ check: model layout test rtl signoff
 # Redraw the datasheet plots from the last runs
 plots:
 	python3 doc/plots.py
+
+# Redraw the phase-noise plot from the last model bench run at tt
+phase-noise-plot:
+	python3 doc/phase_noise.py
 
 # Redraw the layout plot, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -164,6 +164,11 @@ proc main {} {
             lappend decks [model::step_deck [file join $dir step_$label] $fit $fref [steps] 28e-6 $vvp]
         }
     }
+    # the phase-noise runs at the 100 MHz lock point share the slots
+    set noise_dir [file join $dir noise]
+    if {[dict exists $presets 1000]} {
+        lappend decks {*}[model::noise_decks $noise_dir $fit [dict get $presets 1000]]
+    }
     vcochar::run_all $decks
 
     set widths {}
@@ -213,6 +218,26 @@ proc main {} {
             report step_cpu_s [dict get $stepped cpu]
         }
     }
+
+    # jitter and the VCO's figure of merit, estimates from the ISF, .noise and pump noise
+    if {![dict exists $presets 1000]} {
+        lappend failures "no lock point at 100 MHz for the noise estimate"
+    } else {
+        set before [spice::cpu_seconds]
+        if {[catch {model::noise_estimate $noise_dir $fit $presets} noise]} {
+            lappend failures "noise estimate: $noise"
+        } else {
+            puts "model: jitter and phase noise below are estimates from the ISF of [dict get $noise gamma_kicks] charge kicks,\
+                .noise at the tank's bias points and the pump's .noise, through the fitted loop (noise budget input [dict get $noise input])"
+            dict for {name value} $noise {
+                if {$name ni {input jitter_ps vco_fom_db}} {
+                    report $name $value
+                }
+            }
+            report noise_isf_cpu_s [model::file_cpu [file join $noise_dir isf.log]]
+            report noise_after_cpu_s [expr {[spice::cpu_seconds] - $before}]
+        }
+    }
     report cpu_s [spice::cpu_seconds]
     report wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 
@@ -226,6 +251,9 @@ proc main {} {
     report peaking_db [tcl::mathfunc::max {*}$peaks]
     report cold_start_us [tcl::mathfunc::max {*}$starts]
     report ref_loss_periods [tcl::mathfunc::max {*}$losses]
+    puts "model: jitter_ps and vco_fom_db are estimates (ISF, .noise and pump noise through the fitted loop)"
+    report jitter_ps [dict get $noise jitter_ps]
+    report vco_fom_db [dict get $noise vco_fom_db]
 }
 
 if {[catch main message]} {

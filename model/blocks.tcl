@@ -856,7 +856,10 @@ proc model::characterise {dir {references ""} {start 1}} {
     file mkdir $dir
     # The loop and power benches at this corner wait for this
     # characterisation, so it runs three decks at once (one thread each)
-    set vcochar::jobs 3
+    # unless PLL_JOBS sets the count
+    if {![info exists ::env(PLL_JOBS)]} {
+        set vcochar::jobs 3
+    }
     set vdd [model::supply]
     set measured [dict create vdd $vdd trims [model::trim_table [file join $model::root rtl pll_regs.sv]]]
 

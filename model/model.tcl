@@ -29,6 +29,6 @@ namespace eval model {
 }
 
 # Load the steps in the order the data flows
-foreach step {blocks fit runs logic} {
+foreach step {blocks fit runs logic noise} {
     source [file join $model_here $step.tcl]
 }

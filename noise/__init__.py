@@ -1,0 +1,1 @@
+"""Phase-noise and jitter budget of the PLL."""
