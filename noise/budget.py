@@ -192,6 +192,9 @@ class Budget:
         values["pn_10mhz_dbc"] = self.vco_dbc(1e7)
         for group in self.white:
             values[f"pn_1mhz_{group}_dbc"] = self.vco_dbc(1e6, [group])
+        white = phase.white_noise_dbc(sum(self.white.values()), 1e6, self.qmax)
+        values["pn_1mhz_white_dbc"] = white
+        values["vco_fom_white_db"] = phase.figure_of_merit(white, 1e6, self.carrier, self.power)
         flicker = sum(self.flicker.values())
         values["pn_flicker3_corner_khz"] = flicker / sum(self.white.values()) / 1e3
         values["vco_power_mw"] = self.power * 1e3
