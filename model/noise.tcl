@@ -333,16 +333,21 @@ proc model::noise_table {path} {
     if {[llength $header] != [llength $row]} {
         error "noise table $path has [llength $header] names and [llength $row] values"
     }
+    # Only the totals are read, because a fully-on switch can give nan in a
+    # component (the band switch's drain noise at the fast corner) while its
+    # total is finite.
     set densities [dict create]
     foreach name $header value $row {
+        set key ""
+        if {$name eq "onoise_spectrum"} {
+            set key total
+        } elseif {![regexp {^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> key]} {
+            continue
+        }
         if {![wave::Number $value]} {
             error "noise table $path gives '$value' for $name"
         }
-        if {$name eq "onoise_spectrum"} {
-            dict set densities total [expr {$value * $value}]
-        } elseif {[regexp {^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$} $name -> device]} {
-            dict set densities $device [expr {$value * $value}]
-        }
+        dict set densities $key [expr {$value * $value}]
     }
     if {![dict exists $densities total] || [dict size $densities] < 2} {
         error "noise table $path has no total or no device densities"

@@ -75,6 +75,11 @@ test noise-table-garbled {a noise table with a word for a number fails} -body {
     model::noise_table [file join $cases noise_table_garbled.data]
 } -returnCodes error -match glob -result {*gives*}
 
+test noise-table-component {a nan in a component that is not read leaves the totals} -body {
+    set densities [model::noise_table [file join $cases noise_table_component_nan.data]]
+    format %.3e [dict get $densities xvco.xsb2]
+} -result {1.000e-24}
+
 test line-fit {a line through exact points} -body {
     lmap value [model::line_fit {0 1 2 3} {1 3 5 7}] {format %.6f $value}
 } -result {1.000000 2.000000}
