@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout merged layout-plot test rtl logic logic-netlist flow lock spur signoff signoff-divider signoff-pll check plots clean
+.PHONY: all model layout merged layout-plot test rtl logic logic-netlist flow lock spur signoff signoff-divider signoff-pll check plots phase-noise-plot clean
 
 all: model layout merged
 
@@ -96,6 +96,7 @@ flow:
 # Run the measurement tests
 test:
 	tclsh tests/run.tcl
+	python3 tests/test_noise.py
 
 # Run the transistor loop at the typical corner
 lock: model merged
@@ -127,6 +128,10 @@ check: model layout test rtl signoff
 # Redraw the datasheet plots from the last runs
 plots:
 	python3 doc/plots.py
+
+# Redraw the phase-noise plot from the last model bench run at tt
+phase-noise-plot:
+	python3 doc/phase_noise.py
 
 # Redraw the layout plot, with KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
