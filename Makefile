@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots clean
+.PHONY: all model layout merged layout-plot test rtl logic logic-netlist lock signoff signoff-divider signoff-pll check plots crossings clean
 
 all: model layout merged
 
@@ -115,6 +115,43 @@ signoff-pll: model layout merged
 check: model layout test rtl signoff
 	@echo "pending items:"
 	@cat signoff/pending
+
+# Run the short block benches and the model at the crossings of the ranges
+# These sweeps stay out of check. Every ngspice of the sweep goes through
+# sweeps/bin/ngspice, which holds them to SWEEP_SLOTS at once across all the
+# benches, because the model bench's characterisation starts three decks of
+# its own. Run them with make -k -j2 crossings so that a failed run does not
+# stop the rest, and read the start, end and status of each run in
+# build/crossings/runs.txt.
+CROSSINGS := slow_cold fast_hot ss_passives_low ff_passives_high
+CROSSING_DIR := $(BUILD)/crossings
+CROSSING_RUNS := $(foreach bench,vco gate,$(CROSSINGS:%=crossing-%-$(bench))) \
+	$(CROSSINGS:%=crossing-%-model) $(CROSSINGS:%=crossing-%-quad)
+QUAD_SAMPLES ?= 2
+SWEEP_SLOTS ?= 2
+NGSPICE := $(shell command -v ngspice)
+
+.PHONY: $(CROSSING_RUNS) $(CROSSINGS:%=crossing-%)
+
+crossings: $(CROSSING_RUNS)
+	@cat $(CROSSING_DIR)/runs.txt
+
+$(CROSSINGS:%=crossing-%): crossing-%: crossing-%-vco crossing-%-gate crossing-%-model crossing-%-quad
+
+$(CROSSING_RUNS): crossing-%: model merged
+	@corner=$(firstword $(subst -, ,$*)); bench=$(lastword $(subst -, ,$*)); \
+	options=; [ $$bench = quad ] && options="--samples $(QUAD_SAMPLES) -j 1"; \
+	mkdir -p $(CROSSING_DIR)/$$corner; \
+	log=$(CROSSING_DIR)/$$corner/$$bench.log; \
+	start=$$(date -u +%FT%TZ); echo "$$corner $$bench: started $$start, log $$log"; \
+	PATH=$(CURDIR)/sweeps/bin:$$PATH SWEEP_NGSPICE=$(NGSPICE) SWEEP_SLOTS=$(SWEEP_SLOTS) \
+	SWEEP_SLOT_DIR=$(CURDIR)/$(CROSSING_DIR)/slots PLL_JOBS=$(SWEEP_SLOTS) \
+	signoff sim sweeps/crossings.toml $$bench --corner $$corner $$options \
+	    --out $(CROSSING_DIR)/$$corner/$$bench > $$log 2>&1; status=$$?; \
+	end=$$(date -u +%FT%TZ); \
+	echo "$$corner $$bench $$start $$end status $$status" >> $(CROSSING_DIR)/runs.txt; \
+	echo "$$corner $$bench: ended $$end with status $$status"; \
+	exit $$status
 
 # Redraw the datasheet plots from the last runs
 plots:
