@@ -1,0 +1,313 @@
+Corner crossings
+================
+
+The sign-off corners pair slow transistors with a hot die, the low supply and high resistors and capacitors, and fast transistors with a cold die, the high supply and low passives. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, process ss to ff, resistors and capacitors low to high) also allow the crossings below, and its section on the loop's blocks asks for each block's shortest bench to be run once at them before the corners count as closed. These runs are made outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.71 V
+     - 125 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.80 V
+     - 27 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.80 V
+     - 27 C
+     - high
+
+Running the sweep
+-----------------
+
+``sweeps/crossings.toml`` includes ``signoff/pll.toml`` and adds the four crossings as corners, so every bench sees the same cells, the same merged extraction of the divider and buffers, and the same limits as in CI. It sits outside ``signoff/``, so CI never runs it. Draw and extract the drawn cells first, then run the sweep:
+
+.. code-block:: sh
+
+   make merged
+   make -k -j2 crossings
+
+``make crossing-slow_cold`` runs one crossing, and ``make crossing-slow_cold-vco`` one bench at one crossing. Each run is ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING``, with ``--samples 2`` for the quad bench (``QUAD_SAMPLES``). Its output goes to ``build/crossings/CROSSING/BENCH.log`` and its decks and tables to ``build/crossings/CROSSING/BENCH/``, and ``build/crossings/runs.txt`` holds the start, end and exit status of every run. A run whose rows are missed exits with status 1, so ``-k`` keeps the others going.
+
+The model bench starts three decks at once in its characterisation. To hold the whole sweep to two simulations at a time on a shared machine, every ngspice of the sweep goes through ``sweeps/bin/ngspice``, which waits in a queue for one of ``SWEEP_SLOTS`` slots (2 by default) before it starts the simulator. The wait adds wall time only, and each bench's own CPU figure is unchanged.
+
+Results
+-------
+
+Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` on 2026-12-23, with the benches and cells of commit aee0a5d. The VCO, the bias and the other undrawn blocks are schematics, and the divider and its buffers are the merged extraction of their layout (``make merged``). The model rows come from the behavioural loop fitted to those block runs. The times are the start and end of each run, and the CPU is the bench's own cpu_s or bench_cpu_s (both samples added for quad). A run that stopped prints no CPU figure. The jitter and vco_fom rows print no figure at any crossing, because the noise budget is not built yet (noise_budget in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figure
+     - Limit
+     - Value
+     - Met, and notes
+     - Run (UTC), CPU
+   * - slow_cold
+     - vco
+     - every row
+     - 
+     - not measured
+     - no oscillation in any band; the bench stops on a failed measurement
+     - 15:33 to 15:53, no CPU figure
+   * - slow_cold
+     - gate
+     - min_phase_ps
+     - at least 281 ps
+     - not measured
+     - ngspice error in the operating point
+     - 16:12 to 16:18, no CPU figure
+   * - slow_cold
+     - model
+     - every row
+     - 
+     - not measured
+     - the band scan finds no oscillation
+     - 16:21 to 16:23, no CPU figure
+   * - slow_cold
+     - quad
+     - error_deg
+     - at most 2.0 deg
+     - 11.80 (not met)
+     - sample 1; sample 2 stops with too few edges
+     - 16:47 to 16:53, 60 s (sample 1)
+   * - fast_hot
+     - vco
+     - f_low_ghz, f_high_ghz
+     - at most 3.15, at least 3.25 and at most 3.47 GHz
+     - 3.118, 3.441
+     - met
+     - 15:33 to 15:45, 1,347 s
+   * - fast_hot
+     - vco
+     - overlap_pct
+     - at least 30 %
+     - 70.4
+     - met
+     - the same run
+   * - fast_hot
+     - vco
+     - trim_offset_steps
+     - at most 1
+     - 2 (not met)
+     - trip 1 to 2 codes below the border
+     - the same run
+   * - fast_hot
+     - gate
+     - min_phase_ps
+     - at least 281 ps
+     - 302.62
+     - met, order_ok 1, no cold pulse
+     - 16:14 to 16:18, 245 s
+   * - fast_hot
+     - model
+     - bw_mhz
+     - 2.0 to 4.5 MHz
+     - 1.95 to 2.51 (not met)
+     - 1.95 MHz at 101.5 MHz
+     - 16:22 to 16:47, 1,457 s
+   * - fast_hot
+     - model
+     - peaking_db
+     - at most 1.5 dB
+     - 1.76 (not met)
+     - 1.48, 1.62 and 1.76 dB at 98.5, 100 and 101.5 MHz
+     - the same run
+   * - fast_hot
+     - model
+     - cold_start_us, ref_loss_periods
+     - at most 30 us, at most 8
+     - 18.05, 5.76
+     - met
+     - the same run
+   * - fast_hot
+     - quad
+     - error_deg
+     - at most 2.0 deg
+     - 3.69 (not met)
+     - samples 1.70 and 3.69
+     - 16:53 to 16:55, 124 s
+   * - ss_passives_low
+     - vco
+     - f_low_ghz, f_high_ghz
+     - as above
+     - 3.072, 3.400
+     - met
+     - 15:45 to 16:12, 1,255 s
+   * - ss_passives_low
+     - vco
+     - overlap_pct
+     - at least 30 %
+     - 74.3
+     - met
+     - the same run
+   * - ss_passives_low
+     - vco
+     - trim_offset_steps
+     - at most 1
+     - 3 (not met)
+     - trip 2 to 3 codes below the border
+     - the same run
+   * - ss_passives_low
+     - gate
+     - min_phase_ps
+     - at least 281 ps
+     - 304.81
+     - met, but one cold pulse on clk270
+     - 16:18 to 16:21, 204 s
+   * - ss_passives_low
+     - model
+     - bw_mhz
+     - 2.0 to 4.5 MHz
+     - 2.70 to 3.08
+     - met
+     - 16:23 to 16:45, 1,337 s
+   * - ss_passives_low
+     - model
+     - peaking_db
+     - at most 1.5 dB
+     - 1.47
+     - met, with 0.03 dB to spare
+     - the same run
+   * - ss_passives_low
+     - model
+     - cold_start_us, ref_loss_periods
+     - at most 30 us, at most 8
+     - 17.38, 5.84
+     - met
+     - the same run
+   * - ss_passives_low
+     - quad
+     - error_deg
+     - at most 2.0 deg
+     - 4.30 (not met)
+     - samples 1.40 and 4.30
+     - 16:55 to 16:59, 119 s
+   * - ff_passives_high
+     - vco
+     - f_low_ghz, f_high_ghz
+     - as above
+     - 2.929, 3.348
+     - met
+     - 15:53 to 16:14, 1,222 s
+   * - ff_passives_high
+     - vco
+     - overlap_pct
+     - at least 30 %
+     - 72.2
+     - met
+     - the same run
+   * - ff_passives_high
+     - vco
+     - trim_offset_steps
+     - at most 1
+     - 3 (not met)
+     - trip 2 to 3 codes above the border
+     - the same run
+   * - ff_passives_high
+     - gate
+     - min_phase_ps
+     - at least 281 ps
+     - 299.93
+     - met, order_ok 1, no cold pulse
+     - 16:18 to 16:22, 209 s
+   * - ff_passives_high
+     - model
+     - bw_mhz
+     - 2.0 to 4.5 MHz
+     - 2.75 to 3.06
+     - met
+     - 16:45 to 17:02, 1,425 s
+   * - ff_passives_high
+     - model
+     - peaking_db
+     - at most 1.5 dB
+     - 0.98
+     - met
+     - the same run
+   * - ff_passives_high
+     - model
+     - cold_start_us, ref_loss_periods
+     - at most 30 us, at most 8
+     - 16.43, 5.84
+     - met
+     - the same run
+   * - ff_passives_high
+     - quad
+     - error_deg
+     - at most 2.0 deg
+     - 6.58 (not met)
+     - samples 4.29 and 6.58
+     - 16:59 to 17:01, 115 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - CPU of vco, gate, model and quad
+   * - slow_cold
+     - 60 s for the one quad sample that ran, and 27 minutes of wall time for the three runs that stopped
+   * - fast_hot
+     - 3,173 s
+   * - ss_passives_low
+     - 2,914 s
+   * - ff_passives_high
+     - 2,970 s
+
+
+Findings
+--------
+
+Slow and cold: the VCO does not start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, -40 C and 1.71 V the tank stops crossing zero about 20 ns into every band's run, and the VCO draws 0.30 mA at tail code 0 and 0.37 mA at code 15, against about 5 mA at full scale at fast_hot. A DC sweep of the VCO and the bias at ss and 1.71 V (a scratch deck with the crossing's header, tail code 7) puts the tail's drain at 1.692 V at -40 C, only 18 mV under the supply, with 0.34 mA in the core, against 1.59 V and 1.95 mA at 125 C. The tail has left saturation, so the NMOS Vgs and PMOS Vsg of the complementary cross-coupled pairs take the whole supply and the core, not the DAC, sets the current. The bias itself starts and gives vbp = 0.455 V in a scratch run. Every bench that needs the VCO fails with it, the model bench at its band scan. A mend must give the core its headroom at the cold, slow, low-supply crossing, for example low-threshold devices in one or both pairs, and must then be checked again at the fast corners for the ceiling and the current.
+
+Slow and cold: gate bench operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate bench starts with bias_en low. At -40 C ngspice reports ``1.94109e+204, 2 out of range for ^`` in the body of XRH2, the xhigh_po resistor of the amplitude threshold in the bias, while it solves the operating point. The transient then runs to its end, but the bench treats the error as a failed run, so min_phase_ps is not read. With the bias off, vsat, vth and vtr are held only by leakage, which at -40 C leaves the solver no firm DC level. A shutdown device that ties those nodes to a rail while bias_en is low, like the ones on pg, nb and vbp, would give them one.
+
+Slow and cold: quadrature
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quad bench drives the divider with its own clock, so it runs without the VCO. Its first sample gives 11.80 degrees and its second stops with too few output edges for a duty measurement, so at this crossing the extracted divider and buffers no longer pass the 1.6 GHz clocks cleanly. The runs do not show which stage gives up first.
+
+Tail trim against the border
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator trips 1 to 2 codes below the regime border at fast_hot and 2 to 3 codes below it at ss_passives_low, and 2 to 3 codes above it at ff_passives_high. The border code moves with the tail current per code (4 with low passives, 7 to 9 with high), which follows the resistors through the beta multiplier, while the threshold is taken from a transistor replica. A trip below the border leaves the tank in the current-limited regime with less swing. A trip above it spends current in the voltage-limited regime.
+
+Fast and hot: loop bandwidth and peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 125 C and 1.71 V the lock points sit where Kvco is only -89 to -103 MHz/V, and the default pump trims of those bands (code 0 and 1) leave the loop gain low. The model then gives 1.95 MHz of bandwidth and 1.76 dB of peaking at 101.5 MHz, and 1.62 dB at 100 MHz. The vco bench at this crossing asks for trims 4 to 6, so a trim set from the measured gain, or a Kvco that varies less over the corners, would bring the loop back. Note that ss_passives_low meets the peaking row with only 0.03 dB to spare.
+
+Passives low: a pulse during the cold start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_passives_low the gate bench sees one pulse on clk270 between the clock's start and the first rise of out_en, while the outputs must stay gated. It is not a runt (min_phase_ps is 304.81 ps), and the fast corner of CI shows the same kind of pulse on clk180 and clk270.
+
+Quadrature at the other crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With two samples each, the worst errors are 3.69, 4.30 and 6.58 degrees at fast_hot, ss_passives_low and ff_passives_high, in line with the 4.45 to 6.02 degrees of CI's ten samples at tt, slow and fast. The buffers' delay spread is the cause, as at the sign-off corners.
+
