@@ -854,16 +854,18 @@ proc model::characterise {dir {references ""} {start 1}} {
     }
     set dir [file normalize $dir]
     file mkdir $dir
-    # The loop and power benches at this corner wait for this
-    # characterisation, so it runs three decks at once (one thread each)
-    set vcochar::jobs 3
+    # The loop and power benches at this corner wait for these decks, so
+    # they run three at once (one thread each) unless PLL_JOBS says otherwise
+    if {![info exists ::env(PLL_JOBS)]} {
+        set vcochar::jobs 3
+    }
     set vdd [model::supply]
     set measured [dict create vdd $vdd trims [model::trim_table [file join $model::root rtl pll_regs.sv]]]
 
 
     # band scan, PFD and pump
     puts "model: band scan, PFD and pump runs"
-    set texts [vcochar::run_all [list [vcochar::scan_deck $dir] [model::pfd_deck $dir] [model::pump_deck $dir]]]
+    set texts [store::run [list [vcochar::scan_deck $dir] [model::pfd_deck $dir] [model::pump_deck $dir]]]
     lassign $texts scan_text pfd_text pump_text
     dict set measured scan [model::scan_result $scan_text]
     dict set measured pfd [model::pfd_result [wave::read [file join $dir pfd.data]] $vdd $model::period]
@@ -880,7 +882,7 @@ proc model::characterise {dir {references ""} {start 1}} {
     puts "model: tuning curves and tail sweeps in bands [join $bands {, }], and the divider run"
     set decks [lmap band $bands {vcochar::band_deck $dir $band}]
     lappend decks [model::divider_deck $dir [expr {$ndiv * 100e6}]]
-    set texts [vcochar::run_all $decks]
+    set texts [store::run $decks]
     set curves [dict create]
     set trips [dict create]
     foreach band $bands text [lrange $texts 0 end-1] {
@@ -936,7 +938,7 @@ proc model::characterise {dir {references ""} {start 1}} {
         }
     }
     puts "model: vtune admittance at [llength $references] lock point(s), the pump's balance and gain, and [expr {[llength $decks] - $count}] VCO starts about the lock points"
-    set texts [vcochar::run_all $decks]
+    set texts [store::run $decks]
     set start_texts [lrange $texts $count end]
     set texts [lrange $texts 0 [expr {$count - 1}]]
 
@@ -988,92 +990,10 @@ proc model::characterise {dir {references ""} {start 1}} {
     return $measured
 }
 
-# Return the characterisation's key: a hash of the corner's header, the
-# cells' netlist without its comments and blank lines, the references, the start band's
-# inclusion and every source that writes or reads its decks
-proc model::characterisation_key {dir references start} {
-    variable root
-    package require sha256
-    set text "references $references start $start\n"
-    set sources [list [spice::header] [spice::netlist $dir] [file join $root rtl pll_regs.sv]]
-    foreach pattern {model/*.tcl model/*.va benches/lib/*.tcl ip/*.spice} {
-        lappend sources {*}[lsort [glob -nocomplain -directory $root $pattern]]
-    }
-    foreach path $sources {
-        set in [open $path]
-        set body [read $in]
-        close $in
-        set label [file tail $path]
-        if {$path eq [spice::header]} {
-            set label header
-        }
-        if {$path eq [spice::netlist $dir]} {
-            set label cells
-            set body [join [lsearch -all -inline -not -regexp [split $body "\n"] {^\s*(\*|$)}] "\n"]
-        }
-        append text "== $label\n$body\n"
-    }
-    return [sha2::sha256 -hex $text]
-}
-
-# Characterise the blocks once for every bench that fits the model at a corner
-#   The model, loop and power benches fit the same blocks at the same
-#   corner. The first run that needs a characterisation simulates it in its
-#   own folder and writes the measured dict under build/characterise, keyed
-#   by model::characterisation_key; a run that finds another simulating it
-#   waits for that result, and takes over if that run has ended without one.
+# Characterise the blocks for a bench that fits the model at a corner
+#   Each deck's results are kept under build/characterise by store::key, so
+#   the model, loop and power benches at a corner share one set of runs, and
+#   a change to one cell reruns only the decks that reach it.
 proc model::characterised {dir {references ""} {start 1}} {
-    if {$references eq ""} {
-        set references $model::references
-    }
-    set key [model::characterisation_key $dir $references $start]
-    set store [file join $model::store $key]
-    file mkdir $store
-    set result [file join $store measured.dict]
-    set lock [file join $store lock]
-    set waited 0
-    while 1 {
-        if {[file exists $result]} {
-            set in [open $result]
-            set measured [read $in]
-            close $in
-            if {[catch {dict size $measured}] || ![dict exists $measured admittance]} {
-                error "the stored characterisation $result is not a whole measured dict"
-            }
-            puts "model: characterisation $key read from build/characterise, made by another run at this corner"
-            return $measured
-        }
-        if {![catch {open $lock {WRONLY CREAT EXCL}} out]} {
-            puts $out [pid]
-            close $out
-            break
-        }
-        # another run holds the lock: wait while its process lives
-        set holder ""
-        catch {
-            set in [open $lock]
-            set holder [string trim [read $in]]
-            close $in
-        }
-        if {[string is integer -strict $holder] && ![file exists /proc/$holder]} {
-            puts "model: the run $holder that held characterisation $key ended without a result, so this run makes it"
-            file delete $lock
-            continue
-        }
-        if {!$waited} {
-            puts "model: waiting for characterisation $key, which run $holder is making"
-            set waited 1
-        }
-        after 5000
-    }
-    if {[catch {model::characterise $dir $references $start} measured options]} {
-        file delete $lock
-        return -options $options $measured
-    }
-    set out [open $result.[pid] w]
-    puts -nonewline $out $measured
-    close $out
-    file rename -force $result.[pid] $result
-    file delete $lock
-    return $measured
+    return [model::characterise $dir $references $start]
 }

@@ -9,8 +9,6 @@ namespace eval model {
     variable here $::model_here
     variable root [file normalize [file join $::model_here ..]]
 
-    # where characterisations are kept for the other benches at a corner
-    variable store [file join $root build characterise]
     variable ndiv 32
     variable references {98.5e6 100e6 101.5e6}
     variable edge 200e-12

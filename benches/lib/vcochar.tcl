@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] tuning.tcl]
+source [file join [file dirname [info script]] store.tcl]
 
 namespace eval vcochar {
     variable script [file normalize [info script]]
@@ -380,7 +381,7 @@ proc vcochar::bands {dir {bands {0 1 2 3 4 5 6 7}}} {
         lappend decks [vcochar::band_deck $dir $band]
     }
     set results [dict create]
-    foreach band $bands text [vcochar::run_all $decks] {
+    foreach band $bands text [store::run $decks] {
         dict set results $band [vcochar::band_result $text $band]
     }
     return $results
