@@ -7,23 +7,47 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib vcochar.tcl]
 set cases [file join $here cases]
 
-# Stand-in for the simulations: counts its decks and writes a log and a wave
-set simulated 0
-proc vcochar::run_all {decks} {
-    set texts {}
-    foreach deck $decks {
-        incr ::simulated
-        if {[info exists ::fail_next] && $::fail_next} {
-            set ::fail_next 0
-            error "a deck failed"
-        }
-        set dir [file dirname $deck]
-        foreach name [store::outputs [store::read_text $deck]] {
-            spice::write [file join $dir $name] "time v(out)\n0 $::simulated\n"
-        }
-        lappend texts [spice::write [file rootname $deck].log "run = $::simulated\n"]
+# Stand-in for ngspice: a child that counts its runs in a file, writes a log
+# and a wave, and fails once where a flag file stands
+set simulator [makeFile {
+    lassign $argv deck counter flag
+    set count 1
+    if {[file exists $counter]} {
+        set in [open $counter]
+        set count [expr {[read $in] + 1}]
+        close $in
     }
-    return [lmap deck $decks {store::read_text [file rootname $deck].log}]
+    set out [open $counter w]
+    puts -nonewline $out $count
+    close $out
+    if {[file exists $flag]} {
+        file delete $flag
+        puts "a deck failed"
+        exit 1
+    }
+    set dir [file dirname $deck]
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    foreach {-> name} [regexp -all -inline -line {^wrdata\s+(\S+)} $text] {
+        set out [open [file join $dir $name] w]
+        puts -nonewline $out "time v(out)\n0 $count\n"
+        close $out
+    }
+    set out [open [file rootname $deck].log w]
+    puts -nonewline $out "run = $count\n"
+    close $out
+} simulator.tcl]
+proc store::command {deck} {
+    return [list [info nameofexecutable] $::simulator $deck $::counter $::flag]
+}
+
+# Return the number of decks that the stand-in has simulated
+proc simulated {} {
+    if {![file exists $::counter]} {
+        return 0
+    }
+    return [viewFile $::counter]
 }
 
 # Write a deck in its own run folder, with the cells copied there
@@ -63,7 +87,9 @@ proc with_store {body} {
     set ::env(PLL_HEADER) [file join $::cases store_header.spice]
     set store::folder [file join [makeDirectory store] [incr ::stores]]
     set store::poll 0.1
-    set ::simulated 0
+    set ::counter [file join $store::folder count]
+    set ::flag [file join $store::folder fail]
+    file mkdir $store::folder
     set status [catch {uplevel 1 $body} result]
     array unset ::env
     array set ::env $saved
@@ -130,7 +156,7 @@ test run-1 {a second run in another folder takes the log and the wave from the s
     with_store {
         set first [store::run [list [deck a]]]
         set second [store::run [list [deck b]]]
-        list $::simulated $first $second [viewFile [file join [temporaryDirectory] b wave.data]]
+        list [simulated] $first $second [viewFile [file join [temporaryDirectory] b wave.data]]
     }
 } -result {1 {{run = 1
 }} {{run = 1
@@ -142,7 +168,7 @@ test run-2 {only the deck whose subcircuit changed runs again, and the logs keep
         store::run [list [deck a] [deck b "" "Xstage in out vdd 0 stage"]]
         set cells [edited filter.spice "w=50 l=50" "w=50 l=25"]
         set texts [store::run [list [deck c $cells] [deck d $cells "Xstage in out vdd 0 stage"]]]
-        list $::simulated $texts
+        list [simulated] $texts
     }
 } -result {3 {{run = 3
 } {run = 2
@@ -168,13 +194,13 @@ test run-4 {a stored entry without its list of files fails} -body {
 
 test run-5 {a failed run stores nothing and leaves no lock, and the next run simulates it} -body {
     with_store {
-        set ::fail_next 1
+        spice::write $::flag ""
         set failed [catch {store::run [list [deck a]]} message]
         set key [store::key [deck a]]
         set left [list [file exists [store::entry $key]] [file exists [store::entry $key].lock]]
-        list $failed $message $left [store::run [list [deck b]]]
+        list $failed [string match "*deck.spice: a deck failed*" $message] $left [store::run [list [deck b]]]
     }
-} -result {1 {a deck failed} {0 0} {{run = 2
+} -result {1 1 {0 0} {{run = 2
 }}}
 
 test run-6 {a lock left by a process that has ended is taken over} -body {
@@ -206,10 +232,22 @@ test run-7 {a deck that another live run holds is waited for and taken from the 
         set child [exec [info nameofexecutable] $script &]
         spice::write [store::entry $key].lock "$child\n"
         set texts [store::run [list [deck b]]]
-        list $::simulated $texts [viewFile [file join [temporaryDirectory] b wave.data]]
+        list [simulated] $texts [viewFile [file join [temporaryDirectory] b wave.data]]
     }
 } -result {0 {{run = 41
 }} {time v(out)
 0 41}}
+
+test run-8 {decks run two at once still return their logs in deck order} -body {
+    with_store {
+        set saved $vcochar::jobs
+        set vcochar::jobs 2
+        set decks [list [deck a] [deck b "" "Xstage in out vdd 0 stage"] [deck c "" "Xf out 0 filter"]]
+        set texts [store::run $decks]
+        set vcochar::jobs $saved
+        set again [lreverse [store::run [lreverse $decks]]]
+        list [simulated] [llength [lsort -unique $texts]] [expr {$again eq $texts}]
+    }
+} -result {3 3 1}
 
 cleanupTests

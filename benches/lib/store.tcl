@@ -269,64 +269,91 @@ proc store::unlock {key} {
     file delete [store::entry $key].lock
 }
 
-# Run decks as vcochar::run_all does, taking each one whose key is stored
-# from the store and storing each one that runs. A deck that another run is
-# simulating is waited for.
+# Return the command that simulates one deck, as vcochar::run_all starts it
+proc store::command {deck} {
+    return [list [info nameofexecutable] $vcochar::script run $deck [file rootname $deck].log]
+}
+
+# Run decks as vcochar::run_all does, at most vcochar::jobs at once, and
+# return their logs' text in order. A deck whose key is stored is taken from
+# the store, and each deck that runs is stored as soon as it ends. A deck is
+# locked only while it runs here, so two runs that need the same decks share
+# them, and a deck that another run is simulating is waited for.
 proc store::run {decks} {
     variable poll
+    variable running
+    variable failures
+    set running 0
+    set failures {}
     set keys [lmap deck $decks {store::key $deck}]
-    set left [lmap deck $decks key $keys {list $deck $key}]
+    set left [lsearch -all $decks *]
     set reused 0
     set simulated 0
     set told 0
-    while {[llength $left]} {
-        set mine {}
-        set waiting {}
-        foreach item $left {
-            lassign $item deck key
+    while 1 {
+        set held 0
+        foreach index $left {
+            set deck [lindex $decks $index]
+            set key [lindex $keys $index]
             if {[file isdirectory [store::entry $key]]} {
                 store::restore $key $deck
                 incr reused
-            } elseif {[store::lock $key] eq ""} {
-                if {[file isdirectory [store::entry $key]]} {
-                    store::unlock $key
-                    store::restore $key $deck
-                    incr reused
-                } else {
-                    lappend mine $item
-                }
-            } else {
-                lappend waiting $item
+                set left [lsearch -all -inline -not -exact $left $index]
+                continue
             }
+            if {$running >= $vcochar::jobs} {
+                continue
+            }
+            if {[store::lock $key] ne ""} {
+                incr held
+                continue
+            }
+            if {[file isdirectory [store::entry $key]]} {
+                store::unlock $key
+                continue
+            }
+            set chan [open "|[store::command $deck] 2>@1" r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list store::finished $chan $deck $key]
+            incr running
+            incr simulated
+            set left [lsearch -all -inline -not -exact $left $index]
+            puts stderr "store: started [file tail $deck] ($simulated simulated, $reused taken from the store, of [llength $decks])"
         }
-
-        # simulate the decks held here, then store them
-        if {[llength $mine]} {
-            set status [catch {vcochar::run_all [lmap item $mine {lindex $item 0}]} message options]
-            if {!$status} {
-                set status [catch {
-                    foreach item $mine {
-                        store::save [lindex $item 1] [lindex $item 0]
-                    }
-                } message options]
-            }
-            foreach item $mine {
-                store::unlock [lindex $item 1]
-            }
-            if {$status} {
-                return -options $options $message
-            }
-            incr simulated [llength $mine]
+        if {![llength $left] && !$running} {
+            break
         }
-        if {[llength $waiting] && ![llength $mine]} {
-            if {!$told} {
-                puts "store: waiting for [llength $waiting] deck(s) that another run is simulating"
-                set told 1
-            }
-            after [expr {int(1000 * $poll)}]
+        if {$held && !$told} {
+            puts "store: waiting for $held deck(s) that another run is simulating"
+            set told 1
         }
-        set left $waiting
+        set timer [after [expr {int(1000 * $poll)}] {set ::store::wake timer}]
+        vwait ::store::wake
+        after cancel $timer
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] run(s) failed:\n[join $failures \n]"
     }
     puts "store: [llength $decks] deck(s), $reused taken from the store, $simulated simulated"
     return [lmap deck $decks {store::read_text [file rootname $deck].log}]
+}
+
+# Store a deck that has ended, or record its failure
+proc store::finished {chan deck key} {
+    variable running
+    variable failures
+    append ::store::output($chan) [read $chan]
+    if {![eof $chan]} {
+        return
+    }
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan} message]} {
+        lappend failures "[file tail $deck]: [string trim $::store::output($chan)] $message"
+    } elseif {[catch {store::save $key $deck} message]} {
+        lappend failures "[file tail $deck]: $message"
+    }
+    store::unlock $key
+    unset ::store::output($chan)
+    incr running -1
+    set ::store::wake done
 }
