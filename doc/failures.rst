@@ -380,6 +380,10 @@ Every bench that fits the model characterised the blocks again
 --------------------------------------------------------------
 The model, loop and power benches each simulated the same block characterisation at a corner, one deck at a time, about 1,300 CPU s each at tt (model bench, merged extraction), and the loop and power runs started only after the 30 quad samples. The first of them now makes the characterisation with three decks at once and stores it under build/characterise, keyed by the corner's header, the cells' netlist and the sources; the others wait for it and read it. The loop bench therefore fits the model to all three references, as the model bench does, and judges its preset on that same fit.
 
+A change to one cell reran the whole characterisation
+-----------------------------------------------------
+The shared characterisation was stored as one dict, keyed by the corner's header, the whole cells netlist and every source, so a change to any cell, such as the planted C1 fault in a copy of the project, simulated all of it again at every corner. Each deck's log and the files that it writes are now stored under build/characterise by their own key (``store::key``): the corner's header, the deck's text with its run folder and included paths made neutral, and the text of exactly the subcircuits that its instances reach through the included netlists. A deck that reaches a changed cell runs again, and the others are copied from the store. A deck is locked only while it runs, so two benches that need the same decks at a corner share them: the loop and power benches take the model bench's decks, and the vco bench's band decks are the characterisation's. With C1 drawn at half its area, the model bench at tt simulated 25 of 34 decks (the PFD, filter, balance and VCO start decks) and took the band scan, pump, tuning curve, divider and admittance decks from the store, and its characterisation took 736 s against 1,537 s with an empty store, and the whole bench 857 against 1,639 CPU s, one deck at a time (model bench at tt, schematic with the merged extraction of the divider and buffers, PLL_JOBS=1).
+
 Model bench stopped at the slow corner on an unmeasured band
 ------------------------------------------------------------
 At the slow corner the fit put 98.5 MHz (3.152 GHz) in band 3, 18 MHz from its centre against 22 MHz from band 4's, while the characterisation, which picks its bands from the band scan, had measured tuning curves only in bands 4 to 6. The bench stopped with no figure for bandwidth, peaking, cold_start or ref_loss (model bench in the `.ci/run` of 4f679ef). Where the fit's band has no measured curve, the nearest measured band now serves and the bench prints it. The slow corner then gives 2.33 to 2.71 MHz and 1.07 dB at worst, with band 4 serving 98.5 MHz (model bench at slow, merged extraction). The two band choices still come from two frequency estimates, the scan's and the fit's.
