@@ -387,3 +387,19 @@ The shared characterisation was stored as one dict, keyed by the corner's header
 Model bench stopped at the slow corner on an unmeasured band
 ------------------------------------------------------------
 At the slow corner the fit put 98.5 MHz (3.152 GHz) in band 3, 18 MHz from its centre against 22 MHz from band 4's, while the characterisation, which picks its bands from the band scan, had measured tuning curves only in bands 4 to 6. The bench stopped with no figure for bandwidth, peaking, cold_start or ref_loss (model bench in the `.ci/run` of 4f679ef). Where the fit's band has no measured curve, the nearest measured band now serves and the bench prints it. The slow corner then gives 2.33 to 2.71 MHz and 1.07 dB at worst, with band 4 serving 98.5 MHz (model bench at slow, merged extraction). The two band choices still come from two frequency estimates, the scan's and the fit's.
+
+Band-search path missed 100 MHz at the slow Liberty corner
+----------------------------------------------------------
+The first routed run of the logic had a worst setup slack of -4.31 ns at ss_100C_1v60 with the 5 % derate (flow bench). One path carried the Gray-to-binary conversion of the fb count folded bit by bit (9 XOR levels), then the subtract, compare, subtract and compare chain of the band search, built from the kit's rippling adder cells and from three-input XNOR and four-input OR cells that cost about 1.1 ns each at the slow corner. The conversion now folds in doubling shifts (4 levels), ABC builds the adders, those cells are on the dont-use list, and the band-search miss is judged against its bounds beside the subtractions instead of after them. The routed slacks are then +0.19 ns at slow and +0.13 ns at fast. A yosys equivalence proof (equiv_simple and equiv_induct) shows the old and new RTL equal, and the logic bench gives the same figures.
+
+Pump bench balance search overshot
+----------------------------------
+The net charge per reference period is a strongly nonlinear function of fb's phase (about 0.13 fC/ps far from the balance and 0.22 to 0.29 fC/ps near it), so extrapolating from the last pair of runs overshot three times at tt. The ripple's first harmonic also depends on any charge left over (10.7 fC a period read as 3.8 mV, -51 dBc), so one run at an estimated balance was not accurate enough. The bench now keeps every run, interpolates between runs that straddle zero charge, and takes the ripple's complex harmonics from two long runs either side of the balance, interpolated to zero charge. At the fast corner both long runs first fell on one side, because the balance moves with vtune, so a third long run is made at the extrapolated zero when needed (pump bench at three corners).
+
+ISF read through the tank's frequency creep
+-------------------------------------------
+The VCO's period still moved from 311.0 to 312.06 ps over the 47 ns of the ISF run, which biased the phase steps read from straight lines fitted before and after each kick. Each kick's step is now fitted with one quadratic and a step across the windows before and after it. A kick into one tank node also carries a common-mode part, which added the same positive drift to every kick, so the budget uses the differential ISF, Gamma(phi) - Gamma(phi + pi). At the fast corner a fully-on band switch printed -nan for one noise component of its drain, while its total was finite, and the reader now takes only the totals (model bench at three corners).
+
+VCO dead at the slow and cold crossing
+--------------------------------------
+At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not reach, the VCO oscillates in no band at any tail code and draws 0.30 to 0.37 mA whatever the code (vco bench at the crossing). A DC sweep of the VCO and bias at code 7 puts the tail's drain 18 mV under vdd at -40 C, against 1.59 V at 125 C, so the complementary core's NMOS Vgs and PMOS Vsg take the whole supply and the tail leaves saturation. This is not fixed. The core needs headroom at that crossing, for example low-threshold devices in one or both pairs, after which the fast corners must be run again (item crossing_slow_cold_vco).
