@@ -647,6 +647,141 @@ The schematic column of the VCO rows is the last whole CI run before the divider
 
 The two plots are drawn by ``doc/layout.py`` (``make layout-plot``) with KLayout's Python module and the kit's layer colours, from the GDS that ``make layout`` builds.
 
+Logic flow
+----------
+
+The logic is taken from its SystemVerilog to a routed layout by the kit's stock OpenROAD flow on sky130hd (bench ``flow``, ``make flow``, with ``flow/config.mk``, ``flow/constraint.sdc`` and ``flow/timing.tcl``). Synthesis reads the RTL with slang, and the flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with 0.1 ns of hold margin. Both clocks, the reference and fb, run at 100 MHz and are asynchronous to each other. The register port and the outputs to the analog blocks are timed to the reference, and the reset and the status inputs, which the RTL synchronises, are bounded to half a period. The routed design is then timed at each corner alone, with its own extraction (max RC at slow, min RC at fast), a 5 % early and late derate on cells and nets and 0.2 ns of setup uncertainty. The router's DRC report, the last antenna check and KLayout's DRC of the GDS are summed into the violation count. The bench stops with the name of the stage when a stage of the flow fails or a report is missing or unparsed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench ``flow``, routed layout, ``signoff sim`` of commit 85f047c)
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - 0.417 ns
+     - 4.500 ns
+   * - Worst hold slack
+     - 0.195 ns
+     - 0.128 ns
+   * - Routing DRC, antenna nets, KLayout DRC
+     - 0, 0, 0
+     -
+   * - Placed cells (fillers excluded, taps included) and cell area
+     - 1,930 cells, 15,514 um2
+     -
+   * - Die
+     - 180.8 by 180.8 um
+     -
+
+The run took 299 s of wall time and 451 CPU s on two threads, 73 % of it in routing.
+
+Reference spur
+--------------
+
+The pump bench (``benches/pump.tcl``) takes the reference spur from the ripple on vtune with the PFD, pump and filter in lock. The reference comes through 50 ohm and the reference buffer, fb from a TSPC stage, and the pump runs at its band's default trim with its bias. vtune is loaded by the filter and the VCO's varactor feed (0.9 kohm poly resistor and 0.5 pF MIM), which leaves out the varactor channels beyond the feed. The bench finds the lock point itself from the band scan and one tuning curve, and measures Kvco on the transistor VCO with two start decks 50 mV either side of the lock vtune. Short copies of the model's balance deck bracket fb's phase of zero net charge, and two long runs 3 ps either side of it give vtune's harmonics over four whole reference periods with the drift removed. Every figure is interpolated to zero charge. The spur is the narrow-band FM sideband 20 log10(\|Kvco\| A1 / (2 fref)), with A1 the amplitude of vtune's component at fref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (pump bench, schematic, merged extraction of the divider and buffers)
+     - tt
+     - slow
+     - fast
+   * - spur_dbc (stretch, at most -42)
+     - -79.26
+     - -74.13
+     - -79.29
+   * - A1 at fref (mV)
+     - 0.135
+     - 0.311
+     - 0.127
+   * - Kvco at the lock point (MHz/V)
+     - -162.0
+     - -126.3
+     - -170.7
+   * - Static offset, fb - ref at the PFD pins (ps)
+     - -3.5
+     - -13.9
+     - +11.7
+   * - bench_cpu_s
+     - 459.5
+     - 441.0
+     - 418.1
+
+Each column is one ``signoff sim signoff/pll.toml pump --corner C`` run (tt and slow of commit 5a8720e, fast of commit eb30edc, which adds a third long run when the first two fall on one side of zero charge).
+
+Noise budget
+------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so jitter and phase noise are estimates. The model bench (``model/noise.tcl``) measures the VCO's impulse sensitivity function at the 100 MHz lock point with 20 charge kicks of 10 fC into one tank node in one transient at 200 steps a cycle, plus one doubled kick to check that the response is linear. It runs ``.noise`` with the tank held at 12 points of its cycle, which gives each device's noise and how it changes over the cycle, and ``.noise`` of the pump with up and dn both on, scaled by the reset pulse's share of the period. The Python noise budget (``noise/``, run as ``python3 -m noise``) combines these with the coil's loss and R1's thermal noise, through the type-2 loop fitted at that corner, and integrates the output phase noise from 10 kHz to 50 MHz at each reference's lock point. The reference buffer, PFD and dividers are not in the estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate (model bench, schematic, merged extraction of the divider and buffers)
+     - tt
+     - slow
+     - fast
+   * - Integrated jitter, worst of three references (ps, at most 1.5)
+     - 0.506
+     - 0.513
+     - 0.325
+   * - Pump, VCO and R1 share of the jitter power
+     - 61, 36, 3 %
+     - 87, 9, 4 %
+     - 90, 3, 7 %
+   * - VCO phase noise at 1 MHz (dBc/Hz)
+     - -106.2
+     - -113.0
+     - -119.4
+   * - VCO figure of merit at 1 MHz (dB, stretch 174)
+     - 169.5
+     - 176.3
+     - 182.0
+   * - Gamma_rms and Gamma_dc
+     - 0.411, -0.087
+     - 0.422, -0.181
+     - 0.371, -0.059
+
+The tt and slow columns are single runs of ``signoff sim signoff/pll.toml model`` of the noise budget's first commit. The fast column comes from the same run's decks read again with the corrected noise-table reader. At tt the bias block's flicker noise, mirrored into the tail through vbp, sets the VCO's close-in noise (-106.3 of the -106.2 dBc/Hz at 1 MHz), while the white sources alone give -121.5 dBc/Hz and 184.9 dB. A low-pass on vbp well below 1 MHz would take it out (item vco_fom). The jitter still meets its row because the loop suppresses the VCO's noise inside its 3 MHz bandwidth.
+
+.. figure:: phase_noise.png
+   :alt: Phase noise by source at tt
+
+   Phase noise by source at tt, an estimate from the model bench's noise budget, drawn by ``doc/phase_noise.py``.
+
+Planted faults
+--------------
+
+Four faults, each a patch that signoff applies to a copy of the project after every other check, show that the checks catch a slip that a designer could make.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - The loss-of-reference counter clocked from the reference
+     - ``tests/faults/lor_on_reference.patch``
+     - logic bench
+   * - The Q latch's data pair swapped at the trunks
+     - ``tests/faults/layout_q_data_swapped.patch``
+     - LVS of the drawn divider
+   * - C1 drawn with 50 by 25 um plates, half its area
+     - ``tests/faults/lf_c1_half_area.patch``
+     - peaking: 2.20 dB at tt against 1.5 (model bench at tt on a patched copy)
+   * - The clock-tree input's wire typed as 500 fF instead of 50 fF
+     - ``tests/faults/treeload_wire_tenfold.patch``
+     - runt: 237.17 ps at tt against 281 (gate bench at tt on a patched copy)
+
+The block characterisation is stored deck by deck under ``build/characterise`` (``benches/lib/store.tcl``), keyed by the corner's header, the deck's text with its folders made neutral and the subcircuits that the deck reaches. A fault in one cell therefore simulates only the decks that hold it. With C1 patched, the model bench at tt simulated 25 of its 34 decks again and took 857 CPU s, against 1,639 CPU s from an empty store. The vco, model, loop, power and pump benches at a corner take any deck that another has already simulated.
+
+Crossings of the ranges
+-----------------------
+
+The short block benches and the model were run once outside CI at four crossings of the specification's ranges that CI's corners do not reach (``sweeps/crossings.toml``, ``make crossings``). Their results, failures included, are in the crossings report. At ss, -40 C and 1.71 V with high passives the VCO does not start, because its complementary core runs out of headroom, so the IP does not work at that crossing as it stands.
+
 Running
 -------
 
@@ -681,6 +816,14 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
      - Redraws the tuning and lock plots from the last runs under ``build/signoff``
    * - ``make layout-plot``
      - Redraws the two layout plots
+   * - ``make flow``
+     - Runs the logic through the stock OpenROAD flow and prints its slacks, violations, area and cell count
+   * - ``make spur``
+     - Runs the pump bench at tt
+   * - ``make phase-noise-plot``
+     - Redraws the phase noise plot from the model bench's run at tt
+   * - ``make crossings``
+     - Runs the vco, gate, quad and model benches at the four crossings of the ranges, outside CI (``make -k -j2 crossings``)
    * - ``make clean``
      - Removes ``build/``
 
@@ -701,12 +844,18 @@ Layout of the repository
    * - ``model/``
      - The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (``blocks.tcl``), fit (``fit.tcl``), runs (``runs.tcl``) and the logic runs (``logic.tcl``), loaded by ``model.tcl``
    * - ``benches/``
-     - The sign-off benches (``vco.tcl``, ``model.tcl``, ``loop.tcl``, ``logic.tcl``, ``gate.tcl``, ``quad.tcl``, ``power.tcl``), the block benches, and ``lib/`` with the shared run and measurement code
+     - The sign-off benches (``vco.tcl``, ``model.tcl``, ``loop.tcl``, ``logic.tcl``, ``gate.tcl``, ``quad.tcl``, ``power.tcl``, ``pump.tcl``, ``flow.tcl``), the block benches, and ``lib/`` with the shared run and measurement code and the deck store
+   * - ``noise/``
+     - The Python noise budget
+   * - ``flow/``
+     - The OpenROAD flow's configuration, constraints and timing script
+   * - ``sweeps/``
+     - The configuration of the crossings of the ranges, run outside CI
    * - ``layout/``
      - The Magic scripts that draw the CML divider and the clock buffer, and their shared drawing helpers
    * - ``signoff/``
      - ``pll.toml`` and ``divider.toml``, the locked limits ``pll.limits.toml`` and ``divider.limits.toml``, and the list of open items ``pending``
    * - ``tests/``
-     - tcltest files for the measurement code, run by ``tests/run.tcl``, and the planted logic and layout faults in ``tests/faults/``
+     - tcltest files for the measurement code, run by ``tests/run.tcl``, the Python tests of the noise budget, and the planted faults in ``tests/faults/``
    * - ``doc/``
      - The datasheet, this design guide, the design review, the design failures, and the plots with their generators
