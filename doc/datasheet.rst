@@ -3,7 +3,7 @@ Prairie-Strobe datasheet
 
 Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz for the clock trees of the command, data and write-strobe paths. The outputs stay gated until the loop is locked and are gated again when lock or the reference is lost. The gates pass the enable from phase to phase so that no output pulse is cut short, which the drawn buffers do not yet achieve at the slow and fast corners (the runt row).
 
-The VCO tail current is trimmed at start-up to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank is meant to run at its best phase noise for the current it draws. The phase noise itself is not measured yet (the jitter and vco_fom rows). A peak detector and a comparator, whose threshold is taken from a replica of the tail's headroom, report that border to the logic. A sequencer in synthesised logic trims the tail, selects one of eight VCO bands, trims again in that band, closes the loop and ungates the outputs.
+The VCO tail current is trimmed at start-up to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank is meant to run at its best phase noise for the current it draws. The phase noise is an estimate from the model bench's noise budget (the jitter and vco_fom rows). A peak detector and a comparator, whose threshold is taken from a replica of the tail's headroom, report that border to the logic. A sequencer in synthesised logic trims the tail, selects one of eight VCO bands, trims again in that band, closes the loop and ungates the outputs.
 
 .. list-table:: Operating conditions
    :header-rows: 1
@@ -593,13 +593,13 @@ Area
      - 26,815
      - Sum of the drawn cells, before the wiring between them
    * - Logic
-     - 10,115
-     - Synthesised standard-cell area, 1,027 cells of sky130_fd_sc_hd, before placement (``make rtl``)
+     - 15,514
+     - Placed standard-cell area, 1,930 cells of sky130_fd_sc_hd with taps and without fillers, in a die of 180.8 by 180.8 um (flow bench, routed layout). Synthesis alone gives 10,115 um2 in 1,027 cells (``make rtl``).
    * - Other analog blocks
      - not estimated
      - Reference buffer, PFD, charge pump, bias, amplitude detector, enable synchroniser, TSPC dividers and the dummy's load
 
-The estimates of C1 and the VCO sum the areas of the devices alone, without spacing, wells, guard rings or wiring. The same count on the schematics of the drawn cells gives 931 um2 for the divider and 575 um2 for the buffer, against 6,529 and 3,381 um2 drawn, so a drawn block of small devices is six to seven times its device area. C1 and the VCO are mostly MIM plates, which need only their own enclosure and spacing, so their layout is expected to add less. The logic's area will grow with placement utilisation and is replaced by the placed figure once the flow is built.
+The estimates of C1 and the VCO sum the areas of the devices alone, without spacing, wells, guard rings or wiring. The same count on the schematics of the drawn cells gives 931 um2 for the divider and 575 um2 for the buffer, against 6,529 and 3,381 um2 drawn, so a drawn block of small devices is six to seven times its device area. C1 and the VCO are mostly MIM plates, which need only their own enclosure and spacing, so their layout is expected to add less.
 
 Plots
 -----
@@ -636,9 +636,12 @@ Layout
 Phase noise by source
 ~~~~~~~~~~~~~~~~~~~~~
 
-This plot is not made yet. It will show the phase noise of the locked loop by source (VCO, pump and PFD, R1, dividers and reference buffer) from the noise budget of the model bench, which is not built yet.
+.. figure:: phase_noise.png
+   :alt: Phase noise by source at tt
 
-The tuning and lock plots are drawn by ``doc/plots.py`` with ``--build`` set to the CI run's sign-off folder, and the layout plots by ``doc/layout.py``. The PNG files are generated and committed with their generators.
+   Phase noise of the free-running VCO by device group and of the locked output by source (VCO, pump, R1) at tt, an estimate from the model bench's noise budget, drawn by ``doc/phase_noise.py`` (``make phase-noise-plot``) from a ``signoff sim signoff/pll.toml model --corner tt`` run. The reference buffer, PFD and dividers are not in the estimate.
+
+The tuning and lock plots are drawn by ``doc/plots.py`` with ``--build`` set to the CI run's sign-off folder, the layout plots by ``doc/layout.py`` and the phase noise plot by ``doc/phase_noise.py``. The PNG files are generated and committed with their generators.
 
 Runs
 ----
