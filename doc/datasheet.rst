@@ -643,6 +643,48 @@ Phase noise by source
 
 The tuning and lock plots are drawn by ``doc/plots.py`` with ``--build`` set to the CI run's sign-off folder, the layout plots by ``doc/layout.py`` and the phase noise plot by ``doc/phase_noise.py``. The PNG files are generated and committed with their generators.
 
+Crossings of the ranges
+-----------------------
+
+The specification's ranges also allow corners that CI's three do not reach. The vco, gate, quad and model benches were run once at four of them outside CI (``make crossings``), and every result, failures included, is in the crossings report (``doc/crossings.rst``). In short:
+
+.. list-table:: Crossings (signoff sim on sweeps/crossings.toml, commit aee0a5d's cells)
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Crossing
+     - Result
+   * - ss, 1.71 V, -40 C, passives high
+     - **The VCO does not start** in any band at any tail code, because its complementary core runs out of headroom, so the IP does not work there as it stands. The gate bench stops on an operating-point error in the bias with the bias off.
+   * - ff, 1.71 V, 125 C, passives low
+     - VCO range and overlap, runt, cold start and loss of reference met. Tail trim 2 codes from the border. Bandwidth 1.95 to 2.51 MHz and peaking 1.76 dB (model), outside their rows, because Kvco falls to -89 to -103 MHz/V and the default pump trims do not raise the gain.
+   * - ss, 1.80 V, 27 C, passives low
+     - Every row met except tail trim (3 codes) and quadrature. Peaking 1.47 dB. One cold-start pulse on clk270 before the outputs are enabled.
+   * - ff, 1.80 V, 27 C, passives high
+     - Every row met except tail trim (3 codes) and quadrature.
+
+Each miss has its own row in ``signoff/pending``.
+
+Planted faults
+--------------
+
+Four faults show that the checks catch a slip that a designer could make. Each is a patch that signoff applies to a copy of the project after its other checks.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Fault
+     - Caught by
+   * - The loss-of-reference counter clocked from the reference
+     - logic bench
+   * - The Q latch's data pair swapped at the trunks of the drawn divider
+     - LVS
+   * - C1 drawn at half its area
+     - peaking row (model bench)
+   * - The clock-tree input's wire typed ten times too large
+     - runt row (gate bench)
+
 Runs
 ----
 
