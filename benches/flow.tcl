@@ -170,6 +170,12 @@ proc flow::main {} {
     file mkdir [file join $dir timing]
     set ::env(TMPDIR) /tmp
     set ::env(NUM_CORES) $cores
+
+    # Drop the calling make's job server and flags: the stock flow's stages
+    # race when they inherit -j (a missing 2_1_floorplan.sdc under make -j2)
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain ::env($name)
+    }
     set started [clock seconds]
     set cpu [child_cpu]
 

@@ -400,11 +400,11 @@ Every row of the specification's limits is given below with its figure at each c
      - model bench, model with the RTL, as above
    * - jitter
      - at most 1.5 ps rms, 10 kHz to 50 MHz
-     - not measured
-     - not measured
-     - not measured
-     - The noise budget is not built yet.
-     - model bench, an estimate from ISF, .noise and pump noise
+     - 0.506
+     - 0.513
+     - 0.325
+     - 0.99 ps (slow)
+     - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references (CI run of bc3ba2e)
    * - runt
      - at least 281 ps
      - 305.56
@@ -428,18 +428,18 @@ Every row of the specification's limits is given below with its figure at each c
      - power bench, in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW)
    * - ref_spur (stretch)
      - at most -42 dBc
-     - not measured
-     - not measured
-     - not measured
-     - The pump bench is not built yet.
-     - pump bench, PFD and pump with the measured VCO gain
+     - -79.26
+     - -74.13
+     - -79.21
+     - 32.1 dB (slow)
+     - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors (CI run of bc3ba2e)
    * - vco_fom (stretch)
      - at least 174 dB at 1 MHz
-     - not measured
-     - not measured
-     - not measured
-     - The noise budget is not built yet.
-     - model bench, an estimate from ISF and .noise
+     - 169.5
+     - 176.3
+     - 182.0
+     - **unmet** by 4.5 dB (tt). The bias block's flicker noise, mirrored into the tail through vbp, sets the close-in noise.
+     - model bench, an **estimate** from the ISF and .noise (CI run of bc3ba2e)
    * - lock_typical
      - locked, tt only
      - 1
@@ -484,25 +484,25 @@ Every row of the specification's limits is given below with its figure at each c
      - Icarus reset test, RTL
    * - logic_slack_slow
      - at least 0 ns
-     - not measured
+     - 0.195
      -
      -
-     - The logic's flow is not built yet.
-     - flow, routed logic at ss_100C_1v60 with a 5 % derate
+     - 0.195 ns (hold), from a single run; in the CI run of bc3ba2e the flow stopped in its floorplan stage
+     - flow bench, routed logic at ss_100C_1v60 with a 5 % derate (``signoff sim`` of 85f047c)
    * - logic_slack_fast
      - at least 0 ns
-     - not measured
+     - 0.128
      -
      -
-     - The logic's flow is not built yet.
-     - flow, routed logic at ff_n40C_1v95 with a 5 % derate
+     - 0.128 ns (hold), from a single run; in the CI run of bc3ba2e the flow stopped in its floorplan stage
+     - flow bench, routed logic at ff_n40C_1v95 with a 5 % derate (the same run)
    * - logic_route
      - 0 violations
-     - not measured
+     - 0
      -
      -
-     - The logic's flow is not built yet.
-     - flow, routed logic
+     - met in a single run; in the CI run of bc3ba2e the flow stopped in its floorplan stage
+     - flow bench, routed logic: router DRC, antenna and KLayout DRC (the same run)
    * - divider quadrature
      - at most 2.0 deg, worst of 10 samples
      - 5.51
@@ -511,7 +511,7 @@ Every row of the specification's limits is given below with its figure at each c
      - **unmet** by 4.02 deg (slow), as quadrature
      - quad bench in the drawn block's own configuration, extracted divider and buffers
 
-The jitter, vco_fom and ref_spur rows and the three flow rows are built at the same time as this datasheet and have no figure in the run above. The jitter and vco_fom figures will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient, and they will be labelled as estimates. SIGNOFF PASS needs these rows as well as the unmet ones.
+The jitter, vco_fom and ref_spur figures come from the CI run of commit bc3ba2e, whose circuits are those of the run above (described under Runs). The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The three logic rows come from one ``signoff sim signoff/pll.toml flow`` run of commit 85f047c, with the logic's RTL of the present tree. In the CI run of bc3ba2e the flow stopped in its floorplan stage, because the stock flow's make inherited the calling make's job server and its stages raced (a missing 2_1_floorplan.sdc), so that run gave no logic figures. The flow bench now clears the calling make's flags before it starts the flow. SIGNOFF PASS needs every row met.
 
 The drawn divider and buffers also pass their own checks in the same run: zero DRC errors with Magic's full rules and with the kit's KLayout deck, an LVS match with netgen (31 devices and 9 ports for the divider, 46 devices and 9 ports for the buffer), and the planted layout fault caught by LVS.
 

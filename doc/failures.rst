@@ -403,3 +403,7 @@ The VCO's period still moved from 311.0 to 312.06 ps over the 47 ns of the ISF r
 VCO dead at the slow and cold crossing
 --------------------------------------
 At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not reach, the VCO oscillates in no band at any tail code and draws 0.30 to 0.37 mA whatever the code (vco bench at the crossing). A DC sweep of the VCO and bias at code 7 puts the tail's drain 18 mV under vdd at -40 C, against 1.59 V at 125 C, so the complementary core's NMOS Vgs and PMOS Vsg take the whole supply and the tail leaves saturation. This is not fixed. The core needs headroom at that crossing, for example low-threshold devices in one or both pairs, after which the fast corners must be run again (item crossing_slow_cold_vco).
+
+Logic flow raced under the calling make's job server
+----------------------------------------------------
+In the CI run of bc3ba2e the flow bench stopped in the floorplan stage ("No rule to make target 2_1_floorplan.sdc"), while two runs of the same bench alone had passed. CI runs the two sign-off configurations under `make -j2`, and the stock flow's make, started from the bench, inherited the job server through MAKEFLAGS and ran the stage's steps in parallel. The bench now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.
