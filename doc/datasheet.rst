@@ -511,7 +511,7 @@ Every row of the specification's limits is given below with its figure at each c
      - **unmet** by 4.02 deg (slow), as quadrature
      - quad bench in the drawn block's own configuration, extracted divider and buffers
 
-The jitter, vco_fom and ref_spur figures come from the CI run of commit bc3ba2e, whose circuits are those of the run above (described under Runs). The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The three logic rows come from one ``signoff sim signoff/pll.toml flow`` run of commit 85f047c, with the logic's RTL of the present tree. In the CI run of bc3ba2e the flow stopped in its floorplan stage, because the stock flow's make inherited the calling make's job server and its stages raced (a missing 2_1_floorplan.sdc), so that run gave no logic figures. The flow bench now clears the calling make's flags before it starts the flow. SIGNOFF PASS needs every row met.
+The jitter, vco_fom and ref_spur figures come from the CI run of commit bc3ba2e, whose circuits are those of the run above (described under Runs). The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The three logic rows come from one ``signoff sim signoff/pll.toml flow`` run of commit 85f047c, with the logic's RTL of the present tree. In the CI run of bc3ba2e the flow stopped in its floorplan stage, because the stock flow's make inherited the calling make's job server and its stages raced (a missing 2_1_floorplan.sdc), so that run gave no logic figures. The flow bench now clears the calling make's flags before it starts the flow, and under ``make -j2 flow`` on a clean clone of commit 82da9b6 it gave the same slacks, violations, area and cell count (312 s of wall time). SIGNOFF PASS needs every row met.
 
 The drawn divider and buffers also pass their own checks in the same run: zero DRC errors with Magic's full rules and with the kit's KLayout deck, an LVS match with netgen (31 devices and 9 ports for the divider, 46 devices and 9 ports for the buffer), and the planted layout fault caught by LVS.
 
