@@ -690,4 +690,6 @@ Runs
 
 The CI run of commit 4f679ef is one ``.ci/run`` on a clean clone with an empty home, which took 3,169 s. It simulated the merged extraction of the drawn divider and buffers in every bench. The IP's configuration ended SIGNOFF FAIL, because the model bench stopped at the slow corner (the fit put the 98.5 MHz lock point in a band that the characterisation had not measured), and its rows that are unmet or not built are open in ``signoff/pending``. The drawn block's configuration ended SIGNOFF OPEN, with quadrature its only open row. The model bench's tt and fast figures are read from its log in that run.
 
+The CI run of commit bc3ba2e is one ``.ci/run`` on a clean clone with an empty home, with the circuits of the run above, the pump bench, the noise decks of the model bench and the planted circuit faults added. It gives the jitter, vco_fom and ref_spur figures, and the same figures as the run above for the rows that both hold. Its flow bench stopped in the floorplan stage (see the specification table), so that run cannot pass.
+
 The slow model run is one ``signoff sim signoff/pll.toml model --corner slow`` of commit 5ca2715 on a clean clone (1,321 CPU s), on the same merged extraction, after the fix by which the nearest measured band serves such a lock point. The circuits of the present tree are those of commit 4f679ef.
