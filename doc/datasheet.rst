@@ -683,7 +683,7 @@ Four faults show that the checks catch a slip that a designer could make. Each i
    * - C1 drawn at half its area
      - peaking row (model bench)
    * - The clock-tree input's wire typed ten times too large
-     - runt row (gate bench)
+     - not caught by signoff yet: the gate bench gives 237.17 ps at tt with it, but the runt row already fails at slow and fast, so the fault is listed in ``signoff/pending``
 
 Runs
 ----

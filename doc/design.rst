@@ -773,7 +773,7 @@ Four faults, each a patch that signoff applies to a copy of the project after ev
      - peaking: 2.20 dB at tt against 1.5 (model bench at tt on a patched copy)
    * - The clock-tree input's wire typed as 500 fF instead of 50 fF
      - ``tests/faults/treeload_wire_tenfold.patch``
-     - runt: 237.17 ps at tt against 281 (gate bench at tt on a patched copy)
+     - runt: 237.17 ps at tt against 281 (gate bench at tt on a patched copy); signoff judges the row over every corner, where it already fails at slow and fast, so the fault is listed in ``signoff/pending`` until runt is met
 
 The block characterisation is stored deck by deck under ``build/characterise`` (``benches/lib/store.tcl``), keyed by the corner's header, the deck's text with its folders made neutral and the subcircuits that the deck reaches. A fault in one cell therefore simulates only the decks that hold it. With C1 patched, the model bench at tt simulated 25 of its 34 decks again and took 857 CPU s, against 1,639 CPU s from an empty store. The vco, model, loop, power and pump benches at a corner take any deck that another has already simulated.
 
