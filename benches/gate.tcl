@@ -146,13 +146,13 @@ proc gate::deck {header netlist vdd plan} {
 
     append text "* divider, synchroniser and gates as the top level wires them\n"
     append text "Xcmldiv ckp ckn ibias ip in qp qn vdd 0 cmldiv\n"
-    append text "Xsync feed out_en bias_en en0 vdd 0 ensync\n"
-    append text "Xclk0 ip in en0 bias_en clk0 en90 gated0 vdd 0 clkbuf\n"
-    append text "Xclk90 qp qn en90 bias_en clk90 en180 gated90 vdd 0 clkbuf\n"
-    append text "Xclk180 in ip en180 bias_en clk180 en270 gated180 vdd 0 clkbuf\n"
-    append text "Xclk270 qn qp en270 bias_en clk270 en_last gated vdd 0 clkbuf\n"
-    append text "Xfeed ip in vdd vdd feed feed_en feed_gated vdd 0 clkbuf\n"
-    append text "Xdummy qp qn vdd vdd dummy dummy_en dummy_gated vdd 0 clkbuf\n"
+    append text "Xsync rail90 out_en bias_en ena enb clear_n vdd 0 ensync\n"
+    append text "Xclk0 ip in ena bias_en clear_n clk0 rail0 gated0 vdd 0 clkbuf\n"
+    append text "Xclk90 qp qn ena bias_en clear_n clk90 rail90 gated90 vdd 0 clkbuf\n"
+    append text "Xclk180 in ip enb bias_en clear_n clk180 rail180 gated180 vdd 0 clkbuf\n"
+    append text "Xclk270 qn qp enb bias_en clear_n clk270 rail270 gated vdd 0 clkbuf\n"
+    append text "Xfeed ip in vdd bias_en vdd feed feed_rail feed_gated vdd 0 clkbuf\n"
+    append text "Xdummy qp qn vdd bias_en vdd dummy dummy_rail dummy_gated vdd 0 clkbuf\n"
     foreach output {clk0 clk90 clk180 clk270 dummy} {
         append text "Xload_$output $output vdd 0 treeload\n"
     }
@@ -167,7 +167,7 @@ proc gate::deck {header netlist vdd plan} {
 
     append text "\n* estimated wires between blocks, 10 fF each\n"
     foreach net {ibias vbp iref vmid vvar vth ip in qp qn feed div2 div4 div8 fb
-            out_en bias_en en0 en90 en180 en270 en_last gated} {
+            out_en bias_en ena enb clear_n rail90 gated} {
         append text "Cw_$net $net 0 10f\n"
     }
 

@@ -1,6 +1,6 @@
 * CML-to-CMOS clock buffer with gate
 
-.subckt clkbuf inp inn en_in clear_n out en_out gated vdd vss
+.subckt clkbuf inp inn en bias_en clear_n out rail gated vdd vss
 
 * couple the CML pair down to the slicers' input range
 * Both inputs are biased from one divider through equal resistors. No DC
@@ -63,8 +63,8 @@ XMncp cp a1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 * the clock's AND and the feedback take en_out too. The NAND with clear_n
 * forces gated high and en_out low at once, and the feedback gate writes that
 * state into s while the clock is high.
-XMnti en_in cn s vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMpti en_in cp s vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ s carries 18 um of gates and its wire
+XMnti en cn s vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMpti en cp s vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ s carries 18 um of gates and its wire
 XMpg1 gated s vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpg2 gated clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMng1 gated s g vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -81,6 +81,12 @@ XMpnd1 nd cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 XMpnd2 nd en_out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMnnd1 nd cp k vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMnnd2 k en_out vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* clock rail for the synchroniser
+* Every buffer carries this small inverter, so the synchroniser's load on
+* the one rail that clocks it skews no output against the others.
+XMprl rail cn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMnrl rail cn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * drive the clock-tree input
 XMpdrv out nd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 65 fF of tree input

@@ -21,15 +21,15 @@ Xbias bias_en vbp ibias iref vmid vvar vth vdd vss bias
 Xcmldiv lp ln ibias ip in qp qn vdd vss cmldiv
 
 * enable synchroniser and output gates
-Xsync feed out_en bias_en en0 vdd vss ensync
-Xclk0 ip in en0 bias_en clk0 en90 gated0 vdd vss clkbuf
-Xclk90 qp qn en90 bias_en clk90 en180 gated90 vdd vss clkbuf
-Xclk180 in ip en180 bias_en clk180 en270 gated180 vdd vss clkbuf
-Xclk270 qn qp en270 bias_en clk270 en_last gated vdd vss clkbuf
+Xsync rail90 out_en bias_en ena enb clear_n vdd vss ensync
+Xclk0 ip in ena bias_en clear_n clk0 rail0 gated0 vdd vss clkbuf
+Xclk90 qp qn ena bias_en clear_n clk90 rail90 gated90 vdd vss clkbuf
+Xclk180 in ip enb bias_en clear_n clk180 rail180 gated180 vdd vss clkbuf
+Xclk270 qn qp enb bias_en clear_n clk270 rail270 gated vdd vss clkbuf
 
 * ungated divider feed on I and its dummy on Q
-Xfeed ip in vdd vdd feed feed_en feed_gated vdd vss clkbuf
-Xdummy qp qn vdd vdd dummy dummy_en dummy_gated vdd vss clkbuf
+Xfeed ip in vdd bias_en vdd feed feed_rail feed_gated vdd vss clkbuf
+Xdummy qp qn vdd bias_en vdd dummy dummy_rail dummy_gated vdd vss clkbuf
 Xdummy_load dummy vdd vss treeload
 
 * divider chain to the reference rate
@@ -62,8 +62,8 @@ Cw_div4 div4 vss 10f
 Cw_div8 div8 vss 10f
 Cw_pe pe_wide vss 10f
 Cw_amp amp_ok vss 10f
-Cw_en0 en0 vss 10f
-Cw_en90 en90 vss 10f
-Cw_en180 en180 vss 10f
-Cw_en270 en270 vss 10f
+Cw_ena ena vss 10f
+Cw_enb enb vss 10f
+Cw_clear clear_n vss 10f
+Cw_rail90 rail90 vss 10f
 .ends pll

@@ -218,12 +218,12 @@ Vckn srcn 0 sin(0.65 0.7 $frequency 0 0 180)
 Rckp srcp lp 100
 Rckn srcn ln 100
 Xcmldiv lp ln ibias ip in qp qn vdd 0 cmldiv
-Xclk0 ip in vdd vdd clk0 en0 gated0 vdd 0 clkbuf
-Xclk90 qp qn vdd vdd clk90 en90 gated90 vdd 0 clkbuf
-Xclk180 in ip vdd vdd clk180 en180 gated180 vdd 0 clkbuf
-Xclk270 qn qp vdd vdd clk270 en270 gated vdd 0 clkbuf
-Xfeed ip in vdd vdd feed feed_en feed_gated vdd 0 clkbuf
-Xdummy qp qn vdd vdd dummy dummy_en dummy_gated vdd 0 clkbuf
+Xclk0 ip in vdd vdd vdd clk0 rail0 gated0 vdd 0 clkbuf
+Xclk90 qp qn vdd vdd vdd clk90 rail90 gated90 vdd 0 clkbuf
+Xclk180 in ip vdd vdd vdd clk180 rail180 gated180 vdd 0 clkbuf
+Xclk270 qn qp vdd vdd vdd clk270 rail270 gated vdd 0 clkbuf
+Xfeed ip in vdd vdd vdd feed feed_rail feed_gated vdd 0 clkbuf
+Xdummy qp qn vdd vdd vdd dummy dummy_rail dummy_gated vdd 0 clkbuf
 Xdummy_load dummy vdd 0 treeload
 Xload0 clk0 vdd 0 treeload
 Xload90 clk90 vdd 0 treeload

@@ -32,18 +32,18 @@ proc divider::clock_path {freq {enable en}} {
 
     append text "* divider, synchroniser and buffers as in the top level\n"
     append text "Xdiv ckp ckn ibias ip in qp qn vdd_div 0 cmldiv\n"
-    append text "Xsync feed $enable en en0 vdd_sync 0 ensync\n"
-    foreach {name inp inn en_in out en_out} {
-        b0 ip in en0 out0 en90
-        b90 qp qn en90 out90 en180
-        b180 in ip en180 out180 en270
-        b270 qn qp en270 out270 en_last
+    append text "Xsync rail_b90 $enable en ena enb clear_n vdd_sync 0 ensync\n"
+    foreach {name inp inn gate_en out} {
+        b0 ip in ena out0
+        b90 qp qn ena out90
+        b180 in ip enb out180
+        b270 qn qp enb out270
     } {
-        append text "X$name $inp $inn $en_in en $out $en_out gated_$name vdd_$name 0 clkbuf\n"
+        append text "X$name $inp $inn $gate_en en clear_n $out rail_$name gated_$name vdd_$name 0 clkbuf\n"
     }
-    append text "Xbfeed ip in vdd_bfeed vdd_bfeed feed feed_en gated_bfeed vdd_bfeed 0 clkbuf\n"
-    append text "Xbdummy qp qn vdd_bdummy vdd_bdummy dummy dummy_en gated_bdummy vdd_bdummy 0 clkbuf\n"
-    foreach net {en0 en90 en180 en270} {
+    append text "Xbfeed ip in vdd_bfeed en vdd_bfeed feed rail_bfeed gated_bfeed vdd_bfeed 0 clkbuf\n"
+    append text "Xbdummy qp qn vdd_bdummy en vdd_bdummy dummy rail_bdummy gated_bdummy vdd_bdummy 0 clkbuf\n"
+    foreach net {ena enb clear_n rail_b90} {
         append text "Cw$net $net 0 10f\n"
     }
     foreach out {out0 out90 out180 out270 dummy} {
