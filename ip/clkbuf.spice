@@ -2,60 +2,52 @@
 
 .subckt clkbuf inp inn en bias_en clear_n out rail gated vdd vss
 
-* couple the CML pair down to the slicers' input range
-* Both inputs are biased from one divider through equal resistors. No DC
-* flows in them, so their mismatch adds no differential offset. 98 fF in
-* series with the slicer gates keeps the divider's load near 20 fF a buffer.
-XCcp inp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCcn inn an sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRtop vdd vb vss sky130_fd_pr__res_xhigh_po_1p41 l=32 $ vb near 1.0 V, room for the tails
-XRbot vb vss vss sky130_fd_pr__res_xhigh_po_1p41 l=40
-XRbp vb ap vss sky130_fd_pr__res_xhigh_po_1p41 l=40
-XRbn vb an vss sky130_fd_pr__res_xhigh_po_1p41 l=40
+* couple the CML pair into the slicers
+* 98 fF in series with about 35 fF at ap and bp keeps the divider's load
+* near 20 fF a buffer and leaves about 0.45 V of the 0.6 V swing.
+XCca inp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCcb inn bp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* slicer A, ya follows inp
-* Each slicer is a differential pair with a mirror load, so it trips at the
-* differential crossing. The tail runs from vb, about 360 uA at tt, so the
-* pair charges the drawn wiring on ya in a few tens of ps.
-XMna1 xa ap sa vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.8 um2 for matching
-XMna2 ya an sa vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMpa1 xa xa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ l=0.3 for mirror matching
-XMpa2 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMta sa vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w=20 for the 360 uA
+* slice each side at its own trip point
+* The feedback resistor holds each inverter's input at its own trip point,
+* so its threshold offset sits on the coupling capacitor and does not move
+* the edges. ya and yb are inverted, a1 and b1 follow inp and inn.
+XRfa ya ap vss sky130_fd_pr__res_xhigh_po_1p41 l=36 $ about 50 kohm, settles ap in a few ns
+XMpsa ya ap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cap within the divider's load
+XMnsa ya ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet, trip near mid-supply
+XRfb yb bp vss sky130_fd_pr__res_xhigh_po_1p41 l=36
+XMpsb yb bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnsb yb bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slicer B, the same with the inputs swapped, yb follows inn
-XMnb1 xb an sb vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMnb2 yb ap sb vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMpb1 xb xb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMpb2 yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtb sb vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* park the slicers while bias_en is low
+* The divider does not run then, and a self-biased inverter would sit at
+* mid-supply. ap is held low and bp high against the 36 uA in each
+* feedback resistor, so a1 idles low and b1 high.
+XMpid idle bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one small gate
+XMnid idle bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnpa ap idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, under 0.5 fF on ap
+XMppb bp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* square up each slicer
-* The one inverter of each side has resistive feedback, so it takes the
-* slicer's output current at a low impedance. The slicer then switches in
-* current instead of slewing its drain across the supply, and a1 crosses
-* mid-supply where that current crosses zero.
-XRfa ya a1 vss sky130_fd_pr__res_xhigh_po_1p41 l=2 $ about 3 kohm
-XRfb yb b1 vss sky130_fd_pr__res_xhigh_po_1p41 l=2
-XMpqa1 a1 ya vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the rail inverter and 12 fF of wire
-XMnqa1 a1 ya vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMpqb1 b1 yb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMnqb1 b1 yb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* square up each side
+XMpqa a1 ya vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rail inverter, cross pair and 15 fF of wire
+XMnqa a1 ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMpqb b1 yb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMnqb b1 yb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * tie the two sides together
-* The slicers are equal, with the inputs swapped, so a late rising edge on
-* one side meets a late falling edge on the other. The cross-coupled pair
-* makes each side switch with the other and splits that difference.
-XMpka a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, 4/2 um costs 5 ps and 0.36 mW
+* a1 and b1 switch in opposite directions, so the weak cross-coupled pair
+* makes each side switch with the other and splits their difference.
+XMpka a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so neither side holds the other back
 XMnka a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMpkb b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnkb b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clock rails for the gate
-XMpcn cn b1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMncn cn b1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMpcp cp a1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NAND, latch gates and rail wiring
-XMncp cp a1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cp, in phase with inp and the output, comes from side B.
+XMpcp cp b1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NAND, latch gates and 15 fF of wire, about 55 fF
+XMncp cp b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMpcn cn a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ latch gates, rail inverter and 15 fF of wire, about 25 fF
+XMncn cn a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
 
 * gate latch, transparent while the clock is low
 * Each gate in the chain has a quarter cycle (156 ps) to pass the enable, so
