@@ -13,11 +13,11 @@ XCcb inn bp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * so its threshold offset sits on the coupling capacitor and does not move
 * the edges. ya and yb are inverted, a1 and b1 follow inp and inn.
 XRfa ya ap vss sky130_fd_pr__res_xhigh_po_1p41 l=36 $ about 50 kohm, settles ap in a few ns
-XMpsa ya ap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cap within the divider's load
-XMnsa ya ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet, trip near mid-supply
+XMpsa ya ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input cap within the divider's load
+XMnsa ya ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet, trip near mid-supply
 XRfb yb bp vss sky130_fd_pr__res_xhigh_po_1p41 l=36
-XMpsb yb bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnsb yb bp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpsb yb bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnsb yb bp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * park the slicers while bias_en is low
 * The divider does not run then, and a self-biased inverter would sit at
