@@ -6,9 +6,9 @@ source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
 namespace eval quad {
     variable freq 3.2e9
 
-    # The buffers' AC-coupled inputs settle with a time constant near 7 ns
-    # after the operating point, and a window from 10 ns read the error 0.2
-    # degree low, so the window starts at 20 ns.
+    # Start the window at 20 ns, after the buffers' AC-coupled inputs have
+    # settled from the operating point. The slicers' inputs reach their mean
+    # within 10 ns, and the differential slicers before them took longer.
     variable settle 20e-9
     variable cycles 24
     variable steps_per_cycle 100

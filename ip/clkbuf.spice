@@ -3,17 +3,17 @@
 .subckt clkbuf inp inn en bias_en clear_n out rail gated vdd vss
 
 * couple the CML pair into the slicers
-* 98 fF in series with about 35 fF at ap and bp keeps the divider's load
-* near 20 fF a buffer and leaves about 0.45 V of the 0.6 V swing.
+* 98 fF in series with about 28 fF at ap and bp, wire included, loads
+* each divider output with about 22 fF and passes 0.8 of its swing.
 XCca inp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCcb inn bp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * slice each side at its own trip point
-* The feedback resistor holds each inverter's input at its own trip point,
-* so its threshold offset sits on the coupling capacitor and does not move
-* the edges. ya and yb are inverted, a1 and b1 follow inp and inn.
+* The feedback resistor holds each inverter's input near its own trip
+* point, so most of its threshold offset sits on the coupling capacitor.
+* ya and yb are inverted, a1 and b1 follow inp and inn.
 XRfa ya ap vss sky130_fd_pr__res_xhigh_po_1p41 l=36 $ about 50 kohm, settles ap in a few ns
-XMpsa ya ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input cap within the divider's load
+XMpsa ya ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives ya at about 11 mV/ps, input cap within the divider's load
 XMnsa ya ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet, trip near mid-supply
 XRfb yb bp vss sky130_fd_pr__res_xhigh_po_1p41 l=36
 XMpsb yb bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -29,8 +29,13 @@ XMnpa ap idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMppb bp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * square up each side
+* Side A's nfet is wider, so that inverter trips 24 to 39 mV under its
+* first stage and a1 sits low and b1 high at the operating point. With both
+* sides alike the operating point failed in one fast mismatch sample, with
+* the cross-coupled pair balanced between its two states. Skewing both
+* sides alike moved the output duty by 3.5 %.
 XMpqa a1 ya vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rail inverter, cross pair and 15 fF of wire
-XMnqa a1 ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnqa a1 ya vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 4.5 um for the skew above
 XMpqb b1 yb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMnqb b1 yb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
