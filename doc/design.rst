@@ -248,44 +248,85 @@ The logic bench figures are from ``make logic`` and the model figures from ``sig
 Clock buffers and output gates
 ------------------------------
 
-Each output buffer AC-couples its CML pair to about 1.0 V and slices it in two equal differential pairs (6/0.3 um) with mirror loads and 360 uA tails at tt, the second with its inputs swapped. Each slicer drives one wide inverter with 3 kohm of resistive feedback, and each inverter drives one rail, so the buffer has five stages from the input crossing to its output. A weak cross-coupled pair joins the two sides, and a late rising edge on one side meets a late falling edge on the other, so the rails cross near the middle and the duty does not hang on the slicers' rise and fall. The rail that follows inp is ANDed with the gate latch's enable and drives the clock-tree input. The devices are wide so that the buffer keeps its delay with about 12 fF of drawn wire on every inner net.
+Each output buffer slices its CML pair with two AC-coupled inverters, one a side. Each side couples its input through a 98 fF MIM capacitor into an inverter (4/8 um) held at its own trip point by a 50 kohm feedback resistor, so most of that stage's threshold offset is stored on the capacitor. Side A slices inp and side B slices inn, and each first stage drives one wide inverter (3/6 um), so a1 follows inp and b1 follows inn. A weak cross-coupled pair (0.5/1 um) joins a1 and b1, and a late rising edge on one side meets a late falling edge on the other, so the two sides switch together. The clock rail cp, in phase with inp and with the output, is driven from b1 (10/5 um), and cn from a1 (5/2.5 um), each sized for its load in the gate and 15 fF of wire. The rail cp is ANDed with the gate latch's enable and drives the clock-tree input, so the buffer has five stages from the input crossing to its output. Each divider output carries 21.6 fF for each buffer, against 31.2 fF for the differential slicer that it replaced with 12 fF of wire on its coupled nodes (AC runs of one buffer at 1.6 GHz at tt, schematic, with 15 fF on ap and bp). Side A's inverter has a 4.5 um nfet, which puts its trip 24 to 39 mV under that of its first stage, so that a1 sits low and b1 high at the operating point. With both sides alike, one fast mismatch sample of the quad bench found no operating point while the cross-coupled pair sat between its two states.
+
+While bias_en is low the divider does not run, and a self-biased inverter would sit at mid-supply and draw its crowbar current. A small nfet then holds ap low and a pfet holds bp high against the 36 uA in each feedback resistor, so a1 idles low, b1 high, cp low and cn high, and the switches release when bias_en rises. Every node keeps a DC path in both states. The operating point of one buffer converges with bias_en low and high at tt, at ss with 1.71 V at -40 and 125 C, and at ff with 1.89 V at -40 and 125 C (DC runs, schematic), and a parked buffer draws 50 to 110 uA.
 
 The gate latch is transparent while its own clock is low. It takes en_in and hands en_out to the next phase, so an enable passes 0, 90, 180 and 270 degrees within one cycle and no pulse is cut. The synchroniser brings out_en into the 0-degree domain through two rising-edge stages clocked by the feed buffer, and gives its first stage a full cycle to settle. bias_en low clears the synchroniser and every gate latch at once, with gated high, whatever the clocks do.
+
+The figures below come from the quad bench, one ``signoff sim`` run of the bench in ``signoff/divider.toml`` with 10 mismatch samples at each corner (runs r5_tt, r5_slow and r5_fast), on the schematics of the divider and buffers, with 15 fF of estimated wire on every inner net of the buffer in an uncommitted copy of the cell. The drawn buffer still holds the differential slicer, so no figure here is from an extraction. A buffer's delay sigma is the rms deviation of the spacings from 90 degrees divided by the square root of two, so it includes the divider's share.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (divider check, schematic with 12 fF on every inner net of the buffer)
+   * - Figure (quad bench, schematic with wire estimates, 10 samples)
      - tt
      - slow
      - fast
-   * - Delay from the input crossing, rising / falling edge
-     - 221 / 219 ps
-     - 276 / 273 ps
-     - 159 / 158 ps
-   * - Worst duty
-     - 49.71 %
-     - 49.61 %
-     - 49.89 %
-   * - Shortest high or low phase, one enable and one disable included
-     - 310.7 ps
-     - 301.4 ps
-     - 307.1 ps
-   * - Power a buffer
-     - 3.73 mW
-     - 3.07 mW
-     - 5.00 mW
-   * - Sigma of the delay a buffer, 10 mismatch samples
-     - 1.47 to 2.09 ps
-     - not run
-     - not run
-   * - Quadrature error with the divider, worst of the 10 samples
-     - 3.48 deg
-     - not run
-     - not run
+   * - error_deg, worst (at most 2.0)
+     - 5.32
+     - 5.18
+     - 4.46
+   * - error_deg, best
+     - 1.17
+     - 0.63
+     - 0.57
+   * - rms deviation from 90 degrees of the spacings 0-90, 90-180, 180-270 and 270-0
+     - 2.43, 2.07, 1.57, 1.73
+     - 2.45, 2.07, 1.61, 1.88
+     - 2.23, 2.00, 1.35, 1.58
+   * - delay sigma a buffer, divider included
+     - 2.43 ps
+     - 2.49 ps
+     - 2.24 ps
+   * - duty, range over outputs and samples
+     - 48.7 to 51.2 %
+     - 49.8 to 52.3 %
+     - 48.0 to 50.1 %
 
+The table below gives each stage's share of the delay sigma at tt. Each run switches on the mismatch of one group of devices and leaves the others at mult=1e6, in copies of the cells, over the same 10 seeds. The kit's FET, resistor and capacitor subcircuits use mult only in their mismatch terms, so the devices themselves are unchanged and every group draws the same values as in the full run. With every device at mult=1e6 the spacings of two samples lie within 0.005 degree of those of a run without mismatch (runs r5_none and r5_nominal), so the mismatch is off wherever mult is raised.
 
-The tt column is at 1.6 GHz and the slow and fast columns at 1.624 GHz, each one run of ``benches/divider_check.tcl`` with the corner's header. The sigma of 1.5 to 2.1 ps is about three times the 0.6 ps a buffer that the quadrature budget allows. A study of the earlier buffer, with the mismatch of one group of devices at a time, found every stage adding its share, because each trip point is read on an edge of 17 to 28 mV/ps (see the design failures). Drawn, the buffer's inner nets carry 12 to 24 fF (item clkbuf_wiring in ``signoff/pending``), and at the slow corner the gate chain then runs out of its quarter cycle, so the runt row is missed there (item pll:spec:runt).
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on (quad bench at tt, 10 samples)
+     - Delay sigma a buffer
+     - error_deg, worst
+     - Run
+   * - every device
+     - 2.43 ps
+     - 5.32
+     - r5_tt
+   * - first stages, feedback resistors, coupling capacitors and park switches
+     - 1.21 ps
+     - 2.50
+     - r5_slice
+   * - wide inverters
+     - 1.33 ps
+     - 2.44
+     - r5_square
+   * - cross-coupled pair
+     - 0.28 ps
+     - 0.54
+     - r5_cross
+   * - clock rails cp and cn
+     - 0.36 ps
+     - 0.75
+     - r5_rails
+   * - gate latch, NAND, driver and rail inverter
+     - 0.30 ps
+     - 0.51
+     - r5_gate
+   * - divider, bias, synchroniser, TSPC stage and tree loads
+     - 1.01 ps
+     - 1.92
+     - r5_outside
+
+The shares add in power to 2.13 ps against 2.43 ps with every device's mismatch on. The first stage and the wide inverter each give about twice the 0.6 ps a buffer that the quadrature budget allows. Once the first stage swings to the rails, its feedback resistor holds its input where the mean of ya equals that of ap, not at the trip point, and that mean follows the shape of ya's edges. A 10 mV threshold shift on the first-stage pfet of side B moved the output's rising edge by 2.7 ps, one on its nfet by 1.2 ps and one on the wide inverter's nfet by 1.5 ps (sensitivity runs at tt without mismatch, with a 1.5/3 um wide inverter). The wide inverter then reads its own trip spread on ya's edge of about 11 mV/ps. No sizing of this topology met the budget (see the design failures), so the quadrature row stays open (item divider:spec:quadrature), and the next step is weak coupling between adjacent phases.
+
+The six buffers draw 13.1 mW at tt while they run, 2.00 to 2.29 mW each, against 12 mW in the power budget and 3.75 mW each for the drawn differential slicers in the power bench of the CI run of commit 4f679ef (divider check at tt, run r5_check, schematic with 15 fF wire estimates, averaged while the outputs are enabled). The two first stages, biased at their trip points, draw 0.84 mW of that at the operating point (item clkbuf_power in ``signoff/pending``). In the same run without mismatch the delay from the input crossing to the output is 310 ps and the worst duty 50.02 %.
+
+The earlier buffer's drawn inner nets carried 12 to 24 fF (item clkbuf_wiring in ``signoff/pending``), and at the slow corner its gate chain then ran out of its quarter cycle, so the runt row is missed there (item pll:spec:runt).
 
 Gate bench
 ----------
@@ -380,7 +421,7 @@ Each column is the gate bench in the CI run of commit 4f679ef, on the merged ext
 Quadrature
 ----------
 
-The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. The inputs settle with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns.
+The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. With the differential slicers the inputs settled with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns. The self-biased slicers' inputs reach their mean within 10 ns (a probe of the schematic at tt without mismatch).
 
 The figures below come from the quad bench in the CI run of commit 4f679ef, on the merged extraction of the divider and buffers, with the other cells on their schematics. ``signoff/divider.toml`` runs the same bench on the same cells, and its 30 runs gave the same worst figure (6.02 degrees at slow). That configuration finished in the same CI run with SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and extraction for both cells, the layout fault caught by LVS, and quadrature open.
 

@@ -407,3 +407,19 @@ At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not 
 Logic flow raced under the calling make's job server
 ----------------------------------------------------
 In the CI run of bc3ba2e the flow bench stopped in the floorplan stage ("No rule to make target 2_1_floorplan.sdc"), while two runs of the same bench alone had passed. CI runs the two sign-off configurations under `make -j2`, and the stock flow's make, started from the bench, inherited the job server through MAKEFLAGS and ran the stage's steps in parallel. The bench now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.
+
+Self-biased slicer too slow to gain
+-----------------------------------
+The first AC-coupled slicer had a 2/4 um first stage driving a 3/6 um inverter and 15 fF of wire. Its output ya moved at about 5 mV/ps, no faster than its input, and swung only from 0.26 to 1.38 V at 1.6 GHz, so the next inverter read its own trip offset on a slow edge. The quadrature error was 6.41 degrees worst of 10 samples at tt, and the first stage's mismatch alone gave about 1.4 ps a buffer (quad bench at tt, schematic with 15 fF of estimated wire on each inner net of the buffer). The first stage was widened to 4/8 um, which drives ya rail to rail at about 11 mV/ps.
+
+Wide first stage with a small second inverter
+---------------------------------------------
+To keep ya light, the wider first stage was paired with a 1.5/3 um second inverter. The quadrature error rose to 6.74 degrees worst of 10 samples at tt (same bench and wiring). With three samples of each stage's mismatch alone, the second inverter gave about 2.3 ps a buffer, and a 10 mV threshold shift on its nfet moved the output edge by 1.5 ps (a sensitivity run at tt without mismatch), because its 7 mV of threshold spread was read on ya's edge. The second inverter went back to 3/6 um.
+
+Self-biased slicer set by its output's mean
+-------------------------------------------
+Once the first stage swings to the rails, its feedback resistor no longer holds the input at the trip point. It holds the input where the mean of ya equals the mean of ap, and that mean follows the shape of ya's edges, so the first stage's pull-up and pull-down strengths still move the edge. A 10 mV threshold shift on the first-stage pfet of side B moved the output's rising edge by 2.7 ps and one on its nfet by 1.2 ps (sensitivity runs at tt without mismatch, 4/8 um first stage). With the wide inverters back at 3/6 um the quadrature error was 5.23 and 5.10 degrees worst of 10 samples at tt and slow and 4.31 degrees in the nine samples that ran at fast (quad bench, schematic with 15 fF of wire estimates), and the present buffer, with side A's wide inverter skewed, gives 5.32, 5.18 and 4.46 degrees. No sizing within this topology met the 0.6 ps a buffer. The next step is weak coupling between adjacent phases, which averages each output's spread with its neighbours' (item divider:spec:quadrature).
+
+Slicers balanced at the operating point
+---------------------------------------
+With both sides of the buffer alike, the first stages sit at their trip points and the wide inverters sit at theirs, so a1 and b1 start between the two states of the cross-coupled pair. In one of ten mismatch samples at the fast corner, gmin and source stepping both failed and ngspice fell back to a transient operating point, which the quad bench rejects. A 3/9 um wide inverter on both sides put the operating point on one side, but moved the output duty from 49.5 to 51.9 % down to 46.0 to 48.4 % at tt. Only side A's inverter is now skewed, with a 4.5 um nfet, which holds a1 low and b1 high at the operating point. That sample then converged by gmin stepping, every sample at the three corners found its operating point, and the duty is 48.0 to 52.3 % (quad bench, 10 samples at each corner).
