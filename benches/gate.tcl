@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] lib gating.tcl]
 
 namespace eval gate {
     variable outputs {clk0 clk90 clk180 clk270}
+    variable rails {rail0 rail90 rail180 rail270}
 
     # 101.5 MHz times 32, the shortest period that the specification allows
     variable freq 3.248e9
@@ -22,7 +23,7 @@ namespace eval gate {
     # show that the clear, not the power-up state, closes the gates.
     variable latches {
         clkbuf {s 1}
-        ensync {m1 1 s1 1 m2 1 s2 1}
+        ensync {m1 1 s1 1 m2 1 s2 0 half 0 c1m 1 c1s 1 c2m 1 c2s 1 c3m 1 c3s 1}
     }
 }
 
@@ -177,8 +178,12 @@ proc gate::deck {header netlist vdd plan} {
         append text ".ic v($node)=$value\n"
     }
 
-    set vectors {v(clk0) v(clk90) v(clk180) v(clk270) v(gated) v(out_en) v(bias_en) v(feed) v(fb)}
-    append text "\n.options method=trap\n"
+    set vectors {v(clk0) v(clk90) v(clk180) v(clk270) v(gated) v(out_en) v(bias_en) v(feed) v(fb)
+        v(rail0) v(rail90) v(rail180) v(rail270) v(gated0) v(gated90) v(gated180) v(ena) v(enb) v(clear_n)}
+    # Start the operating point with gmin stepping. With bias_en low the direct
+    # Newton pass can overflow the voltage term of the bias block's xhigh_po
+    # resistors, which stops the run although the stepped solution is sound.
+    append text "\n.options method=trap noopiter\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran [format %.4g [expr {$step / 2}]] [format %.6e [dict get $plan stop]] 0 [format %.4g $step]\n"
     append text "wrdata gate.txt [join $vectors { }]\n"
@@ -255,10 +260,6 @@ proc gate::report {name value {format %.4f}} {
 }
 
 proc gate::main {} {
-    variable outputs
-    variable freq
-    variable band_step
-
     # set up the run
     set dir [spice::rundir]
     set header [spice::header]
@@ -276,10 +277,21 @@ proc gate::main {} {
     puts "simulation took [expr {([clock milliseconds] - $begin) / 1000.0}] s"
 
     check_forced $log [forced $vdd] $vdd
+    measure [file join $dir gate.txt] $plan $vdd
+    report bench_cpu_s [spice::cpu_seconds] %.1f
+}
+
+# Measure a run's waveforms and print the figures
+proc gate::measure {path plan vdd} {
+    variable outputs
+    variable rails
+    variable freq
+    variable band_step
+    set stop [dict get $plan stop]
 
     # read the waveforms
-    set names [concat $outputs gated out_en bias_en feed fb]
-    set data [wave::table [file join $dir gate.txt] $names]
+    set names [concat $outputs gated out_en bias_en feed fb $rails gated0 gated90 gated180 ena enb clear_n]
+    set data [wave::table $path $names]
     set times [dict get $data time]
     if {[lindex $times end] < 0.999 * $stop} {
         error "the run ends at [lindex $times end] s, not $stop s"
@@ -361,7 +373,92 @@ proc gate::main {} {
         }
         set worst_delay [expr {max($worst_delay, $delay)}]
     }
+    # gate delays from the rail that opens each latch, and the enables' arrival
+    set falls [dict create]
+    set rises [dict create]
+    foreach rail $rails {
+        dict set falls $rail [lmap edge [dict get $edges $rail] {
+            expr {[lindex $edge 1] eq "fall" ? [lindex $edge 0] : [continue]}
+        }]
+        dict set rises $rail [lmap edge [dict get $edges $rail] {
+            expr {[lindex $edge 1] eq "rise" ? [lindex $edge 0] : [continue]}
+        }]
+    }
+    set delays {}
+    set slacks {}
+    set arrivals {ena {} enb {}}
+    foreach case $cases rise $enable_rises next [concat [lrange $enable_rises 1 end] $stop] {
+        set period [expr {$case in {band_on reset} ? 2.0 / ($freq + $band_step) : 2.0 / $freq}]
+        foreach output $outputs rail $rails gate_out {gated0 gated90 gated180 gated} enable {ena ena enb enb} {
+            set moves [lmap edge [dict get $edges $gate_out] {
+                expr {[lindex $edge 0] >= $rise && [lindex $edge 0] < $next ? [lindex $edge 0] : [continue]}
+            }]
+            if {[llength $moves] != 2} {
+                puts "case $case: $gate_out moves [llength $moves] times, not once each way"
+                set order_ok 0
+            }
+            foreach move $moves {
+                lassign [gating::gate_timing $move [dict get $falls $rail] [dict get $rises $rail] \
+                    [lmap edge [dict get $edges $enable] {lindex $edge 0}]] delay slack
+                dict lappend delays $output $delay
+                lappend slacks "$output in $case" $slack
+            }
+        }
+        foreach enable {ena enb} reference {rail0 rail180} {
+            foreach edge [dict get $edges $enable] {
+                lassign $edge time
+                if {$time >= $rise && $time < $next} {
+                    set arrival [gating::arrival $time [dict get $rises $reference] $period]
+                    dict lappend arrivals $enable [list $arrival $period]
+                }
+            }
+        }
+    }
     report order_ok $order_ok %d
+
+    set worst_delays {}
+    foreach output $outputs {
+        if {![dict exists $delays $output]} {
+            error "the $output gate never moved gated"
+        }
+        set delay [tcl::mathfunc::max {*}[dict get $delays $output]]
+        report gate_delay_${output}_ps [expr {$delay * 1e12}] %.1f
+        lappend worst_delays $output $delay
+    }
+    lassign [gating::worst $slacks min] where slack
+    puts "least gate slack: $where"
+    report gate_slack_ps [expr {$slack * 1e12}] %.1f
+
+    # The window opens as the second gate of a pair closes, a quarter cycle
+    # after the first, and shuts a gate delay before the first closes again.
+    set cycle [expr {2.0 / $freq}]
+    foreach enable {ena enb} first {clk0 clk180} {
+        set list [dict get $arrivals $enable]
+        if {[llength $list] == 0} {
+            error "$enable never moved while out_en was toggled"
+        }
+        set delay [dict get $worst_delays $first]
+        set margins {}
+        set spread {}
+        foreach pair $list {
+            lassign $pair arrival period
+            lappend spread $arrival
+            lappend margins early [expr {$arrival - $period / 4}] late [expr {$period - $delay - $arrival}]
+        }
+        report ${enable}_arrival_min_ps [expr {[tcl::mathfunc::min {*}$spread] * 1e12}] %.1f
+        report ${enable}_arrival_max_ps [expr {[tcl::mathfunc::max {*}$spread] * 1e12}] %.1f
+        report ${enable}_window_open_ps [expr {$cycle / 4 * 1e12}] %.1f
+        report ${enable}_window_close_ps [expr {($cycle - $delay) * 1e12}] %.1f
+        report ${enable}_margin_ps [expr {[lindex [gating::worst $margins min] 1] * 1e12}] %.1f
+    }
+
+    # clear_n rises a count of rail cycles after bias_en
+    set bias_on [gating::first [dict get $edges bias_en] rise 0 $stop]
+    set released [gating::first [dict get $edges clear_n] rise 0 $stop]
+    if {$bias_on eq "" || $released eq ""} {
+        error "bias_en or clear_n never rose"
+    }
+    report clear_cycles [gating::count [dict get $rises rail90] $bias_on $released] %d
     report gated_delay_ns [expr {$worst_delay * 1e9}] %.3f
 
     # the band step and the bias turn-off each wait for gated
@@ -377,7 +474,6 @@ proc gate::main {} {
     # the TSPC chain keeps dividing
     set fb_edges [llength [gating::phases [dict get $edges fb]]]
     report fb_phases $fb_edges %d
-    report bench_cpu_s [spice::cpu_seconds] %.1f
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -168,6 +168,86 @@ test delay-garbled {a garbled response fails} -body {
     gating::delay 1e-9 {2e-9 x} 5e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+test before-after {the edges on each side of a time} -body {
+    set times {1e-9 2e-9 3e-9}
+    list [gating::before $times 2.5e-9] [gating::before $times 2e-9] [gating::before $times 0.5e-9] \
+        [gating::after $times 2e-9] [gating::after $times 3e-9]
+} -result {2e-9 2e-9 {} 3e-9 {}}
+
+test arrival-known {an enable 250 ps after the latest reference rise} -body {
+    format %.1f [expr {[gating::arrival 2.25e-9 {0.768e-9 1.384e-9 2.0e-9 2.616e-9} 616e-12] * 1e12}]
+} -result 250.0
+
+test arrival-stopped {a reference more than a period back fails} -body {
+    gating::arrival 3.0e-9 {1.0e-9 1.616e-9} 616e-12
+} -returnCodes error -match glob -result {*no reference edge*}
+
+test arrival-none {no reference at all fails} -body {
+    gating::arrival 1.0e-9 {} 616e-12
+} -returnCodes error -match glob -result {*no reference edge*}
+
+test arrival-garbled {a garbled reference fails} -body {
+    gating::arrival 1.0e-9 {0.5e-9 x} 616e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+test timing-open {a gate that moves 120 ps after its rail falls has 188 ps left} -body {
+    # rail rises at 0, falls at 308 ps, rises at 616 ps, the enable moved at 200 ps
+    lassign [gating::gate_timing 428e-12 {308e-12 924e-12} {0 616e-12 1232e-12} {200e-12}] delay slack
+    list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
+} -result {120 188}
+
+test timing-late {a late enable starts the delay, not the rail} -body {
+    lassign [gating::gate_timing 480e-12 {308e-12 924e-12} {0 616e-12 1232e-12} {100e-12 400e-12}] delay slack
+    list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
+} -result {80 136}
+
+test timing-closed {a gate that moves after its rail rose has a negative slack} -body {
+    lassign [gating::gate_timing 650e-12 {308e-12 924e-12} {0 616e-12 1232e-12} {200e-12}] delay slack
+    list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
+} -result {342 -34}
+
+test timing-missing {a gate that moves before any rail fall fails} -body {
+    gating::gate_timing 100e-12 {308e-12} {0 616e-12} {50e-12}
+} -returnCodes error -match glob -result {*no rail fall*}
+
+test timing-unclosed {a latch that never closes again fails} -body {
+    gating::gate_timing 400e-12 {308e-12} {0} {200e-12}
+} -returnCodes error -match glob -result {*no rail rise*}
+
+test timing-enable {a gate that moves with no enable edge before it fails} -body {
+    gating::gate_timing 400e-12 {308e-12} {0 616e-12} {500e-12}
+} -returnCodes error -match glob -result {*no enable edge*}
+
+test worst-order {the worst of unequal values is found in either order} -body {
+    list [gating::worst {a 3 b 1 c 2} max] [gating::worst {c 2 b 1 a 3} max] \
+        [gating::worst {a 3 b 1 c 2} min] [gating::worst {c 2 a 3 b 1} min]
+} -result {{a 3} {a 3} {b 1} {b 1}}
+
+test worst-negative {a negative slack is the least} -body {
+    gating::worst {early 40e-12 late -5e-12} min
+} -result {late -5e-12}
+
+test worst-empty {no values fail} -body {
+    gating::worst {} min
+} -returnCodes error -match glob -result {*pairs*}
+
+test worst-garbled {a garbled value fails} -body {
+    gating::worst {a 1 b x} max
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-mode {an unknown mode fails} -body {
+    gating::worst {a 1} most
+} -returnCodes error -match glob -result {*max or min*}
+
+test count-window {rises after start up to stop} -body {
+    set rises {1e-9 1.6e-9 2.2e-9 2.8e-9}
+    list [gating::count $rises 1e-9 2.2e-9] [gating::count $rises 0 3e-9] [gating::count $rises 3e-9 4e-9]
+} -result {2 4 0}
+
+test count-garbled {a garbled edge fails} -body {
+    gating::count {1e-9 abc} 0 3e-9
+} -returnCodes error -match glob -result {*not a number*}
+
 test table-case {the bench reads a waveform of its own columns} -body {
     set data [wave::table [file join $cases gate_short.txt] {clk0 clk90 clk180 clk270 gated out_en bias_en feed fb}]
     list [llength [dict get $data time]] [lindex [dict get $data clk90] 2]

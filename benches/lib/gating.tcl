@@ -186,3 +186,95 @@ proc gating::delay {trigger responses stop} {
     }
     return ""
 }
+
+# Return the latest time in a sorted list at or before time, or ""
+proc gating::before {times time} {
+    Number $time "time"
+    set result ""
+    foreach sample $times {
+        Number $sample "edge time"
+        if {$sample > $time} {
+            break
+        }
+        set result $sample
+    }
+    return $result
+}
+
+# Return the earliest time in a sorted list after time, or ""
+proc gating::after {times time} {
+    Number $time "time"
+    foreach sample $times {
+        Number $sample "edge time"
+        if {$sample > $time} {
+            return $sample
+        }
+    }
+    return ""
+}
+
+# Return the time from the latest reference edge to event
+# A reference more than a period back means the clock had stopped, which
+# leaves the arrival undefined.
+proc gating::arrival {event references period} {
+    Number $period "period"
+    set reference [before $references $event]
+    if {$reference eq "" || $event - $reference > $period} {
+        error "no reference edge within [format %.1f [expr {$period * 1e12}]] ps before $event"
+    }
+    return [expr {$event - $reference}]
+}
+
+# Return {delay slack} of a gate whose gated output moved at edge
+# The delay runs from the later of the rail's fall that opened the latch and
+# the enable's last edge, and the slack from edge to the rail's next rise,
+# which closes the latch and starts a pulse. A gate that moves while its
+# latch is closed gets a negative slack.
+proc gating::gate_timing {edge falls rises enables} {
+    set open [before $falls $edge]
+    if {$open eq ""} {
+        error "no rail fall opened the latch before $edge"
+    }
+    set close [after $rises $open]
+    if {$close eq ""} {
+        error "no rail rise closed the latch after $open"
+    }
+    set enable [before $enables $edge]
+    if {$enable eq ""} {
+        error "no enable edge before $edge"
+    }
+    set start [expr {max($open, $enable)}]
+    return [list [expr {$edge - $start}] [expr {$close - $edge}]]
+}
+
+# Return the {name value} pair with the largest (max) or smallest (min) value
+proc gating::worst {pairs which} {
+    if {$which ni {max min}} {
+        error "worst takes max or min, not '$which'"
+    }
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "worst needs name and value pairs"
+    }
+    set result {}
+    foreach {name value} $pairs {
+        Number $value "value of $name"
+        if {$result eq "" || ($which eq "max" ? $value > [lindex $result 1] : $value < [lindex $result 1])} {
+            set result [list $name $value]
+        }
+    }
+    return $result
+}
+
+# Return the number of rising edges after start up to and including stop
+proc gating::count {rises start stop} {
+    Number $start "start"
+    Number $stop "stop"
+    set count 0
+    foreach time $rises {
+        Number $time "edge time"
+        if {$time > $start && $time <= $stop} {
+            incr count
+        }
+    }
+    return $count
+}
