@@ -281,10 +281,10 @@ Slow and cold: the VCO does not start
 
 At ss, -40 C and 1.71 V the tank stops crossing zero about 20 ns into every band's run, and the VCO draws 0.30 mA at tail code 0 and 0.37 mA at code 15, against about 5 mA at full scale at fast_hot. A DC sweep of the VCO and the bias at ss and 1.71 V (a scratch deck with the crossing's header, tail code 7) puts the tail's drain at 1.692 V at -40 C, only 18 mV under the supply, with 0.34 mA in the core, against 1.59 V and 1.95 mA at 125 C. The tail has left saturation, so the NMOS Vgs and PMOS Vsg of the complementary cross-coupled pairs take the whole supply and the core, not the DAC, sets the current. The bias itself starts and gives vbp = 0.455 V in a scratch run. Every bench that needs the VCO fails with it, the model bench at its band scan. A mend must give the core its headroom at the cold, slow, low-supply crossing, for example low-threshold devices in one or both pairs, and must then be checked again at the fast corners for the ceiling and the current.
 
-Slow and cold: gate bench operating point
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Slow and cold: gate bench timing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gate bench starts with bias_en low. At -40 C ngspice reports ``1.94109e+204, 2 out of range for ^`` in the body of XRH2, the xhigh_po resistor of the amplitude threshold in the bias, while it solves the operating point. The transient then runs to its end, but the bench treats the error as a failed run, so min_phase_ps is not read. With the bias off, vsat, vth and vtr are held only by leakage, which at -40 C leaves the solver no firm DC level. A shutdown device that ties those nodes to a rail while bias_en is low, like the ones on pg, nb and vbp, would give them one.
+The gate bench starts with bias_en low, and here it first stopped while ngspice solved the operating point, on ``1.94109e+204, 2 out of range for ^`` in the body of XRH2, the xhigh_po resistor of the amplitude threshold in the bias. The error comes from the direct Newton pass, and gmin stepping then finds the operating point, so the bench now starts with gmin stepping. With the output gates fed from the synchroniser in one hop, the bench runs to its end at this crossing and gives no pulse during the cold start, but min_phase_ps is 48.12 ps and order_ok is 0 (cells of commit 4b322a3, buffer from its schematic). At ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current (98 against 367 uA/um at vdd/2), so the synchroniser changes ea 360 ps after rail90 rises, against 183 ps at slow, when the 90-degree latch has opened again. clk90 then starts a cycle early and clk0's first pulse is cut (item crossing_slow_cold_gate).
 
 Slow and cold: quadrature
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,7 +304,7 @@ At ff, 125 C and 1.71 V the lock points sit where Kvco is only -89 to -103 MHz/V
 Passives low: a pulse during the cold start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_passives_low the gate bench sees one pulse on clk270 between the clock's start and the first rise of out_en, while the outputs must stay gated. It is not a runt (min_phase_ps is 304.81 ps), and the fast corner of CI shows the same kind of pulse on clk180 and clk270.
+At ss_passives_low the gate bench saw one pulse on clk270 between the clock's start and the first rise of out_en, while the outputs must stay gated. It was not a runt (min_phase_ps was 304.81 ps), and the fast corner of CI showed the same kind of pulse on clk180 and clk270. Every gate latch is now reset while clear_n is low, and clear_n rises on the third rising edge of rail90, so the same crossing gives no pulse, 297.76 ps and order_ok 1 (cells of commit 4b322a3, buffer from its schematic).
 
 Quadrature at the other crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

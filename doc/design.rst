@@ -250,7 +250,39 @@ Clock buffers and output gates
 
 Each output buffer AC-couples its CML pair to about 1.0 V and slices it in two equal differential pairs (6/0.3 um) with mirror loads and 360 uA tails at tt, the second with its inputs swapped. Each slicer drives one wide inverter with 3 kohm of resistive feedback, and each inverter drives one rail, so the buffer has five stages from the input crossing to its output. A weak cross-coupled pair joins the two sides, and a late rising edge on one side meets a late falling edge on the other, so the rails cross near the middle and the duty does not hang on the slicers' rise and fall. The rail that follows inp is ANDed with the gate latch's enable and drives the clock-tree input. The devices are wide so that the buffer keeps its delay with about 12 fF of drawn wire on every inner net.
 
-The gate latch is transparent while its own clock is low. It takes en_in and hands en_out to the next phase, so an enable passes 0, 90, 180 and 270 degrees within one cycle and no pulse is cut. The synchroniser brings out_en into the 0-degree domain through two rising-edge stages clocked by the feed buffer, and gives its first stage a full cycle to settle. bias_en low clears the synchroniser and every gate latch at once, with gated high, whatever the clocks do.
+Each output gate is a latch, transparent while its own cp is low, whose node s drives the clock's NAND directly, so a pulse can start only on a rising cp with s already settled. The gates take their enables from the synchroniser (``ip/ensync.spice``) in one hop. The 0- and 90-degree gates take ea, and the 180- and 270-degree gates take eb, which is ea half a cycle later. No gate takes its enable from another gate.
+
+The synchroniser is clocked by rail90, an inverter on the 90-degree gate's own cn that every buffer carries, so the enables keep their place against the gates' clocks at every corner. out_en passes two stages clocked on the rising edge of rail90, and the first has a whole cycle to settle. The second stage changes ea one pass gate and one inverter after rail90 rises, just after the 90-degree latch has closed. A latch transparent while rail90 is low then gives eb, just after the 270-degree latch has closed. With T the output period (616 ps at 101.5 MHz) and d a gate's delay, ea must change between T/4 and T - d - setup after the 0-degree clock rises, and eb in the same window after the 180-degree clock rises. The outputs then start and stop in the order 0, 90, 180 and 270 degrees within one cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+     - Function
+   * - rail90
+     - 90-degree buffer (rail)
+     - synchroniser (rail)
+     - Clock of the synchroniser, in phase with clk90
+   * - ena
+     - synchroniser (ea)
+     - 0- and 90-degree gates (en)
+     - Enable, changes just after rail90 rises
+   * - enb
+     - synchroniser (eb)
+     - 180- and 270-degree gates (en)
+     - Enable, changes just after rail90 falls
+   * - clear_n
+     - synchroniser
+     - every output gate
+     - Low resets each gate's latch node
+   * - gated
+     - 270-degree gate
+     - logic
+     - High while the last gate is shut
+
+bias_en low clears the synchroniser at once and holds clear_n low, and clear_n low resets every gate's latch node, so gated is high and the outputs stay low whatever the slicers do while the bias and the divider start. A three-flop shift register, clocked by rail90 and fed with bias_en, raises clear_n on the third rising edge of rail90, so the clear never lifts on the edge that starts the divider. The logic holds out_en low until lock, so no gate opens as the clear lifts. The feed and the dummy have their enable and clear_n tied high.
 
 .. list-table::
    :header-rows: 1
@@ -285,12 +317,12 @@ The gate latch is transparent while its own clock is low. It takes en_in and han
      - not run
 
 
-The tt column is at 1.6 GHz and the slow and fast columns at 1.624 GHz, each one run of ``benches/divider_check.tcl`` with the corner's header. The sigma of 1.5 to 2.1 ps is about three times the 0.6 ps a buffer that the quadrature budget allows. A study of the earlier buffer, with the mismatch of one group of devices at a time, found every stage adding its share, because each trip point is read on an edge of 17 to 28 mV/ps (see the design failures). Drawn, the buffer's inner nets carry 12 to 24 fF (item clkbuf_wiring in ``signoff/pending``), and at the slow corner the gate chain then runs out of its quarter cycle, so the runt row is missed there (item pll:spec:runt).
+The tt column is at 1.6 GHz and the slow and fast columns at 1.624 GHz, each one run of ``benches/divider_check.tcl`` with the corner's header. The sigma of 1.5 to 2.1 ps is about three times the 0.6 ps a buffer that the quadrature budget allows. A study of the earlier buffer, with the mismatch of one group of devices at a time, found every stage adding its share, because each trip point is read on an edge of 17 to 28 mV/ps (see the design failures). Drawn, the buffer's inner nets carried 12 to 24 fF (item clkbuf_wiring in ``signoff/pending``), so the gates and the synchroniser are sized with 15 fF on every inner net of the buffer.
 
 Gate bench
 ----------
 
-The gate bench (``benches/gate.tcl``) holds the runt row. Its deck is the CML divider with its bias, the six buffers and the enable synchroniser wired as the top level wires them, the four TSPC stages to fb (loaded by three inverters and 10 fF of wire), and a clock-tree load on every output and on the dummy. A tank-like differential clock at 3.248 GHz, the rate of a 101.5 MHz reference and the worst case for the row, drives the divider through 100 ohm a side. out_en and bias_en (the gates' clear_n) reach the cells through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. One transient holds every case in turn:
+The gate bench (``benches/gate.tcl``) holds the runt row. Its deck is the CML divider with its bias, the six buffers and the enable synchroniser wired as the top level wires them, the four TSPC stages to fb (loaded by three inverters and 10 fF of wire), and a clock-tree load on every output and on the dummy. A tank-like differential clock at 3.248 GHz, the rate of a 101.5 MHz reference and the worst case for the row, drives the divider through 100 ohm a side. out_en and bias_en reach the synchroniser through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges, and the synchroniser gives the gates ena, enb and clear_n. One transient holds every case in turn:
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +330,7 @@ The gate bench (``benches/gate.tcl``) holds the runt row. Its deck is the CML di
    * - Case
      - Stimulus
    * - Cold start
-     - Every gate and synchroniser latch is forced to 1 at power-up (.ic on its storage nodes) with bias_en low and the clock stopped. The clock's amplitude ramps up over 3 ns from 2 ns, bias_en rises at 3 ns, and out_en stays low until 70 ns.
+     - Every gate latch and every latch of the synchroniser, the clear's shift register included, is forced to its open state at power-up (.ic on its storage node, the bench's ``latches`` list) with bias_en low and the clock stopped. The clock's amplitude ramps up over 3 ns from 2 ns, bias_en rises at 3 ns, and out_en stays low until 70 ns.
    * - Eight phases
      - out_en is raised for six output cycles at eight phases an eighth of an output cycle apart, so each fall keeps its rise's phase.
    * - Band change
@@ -307,7 +339,7 @@ The gate bench (``benches/gate.tcl``) holds the runt row. Its deck is the CML di
      - out_en drops, bias_en drops 8 ns later, and the clock rings down over 1 ns.
 
 
-The stimulus is fixed, so the bench checks that gated has risen before the band step and before bias_en drops, as the logic waits for it. Every figure covers the four outputs over the whole run, at a threshold of vdd/2.
+The stimulus is fixed, so the bench checks that gated has risen before the band step and before bias_en drops, as the logic waits for it. Every figure covers the four outputs over the whole run, at a threshold of vdd/2. The bench reads each gate's timing at its ports: the rail, which is in phase with the gate's cp, the enable and the gate's gated output. The operating point starts with gmin stepping, because with bias_en low ngspice's direct Newton pass can overflow the voltage term of an xhigh_po resistor in the bias and stop the run.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +350,20 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
      - Shortest high or low phase between successive crossings. A first or last pulse that a gate cuts counts with its real length, and a bump that never crosses is no pulse.
    * - order_ok
      - 1 when, in every case, the first rising edges and the last falling edges come in the order 0, 90, 180, 270 within one output period
+   * - gate_delay_clk0_ps to gate_delay_clk270_ps
+     - Longest delay of each gate, from the later of its rail's fall (its latch opening) and its enable's edge to its gated output's mid-supply crossing
+   * - gate_slack_ps
+     - Least time from a gate's gated edge to its rail's next rise, which closes the latch and starts a pulse
+   * - ena_arrival_min_ps, ena_arrival_max_ps
+     - Earliest and latest change of ena after the 0-degree rail rises, over every case and both edges
+   * - ena_window_open_ps, ena_window_close_ps
+     - T/4, and T less the 0-degree gate's delay, at the bench's period of 615.8 ps
+   * - ena_margin_ps
+     - Least distance of a change of ena inside its window, each case at its own period
+   * - enb_arrival_min_ps to enb_margin_ps
+     - The same for enb, against the 180-degree rail and gate
+   * - clear_cycles
+     - Rising mid-supply crossings of rail90 from bias_en rising to clear_n rising, the divider's partial swings at start-up included
    * - gated_delay_ns
      - Longest time from out_en falling to gated rising
    * - sequence_ok
@@ -337,45 +383,91 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (gate bench, extracted divider and buffers)
+   * - Figure (gate bench, schematic, and in parentheses with 15 fF on the buffer's inner nets)
      - tt
      - slow
      - fast
    * - min_phase_ps (at least 281)
-     - 305.55
-     - 76.23 (not met)
-     - 229.44 (not met)
+     - 302.46 (302.86)
+     - 303.51 (302.68)
+     - 303.39 (303.80)
    * - order_ok
-     - 1
-     - 0
-     - 1
-   * - gated_delay_ns
-     - 2.092
-     - 2.638
-     - 2.006
-   * - sequence_ok
-     - 1
-     - 1
-     - 1
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
+   * - gate_delay_clk0_ps
+     - 69.1 (89.3)
+     - 84.4 (107.9)
+     - 36.7 (52.7)
+   * - gate_delay_clk90_ps
+     - 23.7 (44.2)
+     - 37.2 (68.3)
+     - 15.0 (28.7)
+   * - gate_delay_clk180_ps
+     - 61.4 (83.5)
+     - 81.8 (105.6)
+     - 36.7 (53.1)
+   * - gate_delay_clk270_ps
+     - 81.5 (112.5)
+     - 111.4 (153.9)
+     - 61.4 (83.8)
+   * - gate_slack_ps
+     - 217.6 (182.3)
+     - 157.7 (125.3)
+     - 237.6 (213.1)
+   * - ena_arrival_min_ps to ena_arrival_max_ps
+     - 310.9 to 324.6 (312.9 to 356.7)
+     - 370.3 to 384.4 (377.0 to 391.6)
+     - 263.6 to 277.3 (264.9 to 278.5)
+   * - ena_window_open_ps to ena_window_close_ps
+     - 153.9 to 546.6 (153.9 to 526.5)
+     - 153.9 to 531.4 (153.9 to 507.9)
+     - 153.9 to 579.0 (153.9 to 563.1)
+   * - ena_margin_ps
+     - 155.3 (157.2)
+     - 147.0 (116.2)
+     - 109.3 (111.0)
+   * - enb_arrival_min_ps to enb_arrival_max_ps
+     - 300.9 to 326.7 (307.5 to 333.9)
+     - 351.0 to 381.0 (357.6 to 388.6)
+     - 268.2 to 279.2 (273.8 to 283.8)
+   * - enb_margin_ps
+     - 146.8 (152.9)
+     - 154.3 (122.7)
+     - 114.3 (119.4)
    * - cold_pulses
-     - 0
-     - 0
-     - 2 (clk180 and clk270, one each)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
    * - cold_high_outputs
-     - 0
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
    * - cold_gated_ok
-     - 1
-     - 1
-     - 1
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
+   * - clear_cycles
+     - 3
+     - 5
+     - 11
+   * - gated_delay_ns
+     - 1.837 (1.782)
+     - 2.480 (2.477)
+     - 1.812 (1.812)
+   * - sequence_ok
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
    * - bench_cpu_s
-     - 314.5
-     - 298.4
-     - 328.2
+     - 220.0
+     - 237.7
+     - 237.0
 
 
-Each column is the gate bench in the CI run of commit 4f679ef, on the merged extraction. At the slow corner the gate chain's latch, NAND and en_out inverter, each loaded by 12 to 24 fF of drawn wire, no longer pass the enable within the quarter cycle between successive outputs, so the outputs lose their order and a pulse is cut. At the fast corner the 180- and 270-degree outputs each give one pulse during the cold start, before out_en is ever raised. The same bench on the first differential buffer's schematic, with 2 fF wire estimates, had met the row at every corner (299.60 ps at slow). Both misses stand in ``signoff/pending`` under pll:spec:runt, with the attempts.
+The figures outside the parentheses come from ``signoff sim signoff/pll.toml gate --corner C --schematic`` on the cells of commit 4b322a3, one run at each corner. The buffer is simulated from its schematic there, because its drawn cell no longer has the buffer's ports and waits to be redrawn. The figures in parentheses come from the same bench on an uncommitted copy of those cells with a 15 fF capacitor on every inner net of the buffer, for the wiring that the drawn buffer carried (12 to 24 fF). Every gate delay is from the later of the latch opening and the enable's change, so it is the gate's own delay, and each enable changes inside its window with at least 109 ps to spare. min_phase_ps is set by the outputs' duty, not by the gates. At the fast corner the divider's outputs first swing partly and then pause after the bias starts, so clear_cycles counts crossings that the shift register does not take as clock edges. clear_n still rises on the third full edge of rail90.
+
+The gates first passed the enable in a chain, 0 to 90 to 180 to 270 degrees, and on the extracted divider and buffers that design gave 305.55, 76.23 and 229.44 ps at tt, slow and fast, with two pulses during the cold start at fast (gate bench, CI run of commit 4f679ef). The design failures describe that design and the versions on the way to the present one.
 
 Quadrature
 ----------

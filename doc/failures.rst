@@ -407,3 +407,23 @@ At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not 
 Logic flow raced under the calling make's job server
 ----------------------------------------------------
 In the CI run of bc3ba2e the flow bench stopped in the floorplan stage ("No rule to make target 2_1_floorplan.sdc"), while two runs of the same bench alone had passed. CI runs the two sign-off configurations under `make -j2`, and the stock flow's make, started from the bench, inherited the job server through MAKEFLAGS and ran the stage's steps in parallel. The bench now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.
+
+Output gates passed the enable in a chain
+-----------------------------------------
+Each gate latch passed the enable on to the next phase, 0 to 90 to 180 to 270 degrees, so the last latch had 5T/16 (192 ps at 101.5 MHz) to pass it, and the synchroniser was clocked by the feed buffer, which bounds nothing about the gates' own clocks. On the drawn buffers the 180-degree gate missed its window in every case at the slow corner, the outputs lost their order and clk270 gave a 76.2 ps pulse. At the fast corner clk180 and clk270 each gave one pulse during the cold start, because the latch node had no reset and the gates' clear released on the edge that started the divider (gate bench, CI run of 4f679ef, extracted divider and buffers). The synchroniser is now clocked by the 90-degree gate's rail and gives ea to the 0- and 90-degree gates and eb, half a cycle later, to the 180- and 270-degree gates, so each gate has close to half a cycle. clear_n resets every gate's latch node, and it rises on the third rising edge of the rail after bias_en.
+
+Synchroniser clock loaded by every latch
+----------------------------------------
+In the first cut of the two enables, one 1.68/0.84 um inverter gave ckb to all nine latches of the synchroniser, the slave that drives ea waited for it, and two inverters followed the slave. ea changed about 260 ps after rail90 rose at tt, eb was as late after rail90 fell, and clk180 stopped after clk270 and gave an 81.6 ps pulse (gate bench at tt on a copy of the cells with 15 fF on every inner net of the buffer). ckb now serves only the second stage and the half-cycle latch, s2 holds the enable inverted so that the pass gate's nfet on rail itself starts ea, and one inverter drives ea.
+
+Gate enable two stages behind the latch
+---------------------------------------
+With the latch node driving a NAND with clear_n and an inverter before the clock's NAND, the path from the 90-degree clock's rise through the synchroniser to the 0-degree gate's NAND input took 469 ps at the slow corner, against the 463 ps until the 0-degree clock rose, and clk0 gave a 27.5 ps pulse (gate bench at slow, copy with 15 fF wire estimates). The latch node now drives the clock's NAND itself, with a 2 um pull-up on that input, which only holds nd high while the gate is shut. The clear resets the latch node directly, and gated is an inverter on it.
+
+Half-cycle latch behind a weak pass gate
+----------------------------------------
+The latch that gives eb first took ea through a 0.42/0.84 um pass gate and drove eb through two inverters, so eb changed 305 ps after rail90 fell at the slow corner. The 180-degree latch took eb as its clock rose, cut its first pulse and lost the outputs' order (159.5 ps, gate bench at slow, copy with 15 fF wire estimates). The latch now takes s2f, the enable inverted one inverter after ea, through a 3/4 um pass gate, holds it inverted and drives eb through one inverter. With the wider devices of the final sizing, ea changes 183 ps after rail90 rises and eb 164 ps after it falls at slow.
+
+Gate bench stopped in the operating point of the bias
+-----------------------------------------------------
+With the synchroniser's new latches forced at power-up, ngspice's first Newton pass for the operating point at the slow corner overflowed the voltage term of XRH2, an xhigh_po resistor of the bias (``5.79613e+176, 2 out of range for ^``). gmin stepping then converged, but the bench stops on any error. Leaving out some of the forced nodes made the error come and go, and a shutdown device on vtr did not prevent it. The gate bench now starts the operating point with gmin stepping (``noopiter``), and a failed stepping still stops the run.
