@@ -23,7 +23,7 @@ namespace eval gate {
     # show that the clear, not the power-up state, closes the gates.
     variable latches {
         clkbuf {s 1}
-        ensync {m1 1 s1 1 m2 1 s2 0 half 0 c1m 1 c1s 1 c2m 1 c2s 1 c3m 1 c3s 1}
+        ensync {m1 1 s1 1 m2 1 s2 1 m3 1 s3 0 half 0 c1m 1 c1s 1 c2m 1 c2s 1 c3m 1 c3s 1}
     }
 }
 

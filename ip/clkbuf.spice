@@ -61,7 +61,7 @@ XMncp cp a1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 * s drives the clock's NAND itself, so an enable reaches the AND through this
 * pass gate alone, well inside the time that the synchroniser leaves it.
 XMnti en cn s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpti en cp s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ s carries 14 um of gates and 15 fF of wire
+XMpti en cp s vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ s carries 14 um of gates and 15 fF of wire
 XMntf en_q cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, the smallest device
 XMptf en_q cn s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -92,7 +92,7 @@ XMnnd2 k s vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 p
 * clock rail for the synchroniser
 * Every buffer carries this inverter, so the synchroniser's load on
 * the one rail that clocks it skews no output against the others.
-XMprl rail cn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the synchroniser's clock and 10 fF of wire
+XMprl rail cn vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the synchroniser's clock and 10 fF of wire
 XMnrl rail cn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * drive the clock-tree input
