@@ -14,6 +14,72 @@ puts "clkbuf: drawing in $work"
 # Load the drawing helpers, in um
 source [file join $root layout draw.tcl]
 
+# ---------------------------------------------------------------------------
+# Device sizes
+
+# W and L in um of every device in ip/clkbuf.spice, one line each. A width
+# change is made on its line alone: each transistor is split into the fewest
+# single-finger units of 5 um or less, and a pfet and the nfet that shares
+# its gate channel column take the same number of units.
+set sizes {
+    cca   7     7
+    ccb   7     7
+    rfa   1.41  36
+    rfb   1.41  36
+    mpsa  4     0.15
+    mnsa  2     0.15
+    mpsb  4     0.15
+    mnsb  2     0.15
+    mpid  0.84  0.15
+    mnid  0.42  0.15
+    mnpa  0.42  0.15
+    mppb  0.42  0.15
+    mpqa  6     0.15
+    mnqa  3     0.15
+    mpqb  6     0.15
+    mnqb  3     0.15
+    mpka  1     0.15
+    mnka  0.5   0.15
+    mpkb  1     0.15
+    mnkb  0.5   0.15
+    mpcp  10    0.15
+    mncp  5     0.15
+    mpcn  5     0.15
+    mncn  2.5   0.15
+    mnti  1.5   0.15
+    mpti  3     0.15
+    mntf  0.42  0.15
+    mptf  0.84  0.15
+    mpcl  0.84  0.15
+    mncl  0.42  0.15
+    mnrs  0.84  0.15
+    mpg1  2     0.15
+    mpg2  2     0.15
+    mng1  3     0.15
+    mng2  3     0.15
+    mpo   8     0.15
+    mno   4     0.15
+    mpnd1 10    0.15
+    mpnd2 10    0.15
+    mnnd1 9     0.15
+    mnnd2 9     0.15
+    mprl  3     0.15
+    mnrl  1.5   0.15
+    mpdrv 20    0.15
+    mndrv 10    0.15
+}
+set size {}
+foreach {name w l} $sizes {
+    dict set size $name [list $w $l]
+}
+
+# Each feedback resistor is drawn as this many series segments, an even
+# number so that both ends lie at the top
+set segments 4
+
+# ---------------------------------------------------------------------------
+# Placement and wiring helpers
+
 # Place a kit device with its boundary's lower left at x y
 # Magic names a generated cell by a 30-bit hash of its parameters and reuses
 # any cell of that name, and two sizes in this cell collide. A parameter that
@@ -35,11 +101,12 @@ proc place {name device x y args} {
 }
 
 # Channels hold metal2 lines 0.6 um apart, one line for each entry; an
-# entry a|b holds two nets on the two halves of the cell
+# entry a|b holds nets that share the line at different places
 set cursor 0
 set track {}
 set reach {}
 set pads {}
+set risers {}
 
 proc channel {name entries} {
     set y [expr {$::cursor + 0.45}]
@@ -67,8 +134,9 @@ proc stub {x y channel net} {
     dict lappend ::pads $channel,$net $x
 }
 
-# Metal3 riser through the channels that a net uses, from low if given
-proc riser {net x channels {low ""}} {
+# Metal3 riser through the channels that a net uses, from low or up to high
+# if given
+proc riser {net x channels {low ""} {high ""}} {
     set ys {}
     foreach channel $channels {
         set y [dict get $::track $channel,$net]
@@ -77,7 +145,9 @@ proc riser {net x channels {low ""}} {
         touch $channel $net $x
     }
     set bottom [expr {$low eq "" ? [tcl::mathfunc::min {*}$ys] - 0.2 : $low}]
-    vline metal3 $x $bottom [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set top [expr {$high eq "" ? [tcl::mathfunc::max {*}$ys] + 0.2 : $high}]
+    vline metal3 $x $bottom $top
+    lappend ::risers [list $net $x $bottom $top]
 }
 
 # Mirror an x position about the cell's middle
@@ -102,6 +172,7 @@ proc unit {name device w l x y dir below above left right gate {first 0} {last 0
         }
     }
     place $name $device $x $y {*}$params
+    dict set ::placed $name [list $x [expr {$x + $width}]]
 
     if {$gate in {gl gr gm}} {
         set x1 [expr {"gl" in $sides ? $x - 0.115 : $x + 0.44}]
@@ -150,15 +221,17 @@ proc span {units} {
 # A row of abutting units at x y, whose first unit ties the shared guard
 # ring to the supply line in the channel on its strip side. Only the last
 # unit keeps the contacts of its right ring side, because the contact
-# columns of two abutting units of unequal height collide.
+# columns of two abutting units of unequal height collide. A unit marked
+# turned has its gate on the other side from the rest of its row.
 proc row {units x y dir below above} {
     set x0 $x
     set first 1
     set count [llength $units]
     foreach spec $units {
-        lassign $spec name device w l left right gate
+        lassign $spec name device w l left right gate turned
         set last [expr {[incr count -1] == 0}]
-        lassign [unit $name $device $w $l $x $y $dir $below $above $left $right $gate $first $last] width height
+        set way [expr {$turned eq "turned" ? [dict get {up down down up} $dir] : $dir}]
+        lassign [unit $name $device $w $l $x $y $way $below $above $left $right $gate $first $last] width height
         if {$first} {
             set supply [expr {[string match p* $device] ? "vdd" : "vss"}]
             if {$dir eq "up"} {
@@ -177,246 +250,279 @@ proc row {units x y dir below above} {
     }
 }
 
-# Mirror a list of units for the B side: reverse the order, swap the
-# strips, the dummies' ring sides and the nets of the two sides
-set swap {xa xb ya yb sa sb a1 b1 a1x b1x cn cp ap an gl gr}
-foreach {a b} $swap {
-    dict set swap $b $a
-}
-proc flip {units} {
+# Split a device into count units, alternating its nets a and b between
+# the unit's two strips
+proc units {device count a b gate {turned ""}} {
+    lassign [dict get $::size $device] w l
+    set each [expr {double($w) / $count}]
+    if {$each > 5.0 || abs($each * 200 - round($each * 200)) > 1e-6} {
+        error "clkbuf: $device splits into units of $each um"
+    }
+    set kind [expr {[string match mp* $device] ? "pfet_01v8" : "nfet_01v8"}]
     set result {}
-    foreach spec [lreverse $units] {
-        lassign $spec name device w l left right gate
-        set nets {}
-        foreach net [list $right $left $gate] {
-            lappend nets [expr {[dict exists $::swap $net] ? [dict get $::swap $net] : $net}]
-        }
-        lappend result [list ${name}_b $device $w $l {*}$nets]
+    for {set index 0} {$index < $count} {incr index} {
+        set nets [expr {$index % 2 ? [list $b $a] : [list $a $b]}]
+        lappend result [list ${device}_$index $kind $each $l {*}$nets $gate $turned]
     }
     return $result
 }
 
+# Units needed for a device at 5 um or less each
+proc count {device} {
+    expr {int(ceil([lindex [dict get $::size $device] 0] / 5.0 - 1e-9))}
+}
+
+# A dummy unit with the size of another
+set dummies 0
+proc dummy {like gate} {
+    lassign $like name kind w l
+    set supply [expr {$kind eq "pfet_01v8" ? "vdd" : "vss"}]
+    list md[incr ::dummies] $kind $w $l $supply $supply $gate
+}
+
+# Columns of one pfet unit over one nfet unit on one gate net. Each side is
+# {device a b ?turned?} or empty for a dummy of the other side's size.
+proc pair {pfet nfet gate} {
+    set counts {}
+    foreach side [list $pfet $nfet] {
+        if {$side ne ""} {
+            lappend counts [count [lindex $side 0]]
+        }
+    }
+    set count [tcl::mathfunc::max {*}$counts]
+    set pl [expr {$pfet eq "" ? {} : [units [lindex $pfet 0] $count {*}[lrange $pfet 1 2] $gate [lindex $pfet 3]]}]
+    set nl [expr {$nfet eq "" ? {} : [units [lindex $nfet 0] $count {*}[lrange $nfet 1 2] $gate [lindex $nfet 3]]}]
+    set columns {}
+    for {set index 0} {$index < $count} {incr index} {
+        set p [lindex $pl $index]
+        set n [lindex $nl $index]
+        if {$p eq ""} {
+            set p [dummy [lreplace $n 1 1 pfet_01v8] gm]
+        }
+        if {$n eq ""} {
+            set n [dummy [lreplace $p 1 1 nfet_01v8] gm]
+        }
+        if {[lindex $p 3] != [lindex $n 3]} {
+            error "clkbuf: [lindex $p 0] and [lindex $n 0] share a column but not a length"
+        }
+        lappend columns [list $p $n]
+    }
+    return $columns
+}
+
+# Rows of columns, with dummies at both ends; returns the pfet row and the
+# nfet row
+proc rows {columns} {
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+    set result {}
+    foreach side {0 1} {
+        set units [list [dummy [lindex $first $side] gl]]
+        foreach column $columns {
+            lappend units [lindex $column $side]
+        }
+        lappend units [dummy [lindex $last $side] gr]
+        lappend result $units
+    }
+    return $result
+}
+
+# Mirrored rows from the columns of each side, listed from the middle out:
+# a unit's nets a b are its inner and outer strips. The shorter side is
+# padded with dummies of the other side's size, so that the two sides'
+# diffusion and lines are mirror images, and a dummy column stands between
+# the sides.
+proc mirrored {side_a side_b} {
+    foreach one {side_a side_b} other {side_b side_a} {
+        while {[llength [set $one]] < [llength [set $other]]} {
+            set like [lindex [set $other] [llength [set $one]]]
+            lappend $one [list [dummy [lindex $like 0] gm] [dummy [lindex $like 1] gm]]
+        }
+    }
+    set columns {}
+    foreach column [lreverse $side_a] {
+        set turned {}
+        foreach spec $column {
+            lassign $spec name kind w l inner outer gate flag
+            lappend turned [list $name $kind $w $l $outer $inner $gate $flag]
+        }
+        lappend columns $turned
+    }
+    set middle [lindex $side_a 0]
+    lappend columns [list [dummy [lindex $middle 0] gm] [dummy [lindex $middle 1] gm]]
+    return [rows [concat $columns $side_b]]
+}
+
+# Left and right edges of a placed unit
+set placed {}
+proc left {name} {
+    lindex [dict get $::placed $name] 0
+}
+proc right {name} {
+    lindex [dict get $::placed $name] 1
+}
+
+# Nets of the two sides, for mirror images of their lines
+set swap {ap bp ya yb a1 b1 a1x b1x cn cp}
+
 # ---------------------------------------------------------------------------
 load clkbuf
 
-# Cell width from the bottom band: capacitors at the corners, the bias
-# resistors between them
+# Bottom band: the coupling capacitors at the corners, the feedback
+# resistors between them, inp and inn on metal4 at the bottom edge, which
+# faces the divider
+lassign [dict get $size rfa] resistor_w resistor_l
+set piece [expr {$resistor_l / $segments}]
 set edge 0.6
-set cap 8.86
-set segment 2.54
+set cap [expr {[lindex [dict get $size cca] 0] + 1.86}]
+set pitch 2.54
 set band_y 0.6
-set total [expr {2 * ($edge + $cap + 0.4) + 8 * $segment}]
+set total [expr {2 * ($edge + $cap + 0.4) + 2 * $segments * $pitch}]
 set middle [expr {$total / 2}]
 
-# Coupling capacitors, inp and inn on metal4 at the bottom edge
-place ccp cap_mim_m3_1 $edge $band_y w 7 l 7
-place ccn cap_mim_m3_1 [expr {$total - $edge - $cap}] $band_y w 7 l 7
-select cell ccn
+place cca cap_mim_m3_1 $edge $band_y {*}[concat {*}[lmap key {w l} value [dict get $size cca] {list $key $value}]]
+place ccb cap_mim_m3_1 [expr {$total - $edge - $cap}] $band_y {*}[concat {*}[lmap key {w l} value [dict get $size ccb] {list $key $value}]]
+select cell ccb
 sideways
 select clear
-set plate_x [expr {$edge + 3.7}]
-set plate_y [expr {$band_y + 4.4}]
+set plate_x [expr {$edge + $cap / 2 - 0.73}]
+set plate_y [expr {$band_y + $cap / 2 - 0.03}]
 foreach x [list $plate_x [mirror $plate_x]] {
     vline metal4 $x 0 $plate_y 1.0
 }
 
-# Bias resistors in pairs of series segments joined at the bottom: Rbp,
-# Rtop, Rbot and Rbn, the outer pairs mirrored
+# Feedback resistors as series segments, joined alternately at the bottom
+# and the top: ap at the outer end beside the capacitor, ya at the inner
+# end beside the slicer, and the same mirrored for side B
 set res_x [expr {$edge + $cap + 0.4}]
-set tops {ap vb vb vdd vss vb vb an}
-set lengths {20 20 16 16 20 20 20 20}
-set names {rbp1 rbp2 rtop1 rtop2 rbot1 rbot2 rbn2 rbn1}
-set res_top 0
-for {set index 0} {$index < 8} {incr index} {
-    set x [expr {$res_x + $segment * $index}]
-    set length [lindex $lengths $index]
-    set extra [expr {$index == 0 ? "viagl 100 grc 0" : ($index == 7 ? "" : "grc 0")}]
-    place [lindex $names $index] res_xhigh_po_1p41 $x $band_y l $length {*}$extra
-    set res_top [expr {max($res_top, $band_y + $length + 5.29)}]
+set res_top [expr {$band_y + $piece + 5.29}]
+set low_y [expr {$band_y + 1.0}]
+set high_y [expr {$band_y + $piece + 4.29}]
+set ends {}
+for {set index 0} {$index < 2 * $segments} {incr index} {
+    set x [expr {$res_x + $pitch * $index}]
+    set extra [expr {$index == 0 ? "viagl 100 grc 0" : ($index == 2 * $segments - 1 ? "" : "grc 0")}]
+    place rf$index res_xhigh_po_1p41 $x $band_y l $piece {*}$extra
+    lappend ends [expr {$x + $pitch / 2}]
 }
-for {set index 0} {$index < 8} {incr index 2} {
-    set x [expr {$res_x + $segment * $index + 1.27}]
-    hline metal1 [expr {$band_y + 1.0}] [expr {$x - 0.13}] [expr {$x + $segment + 0.13}] 0.4
+for {set index 0} {$index < 2 * $segments} {incr index 2} {
+    set x [lindex $ends $index]
+    hline metal1 $low_y [expr {$x - 0.13}] [expr {$x + $pitch + 0.13}] 0.4
+}
+foreach start [list 1 [expr {$segments + 1}]] {
+    for {set index $start} {$index < $start + $segments - 2} {incr index 2} {
+        set x [lindex $ends $index]
+        hline metal1 $high_y [expr {$x - 0.13}] [expr {$x + $pitch + 0.13}] 0.4
+    }
 }
 
-# Slicer pairs A1 A2 A2 A1 and B1 B2 B2 B1 between dummies, with the tails
-# at the ends. Each 6/0.3 input device is drawn as two units of 3/0.3 and
-# each 8/0.3 load as two units of 4/0.3, so the halves can be interleaved,
-# and each 20/0.3 tail as four units of 5/0.3, so the row stays low.
-set half {
-    {mta_0 nfet_01v8 5 0.3 vss sa vb}
-    {mta_1 nfet_01v8 5 0.3 sa vss vb}
-    {mta_2 nfet_01v8 5 0.3 vss sa vb}
-    {mta_3 nfet_01v8 5 0.3 sa vss vb}
-    {mda0 nfet_01v8 3 0.3 vss vss gl}
-    {mna1_0 nfet_01v8 3 0.3 sa xa ap}
-    {mna2_0 nfet_01v8 3 0.3 sa ya an}
-    {mna2_1 nfet_01v8 3 0.3 sa ya an}
-    {mna1_1 nfet_01v8 3 0.3 sa xa ap}
-}
-set inputs [concat $half {{mdm nfet_01v8 3 0.3 vss vss gm}} [flip $half]]
+# Slicer front end, listed from the middle out: the trip-point inverter, the
+# parking switch and the idle inverter on side A. Side B's parking pfet is
+# turned, so that its drain meets bp on the gate line as ap's nfet meets ap
+# on the line below, and its gate meets the bias_en line above.
+set front [mirrored [concat \
+    [pair {mpsa ya vdd} {mnsa ya vss} ap] \
+    [pair {} {mnpa vss ap} idle] \
+    [pair {mpid idle vdd} {mnid idle vss} bias_en]] [concat \
+    [pair {mpsb yb vdd} {mnsb yb vss} bp] \
+    [pair {mppb vdd bp turned} {} bias_en]]]
 
-set half {
-    {mpda0 pfet_01v8 4 0.3 vdd vdd gl}
-    {mpa1_0 pfet_01v8 4 0.3 vdd xa xa}
-    {mpa2_0 pfet_01v8 4 0.3 vdd ya xa}
-    {mpa2_1 pfet_01v8 4 0.3 vdd ya xa}
-    {mpa1_1 pfet_01v8 4 0.3 vdd xa xa}
-}
-set loads [concat $half {{mpdm pfet_01v8 4 0.3 vdd vdd gm}} [flip $half]]
+# Square-up inverters, cross-coupled pair and clock rails, from the middle
+# out. The cross-coupled gates take b1x and a1x, the halves of the gate
+# channel's upper line, which cross over to b1 and a1 in the middle.
+set chain [mirrored [concat \
+    [pair {mpqa a1 vdd} {mnqa a1 vss} ya] \
+    [pair {mpka a1 vdd} {mnka a1 vss} b1x] \
+    [pair {mpcn cn vdd} {mncn cn vss} a1]] [concat \
+    [pair {mpqb b1 vdd} {mnqb b1 vss} yb] \
+    [pair {mpkb b1 vdd} {mnkb b1 vss} a1x] \
+    [pair {mpcp cp vdd} {mncp cp vss} b1]]]
 
-# Square-up inverters, cross-coupled pair and clock rails, A side on the
-# left and a dummy between the sides. The cross-coupled gates take b1x and
-# a1x, the halves of the gate channel's outer line, which cross over to b1
-# and a1 in the middle. The 16 um pfets are four units of 4 um and the 8 um
-# nfets four units of 2 um, so each nfet's gate stub lines up with the gate
-# stub of the same net on the pfet below.
-set half {
-    {mpqa1_0 pfet_01v8 4 0.15 vdd a1 ya}
-    {mpqa1_1 pfet_01v8 4 0.15 a1 vdd ya}
-    {mpqa1_2 pfet_01v8 4 0.15 vdd a1 ya}
-    {mpqa1_3 pfet_01v8 4 0.15 a1 vdd ya}
-    {mpka pfet_01v8 1 0.15 vdd a1 b1x}
-    {mpcp_0 pfet_01v8 4 0.15 vdd cp a1}
-    {mpcp_1 pfet_01v8 4 0.15 cp vdd a1}
-    {mpcp_2 pfet_01v8 4 0.15 vdd cp a1}
-    {mpcp_3 pfet_01v8 4 0.15 cp vdd a1}
-}
-set chain_p [concat $half {{mpdc pfet_01v8 1 0.15 vdd vdd gm}} [flip $half]]
-set half {
-    {mnqa1_0 nfet_01v8 2 0.15 vss a1 ya}
-    {mnqa1_1 nfet_01v8 2 0.15 a1 vss ya}
-    {mnqa1_2 nfet_01v8 2 0.15 vss a1 ya}
-    {mnqa1_3 nfet_01v8 2 0.15 a1 vss ya}
-    {mnka nfet_01v8 0.5 0.15 vss a1 b1x}
-    {mncp_0 nfet_01v8 2 0.15 vss cp a1}
-    {mncp_1 nfet_01v8 2 0.15 cp vss a1}
-    {mncp_2 nfet_01v8 2 0.15 vss cp a1}
-    {mncp_3 nfet_01v8 2 0.15 cp vss a1}
-}
-set chain_n [concat $half {{mndc nfet_01v8 0.5 0.15 vss vss gm}} [flip $half]]
+# Rail inverter, latch clear, gate latch, AND and driver, left to right:
+# the cn loads on the left under the cn riser, the cp loads on the right
+# under the cp riser
+set logic [rows [concat \
+    [pair {mprl vdd rail} {mnrl vss rail} cn] \
+    [pair {} {mnrs s vss} clear] \
+    [pair {mpcl clear vdd} {mncl clear vss} clear_n] \
+    [pair {mpg2 vdd gated} {mng2 vss g} clear_n] \
+    [pair {mpg1 gated vdd} {mng1 gated g} s] \
+    [pair {mptf s en_q} {mnti en s} cn] \
+    [pair {mpti en s} {mntf s en_q} cp] \
+    [pair {mpo en_q vdd} {mno en_q vss} gated] \
+    [pair {mpnd2 vdd nd} {mnnd2 vss k} en_q] \
+    [pair {mpnd1 nd vdd} {mnnd1 k nd} cp] \
+    [pair {mpdrv vdd out} {mndrv vss out} nd]]]
 
-# Gate latch, AND and driver in columns of one pfet unit over one nfet unit
-# of the same gate net, with the clock gates in the middle under the clock
-# risers. Wide devices are split into units of 5 um or less, so the rows
-# stay low.
-set logic_n {
-    {mndrv_0 nfet_01v8 2.5 0.15 vss out nd}
-    {mndrv_1 nfet_01v8 2.5 0.15 out vss nd}
-    {mndrv_2 nfet_01v8 2.5 0.15 vss out nd}
-    {mndrv_3 nfet_01v8 2.5 0.15 out vss nd}
-    {mnnd2_0 nfet_01v8 4.5 0.15 vss k en_out}
-    {mnnd2_1 nfet_01v8 4.5 0.15 k vss en_out}
-    {mnnd1_0 nfet_01v8 4.5 0.15 nd k cp}
-    {mnnd1_1 nfet_01v8 4.5 0.15 k nd cp}
-    {mntf nfet_01v8 0.42 0.15 en_out s cp}
-    {mnti nfet_01v8 2.52 0.15 en_in s cn}
-    {mng1_0 nfet_01v8 5 0.15 g gated s}
-    {mng1_1 nfet_01v8 5 0.15 gated g s}
-    {mng2_0 nfet_01v8 5 0.15 g vss clear_n}
-    {mng2_1 nfet_01v8 5 0.15 vss g clear_n}
-    {mno_0 nfet_01v8 2 0.15 vss en_out gated}
-    {mno_1 nfet_01v8 2 0.15 en_out vss gated}
-    {mno_2 nfet_01v8 2 0.15 vss en_out gated}
-    {mno_3 nfet_01v8 2 0.15 en_out vss gated}
-}
-set logic_p {
-    {mpdrv_0 pfet_01v8 5 0.15 vdd out nd}
-    {mpdrv_1 pfet_01v8 5 0.15 out vdd nd}
-    {mpdrv_2 pfet_01v8 5 0.15 vdd out nd}
-    {mpdrv_3 pfet_01v8 5 0.15 out vdd nd}
-    {mpnd2_0 pfet_01v8 5 0.15 vdd nd en_out}
-    {mpnd2_1 pfet_01v8 5 0.15 nd vdd en_out}
-    {mpnd1_0 pfet_01v8 5 0.15 vdd nd cp}
-    {mpnd1_1 pfet_01v8 5 0.15 nd vdd cp}
-    {mpti pfet_01v8 5.04 0.15 en_in s cp}
-    {mptf pfet_01v8 0.84 0.15 en_out s cn}
-    {mpg1_0 pfet_01v8 4 0.15 vdd gated s}
-    {mpg1_1 pfet_01v8 4 0.15 gated vdd s}
-    {mpg2_0 pfet_01v8 4 0.15 vdd gated clear_n}
-    {mpg2_1 pfet_01v8 4 0.15 gated vdd clear_n}
-    {mpo_0 pfet_01v8 4 0.15 vdd en_out gated}
-    {mpo_1 pfet_01v8 4 0.15 en_out vdd gated}
-    {mpo_2 pfet_01v8 4 0.15 vdd en_out gated}
-    {mpo_3 pfet_01v8 4 0.15 en_out vdd gated}
-}
+lassign $front front_p front_n
+lassign $chain chain_p chain_n
+lassign $logic logic_p logic_n
 
 # Rows and channels, bottom to top
 set cursor $res_top
-channel ch1 {ap|an vb vdd vss xa|xb sa|sb ya|yb}
+channel ch1 {ap|bp vss ya|yb idle}
 set row1 $cursor
-set cursor [expr {$cursor + [height $inputs]}]
-channel ch2 {vb ap an xa|xb vdd ya|yb}
+set cursor [expr {$cursor + [height $front_n]}]
+channel ch2 {idle ap|bp bias_en|vdd}
 set row2 $cursor
-set cursor [expr {$cursor + [height $loads]}]
-channel ch3 {xa|xb vdd a1|b1 cp|cn}
+set cursor [expr {$cursor + [height $front_p]}]
+# Keep an empty line between a1 and cn, which swing in opposite directions
+channel ch3 {ya|yb idle bias_en vdd a1|b1 {} cn|cp}
 set row3 $cursor
 set cursor [expr {$cursor + [height $chain_p]}]
-# Leave an empty track between a1 and b1 and the cross-coupled gate lines,
-# because lines of the two sides swing in opposite directions
-channel ch4 {ya|yb a1|b1 {} b1x|a1x}
+channel ch4 {a1|b1 {} b1x|a1x ya|yb}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
-channel ch5 {a1|b1 cp|cn vss en_out out|k|s|g nd|en_in|gated}
+channel ch5 {a1|b1 {} cn|cp vss rail|g|k clear|en_q|out s|nd gated en}
 set row5 $cursor
 set cursor [expr {$cursor + [height $logic_n]}]
-channel ch6 {gated cp s cn en_out clear_n nd}
+channel ch6 {clear_n cn|gated|nd clear|s|en_q cp}
 set row6 $cursor
 set cursor [expr {$cursor + [height $logic_p]}]
-channel ch7 {vdd out|nd|gated s en_in en_out}
+channel ch7 {vdd rail|gated|nd clear|s|out en en_q}
 set top [expr {$cursor + 0.3}]
 
 # Transistor rows, each centred
-row $inputs [expr {$middle - [span $inputs] / 2}] $row1 up ch1 ch2
-row $loads [expr {$middle - [span $loads] / 2}] $row2 up ch2 ch3
-set chain_x [expr {$middle - [span $chain_p] / 2}]
-row $chain_p $chain_x $row3 up ch3 ch4
-row $chain_n $chain_x $row4 down ch4 ch5
-set logic_x [expr {$middle - [span $logic_p] / 2}]
-row $logic_n $logic_x $row5 up ch5 ch6
-row $logic_p $logic_x $row6 down ch6 ch7
+row $front_n [expr {$middle - [span $front_n] / 2}] $row1 up ch1 ch2
+row $front_p [expr {$middle - [span $front_p] / 2}] $row2 down ch2 ch3
+row $chain_p [expr {$middle - [span $chain_p] / 2}] $row3 up ch3 ch4
+row $chain_n [expr {$middle - [span $chain_n] / 2}] $row4 down ch4 ch5
+row $logic_n [expr {$middle - [span $logic_n] / 2}] $row5 up ch5 ch6
+row $logic_p [expr {$middle - [span $logic_p] / 2}] $row6 down ch6 ch7
 puts "clkbuf: transistor rows placed"
 
-# Resistor tops to the bias channel, and the guard ring to ground
-for {set index 0} {$index < 8} {incr index} {
-    set x [expr {$res_x + $segment * $index}]
-    set length [lindex $lengths $index]
-    stub [expr {$x + 1.27}] [expr {$band_y + $length + 4.29}] ch1 [lindex $tops $index]
+# Resistor ends to their lines, and the guard ring to ground
+foreach index [list 0 [expr {$segments - 1}] $segments [expr {2 * $segments - 1}]] net {ap ya yb bp} {
+    stub [lindex $ends $index] $high_y ch1 $net
 }
-stub $res_x [expr {$band_y + [lindex $lengths 0] + 4.99}] ch1 vss
+stub $res_x [expr {$band_y + $piece + 4.99}] ch1 vss
 
-# Feedback resistors beside the loads, from ya in the loads' channel to a1
-# in the channel above, with the upper contact on the a1 line, and their
-# guard rings up to ground
-set length 2
-set res_height [expr {$length + 5.29}]
-set y [expr {[dict get $track ch3,a1] - $res_height + 1.0}]
-set x [expr {$middle - [span $chain_p] / 2 - 1.0 - $segment}]
-place rfa res_xhigh_po_1p41 $x $y l $length viagl 100
-place rfb res_xhigh_po_1p41 [mirror [expr {$x + $segment}]] $y l $length viagr 100
-foreach {x1 near far guard} [list [expr {$x + 1.27}] ya a1 $x [mirror [expr {$x + 1.27}]] yb b1 [mirror $x]] {
-    stub $x1 [expr {$y + 1.0}] ch2 $near
-    stub $x1 [expr {$y + $res_height - 1.0}] ch3 $far
-    stub $guard [expr {$y + $res_height - 0.3}] ch5 vss
+# Slicer risers, side A placed and side B mirrored
+set ap_x [expr {$edge + $cap - 0.5}]
+riser ap $ap_x {ch1 ch2} [expr {$band_y + 4.0}]
+riser bp [mirror $ap_x] {ch1 ch2} [expr {$band_y + 4.0}]
+foreach {net x channels} [list \
+    ya [right mnsa_0] {ch1 ch3 ch4} \
+    a1 [left mpqa_0] {ch3 ch4 ch5} \
+    cn [right mpcn_0] {ch3 ch5 ch6}] {
+    riser $net $x $channels
+    riser [dict get $swap $net] [mirror $x] $channels
 }
 
-# Signal risers beside their devices, A side left of the middle and
-# mirrored for B. Those of successive stages are kept over 1.3 um apart.
-foreach {net offset channels} {
-    xa 6.0 {ch1 ch2 ch3} a1 6.72 {ch3 ch4 ch5} ya 4.17 {ch1 ch2 ch4}
-    cp 2.94 {ch3 ch5 ch6}
-} {
-    riser $net [expr {$middle - $offset}] $channels
-    riser [dict get $swap $net] [expr {$middle + $offset}] $channels
-}
+# Parking: idle on side A, and bias_en down to the idle inverter's gates;
+# side B's turned pfet takes vdd from a short riser
+riser idle [left mnpa_0] {ch1 ch2 ch3}
+riser bias_en [expr {[left mnid_0] - 1.0}] {ch2 ch3}
+riser vdd [mirror [left mnpa_0]] {ch2 ch3}
 
-# Cross a1 over to the outer gate line on metal3 and b1 to the inner one on
+# Cross a1 over to the upper gate line on metal3 and b1 to the lower one on
 # metal1, in the gap over the middle dummies
 set inner [dict get $track ch4,a1]
 set outer [dict get $track ch4,a1x]
 via via2 $middle $inner
 via via2 $middle $outer
 vline metal3 $middle $inner $outer
+lappend risers [list a1 $middle [expr {$inner - 0.2}] [expr {$outer + 0.2}]]
 touch ch4 a1 $middle
 touch ch4 a1x $middle
 set x1 [expr {$middle - 0.55}]
@@ -428,33 +534,59 @@ hline metal1 $inner $x1 $x2 0.32
 touch ch4 b1x $x1
 touch ch4 b1 $x2
 
-# Input and bias risers
-set ap_x [expr {$edge + $cap - 0.5}]
-riser ap $ap_x {ch1 ch2} [expr {$band_y + 4.0}]
-riser an [mirror $ap_x] {ch1 ch2} [expr {$band_y + 4.0}]
-riser vb $middle {ch1 ch2}
+# Logic risers, each at a column edge beside its devices
+foreach {net x channels} [list \
+    clear [right mncl_0] {ch5 ch6 ch7} \
+    s [left mng1_0] {ch5 ch6 ch7} \
+    en_q [right mno_1] {ch5 ch6 ch7} \
+    nd [right mnnd1_1] {ch5 ch6 ch7}] {
+    riser $net $x $channels
+}
+
+# Port risers up to the top edge: rail, en, gated and out leave at the top
+# so that the buffers can stand side by side
+foreach {net x channels} [list \
+    rail [left mnrl_0] {ch5 ch7} \
+    en [right mnti_0] {ch5 ch7} \
+    gated [right mno_0] {ch5 ch6 ch7} \
+    out [right mndrv_1] {ch5 ch7}] {
+    riser $net $x $channels "" $top
+    set port($net) $x
+}
 
 # Supply risers at both edges
 foreach x [list 0.5 [mirror 0.5]] {
     riser vss $x {ch1 ch5}
 }
 foreach x [list 1.3 [mirror 1.3]] {
-    riser vdd $x {ch1 ch2 ch3 ch7}
+    riser vdd $x {ch3 ch7}
 }
 
-# Logic risers over the logic rows, each gate's input and output apart
-foreach {net offset channels} {
-    out 1.58 {ch5 ch7} nd 6.2 {ch5 ch6 ch7} en_out 15.8 {ch5 ch6 ch7}
-    en_in 12.6 {ch5 ch7} s 14.4 {ch5 ch6 ch7} gated 19.0 {ch5 ch6 ch7}
-} {
-    riser $net [expr {$logic_x + $offset}] $channels
+# bias_en and clear_n run across the whole cell, so that the buffers set
+# side by side join them
+foreach {channel net} {ch3 bias_en ch6 clear_n} {
+    touch $channel $net 0
+    touch $channel $net $total
 }
 
-# Enable lines out to the sides, for buffers placed in a chain, and the
-# clear line out beside en_in
-touch ch7 en_in 0
-touch ch7 en_out $total
-touch ch6 clear_n 0
+# Give each net of side A the extent of its side B partner's line mirrored,
+# and the reverse, wherever both have a line. Points at the crossover in
+# the middle stay where they are.
+dict for {a b} $swap {
+    foreach channel {ch1 ch2 ch3 ch4 ch5} {
+        if {[dict exists $reach $channel,$a] && [dict exists $reach $channel,$b]} {
+            set xs_a [dict get $reach $channel,$a]
+            set xs_b [dict get $reach $channel,$b]
+            foreach net [list $a $b] others [list $xs_b $xs_a] {
+                foreach x $others {
+                    if {abs($x - $middle) > 0.6} {
+                        touch $channel $net [mirror $x]
+                    }
+                }
+            }
+        }
+    }
+}
 
 # Stop on nets whose lines overlap on a shared track
 set spans {}
@@ -467,6 +599,17 @@ dict for {key lines} $spans {
     foreach one [lrange $lines 0 end-1] two [lrange $lines 1 end] {
         if {[lindex $two 0] - [lindex $one 1] < 0.5} {
             error "clkbuf: [lindex $one 2] and [lindex $two 2] overlap on $key"
+        }
+    }
+}
+
+# Stop on risers of different nets that come within metal3 spacing
+foreach one $risers {
+    foreach two $risers {
+        lassign $one net1 x1 low1 high1
+        lassign $two net2 x2 low2 high2
+        if {$net1 ne $net2 && abs($x1 - $x2) < 0.7 && $low1 < $high2 + 0.3 && $low2 < $high1 + 0.3} {
+            error "clkbuf: risers of $net1 and $net2 collide at x [format %.2f $x1]"
         }
     }
 }
@@ -491,11 +634,9 @@ dict for {key xs} $pads {
     }
 }
 
-# Output riser up to the top edge
-set out_x [expr {$logic_x + 1.58}]
-vline metal3 $out_x [dict get $track ch7,out] $top
-
-# Ports
+# Ports: inp and inn on metal4 at the bottom edge, rail, en, gated and out
+# on metal3 at the top edge, bias_en and clear_n on metal2 at the left edge
+# (their lines reach the right edge too), and the supplies on their lines
 proc pin {name layer x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
@@ -503,12 +644,12 @@ proc pin {name layer x y} {
 }
 pin inp metal4 $plate_x 0.3
 pin inn metal4 [mirror $plate_x] 0.3
-pin out metal3 $out_x [expr {$top - 0.3}]
-pin en_in metal2 0.3 [dict get $track ch7,en_in]
-pin en_out metal2 [expr {$total - 0.3}] [dict get $track ch7,en_out]
+foreach net {rail en gated out} {
+    pin $net metal3 $port($net) [expr {$top - 0.3}]
+}
+pin bias_en metal2 0.3 [dict get $track ch3,bias_en]
 pin clear_n metal2 0.3 [dict get $track ch6,clear_n]
-pin gated metal2 [expr {$logic_x + 19.0}] [dict get $track ch7,gated]
-pin vdd metal2 $middle [dict get $track ch1,vdd]
+pin vdd metal2 $middle [dict get $track ch7,vdd]
 pin vss metal2 $middle [dict get $track ch5,vss]
 
 # Write the layout
