@@ -422,10 +422,10 @@ foreach start [list 1 [expr {$segments + 1}]] {
 # on the line below, and its gate meets the bias_en line above.
 set front [mirrored [concat \
     [pair {mpsa ya vdd} {mnsa ya vss} ap] \
-    [pair {} {mnpa vss ap} idle] \
+    [pair {} {mnpa ap vss} idle] \
     [pair {mpid idle vdd} {mnid idle vss} bias_en]] [concat \
     [pair {mpsb yb vdd} {mnsb yb vss} bp] \
-    [pair {mppb vdd bp turned} {} bias_en]]]
+    [pair {mppb bp vdd turned} {} bias_en]]]
 
 # Square-up inverters, cross-coupled pair and clock rails, from the middle
 # out. The cross-coupled gates take b1x and a1x, the halves of the gate
@@ -463,7 +463,7 @@ set cursor $res_top
 channel ch1 {ap|bp vss ya|yb idle}
 set row1 $cursor
 set cursor [expr {$cursor + [height $front_n]}]
-channel ch2 {idle ap|bp bias_en|vdd}
+channel ch2 {ap|bp {} idle|vdd bias_en}
 set row2 $cursor
 set cursor [expr {$cursor + [height $front_p]}]
 # Keep an empty line between a1 and cn, which swing in opposite directions
@@ -476,10 +476,10 @@ set cursor [expr {$cursor + [height $chain_n]}]
 channel ch5 {a1|b1 {} cn|cp vss rail|g|k clear|en_q|out s|nd gated en}
 set row5 $cursor
 set cursor [expr {$cursor + [height $logic_n]}]
-channel ch6 {clear_n cn|gated|nd clear|s|en_q cp}
+channel ch6 {clear_n cn|gated clear|s|en_q cp|nd}
 set row6 $cursor
 set cursor [expr {$cursor + [height $logic_p]}]
-channel ch7 {vdd rail|gated|nd clear|s|out en en_q}
+channel ch7 {vdd rail|gated clear|s|out en|nd en_q}
 set top [expr {$cursor + 0.3}]
 
 # Transistor rows, each centred
@@ -491,17 +491,20 @@ row $logic_n [expr {$middle - [span $logic_n] / 2}] $row5 up ch5 ch6
 row $logic_p [expr {$middle - [span $logic_p] / 2}] $row6 down ch6 ch7
 puts "clkbuf: transistor rows placed"
 
-# Resistor ends to their lines, and the guard ring to ground
+# Resistor ends to their lines, and the guard ring to ground on both sides
 foreach index [list 0 [expr {$segments - 1}] $segments [expr {2 * $segments - 1}]] net {ap ya yb bp} {
     stub [lindex $ends $index] $high_y ch1 $net
 }
-stub $res_x [expr {$band_y + $piece + 4.99}] ch1 vss
+foreach x [list $res_x [mirror $res_x]] {
+    stub $x [expr {$band_y + $piece + 4.99}] ch1 vss
+}
 
 # Slicer risers, side A placed and side B mirrored
 set ap_x [expr {$edge + $cap - 0.5}]
-riser ap $ap_x {ch1 ch2} [expr {$band_y + 4.0}]
-riser bp [mirror $ap_x] {ch1 ch2} [expr {$band_y + 4.0}]
+riser ap $ap_x ch1 [expr {$band_y + 4.0}]
+riser bp [mirror $ap_x] ch1 [expr {$band_y + 4.0}]
 foreach {net x channels} [list \
+    ap [left mnsa_0] {ch1 ch2} \
     ya [right mnsa_0] {ch1 ch3 ch4} \
     a1 [left mpqa_0] {ch3 ch4 ch5} \
     cn [right mpcn_0] {ch3 ch5 ch6}] {
@@ -586,6 +589,16 @@ dict for {a b} $swap {
             }
         }
     }
+}
+
+# Mirror idle's line beside ap in the slicer's gate channel with side B's
+# vdd line beside bp, so that ap and bp see the same neighbours
+set idle_xs [dict get $reach ch2,idle]
+foreach x [dict get $reach ch2,vdd] {
+    touch ch2 idle [mirror $x]
+}
+foreach x $idle_xs {
+    touch ch2 vdd [mirror $x]
 }
 
 # Stop on nets whose lines overlap on a shared track
