@@ -407,3 +407,11 @@ At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not 
 Logic flow raced under the calling make's job server
 ----------------------------------------------------
 In the CI run of bc3ba2e the flow bench stopped in the floorplan stage ("No rule to make target 2_1_floorplan.sdc"), while two runs of the same bench alone had passed. CI runs the two sign-off configurations under `make -j2`, and the stock flow's make, started from the bench, inherited the job server through MAKEFLAGS and ran the stage's steps in parallel. The bench now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.
+
+Clock buffer units drawn narrow
+-------------------------------
+The first drawing of the AC-coupled clock buffer divided each transistor's width by its number of units in integer arithmetic, so the 3, 5, 9 and 10 um nfets, split into units of 1.5, 2.5 and 4.5 um, were drawn in units of 1, 2 and 4 um. The extraction's match found XMnqa at 2 um against 3 um in the schematic, and likewise XMnqb, XMncp, XMnnd1, XMnnd2 and XMndrv (``make merged``). The layout script now divides the width as a real number.
+
+Clock buffer sides unequal at ap and bp
+---------------------------------------
+In the first clean drawing of the AC-coupled buffer, ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction). ap's line in the slicer's gate channel ran from its capacitor past the idle inverter, beside the idle and bias_en lines, the parking nfet's drain stub crossed three lines while the parking pfet's crossed none, and only the left side of the resistors' guard ring was tied to vss, by a stub across ap's line. ap now reaches the gates by a short riser beside them, both parking drains sit on the inner strip with stubs of the same length, side B's vdd line mirrors the idle line, and the ring is tied on both sides. ap and bp now carry 13.53 and 12.92 fF, and the 0.61 fF left comes from the parking nfet and the idle inverter, which the schematic puts on side A alone.
