@@ -414,4 +414,4 @@ The first drawing of the AC-coupled clock buffer divided each transistor's width
 
 Clock buffer sides unequal at ap and bp
 ---------------------------------------
-In the first clean drawing of the AC-coupled buffer, ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction). ap's line in the slicer's gate channel ran from its capacitor past the idle inverter, beside the idle and bias_en lines, the parking nfet's drain stub crossed three lines while the parking pfet's crossed none, and only the left side of the resistors' guard ring was tied to vss, by a stub across ap's line. ap now reaches the gates by a short riser beside them, both parking drains sit on the inner strip with stubs of the same length, side B's vdd line mirrors the idle line, and the ring is tied on both sides. ap and bp now carry 13.53 and 12.92 fF, and the 0.61 fF left comes from the parking nfet and the idle inverter, which the schematic puts on side A alone.
+In the first clean drawing of the AC-coupled buffer, ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction). ap's line in the slicer's gate channel ran from its capacitor past the idle inverter, beside the idle and bias_en lines, the parking nfet's drain stub crossed three lines against one for the parking pfet's, and only the left side of the resistors' guard ring was tied to vss, by a stub across ap's line. ap now reaches the gates by a short riser beside them, both parking drains sit on the inner strip with stubs of the same length, side B's vdd line mirrors the idle line, and the ring is tied on both sides. ap and bp now carry 13.53 and 12.92 fF, and the 0.61 fF left comes from the parking nfet and the idle inverter, which the schematic puts on side A alone.
