@@ -19,8 +19,8 @@ source [file join $root layout draw.tcl]
 
 # W and L in um of every device in ip/clkbuf.spice, one line each. A width
 # change is made on its line alone: each transistor is split into the fewest
-# single-finger units of 5 um or less, and a pfet and the nfet that shares
-# its gate channel column take the same number of units.
+# single-finger units of 5 um or less on the 5 nm grid, and a pfet and the
+# nfet that shares its gate channel column take the same number of units.
 set sizes {
     cca   7     7
     ccb   7     7
@@ -289,7 +289,21 @@ proc pair {pfet nfet gate} {
             lappend counts [count [lindex $side 0]]
         }
     }
+    # Take more units where the fewest would leave a width off the 5 nm grid
     set count [tcl::mathfunc::max {*}$counts]
+    while {$count < 20} {
+        set whole 1
+        foreach side [list $pfet $nfet] {
+            if {$side ne ""} {
+                set each [expr {[lindex [dict get $::size [lindex $side 0]] 0] * 200.0 / $count}]
+                set whole [expr {$whole && abs($each - round($each)) < 1e-6}]
+            }
+        }
+        if {$whole} {
+            break
+        }
+        incr count
+    }
     set pl [expr {$pfet eq "" ? {} : [units [lindex $pfet 0] $count {*}[lrange $pfet 1 2] $gate [lindex $pfet 3]]}]
     set nl [expr {$nfet eq "" ? {} : [units [lindex $nfet 0] $count {*}[lrange $nfet 1 2] $gate [lindex $nfet 3]]}]
     set columns {}
