@@ -443,3 +443,11 @@ The latch that gives eb first took ea through a 0.42/0.84 um pass gate and drove
 Gate bench stopped in the operating point of the bias
 -----------------------------------------------------
 With the synchroniser's new latches forced at power-up, ngspice's first Newton pass for the operating point at the slow corner overflowed the voltage term of XRH2, an xhigh_po resistor of the bias (``5.79613e+176, 2 out of range for ^``). gmin stepping then converged, but the bench stops on any error. Leaving out some of the forced nodes made the error come and go, and a shutdown device on vtr did not prevent it. The gate bench now starts the operating point with gmin stepping (``noopiter``), and a failed stepping still stops the run.
+
+Clock buffer units drawn narrow
+-------------------------------
+The first drawing of the AC-coupled clock buffer divided each transistor's width by its number of units in integer arithmetic, so the 3, 5, 9 and 10 um nfets, split into units of 1.5, 2.5 and 4.5 um, were drawn in units of 1, 2 and 4 um. The extraction's match found XMnqa at 2 um against 3 um in the schematic, and likewise XMnqb, XMncp, XMnnd1, XMnnd2 and XMndrv (``make merged``). The layout script now divides the width as a real number.
+
+Clock buffer sides unequal at ap and bp
+---------------------------------------
+In the first clean drawing of the AC-coupled buffer, ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction). ap's line in the slicer's gate channel ran from its capacitor past the idle inverter, beside the idle and bias_en lines, the parking nfet's drain stub crossed three lines against one for the parking pfet's, and only the left side of the resistors' guard ring was tied to vss, by a stub across ap's line. ap now reaches the gates by a short riser beside them, both parking drains sit on the inner strip with stubs of the same length, side B's vdd line mirrors the idle line, and the ring is tied on both sides. ap and bp now carry 13.53 and 12.92 fF, and the 0.61 fF left comes from the parking nfet and the idle inverter, which the schematic puts on side A alone.
