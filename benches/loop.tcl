@@ -40,15 +40,21 @@ namespace eval loop {
     # a preset that the probe finds further off than this is corrected
     variable preset_ppm 100
 
-    # whole runs above this many CPU minutes settle on the model instead
-    variable full_limit_min 30
+    # Whole runs above these CPU minutes settle on the model instead. The
+    # loop bench at tt is the critical path of CI, so its limit is what CI's
+    # 60 minutes leave after the build, its own characterisation and probe,
+    # and the planted faults, which signoff runs after every other check.
+    variable whole_limit_min {tt 40 slow 30 fast 30}
+    variable default_limit_min 30
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 165.5 CPU
-    # s on a lightly loaded machine, with the merged extraction of the drawn
-    # divider and buffers (105.4 CPU s with their schematics).
+    # method. Measure it again with make loop-cost whenever the cells in the
+    # deck change.
     variable cpu_s_per_ns 1.655
+
+    # fixed preset of the cost probe, the loop bench's own preset at tt
+    variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}
 
     # two-run method: lead-in on transistors after the pump enable, the
     # handover tolerance and the most open-loop probes that may bring the
@@ -289,8 +295,8 @@ proc loop::starts {first count {step_index -1} {step 0.0}} {
 # return the fit and its preset
 proc loop::fitted {dir} {
     variable fref
-    puts "loop: characterising the blocks at the model bench's lock points, or reading its characterisation, and fitting the model"
-    set measured [model::characterised [file join $dir model]]
+    puts "loop: characterising the blocks at the 100 MHz lock point and fitting the model"
+    set measured [model::characterise [file join $dir model] [list $fref] 0]
     set fit [model::calibrate [model::fit $measured] $fref]
     report pump_balance_ps [expr {[dict get $fit balance] * 1e12}]
     set preset [model::preset $fit $fref]
@@ -325,6 +331,47 @@ proc loop::probe {dir name preset vtune} {
         hz [expr {32 / ([lindex $late end] - [lindex $late 0])}] cpu [model::log_cpu $text]]
 }
 
+# Return the corner's limit on a whole run, in CPU minutes
+proc loop::whole_limit {} {
+    variable whole_limit_min
+    variable default_limit_min
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    if {[dict exists $whole_limit_min $corner]} {
+        return [dict get $whole_limit_min $corner]
+    }
+    return $default_limit_min
+}
+
+# Measure the deck's CPU cost per simulated ns with an open-loop probe of a
+# given length at the fixed preset, for cpu_s_per_ns
+# The probe must run alone on an idle core, so the load average is printed
+# before and after it.
+proc loop::cost {dir length_ns} {
+    variable cost_preset
+    variable probe_ns
+    tuning::numbers "cost probe length" [list $length_ns] 1
+    if {$length_ns < $probe_ns} {
+        error "the cost probe needs at least $probe_ns ns for its first fb edge, not $length_ns"
+    }
+    set probe_ns $length_ns
+    report cost_load_before [loop::load]
+    puts "loop: cost probe of $length_ns ns at band [dict get $cost_preset band], tail code [dict get $cost_preset tail], vtune [dict get $cost_preset vtune] V"
+    set probe [loop::probe $dir cost $cost_preset [dict get $cost_preset vtune]]
+    report cost_load_after [loop::load]
+    report cost_probe_ns $length_ns
+    report cost_cpu_s [dict get $probe cpu]
+    report cost_cpu_s_per_ns [expr {[dict get $probe cpu] / $length_ns}]
+    report cost_vco_ghz [expr {[dict get $probe hz] / 1e9}]
+}
+
+# Return the one-minute load average
+proc loop::load {} {
+    set in [open /proc/loadavg]
+    set text [read $in]
+    close $in
+    return [lindex $text 0]
+}
+
 proc loop::closed {dir fit preset} {
     variable fref
     variable ndiv
@@ -336,7 +383,6 @@ proc loop::closed {dir fit preset} {
     variable edge
     variable probe_ns
     variable preset_ppm
-    variable full_limit_min
     variable lead_ns
     variable handover_ppm
     variable probes_max
@@ -376,17 +422,19 @@ proc loop::closed {dir fit preset} {
     set response_periods [expr {int(ceil($response_ns * 1e-9 / $period))}]
     set whole_ns [expr {($first + ($window_index + 0.6) * $period) * 1e9}]
     set whole_min [expr {$cpu_s_per_ns * $whole_ns / 60}]
+    set limit [loop::whole_limit]
     report whole_run_estimate_min $whole_min
-    set fallback [expr {$whole_min > $full_limit_min}]
+    report whole_run_limit_min $limit
+    set fallback [expr {$whole_min > $limit}]
     if {[dict exists $preset unfitted]} {
         set response_periods 0
         if {$fallback} {
-            puts "loop: the whole run is over $full_limit_min minutes here, but there is no fitted model to settle on, so it runs whole"
+            puts "loop: the whole run is over $limit minutes here, but there is no fitted model to settle on, so it runs whole"
             set fallback 0
         }
     }
     report fallback $fallback
-    puts "loop: method [expr {$fallback ? {two runs} : {whole}}], from [format %.0f $whole_ns] simulated ns at a fixed $cpu_s_per_ns CPU s per ns"
+    puts "loop: method [expr {$fallback ? {two runs} : {whole}}], from [format %.0f $whole_ns] simulated ns at a fixed $cpu_s_per_ns CPU s per ns ([format %.1f $whole_min] CPU minutes against $limit)"
 
     if {!$fallback} {
         puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, then $response_periods periods after a [format %.0f [expr {$step_s * 1e12}]] ps reference step"
@@ -411,7 +459,7 @@ proc loop::closed {dir fit preset} {
         # and vtune corrected by open-loop probes until the VCO is within
         # the handover tolerance, each step by the gain that the last two
         # probes show
-        puts "loop: the whole run would take [format %.0f $whole_min] CPU minutes, over $full_limit_min, so it settles on the fitted model and the transistors start in lock"
+        puts "loop: the whole run would take [format %.0f $whole_min] CPU minutes, over $limit, so it settles on the fitted model and the transistors start in lock"
         set gain [dict get $preset kvco]
         set count 1
         while {abs(([dict get $probe hz] / $target - 1) * 1e6) > $handover_ppm && $count < $probes_max} {
@@ -548,6 +596,14 @@ proc loop::unfitted {dir} {
 
 proc loop::main {} {
     set dir [spice::rundir]
+    if {[info exists ::env(LOOP_COST_NS)] && $::env(LOOP_COST_NS) ne ""} {
+        loop::cost $dir $::env(LOOP_COST_NS)
+        return
+    }
+    puts "loop: at most [vcochar::parallel 3] ngspice at once while characterising, then one"
+
+    # put this bench's decks ahead in the slot queue, since it is the critical path
+    set ::env(SWEEP_PRIORITY) 0
     set fitted [expr {![catch {loop::fitted $dir} result]}]
     report preset_from_model $fitted
     if {$fitted} {

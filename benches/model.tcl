@@ -102,7 +102,8 @@ proc main {} {
     set dir [spice::rundir]
 
     # measure the blocks and fit the model
-    set measured [model::characterised $dir]
+    puts "model: at most [vcochar::parallel 3] ngspice at once"
+    set measured [model::characterise $dir]
     set fit [model::calibrate [model::fit $measured] 100e6]
     report_fit $fit
     puts "model: characterisation took [format %.0f [expr {([clock milliseconds] - $started) / 1e3}]] s"

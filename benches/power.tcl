@@ -69,6 +69,7 @@ proc power::main {} {
     puts "power: [llength $sources] supplies, one for each block of the top level"
 
     # fit the model and take its lock point
+    puts "power: at most [vcochar::parallel 3] ngspice at once while characterising, then one"
     lassign [loop::fitted $dir] fit preset
     set probe [power::handover $dir $preset]
 

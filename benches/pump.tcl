@@ -197,7 +197,7 @@ proc refspur::main {} {
     variable fref
     set dir [spice::rundir]
     set vdd [model::supply]
-    set vcochar::jobs 2
+    puts "pump: at most [vcochar::parallel 2] ngspice at once"
 
     # lock band, then its curve and tail code beside the first balance
     # decks, which take vtune at mid-supply until the lock vtune is known

@@ -11,7 +11,7 @@ proc main {} {
     set target 3.2e9
 
     # characterise every band
-    puts stderr "vco: characterising 8 bands in $dir"
+    puts "vco: characterising 8 bands in $dir, at most [vcochar::parallel 3] ngspice at once"
     set results [vcochar::bands $dir]
 
     # keep the curves for the datasheet plot

@@ -862,18 +862,12 @@ proc model::characterise {dir {references ""} {start 1}} {
     }
     set dir [file normalize $dir]
     file mkdir $dir
-    # The loop and power benches at this corner wait for these decks, so
-    # they run three at once (one thread each) unless PLL_JOBS says otherwise
-    if {![info exists ::env(PLL_JOBS)]} {
-        set vcochar::jobs 3
-    }
     set vdd [model::supply]
     set measured [dict create vdd $vdd trims [model::trim_table [file join $model::root rtl pll_regs.sv]]]
 
-
     # band scan, PFD and pump
     puts "model: band scan, PFD and pump runs"
-    set texts [store::run [list [vcochar::scan_deck $dir] [model::pfd_deck $dir] [model::pump_deck $dir]]]
+    set texts [vcochar::run_all [list [vcochar::scan_deck $dir] [model::pfd_deck $dir] [model::pump_deck $dir]]]
     lassign $texts scan_text pfd_text pump_text
     dict set measured scan [model::scan_result $scan_text]
     dict set measured pfd [model::pfd_result [wave::read [file join $dir pfd.data]] $vdd $model::period]
@@ -890,7 +884,7 @@ proc model::characterise {dir {references ""} {start 1}} {
     puts "model: tuning curves and tail sweeps in bands [join $bands {, }], and the divider run"
     set decks [lmap band $bands {vcochar::band_deck $dir $band}]
     lappend decks [model::divider_deck $dir [expr {$ndiv * 100e6}]]
-    set texts [store::run $decks]
+    set texts [vcochar::run_all $decks]
     set curves [dict create]
     set trips [dict create]
     foreach band $bands text [lrange $texts 0 end-1] {
@@ -946,7 +940,7 @@ proc model::characterise {dir {references ""} {start 1}} {
         }
     }
     puts "model: vtune admittance at [llength $references] lock point(s), the pump's balance and gain, and [expr {[llength $decks] - $count}] VCO starts about the lock points"
-    set texts [store::run $decks]
+    set texts [vcochar::run_all $decks]
     set start_texts [lrange $texts $count end]
     set texts [lrange $texts 0 [expr {$count - 1}]]
 
@@ -996,12 +990,4 @@ proc model::characterise {dir {references ""} {start 1}} {
     }
     dict set measured admittance $admittance
     return $measured
-}
-
-# Characterise the blocks for a bench that fits the model at a corner
-#   Each deck's results are kept under build/characterise by store::key, so
-#   the model, loop and power benches at a corner share one set of runs, and
-#   a change to one cell reruns only the decks that reach it.
-proc model::characterised {dir {references ""} {start 1}} {
-    return [model::characterise $dir $references $start]
 }

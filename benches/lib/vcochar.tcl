@@ -2,7 +2,6 @@
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] tuning.tcl]
-source [file join [file dirname [info script]] store.tcl]
 
 namespace eval vcochar {
     variable script [file normalize [info script]]
@@ -31,9 +30,21 @@ namespace eval vcochar {
     variable start_window 11.4
     variable start_cycles 32
     variable start_step 6.25
-    if {[info exists ::env(PLL_JOBS)] && [string is integer -strict $::env(PLL_JOBS)]} {
-        set jobs [expr {max(1, min(3, $::env(PLL_JOBS)))}]
+}
+
+# Set how many decks run at once: the bench's own count, or PLL_JOBS where
+# that is lower
+proc vcochar::parallel {count} {
+    variable jobs
+    set jobs $count
+    if {[info exists ::env(PLL_JOBS)] && $::env(PLL_JOBS) ne ""} {
+        set limit $::env(PLL_JOBS)
+        if {![string is integer -strict $limit] || $limit < 1} {
+            error "PLL_JOBS must be a whole number of at least 1, not '$limit'"
+        }
+        set jobs [expr {min($count, $limit)}]
     }
+    return $jobs
 }
 
 # Return the time in ns at which the ramp passes v
@@ -270,9 +281,15 @@ proc vcochar::scan_deck {dir} {
     return $deck
 }
 
+# Return the command that simulates one deck in a child tclsh, so that
+# spice::run keeps its own checks
+proc vcochar::command {deck} {
+    variable script
+    return [list [info nameofexecutable] $script run $deck [file rootname $deck].log]
+}
+
 # Run decks, at most jobs at once, and return their logs' text in order
 proc vcochar::run_all {decks} {
-    variable script
     variable jobs
     variable pending
     variable failures
@@ -281,20 +298,19 @@ proc vcochar::run_all {decks} {
     set queue $decks
     set texts {}
 
-    # start each ngspice in a child tclsh, so spice::run keeps its own checks
+    # start each deck as a slot frees
     set started 0
     set total [llength $decks]
     while {[llength $queue] || $pending} {
         while {[llength $queue] && $pending < $jobs} {
             set deck [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set log [file rootname $deck].log
-            set chan [open "|[list [info nameofexecutable] $script run $deck $log] 2>@1" r]
+            set chan [open "|[vcochar::command $deck] 2>@1" r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list vcochar::finished $chan $deck]
             incr pending
             incr started
-            puts stderr "vco: started [file tail $deck] ($started of $total)"
+            puts stderr "decks: started [file tail $deck] ($started of $total, at most $jobs at once)"
         }
         vwait ::vcochar::pending
     }
@@ -381,7 +397,7 @@ proc vcochar::bands {dir {bands {0 1 2 3 4 5 6 7}}} {
         lappend decks [vcochar::band_deck $dir $band]
     }
     set results [dict create]
-    foreach band $bands text [store::run $decks] {
+    foreach band $bands text [vcochar::run_all $decks] {
         dict set results $band [vcochar::band_result $text $band]
     }
     return $results
