@@ -3,7 +3,7 @@
 BUILD := build
 OSDI := $(BUILD)/model/vco_phase.osdi
 
-.PHONY: all model layout merged layout-plot test rtl logic logic-netlist flow lock spur signoff signoff-divider signoff-pll check plots phase-noise-plot crossings clean
+.PHONY: all model layout merged layout-plot test rtl logic logic-netlist flow lock loop-cost spur signoff signoff-divider signoff-pll check plots phase-noise-plot crossings clean
 
 all: model layout merged
 
@@ -102,23 +102,46 @@ test:
 lock: model merged
 	signoff sim signoff/pll.toml loop --corner tt
 
+# Measure the whole loop deck's CPU cost per simulated ns at tt, for
+# cpu_s_per_ns in benches/loop.tcl
+# Run it alone on an idle machine, since the constant must not carry load.
+# LOOP_COST_OPTIONS gives --schematic while the drawn buffer's extraction
+# lags its schematic; set it empty to measure the merged extraction.
+LOOP_COST_NS ?= 100
+LOOP_COST_OPTIONS ?= --schematic
+
+loop-cost: model
+	LOOP_COST_NS=$(LOOP_COST_NS) signoff sim signoff/pll.toml loop --corner tt $(LOOP_COST_OPTIONS) --out $(BUILD)/loop_cost
+
 # Run the reference spur bench at the typical corner
 spur: merged
 	signoff sim signoff/pll.toml pump --corner tt
 
 # Run every sign-off check on every corner, for the IP and the drawn divider
-# The two runs go side by side and print their output whole. signoff starts
-# the runs in the order of the locked rows, which puts the loop runs after
-# the 30 quad samples; the IP gets ten slots and the divider two, on eight
-# cores, so that the loop runs start while the vco and model runs still go.
+# The two runs go side by side, and every ngspice of either goes through
+# sweeps/bin/ngspice, which holds them to SIGNOFF_SLOTS at once, one a core
+# of CI's machine. A bench runs its own decks a few at once (the loop, model,
+# power and vco benches three, the pump bench two, the gate and quad benches
+# one), so the limiter, not the job counts, holds the total. signoff starts
+# the runs in the order of the locked rows, which puts the loop bench first,
+# and its decks ask at priority 0, so they never queue behind the shorter
+# benches. The IP gets eight runs at once and the divider two, so that
+# every slot stays busy while the loop runs settle.
+SIGNOFF_SLOTS ?= 8
+SLOT_DIR := $(CURDIR)/$(BUILD)/slots
+NGSPICE := $(shell command -v ngspice)
+LIMITED = PATH=$(CURDIR)/sweeps/bin:$$PATH SWEEP_NGSPICE=$(NGSPICE) SWEEP_SLOT_DIR=$(SLOT_DIR)
+
 signoff: model layout merged
+	rm -rf $(SLOT_DIR)
+	@echo "signoff: at most $(SIGNOFF_SLOTS) ngspice at once, shared by both configurations"
 	$(MAKE) --no-print-directory -j2 -O signoff-divider signoff-pll
 
 signoff-divider: model layout merged
-	signoff run signoff/divider.toml -j 2 --out $(BUILD)/signoff/divider
+	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/divider.toml -j 2 --out $(BUILD)/signoff/divider
 
 signoff-pll: model layout merged
-	signoff run signoff/pll.toml -j 10
+	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/pll.toml -j 8
 
 # Build, test and sign off, as CI does
 check: model layout test rtl signoff
@@ -129,16 +152,16 @@ check: model layout test rtl signoff
 # These sweeps stay out of check. Every ngspice of the sweep goes through
 # sweeps/bin/ngspice, which holds them to SWEEP_SLOTS at once across all the
 # benches, because the model bench's characterisation starts three decks of
-# its own. Run them with make -k -j2 crossings so that a failed run does not
-# stop the rest, and read the start, end and status of each run in
-# build/crossings/runs.txt.
+# its own. The quad bench runs from the divider's configuration, where
+# quadrature is judged. Run them with make -k -j2 crossings so that a failed
+# run does not stop the rest, and read the start, end and status of each run
+# in build/crossings/runs.txt.
 CROSSINGS := slow_cold fast_hot ss_passives_low ff_passives_high
 CROSSING_DIR := $(BUILD)/crossings
 CROSSING_RUNS := $(foreach bench,vco gate,$(CROSSINGS:%=crossing-%-$(bench))) \
 	$(CROSSINGS:%=crossing-%-model) $(CROSSINGS:%=crossing-%-quad)
 QUAD_SAMPLES ?= 2
 SWEEP_SLOTS ?= 2
-NGSPICE := $(shell command -v ngspice)
 
 .PHONY: $(CROSSING_RUNS) $(CROSSINGS:%=crossing-%)
 
@@ -149,13 +172,14 @@ $(CROSSINGS:%=crossing-%): crossing-%: crossing-%-vco crossing-%-gate crossing-%
 
 $(CROSSING_RUNS): crossing-%: model merged
 	@corner=$(firstword $(subst -, ,$*)); bench=$(lastword $(subst -, ,$*)); \
-	options=; [ $$bench = quad ] && options="--samples $(QUAD_SAMPLES) -j 1"; \
+	config=sweeps/crossings.toml; options=; \
+	if [ $$bench = quad ]; then config=sweeps/crossings_divider.toml; options="--samples $(QUAD_SAMPLES) -j 1"; fi; \
 	mkdir -p $(CROSSING_DIR)/$$corner; \
 	log=$(CROSSING_DIR)/$$corner/$$bench.log; \
 	start=$$(date -u +%FT%TZ); echo "$$corner $$bench: started $$start, log $$log"; \
 	PATH=$(CURDIR)/sweeps/bin:$$PATH SWEEP_NGSPICE=$(NGSPICE) SWEEP_SLOTS=$(SWEEP_SLOTS) \
 	SWEEP_SLOT_DIR=$(CURDIR)/$(CROSSING_DIR)/slots PLL_JOBS=$(SWEEP_SLOTS) \
-	signoff sim sweeps/crossings.toml $$bench --corner $$corner $$options \
+	signoff sim $$config $$bench --corner $$corner $$options \
 	    --out $(CROSSING_DIR)/$$corner/$$bench > $$log 2>&1; status=$$?; \
 	end=$$(date -u +%FT%TZ); \
 	echo "$$corner $$bench $$start $$end status $$status" >> $(CROSSING_DIR)/runs.txt; \
