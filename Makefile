@@ -122,11 +122,14 @@ spur: merged
 # sweeps/bin/ngspice, which holds them to SIGNOFF_SLOTS at once, one a core
 # of CI's machine. A bench runs its own decks a few at once (the loop, model,
 # power and vco benches three, the pump bench two, the gate and quad benches
-# one), so the limiter, not the job counts, holds the total. signoff starts
-# the runs in the order of the locked rows, which puts the loop bench first,
-# and its decks ask at priority 0, so they never queue behind the shorter
-# benches. The IP gets eight runs at once and the divider two, so that
-# every slot stays busy while the loop runs settle.
+# one), so the limiter, not the job counts, holds the total, and its queue
+# keeps every slot busy. signoff starts the runs in the order of the locked
+# rows, which puts the loop bench first, and the loop bench's decks ask at
+# priority 0, ahead of the others. Twelve runs of the IP and two of the
+# divider at once keep enough decks queued, while the divider's samples
+# still take their share of the slots. The planted faults run after every
+# other check of their configuration, so the vco bench's rerun at three
+# corners ends CI.
 SIGNOFF_SLOTS ?= 8
 SLOT_DIR := $(CURDIR)/$(BUILD)/slots
 NGSPICE := $(shell command -v ngspice)
@@ -141,7 +144,7 @@ signoff-divider: model layout merged
 	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/divider.toml -j 2 --out $(BUILD)/signoff/divider
 
 signoff-pll: model layout merged
-	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/pll.toml -j 8
+	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/pll.toml -j 12
 
 # Build, test and sign off, as CI does
 check: model layout test rtl signoff

@@ -35,14 +35,14 @@ The sign-off corners pair slow transistors with a hot die, the low supply and hi
 Running the sweep
 -----------------
 
-``sweeps/crossings.toml`` includes ``signoff/pll.toml`` and adds the four crossings as corners, so every bench sees the same cells, the same merged extraction of the divider and buffers, and the same limits as in CI. It sits outside ``signoff/``, so CI never runs it. Draw and extract the drawn cells first, then run the sweep:
+``sweeps/crossings.toml`` includes ``signoff/pll.toml`` and the four crossings as corners from ``sweeps/crossing_corners.toml``, so every bench sees the same cells, the same merged extraction of the divider and buffers, and the same limits as in CI. Quadrature is judged in the divider's configuration alone, so the quad bench runs from ``sweeps/crossings_divider.toml``, which includes ``signoff/divider.toml`` and the same corners. Both sit outside ``signoff/``, so CI never runs them. Draw and extract the drawn cells first, then run the sweep:
 
 .. code-block:: sh
 
    make merged
    make -k -j2 crossings
 
-``make crossing-slow_cold`` runs one crossing, and ``make crossing-slow_cold-vco`` one bench at one crossing. Each run is ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING``, with ``--samples 2`` for the quad bench (``QUAD_SAMPLES``). Its output goes to ``build/crossings/CROSSING/BENCH.log`` and its decks and tables to ``build/crossings/CROSSING/BENCH/``, and ``build/crossings/runs.txt`` holds the start, end and exit status of every run. A run whose rows are missed exits with status 1, so ``-k`` keeps the others going.
+``make crossing-slow_cold`` runs one crossing, and ``make crossing-slow_cold-vco`` one bench at one crossing. Each run is ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING``, and for the quad bench ``signoff sim sweeps/crossings_divider.toml quad --corner CROSSING --samples 2`` (``QUAD_SAMPLES``). Its output goes to ``build/crossings/CROSSING/BENCH.log`` and its decks and tables to ``build/crossings/CROSSING/BENCH/``, and ``build/crossings/runs.txt`` holds the start, end and exit status of every run. A run whose rows are missed exits with status 1, so ``-k`` keeps the others going.
 
 The model bench starts three decks at once in its characterisation. To hold the whole sweep to two simulations at a time on a shared machine, every ngspice of the sweep goes through ``sweeps/bin/ngspice``, which waits in a queue for one of ``SWEEP_SLOTS`` slots (2 by default) before it starts the simulator. The wait adds wall time only, and each bench's own CPU figure is unchanged.
 

@@ -680,8 +680,8 @@ Four faults show that the checks catch a slip that a designer could make. Each i
      - logic bench
    * - The Q latch's data pair swapped at the trunks of the drawn divider
      - LVS
-   * - C1 drawn at half its area
-     - peaking row (model bench)
+   * - The VCO's fixed tank MIM capacitors drawn at half their area
+     - vco_ceiling row (vco bench)
    * - The clock-tree input's wire typed ten times too large
      - not caught by signoff yet: the gate bench gives 237.17 ps at tt with it, but the runt row already fails at slow and fast, so the fault is listed in ``signoff/pending``
 

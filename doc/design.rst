@@ -90,9 +90,28 @@ The last two rows take Kvco from the lock band's vtune ramp at tail code 7 at th
 Closed loop on transistors
 --------------------------
 
-The loop bench fits the model to the block characterisation of its corner and takes from it the band, tail code, pump trim and vtune of the 100 MHz preset. The model, loop and power benches share one characterisation a corner: the first of them to need it simulates it, three decks at once, and stores the result under ``build/characterise``, keyed by the corner's header, the cells' netlist and the sources; the others wait for it and read it, so the loop bench fits the model at the three references, as the model bench does. The bench probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency over the 32 cycles before 30 ns and the time of the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, so the buffers' coupling capacitors take no latch state into the operating point and fb starts at about 8 ns. The reference runs from the first fb edge, and the pump enable rises half a period after the first reference edge past 30 ns, while the PFD is between events, as the logic closes the loop while both clocks run. The probe holds the same enable source low, so both decks solve one circuit at the operating point. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (``vtune_corrected``).
+The loop bench characterises the blocks at the 100 MHz lock point in its own run, three decks at once, fits the model to them and takes from it the band, tail code, pump trim and vtune of the 100 MHz preset. No bench reads another's decks, so the model, loop and power benches each simulate their own characterisation. The loop bench's covers only the 100 MHz lock point, which is all its preset needs. The bench probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency over the 32 cycles before 30 ns and the time of the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, so the buffers' coupling capacitors take no latch state into the operating point and fb starts at about 8 ns. The reference runs from the first fb edge, and the pump enable rises half a period after the first reference edge past 30 ns, while the PFD is between events, as the logic closes the loop while both clocks run. The probe holds the same enable source low, so both decks solve one circuit at the operating point. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (``vtune_corrected``).
 
-The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take over 30 CPU minutes, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with the pump running 450 ns before the judged window. The lead-in waits out the pump's enable transient: its bias takes tens of ns to settle, and the charge that the PFD's pulses leave meanwhile moves the phase error by up to 166 ps at the slow corner (item pump_enable_transient in ``signoff/pending``). The method is chosen from the simulated length at a fixed 1.655 CPU s per simulated ns, measured with a 100 ns probe of the whole deck at tt with the merged extraction on a lightly loaded machine, so two runs of one tree take the same method; at that cost every corner's whole run is estimated at over 30 minutes, and every corner takes the two-run method. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with the pump running 450 ns before the judged window. The lead-in waits out the pump's enable transient: its bias takes tens of ns to settle, and the charge that the PFD's pulses leave meanwhile moves the phase error by up to 166 ps at the slow corner (item pump_enable_transient in ``signoff/pending``). After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+
+The method is chosen from the simulated length at a fixed CPU cost per simulated ns (``cpu_s_per_ns`` in ``benches/loop.tcl``), never from the cost measured in the run, so that every run of one tree takes the same method whatever the machine's load. The bench prints the method, the simulated length, the cost and the limit. The limits are given in the table below. The loop bench at tt is the critical path of CI, so its limit is what CI's 60 minutes leave after the build, the bench's own characterisation and probe, and the planted faults, which signoff runs after every other check (see Bench cost). Slow and fast keep the two-run method above 30 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole run up to
+   * - tt
+     - 40 CPU minutes
+   * - slow, fast and any other corner
+     - 30 CPU minutes
+
+The constant is 2.10 CPU s per simulated ns, from a 100 ns open-loop probe of the whole deck at tt with every cell on its schematic, including the redesigned clock buffer (``make loop-cost``, 210.3 CPU s, one ngspice on a core of its own while the machine's load average rose from 2.2 to 4.9). At that cost the whole run at tt, 2,002 simulated ns from the model's 930 ns settling time, is estimated at 70.1 CPU minutes, so every corner takes the two-run method for now. The whole run at tt fits once the deck costs at most 1.20 CPU s per simulated ns. With the two-run method the loop bench at tt held lock on this tree, with a static offset of +0.16 ps, 0.92 ps of largest error and step_error_pct 5.93 (loop bench at tt, schematic, before the constant was measured, when it still read 1.655 and took the same method). Measure the constant again whenever the cells in the deck change, for example once the cheaper clock buffers are drawn and merged, and write the new figure into ``cpu_s_per_ns``:
+
+1. Run ``make layout merged`` so that ``build/merged/clkbuf.spice`` holds the drawn buffer.
+2. Make sure that nothing else runs on the machine, since the constant must not carry load.
+3. Run ``make loop-cost LOOP_COST_OPTIONS=`` (empty, so the merged extraction is simulated, as in CI). It runs ``signoff sim signoff/pll.toml loop --corner tt`` with ``LOOP_COST_NS=100``, which makes the loop bench run only a 100 ns open-loop probe of the whole deck at a fixed preset (band 4, tail code 5, pump trim 0, vtune 0.9 V) and print ``cost_cpu_s_per_ns``, with the load average before and after. The rows report no value in that mode, so the command ends with an error.
+4. Copy ``cost_cpu_s_per_ns`` into ``cpu_s_per_ns``, and give the run and its load in the comment above it.
 
 .. list-table::
    :header-rows: 1
@@ -488,36 +507,65 @@ The first column is the power bench in the CI run of commit 4f679ef, on the merg
 Bench cost
 ----------
 
+Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds the two configurations together to eight simulations at once, one a core of CI's machine. Each bench runs its own decks a few at once and prints how many, and the limiter queues the rest in the order they ask, with the loop bench's decks ahead of the others. ``PLL_JOBS`` lowers a bench's own count, never raises it.
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU, one corner, merged extraction (CI run of 4f679ef)
-     - CPU, one corner, raw extraction (CI run of ed56217)
+     - ngspice at once
+     - Wall
+     - CPU
+     - Single-bench run at tt, schematic
    * - loop
-     - 1,336 (tt), 1,221 (slow) and 1,459 (fast) CPU s, two runs each, with the characterisation shared
-     - not finished
+     - 3 while characterising, then 1
+     - 2,060 s
+     - 2,344 s
+     - ``PLL_JOBS=2``, two-run method: characterisation 436 s of wall time, probe 90 s, closed run 1,522 CPU s for 752 ns
    * - model
-     - 1,812 to 1,978 CPU s, the characterisation included
-     - not finished
+     - 3
+     - 1,033 s
+     - 1,693 s
+     - ``PLL_JOBS=2``: characterisation 773 s of wall time, loop and noise runs 259 s
    * - vco
-     - 1,239 to 1,366 CPU s
-     - 2,147 to 2,509 CPU s
+     - 3
+     - 1,125 s
+     - 1,124 s
+     - ``PLL_JOBS=1``, on a copy with the VCO fault: eight band decks of about 140 s
+   * - pump
+     - 2
+     - 389 s
+     - 388 s
+     - ``PLL_JOBS=1``
    * - gate
-     - 298 to 328 CPU s
-     - 428 to 457 CPU s
+     - 1
+     - 223 s
+     - 222 s
+     - one deck
    * - quad
-     - 68 to 99 CPU s a run
-     - 126 to 161 CPU s a run
+     - 1 a sample
+     - 108 s for two samples
+     - 53 to 54 s a sample
+     - at slow_cold from ``sweeps/crossings_divider.toml``, ``-j 1``
    * - power
-     - 648 CPU s (tt), with the characterisation shared
-     - not finished
+     - 3 while characterising, then 1
+     - not run
+     - about 1,300 s
+     - estimated from the loop bench's characterisation and probe and a closed run of 236 ns at 2.02 CPU s per ns
+   * - flow
+     - none (OpenROAD on two threads)
+     - 299 s
+     - 451 s
+     - the run under Logic flow
    * - logic
+     - none (Icarus)
      - under 10 s
      - under 10 s
+     -
 
+These are single-bench runs of this tree on a machine that other work shared, not a CI run, with every cell on its schematic. The slow and fast corners are taken to cost what tt costs.
 
-Each figure is the bench's own cpu_s or bench_cpu_s, and CPU time grows with the machine's load. Magic's extraction splits wide devices into units of 5 um or less and adds dummies, so the raw extraction of the buffer has 104 transistors and that of the divider 104. ``layout/merge.tcl`` merges the parallel units of each device into one instance with m and mult set to the count (the kit's mismatch then takes the group's whole area) and drops the shorted dummies, which leaves 38 and 15. signoff checks the merged netlist against the schematic and its capacitance against Magic's own extraction. The model, loop and power benches at a corner share one characterisation, so the loop and power benches wait for the model bench's instead of simulating their own. The whole ``.ci/run`` took 3,169 s (52.8 minutes), of which the loop bench, whose rows come last in the locked limits, sets the end (item ci_cost in ``signoff/pending``).
+CI is estimated at about 56 minutes on eight cores. The estimate places the decks of every bench above, with their stages and job counts, on eight slots in the order that signoff starts the runs (twelve runs of the IP and two of the divider at once), adds the vco bench's rerun at three corners for the planted VCO fault after the IP's last check, and adds a minute for the build and the measurement tests (``make test`` took 12 s, ``make rtl`` 2 s and ``make layout`` 4 s). The IP's checks end after about 46 minutes, the divider's 30 quadrature samples after about 44, and the fault reruns after about 55. The whole work, about 20,600 CPU s or 43 minutes of eight cores, sets the length, and the loop runs end after about 34 minutes. The magic checks of the divider, the flow's second thread and the benches' own Tcl are left out of the slots, and the merged extraction of the drawn cells, which CI simulates in place of the schematics, was not measured on this tree. With the whole closed loop at tt at 2.10 CPU s per ns, the loop bench at tt alone would take about 78 minutes, and CI about 89. A whole run of 40 CPU minutes, the limit at tt, gives about 59 (item ci_cost in ``signoff/pending``).
 
 Plots
 -----
@@ -754,7 +802,7 @@ The tt and slow columns are single runs of ``signoff sim signoff/pll.toml model`
 Planted faults
 --------------
 
-Four faults, each a patch that signoff applies to a copy of the project after every other check, show that the checks catch a slip that a designer could make.
+Four faults, each a patch that signoff applies to a copy of the project after every other check, show that the checks catch a slip that a designer could make. A fault reruns the benches of its row at every corner of the row, after the last bench of the run, so it adds its bench's wall time to the end of CI. The circuit faults are therefore aimed at short benches.
 
 .. list-table::
    :header-rows: 1
@@ -768,14 +816,14 @@ Four faults, each a patch that signoff applies to a copy of the project after ev
    * - The Q latch's data pair swapped at the trunks
      - ``tests/faults/layout_q_data_swapped.patch``
      - LVS of the drawn divider
-   * - C1 drawn with 50 by 25 um plates, half its area
-     - ``tests/faults/lf_c1_half_area.patch``
-     - peaking: 2.20 dB at tt against 1.5 (model bench at tt on a patched copy)
+   * - The VCO's fixed tank MIM capacitors drawn 13 by 13 um instead of 18.4 by 18.4 um, half their area
+     - ``tests/faults/vco_fixed_mim_half_area.patch``
+     - vco_ceiling: 3.612 GHz at tt against 3.47, and vco_low 3.174 GHz against 3.15 (vco bench at tt on a patched copy, schematic)
    * - The clock-tree input's wire typed as 500 fF instead of 50 fF
      - ``tests/faults/treeload_wire_tenfold.patch``
      - runt: 237.17 ps at tt against 281 (gate bench at tt on a patched copy); signoff judges the row over every corner, where it already fails at slow and fast, so the fault is listed in ``signoff/pending`` until runt is met
 
-The block characterisation is stored deck by deck under ``build/characterise`` (``benches/lib/store.tcl``), keyed by the corner's header, the deck's text with its folders made neutral and the subcircuits that the deck reaches. A fault in one cell therefore simulates only the decks that hold it. With C1 patched, the model bench at tt simulated 25 of its 34 decks again and took 857 CPU s, against 1,639 CPU s from an empty store. The vco, model, loop, power and pump benches at a corner take any deck that another has already simulated.
+C1 drawn at half its area was planted before the VCO fault and raised the peaking to 2.20 dB at tt against 1.5 (model bench at tt on a patched copy). It was taken out of CI because only the model bench sees C1, and its rerun at three corners added the model bench's whole wall time after the loop runs.
 
 Crossings of the ranges
 -----------------------
@@ -824,6 +872,8 @@ You need the machine's tools on the PATH: ngspice (with d_cosim and Icarus's ivl
      - Redraws the phase noise plot from the model bench's run at tt
    * - ``make crossings``
      - Runs the vco, gate, quad and model benches at the four crossings of the ranges, outside CI (``make -k -j2 crossings``)
+   * - ``make loop-cost``
+     - Measures the whole loop deck's CPU cost per simulated ns at tt, for ``cpu_s_per_ns`` in ``benches/loop.tcl`` (see Closed loop on transistors)
    * - ``make clean``
      - Removes ``build/``
 
@@ -844,13 +894,13 @@ Layout of the repository
    * - ``model/``
      - The OpenVAF oscillator, the behavioural PFD, pump and vtune load, and the loop model in steps: block decks (``blocks.tcl``), fit (``fit.tcl``), runs (``runs.tcl``) and the logic runs (``logic.tcl``), loaded by ``model.tcl``
    * - ``benches/``
-     - The sign-off benches (``vco.tcl``, ``model.tcl``, ``loop.tcl``, ``logic.tcl``, ``gate.tcl``, ``quad.tcl``, ``power.tcl``, ``pump.tcl``, ``flow.tcl``), the block benches, and ``lib/`` with the shared run and measurement code and the deck store
+     - The sign-off benches (``vco.tcl``, ``model.tcl``, ``loop.tcl``, ``logic.tcl``, ``gate.tcl``, ``quad.tcl``, ``power.tcl``, ``pump.tcl``, ``flow.tcl``), the block benches, and ``lib/`` with the shared run and measurement code
    * - ``noise/``
      - The Python noise budget
    * - ``flow/``
      - The OpenROAD flow's configuration, constraints and timing script
    * - ``sweeps/``
-     - The configuration of the crossings of the ranges, run outside CI
+     - The configurations of the crossings of the ranges, run outside CI, and ``bin/ngspice``, the slot limiter that every ngspice of CI and of the crossings goes through
    * - ``layout/``
      - The Magic scripts that draw the CML divider and the clock buffer, and their shared drawing helpers
    * - ``signoff/``

@@ -407,3 +407,15 @@ At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not 
 Logic flow raced under the calling make's job server
 ----------------------------------------------------
 In the CI run of bc3ba2e the flow bench stopped in the floorplan stage ("No rule to make target 2_1_floorplan.sdc"), while two runs of the same bench alone had passed. CI runs the two sign-off configurations under `make -j2`, and the stock flow's make, started from the bench, inherited the job server through MAKEFLAGS and ran the stage's steps in parallel. The bench now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow.
+
+Benches shared their deck results
+---------------------------------
+The deck store under build/characterise let one bench take another's deck results by key, so in one run the vco bench took three of its eight band decks from runs that another bench had made, and a figure could come from a netlist other than its own run's. The store is removed. Every bench simulates its own decks in its own run, and the loop and power benches characterise only the 100 MHz lock point, which is all their preset needs (7.0 minutes of wall time with two decks at once, loop bench at tt, schematic).
+
+Sign-off ran more simulations than cores
+----------------------------------------
+The IP's configuration ran ten benches at once and the divider's two, on eight cores, and the model, loop, power and pump benches each started two or three decks of their own. In the CI run of bc3ba2e the load stood near 17 for the first 50 minutes, the model bench took 3,056 to 3,141 s of wall time at each corner against about 1,650 s alone, and the loop runs, whose rows came last, started only after 50 minutes, so CI took 94 minutes. Every ngspice of both configurations now goes through the slot limiter with eight slots, the loop rows stand first, and the loop bench's decks go ahead of the others in the limiter's queue.
+
+Planted C1 fault reran the longest bench
+----------------------------------------
+C1 at half its area was caught only by the model bench's peaking row, so its rerun at three corners added the model bench's whole wall time after every other check. It is replaced by the VCO's fixed MIM at half its area, which the vco bench's vco_ceiling row catches.
