@@ -426,6 +426,7 @@ proc loop::closed {dir fit preset} {
     set whole_ns [expr {($first + ($window_index + 0.6) * $period) * 1e9}]
     set whole_min [expr {$cpu_s_per_ns * $whole_ns / 60}]
     set limit [loop::whole_limit]
+    report method_cpu_s_per_ns $cpu_s_per_ns
     report whole_run_estimate_min $whole_min
     report whole_run_limit_min $limit
     set fallback [expr {$whole_min > $limit}]

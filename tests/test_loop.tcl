@@ -29,4 +29,38 @@ test enable-3 {an enable never comes before 30 ns, on either side of the boundar
     set results
 } -result {30.100 1 39.900 2}
 
+# Set the corner for one test, or clear it
+proc corner {name} {
+    if {$name eq ""} {
+        unset -nocomplain ::env(SIGNOFF_CORNER)
+    } else {
+        set ::env(SIGNOFF_CORNER) $name
+    }
+}
+
+test limit-tt {the typical corner gets its own whole-run limit} -body {
+    corner tt
+    loop::whole_limit
+} -result 40 -cleanup {corner ""}
+
+test limit-slow {slow keeps the general limit} -body {
+    corner slow
+    loop::whole_limit
+} -result 30 -cleanup {corner ""}
+
+test limit-other {a crossing or no corner gets the general limit} -body {
+    corner slow_cold
+    set crossing [loop::whole_limit]
+    corner ""
+    list $crossing [loop::whole_limit]
+} -result {30 30}
+
+test cost-short {a cost probe too short for its first fb edge fails} -body {
+    loop::cost [makeDirectory cost] 20
+} -returnCodes error -match glob -result {*at least 40 ns*}
+
+test cost-garbled {a garbled cost probe length fails} -body {
+    loop::cost [makeDirectory cost] 100ns
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
