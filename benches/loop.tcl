@@ -171,6 +171,18 @@ proc loop::deck {dir name preset vtune starts enable_at stop} {
     return [spice::write [file join $dir $name.spice] $text]
 }
 
+# Stop a process and every process under it
+# Under the slot limiter ngspice runs two levels below the shell, so killing
+# the shell's children alone would leave it running without a slot.
+proc loop::stop {pid} {
+    if {![catch {exec pgrep -P $pid} children]} {
+        foreach child [split $children \n] {
+            loop::stop $child
+        }
+    }
+    catch {exec kill $pid}
+}
+
 # Run a deck, and stop it at once if its operating point fails
 # ngspice falls back to a transient operating point that can take tens of
 # CPU minutes, so the log is watched while it runs.
@@ -192,8 +204,7 @@ proc loop::run {deck} {
         set failure [wave::operating_point_failure [read $in]]
         close $in
         if {$failure ne ""} {
-            catch {exec pkill -P $pid}
-            catch {exec kill $pid}
+            loop::stop $pid
             error "the operating point of $deck failed ('$failure'), so the run was stopped (see $log)"
         }
     }
