@@ -531,7 +531,7 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
      - 3
      - 1,125 s
      - 1,124 s
-     - ``PLL_JOBS=1``, on a copy with the VCO fault: eight band decks of about 140 s
+     - ``PLL_JOBS=1``, on a copy with the VCO fault: eight band decks of about 140 s (at fast on this tree, ``PLL_JOBS=2``: 559 s of wall time and 1,112 CPU s)
    * - pump
      - 2
      - 389 s
@@ -818,7 +818,7 @@ Four faults, each a patch that signoff applies to a copy of the project after ev
      - LVS of the drawn divider
    * - The VCO's fixed tank MIM capacitors drawn 13 by 13 um instead of 18.4 by 18.4 um, half their area
      - ``tests/faults/vco_fixed_mim_half_area.patch``
-     - vco_ceiling: 3.612 GHz at tt against 3.47, and vco_low 3.174 GHz against 3.15 (vco bench at tt on a patched copy, schematic)
+     - vco_ceiling: 3.612 GHz at tt against 3.47, and vco_low 3.174 GHz against 3.15 (vco bench at tt on a patched copy, schematic), where the clean tree gives 3.435 GHz at fast, its tightest corner (vco bench at fast, schematic)
    * - The clock-tree input's wire typed as 500 fF instead of 50 fF
      - ``tests/faults/treeload_wire_tenfold.patch``
      - runt: 237.17 ps at tt against 281 (gate bench at tt on a patched copy); signoff judges the row over every corner, where it already fails at slow and fast, so the fault is listed in ``signoff/pending`` until runt is met
