@@ -451,3 +451,15 @@ The first drawing of the AC-coupled clock buffer divided each transistor's width
 Clock buffer sides unequal at ap and bp
 ---------------------------------------
 In the first clean drawing of the AC-coupled buffer, ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction). ap's line in the slicer's gate channel ran from its capacitor past the idle inverter, beside the idle and bias_en lines, the parking nfet's drain stub crossed three lines against one for the parking pfet's, and only the left side of the resistors' guard ring was tied to vss, by a stub across ap's line. ap now reaches the gates by a short riser beside them, both parking drains sit on the inner strip with stubs of the same length, side B's vdd line mirrors the idle line, and the ring is tied on both sides. ap and bp now carry 13.53 and 12.92 fF, and the 0.61 fF left comes from the parking nfet and the idle inverter, which the schematic puts on side A alone.
+
+Benches shared their deck results
+---------------------------------
+The deck store under build/characterise let one bench take another's deck results by key, so in one run the vco bench took three of its eight band decks from runs that another bench had made, and a figure could come from a netlist other than its own run's. The store is removed. Every bench simulates its own decks in its own run, and the loop and power benches characterise only the 100 MHz lock point, which is all their preset needs (7.0 minutes of wall time with two decks at once, loop bench at tt, schematic).
+
+Sign-off ran more simulations than cores
+----------------------------------------
+The IP's configuration ran ten benches at once and the divider's two, on eight cores, and the model, loop, power and pump benches each started two or three decks of their own. In the CI run of bc3ba2e the load stood near 17 for the first 50 minutes, the model bench took 3,056 to 3,141 s of wall time at each corner against about 1,650 s alone, and the loop runs, whose rows came last, started only after 50 minutes, so CI took 94 minutes. Every ngspice of both configurations now goes through the slot limiter with eight slots, the loop rows stand first, and the loop bench's decks go ahead of the others in the limiter's queue.
+
+Planted C1 fault reran the longest bench
+----------------------------------------
+C1 at half its area was caught only by the model bench's peaking row, so its rerun at three corners added the model bench's whole wall time after every other check. It is replaced by the VCO's fixed MIM at half its area, which the vco bench's vco_ceiling row catches.
