@@ -463,3 +463,8 @@ The IP's configuration ran ten benches at once and the divider's two, on eight c
 Planted C1 fault reran the longest bench
 ----------------------------------------
 C1 at half its area was caught only by the model bench's peaking row, so its rerun at three corners added the model bench's whole wall time after every other check. It is replaced by the VCO's fixed MIM at half its area, which the vco bench's vco_ceiling row catches.
+
+Phase averaging between buffers
+-------------------------------
+Each buffer's a1 and b1 were tied, through a transmission gate (2/4 um, about 1.5 kohm) that bias_en closes, to b1 and a1 of the buffer that slices the same pair swapped (0 with 180 degrees, 90 with 270), so each edge is the mean of two slicers. Coupling a node to the same node of the buffers 90 degrees away cannot average the phases, because those neighbours sit at their levels while the node crosses, and their sum is zero for any small error. A first version also split each coupling capacitor into halves from its own pair and the next phase's, which slices at 45 degrees and cancels the divider's I/Q skew. It read 5.37, 3.57 and 6.46 degrees in three samples at tt, against 1.36, 3.46 and 2.25 degrees for the buffer without coupling, because each slicer's input then swings only 0.7 of its former amplitude and its trip offsets are read on a slower edge, so the capacitors were restored. The feed and dummy buffers first joined the ties, which put two A sides and one B side on one node, and the spacings moved by 4.3 degrees without mismatch. They then kept their switches on nets of their own. The tied buffer gave 4.16 degrees worst and 0.96 degrees best of 10 samples at tt, with the delay sigma a buffer down from 2.43 to 2.00 ps (quad bench, run pa_tt, schematic with 15 fF of estimated wire on each inner net and on each tie port). The tie also raised each buffer's power from 2.00 to 2.29 mW to 2.27 to 2.48 mW (divider check at tt, schematic) and needs two more ports, so the drawn buffer does not carry it, and the quadrature row stays open (item divider:spec:quadrature). Averaging two slicers cannot remove the 1.01 ps that the divider, bias and loads give outside the buffers, which already takes most of the budget.
+
