@@ -672,9 +672,9 @@ Layout
 
 The divider is drawn in Magic by one script, ``layout/cmldiv.tcl`` (``make layout``), which places the kit's generated devices and draws every wire, and writes ``build/gds/cmldiv.gds``. The I and Q latches are one cell placed twice, the Q copy mirrored about the middle, so both have the same wiring. Each latch stacks its tail, the clock pair, the data and hold pairs and the four loads in rows, with the wires between rows on metal2 channels and the joins between channels on metal3 risers at the outer side. The clock pair (A B B A) and the data and hold pairs (X Y Y X X Y Y X and U V V U) are single-finger units with dummies at the row ends, so the schematic's fingers are kept but interleaved. The four outputs run as shielded metal4 trunks along the top edge, with three taps each for the six buffers: clk0, clk180 and the feed over the I latch, and clk90, clk270 and the dummy over the Q latch. The data gates of each latch reach the trunks through risers in the middle, so the trunks close the cross connection between the latches. The bias resistors and MIM capacitors sit in a row below, with the coupling capacitors at the two ends and their top plates as the ckp and ckn ports.
 
-The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, in 40.0 by 70.2 um. Its two slicer sides are mirror images about the cell's middle. The coupling capacitors sit at the bottom corners, and each feedback resistor is drawn between them as four series segments of 9 um, with ap at the outer end beside its capacitor and ya at the inner end beside its inverter. Above them, six rows of single-finger units follow in pairs that share a gate channel: the trip-point inverters with the parking switch and the idle inverter, then the square-up inverters, the cross-coupled pair and the clock rails, and last the rail inverter, the latch clear, the gate latch, the NAND and the driver. Every row has a dummy at each end and one in the middle. Side B's parking pfet is turned, so its drain meets bp on the gate channel just as side A's parking nfet meets ap on the channel below, with stubs of the same length. Each line of ap, ya, a1 and cn is given the extent of its partner's line on side B, mirrored, and the reverse. cn is one 5 um unit and cp two, so side A has a dummy column where side B has its second cp unit. The cross-coupled gate lines cross over the middle dummies. Wide devices are split into units of 5 um or less, which LVS merges.
+The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, in 40.0 by 70.2 um. Its two slicer sides are mirror images about the cell's middle. The coupling capacitors sit at the bottom corners, and each feedback resistor is drawn between them as four series segments of 9 um, with ap at the outer end beside its capacitor and ya at the inner end beside its inverter. Above them, six rows of single-finger units follow in pairs that share a gate channel: the trip-point inverters with the parking switch and the idle inverter, then the square-up inverters, the cross-coupled pair and the clock rails, and last the rail inverter, the inverters that give gated and en_q, the latch clear, the gate latch, the NAND and the driver. Every row has a dummy at each end and one in the middle. Side B's parking pfet is turned, so its drain meets bp on the gate channel just as side A's parking nfet meets ap on the channel below, with stubs of the same length. Each line of ap, ya, a1 and cn is given the extent of its partner's line on side B, mirrored, and the reverse. cn is one 5 um unit and cp two, so side A has a dummy column where side B has its second cp unit. The cross-coupled gate lines cross over the middle dummies. Wide devices are split into units of 5 um or less, which LVS merges.
 
-The sizes live in one table at the head of the script, a line per device of ``ip/clkbuf.spice`` with its W and L. The script splits each transistor into the fewest units of 5 um or less and gives a pfet and the nfet that shares its column the same number of units, so a change of W or L is made on the device's line alone.
+The sizes live in one table at the head of the script, a line per device of ``ip/clkbuf.spice`` with its W and L. The script splits each transistor into the fewest units of 5 um or less and gives a pfet and the nfet that shares its column the same number of units, so a change of W or L is made on the device's line alone. A device that the common count would split into units under 0.42 um is kept whole instead, and its column is filled with dummies (the 0.42 um keeper nfet beside the two 3 um units of the latch's input pfet).
 
 .. list-table::
    :header-rows: 1
@@ -716,7 +716,7 @@ The sizes live in one table at the head of the script, a line per device of ``ip
      - the same runs
    * - Device instances, extracted against schematic
      - 120 against 31, 15 transistors after merging
-     - 92 against 45, 41 transistors after merging
+     - 96 against 43, 39 transistors after merging
      - ``signoff extract signoff/divider.toml``, ``make merged``
    * - Extracted inputs
      - ckp, ckn 14.66 and 14.68 fF, ckpi, ckni 39.8 and 40.0 fF
@@ -724,7 +724,7 @@ The sizes live in one table at the head of the script, a line per device of ``ip
      - the same extraction
    * - Extracted outputs
      - ip, in, qp, qn 66.8, 65.2, 66.5 and 65.4 fF (spread 2.4 %)
-     - out 14.08 fF, gated 11.82 fF, rail 5.29 fF
+     - out 14.08 fF, gated 7.01 fF, rail 7.55 fF
      - the same extraction
 
 The buffer's stages are sized for about 15 fF of wire on each inner net. The table gives each inner net's extracted capacitance, the sum of its coupling capacitors in the merged extraction of this drawing (``make merged``, capacitance only). A side A net stands beside its side B partner.
@@ -737,39 +737,39 @@ The buffer's stages are sized for about 15 fF of wire on each inner net. The tab
      - Net
      - fF
    * - ap
-     - 13.53
+     - 14.40
      - bp
-     - 12.92
+     - 13.84
    * - ya
-     - 10.33
+     - 13.40
      - yb
-     - 10.32
+     - 13.36
    * - a1
-     - 13.31
+     - 13.54
      - b1
-     - 13.93
+     - 13.96
    * - cn
-     - 11.30
+     - 12.66
      - cp
-     - 14.88
+     - 15.15
    * - s
-     - 11.65
+     - 15.48
      - en_q
-     - 14.66
+     - 9.46
    * - nd
-     - 18.11
+     - 17.02
      - k
-     - 8.17
-   * - g
-     - 3.48
-     - clear
-     - 6.37
-   * - idle
-     - 4.02
-     - resistor joints
+     - 8.14
+   * - clear
+     - 6.90
+     - idle
+     - 3.92
+   * - resistor joints
      - 1.73 to 1.84
+     -
+     -
 
-Of ap's and bp's capacitance, 4.94 fF lies across the edge of each coupling capacitor to inp or inn, so it adds to the coupling rather than loading the node. ap carries 0.61 fF more than bp because the parking nfet and the idle inverter stand on side A alone. a1 and b1, and cn and cp, differ because cp's driver and loads are larger than cn's. nd is the one inner net over 15 fF. It joins four 5 um NAND pfet drains, two NAND nfet drains and the gates of the eight driver units, and 8.4 fF of it is to vdd (item clkbuf_wiring in ``signoff/pending``).
+Of ap's and bp's capacitance, 4.94 fF lies across the edge of each coupling capacitor to inp or inn, so it adds to the coupling rather than loading the node. ap carries 0.56 fF more than bp because the parking nfet and the idle inverter stand on side A alone. ya and yb differ by 0.04 fF. a1 and b1, and cn and cp, differ because cp's driver and loads are larger than cn's, while their lines are mirror images. s and cp lie within 0.5 fF of 15 fF. nd is the one inner net well over 15 fF. It joins two 5 um and two 1 um NAND pfet drains, two NAND nfet drains and the gates of the eight driver units, and 7.43 fF of it is to vdd (item clkbuf_wiring in ``signoff/pending``).
 
 The drawn block, the divider and its six buffers, holds 23,395 um2 of cells (6,529 plus six times 2,811), before the wiring between them. For comparison, C1 alone is 20,000 um2 of MIM.
 

@@ -451,3 +451,7 @@ The first drawing of the AC-coupled clock buffer divided each transistor's width
 Clock buffer sides unequal at ap and bp
 ---------------------------------------
 In the first clean drawing of the AC-coupled buffer, ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction). ap's line in the slicer's gate channel ran from its capacitor past the idle inverter, beside the idle and bias_en lines, the parking nfet's drain stub crossed three lines against one for the parking pfet's, and only the left side of the resistors' guard ring was tied to vss, by a stub across ap's line. ap now reaches the gates by a short riser beside them, both parking drains sit on the inner strip with stubs of the same length, side B's vdd line mirrors the idle line, and the ring is tied on both sides. ap and bp now carry 13.53 and 12.92 fF, and the 0.61 fF left comes from the parking nfet and the idle inverter, which the schematic puts on side A alone.
+
+Clock buffer gate section redrawn
+---------------------------------
+The first redrawing for the present schematic stopped in the layout script twice. With gated's gate line shared with cn in the gate channel of the logic rows, the two lines overlapped, because cn runs from the rail inverter to the gate latch across the en_q inverter. gated now shares a line with s. The gated riser then fell on the same column edge as the cn riser, so the clear and gated risers were moved to the left edges of their columns. The first complete drawing passed DRC and LVS but gave s 16.24 fF (clkbuf extraction, ``make merged``), since s's line in the lower channel ran from the latch clear, beside the rail inverter, to the gate latch. The latch clear now stands beside the gate latch, with its gate on the cp line of the gate channel, and s carries 15.48 fF.

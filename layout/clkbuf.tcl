@@ -26,16 +26,16 @@ set sizes {
     ccb   7     7
     rfa   1.41  36
     rfb   1.41  36
-    mpsa  4     0.15
-    mnsa  2     0.15
-    mpsb  4     0.15
-    mnsb  2     0.15
+    mpsa  8     0.15
+    mnsa  4     0.15
+    mpsb  8     0.15
+    mnsb  4     0.15
     mpid  0.84  0.15
     mnid  0.42  0.15
     mnpa  0.42  0.15
     mppb  0.42  0.15
     mpqa  6     0.15
-    mnqa  3     0.15
+    mnqa  4.5   0.15
     mpqb  6     0.15
     mnqb  3     0.15
     mpka  1     0.15
@@ -46,25 +46,23 @@ set sizes {
     mncp  5     0.15
     mpcn  5     0.15
     mncn  2.5   0.15
-    mnti  1.5   0.15
-    mpti  3     0.15
+    mnti  2     0.15
+    mpti  6     0.15
     mntf  0.42  0.15
     mptf  0.84  0.15
     mpcl  0.84  0.15
     mncl  0.42  0.15
-    mnrs  0.84  0.15
-    mpg1  2     0.15
-    mpg2  2     0.15
-    mng1  3     0.15
-    mng2  3     0.15
-    mpo   8     0.15
-    mno   4     0.15
+    mnrs  1     0.15
+    mpg   2     0.15
+    mng   1     0.15
+    mpq   0.84  0.15
+    mnq   0.42  0.15
     mpnd1 10    0.15
-    mpnd2 10    0.15
+    mpnd2 2     0.15
     mnnd1 9     0.15
     mnnd2 9     0.15
-    mprl  3     0.15
-    mnrl  1.5   0.15
+    mprl  7.5   0.15
+    mnrl  2.5   0.15
     mpdrv 20    0.15
     mndrv 10    0.15
 }
@@ -304,8 +302,16 @@ proc pair {pfet nfet gate} {
         }
         incr count
     }
-    set pl [expr {$pfet eq "" ? {} : [units [lindex $pfet 0] $count {*}[lrange $pfet 1 2] $gate [lindex $pfet 3]]}]
-    set nl [expr {$nfet eq "" ? {} : [units [lindex $nfet 0] $count {*}[lrange $nfet 1 2] $gate [lindex $nfet 3]]}]
+    # Keep a small device whole where the common count would take its
+    # units under the kit's 0.42 um, and pad its column with dummies
+    foreach side [list $pfet $nfet] var {pl nl} {
+        set $var {}
+        if {$side ne ""} {
+            set device [lindex $side 0]
+            set own [expr {[lindex [dict get $::size $device] 0] / $count < 0.42 ? [count $device] : $count}]
+            set $var [units $device $own {*}[lrange $side 1 2] $gate [lindex $side 3]]
+        }
+    }
     set columns {}
     for {set index 0} {$index < $count} {incr index} {
         set p [lindex $pl $index]
@@ -452,19 +458,19 @@ set chain [mirrored [concat \
     [pair {mpkb b1 vdd} {mnkb b1 vss} a1x] \
     [pair {mpcp cp vdd} {mncp cp vss} b1]]]
 
-# Rail inverter, latch clear, gate latch, AND and driver, left to right:
-# the cn loads on the left under the cn riser, the cp loads on the right
-# under the cp riser
+# Rail inverter, clear inverter, en_q and gated inverters, latch clear, gate
+# latch, AND and driver, left to right: the cn loads on the left under the cn
+# riser, the cp loads on the right under the cp riser. The latch clear stands
+# beside the gate latch to keep s short.
 set logic [rows [concat \
     [pair {mprl vdd rail} {mnrl vss rail} cn] \
-    [pair {} {mnrs s vss} clear] \
     [pair {mpcl clear vdd} {mncl clear vss} clear_n] \
-    [pair {mpg2 vdd gated} {mng2 vss g} clear_n] \
-    [pair {mpg1 gated vdd} {mng1 gated g} s] \
+    [pair {mpq en_q vdd} {mnq en_q vss} gated] \
+    [pair {mpg gated vdd} {mng gated vss} s] \
+    [pair {} {mnrs vss s} clear] \
     [pair {mptf s en_q} {mnti en s} cn] \
     [pair {mpti en s} {mntf s en_q} cp] \
-    [pair {mpo en_q vdd} {mno en_q vss} gated] \
-    [pair {mpnd2 vdd nd} {mnnd2 vss k} en_q] \
+    [pair {mpnd2 vdd nd} {mnnd2 vss k} s] \
     [pair {mpnd1 nd vdd} {mnnd1 k nd} cp] \
     [pair {mpdrv vdd out} {mndrv vss out} nd]]]
 
@@ -487,10 +493,10 @@ set cursor [expr {$cursor + [height $chain_p]}]
 channel ch4 {a1|b1 {} b1x|a1x ya|yb}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
-channel ch5 {a1|b1 {} cn|cp vss rail|g|k clear|en_q|out s|nd gated en}
+channel ch5 {a1|b1 {} cn|cp vss rail|k clear|en_q|out s|nd gated en}
 set row5 $cursor
 set cursor [expr {$cursor + [height $logic_n]}]
-channel ch6 {clear_n cn|gated clear|s|en_q cp|nd}
+channel ch6 {clear_n cn gated|s clear|cp|nd}
 set row6 $cursor
 set cursor [expr {$cursor + [height $logic_p]}]
 channel ch7 {vdd rail|gated clear|s|out en|nd en_q}
@@ -553,9 +559,9 @@ touch ch4 b1 $x2
 
 # Logic risers, each at a column edge beside its devices
 foreach {net x channels} [list \
-    clear [right mncl_0] {ch5 ch6 ch7} \
-    s [left mng1_0] {ch5 ch6 ch7} \
-    en_q [right mno_1] {ch5 ch6 ch7} \
+    clear [left mncl_0] {ch5 ch6 ch7} \
+    s [right mnrs_0] {ch5 ch6 ch7} \
+    en_q [right mntf_0] {ch5 ch7} \
     nd [right mnnd1_1] {ch5 ch6 ch7}] {
     riser $net $x $channels
 }
@@ -565,7 +571,7 @@ foreach {net x channels} [list \
 foreach {net x channels} [list \
     rail [left mnrl_0] {ch5 ch7} \
     en [right mnti_0] {ch5 ch7} \
-    gated [right mno_0] {ch5 ch6 ch7} \
+    gated [left mnq_0] {ch5 ch6 ch7} \
     out [right mndrv_1] {ch5 ch7}] {
     riser $net $x $channels "" $top
     set port($net) $x
