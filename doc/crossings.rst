@@ -284,7 +284,7 @@ At ss, -40 C and 1.71 V the tank stops crossing zero about 20 ns into every band
 Slow and cold: gate bench timing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gate bench starts with bias_en low, and here it first stopped while ngspice solved the operating point, on ``1.94109e+204, 2 out of range for ^`` in the body of XRH2, the xhigh_po resistor of the amplitude threshold in the bias. The error comes from the direct Newton pass, and gmin stepping then finds the operating point, so the bench now starts with gmin stepping. With the output gates fed from the synchroniser in one hop, the bench runs to its end at this crossing and gives no pulse during the cold start, but min_phase_ps is 48.12 ps and order_ok is 0 (cells of commit 4b322a3, buffer from its schematic). At ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current (98 against 367 uA/um at vdd/2), so the synchroniser changes ea 360 ps after rail90 rises, against 183 ps at slow, when the 90-degree latch has opened again. clk90 then starts a cycle early and clk0's first pulse is cut (item crossing_slow_cold_gate).
+The gate bench starts with bias_en low, and here it first stopped while ngspice solved the operating point, on ``1.94109e+204, 2 out of range for ^`` in the body of XRH2, the xhigh_po resistor of the amplitude threshold in the bias. The error comes from the direct Newton pass, and gmin stepping then finds the operating point, so the bench now starts with gmin stepping. With the output gates fed from the synchroniser in one hop, the bench then ran to its end but gave 48.12 ps and order_ok 0 (cells of commit 4b322a3). At ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current (98 against 367 uA/um at vdd/2), so the synchroniser changed ea 360 ps after rail90 rose, against 183 ps at slow, and clk0's first pulse was cut. With the enable path sized about 3:1 and a third synchroniser stage (cells of commit 6575f75, buffer from its schematic), this crossing gives 297.22 ps, order_ok 1 and no pulse during the cold start, with ena and enb at least 151 ps inside their windows. The TSPC chain gives no fb phase at this crossing (fb_phases 0), which no other bench has looked at yet.
 
 Slow and cold: quadrature
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,7 +304,7 @@ At ff, 125 C and 1.71 V the lock points sit where Kvco is only -89 to -103 MHz/V
 Passives low: a pulse during the cold start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_passives_low the gate bench saw one pulse on clk270 between the clock's start and the first rise of out_en, while the outputs must stay gated. It was not a runt (min_phase_ps was 304.81 ps), and the fast corner of CI showed the same kind of pulse on clk180 and clk270. Every gate latch is now reset while clear_n is low, and clear_n rises on the third rising edge of rail90, so the same crossing gives no pulse, 297.76 ps and order_ok 1 (cells of commit 4b322a3, buffer from its schematic).
+At ss_passives_low the gate bench saw one pulse on clk270 between the clock's start and the first rise of out_en, while the outputs must stay gated. It was not a runt (min_phase_ps was 304.81 ps), and the fast corner of CI showed the same kind of pulse on clk180 and clk270. Every gate latch is now reset while clear_n is low, and clear_n rises on the third rising edge of rail90, so the same crossing gives no pulse, 304.90 ps and order_ok 1 (cells of commit 6575f75, buffer from its schematic).
 
 Quadrature at the other crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

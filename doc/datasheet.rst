@@ -312,7 +312,7 @@ Each reference edge toggles a flop whose state is sampled on fb's falling edge. 
 Output gating
 ~~~~~~~~~~~~~
 
-out_en enters the clock domain through a two-stage synchroniser clocked by the 90-degree buffer's rail. Each output gate is a latch, transparent while its own clock is low, followed by an AND. The 0- and 90-degree gates take their enable from the synchroniser, and the 180- and 270-degree gates take it half a cycle later from a latch, so the outputs start and stop in the order 0, 90, 180 and 270 degrees within one 1.6 GHz cycle and no pulse is cut. The 270-degree gate returns ``gated`` to the logic, 1.8 to 2.5 ns after out_en falls (gate bench, schematic). Whenever the logic leaves lock, on reset, lol, lor, a cleared start or an override, it drops out_en first and changes tail, band and force only after ``gated`` has returned, so the VCO keeps running while the gates close. bias_en low clears the synchroniser and every gate latch at once, and the gates' clear lifts on the third clock edge after the divider runs.
+out_en enters the clock domain through a three-stage synchroniser clocked by the 90-degree buffer's rail. Each output gate is a latch, transparent while its own clock is low, followed by an AND. The 0- and 90-degree gates take their enable from the synchroniser, and the 180- and 270-degree gates take it half a cycle later from a latch, so the outputs start and stop in the order 0, 90, 180 and 270 degrees within one 1.6 GHz cycle and no pulse is cut. The 270-degree gate returns ``gated`` to the logic, 2.4 to 2.6 ns after out_en falls (gate bench, schematic). Whenever the logic leaves lock, on reset, lol, lor, a cleared start or an override, it drops out_en first and changes tail, band and force only after ``gated`` has returned, so the VCO keeps running while the gates close. bias_en low clears the synchroniser and every gate latch at once, and the gates' clear lifts on the third clock edge after the divider runs.
 
 Register overrides
 ~~~~~~~~~~~~~~~~~~

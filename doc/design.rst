@@ -252,7 +252,7 @@ Each output buffer AC-couples its CML pair to about 1.0 V and slices it in two e
 
 Each output gate is a latch, transparent while its own cp is low, whose node s drives the clock's NAND directly, so a pulse can start only on a rising cp with s already settled. The gates take their enables from the synchroniser (``ip/ensync.spice``) in one hop. The 0- and 90-degree gates take ea, and the 180- and 270-degree gates take eb, which is ea half a cycle later. No gate takes its enable from another gate.
 
-The synchroniser is clocked by rail90, an inverter on the 90-degree gate's own cn that every buffer carries, so the enables keep their place against the gates' clocks at every corner. out_en passes two stages clocked on the rising edge of rail90, and the first has a whole cycle to settle. The second stage changes ea one pass gate and one inverter after rail90 rises, just after the 90-degree latch has closed. A latch transparent while rail90 is low then gives eb, just after the 270-degree latch has closed. With T the output period (616 ps at 101.5 MHz) and d a gate's delay, ea must change between T/4 and T - d - setup after the 0-degree clock rises, and eb in the same window after the 180-degree clock rises. The outputs then start and stop in the order 0, 90, 180 and 270 degrees within one cycle.
+The synchroniser is clocked by rail90, an inverter on the 90-degree gate's own cn that every buffer carries, so the enables keep their place against the gates' clocks at every corner. out_en passes three stages clocked on the rising edge of rail90. The first has a whole cycle to settle if out_en moves near the edge, so the third always takes a settled input and its timing does not depend on when out_en moved. The third stage changes ea one pass gate and one inverter after rail90 rises, just after the 90-degree latch has closed. A latch transparent while rail90 is low then gives eb, just after the 270-degree latch has closed. With T the output period (616 ps at 101.5 MHz) and d a gate's delay, ea must change between T/4 and T - d - setup after the 0-degree clock rises, and eb in the same window after the 180-degree clock rises. The outputs then start and stop in the order 0, 90, 180 and 270 degrees within one cycle.
 
 .. list-table::
    :header-rows: 1
@@ -388,53 +388,53 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
      - slow
      - fast
    * - min_phase_ps (at least 281)
-     - 302.46 (302.86)
-     - 303.51 (302.68)
-     - 303.39 (303.80)
+     - 302.04 (302.27)
+     - 302.81 (303.87)
+     - 302.99 (303.43)
    * - order_ok
      - 1 (1)
      - 1 (1)
      - 1 (1)
    * - gate_delay_clk0_ps
-     - 69.1 (89.3)
-     - 84.4 (107.9)
-     - 36.7 (52.7)
+     - 57.8 (76.1)
+     - 77.5 (98.5)
+     - 32.3 (47.3)
    * - gate_delay_clk90_ps
-     - 23.7 (44.2)
-     - 37.2 (68.3)
-     - 15.0 (28.7)
+     - 14.2 (31.7)
+     - 16.1 (41.4)
+     - 9.6 (22.6)
    * - gate_delay_clk180_ps
-     - 61.4 (83.5)
-     - 81.8 (105.6)
-     - 36.7 (53.1)
+     - 57.1 (72.5)
+     - 71.3 (89.4)
+     - 32.5 (47.9)
    * - gate_delay_clk270_ps
-     - 81.5 (112.5)
-     - 111.4 (153.9)
-     - 61.4 (83.8)
+     - 72.7 (96.3)
+     - 91.3 (125.6)
+     - 58.8 (76.1)
    * - gate_slack_ps
-     - 217.6 (182.3)
-     - 157.7 (125.3)
-     - 237.6 (213.1)
+     - 222.1 (195.7)
+     - 160.2 (131.9)
+     - 236.9 (217.2)
    * - ena_arrival_min_ps to ena_arrival_max_ps
-     - 310.9 to 324.6 (312.9 to 356.7)
-     - 370.3 to 384.4 (377.0 to 391.6)
-     - 263.6 to 277.3 (264.9 to 278.5)
+     - 281.8 to 315.9 (283.6 to 318.6)
+     - 329.8 to 371.8 (332.9 to 376.4)
+     - 248.9 to 269.7 (250.3 to 270.7)
    * - ena_window_open_ps to ena_window_close_ps
-     - 153.9 to 546.6 (153.9 to 526.5)
-     - 153.9 to 531.4 (153.9 to 507.9)
-     - 153.9 to 579.0 (153.9 to 563.1)
+     - 153.9 to 558.0 (153.9 to 539.6)
+     - 153.9 to 538.3 (153.9 to 517.3)
+     - 153.9 to 583.5 (153.9 to 568.5)
    * - ena_margin_ps
-     - 155.3 (157.2)
-     - 147.0 (116.2)
-     - 109.3 (111.0)
+     - 127.7 (129.6)
+     - 168.0 (142.6)
+     - 94.8 (96.3)
    * - enb_arrival_min_ps to enb_arrival_max_ps
-     - 300.9 to 326.7 (307.5 to 333.9)
-     - 351.0 to 381.0 (357.6 to 388.6)
-     - 268.2 to 279.2 (273.8 to 283.8)
+     - 323.4 to 336.4 (330.0 to 343.8)
+     - 373.3 to 390.0 (379.6 to 398.2)
+     - 283.3 to 288.7 (289.0 to 293.5)
    * - enb_margin_ps
-     - 146.8 (152.9)
-     - 154.3 (122.7)
-     - 114.3 (119.4)
+     - 169.0 (175.5)
+     - 156.1 (130.1)
+     - 129.3 (135.0)
    * - cold_pulses
      - 0 (0)
      - 0 (0)
@@ -448,24 +448,24 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
      - 1 (1)
      - 1 (1)
    * - clear_cycles
-     - 3
-     - 5
-     - 11
+     - 3 (4)
+     - 3 (3)
+     - 4 (5)
    * - gated_delay_ns
-     - 1.837 (1.782)
-     - 2.480 (2.477)
-     - 1.812 (1.812)
+     - 2.476 (2.543)
+     - 2.497 (2.583)
+     - 2.451 (2.499)
    * - sequence_ok
      - 1 (1)
      - 1 (1)
      - 1 (1)
    * - bench_cpu_s
-     - 220.0
-     - 237.7
-     - 237.0
+     - 301.7
+     - 265.3
+     - 261.4
 
 
-The figures outside the parentheses come from ``signoff sim signoff/pll.toml gate --corner C --schematic`` on the cells of commit 4b322a3, one run at each corner. The buffer is simulated from its schematic there, because its drawn cell no longer has the buffer's ports and waits to be redrawn. The figures in parentheses come from the same bench on an uncommitted copy of those cells with a 15 fF capacitor on every inner net of the buffer, for the wiring that the drawn buffer carried (12 to 24 fF). Every gate delay is from the later of the latch opening and the enable's change, so it is the gate's own delay, and each enable changes inside its window with at least 109 ps to spare. min_phase_ps is set by the outputs' duty, not by the gates. At the fast corner the divider's outputs first swing partly and then pause after the bias starts, so clear_cycles counts crossings that the shift register does not take as clock edges. clear_n still rises on the third full edge of rail90.
+The figures outside the parentheses come from ``signoff sim signoff/pll.toml gate --corner C --schematic`` on the cells of commit 6575f75, one run at each corner. The buffer is simulated from its schematic there, because its drawn cell no longer has the buffer's ports and waits to be redrawn. The figures in parentheses come from the same bench on an uncommitted copy of those cells with a 15 fF capacitor on every inner net of the buffer, for the wiring that the drawn buffer carried (12 to 24 fF). Every gate delay is from the later of the latch opening and the enable's change, so it is the gate's own delay, and each enable changes inside its window with at least 94 ps to spare, the least on the early side at the fast corner. min_phase_ps is set by the outputs' duty, not by the gates. The same bench with every out_en edge moved by a sixteenth of a cycle gave 302.82 ps at slow and 304.89 ps at ss_passives_low with the same margins (scratch copy of the bench, schematic), so the eight phases do not hide a phase that reaches the synchroniser's edge. At the fast corner the divider's outputs first swing partly and then pause after the bias starts, so clear_cycles counts crossings that the shift register does not take as clock edges, and clear_n still rises on the third full edge of rail90. The crossings of the ranges are given in the crossings report.
 
 The gates first passed the enable in a chain, 0 to 90 to 180 to 270 degrees, and on the extracted divider and buffers that design gave 305.55, 76.23 and 229.44 ps at tt, slow and fast, with two pulses during the cold start at fast (gate bench, CI run of commit 4f679ef). The design failures describe that design and the versions on the way to the present one.
 

@@ -427,3 +427,19 @@ The latch that gives eb first took ea through a 0.42/0.84 um pass gate and drove
 Gate bench stopped in the operating point of the bias
 -----------------------------------------------------
 With the synchroniser's new latches forced at power-up, ngspice's first Newton pass for the operating point at the slow corner overflowed the voltage term of XRH2, an xhigh_po resistor of the bias (``5.79613e+176, 2 out of range for ^``). gmin stepping then converged, but the bench stops on any error. Leaving out some of the forced nodes made the error come and go, and a shutdown device on vtr did not prevent it. The gate bench now starts the operating point with gmin stepping (``noopiter``), and a failed stepping still stops the run.
+
+Enable path too slow at the slow and cold crossing
+--------------------------------------------------
+At ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current (98 against 367 uA/um at vdd/2, DC operating point of one device), so inverters sized 2:1 switch well below mid-supply and every rising edge on the enable path came late. ea changed 360 ps after rail90 rose, when the 90-degree latch had opened again, clk90 started a cycle early and clk0's first pulse was cut (48.12 ps, order_ok 0, gate bench at slow_cold, schematic of commit 4b322a3). The rail inverter, ckb, the ea and eb drivers, s3's pass gate, s3f and the half-cycle pass gate are now about 3:1, and the gate's input pfet is 6 um.
+
+Synchroniser stuck at -40 C
+---------------------------
+The first 3:1 sizing widened the inverter behind the second stage's master to 6/2 um, which raised its threshold, while q1 still came from a 0.84/0.42 um inverter through a 0.42/0.84 um pass gate. At slow_cold the master's node reached only 0.6 to 1.0 V and its keeper pulled it back, so ea never rose and no output ever switched (gate bench at slow_cold, schematic). The stage that drives that master now has a 2/1 um output behind a 1.68/0.84 um inverter, and the master's pass gate is 1/2 um.
+
+Late enable after a near miss
+-----------------------------
+With two stages, a case whose out_en edge fell near a rising edge of rail90 left the first stage resolving into the second stage's sampling edge, so the master that feeds s3 was still moving when it was sampled. ea then changed about 305 to 350 ps after rail90 rose instead of about 180 ps, and at slow one case lost the outputs' order (order_ok 0, ena_margin_ps 8.3, gate bench at slow, schematic). Which of the eight phases hit the edge changed with every resizing. A plain stage now sits between the first stage and the one that drives ea, so the first stage has a whole cycle to settle and the last always takes a settled input. The latest change of ena then lies within 45 ps of the earliest at every corner and crossing, and the same holds with every out_en edge moved by a sixteenth of a cycle (gate bench at slow and ss_passives_low, scratch copy).
+
+First stages on the slow clock pair
+-----------------------------------
+The synchroniser's first two stages first ran on ck and ckl, two and three inverters after rail90, which also clocked the clear's shift register and lagged rail90 by about 140 ps at ss_passives_low. With 0.42/0.84 um pass gates and inverters, an out_en edge late in the master's transparent phase passed on as a weak high that regenerated slowly, so q2 reached the third stage as rail90 rose. The first enable came 116 ps late, clk90 started first and clk0 gave a 109.2 ps pulse (gate bench at ss_passives_low, schematic). The first two stages now run on ckb and a lightly loaded ck, with 0.84/1.68 um pass gates and 1.68/0.84 um inverters, and only the shift register uses ckl.
