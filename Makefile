@@ -105,12 +105,12 @@ lock: model merged
 # Measure the whole loop deck's CPU cost per simulated ns at tt, for
 # cpu_s_per_ns in benches/loop.tcl
 # Run it alone on an idle machine, since the constant must not carry load.
-# LOOP_COST_OPTIONS gives --schematic while the drawn buffer's extraction
-# lags its schematic; set it empty to measure the merged extraction.
+# It simulates the merged extraction of the drawn cells, as CI does, and
+# LOOP_COST_OPTIONS=--schematic measures the schematics instead.
 LOOP_COST_NS ?= 100
-LOOP_COST_OPTIONS ?= --schematic
+LOOP_COST_OPTIONS ?=
 
-loop-cost: model
+loop-cost: model merged
 	LOOP_COST_NS=$(LOOP_COST_NS) signoff sim signoff/pll.toml loop --corner tt $(LOOP_COST_OPTIONS) --out $(BUILD)/loop_cost
 
 # Run the reference spur bench at the typical corner

@@ -49,12 +49,12 @@ namespace eval loop {
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 210.3 CPU
-    # s with every cell on its schematic, the redesigned clock buffer
-    # included, on a core of its own (make loop-cost, load average 2.2 to
-    # 4.9). Measure it again with make loop-cost whenever the cells in the
+    # method. A 100 ns open-loop probe of the whole deck at tt took 231.7 CPU
+    # s with the merged extraction of the drawn divider and AC-coupled
+    # buffers, on a core of its own (make loop-cost, load average 0.16 to
+    # 3.72). Measure it again with make loop-cost whenever the cells in the
     # deck change.
-    variable cpu_s_per_ns 2.10
+    variable cpu_s_per_ns 2.32
 
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}

@@ -268,3 +268,48 @@ Each row below is a fault met while the output buffers and gates were redesigned
      - risk
      - Grounded lines between the output and data lines, shielded risers and matched stubs, which leave 2.4 %.
      - ``signoff extract signoff/divider.toml cmldiv``, and bench ``quad`` on the extracted divider.
+
+Review of the specification as built
+------------------------------------
+
+The first tree with every part of the specification built was reviewed from one whole sign-off run of a clean clone, the gate bench's edge times at the slow corner, the buffer, synchroniser, divider, VCO and bias netlists and a stimulus of the logic kept apart from the project's benches. Each finding below names the run that now covers it. A row whose fix is not complete says so, and its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L15
+     - The gates passed the enable from one to the next, 0 to 90 to 180 to 270 degrees, so the last latch had 5T/16 (192 ps at 101.5 MHz). With the drawn wiring the 180-degree gate missed its window in every case at the slow corner, the outputs lost their order and clk270 gave a 76.2 ps pulse. The synchroniser was clocked by the feed buffer, which bounds nothing about the gates' own clocks.
+     - blocking
+     - Two enables half a cycle apart. The synchroniser is clocked by the 90-degree buffer's rail, ea feeds the 0- and 90-degree gates and changes just after that rail rises, and eb, ea through a latch transparent while the rail is low, feeds the 180- and 270-degree gates. No gate takes its enable from another, and each latch node drives its clock's NAND directly.
+     - Bench ``gate`` at tt, slow and fast on the extracted divider and buffers: min_phase_ps 302.50, 296.25 and 296.32, order_ok 1, ea inside its window by 142, 98.7 and 103.5 ps and the least gate slack 184.7, 100.5 and 226.2 ps (single-corner runs of ``signoff sim signoff/pll.toml gate``).
+   * - L16
+     - At fast the 180- and 270-degree outputs each gave one pulse during the cold start, and at the ss crossing with low passives clk270 gave one, because a latch's storage node had no reset and the gates' clear released on the edge that started the divider.
+     - blocking
+     - clear_n resets every gate's latch node and every synchroniser stage while bias_en is low, and a three-flop shift register on the rail raises it on the third rail edge after bias_en. The slicers park with side A low and side B high while bias_en is low.
+     - Bench ``gate`` cold start with every storage node forced to its enabled level: cold_pulses 0 and clear_cycles 3, 4 and 3 at tt, slow and fast (extracted divider and buffers), and at the crossings ss_passives_low and slow_cold (``make crossings``, see the crossings report).
+   * - L17
+     - Quadrature was 5.51, 6.02 and 4.45 degrees worst of ten samples, against about 0.6 ps of delay sigma a buffer, and the six buffers drew 22.5 of the 34.1 mW.
+     - blocking
+     - AC-coupled inverters held at their own trip points by feedback resistors slice each CML pair, followed by one wide inverter a side, the weak cross-coupled pair, the rails, the gate and the driver. Each stage's share of the delay sigma is measured with mismatch on that stage alone (design guide, clock buffer). Phase averaging between the buffers on the same pair was tried as the fifth attempt and not kept.
+     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml`` on the extracted divider and buffers: 4.36 degrees worst at tt, so the row is not met (item divider:spec:quadrature, with its five attempts). The buffers draw 13.1 mW at tt on the schematic (item clkbuf_power).
+   * - L18
+     - At ss, -40 C and 1.71 V with high passives the VCO oscillates in no band, because the standard-threshold core's Vgs and Vsg take the supply.
+     - fatal at that crossing
+     - A low-threshold core with the band plan re-centred, the tail keeping 150 mV at code 7 there, and a DC path for every bias node with bias_en low.
+     - Not built yet (item crossing_slow_cold_vco).
+   * - L19
+     - vco_fom is 169.5 dB at tt against the stretch 174 dB, set by the bias's flicker noise mirrored into the tail through vbp.
+     - risk
+     - A low-pass of about 100 kHz on vbp with a settling wait in the sequencer, and the tail's flicker term checked by pushing.
+     - Not built yet (item vco_fom).
+   * - L20
+     - Four benches shared one store of deck results, CI took 94 minutes, the loop runs started last, the quadrature row was judged twice, the C1 fault reran the model bench at three corners, twelve runs shared eight cores, and no whole closed loop ran in CI.
+     - rule broken
+     - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault is replaced by the VCO's fixed MIM at half area, caught by the vco bench's vco_ceiling row. The loop method is chosen from a fixed cost per simulated ns, measured on the drawn cells.
+     - The CI run described in the design guide (Bench cost), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. The whole closed loop at tt does not yet fit in CI (item loop_whole_tt).
