@@ -1,7 +1,7 @@
 Prairie-Strobe datasheet
 ========================
 
-Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz for the clock trees of the command, data and write-strobe paths. The outputs stay gated until the loop is locked and are gated again when lock or the reference is lost. The gates pass the enable from phase to phase so that no output pulse is cut short, which the drawn buffers do not yet achieve at the slow and fast corners (the runt row).
+Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz for the clock trees of the command, data and write-strobe paths. The outputs stay gated until the loop is locked and are gated again when lock or the reference is lost. The gates take their enables from one synchroniser, two enables half a cycle apart, so that the outputs start and stop in order and no output pulse is cut short.
 
 The VCO tail current is trimmed at start-up to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank is meant to run at its best phase noise for the current it draws. The phase noise is an estimate from the model bench's noise budget (the jitter and vco_fom rows). A peak detector and a comparator, whose threshold is taken from a replica of the tail's headroom, report that border to the logic. A sequencer in synthesised logic trims the tail, selects one of eight VCO bands, trims again in that band, closes the loop and ungates the outputs.
 
@@ -312,7 +312,7 @@ Each reference edge toggles a flop whose state is sampled on fb's falling edge. 
 Output gating
 ~~~~~~~~~~~~~
 
-out_en enters the clock domain through a three-stage synchroniser clocked by the 90-degree buffer's rail. Each output gate is a latch, transparent while its own clock is low, followed by an AND. The 0- and 90-degree gates take their enable from the synchroniser, and the 180- and 270-degree gates take it half a cycle later from a latch, so the outputs start and stop in the order 0, 90, 180 and 270 degrees within one 1.6 GHz cycle and no pulse is cut. The 270-degree gate returns ``gated`` to the logic, 2.4 to 2.6 ns after out_en falls (gate bench, schematic). Whenever the logic leaves lock, on reset, lol, lor, a cleared start or an override, it drops out_en first and changes tail, band and force only after ``gated`` has returned, so the VCO keeps running while the gates close. bias_en low clears the synchroniser and every gate latch at once, and the gates' clear lifts on the third clock edge after the divider runs.
+out_en enters the clock domain through a three-stage synchroniser clocked by the 90-degree buffer's rail. Each output gate is a latch, transparent while its own clock is low, followed by an AND. The 0- and 90-degree gates take their enable from the synchroniser, and the 180- and 270-degree gates take it half a cycle later from a latch, so the outputs start and stop in the order 0, 90, 180 and 270 degrees within one 1.6 GHz cycle and no pulse is cut. The 270-degree gate returns ``gated`` to the logic, 2.46 to 2.58 ns after out_en falls (gate bench at three corners, extracted divider and buffers). Whenever the logic leaves lock, on reset, lol, lor, a cleared start or an override, it drops out_en first and changes tail, band and force only after ``gated`` has returned, so the VCO keeps running while the gates close. bias_en low clears the synchroniser and every gate latch at once, and the gates' clear lifts on the third clock edge after the divider runs.
 
 Register overrides
 ~~~~~~~~~~~~~~~~~~
@@ -322,7 +322,7 @@ Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued
 Specification
 -------------
 
-Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit 4f679ef, except the slow column of the model rows, which comes from the slow model run of commit 5ca2715 (both described under Runs). The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``. A row marked not measured has no bench or measurement yet.
+Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit 46b50ad (described under Runs). The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
 
 .. list-table:: Specification rows (signoff/pll.limits.toml and signoff/divider.limits.toml)
    :header-rows: 1
@@ -407,32 +407,25 @@ Every row of the specification's limits is given below with its figure at each c
      - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references (CI run of bc3ba2e)
    * - runt
      - at least 281 ps
-     - 305.56
-     - 76.23
-     - 229.44
-     - **unmet** by 204.8 ps (slow). At slow the gate chain does not pass the enable within a quarter cycle with its drawn wiring, and at fast two outputs give one pulse each during the cold start.
+     - 302.50
+     - 296.25
+     - 296.32
+     - 15.25 ps (slow)
      - gate bench, extracted divider and buffers, at 101.5 MHz
-   * - quadrature
-     - at most 2.0 deg, worst of 10 samples
-     - 5.51
-     - 6.02
-     - 4.45
-     - **unmet** by 4.02 deg (slow). Best samples 1.97, 1.53 and 1.60 deg. The buffers' delay spread is about three times the budget.
-     - quad bench, extracted divider and buffers
    * - power
      - at most 36 mW, tt only
-     - 34.14
+     - 26.21
      -
      -
-     - 1.86 mW (tt)
+     - 9.79 mW (tt)
      - power bench, in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW)
    * - ref_spur (stretch)
      - at most -42 dBc
-     - -79.26
+     - -79.25
      - -74.13
-     - -79.21
+     - -79.22
      - 32.1 dB (slow)
-     - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors (CI run of bc3ba2e)
+     - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors
    * - vco_fom (stretch)
      - at least 174 dB at 1 MHz
      - 169.5
@@ -446,20 +439,20 @@ Every row of the specification's limits is given below with its figure at each c
      -
      -
      - met
-     - loop bench, transistors with the extracted divider and buffers, two-run method
+     - loop bench, transistors with the extracted divider and buffers, two-run method (static offset +0.68 ps)
    * - lock_corners
      - locked
      - 1
      - 1
      - 1
      - met
-     - loop bench, as above
+     - loop bench, as above, two-run method at every corner (static offsets +0.68, +17.20 and +2.36 ps)
    * - model_agreement
      - at most 20 %
-     - 8.4
-     - 4.8
-     - 11.1
-     - 8.9 points (fast)
+     - 8.25
+     - 4.57
+     - 10.26
+     - 9.74 points (fast)
      - loop bench, model against the same transistors after a 100 ps reference step
    * - logic_bench
      - 0 failed checks
@@ -505,20 +498,20 @@ Every row of the specification's limits is given below with its figure at each c
      - flow bench, routed logic: router DRC, antenna and KLayout DRC (the same run)
    * - divider quadrature
      - at most 2.0 deg, worst of 10 samples
-     - 5.51
-     - 6.02
-     - 4.45
-     - **unmet** by 4.02 deg (slow), as quadrature
-     - quad bench in the drawn block's own configuration, extracted divider and buffers
+     - 4.36
+     - 5.16
+     - 4.09
+     - **unmet** by 3.16 deg (slow). Best samples 1.30, 0.36 and 0.48 deg. In the CI run 4 of the 10 samples at tt timed out waiting for a simulation slot, and one run of the bench alone gives 4.36 deg worst of ten at tt.
+     - quad bench in the drawn block's own configuration, extracted divider and AC-coupled buffers
 
-The jitter, vco_fom and ref_spur figures come from the CI run of commit bc3ba2e, whose circuits are those of the run above (described under Runs). The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The three logic rows come from one ``signoff sim signoff/pll.toml flow`` run of commit 85f047c, with the logic's RTL of the present tree. In the CI run of bc3ba2e the flow stopped in its floorplan stage, because the stock flow's make inherited the calling make's job server and its stages raced (a missing 2_1_floorplan.sdc), so that run gave no logic figures. The flow bench now clears the calling make's flags before it starts the flow, and under ``make -j2 flow`` on a clean clone of commit 82da9b6 it gave the same slacks, violations, area and cell count (312 s of wall time). SIGNOFF PASS needs every row met.
+The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SIGNOFF PASS needs every row met.
 
-The drawn divider and buffers also pass their own checks in the same run: zero DRC errors with Magic's full rules and with the kit's KLayout deck, an LVS match with netgen (31 devices and 9 ports for the divider, 46 devices and 9 ports for the buffer), and the planted layout fault caught by LVS.
+The drawn divider and buffers also pass their own checks in the same run: zero DRC errors with Magic's full rules and with the kit's KLayout deck, an LVS match with netgen (43 devices and 10 ports for the buffer), and the planted layout fault caught by LVS.
 
 Power
 -----
 
-.. list-table:: Supply power by block, in lock at tt (power bench, CI run of 4f679ef, extracted divider and buffers)
+.. list-table:: Supply power by block, in lock at tt (power bench, CI run of 46b50ad, extracted divider and buffers)
    :header-rows: 1
    :widths: 46 14 20
 
@@ -527,10 +520,10 @@ Power
      - mW
    * - Clock buffers and gates
      - 6
-     - 22.50
+     - 14.32
    * - CML divider
      - 1
-     - 4.73
+     - 4.74
    * - VCO
      - 1
      - 4.72
@@ -543,15 +536,15 @@ Power
    * - TSPC dividers
      - 4
      - 0.37
+   * - Enable synchroniser
+     - 1
+     - 0.36
    * - Dummy's clock-tree load
      - 1
      - 0.15
    * - PFD
      - 1
      - 0.15
-   * - Enable synchroniser
-     - 1
-     - 0.11
    * - Amplitude detector
      - 1
      - 0.02
@@ -563,9 +556,9 @@ Power
      - not simulated
    * - Total
      -
-     - 34.14
+     - 26.21
 
-Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The buffers draw 3.75 mW each, because their slicers run at 360 uA and their stages are sized for the drawn wiring.
+Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The buffers draw 2.39 mW each, against 2 mW in the power budget, because each first stage is biased at its trip point (item clkbuf_power in ``signoff/pending``).
 
 Area
 ----
@@ -687,6 +680,10 @@ Four faults show that the checks catch a slip that a designer could make. Each i
 
 Runs
 ----
+
+The CI run of commit 46b50ad is one ``.ci/run`` on a clean clone with an empty home, which took 3,673 s (61.2 minutes) on eight cores. Every bench simulated the merged extraction of the drawn divider and AC-coupled buffers. The IP's configuration ended SIGNOFF OPEN with 20 of its 21 rows met (trim_border open) and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. The only change after that run raised the quad bench's time-out, because four of its samples at tt timed out while they waited for a simulation slot.
+
+Earlier runs, of earlier circuits, are described below.
 
 The CI run of commit 4f679ef is one ``.ci/run`` on a clean clone with an empty home, which took 3,169 s. It simulated the merged extraction of the drawn divider and buffers in every bench. The IP's configuration ended SIGNOFF FAIL, because the model bench stopped at the slow corner (the fit put the 98.5 MHz lock point in a band that the characterisation had not measured), and its rows that are unmet or not built are open in ``signoff/pending``. The drawn block's configuration ended SIGNOFF OPEN, with quadrature its only open row. The model bench's tt and fast figures are read from its log in that run.
 

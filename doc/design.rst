@@ -532,7 +532,7 @@ The gates first passed the enable in a chain, 0 to 90 to 180 to 270 degrees, and
 Quadrature
 ----------
 
-The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser and the gate chain as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. With the differential slicers the inputs settled with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns. The self-biased slicers' inputs reach their mean within 10 ns (a probe of the schematic at tt without mismatch).
+The quad bench drives the CML divider from a tank-like differential clock at 3.2 GHz (a 0.7 V sine on each side through 100 ohm), with its tail current from the kit bias block. The six buffers run with their enables and clear_n high, behind the enable synchroniser as the top level wires them. Each output drives a clock-tree input, the dummy included, and the feed drives the first TSPC stage. The bench lets the buffers' AC-coupled inputs settle for 20 ns and then measures 24 output cycles at 100 steps an input cycle. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) is the mean time from one output's rising mid-supply crossing to the next output's, in degrees of the mean output period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The bench also prints the spacings, each output's duty and its CPU seconds, and fails if the outputs do not run at half the input frequency. With the differential slicers the inputs settled with a time constant near 7 ns. In a 60 ns run (tt, sample 1) a window from 10 ns read the error 0.23 degree low, and one from 20 ns read every spacing within 0.06 degree of one from 40 ns. The self-biased slicers' inputs reach their mean within 10 ns (a probe of the schematic at tt without mismatch).
 
 The figures below come from the quad bench in the CI run of commit 4f679ef, on the merged extraction of the divider and buffers, with the other cells on their schematics. ``signoff/divider.toml`` runs the same bench on the same cells, and its 30 runs gave the same worst figure (6.02 degrees at slow). That configuration finished in the same CI run with SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and extraction for both cells, the layout fault caught by LVS, and quadrature open.
 
@@ -699,6 +699,35 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
 These are single-bench runs of this tree on a machine that other work shared, not a CI run, with every cell on its schematic. The slow and fast corners are taken to cost what tt costs.
 
 CI is estimated at about 56 minutes on eight cores. The estimate places the decks of every bench above, with their stages and job counts, on eight slots in the order that signoff starts the runs (twelve runs of the IP and two of the divider at once), adds the vco bench's rerun at three corners for the planted VCO fault after the IP's last check, and adds a minute for the build and the measurement tests (``make test`` took 12 s, ``make rtl`` 2 s and ``make layout`` 4 s). The IP's checks end after about 46 minutes, the divider's 30 quadrature samples after about 44, and the fault reruns after about 55. The whole work, about 20,700 CPU s or 43 minutes of eight cores, sets the length, and the loop runs end after about 34 minutes. The magic checks of the divider, the flow's second thread and the benches' own Tcl are left out of the slots, and the merged extraction of the drawn cells, which CI simulates in place of the schematics, was not measured on this tree. With the whole closed loop at tt at 2.10 CPU s per ns, the loop bench at tt alone would take about 78 minutes, and CI about 89. A whole run of 40 CPU minutes, the limit at tt, gives about 59 (item ci_cost in ``signoff/pending``).
+
+The CI run of commit 46b50ad, one ``.ci/run`` on a clean clone with an empty home, took 3,673 s (61.2 minutes) on eight cores, with the merged extraction of the drawn cells in every bench. The table below gives each bench's wall time, from the start of its run folder to its last log line, and its CPU time as the bench printed it. The wall times hold the waits for a simulation slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run of 46b50ad)
+     - Wall, tt / slow / fast
+     - CPU, tt / slow / fast
+   * - loop
+     - 2,452 / 2,328 / 2,585 s
+     - 2,628 / 2,492 / 2,680 s
+   * - model
+     - 2,778 / 2,771 / 2,768 s
+     - 1,765 / 1,654 / 1,690 s (its ngspice runs)
+   * - power (tt only)
+     - 2,274 s
+     - 1,324 s
+   * - vco
+     - 1,592 / 1,523 / 1,568 s
+     - 1,273 / 1,175 / 1,278 s
+   * - pump
+     - 1,238 / 1,330 / 690 s
+     - 366 / 408 / 397 s
+   * - gate
+     - 789 / 780 / 852 s
+     - 281 / 277 / 315 s
+
+The IP's spec check took 3,054 s and its fault reruns 589 s, and the divider's spec check took 2,896 s. The run is 1.2 minutes over the 60 minutes aimed at (item ci_cost in ``signoff/pending``). Four quadrature samples at tt timed out at 10 minutes while they waited for a slot, and the quad bench's time-out is now 45 minutes.
 
 Plots
 -----
