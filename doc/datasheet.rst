@@ -676,7 +676,7 @@ Four faults show that the checks catch a slip that a designer could make. Each i
    * - The VCO's fixed tank MIM capacitors drawn at half their area
      - vco_ceiling row (vco bench)
    * - The clock-tree input's wire typed ten times too large
-     - not caught by signoff yet: the gate bench gives 237.17 ps at tt with it, but the runt row already fails at slow and fast, so the fault is listed in ``signoff/pending``
+     - runt row (gate bench): 241.18 ps at tt against 281 on a patched copy, caught in the CI run of 46b50ad
 
 Runs
 ----

@@ -1043,7 +1043,7 @@ Four faults, each a patch that signoff applies to a copy of the project after ev
      - vco_ceiling: 3.612 GHz at tt against 3.47, and vco_low 3.174 GHz against 3.15 (vco bench at tt on a patched copy, schematic), where the clean tree gives 3.435 GHz at fast, its tightest corner (vco bench at fast, schematic)
    * - The clock-tree input's wire typed as 500 fF instead of 50 fF
      - ``tests/faults/treeload_wire_tenfold.patch``
-     - runt: 237.17 ps at tt against 281 (gate bench at tt on a patched copy); signoff judges the row over every corner, where it already fails at slow and fast, so the fault is listed in ``signoff/pending`` until runt is met
+     - runt: 241.18 ps at tt against 281 (gate bench at tt on a patched copy, extracted divider and AC-coupled buffers), and caught by signoff in the CI run of 46b50ad
 
 C1 drawn at half its area was planted before the VCO fault and raised the peaking to 2.20 dB at tt against 1.5 (model bench at tt on a patched copy). It was taken out of CI because only the model bench sees C1, and its rerun at three corners added the model bench's whole wall time after the loop runs.
 

@@ -488,3 +488,7 @@ With two stages, a case whose out_en edge fell near a rising edge of rail90 left
 First stages on the slow clock pair
 -----------------------------------
 The synchroniser's first two stages first ran on ck and ckl, two and three inverters after rail90, which also clocked the clear's shift register and lagged rail90 by about 140 ps at ss_passives_low. With 0.42/0.84 um pass gates and inverters, an out_en edge late in the master's transparent phase passed on as a weak high that regenerated slowly, so q2 reached the third stage as rail90 rose. The first enable came 116 ps late, clk90 started first and clk0 gave a 109.2 ps pulse (gate bench at ss_passives_low, schematic). The first two stages now run on ckb and a lightly loaded ck, with 0.84/1.68 um pass gates and 1.68/0.84 um inverters, and only the shift register uses ckl.
+
+Quadrature samples timed out behind the loop decks
+--------------------------------------------------
+In the CI run of 46b50ad, four of the ten quadrature samples at tt had not finished after the quad bench's 10 minutes, so the drawn block's configuration read six samples there. Every ngspice of both configurations waits for one of eight slots, and the loop bench's decks stand ahead of the others, so a sample of about 90 CPU s waited most of its time for a slot. The quad bench's time-out is now 45 minutes, as for the other short benches, whose time-outs already held their slot wait.
