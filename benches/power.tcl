@@ -125,6 +125,17 @@ proc power::main {} {
         set total [expr {$total + [dict get $powers $cell]}]
     }
     report total_mw $total
+
+    # each instance of a cell placed more than once
+    set each [supply::by_instance $data $sources "i(v.xpll.%s)" $vdd $window]
+    foreach cell [lsort [dict keys $powers]] {
+        set instances [lmap source $sources {expr {[lindex $source 2] eq $cell ? [lindex $source 1] : [continue]}}]
+        if {[llength $instances] > 1} {
+            foreach instance $instances {
+                report ${cell}_${instance}_mw [dict get $each $instance]
+            }
+        }
+    }
     report window_ns [expr {([lindex $window end] - [lindex $window 0]) * 1e9}]
     puts "power: the logic (standard cells) is not in the deck, so total_mw leaves it out"
     report bench_cpu_s [expr {[spice::cpu_seconds] + $power::background}]

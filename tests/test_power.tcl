@@ -101,4 +101,34 @@ test by-cell-6 {a garbled waveform fails} -body {
     wave::read [file join $cases supply_garbled.txt]
 } -returnCodes error -match glob -result {*non-numeric*}
 
+test by-instance-1 {instances of one cell keep their own unequal powers, in either order} -body {
+    lassign [pulses 10e-9 0.25 -1e-3 -5e-3 6] times first
+    set data [dict create time $times i(first) $first i(second) [lrepeat [llength $times] -0.5e-3]]
+    set result {}
+    foreach sources {{{first a clkbuf} {second b clkbuf}} {{second b clkbuf} {first a clkbuf}}} {
+        set powers [supply::by_instance $data $sources i(%s) 1.8 {10e-9 20e-9 30e-9 40e-9}]
+        lappend result [format %.4f [dict get $powers a]] [format %.4f [dict get $powers b]]
+    }
+    set result
+} -result {3.6000 0.9000 3.6000 0.9000}
+
+test by-instance-2 {the instances add up to their cell} -body {
+    lassign [pulses 10e-9 0.25 -1e-3 -5e-3 6] times first
+    set data [dict create time $times i(first) $first i(second) [lrepeat [llength $times] -0.5e-3]]
+    set sources {{first a clkbuf} {second b clkbuf}}
+    set each [supply::by_instance $data $sources i(%s) 1.8 {10e-9 40e-9}]
+    set cells [supply::by_cell $data $sources i(%s) 1.8 {10e-9 40e-9}]
+    lmap value [list [dict get $each a] [dict get $each b] [dict get $cells clkbuf]] {format %.4f $value}
+} -result {3.6000 0.9000 4.5000}
+
+test by-instance-3 {a missing supply column fails} -body {
+    set data [dict create time {0 1 2} i(first) {1e-3 1e-3 1e-3}]
+    supply::by_instance $data {{first first clkbuf} {second second clkbuf}} i(%s) 1.8 {0 2}
+} -returnCodes error -match glob -result {*no column*}
+
+test by-instance-4 {one edge is no whole period} -body {
+    set data [dict create time {0 1 2} i(first) {1e-3 1e-3 1e-3}]
+    supply::by_instance $data {{first first clkbuf}} i(%s) 1.8 {1}
+} -returnCodes error -match glob -result {*need two*}
+
 cleanupTests

@@ -146,12 +146,12 @@ proc supply::mean {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
-# Return the power of each cell, summed over its instances, in mW, from the
-# supply currents over whole periods between the first and last edge
+# Return the power of each instance in mW, from the supply currents over
+# whole periods between the first and last edge
 #   data: waveform columns; sources: from separate; column: source to column name
-proc supply::by_cell {data sources column vdd edges} {
+proc supply::by_instance {data sources column vdd edges} {
     if {[llength $edges] < 2} {
-        error "by_cell: [llength $edges] edges, need two for a whole period"
+        error "by_instance: [llength $edges] edges, need two for a whole period"
     }
     set times [wave::column $data time]
     set start [lindex $edges 0]
@@ -162,8 +162,19 @@ proc supply::by_cell {data sources column vdd edges} {
         set current [mean $times [wave::column $data [string map [list %s $name] $column]] $start $stop]
 
         # A source delivering power carries a negative current.
+        dict set powers $instance [expr {-$vdd * $current * 1e3}]
+    }
+    return $powers
+}
+
+# Return the power of each cell, summed over its instances, in mW
+proc supply::by_cell {data sources column vdd edges} {
+    set each [by_instance $data $sources $column $vdd $edges]
+    set powers [dict create]
+    foreach source $sources {
+        lassign $source name instance cell
         set sum [expr {[dict exists $powers $cell] ? [dict get $powers $cell] : 0.0}]
-        dict set powers $cell [expr {$sum - $vdd * $current * 1e3}]
+        dict set powers $cell [expr {$sum + [dict get $each $instance]}]
     }
     return $powers
 }
