@@ -152,7 +152,7 @@ proc gate::deck {header netlist vdd plan} {
     append text "Xclk90 qp qn ena bias_en clear_n clk90 rail90 gated90 vdd 0 clkbuf\n"
     append text "Xclk180 in ip enb bias_en clear_n clk180 rail180 gated180 vdd 0 clkbuf\n"
     append text "Xclk270 qn qp enb bias_en clear_n clk270 rail270 gated vdd 0 clkbuf\n"
-    append text "Xfeed ip in 0 bias_en 0 feed_out feed feed_gated vdd 0 clkbuf\n"
+    append text "Xfeed ip in vdd bias_en vdd feed feed_rail feed_gated vdd 0 clkbuf\n"
     append text "Xdummy qp qn 0 bias_en 0 dummy dummy_rail dummy_gated vdd 0 clkbuf\n"
     foreach output {clk0 clk90 clk180 clk270 dummy} {
         append text "Xload_$output $output vdd 0 treeload\n"

@@ -27,11 +27,10 @@ Xclk90 qp qn ena bias_en clear_n clk90 rail90 gated90 vdd vss clkbuf
 Xclk180 in ip enb bias_en clear_n clk180 rail180 gated180 vdd vss clkbuf
 Xclk270 qn qp enb bias_en clear_n clk270 rail270 gated vdd vss clkbuf
 
-* divider feed on I and its dummy on Q, gates held shut
-* The chain takes its clock from the feed's rail, which runs whatever the
-* gate does, so neither buffer's NAND and driver switch. Each keeps the input
-* stages that load the divider, so I and Q still carry equal loads.
-Xfeed ip in vss bias_en vss feed_out feed feed_gated vdd vss clkbuf
+* ungated divider feed on I, and its dummy on Q with the gate held shut
+* The dummy's input stages load the divider as the feed's do, while its NAND
+* and driver stand still.
+Xfeed ip in vdd bias_en vdd feed feed_rail feed_gated vdd vss clkbuf
 Xdummy qp qn vss bias_en vss dummy dummy_rail dummy_gated vdd vss clkbuf
 Xdummy_load dummy vdd vss treeload
 

@@ -15,8 +15,8 @@ namespace eval divider {
 # through 100 ohm a side, the CML divider, the enable synchroniser on the
 # enable net, the six buffers with their gate chain, and a clock-tree input on
 # each output
-# The feed and the dummy have their gates held shut, and the feed's rail is
-# the net feed, which the bench loads with its next stage.
+# The feed output is left for the bench to load with its next stage, and the
+# dummy's gate is held shut.
 proc divider::clock_path {freq {enable en}} {
     variable supplies
     set text "* supplies, one per block for its power\n"
@@ -42,7 +42,7 @@ proc divider::clock_path {freq {enable en}} {
     } {
         append text "X$name $inp $inn $gate_en en clear_n $out rail_$name gated_$name vdd_$name 0 clkbuf\n"
     }
-    append text "Xbfeed ip in 0 en 0 out_bfeed feed gated_bfeed vdd_bfeed 0 clkbuf\n"
+    append text "Xbfeed ip in vdd_bfeed en vdd_bfeed feed rail_bfeed gated_bfeed vdd_bfeed 0 clkbuf\n"
     append text "Xbdummy qp qn 0 en 0 dummy rail_bdummy gated_bdummy vdd_bdummy 0 clkbuf\n"
     foreach net {ena enb clear_n rail_b90} {
         append text "Cw$net $net 0 10f\n"
