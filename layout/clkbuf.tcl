@@ -42,8 +42,8 @@ set sizes {
     mnka  0.5   0.15
     mpkb  1     0.15
     mnkb  0.5   0.15
-    mpcp  10    0.15
-    mncp  5     0.15
+    mpcp  6     0.15
+    mncp  3     0.15
     mpcn  5     0.15
     mncn  2.5   0.15
     mnti  2     0.15
@@ -57,14 +57,14 @@ set sizes {
     mng   1     0.15
     mpq   0.84  0.15
     mnq   0.42  0.15
-    mpnd1 10    0.15
+    mpnd1 6     0.15
     mpnd2 2     0.15
-    mnnd1 9     0.15
-    mnnd2 9     0.15
+    mnnd1 5.4   0.15
+    mnnd2 5.4   0.15
     mprl  7.5   0.15
     mnrl  2.5   0.15
-    mpdrv 20    0.15
-    mndrv 10    0.15
+    mpdrv 12    0.15
+    mndrv 6     0.15
 }
 set size {}
 foreach {name w l} $sizes {
