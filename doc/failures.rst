@@ -492,3 +492,7 @@ The synchroniser's first two stages first ran on ck and ckl, two and three inver
 Quadrature samples timed out behind the loop decks
 --------------------------------------------------
 In the CI run of 46b50ad, four of the ten quadrature samples at tt had not finished after the quad bench's 10 minutes, so the drawn block's configuration read six samples there. Every ngspice of both configurations waits for one of eight slots, and the loop bench's decks stand ahead of the others, so a sample of about 90 CPU s waited most of its time for a slot. The quad bench's time-out is now 45 minutes, as for the other short benches, whose time-outs already held their slot wait.
+
+TSPC chain clocked from the feed's rail
+---------------------------------------
+To stop the feed buffer's NAND and driver, its gate was held shut and the first TSPC stage took its clock from the feed's rail, the 7.5/2.5 um inverter that every buffer carries for the synchroniser. At the slow corner the rail's falling edge took 55 ps from 80 to 20 % into the stage and 10 fF of wire, against 29 to 36 ps for the feed's output, and from about 80 ns in the gate bench the chain gave 18 to 24 feed cycles in an fb period instead of 16 (gate bench at slow, scratch copies on the extracted divider and buffers). A TSPC stage needs a sharp falling clock, because its evaluate nfet is still on while the precharge pfet raises y, and the state node can lose its charge meanwhile. The same deck with the feed's output on the chain divided correctly throughout, with either driver size. The feed's gate is open again and the chain takes its clock from the feed's output. Only the dummy's gate is held shut.
