@@ -511,54 +511,88 @@ The drawn divider and buffers also pass their own checks in the same run: zero D
 Power
 -----
 
-.. list-table:: Supply power by block, in lock at tt (power bench, CI run of 46b50ad, extracted divider and buffers)
+.. list-table:: Supply power by block, in lock at tt (power bench, extracted divider and buffers)
    :header-rows: 1
-   :widths: 46 14 20
+   :widths: 40 12 16 16
 
    * - Block
      - Instances
-     - mW
+     - mW, CI run of 46b50ad
+     - mW, single-bench run of branch power
    * - Clock buffers and gates
      - 6
      - 14.32
+     - 11.56
    * - CML divider
      - 1
+     - 4.74
      - 4.74
    * - VCO
      - 1
      - 4.72
+     - 4.72
    * - Bias
      - 1
+     - 0.76
      - 0.76
    * - Charge pump
      - 1
      - 0.61
+     - 0.61
    * - TSPC dividers
      - 4
+     - 0.37
      - 0.37
    * - Enable synchroniser
      - 1
      - 0.36
+     - 0.36
    * - Dummy's clock-tree load
      - 1
      - 0.15
+     - 0.00
    * - PFD
      - 1
+     - 0.15
      - 0.15
    * - Amplitude detector
      - 1
      - 0.02
+     - 0.02
    * - Reference buffer
      - 1
+     - 0.02
      - 0.02
    * - Logic
      -
      - not simulated
+     - not simulated
    * - Total
      -
      - 26.21
+     - 23.29
 
-Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The buffers draw 2.39 mW each, against 2 mW in the power budget, because each first stage is biased at its trip point (item clkbuf_power in ``signoff/pending``).
+Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The second column is one run of ``signoff sim signoff/pll.toml power --corner tt`` on branch power, with the dummy's gate held shut and the buffer's clock rail, NAND and driver at 0.6 of their former widths, in lock with 4.27 ps of worst phase error (1,441 CPU s). It has not been repeated in CI. The six buffers draw 11.56 mW against 12 mW in the power budget.
+
+.. list-table:: Supply power by clock buffer, the same run
+   :header-rows: 1
+   :widths: 30 40 16
+
+   * - Buffer
+     - Load
+     - mW
+   * - clk0, clk180, clk270
+     - clock-tree input
+     - 2.05 each
+   * - clk90
+     - clock-tree input and the synchroniser on its rail
+     - 2.22
+   * - feed
+     - first TSPC stage
+     - 1.85
+   * - dummy
+     - gate held shut, output low
+     - 1.33
 
 Area
 ----

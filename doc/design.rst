@@ -267,7 +267,7 @@ The logic bench figures are from ``make logic`` and the model figures from ``sig
 Clock buffers and output gates
 ------------------------------
 
-Each output buffer slices its CML pair with two AC-coupled inverters, one a side. Each side couples its input through a 98 fF MIM capacitor into an inverter (4/8 um) held at its own trip point by a 50 kohm feedback resistor, so most of that stage's threshold offset is stored on the capacitor. Side A slices inp and side B slices inn, and each first stage drives one wide inverter (3/6 um), so a1 follows inp and b1 follows inn. A weak cross-coupled pair (0.5/1 um) joins a1 and b1, and a late rising edge on one side meets a late falling edge on the other, so the two sides switch together. The clock rail cp, in phase with inp and with the output, is driven from b1 (10/5 um), and cn from a1 (5/2.5 um), each sized for its load in the gate and 15 fF of wire. The rail cp is ANDed with the gate latch's enable and drives the clock-tree input, so the buffer has five stages from the input crossing to its output. Each divider output carries 21.6 fF for each buffer, against 31.2 fF for the differential slicer that it replaced with 12 fF of wire on its coupled nodes (AC runs of one buffer at 1.6 GHz at tt, schematic, with 15 fF on ap and bp). Side A's inverter has a 4.5 um nfet, which puts its trip 24 to 39 mV under that of its first stage, so that a1 sits low and b1 high at the operating point. With both sides alike, one fast mismatch sample of the quad bench found no operating point while the cross-coupled pair sat between its two states.
+Each output buffer slices its CML pair with two AC-coupled inverters, one a side. Each side couples its input through a 98 fF MIM capacitor into an inverter (4/8 um) held at its own trip point by a 50 kohm feedback resistor, so most of that stage's threshold offset is stored on the capacitor. Side A slices inp and side B slices inn, and each first stage drives one wide inverter (3/6 um), so a1 follows inp and b1 follows inn. A weak cross-coupled pair (0.5/1 um) joins a1 and b1, and a late rising edge on one side meets a late falling edge on the other, so the two sides switch together. The clock rail cp, in phase with inp and with the output, is driven from b1 (6/3 um), and cn from a1 (5/2.5 um), each sized for its load in the gate and 15 fF of wire. The rail cp is ANDed with the gate latch's enable in a NAND (6 um pull-up, 5.4 um stack), whose output nd drives the clock-tree input through a 12/6 um inverter, so the buffer has five stages from the input crossing to its output. Each divider output carries 21.6 fF for each buffer, against 31.2 fF for the differential slicer that it replaced with 12 fF of wire on its coupled nodes (AC runs of one buffer at 1.6 GHz at tt, schematic, with 15 fF on ap and bp). Side A's inverter has a 4.5 um nfet, which puts its trip 24 to 39 mV under that of its first stage, so that a1 sits low and b1 high at the operating point. With both sides alike, one fast mismatch sample of the quad bench found no operating point while the cross-coupled pair sat between its two states.
 
 While bias_en is low the divider does not run, and a self-biased inverter would sit at mid-supply and draw its crowbar current. A small nfet then holds ap low and a pfet holds bp high against the 36 uA in each feedback resistor, so a1 idles low, b1 high, cp low and cn high, and the switches release when bias_en rises. Every node keeps a DC path in both states. The operating point of one buffer converges with bias_en low and high at tt, at ss with 1.71 V at -40 and 125 C, and at ff with 1.89 V at -40 and 125 C (DC runs, schematic), and a parked buffer draws 50 to 110 uA.
 
@@ -303,7 +303,9 @@ The synchroniser is clocked by rail90, an inverter on the 90-degree gate's own c
      - logic
      - High while the last gate is shut
 
-bias_en low clears the synchroniser at once and holds clear_n low, and clear_n low resets every gate's latch node, so gated is high and the outputs stay low whatever the slicers do while the bias and the divider start. A three-flop shift register, clocked by rail90 and fed with bias_en, raises clear_n on the third rising edge of rail90, so the clear never lifts on the edge that starts the divider. The logic holds out_en low until lock, so no gate opens as the clear lifts. The feed and the dummy have their enable and clear_n tied high.
+bias_en low clears the synchroniser at once and holds clear_n low, and clear_n low resets every gate's latch node, so gated is high and the outputs stay low whatever the slicers do while the bias and the divider start. A three-flop shift register, clocked by rail90 and fed with bias_en, raises clear_n on the third rising edge of rail90, so the clear never lifts on the edge that starts the divider. The logic holds out_en low until lock, so no gate opens as the clear lifts.
+
+The feed has its enable and clear_n tied high, so its gate is always open and its output clocks the first TSPC stage whenever the slicers run. The dummy has its enable and clear_n tied low, so its latch stays cleared and its gate shut. Its coupling capacitors, slicers, cross-coupled pair and clock rails still run and load qp and qn as the feed's load ip and in, while its NAND, driver and clock-tree load stand still. The divider sees only the input stages, and the shut gate adds no current to the supply that the other buffers share, so the dummy's gate changes nothing that the divider or the other buffers see. The feed's rail cannot clock the TSPC stage in place of its output (see the design failures), so the feed's gate stays open. The feed's output falls in 36 ps (20 to 80 %) at the slow corner, and with 30 fF on the feed, three times its wire estimate, it falls in 47 ps and the chain still divides by exactly 16 (scratch copy of the gate bench at slow, extracted divider and buffers).
 
 The figures below come from the quad bench, one ``signoff sim`` run of the bench in ``signoff/divider.toml`` with 10 mismatch samples at each corner (runs r5_tt, r5_slow and r5_fast), on the schematics of the divider and buffers, with 15 fF of estimated wire on every inner net of the buffer in an uncommitted copy of the cell. The drawn buffer still holds the differential slicer, so no figure here is from an extraction. A buffer's delay sigma is the rms deviation of the spacings from 90 degrees divided by the square root of two, so it includes the divider's share.
 
@@ -375,7 +377,67 @@ The table below gives each stage's share of the delay sigma at tt. Each run swit
 
 The shares add in power to 2.13 ps against 2.43 ps with every device's mismatch on. The first stage and the wide inverter each give about twice the 0.6 ps a buffer that the quadrature budget allows. Once the first stage swings to the rails, its feedback resistor holds its input where the mean of ya equals that of ap, not at the trip point, and that mean follows the shape of ya's edges. A 10 mV threshold shift on the first-stage pfet of side B moved the output's rising edge by 2.7 ps, one on its nfet by 1.2 ps and one on the wide inverter's nfet by 1.5 ps (sensitivity runs at tt without mismatch, with a 1.5/3 um wide inverter). The wide inverter then reads its own trip spread on ya's edge of about 11 mV/ps. No sizing of this topology met the budget (see the design failures), so the quadrature row stays open (item divider:spec:quadrature), and the next step is weak coupling between adjacent phases.
 
-The six buffers draw 13.1 mW at tt while they run, 2.00 to 2.29 mW each, against 12 mW in the power budget and 3.75 mW each for the drawn differential slicers in the power bench of the CI run of commit 4f679ef (divider check at tt, run r5_check, schematic with 15 fF wire estimates, averaged while the outputs are enabled). The two first stages, biased at their trip points, draw 0.84 mW of that at the operating point (item clkbuf_power in ``signoff/pending``). In the same run without mismatch the delay from the input crossing to the output is 310 ps and the worst duty 50.02 %.
+The table below gives each buffer's power in lock at tt from the power bench, which prints every instance of a cell placed more than once as well as the sum for the cell (``clkbuf_mw``). The run is ``signoff sim signoff/pll.toml power --corner tt`` on branch power, with the merged extraction of the drawn divider and buffers, and it is a single-bench run outside CI (locked, 4.27 ps of worst phase error, 1,441 CPU s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer (power bench at tt, extracted divider and buffers)
+     - Load
+     - mW
+   * - clk0, clk180 and clk270
+     - clock-tree input
+     - 2.05 each
+   * - clk90
+     - clock-tree input, and the synchroniser on its rail
+     - 2.22
+   * - feed
+     - first TSPC stage
+     - 1.85
+   * - dummy
+     - gate held shut
+     - 1.33
+   * - six buffers (clkbuf_mw, at most 12)
+     -
+     - 11.56
+
+The six buffers drew 14.32 mW with the dummy's gate open and the rail cp, the NAND and the driver at 10/5, 10/9 and 20/10 um (CI run of 46b50ad). Holding the dummy's gate shut saves 0.95 mW (scratch runs of the quad bench's clock path at tt, extracted buffer), and the narrower stages save the other 1.8 mW. The two first stages draw about 0.47 mW of each buffer's power while the divider runs, because they swing to the rails and leave their trip point for most of the cycle. In a scratch run of one buffer's stages on separate supplies, with the former sizes (schematic with the extracted wire on each inner net), the first stages, the wide inverters with the cross-coupled pair, the clock rails, the NAND and the driver each drew about a fifth of a running buffer's power, and the rail inverter 3 %.
+
+The narrower stages leave quadrature as it was. The quad bench at tt (``signoff sim signoff/divider.toml quad --corner tt --samples 10``, with the default seeds and with ``--seed 2``, on branch power) gives the figures below for the former drawn buffer (schematic and merged extraction of commit 7d2d84f, put back for the run) and the present one, each with the dummy's gate held shut. With the default seeds the former buffer gives 4.36 degrees worst, as it did with the dummy's gate open, so the shut gate does not move the outputs. The redrawn cell lists its devices in another order, so each sample draws its mismatch on other devices, and the two buffers differ sample by sample more than their spreads do. Over 20 samples each, the rms deviation of the spacings from 90 degrees is 2.21 degrees for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (quad bench at tt, extracted divider and buffers)
+     - Former buffer, default seeds
+     - Former buffer, seed 2
+     - Present buffer, default seeds
+     - Present buffer, seed 2
+   * - error_deg, worst (at most 2.0)
+     - 4.36
+     - 5.37
+     - 5.10
+     - 5.64
+   * - error_deg, best
+     - 0.38
+     - 0.48
+     - 1.12
+     - 1.27
+   * - error_deg, mean
+     - 2.90
+     - 3.14
+     - 3.32
+     - 2.40
+   * - rms deviation of the spacings 0-90, 90-180, 180-270 and 270-0
+     - 2.39, 1.98, 2.14, 2.21
+     - 1.89, 2.10, 2.56, 2.35
+     - 2.81, 2.25, 2.45, 2.60
+     - 1.58, 1.52, 2.13, 2.03
+   * - duty, range over outputs and samples (%)
+     - 49.8 to 51.8
+     - 50.2 to 52.3
+     - 49.2 to 51.7
+     - 48.8 to 51.3
 
 The earlier buffer's drawn inner nets carried 12 to 24 fF, so the slicer's rails, the gates and the synchroniser are sized with 15 fF on every inner net of the buffer.
 
@@ -527,6 +589,52 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
 
 The figures outside the parentheses come from ``signoff sim signoff/pll.toml gate --corner C --schematic`` on the cells of commit 6575f75, one run at each corner. The buffer is simulated from its schematic there, because its drawn cell no longer has the buffer's ports and waits to be redrawn. The figures in parentheses come from the same bench on an uncommitted copy of those cells with a 15 fF capacitor on every inner net of the buffer, for the wiring that the drawn buffer carried (12 to 24 fF). Every gate delay is from the later of the latch opening and the enable's change, so it is the gate's own delay, and each enable changes inside its window with at least 94 ps to spare, the least on the early side at the fast corner. min_phase_ps is set by the outputs' duty, not by the gates. The same bench with every out_en edge moved by a sixteenth of a cycle gave 302.82 ps at slow and 304.89 ps at ss_passives_low with the same margins (scratch copy of the bench, schematic), so the eight phases do not hide a phase that reaches the synchroniser's edge. At the fast corner the divider's outputs first swing partly and then pause after the bias starts, so clear_cycles counts crossings that the shift register does not take as clock edges, and clear_n still rises on the third full edge of rail90. The crossings of the ranges are given in the crossings report.
 
+With the dummy's gate held shut and the narrower rail cp, NAND and driver, the same bench on the merged extraction of the drawn divider and buffers gives the figures below (``signoff sim signoff/pll.toml gate --corner C`` on branch power, one run at each corner, outside CI). The CI run of 46b50ad gave 302.50, 296.25 and 296.32 ps for min_phase_ps on the former drawn buffer. The feed's output falls in 28 and 36 ps (20 to 80 %) at tt and slow, and fb holds exactly 16 feed cycles in every period but the one that takes the band step, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (gate bench, extracted divider and buffers, branch power)
+     - tt
+     - slow
+     - fast
+   * - min_phase_ps (at least 281)
+     - 299.91
+     - 297.99
+     - 303.71
+   * - order_ok
+     - 1
+     - 1
+     - 1
+   * - cold_pulses
+     - 0
+     - 0
+     - 0
+   * - gate_delay_clk0_ps to gate_delay_clk270_ps
+     - 92.7, 44.3, 89.5, 105.2
+     - 116.0, 66.7, 114.9, 141.9
+     - 71.9, 37.1, 68.3, 88.6
+   * - gate_slack_ps
+     - 195.2
+     - 115.0
+     - 233.6
+   * - ena_margin_ps, enb_margin_ps
+     - 141.0, 155.6
+     - 112.4, 123.3
+     - 103.1, 112.5
+   * - gated_delay_ns
+     - 2.554
+     - 2.566
+     - 2.450
+   * - fb_phases
+     - 32
+     - 31
+     - 33
+   * - bench_cpu_s
+     - 275.7
+     - 245.2
+     - 272.6
+
 The gates first passed the enable in a chain, 0 to 90 to 180 to 270 degrees, and on the extracted divider and buffers that design gave 305.55, 76.23 and 229.44 ps at tt, slow and fast, with two pulses during the cold start at fast (gate bench, CI run of commit 4f679ef). The design failures describe that design and the versions on the way to the present one.
 
 Quadrature
@@ -635,7 +743,7 @@ The power bench runs the whole IP in lock at tt. It writes the top level from th
      - 19.59
 
 
-The first column is the power bench in the CI run of commit 4f679ef, on the merged extraction of the divider and buffers, with every judged period holding 32 VCO cycles (locked = 1, 648 CPU s). The drawn wiring adds 1.68 mW to the buffers against the same cells' schematic without wire loads (32.46 mW in all, a run outside CI). The second column, a run of ``signoff sim signoff/pll.toml power --corner tt`` outside CI, is the first differential buffer's schematic with 2 fF wire estimates (1,431 CPU s), with the preset at band 4, tail code 5 and pump trim 0 and the VCO 11 ppm under 3.2 GHz in the probe. The present buffers draw 3.75 mW each, against 1.5 mW in the plan, because their slicers run at 360 uA and their stages are sized for the drawn wiring (item clkbuf_power in ``signoff/pending``).
+The first column is the power bench in the CI run of commit 4f679ef, on the merged extraction of the divider and buffers, with every judged period holding 32 VCO cycles (locked = 1, 648 CPU s). The drawn wiring adds 1.68 mW to the buffers against the same cells' schematic without wire loads (32.46 mW in all, a run outside CI). The second column, a run of ``signoff sim signoff/pll.toml power --corner tt`` outside CI, is the first differential buffer's schematic with 2 fF wire estimates (1,431 CPU s), with the preset at band 4, tail code 5 and pump trim 0 and the VCO 11 ppm under 3.2 GHz in the probe. The differential buffers drew 3.75 mW each, against 1.5 mW in the plan, because their slicers ran at 360 uA. The present buffers draw 11.56 mW for the six, and 23.29 mW in all (power bench at tt on branch power, given by buffer in the clock buffer section).
 
 Bench cost
 ----------
@@ -749,7 +857,7 @@ Layout
 
 The divider is drawn in Magic by one script, ``layout/cmldiv.tcl`` (``make layout``), which places the kit's generated devices and draws every wire, and writes ``build/gds/cmldiv.gds``. The I and Q latches are one cell placed twice, the Q copy mirrored about the middle, so both have the same wiring. Each latch stacks its tail, the clock pair, the data and hold pairs and the four loads in rows, with the wires between rows on metal2 channels and the joins between channels on metal3 risers at the outer side. The clock pair (A B B A) and the data and hold pairs (X Y Y X X Y Y X and U V V U) are single-finger units with dummies at the row ends, so the schematic's fingers are kept but interleaved. The four outputs run as shielded metal4 trunks along the top edge, with three taps each for the six buffers: clk0, clk180 and the feed over the I latch, and clk90, clk270 and the dummy over the Q latch. The data gates of each latch reach the trunks through risers in the middle, so the trunks close the cross connection between the latches. The bias resistors and MIM capacitors sit in a row below, with the coupling capacitors at the two ends and their top plates as the ckp and ckn ports.
 
-The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, in 40.0 by 70.2 um. Its two slicer sides are mirror images about the cell's middle. The coupling capacitors sit at the bottom corners, and each feedback resistor is drawn between them as four series segments of 9 um, with ap at the outer end beside its capacitor and ya at the inner end beside its inverter. Above them, six rows of single-finger units follow in pairs that share a gate channel: the trip-point inverters with the parking switch and the idle inverter, then the square-up inverters, the cross-coupled pair and the clock rails, and last the rail inverter, the inverters that give gated and en_q, the latch clear, the gate latch, the NAND and the driver. Every row has a dummy at each end and one in the middle. Side B's parking pfet is turned, so its drain meets bp on the gate channel just as side A's parking nfet meets ap on the channel below, with stubs of the same length. Each line of ap, ya, a1 and cn is given the extent of its partner's line on side B, mirrored, and the reverse. cn is one 5 um unit and cp two, so side A has a dummy column where side B has its second cp unit. The cross-coupled gate lines cross over the middle dummies. Wide devices are split into units of 5 um or less, which LVS merges.
+The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, in 40.0 by 67.7 um. Its two slicer sides are mirror images about the cell's middle. The coupling capacitors sit at the bottom corners, and each feedback resistor is drawn between them as four series segments of 9 um, with ap at the outer end beside its capacitor and ya at the inner end beside its inverter. Above them, six rows of single-finger units follow in pairs that share a gate channel: the trip-point inverters with the parking switch and the idle inverter, then the square-up inverters, the cross-coupled pair and the clock rails, and last the rail inverter, the inverters that give gated and en_q, the latch clear, the gate latch, the NAND and the driver. Every row has a dummy at each end and one in the middle. Side B's parking pfet is turned, so its drain meets bp on the gate channel just as side A's parking nfet meets ap on the channel below, with stubs of the same length. Each line of ap, ya, a1 and cn is given the extent of its partner's line on side B, mirrored, and the reverse. cn is one 5 um unit and cp two, so side A has a dummy column where side B has its second cp unit. The cross-coupled gate lines cross over the middle dummies. Wide devices are split into units of 5 um or less, which LVS merges.
 
 The sizes live in one table at the head of the script, a line per device of ``ip/clkbuf.spice`` with its W and L. The script splits each transistor into the fewest units of 5 um or less and gives a pfet and the nfet that shares its column the same number of units, so a change of W or L is made on the device's line alone. A device that the common count would split into units under 0.42 um is kept whole instead, and its column is filled with dummies (the 0.42 um keeper nfet beside the two 3 um units of the latch's input pfet).
 
@@ -781,7 +889,7 @@ The sizes live in one table at the head of the script, a line per device of ``ip
      - Run
    * - Area
      - 6,529 um2 (77.8 by 83.9 um)
-     - 2,811 um2 (40.0 by 70.2 um)
+     - 2,711 um2 (40.0 by 67.7 um)
      - ``signoff run signoff/divider.toml --only drc,lvs,pex``
    * - DRC, Magic's full rules and the kit's KLayout deck
      - no error
@@ -793,7 +901,7 @@ The sizes live in one table at the head of the script, a line per device of ``ip
      - the same runs
    * - Device instances, extracted against schematic
      - 120 against 31, 15 transistors after merging
-     - 96 against 43, 39 transistors after merging
+     - 94 against 43, 39 transistors after merging
      - ``signoff extract signoff/divider.toml``, ``make merged``
    * - Extracted inputs
      - ckp, ckn 14.66 and 14.68 fF, ckpi, ckni 39.8 and 40.0 fF
@@ -801,10 +909,10 @@ The sizes live in one table at the head of the script, a line per device of ``ip
      - the same extraction
    * - Extracted outputs
      - ip, in, qp, qn 66.8, 65.2, 66.5 and 65.4 fF (spread 2.4 %)
-     - out 14.08 fF, gated 7.01 fF, rail 7.55 fF
+     - out 10.12 fF, gated 6.50 fF, rail 7.07 fF
      - the same extraction
 
-The buffer's stages are sized for about 15 fF of wire on each inner net. The table gives each inner net's extracted capacitance, the sum of its coupling capacitors in the merged extraction of this drawing (``make merged``, capacitance only). A side A net stands beside its side B partner.
+The buffer's stages are sized for about 15 fF of wire on each inner net. The table gives each inner net's extracted capacitance, the sum of its coupling capacitors in the merged extraction of this drawing (``make merged``, then ``tclsh layout/netcap.tcl build/merged/clkbuf.spice``, capacitance only). A side A net stands beside its side B partner.
 
 .. list-table::
    :header-rows: 1
@@ -822,23 +930,23 @@ The buffer's stages are sized for about 15 fF of wire on each inner net. The tab
      - yb
      - 13.36
    * - a1
-     - 13.54
+     - 13.49
      - b1
-     - 13.96
+     - 14.07
    * - cn
-     - 12.66
+     - 12.02
      - cp
-     - 15.15
+     - 13.09
    * - s
-     - 15.48
+     - 14.50
      - en_q
-     - 9.46
+     - 8.82
    * - nd
-     - 17.02
+     - 13.16
      - k
-     - 8.14
+     - 6.14
    * - clear
-     - 6.90
+     - 6.25
      - idle
      - 3.92
    * - resistor joints
@@ -846,9 +954,9 @@ The buffer's stages are sized for about 15 fF of wire on each inner net. The tab
      -
      -
 
-Of ap's and bp's capacitance, 4.94 fF lies across the edge of each coupling capacitor to inp or inn, so it adds to the coupling rather than loading the node. ap carries 0.56 fF more than bp because the parking nfet and the idle inverter stand on side A alone. ya and yb differ by 0.04 fF. a1 and b1, and cn and cp, differ because cp's driver and loads are larger than cn's, while their lines are mirror images. s and cp lie within 0.5 fF of 15 fF. nd is the one inner net well over 15 fF. It joins two 5 um and two 1 um NAND pfet drains, two NAND nfet drains and the gates of the eight driver units, and 7.43 fF of it is to vdd (item clkbuf_wiring in ``signoff/pending``).
+Of ap's and bp's capacitance, 4.94 fF lies across the edge of each coupling capacitor to inp or inn, so it adds to the coupling rather than loading the node. ap carries 0.56 fF more than bp because the parking nfet and the idle inverter stand on side A alone. ya and yb differ by 0.04 fF. a1 and b1, and cn and cp, differ because their drivers and loads differ, while their lines are mirror images. s is the largest inner net, at 14.50 fF against the 15 fF assumed. nd carried 17.02 fF with the 20/10 um driver and the 10/9 um NAND, most of it inside the eight driver units, and 13.16 fF with the present 12/6 um driver and 6/5.4 um NAND, which are sized for it.
 
-The drawn block, the divider and its six buffers, holds 23,395 um2 of cells (6,529 plus six times 2,811), before the wiring between them. For comparison, C1 alone is 20,000 um2 of MIM.
+The drawn block, the divider and its six buffers, holds 22,795 um2 of cells (6,529 plus six times 2,711), before the wiring between them. For comparison, C1 alone is 20,000 um2 of MIM.
 
 The outputs were aimed at 2 % of one another and reach 2.4 %, because op still couples to sn, hn and vdd about 1.5 fF more than on does inside each latch. The planted layout fault (``tests/faults/layout_q_data_swapped.patch``) swaps the Q latch's data-pair wires at the trunks, and LVS catches it.
 
