@@ -9,10 +9,16 @@ namespace eval loop {
     variable period [expr {1.0 / $fref}]
     variable target [expr {$ndiv * $fref}]
     variable phase_error_rad 0.3
-    variable steps_per_cycle 50
     variable judged 10
     variable lock_limit 25e-12
     variable edge 200e-12
+
+    # The trapezoidal rule runs the tank about 1,760 ppm slower at 40 steps a
+    # VCO cycle than at 100, and the model's lock-point starts take the same
+    # step (loop::fitted). At 32 steps the closed loop at tt settled with its
+    # static offset 1.57 ps away from the 50-step run, and 50 steps cost a
+    # fifth more (Prairie-Strobe design guide, Bench cost).
+    variable steps_per_cycle 40
 
     # The divider starts balanced, so fb runs from about 8 ns, while the
     # tank's frequency still creeps. A closed run's reference runs from the
@@ -49,12 +55,13 @@ namespace eval loop {
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 231.7 CPU
-    # s with the merged extraction of the drawn divider and AC-coupled
-    # buffers, on a core of its own (make loop-cost, load average 0.16 to
-    # 3.72). Measure it again with make loop-cost whenever the cells in the
-    # deck change.
-    variable cpu_s_per_ns 2.32
+    # method. A 100 ns open-loop probe of the whole deck at tt took 166.9 CPU
+    # s at 40 steps a cycle with KLU, with the merged extraction of the drawn
+    # divider and AC-coupled buffers, on a core of its own (make loop-cost,
+    # load average 3.87 to 3.29 from other work on the machine). Measure it
+    # again with make loop-cost whenever the cells or the deck's step or
+    # options change.
+    variable cpu_s_per_ns 1.67
 
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}
@@ -95,6 +102,13 @@ proc loop::enable {first} {
     return [list [expr {$first + ($ahead + 0.5) * $period}] [expr {$ahead + 1}]]
 }
 
+# Return the time step of the transistor decks, s
+proc loop::step {} {
+    variable target
+    variable steps_per_cycle
+    return [expr {1.0 / ($target * $steps_per_cycle)}]
+}
+
 # Write the whole transistor deck
 # starts: rising edges of the reference source; enable_at: the time at which
 # the pump enable rises, or 0 to park the pump; stop: s; vtune: preset on the
@@ -102,14 +116,13 @@ proc loop::enable {first} {
 proc loop::deck {dir name preset vtune starts enable_at stop} {
     variable period
     variable target
-    variable steps_per_cycle
     variable edge
     variable top
     variable vectors
     set band [dict get $preset band]
     set tail [dict get $preset tail]
     set trim [dict get $preset trim]
-    set step [expr {1.0 / ($target * $steps_per_cycle)}]
+    set step [loop::step]
     set bands "[level $band 0] [level $band 1] [level $band 2]"
     set tails "[level $tail 0] [level $tail 1] [level $tail 2] [level $tail 3]"
     set trims "[level $trim 0] [level $trim 1] [level $trim 2]"
@@ -163,7 +176,9 @@ proc loop::deck {dir name preset vtune starts enable_at stop} {
     append text "* CML divider outputs balanced\n"
     append text ".ic v(xpll.ip)=$middle v(xpll.in)=$middle v(xpll.qp)=$middle v(xpll.qn)=$middle\n\n"
     set saved [concat {v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)} $vectors]
-    append text ".option method=trap\n.save [join $saved { }]\n"
+    # This ngspice defaults to Sparse 1.3. KLU gives the same time points and
+    # iterations and the same edges within 0.001 ps, in less CPU.
+    append text ".option method=trap\n.options klu\n.save [join $saved { }]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
     append text "rusage time\n"
@@ -310,6 +325,9 @@ proc loop::starts {first count {step_index -1} {step 0.0}} {
 proc loop::fitted {dir} {
     variable fref
     puts "loop: characterising the blocks at the 100 MHz lock point and fitting the model"
+    # Start the VCO at the deck's own step, because the trapezoidal rule's
+    # frequency shift would otherwise land the preset off the transistors.
+    set vcochar::start_step [format %.8g [expr {[loop::step] * 1e12}]]
     set measured [model::characterise [file join $dir model] [list $fref] 0]
     set fit [model::calibrate [model::fit $measured] $fref]
     report pump_balance_ps [expr {[dict get $fit balance] * 1e12}]

@@ -68,6 +68,10 @@ proc power::main {} {
     set sources [power::top $dir]
     puts "power: [llength $sources] supplies, one for each block of the top level"
 
+    # Run the power deck at 50 steps a VCO cycle, where its supply currents
+    # were judged, since the loop bench's coarser step has not been run here.
+    set loop::steps_per_cycle 50
+
     # fit the model and take its lock point
     puts "power: at most [vcochar::parallel 3] ngspice at once while characterising, then one"
     lassign [loop::fitted $dir] fit preset

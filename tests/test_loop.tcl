@@ -63,4 +63,27 @@ test cost-garbled {a garbled cost probe length fails} -body {
     loop::cost [makeDirectory cost] 100ns
 } -returnCodes error -match glob -result {*not a number*}
 
+test step-1 {the deck's step is one VCO cycle over the steps a cycle, at two counts} -body {
+    set saved $loop::steps_per_cycle
+    set steps {}
+    foreach count {50 32} {
+        set loop::steps_per_cycle $count
+        lappend steps [format %.4f [expr {[loop::step] * 1e12}]]
+    }
+    set steps
+} -result {6.2500 9.7656} -cleanup {set loop::steps_per_cycle $saved}
+
+test deck-1 {the transistor deck runs at the loop's step with KLU and trapezoidal integration} -setup {
+    set dir [makeDirectory deck]
+    set header [makeFile ".param vdd=1.8\n" header.spice $dir]
+    set ::env(PLL_HEADER) $header
+} -body {
+    set path [loop::deck $dir probe $loop::cost_preset 0.9 {} 0 40e-9]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    list [regexp -line {^\.options klu$} $text] [regexp -line {^\.option method=trap$} $text] \
+        [regexp -line "^tran [loop::step] 4.000000e-08 0 [loop::step]$" $text]
+} -result {1 1 1} -cleanup {unset -nocomplain ::env(PLL_HEADER)}
+
 cleanupTests
