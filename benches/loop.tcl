@@ -16,8 +16,8 @@ namespace eval loop {
     # The trapezoidal rule runs the tank about 1,760 ppm slower at 40 steps a
     # VCO cycle than at 100, and the model's lock-point starts take the same
     # step (loop::fitted). At 32 steps the closed loop at tt settled with its
-    # static offset 1.57 ps away from the 50-step run, and 50 steps cost a
-    # fifth more (Prairie-Strobe design guide, Bench cost).
+    # static offset 1.57 ps away from the 50-step run, and 50 steps take a
+    # sixth more Newton iterations (Prairie-Strobe design guide, Bench cost).
     variable steps_per_cycle 40
 
     # The divider starts balanced, so fb runs from about 8 ns, while the
@@ -55,13 +55,13 @@ namespace eval loop {
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 166.9 CPU
-    # s at 40 steps a cycle with KLU, with the merged extraction of the drawn
-    # divider and AC-coupled buffers, on a core of its own (make loop-cost,
-    # load average 3.87 to 3.29 from other work on the machine). Measure it
-    # again with make loop-cost whenever the cells or the deck's step or
-    # options change.
-    variable cpu_s_per_ns 1.67
+    # method. A 100 ns open-loop probe of the whole deck at tt took 184.0 CPU
+    # s at 40 steps a cycle, with the merged extraction of the drawn divider
+    # and AC-coupled buffers, on a core of its own (make loop-cost, load
+    # average 3.58 to 3.12 from other work on the machine). Measure it again
+    # with make loop-cost whenever the cells or the deck's step or options
+    # change.
+    variable cpu_s_per_ns 1.84
 
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}
@@ -176,9 +176,11 @@ proc loop::deck {dir name preset vtune starts enable_at stop} {
     append text "* CML divider outputs balanced\n"
     append text ".ic v(xpll.ip)=$middle v(xpll.in)=$middle v(xpll.qp)=$middle v(xpll.qn)=$middle\n\n"
     set saved [concat {v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)} $vectors]
-    # This ngspice defaults to Sparse 1.3. KLU gives the same time points and
-    # iterations and the same edges within 0.001 ps, in less CPU.
-    append text ".option method=trap\n.options klu\n.save [join $saved { }]\n"
+    # Keep ngspice's default Sparse solver. KLU costs a sixth less at the same
+    # time points, but at the slow corner its gmin stepping took the TSPC
+    # chain to another DC state, with fb low, so fb rose at 1.76 ns and the
+    # probe had no room for a reference edge ahead of it.
+    append text ".option method=trap\n.save [join $saved { }]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
     append text "rusage time\n"

@@ -73,7 +73,7 @@ test step-1 {the deck's step is one VCO cycle over the steps a cycle, at two cou
     set steps
 } -result {6.2500 9.7656} -cleanup {set loop::steps_per_cycle $saved}
 
-test deck-1 {the transistor deck runs at the loop's step with KLU and trapezoidal integration} -setup {
+test deck-1 {the transistor deck runs at the loop's step with trapezoidal integration and the default solver} -setup {
     set dir [makeDirectory deck]
     set header [makeFile ".param vdd=1.8\n" header.spice $dir]
     set ::env(PLL_HEADER) $header
@@ -82,8 +82,8 @@ test deck-1 {the transistor deck runs at the loop's step with KLU and trapezoida
     set in [open $path]
     set text [read $in]
     close $in
-    list [regexp -line {^\.options klu$} $text] [regexp -line {^\.option method=trap$} $text] \
+    list [regexp -nocase {klu} $text] [regexp -line {^\.option method=trap$} $text] \
         [regexp -line "^tran [loop::step] 4.000000e-08 0 [loop::step]$" $text]
-} -result {1 1 1} -cleanup {unset -nocomplain ::env(PLL_HEADER)}
+} -result {0 1 1} -cleanup {unset -nocomplain ::env(PLL_HEADER)}
 
 cleanupTests
