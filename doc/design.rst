@@ -92,7 +92,7 @@ Closed loop on transistors
 
 The loop bench characterises the blocks at the 100 MHz lock point in its own run, three decks at once, fits the model to them and takes from it the band, tail code, pump trim and vtune of the 100 MHz preset. No bench reads another's decks, so the model, loop and power benches each simulate their own characterisation. The loop bench's covers only the 100 MHz lock point, which is all its preset needs. The bench probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency over the 32 cycles before 30 ns and the time of the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, so the buffers' coupling capacitors take no latch state into the operating point and fb starts at about 8 ns. The reference runs from the first fb edge, and the pump enable rises half a period after the first reference edge past 30 ns, while the PFD is between events, as the logic closes the loop while both clocks run. The probe holds the same enable source low, so both decks solve one circuit at the operating point. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (``vtune_corrected``).
 
-The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 50 steps a VCO cycle with trapezoidal integration. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with the pump running 450 ns before the judged window. The lead-in waits out the pump's enable transient: its bias takes tens of ns to settle, and the charge that the PFD's pulses leave meanwhile moves the phase error by up to 166 ps at the slow corner (item pump_enable_transient in ``signoff/pending``). After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration. The lock-point starts that give the model its preset and Kvco run at the same step, because the trapezoidal rule runs the tank slow by about (omega h)^2/12, some 2,060 ppm at 40 steps, and a preset characterised at another step lands off the transistors by the difference. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with the pump running 450 ns before the judged window. The lead-in waits out the pump's enable transient: its bias takes tens of ns to settle, and the charge that the PFD's pulses leave meanwhile moves the phase error by up to 166 ps at the slow corner (item pump_enable_transient in ``signoff/pending``). After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
 The method is chosen from the simulated length at a fixed CPU cost per simulated ns (``cpu_s_per_ns`` in ``benches/loop.tcl``), never from the cost measured in the run, so that every run of one tree takes the same method whatever the machine's load. The bench prints the method, the simulated length, the cost and the limit. The limits are given in the table below. The loop bench at tt is the critical path of CI, so its limit is what CI's 60 minutes leave after the build, the bench's own characterisation and probe, and the planted faults, which signoff runs after every other check (see Bench cost). Slow and fast keep the two-run method above 30 CPU minutes.
 
@@ -106,10 +106,10 @@ The method is chosen from the simulated length at a fixed CPU cost per simulated
    * - slow, fast and any other corner
      - 30 CPU minutes
 
-The constant is 2.10 CPU s per simulated ns, from a 100 ns open-loop probe of the whole deck at tt with every cell on its schematic, including the redesigned clock buffer (``make loop-cost``, 210.3 CPU s, one ngspice on a core of its own while the machine's load average rose from 2.2 to 4.9). At that cost the whole run at tt, 2,002 simulated ns from the model's 930 ns settling time, is estimated at 70.1 CPU minutes, so every corner takes the two-run method for now. The whole run at tt fits once the deck costs at most 1.20 CPU s per simulated ns. With the two-run method the loop bench at tt held lock on this tree, with a static offset of +0.16 ps, 0.92 ps of largest error and step_error_pct 5.93 (loop bench at tt, schematic, before the constant was measured, when it still read 1.655 and took the same method). Measure the constant again whenever the cells in the deck change, for example once the cheaper clock buffers are drawn and merged, and write the new figure into ``cpu_s_per_ns``:
+The constant is 1.84 CPU s per simulated ns, from a 100 ns open-loop probe of the whole deck at tt on the merged extraction of the drawn divider and AC-coupled buffers, at 40 steps a cycle (``make loop-cost``, 184.0 CPU s, one ngspice on a core of its own while the load average went from 3.58 to 3.12 with other work on the machine). At that cost the whole run at tt, 2,044 simulated ns from the model's 950 ns settling time, is estimated at 62.7 CPU minutes, so every corner takes the two-run method for now. The whole run at tt fits once the deck costs at most 1.17 CPU s per simulated ns. Bench cost gives where the deck's time goes and how its step and solver were chosen. Measure the constant again whenever the cells in the deck change, and write the new figure into ``cpu_s_per_ns``:
 
-1. Run ``make layout merged`` so that ``build/merged/clkbuf.spice`` holds the drawn buffer.
-2. Make sure that nothing else runs on the machine, since the constant must not carry load.
+1. Run ``make layout merged`` so that ``build/merged`` holds the drawn divider and buffers of the tree.
+2. Make sure that no other simulation runs on the machine, or at least none on the core the probe takes, since the constant must not carry load.
 3. Run ``make loop-cost LOOP_COST_OPTIONS=`` (empty, so the merged extraction is simulated, as in CI). It runs ``signoff sim signoff/pll.toml loop --corner tt`` with ``LOOP_COST_NS=100``, which makes the loop bench run only a 100 ns open-loop probe of the whole deck at a fixed preset (band 4, tail code 5, pump trim 0, vtune 0.9 V) and print ``cost_cpu_s_per_ns``, with the load average before and after. The rows report no value in that mode, so the command ends with an error.
 4. Copy ``cost_cpu_s_per_ns`` into ``cpu_s_per_ns``, and give the run and its load in the comment above it.
 
@@ -728,6 +728,233 @@ The CI run of commit 46b50ad, one ``.ci/run`` on a clean clone with an empty hom
      - 281 / 277 / 315 s
 
 The IP's spec check took 3,054 s and its fault reruns 589 s, and the divider's spec check took 2,896 s. The run is 1.2 minutes over the 60 minutes aimed at (item ci_cost in ``signoff/pending``). Four quadrature samples at tt timed out at 10 minutes while they waited for a slot, and the quad bench's time-out is now 45 minutes.
+
+The loop bench's whole transistor deck holds 933 FETs, 1,235 capacitors (48 of them MIM) and 80 poly resistors, from the merged extraction of the drawn divider and buffers and the other cells' schematics. The six buffers' extracted wiring makes up 876 of the capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Instances
+     - FETs in all
+     - Capacitors in all
+   * - clkbuf (extracted)
+     - 6
+     - 234
+     - 876
+   * - pfd
+     - 1
+     - 158
+     - 27
+   * - ensync
+     - 1
+     - 127
+     - 41
+   * - cp
+     - 1
+     - 123
+     - 27
+   * - tspc
+     - 4
+     - 80
+     - 28
+   * - vco
+     - 1
+     - 58
+     - 49
+   * - bias
+     - 1
+     - 55
+     - 27
+   * - treeload
+     - 5
+     - 50
+     - 5
+   * - amp
+     - 1
+     - 21
+     - 11
+   * - cmldiv (extracted)
+     - 1
+     - 15
+     - 100
+   * - refbuf
+     - 1
+     - 12
+     - 3
+   * - lf
+     - 1
+     - 0
+     - 12
+
+Every time point of the deck's transient is a whole step at the step limit, since the truncation error does not bind, so its cost follows the number of steps and the Newton iterations each one takes. In a 40 ns probe at tt at 50 steps a VCO cycle with KLU, device evaluation takes 75 % of the transient's CPU, the LU factorisation 9 % and the solves 3 % (``rusage all``). The operating point takes 2,284 iterations of dynamic gmin stepping (8.2 CPU s), which the 100 ns cost probe counts in its rate, and parsing and subcircuit expansion take another 19 s that the analysis time leaves out.
+
+The table gives the candidates on the open-loop probe of the whole deck at tt (40 ns at the cost probe's preset, band 4, tail code 5, vtune 0.9 V), against the same probe at 100 steps a cycle. The frequency is read over the 32 cycles before 30 ns, as the loop bench's probe reads it. These are scratch copies of the cost deck on the merged extraction, run three at once on a machine that other work shared, so the CPU figures carry up to about 20 % of load. The iteration counts do not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps a cycle, solver and options
+     - Time points
+     - Newton iterations
+     - CPU s per ns
+     - VCO against 100 steps
+     - First fb edge against 100 steps
+   * - 100, Sparse
+     - 12,808
+     - 38,954
+     - 4.09
+     - 0 (3.2033 GHz)
+     - 0 (8,798.03 ps)
+   * - 50, Sparse (the deck before)
+     - 6,408
+     - 22,784
+     - 2.67
+     - -1,011 ppm
+     - +7.73 ps
+   * - 50, KLU
+     - 6,408
+     - 22,784
+     - 2.20
+     - -1,011 ppm
+     - +7.73 ps
+   * - 50, Sparse, ``bypass=1``
+     - 6,408
+     - 22,933
+     - 2.40
+     - -1,174 ppm
+     - +7.03 ps
+   * - 40, KLU
+     - 5,128
+     - 19,418
+     - 1.83
+     - -1,760 ppm
+     - +13.55 ps
+   * - 32, KLU
+     - 4,106
+     - 16,463
+     - 1.55
+     - -2,899 ppm
+     - +22.41 ps
+   * - 25, KLU
+     - 3,232 (10 rejected)
+     - 13,468
+     - 1.28
+     - -4,897 ppm
+     - +38.02 ps
+
+This ngspice uses Sparse 1.3 unless a deck asks for KLU. At tt KLU gives the same time points, iterations and edges (within 0.001 ps) for about 17 % less CPU. At the slow corner, though, its gmin stepping left the TSPC chain in another DC state, with div4 and fb low where Sparse finds them high, so fb rose at 1.76 ns and the loop bench stopped before its closed run, since no reference edge fits 0.3 rad ahead of it (loop bench at slow, 40 steps a cycle with KLU). The decks therefore keep Sparse. Device bypass saves about an eighth of the device evaluation but moves the VCO by 163 ppm and fb's fourth edge by 4.5 ps, so it is not used. A coarser step saves less than its count of steps, because each step takes more iterations (3.0 at 100 steps a cycle, 3.6 at 50, 3.8 at 40, 4.0 at 32 and 4.2 at 25), and at 25 steps the truncation error starts to reject steps. The first fb edge moves mostly with the VCO's frequency, which the loop bench takes out by characterising its preset at the deck's own step. The 100 ns cost probe of ``make loop-cost`` took 224.3 CPU s at 50 steps a cycle and 184.0 CPU s at 40, both with Sparse, and 166.9 CPU s at 40 and 129.8 CPU s at 32 with KLU, under load averages of 0.4 to 3.9.
+
+The closed loop is more sensitive to the step than the probe. The next table runs the first 200 ns of the closed deck of the CI run of 46b50ad at tt (two-run method, pump enabled at 33.45 ns) at each step, with vtune moved by the step's frequency shift at the preset's -161.4 MHz/V. The pump's enable leaves more charge on C1 at a coarser step, and the error it causes grows about as the square of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps a cycle
+     - CPU s per ns
+     - Deepest error after the pump enable
+     - Error at the reference edge at 198 ns
+   * - 100 (Sparse)
+     - 3.76
+     - -3.46 ps
+     - +3.88 ps
+   * - 50 (the CI run, Sparse)
+     - 2.22
+     - -9.35 ps
+     - +2.26 ps
+   * - 40 (KLU)
+     - 2.04
+     - -16.19 ps
+     - -1.03 ps
+   * - 32 (KLU)
+     - 1.63
+     - -22.68 ps
+     - -3.85 ps
+   * - 25 (KLU)
+     - 1.33
+     - -37.14 ps
+     - -12.19 ps
+
+The loop bench at tt was run at 40 and at 32 steps a cycle with KLU (``signoff sim signoff/pll.toml loop --corner tt``, ``PLL_JOBS=1``, merged extraction, each with the model characterised at its own step), and compared with the CI run of 46b50ad at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop bench at tt)
+     - CI run, 50 steps, Sparse
+     - 40 steps, KLU
+     - 32 steps, KLU
+   * - preset vtune, Kvco
+     - 0.8958 V, -161.4 MHz/V
+     - 0.8812 V, -162.5 MHz/V
+     - 0.8583 V, -164.3 MHz/V
+   * - VCO at the preset, open loop
+     - +13.0 ppm
+     - +18.5 ppm
+     - +38.4 ppm (-0.9 ppm after a second probe)
+   * - model's settling time and offset
+     - 950 ns, -0.23 ps
+     - 1010 ns, +8.42 ps
+     - 910 ns, -2.01 ps
+   * - initial phase error
+     - +1.13 ps
+     - +9.68 ps
+     - -0.85 ps
+   * - static offset, its trend
+     - +0.68 ps, -0.063 ps a period
+     - -0.02 ps, -0.012 ps a period
+     - -0.88 ps, -0.068 ps a period
+   * - largest error in a judged period
+     - 1.03 ps
+     - 0.09 ps
+     - 1.20 ps
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - step_error_pct
+     - 8.25
+     - 6.08
+     - 7.70
+   * - change over 50 ns after the step, transistors and model
+     - 36.89 and 33.14 ps
+     - 37.15 and 35.45 ps
+     - 37.40 and 33.96 ps
+   * - back by half the step, transistors and model
+     - 64.3 and 72.4 ns
+     - 64.0 and 67.0 ns
+     - 63.6 and 70.5 ns
+   * - closed run
+     - 1,678 CPU s for 755 ns
+     - 1,273 CPU s for 755 ns
+     - 1,026 CPU s for 755 ns
+   * - bench CPU
+     - 2,628 s
+     - 2,217 s
+     - 2,005 s
+
+The tolerance held against the CI run is: the same lock verdict with 32 cycles in every judged period, the static offset and the largest error within 1 ps, the transistors' step response within 1 ps over 50 ns and 1 ns in its half-way time, and step_error_pct within 2.5 points. At 32 steps the static offset moved by 1.57 ps. The two runs follow each other within 0.75 ps from 280 ns on, until the 32-step error crosses zero near 470 ns, where the pump's gain changes with the sign of the error, and they then settle 1.57 ps apart. At 40 steps every transistor figure at tt is within the tolerance. step_error_pct moved by 2.17 points, and all of that on the model's side, because its offset calibration moved by 8.6 ps with a 0.7 % change of Kvco (item model_pfd_offset in ``signoff/pending``). The decks therefore run at 40 steps a cycle. KLU was used in the loop deck only, not in the characterisation, and the closed deck of the 40-step run at tt, run again with Sparse, gave every fb edge within 0.10 ps of the KLU run over its 755 ns (1,503 CPU s), so the figures above stand for the Sparse deck.
+
+At slow, the loop bench at 40 steps a cycle with Sparse (``signoff sim signoff/pll.toml loop --corner slow``, merged extraction) held lock against the CI run of 46b50ad with a static offset of +16.15 ps against +17.20 ps, a largest error of 16.39 against 17.40 ps and step_error_pct 5.26 against 4.57. The transistors' step response moved by 0.04 ps over 50 ns and 0.1 ns in its half-way time. The static offset moved by 1.05 ps, just over the tolerance. The model placed the reference 1.42 ps differently (model offset -15.51 against -14.09 ps), and the error still moved by -0.055 ps a period in the judged window against -0.005 ps in CI, so part of that difference is the lead-in's history rather than the step. The closed run took 1,479 CPU s for 755 ns against 1,601 s in CI, and the bench 2,248 against 2,492 CPU s. The fast corner has not been run at 40 steps.
+
+The power bench keeps 50 steps a cycle, since its supply currents have not been run at 40. The pump bench's decks hold no VCO and run at 10 ps.
+
+The window of a whole run starts at twice the model's settling time. In the runs above the transistors recover from the reference step 1.05 to 1.11 times as fast as the model over the first 50 ns and reach half the step 3 to 8 ns sooner, and step_error_pct is 6.1 to 8.3 at tt, so the transistors need little margin over the model's settling time. The model's settling time itself moved between 910 and 1010 ns with the step of the lock-point starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole run at tt, model settling 950 ns
+     - Simulated ns
+     - At 1.84 CPU s per ns
+   * - window at twice the settling time
+     - 2,044
+     - 62.7 CPU minutes
+   * - window at 1.5 times the settling time
+     - 1,574
+     - 48.3 CPU minutes
+
+Both lengths leave out the 15 periods after the reference step, about 150 ns more. At the 1.30 CPU s per ns of 32 steps a cycle with KLU (the same cost probe at tt, load average about 4) they would take 44.3 and 34.1 CPU minutes.
 
 Plots
 -----

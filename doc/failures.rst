@@ -492,3 +492,11 @@ The synchroniser's first two stages first ran on ck and ckl, two and three inver
 Quadrature samples timed out behind the loop decks
 --------------------------------------------------
 In the CI run of 46b50ad, four of the ten quadrature samples at tt had not finished after the quad bench's 10 minutes, so the drawn block's configuration read six samples there. Every ngspice of both configurations waits for one of eight slots, and the loop bench's decks stand ahead of the others, so a sample of about 90 CPU s waited most of its time for a slot. The quad bench's time-out is now 45 minutes, as for the other short benches, whose time-outs already held their slot wait.
+
+Closed transistor loop at 32 steps a cycle
+------------------------------------------
+At 32 steps a VCO cycle with KLU the whole transistor deck costs 1.30 CPU s per simulated ns, but the loop bench at tt settled with its static offset at -0.88 ps, 1.57 ps from the +0.68 ps of the 50-step CI run of 46b50ad. The pump's enable leaves more charge on C1 at a coarser step (the deepest error after the enable was -22.7 ps against -9.4 ps at 50 steps), the error then crossed zero near 470 ns, where the pump's gain changes with the sign of the error, and the two runs settled 1.57 ps apart. The decks now run at 40 steps, where the static offset lies within 0.7 ps of the 50-step run.
+
+KLU found another state of the TSPC chain
+-----------------------------------------
+With ``.options klu`` in the whole transistor deck, the loop bench at slow stopped after its probe, because fb rose at 1.76 ns, too early for a reference edge 0.3 rad ahead of it. The operating point's gmin stepping had left div4 and fb low, where the default Sparse solver leaves them high and fb first rises near 9.8 ns (a 3 ns scratch copy of the slow probe with each solver, at 40 and 50 steps a cycle). At tt both solvers find the same state and the same edges. The decks keep Sparse.
