@@ -496,3 +496,11 @@ In the CI run of 46b50ad, four of the ten quadrature samples at tt had not finis
 TSPC chain clocked from the feed's rail
 ---------------------------------------
 To stop the feed buffer's NAND and driver, its gate was held shut and the first TSPC stage took its clock from the feed's rail, the 7.5/2.5 um inverter that every buffer carries for the synchroniser. At the slow corner the rail's falling edge took 55 ps from 80 to 20 % into the stage and 10 fF of wire, against 29 to 36 ps for the feed's output, and from about 80 ns in the gate bench the chain gave 18 to 24 feed cycles in an fb period instead of 16 (gate bench at slow, scratch copies on the extracted divider and buffers). A TSPC stage needs a sharp falling clock, because its evaluate nfet is still on while the precharge pfet raises y, and the state node can lose its charge meanwhile. The same deck with the feed's output on the chain divided correctly throughout, with either driver size. The feed's gate is open again and the chain takes its clock from the feed's output. Only the dummy's gate is held shut.
+
+Closed transistor loop at 32 steps a cycle
+------------------------------------------
+At 32 steps a VCO cycle with KLU the whole transistor deck costs 1.30 CPU s per simulated ns, but the loop bench at tt settled with its static offset at -0.88 ps, 1.57 ps from the +0.68 ps of the 50-step CI run of 46b50ad. The pump's enable leaves more charge on C1 at a coarser step (the deepest error after the enable was -22.7 ps against -9.4 ps at 50 steps), the error then crossed zero near 470 ns, where the pump's gain changes with the sign of the error, and the two runs settled 1.57 ps apart. The decks now run at 40 steps, where the static offset lies within 0.7 ps of the 50-step run.
+
+KLU found another state of the TSPC chain
+-----------------------------------------
+With ``.options klu`` in the whole transistor deck, the loop bench at slow stopped after its probe, because fb rose at 1.76 ns, too early for a reference edge 0.3 rad ahead of it. The operating point's gmin stepping had left div4 and fb low, where the default Sparse solver leaves them high and fb first rises near 9.8 ns (a 3 ns scratch copy of the slow probe with each solver, at 40 and 50 steps a cycle). At tt both solvers find the same state and the same edges. The decks keep Sparse.
