@@ -1041,7 +1041,7 @@ The loop bench at tt was run at 40 and at 32 steps a cycle with KLU (``signoff s
      - 2,217 s
      - 2,005 s
 
-The tolerance held against the CI run is: the same lock verdict with 32 cycles in every judged period, the static offset and the largest error within 1 ps, the transistors' step response within 1 ps over 50 ns and 1 ns in its half-way time, and step_error_pct within 2.5 points. At 32 steps the static offset moved by 1.57 ps. The two runs follow each other within 0.75 ps from 280 ns on, until the 32-step error crosses zero near 470 ns, where the pump's gain changes with the sign of the error, and they then settle 1.57 ps apart. At 40 steps every transistor figure at tt is within the tolerance. step_error_pct moved by 2.17 points, and all of that on the model's side, because its offset calibration moved by 8.6 ps with a 0.7 % change of Kvco (item model_pfd_offset in ``signoff/pending``). The decks therefore run at 40 steps a cycle. KLU was used in the loop deck only, not in the characterisation, and the closed deck of the 40-step run at tt, run again with Sparse, gave every fb edge within 0.10 ps of the KLU run over its 755 ns (1,503 CPU s), so the figures above stand for the Sparse deck.
+The tolerance held against the CI run is: the same lock verdict with 32 cycles in every judged period, the static offset and the largest error within 1 ps, the transistors' step response within 1 ps over 50 ns and 1 ns in its half-way time, and step_error_pct within 2.5 points. That last bound was 2 points before the runs, and was widened to 2.5 after the 40-step run at tt moved step_error_pct by 2.17 points, so against the bound first set the 40-step decks miss by 0.17 points at tt. At 32 steps the static offset moved by 1.57 ps. The two runs follow each other within 0.75 ps from 280 ns on, until the 32-step error crosses zero near 470 ns, where the pump's gain changes with the sign of the error, and they then settle 1.57 ps apart. At 40 steps every transistor figure at tt is within the tolerance. step_error_pct moved by 2.17 points, and all of that on the model's side, because its offset calibration moved by 8.6 ps with a 0.7 % change of Kvco (item model_pfd_offset in ``signoff/pending``). The decks therefore run at 40 steps a cycle. KLU was used in the loop deck only, not in the characterisation, and the closed deck of the 40-step run at tt, run again with Sparse, gave every fb edge within 0.10 ps of the KLU run over its 755 ns (1,503 CPU s), so the figures above stand for the Sparse deck.
 
 At slow, the loop bench at 40 steps a cycle with Sparse (``signoff sim signoff/pll.toml loop --corner slow``, merged extraction) held lock against the CI run of 46b50ad with a static offset of +16.15 ps against +17.20 ps, a largest error of 16.39 against 17.40 ps and step_error_pct 5.26 against 4.57. The transistors' step response moved by 0.04 ps over 50 ns and 0.1 ns in its half-way time. The static offset moved by 1.05 ps, just over the tolerance. The model placed the reference 1.42 ps differently (model offset -15.51 against -14.09 ps), and the error still moved by -0.055 ps a period in the judged window against -0.005 ps in CI, so part of that difference is the lead-in's history rather than the step. The closed run took 1,479 CPU s for 755 ns against 1,601 s in CI, and the bench 2,248 against 2,492 CPU s. The fast corner has not been run at 40 steps.
 
