@@ -223,7 +223,7 @@ Xclk90 qp qn vdd vdd vdd clk90 rail90 gated90 vdd 0 clkbuf
 Xclk180 in ip vdd vdd vdd clk180 rail180 gated180 vdd 0 clkbuf
 Xclk270 qn qp vdd vdd vdd clk270 rail270 gated vdd 0 clkbuf
 Xfeed ip in vdd vdd vdd feed feed_rail feed_gated vdd 0 clkbuf
-Xdummy qp qn vdd vdd vdd dummy dummy_rail dummy_gated vdd 0 clkbuf
+Xdummy qp qn 0 vdd 0 dummy dummy_rail dummy_gated vdd 0 clkbuf
 Xdummy_load dummy vdd 0 treeload
 Xload0 clk0 vdd 0 treeload
 Xload90 clk90 vdd 0 treeload
