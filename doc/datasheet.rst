@@ -707,10 +707,10 @@ Four faults show that the checks catch a slip that a designer could make. Each i
      - logic bench
    * - The Q latch's data pair swapped at the trunks of the drawn divider
      - LVS
-   * - The VCO's fixed tank MIM capacitors drawn at half their area
-     - vco_ceiling row (vco bench)
    * - The clock-tree input's wire typed ten times too large
      - runt row (gate bench): 241.18 ps at tt against 281 on a patched copy, caught in the CI run of 46b50ad
+   * - The synchroniser's last slave clocked on its master's phase
+     - runt row (gate bench): 63.45 ps at fast against 281 on a patched copy (extracted divider and buffers)
 
 Runs
 ----

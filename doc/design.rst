@@ -1373,14 +1373,14 @@ Four faults, each a patch that signoff applies to a copy of the project after ev
    * - The Q latch's data pair swapped at the trunks
      - ``tests/faults/layout_q_data_swapped.patch``
      - LVS of the drawn divider
-   * - The VCO's fixed tank MIM capacitors drawn 13 by 13 um instead of 18.4 by 18.4 um, half their area
-     - ``tests/faults/vco_fixed_mim_half_area.patch``
-     - vco_ceiling: 3.612 GHz at tt against 3.47, and vco_low 3.174 GHz against 3.15 (vco bench at tt on a patched copy, schematic), where the clean tree gives 3.435 GHz at fast, its tightest corner (vco bench at fast, schematic)
    * - The clock-tree input's wire typed as 500 fF instead of 50 fF
      - ``tests/faults/treeload_wire_tenfold.patch``
      - runt: 241.18 ps at tt against 281 (gate bench at tt on a patched copy, extracted divider and AC-coupled buffers), and caught by signoff in the CI run of 46b50ad
+   * - The pass gate into the synchroniser's last slave on its master's clock phases, so ea follows the falling edge of rail
+     - ``tests/faults/ensync_slave_phase.patch``
+     - runt: 63.45 ps at fast against 281, with order_ok 0 at slow and fast; tt and slow still give 298.29 and 297.42 ps (gate bench at each corner on a patched copy, extracted divider and buffers with the dummy's gate shut)
 
-C1 drawn at half its area was planted before the VCO fault and raised the peaking to 2.20 dB at tt against 1.5 (model bench at tt on a patched copy). It was taken out of CI because only the model bench sees C1, and its rerun at three corners added the model bench's whole wall time after the loop runs.
+C1 drawn at half its area was planted first and raised the peaking to 2.20 dB at tt against 1.5 (model bench at tt on a patched copy). It was taken out of CI because only the model bench sees C1, and its rerun at three corners added the model bench's whole wall time after the loop runs. The VCO's fixed tank MIM capacitors drawn at half their area took its place, and were caught by vco_ceiling in the CI run of 46b50ad (3.612 GHz at tt against 3.47 in a vco bench run at tt on a patched copy), but the vco bench's rerun at three corners added 589 s after the IP's last check with the gate bench's reruns beside it. That fault gave way to the synchroniser's, which the gate bench catches.
 
 Crossings of the ranges
 -----------------------
