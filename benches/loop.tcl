@@ -55,13 +55,14 @@ namespace eval loop {
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 184.0 CPU
+    # method. A 100 ns open-loop probe of the whole deck at tt took 197.9 CPU
     # s at 40 steps a cycle, with the merged extraction of the drawn divider
-    # and AC-coupled buffers, on a core of its own (make loop-cost, load
-    # average 3.58 to 3.12 from other work on the machine). Measure it again
+    # and the buffers with narrower output stages and the dummy's gate shut,
+    # on an otherwise idle machine (make loop-cost, load average 1.60 before
+    # and 1.02 after). Measure it again
     # with make loop-cost whenever the cells or the deck's step or options
     # change.
-    variable cpu_s_per_ns 1.84
+    variable cpu_s_per_ns 1.98
 
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}

@@ -106,7 +106,7 @@ The method is chosen from the simulated length at a fixed CPU cost per simulated
    * - slow, fast and any other corner
      - 30 CPU minutes
 
-The constant is 1.84 CPU s per simulated ns, from a 100 ns open-loop probe of the whole deck at tt on the merged extraction of the drawn divider and AC-coupled buffers, at 40 steps a cycle (``make loop-cost``, 184.0 CPU s, one ngspice on a core of its own while the load average went from 3.58 to 3.12 with other work on the machine). At that cost the whole run at tt, 2,044 simulated ns from the model's 950 ns settling time, is estimated at 62.7 CPU minutes, so every corner takes the two-run method for now. The whole run at tt fits once the deck costs at most 1.17 CPU s per simulated ns. Bench cost gives where the deck's time goes and how its step and solver were chosen. Measure the constant again whenever the cells in the deck change, and write the new figure into ``cpu_s_per_ns``:
+The constant is 1.98 CPU s per simulated ns, from a 100 ns open-loop probe of the whole deck at tt on the merged extraction of the drawn divider and of the buffers with narrower output stages and the dummy's gate shut, at 40 steps a cycle (``make loop-cost``, 197.9 CPU s, one ngspice on an otherwise idle machine, load average 1.60 before and 1.02 after). The same probe on the earlier buffers took 184.0 CPU s under a load average of about 3.3 from other work. At 1.98 CPU s per ns the whole run at tt, 2,044 simulated ns from the model's 950 ns settling time, is estimated at 67.5 CPU minutes, so every corner takes the two-run method for now. The whole run at tt fits once the deck costs at most 1.17 CPU s per simulated ns. Bench cost gives where the deck's time goes and how its step and solver were chosen. Measure the constant again whenever the cells in the deck change, and write the new figure into ``cpu_s_per_ns``:
 
 1. Run ``make layout merged`` so that ``build/merged`` holds the drawn divider and buffers of the tree.
 2. Make sure that no other simulation runs on the machine, or at least none on the core the probe takes, since the constant must not carry load.
@@ -1054,13 +1054,13 @@ The window of a whole run starts at twice the model's settling time. In the runs
 
    * - Whole run at tt, model settling 950 ns
      - Simulated ns
-     - At 1.84 CPU s per ns
+     - At 1.98 CPU s per ns
    * - window at twice the settling time
      - 2,044
-     - 62.7 CPU minutes
+     - 67.5 CPU minutes
    * - window at 1.5 times the settling time
      - 1,574
-     - 48.3 CPU minutes
+     - 51.9 CPU minutes
 
 Both lengths leave out the 15 periods after the reference step, about 150 ns more. At the 1.30 CPU s per ns of 32 steps a cycle with KLU (the same cost probe at tt, load average about 4) they would take 44.3 and 34.1 CPU minutes.
 
