@@ -322,7 +322,7 @@ Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued
 Specification
 -------------
 
-Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit 46b50ad (described under Runs). The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
+Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit d82e7e2 (described under Runs). The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
 
 .. list-table:: Specification rows (signoff/pll.limits.toml and signoff/divider.limits.toml)
    :header-rows: 1
@@ -407,17 +407,17 @@ Every row of the specification's limits is given below with its figure at each c
      - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references (CI run of bc3ba2e)
    * - runt
      - at least 281 ps
-     - 302.50
-     - 296.25
-     - 296.32
-     - 15.25 ps (slow)
+     - 299.91
+     - 297.99
+     - 303.71
+     - 16.99 ps (slow)
      - gate bench, extracted divider and buffers, at 101.5 MHz
    * - power
      - at most 36 mW, tt only
-     - 26.21
+     - 23.29
      -
      -
-     - 9.79 mW (tt)
+     - 12.71 mW (tt)
      - power bench, in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW)
    * - ref_spur (stretch)
      - at most -42 dBc
@@ -439,20 +439,20 @@ Every row of the specification's limits is given below with its figure at each c
      -
      -
      - met
-     - loop bench, transistors with the extracted divider and buffers, two-run method (static offset +0.68 ps)
+     - loop bench, transistors with the extracted divider and buffers, two-run method (static offset +2.08 ps)
    * - lock_corners
      - locked
      - 1
      - 1
      - 1
      - met
-     - loop bench, as above, two-run method at every corner (static offsets +0.68, +17.20 and +2.36 ps)
+     - loop bench, as above, two-run method at every corner (static offsets +2.08, +16.88 and +0.60 ps)
    * - model_agreement
      - at most 20 %
-     - 8.25
-     - 4.57
-     - 10.26
-     - 9.74 points (fast)
+     - 7.57
+     - 4.64
+     - 10.75
+     - 9.25 points (fast)
      - loop bench, model against the same transistors after a 100 ps reference step
    * - logic_bench
      - 0 failed checks
@@ -498,10 +498,10 @@ Every row of the specification's limits is given below with its figure at each c
      - flow bench, routed logic: router DRC, antenna and KLayout DRC (the same run)
    * - divider quadrature
      - at most 2.0 deg, worst of 10 samples
-     - 4.36
-     - 5.16
-     - 4.09
-     - **unmet** by 3.16 deg (slow). Best samples 1.30, 0.36 and 0.48 deg. In the CI run 4 of the 10 samples at tt timed out waiting for a simulation slot, and one run of the bench alone gives 4.36 deg worst of ten at tt.
+     - 5.10
+     - 5.46
+     - 4.95
+     - **unmet** by 3.46 deg (slow). Best samples 1.12, 1.51 and 0.67 deg.
      - quad bench in the drawn block's own configuration, extracted divider and AC-coupled buffers
 
 The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SIGNOFF PASS needs every row met.
@@ -517,8 +517,8 @@ Power
 
    * - Block
      - Instances
-     - mW, CI run of 46b50ad
-     - mW, single-bench run of branch power
+     - mW, CI run of 46b50ad, earlier buffers
+     - mW, CI run of d82e7e2
    * - Clock buffers and gates
      - 6
      - 14.32
@@ -572,9 +572,9 @@ Power
      - 26.21
      - 23.29
 
-Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The second column is one run of ``signoff sim signoff/pll.toml power --corner tt`` on branch power, with the dummy's gate held shut and the buffer's clock rail, NAND and driver at 0.6 of their former widths, in lock with 4.27 ps of worst phase error (1,441 CPU s). It has not been repeated in CI. The six buffers draw 11.56 mW against 12 mW in the power budget.
+Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The second column is the power bench in the CI run of commit d82e7e2, with the dummy's gate held shut and the buffer's clock rail, NAND and driver at 0.6 of their former widths, in lock (1,936 CPU s). A single run of the same bench on that tree before CI gave the same figures, with 4.27 ps of worst phase error. The six buffers draw 11.56 mW against 12 mW in the power budget.
 
-.. list-table:: Supply power by clock buffer, the same run
+.. list-table:: Supply power by clock buffer, CI run of d82e7e2
    :header-rows: 1
    :widths: 30 40 16
 
@@ -715,9 +715,11 @@ Four faults show that the checks catch a slip that a designer could make. Each i
 Runs
 ----
 
-The CI run of commit 46b50ad is one ``.ci/run`` on a clean clone with an empty home, which took 3,673 s (61.2 minutes) on eight cores. Every bench simulated the merged extraction of the drawn divider and AC-coupled buffers. The IP's configuration ended SIGNOFF OPEN with 20 of its 21 rows met (trim_border open) and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. The only change after that run raised the quad bench's time-out, because four of its samples at tt timed out while they waited for a simulation slot.
+The CI run of commit d82e7e2 is one ``.ci/run`` on a clean clone with an empty home, which took 4,140 s (69.0 minutes) on eight cores. Every bench simulated the merged extraction of the drawn divider and of the buffers with the narrower output stages and the dummy's gate shut. The IP's configuration ended SIGNOFF OPEN with 20 of its 21 rows met (trim_border open) and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. Every quadrature sample finished.
 
 Earlier runs, of earlier circuits, are described below.
+
+The CI run of commit 46b50ad is one ``.ci/run`` on a clean clone with an empty home, which took 3,673 s (61.2 minutes), with the earlier buffers (the dummy's gate open and wider output stages). It ended as the run above, and four of its quadrature samples at tt timed out while they waited for a simulation slot.
 
 The CI run of commit 4f679ef is one ``.ci/run`` on a clean clone with an empty home, which took 3,169 s. It simulated the merged extraction of the drawn divider and buffers in every bench. The IP's configuration ended SIGNOFF FAIL, because the model bench stopped at the slow corner (the fit put the 98.5 MHz lock point in a band that the characterisation had not measured), and its rows that are unmet or not built are open in ``signoff/pending``. The drawn block's configuration ended SIGNOFF OPEN, with quadrature its only open row. The model bench's tt and fast figures are read from its log in that run.
 

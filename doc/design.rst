@@ -377,7 +377,7 @@ The table below gives each stage's share of the delay sigma at tt. Each run swit
 
 The shares add in power to 2.13 ps against 2.43 ps with every device's mismatch on. The first stage and the wide inverter each give about twice the 0.6 ps a buffer that the quadrature budget allows. Once the first stage swings to the rails, its feedback resistor holds its input where the mean of ya equals that of ap, not at the trip point, and that mean follows the shape of ya's edges. A 10 mV threshold shift on the first-stage pfet of side B moved the output's rising edge by 2.7 ps, one on its nfet by 1.2 ps and one on the wide inverter's nfet by 1.5 ps (sensitivity runs at tt without mismatch, with a 1.5/3 um wide inverter). The wide inverter then reads its own trip spread on ya's edge of about 11 mV/ps. No sizing of this topology met the budget (see the design failures), so the quadrature row stays open (item divider:spec:quadrature), and the next step is weak coupling between adjacent phases.
 
-The table below gives each buffer's power in lock at tt from the power bench, which prints every instance of a cell placed more than once as well as the sum for the cell (``clkbuf_mw``). The run is ``signoff sim signoff/pll.toml power --corner tt`` on branch power, with the merged extraction of the drawn divider and buffers, and it is a single-bench run outside CI (locked, 4.27 ps of worst phase error, 1,441 CPU s).
+The table below gives each buffer's power in lock at tt from the power bench, which prints every instance of a cell placed more than once as well as the sum for the cell (``clkbuf_mw``). The run is ``signoff sim signoff/pll.toml power --corner tt`` of the tree before the CI run of d82e7e2, with the merged extraction of the drawn divider and buffers, and it is a single-bench run outside CI (locked, 4.27 ps of worst phase error, 1,441 CPU s). The power bench in the CI run of d82e7e2 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +403,7 @@ The table below gives each buffer's power in lock at tt from the power bench, wh
 
 The six buffers drew 14.32 mW with the dummy's gate open and the rail cp, the NAND and the driver at 10/5, 10/9 and 20/10 um (CI run of 46b50ad). Holding the dummy's gate shut saves 0.95 mW (scratch runs of the quad bench's clock path at tt, extracted buffer), and the narrower stages save the other 1.8 mW. The two first stages draw about 0.47 mW of each buffer's power while the divider runs, because they swing to the rails and leave their trip point for most of the cycle. In a scratch run of one buffer's stages on separate supplies, with the former sizes (schematic with the extracted wire on each inner net), the first stages, the wide inverters with the cross-coupled pair, the clock rails, the NAND and the driver each drew about a fifth of a running buffer's power, and the rail inverter 3 %.
 
-The narrower stages leave quadrature as it was. The quad bench at tt (``signoff sim signoff/divider.toml quad --corner tt --samples 10``, with the default seeds and with ``--seed 2``, on branch power) gives the figures below for the former drawn buffer (schematic and merged extraction of commit 7d2d84f, put back for the run) and the present one, each with the dummy's gate held shut. With the default seeds the former buffer gives 4.36 degrees worst, as it did with the dummy's gate open, so the shut gate does not move the outputs. The redrawn cell lists its devices in another order, so each sample draws its mismatch on other devices, and the two buffers differ sample by sample more than their spreads do. Over 20 samples each, the rms deviation of the spacings from 90 degrees is 2.21 degrees for both.
+The narrower stages leave quadrature as it was. The quad bench at tt (``signoff sim signoff/divider.toml quad --corner tt --samples 10``, with the default seeds and with ``--seed 2``, on the tree before the CI run of d82e7e2) gives the figures below for the former drawn buffer (schematic and merged extraction of commit 7d2d84f, put back for the run) and the present one, each with the dummy's gate held shut. With the default seeds the former buffer gives 4.36 degrees worst, as it did with the dummy's gate open, so the shut gate does not move the outputs. The redrawn cell lists its devices in another order, so each sample draws its mismatch on other devices, and the two buffers differ sample by sample more than their spreads do. Over 20 samples each, the rms deviation of the spacings from 90 degrees is 2.21 degrees for both.
 
 .. list-table::
    :header-rows: 1
@@ -589,12 +589,12 @@ The stimulus is fixed, so the bench checks that gated has risen before the band 
 
 The figures outside the parentheses come from ``signoff sim signoff/pll.toml gate --corner C --schematic`` on the cells of commit 6575f75, one run at each corner. The buffer is simulated from its schematic there, because its drawn cell no longer has the buffer's ports and waits to be redrawn. The figures in parentheses come from the same bench on an uncommitted copy of those cells with a 15 fF capacitor on every inner net of the buffer, for the wiring that the drawn buffer carried (12 to 24 fF). Every gate delay is from the later of the latch opening and the enable's change, so it is the gate's own delay, and each enable changes inside its window with at least 94 ps to spare, the least on the early side at the fast corner. min_phase_ps is set by the outputs' duty, not by the gates. The same bench with every out_en edge moved by a sixteenth of a cycle gave 302.82 ps at slow and 304.89 ps at ss_passives_low with the same margins (scratch copy of the bench, schematic), so the eight phases do not hide a phase that reaches the synchroniser's edge. At the fast corner the divider's outputs first swing partly and then pause after the bias starts, so clear_cycles counts crossings that the shift register does not take as clock edges, and clear_n still rises on the third full edge of rail90. The crossings of the ranges are given in the crossings report.
 
-With the dummy's gate held shut and the narrower rail cp, NAND and driver, the same bench on the merged extraction of the drawn divider and buffers gives the figures below (``signoff sim signoff/pll.toml gate --corner C`` on branch power, one run at each corner, outside CI). The CI run of 46b50ad gave 302.50, 296.25 and 296.32 ps for min_phase_ps on the former drawn buffer. The feed's output falls in 28 and 36 ps (20 to 80 %) at tt and slow, and fb holds exactly 16 feed cycles in every period but the one that takes the band step, at every corner.
+With the dummy's gate held shut and the narrower rail cp, NAND and driver, the same bench on the merged extraction of the drawn divider and buffers gives the figures below (``signoff sim signoff/pll.toml gate --corner C`` on the tree before the CI run of d82e7e2, one run at each corner, outside CI). The CI run of 46b50ad gave 302.50, 296.25 and 296.32 ps for min_phase_ps on the former drawn buffer. The feed's output falls in 28 and 36 ps (20 to 80 %) at tt and slow, and fb holds exactly 16 feed cycles in every period but the one that takes the band step, at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (gate bench, extracted divider and buffers, branch power)
+   * - Figure (gate bench, extracted divider and buffers, single runs)
      - tt
      - slow
      - fast
@@ -743,7 +743,7 @@ The power bench runs the whole IP in lock at tt. It writes the top level from th
      - 19.59
 
 
-The first column is the power bench in the CI run of commit 4f679ef, on the merged extraction of the divider and buffers, with every judged period holding 32 VCO cycles (locked = 1, 648 CPU s). The drawn wiring adds 1.68 mW to the buffers against the same cells' schematic without wire loads (32.46 mW in all, a run outside CI). The second column, a run of ``signoff sim signoff/pll.toml power --corner tt`` outside CI, is the first differential buffer's schematic with 2 fF wire estimates (1,431 CPU s), with the preset at band 4, tail code 5 and pump trim 0 and the VCO 11 ppm under 3.2 GHz in the probe. The differential buffers drew 3.75 mW each, against 1.5 mW in the plan, because their slicers ran at 360 uA. The present buffers draw 11.56 mW for the six, and 23.29 mW in all (power bench at tt on branch power, given by buffer in the clock buffer section).
+The first column is the power bench in the CI run of commit 4f679ef, on the merged extraction of the divider and buffers, with every judged period holding 32 VCO cycles (locked = 1, 648 CPU s). The drawn wiring adds 1.68 mW to the buffers against the same cells' schematic without wire loads (32.46 mW in all, a run outside CI). The second column, a run of ``signoff sim signoff/pll.toml power --corner tt`` outside CI, is the first differential buffer's schematic with 2 fF wire estimates (1,431 CPU s), with the preset at band 4, tail code 5 and pump trim 0 and the VCO 11 ppm under 3.2 GHz in the probe. The differential buffers drew 3.75 mW each, against 1.5 mW in the plan, because their slicers ran at 360 uA. The present buffers draw 11.56 mW for the six, and 23.29 mW in all (power bench at tt in the CI run of d82e7e2, given by buffer in the clock buffer section).
 
 Bench cost
 ----------
@@ -836,6 +836,38 @@ The CI run of commit 46b50ad, one ``.ci/run`` on a clean clone with an empty hom
      - 281 / 277 / 315 s
 
 The IP's spec check took 3,054 s and its fault reruns 589 s, and the divider's spec check took 2,896 s. The run is 1.2 minutes over the 60 minutes aimed at (item ci_cost in ``signoff/pending``). Four quadrature samples at tt timed out at 10 minutes while they waited for a slot, and the quad bench's time-out is now 45 minutes.
+
+The CI run of commit d82e7e2, one ``.ci/run`` on a clean clone with an empty home, took 4,140 s (69.0 minutes) on eight cores, against 60. Since the run above, the transistor loop decks run at 40 steps a cycle, the dummy buffer's gate is shut and its output stages are narrower, every quadrature sample finishes, and the circuit faults rerun only the gate bench. Every bench's CPU time nevertheless rose, by 28 to 46 % for the model, power and pump benches, which kept their steps and whose decks changed only where the buffers load the divider, while the gate bench's fell by 7 %. The loop probe ran at 2.07 to 2.38 CPU s per ns against 1.98 on an idle machine. The machine therefore ran slower under this load than in the run above, and the saving of the 40-step decks is not seen in the totals. The IP's spec check took 3,807 s and its fault reruns 306 s (589 s with the VCO fault), and the divider's spec check 3,602 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run of d82e7e2)
+     - Wall, tt / slow / fast
+     - CPU, tt / slow / fast
+   * - loop
+     - 2,901 / 2,323 / 2,853 s
+     - 3,035 / 2,552 / 2,986 s
+   * - model
+     - 3,284 / 3,341 / 3,409 s
+     - 2,096 / 2,094 / 2,342 s (its ngspice runs)
+   * - power (tt only)
+     - 3,010 s
+     - 1,936 s
+   * - vco
+     - 1,690 / 1,650 / 1,807 s
+     - 1,313 / 1,263 / 1,458 s
+   * - pump
+     - 1,608 / 1,677 / 985 s
+     - 551 / 558 / 587 s
+   * - gate
+     - 811 / 794 / 860 s
+     - 276 / 244 / 291 s
+   * - quad, 10 samples
+     - within the divider's 3,602 s
+     - 924 / 956 / 1,044 s
+
+The wall times run from the start of each bench's run folder to its last log line and hold the waits for a simulation slot.
 
 The loop bench's whole transistor deck holds 933 FETs, 1,235 capacitors (48 of them MIM) and 80 poly resistors, from the merged extraction of the drawn divider and buffers and the other cells' schematics. The six buffers' extracted wiring makes up 876 of the capacitors.
 

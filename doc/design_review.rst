@@ -297,7 +297,7 @@ The first tree with every part of the specification built was reviewed from one 
      - Quadrature was 5.51, 6.02 and 4.45 degrees worst of ten samples, against about 0.6 ps of delay sigma a buffer, and the six buffers drew 22.5 of the 34.1 mW.
      - blocking
      - AC-coupled inverters held at their own trip points by feedback resistors slice each CML pair, followed by one wide inverter a side, the weak cross-coupled pair, the rails, the gate and the driver. Each stage's share of the delay sigma is measured with mismatch on that stage alone (design guide, clock buffer). Phase averaging between the buffers on the same pair was tried as the fifth attempt and not kept.
-     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml`` on the extracted divider and buffers: 4.36 degrees worst at tt, so the row is not met (item divider:spec:quadrature, with its five attempts). The buffers draw 13.1 mW at tt on the schematic (item clkbuf_power).
+     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml`` on the extracted divider and buffers: 5.10, 5.46 and 4.95 degrees worst at tt, slow and fast in the CI run of d82e7e2, so the row is not met (item divider:spec:quadrature, with its five attempts). Bench ``power`` at tt in the same run: the six buffers draw 11.56 mW against 12 mW, with the dummy's gate shut and narrower output stages.
    * - L18
      - At ss, -40 C and 1.71 V with high passives the VCO oscillates in no band, because the standard-threshold core's Vgs and Vsg take the supply.
      - fatal at that crossing
@@ -311,5 +311,5 @@ The first tree with every part of the specification built was reviewed from one 
    * - L20
      - Four benches shared one store of deck results, CI took 94 minutes, the loop runs started last, the quadrature row was judged twice, the C1 fault reran the model bench at three corners, twelve runs shared eight cores, and no whole closed loop ran in CI.
      - rule broken
-     - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault is replaced by the VCO's fixed MIM at half area, caught by the vco bench's vco_ceiling row. The loop method is chosen from a fixed cost per simulated ns, measured on the drawn cells.
-     - The CI run described in the design guide (Bench cost), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. The whole closed loop at tt does not yet fit in CI (item loop_whole_tt).
+     - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault gave way to the VCO's fixed MIM at half area, and that to the synchroniser's last slave on its master's clock phases, so both circuit faults rerun only the gate bench. The transistor loop decks run at 40 steps a VCO cycle, and the loop method is chosen from a fixed cost per simulated ns (1.98), measured on the drawn cells on an idle machine.
+     - The CI runs of 46b50ad and d82e7e2 described in the design guide (Bench cost), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. CI took 61.2 and 69.0 minutes against 60 (item ci_cost), and the whole closed loop at tt, 67.5 CPU minutes, does not fit in CI (item loop_whole_tt).

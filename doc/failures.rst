@@ -504,3 +504,7 @@ At 32 steps a VCO cycle with KLU the whole transistor deck costs 1.30 CPU s per 
 KLU found another state of the TSPC chain
 -----------------------------------------
 With ``.options klu`` in the whole transistor deck, the loop bench at slow stopped after its probe, because fb rose at 1.76 ns, too early for a reference edge 0.3 rad ahead of it. The operating point's gmin stepping had left div4 and fb low, where the default Sparse solver leaves them high and fb first rises near 9.8 ns (a 3 ns scratch copy of the slow probe with each solver, at 40 and 50 steps a cycle). At tt both solvers find the same state and the same edges. The decks keep Sparse.
+
+CI over an hour with the cheaper decks
+--------------------------------------
+The CI run of d82e7e2 took 69.0 minutes, 7.8 more than the run of 46b50ad, although its transistor loop decks run at 40 steps a cycle and its fault reruns took 306 s instead of 589 s. Every bench's CPU time rose, by 28 to 46 % for the model, power and pump benches, whose steps did not change, and the loop probe ran at 2.07 to 2.38 CPU s per ns against 1.98 on an idle machine, so the machine ran slower under that load than in the earlier run. The benches printed about 26,500 CPU s of ngspice, which fills eight cores for 55 minutes before the build and the fault reruns. CI under an hour needs less simulated work, not a better order (item ci_cost).

@@ -16,7 +16,7 @@ Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller,
 
 ## Results
 
-Every row of the specification is given below with its figure at each corner, from the CI run of commit 46b50ad (one `.ci/run` on a clean clone with an empty home, 3,673 s). Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF OPEN with 20 of 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. Four of the 30 quadrature samples at tt timed out while they waited for a simulation slot in that run (their time-out has since been raised), so its tt column holds six samples; one `signoff sim signoff/divider.toml quad --corner tt --samples 10` of the same tree gives 4.36 degrees worst of ten. The datasheet gives the full tables.
+Every row of the specification is given below with its figure at each corner, from the CI run of commit d82e7e2 (one `.ci/run` on a clean clone with an empty home, 4,140 s). Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF OPEN with 20 of 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. The datasheet gives the full tables.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -30,14 +30,14 @@ Every row of the specification is given below with its figure at each corner, fr
 | cold_start | at most 30 us | 15.19 | 15.98 | 18.06 | model bench, model with the RTL |
 | ref_loss | at most 8 periods | 5.89 | 5.78 | 5.93 | model bench, model with the RTL |
 | jitter | at most 1.5 ps rms | 0.506 | 0.513 | 0.325 | model bench, an estimate from the ISF and .noise through the fitted loop |
-| runt | at least 281 ps | 302.50 | 296.25 | 296.32 | gate bench, extracted divider and buffers, at 101.5 MHz |
-| quadrature | at most 2.0 deg, worst of 10 samples | **4.36** | **5.16** | **4.09** | quad bench in the divider's configuration, extracted divider and buffers; **unmet** (tt: 6 samples in this run, 4.36 worst of 10 in a single run) |
-| power | at most 36 mW, tt only | 26.21 |  |  | power bench in lock, extracted divider and buffers, logic not simulated |
+| runt | at least 281 ps | 299.91 | 297.99 | 303.71 | gate bench, extracted divider and buffers, at 101.5 MHz |
+| quadrature | at most 2.0 deg, worst of 10 samples | **5.10** | **5.46** | **4.95** | quad bench in the divider's configuration, extracted divider and buffers; **unmet** |
+| power | at most 36 mW, tt only | 23.29 |  |  | power bench in lock, extracted divider and buffers, logic not simulated |
 | ref_spur (stretch) | at most -42 dBc | -79.25 | -74.13 | -79.22 | pump bench, PFD, pump and filter with the VCO gain measured on transistors |
 | vco_fom (stretch) | at least 174 dB | **169.5** | 176.3 | 182.1 | model bench, an estimate from the ISF and .noise; **unmet** at tt |
 | lock_typical | locked, tt only | 1 |  |  | loop bench, transistors with the extracted divider and buffers, two-run method |
 | lock_corners | locked | 1 | 1 | 1 | loop bench, as above, two-run method at every corner |
-| model_agreement | at most 20 % | 8.25 | 4.57 | 10.26 | loop bench, model against the same transistors after a 100 ps reference step |
+| model_agreement | at most 20 % | 7.57 | 4.64 | 10.75 | loop bench, model against the same transistors after a 100 ps reference step |
 | logic_bench | 0 failed checks | 0 |  |  | logic bench, RTL |
 | logic_cases | at least 8 cases | 26 |  |  | logic bench, RTL |
 | logic_reset | 0 unknown outputs | 0 |  |  | Icarus reset test, RTL |
@@ -51,7 +51,7 @@ The project needs `signoff`, the sign-off command, which is installed on the mac
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the transistor loop at tt, the main job: the block benches fit the model, the whole transistor deck with the drawn divider and buffers is closed from the model's preset, and the bench prints whether it locked and how the transistors' step response agrees with the model's. The whole closed run from a 0.3 rad phase error is estimated at 79 CPU minutes, so the bench now takes the two-run method (item loop_whole_tt) |
+| `make lock` | Runs the transistor loop at tt, the main job: the block benches fit the model, the whole transistor deck with the drawn divider and buffers is closed from the model's preset, and the bench prints whether it locked and how the transistors' step response agrees with the model's. The whole closed run from a 0.3 rad phase error is estimated at 67.5 CPU minutes, so the bench now takes the two-run method (item loop_whole_tt) |
 | `make check` | Builds everything from source, runs the measurement tests and then `signoff run` on both configurations in `signoff/`, as CI does through `.ci/run` |
 
 To run one bench at one corner while you design, use `signoff sim signoff/pll.toml BENCH --corner C` (for example `gate` at `slow`).
