@@ -508,3 +508,7 @@ With ``.options klu`` in the whole transistor deck, the loop bench at slow stopp
 CI over an hour with the cheaper decks
 --------------------------------------
 The CI run of d82e7e2 took 69.0 minutes, 7.8 more than the run of 46b50ad, although its transistor loop decks run at 40 steps a cycle and its fault reruns took 306 s instead of 589 s. Every bench's CPU time rose, by 28 to 46 % for the model, power and pump benches, whose steps did not change, and the loop probe ran at 2.07 to 2.38 CPU s per ns against 1.98 on an idle machine, so the machine ran slower under that load than in the earlier run. The benches printed about 26,500 CPU s of ngspice, which fills eight cores for 55 minutes before the build and the fault reruns. CI under an hour needs less simulated work, not a better order (item ci_cost).
+
+Slot limiter test without overlap
+---------------------------------
+The limiter's test of five runs on two slots expected two runs at once, but its stand-in simulator ran for 400 ms while a waiting run looks for a free slot every 500 ms, so now and then each run ended before the next took its slot, and the test read one (one failure in about eight runs of ``make test``). The stand-in now runs for 1.5 s, longer than the poll.

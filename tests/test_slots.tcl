@@ -7,7 +7,10 @@ set here [file dirname [file normalize [info script]]]
 set limiter [file join $here .. sweeps bin ngspice]
 
 # Stand-in simulator: marks itself running, notes the others beside it, and
-# appends its name to the order file once it has a slot
+# appends its name to the order file once it has a slot. It runs for longer
+# than the limiter's half-second poll, because with 400 ms a waiting run
+# sometimes found its slot only after the first run had ended, and the two
+# never overlapped.
 set simulator [makeFile {
     lassign $argv name folder status
     set mark [file join $folder running.[pid]]
@@ -18,7 +21,7 @@ set simulator [makeFile {
     set out [open [file join $folder seen.[pid]] w]
     puts -nonewline $out [llength [glob -nocomplain -directory $folder running.*]]
     close $out
-    after 400
+    after 1500
     file delete $mark
     exit $status
 } simulator.tcl]
