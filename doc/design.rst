@@ -806,7 +806,7 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
 
 These are single-bench runs of this tree on a machine that other work shared, not a CI run, with every cell on its schematic. The slow and fast corners are taken to cost what tt costs.
 
-CI is estimated at about 56 minutes on eight cores. The estimate places the decks of every bench above, with their stages and job counts, on eight slots in the order that signoff starts the runs (twelve runs of the IP and two of the divider at once), adds the vco bench's rerun at three corners for the planted VCO fault after the IP's last check, and adds a minute for the build and the measurement tests (``make test`` took 12 s, ``make rtl`` 2 s and ``make layout`` 4 s). The IP's checks end after about 46 minutes, the divider's 30 quadrature samples after about 44, and the fault reruns after about 55. The whole work, about 20,700 CPU s or 43 minutes of eight cores, sets the length, and the loop runs end after about 34 minutes. The magic checks of the divider, the flow's second thread and the benches' own Tcl are left out of the slots, and the merged extraction of the drawn cells, which CI simulates in place of the schematics, was not measured on this tree. With the whole closed loop at tt at 2.10 CPU s per ns, the loop bench at tt alone would take about 78 minutes, and CI about 89. A whole run of 40 CPU minutes, the limit at tt, gives about 59 (item ci_cost in ``signoff/pending``).
+Before the CI runs below, CI was estimated at about 56 minutes on eight cores, from the single-bench runs above. The estimate places the decks of every bench above, with their stages and job counts, on eight slots in the order that signoff starts the runs (twelve runs of the IP and two of the divider at once), adds the vco bench's rerun at three corners for the planted VCO fault after the IP's last check, and adds a minute for the build and the measurement tests (``make test`` took 12 s, ``make rtl`` 2 s and ``make layout`` 4 s). The IP's checks end after about 46 minutes, the divider's 30 quadrature samples after about 44, and the fault reruns after about 55. The whole work, about 20,700 CPU s or 43 minutes of eight cores, sets the length, and the loop runs end after about 34 minutes. The magic checks of the divider, the flow's second thread and the benches' own Tcl are left out of the slots, and the merged extraction of the drawn cells, which CI simulates in place of the schematics, was not measured on this tree. With the whole closed loop at tt at 2.10 CPU s per ns, the loop bench at tt alone would take about 78 minutes, and CI about 89. A whole run of 40 CPU minutes, the limit at tt, gives about 59 (item ci_cost in ``signoff/pending``).
 
 The CI run of commit 46b50ad, one ``.ci/run`` on a clean clone with an empty home, took 3,673 s (61.2 minutes) on eight cores, with the merged extraction of the drawn cells in every bench. The table below gives each bench's wall time, from the start of its run folder to its last log line, and its CPU time as the bench printed it. The wall times hold the waits for a simulation slot.
 
