@@ -59,9 +59,8 @@ namespace eval loop {
     # s at 40 steps a cycle, with the merged extraction of the drawn divider
     # and the buffers with narrower output stages and the dummy's gate shut,
     # on an otherwise idle machine (make loop-cost, load average 1.60 before
-    # and 1.02 after). Measure it again
-    # with make loop-cost whenever the cells or the deck's step or options
-    # change.
+    # and 1.02 after). Measure it again with make loop-cost whenever the
+    # cells or the deck's step or options change.
     variable cpu_s_per_ns 1.98
 
     # fixed preset of the cost probe, the loop bench's own preset at tt

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The sign-off corners pair slow transistors with a hot die, the low supply and high resistors and capacitors, and fast transistors with a cold die, the high supply and low passives. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, process ss to ff, resistors and capacitors low to high) also allow the crossings below, and its section on the loop's blocks asks for each block's shortest bench to be run once at them before the corners count as closed. These runs are made outside CI.
+The sign-off corners pair slow transistors with a hot die, the low supply and high resistors and capacitors, and fast transistors with a cold die, the high supply and low passives. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, process ss to ff, resistors and capacitors low to high) also allow the crossings below, and its section on the loop's blocks asks for each block's shortest bench to be run once at them before the corners count as closed. These runs are made outside CI. The gate and quad runs below are of the clock buffers before their output stages were narrowed and the dummy's gate shut, and the crossings have not been run again since that change.
 
 .. list-table::
    :header-rows: 1
