@@ -132,7 +132,9 @@ spur: merged
 # corners ends CI.
 SIGNOFF_SLOTS ?= 8
 SLOT_DIR := $(CURDIR)/$(BUILD)/slots
-NGSPICE := $(shell command -v ngspice)
+# Find the simulator itself, never the limiter, even where sweeps/bin is
+# already on PATH, or each deck would hold a slot while its copy waits.
+NGSPICE := $(firstword $(filter-out $(CURDIR)/sweeps/bin/ngspice,$(foreach dir,$(subst :, ,$(PATH)),$(wildcard $(dir)/ngspice))))
 LIMITED = PATH=$(CURDIR)/sweeps/bin:$$PATH SWEEP_NGSPICE=$(NGSPICE) SWEEP_SLOT_DIR=$(SLOT_DIR)
 
 signoff: model layout merged

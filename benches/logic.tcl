@@ -32,6 +32,7 @@ namespace eval logic {
         band_end_low    0
         band_end_high   0
         ref_jump_20     0
+        filter_waits    0
     }
 
     # figures that a case prints, each on a line "figure NAME VALUE"
@@ -43,6 +44,7 @@ namespace eval logic {
         band_end_low  {lol_us gated_ns}
         band_end_high {lol_us gated_ns}
         ref_jump_20   {lol_us gated_ns}
+        filter_waits  {enable_ns dwell_ns open_lead_ns}
     }
 }
 

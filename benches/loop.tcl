@@ -150,7 +150,7 @@ proc loop::deck {dir name preset vtune starts enable_at stop} {
 
     append text "Xpll ref_in clk0 clk90 clk180 clk270 lp ln ref fb pe_wide amp_ok gated\n"
     append text "+ $bands $tails $trims\n"
-    append text "+ vdd vdd pump_en vss vdd vtune vdd vss pll\n"
+    append text "+ vdd vss vdd pump_en vss vdd vtune vdd vss pll\n"
     append text "Xcoil lp ln vss coil\n\n"
     append text "* clock-tree inputs\n"
     foreach clock {clk0 clk90 clk180 clk270} {
@@ -361,8 +361,43 @@ proc loop::probe {dir name preset vtune} {
         error "the probe at vtune $vtune V gave [llength $fb] fb edges and [llength $vco] VCO edges in $probe_ns ns"
     }
     set late [lrange [loop::before $vco [expr {$probe_hz_ns * 1e-9}]] end-32 end]
-    return [dict create vtune $vtune first_fb [lindex $fb 0] \
+    return [dict create vtune $vtune first_fb [lindex $fb 0] fb $fb \
         hz [expr {32 / ([lindex $late end] - [lindex $late 0])}] cpu [model::log_cpu $text]]
+}
+
+# Return the first fb edge that keeps step with its neighbour, one period
+# from the next edge or the one before within 5 %, and leaves room for a whole
+# reference edge lead ahead of it. The divider chain's operating point sets
+# where the first fb edge falls: it can come within a few ns of the start, or
+# be a lone edge of the chain's first count, 12 ns ahead of the steady
+# sequence at slow, so a later edge of the same probe anchors the reference
+# then.
+proc loop::anchor {edges lead period} {
+    foreach edge $edges {
+        if {![string is double -strict $edge]} {
+            error "fb edge '$edge' is not a time"
+        }
+    }
+    if {![string is double -strict $period] || $period <= 0} {
+        error "the fb period '$period' is not a positive time"
+    }
+    set count [llength $edges]
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [lindex $edges $k]
+        set in_step 0
+        foreach other [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$other >= 0 && $other < $count} {
+                set gap [expr {abs($edge - [lindex $edges $other])}]
+                if {abs($gap - $period) <= 0.05 * $period} {
+                    set in_step 1
+                }
+            }
+        }
+        if {$in_step && $edge - $lead >= 1e-9} {
+            return $edge
+        }
+    }
+    error "no fb edge of $count in the probe keeps step with a neighbour one period away and leaves [format %.2f [expr {$lead * 1e9 + 1}]] ns for a whole reference edge ahead of it"
 }
 
 # Return the corner's limit on a whole run, in CPU minutes
@@ -435,7 +470,6 @@ proc loop::closed {dir fit preset} {
     set probe [loop::probe $dir probe $preset $start]
     set rate [expr {[dict get $probe cpu] / $probe_ns}]
     set probe_hz [dict get $probe hz]
-    set first_fb [dict get $probe first_fb]
     report probe_vco_ghz [expr {$probe_hz / 1e9}]
     report probe_error_ppm [expr {($probe_hz / $target - 1) * 1e6}]
     report cpu_s_per_ns $rate
@@ -444,10 +478,10 @@ proc loop::closed {dir fit preset} {
     set balance [expr {[dict get $fit ref_delay] - [dict get $fit fb_delay]}]
     set lag [expr {$phase_error_rad / (2 * $pi) * $period}]
     set delay [dict get $fit buffer_delay]
-    set first [expr {$first_fb - $balance - $lag - $delay - $edge / 2}]
-    if {$first < 1e-9} {
-        error "the first fb edge comes at [format %.2f [expr {$first_fb * 1e9}]] ns, too early for a whole reference edge 0.3 rad ahead of it"
-    }
+    set reach [expr {$balance + $lag + $delay + $edge / 2}]
+    set first_fb [loop::anchor [dict get $probe fb] $reach $period]
+    report anchor_fb_ns [expr {$first_fb * 1e9}]
+    set first [expr {$first_fb - $reach}]
     lassign [loop::enable $first] enable_at ahead
 
     # Choose the whole run, or the two runs where it would be too long
@@ -510,12 +544,13 @@ proc loop::closed {dir fit preset} {
             set probe $next
         }
         set vtune [dict get $probe vtune]
-        set first_fb [dict get $probe first_fb]
+        set reach [expr {[dict get $preset offset_s] + $delay + $edge / 2}]
+        set first_fb [loop::anchor [dict get $probe fb] $reach $period]
         set handover [expr {([dict get $probe hz] / $target - 1) * 1e6}]
         report probes $count
         report probe_gain_mhz_v [expr {$gain / 1e6}]
         report handover_error_ppm $handover
-        set first [expr {$first_fb - [dict get $preset offset_s] - $delay - $edge / 2}]
+        set first [expr {$first_fb - $reach}]
         lassign [loop::enable $first] enable_at ahead
         set lead [expr {int(ceil($lead_ns * 1e-9 / $period))}]
         set window_index [expr {$ahead + $lead + $judged}]

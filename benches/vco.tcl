@@ -14,6 +14,9 @@ proc main {} {
     puts "vco: characterising 8 bands in $dir, at most [vcochar::parallel 3] ngspice at once"
     set results [vcochar::bands $dir]
 
+    # tail headroom at code 7 from the operating point
+    report tail_headroom_code7_v [vcochar::headroom $dir 7] %.3f
+
     # keep the curves for the datasheet plot
     set out [open [file join $dir tuning.csv] w]
     puts $out "band,vtune_v,frequency_hz"
@@ -89,6 +92,14 @@ proc main {} {
     }
     report preset_vtune $vtune %.3f
     report preset_kvco_mhz_v [expr {[tuning::gain $curve $vtune] / 1e6}] %.1f
+
+    # pushing at the lock point, with the bias filter in as in lock
+    set current 30e-6
+    puts "vco: pushing at band $band, tail code [dict get $result trip], vtune [format %.3f $vtune], tail current moved by +/-[expr {$current * 1e6}] uA"
+    set decks [vcochar::push_decks $dir push $band [dict get $result trip] [format %.4f $vtune] $current]
+    set pushing [vcochar::push_result [vcochar::run_all $decks] [list [expr {-$current}] $current]]
+    report pushing_mhz_per_ma [expr {[dict get $pushing hz_per_a] / 1e9}] %.3f
+    report pushing_tail_ma [expr {[dict get $pushing current] * 1e3}] %.3f
 }
 
 if {[catch main message]} {

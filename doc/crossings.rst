@@ -49,7 +49,7 @@ The model bench starts three decks at once in its characterisation. To hold the 
 Results
 -------
 
-Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` on 2026-12-23, with the benches and cells of commit aee0a5d. The VCO, the bias and the other undrawn blocks are schematics, and the divider and its buffers are the merged extraction of their layout (``make merged``). The model rows come from the behavioural loop fitted to those block runs. The times are the start and end of each run, and the CPU is the bench's own cpu_s or bench_cpu_s (both samples added for quad). A run that stopped prints no CPU figure. The jitter and vco_fom rows print no figure at any crossing, because the noise budget is not built yet (noise_budget in ``signoff/pending``).
+The vco rows come from runs on 2026-12-24 of the benches and cells of commit 8a92b35, with the low-threshold VCO core. Each is the schematic VCO, bias and detector with the merged extraction of the divider and buffers. At fast_hot, ss_passives_low and ff_passives_high the run is ``make crossing-CROSSING-vco`` (``signoff sim sweeps/crossings.toml vco --corner CROSSING``). The slow_cold row is the -40 C deck of ``signoff sim signoff/pll.toml vco --corner slow --at temp=-40,125``, which has the crossing's models, supply, temperature and passives. The crossing's own run through ``sweeps/crossings.toml`` was stopped before it finished, so that the corner and temperature runs fitted on four cores, and was not made again. Every other figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` on 2026-12-23, with the benches and cells of commit aee0a5d. The VCO, the bias and the other undrawn blocks are schematics, and the divider and its buffers are the merged extraction of their layout (``make merged``). The model rows come from the behavioural loop fitted to those block runs. The times are the start and end of each run, and the CPU is the bench's own cpu_s or bench_cpu_s (both samples added for quad). A run that stopped prints no CPU figure. The jitter and vco_fom rows print no figure at any crossing, because the noise budget is not built yet (noise_budget in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -63,11 +63,25 @@ Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --c
      - Run (UTC), CPU
    * - slow_cold
      - vco
-     - every row
-     - 
-     - not measured
-     - no oscillation in any band; the bench stops on a failed measurement
-     - 15:33 to 15:53, no CPU figure
+     - f_low_ghz, f_high_ghz
+     - at most 3.15, at least 3.25 and at most 3.47 GHz
+     - 2.973, 3.407
+     - met, see the note on the vco rows
+     - the slow corner's -40 C run, 1,518 s
+   * - slow_cold
+     - vco
+     - overlap_pct
+     - at least 30 %
+     - 75.2
+     - met
+     - the same run
+   * - slow_cold
+     - vco
+     - trim_offset_steps
+     - at most 1
+     - 1
+     - met, trip at or one code below the border
+     - the same run
    * - slow_cold
      - gate
      - min_phase_ps
@@ -92,23 +106,23 @@ Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --c
    * - fast_hot
      - vco
      - f_low_ghz, f_high_ghz
-     - at most 3.15, at least 3.25 and at most 3.47 GHz
-     - 3.118, 3.441
+     - as above
+     - 3.050, 3.348
      - met
-     - 15:33 to 15:45, 1,347 s
+     - 09:29 to 10:02, 1,313 s
    * - fast_hot
      - vco
      - overlap_pct
      - at least 30 %
-     - 70.4
+     - 72.0
      - met
      - the same run
    * - fast_hot
      - vco
      - trim_offset_steps
      - at most 1
-     - 2 (not met)
-     - trip 1 to 2 codes below the border
+     - 3 (not met)
+     - trip 2 to 3 codes below the border
      - the same run
    * - fast_hot
      - gate
@@ -149,22 +163,22 @@ Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --c
      - vco
      - f_low_ghz, f_high_ghz
      - as above
-     - 3.072, 3.400
+     - 3.063, 3.379
      - met
-     - 15:45 to 16:12, 1,255 s
+     - 09:29 to 09:59, 1,498 s
    * - ss_passives_low
      - vco
      - overlap_pct
      - at least 30 %
-     - 74.3
+     - 75.8
      - met
      - the same run
    * - ss_passives_low
      - vco
      - trim_offset_steps
      - at most 1
-     - 3 (not met)
-     - trip 2 to 3 codes below the border
+     - 4 (not met)
+     - trip 4 codes below the border in every band
      - the same run
    * - ss_passives_low
      - gate
@@ -205,22 +219,22 @@ Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --c
      - vco
      - f_low_ghz, f_high_ghz
      - as above
-     - 2.929, 3.348
+     - 2.937, 3.328
      - met
-     - 15:53 to 16:14, 1,222 s
+     - 09:29 to 10:00, 1,468 s
    * - ff_passives_high
      - vco
      - overlap_pct
      - at least 30 %
-     - 72.2
+     - 72.8
      - met
      - the same run
    * - ff_passives_high
      - vco
      - trim_offset_steps
      - at most 1
-     - 3 (not met)
-     - trip 2 to 3 codes above the border
+     - 5 (not met)
+     - trip 3 to 5 codes above the border
      - the same run
    * - ff_passives_high
      - gate
@@ -262,7 +276,7 @@ Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --c
    :header-rows: 1
 
    * - Crossing
-     - CPU of vco, gate, model and quad
+     - CPU of vco, gate, model and quad on 2026-12-23, with the former VCO core
    * - slow_cold
      - 60 s for the one quad sample that ran, and 27 minutes of wall time for the three runs that stopped
    * - fast_hot
@@ -276,10 +290,10 @@ Every figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --c
 Findings
 --------
 
-Slow and cold: the VCO does not start
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Slow and cold: the VCO starts with the low-threshold core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss, -40 C and 1.71 V the tank stops crossing zero about 20 ns into every band's run, and the VCO draws 0.30 mA at tail code 0 and 0.37 mA at code 15, against about 5 mA at full scale at fast_hot. A DC sweep of the VCO and the bias at ss and 1.71 V (a scratch deck with the crossing's header, tail code 7) puts the tail's drain at 1.692 V at -40 C, only 18 mV under the supply, with 0.34 mA in the core, against 1.59 V and 1.95 mA at 125 C. The tail has left saturation, so the NMOS Vgs and PMOS Vsg of the complementary cross-coupled pairs take the whole supply and the core, not the DAC, sets the current. The bias itself starts and gives vbp = 0.455 V in a scratch run. Every bench that needs the VCO fails with it, the model bench at its band scan. A mend must give the core its headroom at the cold, slow, low-supply crossing, for example low-threshold devices in one or both pairs, and must then be checked again at the fast corners for the ceiling and the current.
+With the former standard-threshold core the tank stopped crossing zero about 20 ns into every band's run at ss, -40 C and 1.71 V, and the VCO drew 0.30 to 0.37 mA whatever the tail code. A DC sweep of the VCO and the bias put the tail's drain 18 mV under the supply at code 7, so the NMOS Vgs and PMOS Vsg of the pairs took the whole supply and the core, not the DAC, set the current. The pairs are now low-threshold devices (nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um), and the tail keeps 0.195 V at code 7 there (``tail_headroom_code7_v``). The tank runs at tail code 0 in every band, with 0.76 mA and 0.12 V of differential amplitude in band 0, and the band plan covers 2.973 to 3.407 GHz. The gate, model and quad benches have not been run again at this crossing with the new core.
 
 Slow and cold: gate bench timing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -294,7 +308,7 @@ The quad bench drives the divider with its own clock, so it runs without the VCO
 Tail trim against the border
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparator trips 1 to 2 codes below the regime border at fast_hot and 2 to 3 codes below it at ss_passives_low, and 2 to 3 codes above it at ff_passives_high. The border code moves with the tail current per code (4 with low passives, 7 to 9 with high), which follows the resistors through the beta multiplier, while the threshold is taken from a transistor replica. A trip below the border leaves the tank in the current-limited regime with less swing. A trip above it spends current in the voltage-limited regime.
+The low-threshold core's amplitude bends over gradually, and the bench's border sits at code 7 in nearly every band at every crossing (6 in one band at ff_passives_high, 8 and 9 at slow_cold). The threshold is 0.557 of vsat, which follows the transistors and the temperature but not the tail current that the resistors set through the bias. With low passives the current per code is high and the comparator trips at codes 3 to 5, 2 to 4 codes below the border, at fast_hot and ss_passives_low. With high passives and fast transistors it trips at codes 10 to 12, 3 to 5 codes above it, at ff_passives_high. At slow_cold it trips at the border or one code below it. Short tail sweeps of bands 0 and 7 put the border amplitude at 0.89 V at slow_cold and 1.33 V at ss_passives_low, set by the tail current and the tank's loss, and no weighted mean of the bias's levels and a tail finger's current through poly holds one code at both passive crossings (the design failures give the attempts).
 
 Fast and hot: loop bandwidth and peaking
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -135,6 +135,10 @@ The analog top level and the logic are joined by the nets below. The logic's out
      - logic
      - bias, enable synchroniser, gate clear
      - Enables the bias. While low it clears the synchroniser and every gate latch.
+   * - vbp_bypass
+     - logic
+     - bias
+     - Bypasses the tail bias filter, so vbp settles in tens of ns. High from reset until the loop closes, and again whenever the logic leaves lock.
    * - amp_en
      - logic
      - amplitude detector
@@ -150,7 +154,7 @@ The analog top level and the logic are joined by the nets below. The logic's out
    * - trim[2:0]
      - logic
      - charge pump
-     - Pump trim. The pump current is 4 + trim units of about 40 uA at tt.
+     - Pump trim. The pump current is 4 + trim units of about 25 uA at tt.
    * - force
      - logic
      - charge pump
@@ -202,7 +206,7 @@ The register port is synchronous to the buffered reference. A write takes effect
      - ICP
      - bits 2:0 pump trim
      - by band
-     - Pump trim of the present band, read and written through one table with an entry for each band. The defaults are 1, 1, 0, 0, 0, 0, 0, 0 for bands 0 to 7. A write acts at once.
+     - Pump trim of the present band, read and written through one table with an entry for each band. The defaults are 4, 4, 4, 4, 3, 3, 3, 3 for bands 0 to 7. A write acts at once.
    * - 5 to 7
      -
      -
@@ -279,7 +283,7 @@ After reset, lor stays high for about 16 reference periods, and the sequencer th
      - bias_en rises and the tail starts at code 0.
      - 100 periods
    * - Tail trim
-     - The detector is cleared for 4 periods, and the tail code steps up every 25 periods until amp_ok rises. That code is the border.
+     - The detector is cleared for 4 periods, and the tail code steps up every 25 periods until amp_ok rises, each code read 20 periods after it is set so that vbp and the amplitude have settled. That code is the border.
      - 25 periods a code
    * - Band search
      - force holds vtune at vmid for 64 periods. A binary search over the three band bits counts fb over 256 periods for each trial, with 16 periods of settling after each band change, and the band nearest 256 counts is taken.
@@ -288,7 +292,7 @@ After reset, lor stays high for about 16 reference periods, and the sequencer th
      - The tail code steps up from two codes below the border to two above, 25 periods a code, until amp_ok rises in the chosen band.
      - up to 5 codes
    * - Loop close
-     - The band's pump trim is applied, force is held for 64 periods, and force is then released and the pump enabled.
+     - The band's pump trim is applied and force is held for 64 periods. vbp_bypass falls after 20 of them, and force is then released and the pump enabled.
      - 64 periods
    * - Lock detect
      - lock rises after 128 consecutive periods with pe_wide low and every 16-period window count within one of 16.
@@ -322,7 +326,7 @@ Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued
 Specification
 -------------
 
-Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit d82e7e2 (described under Runs). The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
+Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit d82e7e2 (described under Runs), with the former standard-threshold VCO core. The README's Results table gives every row from the later CI run of commit 1e427af, with the low-threshold core, the vbp filter and the amplitude threshold at 0.590 of vsat; this table has not been brought to that run. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
 
 .. list-table:: Specification rows (signoff/pll.limits.toml and signoff/divider.limits.toml)
    :header-rows: 1

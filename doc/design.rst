@@ -8,9 +8,346 @@ Each figure below names its run and says whether it comes from the model, a sche
 Blocks
 ------
 
-The tank's fixed capacitance is a mix of MIM and accumulation-mode PMOS, sized so their corner trends cancel, and the top band's highest frequency moves by 1.7 % from the slow to the fast corner. The varactor is three slices whose gates sit at vss, vvar and about vvar + 0.65 V. Kvco at vtune 0.45, 0.9 and 1.35 V is -86 to -93, -145 to -175 and -101 to -118 MHz/V over the bands at tt, against the -100 to -150 MHz/V aimed at (bench ``vco``, schematic, in the last whole CI run before the divider and buffers were drawn). The tail trips the comparator at 3.0 mA at tt, and the VCO draws 4.5 mA at full scale.
+The VCO, its tail and its amplitude threshold are described in the VCO section below.
 
-The pump delivers 320.9 uA at tt with up and dn within 0.5 % over vtune 0.45 to 1.35 V (1.5 % at the slow corner), and holds Icp times R1 within 1.1 % over the corners, so Icp itself follows R1 (268.6 uA at slow, 387.2 uA at fast). A disabled pump leaks under 0.1 nA while the PFD switches (``benches/pump_check.tcl``, schematic).
+The pump's outputs are five mirror units a side, each carrying 40 uA at trim 4, so Icp is 25 uA x (4 + trim). At tt it delivers 200.5 uA at trim 4 with up and dn within 0.49 % over vtune 0.45 to 1.35 V (0.51 % with the earlier eight units), and it holds Icp times R1 over the corners, so Icp itself follows R1. The switches and their drivers are 5/8 of the eight-unit widths, which keeps every overdrive and switch voltage. The table gives the DC current per code at vtune 0.9 V (a scratch DC deck of the bias and pump at each corner, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt (uA)
+     - 101.1
+     - 126.3
+     - 151.2
+     - 176.2
+     - 200.5
+     - 225.3
+     - 249.9
+     - 274.5
+   * - slow (uA)
+     - 84.4
+     - 105.6
+     - 126.6
+     - 147.6
+     - 167.8
+     - 188.8
+     - 209.6
+     - 230.7
+   * - fast (uA)
+     - 122.1
+     - 152.3
+     - 182.4
+     - 212.4
+     - 241.9
+     - 271.7
+     - 301.3
+     - 330.9
+   * - fast_hot (uA)
+     - 114.3
+     - 143.3
+     - 171.8
+     - 200.5
+     - 228.0
+     - 256.5
+     - 284.6
+     - 313.0
+
+.. list-table::
+   :header-rows: 1
+
+   * - At tt (``benches/pump_check.tcl``, schematic, trim 4)
+     - five units
+     - eight units
+   * - up and dn at vtune 0.9 V
+     - 200.5 and 200.1 uA
+     - 320.9 and 320.2 uA
+   * - up-dn mismatch over 0.45 to 1.35 V
+     - 0.49 %
+     - 0.51 %
+   * - static offset in the loop's setting at vtune 0.45, 0.9 and 1.35 V
+     - -8.2, -5.8 and -21.5 ps
+     - -12.6, -9.4 and -20.8 ps
+   * - disabled pump's charge into vtune while the PFD runs
+     - 0.18 nA
+     - 0.32 nA
+   * - pump supply in lock
+     - 500 uA
+     - 626 uA
+   * - pe_wide threshold, lead and lag
+     - 150 and 150 ps
+     - 150 and 150 ps
+
+Both columns are runs of the same bench at the same tt header, the eight-unit pump from a copy of the sources before the change. The offset at 1.35 V rose by 0.7 ps, because the wire estimates on the switch gates were kept while the drivers shrank, so those edges are a little slower. Slow and fast have not been run on the five-unit pump.
+
+Tail bias and its filter
+------------------------
+
+The VCO's tail units mirror the bias block's tail reference, four diode-connected 5/0.5 um fingers at 20 uA each. Their gate line vbp is low-passed, so that the reference's flicker noise does not reach the tank. The filter's 100 kohm of xhigh_po poly sits in the bias block between the reference (node vbr) and the vbp port. Its 10 pF of MIM (two 50 x 50 um plates) sits in the VCO beside the tail gates, returned to vdd as the tail sources are, so the tank's feedthrough and the supply reach the gates and sources alike. With the tail gates' own 6 pF the pole lies at 98, 81 and 123 kHz at tt, slow and fast (80 kHz at slow_cold), and the filter passes 0.098, 0.081 and 0.122 of the reference's noise at 1 MHz (AC runs of the bias and VCO at code 8 in band 4, schematic).
+
+Two other circuits take vbp. The VCO's third varactor slice is biased from vbp (XML1 and XML2), on the filtered side, because noise on that bias moves the varactor and so the frequency directly. The amplitude threshold's replica stays inside the bias block on the reference's side. It sets a DC threshold that the comparator reads once a trim step, its noise never reaches the tank, and on that side it settles with the bias at power-up and does not see the kicks that the tail's code steps give vbp.
+
+A transmission gate (4/0.15 um nfet and pfet) across the resistor bypasses the filter while the sequencer needs vbp to settle quickly. The logic's vbp_bypass closes it from reset, through the bias start-up, the tail trim, band search and the retrim, and whenever the logic leaves lock. The gate adds about 300 ohm to the reference's 1.3 kohm, so with it closed vbp settles in tens of ns. It opens in the loop-close step, 20 periods after that step begins, and the loop closes 44 periods later.
+
+Plain waits with the filter in would not fit the cold start. The filter's time constant is 1.6 us at tt and 2.0 us at slow, so vbp would need about 7 time constants (11 to 14 us) to come within 0.2 mV after power-up, and each of up to 21 trim steps kicks vbp by about 1 mV, which needs about 1.8 time constants to fall under 0.2 mV. That is over 60 us at tt against the 30 us of the cold-start row.
+
+Settling
+~~~~~~~~
+
+The settling was measured on short decks of the bias, the VCO in band 4 at vtune 0.9 V, the coil, the amplitude detector and the CML divider as load (schematic). vbp is averaged over 1 ns, about three tank cycles, to leave out the tank's ripple, and the amplitude is the differential peak of each cycle. A time is the last moment that the figure lies outside its band about its final value.
+
+.. list-table:: Settling with the filter bypassed (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Event
+     - vbp within 1 mV
+     - vbp within 0.2 mV
+     - Amplitude within 1 %
+     - Amplitude within 0.2 %
+   * - tt
+     - bias_en rises (code 0)
+     - 347 ns
+     - 394 ns
+     - 360 ns
+     - 420 ns
+   * - tt
+     - code 0 to 1
+     - 7 ns
+     - 58 ns
+     - 13 ns
+     - 58 ns
+   * - tt
+     - code 7 to 8
+     - 0 ns
+     - 53 ns
+     - 2 ns
+     - 38 ns
+   * - slow
+     - bias_en rises (code 0)
+     - 415 ns
+     - 478 ns
+     - 414 ns
+     - 478 ns
+   * - slow
+     - code 0 to 1
+     - 0 ns
+     - 58 ns
+     - 4 ns
+     - 36 ns
+   * - slow
+     - code 7 to 8
+     - 0 ns
+     - 66 ns
+     - 3 ns
+     - 25 ns
+   * - fast
+     - bias_en rises (code 0)
+     - 281 ns
+     - 320 ns
+     - 294 ns
+     - 388 ns
+   * - fast
+     - code 0 to 1
+     - 7 ns
+     - 46 ns
+     - 14 ns
+     - 45 ns
+   * - fast
+     - code 7 to 8
+     - 4 ns
+     - 42 ns
+     - 1 ns
+     - 35 ns
+
+Most of the power-up time is the beta multiplier's own start. A code step from 7 to 8 (three units off, the largest on) moves vbp by 0.85 to 1.11 mV. 0.2 mV of vbp is about 0.15 % of the tail current, and at the border a code step moves the amplitude by about 5 % at tt, so 1 % of amplitude is a fifth of a step.
+
+Opening the bypass at code 8 moves vbp by -0.20, -0.14 and -0.20 mV at tt, slow and fast within 40 ns, and the amplitude by +0.21, +0.11 and +0.14 % over the next 200 ns. With the tank stopped, vbp sits within 2 uV of vbr with the filter in. With the tank running at code 8, though, the VCO draws 38, 28 and 9 nA of DC from vbp at tt, slow and fast (300 ns runs with vbp held at vbr through a 0 V probe, schematic), so once the filter opens vbp drifts, with the filter's time constant, to 3.8, 2.8 and 0.9 mV below the level at which the tail was trimmed. At tt 1 mV of vbp moves the tail by 0.7 %, so in lock the tail runs about 2.7 % (a third of a code step at code 6) above its trimmed current at tt. The trim therefore finds the border at a slightly lower current than the one that the VCO runs at in lock (item vbp_lock_offset).
+
+Start-up waits
+~~~~~~~~~~~~~~
+
+The sequencer's waits are parameters of ``pll_seq`` in reference periods.
+
+.. list-table:: Waits (10 ns periods at 100 MHz)
+   :header-rows: 1
+
+   * - Parameter
+     - Periods
+     - Covers
+     - Longest measured
+   * - BIAS_WAIT
+     - 100
+     - bias start-up and vbp through the bypass after bias_en rises, before the detector is first cleared
+     - 478 ns (slow)
+   * - TAIL_SETTLE
+     - 20
+     - vbp and the amplitude after a code step, before amp_ok is read
+     - 66 ns (slow)
+   * - READ_WAIT
+     - 5
+     - the comparator and the two-flop synchroniser of amp_ok
+     -
+   * - OPEN_WAIT
+     - 16
+     - the charge step of the bypass opening, before the loop closes
+     - under 40 ns
+
+A trim step is therefore TAIL_SETTLE + READ_WAIT = 25 periods, as before the filter, and the loop closes FORCE_WAIT (64) periods after the loop-close step begins, which is longer than TAIL_SETTLE + OPEN_WAIT, so the cold start does not grow. The bypass stays closed for the first TAIL_SETTLE periods of the loop-close step, because a code written with override lands at its start.
+
+The logic bench's case filter_waits runs a cold start against the testbench's analog, in which a code step leaves the tail one code high for 70 ns with the filter bypassed and for 8 us with it in, and checks that the detector is first enabled after the bias and vbp have settled, that every code dwells longer than that settling and the detector's 100 ns, that no trip happens while vbp settles, that both trims end on the border, that the tail never moves with the filter in, and that the filter opens at least 16 periods before the pump is enabled. It prints the detector's first enable (1,040 ns after bias_en), the shortest dwell (250 ns) and the opening's lead on the pump (440 ns).
+
+The model runs the RTL, so its cold start holds the waits. With them it takes at most 15.9 us at tt and at slow over the three references, against 30 us (model bench at each corner, schematic). The fast corner has not been run with them, and gave 18.1 us before. Its amplitude flag follows the trip code at once and its oscillator takes no tail current, and vbp's settling is left out of it: with the bypass closed vbp settles within 66 ns, well inside the 200 ns before each read, and after the opening the tail's drift after it (about 90 uA at tt) moves the frequency by about 0.2 MHz (60 ppm, from the pushing below) over the filter's 1.6 us time constant, which the 3 MHz loop follows.
+
+DC paths with the bias off
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every node of the bias block that would otherwise hang only on a diode-connected device or on devices that are off while en is low gets a small switch to a rail (XMO5 to XMO15), and vbp reaches vbr, which XMO3 pulls to vdd, through the filter resistor. None of them carries current while en is low. With bias_en low, the operating point of the bias and the VCO (with the coil and the pump and divider reference loads) and that of the whole IP converge directly, without gmin or source stepping, at tt, at slow with -40 C, and at the crossing slow_cold (ss, -40 C, 1.71 V, high passives), with vbp at vdd and no tail current (DC runs, schematic). The gate bench's deck, run as an operating point without its gmin stepping, also converges directly at slow_cold. With the divider parked at its top end instead, that pass overflowed in the divider's xhigh_po resistor, and only gmin stepping found the point.
+
+VCO
+---
+
+The VCO is a complementary cross-coupled LC oscillator (``ip/vco.spice``) with a PMOS tail DAC. Both pairs are low-threshold devices, nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um (the kit's shortest bin for that device), with the PMOS wells on the common source node top. At ss, -40 C and 1.71 V a standard pair needs about 1.72 V of Vgs and Vsg at a hundred nA a square, and a low-threshold pair about 1.03 V. The widths were chosen from DC runs of the VCO with its bias at that point. At tail code 7 the pairs with 60/120 um left the tail 154 mV, 80/120 um 167 mV, 80/160 um 196 mV and 100/200 um 229 mV, and 80/160 um is the narrowest that leaves a margin over 150 mV without more gate capacitance than the band plan can give back. At the lowest tail code the tank runs in every band at ss, -40 C and 1.71 V (0.76 mA and 0.12 V of differential amplitude in band 0, vco bench at slow and -40 C), and in band 0 it starts from a 20 mV kick within 5 ns at vtune 0.35 and 0.9 V (scratch start-up runs of the VCO with its load at that point).
+
+The pairs' gate capacitance lowered band 4 at tt from about 3.2 to 3.05 GHz, so the accumulation-mode part of the fixed tank capacitance is now 15 devices a side (20/0.5 um) instead of 19, with the 18.4 um MIM squares and the band bank unchanged. The MIM share still cancels most of the capacitor corners' shift, and the band plan moves mostly with temperature. The bands step by about 1 % each and overlap by 69 to 81 %.
+
+The tail's headroom is vdd less top at tail code 7, from the operating point of the VCO with its bias, detector and divider load at the bench's corner (``tail_headroom_code7_v``). The operating point holds the tank balanced, so the core carries the DC current of a stopped tank.
+
+The detector compares the peak of lp and ln, through low-threshold followers, with vth through a copy of the same followers. vth is 0.590 of vsat, which sits one threshold above vdd less a tail finger's Vsg. The low-threshold core keeps the tail in saturation while it oscillates, so the amplitude does not stop at the tail's edge. It bends over as the swing reaches the rails, and the bench's border (the first tail step that gains less than half the low-code slope) lies at codes 6 to 9. The amplitude there falls with temperature as vsat does, and that sets the share. While the comparator is disabled its output is held low, so a stale high state is never read as a trip.
+
+The share was 0.557 on the core alone, fitted with the tail's reference driving vbp directly. Behind the vbp filter and its bypass (see Tail bias and its filter) the same share tripped one to three codes below the bench's border at tt (trim_offset_steps 3 in bands 5 to 7, vco bench at tt on the cells of 101160c). In band 6 the tail draws 1.32 mA at code 0 there against 1.28 mA on the core alone, and each of the first code steps adds 0.29 mA against 0.32 to 0.33 mA, while both reach 5.44 mA at code 15 (band decks of both vco bench runs at tt). The first four amplitude steps, from which the border's half-slope test takes its slope, are therefore smaller, and the border moves from code 7 to 8 or 9, since the amplitude bends over gradually and no step stands out. Why the tail's current per code differs behind the filter has not been traced. At 0.590 of vsat the bench gives:
+
+.. list-table:: vco bench with the vbp filter and the threshold at 0.590 of vsat (schematic VCO, merged extraction of the divider and buffers, cells of eedc5c1)
+   :header-rows: 1
+
+   * - Corner
+     - f_low (GHz)
+     - f_high (GHz)
+     - Overlap (%)
+     - trim_offset_steps
+     - Trip less border, bands 0 to 7
+     - Headroom at code 7 (V)
+     - Kvco at the lock point (MHz/V)
+     - CPU (s)
+   * - tt
+     - 3.003
+     - 3.368
+     - 76.2
+     - 2 (not met)
+     - +1, 0, 0, 0, 0, -1, -1, -2
+     - 0.419
+     - -161.3
+     - 1,570
+   * - slow
+     - 2.963
+     - 3.328
+     - 68.8
+     - 2 (not met)
+     - +1, +1, +1, 0, -1, -1, -1, -2
+     - 0.323
+     - -138.8
+     - 1,486
+   * - fast
+     - 3.044
+     - 3.405
+     - 80.7
+     - 1
+     - +1, +1, +1, +1, +1, +1, +1, 0
+     - 0.564
+     - -179.9
+     - 1,745
+
+Each is ``signoff sim signoff/pll.toml vco --corner C`` with two ngspice at once, three benches together. The trip falls against the border from band 0 to band 7 by two to three codes at tt and slow and by one at fast, since a higher band's larger Rp raises the amplitude at every code while the border moves up by one code at most. No single share of vsat holds every band within one code at tt and slow together (item pll:spec:trim_border).
+
+The bench steps the tail every 4 ns, while the sequencer waits 25 reference periods after each code step. With 12 ns steps and a 60 ns settling time after the step to code 0, band 6 at tt reads a trip at code 5 and a border at code 8, against 6 and 9 with the bench's 4 ns steps (scratch decks of the bench's band deck with the threshold at 0.557, schematic): both codes move down by one and the offset stays 3. The bench's 4 ns steps therefore read the offset that the sequencer would see in that band, but each code one step late (item trim_bench_settling).
+
+The table below gives the vco bench at the three corners and at -40 and 125 C of each, on the cells of commit 8a92b35. The VCO, bias and detector are schematics, and the divider and its buffers are the merged extraction of their layout. The tt rows are ``signoff sim signoff/pll.toml vco --corner tt`` and the same with ``--at temp=-40,125``. The slow corner is ss at 1.71 V and 125 C with high passives, so both slow rows come from ``--corner slow --at temp=-40,125``, whose 125 C deck is the slow corner's own. The fast corner is ff at 1.89 V and -40 C with low passives, so its row is ``--corner fast`` and the 125 C row is ``--corner fast --at temp=125``. Kvco is the range over every band at vtune 0.45, 0.9 and 1.35 V, and the lock point's Kvco is that of the band nearest 3.2 GHz at the vtune that gives 3.2 GHz (preset_kvco_mhz_v). CPU is the bench's own bench_cpu_s, with four ngspice at once on a machine that other work shared.
+
+.. list-table:: vco bench at the corners and temperatures (schematic VCO, merged extraction of the divider and buffers)
+   :header-rows: 1
+
+   * - Corner
+     - f_low (GHz)
+     - f_high (GHz)
+     - Overlap (%)
+     - trim_offset_steps
+     - Headroom at code 7 (V)
+     - Kvco (MHz/V)
+     - Kvco at the lock point (MHz/V)
+     - CPU (s)
+   * - tt, 27 C
+     - 3.003
+     - 3.367
+     - 76.1
+     - 1
+     - 0.419
+     - -90 to -180
+     - -160.7
+     - 1,283
+   * - tt, -40 C
+     - 3.018
+     - 3.422
+     - 79.1
+     - 2 (not met)
+     - 0.379
+     - -76 to -245
+     - -209.8
+     - 1,456
+   * - tt, 125 C
+     - 3.000
+     - 3.329
+     - 70.9
+     - 3 (not met)
+     - 0.467
+     - -88 to -117
+     - -115.8
+     - 1,292
+   * - slow, -40 C
+     - 2.973
+     - 3.407
+     - 75.2
+     - 1
+     - 0.195
+     - -37 to -245
+     - -235.9
+     - 1,518
+   * - slow, 125 C (the slow corner)
+     - 2.963
+     - 3.327
+     - 68.6
+     - 2 (not met)
+     - 0.323
+     - -91 to -140
+     - -138.3
+     - 1,559
+   * - fast, -40 C (the fast corner)
+     - 3.044
+     - 3.404
+     - 80.6
+     - 1
+     - 0.564
+     - -83 to -204
+     - -179.5
+     - 1,337
+   * - fast, 125 C
+     - 3.028
+     - 3.317
+     - 71.7
+     - 5 (not met)
+     - 0.594
+     - -74 to -92
+     - -85.6
+     - 1,191
+
+Every row meets vco_low, vco_high, vco_ceiling and band_overlap, and the tail keeps at least 0.195 V at code 7. trim_border is met at tt and at the fast corner, and at the slow corner's -40 C, but not at the slow corner itself, at -40 and 125 C at tt, or at 125 C at the fast corner. The bench's border stays at code 6 to 9 in every band, while the amplitude at each code grows with the band's Rp and with the tail current. The trip therefore falls 2 to 4 codes below the border in the higher bands when hot, where vsat falls by less than the border amplitude, and lies up to 2 codes above it at -40 C at tt (item trim_border in ``signoff/pending``). Kvco at the lock point lies from -86 to -236 MHz/V over these runs. At -40 C the curve steepens in the middle of the window and flattens at its low end, and at 125 C it flattens everywhere (item kvco_window).
 
 Loop gain
 ---------
@@ -26,71 +363,163 @@ The PFD and pump deliver more charge per unit phase error in the loop than their
 
    * - Figure at trim 4 (model bench, schematic)
      - tt
-     - slow
-     - fast
+     - fast_hot
    * - DC current, up and dn
-     - 320.9 and 320.2 uA
-     - 268.7 and 268.1 uA
-     - 387.0 and 385.8 uA
+     - 200.5 and 200.1 uA
+     - 228.2 and 228.4 uA
    * - Charge per unit phase error, lag (up)
-     - 471.1 uA
-     - 413.8 uA
-     - 577.3 uA
+     - 301.0 uA
+     - 344.8 uA
    * - Charge per unit phase error, lead (dn)
-     - 380.5 uA
-     - 346.1 uA
-     - 436.7 uA
+     - 262.1 uA
+     - 296.5 uA
 
+The tt column is from ``signoff sim signoff/pll.toml model --corner tt`` and the fast_hot column from ``make crossing-fast_hot-model``, both with the five-unit pump. The slow and fast corners have not been run with it.
 
-With the loop gain so fitted, the default pump trims by band are 1, 1, 0, 0, 0, 0, 0, 0 for bands 0 to 7, which hold the bandwidth near 3 MHz at tt and within 2.2 to 4.1 MHz at every corner and reference. Code 0 is the lowest, so the ICP register can raise the gain but not lower it (item icp_range in ``signoff/pending``).
+Default pump trims
+~~~~~~~~~~~~~~~~~~
+
+The pump delivers 25 uA x (4 + trim) at tt, so the default codes sit in the middle of the register, and ICP can lower the loop gain by up to about 40 % or raise it by up to 60 % from there. Each band's default is the code that brings the loop gain, the charge per unit phase error times \|Kvco\| at the band's lock point at tt, nearest 41,000 uA MHz/V (``tuning::pump_trim``)::
+
+   code = round(41,000 uA MHz/V / (r x 25 uA x |Kvco|)) - 4, held to 0 to 7
+
+Here r is the charge per unit phase error over the DC current, the mean of fit_icp_eff_up_ratio and fit_icp_eff_dn_ratio of the model bench at tt (1.50 and 1.31, so 1.40), and Kvco is fit_lock_kvco_mhz_v at each reference's lock point at tt. A band with no lock point at tt takes the Kvco of the nearest band that has one. The target gives about 3.4 MHz at tt and keeps the fast corner, where Kvco is highest and R1 lowest, under 4.5 MHz. When the VCO changes, run the model bench at tt, give ``tuning::pump_trim`` the new ratio if it has moved, and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN, from Kvco at vtune 0.9 V on the tail-code-7 ramp, which is a check on the bands without a lock point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Lock point at tt
+     - Kvco there (MHz/V)
+     - Default trim
+   * - 0, 1, 2
+     - none, band 3's taken
+     - -143.9
+     - 4
+   * - 3
+     - 98.5 MHz
+     - -143.9
+     - 4
+   * - 4
+     - 100 MHz
+     - -161.4
+     - 3
+   * - 5
+     - 101.5 MHz
+     - -171.8
+     - 3
+   * - 6, 7
+     - none, band 5's taken
+     - -171.8
+     - 3
 
 .. list-table::
    :header-rows: 1
 
    * - At 98.5, 100 and 101.5 MHz (model bench, model)
      - tt
+     - fast_hot
+   * - band
+     - 3, 4, 5
+     - 0, 1, 3
+   * - pump trim
+     - 4, 3, 3
+     - 4, 4, 4
+   * - Kvco at the lock point (MHz/V)
+     - -143.9, -161.4, -171.8
+     - -102.6, -89.1, -98.8
+   * - pump current in the model (uA)
+     - 281.1, 246.8, 247.1
+     - 314.4, 317.9, 316.0
+   * - bandwidth (MHz)
+     - 3.44, 3.38, 3.61
+     - 2.49, 2.19, 2.41
+   * - peaking (dB)
+     - 1.02, 1.03, 0.98
+     - 1.49, 1.61, 1.52 (not met)
+   * - bandwidth at 100 MHz with Kvco at vtune 0.45 and 1.35 V (MHz)
+     - 1.80, 2.26
+     - 2.54, 2.11
+   * - peaking there (dB)
+     - 1.56, 1.33
+     - 1.46, 1.66
+
+Each column is one run of the model bench with the defaults above, ``signoff sim signoff/pll.toml model --corner tt`` and ``make crossing-fast_hot-model``, on the five-unit pump. The slow and fast corners have not been run with it.
+
+The last two rows take Kvco from the lock band's vtune ramp at tail code 7 at the ends of the lock window. They show how far the bandwidth moves if vtune drifts across the window after lock, for example with temperature: at the window's low end it leaves the bandwidth and peaking rows at tt (item kvco_window in ``signoff/pending``).
+
+The fast_hot column of the tables above is of the former standard-threshold core.
+
+Loop filter and damping, an attempt not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop must hold 2.0 to 4.5 MHz and under 1.5 dB at the three corners and at ff, 125 C and 1.71 V with low passives (fast_hot). The fast corner and fast_hot share low passives but differ in Kvco at the lock point, about -180 against -100 to -115 MHz/V with the low-threshold core, so with one table of trims the bandwidth at fast is about twice that at fast_hot whatever the pump's scale. With R1 at 12 kohm and the five-unit pump the fast corner gave 4.497 MHz at 100 MHz and fast_hot 1.54 dB of peaking at 98.5 MHz (model bench at fast, cells of 101160c; ``make crossing-fast_hot-model``, cells of 14b0a00). The peaking at fast_hot comes from too little damping, since the zero of R1 C1 sits close under its low bandwidth. The damping goes as R1 times the square root of Icp and the bandwidth nearly as their product, so raising R1 and lowering Icp in proportion adds damping at the same bandwidth. A pump of three output units in place of five (Icp 0.6 times, by the count of equal units, so every overdrive and compliance holds) with R1 at 19.2 and then 20.2 kohm was tried, and is not kept (below). The pump reference would hold Icp R1 over the passives as before, since R1 and the reference's resistor are both high_po.
+
+The candidates were compared in the model's own linear loop, the AC deck that the model bench writes for each lock point (the detector's gain, the filter cell, the vtune load and the oscillator's gain, ``ac_*/loop_ac.spice``), with the pump's gain scaled and R1's segments lengthened. The figures below are from the decks of the model bench at tt, slow and fast and of ``make crossing-fast_hot-model`` with R1 at 19.2 kohm and the three-unit pump (cells of a118ab9), and at 19.2 kohm they are the bench's own figures.
+
+.. list-table:: Worst bandwidth and peaking over 98.5, 100 and 101.5 MHz (model, the fitted loop's AC decks)
+   :header-rows: 1
+
+   * - R1, pump
+     - tt (MHz, dB)
      - slow
      - fast
-   * - band
-     - 2, 4, 5
-     - 3, 4, 6
-     - 1, 2, 4
-   * - pump trim
-     - 0, 0, 0
-     - 0, 0, 0
-     - 1, 0, 0
-   * - Kvco at the lock point (MHz/V)
-     - -154.7, -152.7, -169.3
-     - -127.4, -137.4, -127.9
-     - -156.1, -180.3, -180.9
-   * - pump current in the model (uA)
-     - 230.6, 230.2, 230.4
-     - 198.7, 199.3, 197.1
-     - 335.2, 270.0, 269.7
-   * - bandwidth (MHz)
-     - 3.01, 2.97, 3.31
-     - 2.55, 2.77, 2.54
-     - 3.72, 3.45, 3.47
-   * - peaking (dB)
-     - 1.10, 1.12, 1.04
-     - 1.00, 0.94, 1.01
-     - 1.20, 1.25, 1.25
-   * - bandwidth at 100 MHz with Kvco at vtune 0.45 and 1.35 V (MHz)
-     - 1.80, 2.18
-     - 2.10, 2.12
-     - 1.60, 2.06
-   * - peaking there (dB)
-     - 1.56, 1.37
-     - 1.13, 1.12
-     - 2.15, 1.78
+     - fast_hot
+   * - 19.2 kohm, three units (model bench runs)
+     - 3.18 to 3.54, 0.82
+     - 2.55 to 2.78, 0.78
+     - 3.89 to 4.04, 0.90
+     - 2.03 to 2.33, 1.26
+   * - 20.2 kohm, three units (the same decks, R1 scaled)
+     - 3.31 to 3.66, 0.83
+     - 2.65 to 2.88, 0.77
+     - 4.05 to 4.19, 0.88
+     - 2.13 to 2.44, 1.19
+   * - 21.1 kohm, three units (the same)
+     - 3.43 to 3.78, 0.90
+     - 2.75 to 2.98, 0.81
+     - 4.20 to 4.34, 0.89
+     - 2.23 to 2.55, 1.12
 
+At 19.2 kohm fast_hot kept only 1.6 % from 2.0 MHz while the fast corner kept 10 % from 4.5 MHz, and 20.2 kohm left about 7 % at each end in these decks; the model bench in CI gave 3.30 to 3.66, 2.65 to 2.89 and 4.04 to 4.19 MHz with 0.83, 0.77 and 0.88 dB at tt, slow and fast on the 20.2 kohm filter (CI run of 9587f7d). The larger R1 puts the zero at 197 kHz instead of 332 kHz, and the transistor loop then settles too slowly for the lock window: in the same CI run the whole closed loop at tt (884 simulated ns, the method's whole run, since the model's settling time fell) ended 27.95 ps off with the error still moving by 0.32 ps a period, against 25 ps, so lock_typical and lock_corners missed at tt, while the two-run method held lock at slow (-15.86 ps) and fast (-0.14 ps). The smaller Icp also makes the pump's fixed offset charge a larger phase: the balance decks gave -12.7 ps at tt and the model settled at -21.5 ps. R1 is therefore back at 12 kohm with the five-unit pump: the fast corner gives 4.25 to 4.38 MHz (CI run of 1e427af) and fast_hot 1.54 dB of peaking (item crossing_fast_hot_loop); a lower zero needs a pump with a smaller offset, or a lock window that the transistor loop reaches in the time the bench gives it.
 
-The last two rows take Kvco from the lock band's vtune ramp at tail code 7 at the ends of the lock window, where it falls to -80 to -114 MHz/V. They show how far the bandwidth moves if vtune drifts across the window after lock, for example with temperature: at the window's low end it leaves the bandwidth and peaking rows at tt and fast (item kvco_window in ``signoff/pending``).
+Jitter and the VCO's figure of merit by source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Model bench in the CI run of 1e427af (estimates from the ISF, .noise and the pump's noise through the fitted loop)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - jitter (ps rms, 10 kHz to 50 MHz)
+     - 0.451
+     - 0.442
+     - 0.532
+   * - share from the VCO, the pump and R1 (%)
+     - 31.3, 64.1, 4.5
+     - 9.6, 84.8, 5.6
+     - 63.8, 33.8, 2.4
+   * - phase noise at 1 MHz, all sources and the bias block's term (dBc/Hz)
+     - -106.0, -106.1
+     - -113.7, -114.6
+     - -100.0, -100.0
+   * - vco_fom (dB, stretch 174)
+     - 168.1
+     - 176.3
+     - 161.4
+   * - pushing measured and from the differential ISF (MHz/mA)
+     - -34.4, -7.5
+     - -30.4, -3.7
+     - -42.9, -12.3
+
+With the low-threshold core the bias block's term sets the close-in noise at tt and fast, by a path outside the vbp filter (item vco_fom).
 
 Closed loop on transistors
 --------------------------
 
-The loop bench characterises the blocks at the 100 MHz lock point in its own run, three decks at once, fits the model to them and takes from it the band, tail code, pump trim and vtune of the 100 MHz preset. No bench reads another's decks, so the model, loop and power benches each simulate their own characterisation. The loop bench's covers only the 100 MHz lock point, which is all its preset needs. The bench probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency over the 32 cycles before 30 ns and the time of the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, so the buffers' coupling capacitors take no latch state into the operating point and fb starts at about 8 ns. The reference runs from the first fb edge, and the pump enable rises half a period after the first reference edge past 30 ns, while the PFD is between events, as the logic closes the loop while both clocks run. The probe holds the same enable source low, so both decks solve one circuit at the operating point. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (``vtune_corrected``).
+The loop bench characterises the blocks at the 100 MHz lock point in its own run, three decks at once, fits the model to them and takes from it the band, tail code, pump trim and vtune of the 100 MHz preset. No bench reads another's decks, so the model, loop and power benches each simulate their own characterisation. The loop bench's covers only the 100 MHz lock point, which is all its preset needs. The bench probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency over the 32 cycles before 30 ns and the time of the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, so the buffers' coupling capacitors take no latch state into the operating point and fb starts at about 8 ns. The reference runs from the first fb edge that keeps step with its neighbour, one period away within 5 %, and leaves room for a whole reference edge ahead of it, since at slow the divider chain's first count gives a lone edge near 1.8 ns, 12.4 ns ahead of the steady sequence. The pump enable rises half a period after the first reference edge past 30 ns, while the PFD is between events, as the logic closes the loop while both clocks run. The probe holds the same enable source low, so both decks solve one circuit at the operating point. Where the probe finds the VCO more than 100 ppm off the target, vtune is first corrected by the probe's frequency error at the preset's gain (``vtune_corrected``).
 
 The whole deck runs closed from the preset with the reference placed 0.3 rad ahead of fb at the PFD, for twice the model's settling time plus the ten judged periods, at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration. The lock-point starts that give the model its preset and Kvco run at the same step, because the trapezoidal rule runs the tank slow by about (omega h)^2/12, some 2,060 ppm at 40 steps, and a preset characterised at another step lands off the transistors by the difference. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where that run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three open-loop probes until the VCO is within 20 ppm of the target, and with the pump running 450 ns before the judged window. The lead-in waits out the pump's enable transient: its bias takes tens of ns to settle, and the charge that the PFD's pulses leave meanwhile moves the phase error by up to 166 ps at the slow corner (item pump_enable_transient in ``signoff/pending``). After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
@@ -207,39 +636,39 @@ While locked, the logic raises LOL when a window of 16 reference periods holds m
      - Outputs gated
      - Source
    * - reference +0.3 %
-     - 298.1 ps
-     - 60
+     - 276.9 ps
+     - 55
      - 0
      - never
      - bench ``logic``, RTL with its analog model
    * - reference -0.3 %
-     - 299.6 ps
-     - 60
+     - 278.3 ps
+     - 55
      - 0
      - never
      - bench ``logic``, RTL
    * - reference +1.5 %
-     - 1475.7 ps
-     - 117
+     - 1370.8 ps
+     - 114
      - 0
      - never
      - bench ``logic``, RTL
    * - reference -1.5 %
-     - 1513.7 ps
-     - 114
+     - 1406.1 ps
+     - 112
      - 0
      - never
      - bench ``logic``, RTL
    * - VCO pinned at the low or high end of its band
      -
      -
-     - after 2.58 us
+     - after 2.59 us
      - 3.0 ns after LOL
      - bench ``logic``, RTL
    * - reference +20 % in lock, a window count missed
      -
      -
-     - after 0.218 us
+     - after 0.126 us
      - 3.0 ns after LOL
      - bench ``logic``, RTL
    * - reference +0.3 % at 100 MHz, then back, tt
@@ -262,7 +691,7 @@ While locked, the logic raises LOL when a window of 16 reference periods holds m
      - bench ``model``, model with the RTL
 
 
-The logic bench figures are from ``make logic`` and the model figures from ``signoff sim signoff/pll.toml model --corner C``, one single-corner run each. The logic bench's analog model runs the pump as 40 uA times 4 plus the trim, with the plan's Kvco, so at the default trims its loop is slower than the fitted model's and its steps peak higher. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-2.2, -20.0 and +7.0 ps at tt, slow and fast). The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
+The logic bench figures are from ``make logic`` and the model figures from ``signoff sim signoff/pll.toml model --corner C``, one single-corner run each. The logic bench's analog model runs the pump as 25 uA times 4 plus the trim, with the plan's Kvco, so at the default trims its loop is slower than the fitted model's and its steps peak higher. The model bench steps the reference up by 0.3 % at 22 us, well after lock, and back to 100 MHz at 25 us, and fails plainly if lock has not risen by the first step. Its errors are taken at the PFD pins, fb less the reference, and include the static offset before the step (-2.2, -20.0 and +7.0 ps at tt, slow and fast). The logic bench compiles and runs every case twice, with its source files in order and reversed, so a race at time 0 that depends on the file order fails a case.
 
 Clock buffers and output gates
 ------------------------------
@@ -1322,31 +1751,37 @@ The pump bench (``benches/pump.tcl``) takes the reference spur from the ripple o
    :header-rows: 1
 
    * - Figure (pump bench, schematic, merged extraction of the divider and buffers)
-     - tt
-     - slow
-     - fast
+     - tt, five units
+     - tt, eight units
+     - slow, eight units
+     - fast, eight units
    * - spur_dbc (stretch, at most -42)
+     - -82.28
      - -79.26
      - -74.13
      - -79.29
    * - A1 at fref (mV)
+     - 0.095
      - 0.135
      - 0.311
      - 0.127
    * - Kvco at the lock point (MHz/V)
      - -162.0
+     - -162.0
      - -126.3
      - -170.7
    * - Static offset, fb - ref at the PFD pins (ps)
+     - -4.0
      - -3.5
      - -13.9
      - +11.7
    * - bench_cpu_s
+     - 529.9
      - 459.5
      - 441.0
      - 418.1
 
-Each column is one ``signoff sim signoff/pll.toml pump --corner C`` run (tt and slow of commit 5a8720e, fast of commit eb30edc, which adds a third long run when the first two fall on one side of zero charge).
+Each column is one ``signoff sim signoff/pll.toml pump --corner C`` run. The first is of the five-unit pump at its default trim in band 4 (code 3, 176 uA). The other three are of the earlier eight-unit pump at code 0 (160 uA), tt and slow of commit 5a8720e and fast of commit eb30edc, which adds a third long run when the first two fall on one side of zero charge. The five-unit pump has not been run at slow and fast. Its ripple at fref fell by 30 % against the eight-unit pump at a similar current, with the switches and their drivers at 5/8 of their widths.
 
 Noise budget
 ------------
@@ -1381,7 +1816,70 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - 0.422, -0.181
      - 0.371, -0.059
 
-The tt and slow columns are single runs of ``signoff sim signoff/pll.toml model`` of the noise budget's first commit. The fast column comes from the same run's decks read again with the corrected noise-table reader. At tt the bias block's flicker noise, mirrored into the tail through vbp, sets the VCO's close-in noise (-106.3 of the -106.2 dBc/Hz at 1 MHz), while the white sources alone give -121.5 dBc/Hz and 184.9 dB. A low-pass on vbp well below 1 MHz would take it out (item vco_fom). The jitter still meets its row because the loop suppresses the VCO's noise inside its 3 MHz bandwidth.
+The tt and slow columns are single runs of ``signoff sim signoff/pll.toml model`` of the noise budget's first commit, before the tail bias was filtered. The fast column comes from the same run's decks read again with the corrected noise-table reader. At tt the bias block's flicker noise, mirrored into the tail through vbp, then set the VCO's close-in noise (-106.3 of the -106.2 dBc/Hz at 1 MHz), while the white sources alone gave -121.5 dBc/Hz and 184.9 dB.
+
+With the tail bias filtered (see Tail bias and its filter) the estimate is the one below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate with the vbp filter (model bench, schematic, merged extraction of the divider and buffers)
+     - tt
+     - slow
+   * - Integrated jitter, worst of three references (ps, at most 1.5)
+     - 0.456
+     - 0.502
+   * - Pump, VCO and R1 share of the jitter power
+     - 83, 13, 5 %
+     - 91, 5, 5 %
+   * - VCO phase noise at 1 MHz (dBc/Hz)
+     - -110.7
+     - -115.9
+   * - Bias, pair_n, pair_p, tail, tank and other at 1 MHz (dBc/Hz)
+     - -111.0, -125.6, -128.6, -132.7, -128.9, -135.4
+     - -117.3, -125.1, -127.8, -134.6, -127.7, -134.3
+   * - VCO figure of merit at 1 MHz (dB, stretch 174)
+     - 173.6
+     - 178.9
+   * - White sources alone at 1 MHz (dBc/Hz, and the figure of merit)
+     - -122.5 (185.4 dB)
+     - -121.6 (184.5 dB)
+   * - Cold start, worst of three references (us, at most 30)
+     - 15.9
+     - 15.9
+
+Each column is one run of ``signoff sim signoff/pll.toml model`` at its corner (wall time 1,383 s at tt on two ngspice slots). The fast corner has not been run with the filter. The tail reference's own devices now give -133 to -136 dBc/Hz each, but the bias block still sets the close-in noise, through its beta multiplier. Its diode-connected nfet XMN1 alone gives -112.0 dBc/Hz, and XMP1, XMP2 and XMN2 about -123 dBc/Hz each. Their noise reaches the tank by paths that do not pass the filter, most likely the varactor bias vvar and the third slice's bias, which are mirrored from the same core. That path has not been traced or filtered yet (item vco_fom). The jitter meets its row because the loop suppresses the VCO's noise inside its 3 MHz bandwidth.
+
+Pushing
+~~~~~~~
+
+The budget takes the tail's and the bias's flicker noise through the differential ISF, weighted by the tail's share of each side at 12 points of the cycle. That share is even over the cycle while the ISF is odd, so the term is a small residual and sensitive to the kick extraction. You can check it against the pushing, the frequency's change with the tail current. The model bench measures it at the 100 MHz lock point (band, trim code and vtune of the preset, the bias filter in) from two 31 ns start decks with 30 uA added to and taken from the tail's drain, and it derives the same figure from the ISF and the tail's transfer into the tank at each bias point (a 30 uA step in the .noise deck's operating points). The vco bench prints the measured figure (pushing_mhz_per_ma) at its own preset, and has not yet been run with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pushing (MHz/mA, schematic)
+     - Measured
+     - Differential ISF (the budget's)
+     - ISF with the common mode
+     - Ratio of measured to budget
+   * - tt, band 4, code 6, model bench
+     - +2.25
+     - +5.32
+     - -2.86
+     - 0.42
+   * - slow, band 5, code 7, model bench
+     - -12.9
+     - +3.18
+     - -10.3
+     - -4.1
+   * - tt, band 4, code 8, vtune 0.9 V, scratch run
+     - -12.3
+     - +0.58
+     - -7.7
+     - -21
+
+Trust the measured pushing. It holds every path by which the tail current moves the frequency, among them the tank's common-mode voltage acting on the varactor and device capacitances, which the differential ISF leaves out, and it is read from the frequency itself rather than from a residual. The budget's tail and bias flicker terms are therefore uncertain by more than 10 dB, high by 7.5 dB at the lock point at tt, low by 12 dB at the lock point at slow and by 26 dB two codes above the tt lock point, and of the wrong sign at both of the latter. Their sizes above are estimates on that footing.
 
 .. figure:: phase_noise.png
    :alt: Phase noise by source at tt
@@ -1417,7 +1915,7 @@ C1 drawn at half its area was planted first and raised the peaking to 2.20 dB at
 Crossings of the ranges
 -----------------------
 
-The short block benches and the model were run once outside CI at four crossings of the specification's ranges that CI's corners do not reach (``sweeps/crossings.toml``, ``make crossings``). Their results, failures included, are in the crossings report. At ss, -40 C and 1.71 V with high passives the VCO does not start, because its complementary core runs out of headroom, so the IP does not work at that crossing as it stands.
+The short block benches and the model were run once outside CI at four crossings of the specification's ranges that CI's corners do not reach (``sweeps/crossings.toml``, ``make crossings``). Their results, failures included, are in the crossings report. With the low-threshold core the VCO runs at every crossing and meets its range rows there, while its trim misses the border by 3 to 5 codes at fast_hot, ss_passives_low and ff_passives_high.
 
 Running
 -------

@@ -301,13 +301,13 @@ The first tree with every part of the specification built was reviewed from one 
    * - L18
      - At ss, -40 C and 1.71 V with high passives the VCO oscillates in no band, because the standard-threshold core's Vgs and Vsg take the supply.
      - fatal at that crossing
-     - A low-threshold core with the band plan re-centred, the tail keeping 150 mV at code 7 there, and a DC path for every bias node with bias_en low.
-     - Not built yet (item crossing_slow_cold_vco).
+     - Low-threshold cross-coupled pairs (nfet_01v8_lvt 80/0.15 um, pfet_01v8_lvt 160/0.35 um with its wells on the tail's drain), the accumulation capacitance cut from 19 to 15 units a side for their gate capacitance, and a DC path to a rail for every bias node with bias_en low. The vco bench prints the tail's headroom at code 7 from an operating point of the VCO and bias.
+     - Bench ``vco`` at tt, slow and fast in the CI run of 1e427af (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of eedc5c1): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 6db9b8a, the same VCO and bias) meets every VCO row: 2.973 and 3.407 GHz, overlap 75.3 %, trim_offset_steps 1 and 0.195 V of headroom at code 7. The earlier runs at -40 and 125 C of each corner and at fast_hot, ss_passives_low and ff_passives_high are in the design guide and the crossings report (cells of 8a92b35, threshold 0.557 of vsat). trim_border misses by one code at tt and slow (items pll:spec:trim_border, crossing_trim_border), and the gate, quad and model benches have not been rerun at the crossings with this core. Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
    * - L19
      - vco_fom is 169.5 dB at tt against the stretch 174 dB, set by the bias's flicker noise mirrored into the tail through vbp.
      - risk
-     - A low-pass of about 100 kHz on vbp with a settling wait in the sequencer, and the tail's flicker term checked by pushing.
-     - Not built yet (item vco_fom).
+     - 100 kohm of xhigh_po in the bias and 10 pF of MIM beside the tail gates low-pass vbp near 100 kHz (98, 81 and 123 kHz at tt, slow and fast, AC runs). A transmission gate bypasses the resistor while the bias starts and the sequencer steps the tail, so the trim reads the same DC level without microseconds of waiting; the sequencer waits 20 periods after each code step and 16 after the bypass opens, from settling times of 66 ns and 40 ns at worst (schematic). The vco and model benches print the VCO's pushing by the tail current against the ISF's figure.
+     - Bench ``model`` at tt, slow and fast in the CI run of 1e427af: cold start and ref_loss met at every corner with the filter's waits, and vco_fom and jitter with the share of each source (design guide, noise; item vco_fom: the bias block's term reaches the tank by a path outside the filter with the low-threshold core). The vco and model benches print the VCO's pushing against the ISF's figure, which reads 3.6 to 8.4 times low at the lock points, so the budget's flicker terms are not trusted to better than 10 dB. The logic bench's case filter_waits checks the waits and fails with the bypass held open.
    * - L20
      - Four benches shared one store of deck results, CI took 94 minutes, the loop runs started last, the quadrature row was judged twice, the C1 fault reran the model bench at three corners, twelve runs shared eight cores, and no whole closed loop ran in CI.
      - rule broken

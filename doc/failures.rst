@@ -374,7 +374,7 @@ The loop bench's 30 ns open-loop probe found no fb edge at the slow corner on th
 
 Loop closed while the tank still crept
 --------------------------------------
-With the divider started balanced, the two-run method's reference and pump both ran from the first fb edge at 7.8 ns. The tank's frequency was still creeping, so at the slow corner the phase error grew from -13.5 to -169 ps in 120 ns and was still moving 7.4 ps a period in the judged window after the 26-period lead-in, and lock_corners was missed at slow (loop bench at slow). The reference still runs from the first fb edge, but the pump enable now rises half a period after the first reference edge past 30 ns, when the PFD is between events and the VCO is where the probe read its frequency, as the logic closes the loop while both clocks run. The excursion stayed: vtune fell 76 mV between 40 and 80 ns, while C1 moved 5 mV, because the pump's bias takes tens of ns to settle after its enable and the PFD's pulses leave charge meanwhile, and the phase error reached -166 ps at slow against about 11 ps at tt and fast (loop bench at three corners). The loop rings out of it in about 400 ns, so the lead-in after the enable is now 450 ns (item pump_enable_transient).
+With the divider started balanced, the two-run method's reference and pump both ran from the first fb edge at 7.8 ns. The tank's frequency was still creeping, so at the slow corner the phase error grew from -13.5 to -169 ps in 120 ns and was still moving 7.4 ps a period in the judged window after the 26-period lead-in, and lock_corners was missed at slow (loop bench at slow). The reference then still ran from the first fb edge (it now runs from the first one in step with its neighbour, see the note on the first fb edge at slow), but the pump enable now rises half a period after the first reference edge past 30 ns, when the PFD is between events and the VCO is where the probe read its frequency, as the logic closes the loop while both clocks run. The excursion stayed: vtune fell 76 mV between 40 and 80 ns, while C1 moved 5 mV, because the pump's bias takes tens of ns to settle after its enable and the PFD's pulses leave charge meanwhile, and the phase error reached -166 ps at slow against about 11 ps at tt and fast (loop bench at three corners). The loop rings out of it in about 400 ns, so the lead-in after the enable is now 450 ns (item pump_enable_transient).
 
 Every bench that fits the model characterised the blocks again
 --------------------------------------------------------------
@@ -402,7 +402,7 @@ The VCO's period still moved from 311.0 to 312.06 ps over the 47 ns of the ISF r
 
 VCO dead at the slow and cold crossing
 --------------------------------------
-At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not reach, the VCO oscillates in no band at any tail code and draws 0.30 to 0.37 mA whatever the code (vco bench at the crossing). A DC sweep of the VCO and bias at code 7 puts the tail's drain 18 mV under vdd at -40 C, against 1.59 V at 125 C, so the complementary core's NMOS Vgs and PMOS Vsg take the whole supply and the tail leaves saturation. This is not fixed. The core needs headroom at that crossing, for example low-threshold devices in one or both pairs, after which the fast corners must be run again (item crossing_slow_cold_vco).
+At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not reach, the VCO oscillates in no band at any tail code and draws 0.30 to 0.37 mA whatever the code (vco bench at the crossing). A DC sweep of the VCO and bias at code 7 puts the tail's drain 18 mV under vdd at -40 C, against 1.59 V at 125 C, so the complementary core's NMOS Vgs and PMOS Vsg take the whole supply and the tail leaves saturation. The low-threshold core described under VCO core out of headroom at ss, -40 C and 1.71 V mends it.
 
 Logic flow raced under the calling make's job server
 ----------------------------------------------------
@@ -512,3 +512,55 @@ The CI run of d82e7e2 took 69.0 minutes, 7.8 more than the run of 46b50ad, altho
 Slot limiter test without overlap
 ---------------------------------
 The limiter's test of five runs on two slots expected two runs at once, but its stand-in simulator ran for 400 ms while a waiting run looks for a free slot every 500 ms, so now and then each run ended before the next took its slot, and the test read one (one failure in about eight runs of ``make test``). The stand-in now runs for 1.5 s, longer than the poll.
+
+Pump trims at the bottom of the register
+----------------------------------------
+Once the model took the pump's charge per unit phase error (1.2 to 1.5 times its DC current) and Kvco at the lock points (-127 to -181 MHz/V), the trims that held the bandwidth near 3 MHz at tt were code 1 in bands 0 and 1 and code 0 in the others, because the eight-unit pump gave 160 uA at code 0. ICP could raise the loop gain but not lower it. The pump's outputs are now five units a side, 25 uA x (4 + trim) at tt, and the defaults are codes 3 and 4.
+
+Pump bench's charge slope against the model's gain
+--------------------------------------------------
+A trim printed by the pump bench from its own charge slope asked for code 2 at tt where the table, from the model's gain, gives code 3. The pump bench takes the slope between two short decks a few ps either side of the balance, 296.5 uA at code 3 (1.68 times the DC current), while the model fits the charge 20 to 80 ps either side (1.40 times). The model's figure sets the bandwidth, so the rule takes it and the pump bench no longer prints a trim.
+
+Peaking at the fast, hot crossing
+---------------------------------
+At ff, 125 C and 1.71 V with low passives, the lock points sit where Kvco is -89 to -103 MHz/V, and the default trims, set at tt, leave the peaking over 1.5 dB. Band 1 holds both this crossing's 100 MHz lock point and the fast corner's 98.5 MHz one, whose Kvco is about 1.75 times higher, so no single code holds both with margin (item crossing_fast_hot_loop).
+
+Bias operating point with bias_en low at ss and -40 C
+-----------------------------------------------------
+With bias_en low, several nodes of the bias block hung only on a diode-connected device or on devices that were all off (vmid, the mid-supply divider, the buffer's tail and load, the pump reference's amplifier, the threshold replica), so their level was left to leakage, which at ss and -40 C is tiny. In the gate bench's deck at slow_cold the old block's operating point left vmid at 0.29 V, vth at 1.11 V and the divider's middle at 0.86 V, and the gate bench at that crossing stopped in its operating point. Every such node now has a small switch to a rail while en is low. The first placement parked the divider at its top end, and the direct Newton pass of the gate bench's deck then overflowed in the divider's xhigh_po resistor, so the divider is parked at its lower end. The operating point of the bias and VCO, of the whole IP and of the gate bench's deck now converges by the direct Newton pass at slow_cold, and at tt and slow with -40 C where run (DC runs, schematic).
+
+Tail's flicker term from the ISF alone
+--------------------------------------
+The noise budget takes the tail's and the bias's flicker noise through the differential ISF, weighted by the tail's share of each side. The VCO's pushing measured at the 100 MHz lock point at tt is -12.3 MHz/mA, while that ISF treatment gives +0.58 MHz/mA, 21 times less and of the other sign, and adding the common-mode ISF gives -7.7 MHz/mA (scratch runs at band 4, code 8, vtune 0.9 V, schematic). The tail's current reaches the frequency mostly through the common-mode voltage of the tank, which the differential treatment leaves out, so the budget's tail and bias flicker terms read low. The model bench now prints both figures (pushing_mhz_per_ma, pushing_isf_mhz_per_ma) and their ratio.
+
+VCO core out of headroom at ss, -40 C and 1.71 V
+------------------------------------------------
+With standard-threshold pairs (nfet_01v8 60/0.15 um and pfet_01v8 120/0.15 um) the VCO oscillated in no band at any tail code at the slow_cold crossing. There the nfet needs 0.644 V and the pfet 1.081 V at 100 nA times W/L, 1.72 V together before any overdrive, so the tail's drain sat 18 mV under vdd and the core, not the DAC, set 0.34 mA at code 7 (DC sweep of the VCO and bias, schematic). The pairs are now nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um with the PMOS wells on top, which leave the tail 0.195 V at code 7 in the same DC run. Their gate capacitance took band 4 at tt from about 3.2 to 3.05 GHz, so the accumulation-mode part of the fixed tank capacitance went from 19 to 15 devices a side.
+
+Comparator read a trip at code 0 after enable
+---------------------------------------------
+With the low-threshold core and a threshold about 33 mV lower at ss and -40 C, the vco bench read amp_ok high at tail code 0 in every band, 3.9 ns after the detector was enabled, and low from code 1 to 5. The comparator's output o2 floats while it is disabled and kept the high state of the vtune ramp, and the weak tail of the comparator did not pull it down within the 4 ns step. A small nfet now holds o2 low while en is low.
+
+Amplitude threshold against the low-threshold core's border
+-----------------------------------------------------------
+The low-threshold core leaves the tail 0.2 to 0.8 V of headroom while it oscillates, so the amplitude no longer stops at the tail's saturation. It bends over gradually as the swing reaches the rails, and the border that the bench finds (the first step that gains under half the low-code slope) sits at code 6 to 9 at every corner. The amplitude there follows the tail current and the tank's loss, which moves with the transistors' output conductance and with temperature, from 0.89 V at ss and -40 C to 1.33 V at ss_passives_low. The threshold of the former core, 0.32 of the way from vtr to vsat, tripped at codes 3 and 4 at ss_passives_low and never at ff_passives_high (short tail sweeps of bands 0 and 7 at vtune 0.9 V, schematic with the merged divider and buffers). A weighted mean of vtr, vsat and vir, a tail finger's current from vbp through 25 kohm of xhigh poly, fitted to those sweeps, tripped 3 codes below the border in band 0 at ss and -40 C and 3 codes above it at slow (bench decks of band 0). No divider of vtr, vsat, vir and vdd holds the trip within one code at ss_passives_low and ff_passives_high together, because the border amplitude there moves by 0.28 V while vir moves by 0.12 V. The threshold is now 0.557 of vsat, whose fall with temperature matches the border amplitude's.
+
+First fb edge too early at slow on the merged tree
+--------------------------------------------------
+With the low-threshold core, the bias's parked nodes and the filter's bypass in one deck, the loop bench's probe at slow found the first fb edge at 1.77 ns, and the bench stopped since no whole reference edge fits 0.3 rad ahead of it. The first fix anchored the reference to the first fb edge with 1 ns of room ahead of it, which the edge at 1.78 ns has in the two-run method. That edge is a lone edge of the divider chain's first count: the next comes 12.4 ns later and the steady sequence only then (14.19, 24.19, 34.19 ns). The transistors therefore started 2.4 ns off lock instead of in lock, the loop pulled in through a large swing of vtune and was still 306 ps off in the judged window (locked 0, step_error_pct 52.6 in CI and in ``signoff sim signoff/pll.toml loop --corner slow``, cells of 2d6282d). The bench now anchors to the first fb edge that keeps step with a neighbour one period away, within 5 %, and has the room.
+
+Lower loop-gain target
+----------------------
+To take the fast corner's 4.497 MHz at 100 MHz off the 4.5 MHz limit, the default trims were taken from a loop-gain target of 37,000 in place of 41,000 uA MHz/V. In the fitted linear loop that lowers the fast corner's bandwidth to 3.93 MHz, but it lowers that of the ff, 125 C, 1.71 V crossing from 2.19 to 1.93 MHz and raises its peaking from 1.61 to 1.77 dB (the loop's AC deck of each model bench run with the pump's gain scaled by 7/8; the crossing's deck was that of the former standard-threshold core, with Kvco -101 MHz/V at its lock point against -187 MHz/V at the fast corner). The two differ mostly in Kvco, with the same low passives, so no common scale of the pump holds both with margin, and the target was restored. A larger R1 with a smaller Icp raises the damping: R1 1.5 times with the pump's gain 0.625 times gives 4.06 and 1.98 MHz and 0.91 and 1.33 dB on the same decks, so the bandwidth ratio between the two stays near 2.05 against the 2.25 that the limits allow.
+
+Larger R1 with a three-unit pump
+--------------------------------
+To give the loop more damping at ff, 125 C and 1.71 V and a margin under 4.5 MHz at the fast corner, R1 went to 19.2 and then 20.2 kohm with the pump cut from five output units to three. In the fitted loop every corner and that crossing met both rows with about 7 % to spare, and the model bench in CI agreed (CI run of 9587f7d). The zero moved from 332 to 197 kHz, and the model's settling time fell enough that the loop bench took the whole closed run at tt, 884 ns: the transistors ended 27.95 ps off, still moving by 0.32 ps a period, against the 25 ps lock window, so lock_typical and lock_corners missed at tt. With 0.6 times the current the pump's fixed offset charge also gives a larger phase (the model settled at -21.5 ps at tt). R1 and the pump are back at 12 kohm and five units.
+
+Amplitude threshold behind the vbp filter
+-----------------------------------------
+The threshold of 0.557 of vsat was fitted on the low-threshold core with the tail's reference driving vbp directly. With the vbp filter and its bypass the same threshold tripped 3 codes below the border in bands 5 to 7 at tt (vco bench at tt, cells of 101160c): the tail draws a little more at code 0 and each of the first code steps adds about 10 % less current, so the border's half-slope test moves it from code 7 to 8 or 9. The threshold is now 0.590 of vsat, which gives 2, 2 and 1 steps at tt, slow and fast (item pll:spec:trim_border).
+
+Bench decks that named the old VCO
+----------------------------------
+On the merged tree the model bench's noise deck asked for the internal device of a standard-threshold pair transistor, which the low-threshold core no longer has, and the vco bench's pushing decks put the loop filter on vtune without the filter cell in the bench's netlist (model bench at fast and vco bench at tt). The noise deck now reads the pair's model from the cell netlist, and the vco bench's cells include the loop filter. With the fix the model bench's noise decks ran at tt, slow and fast, and the vco bench's pushing decks at tt, slow, fast and slow_cold (single-bench runs of cells a118ab9 and eedc5c1).

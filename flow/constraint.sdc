@@ -25,7 +25,7 @@ set_output_delay -max 2.0 -clock ref_clk [get_ports {rdata[*]}]
 set_output_delay -min 0.0 -clock ref_clk [get_ports {rdata[*]}]
 
 # outputs to the analog blocks, launched on the reference
-set analog_outputs [get_ports {bias_en amp_en tail[*] band[*] trim[*] force pump_en out_en lock lol lor}]
+set analog_outputs [get_ports {bias_en vbp_bypass amp_en tail[*] band[*] trim[*] force pump_en out_en lock lol lor}]
 set_output_delay -max 2.0 -clock ref_clk $analog_outputs
 set_output_delay -min 0.0 -clock ref_clk $analog_outputs
 

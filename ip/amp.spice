@@ -31,6 +31,9 @@ XMC2 o2 rf ct vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 XMC3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC4 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC5 ct enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Hold o2 low while disabled, because its floating high state outlived the
+* first 4 ns after enable at ss and -40 C and read as a trip at code 0.
+XMC6 o2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cwo1 o1 vss 2f $ estimated wire
 Cwo2 o2 vss 2f $ estimated wire
 Cwct ct vss 2f $ estimated wire

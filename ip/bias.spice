@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias en vbp ibias iref vmid vvar vth vdd vss
+.subckt bias en bypass vbp ibias iref vmid vvar vth vdd vss
 
 * enable inverter
 XIEn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -29,21 +29,57 @@ Cwsu su vss 2f $ estimated wire
 * shutdown
 XMO1 pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO2 nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMO3 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO3 vbr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO4 og enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* parked levels while en is low
+* Every node that is otherwise held only by a diode or by devices that are
+* off gets a switch to a rail. At ss and -40 C those leak too little for the
+* operating point to converge. None of them carries current while en is low.
+XMO5 ot enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO6 oa enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO7 pi en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO8 iref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO9 ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO10 mb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO11 bt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO12 bl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO13 vmid enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO14 nl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMO15 vtr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * tail reference, four 5/0.5 fingers of the VCO's 16-finger unit at 20 uA each
-* vbp drives about 6 pF of tail gates. Four fingers bring its impedance down to
-* about 1.3 kohm, so the tail settles in under 10 ns after the tank starts.
-XMRT1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMRT2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMRT3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMRT4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMN3a vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3b vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3c vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3d vbp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* With the filter bypassed vbp sees about 17 pF (the tail gates and the VCO's
+* filter capacitor). Four fingers bring the reference's impedance down to about
+* 1.3 kohm, so vbp still settles in tens of ns after a code step.
+XMRT1 vbr vbr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMRT2 vbr vbr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMRT3 vbr vbr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMRT4 vbr vbr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMN3a vbr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3b vbr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3c vbr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3d vbr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwvbr vbr vss 10f $ estimated wire
+
+* vbp filter, the resistor half
+* 100 kohm with the VCO's 10 pF and the tail gates' 6 pF puts the pole near
+* 100 kHz, a decade under the 1 MHz offset, so the reference's flicker noise
+* is taken off the tail. Only gates hang on vbp, so no DC drop appears across it.
+XRF1 vbr rf vss sky130_fd_pr__res_xhigh_po_1p41 l=34
+XRF2 rf vbp vss sky130_fd_pr__res_xhigh_po_1p41 l=34
+Cwrf rf vss 2f $ estimated wire
 Cwvbp vbp vss 10f $ estimated wire
+
+* filter bypass, closed while the sequencer steps the tail
+* A transmission gate, because vbp sits from about 0.6 V (ss, -40 C, 1.71 V)
+* to 1.3 V (ff, 1.89 V). About 300 ohm in series with the reference's 1.3 kohm,
+* and small enough that its charge moves vbp by well under 1 mV on opening.
+XIBn bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIBp bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSBn vbr bypass vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBp vbr bypassb vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwbypassb bypassb vss 2f $ estimated wire
 
 * divider bias, 5 x 20 uA into the divider's diode
 XMP3 ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
@@ -121,15 +157,16 @@ Cwvv vvar vss 10f $ estimated wire
 * amplitude threshold from the tail's headroom
 * A tail finger at the unit's current density sets vtr = vdd - Vsg. A wide PMOS
 * follower in weak inversion adds back about one threshold, so vsat sits near
-* vdd - Vdsat of the tail, the top node's limit at the regime border. vth is
-* taken 0.68 of the way from vsat down to vtr, for the detector's peak shortfall
-* and the PMOS pair's drop, which both grow with the devices' Vsg.
-XMH1 vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMH2 vtr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vdd - Vdsat of the tail. vth is a fixed share of vsat, fitted to the border
+* codes of the low-threshold core behind the vbp filter and its bypass at tt,
+* slow and fast. That core's border amplitude falls with temperature, as vsat
+* does, while vtr rises.
+XMH1 vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ one tail finger
+XMH2 vtr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference share, as each XMN3 leg
 XMH3 vsat vtr vss vsat sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMH4 vsat pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRH1 vsat vth vss sky130_fd_pr__res_xhigh_po_1p41 l=204
-XRH2 vth vtr vss sky130_fd_pr__res_xhigh_po_1p41 l=96
+XRH1 vsat vth vss sky130_fd_pr__res_xhigh_po_1p41 l=123 $ vth = 0.590 vsat
+XRH2 vth vss vss sky130_fd_pr__res_xhigh_po_1p41 l=177
 Cwvtr vtr vss 4f $ estimated wire
 Cwvsat vsat vss 4f $ estimated wire
 Cwvth vth vss 10f $ estimated wire

@@ -19,22 +19,22 @@ Cw2 ponb vss 4f $ estimated wire
 * Switch gates, parked while pon is low
 * Every switch is driven through a gate on pon, so a disabled or forced pump
 * keeps its vtune switches off while the PFD runs, and steers both sides to dump.
-XG1 g1 ponb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XG2 su upb g1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XG3 su upb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XG4 su ponb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XG5 sub up g2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG6 g2 pon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG7 sub up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG8 sub pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG9 sdb dn g3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG10 g3 pon vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG11 sdb dn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG12 sdb pon vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG13 g4 ponb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG14 sd dnb g4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG15 sd dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XG16 sd ponb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1 g1 ponb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ scaled with XN48 to keep its edge
+XG2 su upb g1 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as XG1
+XG3 su upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
+XG4 su ponb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XG3
+XG5 sub up g2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ scaled with XN49 to keep its edge
+XG6 g2 pon vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XG5
+XG7 sub up vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XG5
+XG8 sub pon vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XG5
+XG9 sdb dn g3 vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ scaled with XP31 to keep its edge
+XG10 g3 pon vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XG9
+XG11 sdb dn vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XG9
+XG12 sdb pon vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XG9
+XG13 g4 ponb vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ scaled with XP32 to keep its edge
+XG14 sd dnb g4 vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XG13
+XG15 sd dnb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ scaled with XP32 to keep its edge
+XG16 sd ponb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as XG15
 Cw22 su vss 2f $ estimated wire
 Cw23 sub vss 2f $ estimated wire
 Cw24 sdb vss 4f $ estimated wire
@@ -78,6 +78,9 @@ XN26 vbp trim2 t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * A unit carries 40 uA at trim 4: NMOS 16/0.5 and PMOS 24/0.5 for about
 * 0.2 V of overdrive, cascodes 6/0.15 and 16/0.15 to keep the steered nodes
 * small; the stack then fits 0.45 V at either end of the lock window.
+* Each output has five units, so Icp is 25 uA x (4 + trim) and the loop's
+* default trims sit in the middle of the register. Fewer units at the same
+* current density keep every overdrive, compliance and switch voltage.
 * PMOS reference, two units with their cascodes, gate at the cascode drain
 XP6 p0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP7 vbp vcp p0 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -106,7 +109,7 @@ XP14 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58
 Cw6 vcn vss 10f $ estimated wire
 Cw7 vcp vss 10f $ estimated wire
 
-* Output sink, eight units, steered to vtune while up is high
+* Output sink, five units, steered to vtune while up is high
 XN32 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN33 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN34 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -117,18 +120,12 @@ XN38 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.5
 XN39 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN40 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN41 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN42 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XN43 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN44 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XN45 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN46 n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XN47 xn vcn n2 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN48 vtune su xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN49 dump sub xn vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN48 vtune su xn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 0.5 um an output unit, so Vds and charge per uA hold
+XN49 dump sub xn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XN48, so xn sees one load either way
 Cw8 n2 vss 5f $ estimated wire
 Cw9 xn vss 2f $ estimated wire
 
-* Output source, eight units, steered to vtune while dn is high
+* Output source, five units, steered to vtune while dn is high
 * Low-threshold switches keep their drive at vtune = 1.35 V, where a
 * standard PMOS has only about 0.3 V of overdrive.
 XP15 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -141,14 +138,8 @@ XP21 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.5
 XP22 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XP23 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XP24 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP25 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP26 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP27 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP28 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP29 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XP30 xp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP31 vtune sdb xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP32 dump sd xp vdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP31 vtune sdb xp vdd sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 um an output unit, so Vsd and charge per uA hold
+XP32 dump sd xp vdd sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XP31
 Cw10 p2 vss 5f $ estimated wire
 Cw11 xp vss 2f $ estimated wire
 

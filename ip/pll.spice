@@ -2,7 +2,7 @@
 
 .subckt pll ref_in clk0 clk90 clk180 clk270 lp ln ref fb pe_wide amp_ok gated
 + band0 band1 band2 tail0 tail1 tail2 tail3 trim0 trim1 trim2
-+ bias_en amp_en pump_en force out_en vtune vdd vss
++ bias_en vbp_bypass amp_en pump_en force out_en vtune vdd vss
 
 * reference and phase detector
 Xrefbuf ref_in ref vdd vss refbuf
@@ -15,7 +15,7 @@ Xlf vtune vss lf
 * oscillator, amplitude detector and bias
 Xvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vdd vss vco
 Xamp lp ln amp_en vth amp_ok vdd vss amp
-Xbias bias_en vbp ibias iref vmid vvar vth vdd vss bias
+Xbias bias_en vbp_bypass vbp ibias iref vmid vvar vth vdd vss bias
 
 * quadrature divider
 Xcmldiv lp ln ibias ip in qp qn vdd vss cmldiv

@@ -2,12 +2,14 @@
 
 .subckt vco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vdd vss
 
-* cross-coupled pairs
-* 60 and 120 um, because narrower pairs took the headroom from the tail at 1.8 V
-XMN1 lp ln vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=137 ps=137
-XMN2 ln lp vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=137 ps=137
-XMP1 lp ln top vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=40 ad=34.8 as=34.8 pd=263 ps=263
-XMP2 ln lp top vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=40 ad=34.8 as=34.8 pd=263 ps=263
+* cross-coupled pairs, low threshold
+* At ss, -40 C and 1.71 V a standard pair needs 1.72 V of Vgs and Vsg before
+* any overdrive, so both pairs are low-threshold devices. The PMOS wells sit on
+* top, so their sources see no body effect.
+XMN1 lp ln vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183 ps=183 $ 80 um keeps Vgs near 0.75 V at code 7 and starts code 0 at ss, -40 C
+XMN2 ln lp vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183 ps=183 $ same as XMN1
+XMP1 lp ln top top sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343 ps=343 $ shortest bin of the kit; 160 um leaves the tail 0.19 V at code 7 at ss, -40 C, 1.71 V
+XMP2 ln lp top top sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343 ps=343 $ same as XMP1
 Cwtop top vss 8f $ estimated wire
 
 * tail DAC, unit 80/0.5, 16 fingers of the bias reference (about 0.25 mA)
@@ -49,8 +51,12 @@ Cwtb1 tailb1 vss 2f $ estimated wire
 Cwtb2 tailb2 vss 3f $ estimated wire
 Cwtb3 tailb3 vss 4f $ estimated wire
 
-* vbp filter against tank feedthrough
-XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* vbp filter, the capacitor half, beside the tail gates
+* 10 pF in two 50 x 50 um plates with the bias's 100 kohm and the gates' own
+* 6 pF puts the pole near 100 kHz. It sits here, on vdd, so the tank's
+* feedthrough and the supply reach the tail's gates and sources alike.
+XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Cwbp vbp vss 20f $ estimated wire
 
 * fixed tank capacitance, sets band 4 near 3.2 GHz with vtune at 0.9 V (tt)
@@ -59,10 +65,12 @@ Cwbp vbp vss 20f $ estimated wire
 * MIM share is chosen so that the two nearly cancel, since an all-MIM fixed
 * part moved the band plan by 10.7 % between the slow and fast corners.
 * L = 0.5 keeps the well's series resistance small at 3.2 GHz.
+* 15 accumulation devices a side, not 19, give back the low-threshold pairs'
+* gate capacitance.
 XCfp lp vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 XCfn ln vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XCap vss lp vss vss sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=41 ps=41
-XCan vss ln vss vss sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=19 mult=19 ad=5.8 as=5.8 pd=41 ps=41
+XCap vss lp vss vss sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=15 mult=15 ad=5.8 as=5.8 pd=41 ps=41
+XCan vss ln vss vss sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=15 mult=15 ad=5.8 as=5.8 pd=41 ps=41
 
 * band bank, 6x6 um LSB pair for about 1.1 %, a set bit removes its capacitor so a higher code runs faster
 * Each bit is a pair of MIMs joined by a switch. The small devices hold the

@@ -128,7 +128,7 @@ Aone d_one logic_one
 .model logic_one d_pullup(load=0)
 Alogic \[d_ref d_fb d_reset d_pe d_amp d_gated d_zero d_zero d_one
 + d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero\]
-+ \[d_bias_en d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0
++ \[d_bias_en d_vbp_bypass d_amp_en d_tail3 d_tail2 d_tail1 d_tail0 d_band2 d_band1 d_band0
 + d_trim2 d_trim1 d_trim0 d_force d_pump_en d_out_en d_lock d_lol d_lor
 + d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0\] logic
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=300p

@@ -16,6 +16,10 @@ namespace eval model {
     variable noise_phases 12
     variable flicker_point 1e3
 
+    # current added to the tail's drain for its transfer into the tank and
+    # for the pushing runs, about 1 % of the tail
+    variable push_current 30e-6
+
     # devices of the VCO by noise source; the rest of the deck is 'other'
     variable noise_groups {
         pair_n {xvco.xmn1 xvco.xmn2}
@@ -286,28 +290,56 @@ proc model::isf_result {dir name text kicks frequency} {
         power [expr {$supply * $current}] points $points]
 }
 
+# Return the kit model of the VCO's pair device XMP1 from a cell netlist, so
+# the deck can name the device's internal instance
+proc model::pair_model {cells} {
+    if {![file isfile $cells] || ![file readable $cells]} {
+        error "cell netlist $cells is missing or unreadable"
+    }
+    set in [open $cells]
+    set text [read $in]
+    close $in
+    if {![regexp -nocase {\n\.subckt\s+vco\s(.*?)\n\.ends} $text -> body]} {
+        error "cell netlist $cells has no vco subcircuit"
+    }
+    if {![regexp -nocase -line {^XMP1\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[a-z0-9_]+)} $body -> model]} {
+        error "the vco subcircuit in $cells has no kit device XMP1"
+    }
+    return [string tolower $model]
+}
+
 # Write the .noise deck of the VCO with its tank nodes held at the cycle's
 # bias points. The coil is left out, since the tank's loss is taken as
 # 4kT/Rp, and vtune is held at the lock point. Each point gives every
 # device's noise into the tank as a differential current, (i(lp) - i(ln)) / 2,
 # at the flicker point and at the carrier, and the tail's current split.
+# A small current added to the tail's drain at each point gives the tail's
+# transfer into the tank, differential and common-mode.
 proc model::noise_deck {dir name preset points frequency} {
     variable flicker_point
+    variable push_current
     set dir [file normalize $dir]
     file mkdir $dir
     set text [model::vco_lock_text $dir [dict get $preset band] [dict get $preset tail] [dict get $preset vtune]]
+    set pair [model::pair_model [spice::netlist $dir]]
     regsub -all -line {^(Xcoil|Xlf|\.ic) .*\n} $text {} text
     regsub -line {^Vdd vdd 0 \{vdd\}$} $text "Vdd vdd 0 dc {vdd} ac 1" text
     lassign [lindex $points 0] - lp ln
     append text "Vtune vtune 0 dc [dict get $preset vtune]\n"
     append text "Vlp lp 0 dc $lp\nVln ln 0 dc $ln\n"
     append text "Hsense sense 0 poly(2) Vlp Vln 0 0.5 -0.5\nRsense sense 0 1e9\n"
+    append text "Ipush vdd xvco.top dc 0\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     set k 0
     foreach point $points {
         lassign $point - lp ln
-        append text "alter vlp dc=$lp\nalter vln dc=$ln\nop\n"
-        append text "let split_$k = abs(@m.xvco.xmp1.msky130_fd_pr__pfet_01v8\[id\]) - abs(@m.xvco.xmp2.msky130_fd_pr__pfet_01v8\[id\])\n"
+        append text "alter vlp dc=$lp\nalter vln dc=$ln\n"
+        append text "alter ipush dc=$push_current\nop\n"
+        append text "let pushed_lp = i(vlp)\nlet pushed_ln = i(vln)\nset pushplot = \$curplot\nalter ipush dc=0\nop\n"
+        append text "let push_diff_$k = ({\$pushplot}.pushed_lp - i(vlp) - {\$pushplot}.pushed_ln + i(vln)) / (2 * $push_current)\n"
+        append text "let push_common_$k = ({\$pushplot}.pushed_lp - i(vlp) + {\$pushplot}.pushed_ln - i(vln)) / (2 * $push_current)\n"
+        append text "echo \"push_diff_$k = \$&push_diff_$k\"\necho \"push_common_$k = \$&push_common_$k\"\n"
+        append text "let split_$k = abs(@m.xvco.xmp1.m$pair\[id\]) - abs(@m.xvco.xmp2.m$pair\[id\])\n"
         append text "echo \"split_$k = \$&split_$k\"\n"
         append text "noise v(sense) vdd lin 1 $flicker_point $flicker_point 1\nwrdata ${name}_${k}_flicker.data all\n"
         append text "noise v(sense) vdd lin 1 [format %.6e $frequency] [format %.6e $frequency] 1\nwrdata ${name}_${k}_white.data all\n"
@@ -403,6 +435,70 @@ proc model::noise_sources {dir name text points frequency} {
     return $rows
 }
 
+# Return the phase step per unit charge into lp at a phase, rad/C, from the
+# ISF's kicks by periodic linear interpolation, as the budget reads the ISF
+proc model::isf_slope {steps kicks phase} {
+    set pi [expr {acos(-1)}]
+    set points {}
+    foreach step [lrange $steps 0 end-1] kick [lrange $kicks 0 end-1] {
+        lappend points [list [expr {fmod([lindex $step 0], 2 * $pi)}] [expr {[lindex $step 1] / [lindex $kick 1]}]]
+    }
+    if {[llength $points] < 4} {
+        error "the ISF needs at least 4 kicks, not [llength $points]"
+    }
+    set points [lsort -real -index 0 $points]
+    set wrapped [concat [list [list [expr {[lindex $points end 0] - 2 * $pi}] [lindex $points end 1]]] \
+        $points [list [list [expr {[lindex $points 0 0] + 2 * $pi}] [lindex $points 0 1]]]]
+    set phase [expr {fmod(fmod($phase, 2 * $pi) + 2 * $pi, 2 * $pi)}]
+    foreach left [lrange $wrapped 0 end-1] right [lrange $wrapped 1 end] {
+        lassign $left x0 y0
+        lassign $right x1 y1
+        if {$phase >= $x0 && $phase <= $x1 && $x1 > $x0} {
+            return [expr {$y0 + ($y1 - $y0) * ($phase - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "phase $phase lies outside the ISF"
+}
+
+# Return the pushing, Hz per A, that the ISF gives for a current added to the
+# tail: the cycle's mean of each bias point's transfer into lp and ln times
+# the phase step per unit charge there, over 2 pi. The differential part is
+# the one the noise budget takes, and the total adds the common-mode part.
+#   transfers: {phase differential common} at the bias points
+proc model::isf_pushing {steps kicks transfers} {
+    set pi [expr {acos(-1)}]
+    if {[llength $transfers] < 4} {
+        error "the tail's transfer has [llength $transfers] bias points, not 4 or more"
+    }
+    set differential 0.0
+    set common 0.0
+    foreach transfer $transfers {
+        lassign $transfer phase diff cm
+        tuning::numbers "tail transfer" [list $phase $diff $cm] 3
+        set into_lp [model::isf_slope $steps $kicks $phase]
+        set into_ln [model::isf_slope $steps $kicks [expr {$phase + $pi}]]
+        set differential [expr {$differential + ($into_lp - $into_ln) * $diff}]
+        set common [expr {$common + ($into_lp + $into_ln) * $cm}]
+    }
+    set count [llength $transfers]
+    set differential [expr {$differential / $count / (2 * $pi)}]
+    set common [expr {$common / $count / (2 * $pi)}]
+    return [dict create differential $differential total [expr {$differential + $common}]]
+}
+
+# Return the tail's transfer at each bias point from the noise deck's log
+proc model::push_transfers {text points} {
+    set values [spice::values $text]
+    set result {}
+    set k 0
+    foreach point $points {
+        lassign [spice::require $values push_diff_$k push_common_$k] diff cm
+        lappend result [list [lindex $point 0] $diff $cm]
+        incr k
+    }
+    return $result
+}
+
 # Write the pump's .noise deck in its on state (up and dn both on, as in the
 # PFD's reset pulse) at a trim and vtune, and an AC run of the loop filter
 # for R1, C1 and its own shunt capacitance
@@ -413,7 +509,7 @@ proc model::pump_noise_deck {dir name trim vtune} {
     set body "
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias en vbp ibias iref vmid vvar vth vdd 0 bias
+Xbias en 0 vbp ibias iref vmid vvar vth vdd 0 bias
 Cwiref iref 0 10f
 Vup up 0 {vdd}
 Vupb upb 0 0
@@ -523,8 +619,16 @@ proc model::noise_estimate {dir fit presets} {
 
     set frequency [dict get $isf frequency]
     set points [dict get $isf points]
-    set texts [vcochar::run_all [list [model::noise_deck $dir tank_noise $preset $points $frequency]]]
+    variable push_current
+    set decks [list [model::noise_deck $dir tank_noise $preset $points $frequency]]
+    lappend decks {*}[vcochar::push_decks $dir push [dict get $preset band] [dict get $preset tail] \
+        [dict get $preset start_vtune] $push_current]
+    set texts [vcochar::run_all $decks]
     set sources [model::noise_sources $dir tank_noise [lindex $texts 0] $points $frequency]
+
+    # pushing by the tail, measured and from the ISF
+    set measured [vcochar::push_result [lrange $texts 1 2] [list [expr {-$push_current}] $push_current]]
+    set predicted [model::isf_pushing [dict get $isf steps] $kicks [model::push_transfers [lindex $texts 0] $points]]
 
     # write the input
     lassign [model::coil $frequency] inductance quality
@@ -574,6 +678,10 @@ proc model::noise_estimate {dir fit presets} {
         }
     }
     dict set values input $input
+    dict set values pushing_mhz_per_ma [expr {[dict get $measured hz_per_a] / 1e9}]
+    dict set values pushing_isf_mhz_per_ma [expr {[dict get $predicted differential] / 1e9}]
+    dict set values pushing_isf_total_mhz_per_ma [expr {[dict get $predicted total] / 1e9}]
+    dict set values pushing_ratio [expr {[dict get $measured hz_per_a] / [dict get $predicted differential]}]
     return $values
 }
 

@@ -33,12 +33,11 @@ module pll_regs (
   localparam logic [2:0] BAND   = 3'd3;
   localparam logic [2:0] ICP    = 3'd4;
 
-  // Pump trim by band, bands 7 down to 0. Icp runs as 4 + trim. In the loop
-  // the pump delivers 1.2 to 1.5 times its DC current per unit phase error
-  // and Kvco at the lock points is -127 to -181 MHz/V, so the middle and top
-  // bands take the lowest code to hold the bandwidth near 3 MHz at tt, and
-  // the two lowest bands, whose Kvco is least, one code more.
-  localparam logic [23:0] ICP_DEFAULT = {3'd0, 3'd0, 3'd0, 3'd0, 3'd0, 3'd0, 3'd1, 3'd1};
+  // Pump trim by band, bands 7 down to 0. Icp runs as 25 uA x (4 + trim) at
+  // tt. Each code comes from tuning::pump_trim with Kvco at the band's lock
+  // point at tt, and a band with no lock point there takes its nearest
+  // neighbour's (see the loop gain section of the design guide).
+  localparam logic [23:0] ICP_DEFAULT = {3'd3, 3'd3, 3'd3, 3'd3, 3'd4, 3'd4, 3'd4, 3'd4};
 
   logic [23:0] icp_table;
 

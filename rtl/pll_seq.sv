@@ -5,9 +5,11 @@
 module pll_seq #(
     parameter int BIAS_WAIT     = 100,
     parameter int CLEAR_WAIT    = 4,
-    parameter int STEP_WAIT     = 25,
+    parameter int TAIL_SETTLE   = 20,
+    parameter int READ_WAIT     = 5,
     parameter int SETTLE_WAIT   = 16,
     parameter int FORCE_WAIT    = 64,
+    parameter int OPEN_WAIT     = 16,
     parameter int COUNT_PERIODS = 256,
     parameter int MISS_MAX      = 6,
     parameter int HOLD_MIN      = 4
@@ -30,6 +32,7 @@ module pll_seq #(
     input  logic [2:0] band_next,
     output logic       pending_ack,
     output logic       bias_en,
+    output logic       bypass,
     output logic       amp_en,
     output logic [3:0] tail,
     output logic [2:0] band,
@@ -56,6 +59,11 @@ module pll_seq #(
   localparam logic [1:0] NO_ERROR   = 2'd0;
   localparam logic [1:0] TAIL_RANGE = 2'd1;
   localparam logic [1:0] BAND_RANGE = 2'd2;
+
+  // A code step is read TAIL_SETTLE periods after it, through the
+  // synchroniser, and the loop closes once the filter has been open OPEN_WAIT.
+  localparam int STEP_WAIT    = TAIL_SETTLE + READ_WAIT;
+  localparam int ACQUIRE_WAIT = FORCE_WAIT > TAIL_SETTLE + OPEN_WAIT ? FORCE_WAIT : TAIL_SETTLE + OPEN_WAIT;
 
   localparam logic [9:0] TARGET    = 10'(COUNT_PERIODS);
   localparam logic [9:0] NEAR_LOW  = 10'(COUNT_PERIODS - MISS_MAX);
@@ -123,6 +131,7 @@ module pll_seq #(
       step          <= 1'b0;
       timer         <= '0;
       bias_en       <= 1'b0;
+      bypass        <= 1'b1;
       amp_en        <= 1'b0;
       tail          <= '0;
       band          <= 3'd4;
@@ -153,6 +162,7 @@ module pll_seq #(
         // gate first, hold every code until gated returns
         out_q      <= 1'b0;
         pump_q     <= 1'b0;
+        bypass     <= 1'b1;
         lock_q     <= 1'b0;
         amp_en     <= 1'b0;
         resume_off <= !start;
@@ -261,9 +271,13 @@ module pll_seq #(
             end
           end
 
+          // Keep the bias filter bypassed while a code written in HOLD
+          // settles, then open it and let its charge step pass before the
+          // loop closes.
           ACQUIRE:
           if (!step) begin
-            if (timer == FORCE_WAIT - 1) begin
+            if (timer == TAIL_SETTLE - 1) bypass <= 1'b0;
+            if (timer == ACQUIRE_WAIT - 1) begin
               // close the loop
               force_mid <= 1'b0;
               pump_q    <= 1'b1;

@@ -86,4 +86,48 @@ test deck-1 {the transistor deck runs at the loop's step with trapezoidal integr
         [regexp -line "^tran [loop::step] 4.000000e-08 0 [loop::step]$" $text]
 } -result {0 1 1} -cleanup {unset -nocomplain ::env(PLL_HEADER)}
 
+test anchor-late-edge {an fb edge too early for the reference gives way to the next one} -body {
+    format %.2f [expr {1e9 * [loop::anchor {1.77e-9 11.77e-9 21.77e-9} 0.9e-9 10e-9]}]
+} -result 11.77
+
+test anchor-first-edge {an fb edge with room ahead of it is kept} -body {
+    format %.2f [expr {1e9 * [loop::anchor {9.8e-9 19.8e-9} 0.9e-9 10e-9]}]
+} -result 9.80
+
+test anchor-reach {the reach counts: 4.0 ns of reach passes over an edge at 4.5 ns} -body {
+    format %.2f [expr {1e9 * [loop::anchor {4.5e-9 14.5e-9} 4.0e-9 10e-9]}]
+} -result 14.50
+
+test anchor-lone-edge {an early edge 12.4 ns ahead of the steady sequence gives way, though it has room} -body {
+    format %.2f [expr {1e9 * [loop::anchor {1.78e-9 14.19e-9 24.19e-9 34.19e-9} 0.4e-9 10e-9]}]
+} -result 14.19
+
+test anchor-last-in-step {an edge one period after the one before it is in step} -body {
+    format %.2f [expr {1e9 * [loop::anchor {0.5e-9 10.5e-9} 0.9e-9 10e-9]}]
+} -result 10.50
+
+test anchor-period-doubled {edges 10 ns apart do not keep step with a 20 ns period} -body {
+    loop::anchor {9.8e-9 19.8e-9 29.8e-9} 0.9e-9 20e-9
+} -returnCodes error -match glob -result {*keeps step*}
+
+test anchor-single {a probe with one fb edge has no neighbour to keep step with} -body {
+    loop::anchor {9.8e-9} 0.9e-9 10e-9
+} -returnCodes error -match glob -result {*no fb edge of 1*}
+
+test anchor-none {no edge with room fails} -body {
+    loop::anchor {0.5e-9 1.2e-9} 0.9e-9 10e-9
+} -returnCodes error -match glob -result {*no fb edge of 2*}
+
+test anchor-empty {a probe with no fb edge fails} -body {
+    loop::anchor {} 0.9e-9 10e-9
+} -returnCodes error -match glob -result {*no fb edge of 0*}
+
+test anchor-garbled {a garbled edge fails} -body {
+    loop::anchor {1.77e-9 nan-ish} 0.9e-9 10e-9
+} -returnCodes error -match glob -result {*not a time*}
+
+test anchor-garbled-period {a garbled period fails} -body {
+    loop::anchor {9.8e-9 19.8e-9} 0.9e-9 ten
+} -returnCodes error -match glob -result {*period*}
+
 cleanupTests

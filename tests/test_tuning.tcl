@@ -92,13 +92,19 @@ check nearest-known {tuning::nearest {3.10e9 3.15e9 3.19e9 3.22e9} 3.2e9} -resul
 check nearest-garbled {tuning::nearest {3.1e9 oops} 3.2e9} -returnCodes error -match glob -result *number*
 
 # pump trim, sign ignored, held to the code range
-check trim-nominal {tuning::pump_trim -122e6} -result 4
-check trim-low-gain {tuning::pump_trim -100e6} -result 6
-check trim-high-gain {tuning::pump_trim -150e6} -result 3
-check trim-factor-two {tuning::pump_trim -61e6} -result 7
+check trim-lock-point {tuning::pump_trim -143.9e6} -result 4
+check trim-known {tuning::pump_trim -114e6} -result 6
+check trim-sign {tuning::pump_trim 114e6} -result 6
+check trim-gain-doubled {tuning::pump_trim -228e6} -result 1
+check trim-unit-doubled {tuning::pump_trim -114e6 1.40 50e-6} -result 1
+check trim-ratio-halved {tuning::pump_trim -228e6 0.70} -result 6
+check trim-target-doubled {tuning::pump_trim -228e6 1.40 25e-6 8.2e4} -result 6
+check trim-ceiling {tuning::pump_trim -61e6} -result 7
 check trim-floor {tuning::pump_trim -400e6} -result 0
 check trim-zero {tuning::pump_trim 0} -returnCodes error -match glob -result *trim*
+check trim-no-ratio {tuning::pump_trim -114e6 0} -returnCodes error -match glob -result *trim*
 check trim-garbled {tuning::pump_trim fast} -returnCodes error -match glob -result *number*
+check trim-garbled-unit {tuning::pump_trim -114e6 1.40 uA} -returnCodes error -match glob -result *number*
 
 # ramp curve: frequency from crossings, vtune from the feed's mean in the window
 set grid [vcochar::grid]
@@ -161,10 +167,43 @@ check start-deck-filter {regexp -inline -line {^\.ic v\(vtune\).*$} [start_text 
 check start-deck-window {regexp -inline -line {^meas tran sb .*$} [start_text 2 6 0.9]} \
     -result {{meas tran sb when vd=0 rise=33 td=19.6n}}
 check start-deck-garbled {start_text 4 five 0.9} -returnCodes error -match glob -result *number*
+# tail headroom from the operating point
+check headroom-known {vcochar::headroom_result "top_level = 1.52\nsupply_level = 1.71\n"} -match near -result 0.19
+check headroom-swapped {vcochar::headroom_result "top_level = 1.71\nsupply_level = 1.52\n"} -returnCodes error -match glob -result *between*
+check headroom-missing {vcochar::headroom_result "supply_level = 1.71\n"} -returnCodes error -match glob -result *top_level*
+check headroom-garbled {vcochar::headroom_result "top_level = 1.5x\nsupply_level = 1.71\n"} -returnCodes error -match glob -result *top_level*
+proc headroom_text {code} {
+    set in [open [vcochar::headroom_deck $::start_dir $code]]
+    set text [read $in]
+    close $in
+    return $text
+}
+check headroom-deck-tail {regexp -all -inline -line {^Vt[0-3] tail[0-3] 0 \S+$} [headroom_text 7]} \
+    -result {{Vt0 tail0 0 {vdd}} {Vt1 tail1 0 {vdd}} {Vt2 tail2 0 {vdd}} {Vt3 tail3 0 0}}
+check headroom-deck-op {regexp -all -line {^op$} [headroom_text 7]} -result 1
+check headroom-deck-no-ic {regexp -line {^\.ic } [headroom_text 7]} -result 0
+check headroom-deck-code {headroom_text 16} -returnCodes error -match glob -result *code*
+
 file delete -force $start_dir
 unset ::env(SIGNOFF_NETLIST) ::env(PLL_HEADER)
 array set ::env $saved
 array set ::env $saved_header
+
+# pushing from two start runs: 600 kHz over 60 uA is 10 MHz/mA
+proc start_log {frequency supply} {
+    return "sa = 1e-09\nsb = [format %.15e [expr {1e-9 + 32 / $frequency}]]\nstart_vfeed = 0.9\nstart_ivco = $supply\n"
+}
+set low [start_log 3.2e9 3.3e-3]
+set high [start_log 3.2006e9 3.3e-3]
+check push-known {dict get [vcochar::push_result [list $low $high] {-30e-6 30e-6}] hz_per_a} -match near -result 1e10
+check push-order {dict get [vcochar::push_result [list $high $low] {30e-6 -30e-6}] hz_per_a} -match near -result 1e10
+check push-falling {dict get [vcochar::push_result [list $high $low] {-30e-6 30e-6}] hz_per_a} -match near -result -1e10
+check push-supply {dict get [vcochar::push_result [list $low [start_log 3.2006e9 3.36e-3]] {-30e-6 30e-6}] hz_per_a} \
+    -match near -result 5e9
+check push-missing {vcochar::push_result [list $low "sa = 1e-9\nsb = 2e-8\n"] {-30e-6 30e-6}} \
+    -returnCodes error -match glob -result {*start_ivco*}
+check push-same {vcochar::push_result [list $low $low] {30e-6 30e-6}} -returnCodes error -match glob -result {*same current*}
+check push-garbled {vcochar::push_result [list $low $high] {-30e-6 abc}} -returnCodes error -match glob -result {*number*}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -229,13 +229,16 @@ proc tuning::nearest {values target} {
     return $index
 }
 
-# Pump trim code that holds Icp*Kvco at the nominal 320 uA and 122 MHz/V
-# Icp is 40 uA x (4 + trim), so the code is rounded and held to 0 to 7.
-proc tuning::pump_trim {gain {nominal 122e6}} {
-    tuning::numbers "gain" [list $gain $nominal] 2
-    if {$gain == 0 || $nominal <= 0} {
-        error "gain $gain or nominal $nominal gives no pump trim"
+# Pump trim code that holds the loop gain, effective Icp times |Kvco|, at target
+# Icp is unit x (4 + trim), 25 uA x (4 + trim) at tt, and in the loop the PFD
+# and pump deliver ratio times their DC current per unit phase error (1.40 at
+# tt in the model bench). The target, 41,000 uA MHz/V, gives about 3.4 MHz of
+# bandwidth at tt. The code is rounded and held to 0 to 7.
+proc tuning::pump_trim {gain {ratio 1.40} {unit 25e-6} {target 4.1e4}} {
+    tuning::numbers "pump trim" [list $gain $ratio $unit $target] 4
+    if {$gain == 0 || $ratio <= 0 || $target <= 0 || $unit <= 0} {
+        error "gain $gain, ratio $ratio, unit $unit or target $target gives no pump trim"
     }
-    set code [expr {round(8.0 * $nominal / abs($gain)) - 4}]
+    set code [expr {round($target / ($ratio * $unit * abs($gain))) - 4}]
     return [expr {max(0, min(7, $code))}]
 }

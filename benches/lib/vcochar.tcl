@@ -129,7 +129,9 @@ proc vcochar::load {cells} {
 }
 
 # Return the shared part of a deck: blocks, load and supply
-proc vcochar::core {cells band} {
+# The bias's filter bypass is closed (bypass {vdd}) while the tail is swept,
+# as the sequencer closes it while it steps the code, and open at a lock point.
+proc vcochar::core {cells band {bypass 0}} {
     set text "* VCO with bias, detector and divider load\n"
     append text ".include [spice::header]\n.include $cells\n"
     append text ".include [file join $spice::root ip coil.spice]\n\n"
@@ -137,7 +139,8 @@ proc vcochar::core {cells band} {
     for {set bit 0} {$bit < 3} {incr bit} {
         append text "Vb$bit band$bit 0 [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]\n"
     }
-    append text "Xbias en vbp ibias iref vmid vvar vth vdd 0 bias\n"
+    append text "Vbypass bypass 0 $bypass\n"
+    append text "Xbias en bypass vbp ibias iref vmid vvar vth vdd 0 bias\n"
     append text "Xvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vddv 0 vco\n"
     append text "Xcoil lp ln 0 coil\n"
     append text "Xamp lp ln aen vth amp_ok vdd 0 amp\n"
@@ -163,7 +166,7 @@ proc vcochar::band_deck {dir band} {
     set start [expr {$end + $settle}]
     set stop [expr {$start + $codes * $step}]
 
-    set text [vcochar::core $cells $band]
+    set text [vcochar::core $cells $band {{vdd}}]
     append text "Vt vtune 0 pwl(0 $vstart ${hold}n $vstart ${end}n $vstop ${start}n 0.9)\n"
     append text "Vaen aen 0 pwl(0 {vdd} ${end}n {vdd} [expr {$end + 0.1}]n 0 [expr {$start - 0.1}]n 0 ${start}n {vdd})\n"
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -206,8 +209,8 @@ proc vcochar::band_deck {dir band} {
 
 # Write the deck of one band started at one tail code with the loop filter
 # preset to a vtune, and the tank and divider started as the loop deck
-# starts them
-proc vcochar::start_deck {dir name band tail vtune} {
+# starts them, with any extra lines of the bench
+proc vcochar::start_deck {dir name band tail vtune {extra ""}} {
     variable start_ns
     variable start_window
     variable start_cycles
@@ -221,13 +224,15 @@ proc vcochar::start_deck {dir name band tail vtune} {
     for {set bit 0} {$bit < 4} {incr bit} {
         append text "Vt$bit tail$bit 0 [expr {($tail >> $bit) & 1 ? {{vdd}} : 0}]\n"
     }
+    append text $extra
     set td [expr {$start_ns - $start_window}]
     append text ".tran ${start_step}p ${start_ns}n 0 ${start_step}p\n.control\nset num_threads=1\noption method=trap\nrun\n"
     append text "let vd = v(lp) - v(ln)\n"
     append text "meas tran sa when vd=0 rise=1 td=${td}n\n"
     append text "meas tran sb when vd=0 rise=[expr {$start_cycles + 1}] td=${td}n\n"
     append text "meas tran sv avg v(xvco.vlocal) from=${td}n to=${start_ns}n\n"
-    append text "echo \"start_vfeed = \$&sv\"\n.endc\n.end\n"
+    append text "meas tran si avg i(vvco) from=${td}n to=${start_ns}n\n"
+    append text "echo \"start_vfeed = \$&sv\"\necho \"start_ivco = \$&si\"\n.endc\n.end\n"
     set deck [file join $dir $name.spice]
     spice::write $deck $text
     return $deck
@@ -246,13 +251,50 @@ proc vcochar::start_result {text vtune} {
     return [list $feed [tuning::frequency $first $last $start_cycles]]
 }
 
+# Write the pushing decks of a lock point: start decks with a small current
+# added to the tail's drain and one taken from it. The current is about 1 %
+# of the tail's, small enough to stay linear and large enough to move the
+# frequency well above the decks' own spread.
+proc vcochar::push_decks {dir name band tail vtune {current 30e-6}} {
+    set decks {}
+    foreach sign {-1 1} side {low high} {
+        set extra "Ipush vdd xvco.top dc [format %.6g [expr {$sign * $current}]]\n"
+        lappend decks [vcochar::start_deck $dir ${name}_$side $band $tail $vtune $extra]
+    }
+    return $decks
+}
+
+# Return the pushing, Hz per A of tail current, from the logs of two start
+# decks and the currents added in each: the VCO's own supply current plus
+# the added one, so that the tail's output conductance is counted
+proc vcochar::push_result {texts added} {
+    variable start_cycles
+    if {[llength $texts] != 2 || [llength $added] != 2} {
+        error "pushing needs two runs and their two added currents"
+    }
+    tuning::numbers "added currents" $added 2
+    set points {}
+    foreach text $texts current $added {
+        lassign [spice::require [spice::values $text] sa sb start_ivco] first last supply
+        lappend points [list [expr {$supply + $current}] [tuning::frequency $first $last $start_cycles]]
+    }
+    lassign $points low high
+    set span [expr {[lindex $high 0] - [lindex $low 0]}]
+    if {abs($span) < 1e-9} {
+        error "the two pushing runs draw the same current"
+    }
+    return [dict create hz_per_a [expr {([lindex $high 1] - [lindex $low 1]) / $span}] \
+        current [expr {0.5 * ([lindex $high 0] + [lindex $low 0])}] \
+        frequency [expr {0.5 * ([lindex $high 1] + [lindex $low 1])}]]
+}
+
 # Write a deck that steps the band at vtune = vmid and a fixed tail code
 proc vcochar::scan_deck {dir} {
     variable cycles
     variable ramp_code
     set cells [spice::netlist $dir]
     set dwell 8.0
-    set text [vcochar::core $cells 0]
+    set text [vcochar::core $cells 0 {{vdd}}]
 
     # band bits stepped from the bench, so drop the static ones
     regsub -all -line {^Vb[0-9] band[0-9] 0 .*\n} $text {} text
@@ -281,6 +323,43 @@ proc vcochar::scan_deck {dir} {
     set deck [file join $dir scan.spice]
     spice::write $deck $text
     return $deck
+}
+
+# Write a deck that solves the operating point of the VCO and bias at one tail code
+proc vcochar::headroom_deck {dir code} {
+    variable codes
+    tuning::numbers "tail code" [list $code]
+    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+        error "tail code $code is not a whole number from 0 to [expr {$codes - 1}]"
+    }
+    set text [vcochar::core [spice::netlist $dir] 0]
+    regsub -line {^\.ic .*$} $text {} text
+    append text "Vt vtune vmid 0\nVaen aen 0 {vdd}\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "Vt$bit tail$bit 0 [expr {($code >> $bit) & 1 ? {{vdd}} : 0}]\n"
+    }
+    append text ".control\nset num_threads=1\nop\n"
+    append text "let top_dc = v(xvco.top)\nlet supply_dc = v(vdd)\nlet tail_dc = i(vvco)\n"
+    append text "echo \"top_level = \$&top_dc\"\necho \"supply_level = \$&supply_dc\"\n"
+    append text "echo \"tail_current = \$&tail_dc\"\n.endc\n.end\n"
+    set deck [file join $dir headroom$code.spice]
+    spice::write $deck $text
+    return $deck
+}
+
+# Return the tail's headroom, vdd less the top node, from a headroom deck's log
+proc vcochar::headroom_result {text} {
+    lassign [spice::require [spice::values $text] top_level supply_level] top supply
+    if {$supply <= 0 || $top < 0 || $top > $supply} {
+        error "top node at $top V does not lie between vss and the $supply V supply"
+    }
+    return [expr {$supply - $top}]
+}
+
+# Return the tail's headroom at one code from the operating point
+proc vcochar::headroom {dir code} {
+    set text [lindex [vcochar::run_all [list [vcochar::headroom_deck $dir $code]]] 0]
+    return [vcochar::headroom_result $text]
 }
 
 # Return the command that simulates one deck in a child tclsh, so that

@@ -5,6 +5,7 @@
 module pll_analog (
     input  logic       ref_clk,
     input  logic       bias_en,
+    input  logic       bypass,
     input  logic       amp_en,
     input  logic [3:0] tail,
     input  logic [2:0] band,
@@ -29,12 +30,18 @@ module pll_analog (
   localparam real BAND_STEP  = 1.011;
   localparam real R1         = 12.0e3;
   localparam real C1         = 40.0e-12;
-  localparam real ICP_UNIT   = 40.0e-6;
+  localparam real ICP_UNIT   = 25.0e-6;
   localparam real FORCE_TAU  = 100.0;   // ns
   localparam real START_NS   = 500.0;
   localparam real TRIP_NS    = 100.0;
   localparam real WIDE_PS    = 150.0;
   localparam real GATE_NS    = 3.0;
+
+  // Settling of vbp and the tank after a code step: the schematic's 0.2 mV
+  // and 0.2 % take under 70 ns with the bias filter bypassed, and about five
+  // of the filter's 1.6 us time constants with it in.
+  localparam real SETTLE_BYPASSED_NS = 70.0;
+  localparam real SETTLE_FILTERED_NS = 8000.0;
 
   function automatic int plan_from_args();
     int value;
@@ -80,6 +87,7 @@ module pll_analog (
   real    last_error_ps = 0.0;
   real    bias_time     = 0.0;
   real    above_ns      = 0.0;
+  real    settle_until  = 0.0;
   logic   up            = 1'b0;
   logic   dn            = 1'b0;
   logic   wide_seen     = 1'b0;
@@ -136,6 +144,15 @@ module pll_analog (
     bias_time = $realtime;
     if (!bias_en) running = 1'b0;
   end
+
+  // A code step kicks vbp through the switched units' gate-drain capacitance
+  // and the tail runs above its code until vbp settles.
+  function automatic real settle_time();
+    return bypass ? SETTLE_BYPASSED_NS : SETTLE_FILTERED_NS;
+  endfunction
+
+  always @(tail) settle_until = $realtime + settle_time();
+  always @(posedge bias_en) settle_until = $realtime + START_NS + settle_time();
 
   always @(bias_en) begin
     if (bias_en) begin
@@ -197,7 +214,7 @@ module pll_analog (
     if (!amp_en) begin
       amp_ok   = 1'b0;
       above_ns = 0.0;
-    end else if (running && tail >= border_base + (band >= 4 ? border_shift : 0)) begin
+    end else if (running && tail + ($realtime < settle_until ? 1 : 0) >= border_base + (band >= 4 ? border_shift : 0)) begin
       above_ns = above_ns + 5.0;
       if (above_ns >= TRIP_NS) amp_ok = 1'b1;
     end else begin

@@ -29,6 +29,7 @@ module pll_logic_tb;
   logic       amp_ok;
   logic       gated;
   logic       bias_en;
+  logic       vbp_bypass;
   logic       amp_en;
   logic [3:0] tail;
   logic [2:0] band;
@@ -52,6 +53,7 @@ module pll_logic_tb;
       .wdata  (wdata),
       .we     (we),
       .bias_en(bias_en),
+      .vbp_bypass(vbp_bypass),
       .amp_en (amp_en),
       .tail   (tail),
       .band   (band),
@@ -68,6 +70,7 @@ module pll_logic_tb;
   pll_analog analog (
       .ref_clk  (ref_clk),
       .bias_en  (bias_en),
+      .bypass   (vbp_bypass),
       .amp_en   (amp_en),
       .tail     (tail),
       .band     (band),
@@ -596,7 +599,7 @@ module pll_logic_tb;
     read_reg(BAND, value);
     check("BAND reads the band code", value == {5'b0, band});
     read_reg(ICP, value);
-    check("ICP reads the default trim of band 4", band == 3'd4 && value == 8'h00 && trim == 3'd0);
+    check("ICP reads the default trim of band 4", band == 3'd4 && value == 8'h03 && trim == 3'd3);
     write_reg(ICP, 8'h06);
     read_reg(ICP, value);
     check("ICP write sets the pump trim", value == 8'h06 && trim == 3'd6);
@@ -674,6 +677,69 @@ module pll_logic_tb;
     end
   endtask
 
+  // Tail trim against the analog's settling, seen at the ports: the logic
+  // reads amp_ok at the end of each dwell of a code with the detector on.
+  int         open_changes    = 0;
+  int         unsettled_trips = 0;
+  int         dwells          = 0;
+  real        dwell_start     = -1.0;
+  real        least_dwell_ns  = 1.0e9;
+  real        first_enable_ns = -1.0;
+  real        open_time       = -1.0;
+  real        open_lead_ns    = -1.0;
+  logic [3:0] first_border    = 4'hf;
+
+  always @(tail) begin
+    if (vbp_bypass !== 1'b1 && bias_en === 1'b1) open_changes++;
+    if (amp_en === 1'b1 && dwell_start >= 0.0) begin
+      dwells++;
+      if ($realtime - dwell_start < least_dwell_ns) least_dwell_ns = $realtime - dwell_start;
+      dwell_start = $realtime;
+    end
+  end
+
+  always @(posedge amp_en) begin
+    dwell_start = $realtime;
+    if (first_enable_ns < 0.0) first_enable_ns = $realtime - analog.bias_time;
+  end
+
+  always @(negedge amp_en) begin
+    if (dwell_start >= 0.0 && $realtime - dwell_start < least_dwell_ns) least_dwell_ns = $realtime - dwell_start;
+    if (first_border === 4'hf && amp_ok === 1'b1) first_border = tail;
+    dwell_start = -1.0;
+  end
+
+  always @(posedge amp_ok)
+    if (analog.settle_until > $realtime) unsettled_trips++;
+
+  always @(negedge vbp_bypass) open_time = $realtime;
+
+  always @(posedge pump_en)
+    if (open_lead_ns < 0.0 && open_time >= 0.0) open_lead_ns = $realtime - open_time;
+
+  task automatic filter_waits();
+    bit reached;
+    power_up(100.0);
+    wait_lock(30.0, reached);
+    check("locks", reached);
+    if (!reached) return;
+    $display("  detector first on %0.1f ns after bias_en, %0d code dwells, shortest %0.1f ns, filter open %0.1f ns before the pump",
+             first_enable_ns, dwells, least_dwell_ns, open_lead_ns);
+    $display("figure enable_ns %0.1f", first_enable_ns);
+    $display("figure dwell_ns %0.1f", least_dwell_ns);
+    $display("figure open_lead_ns %0.1f", open_lead_ns);
+    check("detector on after the bias and vbp settled", first_enable_ns >= analog.START_NS + analog.SETTLE_BYPASSED_NS);
+    check("every dwell outlasts vbp's settling and the detector", dwells > 0 &&
+          least_dwell_ns >= analog.SETTLE_BYPASSED_NS + analog.TRIP_NS);
+    check("no trip while vbp settles", unsettled_trips == 0);
+    check("first trim at the border of band 4", first_border == 4'(analog.border_base + analog.border_shift));
+    check("retrim at the border of the lock band",
+          tail == 4'(analog.border_base + (band >= 4 ? analog.border_shift : 0)));
+    check("tail moves only with the filter bypassed", open_changes == 0);
+    check("filter open at least 16 periods before the pump", open_lead_ns >= 160.0);
+    check("filter open in lock", vbp_bypass === 1'b0);
+  endtask
+
   // a case that runs past its time is a failed case
   initial begin
     #200000.0;
@@ -710,6 +776,7 @@ module pll_logic_tb;
     else if (case_name == "band_end_low") band_end_loss(1);
     else if (case_name == "band_end_high") band_end_loss(-1);
     else if (case_name == "ref_jump_20") ref_jump(20.0);
+    else if (case_name == "filter_waits") filter_waits();
     else begin
       $display("unknown case '%s'", case_name);
       $fatal(1);

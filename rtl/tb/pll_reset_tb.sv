@@ -15,6 +15,7 @@ module pll_reset_tb;
   logic        amp_ok;
   logic        gated;
   logic        bias_en;
+  logic        vbp_bypass;
   logic        amp_en;
   logic [3:0]  tail;
   logic [2:0]  band;
@@ -26,7 +27,7 @@ module pll_reset_tb;
   logic        lol;
   logic        lor;
   logic [7:0]  rdata;
-  logic [25:0] outputs;
+  logic [26:0] outputs;
   int          with_reference;
 
   pll_logic dut (
@@ -40,6 +41,7 @@ module pll_reset_tb;
       .wdata  (wdata),
       .we     (we),
       .bias_en(bias_en),
+      .vbp_bypass(vbp_bypass),
       .amp_en (amp_en),
       .tail   (tail),
       .band   (band),
@@ -53,7 +55,7 @@ module pll_reset_tb;
       .rdata  (rdata)
   );
 
-  assign outputs = {bias_en, amp_en, tail, band, trim, force_mid, pump_en, out_en, lock, lol, lor, rdata};
+  assign outputs = {bias_en, vbp_bypass, amp_en, tail, band, trim, force_mid, pump_en, out_en, lock, lol, lor, rdata};
 
   // reference, running only when asked
   initial ref_clk = 1'b0;
@@ -65,7 +67,7 @@ module pll_reset_tb;
 
   // sample every bit from 20 ns into reset until 2 us after release
   task automatic power_up();
-    logic [25:0] seen;
+    logic [26:0] seen;
     ref_run = with_reference != 0;
     rst_n   = 1'bx;
     #1.0 rst_n = 1'b0;
@@ -74,9 +76,9 @@ module pll_reset_tb;
     repeat (2280) begin
       #1.0;
       if ($realtime > 300.0 && $realtime < 302.0) rst_n = 1'b1;
-      for (int i = 0; i < 26; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) seen[i] = 1'b1;
+      for (int i = 0; i < 27; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) seen[i] = 1'b1;
     end
-    $display("reset %s reference: unknown mask %026b", ref_run ? "with" : "without", seen);
+    $display("reset %s reference: unknown mask %027b", ref_run ? "with" : "without", seen);
     $display("unknown_bits = %0d", $countones(seen));
   endtask
 
