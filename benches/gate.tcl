@@ -138,7 +138,7 @@ proc gate::deck {header netlist vdd plan} {
     append text "Vbias_en bias_en_src 0 [pwl $vdd [dict get $plan bias_rise] [dict get $plan bias_fall]]\n"
     append text "Xout_en_drive out_en_src 0 0 vdd vdd out_en sky130_fd_sc_hd__buf_2\n"
     append text "Xbias_en_drive bias_en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2\n"
-    append text "Xbias bias_en 0 vbp ibias iref vmid vvar vth vdd 0 bias\n\n"
+    append text "Xbias bias_en 0 0 0 0 vbp ibias iref vmid vvar vth vdd 0 bias\n\n"
 
     append text "* tank-like clock through 100 ohm a side\n"
     append text "Bckp srcp 0 [tank $plan +]\n"

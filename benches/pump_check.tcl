@@ -126,7 +126,7 @@ puts "pump currents"
 set values [simulate pump_dc "
 Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
-Xbias en 0 vbp ibias iref vmid vvar vth vddb 0 bias
+Xbias en 0 0 0 0 vbp ibias iref vmid vvar vth vddb 0 bias
 XNdiv ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwi iref 0 10f
 Vpen pen 0 {vdd}

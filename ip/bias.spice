@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias en bypass vbp ibias iref vmid vvar vth vdd vss
+.subckt bias en bypass band0 band1 band2 vbp ibias iref vmid vvar vth vdd vss
 
 * enable inverter
 XIEn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -157,17 +157,56 @@ Cwvv vvar vss 10f $ estimated wire
 * amplitude threshold from the tail's headroom
 * A tail finger at the unit's current density sets vtr = vdd - Vsg. A wide PMOS
 * follower in weak inversion adds back about one threshold, so vsat sits near
-* vdd - Vdsat of the tail. vth is a fixed share of vsat, fitted to the border
-* codes of the low-threshold core behind the vbp filter and its bypass at tt,
-* slow and fast. That core's border amplitude falls with temperature, as vsat
-* does, while vtr rises.
+* vdd - Vdsat of the tail. vth is a share of vsat that rises with the band:
+* the border code stays near 8 or 9 in every band, while the amplitude at a
+* code grows with the band's tank resistance, so a fixed share trips late in
+* the low bands and early in the top ones. The share runs from 0.559 (band 0)
+* to 0.620 (band 7), fitted to the border codes of the low-threshold core
+* behind the vbp filter and its bypass at tt, slow and fast. That core's
+* border amplitude falls with temperature, as vsat does, while vtr rises.
 XMH1 vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ one tail finger
 XMH2 vtr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference share, as each XMN3 leg
 XMH3 vsat vtr vss vsat sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMH4 vsat pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRH1 vsat vth vss sky130_fd_pr__res_xhigh_po_1p41 l=123 $ vth = 0.590 vsat
-XRH2 vth vss vss sky130_fd_pr__res_xhigh_po_1p41 l=177
+XRH1 vsat vth vss sky130_fd_pr__res_xhigh_po_1p41 l=123 $ top of the divider, about 174 kohm
+XRH2 vth ht3 vss sky130_fd_pr__res_xhigh_po_1p41 l=155.5 $ bottom at band 0: 0.559 of vsat
+* band segments of the bottom, each shorted while its band bit is low
+* The weights are not binary: the amplitude at the border grows faster in the
+* upper bands, and the lengths are the best fit over all eight bands at the
+* three corners. Band 7 has a segment of its own, because at slow its trip
+* fell two codes under the border with the three bit segments alone. The switches sit at the vss end (under 0.2 V), so their gates
+* see nearly the full supply and each is about 230 ohm, a sixth of a micron
+* of this poly, against segments of 5.5 to 16.
+XRS3 ht3 ht2 vss sky130_fd_pr__res_xhigh_po_1p41 l=5.5 $ band 7 alone, about +0.007 of vsat
+XRS2 ht2 ht1 vss sky130_fd_pr__res_xhigh_po_1p41 l=16 $ band2, about +0.024 of vsat over band 0
+XRS1 ht1 ht0 vss sky130_fd_pr__res_xhigh_po_1p41 l=12.5 $ band1, about +0.019
+XRS0 ht0 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=10.5 $ band0, about +0.016
+XMS3h ht3 n7 ht2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2h ht2 bb2 ht1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1h ht1 bb1 ht0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS0h ht0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band bit inverters, minimum size: each drives one switch gate
+XIB0n bb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIB0p bb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIB1n bb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIB1p bb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIB2n bb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIB2p bb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* NAND of the three band bits for band 7's own segment, minimum size: it
+* drives one switch gate and settles within the sequencer's wait after a band
+* write
+XN7p1 n7 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN7p2 n7 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN7p3 n7 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN7n1 n7 band0 n7a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN7n2 n7a band1 n7b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN7n3 n7b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cwvtr vtr vss 4f $ estimated wire
 Cwvsat vsat vss 4f $ estimated wire
 Cwvth vth vss 10f $ estimated wire
+Cwht ht3 vss 2f $ estimated wire
+Cwn7 n7 vss 2f $ estimated wire
+Cwbb0 bb0 vss 2f $ estimated wire
+Cwbb1 bb1 vss 2f $ estimated wire
+Cwbb2 bb2 vss 2f $ estimated wire
 .ends bias

@@ -15,7 +15,7 @@ Xlf vtune vss lf
 * oscillator, amplitude detector and bias
 Xvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vdd vss vco
 Xamp lp ln amp_en vth amp_ok vdd vss amp
-Xbias bias_en vbp_bypass vbp ibias iref vmid vvar vth vdd vss bias
+Xbias bias_en vbp_bypass band0 band1 band2 vbp ibias iref vmid vvar vth vdd vss bias
 
 * quadrature divider
 Xcmldiv lp ln ibias ip in qp qn vdd vss cmldiv

@@ -98,7 +98,7 @@ Cwupb upb 0 10f
 Cwdn dn 0 10f
 Cwdnb dnb 0 10f
 Cwpe pe_wide 0 10f
-Xbias en 0 vbp ibias iref vmid vvar vth vdd 0 bias
+Xbias en 0 0 0 0 vbp ibias iref vmid vvar vth vdd 0 bias
 Cwiref iref 0 10f
 Xcp up upb dn dnb en 0 vmid iref 0 0 vdd vtune vdd 0 cp
 Xlf vtune 0 lf
@@ -133,7 +133,7 @@ proc model::pump_deck {dir} {
     set body {
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias en 0 vbp ibias iref vmid vvar vth vdd 0 bias
+Xbias en 0 0 0 0 vbp ibias iref vmid vvar vth vdd 0 bias
 Cwiref iref 0 10f
 Vup up 0 0
 Vupb upb 0 {vdd}
@@ -208,7 +208,7 @@ proc model::divider_deck {dir frequency} {
     set body "
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias en 0 vbp ibias iref vmid vvar vth vdd 0 bias
+Xbias en 0 0 0 0 vbp ibias iref vmid vvar vth vdd 0 bias
 Cwiref iref 0 10f
 Cwibias ibias 0 10f
 
@@ -267,7 +267,7 @@ proc model::admittance_deck {dir name band tail vtune} {
     set body "
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias en 0 vbp ibias iref vmid vvar vth vdd 0 bias
+Xbias en 0 band0 band1 band2 vbp ibias iref vmid vvar vth vdd 0 bias
 Cwiref iref 0 10f
 Cwvbp vbp 0 10f
 Cwvvar vvar 0 10f
@@ -488,7 +488,7 @@ proc model::filter_deck {dir vtune} {
     set body "
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias en 0 vbp ibias iref vmid vvar vth vdd 0 bias
+Xbias en 0 0 0 0 vbp ibias iref vmid vvar vth vdd 0 bias
 Cwiref iref 0 10f
 Xlf filter 0 lf
 Vfilter filter 0 dc $vtune ac 1

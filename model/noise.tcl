@@ -509,7 +509,7 @@ proc model::pump_noise_deck {dir name trim vtune} {
     set body "
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias en 0 vbp ibias iref vmid vvar vth vdd 0 bias
+Xbias en 0 0 0 0 vbp ibias iref vmid vvar vth vdd 0 bias
 Cwiref iref 0 10f
 Vup up 0 {vdd}
 Vupb upb 0 0

@@ -24,7 +24,7 @@ proc divider::clock_path {freq {enable en}} {
         append text "Vdd_$name vdd_$name 0 {vdd}\n"
     }
     append text "Ven en 0 {vdd}\n"
-    append text "Xbias vdd_ref 0 vbp ibias iref vmid vvar vth vdd_ref 0 bias\n\n"
+    append text "Xbias vdd_ref 0 0 0 0 vbp ibias iref vmid vvar vth vdd_ref 0 bias\n\n"
 
     append text "* tank-like clock through 100 ohm a side\n"
     append text "Vckp srcp 0 SIN(0.7 0.7 $freq 0 0 0)\n"

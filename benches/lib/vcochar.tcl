@@ -140,7 +140,7 @@ proc vcochar::core {cells band {bypass 0}} {
         append text "Vb$bit band$bit 0 [expr {($band >> $bit) & 1 ? {{vdd}} : 0}]\n"
     }
     append text "Vbypass bypass 0 $bypass\n"
-    append text "Xbias en bypass vbp ibias iref vmid vvar vth vdd 0 bias\n"
+    append text "Xbias en bypass band0 band1 band2 vbp ibias iref vmid vvar vth vdd 0 bias\n"
     append text "Xvco vtune band0 band1 band2 tail0 tail1 tail2 tail3 vbp vvar lp ln vddv 0 vco\n"
     append text "Xcoil lp ln 0 coil\n"
     append text "Xamp lp ln aen vth amp_ok vdd 0 amp\n"
