@@ -44,7 +44,7 @@ Cwd@ dn@ 0 10f
 Cwdb@ dnb@ 0 10f
 Cwp@ pe@ 0 10f
 Cin@ pe@ 0 2f
-Xbias@ en 0 vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddb 0 bias
+Xbias@ en 0 0 0 0 vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddb 0 bias
 Xcp@ up@ upb@ dn@ dnb@ en 0 vmid@ iref@ 0 0 vddc @vt vddc 0 cp
 Xlf@ @vt 0 lf
 }]
@@ -266,7 +266,7 @@ Cwub@ upb@ 0 10f
 Cwd@ dn@ 0 10f
 Cwdb@ dnb@ 0 10f
 Cwp@ pe@ 0 12f
-Xbias@ vdd 0 vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddb@ 0 bias
+Xbias@ vdd 0 0 0 0 vbp@ ibias@ iref@ vmid@ vvar@ vth@ vddb@ 0 bias
 XNdiv@ ibias@ ibias@ 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwi@ iref@ 0 10f
 Xcp@ up@ upb@ dn@ dnb@ @en 0 vmid@ iref@ 0 0 vdd vt@ vddc@ 0 cp
@@ -382,13 +382,13 @@ Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vforce force 0 pwl(0 0 10n 0 10.1n {vdd})
-XbiasL vdd 0 vbpL ibiasL irefL vmidL vvarL vthL vdd 0 bias
+XbiasL vdd 0 0 0 0 vbpL ibiasL irefL vmidL vvarL vthL vdd 0 bias
 XNdivL ibiasL ibiasL 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XcpL up upb dn dnb vdd force vmidL irefL 0 0 vdd vtL vdd 0 cp
 XlfL vtL 0 lf
 XRfL vtL vlL 0 sky130_fd_pr__res_high_po_1p41 l=8
 XClL vlL 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XbiasH vdd 0 vbpH ibiasH irefH vmidH vvarH vthH vdd 0 bias
+XbiasH vdd 0 0 0 0 vbpH ibiasH irefH vmidH vvarH vthH vdd 0 bias
 XNdivH ibiasH ibiasH 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XcpH up upb dn dnb vdd force vmidH irefH 0 0 vdd vtH vdd 0 cp
 XlfH vtH 0 lf

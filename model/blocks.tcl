@@ -364,7 +364,7 @@ Cwub@ upb@ 0 10f
 Cwdn@ dn@ 0 10f
 Cwdb@ dnb@ 0 10f
 Cwp@ pe@ 0 10f
-Xbias@ en 0 vbp@ ibias@ iref@ vmid@ vvar@ vth@ vdd 0 bias
+Xbias@ en 0 0 0 0 vbp@ ibias@ iref@ vmid@ vvar@ vth@ vdd 0 bias
 Cwi@ iref@ 0 10f
 XNdiv@ ibias@ ibias@ 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcp@ up@ upb@ dn@ dnb@ en 0 vmid@ iref@ @t0 @t1 @t2 vt@ vdd 0 cp
