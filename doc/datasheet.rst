@@ -3,7 +3,7 @@ Prairie-Strobe datasheet
 
 Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz for the clock trees of the command, data and write-strobe paths. The outputs stay gated until the loop is locked and are gated again when lock or the reference is lost. The gates take their enables from one synchroniser, two enables half a cycle apart, so that the outputs start and stop in order and no output pulse is cut short.
 
-The VCO tail current is trimmed at start-up to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank is meant to run at its best phase noise for the current it draws. The phase noise is an estimate from the model bench's noise budget (the jitter and vco_fom rows). A peak detector and a comparator, whose threshold is taken from a replica of the tail's headroom, report that border to the logic. A sequencer in synthesised logic trims the tail, selects one of eight VCO bands, trims again in that band, closes the loop and ungates the outputs.
+The VCO tail current is trimmed at start-up to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank is meant to run at its best phase noise for the current it draws. The phase noise is an estimate from the model bench's noise budget (the jitter and vco_fom rows). A peak detector and a comparator, whose threshold is taken from a replica of the tail's headroom and rises with the band, report that border to the logic. A sequencer in synthesised logic trims the tail, selects one of eight VCO bands, trims again in that band, closes the loop and ungates the outputs.
 
 .. list-table:: Operating conditions
    :header-rows: 1

@@ -221,11 +221,11 @@ The pairs' gate capacitance lowered band 4 at tt from about 3.2 to 3.05 GHz, so 
 
 The tail's headroom is vdd less top at tail code 7, from the operating point of the VCO with its bias, detector and divider load at the bench's corner (``tail_headroom_code7_v``). The operating point holds the tank balanced, so the core carries the DC current of a stopped tank.
 
-The detector compares the peak of lp and ln, through low-threshold followers, with vth through a copy of the same followers. vth is 0.590 of vsat, which sits one threshold above vdd less a tail finger's Vsg. The low-threshold core keeps the tail in saturation while it oscillates, so the amplitude does not stop at the tail's edge. It bends over as the swing reaches the rails, and the bench's border (the first tail step that gains less than half the low-code slope) lies at codes 6 to 9. The amplitude there falls with temperature as vsat does, and that sets the share. While the comparator is disabled its output is held low, so a stale high state is never read as a trip.
+The detector compares the peak of lp and ln, through low-threshold followers, with vth through a copy of the same followers. vth is a share of vsat, which sits one threshold above vdd less a tail finger's Vsg, and the share rises with the band from 0.559 in band 0 to 0.620 in band 7. The low-threshold core keeps the tail in saturation while it oscillates, so the amplitude does not stop at the tail's edge. It bends over as the swing reaches the rails, and the bench's border (the first tail step that gains less than half the low-code slope) lies at codes 7 to 9 in every band. The amplitude at a code, though, grows with the band's tank resistance, so a share that holds in the low bands trips early in the top ones. The amplitude there falls with temperature as vsat does, and that sets vsat as the level to divide. While the comparator is disabled its output is held low, so a stale high state is never read as a trip.
 
-The share was 0.557 on the core alone, fitted with the tail's reference driving vbp directly. Behind the vbp filter and its bypass (see Tail bias and its filter) the same share tripped one to three codes below the bench's border at tt (trim_offset_steps 3 in bands 5 to 7, vco bench at tt on the cells of 101160c). In band 6 the tail draws 1.32 mA at code 0 there against 1.28 mA on the core alone, and each of the first code steps adds 0.29 mA against 0.32 to 0.33 mA, while both reach 5.44 mA at code 15 (band decks of both vco bench runs at tt). The first four amplitude steps, from which the border's half-slope test takes its slope, are therefore smaller, and the border moves from code 7 to 8 or 9, since the amplitude bends over gradually and no step stands out. Why the tail's current per code differs behind the filter has not been traced. At 0.590 of vsat the bench gives:
+The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with four segments: 10.5, 12.5 and 16 um for band bits 0, 1 and 2, and 5.5 um for band 7 alone. Each segment is shorted by a 2/0.15 um nfet while its bit is low (for band 7's segment, while any bit is low, through a NAND of the three bits). The segments sit at the vss end, under 0.2 V, so each switch sees nearly the full supply as Vgs and adds about 230 ohm, a sixth of a micron of the poly. The bit weights are the best fit over the eight bands at tt, slow and fast of the shift in vth that holds each band's trip within one code of its border, from the trip's effective offset at each corner (0.048, 0.058 and 0.040 V of detector output over its reference at the trip) and the amplitude's step of about 30 mV a code near the border (vco bench band decks at the three corners with the threshold at 0.590 of vsat, schematic). The weights are not binary, because the amplitude at the border grows faster in the upper bands. With the three bit segments alone band 7 tripped two codes under its border at slow (trim_offset_steps 1, 2 and 1 at tt, slow and fast), and band 7's own segment raises its vth by 12 mV (DC run of the bias at tt). The sequencer retrims the tail in the band that band search chooses, so each trim reads the threshold of its own band.
 
-.. list-table:: vco bench with the vbp filter and the threshold at 0.590 of vsat (schematic VCO, merged extraction of the divider and buffers, cells of eedc5c1)
+.. list-table:: vco bench with the band-switched threshold (schematic VCO, merged extraction of the divider and buffers, cells of 8f9fe57)
    :header-rows: 1
 
    * - Corner
@@ -241,37 +241,37 @@ The share was 0.557 on the core alone, fitted with the tail's reference driving 
      - 3.003
      - 3.368
      - 76.2
-     - 2 (not met)
-     - +1, 0, 0, 0, 0, -1, -1, -2
+     - 1
+     - -1, 0, 0, 0, 0, -1, -1, 0
      - 0.419
      - -161.3
-     - 1,570
+     - 1,436
    * - slow
      - 2.963
      - 3.328
      - 68.8
-     - 2 (not met)
-     - +1, +1, +1, 0, -1, -1, -1, -2
+     - 1
+     - 0, 0, 0, 0, -1, -1, -1, -1
      - 0.323
      - -138.8
-     - 1,486
+     - 1,398
    * - fast
      - 3.044
      - 3.405
      - 80.7
      - 1
-     - +1, +1, +1, +1, +1, +1, +1, 0
+     - 0, +1, +1, +1, 0, +1, +1, +1
      - 0.564
      - -179.9
-     - 1,745
+     - 1,548
 
-Each is ``signoff sim signoff/pll.toml vco --corner C`` with two ngspice at once, three benches together. The trip falls against the border from band 0 to band 7 by two to three codes at tt and slow and by one at fast, since a higher band's larger Rp raises the amplitude at every code while the border moves up by one code at most. No single share of vsat holds every band within one code at tt and slow together (item pll:spec:trim_border).
+Each is ``signoff sim signoff/pll.toml vco --corner C`` with two ngspice at once, three benches together. The threshold's attempts, in order: a fixed share of the tail's Vsg (4 steps at slow); a headroom replica at 0.64 (2 steps) and at 0.68 (2 steps) of the way from a tail finger's headroom towards its gate; with the low-threshold core, a weighted mean of vtr, vsat and a tail finger's current through poly (3 codes below the border in band 0 at ss and -40 C and 3 above at slow, bench decks of band 0); 0.557 of vsat on the core alone (1, 2 and 1 steps at tt, slow and fast), 3 steps at tt behind the vbp filter; 0.590 of vsat behind the filter (2, 2 and 1 steps, trip less border falling from +1 in band 0 to -2 in band 7 at tt and slow); the share switched by the three band bits (1, 2 and 1 steps); and the present divider with band 7's own segment (1 step at each corner). The border figures, and so each fit, come from the bench's 4 ns code steps (item trim_bench_settling).
 
 The bench steps the tail every 4 ns, while the sequencer waits 25 reference periods after each code step. With 12 ns steps and a 60 ns settling time after the step to code 0, band 6 at tt reads a trip at code 5 and a border at code 8, against 6 and 9 with the bench's 4 ns steps (scratch decks of the bench's band deck with the threshold at 0.557, schematic): both codes move down by one and the offset stays 3. The bench's 4 ns steps therefore read the offset that the sequencer would see in that band, but each code one step late (item trim_bench_settling).
 
-The table below gives the vco bench at the three corners and at -40 and 125 C of each, on the cells of commit 8a92b35. The VCO, bias and detector are schematics, and the divider and its buffers are the merged extraction of their layout. The tt rows are ``signoff sim signoff/pll.toml vco --corner tt`` and the same with ``--at temp=-40,125``. The slow corner is ss at 1.71 V and 125 C with high passives, so both slow rows come from ``--corner slow --at temp=-40,125``, whose 125 C deck is the slow corner's own. The fast corner is ff at 1.89 V and -40 C with low passives, so its row is ``--corner fast`` and the 125 C row is ``--corner fast --at temp=125``. Kvco is the range over every band at vtune 0.45, 0.9 and 1.35 V, and the lock point's Kvco is that of the band nearest 3.2 GHz at the vtune that gives 3.2 GHz (preset_kvco_mhz_v). CPU is the bench's own bench_cpu_s, with four ngspice at once on a machine that other work shared.
+The table below gives the vco bench at the three corners and at -40 and 125 C of each, on the cells of commit 8f9fe57. The VCO, bias and detector are schematics, and the divider and its buffers are the merged extraction of their layout. The tt rows are ``signoff sim signoff/pll.toml vco --corner tt`` and the same with ``--at temp=-40,125``. The slow corner is ss at 1.71 V and 125 C with high passives, so its -40 C row is ``--corner slow --at temp=-40``, the deck of the crossing slow_cold. The fast corner is ff at 1.89 V and -40 C with low passives, so its 125 C row is ``--corner fast --at temp=125``. Kvco is the range over every band at vtune 0.45, 0.9 and 1.35 V, and the lock point's Kvco is that of the band nearest 3.2 GHz at the vtune that gives 3.2 GHz (preset_kvco_mhz_v). CPU is the bench's own bench_cpu_s; the runs off the corners' temperatures shared eight ngspice slots with the crossing runs.
 
-.. list-table:: vco bench at the corners and temperatures (schematic VCO, merged extraction of the divider and buffers)
+.. list-table:: vco bench at the corners and temperatures (schematic VCO, merged extraction of the divider and buffers, cells of 8f9fe57)
    :header-rows: 1
 
    * - Corner
@@ -279,75 +279,83 @@ The table below gives the vco bench at the three corners and at -40 and 125 C of
      - f_high (GHz)
      - Overlap (%)
      - trim_offset_steps
+     - Trip less border, bands 0 to 7
      - Headroom at code 7 (V)
      - Kvco (MHz/V)
      - Kvco at the lock point (MHz/V)
      - CPU (s)
    * - tt, 27 C
      - 3.003
-     - 3.367
-     - 76.1
+     - 3.368
+     - 76.2
      - 1
+     - -1, 0, 0, 0, 0, -1, -1, 0
      - 0.419
-     - -90 to -180
-     - -160.7
-     - 1,283
+     - -93 to -181
+     - -161.3
+     - 1,436
    * - tt, -40 C
      - 3.018
-     - 3.422
-     - 79.1
-     - 2 (not met)
+     - 3.423
+     - 79.2
+     - 4 (not met)
+     - 0, 0, +1, +2, +1, +2, +3, +4
      - 0.379
-     - -76 to -245
-     - -209.8
-     - 1,456
+     - -78 to -246
+     - -210.2
+     - 1,708
    * - tt, 125 C
      - 3.000
      - 3.329
-     - 70.9
+     - 71.1
      - 3 (not met)
+     - -3, -2, -2, -2, -3, -2, -2, -2
      - 0.467
      - -88 to -117
-     - -115.8
-     - 1,292
+     - -116.0
+     - 1,503
    * - slow, -40 C
      - 2.973
      - 3.407
-     - 75.2
-     - 1
+     - 75.3
+     - 3 (not met)
+     - -3, -2, -2, 0, -1, +1, 0, +2
      - 0.195
      - -37 to -245
-     - -235.9
-     - 1,518
+     - -235.8
+     - 1,437
    * - slow, 125 C (the slow corner)
      - 2.963
-     - 3.327
-     - 68.6
-     - 2 (not met)
+     - 3.328
+     - 68.8
+     - 1
+     - 0, 0, 0, 0, -1, -1, -1, -1
      - 0.323
      - -91 to -140
-     - -138.3
-     - 1,559
+     - -138.8
+     - 1,398
    * - fast, -40 C (the fast corner)
      - 3.044
-     - 3.404
-     - 80.6
+     - 3.405
+     - 80.7
      - 1
+     - 0, +1, +1, +1, 0, +1, +1, +1
      - 0.564
-     - -83 to -204
-     - -179.5
-     - 1,337
+     - -86 to -204
+     - -179.9
+     - 1,548
    * - fast, 125 C
      - 3.028
-     - 3.317
-     - 71.7
+     - 3.318
+     - 71.8
      - 5 (not met)
+     - -5, -5, -5, -4, -4, -3, -3, -3
      - 0.594
-     - -74 to -92
-     - -85.6
-     - 1,191
+     - -75 to -92
+     - -85.7
+     - 1,421
 
-Every row meets vco_low, vco_high, vco_ceiling and band_overlap, and the tail keeps at least 0.195 V at code 7. trim_border is met at tt and at the fast corner, and at the slow corner's -40 C, but not at the slow corner itself, at -40 and 125 C at tt, or at 125 C at the fast corner. The bench's border stays at code 6 to 9 in every band, while the amplitude at each code grows with the band's Rp and with the tail current. The trip therefore falls 2 to 4 codes below the border in the higher bands when hot, where vsat falls by less than the border amplitude, and lies up to 2 codes above it at -40 C at tt (item trim_border in ``signoff/pending``). Kvco at the lock point lies from -86 to -236 MHz/V over these runs. At -40 C the curve steepens in the middle of the window and flattens at its low end, and at 125 C it flattens everywhere (item kvco_window).
+Every row meets vco_low, vco_high, vco_ceiling and band_overlap, and the tail keeps at least 0.195 V at code 7. trim_border is met at the three corners but not off their temperatures: at 125 C the comparator trips 2 to 5 codes below the border in every band, and at -40 C at tt it trips up to 4 codes above it in the upper bands, while at the slow corner's -40 C the border falls from code 12 in band 0 to 9 in band 7 and the trip crosses it. vth therefore falls with temperature faster than the border amplitude does, and the band's share of the border moves with temperature too, which no fixed divider of vsat follows (item trim_border_temperature). The earlier threshold, 0.557 of vsat with no band switching, gave 2 and 3 steps at tt's -40 and 125 C, 1 at the slow corner's -40 C and 5 at the fast corner's 125 C (cells of 8a92b35). Kvco at the lock point lies from -86 to -236 MHz/V over these runs. At -40 C the curve steepens in the middle of the window and flattens at its low end, and at 125 C it flattens everywhere (item kvco_window).
 
 Loop gain
 ---------
@@ -1915,7 +1923,7 @@ C1 drawn at half its area was planted first and raised the peaking to 2.20 dB at
 Crossings of the ranges
 -----------------------
 
-The short block benches and the model were run once outside CI at four crossings of the specification's ranges that CI's corners do not reach (``sweeps/crossings.toml``, ``make crossings``). Their results, failures included, are in the crossings report. With the low-threshold core the VCO runs at every crossing and meets its range rows there, while its trim misses the border by 3 to 5 codes at fast_hot, ss_passives_low and ff_passives_high.
+The short block benches and the model were run once outside CI at four crossings of the specification's ranges that CI's corners do not reach (``sweeps/crossings.toml``, ``make crossings``). Their results, failures included, are in the crossings report. With the low-threshold core the VCO runs at every crossing and meets its range rows there, while its trim misses the border by 3, 3, 4 and 6 codes at slow_cold, fast_hot, ss_passives_low and ff_passives_high with the band-switched threshold (cells of 8f9fe57).
 
 Running
 -------

@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - A threshold at a fixed share of vdd trips late or never at the slow corner, and a stale detector trips at code 0.
      - risk
      - vth from a replica of the tail's headroom, detector cleared by en, amp_ok required low at the start, TAIL_RANGE error.
-     - Bench ``vco`` ``trim_offset_steps`` at three corners (2 steps at the slow corner, trim_border pending), and bench ``logic`` case tail_range.
+     - Bench ``vco`` ``trim_offset_steps`` at three corners (1 step at tt, slow and fast with the band-switched threshold, single-bench runs of 8f9fe57), and bench ``logic`` case tail_range.
    * - R7
      - Bands of 2 % reach 3.54 GHz at the fast corner, so a 110 MHz reference finds a band and locks.
      - blocking
@@ -160,8 +160,8 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
    * - L9
      - The comparator tripped 4 codes from the border at the slow corner.
      - blocking
-     - vth from a tail finger at the unit's current density through a weak-inversion follower.
-     - Bench ``vco``: within 1 step at tt and fast, 2 steps at the slow corner (trim_border pending).
+     - vth from a tail finger at the unit's current density through a weak-inversion follower, divided by a share of that level that rises with the band (a poly segment for each band bit and one for band 7).
+     - Bench ``vco``: within 1 step at tt, slow and fast (single-bench runs of 8f9fe57); the crossings in the crossings report.
    * - L10
      - The whole deck's operating point failed at the fast corner and fell back to a transient operating point.
      - blocking
@@ -302,7 +302,7 @@ The first tree with every part of the specification built was reviewed from one 
      - At ss, -40 C and 1.71 V with high passives the VCO oscillates in no band, because the standard-threshold core's Vgs and Vsg take the supply.
      - fatal at that crossing
      - Low-threshold cross-coupled pairs (nfet_01v8_lvt 80/0.15 um, pfet_01v8_lvt 160/0.35 um with its wells on the tail's drain), the accumulation capacitance cut from 19 to 15 units a side for their gate capacitance, and a DC path to a rail for every bias node with bias_en low. The vco bench prints the tail's headroom at code 7 from an operating point of the VCO and bias.
-     - Bench ``vco`` at tt, slow and fast in the CI run of 1e427af (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of eedc5c1): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 6db9b8a, the same VCO and bias) meets every VCO row: 2.973 and 3.407 GHz, overlap 75.3 %, trim_offset_steps 1 and 0.195 V of headroom at code 7. The earlier runs at -40 and 125 C of each corner and at fast_hot, ss_passives_low and ff_passives_high are in the design guide and the crossings report (cells of 8a92b35, threshold 0.557 of vsat). trim_border misses by one code at tt and slow (items pll:spec:trim_border, crossing_trim_border), and the gate, quad and model benches have not been rerun at the crossings with this core. Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
+     - Bench ``vco`` at tt, slow and fast in the CI run of 1e427af (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of eedc5c1): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 6db9b8a, the same VCO and bias) meets every VCO row: 2.973 and 3.407 GHz, overlap 75.3 %, trim_offset_steps 1 and 0.195 V of headroom at code 7. The earlier runs at -40 and 125 C of each corner and at fast_hot, ss_passives_low and ff_passives_high are in the design guide and the crossings report (cells of 8a92b35, threshold 0.557 of vsat). With the band-switched threshold trim_border is met at tt, slow and fast (1 step each, single-bench runs of 8f9fe57), and the gate, quad and model benches have not been rerun at the crossings with this core. Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
    * - L19
      - vco_fom is 169.5 dB at tt against the stretch 174 dB, set by the bias's flicker noise mirrored into the tail through vbp.
      - risk

@@ -561,6 +561,10 @@ Amplitude threshold behind the vbp filter
 -----------------------------------------
 The threshold of 0.557 of vsat was fitted on the low-threshold core with the tail's reference driving vbp directly. With the vbp filter and its bypass the same threshold tripped 3 codes below the border in bands 5 to 7 at tt (vco bench at tt, cells of 101160c): the tail draws a little more at code 0 and each of the first code steps adds about 10 % less current, so the border's half-slope test moves it from code 7 to 8 or 9. The threshold is now 0.590 of vsat, which gives 2, 2 and 1 steps at tt, slow and fast (item pll:spec:trim_border).
 
+One share of vsat for every band
+--------------------------------
+At 0.590 of vsat the comparator tripped from one code above the border in band 0 to two codes below it in band 7 at tt and slow (trim_offset_steps 2, 2 and 1 at tt, slow and fast, vco bench at each corner, cells of eedc5c1). The border stays at code 7 to 9 in every band, while a higher band's larger tank resistance raises the amplitude at every code, so the trip moves down against the border as the band rises, and no single share holds every band within one code at tt and slow together. The share now rises with the band: the bottom of vth's divider has a segment for each band bit, shorted while the bit is low. With the three bit segments alone band 7 still tripped two codes under its border at slow (1, 2 and 1 steps at tt, slow and fast, cells of the same bias without band 7's segment), since a longer band-2 segment would lift bands 4 to 6 with it, and at fast the trips of bands 5 and 6 already sat one code above their borders (estimate from the band decks' detector levels). A fourth segment for band 7 alone, switched through a NAND of the bits, gives 1 step at each corner (vco bench at tt, slow and fast, cells of 8f9fe57).
+
 Bench decks that named the old VCO
 ----------------------------------
 On the merged tree the model bench's noise deck asked for the internal device of a standard-threshold pair transistor, which the low-threshold core no longer has, and the vco bench's pushing decks put the loop filter on vtune without the filter cell in the bench's netlist (model bench at fast and vco bench at tt). The noise deck now reads the pair's model from the cell netlist, and the vco bench's cells include the loop filter. With the fix the model bench's noise decks ran at tt, slow and fast, and the vco bench's pushing decks at tt, slow, fast and slow_cold (single-bench runs of cells a118ab9 and eedc5c1).
