@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The sign-off corners pair slow transistors with a hot die, the low supply and high resistors and capacitors, and fast transistors with a cold die, the high supply and low passives. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, process ss to ff, resistors and capacitors low to high) also allow the crossings below, and its section on the loop's blocks asks for each block's shortest bench to be run once at them before the corners count as closed. These runs are made outside CI. The gate and quad runs below are of the clock buffers before their output stages were narrowed and the dummy's gate shut, and the crossings have not been run again since that change.
+The sign-off corners pair slow transistors with a hot die, the low supply and high resistors and capacitors, and fast transistors with a cold die, the high supply and low passives. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, process ss to ff, resistors and capacitors low to high) also allow the crossings below, and its section on the loop's blocks asks for each block's shortest bench to be run once at them before the corners count as closed. These runs are made outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ The model bench starts three decks at once in its characterisation. To hold the 
 Results
 -------
 
-The vco rows come from runs on 2026-12-24 of the benches and cells of commit 8a92b35, with the low-threshold VCO core. Each is the schematic VCO, bias and detector with the merged extraction of the divider and buffers. At fast_hot, ss_passives_low and ff_passives_high the run is ``make crossing-CROSSING-vco`` (``signoff sim sweeps/crossings.toml vco --corner CROSSING``). The slow_cold row is the -40 C deck of ``signoff sim signoff/pll.toml vco --corner slow --at temp=-40,125``, which has the crossing's models, supply, temperature and passives. The crossing's own run through ``sweeps/crossings.toml`` was stopped before it finished, so that the corner and temperature runs fitted on four cores, and was not made again. Every other figure comes from one run of ``signoff sim sweeps/crossings.toml BENCH --corner CROSSING`` on 2026-12-23, with the benches and cells of commit aee0a5d. The VCO, the bias and the other undrawn blocks are schematics, and the divider and its buffers are the merged extraction of their layout (``make merged``). The model rows come from the behavioural loop fitted to those block runs. The times are the start and end of each run, and the CPU is the bench's own cpu_s or bench_cpu_s (both samples added for quad). A run that stopped prints no CPU figure. The jitter and vco_fom rows print no figure at any crossing, because the noise budget is not built yet (noise_budget in ``signoff/pending``).
+Every figure below comes from one run of ``make -k -j3 crossings SWEEP_SLOTS=8`` started on 2026-12-24 at 23:55 UTC, on the benches and cells of commit 8f9fe57: the low-threshold VCO core behind the vbp filter, the amplitude threshold raised with the band, and the AC-coupled output buffers with their narrowed output stages and the dummy's gate shut. The VCO, bias and other undrawn blocks are schematics, and the divider and its buffers are the merged extraction of their layout (``make merged``). In that run the model bench stopped at every crossing, since its pump decks did not yet give the bias its new band pins, so the model rows come from a rerun of the four model runs (``make -k -j4 crossing-CROSSING-model ...``) on commit 71563e4, which fixes those decks and changes no circuit. The model rows come from the behavioural loop fitted to that run's block decks. Eight ngspice slots were shared, for the first half hour, with four vco runs at the corners' other temperatures (design guide). The times are the start and end of each run (UTC, 2026-12-24 to 25), and the CPU is the bench's own bench_cpu_s or cpu_s (both samples added for quad). A run that stopped prints no CPU figure. The quad rows are the worst of two mismatch samples, while the quadrature row is judged on ten at the sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -66,55 +66,62 @@ The vco rows come from runs on 2026-12-24 of the benches and cells of commit 8a9
      - f_low_ghz, f_high_ghz
      - at most 3.15, at least 3.25 and at most 3.47 GHz
      - 2.973, 3.407
-     - met, see the note on the vco rows
-     - the slow corner's -40 C run, 1,518 s
+     - met
+     - 23:55 to 00:14, 1,489 s
    * - slow_cold
      - vco
      - overlap_pct
      - at least 30 %
-     - 75.2
+     - 75.3
      - met
      - the same run
    * - slow_cold
      - vco
      - trim_offset_steps
      - at most 1
-     - 1
-     - met, trip at or one code below the border
+     - 3 (not met)
+     - trip less border -3, -2, -2, 0, -1, +1, 0, +2 in bands 0 to 7; the border falls from code 12 to 9
+     - the same run
+   * - slow_cold
+     - vco
+     - tail_headroom_code7_v
+     - design aim, at least 0.150 V
+     - 0.195
+     - met
      - the same run
    * - slow_cold
      - gate
      - min_phase_ps
      - at least 281 ps
      - not measured
-     - ngspice error in the operating point
-     - 16:12 to 16:18, no CPU figure
+     - no output has a whole phase: the divider does not start
+     - 00:15 to 00:24, no CPU figure
    * - slow_cold
      - model
      - every row
-     - 
+     -
      - not measured
-     - the band scan finds no oscillation
-     - 16:21 to 16:23, no CPU figure
+     - the divider deck gives no fb edge: the divider's outputs stay equal
+     - 00:49 to 00:54, no CPU figure
    * - slow_cold
      - quad
      - error_deg
      - at most 2.0 deg
-     - 11.80 (not met)
-     - sample 1; sample 2 stops with too few edges
-     - 16:47 to 16:53, 60 s (sample 1)
+     - not measured
+     - both samples stop with too few output edges
+     - 00:27 to 00:37, no CPU figure
    * - fast_hot
      - vco
      - f_low_ghz, f_high_ghz
      - as above
-     - 3.050, 3.348
+     - 3.050, 3.349
      - met
-     - 09:29 to 10:02, 1,313 s
+     - 23:55 to 00:15, 1,475 s
    * - fast_hot
      - vco
      - overlap_pct
      - at least 30 %
-     - 72.0
+     - 72.2
      - met
      - the same run
    * - fast_hot
@@ -122,55 +129,62 @@ The vco rows come from runs on 2026-12-24 of the benches and cells of commit 8a9
      - trim_offset_steps
      - at most 1
      - 3 (not met)
-     - trip 2 to 3 codes below the border
+     - trip 2 to 3 codes below the border in every band
      - the same run
    * - fast_hot
      - gate
      - min_phase_ps
      - at least 281 ps
-     - 302.62
-     - met, order_ok 1, no cold pulse
-     - 16:14 to 16:18, 245 s
+     - 291.39
+     - met, order_ok 1, cold_pulses 0
+     - 00:15 to 00:25, 368 s
    * - fast_hot
      - model
      - bw_mhz
      - 2.0 to 4.5 MHz
-     - 1.95 to 2.51 (not met)
-     - 1.95 MHz at 101.5 MHz
-     - 16:22 to 16:47, 1,457 s
+     - 2.21 to 2.48
+     - met
+     - 00:49 to 01:10, 2,241 s
    * - fast_hot
      - model
      - peaking_db
      - at most 1.5 dB
-     - 1.76 (not met)
-     - 1.48, 1.62 and 1.76 dB at 98.5, 100 and 101.5 MHz
+     - 1.61 (not met)
+     - 1.54, 1.61 and 1.49 dB at 98.5, 100 and 101.5 MHz
      - the same run
    * - fast_hot
      - model
      - cold_start_us, ref_loss_periods
      - at most 30 us, at most 8
-     - 18.05, 5.76
+     - 15.32, 5.83
      - met
+     - the same run
+   * - fast_hot
+     - model
+     - jitter_ps, vco_fom_db
+     - at most 1.5 ps, stretch at least 174 dB
+     - 0.356, 172.5
+     - jitter met, vco_fom missed
      - the same run
    * - fast_hot
      - quad
      - error_deg
      - at most 2.0 deg
-     - 3.69 (not met)
-     - samples 1.70 and 3.69
-     - 16:53 to 16:55, 124 s
+     - 2.56 (not met)
+     - samples 1.21 and 2.56
+     - 00:27 to 00:37, 219 s
    * - ss_passives_low
      - vco
      - f_low_ghz, f_high_ghz
      - as above
-     - 3.063, 3.379
+     - 3.063, 3.380
      - met
-     - 09:29 to 09:59, 1,498 s
+     - 23:55 to 00:15, 1,578 s
    * - ss_passives_low
      - vco
      - overlap_pct
      - at least 30 %
-     - 75.8
+     - 75.9
      - met
      - the same run
    * - ss_passives_low
@@ -178,113 +192,113 @@ The vco rows come from runs on 2026-12-24 of the benches and cells of commit 8a9
      - trim_offset_steps
      - at most 1
      - 4 (not met)
-     - trip 4 codes below the border in every band
+     - trip 3 to 4 codes below the border in every band
      - the same run
    * - ss_passives_low
      - gate
      - min_phase_ps
      - at least 281 ps
-     - 304.81
-     - met, but one cold pulse on clk270
-     - 16:18 to 16:21, 204 s
+     - 298.95
+     - met, order_ok 1, cold_pulses 0
+     - 00:24 to 00:29, 325 s
    * - ss_passives_low
      - model
      - bw_mhz
      - 2.0 to 4.5 MHz
-     - 2.70 to 3.08
+     - 3.11 to 3.38
      - met
-     - 16:23 to 16:45, 1,337 s
+     - 00:49 to 01:09, 2,404 s
    * - ss_passives_low
      - model
      - peaking_db
      - at most 1.5 dB
-     - 1.47
-     - met, with 0.03 dB to spare
+     - 1.35
+     - met, 1.27, 1.35 and 1.27 dB at 98.5, 100 and 101.5 MHz
      - the same run
    * - ss_passives_low
      - model
      - cold_start_us, ref_loss_periods
      - at most 30 us, at most 8
-     - 17.38, 5.84
+     - 17.57, 5.90
      - met
+     - the same run
+   * - ss_passives_low
+     - model
+     - jitter_ps, vco_fom_db
+     - at most 1.5 ps, stretch at least 174 dB
+     - 0.414, 172.8
+     - jitter met, vco_fom missed
      - the same run
    * - ss_passives_low
      - quad
      - error_deg
      - at most 2.0 deg
-     - 4.30 (not met)
-     - samples 1.40 and 4.30
-     - 16:55 to 16:59, 119 s
+     - 5.34 (not met)
+     - samples 1.99 and 5.34
+     - 00:27 to 00:33, 263 s
    * - ff_passives_high
      - vco
      - f_low_ghz, f_high_ghz
      - as above
-     - 2.937, 3.328
+     - 2.937, 3.329
      - met
-     - 09:29 to 10:00, 1,468 s
+     - 00:14 to 00:27, 1,701 s
    * - ff_passives_high
      - vco
      - overlap_pct
      - at least 30 %
-     - 72.8
+     - 72.9
      - met
      - the same run
    * - ff_passives_high
      - vco
      - trim_offset_steps
      - at most 1
-     - 5 (not met)
-     - trip 3 to 5 codes above the border
+     - 6 (not met)
+     - trip 3 to 6 codes above the border in every band
      - the same run
    * - ff_passives_high
      - gate
      - min_phase_ps
      - at least 281 ps
-     - 299.93
-     - met, order_ok 1, no cold pulse
-     - 16:18 to 16:22, 209 s
+     - 301.14
+     - met, order_ok 1, cold_pulses 0
+     - 00:25 to 00:31, 378 s
    * - ff_passives_high
      - model
      - bw_mhz
      - 2.0 to 4.5 MHz
-     - 2.75 to 3.06
+     - 2.84 to 4.07
      - met
-     - 16:45 to 17:02, 1,425 s
+     - 00:49 to 01:10, 2,599 s
    * - ff_passives_high
      - model
      - peaking_db
      - at most 1.5 dB
-     - 0.98
-     - met
+     - 0.96
+     - met, 0.96, 0.86 and 0.78 dB at 98.5, 100 and 101.5 MHz
      - the same run
    * - ff_passives_high
      - model
      - cold_start_us, ref_loss_periods
      - at most 30 us, at most 8
-     - 16.43, 5.84
+     - 17.52, 5.89
      - met
+     - the same run
+   * - ff_passives_high
+     - model
+     - jitter_ps, vco_fom_db
+     - at most 1.5 ps, stretch at least 174 dB
+     - 0.549, 164.7
+     - jitter met, vco_fom missed
      - the same run
    * - ff_passives_high
      - quad
      - error_deg
      - at most 2.0 deg
-     - 6.58 (not met)
-     - samples 4.29 and 6.58
-     - 16:59 to 17:01, 115 s
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - CPU of vco, gate, model and quad on 2026-12-23, with the former VCO core
-   * - slow_cold
-     - 60 s for the one quad sample that ran, and 27 minutes of wall time for the three runs that stopped
-   * - fast_hot
-     - 3,173 s
-   * - ss_passives_low
-     - 2,914 s
-   * - ff_passives_high
-     - 2,970 s
+     - 4.31 (not met)
+     - samples 1.33 and 4.31
+     - 00:33 to 00:39, 216 s
 
 
 Findings
@@ -293,35 +307,34 @@ Findings
 Slow and cold: the VCO starts with the low-threshold core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the former standard-threshold core the tank stopped crossing zero about 20 ns into every band's run at ss, -40 C and 1.71 V, and the VCO drew 0.30 to 0.37 mA whatever the tail code. A DC sweep of the VCO and the bias put the tail's drain 18 mV under the supply at code 7, so the NMOS Vgs and PMOS Vsg of the pairs took the whole supply and the core, not the DAC, set the current. The pairs are now low-threshold devices (nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um), and the tail keeps 0.195 V at code 7 there (``tail_headroom_code7_v``). The tank runs at tail code 0 in every band, with 0.76 mA and 0.12 V of differential amplitude in band 0, and the band plan covers 2.973 to 3.407 GHz. The gate, model and quad benches have not been run again at this crossing with the new core.
+With the former standard-threshold core the tank stopped crossing zero about 20 ns into every band's run at ss, -40 C and 1.71 V, and the VCO drew 0.30 to 0.37 mA whatever the tail code. A DC sweep of the VCO and the bias put the tail's drain 18 mV under the supply at code 7, so the NMOS Vgs and PMOS Vsg of the pairs took the whole supply and the core, not the DAC, set the current. The pairs are now low-threshold devices (nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um), and the tail keeps 0.195 V at code 7 there (``tail_headroom_code7_v``). The tank runs in every band, and the band plan covers 2.973 to 3.407 GHz.
 
-Slow and cold: gate bench timing
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Slow and cold: the drawn divider does not start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gate bench starts with bias_en low, and here it first stopped while ngspice solved the operating point, on ``1.94109e+204, 2 out of range for ^`` in the body of XRH2, the xhigh_po resistor of the amplitude threshold in the bias. The error comes from the direct Newton pass, and gmin stepping then finds the operating point, so the bench now starts with gmin stepping. With the output gates fed from the synchroniser in one hop, the bench then ran to its end but gave 48.12 ps and order_ok 0 (cells of commit 4b322a3). At ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current (98 against 367 uA/um at vdd/2), so the synchroniser changed ea 360 ps after rail90 rose, against 183 ps at slow, and clk0's first pulse was cut. With the enable path sized about 3:1 and a third synchroniser stage (cells of commit 6575f75, buffer from its schematic), this crossing gives 297.22 ps, order_ok 1 and no pulse during the cold start, with ena and enb at least 151 ps inside their windows. The TSPC chain gives no fb phase at this crossing (fb_phases 0), which no other bench has looked at yet.
-
-Slow and cold: quadrature
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The quad bench drives the divider with its own clock, so it runs without the VCO. Its first sample gives 11.80 degrees and its second stops with too few output edges for a duty measurement, so at this crossing the extracted divider and buffers no longer pass the 1.6 GHz clocks cleanly. The runs do not show which stage gives up first.
+At slow_cold the gate bench finds no output with a whole phase, both quad samples stop with too few output edges, and the model bench's divider deck gives no fb edge. In that deck the divider is driven by a 3.2 GHz clock of 1.4 V peak to peak about 0.65 V through 100 ohm a side, and its I and Q outputs stay equal for the whole 44 ns run. A DC run of the same deck puts all four divider outputs at 1.530 V, the balanced state of its two latches, and the transient never leaves it. The three failures therefore come from the extracted CML divider, not from the buffers. The VCO's common mode near the border is 0.55 to 0.57 V there (vco bench), lower than the deck's drive, so the divider would see a clock nearer its pair's threshold in the loop. The cause inside the divider has not been traced (item crossing_slow_cold_gate). Earlier, on the schematic buffers, the gate bench met the row at this crossing (297.22 ps, order_ok 1 and no pulse during the cold start, cells of commit 6575f75), after the enable path was sized about 3:1 and the synchroniser given a third stage, because at ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current.
 
 Tail trim against the border
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The low-threshold core's amplitude bends over gradually, and the bench's border sits at code 7 in nearly every band at every crossing (6 in one band at ff_passives_high, 8 and 9 at slow_cold). The threshold is 0.557 of vsat, which follows the transistors and the temperature but not the tail current that the resistors set through the bias. With low passives the current per code is high and the comparator trips at codes 3 to 5, 2 to 4 codes below the border, at fast_hot and ss_passives_low. With high passives and fast transistors it trips at codes 10 to 12, 3 to 5 codes above it, at ff_passives_high. At slow_cold it trips at the border or one code below it. Short tail sweeps of bands 0 and 7 put the border amplitude at 0.89 V at slow_cold and 1.33 V at ss_passives_low, set by the tail current and the tank's loss, and no weighted mean of the bias's levels and a tail finger's current through poly holds one code at both passive crossings (the design failures give the attempts).
+The trim meets the border within one code at the three sign-off corners with the threshold raised with the band, and misses at every crossing: 3 codes at slow_cold, 3 at fast_hot, 4 at ss_passives_low and 6 at ff_passives_high. With low passives the beta multiplier's resistor sets more current per code, the amplitude at each code is higher, and the comparator trips 2 to 4 codes below the border in every band (fast_hot, ss_passives_low). With high passives and fast transistors it trips 3 to 6 codes above the border (ff_passives_high). At slow_cold the border falls from code 12 in band 0 to 9 in band 7 while the band-switched threshold rises, so the trip runs from 3 codes below the border to 2 above it. vth follows the transistors' headroom and the band, but not the tail current that the passives set, and not the temperature at the rate that the border does (design guide, VCO). The design failures give the attempts. A threshold of fixed levels cannot follow a border that the passives, the temperature and the band move at once, and the next design finds the border in the sequencer from the amplitude's gain per code step, as the bench defines it (items crossing_trim_border and trim_border_temperature).
 
-Fast and hot: loop bandwidth and peaking
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Fast and hot: loop peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff, 125 C and 1.71 V the lock points sit where Kvco is only -89 to -103 MHz/V, and the default pump trims of those bands (code 0 and 1) leave the loop gain low. The model then gives 1.95 MHz of bandwidth and 1.76 dB of peaking at 101.5 MHz, and 1.62 dB at 100 MHz. The vco bench at this crossing asks for trims 4 to 6, so a trim set from the measured gain, or a Kvco that varies less over the corners, would bring the loop back. Note that ss_passives_low meets the peaking row with only 0.03 dB to spare.
+At ff, 125 C and 1.71 V the lock points sit where Kvco is only -78 to -115 MHz/V, so with the default pump trims the loop gain is low and the zero of R1 and C1 sits close under the bandwidth. The model gives 2.21 to 2.48 MHz, met, and 1.54, 1.61 and 1.49 dB of peaking at 98.5, 100 and 101.5 MHz, over 1.5 dB at the first two. A three-unit pump with a larger R1 met the row here but left the whole transistor loop at tt outside the lock window, and was not kept (item crossing_fast_hot_loop). ss_passives_low now meets the peaking row with 0.15 dB to spare and ff_passives_high with 0.54 dB.
 
-Passives low: a pulse during the cold start
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cold start
+~~~~~~~~~~
 
-At ss_passives_low the gate bench saw one pulse on clk270 between the clock's start and the first rise of out_en, while the outputs must stay gated. It was not a runt (min_phase_ps was 304.81 ps), and the fast corner of CI showed the same kind of pulse on clk180 and clk270. Every gate latch is now reset while clear_n is low, and clear_n rises on the third rising edge of rail90, so the same crossing gives no pulse, 304.90 ps and order_ok 1 (cells of commit 6575f75, buffer from its schematic).
+No output pulses during the cold start at fast_hot, ss_passives_low and ff_passives_high on the drawn clock path (cold_pulses 0), with every gate latch reset while clear_n is low and clear_n released on the third rail edge after bias_en. An earlier run at ss_passives_low, before that reset, saw one pulse on clk270 before out_en first rose.
 
-Quadrature at the other crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Quadrature
+~~~~~~~~~~
 
-With two samples each, the worst errors are 3.69, 4.30 and 6.58 degrees at fast_hot, ss_passives_low and ff_passives_high, in line with the 4.45 to 6.02 degrees of CI's ten samples at tt, slow and fast. The buffers' delay spread is the cause, as at the sign-off corners.
+With two samples each, the worst errors are 2.56, 5.34 and 4.31 degrees at fast_hot, ss_passives_low and ff_passives_high, and the best 1.21, 1.99 and 1.33 degrees, in line with the sign-off corners, where ten samples miss 2.0 degrees (item divider:spec:quadrature). The buffers' delay spread is the cause, as at the sign-off corners.
 
+VCO noise
+~~~~~~~~~
+
+The model bench's vco_fom, a stretch row, is 172.5, 172.8 and 164.7 dB at fast_hot, ss_passives_low and ff_passives_high against 174 dB, while jitter meets its row with 0.356 to 0.549 ps. The bias block's term reaches the tank by a path outside the vbp filter (item vco_fom).

@@ -326,7 +326,7 @@ Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued
 Specification
 -------------
 
-Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit d82e7e2 (described under Runs), with the former standard-threshold VCO core. The README's Results table gives every row from the later CI run of commit 1e427af, with the low-threshold core, the vbp filter and the amplitude threshold at 0.590 of vsat; this table has not been brought to that run. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
+Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit dd20369 (described under Runs), with the low-threshold VCO core behind the vbp filter and the amplitude threshold raised with the band; the README's Results table gives the same run. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
 
 .. list-table:: Specification rows (signoff/pll.limits.toml and signoff/divider.limits.toml)
    :header-rows: 1
@@ -341,122 +341,122 @@ Every row of the specification's limits is given below with its figure at each c
      - Source
    * - vco_low
      - at most 3.15 GHz
-     - 3.005
-     - 2.973
-     - 3.056
-     - 94 MHz (fast)
+     - 3.003
+     - 2.963
+     - 3.044
+     - 106 MHz (fast)
      - vco bench, VCO schematic loaded by the extracted divider and buffers
    * - vco_high
      - at least 3.25 GHz
-     - 3.378
-     - 3.361
-     - 3.419
-     - 111 MHz (slow)
+     - 3.368
+     - 3.328
+     - 3.405
+     - 78 MHz (slow)
      - vco bench, as above
    * - vco_ceiling
      - at most 3.47 GHz
-     - 3.378
-     - 3.361
-     - 3.419
-     - 51 MHz (fast)
+     - 3.368
+     - 3.328
+     - 3.405
+     - 65 MHz (fast)
      - vco bench, as above
    * - band_overlap
      - at least 30 %
-     - 74.6
-     - 66.5
-     - 79.5
-     - 36.5 points (slow)
+     - 76.2
+     - 68.8
+     - 80.7
+     - 38.8 points (slow)
      - vco bench, as above
    * - trim_border
      - at most 1 step
      - 1
-     - 2
      - 1
-     - **unmet** by 1 step (slow). The comparator trips 2 codes above the border in five bands at slow, because vth falls less than the border amplitude.
-     - vco bench, as above
+     - 1
+     - met at each corner. Off the corners' temperatures and at the crossings of the ranges the trip leaves the border by 3 to 6 codes (design guide, crossings report).
+     - vco bench, as above, the threshold raised with the band
    * - bandwidth
      - 2.0 to 4.5 MHz
-     - 2.79 to 3.35
-     - 2.33 to 2.71
-     - 3.22 to 4.08
-     - 0.33 MHz (slow, low end)
+     - 3.45 to 3.88
+     - 2.78 to 3.05
+     - 4.25 to 4.39
+     - 0.11 MHz (fast, high end)
      - model bench, model fitted to block runs with the extracted divider and buffers, at 98.5, 100 and 101.5 MHz
    * - peaking
      - at most 1.5 dB
-     - 1.16
-     - 1.07
-     - 1.31
-     - 0.19 dB (fast)
+     - 1.01
+     - 0.95
+     - 1.10
+     - 0.40 dB (fast)
      - model bench, as above
    * - cold_start
      - at most 30 us
-     - 15.18
-     - 15.96
-     - 18.06
-     - 11.9 us (fast)
+     - 16.43
+     - 15.86
+     - 16.42
+     - 13.6 us (tt)
      - model bench, model with the RTL, as above
    * - ref_loss
      - at most 8 periods
-     - 5.89
-     - 5.78
-     - 5.94
-     - 2.06 periods (fast)
+     - 5.93
+     - 5.82
+     - 5.86
+     - 2.07 periods (tt)
      - model bench, model with the RTL, as above
    * - jitter
      - at most 1.5 ps rms, 10 kHz to 50 MHz
-     - 0.506
-     - 0.513
-     - 0.325
-     - 0.99 ps (slow)
-     - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references (CI run of bc3ba2e)
+     - 0.451
+     - 0.445
+     - 0.532
+     - 0.97 ps (fast)
+     - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references
    * - runt
      - at least 281 ps
-     - 299.91
-     - 297.99
-     - 303.71
-     - 16.99 ps (slow)
+     - 300.02
+     - 297.95
+     - 303.69
+     - 16.95 ps (slow)
      - gate bench, extracted divider and buffers, at 101.5 MHz
    * - power
      - at most 36 mW, tt only
-     - 23.29
+     - 25.12
      -
      -
-     - 12.71 mW (tt)
+     - 10.88 mW (tt)
      - power bench, in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW)
    * - ref_spur (stretch)
      - at most -42 dBc
-     - -79.25
-     - -74.13
-     - -79.22
-     - 32.1 dB (slow)
+     - -86.39
+     - -85.20
+     - -109.58
+     - 43.2 dB (slow)
      - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors
    * - vco_fom (stretch)
      - at least 174 dB at 1 MHz
-     - 169.5
+     - 168.1
      - 176.3
-     - 182.0
-     - **unmet** by 4.5 dB (tt). The bias block's flicker noise, mirrored into the tail through vbp, sets the close-in noise.
-     - model bench, an **estimate** from the ISF and .noise (CI run of bc3ba2e)
+     - 161.4
+     - **unmet** by 12.6 dB (fast) and 5.9 dB (tt). The bias block's term reaches the tank by a path outside the vbp filter.
+     - model bench, an **estimate** from the ISF and .noise
    * - lock_typical
      - locked, tt only
      - 1
      -
      -
      - met
-     - loop bench, transistors with the extracted divider and buffers, two-run method (static offset +2.08 ps)
+     - loop bench, transistors with the extracted divider and buffers, two-run method (static offset -10.69 ps)
    * - lock_corners
      - locked
      - 1
      - 1
      - 1
      - met
-     - loop bench, as above, two-run method at every corner (static offsets +2.08, +16.88 and +0.60 ps)
+     - loop bench, as above, two-run method at every corner (static offsets -10.69, -20.46 and +0.08 ps)
    * - model_agreement
      - at most 20 %
-     - 7.57
-     - 4.64
-     - 10.75
-     - 9.25 points (fast)
+     - 9.68
+     - 7.02
+     - 5.56
+     - 10.32 points (tt)
      - loop bench, model against the same transistors after a 100 ps reference step
    * - logic_bench
      - 0 failed checks
@@ -467,10 +467,10 @@ Every row of the specification's limits is given below with its figure at each c
      - logic bench, RTL
    * - logic_cases
      - at least 8 cases
-     - 26
+     - 27
      -
      -
-     - 18 cases
+     - 19 cases
      - logic bench, RTL
    * - logic_reset
      - 0 unknown outputs
@@ -481,31 +481,31 @@ Every row of the specification's limits is given below with its figure at each c
      - Icarus reset test, RTL
    * - logic_slack_slow
      - at least 0 ns
-     - 0.195
+     - 0.147
      -
      -
-     - 0.195 ns (hold), from a single run; in the CI run of bc3ba2e the flow stopped in its floorplan stage
-     - flow bench, routed logic at ss_100C_1v60 with a 5 % derate (``signoff sim`` of 85f047c)
+     - 0.147 ns
+     - flow bench, routed logic at ss_100C_1v60 with a 5 % derate
    * - logic_slack_fast
      - at least 0 ns
-     - 0.128
+     - 0.134
      -
      -
-     - 0.128 ns (hold), from a single run; in the CI run of bc3ba2e the flow stopped in its floorplan stage
-     - flow bench, routed logic at ff_n40C_1v95 with a 5 % derate (the same run)
+     - 0.134 ns
+     - flow bench, routed logic at ff_n40C_1v95 with a 5 % derate
    * - logic_route
      - 0 violations
      - 0
      -
      -
-     - met in a single run; in the CI run of bc3ba2e the flow stopped in its floorplan stage
-     - flow bench, routed logic: router DRC, antenna and KLayout DRC (the same run)
+     - met
+     - flow bench, routed logic: router DRC, antenna and KLayout DRC
    * - divider quadrature
      - at most 2.0 deg, worst of 10 samples
-     - 5.10
-     - 5.46
-     - 4.95
-     - **unmet** by 3.46 deg (slow). Best samples 1.12, 1.51 and 0.67 deg.
+     - 4.80
+     - 5.86
+     - 4.17
+     - **unmet** by 3.86 deg (slow). Best samples 0.97, 1.19 and 0.89 deg.
      - quad bench in the drawn block's own configuration, extracted divider and AC-coupled buffers
 
 The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SIGNOFF PASS needs every row met.
@@ -521,20 +521,20 @@ Power
 
    * - Block
      - Instances
-     - mW, CI run of 46b50ad, earlier buffers
-     - mW, CI run of d82e7e2
+     - mW, CI run of d82e7e2, former VCO core
+     - mW, CI run of dd20369
    * - Clock buffers and gates
      - 6
-     - 14.32
+     - 11.56
      - 11.56
    * - CML divider
      - 1
      - 4.74
-     - 4.74
+     - 4.76
    * - VCO
      - 1
      - 4.72
-     - 4.72
+     - 6.34
    * - Bias
      - 1
      - 0.76
@@ -542,7 +542,7 @@ Power
    * - Charge pump
      - 1
      - 0.61
-     - 0.61
+     - 0.79
    * - TSPC dividers
      - 4
      - 0.37
@@ -553,12 +553,12 @@ Power
      - 0.36
    * - Dummy's clock-tree load
      - 1
-     - 0.15
+     - 0.00
      - 0.00
    * - PFD
      - 1
      - 0.15
-     - 0.15
+     - 0.14
    * - Amplitude detector
      - 1
      - 0.02
@@ -573,12 +573,12 @@ Power
      - not simulated
    * - Total
      -
-     - 26.21
      - 23.29
+     - 25.12
 
-Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The second column is the power bench in the CI run of commit d82e7e2, with the dummy's gate held shut and the buffer's clock rail, NAND and driver at 0.6 of their former widths, in lock (1,936 CPU s). A single run of the same bench on that tree before CI gave the same figures, with 4.27 ps of worst phase error. The six buffers draw 11.56 mW against 12 mW in the power budget.
+Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The last column is the power bench in the CI run of commit dd20369 (1,889 CPU s), with the low-threshold VCO core behind the vbp filter and the five-unit pump. The six buffers draw 11.56 mW against 12 mW in the power budget.
 
-.. list-table:: Supply power by clock buffer, CI run of d82e7e2
+.. list-table:: Supply power by clock buffer, CI run of dd20369 (the same figures as in that of d82e7e2)
    :header-rows: 1
    :widths: 30 40 16
 
@@ -679,20 +679,20 @@ Crossings of the ranges
 
 The specification's ranges also allow corners that CI's three do not reach. The vco, gate, quad and model benches were run once at four of them outside CI (``make crossings``), and every result, failures included, is in the crossings report (``doc/crossings.rst``). In short:
 
-.. list-table:: Crossings (signoff sim on sweeps/crossings.toml, commit aee0a5d's cells)
+.. list-table:: Crossings (make crossings on the cells of commit 8f9fe57; model rows rerun on 71563e4, the same circuits)
    :header-rows: 1
    :widths: 22 78
 
    * - Crossing
      - Result
    * - ss, 1.71 V, -40 C, passives high
-     - **The VCO does not start** in any band at any tail code, because its complementary core runs out of headroom, so the IP does not work there as it stands. The gate bench stops on an operating-point error in the bias with the bias off.
+     - The VCO starts and meets its range rows (2.973 to 3.407 GHz, 75.3 % overlap, 0.195 V of tail headroom at code 7). **The drawn divider does not start** there (its outputs stay balanced), so no clock reaches the outputs and the gate, quad and model benches give no figure. Tail trim 3 codes from the border.
    * - ff, 1.71 V, 125 C, passives low
-     - VCO range and overlap, runt, cold start and loss of reference met. Tail trim 2 codes from the border. Bandwidth 1.95 to 2.51 MHz and peaking 1.76 dB (model), outside their rows, because Kvco falls to -89 to -103 MHz/V and the default pump trims do not raise the gain.
+     - VCO range and overlap, runt (291.39 ps), cold start, loss of reference and jitter met; bandwidth 2.21 to 2.48 MHz met. **Peaking 1.61 dB** (model) and tail trim 3 codes from the border. Quadrature 2.56 degrees, worst of two samples.
    * - ss, 1.80 V, 27 C, passives low
-     - Every row met except tail trim (3 codes) and quadrature. Peaking 1.47 dB. One cold-start pulse on clk270 before the outputs are enabled.
+     - Every row met except tail trim (4 codes) and quadrature (5.34 degrees, worst of two samples). Peaking 1.35 dB, no cold-start pulse.
    * - ff, 1.80 V, 27 C, passives high
-     - Every row met except tail trim (3 codes) and quadrature.
+     - Every row met except tail trim (6 codes) and quadrature (4.31 degrees, worst of two samples).
 
 Each miss has its own row in ``signoff/pending``.
 
@@ -719,9 +719,11 @@ Four faults show that the checks catch a slip that a designer could make. Each i
 Runs
 ----
 
-The CI run of commit d82e7e2 is one ``.ci/run`` on a clean clone with an empty home, which took 4,140 s (69.0 minutes) on eight cores. Every bench simulated the merged extraction of the drawn divider and of the buffers with the narrower output stages and the dummy's gate shut. The IP's configuration ended SIGNOFF OPEN with 20 of its 21 rows met (trim_border open) and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. Every quadrature sample finished.
+The CI run of commit dd20369 is one ``.ci/run`` on a clean clone with an empty home, which took 4,503 s (75.1 minutes) on eight cores, against the 60 minutes aimed at. Every bench simulated the merged extraction of the drawn divider and of the buffers, and the VCO, bias and detector from their schematics, with the low-threshold core behind the vbp filter and the amplitude threshold raised with the band. The IP's configuration ended SIGNOFF PASS with its 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. Every loop run took the two-run method.
 
 Earlier runs, of earlier circuits, are described below.
+
+The CI run of commit d82e7e2 is one ``.ci/run`` on a clean clone with an empty home, which took 4,140 s (69.0 minutes) on eight cores, with the former standard-threshold VCO core. Every bench simulated the merged extraction of the drawn divider and of the buffers with the narrower output stages and the dummy's gate shut. The IP's configuration ended SIGNOFF OPEN with 20 of its 21 rows met (trim_border open) and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. Every quadrature sample finished.
 
 The CI run of commit 46b50ad is one ``.ci/run`` on a clean clone with an empty home, which took 3,673 s (61.2 minutes), with the earlier buffers (the dummy's gate open and wider output stages). It ended as the run above, and four of its quadrature samples at tt timed out while they waited for a simulation slot.
 

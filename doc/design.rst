@@ -265,7 +265,7 @@ The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with 
      - -179.9
      - 1,548
 
-Each is ``signoff sim signoff/pll.toml vco --corner C`` with two ngspice at once, three benches together. The threshold's attempts, in order: a fixed share of the tail's Vsg (4 steps at slow); a headroom replica at 0.64 (2 steps) and at 0.68 (2 steps) of the way from a tail finger's headroom towards its gate; with the low-threshold core, a weighted mean of vtr, vsat and a tail finger's current through poly (3 codes below the border in band 0 at ss and -40 C and 3 above at slow, bench decks of band 0); 0.557 of vsat on the core alone (1, 2 and 1 steps at tt, slow and fast), 3 steps at tt behind the vbp filter; 0.590 of vsat behind the filter (2, 2 and 1 steps, trip less border falling from +1 in band 0 to -2 in band 7 at tt and slow); the share switched by the three band bits (1, 2 and 1 steps); and the present divider with band 7's own segment (1 step at each corner). The border figures, and so each fit, come from the bench's 4 ns code steps (item trim_bench_settling).
+Each is ``signoff sim signoff/pll.toml vco --corner C`` with two ngspice at once, three benches together, and the CI run of dd20369 gives the same figures. The threshold's attempts, in order: a fixed share of the tail's Vsg (4 steps at slow); a headroom replica at 0.64 (2 steps) and at 0.68 (2 steps) of the way from a tail finger's headroom towards its gate; with the low-threshold core, a weighted mean of vtr, vsat and a tail finger's current through poly (3 codes below the border in band 0 at ss and -40 C and 3 above at slow, bench decks of band 0); 0.557 of vsat on the core alone (1, 2 and 1 steps at tt, slow and fast), 3 steps at tt behind the vbp filter; 0.590 of vsat behind the filter (2, 2 and 1 steps, trip less border falling from +1 in band 0 to -2 in band 7 at tt and slow); the share switched by the three band bits (1, 2 and 1 steps); and the present divider with band 7's own segment (1 step at each corner). The border figures, and so each fit, come from the bench's 4 ns code steps (item trim_bench_settling).
 
 The bench steps the tail every 4 ns, while the sequencer waits 25 reference periods after each code step. With 12 ns steps and a 60 ns settling time after the step to code 0, band 6 at tt reads a trip at code 5 and a border at code 8, against 6 and 9 with the bench's 4 ns steps (scratch decks of the bench's band deck with the threshold at 0.557, schematic): both codes move down by one and the offset stays 3. The bench's 4 ns steps therefore read the offset that the sequencer would see in that band, but each code one step late (item trim_bench_settling).
 
@@ -1305,6 +1305,36 @@ The CI run of commit d82e7e2, one ``.ci/run`` on a clean clone with an empty hom
      - 924 / 956 / 1,044 s
 
 The wall times run from the start of each bench's run folder to its last log line and hold the waits for a simulation slot.
+
+The CI run of commit dd20369, one ``.ci/run`` on a clean clone with an empty home, took 4,503 s (75.1 minutes) on eight cores, against 60 (item ci_cost). Every corner's loop took the two-run method: at the bench's fixed 1.98 CPU s per simulated ns the whole run would take 53.6 CPU minutes at tt against 40 (item loop_whole_tt). The IP's spec check took 4,188 s and its fault reruns 283 s, and the divider's spec check 3,876 s. The wall times start at the first file of each bench's run folder and end at its last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run of dd20369)
+     - Wall, tt / slow / fast
+     - CPU, tt / slow / fast
+   * - loop
+     - 3,160 / 2,788 / 3,414 s
+     - 3,345 / 3,038 / 3,383 s
+   * - model
+     - 3,795 / 3,811 / 3,752 s
+     - 2,217 / 2,214 / 2,808 s (its ngspice runs)
+   * - power (tt only)
+     - 3,166 s
+     - 1,889 s
+   * - vco
+     - 2,537 / 2,498 / 2,551 s
+     - 1,662 / 1,675 / 1,915 s
+   * - pump
+     - 1,832 / 2,006 / 923 s
+     - 548 / 609 / 648 s
+   * - gate
+     - 1,023 / 1,019 / 1,052 s
+     - 394 / 369 / 429 s
+   * - quad, 10 samples
+     - within the divider's 3,876 s
+     - 987 / 867 / 827 s
 
 The loop bench's whole transistor deck holds 933 FETs, 1,235 capacitors (48 of them MIM) and 80 poly resistors, from the merged extraction of the drawn divider and buffers and the other cells' schematics. The six buffers' extracted wiring makes up 876 of the capacitors.
 

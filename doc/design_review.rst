@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - A threshold at a fixed share of vdd trips late or never at the slow corner, and a stale detector trips at code 0.
      - risk
      - vth from a replica of the tail's headroom, detector cleared by en, amp_ok required low at the start, TAIL_RANGE error.
-     - Bench ``vco`` ``trim_offset_steps`` at three corners (1 step at tt, slow and fast with the band-switched threshold, single-bench runs of 8f9fe57), and bench ``logic`` case tail_range.
+     - Bench ``vco`` ``trim_offset_steps`` at three corners (1 step at tt, slow and fast with the band-switched threshold in the CI run of dd20369; off the corners' temperatures and at the crossings it misses, items trim_border_temperature and crossing_trim_border), and bench ``logic`` case tail_range.
    * - R7
      - Bands of 2 % reach 3.54 GHz at the fast corner, so a 110 MHz reference finds a band and locks.
      - blocking
@@ -161,7 +161,7 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
      - The comparator tripped 4 codes from the border at the slow corner.
      - blocking
      - vth from a tail finger at the unit's current density through a weak-inversion follower, divided by a share of that level that rises with the band (a poly segment for each band bit and one for band 7).
-     - Bench ``vco``: within 1 step at tt, slow and fast (single-bench runs of 8f9fe57); the crossings in the crossings report.
+     - Bench ``vco``: within 1 step at tt, slow and fast in the CI run of dd20369, but 3 to 5 steps off the corners' temperatures and 3 to 6 at the crossings (design guide and crossings report; items trim_border_temperature and crossing_trim_border).
    * - L10
      - The whole deck's operating point failed at the fast corner and fell back to a transient operating point.
      - blocking
@@ -297,19 +297,19 @@ The first tree with every part of the specification built was reviewed from one 
      - Quadrature was 5.51, 6.02 and 4.45 degrees worst of ten samples, against about 0.6 ps of delay sigma a buffer, and the six buffers drew 22.5 of the 34.1 mW.
      - blocking
      - AC-coupled inverters held at their own trip points by feedback resistors slice each CML pair, followed by one wide inverter a side, the weak cross-coupled pair, the rails, the gate and the driver. Each stage's share of the delay sigma is measured with mismatch on that stage alone (design guide, clock buffer). Phase averaging between the buffers on the same pair was tried as the fifth attempt and not kept.
-     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml`` on the extracted divider and buffers: 5.10, 5.46 and 4.95 degrees worst at tt, slow and fast in the CI run of d82e7e2, so the row is not met (item divider:spec:quadrature, with its five attempts). Bench ``power`` at tt in the same run: the six buffers draw 11.56 mW against 12 mW, with the dummy's gate shut and narrower output stages.
+     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml`` on the extracted divider and buffers: 4.80, 5.86 and 4.17 degrees worst at tt, slow and fast in the CI run of dd20369 (5.10, 5.46 and 4.95 in that of d82e7e2), so the row is not met (item divider:spec:quadrature, with its five attempts). Bench ``power`` at tt in the same run: the six buffers draw 11.56 mW against 12 mW, with the dummy's gate shut and narrower output stages.
    * - L18
      - At ss, -40 C and 1.71 V with high passives the VCO oscillates in no band, because the standard-threshold core's Vgs and Vsg take the supply.
      - fatal at that crossing
      - Low-threshold cross-coupled pairs (nfet_01v8_lvt 80/0.15 um, pfet_01v8_lvt 160/0.35 um with its wells on the tail's drain), the accumulation capacitance cut from 19 to 15 units a side for their gate capacitance, and a DC path to a rail for every bias node with bias_en low. The vco bench prints the tail's headroom at code 7 from an operating point of the VCO and bias.
-     - Bench ``vco`` at tt, slow and fast in the CI run of 1e427af (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of eedc5c1): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 6db9b8a, the same VCO and bias) meets every VCO row: 2.973 and 3.407 GHz, overlap 75.3 %, trim_offset_steps 1 and 0.195 V of headroom at code 7. The earlier runs at -40 and 125 C of each corner and at fast_hot, ss_passives_low and ff_passives_high are in the design guide and the crossings report (cells of 8a92b35, threshold 0.557 of vsat). With the band-switched threshold trim_border is met at tt, slow and fast (1 step each, single-bench runs of 8f9fe57), and the gate, quad and model benches have not been rerun at the crossings with this core. Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
+     - Bench ``vco`` at tt, slow and fast in the CI run of dd20369 (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of 8f9fe57): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 8f9fe57) gives 2.973 and 3.407 GHz, overlap 75.3 % and 0.195 V of headroom at code 7. The runs at -40 and 125 C of each corner (design guide) and at every crossing (``make -k -j3 crossings``, crossings report) on the cells of 8f9fe57 meet vco_low, vco_high, vco_ceiling and band_overlap everywhere, with at least 0.195 V of headroom at code 7. With the band-switched threshold trim_border is met at tt, slow and fast (1 step each, single-bench runs of 8f9fe57), but not off the corners' temperatures (3 to 5 steps) or at the crossings (3 to 6 steps; items trim_border_temperature and crossing_trim_border). At slow_cold the drawn divider does not start, so the gate, quad and model benches give no figure there (item crossing_slow_cold_gate). Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
    * - L19
      - vco_fom is 169.5 dB at tt against the stretch 174 dB, set by the bias's flicker noise mirrored into the tail through vbp.
      - risk
      - 100 kohm of xhigh_po in the bias and 10 pF of MIM beside the tail gates low-pass vbp near 100 kHz (98, 81 and 123 kHz at tt, slow and fast, AC runs). A transmission gate bypasses the resistor while the bias starts and the sequencer steps the tail, so the trim reads the same DC level without microseconds of waiting; the sequencer waits 20 periods after each code step and 16 after the bypass opens, from settling times of 66 ns and 40 ns at worst (schematic). The vco and model benches print the VCO's pushing by the tail current against the ISF's figure.
-     - Bench ``model`` at tt, slow and fast in the CI run of 1e427af: cold start and ref_loss met at every corner with the filter's waits, and vco_fom and jitter with the share of each source (design guide, noise; item vco_fom: the bias block's term reaches the tank by a path outside the filter with the low-threshold core). The vco and model benches print the VCO's pushing against the ISF's figure, which reads 3.6 to 8.4 times low at the lock points, so the budget's flicker terms are not trusted to better than 10 dB. The logic bench's case filter_waits checks the waits and fails with the bypass held open.
+     - Bench ``model`` at tt, slow and fast in the CI run of dd20369: cold start and ref_loss met at every corner with the filter's waits, and vco_fom and jitter with the share of each source (design guide, noise; item vco_fom: the bias block's term reaches the tank by a path outside the filter with the low-threshold core). The vco and model benches print the VCO's pushing against the ISF's figure, which reads 3.6 to 8.4 times low at the lock points, so the budget's flicker terms are not trusted to better than 10 dB. The logic bench's case filter_waits checks the waits and fails with the bypass held open.
    * - L20
      - Four benches shared one store of deck results, CI took 94 minutes, the loop runs started last, the quadrature row was judged twice, the C1 fault reran the model bench at three corners, twelve runs shared eight cores, and no whole closed loop ran in CI.
      - rule broken
      - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault gave way to the VCO's fixed MIM at half area, and that to the synchroniser's last slave on its master's clock phases, so both circuit faults rerun only the gate bench. The transistor loop decks run at 40 steps a VCO cycle, and the loop method is chosen from a fixed cost per simulated ns (1.98), measured on the drawn cells on an idle machine.
-     - The CI runs of 46b50ad and d82e7e2 described in the design guide (Bench cost), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. CI took 61.2 and 69.0 minutes against 60 (item ci_cost), and the whole closed loop at tt, 67.5 CPU minutes, does not fit in CI (item loop_whole_tt).
+     - The CI runs of 46b50ad, d82e7e2 and dd20369 described in the design guide (Bench cost), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. CI took 61.2, 69.0 and 75.1 minutes against 60 (item ci_cost), and the whole closed loop at tt, 53.6 CPU minutes at the bench's fixed cost in the run of dd20369, does not fit in CI (item loop_whole_tt).

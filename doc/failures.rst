@@ -565,6 +565,14 @@ One share of vsat for every band
 --------------------------------
 At 0.590 of vsat the comparator tripped from one code above the border in band 0 to two codes below it in band 7 at tt and slow (trim_offset_steps 2, 2 and 1 at tt, slow and fast, vco bench at each corner, cells of eedc5c1). The border stays at code 7 to 9 in every band, while a higher band's larger tank resistance raises the amplitude at every code, so the trip moves down against the border as the band rises, and no single share holds every band within one code at tt and slow together. The share now rises with the band: the bottom of vth's divider has a segment for each band bit, shorted while the bit is low. With the three bit segments alone band 7 still tripped two codes under its border at slow (1, 2 and 1 steps at tt, slow and fast, cells of the same bias without band 7's segment), since a longer band-2 segment would lift bands 4 to 6 with it, and at fast the trips of bands 5 and 6 already sat one code above their borders (estimate from the band decks' detector levels). A fourth segment for band 7 alone, switched through a NAND of the bits, gives 1 step at each corner (vco bench at tt, slow and fast, cells of 8f9fe57).
 
+Bias decks without the band pins
+--------------------------------
+When the bias took the band bits for its threshold, five of the decks that instantiate it were given the new pins, but the model's pump decks and four of the pump bench's decks were not, and the model bench stopped at every crossing on ``Too few parameters for subcircuit type "bias"`` in its balance decks (make crossings, cells of 8f9fe57). Those decks now tie the band pins to ground, as every deck without a VCO does, and the four model runs were made again (cells of 71563e4).
+
+Drawn divider at ss, -40 C and 1.71 V
+-------------------------------------
+At slow_cold the extracted CML divider does not start: driven by a 3.2 GHz clock of 1.4 V peak to peak about 0.65 V, its I and Q outputs stay equal for the whole 44 ns of the model bench's divider deck, and a DC run of that deck puts all four outputs at 1.530 V. The gate and quad benches fail there for the same reason. The cause inside the divider has not been traced, and there is no fix yet (item crossing_slow_cold_gate).
+
 Bench decks that named the old VCO
 ----------------------------------
 On the merged tree the model bench's noise deck asked for the internal device of a standard-threshold pair transistor, which the low-threshold core no longer has, and the vco bench's pushing decks put the loop filter on vtune without the filter cell in the bench's netlist (model bench at fast and vco bench at tt). The noise deck now reads the pair's model from the cell netlist, and the vco bench's cells include the loop filter. With the fix the model bench's noise decks ran at tt, slow and fast, and the vco bench's pushing decks at tt, slow, fast and slow_cold (single-bench runs of cells a118ab9 and eedc5c1).

@@ -158,12 +158,13 @@ Cwvv vvar vss 10f $ estimated wire
 * A tail finger at the unit's current density sets vtr = vdd - Vsg. A wide PMOS
 * follower in weak inversion adds back about one threshold, so vsat sits near
 * vdd - Vdsat of the tail. vth is a share of vsat that rises with the band:
-* the border code stays near 8 or 9 in every band, while the amplitude at a
+* the border code stays near 7 to 9 in every band, while the amplitude at a
 * code grows with the band's tank resistance, so a fixed share trips late in
 * the low bands and early in the top ones. The share runs from 0.559 (band 0)
 * to 0.620 (band 7), fitted to the border codes of the low-threshold core
 * behind the vbp filter and its bypass at tt, slow and fast. That core's
-* border amplitude falls with temperature, as vsat does, while vtr rises.
+* border amplitude falls with temperature, but more slowly than vsat, so off
+* the corners' temperatures the trip leaves the border by 3 to 5 codes.
 XMH1 vtr vtr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ one tail finger
 XMH2 vtr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference share, as each XMN3 leg
 XMH3 vsat vtr vss vsat sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -174,9 +175,10 @@ XRH2 vth ht3 vss sky130_fd_pr__res_xhigh_po_1p41 l=155.5 $ bottom at band 0: 0.5
 * The weights are not binary: the amplitude at the border grows faster in the
 * upper bands, and the lengths are the best fit over all eight bands at the
 * three corners. Band 7 has a segment of its own, because at slow its trip
-* fell two codes under the border with the three bit segments alone. The switches sit at the vss end (under 0.2 V), so their gates
-* see nearly the full supply and each is about 230 ohm, a sixth of a micron
-* of this poly, against segments of 5.5 to 16.
+* fell two codes under the border with the three bit segments alone. The
+* switches sit at the vss end (under 0.2 V), so their gates see nearly the
+* full supply and each is about 230 ohm, a sixth of a micron of this poly,
+* against segments of 5.5 to 16.
 XRS3 ht3 ht2 vss sky130_fd_pr__res_xhigh_po_1p41 l=5.5 $ band 7 alone, about +0.007 of vsat
 XRS2 ht2 ht1 vss sky130_fd_pr__res_xhigh_po_1p41 l=16 $ band2, about +0.024 of vsat over band 0
 XRS1 ht1 ht0 vss sky130_fd_pr__res_xhigh_po_1p41 l=12.5 $ band1, about +0.019

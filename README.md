@@ -16,7 +16,7 @@ Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller,
 
 ## Results
 
-Every row of the specification is given below with its figure at each corner, from the CI run of commit 1e427af (one `.ci/run` on a clean clone with an empty home, 4,349 s). Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF OPEN with 20 of 21 rows met, trim_border open, and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. The quadrature figures are the worst of ten mismatch samples at each corner. The datasheet gives the full tables.
+Every row of the specification is given below with its figure at each corner, from the CI run of commit dd20369 (one `.ci/run` on a clean clone with an empty home, 4,503 s). Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF PASS with 21 of 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. The quadrature figures are the worst of ten mismatch samples at each corner. The datasheet gives the full tables.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -24,20 +24,20 @@ Every row of the specification is given below with its figure at each corner, fr
 | vco_high | at least 3.25 GHz | 3.368 | 3.328 | 3.405 | vco bench, as above |
 | vco_ceiling | at most 3.47 GHz | 3.368 | 3.328 | 3.405 | vco bench, as above |
 | band_overlap | at least 30 % | 76.2 | 68.8 | 80.7 | vco bench, as above |
-| trim_border | at most 1 step | **2** | **2** | 1 | vco bench, as above; **unmet** at tt and slow |
-| bandwidth | 2.0 to 4.5 MHz | 3.45 to 3.89 | 2.78 to 3.05 | 4.25 to 4.38 | model bench, model fitted to block runs, at 98.5, 100 and 101.5 MHz |
+| trim_border | at most 1 step | 1 | 1 | 1 | vco bench, as above; met at the corners, not off their temperatures or at the crossings (design guide, crossings report) |
+| bandwidth | 2.0 to 4.5 MHz | 3.45 to 3.89 | 2.78 to 3.05 | 4.25 to 4.39 | model bench, model fitted to block runs, at 98.5, 100 and 101.5 MHz |
 | peaking | at most 1.5 dB | 1.01 | 0.95 | 1.10 | model bench, as above, worst of the three |
-| cold_start | at most 30 us | 16.40 | 15.85 | 16.27 | model bench, model with the RTL |
-| ref_loss | at most 8 periods | 5.93 | 5.85 | 5.86 | model bench, model with the RTL |
-| jitter | at most 1.5 ps rms | 0.451 | 0.442 | 0.532 | model bench, an estimate from the ISF and .noise through the fitted loop |
+| cold_start | at most 30 us | 16.43 | 15.86 | 16.42 | model bench, model with the RTL |
+| ref_loss | at most 8 periods | 5.93 | 5.82 | 5.86 | model bench, model with the RTL |
+| jitter | at most 1.5 ps rms | 0.451 | 0.445 | 0.532 | model bench, an estimate from the ISF and .noise through the fitted loop |
 | runt | at least 281 ps | 300.02 | 297.95 | 303.69 | gate bench, extracted divider and buffers, at 101.5 MHz |
-| quadrature | at most 2.0 deg, worst of 10 samples | **5.97** | **6.37** | **5.10** | quad bench in the divider's configuration, extracted divider and buffers; **unmet** |
+| quadrature | at most 2.0 deg, worst of 10 samples | **4.80** | **5.86** | **4.17** | quad bench in the divider's configuration, extracted divider and buffers; **unmet** |
 | power | at most 36 mW, tt only | 25.12 |  |  | power bench in lock, extracted divider and buffers, logic not simulated |
 | ref_spur (stretch) | at most -42 dBc | -86.39 | -85.20 | -109.58 | pump bench, PFD, pump and filter with the VCO gain measured on transistors |
 | vco_fom (stretch) | at least 174 dB | **168.1** | 176.3 | **161.4** | model bench, an estimate from the ISF and .noise; **unmet** at tt and fast |
 | lock_typical | locked, tt only | 1 |  |  | loop bench, transistors with the extracted divider and buffers, two-run method at every corner |
 | lock_corners | locked | 1 | 1 | 1 | loop bench, as above |
-| model_agreement | at most 20 % | 9.25 | 7.01 | 5.56 | loop bench, model against the same transistors after a 100 ps reference step |
+| model_agreement | at most 20 % | 9.68 | 7.02 | 5.56 | loop bench, model against the same transistors after a 100 ps reference step |
 | logic_bench | 0 failed checks | 0 |  |  | logic bench, RTL |
 | logic_cases | at least 8 cases | 27 |  |  | logic bench, RTL |
 | logic_reset | 0 unknown outputs | 0 |  |  | Icarus reset test, RTL |
@@ -51,7 +51,7 @@ The project needs `signoff`, the sign-off command, which is installed on the mac
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the transistor loop at tt, the main job: the block benches fit the model, the whole transistor deck with the drawn divider and buffers is closed from the model's preset, and the bench prints whether it locked and how the transistors' step response agrees with the model's. The whole closed run from a 0.3 rad phase error is estimated at 52.3 CPU minutes against the 40 that CI leaves at tt, so the bench takes the two-run method there (item loop_whole_tt) |
+| `make lock` | Runs the transistor loop at tt, the main job: the block benches fit the model, the whole transistor deck with the drawn divider and buffers is closed from the model's preset, and the bench prints whether it locked and how the transistors' step response agrees with the model's. The whole closed run from a 0.3 rad phase error is estimated at 53.6 CPU minutes (1,624 simulated ns at a fixed 1.98 CPU s per ns) against the 40 that CI leaves at tt, so the bench takes the two-run method there (item loop_whole_tt) |
 | `make check` | Builds everything from source, runs the measurement tests and then `signoff run` on both configurations in `signoff/`, as CI does through `.ci/run` |
 
 To run one bench at one corner while you design, use `signoff sim signoff/pll.toml BENCH --corner C` (for example `gate` at `slow`).
