@@ -563,7 +563,7 @@ The threshold of 0.557 of vsat was fitted on the low-threshold core with the tai
 
 One share of vsat for every band
 --------------------------------
-At 0.590 of vsat the comparator tripped from one code above the border in band 0 to two codes below it in band 7 at tt and slow (trim_offset_steps 2, 2 and 1 at tt, slow and fast, vco bench at each corner, cells of eedc5c1). The border stays at code 7 to 9 in every band, while a higher band's larger tank resistance raises the amplitude at every code, so the trip moves down against the border as the band rises, and no single share holds every band within one code at tt and slow together. The share now rises with the band: the bottom of vth's divider has a segment for each band bit, shorted while the bit is low. With the three bit segments alone band 7 still tripped two codes under its border at slow (1, 2 and 1 steps at tt, slow and fast, cells of the same bias without band 7's segment), since a longer band-2 segment would lift bands 4 to 6 with it, and at fast the trips of bands 5 and 6 already sat one code above their borders (estimate from the band decks' detector levels). A fourth segment for band 7 alone, switched through a NAND of the bits, gives 1 step at each corner (vco bench at tt, slow and fast, cells of 8f9fe57).
+At 0.590 of vsat the comparator tripped from one code above the border in band 0 to two codes below it in band 7 at tt and slow (trim_offset_steps 2, 2 and 1 at tt, slow and fast, vco bench at each corner, cells of eedc5c1). The border stays at code 7 to 9 in every band, while a higher band's larger tank resistance raises the amplitude at every code, so the trip moves down against the border as the band rises, and no single share holds every band within one code at tt and slow together. The share now rises with the band: the bottom of vth's divider has a segment for each band bit, shorted while the bit is low. With the three bit segments alone band 7 still tripped two codes under its border at slow (1, 2 and 1 steps at tt, slow and fast, cells of the same bias without band 7's segment), since a longer band-2 segment would lift bands 4 to 6 with it, and at fast the trips of bands 5 and 6 already sat one code above their borders (estimate from the band decks' detector levels). A fourth segment for band 7 alone, switched through a NAND of the bits, gives 1 step at each corner (vco bench at tt, slow and fast, cells of 8f9fe57). Off the corners' temperatures the same threshold misses by 3 to 5 codes, since vth falls with temperature faster than the border amplitude, and at the crossings by 3 to 6 codes, since the passives move the tail current that sets the amplitude at each code while vth follows only the transistors; there is no fix in place for either (items trim_border_temperature and crossing_trim_border).
 
 Bias decks without the band pins
 --------------------------------
