@@ -94,14 +94,14 @@ Every figure below comes from one run of ``make -k -j3 crossings SWEEP_SLOTS=8``
      - min_phase_ps
      - at least 281 ps
      - not measured
-     - no output has a whole phase: the divider does not start
+     - no output has a whole phase: the buffers do not switch
      - 00:15 to 00:24, no CPU figure
    * - slow_cold
      - model
      - every row
      -
      - not measured
-     - the divider deck gives no fb edge: the divider's outputs stay equal
+     - the divider deck gives no fb edge: the feed buffer does not switch
      - 00:49 to 00:54, no CPU figure
    * - slow_cold
      - quad
@@ -309,10 +309,10 @@ Slow and cold: the VCO starts with the low-threshold core
 
 With the former standard-threshold core the tank stopped crossing zero about 20 ns into every band's run at ss, -40 C and 1.71 V, and the VCO drew 0.30 to 0.37 mA whatever the tail code. A DC sweep of the VCO and the bias put the tail's drain 18 mV under the supply at code 7, so the NMOS Vgs and PMOS Vsg of the pairs took the whole supply and the core, not the DAC, set the current. The pairs are now low-threshold devices (nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um), and the tail keeps 0.195 V at code 7 there (``tail_headroom_code7_v``). The tank runs in every band, and the band plan covers 2.973 to 3.407 GHz.
 
-Slow and cold: the drawn divider does not start
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Slow and cold: the drawn buffers do not switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow_cold the gate bench finds no output with a whole phase, both quad samples stop with too few output edges, and the model bench's divider deck gives no fb edge. In that deck the divider is driven by a 3.2 GHz clock of 1.4 V peak to peak about 0.65 V through 100 ohm a side, and its I and Q outputs stay equal for the whole 44 ns run. A DC run of the same deck puts all four divider outputs at 1.530 V, the balanced state of its two latches, and the transient never leaves it. The three failures therefore come from the extracted CML divider, not from the buffers. The VCO's common mode near the border is 0.55 to 0.57 V there (vco bench), lower than the deck's drive, so the divider would see a clock nearer its pair's threshold in the loop. The cause inside the divider has not been traced (item crossing_slow_cold_gate). Earlier, on the schematic buffers, the gate bench met the row at this crossing (297.22 ps, order_ok 1 and no pulse during the cold start, cells of commit 6575f75), after the enable path was sized about 3:1 and the synchroniser given a third stage, because at ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current.
+At slow_cold the gate bench finds no output with a whole phase, both quad samples stop with too few output edges, and the model bench's divider deck gives no fb edge. In that deck the CML divider is driven by a 3.2 GHz clock of 1.4 V peak to peak through 100 ohm a side, and it divides: its I outputs are 0.59 V peak to peak apart over the last 22 ns. The feed buffer's output stays at 0 V. A scratch 8 ns run of the same deck with the buffer's nodes measured shows why: the first-stage inverter, self-biased at 0.77 V, swings only 0.52 to 0.92 V at 1.6 GHz, because at ss, -40 C and 1.71 V its nfet and pfet both sit near threshold at the trip point and give little gain. The wide inverters, with side A's skew and the weak cross-coupled pair, then stay with a1 low (under 0.33 V) and b1 high (over 1.32 V), and the clock rail never switches. Low-threshold devices in the slicer's first stage, as in the VCO core, are the next step (item crossing_slow_cold_gate). Earlier, on the schematic buffers, the gate bench met the row at this crossing (297.22 ps, order_ok 1 and no pulse during the cold start, cells of commit 6575f75), after the enable path was sized about 3:1 and the synchroniser given a third stage, because at ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current.
 
 Tail trim against the border
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -686,7 +686,7 @@ The specification's ranges also allow corners that CI's three do not reach. The 
    * - Crossing
      - Result
    * - ss, 1.71 V, -40 C, passives high
-     - The VCO starts and meets its range rows (2.973 to 3.407 GHz, 75.3 % overlap, 0.195 V of tail headroom at code 7). **The drawn divider does not start** there (its outputs stay balanced), so no clock reaches the outputs and the gate, quad and model benches give no figure. Tail trim 3 codes from the border.
+     - The VCO starts and meets its range rows (2.973 to 3.407 GHz, 75.3 % overlap, 0.195 V of tail headroom at code 7). **The drawn buffers do not switch** there (their first stage has too little gain), so no clock reaches the outputs and the gate, quad and model benches give no figure. Tail trim 3 codes from the border.
    * - ff, 1.71 V, 125 C, passives low
      - VCO range and overlap, runt (291.39 ps), cold start, loss of reference and jitter met; bandwidth 2.21 to 2.48 MHz met. **Peaking 1.61 dB** (model) and tail trim 3 codes from the border. Quadrature 2.56 degrees, worst of two samples.
    * - ss, 1.80 V, 27 C, passives low

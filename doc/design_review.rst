@@ -302,7 +302,7 @@ The first tree with every part of the specification built was reviewed from one 
      - At ss, -40 C and 1.71 V with high passives the VCO oscillates in no band, because the standard-threshold core's Vgs and Vsg take the supply.
      - fatal at that crossing
      - Low-threshold cross-coupled pairs (nfet_01v8_lvt 80/0.15 um, pfet_01v8_lvt 160/0.35 um with its wells on the tail's drain), the accumulation capacitance cut from 19 to 15 units a side for their gate capacitance, and a DC path to a rail for every bias node with bias_en low. The vco bench prints the tail's headroom at code 7 from an operating point of the VCO and bias.
-     - Bench ``vco`` at tt, slow and fast in the CI run of dd20369 (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of 8f9fe57): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 8f9fe57) gives 2.973 and 3.407 GHz, overlap 75.3 % and 0.195 V of headroom at code 7. The runs at -40 and 125 C of each corner (design guide) and at every crossing (``make -k -j3 crossings``, crossings report) on the cells of 8f9fe57 meet vco_low, vco_high, vco_ceiling and band_overlap everywhere, with at least 0.195 V of headroom at code 7. With the band-switched threshold trim_border is met at tt, slow and fast (1 step each, single-bench runs of 8f9fe57), but not off the corners' temperatures (3 to 5 steps) or at the crossings (3 to 6 steps; items trim_border_temperature and crossing_trim_border). At slow_cold the drawn divider does not start, so the gate, quad and model benches give no figure there (item crossing_slow_cold_gate). Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
+     - Bench ``vco`` at tt, slow and fast in the CI run of dd20369 (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of 8f9fe57): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 8f9fe57) gives 2.973 and 3.407 GHz, overlap 75.3 % and 0.195 V of headroom at code 7. The runs at -40 and 125 C of each corner (design guide) and at every crossing (``make -k -j3 crossings``, crossings report) on the cells of 8f9fe57 meet vco_low, vco_high, vco_ceiling and band_overlap everywhere, with at least 0.195 V of headroom at code 7. With the band-switched threshold trim_border is met at tt, slow and fast (1 step each, single-bench runs of 8f9fe57), but not off the corners' temperatures (3 to 5 steps) or at the crossings (3 to 6 steps; items trim_border_temperature and crossing_trim_border). At slow_cold the drawn buffers' first stage has too little gain to switch, so the gate, quad and model benches give no figure there (item crossing_slow_cold_gate). Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
    * - L19
      - vco_fom is 169.5 dB at tt against the stretch 174 dB, set by the bias's flicker noise mirrored into the tail through vbp.
      - risk

@@ -569,9 +569,9 @@ Bias decks without the band pins
 --------------------------------
 When the bias took the band bits for its threshold, five of the decks that instantiate it were given the new pins, but the model's pump decks and four of the pump bench's decks were not, and the model bench stopped at every crossing on ``Too few parameters for subcircuit type "bias"`` in its balance decks (make crossings, cells of 8f9fe57). Those decks now tie the band pins to ground, as every deck without a VCO does, and the four model runs were made again (cells of 71563e4).
 
-Drawn divider at ss, -40 C and 1.71 V
+Drawn buffers at ss, -40 C and 1.71 V
 -------------------------------------
-At slow_cold the extracted CML divider does not start: driven by a 3.2 GHz clock of 1.4 V peak to peak about 0.65 V, its I and Q outputs stay equal for the whole 44 ns of the model bench's divider deck, and a DC run of that deck puts all four outputs at 1.530 V. The gate and quad benches fail there for the same reason. The cause inside the divider has not been traced, and there is no fix yet (item crossing_slow_cold_gate).
+At slow_cold no clock reaches the outputs on the drawn clock path (gate, quad and model benches of make crossings, cells of 8f9fe57 and 71563e4). The CML divider divides there (0.59 V peak to peak between its I outputs in the model bench's divider deck), but the AC-coupled buffers do not switch: the first-stage inverter, self-biased at 0.77 V, swings only 0.52 to 0.92 V at 1.6 GHz, since both its devices sit near threshold at the trip point at ss, -40 C and 1.71 V, and the wide inverters with the weak cross-coupled pair stay with a1 low and b1 high (scratch 8 ns run of that deck). There is no fix yet; low-threshold devices in the first stage are the next step (item crossing_slow_cold_gate).
 
 Bench decks that named the old VCO
 ----------------------------------
