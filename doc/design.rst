@@ -223,7 +223,7 @@ The tail's headroom is vdd less top at tail code 7, from the operating point of 
 
 The detector compares the peak of lp and ln, through low-threshold followers, with vth through a copy of the same followers. vth is a share of vsat, which sits one threshold above vdd less a tail finger's Vsg, and the share rises with the band from 0.559 in band 0 to 0.620 in band 7. The low-threshold core keeps the tail in saturation while it oscillates, so the amplitude does not stop at the tail's edge. It bends over as the swing reaches the rails, and the bench's border (the first tail step that gains less than half the low-code slope) lies at codes 7 to 9 in every band. The amplitude at a code, though, grows with the band's tank resistance, so a share that holds in the low bands trips early in the top ones. The amplitude there falls with temperature as vsat does, and that sets vsat as the level to divide. While the comparator is disabled its output is held low, so a stale high state is never read as a trip.
 
-The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with four segments: 10.5, 12.5 and 16 um for band bits 0, 1 and 2, and 5.5 um for band 7 alone. Each segment is shorted by a 2/0.15 um nfet while its bit is low (for band 7's segment, while any bit is low, through a NAND of the three bits). The segments sit at the vss end, under 0.2 V, so each switch sees nearly the full supply as Vgs and adds about 230 ohm, a sixth of a micron of the poly. The bit weights are the best fit over the eight bands at tt, slow and fast of the shift in vth that holds each band's trip within one code of its border, from the trip's effective offset at each corner (0.048, 0.058 and 0.040 V of detector output over its reference at the trip) and the amplitude's step of about 30 mV a code near the border (vco bench band decks at the three corners with the threshold at 0.590 of vsat, schematic). The weights are not binary, because the amplitude at the border grows faster in the upper bands. With the three bit segments alone band 7 tripped two codes under its border at slow (trim_offset_steps 1, 2 and 1 at tt, slow and fast), and band 7's own segment raises its vth by 12 mV (DC run of the bias at tt). The sequencer retrims the tail in the band that band search chooses, so each trim reads the threshold of its own band.
+The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with four segments: 10.5, 12.5 and 16 um for band bits 0, 1 and 2, and 5.5 um for band 7 alone. Each segment is shorted by a 2/0.15 um nfet while its bit is low (for band 7's segment, while any bit is low, through a NAND of the three bits). The segments sit at the vss end, under 0.2 V, so each switch sees nearly the full supply as Vgs and adds about 230 ohm by hand estimate, a sixth of a micron of the poly. The bit weights are the best fit over the eight bands at tt, slow and fast of the shift in vth that holds each band's trip within one code of its border, from the trip's effective offset at each corner (0.048, 0.058 and 0.040 V of detector output over its reference at the trip) and the amplitude's step of about 30 mV a code near the border (vco bench band decks at the three corners with the threshold at 0.590 of vsat and the detector's levels added to their measurements, schematic; those runs' folders were not kept). The weights are not binary, because the amplitude at the border grows faster in the upper bands. With the three bit segments alone band 7 tripped two codes under its border at slow (trim_offset_steps 1, 2 and 1 at tt, slow and fast), and band 7's own segment raises its vth by 12 mV (DC run of the bias at tt). The sequencer retrims the tail in the band that band search chooses, so each trim reads the threshold of its own band.
 
 .. list-table:: vco bench with the band-switched threshold (schematic VCO, merged extraction of the divider and buffers, cells of 8f9fe57)
    :header-rows: 1

@@ -177,8 +177,8 @@ XRH2 vth ht3 vss sky130_fd_pr__res_xhigh_po_1p41 l=155.5 $ bottom at band 0: 0.5
 * three corners. Band 7 has a segment of its own, because at slow its trip
 * fell two codes under the border with the three bit segments alone. The
 * switches sit at the vss end (under 0.2 V), so their gates see nearly the
-* full supply and each is about 230 ohm, a sixth of a micron of this poly,
-* against segments of 5.5 to 16.
+* full supply and each is about 230 ohm by hand estimate, a sixth of a
+* micron of this poly, against segments of 5.5 to 16.
 XRS3 ht3 ht2 vss sky130_fd_pr__res_xhigh_po_1p41 l=5.5 $ band 7 alone, about +0.007 of vsat
 XRS2 ht2 ht1 vss sky130_fd_pr__res_xhigh_po_1p41 l=16 $ band2, about +0.024 of vsat over band 0
 XRS1 ht1 ht0 vss sky130_fd_pr__res_xhigh_po_1p41 l=12.5 $ band1, about +0.019
