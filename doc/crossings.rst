@@ -312,12 +312,12 @@ With the former standard-threshold core the tank stopped crossing zero about 20 
 Slow and cold: the drawn buffers do not switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow_cold the gate bench finds no output with a whole phase, both quad samples stop with too few output edges, and the model bench's divider deck gives no fb edge. In that deck the CML divider is driven by a 3.2 GHz clock of 1.4 V peak to peak through 100 ohm a side, and it divides: its I outputs are 0.59 V peak to peak apart over the last 22 ns. The feed buffer's output stays at 0 V. A scratch 8 ns run of the same deck with the buffer's nodes measured shows why: the first-stage inverter, self-biased at 0.77 V, swings only 0.52 to 0.92 V at 1.6 GHz, because at ss, -40 C and 1.71 V its nfet and pfet both sit near threshold at the trip point and give little gain. The wide inverters, with side A's skew and the weak cross-coupled pair, then stay with a1 low (under 0.33 V) and b1 high (over 1.32 V), and the clock rail never switches. Low-threshold devices in the slicer's first stage, as in the VCO core, are the next step (item crossing_slow_cold_gate). Earlier, on the schematic buffers, the gate bench met the row at this crossing (297.22 ps, order_ok 1 and no pulse during the cold start, cells of commit 6575f75), after the enable path was sized about 3:1 and the synchroniser given a third stage, because at ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current.
+At slow_cold the gate bench finds no output with a whole phase, both quad samples stop with too few output edges, and the model bench's divider deck gives no fb edge. In that deck the CML divider is driven by a 3.2 GHz clock of 1.4 V peak to peak through 100 ohm a side, and it divides: its I outputs are 0.59 V peak to peak apart over the last 22 ns. The feed buffer's output stays at 0 V. A scratch 8 ns run of the same deck with the buffer's nodes measured shows why: the first-stage inverter, self-biased at 0.77 V, swings only 0.52 to 0.92 V at 1.6 GHz, because at ss, -40 C and 1.71 V its nfet and pfet both sit near threshold at the trip point and give little gain. The wide inverters, with side A's skew and the weak cross-coupled pair, then stay with a1 low (under 0.33 V) and b1 high (over 1.32 V), and the clock rail never switches. Low-threshold pfets are modelled only from L = 0.35 um and would cost about five times the area, so the fix is a CML pre-amplifier ahead of each slicer (design review, Review of the range, L21; item pll:spec:runt_temperature). Earlier, on the schematic buffers, the gate bench met the row at this crossing (297.22 ps, order_ok 1 and no pulse during the cold start, cells of commit 6575f75), after the enable path was sized about 3:1 and the synchroniser given a third stage, because at ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current.
 
 Tail trim against the border
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The trim meets the border within one code at the three sign-off corners with the threshold raised with the band, and misses at every crossing: 3 codes at slow_cold, 3 at fast_hot, 4 at ss_passives_low and 6 at ff_passives_high. With low passives the beta multiplier's resistor sets more current per code, the amplitude at each code is higher, and the comparator trips 2 to 4 codes below the border in every band (fast_hot, ss_passives_low). With high passives and fast transistors it trips 3 to 6 codes above the border (ff_passives_high). At slow_cold the border falls from code 12 in band 0 to 9 in band 7 while the band-switched threshold rises, so the trip runs from 3 codes below the border to 2 above it. vth follows the transistors' headroom and the band, but not the tail current that the passives set, and not the temperature at the rate that the border does (design guide, VCO). The design failures give the attempts. A threshold of fixed levels cannot follow a border that the passives, the temperature and the band move at once, and the next design finds the border in the sequencer from the amplitude's gain per code step, as the bench defines it (items crossing_trim_border and trim_border_temperature).
+The trim meets the border within one code at the three sign-off corners with the threshold raised with the band, and misses at every crossing: 3 codes at slow_cold, 3 at fast_hot, 4 at ss_passives_low and 6 at ff_passives_high. With low passives the beta multiplier's resistor sets more current per code, the amplitude at each code is higher, and the comparator trips 2 to 4 codes below the border in every band (fast_hot, ss_passives_low). With high passives and fast transistors it trips 3 to 6 codes above the border (ff_passives_high). At slow_cold the border falls from code 12 in band 0 to 9 in band 7 while the band-switched threshold rises, so the trip runs from 3 codes below the border to 2 above it. vth follows the transistors' headroom and the band, but not the tail current that the passives set, and not the temperature at the rate that the border does (design guide, VCO). The design failures give the attempts. A threshold of fixed levels cannot follow a border that the passives, the temperature and the band move at once, and the next design finds the border in the sequencer from the amplitude's gain per code step, as the bench defines it (items crossing_trim_border and pll:spec:trim_border_temperature).
 
 Fast and hot: loop peaking
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -38,12 +38,12 @@ Block diagram
                               |  v           LF (R1 C1 || C2)   |  |
                               |  logic                          peak det + comp --> amp_ok
                               |                                 v
-    fb (100 MHz) <-- TSPC /2 x4 <-- feed buf <-- CML /2 (I/Q, 1.6 GHz) --> 4 x clkbuf (convert, gate, drive)
+    fb (100 MHz) <-- TSPC /2 x4 <-- feed buf <-- CML /2 (I/Q, 1.6 GHz) --> 4 x clkbuf (pre-amp, slice, gate, drive)
                                       dummy buf on Q                        clk0 clk90 clk180 clk270
     bias (beta multiplier + start-up, pump reference V/R, vmid, varactor bias, amplitude threshold)
     logic (SystemVerilog, sky130_fd_sc_hd): sequencer, lock / LOL / LOR, registers
 
-The analog top level is the subcircuit ``pll`` and the logic is the module ``pll_logic``. The six clock buffers are the four outputs, an ungated feed on I for the TSPC chain and a dummy on Q, so that I and Q carry equal loads.
+The analog top level is the subcircuit ``pll`` and the logic is the module ``pll_logic``. The six clock buffers are the four outputs, an ungated feed on I for the TSPC chain and a dummy on Q, so that I and Q carry equal loads. Each buffer amplifies its CML pair in a resistively loaded CML pre-amplifier, slices it with AC-coupled self-biased inverters, gates it and drives its clock-tree input.
 
 Pins
 ----
@@ -301,7 +301,7 @@ After reset, lor stays high for about 16 reference periods, and the sequencer th
      - out_en rises on the next reference edge.
      -
 
-The cold start from reset to lock takes at most 15.2, 16.0 and 18.1 us at tt, slow and fast over the three references (model with the RTL, see the specification table).
+The cold start from reset to lock takes at most 16.43, 15.86 and 16.42 us at tt, slow and fast over the three references (model bench in the CI run of dd20369, model with the RTL).
 
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
@@ -321,12 +321,12 @@ out_en enters the clock domain through a three-stage synchroniser clocked by the
 Register overrides
 ~~~~~~~~~~~~~~~~~~
 
-Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued, and once the outputs are gated they are applied with vtune forced to vmid, after which the loop closes as in the start-up sequence. Clearing override restarts the sequence at band search, or at the tail trim if the tail has not been trimmed since the bias came up. An ICP write changes the pump trim of the present band at once, including while locked. The default trims hold the bandwidth near 3 MHz at tt, and code 0 is the lowest, so ICP can raise the loop gain but not lower it in bands 2 to 7.
+Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued, and once the outputs are gated they are applied with vtune forced to vmid, after which the loop closes as in the start-up sequence. Clearing override restarts the sequence at band search, or at the tail trim if the tail has not been trimmed since the bias came up. An ICP write changes the pump trim of the present band at once, including while locked. The default trims are codes 3 and 4 and hold the bandwidth near 3.5 MHz at tt, so ICP can lower the loop gain by up to about 40 % or raise it by up to 60 %.
 
 Specification
 -------------
 
-Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit dd20369 (described under Runs), with the low-threshold VCO core behind the vbp filter and the amplitude threshold raised with the band; the README's Results table gives the same run. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``.
+Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit dd20369 (described under Runs) unless the source names another run, with the low-threshold VCO core behind the vbp filter and the amplitude threshold raised with the band; the README's Results table gives the same run. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``. The rows at -40 and 125 C give two figures at each corner, -40 C / 125 C. The buffers of the CI run of dd20369 had no pre-amplifiers.
 
 .. list-table:: Specification rows (signoff/pll.limits.toml and signoff/divider.limits.toml)
    :header-rows: 1
@@ -374,6 +374,13 @@ Every row of the specification's limits is given below with its figure at each c
      - 1
      - met at each corner. Off the corners' temperatures and at the crossings of the ranges the trip leaves the border by 3 to 6 codes (design guide, crossings report).
      - vco bench, as above, the threshold raised with the band
+   * - trim_border_temperature
+     - at most 1 step at -40 and 125 C
+     - **4** / **3**
+     - **3** / 1
+     - 1 / **5**
+     - **unmet** by 4 steps (fast, 125 C). The lockpoint bench that the row reads is **not built**.
+     - vco bench's worst band at -40 C / 125 C (``signoff sim signoff/pll.toml vco --corner C --at temp=-40,125``, cells of 8f9fe57, schematic VCO with the extracted divider and buffers). The slow corner's 125 C and the fast corner's -40 C are the corners themselves.
    * - bandwidth
      - 2.0 to 4.5 MHz
      - 3.45 to 3.88
@@ -388,6 +395,20 @@ Every row of the specification's limits is given below with its figure at each c
      - 1.10
      - 0.40 dB (fast)
      - model bench, as above
+   * - bandwidth_temperature
+     - 2.0 to 4.5 MHz at -40 and 125 C
+     - **not built**
+     - **not built**
+     - **not built**
+     - **not judged**. Estimates of about 4.5 to 5.1 MHz at tt and -40 C and 4.7 to 5.2 MHz at slow and -40 C.
+     - lockpoint bench, not built. The estimates come from the vco bench's Kvco at the lock point (design review, Review of the range, L23).
+   * - peaking_temperature
+     - at most 1.5 dB at -40 and 125 C
+     - **not built**
+     - **not built**
+     - **not built**
+     - **not judged**. Estimate of about 1.6 to 1.8 dB at fast and 125 C.
+     - lockpoint bench, not built. Estimate as above (L23), and 1.49 to 1.61 dB from the model bench at the crossing fast_hot (crossings report).
    * - cold_start
      - at most 30 us
      - 16.43
@@ -416,13 +437,20 @@ Every row of the specification's limits is given below with its figure at each c
      - 303.69
      - 16.95 ps (slow)
      - gate bench, extracted divider and buffers, at 101.5 MHz
+   * - runt_temperature
+     - at least 281 ps at -40 and 125 C
+     - @FIG@ / @FIG@
+     - @FIG@ / @FIG@
+     - @FIG@ / @FIG@
+     - @FIG@
+     - gate bench at -40 C / 125 C with the pre-amplifiers, extracted divider and buffers (@FIG@). The buffers without pre-amplifiers give **no clock** at slow and -40 C (crossings report).
    * - power
      - at most 36 mW, tt only
-     - 25.12
+     - @FIG@
      -
      -
-     - 10.88 mW (tt)
-     - power bench, in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW)
+     - @FIG@
+     - loop bench, in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (its budget is 0.5 mW), @FIG@. The power bench gave 25.12 mW without pre-amplifiers.
    * - ref_spur (stretch)
      - at most -42 dBc
      - -86.39
@@ -515,88 +543,107 @@ The drawn divider and buffers also pass their own checks in the same run: zero D
 Power
 -----
 
-.. list-table:: Supply power by block, in lock at tt (power bench, extracted divider and buffers)
+.. list-table:: Supply power by block, in lock at tt (extracted divider and buffers)
    :header-rows: 1
-   :widths: 40 12 16 16
+   :widths: 34 10 16 16 16
 
    * - Block
      - Instances
-     - mW, CI run of d82e7e2, former VCO core
-     - mW, CI run of dd20369
+     - mW, power bench, CI run of d82e7e2, former VCO core
+     - mW, power bench, CI run of dd20369
+     - mW, loop bench with the pre-amplifiers, @FIG@
    * - Clock buffers and gates
      - 6
      - 11.56
      - 11.56
+     - @FIG@
    * - CML divider
      - 1
      - 4.74
      - 4.76
+     - @FIG@
    * - VCO
      - 1
      - 4.72
      - 6.34
+     - @FIG@
    * - Bias
      - 1
      - 0.76
      - 0.76
+     - @FIG@
    * - Charge pump
      - 1
      - 0.61
      - 0.79
+     - @FIG@
    * - TSPC dividers
      - 4
      - 0.37
      - 0.37
+     - @FIG@
    * - Enable synchroniser
      - 1
      - 0.36
      - 0.36
+     - @FIG@
    * - Dummy's clock-tree load
      - 1
      - 0.00
      - 0.00
+     - @FIG@
    * - PFD
      - 1
      - 0.15
      - 0.14
+     - @FIG@
    * - Amplitude detector
      - 1
      - 0.02
      - 0.02
+     - @FIG@
    * - Reference buffer
      - 1
      - 0.02
      - 0.02
+     - @FIG@
    * - Logic
      -
+     - not simulated
      - not simulated
      - not simulated
    * - Total
      -
      - 23.29
      - 25.12
+     - @FIG@
 
-Each block has its own supply source in the bench, and the currents are averaged over four judged reference periods in lock, each holding exactly 32 VCO cycles. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The last column is the power bench in the CI run of commit dd20369 (1,889 CPU s), with the low-threshold VCO core behind the vbp filter and the five-unit pump. The six buffers draw 11.56 mW against 12 mW in the power budget.
+The power row is now read from the loop bench, which gives every block its own supply source and averages the currents over whole reference periods of its settled transistor run at tt. The power bench, which did the same in a shorter run of its own, has left the configuration. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The middle column is the power bench in the CI run of commit dd20369 (1,889 CPU s), with the low-threshold VCO core behind the vbp filter, the five-unit pump and buffers without pre-amplifiers, whose six buffers drew 11.56 mW against 12 mW in the power budget. With the pre-amplifiers a buffer draws @FIG@ mW at tt.
 
-.. list-table:: Supply power by clock buffer, CI run of dd20369 (the same figures as in that of d82e7e2)
+.. list-table:: Supply power by clock buffer at tt (mW)
    :header-rows: 1
-   :widths: 30 40 16
+   :widths: 24 40 18 18
 
    * - Buffer
      - Load
-     - mW
+     - power bench, CI run of dd20369, without pre-amplifiers (as in that of d82e7e2)
+     - loop bench with the pre-amplifiers, @FIG@
    * - clk0, clk180, clk270
      - clock-tree input
      - 2.05 each
+     - @FIG@
    * - clk90
      - clock-tree input and the synchroniser on its rail
      - 2.22
+     - @FIG@
    * - feed
      - first TSPC stage
      - 1.85
+     - @FIG@
    * - dummy
      - gate held shut, output low
      - 1.33
+     - @FIG@
 
 Area
 ----
@@ -618,11 +665,11 @@ Area
      - 6,529
      - Drawn, 77.8 by 83.9 um (bounding box of the layout that ``make layout`` writes, and the area that the divider's configuration prints in the CI run)
    * - Clock buffer
-     - 3,381 each, 20,286 for six
-     - Drawn, 40.0 by 84.4 um (the same layout run)
+     - @FIG@ each, @FIG@ for six
+     - Drawn with its pre-amplifier, @FIG@ um (``make layout``, @FIG@). The buffer without a pre-amplifier is 40.0 by 67.7 um (2,711 um2, ``make layout`` of commit a159cc8).
    * - Drawn divider and buffers
-     - 26,815
-     - Sum of the drawn cells, before the wiring between them
+     - @FIG@
+     - Sum of the drawn cells, before the wiring between them (22,795 um2 without the pre-amplifiers)
    * - Logic
      - 15,514
      - Placed standard-cell area, 1,930 cells of sky130_fd_sc_hd with taps and without fillers, in a die of 180.8 by 180.8 um (flow bench, routed layout). Synthesis alone gives 10,115 um2 in 1,027 cells (``make rtl``).
@@ -630,7 +677,7 @@ Area
      - not estimated
      - Reference buffer, PFD, charge pump, bias, amplitude detector, enable synchroniser, TSPC dividers and the dummy's load
 
-The estimates of C1 and the VCO sum the areas of the devices alone, without spacing, wells, guard rings or wiring. The same count on the schematics of the drawn cells gives 931 um2 for the divider and 575 um2 for the buffer, against 6,529 and 3,381 um2 drawn, so a drawn block of small devices is six to seven times its device area. C1 and the VCO are mostly MIM plates, which need only their own enclosure and spacing, so their layout is expected to add less.
+The estimates of C1 and the VCO sum the areas of the devices alone, without spacing, wells, guard rings or wiring. The same count on the schematics of the drawn cells gives 931 um2 for the divider and 575 um2 for the buffer, against 6,529 and 2,711 um2 drawn (the buffer without its pre-amplifier), so a drawn block of small devices is five to seven times its device area. C1 and the VCO are mostly MIM plates, which need only their own enclosure and spacing, so their layout is expected to add less.
 
 Plots
 -----
@@ -677,7 +724,7 @@ The tuning and lock plots are drawn by ``doc/plots.py`` with ``--build`` set to 
 Crossings of the ranges
 -----------------------
 
-The specification's ranges also allow corners that CI's three do not reach. The vco, gate, quad and model benches were run once at four of them outside CI (``make crossings``), and every result, failures included, is in the crossings report (``doc/crossings.rst``). In short:
+The specification's ranges also allow corners that CI's three do not reach. The vco, gate, quad and model benches were run once at four of them outside CI (``make crossings``), and every result, failures included, is in the crossings report. In short:
 
 .. list-table:: Crossings (make crossings on the cells of commit 8f9fe57; model rows rerun on 71563e4, the same circuits)
    :header-rows: 1
@@ -686,7 +733,7 @@ The specification's ranges also allow corners that CI's three do not reach. The 
    * - Crossing
      - Result
    * - ss, 1.71 V, -40 C, passives high
-     - The VCO starts and meets its range rows (2.973 to 3.407 GHz, 75.3 % overlap, 0.195 V of tail headroom at code 7). **The drawn buffers do not switch** there (their first stage has too little gain), so no clock reaches the outputs and the gate, quad and model benches give no figure. Tail trim 3 codes from the border.
+     - The VCO starts and meets its range rows (2.973 to 3.407 GHz, 75.3 % overlap, 0.195 V of tail headroom at code 7). **The drawn buffers without pre-amplifiers do not switch** there (their first stage has too little gain), so no clock reaches the outputs and the gate, quad and model benches give no figure. This is the slow corner's process at -40 C, judged by runt_temperature. Tail trim 3 codes from the border.
    * - ff, 1.71 V, 125 C, passives low
      - VCO range and overlap, runt (291.39 ps), cold start, loss of reference and jitter met; bandwidth 2.21 to 2.48 MHz met. **Peaking 1.61 dB** (model) and tail trim 3 codes from the border. Quadrature 2.56 degrees, worst of two samples.
    * - ss, 1.80 V, 27 C, passives low

@@ -612,7 +612,7 @@ Logic flow
 
 The logic is taken to a routed layout by the kit's stock OpenROAD flow on sky130hd (bench ``flow``, ``make flow``, configured under ``flow/``). Synthesis reads the RTL with slang, and the flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with 0.1 ns of hold margin. The reference and fb are asynchronous 100 MHz clocks, and the routed design is timed at each corner with its own extraction, a 5 % derate and 0.2 ns of setup uncertainty. The router's DRC, the last antenna check and KLayout's DRC of the GDS are summed into the violation count, and the bench stops with the stage's name when a stage fails or a report is missing.
 
-In the CI run of dd20369 the worst slack is 0.147 ns at the slow corner and 0.134 ns at the fast corner, with no violation, and the placed logic holds 1,930 cells in 15,514 um2 in a die of 180.8 by 180.8 um.
+In the CI run of dd20369 the worst slack is 0.147 ns at the slow corner and 0.134 ns at the fast corner, with no violation. The placed logic held 1,930 cells in 15,514 um2 in a die of 180.8 by 180.8 um (``signoff sim`` of the flow bench, commit 85f047c).
 
 Reference spur
 --------------

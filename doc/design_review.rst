@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a f
      - A threshold at a fixed share of vdd trips late or never at the slow corner, and a stale detector trips at code 0.
      - risk
      - vth from a replica of the tail's headroom, detector cleared by en, amp_ok required low at the start, TAIL_RANGE error.
-     - Bench ``vco`` ``trim_offset_steps`` at three corners (1 step at tt, slow and fast with the band-switched threshold in the CI run of dd20369; off the corners' temperatures and at the crossings it misses, items trim_border_temperature and crossing_trim_border), and bench ``logic`` case tail_range.
+     - Bench ``vco`` ``trim_offset_steps`` at three corners (1 step at tt, slow and fast with the band-switched threshold in the CI run of dd20369; off the corners' temperatures and at the crossings it misses, items pll:spec:trim_border_temperature and crossing_trim_border), and bench ``logic`` case tail_range.
    * - R7
      - Bands of 2 % reach 3.54 GHz at the fast corner, so a 110 MHz reference finds a band and locks.
      - blocking
@@ -161,7 +161,7 @@ The first landed loop was reviewed from its netlists, benches and one whole sign
      - The comparator tripped 4 codes from the border at the slow corner.
      - blocking
      - vth from a tail finger at the unit's current density through a weak-inversion follower, divided by a share of that level that rises with the band (a poly segment for each band bit and one for band 7).
-     - Bench ``vco``: within 1 step at tt, slow and fast in the CI run of dd20369, but 3 to 5 steps off the corners' temperatures and 3 to 6 at the crossings (design guide and crossings report; items trim_border_temperature and crossing_trim_border).
+     - Bench ``vco``: within 1 step at tt, slow and fast in the CI run of dd20369, but 3 to 5 steps off the corners' temperatures and 3 to 6 at the crossings (design guide and crossings report; items pll:spec:trim_border_temperature and crossing_trim_border).
    * - L10
      - The whole deck's operating point failed at the fast corner and fell back to a transient operating point.
      - blocking
@@ -302,7 +302,7 @@ The first tree with every part of the specification built was reviewed from one 
      - At ss, -40 C and 1.71 V with high passives the VCO oscillates in no band, because the standard-threshold core's Vgs and Vsg take the supply.
      - fatal at that crossing
      - Low-threshold cross-coupled pairs (nfet_01v8_lvt 80/0.15 um, pfet_01v8_lvt 160/0.35 um with its wells on the tail's drain), the accumulation capacitance cut from 19 to 15 units a side for their gate capacitance, and a DC path to a rail for every bias node with bias_en low. The vco bench prints the tail's headroom at code 7 from an operating point of the VCO and bias.
-     - Bench ``vco`` at tt, slow and fast in the CI run of dd20369 (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of 8f9fe57): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 8f9fe57) gives 2.973 and 3.407 GHz, overlap 75.3 % and 0.195 V of headroom at code 7. The runs at -40 and 125 C of each corner (design guide) and at every crossing (``make -k -j3 crossings``, crossings report) on the cells of 8f9fe57 meet vco_low, vco_high, vco_ceiling and band_overlap everywhere, with at least 0.195 V of headroom at code 7. With the band-switched threshold trim_border is met at tt, slow and fast (1 step each, single-bench runs of 8f9fe57), but not off the corners' temperatures (3 to 5 steps) or at the crossings (3 to 6 steps; items trim_border_temperature and crossing_trim_border). At slow_cold the drawn buffers' first stage has too little gain to switch, so the gate, quad and model benches give no figure there (item crossing_slow_cold_gate). Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
+     - Bench ``vco`` at tt, slow and fast in the CI run of dd20369 (schematic VCO, bias and detector with the merged extraction of the divider and buffers; the same figures as its single-bench runs of 8f9fe57): f_low 3.003, 2.963 and 3.044 GHz, f_high 3.368, 3.328 and 3.405 GHz, overlap 76.2, 68.8 and 80.7 %, and 0.419, 0.323 and 0.564 V of headroom at code 7. At the crossing slow_cold, ss, -40 C and 1.71 V with high passives, ``make crossing-slow_cold-vco`` (cells of 8f9fe57) gives 2.973 and 3.407 GHz, overlap 75.3 % and 0.195 V of headroom at code 7. The runs at -40 and 125 C of each corner (design guide) and at every crossing (``make -k -j3 crossings``, crossings report) on the cells of 8f9fe57 meet vco_low, vco_high, vco_ceiling and band_overlap everywhere, with at least 0.195 V of headroom at code 7. With the band-switched threshold trim_border is met at tt, slow and fast (1 step each, single-bench runs of 8f9fe57), but not off the corners' temperatures (3 to 5 steps) or at the crossings (3 to 6 steps; items pll:spec:trim_border_temperature and crossing_trim_border). At slow_cold the drawn buffers' first stage has too little gain to switch, so the gate, quad and model benches give no figure there (item pll:spec:runt_temperature). Operating points with bias_en low at slow_cold converge by the direct Newton pass (DC runs, schematic).
    * - L19
      - vco_fom is 169.5 dB at tt against the stretch 174 dB, set by the bias's flicker noise mirrored into the tail through vbp.
      - risk
@@ -313,3 +313,43 @@ The first tree with every part of the specification built was reviewed from one 
      - rule broken
      - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault gave way to the VCO's fixed MIM at half area, and that to the synchroniser's last slave on its master's clock phases, so both circuit faults rerun only the gate bench. The transistor loop decks run at 40 steps a VCO cycle, and the loop method is chosen from a fixed cost per simulated ns (1.98), measured on the drawn cells on an idle machine.
      - The CI runs of 46b50ad, d82e7e2 and dd20369 described in the design guide (Bench cost), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. CI took 61.2, 69.0 and 75.1 minutes against 60 (item ci_cost), and the whole closed loop at tt, 53.6 CPU minutes at the bench's fixed cost in the run of dd20369, does not fit in CI (item loop_whole_tt).
+
+Review of the range
+-------------------
+
+The tree in which the sign-off corners met every row but quadrature was reviewed from one whole sign-off run of a clean clone, the gate bench's edges and the enables' arrival at three corners, the clock buffer, amplitude detector, bias and sequencer read against the kit's mismatch coefficients, and the rows worked at -40 and 125 C of each corner. The sign-off corners pair each process with one temperature, so the locked limits now add runt, bandwidth, peaking and the tail trim at -40 and 125 C of every corner. A row whose covering bench is not built says so, and its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L21
+     - At ss, -40 C and 1.71 V with high passives, the slow corner's process at -40 C, the drawn buffers give no clock. The slicer's first stage (pfet_01v8 8/0.15 over nfet_01v8 4/0.15, self-biased near 0.77 V) needs 1.081 + 0.644 V of thresholds against 1.71 V, and the 0.23 V that reaches its input moves its output only from 0.52 to 0.92 V, so the wide inverters never flip. Low-threshold pfets are modelled only from L = 0.35 um and would cost about five times the gate area.
+     - fatal at the slow corner's -40 C
+     - A resistively loaded CML pre-amplifier with a standard nfet pair ahead of each slicer, with a gain of about 3 at 1.6 GHz, so the slicer swings well past its trip point. The first stages drive the cross-coupled pair and rails directly, and the wide inverters are removed.
+     - Bench ``gate`` at -40 and 125 C of every corner (locked row runt_temperature): min_phase_ps, order_ok and cold_pulses, @FIG@ ps at slow and -40 C (@FIG@, extracted divider and buffers). Until that run the item pll:spec:runt_temperature stands.
+   * - L22
+     - Quadrature cannot pass on the buffers alone. The divider, bias and loads give 1.01 ps of delay sigma an output with no buffer mismatch, which over ten samples of four spacings gives a median worst of 1.92 degrees, so even perfect buffers pass a corner with a chance near 0.58. The first stage's 1.21 ps is the kit's mismatch on an 8/0.15 pfet read at 0.27 ps/mV, and the wide inverters' 1.33 ps would need about 44 times their area. A route to about 0.6 ps in all is estimated at 38 to 45 mW against the 36 mW row.
+     - blocking, may be out of reach at 36 mW
+     - Build the pre-amplifier (L21) as the sixth attempt and measure each stage's share again, and measure the divider's share at its present current and at twice its current with its devices scaled for the same swing, so the power that 2.0 degrees needs is measured rather than estimated.
+     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml`` on the extracted divider and buffers (@FIG@), the stage shares at tt with the mismatch of one group alone (@FIG@, schematic), and the divider's scaling at tt (@FIG@, schematic). The row stays open (item divider:spec:quadrature, five attempts before the pre-amplifier).
+   * - L23
+     - One pump setting cannot hold the loop over temperature. Kvco at the lock point spans -86 to -236 MHz/V over -40 and 125 C of the corners, 2.75 times, against a bandwidth window 2.25 times wide, while the reference holds Icp R1. The bandwidth reaches about 4.5 to 5.1 MHz at tt and -40 C and 4.7 to 5.2 MHz at slow and -40 C, and the peaking about 1.6 to 1.8 dB at fast and 125 C (estimates from the measured Kvco). A start-up trim from a measured Kvco would cost about 12 us of the cold start and not follow drift.
+     - blocking
+     - A pump reference whose share rises with temperature (about T^1.2), so that Icp Kvco spans about 1.6 times and follows drift after lock, with the default trims re-centred.
+     - Not built. The lockpoint bench at -40 and 125 C of every corner (locked rows bandwidth_temperature and peaking_temperature) does not exist yet, and the rows stand as pll:spec:bandwidth_temperature and pll:spec:peaking_temperature.
+   * - L24
+     - The tail trim misses the border by 3 to 5 codes at -40 and 125 C. vth is a share of a replica that follows the transistors only, while the border amplitude follows the tail current, the coil's loss and a detector offset that moves with temperature. A slope search needs about 4 mV of resolution, the comparator's pair leaves saturation once its threshold copy passes about 0.4 V at ss and -40 C, the detector takes about 20 ns to follow a step down, and vbp drops 3.8 mV when the filter opens.
+     - blocking, risks the cold start
+     - A threshold DAC and a search for the border by the amplitude's slope in the sequencer, a comparator pair that works over the DAC's range, a retrim from code 0 in the lock band when the border moved, and vbp's lock offset removed. The cold start is estimated to rise from 16.4 to about 23 us.
+     - Not built. The lockpoint bench's trim_offset_steps at -40 and 125 C of every corner (locked row trim_border_temperature) does not exist yet, and the row stands as pll:spec:trim_border_temperature with the vco bench's 3 to 5 steps. The logic bench's cases of the search and the model's cold start follow with the design.
+   * - L25
+     - The noise budget's tail and bias flicker terms rest on the differential ISF, which gives 4.7 to 8.4 times less pushing than the VCO's measured pushing at the lock points, so vco_fom and the jitter's VCO share are uncertain by more than 10 dB. The bias block's term, -106.2 dBc/Hz at 1 MHz at tt, bypasses the vbp filter, most likely through the varactor bias vvar.
+     - risk
+     - Take the tail's and the bias's flicker noise through the measured pushing and vvar's own sensitivity, and filter vvar as vbp is filtered.
+     - Not built. The model bench still takes the ISF's figure and prints the measured pushing beside it. The stretch row stands as item vco_fom.

@@ -1,6 +1,6 @@
 # Prairie-Strobe
 
-Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz. At start-up a sequencer trims the VCO tail to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, searches the eight bands, closes the loop and ungates the outputs once the loop is locked. A peak detector and a comparator with a threshold taken from a replica of the tail's headroom, and raised with the band, report that border. Each output buffer slices its CML pair with AC-coupled inverters held at their own trip points, and its gate takes its enable straight from a synchroniser clocked by the 90-degree buffer's rail, so the outputs start and stop in order within one cycle with no cut pulse. The analog blocks are hand-written SPICE subcircuits, the divider and its output buffers are drawn in Magic, and the sequencer, lock detection and registers are SystemVerilog synthesised to sky130_fd_sc_hd.
+Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz. At start-up a sequencer trims the VCO tail to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, searches the eight bands, closes the loop and ungates the outputs once the loop is locked. A peak detector and a comparator with a threshold taken from a replica of the tail's headroom, and raised with the band, report that border. Each output buffer amplifies its CML pair in a resistively loaded CML pre-amplifier and slices it with AC-coupled inverters held at their own trip points, and its gate takes its enable straight from a synchroniser clocked by the 90-degree buffer's rail, so the outputs start and stop in order within one cycle with no cut pulse. The analog blocks are hand-written SPICE subcircuits, the divider and its output buffers are drawn in Magic, and the sequencer, lock detection and registers are SystemVerilog synthesised to sky130_fd_sc_hd.
 
 ```
  ref_in --50R--> refbuf --> PFD ==up/dn==> CP --vtune--+--> VCO <== coil (pi model, outside the IP)
@@ -8,7 +8,7 @@ Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller,
                             |  v           LF (R1 C1 || C2)   |  |
                             |  logic                          peak det + comp --> amp_ok
                             |                                 v
-  fb (100 MHz) <-- TSPC /2 x4 <-- feed buf <-- CML /2 (I/Q, 1.6 GHz) --> 4 x clkbuf (slice, gate, drive)
+  fb (100 MHz) <-- TSPC /2 x4 <-- feed buf <-- CML /2 (I/Q, 1.6 GHz) --> 4 x clkbuf (pre-amp, slice, gate, drive)
                                     dummy buf on Q                        clk0 clk90 clk180 clk270
                                   out_en --> ensync (on the 90-degree rail) --ea--> 0, 90   --eb--> 180, 270
   bias (beta multiplier + start-up, pump reference V/R, vmid, varactor bias, amplitude threshold)
@@ -16,7 +16,7 @@ Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller,
 
 ## Results
 
-Every row of the specification is given below with its figure at each corner, from the CI run of commit dd20369 (one `.ci/run` on a clean clone with an empty home, 4,503 s). Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF PASS with 21 of 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. The quadrature figures are the worst of ten mismatch samples at each corner. The datasheet gives the full tables.
+Every row of the specification is given below with its figure at each corner, from the CI run of commit dd20369 (one `.ci/run` on a clean clone with an empty home, 4,503 s) unless its source names another run. Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF PASS with 21 of 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. Its buffers had no pre-amplifiers. The locked limits have since added the rows at -40 and 125 C of each corner, given as -40 C / 125 C, and the power row is now read from the loop bench. The quadrature figures are the worst of ten mismatch samples at each corner. The datasheet gives the full tables.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -24,15 +24,19 @@ Every row of the specification is given below with its figure at each corner, fr
 | vco_high | at least 3.25 GHz | 3.368 | 3.328 | 3.405 | vco bench, as above |
 | vco_ceiling | at most 3.47 GHz | 3.368 | 3.328 | 3.405 | vco bench, as above |
 | band_overlap | at least 30 % | 76.2 | 68.8 | 80.7 | vco bench, as above |
-| trim_border | at most 1 step | 1 | 1 | 1 | vco bench, as above; met at the corners, not off their temperatures or at the crossings (design guide, crossings report) |
+| trim_border | at most 1 step | 1 | 1 | 1 | vco bench, as above; met at the corners, not at the crossings (crossings report) |
+| trim_border_temperature | at most 1 step at -40 and 125 C | **4** / **3** | **3** / 1 | 1 / **5** | lockpoint bench **not built**; the figures are the vco bench's worst band (`signoff sim signoff/pll.toml vco --corner C --at temp=-40,125`, cells of 8f9fe57), the slow corner's 125 C and the fast corner's -40 C being the corners themselves |
 | bandwidth | 2.0 to 4.5 MHz | 3.45 to 3.89 | 2.78 to 3.05 | 4.25 to 4.39 | model bench, model fitted to block runs, at 98.5, 100 and 101.5 MHz |
 | peaking | at most 1.5 dB | 1.01 | 0.95 | 1.10 | model bench, as above, worst of the three |
+| bandwidth_temperature | 2.0 to 4.5 MHz at -40 and 125 C | **not built** | **not built** | **not built** | lockpoint bench not built; estimates of about 4.5 to 5.1 MHz at tt and -40 C and 4.7 to 5.2 MHz at slow and -40 C from the measured Kvco (design review, Review of the range, L23) |
+| peaking_temperature | at most 1.5 dB at -40 and 125 C | **not built** | **not built** | **not built** | lockpoint bench not built; estimate of about 1.6 to 1.8 dB at fast and 125 C (design review, L23), and 1.49 to 1.61 dB from the model bench at the crossing fast_hot (crossings report) |
 | cold_start | at most 30 us | 16.43 | 15.86 | 16.42 | model bench, model with the RTL |
 | ref_loss | at most 8 periods | 5.93 | 5.82 | 5.86 | model bench, model with the RTL |
 | jitter | at most 1.5 ps rms | 0.451 | 0.445 | 0.532 | model bench, an estimate from the ISF and .noise through the fitted loop |
 | runt | at least 281 ps | 300.02 | 297.95 | 303.69 | gate bench, extracted divider and buffers, at 101.5 MHz |
+| runt_temperature | at least 281 ps at -40 and 125 C | @FIG@ / @FIG@ | @FIG@ / @FIG@ | @FIG@ / @FIG@ | gate bench with the pre-amplifiers, extracted divider and buffers (@FIG@); without them the buffers give **no clock** at slow and -40 C (crossings report) |
 | quadrature | at most 2.0 deg, worst of 10 samples | **4.80** | **5.86** | **4.17** | quad bench in the divider's configuration, extracted divider and buffers; **unmet** |
-| power | at most 36 mW, tt only | 25.12 |  |  | power bench in lock, extracted divider and buffers, logic not simulated |
+| power | at most 36 mW, tt only | @FIG@ |  |  | loop bench in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (@FIG@); the power bench gave 25.12 mW without pre-amplifiers |
 | ref_spur (stretch) | at most -42 dBc | -86.39 | -85.20 | -109.58 | pump bench, PFD, pump and filter with the VCO gain measured on transistors |
 | vco_fom (stretch) | at least 174 dB | **168.1** | 176.3 | **161.4** | model bench, an estimate from the ISF and .noise; **unmet** at tt and fast |
 | lock_typical | locked, tt only | 1 |  |  | loop bench, transistors with the extracted divider and buffers, two-run method at every corner |
