@@ -56,7 +56,7 @@ At ss, -40 C and 1.71 V with high passives, a crossing that CI's corners do not 
 
 VCO core out of headroom at ss, -40 C and 1.71 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With standard-threshold pairs (nfet_01v8 60/0.15 um and pfet_01v8 120/0.15 um) the VCO oscillated in no band at any tail code at the slow_cold crossing. There the nfet needs 0.644 V and the pfet 1.081 V at 100 nA times W/L, 1.72 V together before any overdrive, so the tail's drain sat 18 mV under vdd and the core, not the DAC, set 0.34 mA at code 7 (DC sweep of the VCO and bias, schematic). The pairs are now nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um with the PMOS wells on top, which leave the tail 0.195 V at code 7 in the same DC run. Their gate capacitance took band 4 at tt from about 3.2 to 3.05 GHz, so the accumulation-mode part of the fixed tank capacitance went from 19 to 15 devices a side.
+With standard-threshold pairs (nfet_01v8 60/0.15 um, pfet_01v8 120/0.15 um) the VCO oscillated in no band at the slow_cold crossing, because the nfet needs 0.644 V and the pfet 1.081 V at 100 nA times W/L, so the tail's drain sat 18 mV under vdd (DC sweep of the VCO and bias, schematic). The pairs are now nfet_01v8_lvt 80/0.15 um and pfet_01v8_lvt 160/0.35 um, which leave the tail 0.195 V at code 7 there, and the fixed tank capacitance lost four accumulation devices a side for their gate capacitance.
 
 Bias operating point with bias_en low at ss and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -64,11 +64,11 @@ With bias_en low several bias nodes hung on a diode or on devices that were all 
 
 ISF read through the tank's frequency creep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The VCO's period still moved from 311.0 to 312.06 ps over the 47 ns of the ISF run, which biased the phase steps read from straight lines fitted before and after each kick. Each kick's step is now fitted with one quadratic and a step across the windows before and after it. A kick into one tank node also carries a common-mode part, which added the same positive drift to every kick, so the budget uses the differential ISF, Gamma(phi) - Gamma(phi + pi). At the fast corner a fully-on band switch printed -nan for one noise component of its drain, while its total was finite, and the reader now takes only the totals (model bench at three corners).
+The VCO's period still moved by about 1 ps over the 47 ns of the ISF run, which biased the phase steps read from straight lines around each kick. Each kick's step is now fitted with one quadratic and a step, and the budget uses the differential ISF, since a kick into one tank node also carries a common-mode part that drifts every kick alike (model bench at three corners).
 
 Tail's flicker term from the ISF alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The noise budget takes the tail's and the bias's flicker noise through the differential ISF, weighted by the tail's share of each side. The VCO's pushing measured at the 100 MHz lock point at tt is -12.3 MHz/mA, while that ISF treatment gives +0.58 MHz/mA, 21 times less and of the other sign, and adding the common-mode ISF gives -7.7 MHz/mA (scratch runs at band 4, code 8, vtune 0.9 V, schematic). The tail's current reaches the frequency mostly through the common-mode voltage of the tank, which the differential treatment leaves out, so the budget's tail and bias flicker terms read low. The model bench now prints both figures (pushing_mhz_per_ma, pushing_isf_mhz_per_ma) and their ratio.
+The VCO's pushing measured at the 100 MHz lock point at tt is -12.3 MHz/mA, while the differential ISF treatment gives +0.58 MHz/mA, 21 times less and of the other sign (scratch runs at band 4, code 8, schematic), because the tail current reaches the frequency mostly through the tank's common-mode voltage. The budget's tail and bias flicker terms therefore read low, and the model bench now prints both figures and their ratio (item vco_fom).
 
 Two varactor slices
 ~~~~~~~~~~~~~~~~~~~
@@ -111,7 +111,7 @@ At 0.590 of vsat the trip fell from one code above the border in band 0 to two b
 
 Band-switched threshold off the corners' temperatures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The band-switched threshold meets trim_border at each corner's own temperature but misses by 4 and 3 steps at tt and -40 and 125 C, 3 at slow and -40 C and 5 at fast and 125 C (signoff sim signoff/pll.toml vco --corner C --at temp=-40,125, cells of 8f9fe57, schematic VCO, extracted divider and buffers). Hot, the trip falls 2 to 5 codes below the border in every band, and cold it rises up to 4 above it, so vth falls with temperature faster than the border amplitude. At slow and -40 C the border also moves from code 12 to 9 across the bands. 0.557 of vsat had given 2, 3, 1 and 5 steps at these points (cells of 8a92b35). The next design searches for the border by the amplitude's slope with a threshold DAC (item pll:spec:trim_border_temperature).
+The band-switched threshold meets trim_border at each corner's own temperature but misses by 4 and 3 steps at tt and -40 and 125 C, 3 at slow and -40 C and 5 at fast and 125 C (signoff sim signoff/pll.toml vco --corner C --at temp=-40,125, cells of 8f9fe57, schematic VCO, extracted divider and buffers). vth falls with temperature faster than the border amplitude, and at slow and -40 C the border also moves from code 12 to 9 across the bands. The next design searches for the border by the amplitude's slope with a threshold DAC (item pll:spec:trim_border_temperature).
 
 Charge pump and PFD
 -------------------
@@ -220,7 +220,7 @@ Lock after 64 clean periods left 28.7 to 29.7 ps of phase error when lock rose (
 
 Loss of lock on a small reference step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The lock detector raised LOL after four consecutive periods with pe_wide. After a 0.3 % reference step the error decays with the slow pole near 1/(R1 C1), so pe_wide stayed high for more than four periods, LOL rose and the clock stopped for about 10 us while band search ran again (logic bench, RTL). While locked, each period with pe_wide now adds one to a score and each clean period takes one away, and LOL rises when the score reaches 256 periods. A count miss of more than one in a window still raises LOL at once. The 0.3 % steps ride through, and a VCO pinned at a band end raises LOL after 2.59 us (logic bench, RTL).
+LOL first rose after four consecutive periods with pe_wide, so after a 0.3 % reference step, whose error decays with the slow pole near 1/(R1 C1), the clock stopped for about 10 us while band search ran again (logic bench, RTL). Each flagged period now adds one to a score and each clean period takes one away, and LOL rises at 256. The 0.3 % steps ride through, and a VCO pinned at a band end raises LOL after 2.59 us.
 
 Band-search path missed 100 MHz at the slow Liberty corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -274,7 +274,7 @@ Driving one rail from both slicers through two inverters in parallel held the du
 
 Delay spread from slow edges after the slicers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the mismatch of one group of devices at a time (the others given a large mult, which the kit uses only in its mismatch terms), the delay spread of the first mirror-load buffer came from every stage rather than one. With no buffer mismatch at all 0.75 ps remained over 10 tt seeds. Taking that out in quadrature, the pairs gave 1.1 ps, the mirrors 1.5, the feedback inverters 1.1, the second inverters 1.7, the rails 1.3, the cross-coupled pair 0.5 and the gate 0.8 (divider and six buffers, schematic). Each trip point is read on an edge of at most 17 to 28 mV/ps, so the second inverters were removed and the pairs made shorter.
+With the mismatch of one group of devices at a time, the delay spread of the first mirror-load buffer came from every stage: the pairs gave 1.1 ps, the mirrors 1.5, the feedback inverters 1.1, the second inverters 1.7, the rails 1.3, the cross-coupled pair 0.5 and the gate 0.8, with 0.75 ps from outside the buffers (divider and six buffers, 10 tt seeds, schematic). Each trip point was read on an edge of 17 to 28 mV/ps, so the second inverters were removed and the pairs made shorter.
 
 Wider inverters and rails
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -365,7 +365,7 @@ With the synchroniser's new latches forced at power-up, ngspice's first Newton p
 
 Enable path too slow at the slow and cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current (98 against 367 uA/um at vdd/2, DC operating point of one device), so inverters sized 2:1 switch well below mid-supply and every rising edge on the enable path came late. ea changed 360 ps after rail90 rose, when the 90-degree latch had opened again, clk90 started a cycle early and clk0's first pulse was cut (48.12 ps, order_ok 0, gate bench at slow_cold, schematic of commit 4b322a3). The rail inverter, ckb, the ea and eb drivers, s3's pass gate, s3f and the half-cycle pass gate are now about 3:1, and the gate's input pfet is 6 um.
+At ss, -40 C and 1.71 V a pfet gives about a quarter of an nfet's current, so inverters sized 2:1 switch well below mid-supply and every rising edge on the enable path came late. ea changed 360 ps after rail90 rose, and clk0's first pulse was cut to 48.12 ps (order_ok 0, gate bench at slow_cold, schematic of commit 4b322a3). The enable path's inverters and pass gates are now about 3:1, and the gate's input pfet is 6 um.
 
 Synchroniser stuck at -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -377,7 +377,7 @@ With two synchroniser stages, an out_en edge near a rising edge of rail90 left t
 
 First stages on the slow clock pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The synchroniser's first two stages first ran on ck and ckl, two and three inverters after rail90, which also clocked the clear's shift register and lagged rail90 by about 140 ps at ss_passives_low. With 0.42/0.84 um pass gates and inverters, an out_en edge late in the master's transparent phase passed on as a weak high that regenerated slowly, so q2 reached the third stage as rail90 rose. The first enable came 116 ps late, clk90 started first and clk0 gave a 109.2 ps pulse (gate bench at ss_passives_low, schematic). The first two stages now run on ckb and a lightly loaded ck, with 0.84/1.68 um pass gates and 1.68/0.84 um inverters, and only the shift register uses ckl.
+The synchroniser's first two stages ran on clocks that lagged rail90 by about 140 ps at ss_passives_low, and with 0.42/0.84 um devices a late out_en edge regenerated slowly, so the first enable came 116 ps late and clk0 gave a 109.2 ps pulse (gate bench at ss_passives_low, schematic). The first two stages now run on ckb and a lightly loaded ck with 0.84/1.68 um pass gates and 1.68/0.84 um inverters.
 
 Layout
 ------
@@ -436,11 +436,11 @@ The first drawing of the AC-coupled clock buffer divided each transistor's width
 
 Clock buffer sides unequal at ap and bp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-In the first clean drawing of the AC-coupled buffer, ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction). ap's line in the slicer's gate channel ran from its capacitor past the idle inverter, beside the idle and bias_en lines, the parking nfet's drain stub crossed three lines against one for the parking pfet's, and only the left side of the resistors' guard ring was tied to vss, by a stub across ap's line. ap now reaches the gates by a short riser beside them, both parking drains sit on the inner strip with stubs of the same length, side B's vdd line mirrors the idle line, and the ring is tied on both sides. ap and bp now carry 13.53 and 12.92 fF, and the 0.61 fF left comes from the parking nfet and the idle inverter, which the schematic puts on side A alone.
+In the first clean drawing of the AC-coupled buffer ap carried 14.00 fF and bp 13.23 fF (clkbuf extraction), because ap's line ran past the idle inverter, the parking nfet's stub crossed three lines against one, and the resistors' guard ring was tied on one side only, across ap's line. ap now reaches its gates by a short riser, both parking drains have stubs of the same length and the ring is tied on both sides, which leaves 13.53 and 12.92 fF, the rest from devices on side A alone.
 
 Clock buffer gate section redrawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The first redrawing for the present schematic stopped in the layout script twice. With gated's gate line shared with cn in the gate channel of the logic rows, the two lines overlapped, because cn runs from the rail inverter to the gate latch across the en_q inverter. gated now shares a line with s. The gated riser then fell on the same column edge as the cn riser, so the clear and gated risers were moved to the left edges of their columns. The first complete drawing passed DRC and LVS but gave s 16.24 fF (clkbuf extraction, ``make merged``), since s's line in the lower channel ran from the latch clear, beside the rail inverter, to the gate latch. The latch clear now stands beside the gate latch, with its gate on the cp line of the gate channel, and s carries 15.48 fF.
+The first redrawing for the present schematic stopped twice in the layout script, where gated's line overlapped cn in a shared gate channel and then the gated and cn risers fell on one column edge. The first complete drawing passed DRC and LVS but gave s 16.24 fF (``make merged``), because s ran from the latch clear past the rail inverter to the gate latch. The latch clear now stands beside the gate latch, and s carries 15.48 fF.
 
 Model and loop bench
 --------------------
@@ -511,7 +511,7 @@ The loop bench estimated each corner's whole run from the CPU cost of its own op
 
 Model's Kvco from a quadratic at tail code 7
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The model took each band's curve from a vtune ramp at tail code 7 and fitted a quadratic over 0.4 to 1.4 V, while the loop runs at the trimmed code (5 at tt, 6 at fast) and the three-slice varactor curve is not a quadratic. The model's Kvco at the fast corner's lock point was -146 MHz/V where the whole deck's probes measured -180 MHz/V, and the preset missed the target by -376, +688 and +875 ppm at tt, slow and fast. Each lock band is now started at its trip code at the lock vtune and 50 mV either side, and its curve is a quadratic about the lock vtune that holds that frequency and slope. The probes find the VCO -15.0, +6.9 and -14.5 ppm off the target, and the fast corner's Kvco is -180.3 MHz/V (loop bench's fit and probe, schematic).
+The model took each band's curve from a vtune ramp at tail code 7, while the loop runs at the trimmed code and the three-slice varactor curve is not a quadratic. At the fast corner the model's Kvco was -146 MHz/V against -180 MHz/V on the whole deck, and the preset missed by up to +875 ppm. Each lock band is now started at its trip code at the lock vtune and 50 mV either side, and the probes find the VCO within 15 ppm of the target (loop bench's fit and probe, schematic).
 
 Settled tuning curves did not predict the probe
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -563,7 +563,7 @@ With the divider started balanced, the two-run method ran the reference and pump
 
 Model bench stopped at the slow corner on an unmeasured band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At the slow corner the fit put 98.5 MHz (3.152 GHz) in band 3, 18 MHz from its centre against 22 MHz from band 4's, while the characterisation, which picks its bands from the band scan, had measured tuning curves only in bands 4 to 6. The bench stopped with no figure for bandwidth, peaking, cold_start or ref_loss (model bench in the `.ci/run` of 4f679ef). Where the fit's band has no measured curve, the nearest measured band now serves and the bench prints it. The slow corner then gives 2.33 to 2.71 MHz and 1.07 dB at worst, with band 4 serving 98.5 MHz (model bench at slow, merged extraction). The two band choices still come from two frequency estimates, the scan's and the fit's.
+At the slow corner the fit put 98.5 MHz in band 3, while the characterisation, which picks its bands from the band scan, had measured curves only in bands 4 to 6, so the model bench gave no bandwidth, peaking, cold_start or ref_loss (CI run of 4f679ef). The nearest measured band now serves and the bench prints it, and the slow corner gives 2.33 to 2.71 MHz and 1.07 dB at worst (model bench at slow, extracted divider and buffers).
 
 First fb edge too early at slow on the merged tree
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -583,7 +583,7 @@ When the bias took the band bits for its threshold, five of the decks that insta
 
 Bench decks that named the old VCO
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-On the merged tree the model bench's noise deck asked for the internal device of a standard-threshold pair transistor, which the low-threshold core no longer has, and the vco bench's pushing decks put the loop filter on vtune without the filter cell in the bench's netlist (model bench at fast and vco bench at tt). The noise deck now reads the pair's model from the cell netlist, and the vco bench's cells include the loop filter. With the fix the model bench's noise decks ran at tt, slow and fast, and the vco bench's pushing decks at tt, slow, fast and slow_cold (single-bench runs of cells a118ab9 and eedc5c1).
+On the merged tree the model bench's noise deck asked for an internal device of a standard-threshold pair transistor, and the vco bench's pushing decks put the loop filter on vtune without its cell in the netlist (model bench at fast, vco bench at tt). The noise deck now reads the pair's model from the cell netlist and the vco bench's cells include the loop filter (single-bench runs of cells a118ab9 and eedc5c1).
 
 Cheaper steps and solvers for the whole deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
