@@ -3,7 +3,7 @@ Prairie-Strobe design guide
 
 Prairie-Strobe's analog blocks are hand-written SPICE subcircuits under ``ip/``, one block a file, instantiated by ``ip/pll.spice``. The coil (``ip/coil.spice``) is a pi model of 1.5 nH with Q = 10 at 3.2 GHz and sits outside the IP. The logic under ``rtl/`` (SystemVerilog, synthesised to sky130_fd_sc_hd) holds the start-up sequencer, lock and loss-of-lock detection, the loss-of-reference counter and the registers. The behavioural loop under ``model/`` (an OpenVAF oscillator, an XSPICE PFD, a behavioural pump and the RTL itself through d_cosim in Icarus) is fitted to transistor runs of the blocks at each corner. The datasheet gives the pins, registers and start-up sequence.
 
-Unless a figure says otherwise, it comes from the CI run of commit dd20369 (one ``.ci/run`` on a clean clone with an empty home). In that run, and in every bench since, the CML divider and its six clock buffers are simulated from Magic's extraction of the drawn cells with the parallel units merged ("extracted"), and every other block from its schematic. Figures of the behavioural loop are marked "model". The design failures give every attempt that was not kept, each with its figure, run and cause.
+Unless a figure says otherwise, it comes from the CI run of commit dd20369 (one ``.ci/run`` on a clean clone with an empty home). Every sign-off bench simulates the CML divider and its six clock buffers from Magic's extraction of the drawn cells with the parallel units merged ("extracted"), and every other block from its schematic. Figures of the behavioural loop are marked "model". The design failures give every attempt that was not kept, each with its figure, run and cause.
 
 VCO
 ---

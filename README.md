@@ -36,7 +36,7 @@ Every row of the specification is given below with its figure at each corner, fr
 | runt | at least 281 ps | 300.02 | 297.95 | 303.69 | gate bench, extracted divider and buffers, at 101.5 MHz |
 | runt_temperature | at least 281 ps at -40 and 125 C | @FIG@ / @FIG@ | @FIG@ / @FIG@ | @FIG@ / @FIG@ | gate bench with the pre-amplifiers, extracted divider and buffers (@FIG@); without them the buffers give **no clock** at slow and -40 C (crossings report) |
 | quadrature | at most 2.0 deg, worst of 10 samples | **4.80** | **5.86** | **4.17** | quad bench in the divider's configuration, extracted divider and buffers; **unmet** |
-| power | at most 36 mW, tt only | @FIG@ |  |  | loop bench in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (@FIG@); the power bench gave 25.12 mW without pre-amplifiers |
+| power | at most 36 mW, tt only | @FIG@ |  |  | loop bench in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (@FIG@); the power bench gave 25.12 mW in the CI run of dd20369, without pre-amplifiers |
 | ref_spur (stretch) | at most -42 dBc | -86.39 | -85.20 | -109.58 | pump bench, PFD, pump and filter with the VCO gain measured on transistors |
 | vco_fom (stretch) | at least 174 dB | **168.1** | 176.3 | **161.4** | model bench, an estimate from the ISF and .noise; **unmet** at tt and fast |
 | lock_typical | locked, tt only | 1 |  |  | loop bench, transistors with the extracted divider and buffers, two-run method at every corner |
