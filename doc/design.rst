@@ -12,7 +12,7 @@ The VCO (``ip/vco.spice``) is a complementary cross-coupled LC oscillator with a
 
 The tank's fixed capacitance mixes 18.4 um MIM squares with 15 accumulation-mode PMOS devices a side (20/0.5 um), sized so that the MIM's shift at the capacitor corners and the MOS devices' opposite shift cancel, and the band plan moves mostly with temperature. A three-bit band bank steps the frequency by about 1 % a band. The varactor is three low-threshold PMOS slices with their wells on vtune, whose gates are biased at vss, vvar and about vvar + 0.65 V, so that Kvco stays usable over the lock window of 0.45 to 1.35 V. The varactors are fed from vtune through 0.9 kohm with 0.5 pF of MIM beside them, which keeps their rectified ripple out of the pump.
 
-The tail DAC has five base units that are always on, so the tank starts at the lowest code at every corner, and a four-bit code. Its switches sit in the drains of the units, so a code step does not dump gate charge onto vbp.
+The tail DAC has five base units that are always on, so the tank starts at code 0 at every corner, and four binary-weighted bits switched in the units' drains, so a code step does not dump gate charge onto vbp.
 
 .. list-table:: vco bench at the corners (CI run of dd20369, schematic VCO loaded by the extracted divider and buffers)
    :header-rows: 1
@@ -255,7 +255,7 @@ Closed loop on transistors
 
 The loop bench (``benches/loop.tcl``) characterises the blocks at the 100 MHz lock point in its own run, fits the model to them and takes from it the band, tail code, pump trim and vtune of the preset. It then probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency and the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, and every deck runs at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration and the default Sparse solver. The preset is characterised at the same step, since the trapezoidal rule slows the tank by about (omega h)^2/12.
 
-The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that over the last ten reference periods every period holds exactly 32 VCO cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps a period. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 450 ns before the judged window. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 450 ns before the judged window. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
 The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 1.98 CPU s per ns), never from the run's own cost, so every run of one tree takes the same method. The whole run is taken up to 40 CPU minutes at tt, what CI's 60 minutes leave, and 30 at the other corners. In the CI run of dd20369 the whole run at tt was estimated at 53.6 CPU minutes (1,624 simulated ns), so every corner took the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change: after ``make layout merged``, run ``make loop-cost LOOP_COST_OPTIONS=`` on an otherwise idle machine, which probes the whole deck open-loop for 100 ns at tt and prints ``cost_cpu_s_per_ns`` with the load average before and after, and copy the figure into ``cpu_s_per_ns`` with the run and its load in the comment above it. The rows report no value in that mode, so the command ends with an error.
 
@@ -300,14 +300,10 @@ While locked, the logic raises LOL when a window of 16 reference periods holds m
      - Peak phase error
      - LOL
      - Source
-   * - reference +0.3 % and -0.3 %
-     - 276.9 and 278.3 ps
+   * - reference +0.3, -0.3, +1.5 and -1.5 %
+     - 276.9, 278.3, 1370.8 and 1406.1 ps
      - 0
      - ``make logic``, RTL with its analog model
-   * - reference +1.5 % and -1.5 %
-     - 1370.8 and 1406.1 ps
-     - 0
-     - ``make logic``, RTL
    * - VCO pinned at the low or high end of its band
      -
      - after 2.59 us, outputs gated 3.0 ns later
@@ -374,6 +370,11 @@ The loop bench gives the IP's supply power from its settled transistor run at tt
 
 The second column is the loop bench in the CI run of @FIG@. The bias block draws 0.76 mW against 0.5 mW in the plan, because it also holds the divider bias and the tail reference (item bias_power).
 
+Dividers, PFD and filter
+------------------------
+
+The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt. The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
+
 Clock buffers and output gates
 ------------------------------
 
@@ -387,7 +388,7 @@ Six clock buffers (``ip/clkbuf.spice``) sit on the divider's outputs: clk0 to cl
      - Why
    * - Pre-amplifier
      - standard nfet_01v8 pair XMpin and XMpip (@FIG@ um), poly loads XRln and XRlp (@FIG@ kohm), tail XMpt mirrored from XMpm, fed by XRpr through the switch XMpsw
-     - gain of @FIG@ at 1.6 GHz ahead of the slicer, so the slicer swings well past its trip point at ss, -40 C and 1.71 V and sees a steep edge. Large input devices keep the pair's offset near 2 mV sigma.
+     - gain of @FIG@ at 1.6 GHz, so the slicer swings well past its trip point at ss, -40 C and 1.71 V on a steep edge, with a pair offset near 2 mV sigma
    * - Coupling
      - MIM XCca and XCcb from pn and pp into ap and bp
      - the slicers set their own DC level
@@ -455,13 +456,13 @@ The gate bench (``benches/gate.tcl``) holds the runt and runt_temperature rows. 
    * - Case
      - Stimulus
    * - Cold start
-     - Every gate latch and synchroniser latch is forced to its open state at power-up, with bias_en low and the clock stopped. The clock ramps up over 3 ns from 2 ns, bias_en rises at 3 ns, and out_en stays low until 70 ns.
+     - every latch forced open at power-up with bias_en low and the clock stopped, the clock ramped up from 2 to 5 ns, bias_en raised at 3 ns and out_en held low until 70 ns
    * - Eight phases
-     - out_en is raised for six output cycles at eight phases an eighth of an output cycle apart.
+     - out_en raised for six output cycles at eight phases an eighth of a cycle apart
    * - Band change
-     - out_en drops, and 8 ns later the clock steps down by 36 MHz while its phase slips by 2.1 rad over 100 ps. out_en rises 3 ns after the step.
+     - out_en dropped, the clock stepped down by 36 MHz 8 ns later with a 2.1 rad phase slip, and out_en raised 3 ns after the step
    * - Reset
-     - out_en drops, bias_en drops 8 ns later, and the clock rings down over 1 ns.
+     - out_en dropped, bias_en dropped 8 ns later, and the clock ringing down over 1 ns
 
 min_phase_ps is the shortest high or low phase of the four outputs over the whole run at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period, and cold_pulses counts output pulses before out_en first rises.
 
@@ -508,7 +509,7 @@ Quadrature
 
 The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuration (``signoff/divider.toml``) and takes the cells around the block from ``ip/``. It drives the divider from a tank-like clock at 3.2 GHz (0.7 V a side through 100 ohm), runs the six buffers with their enables high, and measures 24 output cycles after 20 ns of settling. Each spacing (clk0 to clk90, and so on to clk270 to clk0) is the mean time between successive outputs' rising mid-supply crossings, in degrees of the mean period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The row takes the worst of ten fixed-seed mismatch samples at each corner.
 
-2.0 degrees is 3.47 ps at 1.6 GHz, and the worst of 40 spacings is about 2.6 sigma, so a spacing needs a sigma under 1.3 ps, which leaves about 0.6 ps of delay sigma for the divider and for each buffer. A buffer's delay sigma below is the rms deviation of the spacings from 90 degrees divided by the square root of two. Each stage's share is measured with the mismatch of that group of devices alone, the others at mult=1e6, which the kit's FET, resistor and capacitor subcircuits use only in their mismatch terms, so the devices themselves are unchanged.
+2.0 degrees is 3.47 ps at 1.6 GHz, and the worst of 40 spacings is about 2.6 sigma, so a spacing needs a sigma under 1.3 ps, which leaves about 0.6 ps of delay sigma for the divider and for each buffer. A buffer's delay sigma is the rms deviation of the spacings divided by the square root of two. Each stage's share is measured with the mismatch of that group alone, the others at mult=1e6, which the kit's subcircuits use only in their mismatch terms.
 
 .. list-table:: Delay sigma a buffer by stage at tt (quad bench, 10 samples, schematic with 15 fF wire estimates)
    :header-rows: 1
@@ -564,7 +565,7 @@ The row stays open (item divider:spec:quadrature). The design failures, Clock bu
 Layout
 ------
 
-The divider is drawn in Magic by ``layout/cmldiv.tcl`` (``make layout``) from the kit's generated devices. The I and Q latches are one cell placed twice, the Q copy mirrored, so both have the same wiring. The clock pair (A B B A) and the data and hold pairs (X Y Y X X Y Y X and U V V U) are interleaved single-finger units with dummies at the row ends. The four outputs run as shielded metal4 trunks along the top edge with three taps each for the six buffers: clk0, clk180 and the feed over the I latch, and clk90, clk270 and the dummy over the Q latch.
+The divider is drawn in Magic by ``layout/cmldiv.tcl`` (``make layout``) from the kit's generated devices. The I and Q latches are one cell placed twice, the Q copy mirrored, and their pairs are interleaved single-finger units with dummies at the row ends. The four outputs run as shielded metal4 trunks along the top edge with three taps each for the six buffers: clk0, clk180 and the feed over the I latch, and clk90, clk270 and the dummy over the Q latch.
 
 The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, with its two sides and the pre-amplifier's two halves mirrored about the cell's middle. The sizes live in one table at the head of the script, a line per device of ``ip/clkbuf.spice``, and the script splits each transistor into the fewest units of 5 um or less, so a change of W or L is made on the device's line alone. Every row has a dummy at each end and one in the middle.
 
@@ -593,7 +594,7 @@ The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, with its two
      -
      - @FIG@, against @FIG@ fF assumed by its driver
 
-The outputs were aimed at 2 % of one another and reach 2.4 %, because op couples about 1.5 fF more than on does inside each latch. The planted layout fault (``tests/faults/layout_q_data_swapped.patch``) swaps the Q latch's data-pair wires at the trunks, and LVS catches it.
+The outputs were aimed at 2 % of one another and reach 2.4 %, because op couples about 1.5 fF more than on does inside each latch.
 
 .. figure:: layout.png
    :alt: Layout of the CML divider
@@ -627,20 +628,15 @@ Each fault is a patch that signoff applies to a copy of the project after every 
 .. list-table:: Planted faults
    :header-rows: 1
 
-   * - Fault
-     - Patch
+   * - Fault (patch in ``tests/faults/``)
      - Caught by
-   * - loss-of-reference counter clocked from the reference
-     - ``tests/faults/lor_on_reference.patch``
+   * - loss-of-reference counter clocked from the reference (``lor_on_reference``)
      - logic bench
-   * - Q latch's data pair swapped at the trunks
-     - ``tests/faults/layout_q_data_swapped.patch``
+   * - Q latch's data pair swapped at the trunks (``layout_q_data_swapped``)
      - LVS of the drawn divider
-   * - clock-tree input's wire typed as 500 fF instead of 50 fF
-     - ``tests/faults/treeload_wire_tenfold.patch``
+   * - clock-tree input's wire typed as 500 fF instead of 50 fF (``treeload_wire_tenfold``)
      - runt, @FIG@ ps at @FIG@ (gate bench on a patched copy, extracted)
-   * - synchroniser's last slave on its master's clock phases
-     - ``tests/faults/ensync_slave_phase.patch``
+   * - synchroniser's last slave on its master's clock phases (``ensync_slave_phase``)
      - runt, @FIG@ ps at @FIG@ (gate bench on a patched copy, extracted)
 
 Crossings of the ranges
@@ -681,7 +677,7 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
      - within the divider's 3,876
      - 987 / 867 / 827
 
-Each wall time runs from the first file of the bench's run folder to its last and holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left the configuration, and the gate bench also runs at -40 and 125 C of each corner.
+Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left the configuration, and the gate bench also runs at -40 and 125 C of each corner.
 
 Running
 -------
@@ -697,8 +693,6 @@ You need ngspice (with d_cosim and Icarus's ivlng), OpenVAF, Icarus Verilog, Yos
      - builds the model and the layout, runs the measurement tests, synthesises the logic and runs ``signoff run`` on both configurations, as CI does (``.ci/run``)
    * - ``make lock``
      - runs the loop bench at tt and prints ``locked``, the static offset and the step comparison
-   * - ``make signoff``
-     - runs the two ``signoff run`` commands side by side
    * - ``make model``, ``make layout``, ``make merged``
      - compile the behavioural oscillator, draw the divider and buffer, and extract and merge the drawn cells
    * - ``make rtl``, ``make logic``, ``make logic-netlist``, ``make flow``
