@@ -140,7 +140,7 @@ A transmission gate (4/0.15 um nfet and pfet) across the resistor bypasses the f
 
 The settling times come from short decks of the bias, the VCO in band 4, the coil, the detector and the divider as load (schematic, each corner). The logic bench's case filter_waits checks every wait against a testbench analog model and fails with the bypass held open.
 
-With the tank running at code 8 the VCO draws 38, 28 and 9 nA of DC from vbp at tt, slow and fast, so once the filter opens vbp settles 3.8, 2.8 and 0.9 mV below its trimmed level and the tail runs about 2.7 % (a third of a code step) high at tt (item vbp_lock_offset).
+With the tank running at code 8 the VCO draws 38, 28 and 9 nA of DC from vbp at tt, slow and fast (300 ns runs in band 4, schematic), so once the filter opens vbp settles 3.8, 2.8 and 0.9 mV below its trimmed level and the tail runs about 2.7 % (a third of a code step) high at tt (item vbp_lock_offset).
 
 Every node of the bias block that would hang on a diode or on devices that are off while bias_en is low has a small switch to a rail, and vbp reaches vbr, which is pulled to vdd, through the filter resistor. The operating points of the bias and VCO, of the whole IP and of the gate bench's deck then converge by the direct Newton pass at tt and at ss, -40 C and 1.71 V with high passives (DC runs, schematic).
 
@@ -151,7 +151,7 @@ The pump's outputs are five mirror units a side, so Icp is 25 uA x (4 + trim) at
 
 Icp at vtune 0.9 V rises from 101.1 uA at code 0 to 200.5 uA at code 4 and 274.5 uA at code 7 at tt, from 84.4 to 167.8 and 230.7 uA at slow, and from 122.1 to 241.9 and 330.9 uA at fast (scratch DC deck of the bias and pump, schematic). At tt and trim 4 up and dn are 200.5 and 200.1 uA, within 0.49 % of each other over vtune 0.45 to 1.35 V, the static offset in the loop's setting is -8.2, -5.8 and -21.5 ps at vtune 0.45, 0.9 and 1.35 V (item pump_offset_window), the disabled pump puts 0.18 nA into vtune while the PFD switches, and the pump draws 500 uA in lock (``benches/pump_check.tcl`` at tt, schematic). Slow and fast have not been run on the five-unit pump.
 
-The model's loop gain is the transistors' at the lock point. The model bench starts the VCO at each lock band's trip code, with the divider, buffers, TSPC stages and the loop filter on vtune, at the lock vtune and 50 mV either side, and reads the frequency over the last 32 cycles of a 31 ns start, where the loop bench's probe reads it. The PFD and pump deliver more charge per unit phase error than their DC current, and more while fb lags than while it leads. Eleven balance decks at the lock band's trim measure the charge a period against fb's phase, and the model's pump takes the slope of each sign (1.50 and 1.31 times the DC current at tt).
+The model's loop gain is the transistors' at the lock point. The model bench starts the VCO at each lock band's trip code, with the divider, buffers, TSPC stages and the loop filter on vtune, at the lock vtune and 50 mV either side, and reads the frequency over the last 32 cycles of a 31 ns start, where the loop bench's probe reads it. The PFD and pump deliver more charge per unit phase error than their DC current, and more while fb lags than while it leads. Eleven balance decks at the lock band's trim measure the charge a period against fb's phase, and the model's pump takes the slope of each sign (1.50 and 1.31 times the DC current, ``signoff sim signoff/pll.toml model --corner tt``, schematic).
 
 Each band's default pump trim brings the loop gain, the charge per unit phase error times \|Kvco\| at the band's lock point at tt, nearest 41,000 uA MHz/V (``tuning::pump_trim``)::
 
@@ -159,7 +159,7 @@ Each band's default pump trim brings the loop gain, the charge per unit phase er
 
 Here r is the mean of the two ratios above (1.40). When the VCO changes, run the model bench at tt, update r if it has moved and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN.
 
-.. list-table:: Default pump trims (lock points at tt)
+.. list-table:: Default pump trims (lock points of the model bench at tt, schematic)
    :header-rows: 1
 
    * - Band
@@ -373,7 +373,7 @@ The second column is the loop bench in the CI run of @FIG@. The bias block draws
 Dividers, PFD and filter
 ------------------------
 
-The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt. The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
+The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
 
 Clock buffers and output gates
 ------------------------------
