@@ -312,7 +312,7 @@ The first tree with every part of the specification built was reviewed from one 
      - Four benches shared one store of deck results, CI took 94 minutes, the loop runs started last, the quadrature row was judged twice, the C1 fault reran the model bench at three corners, twelve runs shared eight cores, and no whole closed loop ran in CI.
      - rule broken
      - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault gave way to the VCO's fixed MIM at half area, and that to the synchroniser's last slave on its master's clock phases, so both circuit faults rerun only the gate bench. The transistor loop decks run at 40 steps a VCO cycle, and the loop method is chosen from a fixed cost per simulated ns (1.98), measured on the drawn cells on an idle machine.
-     - The CI runs of 46b50ad, d82e7e2 and dd20369 described in the design guide (Bench cost), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. CI took 61.2, 69.0 and 75.1 minutes against 60 (item ci_cost), and the whole closed loop at tt, 53.6 CPU minutes at the bench's fixed cost in the run of dd20369, does not fit in CI (item loop_whole_tt).
+     - The CI runs of 46b50ad, d82e7e2 and dd20369 (design guide, Bench cost, and design failures, Bench cost and CI), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. CI took 61.2, 69.0 and 75.1 minutes against 60 (item ci_cost), and the whole closed loop at tt, 53.6 CPU minutes at the bench's fixed cost in the run of dd20369, does not fit in CI (item loop_whole_tt).
 
 Review of the range
 -------------------
