@@ -207,3 +207,16 @@ layout-plot: layout
 
 clean:
 	rm -rf $(BUILD)
+
+# Measure the divider's share of quadrature at several tail currents
+# Mismatch is on in the divider and its bias alone, with ten samples at tt
+# for each factor and seed, one run after another.
+SCALING_DIR ?= $(BUILD)/divider_scaling
+SCALING_FACTORS ?= 1 2
+SCALING_SEEDS ?= default
+
+.PHONY: divider-scaling
+
+divider-scaling:
+	$(LIMITED) SWEEP_SLOTS=$(SWEEP_SLOTS) PLL_JOBS=1 \
+	tclsh benches/divider_scaling.tcl all $(SCALING_DIR) "$(SCALING_SEEDS)" $(SCALING_FACTORS)
