@@ -411,20 +411,27 @@ proc scaling::figures {path names} {
 }
 
 # Return each sample's four spacings and error from quad runs' folders
+# signoff numbers the samples from the seed, so a folder holds exactly
+# count folders tt_sample_N, read in the order of N.
 proc scaling::quad_samples {run_dirs count} {
-    variable samples
     set names {spacing_clk0_clk90_deg spacing_clk90_clk180_deg spacing_clk180_clk270_deg spacing_clk270_clk0_deg error_deg}
     set result {}
     foreach run_dir $run_dirs {
-        for {set index 1} {$index <= $count} {incr index} {
-            set log [file join $run_dir spec quad tt_sample_$index command.log]
+        set numbers {}
+        foreach path [glob -nocomplain -type d -directory [file join $run_dir spec quad] tt_sample_*] {
+            if {[regexp {^tt_sample_([0-9]+)$} [file tail $path] -> number]} {
+                lappend numbers [scan $number %d]
+            }
+        }
+        if {[llength $numbers] != $count} {
+            error "$run_dir holds [llength $numbers] samples, not the $count asked for"
+        }
+        foreach number [lsort -integer $numbers] {
+            set log [file join $run_dir spec quad tt_sample_$number command.log]
             set values [figures $log $names]
             lappend result [dict create \
                 spacings [lmap name [lrange $names 0 3] {dict get $values $name}] \
                 error [dict get $values error_deg]]
-        }
-        if {[file exists [file join $run_dir spec quad tt_sample_[expr {$count + 1}]]]} {
-            error "$run_dir holds more samples than the $count asked for"
         }
     }
     return $result

@@ -160,9 +160,9 @@ test amplitude-1 {a sine of 0.3 V has an amplitude of 0.3 V after the start} -bo
 } -result 0.300
 
 # Write a quad run folder with one log a sample
-proc quad_run {name logs} {
+proc quad_run {name logs {first 1}} {
     set run [makeDirectory $name]
-    set index 0
+    set index [expr {$first - 1}]
     foreach text $logs {
         incr index
         set dir [file join $run spec quad tt_sample_$index]
@@ -201,6 +201,19 @@ test samples-3 {a run with more samples than asked fails} -body {
     scaling::quad_samples [list $run] 1
 } -cleanup {
     removeDirectory run_long
-} -returnCodes error -match glob -result {*more samples than the 1 asked*}
+} -returnCodes error -match glob -result {*holds 2 samples, not the 1 asked for*}
+
+test samples-4 {samples numbered from another seed are read in order} -body {
+    set run [quad_run run_seed [list [quad_log {90 90 91 89}] [quad_log {92 88 90 90}]] 9]
+    lmap sample [scaling::quad_samples [list $run] 2] {dict get $sample error}
+} -cleanup {
+    removeDirectory run_seed
+} -result {1.0 2.0}
+
+test samples-5 {an empty run fails} -body {
+    scaling::quad_samples [list [makeDirectory run_empty]] 10
+} -cleanup {
+    removeDirectory run_empty
+} -returnCodes error -match glob -result {*holds 0 samples*}
 
 cleanupTests
