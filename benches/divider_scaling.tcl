@@ -465,7 +465,8 @@ proc scaling::statistics {samples} {
 }
 
 # Fit sigma = sigma_1 (current / current_1)^-exponent through the points
-# Return the exponent and the fitted sigma at the first current.
+# Return the exponent, the fitted sigma at the first current, and the
+# exponent's standard error for each point's log sigma known to 1.
 proc scaling::fit {currents sigmas} {
     if {[llength $currents] < 2 || [llength $currents] != [llength $sigmas]} {
         error "the fit needs two or more currents, each with a sigma"
@@ -492,7 +493,16 @@ proc scaling::fit {currents sigmas} {
     }
     set slope [expr {$sxy / $sxx}]
     set first [lindex $xs 0]
-    return [list [expr {-$slope}] [expr {exp($mean_y + $slope * ($first - $mean_x))}]]
+    return [list [expr {-$slope}] [expr {exp($mean_y + $slope * ($first - $mean_x))}] [expr {1.0 / sqrt($sxx)}]]
+}
+
+# Return the relative standard error of an rms taken over samples of four
+# spacings, three of them free since the four close the cycle
+proc scaling::relative_error {count} {
+    if {$count < 1} {
+        error "no samples"
+    }
+    return [expr {1.0 / sqrt(2.0 * 3 * $count)}]
 }
 
 # Return the divider's delay sigma that leaves each buffer its budget
@@ -537,15 +547,25 @@ proc scaling::Report {name value} {
     puts [wave::format $name $value]
 }
 
+# Return the whole IP's power at tt with the divider at a current factor
+# The divider's and the bias block's power follow lines through the
+# measured factors, and the present IP holds the divider at factor 1.
+proc scaling::Ip_power {factors powers bias_powers factor} {
+    variable ip_mw
+    variable preamp_mw
+    set added [expr {[line_at $factors $powers $factor] - [line_at $factors $powers 1] \
+        + [line_at $factors $bias_powers $factor] - [line_at $factors $bias_powers 1]}]
+    return [expr {$ip_mw + $preamp_mw + $added}]
+}
+
 # Print the figures of every factor's runs under dir and the fit
 proc scaling::summary {dir factors} {
     variable tail_ma
     variable samples
-    variable ip_mw
-    variable preamp_mw
     variable ip_row_mw
     variable vdd
     set sigmas {}
+    set relatives {}
     set powers {}
     set bias_powers {}
     foreach factor $factors {
@@ -554,20 +574,29 @@ proc scaling::summary {dir factors} {
         if {[llength $run_dirs] == 0} {
             error "no quad run for factor $factor under $dir"
         }
-        set stats [statistics [quad_samples $run_dirs $samples]]
+        set all_samples [quad_samples $run_dirs $samples]
+        set stats [statistics $all_samples]
         set power [figures [file join $dir x${factor}_power spec divpower tt command.log] \
             {div_mw bias_mw tank_swing_v gate_swing_v i_swing_v q_swing_v i_low_v}]
         puts "factor $factor: [llength $run_dirs] runs of $samples samples ([join [lmap run $run_dirs {file tail $run}] {, }])"
+        set run_worsts {}
         foreach run_dir $run_dirs {
-            set errors [lmap sample [quad_samples [list $run_dir] $samples] {format %.2f [dict get $sample error]}]
+            set run_samples [quad_samples [list $run_dir] $samples]
+            set errors [lmap sample $run_samples {format %.2f [dict get $sample error]}]
             puts "  [file tail $run_dir] error_deg: [join $errors { }]"
+            lappend run_worsts [dict get [statistics $run_samples] worst]
         }
+        lappend relatives [relative_error [llength $all_samples]]
+        set relative [lindex $relatives end]
         set prefix x${factor}
         Report ${prefix}_tail_ma [expr {$tail_ma * $factor}]
         Report ${prefix}_supply_ma_per_latch [expr {[dict get $power div_mw] / $vdd / 2.0}]
-        Report ${prefix}_error_deg_worst [dict get $stats worst]
+        foreach run_dir $run_dirs worst $run_worsts {
+            Report [file tail $run_dir]_error_deg_worst $worst
+        }
         Report ${prefix}_spacing_rms_deg [dict get $stats rms_deg]
         Report ${prefix}_sigma_ps [dict get $stats sigma_ps]
+        Report ${prefix}_sigma_relative_error [expr {$relative}]
         dict for {name value} $power {
             Report ${prefix}_$name $value
         }
@@ -577,8 +606,10 @@ proc scaling::summary {dir factors} {
     }
 
     # fit sigma against current and find the current that the budget needs
-    lassign [fit $factors $sigmas] exponent sigma_1
+    lassign [fit $factors $sigmas] exponent sigma_1 spread
+    set relative [tcl::mathfunc::max {*}$relatives]
     Report sigma_exponent $exponent
+    Report sigma_exponent_error [expr {$spread * $relative}]
     Report sigma_fit_1x_ps $sigma_1
     set target [divider_budget]
     Report divider_budget_ps $target
@@ -588,21 +619,29 @@ proc scaling::summary {dir factors} {
         return
     }
     set divider_mw [line_at $factors $powers $factor]
-    set bias_mw [line_at $factors $bias_powers $factor]
-    set added_mw [expr {$divider_mw - [line_at $factors $powers 1] + $bias_mw - [line_at $factors $bias_powers 1]}]
     Report budget_factor $factor
     Report budget_tail_ma [expr {$tail_ma * $factor}]
     Report budget_supply_ma_per_latch [expr {$divider_mw / $vdd / 2.0}]
     Report budget_divider_mw $divider_mw
-    Report budget_ip_mw [expr {$ip_mw + $preamp_mw + $added_mw}]
+    Report budget_ip_mw [Ip_power $factors $powers $bias_powers $factor]
     Report ip_row_mw $ip_row_mw
-    Report ip_row_margin_mw [expr {$ip_row_mw - ($ip_mw + $preamp_mw + $added_mw)}]
+    Report ip_row_margin_mw [expr {$ip_row_mw - [Ip_power $factors $powers $bias_powers $factor]}]
+
+    # bound the current by the exponent's standard error alone
+    foreach {name bound} [list low [expr {$exponent + $spread * $relative}] high [expr {$exponent - $spread * $relative}]] {
+        set bound_factor [required_factor $bound $sigma_1 $target]
+        if {$bound_factor eq ""} {
+            puts "at the exponent's $name bound the sigma does not fall with current"
+            continue
+        }
+        Report budget_factor_$name $bound_factor
+        Report budget_ip_mw_$name [Ip_power $factors $powers $bias_powers $bound_factor]
+    }
 
     # the same at the square-root law, for comparison
     set root_factor [required_factor 0.5 $sigma_1 $target]
     Report root_law_factor $root_factor
-    Report root_law_ip_mw [expr {$ip_mw + $preamp_mw + [line_at $factors $powers $root_factor] - [line_at $factors $powers 1] \
-        + [line_at $factors $bias_powers $root_factor] - [line_at $factors $bias_powers 1]}]
+    Report root_law_ip_mw [Ip_power $factors $powers $bias_powers $root_factor]
 }
 
 # Run signoff on one factor's configuration and keep its log
@@ -614,9 +653,9 @@ proc scaling::Simulate {config bench out arguments} {
     set text [Read $log]
     puts [string trimright $text]
 
-    # A missed quadrature row exits non-zero, so only a run that left no
-    # figures counts as failed here, and the summary reads every sample.
-    if {$status && ![regexp {row \S+, (met|missed)} $text]} {
+    # A missed row may exit non-zero, so only a run that judged no row
+    # counts as failed here, and the summary then reads every sample.
+    if {$status && ![regexp -line {^row \S+, } $text]} {
         error "signoff sim of $bench failed: $message (see $log)"
     }
 }

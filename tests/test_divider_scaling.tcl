@@ -113,6 +113,18 @@ test fit-2 {a linear law in the other order gives 1} -body {
     list [format %.4f $exponent] [format %.4f $sigma]
 } -result {1.0000 0.2500}
 
+test fit-4 {two points a factor 4 apart give the exponent's error for a unit log error} -body {
+    format %.4f [lindex [scaling::fit {1 4} {1.0 0.5}] 2]
+} -result 1.0201
+
+test relative-1 {twenty samples give 9.1 percent on the rms} -body {
+    format %.4f [scaling::relative_error 20]
+} -result 0.0913
+
+test power-1 {the IP adds the divider's and the bias's rise over factor 1} -body {
+    format %.2f [scaling::Ip_power {1 2} {5.0 10.0} {1.0 1.5} 3]
+} -result 42.60
+
 test fit-3 {one current fails} -body {
     scaling::fit {2 2} {1.0 0.9}
 } -returnCodes error -match glob -result {*two different currents*}
