@@ -210,13 +210,14 @@ clean:
 
 # Measure the divider's share of quadrature at several tail currents
 # Mismatch is on in the divider and its bias alone, with ten samples at tt
-# for each factor and seed, one run after another.
+# for each factor and seed, one run after another (about 90 CPU minutes).
 SCALING_DIR ?= $(BUILD)/divider_scaling
-SCALING_FACTORS ?= 1 2
-SCALING_SEEDS ?= default
+SCALING_FACTORS ?= 1 2 4
+SCALING_SEEDS ?= default 2
+SCALING_SAMPLES ?= 10
 
 .PHONY: divider-scaling
 
 divider-scaling:
 	$(LIMITED) SWEEP_SLOTS=$(SWEEP_SLOTS) PLL_JOBS=1 \
-	tclsh benches/divider_scaling.tcl all $(SCALING_DIR) "$(SCALING_SEEDS)" $(SCALING_FACTORS)
+	tclsh benches/divider_scaling.tcl all $(SCALING_DIR) $(SCALING_SAMPLES) "$(SCALING_SEEDS)" $(SCALING_FACTORS)

@@ -559,9 +559,11 @@ proc scaling::Ip_power {factors powers bias_powers factor} {
 }
 
 # Print the figures of every factor's runs under dir and the fit
-proc scaling::summary {dir factors} {
+proc scaling::summary {dir factors {samples ""}} {
     variable tail_ma
-    variable samples
+    if {$samples eq ""} {
+        set samples $::scaling::samples
+    }
     variable ip_row_mw
     variable vdd
     set sigmas {}
@@ -661,10 +663,17 @@ proc scaling::Simulate {config bench out arguments} {
 }
 
 # Prepare, simulate and summarize every factor under dir
-proc scaling::all {dir factors seeds} {
-    variable samples
+proc scaling::all {dir factors seeds {samples ""}} {
+    if {$samples eq ""} {
+        set samples $::scaling::samples
+    }
     foreach factor $factors {
         set config [prepare [file join $dir x$factor] $factor]
+
+        # drop runs of other seeds, which the summary would read
+        foreach stale [glob -nocomplain -directory $dir x${factor}_quad x${factor}_quad_seed*] {
+            file delete -force $stale
+        }
         foreach seed $seeds {
             set out [file join $dir x${factor}_quad]
             set arguments [list --samples $samples -j 1]
@@ -676,7 +685,7 @@ proc scaling::all {dir factors seeds} {
         }
         Simulate $config divpower [file join $dir x${factor}_power] {--samples 0}
     }
-    summary $dir $factors
+    summary $dir $factors $samples
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -693,10 +702,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 scaling::power
             }
             all {
-                if {[llength $argv] < 4} {
-                    error "usage: divider_scaling.tcl all DIR SEEDS FACTOR FACTOR..."
+                if {[llength $argv] < 5} {
+                    error "usage: divider_scaling.tcl all DIR SAMPLES SEEDS FACTOR FACTOR..."
                 }
-                scaling::all [file normalize [lindex $argv 1]] [lrange $argv 3 end] [lindex $argv 2]
+                scaling::all [file normalize [lindex $argv 1]] [lrange $argv 4 end] [lindex $argv 3] [lindex $argv 2]
             }
             summary {
                 if {[llength $argv] < 3} {
