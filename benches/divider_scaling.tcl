@@ -640,6 +640,21 @@ proc scaling::summary {dir factors {samples ""}} {
         Report budget_ip_mw_$name [Ip_power $factors $powers $bias_powers $bound_factor]
     }
 
+    # find the largest current that the power row allows, and what it leaves the buffers
+    set slope [expr {[Ip_power $factors $powers $bias_powers 2] - [Ip_power $factors $powers $bias_powers 1]}]
+    set row_factor [expr {1 + ($ip_row_mw - [Ip_power $factors $powers $bias_powers 1]) / $slope}]
+    Report row_factor $row_factor
+    if {$row_factor > 0} {
+        set row_sigma [expr {$sigma_1 * $row_factor ** -$exponent}]
+        Report row_divider_sigma_ps $row_sigma
+        set output_ps [expr {sqrt($target ** 2 + $::scaling::buffer_budget_ps ** 2)}]
+        if {$row_sigma < $output_ps} {
+            Report row_buffer_budget_ps [expr {sqrt($output_ps ** 2 - $row_sigma ** 2)}]
+        } else {
+            puts "at the power row the divider alone uses the whole budget"
+        }
+    }
+
     # the same at the square-root law, for comparison
     set root_factor [required_factor 0.5 $sigma_1 $target]
     Report root_law_factor $root_factor
