@@ -682,6 +682,9 @@ proc scaling::all {dir factors seeds {samples ""}} {
     if {$samples eq ""} {
         set samples $::scaling::samples
     }
+    if {[llength [lsort -unique $factors]] < 2} {
+        error "the fit needs two or more different factors, got '$factors'"
+    }
     foreach factor $factors {
         set config [prepare [file join $dir x$factor] $factor]
 
