@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
+source [file join $root benches lib supply.tcl]
 
 namespace eval loop {
     variable fref 100e6
@@ -82,9 +83,11 @@ namespace eval loop {
     variable step_s 100e-12
     variable response_ns 150
 
-    # top level of the deck, and vectors written beside the loop's own
+    # top level of the deck, and the supply currents written beside the
+    # loop's own vectors, one source a block as {source instance cell}
     variable top [file join $::root ip pll.spice]
     variable vectors {}
+    variable sources {}
 }
 
 # Return the level of a control bit as a net name
@@ -184,7 +187,12 @@ proc loop::deck {dir name preset vtune starts enable_at stop} {
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
     append text "rusage time\n"
-    append text "wrdata $name.data [join $saved { }]\n.endc\n.end\n"
+    set base [lrange $saved 0 end-[llength $vectors]]
+    append text "wrdata $name.data [join $base { }]\n"
+    if {[llength $vectors]} {
+        append text "wrdata ${name}_supply.data [join $vectors { }]\n"
+    }
+    append text ".endc\n.end\n"
     return [spice::write [file join $dir $name.spice] $text]
 }
 
@@ -225,7 +233,19 @@ proc loop::run {deck} {
             error "the operating point of $deck failed ('$failure'), so the run was stopped (see $log)"
         }
     }
-    after 200
+
+    # Reap the finished shell, so that its ngspice counts in this process's
+    # CPU seconds (bench_cpu_s). Tcl reaps a background process only at its
+    # next exec.
+    set waited 0
+    while {[file exists /proc/$pid] && $waited < 30000} {
+        catch {exec true}
+        after 100
+        incr waited 100
+    }
+    if {[file exists /proc/$pid]} {
+        error "the shell of $deck ($pid) had not ended 30 s after ngspice did"
+    }
     set in [open $log.status]
     set status [string trim [read $in]]
     close $in
@@ -259,6 +279,74 @@ proc loop::edges {path vdd} {
         vco [wave::crossings $time $difference 0.0 rise] \
         vtune [wave::column $data v(vtune)] \
         c1 [wave::column $data v(xpll.xlf.zero)]]
+}
+
+# Give each block of the top level its own supply, and point the decks at it
+# The sources sit on the ground port at the supply's own value, so the deck
+# solves the same circuit, and every block's current is saved.
+proc loop::supplies {dir} {
+    variable top
+    variable vectors
+    variable sources
+    set path [file join $::root ip pll.spice]
+    if {![file readable $path]} {
+        error "the top level $path is missing or unreadable"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    lassign [supply::separate $text pll vdd] netlist sources
+    set top [spice::write [file join $dir pll_supplies.spice] "$netlist\n"]
+    set vectors [lmap source $sources {format i(v.xpll.%s) [lindex $source 0]}]
+    return $sources
+}
+
+# Print the supply power of each block, of each instance of a cell placed
+# more than once, and the total, averaged over whole reference periods
+#   path: the supply currents that the closed run wrote; window: its edges
+proc loop::power {path sources vdd window} {
+    set started [clock milliseconds]
+    set cpu [spice::cpu_seconds]
+    if {[llength $sources] == 0} {
+        error "no block supplies to read"
+    }
+    set data [wave::read $path]
+    set each [supply::by_instance $data $sources "i(v.xpll.%s)" $vdd $window]
+    set powers [supply::by_cell $data $sources "i(v.xpll.%s)" $vdd $window]
+
+    # A block that returns power to its supply means a swapped sign or a
+    # source that carries none of the block's current, never a real figure.
+    foreach source $sources {
+        lassign $source name instance cell
+        set value [dict get $each $instance]
+        if {!($value > 0)} {
+            error "instance $instance ($cell) draws [format %.4g $value] mW from its supply, so its current is missing or has the wrong sign"
+        }
+    }
+
+    # per cell and total
+    set total 0.0
+    foreach cell [lsort [dict keys $powers]] {
+        report ${cell}_mw [dict get $powers $cell]
+        set total [expr {$total + [dict get $powers $cell]}]
+    }
+    report total_mw $total
+
+    # each instance of a cell placed more than once
+    foreach cell [lsort [dict keys $powers]] {
+        set instances [lmap source $sources {expr {[lindex $source 2] eq $cell ? [lindex $source 1] : [continue]}}]
+        if {[llength $instances] > 1} {
+            foreach instance $instances {
+                report ${cell}_${instance}_mw [dict get $each $instance]
+            }
+        }
+    }
+    report power_window_ns [expr {([lindex $window end] - [lindex $window 0]) * 1e9}]
+    report power_periods [expr {[llength $window] - 1}]
+    report power_cpu_s [expr {[spice::cpu_seconds] - $cpu}]
+    report power_wall_s [expr {([clock milliseconds] - $started) / 1e3}]
+    puts "loop: the logic (standard cells) is not in the deck, so total_mw leaves it out"
+    return $total
 }
 
 # Return the reference edges at or before a time
@@ -459,6 +547,7 @@ proc loop::closed {dir fit preset} {
     variable response_ns
     variable enable_at
     variable cpu_s_per_ns
+    variable sources
 
     set vdd [model::supply]
     set pi [expr {acos(-1)}]
@@ -601,6 +690,14 @@ proc loop::closed {dir fit preset} {
     }
     report locked $locked
 
+    # supply power over the judged periods, where the loop is settled
+    if {$locked} {
+        set window [lrange [loop::before [dict get $run ref] $window_end] end-$judged end]
+        loop::power [file join $run_dir closed_supply.data] $sources $vdd $window
+    } else {
+        puts "loop: no power figure is given, since the loop did not hold lock in the judged window"
+    }
+
     return [dict create run $run starts $starts step_start $step_start delay $delay]
 }
 
@@ -665,7 +762,10 @@ proc loop::unfitted {dir} {
 }
 
 proc loop::main {} {
+    set started [clock milliseconds]
     set dir [spice::rundir]
+    set sources [loop::supplies $dir]
+    puts "loop: [llength $sources] supplies in the transistor deck, one for each block of the top level"
     if {[info exists ::env(LOOP_COST_NS)] && $::env(LOOP_COST_NS) ne ""} {
         loop::cost $dir $::env(LOOP_COST_NS)
         return
@@ -688,6 +788,7 @@ proc loop::main {} {
         loop::compare $dir $fit $preset $closed
     }
     report bench_cpu_s [spice::cpu_seconds]
+    report bench_wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
