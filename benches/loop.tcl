@@ -302,7 +302,8 @@ proc loop::supplies {dir} {
 }
 
 # Print the supply power of each block, of each instance of a cell placed
-# more than once, and the total, averaged over whole reference periods
+# more than once, and the total, averaged over whole reference periods, and
+# return the figures
 #   path: the supply currents that the closed run wrote; window: its edges
 proc loop::power {path sources vdd window} {
     set started [clock milliseconds]
@@ -325,28 +326,32 @@ proc loop::power {path sources vdd window} {
     }
 
     # per cell and total
+    set figures [dict create]
     set total 0.0
     foreach cell [lsort [dict keys $powers]] {
-        report ${cell}_mw [dict get $powers $cell]
+        dict set figures ${cell}_mw [dict get $powers $cell]
         set total [expr {$total + [dict get $powers $cell]}]
     }
-    report total_mw $total
+    dict set figures total_mw $total
 
     # each instance of a cell placed more than once
     foreach cell [lsort [dict keys $powers]] {
         set instances [lmap source $sources {expr {[lindex $source 2] eq $cell ? [lindex $source 1] : [continue]}}]
         if {[llength $instances] > 1} {
             foreach instance $instances {
-                report ${cell}_${instance}_mw [dict get $each $instance]
+                dict set figures ${cell}_${instance}_mw [dict get $each $instance]
             }
         }
     }
-    report power_window_ns [expr {([lindex $window end] - [lindex $window 0]) * 1e9}]
-    report power_periods [expr {[llength $window] - 1}]
+    dict set figures power_window_ns [expr {([lindex $window end] - [lindex $window 0]) * 1e9}]
+    dict set figures power_periods [expr {[llength $window] - 1}]
+    dict for {name value} $figures {
+        report $name $value
+    }
+    puts "loop: the logic (standard cells) is not in the deck, so total_mw leaves it out"
     report power_cpu_s [expr {[spice::cpu_seconds] - $cpu}]
     report power_wall_s [expr {([clock milliseconds] - $started) / 1e3}]
-    puts "loop: the logic (standard cells) is not in the deck, so total_mw leaves it out"
-    return $total
+    return $figures
 }
 
 # Return the reference edges at or before a time

@@ -130,4 +130,123 @@ test anchor-garbled-period {a garbled period fails} -body {
     loop::anchor {9.8e-9 19.8e-9} 0.9e-9 ten
 } -returnCodes error -match glob -result {*period*}
 
+# Write supply currents as the closed run's wrdata writes them: a header of
+# names, then time and one column a source
+proc supply_file {name columns rows} {
+    set text "time [join [lmap column $columns {format i(v.xpll.%s) $column}] { }]\n"
+    foreach row $rows {
+        append text "[join $row { }]\n"
+    }
+    return [makeFile $text $name]
+}
+
+# Return rows of a 10 ns period sampled every 0.5 ns over three periods: one
+# current high (more negative) for the first quarter of each period, the
+# others constant
+proc supply_rows {pulsed constants} {
+    lassign $pulsed low high
+    set rows {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set time [expr {$k * 0.5e-9}]
+        set phase [expr {$k % 20}]
+        set value [expr {$phase > 0 && $phase < 5 ? $high : ($phase == 0 || $phase == 5 ? 0.5 * ($low + $high) : $low)}]
+        lappend rows [list $time $value {*}$constants]
+    }
+    return $rows
+}
+
+set supply_sources {{vsupply_vco vco vco} {vsupply_clk0 clk0 clkbuf} {vsupply_clk90 clk90 clkbuf}}
+
+proc mw {figures names} {
+    lmap name $names {format %.4f [dict get $figures $name]}
+}
+
+test power-known {a pulsed and two constant currents give each block, instance and the total} -body {
+    set path [supply_file supply_known.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} {-1e-3 -0.5e-3}]]
+    set figures [loop::power $path $supply_sources 1.8 {0 10e-9 20e-9}]
+    mw $figures {vco_mw clkbuf_mw clkbuf_clk0_mw clkbuf_clk90_mw total_mw power_periods}
+} -result {3.6000 2.7000 1.8000 0.9000 6.3000 2.0000} -output {*total_mw = 6.3*} -match glob
+
+test power-order {the instances keep their own unequal powers with the sources in either order} -body {
+    set path [supply_file supply_order.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} {-1e-3 -0.5e-3}]]
+    set result {}
+    foreach sources [list $supply_sources [lreverse $supply_sources]] {
+        lappend result {*}[mw [loop::power $path $sources 1.8 {0 30e-9}] {clkbuf_clk0_mw clkbuf_clk90_mw total_mw}]
+    }
+    set result
+} -result {1.8000 0.9000 6.3000 1.8000 0.9000 6.3000} -output * -match glob
+
+test power-supply-level {power scales with the supply, so a factor of 2 shows} -body {
+    set path [supply_file supply_level.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} {-1e-3 -0.5e-3}]]
+    mw [loop::power $path $supply_sources 0.9 {0 10e-9}] {total_mw}
+} -result {3.1500} -output * -match glob
+
+test power-sign {a block whose source sinks current fails} -body {
+    set path [supply_file supply_sign.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} {1e-3 -0.5e-3}]]
+    loop::power $path $supply_sources 1.8 {0 10e-9}
+} -returnCodes error -match glob -result {*clk0 (clkbuf) draws -1.8 mW*wrong sign*}
+
+test power-zero {a block whose source carries no current fails} -body {
+    set path [supply_file supply_zero.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} {-1e-3 0}]]
+    loop::power $path $supply_sources 1.8 {0 10e-9}
+} -returnCodes error -match glob -result {*clk90 (clkbuf) draws *0 mW*}
+
+test power-missing-block {a block with no current in the file fails} -body {
+    set path [supply_file supply_missing.data {vsupply_vco vsupply_clk0} [supply_rows {-1e-3 -5e-3} {-1e-3}]]
+    loop::power $path $supply_sources 1.8 {0 10e-9}
+} -returnCodes error -match glob -result {*no column*}
+
+test power-missing-file {a closed run that wrote no supply file fails} -body {
+    loop::power [file join [temporaryDirectory] absent_supply.data] $supply_sources 1.8 {0 10e-9}
+} -returnCodes error -match glob -result {*missing or unreadable*}
+
+test power-garbled {a garbled current fails} -body {
+    set rows [supply_rows {-1e-3 -5e-3} {-1e-3 -0.5e-3}]
+    lset rows 7 2 -1.0e-3x
+    set path [supply_file supply_garbled.data {vsupply_vco vsupply_clk0 vsupply_clk90} $rows]
+    loop::power $path $supply_sources 1.8 {0 10e-9}
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test power-window {a window past the run fails} -body {
+    set path [supply_file supply_window.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} {-1e-3 -0.5e-3}]]
+    loop::power $path $supply_sources 1.8 {10e-9 40e-9}
+} -returnCodes error -match glob -result {*does not cover*}
+
+test power-no-sources {no supplies to read fails} -body {
+    loop::power [file join [temporaryDirectory] absent_supply.data] {} 1.8 {0 10e-9}
+} -returnCodes error -match glob -result {*no block supplies*}
+
+test supplies-blocks {every block of the top level gets its own supply, and the deck saves each current} -setup {
+    set saved [list $loop::top $loop::vectors $loop::sources]
+} -body {
+    set sources [loop::supplies [makeDirectory supplies]]
+    set cells [lsort -unique [lmap source $sources {lindex $source 2}]]
+    set in [open [file join $::root ip pll.spice]]
+    set placed [regexp -all -line -nocase {^X\S*\s.*\mvdd\M} [read $in]]
+    close $in
+    list [llength $sources] $placed $cells [lindex $loop::vectors 0] [file tail $loop::top]
+} -result {19 19 {amp bias clkbuf cmldiv cp ensync pfd refbuf treeload tspc vco} i(v.xpll.vsupply_refbuf) pll_supplies.spice} -cleanup {
+    lassign $saved loop::top loop::vectors loop::sources
+}
+
+test deck-supplies {the deck writes the supply currents to their own file beside the loop's vectors} -setup {
+    set dir [makeDirectory deck_supplies]
+    set header [makeFile ".param vdd=1.8\n" header.spice $dir]
+    set ::env(PLL_HEADER) $header
+    set saved [list $loop::top $loop::vectors $loop::sources]
+} -body {
+    loop::supplies $dir
+    set path [loop::deck $dir closed $loop::cost_preset 0.9 {} 0 40e-9]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    list [regexp -line {^wrdata closed\.data v\(ref\) v\(fb\) v\(lp\) v\(ln\) v\(vtune\) v\(xpll\.xlf\.zero\)$} $text] \
+        [regexp -line {^wrdata closed_supply\.data i\(v\.xpll\.vsupply_refbuf\) .* i\(v\.xpll\.vsupply_tspc4\)$} $text] \
+        [regexp -line {^\.save .*i\(v\.xpll\.vsupply_cp\)} $text] \
+        [regexp -line "^\\.include .*pll_supplies\\.spice$" $text]
+} -result {1 1 1 1} -cleanup {
+    unset -nocomplain ::env(PLL_HEADER)
+    lassign $saved loop::top loop::vectors loop::sources
+}
+
 cleanupTests

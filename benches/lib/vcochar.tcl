@@ -26,8 +26,8 @@ namespace eval vcochar {
     # for hundreds of ns after the start. The step must be the transistor
     # loop deck's, since trapezoidal integration runs the tank slow by about
     # (omega h)^2/12, some 1300 ppm at 50 steps a cycle, and 6 against 6.25 ps
-    # moves it by 110 ppm. 6.25 ps is 50 steps a cycle, and the loop and power
-    # benches set their own deck's step before they characterise.
+    # moves it by 110 ppm. 6.25 ps is 50 steps a cycle, and the loop bench
+    # sets its own deck's step before it characterises.
     variable start_ns 31.0
     variable start_window 11.4
     variable start_cycles 32
