@@ -239,8 +239,8 @@ proc main {} {
             report noise_after_cpu_s [expr {[spice::cpu_seconds] - $before}]
         }
     }
-    report cpu_s [spice::cpu_seconds]
-    report wall_s [expr {([clock milliseconds] - $started) / 1e3}]
+    report bench_cpu_s [spice::cpu_seconds]
+    report bench_wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 
     # row figures, each the worst of the three references
     if {[llength $failures]} {

@@ -195,6 +195,7 @@ proc refspur::main {} {
     variable straddle
     variable first_clocks
     variable fref
+    set started [clock milliseconds]
     set dir [spice::rundir]
     set vdd [model::supply]
     puts "pump: at most [vcochar::parallel 2] ngspice at once"
@@ -291,6 +292,7 @@ proc refspur::main {} {
     report spur_dbc [spur::sideband_dbc $gain $a1 $fref]
     report spur_feed_dbc [spur::sideband_dbc $gain [lindex [dict get $ripple feed] 0] $fref]
     report bench_cpu_s [spice::cpu_seconds]
+    report bench_wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 }
 
 # Return one harmonic's amplitude at zero charge from two runs' ripple results

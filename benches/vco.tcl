@@ -6,7 +6,14 @@ proc report {name value {format %.4f}} {
     puts "$name = [format $format $value]"
 }
 
+# Print the bench's CPU seconds, its ngspice runs included, and its wall time
+proc times {started} {
+    report bench_cpu_s [spice::cpu_seconds] %.1f
+    report bench_wall_s [expr {([clock milliseconds] - $started) / 1e3}] %.1f
+}
+
 proc main {} {
+    set started [clock milliseconds]
     set dir [spice::rundir]
     set target 3.2e9
 
@@ -82,12 +89,12 @@ proc main {} {
     report border_tail_ma [expr {1e3 * [lindex [dict get $result currents] $border]}] %.3f
     report border_amplitude_v [lindex [dict get $result amplitudes] $border] %.3f
     report border_common_mode_v [lindex [dict get $result modes] $border] %.3f
-    report bench_cpu_s [spice::cpu_seconds] %.1f
 
     # The ranges above are the rows' figures, so a target outside every band
     # is reported without failing the bench.
     if {[catch {tuning::solve $curve $target} vtune]} {
         puts "vco: no band reaches [expr {$target / 1e9}] GHz: $vtune"
+        times $started
         return
     }
     report preset_vtune $vtune %.3f
@@ -100,6 +107,7 @@ proc main {} {
     set pushing [vcochar::push_result [vcochar::run_all $decks] [list [expr {-$current}] $current]]
     report pushing_mhz_per_ma [expr {[dict get $pushing hz_per_a] / 1e9}] %.3f
     report pushing_tail_ma [expr {[dict get $pushing current] * 1e3}] %.3f
+    times $started
 }
 
 if {[catch main message]} {
