@@ -67,15 +67,17 @@ namespace eval loop {
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}
 
-    # two-run method: lead-in on transistors after the pump enable, the
-    # handover tolerance and the most open-loop probes that may bring the
-    # VCO within it. The pump's bias takes tens of ns to settle after its
-    # enable, and the charge that the PFD's pulses leave meanwhile pulled
-    # vtune 76 mV down and moved the phase error to -166 ps at the slow
-    # corner (about 11 ps at tt and fast), and the loop rang out of it in
-    # about 400 ns, so a 250 ns lead-in missed lock at slow (loop bench at
-    # three corners, merged extraction).
-    variable lead_ns 450
+    # two-run method: lead-in on transistors after the pump enable by
+    # corner, the handover tolerance and the most open-loop probes that may
+    # bring the VCO within it. The pump's bias takes tens of ns to settle
+    # after its enable, and the charge that the PFD's pulses leave meanwhile
+    # pulled vtune 76 mV down and moved the phase error to -166 ps at the
+    # slow corner, and the loop rang out of it in about 400 ns, so a 250 ns
+    # lead-in missed lock at slow. At tt and fast the same enable moved the
+    # error by about 11 ps, and 250 ns held lock there (loop bench at three
+    # corners, merged extraction). Any other corner takes the slow corner's.
+    variable lead_ns {tt 250 fast 250}
+    variable default_lead_ns 450
     variable handover_ppm 20
     variable probes_max 3
 
@@ -493,6 +495,17 @@ proc loop::anchor {edges lead period} {
     error "no fb edge of $count in the probe keeps step with a neighbour one period away and leaves [format %.2f [expr {$lead * 1e9 + 1}]] ns for a whole reference edge ahead of it"
 }
 
+# Return the corner's lead-in of the two-run method, in ns
+proc loop::lead {} {
+    variable lead_ns
+    variable default_lead_ns
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    if {[dict exists $lead_ns $corner]} {
+        return [dict get $lead_ns $corner]
+    }
+    return $default_lead_ns
+}
+
 # Return the corner's limit on a whole run, in CPU minutes
 proc loop::whole_limit {} {
     variable whole_limit_min
@@ -545,7 +558,6 @@ proc loop::closed {dir fit preset} {
     variable edge
     variable probe_ns
     variable preset_ppm
-    variable lead_ns
     variable handover_ppm
     variable probes_max
     variable step_s
@@ -646,7 +658,8 @@ proc loop::closed {dir fit preset} {
         report handover_error_ppm $handover
         set first [expr {$first_fb - $reach}]
         lassign [loop::enable $first] enable_at ahead
-        set lead [expr {int(ceil($lead_ns * 1e-9 / $period))}]
+        set lead [expr {int(ceil([loop::lead] * 1e-9 / $period))}]
+        report lead_ns [loop::lead]
         set window_index [expr {$ahead + $lead + $judged}]
         set count [expr {$window_index + 1 + $response_periods}]
         set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]

@@ -55,6 +55,15 @@ test limit-other {a crossing or no corner gets the general limit} -body {
     list $crossing [loop::whole_limit]
 } -result {30 30}
 
+test lead-corners {tt and fast take the short lead-in, slow and any other corner the long one} -body {
+    set leads {}
+    foreach name {tt fast slow slow_cold ""} {
+        corner $name
+        lappend leads [loop::lead]
+    }
+    set leads
+} -result {250 250 450 450 450} -cleanup {corner ""}
+
 test cost-short {a cost probe too short for its first fb edge fails} -body {
     loop::cost [makeDirectory cost] 20
 } -returnCodes error -match glob -result {*at least 40 ns*}
