@@ -98,7 +98,7 @@ test:
 	tclsh tests/run.tcl
 	python3 tests/test_noise.py
 
-# Run the transistor loop at the typical corner
+# Run the transistor loop at the typical corner, with the supply power by block
 lock: model merged
 	signoff sim signoff/pll.toml loop --corner tt
 
@@ -120,16 +120,17 @@ spur: merged
 # Run every sign-off check on every corner, for the IP and the drawn divider
 # The two runs go side by side, and every ngspice of either goes through
 # sweeps/bin/ngspice, which holds them to SIGNOFF_SLOTS at once, one a core
-# of CI's machine. A bench runs its own decks a few at once (the loop, model,
-# power and vco benches three, the pump bench two, the gate and quad benches
-# one), so the limiter, not the job counts, holds the total, and its queue
-# keeps every slot busy. signoff starts the runs in the order of the locked
-# rows, which puts the loop bench first, and the loop bench's decks ask at
+# of CI's machine. A bench runs its own decks a few at once (the loop, model
+# and vco benches three, the pump bench two, the gate and quad benches one),
+# so the limiter, not the job counts, holds the total, and its queue keeps
+# every slot busy. signoff starts the runs in the order of the locked rows,
+# which puts the loop bench first, and the loop bench's decks ask at
 # priority 0, ahead of the others. Twelve runs of the IP and two of the
 # divider at once keep enough decks queued, while the divider's samples
-# still take their share of the slots. The planted faults run after every
-# other check of their configuration, so the vco bench's rerun at three
-# corners ends CI.
+# still take their share of the slots and fill them beside the gate bench's
+# fault reruns, which run after every other check of the IP and end CI.
+# More runs of the IP at once start the pump benches earlier but take slots
+# from the model benches, which end last.
 SIGNOFF_SLOTS ?= 8
 SLOT_DIR := $(CURDIR)/$(BUILD)/slots
 # Find the simulator itself, never the limiter, even where sweeps/bin is
