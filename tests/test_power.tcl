@@ -1,4 +1,4 @@
-# Power bench measurements
+# Supply split and power measurements
 
 package require tcltest
 namespace import tcltest::*
