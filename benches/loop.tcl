@@ -90,6 +90,9 @@ namespace eval loop {
     variable top [file join $::root ip pll.spice]
     variable vectors {}
     variable sources {}
+
+    # most negative power that a block on its own supply may read, mW
+    variable static_mw 1e-3
 }
 
 # Return the level of a control bit as a net name
@@ -317,13 +320,15 @@ proc loop::power {path sources vdd window} {
     set each [supply::by_instance $data $sources "i(v.xpll.%s)" $vdd $window]
     set powers [supply::by_cell $data $sources "i(v.xpll.%s)" $vdd $window]
 
-    # A block that returns power to its supply means a swapped sign or a
-    # source that carries none of the block's current, never a real figure.
+    # A block that returns power to its supply means a swapped sign, never a
+    # real figure. A static block (the dummy's tree load, 7 pA of leakage at
+    # tt) reads near zero, with the window's ends adding a few pA of
+    # capacitive charge either way, so the bound allows a microwatt.
     foreach source $sources {
         lassign $source name instance cell
         set value [dict get $each $instance]
-        if {!($value > 0)} {
-            error "instance $instance ($cell) draws [format %.4g $value] mW from its supply, so its current is missing or has the wrong sign"
+        if {!($value > -$loop::static_mw)} {
+            error "instance $instance ($cell) draws [format %.4g $value] mW from its supply, so its current has the wrong sign"
         }
     }
 
@@ -333,6 +338,9 @@ proc loop::power {path sources vdd window} {
     foreach cell [lsort [dict keys $powers]] {
         dict set figures ${cell}_mw [dict get $powers $cell]
         set total [expr {$total + [dict get $powers $cell]}]
+    }
+    if {!($total > 0)} {
+        error "the blocks draw [format %.4g $total] mW in all, so the supply currents have the wrong sign"
     }
     dict set figures total_mw $total
 
