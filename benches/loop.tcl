@@ -321,9 +321,9 @@ proc loop::power {path sources vdd window} {
     set powers [supply::by_cell $data $sources "i(v.xpll.%s)" $vdd $window]
 
     # A block that returns power to its supply means a swapped sign, never a
-    # real figure. A static block (the dummy's tree load, 7 pA of leakage at
-    # tt) reads near zero, with the window's ends adding a few pA of
-    # capacitive charge either way, so the bound allows a microwatt.
+    # real figure. A static block reads within a few nW of zero either way
+    # (the dummy's tree load, 7 pA of leakage at tt, read -1.3 nW over 20 ns
+    # of an open-loop probe), so the bound allows a microwatt.
     foreach source $sources {
         lassign $source name instance cell
         set value [dict get $each $instance]

@@ -195,14 +195,14 @@ test power-sign {a block whose source sinks current fails} -body {
     loop::power $path $supply_sources 1.8 {0 10e-9}
 } -returnCodes error -match glob -result {*clk0 (clkbuf) draws -1.8 mW*wrong sign*}
 
-test power-static {a static block reads its leakage, and a few pA of the wrong sign still pass} -body {
+test power-static {a static block reads its leakage, and a few nW of the wrong sign still pass} -body {
     set result {}
-    foreach current {-7e-12 3e-12} {
+    foreach current {-7e-12 0.75e-9} {
         set path [supply_file supply_static.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} [list -1e-3 $current]]]
         lappend result [format %.3g [dict get [loop::power $path $supply_sources 1.8 {0 10e-9}] clkbuf_clk90_mw]]
     }
     set result
-} -result {1.26e-08 -5.4e-09} -output * -match glob
+} -result {1.26e-08 -1.35e-06} -output * -match glob
 
 test power-small-sign {a small block of 0.02 mW with its sign swapped fails} -body {
     set path [supply_file supply_small.data {vsupply_vco vsupply_clk0 vsupply_clk90} [supply_rows {-1e-3 -5e-3} {-1e-3 11.1e-6}]]
