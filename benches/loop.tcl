@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
+source [file join $root benches lib supply.tcl]
 
 namespace eval loop {
     variable fref 100e6
@@ -66,15 +67,17 @@ namespace eval loop {
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}
 
-    # two-run method: lead-in on transistors after the pump enable, the
-    # handover tolerance and the most open-loop probes that may bring the
-    # VCO within it. The pump's bias takes tens of ns to settle after its
-    # enable, and the charge that the PFD's pulses leave meanwhile pulled
-    # vtune 76 mV down and moved the phase error to -166 ps at the slow
-    # corner (about 11 ps at tt and fast), and the loop rang out of it in
-    # about 400 ns, so a 250 ns lead-in missed lock at slow (loop bench at
-    # three corners, merged extraction).
-    variable lead_ns 450
+    # two-run method: lead-in on transistors after the pump enable by
+    # corner, the handover tolerance and the most open-loop probes that may
+    # bring the VCO within it. The pump's bias takes tens of ns to settle
+    # after its enable, and the charge that the PFD's pulses leave meanwhile
+    # pulled vtune 76 mV down and moved the phase error to -166 ps at the
+    # slow corner, and the loop rang out of it in about 400 ns, so a 250 ns
+    # lead-in missed lock at slow. At tt and fast the same enable moved the
+    # error by about 11 ps, and 250 ns held lock there (loop bench at three
+    # corners, merged extraction). Any other corner takes the slow corner's.
+    variable lead_ns {tt 250 fast 250}
+    variable default_lead_ns 450
     variable handover_ppm 20
     variable probes_max 3
 
@@ -82,9 +85,14 @@ namespace eval loop {
     variable step_s 100e-12
     variable response_ns 150
 
-    # top level of the deck, and vectors written beside the loop's own
+    # top level of the deck, and the supply currents written beside the
+    # loop's own vectors, one source a block as {source instance cell}
     variable top [file join $::root ip pll.spice]
     variable vectors {}
+    variable sources {}
+
+    # most negative power that a block on its own supply may read, mW
+    variable static_mw 1e-3
 }
 
 # Return the level of a control bit as a net name
@@ -184,7 +192,12 @@ proc loop::deck {dir name preset vtune starts enable_at stop} {
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
     append text "rusage time\n"
-    append text "wrdata $name.data [join $saved { }]\n.endc\n.end\n"
+    set base [lrange $saved 0 end-[llength $vectors]]
+    append text "wrdata $name.data [join $base { }]\n"
+    if {[llength $vectors]} {
+        append text "wrdata ${name}_supply.data [join $vectors { }]\n"
+    }
+    append text ".endc\n.end\n"
     return [spice::write [file join $dir $name.spice] $text]
 }
 
@@ -225,7 +238,19 @@ proc loop::run {deck} {
             error "the operating point of $deck failed ('$failure'), so the run was stopped (see $log)"
         }
     }
-    after 200
+
+    # Reap the finished shell, so that its ngspice counts in this process's
+    # CPU seconds (bench_cpu_s). Tcl reaps a background process only at its
+    # next exec.
+    set waited 0
+    while {[file exists /proc/$pid] && $waited < 30000} {
+        catch {exec true}
+        after 100
+        incr waited 100
+    }
+    if {[file exists /proc/$pid]} {
+        error "the shell of $deck ($pid) had not ended 30 s after ngspice did"
+    }
     set in [open $log.status]
     set status [string trim [read $in]]
     close $in
@@ -259,6 +284,84 @@ proc loop::edges {path vdd} {
         vco [wave::crossings $time $difference 0.0 rise] \
         vtune [wave::column $data v(vtune)] \
         c1 [wave::column $data v(xpll.xlf.zero)]]
+}
+
+# Give each block of the top level its own supply, and point the decks at it
+# The sources sit on the ground port at the supply's own value, so the deck
+# solves the same circuit, and every block's current is saved.
+proc loop::supplies {dir} {
+    variable top
+    variable vectors
+    variable sources
+    set path [file join $::root ip pll.spice]
+    if {![file readable $path]} {
+        error "the top level $path is missing or unreadable"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    lassign [supply::separate $text pll vdd] netlist sources
+    set top [spice::write [file join $dir pll_supplies.spice] "$netlist\n"]
+    set vectors [lmap source $sources {format i(v.xpll.%s) [lindex $source 0]}]
+    return $sources
+}
+
+# Print the supply power of each block, of each instance of a cell placed
+# more than once, and the total, averaged over whole reference periods, and
+# return the figures
+#   path: the supply currents that the closed run wrote; window: its edges
+proc loop::power {path sources vdd window} {
+    set started [clock milliseconds]
+    set cpu [spice::cpu_seconds]
+    if {[llength $sources] == 0} {
+        error "no block supplies to read"
+    }
+    set data [wave::read $path]
+    set each [supply::by_instance $data $sources "i(v.xpll.%s)" $vdd $window]
+    set powers [supply::by_cell $data $sources "i(v.xpll.%s)" $vdd $window]
+
+    # A block that returns power to its supply means a swapped sign, never a
+    # real figure. A static block reads within a few nW of zero either way
+    # (the dummy's tree load, 7 pA of leakage at tt, read -1.3 nW over 20 ns
+    # of an open-loop probe), so the bound allows a microwatt.
+    foreach source $sources {
+        lassign $source name instance cell
+        set value [dict get $each $instance]
+        if {!($value > -$loop::static_mw)} {
+            error "instance $instance ($cell) draws [format %.4g $value] mW from its supply, so its current has the wrong sign"
+        }
+    }
+
+    # per cell and total
+    set figures [dict create]
+    set total 0.0
+    foreach cell [lsort [dict keys $powers]] {
+        dict set figures ${cell}_mw [dict get $powers $cell]
+        set total [expr {$total + [dict get $powers $cell]}]
+    }
+    if {!($total > 0)} {
+        error "the blocks draw [format %.4g $total] mW in all, so the supply currents have the wrong sign"
+    }
+    dict set figures total_mw $total
+
+    # each instance of a cell placed more than once
+    foreach cell [lsort [dict keys $powers]] {
+        set instances [lmap source $sources {expr {[lindex $source 2] eq $cell ? [lindex $source 1] : [continue]}}]
+        if {[llength $instances] > 1} {
+            foreach instance $instances {
+                dict set figures ${cell}_${instance}_mw [dict get $each $instance]
+            }
+        }
+    }
+    dict set figures power_window_ns [expr {([lindex $window end] - [lindex $window 0]) * 1e9}]
+    dict set figures power_periods [expr {[llength $window] - 1}]
+    dict for {name value} $figures {
+        report $name $value
+    }
+    puts "loop: the logic (standard cells) is not in the deck, so total_mw leaves it out"
+    report power_cpu_s [expr {[spice::cpu_seconds] - $cpu}]
+    report power_wall_s [expr {([clock milliseconds] - $started) / 1e3}]
+    return $figures
 }
 
 # Return the reference edges at or before a time
@@ -400,6 +503,17 @@ proc loop::anchor {edges lead period} {
     error "no fb edge of $count in the probe keeps step with a neighbour one period away and leaves [format %.2f [expr {$lead * 1e9 + 1}]] ns for a whole reference edge ahead of it"
 }
 
+# Return the corner's lead-in of the two-run method, in ns
+proc loop::lead {} {
+    variable lead_ns
+    variable default_lead_ns
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    if {[dict exists $lead_ns $corner]} {
+        return [dict get $lead_ns $corner]
+    }
+    return $default_lead_ns
+}
+
 # Return the corner's limit on a whole run, in CPU minutes
 proc loop::whole_limit {} {
     variable whole_limit_min
@@ -452,13 +566,13 @@ proc loop::closed {dir fit preset} {
     variable edge
     variable probe_ns
     variable preset_ppm
-    variable lead_ns
     variable handover_ppm
     variable probes_max
     variable step_s
     variable response_ns
     variable enable_at
     variable cpu_s_per_ns
+    variable sources
 
     set vdd [model::supply]
     set pi [expr {acos(-1)}]
@@ -552,7 +666,8 @@ proc loop::closed {dir fit preset} {
         report handover_error_ppm $handover
         set first [expr {$first_fb - $reach}]
         lassign [loop::enable $first] enable_at ahead
-        set lead [expr {int(ceil($lead_ns * 1e-9 / $period))}]
+        set lead [expr {int(ceil([loop::lead] * 1e-9 / $period))}]
+        report lead_ns [loop::lead]
         set window_index [expr {$ahead + $lead + $judged}]
         set count [expr {$window_index + 1 + $response_periods}]
         set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
@@ -600,6 +715,14 @@ proc loop::closed {dir fit preset} {
         puts "loop: two-run method, settling figures from the fitted model, and lock judged on the transistors after a lead-in of $lead periods started in lock"
     }
     report locked $locked
+
+    # supply power over the judged periods, where the loop is settled
+    if {$locked} {
+        set window [lrange [loop::before [dict get $run ref] $window_end] end-$judged end]
+        loop::power [file join $run_dir closed_supply.data] $sources $vdd $window
+    } else {
+        puts "loop: no power figure is given, since the loop did not hold lock in the judged window"
+    }
 
     return [dict create run $run starts $starts step_start $step_start delay $delay]
 }
@@ -665,7 +788,10 @@ proc loop::unfitted {dir} {
 }
 
 proc loop::main {} {
+    set started [clock milliseconds]
     set dir [spice::rundir]
+    set sources [loop::supplies $dir]
+    puts "loop: [llength $sources] supplies in the transistor deck, one for each block of the top level"
     if {[info exists ::env(LOOP_COST_NS)] && $::env(LOOP_COST_NS) ne ""} {
         loop::cost $dir $::env(LOOP_COST_NS)
         return
@@ -688,6 +814,7 @@ proc loop::main {} {
         loop::compare $dir $fit $preset $closed
     }
     report bench_cpu_s [spice::cpu_seconds]
+    report bench_wall_s [expr {([clock milliseconds] - $started) / 1e3}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
