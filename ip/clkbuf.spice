@@ -2,42 +2,45 @@
 
 .subckt clkbuf inp inn en bias_en clear_n out rail gated vdd vss
 
-* couple the CML pair into the slicers
-* 98 fF in series with about 28 fF at ap and bp, wire included, loads
-* each divider output with about 22 fF and passes 0.8 of its swing.
-XCca inp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCcb inn bp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* pre-amplifier reference, off while bias_en is low
+* The reference and the loads are the same poly, so the pre-amplifier's
+* swing holds over the passives' corners and falls only with vdd less the
+* diode's Vgs.
+XMpsw pr idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops a few mV at 31 uA
+XRpr pr pg vss sky130_fd_pr__res_high_po_0p35 l=29 $ about 30 kohm, 31 uA at tt
+XMpm pg pg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpof pg idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
+
+* pre-amplifier
+XMpt pt pg vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 18 times the diode, about 0.57 mA at tt
+XMpin pn inp pt vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 um2 for about 2.4 mV of pair offset, near weak inversion for gm
+XMpip pp inn pt vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRln vdd pn vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ about 1.5 kohm, 0.9 V of swing at tt into the slicer
+XRlp vdd pp vss sky130_fd_pr__res_high_po_1p41 l=5.6
+
+* couple the pre-amplifier into the slicers
+XCca pn ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, passes about 0.76 of the swing at tt
+XCcb pp bp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * slice each side at its own trip point
 * The feedback resistor holds each inverter's input near its own trip
 * point, so most of its threshold offset sits on the coupling capacitor.
-* ya and yb are inverted, a1 and b1 follow inp and inn.
-XRfa ya ap vss sky130_fd_pr__res_xhigh_po_1p41 l=36 $ about 50 kohm, settles ap in a few ns
-XMpsa ya ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives ya at about 11 mV/ps, input cap within the divider's load
-XMnsa ya ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet, trip near mid-supply
-XRfb yb bp vss sky130_fd_pr__res_xhigh_po_1p41 l=36
-XMpsb yb bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMnsb yb bp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pre-amplifier inverts, so a1 follows inp and b1 follows inn.
+XRfa a1 ap vss sky130_fd_pr__res_xhigh_po_1p41 l=36 $ about 50 kohm, settles ap in a few ns
+XMpsa a1 ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the cross pair, a rail and 15 fF of wire
+XMnsa a1 ap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet, trip near mid-supply
+XRfb b1 bp vss sky130_fd_pr__res_xhigh_po_1p41 l=36
+XMpsb b1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnsb b1 bp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * park the slicers while bias_en is low
 * The divider does not run then, and a self-biased inverter would sit at
-* mid-supply. ap is held low and bp high against the 36 uA in each
+* mid-supply. ap is held high and bp low against the 36 uA in each
 * feedback resistor, so a1 idles low and b1 high.
-XMpid idle bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one small gate
+XMpid idle bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four small gates
 XMnid idle bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnpa ap idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, under 0.5 fF on ap
-XMppb bp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* square up each side
-* Side A's nfet is wider, so that inverter trips 24 to 39 mV under its
-* first stage and a1 sits low and b1 high at the operating point. With both
-* sides alike the operating point failed in one fast mismatch sample, with
-* the cross-coupled pair balanced between its two states. Skewing both
-* sides alike moved the output duty by 3.5 %.
-XMpqa a1 ya vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ rail inverter, cross pair and 15 fF of wire
-XMnqa a1 ya vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 4.5 um for the skew above
-XMpqb b1 yb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMnqb b1 yb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMppa ap bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, under 0.5 fF on ap
+XMnpb bp idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tie the two sides together
 * a1 and b1 switch in opposite directions, so the weak cross-coupled pair
@@ -50,7 +53,7 @@ XMnkb b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * clock rails for the gate
 * cp, in phase with inp and the output, comes from side B.
 XMpcp cp b1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ NAND, latch gates and 13 fF of wire, about 40 fF
-XMncp cp b1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMncp cp b1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ falls faster, so the output duty holds at cold
 XMpcn cn a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ latch gates, rail inverter and 15 fF of wire, about 25 fF
 XMncn cn a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
 
