@@ -6,13 +6,13 @@
 * The reference and the loads are the same poly, so the pre-amplifier's
 * swing holds over the passives' corners and falls only with vdd less the
 * diode's Vgs.
-XMpsw pr idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops a few mV at 31 uA
-XRpr pr pg vss sky130_fd_pr__res_high_po_0p35 l=29 $ about 30 kohm, 31 uA at tt
-XMpm pg pg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpsw pr idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops a few mV at 65 uA
+XRpr pr pg vss sky130_fd_pr__res_high_po_0p35 l=11.5 $ about 12.5 kohm, 65 uA at tt
+XMpm pg pg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2, the tail current matches to about 1.5 %
 XMpof pg idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
 
 * pre-amplifier
-XMpt pt pg vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 18 times the diode, about 0.57 mA at tt
+XMpt pt pg vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 times the diode, about 0.58 mA at tt
 XMpin pn inp pt vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 um2 for about 2.4 mV of pair offset, near weak inversion for gm
 XMpip pp inn pt vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XRln vdd pn vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ about 1.5 kohm, 0.9 V of swing at tt into the slicer
