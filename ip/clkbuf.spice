@@ -19,6 +19,9 @@ XRln vdd pn vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ about 1.5 kohm, 0.9 V of 
 XRlp vdd pp vss sky130_fd_pr__res_high_po_1p41 l=5.6
 
 * couple the pre-amplifier into the slicers
+* The pair's offset only moves the DC level of pn and pp, which the
+* coupling removes, so the pair adds little to the delay spread. The tail
+* current sets each buffer's delay, so the mirror is drawn for matching.
 XCca pn ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, passes about 0.76 of the swing at tt
 XCcb pp bp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -53,7 +56,7 @@ XMnkb b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * clock rails for the gate
 * cp, in phase with inp and the output, comes from side B.
 XMpcp cp b1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ NAND, latch gates and 13 fF of wire, about 40 fF
-XMncp cp b1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ falls faster, so the output duty holds at cold
+XMncp cp b1 vss vss sky130_fd_pr__nfet_01v8 w=3.25 l=0.15 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ over half the pfet, which centres the output duty over temperature with the drawn wire
 XMpcn cn a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ latch gates, rail inverter and 15 fF of wire, about 25 fF
 XMncn cn a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.58 ps=6.58
 
