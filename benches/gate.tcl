@@ -399,7 +399,7 @@ proc gate::measure {path plan vdd} {
             }
             foreach move $moves {
                 lassign [gating::gate_timing $move [dict get $falls $rail] [dict get $rises $rail] \
-                    [lmap edge [dict get $edges $enable] {lindex $edge 0}]] delay slack
+                    [lmap edge [dict get $edges $enable] {lindex $edge 0}] [expr {$period / 4.0}]] delay slack
                 dict lappend delays $output $delay
                 lappend slacks "$output in $case" $slack
             }

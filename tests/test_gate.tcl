@@ -206,6 +206,17 @@ test timing-closed {a gate that moves after its rail rose has a negative slack} 
     list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
 } -result {342 -34}
 
+test timing-lead {a gate that crosses just before its rail's fall takes that fall as its opening} -body {
+    # the rail falls at 924 ps, 4 ps after gated crosses, and rises at 1232 ps
+    lassign [gating::gate_timing 920e-12 {308e-12 924e-12} {0 616e-12 1232e-12} {200e-12} 154e-12] delay slack
+    list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
+} -result {-4 312}
+
+test timing-lead-closed {the lead does not reach a fall a whole half period away} -body {
+    lassign [gating::gate_timing 650e-12 {308e-12 924e-12} {0 616e-12 1232e-12} {200e-12} 154e-12] delay slack
+    list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
+} -result {342 -34}
+
 test timing-missing {a gate that moves before any rail fall fails} -body {
     gating::gate_timing 100e-12 {308e-12} {0 616e-12} {50e-12}
 } -returnCodes error -match glob -result {*no rail fall*}

@@ -230,8 +230,13 @@ proc gating::arrival {event references period} {
 # the enable's last edge, and the slack from edge to the rail's next rise,
 # which closes the latch and starts a pulse. A gate that moves while its
 # latch is closed gets a negative slack.
-proc gating::gate_timing {edge falls rises enables} {
-    set open [before $falls $edge]
+# The latch opens on cp, an inverter ahead of the rail, so gated can cross
+# mid-supply a few ps before its rail does. A rail fall up to lead after the
+# edge therefore still counts as the one that opened the latch, and the
+# delay then comes out slightly negative.
+proc gating::gate_timing {edge falls rises enables {lead 0}} {
+    Number $lead "lead"
+    set open [before $falls [expr {$edge + $lead}]]
     if {$open eq ""} {
         error "no rail fall opened the latch before $edge"
     }
