@@ -17,58 +17,66 @@ source [file join $root layout draw.tcl]
 # ---------------------------------------------------------------------------
 # Device sizes
 
-# W and L in um of every device in ip/clkbuf.spice, one line each. A width
-# change is made on its line alone: each transistor is split into the fewest
-# single-finger units of 5 um or less on the 5 nm grid, and a pfet and the
-# nfet that shares its gate channel column take the same number of units.
+# Kit device, W and L in um of every device in ip/clkbuf.spice, one line
+# each (a resistor's W is its kit width). A size change is made on its line
+# alone: each transistor is split into the fewest single-finger units of
+# 5 um or less on the 5 nm grid, and a pfet and the nfet that shares its
+# gate channel column take the same number of units.
 set sizes {
-    cca   7     7
-    ccb   7     7
-    rfa   1.41  36
-    rfb   1.41  36
-    mpsa  8     0.15
-    mnsa  4     0.15
-    mpsb  8     0.15
-    mnsb  4     0.15
-    mpid  0.84  0.15
-    mnid  0.42  0.15
-    mnpa  0.42  0.15
-    mppb  0.42  0.15
-    mpqa  6     0.15
-    mnqa  4.5   0.15
-    mpqb  6     0.15
-    mnqb  3     0.15
-    mpka  1     0.15
-    mnka  0.5   0.15
-    mpkb  1     0.15
-    mnkb  0.5   0.15
-    mpcp  6     0.15
-    mncp  3     0.15
-    mpcn  5     0.15
-    mncn  2.5   0.15
-    mnti  2     0.15
-    mpti  6     0.15
-    mntf  0.42  0.15
-    mptf  0.84  0.15
-    mpcl  0.84  0.15
-    mncl  0.42  0.15
-    mnrs  1     0.15
-    mpg   2     0.15
-    mng   1     0.15
-    mpq   0.84  0.15
-    mnq   0.42  0.15
-    mpnd1 6     0.15
-    mpnd2 2     0.15
-    mnnd1 5.4   0.15
-    mnnd2 5.4   0.15
-    mprl  7.5   0.15
-    mnrl  2.5   0.15
-    mpdrv 12    0.15
-    mndrv 6     0.15
+    mpin  nfet_01v8          24    0.25
+    mpip  nfet_01v8          24    0.25
+    rln   res_high_po_1p41   1.41  5.6
+    rlp   res_high_po_1p41   1.41  5.6
+    mpt   nfet_01v8          36    0.5
+    mpm   nfet_01v8          2     0.5
+    mpsw  pfet_01v8          2     0.15
+    rpr   res_high_po_0p35   0.35  29
+    mpof  nfet_01v8          0.42  0.15
+    cca   cap_mim_m3_1       7     7
+    ccb   cap_mim_m3_1       7     7
+    rfa   res_xhigh_po_1p41  1.41  36
+    rfb   res_xhigh_po_1p41  1.41  36
+    mpsa  pfet_01v8          8     0.15
+    mnsa  nfet_01v8          4     0.15
+    mpsb  pfet_01v8          8     0.15
+    mnsb  nfet_01v8          4     0.15
+    mpid  pfet_01v8          0.84  0.15
+    mnid  nfet_01v8          0.42  0.15
+    mppa  pfet_01v8          0.42  0.15
+    mnpb  nfet_01v8          0.42  0.15
+    mpka  pfet_01v8          1     0.15
+    mnka  nfet_01v8          0.5   0.15
+    mpkb  pfet_01v8          1     0.15
+    mnkb  nfet_01v8          0.5   0.15
+    mpcp  pfet_01v8          6     0.15
+    mncp  nfet_01v8          3     0.15
+    mpcn  pfet_01v8          5     0.15
+    mncn  nfet_01v8          2.5   0.15
+    mnti  nfet_01v8          2     0.15
+    mpti  pfet_01v8          6     0.15
+    mntf  nfet_01v8          0.42  0.15
+    mptf  pfet_01v8          0.84  0.15
+    mpcl  pfet_01v8          0.84  0.15
+    mncl  nfet_01v8          0.42  0.15
+    mnrs  nfet_01v8          1     0.15
+    mpg   pfet_01v8          2     0.15
+    mng   nfet_01v8          1     0.15
+    mpq   pfet_01v8          0.84  0.15
+    mnq   nfet_01v8          0.42  0.15
+    mpnd1 pfet_01v8          6     0.15
+    mpnd2 pfet_01v8          2     0.15
+    mnnd1 nfet_01v8          5.4   0.15
+    mnnd2 nfet_01v8          5.4   0.15
+    mprl  pfet_01v8          7.5   0.15
+    mnrl  nfet_01v8          2.5   0.15
+    mpdrv pfet_01v8          12    0.15
+    mndrv nfet_01v8          6     0.15
 }
 set size {}
-foreach {name w l} $sizes {
+set kit {}
+foreach {name device w l} $sizes {
     dict set size $name [list $w $l]
+    dict set kit $name $device
 }
 
 # Each feedback resistor is drawn as this many series segments, an even
@@ -105,6 +113,7 @@ set track {}
 set reach {}
 set pads {}
 set risers {}
+set stubs {}
 
 proc channel {name entries} {
     set y [expr {$::cursor + 0.45}]
@@ -124,12 +133,23 @@ proc touch {channel net x} {
 }
 
 # Run a metal1 stub from a terminal at x, y to a channel line
+# A net listed in stretch has its stubs carried on past its own line to its
+# partner's, so that the stubs of a matched pair have one length
+set stretch {}
+
 proc stub {x y channel net} {
     set line_y [dict get $::track $channel,$net]
     vline metal1 $x $y $line_y 0.26
     via via1 $x $line_y
     touch $channel $net $x
     dict lappend ::pads $channel,$net $x
+    set ends [list $y $line_y]
+    if {[dict exists $::stretch $channel,$net]} {
+        set other [dict get $::track $channel,[dict get $::stretch $channel,$net]]
+        vline metal1 $x $line_y $other 0.26
+        lappend ends $other
+    }
+    lappend ::stubs [list $net $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
 }
 
 # Metal3 riser through the channels that a net uses, from low or up to high
@@ -256,7 +276,7 @@ proc units {device count a b gate {turned ""}} {
     if {$each > 5.0 || abs($each * 200 - round($each * 200)) > 1e-6} {
         error "clkbuf: $device splits into units of $each um"
     }
-    set kind [expr {[string match mp* $device] ? "pfet_01v8" : "nfet_01v8"}]
+    set kind [dict get $::kit $device]
     set result {}
     for {set index 0} {$index < $count} {incr index} {
         set nets [expr {$index % 2 ? [list $b $a] : [list $a $b]}]
@@ -382,79 +402,208 @@ proc right {name} {
     lindex [dict get $::placed $name] 1
 }
 
-# Nets of the two sides, for mirror images of their lines
-set swap {ap bp ya yb a1 b1 a1x b1x cn cp}
+# Nets of the two sides, for mirror images of their lines. The first
+# stages' drains run on lines a1s and b1s of their own, joined to a1 and b1
+# by risers, so that stubs from the rows on either side of a channel never
+# cross.
+set swap {inp inn pn pp ap bp a1s b1s a1 b1 a1x b1x cn cp}
+
+# Pitch of a resistor in a row of abutting segments
+proc pitch {name} {
+    expr {[lindex [dict get $::size $name] 0] + 1.13}
+}
+
+# Input pair units in the order A B B A, repeated, so that both devices have
+# their centroid in the middle. Each unit's drain faces the next unit's
+# source towards the middle, except that the two units beside the middle
+# turn their drains outwards, so that pn and pp each face one source and
+# each other, and both end units face the dummies with their sources.
+proc inputs {a b} {
+    lassign [dict get $::size $a] w l
+    if {[dict get $::size $b] ne [list $w $l]} {
+        error "clkbuf: $a and $b differ in size"
+    }
+    set count [count $a]
+    incr count [expr {$count % 2}]
+    while {abs($w * 200.0 / $count - round($w * 200.0 / $count)) > 1e-6} {
+        incr count 2
+    }
+    set each [expr {double($w) / $count}]
+    set kind [dict get $::kit $a]
+    set nets [dict create $a {pn inp} $b {pp inn}]
+    set used [dict create $a 0 $b 0]
+    set result {}
+    for {set index 0} {$index < 2 * $count} {incr index} {
+        set device [expr {($index % 4) in {0 3} ? $a : $b}]
+        lassign [dict get $nets $device] drain gate
+        set outer [expr {$index < $count ? $index : 2 * $count - 1 - $index}]
+        set strips [expr {$outer == $count - 1 ? [list $drain pt] : [list pt $drain]}]
+        if {$index >= $count} {
+            set strips [lreverse $strips]
+        }
+        set unit [dict get $used $device]
+        dict incr used $device
+        lappend result [list ${device}_$unit $kind $each $l {*}$strips $gate]
+    }
+    return $result
+}
+
+# A row with a dummy at each end
+proc ends {units} {
+    concat [list [dummy [lindex $units 0] gl]] $units [list [dummy [lindex $units end] gr]]
+}
+
+# Series resistor segments in a row from x at band_y, joined alternately at
+# the bottom and the top; returns the x of each segment's contacts
+proc segments {name count x} {
+    set p [pitch $name]
+    set piece [expr {double([lindex [dict get $::size $name] 1]) / $count}]
+    set ends {}
+    for {set index 0} {$index < $count} {incr index} {
+        set extra [expr {$index == $count - 1 ? "" : "grc 0"}]
+        if {$index == 0 && $name eq "rfa"} {
+            lappend extra viagl 100
+        }
+        if {$index == $count - 1 && $name eq "rfb"} {
+            lappend extra viagr 100
+        }
+        place $name$index [dict get $::kit $name] [expr {$x + $p * $index}] $::band_y l $piece {*}$extra
+        lappend ends [expr {$x + $p * $index + $p / 2}]
+    }
+    set low_y [expr {$::band_y + 1.0}]
+    set high_y [expr {$::band_y + $piece + 4.29}]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set y [expr {$index % 2 ? $high_y : $low_y}]
+        set x1 [lindex $ends $index]
+        hline metal1 $y [expr {$x1 - 0.13}] [expr {$x1 + $p + 0.13}] 0.4
+    }
+    return $ends
+}
 
 # ---------------------------------------------------------------------------
 load clkbuf
 
-# Bottom band: the coupling capacitors at the corners, the feedback
-# resistors between them, inp and inn on metal4 at the bottom edge, which
-# faces the divider
-lassign [dict get $size rfa] resistor_w resistor_l
-set piece [expr {$resistor_l / $segments}]
+# Band widths: the coupling capacitors at the corners, the feedback
+# resistors between them and the reference resistor in the middle
+lassign [dict get $size cca] cap_w cap_l
+set cap [expr {$cap_w + 1.86}]
 set edge 0.6
-set cap [expr {[lindex [dict get $size cca] 0] + 1.86}]
-set pitch 2.54
-set band_y 0.6
-set total [expr {2 * ($edge + $cap + 0.4) + 2 * $segments * $pitch}]
+set gap 0.93
+set rf_width [expr {$segments * [pitch rfa]}]
+set res_x [expr {$edge + $cap + 0.4}]
+
+# The reference resistor takes the fewest series segments, an odd number so
+# that pr leaves at the top and pg at the bottom, that keep it within 1 um
+# of the feedback resistors' height
+set piece [expr {double([lindex [dict get $size rfa] 1]) / $segments}]
+set reference_segments 1
+while {double([lindex [dict get $size rpr] 1]) / $reference_segments > $piece + 1.0} {
+    incr reference_segments 2
+}
+set total [expr {2 * $res_x + 2 * $rf_width + 2 * $gap + $reference_segments * [pitch rpr]}]
 set middle [expr {$total / 2}]
 
-place cca cap_mim_m3_1 $edge $band_y {*}[concat {*}[lmap key {w l} value [dict get $size cca] {list $key $value}]]
-place ccb cap_mim_m3_1 [expr {$total - $edge - $cap}] $band_y {*}[concat {*}[lmap key {w l} value [dict get $size ccb] {list $key $value}]]
+# Pre-amplifier rows, bottom up: the input pair interdigitated between
+# dummies, then the tail with the mirror diode in its middle and the off
+# switch at its end
+set input_units [ends [inputs mpin mpip]]
+set tail_units [units mpt [count mpt] vss pt pg]
+set half [expr {[llength $tail_units] / 2}]
+set tail_units [ends [concat \
+    [units mpof 1 vss pg idle] \
+    [lrange $tail_units 0 [expr {$half - 1}]] \
+    [units mpm [count mpm] vss pg pg] \
+    [lrange $tail_units $half end]]]
+
+# Pre-amplifier channels and rows. The pair's stubs stop at pp and the
+# tail's gates start at pg, so stubs from above and below never cross. A
+# grounded line, shield, lies under pn as vss lies over pp, so that both
+# drain lines see the same neighbours.
+set cursor 0
+channel c0 {vdd inp inn}
+set input_y $cursor
+set cursor [expr {$cursor + [height $input_units]}]
+channel c1 {shield pn pt pp vss pg idle}
+set tail_y $cursor
+set cursor [expr {$cursor + [height $tail_units]}]
+channel c2 {pt vss pg pn|pp}
+# The capacitors' bottom plates keep 1.34 um from the metal3 of the via
+# stacks that take their top plates down to the drain line
+set band_y [expr {[dict get $track c2,pn] + 1.75}]
+dict set stretch c0,inn inp
+dict set stretch c1,pn pp
+dict set stretch c1,pt pp
+
+row $input_units [expr {$middle - [span $input_units] / 2}] $input_y down c0 c1
+row $tail_units [expr {$middle - [span $tail_units] / 2}] $tail_y down c1 c2
+puts "clkbuf: pre-amplifier rows placed"
+
+# Load resistors under the coupling capacitors, vdd at the bottom end and
+# the drain line at the top
+set load_l [lindex [dict get $size rln] 1]
+set load_x [expr {$edge + $cap / 2 - [pitch rln] / 2}]
+set load_y [expr {[dict get $track c2,pn] - 1.0 - $load_l - 4.29}]
+if {$load_y < 0.3} {
+    error "clkbuf: loads of $load_l um do not fit beside the pre-amplifier rows"
+}
+foreach name {rln rlp} x [list $load_x [expr {$total - $load_x - [pitch rlp]}]] net {pn pp} {
+    place $name [dict get $kit $name] $x $load_y l $load_l
+    set contact_x [expr {$x + [pitch $name] / 2}]
+    stub $contact_x [expr {$load_y + 1.0}] c0 vdd
+    stub $contact_x [expr {$load_y + $load_l + 4.29}] c2 $net
+}
+
+# Coupling capacitors at the band's corners, each top plate down to its
+# drain line on metal4
+place cca [dict get $kit cca] $edge $band_y w $cap_w l $cap_l
+place ccb [dict get $kit ccb] [expr {$total - $edge - $cap}] $band_y w $cap_w l $cap_l
 select cell ccb
 sideways
 select clear
 set plate_x [expr {$edge + $cap / 2 - 0.73}]
 set plate_y [expr {$band_y + $cap / 2 - 0.03}]
-foreach x [list $plate_x [mirror $plate_x]] {
-    vline metal4 $x 0 $plate_y 1.0
+foreach x [list $plate_x [mirror $plate_x]] net {pn pp} {
+    set y [dict get $track c2,$net]
+    vline metal4 $x $y $plate_y 1.0
+    via via3 $x $y
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    touch c2 $net $x
 }
 
-# Feedback resistors as series segments, joined alternately at the bottom
-# and the top: ap at the outer end beside the capacitor, ya at the inner
-# end beside the slicer, and the same mirrored for side B
-set res_x [expr {$edge + $cap + 0.4}]
-set res_top [expr {$band_y + $piece + 5.29}]
-set low_y [expr {$band_y + 1.0}]
-set high_y [expr {$band_y + $piece + 4.29}]
-set ends {}
-for {set index 0} {$index < 2 * $segments} {incr index} {
-    set x [expr {$res_x + $pitch * $index}]
-    set extra [expr {$index == 0 ? "viagl 100 grc 0" : ($index == 2 * $segments - 1 ? "" : "grc 0")}]
-    place rf$index res_xhigh_po_1p41 $x $band_y l $piece {*}$extra
-    lappend ends [expr {$x + $pitch / 2}]
+# Feedback resistors as series segments: ap at the outer end beside the
+# capacitor, a1 at the inner end beside the slicer, and the same mirrored
+# for side B. The reference resistor stands between them, pr at the top
+# and pg at the bottom.
+set ends_a [segments rfa $segments $res_x]
+set rpr_x [expr {$middle - $reference_segments * [pitch rpr] / 2}]
+set ends_r [segments rpr $reference_segments $rpr_x]
+set ends_b [segments rfb $segments [expr {$total - $res_x - $rf_width}]]
+set res_top $band_y
+foreach name {rfa rpr} count [list $segments $reference_segments] {
+    set res_top [expr {max($res_top, $band_y + double([lindex [dict get $size $name] 1]) / $count + 5.29)}]
 }
-for {set index 0} {$index < 2 * $segments} {incr index 2} {
-    set x [lindex $ends $index]
-    hline metal1 $low_y [expr {$x - 0.13}] [expr {$x + $pitch + 0.13}] 0.4
-}
-foreach start [list 1 [expr {$segments + 1}]] {
-    for {set index $start} {$index < $start + $segments - 2} {incr index 2} {
-        set x [lindex $ends $index]
-        hline metal1 $high_y [expr {$x - 0.13}] [expr {$x + $pitch + 0.13}] 0.4
-    }
-}
+set res_top [expr {max($res_top, $band_y + $cap_l + 0.7)}]
 
 # Slicer front end, listed from the middle out: the trip-point inverter, the
-# parking switch and the idle inverter on side A. Side B's parking pfet is
-# turned, so that its drain meets bp on the gate line as ap's nfet meets ap
-# on the line below, and its gate meets the bias_en line above.
+# parking switch and the idle inverter on side A, the trip-point inverter,
+# the parking switch and the reference switch on side B. Side A's parking
+# pfet is turned, so that its drain meets ap on the gate line as bp's nfet
+# meets bp on the line below, and its gate meets the bias_en line above.
 set front [mirrored [concat \
-    [pair {mpsa ya vdd} {mnsa ya vss} ap] \
-    [pair {} {mnpa ap vss} idle] \
+    [pair {mpsa a1s vdd} {mnsa a1s vss} ap] \
+    [pair {mppa ap vdd turned} {} bias_en] \
     [pair {mpid idle vdd} {mnid idle vss} bias_en]] [concat \
-    [pair {mpsb yb vdd} {mnsb yb vss} bp] \
-    [pair {mppb bp vdd turned} {} bias_en]]]
+    [pair {mpsb b1s vdd} {mnsb b1s vss} bp] \
+    [pair {} {mnpb bp vss} idle] \
+    [pair {mpsw pr vdd} {} idle]]]
 
-# Square-up inverters, cross-coupled pair and clock rails, from the middle
-# out. The cross-coupled gates take b1x and a1x, the halves of the gate
-# channel's upper line, which cross over to b1 and a1 in the middle.
+# Cross-coupled pair and clock rails, from the middle out. The
+# cross-coupled gates take b1x and a1x, the halves of the gate channel's
+# upper line, which cross over to b1 and a1 in the middle.
 set chain [mirrored [concat \
-    [pair {mpqa a1 vdd} {mnqa a1 vss} ya] \
     [pair {mpka a1 vdd} {mnka a1 vss} b1x] \
     [pair {mpcn cn vdd} {mncn cn vss} a1]] [concat \
-    [pair {mpqb b1 vdd} {mnqb b1 vss} yb] \
     [pair {mpkb b1 vdd} {mnkb b1 vss} a1x] \
     [pair {mpcp cp vdd} {mncp cp vss} b1]]]
 
@@ -478,19 +627,19 @@ lassign $front front_p front_n
 lassign $chain chain_p chain_n
 lassign $logic logic_p logic_n
 
-# Rows and channels, bottom to top
+# Rows and channels above the band, bottom to top
 set cursor $res_top
-channel ch1 {ap|bp vss ya|yb idle}
+channel ch1 {pr a1s|b1s ap|bp vss idle vdd}
 set row1 $cursor
 set cursor [expr {$cursor + [height $front_n]}]
-channel ch2 {ap|bp {} idle|vdd bias_en}
+channel ch2 {ap|bp {} vdd|idle bias_en}
 set row2 $cursor
 set cursor [expr {$cursor + [height $front_p]}]
 # Keep an empty line between a1 and cn, which swing in opposite directions
-channel ch3 {ya|yb idle bias_en vdd a1|b1 {} cn|cp}
+channel ch3 {a1s|b1s idle|pr bias_en vdd a1|b1 {} cn|cp}
 set row3 $cursor
 set cursor [expr {$cursor + [height $chain_p]}]
-channel ch4 {a1|b1 {} b1x|a1x ya|yb}
+channel ch4 {a1|b1 {} b1x|a1x}
 set row4 $cursor
 set cursor [expr {$cursor + [height $chain_n]}]
 channel ch5 {a1|b1 {} cn|cp vss rail|k clear|en_q|out s|nd gated en}
@@ -511,13 +660,29 @@ row $logic_n [expr {$middle - [span $logic_n] / 2}] $row5 up ch5 ch6
 row $logic_p [expr {$middle - [span $logic_p] / 2}] $row6 down ch6 ch7
 puts "clkbuf: transistor rows placed"
 
-# Resistor ends to their lines, and the guard ring to ground on both sides
-foreach index [list 0 [expr {$segments - 1}] $segments [expr {2 * $segments - 1}]] net {ap ya yb bp} {
-    stub [lindex $ends $index] $high_y ch1 $net
+# Resistor ends to their lines, and the feedback resistors' guard rings to
+# ground on both sides
+set high_a [expr {$band_y + double([lindex [dict get $size rfa] 1]) / $segments + 4.29}]
+foreach x [list [lindex $ends_a 0] [lindex $ends_a end] [lindex $ends_b 0] [lindex $ends_b end]] net {ap a1s b1s bp} {
+    stub $x $high_a ch1 $net
 }
+stub [lindex $ends_r 0] [expr {$band_y + double([lindex [dict get $size rpr] 1]) / $reference_segments + 4.29}] ch1 pr
+stub [lindex $ends_r end] [expr {$band_y + 1.0}] c2 pg
 foreach x [list $res_x [mirror $res_x]] {
-    stub $x [expr {$band_y + $piece + 4.99}] ch1 vss
+    stub $x [expr {$high_a + 0.7}] ch1 vss
 }
+
+# Pre-amplifier risers: the drains up to the capacitors' line, side B
+# mirrored, and the tail and bias nodes between their two channels
+set drain_x [expr {[left [lindex $input_units 0 0]] - 0.6}]
+riser pn $drain_x {c1 c2}
+riser pp [mirror $drain_x] {c1 c2}
+riser pt [left mpt_0] {c1 c2}
+riser pg [left mpm_0] {c1 c2}
+
+# Inputs from the bottom edge, which faces the divider
+riser inp $drain_x c0 0
+riser inn [mirror $drain_x] c0 0
 
 # Slicer risers, side A placed and side B mirrored
 set ap_x [expr {$edge + $cap - 0.5}]
@@ -525,18 +690,73 @@ riser ap $ap_x ch1 [expr {$band_y + 4.0}]
 riser bp [mirror $ap_x] ch1 [expr {$band_y + 4.0}]
 foreach {net x channels} [list \
     ap [left mnsa_0] {ch1 ch2} \
-    ya [right mnsa_0] {ch1 ch3 ch4} \
-    a1 [left mpqa_0] {ch3 ch4 ch5} \
     cn [right mpcn_0] {ch3 ch5 ch6}] {
     riser $net $x $channels
     riser [dict get $swap $net] [mirror $x] $channels
 }
 
-# Parking: idle on side A, and bias_en down to the idle inverter's gates;
-# side B's turned pfet takes vdd from a short riser
-riser idle [left mnpa_0] {ch1 ch2 ch3}
+# First stages' drains to a1 and b1, and a1 and b1 on to the cross-coupled
+# pair and the rail inverters
+foreach {net first x} [list a1 a1s [right mnsa_0] b1 b1s [mirror [right mnsa_0]]] {
+    foreach channel {ch1 ch3} {
+        set y [dict get $track $channel,$first]
+        via via2 $x $y
+        touch $channel $first $x
+    }
+    riser $net $x ch3 [expr {[dict get $track ch1,$first] - 0.2}]
+}
+foreach x [list [right mpka_0] [mirror [right mpka_0]]] net {a1 b1} {
+    riser $net $x {ch3 ch4 ch5}
+}
+
+# Parking and bias switches: idle from the idle inverter to side B's gate
+# line and down to the off switch, bias_en down to the idle inverter's
+# gates, vdd to side A's turned pfet, and pr from the reference switch
+set park_x [left mnpb_0]
+riser idle [left mnid_0] {ch1 ch3}
+riser idle $park_x {ch1 ch2}
+riser vdd [mirror $park_x] {ch2 ch3}
 riser bias_en [expr {[left mnid_0] - 1.0}] {ch2 ch3}
-riser vdd [mirror [left mnpa_0]] {ch2 ch3}
+riser pr [right mpsw_0] {ch1 ch3}
+
+# Risers through the band, placed once every riser that they pass is
+# drawn: idle down to the off switch, and the pre-amplifier's supplies in
+# mirrored pairs. Each stands over the resistors, clear of the capacitors.
+proc clear {want low high {mirrored 0}} {
+    for {set step 0} {$step < 400} {incr step} {
+        foreach x [list [expr {$want + 0.1 * $step}] [expr {$want - 0.1 * $step}]] {
+            if {$x < $::res_x + 0.6 || $x > $::total - $::res_x - 0.6} {
+                continue
+            }
+            set free 1
+            foreach at [expr {$mirrored ? [list $x [mirror $x]] : [list $x]}] {
+                foreach one $::risers {
+                    lassign $one net x1 low1 high1
+                    if {abs($at - $x1) < 0.7 && $low < $high1 + 0.3 && $low1 < $high + 0.3} {
+                        set free 0
+                    }
+                }
+            }
+            if {$free} {
+                return $x
+            }
+        }
+    }
+    error "clkbuf: no room for a riser near x [format %.2f $want]"
+}
+set shield_y [dict get $track c1,shield]
+set x [clear [left mpof_0] [expr {[dict get $track c1,idle] - 0.2}] [expr {[dict get $track ch1,idle] + 0.2}]]
+riser idle $x {c1 ch1}
+set x [clear [expr {$middle - 6}] [expr {$shield_y - 0.2}] [expr {[dict get $track ch1,vss] + 0.2}] 1]
+foreach at [list $x [mirror $x]] {
+    riser vss $at {c1 c2 ch1} [expr {$shield_y - 0.2}]
+    via via2 $at $shield_y
+    touch c1 shield $at
+}
+set x [clear [expr {$middle - 6}] [expr {[dict get $track c0,vdd] - 0.2}] [expr {[dict get $track ch1,vdd] + 0.2}] 1]
+foreach at [list $x [mirror $x]] {
+    riser vdd $at {c0 ch1}
+}
 
 # Cross a1 over to the upper gate line on metal3 and b1 to the lower one on
 # metal1, in the gap over the middle dummies
@@ -582,7 +802,7 @@ foreach x [list 0.5 [mirror 0.5]] {
     riser vss $x {ch1 ch5}
 }
 foreach x [list 1.3 [mirror 1.3]] {
-    riser vdd $x {ch3 ch7}
+    riser vdd $x {ch1 ch3 ch7}
 }
 
 # bias_en and clear_n run across the whole cell, so that the buffers set
@@ -596,7 +816,7 @@ foreach {channel net} {ch3 bias_en ch6 clear_n} {
 # and the reverse, wherever both have a line. Points at the crossover in
 # the middle stay where they are.
 dict for {a b} $swap {
-    foreach channel {ch1 ch2 ch3 ch4 ch5} {
+    foreach channel {c0 c1 c2 ch1 ch2 ch3 ch4 ch5} {
         if {[dict exists $reach $channel,$a] && [dict exists $reach $channel,$b]} {
             set xs_a [dict get $reach $channel,$a]
             set xs_b [dict get $reach $channel,$b]
@@ -611,14 +831,14 @@ dict for {a b} $swap {
     }
 }
 
-# Mirror idle's line beside ap in the slicer's gate channel with side B's
-# vdd line beside bp, so that ap and bp see the same neighbours
-set idle_xs [dict get $reach ch2,idle]
-foreach x [dict get $reach ch2,vdd] {
-    touch ch2 idle [mirror $x]
-}
-foreach x $idle_xs {
+# Mirror vdd's line beside ap in the slicer's gate channel with side B's
+# idle line beside bp, so that ap and bp see the same neighbours
+set vdd_xs [dict get $reach ch2,vdd]
+foreach x [dict get $reach ch2,idle] {
     touch ch2 vdd [mirror $x]
+}
+foreach x $vdd_xs {
+    touch ch2 idle [mirror $x]
 }
 
 # Stop on nets whose lines overlap on a shared track
@@ -647,6 +867,19 @@ foreach one $risers {
     }
 }
 
+# Stop on stubs of different nets that meet, which happens where stubs
+# from the rows on both sides of a channel share a column
+set count [llength $stubs]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $stubs $i] net1 x1 low1 high1
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $stubs $j] net2 x2 low2 high2
+        if {$net1 ne $net2 && abs($x1 - $x2) < 0.43 && $low1 < $high2 + 0.3 && $low2 < $high1 + 0.3} {
+            error "clkbuf: stubs of $net1 and $net2 meet at x [format %.2f $x1] and [format %.2f $x2], y [format "%.2f to %.2f and %.2f to %.2f" $low1 $high1 $low2 $high2]"
+        }
+    }
+}
+
 # Channel lines, each from its first to its last connection
 dict for {key xs} $reach {
     lassign [split $key ,] channel net
@@ -667,7 +900,7 @@ dict for {key xs} $pads {
     }
 }
 
-# Ports: inp and inn on metal4 at the bottom edge, rail, en, gated and out
+# Ports: inp and inn on metal3 at the bottom edge, rail, en, gated and out
 # on metal3 at the top edge, bias_en and clear_n on metal2 at the left edge
 # (their lines reach the right edge too), and the supplies on their lines
 proc pin {name layer x y} {
@@ -675,8 +908,8 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin inp metal4 $plate_x 0.3
-pin inn metal4 [mirror $plate_x] 0.3
+pin inp metal3 $drain_x 0.3
+pin inn metal3 [mirror $drain_x] 0.3
 foreach net {rail en gated out} {
     pin $net metal3 $port($net) [expr {$top - 0.3}]
 }
