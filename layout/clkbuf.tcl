@@ -841,6 +841,20 @@ foreach x $vdd_xs {
     touch ch2 idle [mirror $x]
 }
 
+# Mirror pr's line beside b1s in the slicer's lower channel onto side A, and
+# in the upper channel give idle beside a1s and pr beside b1s each other's
+# extent, so that a1s and b1s see the same neighbours
+foreach x [dict get $reach ch1,pr] {
+    touch ch1 pr [mirror $x]
+}
+set idle_xs [dict get $reach ch3,idle]
+foreach x [dict get $reach ch3,pr] {
+    touch ch3 idle [mirror $x]
+}
+foreach x $idle_xs {
+    touch ch3 pr [mirror $x]
+}
+
 # Stop on nets whose lines overlap on a shared track
 set spans {}
 dict for {key xs} $reach {
