@@ -49,7 +49,7 @@ set sizes {
     mpkb  pfet_01v8          1     0.15
     mnkb  nfet_01v8          0.5   0.15
     mpcp  pfet_01v8          6     0.15
-    mncp  nfet_01v8          3     0.15
+    mncp  nfet_01v8          3.5   0.15
     mpcn  pfet_01v8          5     0.15
     mncn  nfet_01v8          2.5   0.15
     mnti  nfet_01v8          2     0.15
