@@ -516,14 +516,14 @@ set tail_units [ends [concat \
     [lrange $tail_units $half end]]]
 
 # Pre-amplifier channels and rows. The pair's stubs stop at pp and the
-# tail's gates start at pg, so stubs from above and below never cross. A
-# grounded line, shield, lies under pn as vss lies over pp, so that both
-# drain lines see the same neighbours.
+# tail's gates start at pg, so stubs from above and below never cross. The
+# empty line keeps vss as far from pp as the pair's guard ring is from pn,
+# so that both drain lines see the same neighbours.
 set cursor 0
 channel c0 {vdd inp inn}
 set input_y $cursor
 set cursor [expr {$cursor + [height $input_units]}]
-channel c1 {shield pn pt pp vss pg idle}
+channel c1 {pn pt pp {} vss pg idle}
 set tail_y $cursor
 set cursor [expr {$cursor + [height $tail_units]}]
 channel c2 {pt vss pg pn|pp}
@@ -744,14 +744,11 @@ proc clear {want low high {mirrored 0}} {
     }
     error "clkbuf: no room for a riser near x [format %.2f $want]"
 }
-set shield_y [dict get $track c1,shield]
 set x [clear [left mpof_0] [expr {[dict get $track c1,idle] - 0.2}] [expr {[dict get $track ch1,idle] + 0.2}]]
 riser idle $x {c1 ch1}
-set x [clear [expr {$middle - 6}] [expr {$shield_y - 0.2}] [expr {[dict get $track ch1,vss] + 0.2}] 1]
+set x [clear [expr {$middle - 6}] [expr {[dict get $track c1,vss] - 0.2}] [expr {[dict get $track ch1,vss] + 0.2}] 1]
 foreach at [list $x [mirror $x]] {
-    riser vss $at {c1 c2 ch1} [expr {$shield_y - 0.2}]
-    via via2 $at $shield_y
-    touch c1 shield $at
+    riser vss $at {c1 c2 ch1}
 }
 set x [clear [expr {$middle - 6}] [expr {[dict get $track c0,vdd] - 0.2}] [expr {[dict get $track ch1,vdd] + 0.2}] 1]
 foreach at [list $x [mirror $x]] {
