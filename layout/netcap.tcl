@@ -1,8 +1,10 @@
 # Inner-net capacitance of an extracted cell
 #
-# usage: tclsh layout/netcap.tcl EXTRACTED.spice ?ASSUMED_FF?
+# usage: tclsh layout/netcap.tcl EXTRACTED.spice ?ASSUMED_FF? ?NET=FF ...?
 # Prints each inner net's capacitance, the sum of the coupling capacitors on
 # it, largest first, and the largest against the wire that the sizes assume.
+# NET=FF gives one net's own assumption in place of ASSUMED_FF, and such a
+# net is marked where its extraction exceeds it.
 
 namespace eval netcap {
     variable supplies {vdd vss}
@@ -61,22 +63,56 @@ proc netcap::inner {text} {
     return [lsort -real -decreasing -index 1 $result]
 }
 
+# Return the default assumption and a dict of each named net's own
+proc netcap::assumptions {words} {
+    set default 15
+    set named [dict create]
+    foreach word $words {
+        if {[string is double -strict $word]} {
+            set default $word
+        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> net value] && [string is double -strict $value]} {
+            dict set named [string tolower $net] $value
+        } else {
+            error "unparsed assumption: $word"
+        }
+    }
+    return [list $default $named]
+}
+
 proc netcap::main {argv} {
-    if {[llength $argv] < 1 || [llength $argv] > 2} {
-        error "usage: netcap.tcl EXTRACTED.spice ?ASSUMED_FF?"
+    if {[llength $argv] < 1} {
+        error "usage: netcap.tcl EXTRACTED.spice ?ASSUMED_FF? ?NET=FF ...?"
     }
-    lassign $argv path assumed
-    if {$assumed eq ""} {
-        set assumed 15
-    }
+    set path [lindex $argv 0]
+    lassign [assumptions [lrange $argv 1 end]] default named
     set in [open $path]
     set text [::read $in]
     close $in
     set nets [inner $text]
+
+    # Check that every named net is an inner net of this extraction
+    set found [lmap pair $nets {lindex $pair 0}]
+    foreach net [dict keys $named] {
+        if {$net ni $found} {
+            error "no inner net $net in $path"
+        }
+    }
+
+    # Print each net, with its own assumption where one is given
     foreach pair $nets {
-        puts [format "%-10s %6.2f fF" {*}$pair]
+        lassign $pair net value
+        set line [format "%-10s %6.2f fF" $net $value]
+        if {[dict exists $named $net]} {
+            set assumed [dict get $named $net]
+            append line [format "  assumed %.1f fF" $assumed]
+            if {$value > $assumed} {
+                append line [format ", over by %.2f fF" [expr {$value - $assumed}]]
+            }
+        }
+        puts $line
     }
     lassign [lindex $nets 0] net value
+    set assumed [expr {[dict exists $named $net] ? [dict get $named $net] : $default}]
     puts [format "largest inner net: %s %.2f fF against %.1f fF assumed" $net $value $assumed]
 }
 

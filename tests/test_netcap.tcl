@@ -41,4 +41,17 @@ test netcap-6 {the largest inner net is printed against the assumption} -body {
     lindex [split $text \n] end
 } -result {largest inner net: big 10.00 fF against 15.0 fF assumed}
 
+test netcap-7 {a net's own assumption replaces the default and marks the excess} -body {
+    set text [exec tclsh [file join $here .. layout netcap.tcl] [file join $cases netcap_cell.spice] 15 mid=5 big=12]
+    lrange [split $text \n] end-2 end
+} -result {{big         10.00 fF  assumed 12.0 fF} {mid          6.50 fF  assumed 5.0 fF, over by 1.50 fF} {largest inner net: big 10.00 fF against 12.0 fF assumed}}
+
+test netcap-8 {a garbled assumption fails} -body {
+    netcap::assumptions {mid=abc}
+} -returnCodes error -match glob -result {*unparsed assumption: mid=abc*}
+
+test netcap-9 {an assumption for a net that the extraction lacks fails} -body {
+    netcap::main [list [file join $cases netcap_cell.spice] nowhere=5]
+} -returnCodes error -match glob -result {*no inner net nowhere*}
+
 cleanupTests
