@@ -27,10 +27,10 @@ set sizes {
     mpip  nfet_01v8          24    0.25
     rln   res_high_po_1p41   1.41  5.6
     rlp   res_high_po_1p41   1.41  5.6
-    mpt   nfet_01v8          36    0.5
-    mpm   nfet_01v8          2     0.5
+    mpt   nfet_01v8          36    1
+    mpm   nfet_01v8          4     1
     mpsw  pfet_01v8          2     0.15
-    rpr   res_high_po_0p35   0.35  29
+    rpr   res_high_po_0p35   0.35  11.5
     mpof  nfet_01v8          0.42  0.15
     cca   cap_mim_m3_1       7     7
     ccb   cap_mim_m3_1       7     7
