@@ -677,7 +677,9 @@ foreach x [list $res_x [mirror $res_x]] {
 set drain_x [expr {[left [lindex $input_units 0 0]] - 0.6}]
 riser pn $drain_x {c1 c2}
 riser pp [mirror $drain_x] {c1 c2}
-riser pt [left mpt_0] {c1 c2}
+foreach x [list [left mpt_0] [mirror [left mpt_0]]] {
+    riser pt $x {c1 c2}
+}
 riser pg [left mpm_0] {c1 c2}
 
 # Inputs from the bottom edge, which faces the divider
@@ -722,10 +724,14 @@ riser pr [right mpsw_0] {ch1 ch3}
 # Risers through the band, placed once every riser that they pass is
 # drawn: idle down to the off switch, and the pre-amplifier's supplies in
 # mirrored pairs. Each stands over the resistors, clear of the capacitors.
-proc clear {want low high {mirrored 0}} {
+proc clear {want low high {mirrored 0} {from ""} {to ""}} {
+    if {$from eq ""} {
+        set from [expr {$::res_x + 0.6}]
+        set to [expr {$::total - $::res_x - 0.6}]
+    }
     for {set step 0} {$step < 400} {incr step} {
         foreach x [list [expr {$want + 0.1 * $step}] [expr {$want - 0.1 * $step}]] {
-            if {$x < $::res_x + 0.6 || $x > $::total - $::res_x - 0.6} {
+            if {$x < $from || $x > $to} {
                 continue
             }
             set free 1
@@ -744,7 +750,10 @@ proc clear {want low high {mirrored 0}} {
     }
     error "clkbuf: no room for a riser near x [format %.2f $want]"
 }
-set x [clear [left mpof_0] [expr {[dict get $track c1,idle] - 0.2}] [expr {[dict get $track ch1,idle] + 0.2}]]
+# idle keeps 2 um from the drain risers, beside which it would run for
+# their whole length
+set x [clear [left mpof_0] [expr {[dict get $track c1,idle] - 0.2}] [expr {[dict get $track ch1,idle] + 0.2}] 0 \
+    [expr {$drain_x + 2.0}] [expr {[mirror $drain_x] - 2.0}]]
 riser idle $x {c1 ch1}
 set x [clear [expr {$middle - 6}] [expr {[dict get $track c1,vss] - 0.2}] [expr {[dict get $track ch1,vss] + 0.2}] 1]
 foreach at [list $x [mirror $x]] {
