@@ -49,7 +49,7 @@ set sizes {
     mpkb  pfet_01v8          1     0.15
     mnkb  nfet_01v8          0.5   0.15
     mpcp  pfet_01v8          6     0.15
-    mncp  nfet_01v8          3.5   0.15
+    mncp  nfet_01v8          3.25  0.15
     mpcn  pfet_01v8          5     0.15
     mncn  nfet_01v8          2.5   0.15
     mnti  nfet_01v8          2     0.15
@@ -492,12 +492,15 @@ set gap 0.93
 set rf_width [expr {$segments * [pitch rfa]}]
 set res_x [expr {$edge + $cap + 0.4}]
 
-# The reference resistor takes the fewest series segments, an odd number so
-# that pr leaves at the top and pg at the bottom, that keep it within 1 um
-# of the feedback resistors' height
+# The reference resistor is drawn in one piece, even where it stands taller
+# than the feedback resistors, because every segment adds the kit's end
+# resistance of about 0.6 kohm: three segments of the 11.5 um high_po_0p35
+# set 9 % less reference and tail current than the schematic. It is split
+# into an odd number of segments, so that pr leaves at the top and pg at
+# the bottom, only beyond twice the feedback resistors' height.
 set piece [expr {double([lindex [dict get $size rfa] 1]) / $segments}]
 set reference_segments 1
-while {double([lindex [dict get $size rpr] 1]) / $reference_segments > $piece + 1.0} {
+while {double([lindex [dict get $size rpr] 1]) / $reference_segments > 2 * $piece} {
     incr reference_segments 2
 }
 set total [expr {2 * $res_x + 2 * $rf_width + 2 * $gap + $reference_segments * [pitch rpr]}]
