@@ -439,18 +439,18 @@ Every row of the specification's limits is given below with its figure at each c
      - gate bench, extracted divider and buffers, at 101.5 MHz
    * - runt_temperature
      - at least 281 ps at -40 and 125 C
+     - 297.70 / 300.95
      - @FIG@ / @FIG@
      - @FIG@ / @FIG@
-     - @FIG@ / @FIG@
-     - @FIG@
-     - gate bench at -40 C / 125 C with the pre-amplifiers, extracted divider and buffers (@FIG@). The buffers without pre-amplifiers give **no clock** at slow and -40 C (crossings report).
+     - **unmet** so far at slow and -40 C on the extraction (no whole phase). 16.70 ps at tt (extracted) and 13.62 ps at slow and -40 C (schematic).
+     - gate bench at -40 C / 125 C with the pre-amplifiers, extracted divider and buffers (layout of 1fd50a9, schematic of fc12a97). The schematic gives 296.28 / 303.44, 294.62 / 303.43 and 296.61 / 301.06 at tt, slow and fast with order_ok 1 and no cold pulse (runs g4_tt, g4_slow and g4_fast). The buffers without pre-amplifiers give **no clock** at slow and -40 C (crossings report).
    * - power
      - at most 36 mW, tt only
      - @FIG@
      -
      -
-     - @FIG@
-     - loop bench, in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (its budget is 0.5 mW), @FIG@. The power bench gave 25.12 mW without pre-amplifiers.
+     - 10.88 mW with the former buffers
+     - loop bench, in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (its budget is 0.5 mW). With the buffers without pre-amplifiers it gives 25.12 mW at tt (extracted). The six pre-amplifier buffers draw 13.30 mW against 11.56 mW (run power_fc12a97_tt, schematic).
    * - ref_spur (stretch)
      - at most -42 dBc
      - -86.39
@@ -534,11 +534,11 @@ Every row of the specification's limits is given below with its figure at each c
      - 5.86
      - 4.17
      - **unmet** by 3.86 deg (slow). Best samples 0.97, 1.19 and 0.89 deg.
-     - quad bench in the drawn block's own configuration, extracted divider and AC-coupled buffers
+     - quad bench in the drawn block's own configuration, extracted divider and buffers without pre-amplifiers. With the pre-amplifiers the schematic gives 1.605, **2.274** and 1.315 deg worst and 0.168, 0.303 and 0.236 deg best (runs q2_tt, q2_slow and q2_fast), and the extraction @FIG@.
 
 The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SIGNOFF PASS needs every row met.
 
-The drawn divider and buffers also pass their own checks in the same run: zero DRC errors with Magic's full rules and with the kit's KLayout deck, an LVS match with netgen (43 devices and 10 ports for the buffer), and the planted layout fault caught by LVS.
+The drawn divider and buffers also pass their own checks in the same run: zero DRC errors with Magic's full rules and with the kit's KLayout deck, an LVS match with netgen (43 devices and 10 ports for the buffer), and the planted layout fault caught by LVS. The buffer with its pre-amplifier (layout of 1fd50a9) passes the same DRC with no error and matches with 48 devices and 10 ports, and the layout fault is still caught (``signoff run signoff/divider.toml --only drc,lvs,pex``).
 
 Power
 -----
@@ -551,62 +551,62 @@ Power
      - Instances
      - mW, power bench, CI run of d82e7e2, former VCO core
      - mW, power bench, CI run of dd20369
-     - mW, loop bench with the pre-amplifiers, @FIG@
+     - mW, loop bench, buffers without pre-amplifiers
    * - Clock buffers and gates
      - 6
      - 11.56
      - 11.56
-     - @FIG@
+     - 11.56
    * - CML divider
      - 1
      - 4.74
      - 4.76
-     - @FIG@
+     - 4.76
    * - VCO
      - 1
      - 4.72
      - 6.34
-     - @FIG@
+     - 6.34
    * - Bias
      - 1
      - 0.76
      - 0.76
-     - @FIG@
+     - 0.76
    * - Charge pump
      - 1
      - 0.61
      - 0.79
-     - @FIG@
+     - 0.79
    * - TSPC dividers
      - 4
      - 0.37
      - 0.37
-     - @FIG@
+     - 0.37
    * - Enable synchroniser
      - 1
      - 0.36
      - 0.36
-     - @FIG@
+     - 0.36
    * - Dummy's clock-tree load
      - 1
      - 0.00
      - 0.00
-     - @FIG@
+     - -
    * - PFD
      - 1
      - 0.15
      - 0.14
-     - @FIG@
+     - 0.14
    * - Amplitude detector
      - 1
      - 0.02
      - 0.02
-     - @FIG@
+     - 0.02
    * - Reference buffer
      - 1
      - 0.02
      - 0.02
-     - @FIG@
+     - 0.02
    * - Logic
      -
      - not simulated
@@ -616,9 +616,9 @@ Power
      -
      - 23.29
      - 25.12
-     - @FIG@
+     - 25.12
 
-The power row is now read from the loop bench, which gives every block its own supply source and averages the currents over whole reference periods of its settled transistor run at tt. The power bench, which did the same in a shorter run of its own, has left the configuration. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The middle column is the power bench in the CI run of commit dd20369 (1,889 CPU s), with the low-threshold VCO core behind the vbp filter, the five-unit pump and buffers without pre-amplifiers, whose six buffers drew 11.56 mW against 12 mW in the power budget. With the pre-amplifiers a buffer draws @FIG@ mW at tt.
+The power row is now read from the loop bench, which gives every block its own supply source and averages the currents over whole reference periods of its settled transistor run at tt. The power bench, which did the same in a shorter run of its own, has left the configuration. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The middle column is the power bench in the CI run of commit dd20369 (1,889 CPU s), with the low-threshold VCO core behind the vbp filter, the five-unit pump and buffers without pre-amplifiers, whose six buffers drew 11.56 mW against 12 mW in the power budget. The right column is ``signoff sim signoff/pll.toml loop --corner tt`` on the same buffers, which gives 22.44 and 28.95 mW at slow and fast. The six buffers with the pre-amplifiers draw 13.30 mW at tt on the schematic, 1.74 mW more, and the power row gives the loop bench's total with them.
 
 .. list-table:: Supply power by clock buffer at tt (mW)
    :header-rows: 1
@@ -626,24 +626,30 @@ The power row is now read from the loop bench, which gives every block its own s
 
    * - Buffer
      - Load
-     - power bench, CI run of dd20369, without pre-amplifiers (as in that of d82e7e2)
-     - loop bench with the pre-amplifiers, @FIG@
+     - without pre-amplifiers, power bench, CI run of dd20369 (extracted)
+     - with the pre-amplifiers, run power_fc12a97_tt (schematic)
    * - clk0, clk180, clk270
      - clock-tree input
      - 2.05 each
-     - @FIG@
+     - 2.31, 2.31 and 2.33
    * - clk90
      - clock-tree input and the synchroniser on its rail
      - 2.22
-     - @FIG@
+     - 2.49
    * - feed
      - first TSPC stage
      - 1.85
-     - @FIG@
+     - 2.11
    * - dummy
      - gate held shut, output low
      - 1.33
-     - @FIG@
+     - 1.74
+   * - six buffers
+     -
+     - 11.56
+     - 13.30
+
+The right column comes from the quad bench's clock path at 3.2 GHz with a supply for each buffer and no added wire.
 
 Area
 ----
@@ -665,10 +671,10 @@ Area
      - 6,529
      - Drawn, 77.8 by 83.9 um (bounding box of the layout that ``make layout`` writes, and the area that the divider's configuration prints in the CI run)
    * - Clock buffer
-     - @FIG@ each, @FIG@ for six
-     - Drawn with its pre-amplifier, @FIG@ um (``make layout``, @FIG@). The buffer without a pre-amplifier is 40.0 by 67.7 um (2,711 um2, ``make layout`` of commit a159cc8).
+     - 3,983 each, 23,899 for six
+     - Drawn with its pre-amplifier, 43.4 by 91.8 um (``make layout`` of commit 1fd50a9). The buffer without a pre-amplifier is 40.0 by 67.7 um (2,711 um2, ``make layout`` of commit a159cc8).
    * - Drawn divider and buffers
-     - @FIG@
+     - 30,428
      - Sum of the drawn cells, before the wiring between them (22,795 um2 without the pre-amplifiers)
    * - Logic
      - 15,514
@@ -746,7 +752,7 @@ Each miss has its own row in ``signoff/pending``.
 Planted faults
 --------------
 
-Four faults show that the checks catch a slip that a designer could make. Each is a patch that signoff applies to a copy of the project after its other checks.
+Four faults are planted to show that the checks catch a slip that a designer could make. Each is a patch that signoff applies to a copy of the project after its other checks.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -759,9 +765,9 @@ Four faults show that the checks catch a slip that a designer could make. Each i
    * - The Q latch's data pair swapped at the trunks of the drawn divider
      - LVS
    * - The clock-tree input's wire typed ten times too large
-     - runt row (gate bench): 241.18 ps at tt against 281 on a patched copy, caught in the CI run of 46b50ad
+     - runt row (gate bench): 131.29 ps at tt against 281 on a patched copy (schematic of fc12a97, with the pre-amplifiers), and 241.18 ps in the CI run of 46b50ad
    * - The synchroniser's last slave clocked on its master's phase
-     - runt row (gate bench): 63.45 ps at fast against 281 on a patched copy (extracted divider and buffers)
+     - runt row (gate bench): 63.45 ps at fast against 281 on a patched copy with the former buffers (extracted). With the pre-amplifiers the schematic gives 281.86 ps at worst (fast, 125 C), so the runt row **does not catch it** there, though order_ok is 0 at slow and fast. On the extraction @FIG@.
 
 Runs
 ----

@@ -70,7 +70,7 @@ Amplitude threshold and tail trim
 
 The sequencer trims the tail to the border of the oscillator's current- and voltage-limited regimes, which the vco bench defines as the first tail step that gains less than half the slope of the low codes. The amplitude detector (``ip/amp.spice``) compares the peak of lp and ln, through low-threshold followers, with vth through a copy of the same followers. While the comparator is disabled its output is held low, so a stale high state is never read as a trip.
 
-vth is a share of vsat, a level one threshold above vdd less a tail finger's Vsg, because the border amplitude falls with temperature as vsat does. The share rises with the band from 0.559 in band 0 to 0.620 in band 7, since a higher band's tank resistance raises the amplitude at every code while the border stays at codes 7 to 9. The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with four segments: 10.5, 12.5 and 16 um for band bits 0, 1 and 2, and 5.5 um for band 7 alone. Each segment is shorted by a 2/0.15 um nfet while its bit is low (band 7's through a NAND of the three bits). The segments sit at the vss end, so each switch sees nearly the full supply as Vgs and adds about 230 ohm (hand estimate). The weights, fitted over the eight bands at the three corners, are not binary, because the border amplitude grows faster in the upper bands. The sequencer retrims the tail in the band that band search chooses, so each trim reads its own band's threshold.
+vth is a share of vsat, a level one threshold above vdd less a tail finger's Vsg, since the border amplitude falls with temperature as vsat does. The share rises with the band from 0.559 in band 0 to 0.620 in band 7, since a higher band's tank resistance raises the amplitude at every code while the border stays at codes 7 to 9. The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with four segments: 10.5, 12.5 and 16 um for band bits 0, 1 and 2, and 5.5 um for band 7 alone. Each segment is shorted by a 2/0.15 um nfet while its bit is low (band 7's through a NAND of the three bits). The segments sit at the vss end, so each switch sees nearly the full supply as Vgs and adds about 230 ohm (hand estimate). The weights, fitted over the eight bands at the three corners, are not binary, because the border amplitude grows faster in the upper bands. The sequencer retrims the tail in the band that band search chooses, so each trim reads its own band's threshold.
 
 Off the corners' temperatures the trim misses the border. The table gives the vco bench at -40 and 125 C of each corner (``signoff sim signoff/pll.toml vco --corner C --at temp=-40,125``, cells of 8f9fe57, schematic VCO, extracted divider and buffers). The range rows hold at every point, with at least 0.195 V of tail headroom at code 7.
 
@@ -105,7 +105,7 @@ Off the corners' temperatures the trim misses the border. The table gives the vc
 
 vth falls with temperature faster than the border amplitude, and at slow and -40 C the border itself moves from code 12 in band 0 to 9 in band 7. The locked row trim_border_temperature is read from the lockpoint bench, which is not built yet, and its open item gives these figures. The next design finds the border as the bench defines it, by the amplitude's slope, with a threshold DAC and a search in the sequencer (design review, Review of the range, L24).
 
-The bench steps the tail every 4 ns, while the sequencer waits 25 reference periods. With 12 ns steps band 6 at tt reads both the trip and the border one code lower, so the bench reads the offset that the sequencer sees, each code one step late (item trim_bench_settling).
+The bench steps the tail every 4 ns, faster than the sequencer's 25 reference periods, so each code reads one step late while the offset holds (item trim_bench_settling).
 
 Tail bias and its filter
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -138,7 +138,7 @@ A transmission gate (4/0.15 um nfet and pfet) across the resistor bypasses the f
      - the charge step of the bypass opening, before the loop closes
      - under 40 ns
 
-The settling times come from short decks of the bias, the VCO in band 4, the coil, the detector and the divider as load (schematic, each corner). The logic bench's case filter_waits checks every wait against a testbench analog model and fails with the bypass held open.
+The settling times come from short decks of the bias, the VCO in band 4, the coil, the detector and the divider as load (schematic, each corner). The logic bench's case filter_waits checks every wait and fails with the bypass held open.
 
 With the tank running at code 8 the VCO draws 38, 28 and 9 nA of DC from vbp at tt, slow and fast (300 ns runs in band 4, schematic), so once the filter opens vbp settles 3.8, 2.8 and 0.9 mV below its trimmed level and the tail runs about 2.7 % (a third of a code step) high at tt (item vbp_lock_offset).
 
@@ -149,7 +149,7 @@ Charge pump and loop gain
 
 The pump's outputs are five mirror units a side, so Icp is 25 uA x (4 + trim) at tt and every ratio is a count of identical units. A reference of V/R, whose resistor is of R1's type, holds Icp R1 over the corners, so Icp itself follows R1 (item icp_corners). A replica output unit is held at vtune by an error amplifier that trims the sink mirror, two small amplifiers hold the dump nodes at vtune, and a gate on the pump's enable keeps every switch off while the pump is disabled or forced.
 
-Icp at vtune 0.9 V rises from 101.1 uA at code 0 to 200.5 uA at code 4 and 274.5 uA at code 7 at tt, from 84.4 to 167.8 and 230.7 uA at slow, and from 122.1 to 241.9 and 330.9 uA at fast (scratch DC deck of the bias and pump, schematic). At tt and trim 4 up and dn are 200.5 and 200.1 uA, within 0.49 % of each other over vtune 0.45 to 1.35 V, the static offset in the loop's setting is -8.2, -5.8 and -21.5 ps at vtune 0.45, 0.9 and 1.35 V (item pump_offset_window), the disabled pump puts 0.18 nA into vtune while the PFD switches, and the pump draws 500 uA in lock (``benches/pump_check.tcl`` at tt, schematic). Slow and fast have not been run on the five-unit pump.
+Icp at vtune 0.9 V rises from 101.1 uA at code 0 to 200.5 uA at code 4 and 274.5 uA at code 7 at tt, from 84.4 to 167.8 and 230.7 uA at slow, and from 122.1 to 241.9 and 330.9 uA at fast (scratch DC deck of the bias and pump, schematic). At tt and trim 4 up and dn are 200.5 and 200.1 uA, within 0.49 % of each other over vtune 0.45 to 1.35 V, the static offset in the loop's setting is -8.2, -5.8 and -21.5 ps at vtune 0.45, 0.9 and 1.35 V (item pump_offset_window), and the pump draws 500 uA in lock (``benches/pump_check.tcl`` at tt, schematic). Slow and fast have not been run on the five-unit pump.
 
 The model's loop gain is the transistors' at the lock point. The model bench starts the VCO at each lock band's trip code, with the divider, buffers, TSPC stages and the loop filter on vtune, at the lock vtune and 50 mV either side, and reads the frequency over the last 32 cycles of a 31 ns start, where the loop bench's probe reads it. The PFD and pump deliver more charge per unit phase error than their DC current, and more while fb lags than while it leads. Eleven balance decks at the lock band's trim measure the charge a period against fb's phase, and the model's pump takes the slope of each sign (1.50 and 1.31 times the DC current, ``signoff sim signoff/pll.toml model --corner tt``, schematic).
 
@@ -157,7 +157,7 @@ Each band's default pump trim brings the loop gain, the charge per unit phase er
 
    code = round(41,000 uA MHz/V / (r x 25 uA x |Kvco|)) - 4, held to 0 to 7
 
-Here r is the mean of the two ratios above (1.40). When the VCO changes, run the model bench at tt, update r if it has moved and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN.
+Here r is the mean of the two ratios above (1.40). When the VCO changes, run the model bench at tt, update r and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN.
 
 .. list-table:: Default pump trims (lock points of the model bench at tt, schematic)
    :header-rows: 1
@@ -208,7 +208,7 @@ Here r is the mean of the two ratios above (1.40). When the VCO changes, run the
      - 5.82
      - 5.86
 
-One table of trims holds the three corners, but not the temperature range. Kvco at the lock point spans -86 to -236 MHz/V over -40 and 125 C at the corners (vco bench, cells of 8f9fe57), 2.75 times, while the bandwidth window is 2.25 times wide. The design review estimates about 4.5 to 5.2 MHz of bandwidth cold at tt and slow and 1.6 to 1.8 dB of peaking at fast and 125 C (Review of the range, L23, estimates from the measured Kvco), and the model bench at the crossing fast_hot gives up to 1.61 dB (crossings report). The locked rows bandwidth_temperature and peaking_temperature are read from the lockpoint bench, which is not built yet. The planned fix is a pump reference whose share rises with temperature, so that Icp Kvco spans about 1.6 times.
+One table of trims holds the three corners, but not the temperature range. Kvco at the lock point spans 2.75 times over -40 and 125 C at the corners (-86 to -236 MHz/V, vco bench, cells of 8f9fe57), while the bandwidth window is 2.25 times wide, so the cold bandwidth and the hot peaking leave their rows (design review, Review of the range, L23, estimates). The lockpoint bench that holds those rows is not built yet. The planned fix is a pump reference whose share rises with temperature, so that Icp Kvco spans about 1.6 times.
 
 Noise budget
 ~~~~~~~~~~~~
@@ -238,26 +238,17 @@ ngspice has no periodic noise analysis, so jitter and phase noise are estimates.
      - 168.1
      - 176.3
      - 161.4
-   * - pushing, measured and from the differential ISF (MHz/mA)
-     - -34.4, -7.5
-     - -30.4, -3.7
-     - -42.9, -12.3
 
-The bias block's term sets the close-in noise at tt and fast by a path outside the vbp filter, most likely the varactor bias (item vco_fom). The budget takes the tail's and the bias's flicker noise through the differential ISF, which gives 3.6 to 8.4 times less pushing than the VCO's measured pushing (the frequency's change with 30 uA on the tail). Trust the measured pushing: it holds the tank's common-mode path, which the differential ISF leaves out, so those two terms are uncertain by more than 10 dB. The jitter meets its row because the loop suppresses the VCO's noise inside its bandwidth.
-
-.. figure:: phase_noise.png
-   :alt: Phase noise by source at tt
-
-   Phase noise by source at tt, an estimate from the model bench's noise budget, drawn by ``doc/phase_noise.py``.
+The bias block's term sets the close-in noise at tt and fast by a path outside the vbp filter, most likely the varactor bias (item vco_fom). The tail's and the bias's flicker terms go through the differential ISF, which gives 3.6 to 8.4 times less pushing than the VCO's measured pushing, so those terms are uncertain by more than 10 dB. The jitter meets its row because the loop suppresses the VCO's noise inside its bandwidth. The datasheet plots the phase noise by source.
 
 Closed loop on transistors
 --------------------------
 
 The loop bench (``benches/loop.tcl``) characterises the blocks at the 100 MHz lock point in its own run, fits the model to them and takes from it the band, tail code, pump trim and vtune of the preset. It then probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency and the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, and every deck runs at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration and the default Sparse solver. The preset is characterised at the same step, since the trapezoidal rule slows the tank by about (omega h)^2/12.
 
-The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 450 ns before the judged window. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 250 ns (450 ns at slow, where its enable moves the phase error most) before the judged window. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
-The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 1.98 CPU s per ns), never from the run's own cost, so every run of one tree takes the same method. The whole run is taken up to 40 CPU minutes at tt, what CI's 60 minutes leave, and 30 at the other corners. In the CI run of dd20369 the whole run at tt was estimated at 53.6 CPU minutes (1,624 simulated ns), so every corner took the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change: after ``make layout merged``, run ``make loop-cost LOOP_COST_OPTIONS=`` on an otherwise idle machine, which probes the whole deck open-loop for 100 ns at tt and prints ``cost_cpu_s_per_ns`` with the load average before and after, and copy the figure into ``cpu_s_per_ns`` with the run and its load in the comment above it. The rows report no value in that mode, so the command ends with an error.
+The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 1.98 CPU s per ns), never from the run's own cost, so every run of one tree takes the same method. The whole run is taken up to 40 CPU minutes at tt and 30 at the other corners. In the CI run of dd20369 the whole run at tt was estimated at 53.6 CPU minutes (1,624 simulated ns), so every corner took the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change: after ``make layout merged``, run ``make loop-cost LOOP_COST_OPTIONS=`` on an idle machine, which prints ``cost_cpu_s_per_ns`` and the load average, and copy the figure into ``cpu_s_per_ns`` with the run in the comment above it. The command ends with an error, because the rows report no value in that mode.
 
 .. list-table:: Loop bench (CI run of dd20369, transistors with the extracted divider and buffers, two-run method)
    :header-rows: 1
@@ -322,53 +313,7 @@ The logic bench's analog model uses the plan's Kvco, so its steps peak higher th
 Power
 -----
 
-The loop bench gives the IP's supply power from its settled transistor run at tt. Each instance of ``ip/pll.spice`` gets a supply of its own, and each supply's current is averaged over whole reference periods of the settled window. The bench prints a figure for each block, one for each instance of a cell placed more than once, and ``total_mw``. The logic (standard cells) is not in the deck, so the total leaves it out (0.5 mW in the budget).
-
-.. list-table:: Supply power in lock at tt (mW)
-   :header-rows: 1
-
-   * - Block
-     - Instances
-     - Power bench, CI run of dd20369, buffers without pre-amplifiers (extracted)
-     - Loop bench, with the pre-amplifiers (extracted)
-   * - clock buffers and gates
-     - 6
-     - 11.56
-     - @FIG@
-   * - VCO
-     - 1
-     - 6.34
-     - @FIG@
-   * - CML divider
-     - 1
-     - 4.76
-     - @FIG@
-   * - charge pump
-     - 1
-     - 0.79
-     - @FIG@
-   * - bias
-     - 1
-     - 0.76
-     - @FIG@
-   * - TSPC dividers
-     - 4
-     - 0.37
-     - @FIG@
-   * - enable synchroniser
-     - 1
-     - 0.36
-     - @FIG@
-   * - PFD, detector, reference buffer, dummy's tree load
-     - 4
-     - 0.18
-     - @FIG@
-   * - total_mw (at most 36)
-     -
-     - 25.12
-     - @FIG@
-
-The second column is the loop bench in the CI run of @FIG@. The bias block draws 0.76 mW against 0.5 mW in the plan, because it also holds the divider bias and the tail reference (item bias_power).
+The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). With the buffers that had no pre-amplifier it gives 25.12 mW at tt (``signoff sim signoff/pll.toml loop --corner tt``, extracted), of which the buffers draw 11.56 mW, and 22.44 and 28.95 mW at slow and fast. The datasheet gives every block. The six pre-amplifier buffers draw 13.30 mW at tt against 11.56 mW (see Clock buffers), and the loop bench's total with them is @FIG@. The bias block draws 0.76 mW against 0.5 mW in the plan, because it also holds the divider bias and the tail reference (item bias_power).
 
 Dividers, PFD and filter
 ------------------------
@@ -387,10 +332,10 @@ Six clock buffers (``ip/clkbuf.spice``) sit on the divider's outputs: clk0 to cl
      - Devices
      - Why
    * - Pre-amplifier
-     - standard nfet_01v8 pair XMpin and XMpip (@FIG@ um), poly loads XRln and XRlp (@FIG@ kohm), tail XMpt mirrored from XMpm, fed by XRpr through the switch XMpsw
-     - gain of @FIG@ at 1.6 GHz, so the slicer swings well past its trip point at ss, -40 C and 1.71 V on a steep edge, with a pair offset near 2 mV sigma
+     - standard nfet_01v8 pair XMpin and XMpip (24/0.25 um), 1.5 kohm high_po_1p41 loads XRln and XRlp, tail XMpt (36/1 um) mirrored nine times from XMpm (4/1 um), fed by XRpr through the switch XMpsw
+     - gain of about 2 at 1.6 GHz, with the pair limiting near 0.9 V, so the slicer reads an edge about twice as steep, with about 2.4 mV of pair offset
    * - Coupling
-     - MIM XCca and XCcb from pn and pp into ap and bp
+     - MIM XCca and XCcb (98 fF) from pn and pp into ap and bp
      - the slicers set their own DC level
    * - Slicer
      - one self-biased inverter a side, held at its trip point by a feedback resistor
@@ -402,9 +347,11 @@ Six clock buffers (``ip/clkbuf.spice``) sit on the divider's outputs: clk0 to cl
      - latch transparent while cp is low, NAND of cp and the latch node, inverter into the clock-tree input
      - a pulse can start only on a rising cp with the latch node settled
 
-The pre-amplifier inverts, so the drain of the inp device (pn) couples into side A and a1 follows inp. Its tail reference is a kit poly resistor from a pfet switch into the diode-connected XMpm. While bias_en is low, XMpsw is off and XMpof pulls the mirror's gate to vss, so the pre-amplifier draws no current, and park devices hold the slicers with a1 low, b1 high, cp low and cn high. Every node keeps a DC path.
+The pre-amplifier inverts, so the drain of the inp device (pn) couples into side A and a1 follows inp. Its tail reference is XRpr, about 12.5 kohm of high_po_0p35, from a pfet switch into the diode-connected XMpm, which gives 65 uA and a tail of about 0.58 mA at tt. While bias_en is low, XMpsw is off and XMpof pulls the mirror's gate to vss, so the pre-amplifier draws no current, and XMppa holds ap high and XMnpb holds bp low, so a1 idles low, b1 high, cp low and cn high. Every node keeps a DC path. The first stages drive a1 and b1 directly, since the pre-amplifier replaces the wide inverters of the former buffer.
 
-The buffer's supply power at tt is @FIG@ mW, of which the pre-amplifier draws @FIG@ mW (@FIG@, schematic). The pre-amplifier replaces the wide inverters that followed each slicer in the former buffer, whose mismatch gave 1.33 ps of the delay sigma (see Quadrature).
+At tt the edge at ap rises at 6.3 to 9.3 mV/ps against 3.7 mV/ps without the pre-amplifier, and at slow and -40 C with the drawn inner-net loads ap swings from 0.45 to 1.02 V against 0.23 V peak to peak before (schematic). A buffer input presents 66.3 fF at 1.6 GHz against 11.5 fF before (AC run at tt, schematic), so each divider output carries about 200 fF of buffers.
+
+At tt the six buffers draw 13.30 mW against 11.56 mW for the former buffers (extracted, in lock), from 1.74 mW for the dummy to 2.49 mW for clk90 (run power_fc12a97_tt, schematic, the quad bench's clock path at 3.2 GHz with a supply for each buffer). The pre-amplifier's tail accounts for about 1.0 mW of each.
 
 Gates and synchroniser
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -466,50 +413,40 @@ The gate bench (``benches/gate.tcl``) holds the runt and runt_temperature rows. 
 
 min_phase_ps is the shortest high or low phase of the four outputs over the whole run at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period, and cold_pulses counts output pulses before out_en first rises.
 
-.. list-table:: Gate bench at the corners and off their temperatures (@FIG@, extracted divider and buffers)
+.. list-table:: Gate bench with the pre-amplifiers, min_phase_ps (at least 281 ps)
    :header-rows: 1
 
-   * - Point
-     - min_phase_ps (at least 281)
-     - order_ok
-     - cold_pulses
-   * - tt, 27 C
-     - @FIG@
-     - @FIG@
-     - @FIG@
-   * - tt, -40 C
-     - @FIG@
-     - @FIG@
-     - @FIG@
-   * - tt, 125 C
-     - @FIG@
-     - @FIG@
-     - @FIG@
-   * - slow, 125 C (the slow corner)
-     - @FIG@
-     - @FIG@
-     - @FIG@
-   * - slow, -40 C
-     - @FIG@
-     - @FIG@
-     - @FIG@
-   * - fast, -40 C (the fast corner)
-     - @FIG@
-     - @FIG@
-     - @FIG@
-   * - fast, 125 C
-     - @FIG@
-     - @FIG@
-     - @FIG@
+   * - Corner
+     - Own temperature
+     - -40 C
+     - 125 C
+   * - tt, schematic
+     - 301.60
+     - 296.28
+     - 303.44
+   * - tt, extracted
+     - 299.83
+     - 297.70
+     - 300.95
+   * - slow (125 C), schematic
+     - 303.43
+     - 294.62
+     -
+   * - fast (-40 C), schematic
+     - 296.61
+     -
+     - 301.06
 
-The buffers without pre-amplifiers gave 300.02, 297.95 and 303.69 ps at tt, slow and fast with order_ok 1 and no cold-start pulse (CI run of dd20369), and no clock at all at slow and -40 C, where their first stage needs 1.725 V of thresholds against 1.71 V (crossings report; item pll:spec:runt_temperature). min_phase_ps is set by the outputs' duty, not by the gates.
+Every point has order_ok 1 and no cold-start pulse. The schematic runs are ``signoff sim signoff/pll.toml gate --corner C --at temp=-40,125 --schematic`` (runs g4_tt, g4_slow and g4_fast, cells of fc12a97), and the extracted ones take the merged extraction of the layout of 1fd50a9. At slow and -40 C the extraction gives no output with a whole phase so far, because the divider's I amplitude at the buffers falls from 0.69 to 0.12 V over 120 ns while ibias settles from 0.94 to 0.84 V. The cause is under study (item pll:spec:runt_temperature), and the extracted figures at slow and fast are @FIG@.
+
+Without the pre-amplifiers the buffers gave no clock at slow and -40 C, where their first stage needs 1.725 V of thresholds against 1.71 V (crossings report). min_phase_ps is set by the outputs' duty, not by the gates.
 
 Quadrature
 ~~~~~~~~~~
 
-The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuration (``signoff/divider.toml``) and takes the cells around the block from ``ip/``. It drives the divider from a tank-like clock at 3.2 GHz (0.7 V a side through 100 ohm), runs the six buffers with their enables high, and measures 24 output cycles after 20 ns of settling. Each spacing (clk0 to clk90, and so on to clk270 to clk0) is the mean time between successive outputs' rising mid-supply crossings, in degrees of the mean period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The row takes the worst of ten fixed-seed mismatch samples at each corner.
+The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuration (``signoff/divider.toml``). It drives the divider from a tank-like clock at 3.2 GHz (0.7 V a side through 100 ohm) with the six buffers enabled, and measures 24 output cycles after 20 ns of settling. Each spacing (clk0 to clk90, and so on to clk270 to clk0) is the mean time between successive outputs' rising mid-supply crossings, in degrees of the mean period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The row takes the worst of ten fixed-seed mismatch samples at each corner.
 
-2.0 degrees is 3.47 ps at 1.6 GHz, and the worst of 40 spacings is about 2.6 sigma, so a spacing needs a sigma under 1.3 ps, which leaves about 0.6 ps of delay sigma for the divider and for each buffer. A buffer's delay sigma is the rms deviation of the spacings divided by the square root of two. Each stage's share is measured with the mismatch of that group alone, the others at mult=1e6, which the kit's subcircuits use only in their mismatch terms.
+2.0 degrees is 3.47 ps at 1.6 GHz. The budget allows 0.6 degrees of sigma a spacing, so that the worst of 40 spacings stays within the row, which is 0.737 ps of delay sigma an output, shared as about 0.6 ps for each buffer and 0.43 ps for the divider. A buffer's delay sigma is the rms deviation of the spacings divided by the square root of two. Each stage's share is measured with the mismatch of that group alone, the others at mult=1e6, which the kit's subcircuits use only in their mismatch terms.
 
 .. list-table:: Delay sigma a buffer by stage at tt (quad bench, 10 samples, schematic with 15 fF wire estimates)
    :header-rows: 1
@@ -519,55 +456,57 @@ The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuratio
      - With the pre-amplifier
    * - every device
      - 2.43 ps (5.32 deg worst)
-     - @FIG@
+     - 0.987 ps (1.605 deg worst)
    * - pre-amplifier
      -
-     - @FIG@
+     - 0.340 ps
    * - first stages, feedback resistors, coupling capacitors and park switches
      - 1.21 ps
-     - @FIG@
+     - 0.853 ps
    * - wide inverters
      - 1.33 ps
      - removed
    * - cross-coupled pair
      - 0.28 ps
-     - @FIG@
+     - 0.115 ps
    * - clock rails
      - 0.36 ps
-     - @FIG@
+     - 0.390 ps
    * - gate latch, NAND, driver and rail inverter
      - 0.30 ps
-     - @FIG@
+     - 0.332 ps
    * - divider, bias, synchroniser, TSPC stage and tree loads
      - 1.01 ps
-     - @FIG@
+     - 0.385 ps
 
-The divider, bias and loads alone take most of the budget: ten samples of four spacings at 1.01 ps give a median worst of 1.92 degrees (design review, Review of the range, L22). The divider's share at its present current and at twice its current with its devices scaled for the same swing is @FIG@ and @FIG@ ps (@FIG@, schematic), which puts the divider power that 2.0 degrees needs at @FIG@ mW.
+The pre-amplifier column takes the cells of 6cf5f50 for its first two rows and those of c0b56d0, the first pre-amplifier, for the rest. The divider and its loads fall from 1.01 to 0.385 ps, because the pre-amplifier reads the difference of its inputs.
 
-.. list-table:: Quadrature, worst and best of 10 samples (deg, at most 2.0, extracted divider and buffers)
+The divider's own share falls about as its current to the -0.56: 0.782, 0.518 and 0.362 ps an output at one, two and four times 1.5 mA a latch, with 4.77, 9.49 and 18.92 mW of divider supply (``make divider-scaling``, mismatch on the divider and bias alone, 20 samples each, runs x1_*, x2_* and x4_*, schematic at tt). A divider share of 0.43 ps needs about 2.9 times the current (2.5 to 3.6 within the fit's error), which puts the IP at about 41 mW at tt against the 36 mW row. The row allows at most 1.9 times the current, which leaves each buffer 0.50 ps. A larger divider also loads the tank with more gate capacitance.
+
+.. list-table:: Quadrature, worst and best of 10 samples (deg, at most 2.0)
    :header-rows: 1
 
    * - Buffer and run
      - tt
      - slow
      - fast
-   * - without pre-amplifiers, CI run of dd20369
+   * - without pre-amplifiers, CI run of dd20369, extracted
      - 4.80 and 0.97
      - 5.86 and 1.19
      - 4.17 and 0.89
-   * - with the pre-amplifiers, @FIG@
-     - @FIG@
-     - @FIG@
-     - @FIG@
+   * - with the pre-amplifiers, runs q2_tt, q2_slow and q2_fast, schematic
+     - 1.605 and 0.168
+     - 2.274 and 0.303
+     - 1.315 and 0.236
 
-The row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the five earlier buffer designs.
+The runs with the pre-amplifiers are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50, with 0.987, 1.380 and 0.717 ps of delay sigma a buffer. At slow four of the ten samples exceed 2.0 degrees, so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs. The quad bench on the extracted cells with the pre-amplifiers gives @FIG@.
 
 Layout
 ------
 
 The divider is drawn in Magic by ``layout/cmldiv.tcl`` (``make layout``) from the kit's generated devices. The I and Q latches are one cell placed twice, the Q copy mirrored, and their pairs are interleaved single-finger units with dummies at the row ends. The four outputs run as shielded metal4 trunks along the top edge with three taps each for the six buffers: clk0, clk180 and the feed over the I latch, and clk90, clk270 and the dummy over the Q latch.
 
-The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, with its two sides and the pre-amplifier's two halves mirrored about the cell's middle. The sizes live in one table at the head of the script, a line per device of ``ip/clkbuf.spice``, and the script splits each transistor into the fewest units of 5 um or less, so a change of W or L is made on the device's line alone. Every row has a dummy at each end and one in the middle.
+The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, with its two sides and the pre-amplifier's halves mirrored about the cell's middle. The sizes live in one table at the head of the script, a line per device of ``ip/clkbuf.spice``, and the script splits each transistor into the fewest units of 5 um or less. Every row has a dummy at each end and one in the middle.
 
 .. list-table:: Drawn cells (``signoff run signoff/divider.toml --only drc,lvs,pex``, then ``make merged``)
    :header-rows: 1
@@ -577,43 +516,35 @@ The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, with its two
      - clkbuf
    * - size
      - 77.8 by 83.9 um (6,529 um2)
-     - @FIG@
+     - 43.4 by 91.8 um (3,983 um2)
    * - DRC, Magic's full rules and the kit's KLayout deck
      - no error
-     - @FIG@
+     - no error
    * - LVS, Magic extraction and netgen
-     - match
-     - @FIG@
+     - 31 devices and 9 ports match
+     - 48 devices and 10 ports match
    * - transistors after merging
      - 15
-     - @FIG@
-   * - extracted outputs
+     - 41 of 102, 27 shorted dummies dropped
+   * - extracted wiring
      - ip, in, qp, qn 66.8, 65.2, 66.5 and 65.4 fF (2.4 % spread)
-     - @FIG@
-   * - largest inner net
+     - 350.4 fF in all, pn and pp 21.78 and 21.80 fF
+   * - largest inner nets
      -
-     - @FIG@, against @FIG@ fF assumed by its driver
+     - pt 37.21 fF, and b1 and a1 18.39 and 17.55 fF against 15 fF assumed by their drivers
 
-The outputs were aimed at 2 % of one another and reach 2.4 %, because op couples about 1.5 fF more than on does inside each latch.
+The outputs were aimed at 2 % of one another and reach 2.4 %, because op couples about 1.5 fF more than on does inside each latch. The buffer figures are the layout of 1fd50a9 against the schematic of fc12a97, with its inner nets read by ``layout/netcap.tcl``.
 
-.. figure:: layout.png
-   :alt: Layout of the CML divider
+The pre-amplifier sits at the bottom edge, facing the divider. Its input pair is twelve 4 um units in A B B A order between dummies, the tail's eight units hold the mirror diode in their middle, and the loads stand under the coupling capacitors. An empty track keeps vss as far from pp as the guard ring is from pn, so the drain lines match. The reference resistor is one piece, because each kit segment adds about 0.6 kohm of end resistance.
 
-   The CML divider, drawn by ``make layout``.
-
-.. figure:: layout_clkbuf.png
-   :alt: Layout of the clock buffer
-
-   The clock buffer, drawn by ``make layout``.
-
-The two plots are drawn by ``doc/layout.py`` (``make layout-plot``) from the GDS that ``make layout`` builds.
+The datasheet shows both cells, drawn by ``doc/layout.py`` (``make layout-plot``) from the GDS that ``make layout`` builds.
 
 Logic flow
 ----------
 
 The logic is taken to a routed layout by the kit's stock OpenROAD flow on sky130hd (bench ``flow``, ``make flow``, configured under ``flow/``). Synthesis reads the RTL with slang, and the flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with 0.1 ns of hold margin. The reference and fb are asynchronous 100 MHz clocks, and the routed design is timed at each corner with its own extraction, a 5 % derate and 0.2 ns of setup uncertainty. The router's DRC, the last antenna check and KLayout's DRC of the GDS are summed into the violation count, and the bench stops with the stage's name when a stage fails or a report is missing.
 
-In the CI run of dd20369 the worst slack is 0.147 ns at the slow corner and 0.134 ns at the fast corner, with no violation. The placed logic held 1,930 cells in 15,514 um2 in a die of 180.8 by 180.8 um (``signoff sim`` of the flow bench, commit 85f047c).
+In the CI run of dd20369 the worst slack is 0.147 ns at the slow corner and 0.134 ns at the fast corner, with no violation.
 
 Reference spur
 --------------
@@ -635,14 +566,14 @@ Each fault is a patch that signoff applies to a copy of the project after every 
    * - Q latch's data pair swapped at the trunks (``layout_q_data_swapped``)
      - LVS of the drawn divider
    * - clock-tree input's wire typed as 500 fF instead of 50 fF (``treeload_wire_tenfold``)
-     - runt, @FIG@ ps at @FIG@ (gate bench on a patched copy, extracted)
+     - runt, 131.29 ps at tt (gate bench on a patched copy, schematic of fc12a97)
    * - synchroniser's last slave on its master's clock phases (``ensync_slave_phase``)
-     - runt, @FIG@ ps at @FIG@ (gate bench on a patched copy, extracted)
+     - not caught by runt on the schematic of fc12a97 (281.86 ps at worst, fast and 125 C), though order_ok is 0 at slow and fast (item ensync_fault_runt); extracted @FIG@
 
 Crossings of the ranges
 -----------------------
 
-The short benches and the model were run once outside CI at four crossings of the ranges that the corners do not reach (``make crossings``, crossings report). The VCO meets its range rows at every crossing, the trim misses the border by 3 to 6 codes (item crossing_trim_border), and the buffers without pre-amplifiers give no clock at ss, -40 C and 1.71 V with high passives.
+The short benches and the model were run once outside CI at four crossings of the ranges that the corners do not reach (``make crossings``). The crossings report gives every result, and the datasheet sums them up.
 
 Bench cost
 ----------
@@ -661,9 +592,6 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
    * - model
      - 3,795 / 3,811 / 3,752
      - 2,217 / 2,214 / 2,808 (its ngspice runs)
-   * - power (tt only)
-     - 3,166
-     - 1,889
    * - vco
      - 2,537 / 2,498 / 2,551
      - 1,662 / 1,675 / 1,915
@@ -677,7 +605,7 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
      - within the divider's 3,876
      - 987 / 867 / 827
 
-Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left the configuration, and the gate bench also runs at -40 and 125 C of each corner.
+Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left, and the gate bench also runs at -40 and 125 C of each corner. A model of the slot queue, calibrated on that run, estimates about 68 minutes on a machine as loaded and 54 minutes idle with the former buffers, and the bench times with the pre-amplifiers are @FIG@.
 
 Running
 -------
@@ -708,4 +636,4 @@ You need ngspice (with d_cosim and Icarus's ivlng), OpenVAF, Icarus Verilog, Yos
 
 While you design, ``signoff sim signoff/pll.toml vco --corner tt`` runs one bench at one corner, and ``--at temp=-40,125`` runs it at both ends of the temperature range. The quad bench runs ten samples, so give ``--samples 2`` for a quick look. ``benches/pump_check.tcl`` and ``benches/divider_check.tcl`` run one block group at one corner outside sign-off, with ``PLL_HEADER`` set to a corner header and ``PLL_RUN_DIR`` to a scratch folder.
 
-The blocks are under ``ip/``, the logic and its testbench under ``rtl/``, the loop model under ``model/``, the benches under ``benches/``, the noise budget under ``noise/``, the flow under ``flow/``, the layout scripts under ``layout/``, the configurations, locked limits and open items under ``signoff/``, the crossings' configurations and the slot limiter under ``sweeps/``, and the measurement tests and planted faults under ``tests/``.
+The folders are ``ip/`` (blocks), ``rtl/`` (logic and testbench), ``model/``, ``benches/``, ``noise/``, ``flow/``, ``layout/``, ``signoff/`` (configurations, limits and open items), ``sweeps/`` (crossings and slot limiter) and ``tests/`` (measurement tests and planted faults).

@@ -331,13 +331,13 @@ The tree in which the sign-off corners met every row but quadrature was reviewed
    * - L21
      - At ss, -40 C and 1.71 V with high passives, the slow corner's process at -40 C, the drawn buffers give no clock. The slicer's first stage (pfet_01v8 8/0.15 over nfet_01v8 4/0.15, self-biased near 0.77 V) needs 1.081 + 0.644 V of thresholds against 1.71 V, and the 0.23 V that reaches its input moves its output only from 0.52 to 0.92 V, so the wide inverters never flip. Low-threshold pfets are modelled only from L = 0.35 um and would cost about five times the gate area.
      - fatal at the slow corner's -40 C
-     - A resistively loaded CML pre-amplifier with a standard nfet pair ahead of each slicer, with a gain of about 3 at 1.6 GHz, so the slicer swings well past its trip point. The first stages drive the cross-coupled pair and rails directly, and the wide inverters are removed.
-     - Bench ``gate`` at -40 and 125 C of every corner (locked row runt_temperature): min_phase_ps, order_ok and cold_pulses, @FIG@ ps at slow and -40 C (@FIG@, extracted divider and buffers). Until that run the item pll:spec:runt_temperature stands.
+     - A resistively loaded CML pre-amplifier with a standard nfet pair ahead of each slicer. Its gain is about 2 at 1.6 GHz, since the pair limits near 0.9 V, and the slicer reads an edge about twice as steep, with ap swinging 0.45 to 1.02 V at slow and -40 C. The first stages drive the cross-coupled pair and rails directly, and the wide inverters are removed.
+     - Bench ``gate`` at -40 and 125 C of every corner (locked row runt_temperature). The schematic meets all nine points with order_ok 1 and no cold pulse, 294.62 ps at worst at slow and -40 C (runs g4_tt, g4_slow and g4_fast), and the extraction meets tt's three, 297.70 ps at worst (layout of 1fd50a9). At slow and -40 C the extraction gives no whole phase so far, with the divider's amplitude at the buffers decaying while ibias settles, so the item pll:spec:runt_temperature stands.
    * - L22
      - Quadrature cannot pass on the buffers alone. The divider, bias and loads give 1.01 ps of delay sigma an output with no buffer mismatch, which over ten samples of four spacings gives a median worst of 1.92 degrees, so even perfect buffers pass a corner with a chance near 0.58. The first stage's 1.21 ps is the kit's mismatch on an 8/0.15 pfet read at 0.27 ps/mV, and the wide inverters' 1.33 ps would need about 44 times their area. A route to about 0.6 ps in all is estimated at 38 to 45 mW against the 36 mW row.
      - blocking, may be out of reach at 36 mW
      - Build the pre-amplifier (L21) as the sixth attempt and measure each stage's share again, and measure the divider's share at its present current and at twice its current with its devices scaled for the same swing, so the power that 2.0 degrees needs is measured rather than estimated.
-     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml`` on the extracted divider and buffers (@FIG@), the stage shares at tt with the mismatch of one group alone (@FIG@, schematic), and the divider's scaling at tt (@FIG@, schematic). The row stays open (item divider:spec:quadrature, five attempts before the pre-amplifier).
+     - Bench ``quad``, 10 samples at three corners in ``signoff/divider.toml``: 1.605, 2.274 and 1.315 degrees worst with the pre-amplifiers (runs q2_tt, q2_slow and q2_fast, schematic). With the mismatch of one group alone at tt the divider and loads fall from 1.01 to 0.385 ps and the pre-amplifier gives 0.340 ps (design guide, Quadrature, schematic). The divider's share falls about as its current to the -0.56 (``make divider-scaling``, runs x1_*, x2_* and x4_*, schematic), so 2.0 degrees needs about 41 mW at tt against 36 mW. The row stays open (item divider:spec:quadrature, six attempts).
    * - L23
      - One pump setting cannot hold the loop over temperature. Kvco at the lock point spans -86 to -236 MHz/V over -40 and 125 C of the corners, 2.75 times, against a bandwidth window 2.25 times wide, while the reference holds Icp R1. The bandwidth reaches about 4.5 to 5.1 MHz at tt and -40 C and 4.7 to 5.2 MHz at slow and -40 C, and the peaking about 1.6 to 1.8 dB at fast and 125 C (estimates from the measured Kvco). A start-up trim from a measured Kvco would cost about 12 us of the cold start and not follow drift.
      - blocking

@@ -328,6 +328,26 @@ Differential slicers over the power budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The drawn buffer with differential slicers at 360 uA drew 22.50 of the IP's 34.14 mW for six buffers (power bench in the CI run of 4f679ef, extracted), against 12 mW in the budget, and gave 5.51, 6.02 and 4.45 deg worst of 10 samples at tt, slow and fast (quad bench, same run). The AC-coupled inverters replaced them, and the six buffers drew 14.32 mW with the dummy's gate open (CI run of 46b50ad) and 11.56 mW with it shut and narrower rails, NAND and driver (CI run of d82e7e2, extracted).
 
+First pre-amplifier sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first pre-amplifier had a 12/0.5 um pair with 0.38 mA of tail and 2 kohm loads. Its pair ran in strong inversion, so ap's edge rose at only 3.6 to 4.9 mV/ps at tt, and more tail current gave 4.4 to 5.1 mV/ps (schematic). A 24/0.25 um pair with 1.5 kohm loads gives 6.3 to 9.3 mV/ps.
+
+Pre-amplifier buffer's cp pull-down at 3 um
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With cp's nfet at 3 um the first pre-amplifier buffer gave 289.70 ps at slow and -40 C with 51.7 % duty (gate bench, schematic of c0b56d0). At 3.5 um it gave 295.65 ps, but the duty fell to 48.3 % with the drawn wire, so the nfet is 3.25 um.
+
+Pre-amplifier mirror diode's current spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first pre-amplifier gave 2.012 deg worst of 10 at tt (quad bench, run q_tt, schematic of c0b56d0). Its own mismatch gave 0.819 ps a buffer, of which the pair gave 0.016 ps and the loads 0.187 ps, and the rest came from the 2/0.5 um mirror diode's 3 % spread of tail current. A 4/1 um diode with a 36/1 um tail took the pre-amplifier's share to 0.340 ps and the worst sample to 1.605 deg (run q2_tt).
+
+Drawn pre-amplifier buffer at slow and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the merged extraction (layout of 1fd50a9) the gate bench at slow and -40 C finds no output with a whole phase, while the schematic gives 294.62 ps there. The divider's I amplitude at the buffers falls from 0.69 to 0.12 V over 120 ns while ibias settles from 0.94 to 0.84 V, and a1 and b1 reach only 0.50 V apart. The cause is under study, and the point is open (item pll:spec:runt_temperature).
+
+Divider current for quadrature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the pre-amplifier buffers the divider's own delay sigma falls about as its current to the -0.56: 0.782, 0.518 and 0.362 ps an output at one, two and four times 1.5 mA a latch (``make divider-scaling``, 20 samples each, runs x1_*, x2_* and x4_*, schematic at tt). The budget leaves the divider 0.43 ps, which needs about 2.9 times its current and about 41 mW for the IP at tt against the 36 mW row. Within the row the divider may take at most 1.9 times its current, which leaves each buffer 0.50 ps (item divider:spec:quadrature).
+
 Output gates and synchroniser
 -----------------------------
 
@@ -441,6 +461,18 @@ In the first clean drawing of the AC-coupled buffer ap carried 14.00 fF and bp 1
 Clock buffer gate section redrawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first redrawing for the present schematic stopped twice in the layout script, where gated's line overlapped cn in a shared gate channel and then the gated and cn risers fell on one column edge. The first complete drawing passed DRC and LVS but gave s 16.24 fF (``make merged``), because s ran from the latch clear past the rail inverter to the gate latch. The latch clear now stands beside the gate latch, and s carries 15.48 fF.
+
+Pre-amplifier's first drawing failed DRC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first drawing of the pre-amplifier buffer brought the coupling capacitors' top-plate via stack within 0.75 um of the bottom plate (capm.2b_a and capm.11), left a metal3 pad under the minimum area (m3.6) and a metal1 notch (met1.2). Each was redrawn, and the cell now has no error in either deck.
+
+Pre-amplifier drain lines with unequal neighbours
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first clean drawing pn carried 18.34 fF and pp 18.95 fF, because their lines had different neighbours. Each drain now faces one source and the other drain, and an empty track keeps vss as far from pp as the guard ring is from pn, which gives 21.78 and 21.80 fF (``layout/netcap.tcl`` on the merged extraction of 1fd50a9).
+
+Segmented reference resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pre-amplifier's reference resistor was first drawn in three kit segments, whose end resistance of about 0.6 kohm each cut the tail current by about 9 %. It is now drawn in one piece.
 
 Model and loop bench
 --------------------
