@@ -448,7 +448,7 @@ The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuratio
 
 2.0 degrees is 3.47 ps at 1.6 GHz. The budget allows 0.6 degrees of sigma a spacing, so that the worst of 40 spacings stays within the row, which is 0.737 ps of delay sigma an output, shared as about 0.6 ps for each buffer and 0.43 ps for the divider. A buffer's delay sigma is the rms deviation of the spacings divided by the square root of two. Each stage's share is measured with the mismatch of that group alone, the others at mult=1e6, which the kit's subcircuits use only in their mismatch terms.
 
-.. list-table:: Delay sigma a buffer by stage at tt (quad bench, 10 samples, schematic with 15 fF wire estimates)
+.. list-table:: Delay sigma a buffer by stage at tt (quad bench, 10 samples, schematic with estimated wire loads)
    :header-rows: 1
 
    * - Mismatch on
