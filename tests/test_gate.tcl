@@ -212,7 +212,7 @@ test timing-lead {a gate that crosses just before its rail's fall takes that fal
     list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
 } -result {-4 312}
 
-test timing-lead-closed {the lead does not reach a fall a whole half period away} -body {
+test timing-early-closed {the early allowance does not reach a fall a whole half period away} -body {
     lassign [gating::gate_timing 650e-12 {308e-12 924e-12} {0 616e-12 1232e-12} {200e-12} 154e-12] delay slack
     list [format %.0f [expr {$delay * 1e12}]] [format %.0f [expr {$slack * 1e12}]]
 } -result {342 -34}
