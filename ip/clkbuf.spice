@@ -12,9 +12,9 @@ XMpm pg pg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMpof pg idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
 
 * pre-amplifier
-XMpt pt pg vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 times the diode, about 0.58 mA at tt
-XMpin pn inp pt vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 um2 for about 2.4 mV of pair offset, near weak inversion for gm
-XMpip pp inn pt vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMpt pt pg vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ drawn in 5 um units, which give less current than one wide device, and ss -40 C needs the swing
+XMpin pn inp pt vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 um2, light on the divider, whose swing dies at ss -40 C under a 24 um pair's load
+XMpip pp inn pt vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRln vdd pn vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ about 1.5 kohm, 0.9 V of swing at tt into the slicer
 XRlp vdd pp vss sky130_fd_pr__res_high_po_1p41 l=5.6
 

@@ -23,11 +23,11 @@ source [file join $root layout draw.tcl]
 # 5 um or less on the 5 nm grid, and a pfet and the nfet that shares its
 # gate channel column take the same number of units.
 set sizes {
-    mpin  nfet_01v8          24    0.25
-    mpip  nfet_01v8          24    0.25
+    mpin  nfet_01v8          12    0.25
+    mpip  nfet_01v8          12    0.25
     rln   res_high_po_1p41   1.41  5.6
     rlp   res_high_po_1p41   1.41  5.6
-    mpt   nfet_01v8          36    1
+    mpt   nfet_01v8          45    1
     mpm   nfet_01v8          4     1
     mpsw  pfet_01v8          2     0.15
     rpr   res_high_po_0p35   0.35  11.5
