@@ -12,10 +12,10 @@ XMpm pg pg vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMpof pg idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
 
 * pre-amplifier
-XMpt pt pg vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ drawn in 5 um units, which give less current than one wide device, and ss -40 C needs the swing
+XMpt pt pg vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 45 um in 5 um units, about 0.7 mA at tt by the mirror ratio; the drawn units carry less than one wide device, and ss -40 C needs the swing
 XMpin pn inp pt vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 um2, light on the divider, whose swing dies at ss -40 C under a 24 um pair's load
 XMpip pp inn pt vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRln vdd pn vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ about 1.5 kohm, 0.9 V of swing at tt into the slicer
+XRln vdd pn vss sky130_fd_pr__res_high_po_1p41 l=5.6 $ about 1.5 kohm, about 1 V of swing (I R) at tt into the slicer
 XRlp vdd pp vss sky130_fd_pr__res_high_po_1p41 l=5.6
 
 * couple the pre-amplifier into the slicers
