@@ -439,11 +439,11 @@ Every row of the specification's limits is given below with its figure at each c
      - gate bench, extracted divider and buffers, at 101.5 MHz
    * - runt_temperature
      - at least 281 ps at -40 and 125 C
-     - 297.70 / 300.95
-     - @FIG@ / @FIG@
-     - @FIG@ / @FIG@
-     - **unmet** so far at slow and -40 C on the extraction (no whole phase). 16.70 ps at tt (extracted) and 13.62 ps at slow and -40 C (schematic).
-     - gate bench at -40 C / 125 C with the pre-amplifiers, extracted divider and buffers (layout of 1fd50a9, schematic of fc12a97). The schematic gives 296.28 / 303.44, 294.62 / 303.43 and 296.61 / 301.06 at tt, slow and fast with order_ok 1 and no cold pulse (runs g4_tt, g4_slow and g4_fast). The buffers without pre-amplifiers give **no clock** at slow and -40 C (crossings report).
+     - 291.93 / 303.55
+     - 297.56 / 302.13
+     - 293.79 / 304.06
+     - 10.93 ps (tt, -40 C)
+     - gate bench at -40 C / 125 C with the pre-amplifiers, merged extraction of the drawn divider and buffers, single runs (f_tt_m40, f_tt_125, g_slow_m40_p12_c7_t45, f_slow_125, f_fast_m40, g_fast125); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. The schematic gives 296.28 / 303.44, 294.62 / 303.43 and 296.61 / 301.06 at tt, slow and fast with order_ok 1 and no cold pulse (runs g4_tt, g4_slow and g4_fast). The buffers without pre-amplifiers give **no clock** at slow and -40 C (crossings report).
    * - power
      - at most 36 mW, tt only
      - @FIG@
@@ -767,7 +767,7 @@ Four faults are planted to show that the checks catch a slip that a designer cou
    * - The clock-tree input's wire typed ten times too large
      - runt row (gate bench): 131.29 ps at tt against 281 on a patched copy (schematic of fc12a97, with the pre-amplifiers), and 241.18 ps in the CI run of 46b50ad
    * - The synchroniser's last slave clocked on its master's phase
-     - runt row (gate bench): 63.45 ps at fast against 281 on a patched copy with the former buffers (extracted). With the pre-amplifiers the schematic gives 281.86 ps at worst (fast, 125 C), so the runt row **does not catch it** there, though order_ok is 0 at slow and fast. On the extraction @FIG@.
+     - runt row (gate bench): 63.45 ps at fast against 281 on a patched copy with the former buffers (extracted). With the pre-amplifiers the merged extraction gives 63.13 ps at slow and 248.26 ps at fast (runs fe2_slow and fe2_fast), so the runt row catches it; the schematic of fc12a97 gave no runt (281.86 ps at worst), only order_ok 0.
 
 Runs
 ----

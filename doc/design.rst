@@ -332,8 +332,8 @@ Six clock buffers (``ip/clkbuf.spice``) sit on the divider's outputs: clk0 to cl
      - Devices
      - Why
    * - Pre-amplifier
-     - standard nfet_01v8 pair XMpin and XMpip (24/0.25 um), 1.5 kohm high_po_1p41 loads XRln and XRlp, tail XMpt (36/1 um) mirrored nine times from XMpm (4/1 um), fed by XRpr through the switch XMpsw
-     - gain of about 2 at 1.6 GHz, with the pair limiting near 0.9 V, so the slicer reads an edge about twice as steep, with about 2.4 mV of pair offset
+     - standard nfet_01v8 pair XMpin and XMpip (12/0.25 um), 1.5 kohm high_po_1p41 loads XRln and XRlp, tail XMpt (45/1 um in 5 um units) mirrored from XMpm (4/1 um), fed by XRpr through the switch XMpsw
+     - gain of about 2 at 1.6 GHz, with the pair limiting near I R, so the slicer reads an edge about twice as steep; the pair is kept small because its load on the divider sets the divider's swing at ss and -40 C
    * - Coupling
      - MIM XCca and XCcb (98 fF) from pn and pp into ap and bp
      - the slicers set their own DC level
@@ -347,7 +347,7 @@ Six clock buffers (``ip/clkbuf.spice``) sit on the divider's outputs: clk0 to cl
      - latch transparent while cp is low, NAND of cp and the latch node, inverter into the clock-tree input
      - a pulse can start only on a rising cp with the latch node settled
 
-The pre-amplifier inverts, so the drain of the inp device (pn) couples into side A and a1 follows inp. Its tail reference is XRpr, about 12.5 kohm of high_po_0p35, from a pfet switch into the diode-connected XMpm, which gives 65 uA and a tail of about 0.58 mA at tt. While bias_en is low, XMpsw is off and XMpof pulls the mirror's gate to vss, so the pre-amplifier draws no current, and XMppa holds ap high and XMnpb holds bp low, so a1 idles low, b1 high, cp low and cn high. Every node keeps a DC path. The first stages drive a1 and b1 directly, since the pre-amplifier replaces the wide inverters of the former buffer.
+The pre-amplifier inverts, so the drain of the inp device (pn) couples into side A and a1 follows inp. Its tail reference is XRpr, about 12.5 kohm of high_po_0p35, from a pfet switch into the diode-connected XMpm, which gives 65 uA and, by the mirror ratio, a tail of about 0.7 mA at tt. While bias_en is low, XMpsw is off and XMpof pulls the mirror's gate to vss, so the pre-amplifier draws no current, and XMppa holds ap high and XMnpb holds bp low, so a1 idles low, b1 high, cp low and cn high. Every node keeps a DC path. The first stages drive a1 and b1 directly, since the pre-amplifier replaces the wide inverters of the former buffer.
 
 At tt the edge at ap rises at 6.3 to 9.3 mV/ps against 3.7 mV/ps without the pre-amplifier, and at slow and -40 C with the drawn inner-net loads ap swings from 0.45 to 1.02 V against 0.23 V peak to peak before (schematic). A buffer input presents 66.3 fF at 1.6 GHz against 11.5 fF before (AC run at tt, schematic), so each divider output carries about 200 fF of buffers.
 
@@ -425,19 +425,27 @@ min_phase_ps is the shortest high or low phase of the four outputs over the whol
      - 296.28
      - 303.44
    * - tt, extracted
-     - 299.83
-     - 297.70
-     - 300.95
+     - in CI
+     - 291.93
+     - 303.55
    * - slow (125 C), schematic
      - 303.43
      - 294.62
+     -
+   * - slow (125 C), extracted
+     - 302.13
+     - 297.56
      -
    * - fast (-40 C), schematic
      - 296.61
      -
      - 301.06
+   * - fast (-40 C), extracted
+     - 293.79
+     -
+     - 304.06
 
-Every point has order_ok 1 and no cold-start pulse. The schematic runs are ``signoff sim signoff/pll.toml gate --corner C --at temp=-40,125 --schematic`` (runs g4_tt, g4_slow and g4_fast, cells of fc12a97), and the extracted ones take the merged extraction of the layout of 1fd50a9. At slow and -40 C the extraction gives no output with a whole phase so far, because the divider's I amplitude at the buffers falls from 0.69 to 0.12 V over 120 ns while ibias settles from 0.94 to 0.84 V. The cause is under study (item pll:spec:runt_temperature), and the extracted figures at slow and fast are @FIG@.
+Every point has order_ok 1 and no cold-start pulse. The schematic runs are ``signoff sim signoff/pll.toml gate --corner C --at temp=-40,125 --schematic`` (runs g4_tt, g4_slow and g4_fast, pre-amplifier of fc12a97 with a 24/0.25 um pair and a 36/1 um tail). The extracted runs are single gate bench runs on the merged extraction of the present cells, with the 12/0.25 um pair and the 45/1 um tail (runs f_tt_m40, f_tt_125, f_slow_125, g_slow_m40_p12_c7_t45, f_fast_m40 and g_fast125), and the figures at tt's own temperature come from the CI run.
 
 Without the pre-amplifiers the buffers gave no clock at slow and -40 C, where their first stage needs 1.725 V of thresholds against 1.71 V (crossings report). min_phase_ps is set by the outputs' duty, not by the gates.
 
@@ -568,7 +576,7 @@ Each fault is a patch that signoff applies to a copy of the project after every 
    * - clock-tree input's wire typed as 500 fF instead of 50 fF (``treeload_wire_tenfold``)
      - runt, 131.29 ps at tt (gate bench on a patched copy, schematic of fc12a97)
    * - synchroniser's last slave on its master's clock phases (``ensync_slave_phase``)
-     - not caught by runt on the schematic of fc12a97 (281.86 ps at worst, fast and 125 C), though order_ok is 0 at slow and fast (item ensync_fault_runt); extracted @FIG@
+     - runt, 63.13 ps at slow and 248.26 ps at fast (gate bench on a patched copy, merged extraction of the present cells, runs fe2_slow and fe2_fast); the schematic of fc12a97 gave no runt (281.86 ps at worst), only order_ok 0
 
 Crossings of the ranges
 -----------------------

@@ -342,7 +342,7 @@ The first pre-amplifier gave 2.012 deg worst of 10 at tt (quad bench, run q_tt, 
 
 Drawn pre-amplifier buffer at slow and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-On the merged extraction (layout of 1fd50a9) the gate bench at slow and -40 C finds no output with a whole phase, while the schematic gives 294.62 ps there. The divider's I amplitude at the buffers falls from 0.69 to 0.12 V over 120 ns while ibias settles from 0.94 to 0.84 V, and a1 and b1 reach only 0.50 V apart. The cause is under study, and the point is open (item pll:spec:runt_temperature).
+With a 24/0.25 um pair and a 36/1 um tail, the merged extraction (layout of 1fd50a9) gave no output with a whole phase at slow and -40 C, while the schematic gave 294.62 ps. The bias block leaves the divider short of current there (ibias settles from 0.93 to 0.85 V), and the drawn pair loads it more than the schematic (83 against 62 uS of input conductance at 1.6 GHz), so the divider's I amplitude fell to 0.13 V. The drawn 5 um tail units also carried about 8 % less current than one wide device. A smaller pair alone still failed (12 um: 122.81 ps, 8 um: 156.87 ps, 6 um: 104.02 ps), and so did 8 by 8 um coupling capacitors and a 40 um tail (248.09 ps with the 12 um pair). A 12/0.25 um pair with a 45/1 um tail gives 297.56 ps there (gate bench at slow and -40 C, run g_slow_m40_p12_c7_t45, merged extraction).
 
 Divider current for quadrature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
