@@ -671,10 +671,10 @@ Area
      - 6,529
      - Drawn, 77.8 by 83.9 um (bounding box of the layout that ``make layout`` writes, and the area that the divider's configuration prints in the CI run)
    * - Clock buffer
-     - 3,983 each, 23,899 for six
-     - Drawn with its pre-amplifier, 43.4 by 91.8 um (``make layout`` of commit 1fd50a9). The buffer without a pre-amplifier is 40.0 by 67.7 um (2,711 um2, ``make layout`` of commit a159cc8).
+     - 3,962 each, 23,775 for six
+     - Drawn with its pre-amplifier, 43.4 by 91.3 um (``make layout`` of the present layout script). The buffer without a pre-amplifier is 40.0 by 67.7 um (2,711 um2, ``make layout`` of commit a159cc8).
    * - Drawn divider and buffers
-     - 30,428
+     - 30,304
      - Sum of the drawn cells, before the wiring between them (22,795 um2 without the pre-amplifiers)
    * - Logic
      - 15,514

@@ -524,7 +524,7 @@ The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, with its two
      - clkbuf
    * - size
      - 77.8 by 83.9 um (6,529 um2)
-     - 43.4 by 91.8 um (3,983 um2)
+     - 43.4 by 91.3 um (3,962 um2)
    * - DRC, Magic's full rules and the kit's KLayout deck
      - no error
      - no error
@@ -533,15 +533,15 @@ The clock buffer is drawn by ``layout/clkbuf.tcl`` in the same way, with its two
      - 48 devices and 10 ports match
    * - transistors after merging
      - 15
-     - 41 of 102, 27 shorted dummies dropped
+     - 41 of 99, 27 shorted dummies dropped
    * - extracted wiring
      - ip, in, qp, qn 66.8, 65.2, 66.5 and 65.4 fF (2.4 % spread)
-     - 350.4 fF in all, pn and pp 21.78 and 21.80 fF
+     - pn and pp 17.43 and 16.95 fF
    * - largest inner nets
      -
-     - pt 37.21 fF, and b1 and a1 18.39 and 17.55 fF against 15 fF assumed by their drivers
+     - pt 30.67 fF, and b1 and a1 18.40 and 17.57 fF against 15 fF assumed by their drivers
 
-The outputs were aimed at 2 % of one another and reach 2.4 %, because op couples about 1.5 fF more than on does inside each latch. The buffer figures are the layout of 1fd50a9 against the schematic of fc12a97, with its inner nets read by ``layout/netcap.tcl``.
+The outputs were aimed at 2 % of one another and reach 2.4 %, because op couples about 1.5 fF more than on does inside each latch. The buffer figures are ``make layout merged`` of the present cells (12/0.25 um pair, 45/1 um tail), with its inner nets read by ``tclsh layout/netcap.tcl build/merged/clkbuf.spice 15 a1=15 b1=15 cn=15 cp=13 s=15 nd=13``. The pre-amplifier's nets carry no assumed wire in the schematic.
 
 The pre-amplifier sits at the bottom edge, facing the divider. Its input pair is twelve 4 um units in A B B A order between dummies, the tail's eight units hold the mirror diode in their middle, and the loads stand under the coupling capacitors. An empty track keeps vss as far from pp as the guard ring is from pn, so the drain lines match. The reference resistor is one piece, because each kit segment adds about 0.6 kohm of end resistance.
 
