@@ -480,6 +480,16 @@ proc scaling::fit {currents sigmas} {
         lappend xs [expr {log($current)}]
         lappend ys [expr {log($sigma)}]
     }
+    if {[catch {regression $xs $ys} line]} {
+        error "the fit needs two different currents"
+    }
+    lassign $line slope mean_x mean_y sxx
+    set first [lindex $xs 0]
+    return [list [expr {-$slope}] [expr {exp($mean_y + $slope * ($first - $mean_x))}] [expr {1.0 / sqrt($sxx)}]]
+}
+
+# Return {slope mean_x mean_y sxx} of the least-squares line through the points
+proc scaling::regression {xs ys} {
     set mean_x [wave::mean $xs]
     set mean_y [wave::mean $ys]
     set sxx 0.0
@@ -489,11 +499,9 @@ proc scaling::fit {currents sigmas} {
         set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
     }
     if {$sxx <= 0} {
-        error "the fit needs two different currents"
+        error "the line needs two different x values"
     }
-    set slope [expr {$sxy / $sxx}]
-    set first [lindex $xs 0]
-    return [list [expr {-$slope}] [expr {exp($mean_y + $slope * ($first - $mean_x))}] [expr {1.0 / sqrt($sxx)}]]
+    return [list [expr {$sxy / $sxx}] $mean_x $mean_y $sxx]
 }
 
 # Return the relative standard error of an rms taken over samples of four
@@ -529,18 +537,8 @@ proc scaling::required_factor {exponent sigma_1 target} {
 
 # Return the least-squares line's value at x
 proc scaling::line_at {xs ys x} {
-    set mean_x [wave::mean $xs]
-    set mean_y [wave::mean $ys]
-    set sxx 0.0
-    set sxy 0.0
-    foreach px $xs py $ys {
-        set sxx [expr {$sxx + ($px - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($px - $mean_x) * ($py - $mean_y)}]
-    }
-    if {$sxx <= 0} {
-        error "the line needs two different x values"
-    }
-    return [expr {$mean_y + $sxy / $sxx * ($x - $mean_x)}]
+    lassign [regression $xs $ys] slope mean_x mean_y
+    return [expr {$mean_y + $slope * ($x - $mean_x)}]
 }
 
 proc scaling::Report {name value} {

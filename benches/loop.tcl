@@ -503,26 +503,27 @@ proc loop::anchor {edges lead period} {
     error "no fb edge of $count in the probe keeps step with a neighbour one period away and leaves [format %.2f [expr {$lead * 1e9 + 1}]] ns for a whole reference edge ahead of it"
 }
 
+# Return the run's corner's entry of a table, or the default
+proc loop::by_corner {table default} {
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+    if {[dict exists $table $corner]} {
+        return [dict get $table $corner]
+    }
+    return $default
+}
+
 # Return the corner's lead-in of the two-run method, in ns
 proc loop::lead {} {
     variable lead_ns
     variable default_lead_ns
-    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
-    if {[dict exists $lead_ns $corner]} {
-        return [dict get $lead_ns $corner]
-    }
-    return $default_lead_ns
+    return [by_corner $lead_ns $default_lead_ns]
 }
 
 # Return the corner's limit on a whole run, in CPU minutes
 proc loop::whole_limit {} {
     variable whole_limit_min
     variable default_limit_min
-    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
-    if {[dict exists $whole_limit_min $corner]} {
-        return [dict get $whole_limit_min $corner]
-    }
-    return $default_limit_min
+    return [by_corner $whole_limit_min $default_limit_min]
 }
 
 # Measure the deck's CPU cost per simulated ns with an open-loop probe of a
