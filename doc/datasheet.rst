@@ -446,11 +446,11 @@ Every row of the specification's limits is given below with its figure at each c
      - gate bench at -40 C / 125 C with the pre-amplifiers, merged extraction of the drawn divider and buffers, single runs (f_tt_m40, f_tt_125, g_slow_m40_p12_c7_t45, f_slow_125, f_fast_m40, g_fast125); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. The schematic gives 296.28 / 303.44, 294.62 / 303.43 and 296.61 / 301.06 at tt, slow and fast with order_ok 1 and no cold pulse (runs g4_tt, g4_slow and g4_fast). The buffers without pre-amplifiers give **no clock** at slow and -40 C (crossings report).
    * - power
      - at most 36 mW, tt only
-     - @FIG@
+     - 31.02
      -
      -
-     - 10.88 mW with the former buffers
-     - loop bench, in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (its budget is 0.5 mW). With the buffers without pre-amplifiers it gives 25.12 mW at tt (extracted). The six pre-amplifier buffers draw 13.30 mW against 11.56 mW (run power_fc12a97_tt, schematic).
+     - 4.98 mW
+     - loop bench in the CI run of f362913, in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (its budget is 0.5 mW). The six buffers draw 17.47 mW of it.
    * - ref_spur (stretch)
      - at most -42 dBc
      - -86.39
@@ -530,11 +530,11 @@ Every row of the specification's limits is given below with its figure at each c
      - flow bench, routed logic: router DRC, antenna and KLayout DRC
    * - divider quadrature
      - at most 2.0 deg, worst of 10 samples
-     - 4.80
-     - 5.86
-     - 4.17
-     - **unmet** by 3.86 deg (slow). Best samples 0.97, 1.19 and 0.89 deg.
-     - quad bench in the drawn block's own configuration, extracted divider and buffers without pre-amplifiers. With the pre-amplifiers the schematic gives 1.605, **2.274** and 1.315 deg worst and 0.168, 0.303 and 0.236 deg best (runs q2_tt, q2_slow and q2_fast), and the extraction @FIG@.
+     - 3.34
+     - 4.66
+     - 2.30
+     - **unmet** by 2.66 deg (slow). Best samples 0.99, 1.00 and 0.79 deg.
+     - quad bench in the drawn block's own configuration, extracted divider and buffers with the pre-amplifiers (CI run of f362913). The schematic gives 1.605, **2.274** and 1.315 deg worst (runs q2_tt, q2_slow and q2_fast). The buffers without pre-amplifiers gave 4.80, 5.86 and 4.17 deg (CI run of dd20369).
 
 The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SIGNOFF PASS needs every row met.
 
@@ -543,70 +543,60 @@ The drawn divider and buffers also pass their own checks in the same run: zero D
 Power
 -----
 
-.. list-table:: Supply power by block, in lock at tt (extracted divider and buffers)
+.. list-table:: Supply power by block, in lock at tt (loop bench, extracted divider and buffers)
    :header-rows: 1
-   :widths: 34 10 16 16 16
+   :widths: 34 12 18 18 18
 
    * - Block
      - Instances
-     - mW, power bench, CI run of d82e7e2, former VCO core
-     - mW, power bench, CI run of dd20369
-     - mW, loop bench, buffers without pre-amplifiers
-   * - Clock buffers and gates
+     - mW at tt
+     - mW at slow
+     - mW at fast
+   * - Clock buffers with pre-amplifiers
      - 6
-     - 11.56
-     - 11.56
-     - 11.56
-   * - CML divider
-     - 1
-     - 4.74
-     - 4.76
-     - 4.76
+     - 17.47
+     - 14.74
+     - 21.03
    * - VCO
      - 1
-     - 4.72
      - 6.34
-     - 6.34
+     - 5.59
+     - 7.34
+   * - CML divider
+     - 1
+     - 4.75
+     - 4.20
+     - 5.22
+   * - Charge pump
+     - 1
+     - 0.79
+     - 0.63
+     - 1.12
    * - Bias
      - 1
      - 0.76
-     - 0.76
-     - 0.76
-   * - Charge pump
-     - 1
-     - 0.61
-     - 0.79
-     - 0.79
+     - 0.69
+     - 0.87
    * - TSPC dividers
      - 4
      - 0.37
-     - 0.37
-     - 0.37
+     - 0.32
+     - 0.43
    * - Enable synchroniser
      - 1
-     - 0.36
-     - 0.36
-     - 0.36
-   * - Dummy's clock-tree load
-     - 1
-     - 0.00
-     - 0.00
-     - -
+     - 0.35
+     - 0.32
+     - 0.38
    * - PFD
      - 1
+     - 0.14
+     - 0.13
      - 0.15
-     - 0.14
-     - 0.14
-   * - Amplitude detector
-     - 1
-     - 0.02
-     - 0.02
-     - 0.02
-   * - Reference buffer
-     - 1
-     - 0.02
-     - 0.02
-     - 0.02
+   * - Amplitude detector, reference buffer, tree load
+     - 3
+     - 0.04
+     - 0.03
+     - 0.06
    * - Logic
      -
      - not simulated
@@ -614,42 +604,34 @@ Power
      - not simulated
    * - Total
      -
-     - 23.29
-     - 25.12
-     - 25.12
+     - 31.02
+     - 26.66
+     - 36.60
 
-The power row is now read from the loop bench, which gives every block its own supply source and averages the currents over whole reference periods of its settled transistor run at tt. The power bench, which did the same in a shorter run of its own, has left the configuration. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The middle column is the power bench in the CI run of commit dd20369 (1,889 CPU s), with the low-threshold VCO core behind the vbp filter, the five-unit pump and buffers without pre-amplifiers, whose six buffers drew 11.56 mW against 12 mW in the power budget. The right column is ``signoff sim signoff/pll.toml loop --corner tt`` on the same buffers, which gives 22.44 and 28.95 mW at slow and fast. The six buffers with the pre-amplifiers draw 13.30 mW at tt on the schematic, 1.74 mW more, and the power row gives the loop bench's total with them.
+Each column is the loop bench in the CI run of f362913, averaged over the ten judged reference periods of its settled transistor run with a supply source for each instance. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The power row is set at tt only, and the fast corner's 36.60 mW at 1.89 V is given for information. The buffers without pre-amplifiers drew 11.56 mW and the IP 25.12 mW at tt (power bench in the CI run of dd20369).
 
-.. list-table:: Supply power by clock buffer at tt (mW)
+.. list-table:: Supply power by clock buffer at tt (mW, loop bench, CI run of f362913)
    :header-rows: 1
-   :widths: 24 40 18 18
+   :widths: 30 46 24
 
    * - Buffer
      - Load
-     - without pre-amplifiers, power bench, CI run of dd20369 (extracted)
-     - with the pre-amplifiers, run power_fc12a97_tt (schematic)
+     - mW
    * - clk0, clk180, clk270
      - clock-tree input
-     - 2.05 each
-     - 2.31, 2.31 and 2.33
+     - 3.04 each
    * - clk90
      - clock-tree input and the synchroniser on its rail
-     - 2.22
-     - 2.49
+     - 3.21
    * - feed
      - first TSPC stage
-     - 1.85
-     - 2.11
+     - 2.84
    * - dummy
      - gate held shut, output low
-     - 1.33
-     - 1.74
+     - 2.32
    * - six buffers
      -
-     - 11.56
-     - 13.30
-
-The right column comes from the quad bench's clock path at 3.2 GHz with a supply for each buffer and no added wire.
+     - 17.47
 
 Area
 ----

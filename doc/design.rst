@@ -313,7 +313,7 @@ The logic bench's analog model uses the plan's Kvco, so its steps peak higher th
 Power
 -----
 
-The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). With the buffers that had no pre-amplifier it gives 25.12 mW at tt (``signoff sim signoff/pll.toml loop --corner tt``, extracted), of which the buffers draw 11.56 mW, and 22.44 and 28.95 mW at slow and fast. The datasheet gives every block. The six pre-amplifier buffers draw 13.30 mW at tt against 11.56 mW (see Clock buffers), and the loop bench's total with them is @FIG@. The bias block draws 0.76 mW against 0.5 mW in the plan, because it also holds the divider bias and the tail reference (item bias_power).
+The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). In the CI run of f362913 it gives 31.02 mW at tt with the pre-amplifier buffers (extracted), of which the six buffers draw 17.47 mW, and 26.66 and 36.60 mW at slow and fast. The datasheet gives every block. The bias block draws 0.76 mW against 0.5 mW in the plan, because it also holds the divider bias and the tail reference (item bias_power).
 
 Dividers, PFD and filter
 ------------------------
@@ -351,7 +351,7 @@ The pre-amplifier inverts, so the drain of the inp device (pn) couples into side
 
 At tt the edge at ap rises at 6.3 to 9.3 mV/ps against 3.7 mV/ps without the pre-amplifier, and at slow and -40 C with the drawn inner-net loads ap swings from 0.45 to 1.02 V against 0.23 V peak to peak before (schematic). A buffer input presents 66.3 fF at 1.6 GHz against 11.5 fF before (AC run at tt, schematic), so each divider output carries about 200 fF of buffers.
 
-At tt the six buffers draw 13.30 mW against 11.56 mW for the former buffers (extracted, in lock), from 1.74 mW for the dummy to 2.49 mW for clk90 (run power_fc12a97_tt, schematic, the quad bench's clock path at 3.2 GHz with a supply for each buffer). The pre-amplifier's tail accounts for about 1.0 mW of each.
+At tt the six buffers draw 17.47 mW in lock against 11.56 mW for the former buffers, from 2.32 mW for the dummy to 3.21 mW for clk90 (loop bench in the CI run of f362913, extracted). The pre-amplifier's tail accounts for about 1.3 mW of each by the mirror ratio.
 
 Gates and synchroniser
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -507,7 +507,7 @@ The divider's own share falls about as its current to the -0.56: 0.782, 0.518 an
      - 2.274 and 0.303
      - 1.315 and 0.236
 
-The runs with the pre-amplifiers are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50, with 0.987, 1.380 and 0.717 ps of delay sigma a buffer. At slow four of the ten samples exceed 2.0 degrees, so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs. The quad bench on the extracted cells with the pre-amplifiers gives @FIG@.
+The runs with the pre-amplifiers are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50, with 0.987, 1.380 and 0.717 ps of delay sigma a buffer. At slow four of the ten samples exceed 2.0 degrees, so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs. The quad bench on the extracted cells with the pre-amplifiers gives 3.34, 4.66 and 2.30 deg worst and 0.99, 1.00 and 0.79 deg best at tt, slow and fast (CI run of f362913), so the extraction's mismatch draws spread more than the schematic's.
 
 Layout
 ------
@@ -613,7 +613,7 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
      - within the divider's 3,876
      - 987 / 867 / 827
 
-Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left, and the gate bench also runs at -40 and 125 C of each corner. A model of the slot queue, calibrated on that run, estimates about 68 minutes on a machine as loaded and 54 minutes idle with the former buffers, and the bench times with the pre-amplifiers are @FIG@.
+Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left, and the gate bench also runs at -40 and 125 C of each corner. A model of the slot queue, calibrated on that run, estimates about 68 minutes on a machine as loaded and 54 minutes idle with the former buffers, and the CI run of f362913, the first with the pre-amplifier buffers and the gate bench at every temperature, took 4,507 s (75.1 minutes) on this machine, so the item ci_cost stands.
 
 Running
 -------
