@@ -81,6 +81,10 @@ With 100 kohm of xhigh_po and 10 pF of MIM low-passing vbp near 100 kHz, the VCO
 Amplitude threshold and tail trim
 ---------------------------------
 
+Trim at slow with the pre-amplifier buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the pre-amplifier buffers loading the divider in the vco bench, band 6 at slow tripped at code 7 against a border at code 9, so trim_border read 2 steps at slow (CI run of f362913), where the former buffers gave 1 (CI run of dd20369). The threshold from fixed levels holds the border within one code only with little margin, so a change of the divider's load moves it. No fix is made here; the slope search of the design review's L24 replaces the threshold (item pll:spec:trim_border).
+
 Amplitude comparator dead at its input level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The comparator's NMOS input pair could not conduct with the detector output near 0.4 V, so amp_ok read high at tail code 0. The comparator now has a PMOS input pair.
