@@ -80,32 +80,25 @@ Off the corners' temperatures the trim misses the border. The table gives the vc
    * - Point
      - f_low to f_high (GHz)
      - trim_offset_steps
-     - Trip less border, bands 0 to 7
      - Kvco at the lock point (MHz/V)
    * - tt, -40 C
      - 3.018 to 3.423
      - 4
-     - 0, 0, +1, +2, +1, +2, +3, +4
      - -210.2
    * - tt, 125 C
      - 3.000 to 3.329
      - 3
-     - -3, -2, -2, -2, -3, -2, -2, -2
      - -116.0
    * - slow, -40 C
      - 2.973 to 3.407
      - 3
-     - -3, -2, -2, 0, -1, +1, 0, +2
      - -235.8
    * - fast, 125 C
      - 3.028 to 3.318
      - 5
-     - -5, -5, -5, -4, -4, -3, -3, -3
      - -85.7
 
 vth falls with temperature faster than the border amplitude, and at slow and -40 C the border itself moves from code 12 in band 0 to 9 in band 7. The locked row trim_border_temperature is read from the lockpoint bench, which is not built yet, and its open item gives these figures. The next design finds the border as the bench defines it, by the amplitude's slope, with a threshold DAC and a search in the sequencer (design review, Review of the range, L24).
-
-The bench steps the tail every 4 ns, faster than the sequencer's 25 reference periods, so each code reads one step late while the offset holds (item trim_bench_settling).
 
 Tail bias and its filter
 ~~~~~~~~~~~~~~~~~~~~~~~~
