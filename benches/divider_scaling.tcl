@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib spice.tcl]
 source [file join [file dirname [file normalize [info script]]] lib divider.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] model noise.tcl]
 
 namespace eval scaling {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -480,28 +481,17 @@ proc scaling::fit {currents sigmas} {
         lappend xs [expr {log($current)}]
         lappend ys [expr {log($sigma)}]
     }
-    if {[catch {regression $xs $ys} line]} {
+    if {[catch {model::line_fit $xs $ys} line]} {
         error "the fit needs two different currents"
     }
-    lassign $line slope mean_x mean_y sxx
-    set first [lindex $xs 0]
-    return [list [expr {-$slope}] [expr {exp($mean_y + $slope * ($first - $mean_x))}] [expr {1.0 / sqrt($sxx)}]]
-}
-
-# Return {slope mean_x mean_y sxx} of the least-squares line through the points
-proc scaling::regression {xs ys} {
+    lassign $line intercept slope
     set mean_x [wave::mean $xs]
-    set mean_y [wave::mean $ys]
     set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
+    foreach x $xs {
         set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
     }
-    if {$sxx <= 0} {
-        error "the line needs two different x values"
-    }
-    return [list [expr {$sxy / $sxx}] $mean_x $mean_y $sxx]
+    set first [lindex $xs 0]
+    return [list [expr {-$slope}] [expr {exp($intercept + $slope * $first)}] [expr {1.0 / sqrt($sxx)}]]
 }
 
 # Return the relative standard error of an rms taken over samples of four
@@ -537,8 +527,8 @@ proc scaling::required_factor {exponent sigma_1 target} {
 
 # Return the least-squares line's value at x
 proc scaling::line_at {xs ys x} {
-    lassign [regression $xs $ys] slope mean_x mean_y
-    return [expr {$mean_y + $slope * ($x - $mean_x)}]
+    lassign [model::line_fit $xs $ys] intercept slope
+    return [expr {$intercept + $slope * $x}]
 }
 
 proc scaling::Report {name value} {
