@@ -50,6 +50,40 @@ test run-operating-point {a node with no DC path fails its operating point} -bod
     spice::run $deck [file join $scratch floating.log]
 } -returnCodes error -match glob -result {*operating point*failed*}
 
+test run-behaviour {a deck run in the kit's hsa mode gets it in its .spiceinit and its log} -body {
+    set folder [file join $scratch hsa]
+    file mkdir $folder
+    set deck [spice::write [file join $folder divider.sp] \
+        "* divider\nV1 a 0 1.8\nR1 a b 1k\nR2 b 0 2k\n.control\nop\nlet out = v(b)\nprint out\n.endc\n.end\n"]
+    set text [spice::run $deck [file join $folder divider.log] hsa]
+    set in [open [file join $folder .spiceinit]]
+    set init [read $in]
+    close $in
+    list [format %.4f [dict get [spice::values $text] out]] [regexp -line {^set ngbehavior=hsa$} $init] \
+        [regexp {Compatibility modes selected: hs a} $text]
+} -result {1.2000 1 1}
+
+test run-behaviour-default {without a behaviour the folder's .spiceinit sets no mode} -body {
+    set folder [file join $scratch plain]
+    file mkdir $folder
+    set deck [spice::write [file join $folder divider.sp] \
+        "* divider\nV1 a 0 1.8\nR1 a b 1k\nR2 b 0 2k\n.control\nop\nprint v(b)\n.endc\n.end\n"]
+    set text [spice::run $deck [file join $folder divider.log]]
+    regexp {No compatibility mode selected} $text
+} -result 1
+
+test run-behaviour-garbled {a behaviour that is not a bare mode name fails before any run} -body {
+    spice::run [file join $scratch divider.sp] [file join $scratch garbled.log] "hsa\nshell"
+} -returnCodes error -match glob -result {*no ngspice compatibility mode*}
+
+test run-behaviour-unconfirmed {a mode that the log does not confirm fails} -body {
+    set folder [file join $scratch unknown]
+    file mkdir $folder
+    set deck [spice::write [file join $folder divider.sp] \
+        "* divider\nV1 a 0 1.8\nR1 a b 1k\nR2 b 0 2k\n.control\nop\nprint v(b)\n.endc\n.end\n"]
+    spice::run $deck [file join $folder divider.log] zz
+} -returnCodes error -match glob -result {*does not confirm*}
+
 # stat fields from the state on: flags ... cmajflt 7777, utime 150, stime 50,
 # cutime 200, cstime 100, priority 9999
 set stat_line "42 (tcl sh) x) R 1 42 42 0 -1 4194304 11 22 33 7777 150 50 200 100 9999 0 1 0 1000"

@@ -84,10 +84,17 @@ proc spice::write {path text} {
 }
 
 # Run one deck in batch mode and fail on any simulator error
-proc spice::run {deck log} {
+# A behaviour such as hsa, the kit's own ngspice mode, rewrites the folder's
+# .spiceinit, and the log must then confirm the mode.
+proc spice::run {deck log {behaviour ""}} {
     set dir [file dirname $deck]
     set init [file join $dir .spiceinit]
-    if {![file exists $init]} {
+    if {$behaviour ne ""} {
+        if {![regexp {^[a-z]+$} $behaviour]} {
+            error "'$behaviour' is no ngspice compatibility mode"
+        }
+        spice::write $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=$behaviour\n"
+    } elseif {![file exists $init]} {
         spice::write $init "set num_threads=1\nset ng_nomodcheck\n"
     }
     set status [catch {
@@ -108,6 +115,14 @@ proc spice::run {deck log} {
         # not a slow one
         if {[regexp -nocase {source stepping failed|transient op started} $line]} {
             error "the operating point of $deck failed ('[string trim $line]') (see $log)"
+        }
+    }
+
+    # check the compatibility mode
+    if {$behaviour ne ""} {
+        set letters [join [split $behaviour ""] {\s*}]
+        if {![regexp -line -nocase "^\\s*Note: Compatibility modes selected:\\s*$letters\\s*$" $text]} {
+            error "the log of $deck does not confirm ngspice compatibility mode $behaviour (see $log)"
         }
     }
     return $text
