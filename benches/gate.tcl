@@ -25,17 +25,40 @@ namespace eval gate {
         clkbuf {s 1}
         ensync {m1 1 s1 1 m2 1 s2 1 m3 1 s3 0 half 0 c1m 1 c1s 1 c2m 1 c2s 1 c3m 1 c3s 1}
     }
+
+    # The bias block's XMP3 feeds only the divider's ibias node and its wire,
+    # so its mean drain current over the cases is the divider's bias current.
+    variable divider_feed {@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[id]}
+
+    # rail90 cycles that the cold deck must run after clear_n rises
+    variable cold_tail 4
+
+    # waveform columns of both decks
+    variable columns {clk0 clk90 clk180 clk270 gated out_en bias_en feed fb
+        rail0 rail90 rail180 rail270 gated0 gated90 gated180 ena enb clear_n}
 }
 
-# Build the stimulus times: clock, bias_en and out_en edges and the cases
+# Build the cold start: the clock ramps up, then bias_en rises with out_en low
+# The deck need only run a few rail cycles past clear_n's rise, which the
+# bench checks. At ss, -40 C and 1.71 V the bias starts about 20 ns after
+# bias_en and clear_n rises near 28 ns, so it stops at 36 ns.
+proc gate::cold_schedule {} {
+    variable freq
+    set cycle [expr {2.0 / $freq}]
+    return [dict create cycle $cycle clock_on 2e-9 clock_ramp 3e-9 bias_rise 3e-9 stop 36e-9 \
+        rises {} falls {}]
+}
+
+# Build the settled run's times: clock, out_en and bias_en edges and the cases
+# bias_en is high from the operating point on, so the bias block starts
+# settled, as it is on a chip some 16 us after bias_en when the outputs are
+# first ungated. The clock starts after the bias, as the VCO does.
 proc gate::schedule {} {
     variable freq
     variable band_step
     set cycle [expr {2.0 / $freq}]
-
-    # cold start: clock ramps up, then the bias comes on, out_en still low
-    set plan [dict create cycle $cycle clock_on 2e-9 clock_ramp 3e-9 bias_rise 3e-9]
-    set first 70e-9
+    set plan [dict create cycle $cycle clock_on 1e-9 clock_ramp 3e-9 quiet_start 10e-9]
+    set first 20e-9
 
     # eight phases over one output cycle, both edges at each
     # Each burst lasts a whole number of output cycles, so a fall keeps its
@@ -83,9 +106,10 @@ proc gate::schedule {} {
 }
 
 # Return PWL points for a logic source with the given rising and falling times
-proc gate::pwl {vdd rises falls} {
+proc gate::pwl {vdd rises falls {start 0}} {
     variable edge
-    set points [list 0 0]
+    set level [expr {$start ? $vdd : 0}]
+    set points [list 0 $level]
     set times {}
     foreach time $rises {
         lappend times [list $time $vdd]
@@ -93,7 +117,6 @@ proc gate::pwl {vdd rises falls} {
     foreach time $falls {
         lappend times [list $time 0]
     }
-    set level 0
     foreach pair [lsort -real -index 0 $times] {
         lassign $pair time value
         lappend points [format %.6e $time] $level [format %.6e [expr {$time + $edge}]] $value
@@ -103,6 +126,7 @@ proc gate::pwl {vdd rises falls} {
 }
 
 # Return the tank-like clock, one side, as a B-source expression
+# A plan without a band step or a ring-down leaves that term out.
 proc gate::tank {plan sign} {
     variable freq
     variable band_step
@@ -111,31 +135,45 @@ proc gate::tank {plan sign} {
     variable common
     set on [dict get $plan clock_on]
     set ramp [dict get $plan clock_ramp]
-    set down [dict get $plan clock_down]
-    set decay [dict get $plan clock_decay]
-    set step [dict get $plan band_time]
-    set grow "min(1, max(0, (time - $on) / $ramp))"
-    set fade "min(1, max(0, 1 - (time - $down) / $decay))"
-    # The jump is spread over 100 ps, as a switched bank slews the tank.
-    set phase "2 * pi * $freq * time + u(time - $step) * (2 * pi * ($band_step) * (time - $step)\
-        + $band_jump * min(1, (time - $step) / 100e-12))"
-    return "V = $common $sign $amplitude * $grow * $fade * sin($phase)"
+    set envelope "min(1, max(0, (time - $on) / $ramp))"
+    if {[dict exists $plan clock_down]} {
+        set down [dict get $plan clock_down]
+        set decay [dict get $plan clock_decay]
+        append envelope " * min(1, max(0, 1 - (time - $down) / $decay))"
+    }
+    set phase "2 * pi * $freq * time"
+    if {[dict exists $plan band_time]} {
+        set step [dict get $plan band_time]
+        # The jump is spread over 100 ps, as a switched bank slews the tank.
+        append phase " + u(time - $step) * (2 * pi * ($band_step) * (time - $step)\
+            + $band_jump * min(1, (time - $step) / 100e-12))"
+    }
+    return "V = $common $sign $amplitude * $envelope * sin($phase)"
 }
 
-# Build the deck
-proc gate::deck {header netlist vdd plan} {
-    variable latches
+# Build a deck of either run, cold or settled
+proc gate::deck {header netlist vdd plan kind} {
     variable freq
+    variable columns
+    variable divider_feed
+    if {$kind ni {cold settled}} {
+        error "deck kind '$kind' is neither cold nor settled"
+    }
     set cells [spice::standard_cells]
     set step [expr {1.0 / $freq / 50}]
 
-    set text "* output gate bench\n"
+    set text "* output gate bench, $kind run\n"
     append text ".include $header\n.include $netlist\n.include $cells\n\n"
 
     append text "* supply, bias and logic-level controls\n"
     append text "Vdd vdd 0 {vdd}\n"
     append text "Vout_en out_en_src 0 [pwl $vdd [dict get $plan rises] [dict get $plan falls]]\n"
-    append text "Vbias_en bias_en_src 0 [pwl $vdd [dict get $plan bias_rise] [dict get $plan bias_fall]]\n"
+    if {$kind eq "cold"} {
+        set bias [pwl $vdd [list [dict get $plan bias_rise]] {}]
+    } else {
+        set bias [pwl $vdd {} [list [dict get $plan bias_fall]] 1]
+    }
+    append text "Vbias_en bias_en_src 0 $bias\n"
     append text "Xout_en_drive out_en_src 0 0 vdd vdd out_en sky130_fd_sc_hd__buf_2\n"
     append text "Xbias_en_drive bias_en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2\n"
     append text "Xbias bias_en 0 0 0 0 vbp ibias iref vmid vvar vth vdd 0 bias\n\n"
@@ -172,23 +210,33 @@ proc gate::deck {header netlist vdd plan} {
         append text "Cw_$net $net 0 10f\n"
     }
 
-    append text "\n* every gate and synchroniser latch open at power-up\n"
-    set forced [forced $vdd]
-    foreach {node value} $forced {
-        append text ".ic v($node)=$value\n"
+    set forced {}
+    if {$kind eq "cold"} {
+        append text "\n* every gate and synchroniser latch open at power-up\n"
+        set forced [forced $vdd]
+        foreach {node value} $forced {
+            append text ".ic v($node)=$value\n"
+        }
     }
 
-    set vectors {v(clk0) v(clk90) v(clk180) v(clk270) v(gated) v(out_en) v(bias_en) v(feed) v(fb)
-        v(rail0) v(rail90) v(rail180) v(rail270) v(gated0) v(gated90) v(gated180) v(ena) v(enb) v(clear_n)}
-    # Start the operating point with gmin stepping. With bias_en low the direct
-    # Newton pass can overflow the voltage term of the bias block's xhigh_po
-    # resistors, which stops the run although the stepped solution is sound.
+    # Start the operating point with gmin stepping in both decks. With bias_en
+    # low the direct Newton pass can overflow the voltage term of the bias
+    # block's xhigh_po resistors, which stops the run although the stepped
+    # solution is sound.
     append text "\n.options method=trap noopiter\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    if {$kind eq "settled"} {
+        append text "save all $divider_feed\n"
+    }
     append text "tran [format %.4g [expr {$step / 2}]] [format %.6e [dict get $plan stop]] 0 [format %.4g $step]\n"
-    append text "wrdata gate.txt [join $vectors { }]\n"
+    append text "wrdata $kind.txt [join [lmap name $columns {format v(%s) $name}] { }]\n"
     foreach {node value} $forced {
         append text "print v($node)\[0\]\n"
+    }
+    if {$kind eq "settled"} {
+        set from [lindex [dict get $plan rises] 0]
+        set to [dict get $plan bias_fall]
+        append text "meas tran divider_feed_a avg $divider_feed from=[format %.6e $from] to=[format %.6e $to]\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -259,6 +307,17 @@ proc gate::report {name value {format %.4f}} {
     puts [wave::format $name [format $format $value]]
 }
 
+# Write and run one deck, and return its log
+proc gate::simulate {dir kind header netlist vdd plan} {
+    set deck [spice::write [file join $dir $kind.spice] [deck $header $netlist $vdd $plan $kind]]
+    puts "simulating the $kind deck over [format %.0f [expr {[dict get $plan stop] * 1e9}]] ns"
+    flush stdout
+    set begin [clock milliseconds]
+    set log [spice::run $deck [file join $dir $kind.log]]
+    puts "the $kind deck took [expr {([clock milliseconds] - $begin) / 1000.0}] s"
+    return $log
+}
+
 proc gate::main {} {
     # set up the run
     set dir [spice::rundir]
@@ -266,39 +325,152 @@ proc gate::main {} {
     set netlist [spice::netlist $dir]
     set vdd [spice::vdd $header]
     check_latches [list $netlist [spice::standard_cells]]
+    set cold [cold_schedule]
     set plan [schedule]
-    set stop [dict get $plan stop]
 
-    set deck [spice::write [file join $dir gate.spice] [deck $header $netlist $vdd $plan]]
-    puts "simulating [llength [dict get $plan cases]] gate cases over [format %.0f [expr {$stop * 1e9}]] ns"
-    flush stdout
-    set begin [clock milliseconds]
-    set log [spice::run $deck [file join $dir gate.log]]
-    puts "simulation took [expr {([clock milliseconds] - $begin) / 1000.0}] s"
-
+    # cold start from every latch forced open
+    set begin [spice::cpu_seconds]
+    set log [simulate $dir cold $header $netlist $vdd $cold]
     check_forced $log [forced $vdd] $vdd
-    measure [file join $dir gate.txt] $plan $vdd
+    set cold_cpu [expr {[spice::cpu_seconds] - $begin}]
+    puts "figures from the cold deck (cold.spice)"
+    measure_cold [file join $dir cold.txt] $cold $vdd
+    report cold_cpu_s $cold_cpu %.1f
+
+    # gate cases with the bias settled
+    set begin [spice::cpu_seconds]
+    set log [simulate $dir settled $header $netlist $vdd $plan]
+    set settled_cpu [expr {[spice::cpu_seconds] - $begin}]
+    puts "figures from the settled deck (settled.spice, [llength [dict get $plan cases]] gate cases)"
+    report divider_bias_ua [divider_current $log] %.2f
+    set quiet [measure [file join $dir settled.txt] $plan $vdd]
+    report settled_cpu_s $settled_cpu %.1f
+
     report bench_cpu_s [spice::cpu_seconds] %.1f
+    if {!$quiet} {
+        error "the outputs were not gated over the stretch before the first case, so the settled deck's start is not covered"
+    }
 }
 
-# Measure a run's waveforms and print the figures
+# Return the divider's bias current in uA from the settled deck's log
+# meas prints its window after the value, so the line is read here rather
+# than as a plain figure.
+proc gate::divider_current {log} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -line -nocase "^\\s*divider_feed_a\\s*=\\s*($number)(?:\\s|\$)" $log -> current]} {
+        error "the settled deck's log gives no divider_feed_a"
+    }
+    set current [expr {$current * 1e6}]
+    if {$current <= 0} {
+        error "the divider's feed gives [format %.3g $current] uA, not a current into the divider"
+    }
+    return $current
+}
+
+# Measure the cold deck's waveforms and print its figures
+proc gate::measure_cold {path plan vdd} {
+    variable outputs
+    variable columns
+    variable cold_tail
+    set stop [dict get $plan stop]
+
+    # read the waveforms
+    set data [wave::table $path $columns]
+    set times [dict get $data time]
+    set end [lindex $times end]
+    if {$end < 0.999 * $stop} {
+        error "the cold deck ends at $end s, not $stop s"
+    }
+    set middle [expr {$vdd / 2}]
+
+    # no pulse from the clock's start on, and gated high at the end
+    # The forced latches may hold an output high for the first moments, which
+    # a supply ramp would not show, so that state is given apart.
+    set total 0
+    set high 0
+    foreach output $outputs {
+        set values [dict get $data $output]
+        set count [gating::pulses $times $values $middle [dict get $plan clock_on] $end]
+        report cold_pulses_$output $count %d
+        incr total $count
+        incr high [expr {[lindex $values 0] > $middle}]
+    }
+    report cold_pulses $total %d
+    report cold_high_outputs $high %d
+    report cold_gated_ok [expr {[gating::at $times [dict get $data gated] $end] > $middle}] %d
+
+    # clear_n rises a count of rail cycles after bias_en
+    lassign [clear $data $middle] cycles after
+    report clear_cycles $cycles %d
+    if {$after < $cold_tail} {
+        error "the cold deck ends $after rail90 cycles after clear_n rose, not $cold_tail"
+    }
+}
+
+# Return the rail90 rises from bias_en's rise to clear_n's, and from then to the end
+# clear_n may start high from the forced latches and fall at once, so its
+# first rise, not its first edge, releases the gates.
+proc gate::clear {data middle} {
+    set times [wave::column $data time]
+    set rail_rises [wave::crossings $times [wave::column $data rail90] $middle rise]
+    set bias_on [lindex [wave::crossings $times [wave::column $data bias_en] $middle rise] 0]
+    set released [lindex [wave::crossings $times [wave::column $data clear_n] $middle rise] 0]
+    if {$bias_on eq "" || $released eq ""} {
+        error "bias_en or clear_n never rose in the cold deck"
+    }
+    return [list [gating::count $rail_rises $bias_on $released] [gating::count $rail_rises $released [lindex $times end]]]
+}
+
+# Return {ok feed_cycles}: ok is 1 when from start to stop every output stays
+# low, every gate's gated output stays high and the feed rises each cycle
+proc gate::quiet {data start stop middle cycle} {
+    variable outputs
+    gating::Number $cycle "cycle"
+    if {$cycle <= 0} {
+        error "cycle $cycle is not positive"
+    }
+    set times [wave::column $data time]
+    set ok 1
+    foreach output $outputs {
+        if {[gating::held $times [wave::column $data $output] $middle $start $stop] ne "low"} {
+            puts "$output is not held low from [format %.3f [expr {$start * 1e9}]] to [format %.3f [expr {$stop * 1e9}]] ns"
+            set ok 0
+        }
+    }
+    foreach gate_out {gated0 gated90 gated180 gated} {
+        if {[gating::held $times [wave::column $data $gate_out] $middle $start $stop] ne "high"} {
+            puts "$gate_out is not held high from [format %.3f [expr {$start * 1e9}]] to [format %.3f [expr {$stop * 1e9}]] ns"
+            set ok 0
+        }
+    }
+    set feed_cycles [gating::count [wave::crossings $times [wave::column $data feed] $middle rise] $start $stop]
+    if {$feed_cycles < int(($stop - $start) / $cycle) - 1} {
+        puts "the feed rose only $feed_cycles times from [format %.3f [expr {$start * 1e9}]] to [format %.3f [expr {$stop * 1e9}]] ns"
+        set ok 0
+    }
+    return [list $ok $feed_cycles]
+}
+
+# Measure the settled deck's waveforms, print its figures and return
+# whether the outputs were gated before the first case
 proc gate::measure {path plan vdd} {
     variable outputs
     variable rails
+    variable columns
     variable freq
     variable band_step
     set stop [dict get $plan stop]
 
     # read the waveforms
-    set names [concat $outputs gated out_en bias_en feed fb $rails gated0 gated90 gated180 ena enb clear_n]
-    set data [wave::table $path $names]
+    set data [wave::table $path $columns]
     set times [dict get $data time]
     if {[lindex $times end] < 0.999 * $stop} {
-        error "the run ends at [lindex $times end] s, not $stop s"
+        error "the settled deck ends at [lindex $times end] s, not $stop s"
     }
     set middle [expr {$vdd / 2}]
+    set cycle [expr {2.0 / $freq}]
     set edges [dict create]
-    foreach name $names {
+    foreach name $columns {
         dict set edges $name [gating::edges $times [dict get $data $name] $middle]
     }
     set enable_rises [lmap edge [dict get $edges out_en] {
@@ -315,29 +487,25 @@ proc gate::measure {path plan vdd} {
         expr {[lindex $edge 1] eq "rise" ? [lindex $edge 0] : [continue]}
     }]
 
-    # cold start: no pulse, and gated high before out_en first rises
-    # Counting starts when the clock does. The forced latches may hold an
-    # output high for the first moments, which a supply ramp would not show,
-    # so that state is given apart.
+    # outputs gated, and the feed running, over the stretch before the first case
+    # The operating point leaves the latches in any state, and the clock
+    # starts from it, so edges before the stretch are not judged.
+    set quiet_start [dict get $plan quiet_start]
     set opened [lindex $enable_rises 0]
-    set total 0
-    set high 0
+    lassign [quiet $data $quiet_start $opened $middle $cycle] quiet feed_cycles
+    set early 0
     foreach output $outputs {
-        set values [dict get $data $output]
-        set count [gating::pulses $times $values $middle [dict get $plan clock_on] $opened]
-        report cold_pulses_$output $count %d
-        incr total $count
-        incr high [expr {[lindex $values 0] > $middle}]
+        incr early [expr {[llength [dict get $edges $output]] - [llength [gating::since [dict get $edges $output] $quiet_start]]}]
     }
-    report cold_pulses $total %d
-    report cold_high_outputs $high %d
-    set cold_gated [expr {[gating::at $times [dict get $data gated] $opened] > $middle}]
-    report cold_gated_ok $cold_gated %d
+    report start_edges $early %d
+    report quiet_ns [expr {($opened - $quiet_start) * 1e9}] %.3f
+    report quiet_feed_cycles $feed_cycles %d
+    report quiet_ok $quiet %d
 
-    # shortest phase of every output over the whole run
+    # shortest phase of every output from the quiet stretch on
     set phases {}
     foreach output $outputs {
-        set list [gating::phases [dict get $edges $output]]
+        set list [gating::phases [gating::since [dict get $edges $output] $quiet_start]]
         lappend phases $output $list
         if {[llength $list]} {
             set least [lindex [lsort -real -index 0 $list] 0]
@@ -431,7 +599,6 @@ proc gate::measure {path plan vdd} {
 
     # The window opens as the second gate of a pair closes, a quarter cycle
     # after the first, and shuts a gate delay before the first closes again.
-    set cycle [expr {2.0 / $freq}]
     foreach enable {ena enb} first {clk0 clk180} {
         set list [dict get $arrivals $enable]
         if {[llength $list] == 0} {
@@ -452,13 +619,6 @@ proc gate::measure {path plan vdd} {
         report ${enable}_margin_ps [expr {[lindex [gating::worst $margins min] 1] * 1e12}] %.1f
     }
 
-    # clear_n rises a count of rail cycles after bias_en
-    set bias_on [gating::first [dict get $edges bias_en] rise 0 $stop]
-    set released [gating::first [dict get $edges clear_n] rise 0 $stop]
-    if {$bias_on eq "" || $released eq ""} {
-        error "bias_en or clear_n never rose"
-    }
-    report clear_cycles [gating::count [dict get $rises rail90] $bias_on $released] %d
     report gated_delay_ns [expr {$worst_delay * 1e9}] %.3f
 
     # the band step and the bias turn-off each wait for gated
@@ -474,6 +634,7 @@ proc gate::measure {path plan vdd} {
     # the TSPC chain keeps dividing
     set fb_edges [llength [gating::phases [dict get $edges fb]]]
     report fb_phases $fb_edges %d
+    return $quiet
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -259,6 +259,46 @@ test count-garbled {a garbled edge fails} -body {
     gating::count {1e-9 abc} 0 3e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+test since-window {edges at or after a time are kept, the earlier ones dropped} -body {
+    set edges {{1e-9 rise} {2e-9 fall} {3e-9 rise}}
+    list [gating::since $edges 2e-9] [llength [gating::since $edges 0]] [gating::since $edges 4e-9]
+} -result {{{2e-9 fall} {3e-9 rise}} 3 {}}
+
+test since-garbled {a garbled edge fails} -body {
+    gating::since {{1e-9 rise} {x fall}} 0
+} -returnCodes error -match glob -result {*not a number*}
+
+test since-shape {an edge without a direction fails} -body {
+    gating::since {{1e-9 rise} {2e-9}} 0
+} -returnCodes error -match glob -result {*not a time and a direction*}
+
+test held-known {a level held low, one held high, and one that crosses} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    set values {0 0 1.8 1.8 0}
+    list [gating::held $times $values 0.9 0 1e-9] [gating::held $times $values 0.9 2e-9 3e-9] \
+        [gating::held $times $values 0.9 0 4e-9] [gating::held $times $values 0.9 0.5e-9 2.5e-9]
+} -result {low high {} {}}
+
+test held-level {the same samples are low against a level above them} -body {
+    gating::held {0 1e-9 2e-9} {0 1.8 0} 2.0 0 2e-9
+} -result low
+
+test held-outside {a stretch past the run fails} -body {
+    gating::held {0 1e-9} {0 0} 0.9 0 2e-9
+} -returnCodes error -match glob -result {*outside the run*}
+
+test held-empty {a stretch that ends before it starts fails} -body {
+    gating::held {0 1e-9 2e-9} {0 0 0} 0.9 1.5e-9 0.5e-9
+} -returnCodes error -match glob -result {*empty*}
+
+test held-garbled {a garbled sample fails} -body {
+    gating::held {0 1e-9 2e-9} {0 x 0} 0.9 0 2e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test held-length {times and values of unequal length fail} -body {
+    gating::held {0 1e-9 2e-9} {0 0} 0.9 0 2e-9
+} -returnCodes error -match glob -result {*times but*}
+
 test table-case {the bench reads a waveform of its own columns} -body {
     set data [wave::table [file join $cases gate_short.txt] {clk0 clk90 clk180 clk270 gated out_en bias_en feed fb}]
     list [llength [dict get $data time]] [lindex [dict get $data clk90] 2]
@@ -311,6 +351,174 @@ test schedule-order {the band step and the bias turn-off follow out_en falling} 
         [expr {[dict get $plan bias_fall] > [lindex $falls end] + 3e-9}] \
         [expr {[dict get $plan stop] > [dict get $plan bias_fall]}]
 } -result {1 1 1}
+
+test pwl-high {a source that starts high falls once} -body {
+    set gate::edge 100e-12
+    gate::pwl 1.8 {} {2e-9} 1
+} -result {PWL(0 1.8 2.000000e-09 1.8 2.100000e-09 0)}
+
+test pwl-high-again {a source that starts high can rise again after it falls} -body {
+    set gate::edge 100e-12
+    gate::pwl 1.8 {3e-9} {2e-9} 1
+} -result {PWL(0 1.8 2.000000e-09 1.8 2.100000e-09 0 3.000000e-09 0 3.100000e-09 1.8)}
+
+test schedule-quiet {the quiet stretch starts once the clock has ramped and lasts ten output cycles or more} -body {
+    set plan [gate::schedule]
+    set first [lindex [dict get $plan rises] 0]
+    list [expr {[dict get $plan quiet_start] >= [dict get $plan clock_on] + [dict get $plan clock_ramp]}] \
+        [expr {$first - [dict get $plan quiet_start] >= 10 * [dict get $plan cycle]}] \
+        [dict exists $plan bias_rise]
+} -result {1 1 0}
+
+test schedule-cold {the cold start raises bias_en after the clock starts and never raises out_en} -body {
+    set plan [gate::cold_schedule]
+    list [expr {[dict get $plan bias_rise] >= [dict get $plan clock_on]}] \
+        [expr {[dict get $plan stop] > [dict get $plan bias_rise]}] \
+        [llength [dict get $plan rises]] [llength [dict get $plan falls]] \
+        [dict exists $plan band_time] [dict exists $plan bias_fall]
+} -result {1 1 0 0 0 0}
+
+test tank-terms {the cold clock has no band step or ring-down, the settled one has both} -body {
+    set cold [gate::tank [gate::cold_schedule] +]
+    set settled [gate::tank [gate::schedule] -]
+    list [string match {*u(time*} $cold] [string match {*1 - (time*} $cold] \
+        [string match {*u(time*} $settled] [string match {*1 - (time*} $settled] \
+        [string match {V = 0.7 - 0.7 *} $settled]
+} -result {0 0 1 1 1}
+
+# Give the deck builder a standard-cell file to name
+set cells_root [file join $scratch pdk]
+file mkdir [file join $cells_root sky130A libs.ref sky130_fd_sc_hd spice]
+close [open [file join $cells_root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] w]
+set saved_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+set env(PDK_ROOT) $cells_root
+
+test deck-settled {the settled deck starts with bias_en high, forces nothing and measures the divider's feed} -body {
+    set plan [gate::schedule]
+    set text [gate::deck header.spice cells.spice 1.8 $plan settled]
+    set bias_line [lindex [regexp -inline -line {^Vbias_en .*$} $text] 0]
+    regexp {from=(\S+) to=(\S+)} $text -> from to
+    list [string match {Vbias_en bias_en_src 0 PWL(0 1.8 *} $bias_line] [regexp -all -line {^\.ic } $text] \
+        [regexp -line {^save all @m\.xbias\.xmp3\.} $text] \
+        [expr {abs($from - [lindex [dict get $plan rises] 0]) < 1e-12}] \
+        [expr {abs($to - [dict get $plan bias_fall]) < 1e-12}]
+} -result {1 0 1 1 1}
+
+test deck-cold {the cold deck raises bias_en and forces every storage node} -body {
+    set plan [gate::cold_schedule]
+    set text [gate::deck header.spice cells.spice 1.8 $plan cold]
+    set bias_line [lindex [regexp -inline -line {^Vbias_en .*$} $text] 0]
+    list [string match {Vbias_en bias_en_src 0 PWL(0 0 3.000000e-09 0 *} $bias_line] \
+        [expr {[regexp -all -line {^\.ic } $text] == [llength [gate::forced 1.8]] / 2}] \
+        [regexp {divider_feed} $text] [regexp -line {^wrdata cold\.txt } $text]
+} -result {1 1 0 1}
+
+test deck-kind {an unknown deck kind fails} -body {
+    gate::deck header.spice cells.spice 1.8 [gate::schedule] warm
+} -returnCodes error -match glob -result {*neither cold nor settled*}
+
+if {$saved_root eq ""} {
+    unset env(PDK_ROOT)
+} else {
+    set env(PDK_ROOT) $saved_root
+}
+
+test current-known {the divider's feed of 60.42 uA is read from the log} -body {
+    format %.2f [gate::divider_current "divider_feed_a      =  6.042024e-05 from=  5.000000e-09 to=  3.000000e-08\n"]
+} -result 60.42
+
+test current-sign {a feed that flows out of the divider fails} -body {
+    gate::divider_current "divider_feed_a = -6.042024e-05\n"
+} -returnCodes error -match glob -result {*not a current into the divider*}
+
+test current-missing {a log without the measure fails} -body {
+    gate::divider_current "divider_feed_a = failed\n"
+} -returnCodes error -match glob -result {*gives no divider_feed_a*}
+
+# Sample the settled deck's columns from 0 to 6 ns, 1 ps a sample: outputs
+# low, gated outputs high and the feed toggling every 0.3 ns, less the
+# changes given as column and transition times
+proc QuietData {{changes {}} {feed_half 0.3e-9}} {
+    set feed {}
+    for {set time $feed_half} {$time < 6e-9} {set time [expr {$time + $feed_half}]} {
+        lappend feed $time
+    }
+    lassign [Steps 6e-9 0 $feed] times values
+    set data [dict create time $times feed $values]
+    foreach name {clk0 clk90 clk180 clk270 gated0 gated90 gated180 gated} {
+        set first [expr {[string match gated* $name] ? 1 : 0}]
+        set transitions [expr {[dict exists $changes $name] ? [dict get $changes $name] : {}}]
+        dict set data $name [lindex [Steps 6e-9 $first $transitions] 1]
+    }
+    return $data
+}
+
+test quiet-known {gated outputs with the feed running give eight feed cycles} -body {
+    gate::quiet [QuietData] 1e-9 6e-9 0.5 0.6e-9
+} -result {1 8}
+
+test quiet-pulse {one pulse on clk180 in the stretch fails} -body {
+    gate::quiet [QuietData {clk180 {3.0e-9 3.3e-9}}] 1e-9 6e-9 0.5 0.6e-9
+} -result {0 8}
+
+test quiet-before {a pulse before the stretch is not judged} -body {
+    gate::quiet [QuietData {clk0 {0.2e-9 0.5e-9}}] 1e-9 6e-9 0.5 0.6e-9
+} -result {1 8}
+
+test quiet-stuck {an output held high over the stretch is not gated} -body {
+    gate::quiet [QuietData {clk270 {0.5e-9}}] 1e-9 6e-9 0.5 0.6e-9
+} -result {0 8}
+
+test quiet-open {a gate whose gated output falls in the stretch fails} -body {
+    gate::quiet [QuietData {gated90 {2e-9}}] 1e-9 6e-9 0.5 0.6e-9
+} -result {0 8}
+
+test quiet-slow-feed {a feed at half the rate fails} -body {
+    gate::quiet [QuietData {} 0.6e-9] 1e-9 6e-9 0.5 0.6e-9
+} -result {0 4}
+
+test quiet-missing {data without the feed fails} -body {
+    gate::quiet [dict remove [QuietData] feed] 1e-9 6e-9 0.5 0.6e-9
+} -returnCodes error -match glob -result {*no column 'feed'*}
+
+test quiet-garbled {a garbled sample fails} -body {
+    set data [QuietData]
+    dict set data clk90 [lreplace [dict get $data clk90] 2000 2000 x]
+    gate::quiet $data 1e-9 6e-9 0.5 0.6e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test quiet-outside {a stretch past the run fails} -body {
+    gate::quiet [QuietData] 1e-9 7e-9 0.5 0.6e-9
+} -returnCodes error -match glob -result {*outside the run*}
+
+# Sample the cold deck's clear: bias_en rises at 1 ns, rail90 rises every
+# 0.6 ns from 0.3 ns, and clear_n falls at 0.2 ns and rises at the time given
+proc ClearData {released {stop 6e-9}} {
+    set rail {}
+    for {set time 0.3e-9} {$time < $stop} {set time [expr {$time + 0.3e-9}]} {
+        lappend rail $time
+    }
+    set clear [concat 0.2e-9 $released]
+    lassign [Steps $stop 0 $rail] times rail_values
+    return [dict create time $times rail90 $rail_values bias_en [lindex [Steps $stop 0 {1e-9}] 1] \
+        clear_n [lindex [Steps $stop 1 $clear] 1]]
+}
+
+test clear-known {clear_n three rail cycles after bias_en, then five more} -body {
+    gate::clear [ClearData 3.0e-9] 0.5
+} -result {3 5}
+
+test clear-late {a clear one cycle later counts one more before and one fewer after} -body {
+    gate::clear [ClearData 3.6e-9] 0.5
+} -result {4 4}
+
+test clear-never {a clear_n that only falls fails} -body {
+    gate::clear [ClearData {}] 0.5
+} -returnCodes error -match glob -result {*never rose*}
+
+test clear-missing {data without rail90 fails} -body {
+    gate::clear [dict remove [ClearData 3.0e-9] rail90] 0.5
+} -returnCodes error -match glob -result {*no column 'rail90'*}
 
 # Write a netlist that holds every forced storage node, less the ones named
 proc LatchNetlist {path {drop {}}} {

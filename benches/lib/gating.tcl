@@ -283,3 +283,62 @@ proc gating::count {rises start stop} {
     }
     return $count
 }
+
+# Return the edges at or after start
+proc gating::since {edges start} {
+    Number $start "start"
+    set result {}
+    foreach edge $edges {
+        if {[llength $edge] != 2} {
+            error "edge '$edge' is not a time and a direction"
+        }
+        Number [lindex $edge 0] "edge time"
+        if {[lindex $edge 0] >= $start} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+# Return low or high when every sample from start to stop lies on that side
+# of level, or "" when the signal crosses it there
+proc gating::held {times values level start stop} {
+    if {[llength $times] != [llength $values]} {
+        error "held: [llength $times] times but [llength $values] values"
+    }
+    Number $level "level"
+    Number $start "start"
+    Number $stop "stop"
+    if {$stop <= $start} {
+        error "held: the stretch from $start to $stop is empty"
+    }
+    if {[llength $times] == 0 || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "held: the stretch from $start to $stop lies outside the run"
+    }
+    set low 0
+    set high 0
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$time > $stop} {
+            break
+        }
+        Number $value "sample"
+        if {$value > $level} {
+            incr high
+        } else {
+            incr low
+        }
+    }
+    if {$low + $high == 0} {
+        error "held: no samples from $start to $stop"
+    }
+    if {$high == 0} {
+        return low
+    }
+    if {$low == 0} {
+        return high
+    }
+    return ""
+}
