@@ -444,7 +444,7 @@ proc gate::quiet {data start stop middle cycle} {
         }
     }
     set feed_cycles [gating::count [wave::crossings $times [wave::column $data feed] $middle rise] $start $stop]
-    if {$feed_cycles < int(($stop - $start) / $cycle) - 1} {
+    if {$feed_cycles < int(($stop - $start) / $cycle)} {
         puts "the feed rose only $feed_cycles times from [format %.3f [expr {$start * 1e9}]] to [format %.3f [expr {$stop * 1e9}]] ns"
         set ok 0
     }

@@ -477,6 +477,13 @@ test quiet-slow-feed {a feed at half the rate fails} -body {
     gate::quiet [QuietData {} 0.6e-9] 1e-9 6e-9 0.5 0.6e-9
 } -result {0 4}
 
+test quiet-feed-stops {a feed that stops before the end of the stretch fails} -body {
+    set data [QuietData]
+    lassign [Steps 6e-9 0 {0.3e-9 0.6e-9 0.9e-9 1.2e-9 1.5e-9 1.8e-9 2.1e-9 2.4e-9 2.7e-9 3.0e-9 3.3e-9 3.6e-9 3.9e-9}] -> feed
+    dict set data feed $feed
+    gate::quiet $data 1e-9 6e-9 0.5 0.6e-9
+} -result {0 5}
+
 test quiet-missing {data without the feed fails} -body {
     gate::quiet [dict remove [QuietData] feed] 1e-9 6e-9 0.5 0.6e-9
 } -returnCodes error -match glob -result {*no column 'feed'*}
