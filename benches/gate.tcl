@@ -308,12 +308,14 @@ proc gate::report {name value {format %.4f}} {
 }
 
 # Write and run one deck, and return its log
+# Both decks run in the kit's hsa mode, as its ngspice set-up asks, because
+# outside it the multi-finger mirrors of the bias set other currents.
 proc gate::simulate {dir kind header netlist vdd plan} {
     set deck [spice::write [file join $dir $kind.spice] [deck $header $netlist $vdd $plan $kind]]
     puts "simulating the $kind deck over [format %.0f [expr {[dict get $plan stop] * 1e9}]] ns"
     flush stdout
     set begin [clock milliseconds]
-    set log [spice::run $deck [file join $dir $kind.log]]
+    set log [spice::run $deck [file join $dir $kind.log] hsa]
     puts "the $kind deck took [expr {([clock milliseconds] - $begin) / 1000.0}] s"
     return $log
 }
