@@ -81,8 +81,11 @@ XSBn vbr bypass vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XSBp vbr bypassb vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwbypassb bypassb vss 2f $ estimated wire
 
-* divider bias, 5 x 20 uA into the divider's diode
-XMP3 ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+* divider bias, 2.5 times the pump reference's V/R current into the divider's diode
+* The divider's loads are the same poly as XRI, so its swing (I R) holds over
+* the passives' corners and temperature. A beta multiplier's current would
+* fall by a third at ss, -40 C with high passives and take the swing with it.
+XMP3 ibias pi vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ about 100 uA at tt, 83 to 132 uA over the corners
 
 * pump reference, vr across a resistor of the filter's type
 * vr is about four fifths a ratio of vdd and one fifth the beta multiplier's
