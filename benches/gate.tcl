@@ -40,12 +40,13 @@ namespace eval gate {
 
 # Build the cold start: the clock ramps up, then bias_en rises with out_en low
 # The deck need only run a few rail cycles past clear_n's rise, which the
-# bench checks. At ss, -40 C and 1.71 V the bias starts about 20 ns after
-# bias_en and clear_n rises near 28 ns, so it stops at 36 ns.
+# bench checks. The divider's current follows the pump reference's V/R loop,
+# which comes up 30 to 100 ns after bias_en over the corners and
+# temperatures, so the deck runs to 100 ns.
 proc gate::cold_schedule {} {
     variable freq
     set cycle [expr {2.0 / $freq}]
-    return [dict create cycle $cycle clock_on 2e-9 clock_ramp 3e-9 bias_rise 3e-9 stop 36e-9 \
+    return [dict create cycle $cycle clock_on 2e-9 clock_ramp 3e-9 bias_rise 3e-9 stop 100e-9 \
         rises {} falls {}]
 }
 
