@@ -316,7 +316,7 @@ Each reference edge toggles a flop whose state is sampled on fb's falling edge. 
 Output gating
 ~~~~~~~~~~~~~
 
-out_en enters the clock domain through a three-stage synchroniser clocked by the 90-degree buffer's rail. Each output gate is a latch, transparent while its own clock is low, followed by an AND. The 0- and 90-degree gates take their enable from the synchroniser, and the 180- and 270-degree gates take it half a cycle later from a latch, so the outputs start and stop in the order 0, 90, 180 and 270 degrees within one 1.6 GHz cycle and no pulse is cut. The 270-degree gate returns ``gated`` to the logic, 2.46 to 2.58 ns after out_en falls (gate bench at three corners, extracted divider and buffers). Whenever the logic leaves lock, on reset, lol, lor, a cleared start or an override, it drops out_en first and changes tail, band and force only after ``gated`` has returned, so the VCO keeps running while the gates close. bias_en low clears the synchroniser and every gate latch at once, and the gates' clear lifts on the third clock edge after the divider runs.
+out_en enters the clock domain through a three-stage synchroniser clocked by the 90-degree buffer's rail. Each output gate is a latch, transparent while its own clock is low, followed by an AND. The 0- and 90-degree gates take their enable from the synchroniser, and the 180- and 270-degree gates take it half a cycle later from a latch, so the outputs start and stop in the order 0, 90, 180 and 270 degrees within one 1.6 GHz cycle and no pulse is cut. The 270-degree gate returns ``gated`` to the logic, 2.49 to 2.58 ns after out_en falls (gate bench's settled deck at the three corners and at -40 and 125 C, extracted divider and buffers). Whenever the logic leaves lock, on reset, lol, lor, a cleared start or an override, it drops out_en first and changes tail, band and force only after ``gated`` has returned, so the VCO keeps running while the gates close. bias_en low clears the synchroniser and every gate latch at once, and the gates' clear lifts on the third clock edge after the divider runs.
 
 Register overrides
 ~~~~~~~~~~~~~~~~~~
@@ -432,25 +432,25 @@ Every row of the specification's limits is given below with its figure at each c
      - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references
    * - runt
      - at least 281 ps
-     - 300.02
-     - 297.95
-     - 303.69
-     - 16.95 ps (slow)
-     - gate bench, extracted divider and buffers, at 101.5 MHz
+     - 297.65
+     - 301.78
+     - 294.98
+     - 13.98 ps (fast)
+     - gate bench, settled deck, extracted divider and buffers, at 101.5 MHz (runs k_new_tt, k_new_slow and k_new_fast on commit ad42ebe)
    * - runt_temperature
      - at least 281 ps at -40 and 125 C
-     - 291.93 / 303.55
-     - 297.56 / 302.13
-     - 293.79 / 304.06
-     - 10.93 ps (tt, -40 C)
-     - gate bench at -40 C / 125 C with the pre-amplifiers, merged extraction of the drawn divider and buffers, single runs (f_tt_m40, f_tt_125, g_slow_m40_p12_c7_t45, f_slow_125, f_fast_m40, g_fast125); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. The schematic gives 296.28 / 303.44, 294.62 / 303.43 and 296.61 / 301.06 at tt, slow and fast with order_ok 1 and no cold pulse (runs g4_tt, g4_slow and g4_fast). The buffers without pre-amplifiers give **no clock** at slow and -40 C (crossings report).
+     - 293.67 / 303.15
+     - 301.20 / 301.78
+     - 294.98 / 304.45
+     - 12.67 ps (tt, -40 C)
+     - gate bench at -40 C / 125 C, settled deck, merged extraction of the drawn divider and buffers (runs h_new_tt, h_new_slow and h_new_fast on commit ad42ebe); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. Every point has order_ok 1 and no cold-start pulse.
    * - power
      - at most 36 mW, tt only
-     - 31.02
+     - 31.57
      -
      -
-     - 4.98 mW
-     - loop bench in the CI run of f362913, in lock, with the pre-amplifiers, extracted divider and buffers, logic not simulated (its budget is 0.5 mW). The six buffers draw 17.47 mW of it.
+     - 4.43 mW
+     - loop bench in lock on the cells of 9c19aa8 (run loop_new_tt), extracted divider and buffers, logic not simulated (its budget is 0.5 mW). The six buffers draw 17.44 mW of it and the divider 5.31 mW.
    * - ref_spur (stretch)
      - at most -42 dBc
      - -86.39
@@ -610,7 +610,7 @@ Power
 
 Each column is the loop bench in the CI run of f362913, averaged over the ten judged reference periods of its settled transistor run with a supply source for each instance. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The power row is set at tt only, and the fast corner's 36.60 mW at 1.89 V is given for information. The buffers without pre-amplifiers drew 11.56 mW and the IP 25.12 mW at tt (power bench in the CI run of dd20369).
 
-.. list-table:: Supply power by clock buffer at tt (mW, loop bench, CI run of f362913)
+.. list-table:: Supply power by clock buffer at tt (mW, loop bench, run loop_new_tt on the cells of 9c19aa8)
    :header-rows: 1
    :widths: 30 46 24
 
@@ -619,19 +619,19 @@ Each column is the loop bench in the CI run of f362913, averaged over the ten ju
      - mW
    * - clk0, clk180, clk270
      - clock-tree input
-     - 3.04 each
+     - 3.03 each
    * - clk90
      - clock-tree input and the synchroniser on its rail
-     - 3.21
+     - 3.20
    * - feed
      - first TSPC stage
-     - 2.84
+     - 2.83
    * - dummy
      - gate held shut, output low
      - 2.32
    * - six buffers
      -
-     - 17.47
+     - 17.44
 
 Area
 ----

@@ -306,12 +306,12 @@ The logic bench's analog model uses the plan's Kvco, so its steps peak higher th
 Power
 -----
 
-The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). In the CI run of f362913 it gives 31.02 mW at tt with the pre-amplifier buffers (extracted), of which the six buffers draw 17.47 mW, and 26.66 and 36.60 mW at slow and fast. The datasheet gives every block. The bias block draws 0.76 mW against 0.5 mW in the plan, because it also holds the divider bias and the tail reference (item bias_power).
+The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). On the cells of 9c19aa8 it gives 31.57 mW at tt (run loop_new_tt, extracted divider and buffers), of which the six buffers draw 17.44 mW and the divider 5.31 mW, and @SLOWMW@ and @FASTMW@ mW at slow and fast (runs loop_new_slow and loop_new_fast). The datasheet gives every block. The bias block draws 0.79 mW against 0.5 mW in the plan, because it also holds the divider's reference and the tail reference (item bias_power).
 
 Dividers, PFD and filter
 ------------------------
 
-The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
+The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. Its tail reference comes from the bias block as 2.5 times the pump reference's V/R current, 102.1 uA at tt. That resistor and the divider's loads are the same high_po poly, so the swing (I R) holds over the passives' corners and temperature while the current runs from 82.6 uA (ss, -40 C, 1.71 V, high passives) to 131.6 uA (ff, 125 C, 1.89 V, low passives) (DC runs of the bias at the three corners and at -40, 27 and 125 C, schematic, kit's hsa mode). A beta multiplier's current would fall to 54.8 uA at ss and -40 C, where the drawn divider's swing collapses. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
 
 Clock buffers and output gates
 ------------------------------
@@ -344,7 +344,7 @@ The pre-amplifier inverts, so the drain of the inp device (pn) couples into side
 
 At tt the edge at ap rises at 6.3 to 9.3 mV/ps against 3.7 mV/ps without the pre-amplifier, and at slow and -40 C with the drawn inner-net loads ap swings from 0.45 to 1.02 V against 0.23 V peak to peak before (schematic). A buffer input presents 66.3 fF at 1.6 GHz against 11.5 fF before (AC run at tt, schematic), so each divider output carries about 200 fF of buffers.
 
-At tt the six buffers draw 17.47 mW in lock against 11.56 mW for the former buffers, from 2.32 mW for the dummy to 3.21 mW for clk90 (loop bench in the CI run of f362913, extracted). The pre-amplifier's tail accounts for about 1.3 mW of each by the mirror ratio.
+At tt the six buffers draw 17.44 mW in lock against 11.56 mW for the former buffers, from 2.32 mW for the dummy to 3.20 mW for clk90 (loop bench, run loop_new_tt on the cells of 9c19aa8, extracted). The pre-amplifier's tail accounts for about 1.3 mW of each by the mirror ratio.
 
 Gates and synchroniser
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -388,57 +388,52 @@ The feed has its enable and clear_n tied high, so its gate is always open and it
 Gate bench
 ~~~~~~~~~~
 
-The gate bench (``benches/gate.tcl``) holds the runt and runt_temperature rows. Its deck is the CML divider with its bias, the six buffers and the synchroniser as the top level wires them, the four TSPC stages to fb, and a clock-tree load on every output and on the dummy. A tank-like differential clock at 3.248 GHz, the rate of a 101.5 MHz reference and the worst case for the row, drives the divider through 100 ohm a side. out_en and bias_en reach the synchroniser through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. One transient holds every case in turn:
+The gate bench (``benches/gate.tcl``) holds the runt and runt_temperature rows. Its decks hold the CML divider with its bias, the six buffers and the synchroniser as the top level wires them, the four TSPC stages to fb, and a clock-tree load on every output and on the dummy. A tank-like differential clock at 3.248 GHz, the rate of a 101.5 MHz reference and the worst case for the row, drives the divider through 100 ohm a side. out_en and bias_en reach the synchroniser through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. Both decks run in the kit's hsa compatibility mode, and the bench fails unless the log confirms it.
+
+The gates are judged in the settled deck. bias_en is high from the operating point on, so the bias starts settled, as it is on a chip when the outputs are first ungated some 16 us after bias_en, and the clock ramps up from 1 to 4 ns, as the VCO starts after the bias. From 10 ns to the first case the outputs must stay low and gated high while the feed rises once a cycle (quiet_ok), and the bench fails otherwise. The cold start runs in a deck of its own, whose edges never enter min_phase_ps.
 
 .. list-table:: Gate bench cases
    :header-rows: 1
 
    * - Case
+     - Deck
      - Stimulus
    * - Cold start
-     - every latch forced open at power-up with bias_en low and the clock stopped, the clock ramped up from 2 to 5 ns, bias_en raised at 3 ns and out_en held low until 70 ns
+     - cold, 100 ns
+     - every latch forced open at power-up with bias_en low and the clock stopped, the clock ramped up from 2 to 5 ns, bias_en raised at 3 ns and out_en held low
    * - Eight phases
+     - settled, from 20 ns
      - out_en raised for six output cycles at eight phases an eighth of a cycle apart
    * - Band change
+     - settled
      - out_en dropped, the clock stepped down by 36 MHz 8 ns later with a 2.1 rad phase slip, and out_en raised 3 ns after the step
    * - Reset
+     - settled
      - out_en dropped, bias_en dropped 8 ns later, and the clock ringing down over 1 ns
 
-min_phase_ps is the shortest high or low phase of the four outputs over the whole run at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period, and cold_pulses counts output pulses before out_en first rises.
+min_phase_ps is the shortest high or low phase of the four outputs in the settled deck from 10 ns on, at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period. cold_pulses counts output pulses in the cold deck, which runs until at least four rail cycles after clear_n rises, because the divider's current follows the pump reference's V/R loop and comes up 30 to 100 ns after bias_en. divider_bias_ua is the divider's mean reference current over the cases.
 
-.. list-table:: Gate bench with the pre-amplifiers, min_phase_ps (at least 281 ps)
+.. list-table:: Gate bench, settled deck, merged extraction: min_phase_ps (at least 281 ps) and the divider's current
    :header-rows: 1
 
    * - Corner
      - Own temperature
      - -40 C
      - 125 C
-   * - tt, schematic
-     - 301.60
-     - 296.28
-     - 303.44
-   * - tt, extracted
-     - in CI
-     - 291.93
-     - 303.55
-   * - slow (125 C), schematic
-     - 303.43
-     - 294.62
-     -
-   * - slow (125 C), extracted
-     - 302.13
-     - 297.56
-     -
-   * - fast (-40 C), schematic
-     - 296.61
-     -
-     - 301.06
-   * - fast (-40 C), extracted
-     - 293.79
-     -
-     - 304.06
+   * - tt
+     - 297.65 ps, 102.1 uA
+     - 293.67 ps, 99.2 uA
+     - 303.15 ps, 104.6 uA
+   * - slow (125 C)
+     - 301.78 ps, 86.5 uA
+     - 301.20 ps, 82.6 uA
+     - the corner itself
+   * - fast (-40 C)
+     - 294.98 ps, 122.9 uA
+     - the corner itself
+     - 304.45 ps, 131.6 uA
 
-Every point has order_ok 1 and no cold-start pulse. The schematic runs are ``signoff sim signoff/pll.toml gate --corner C --at temp=-40,125 --schematic`` (runs g4_tt, g4_slow and g4_fast, pre-amplifier of fc12a97 with a 24/0.25 um pair and a 36/1 um tail). The extracted runs are single gate bench runs on the merged extraction of the present cells, with the 12/0.25 um pair and the 45/1 um tail (runs f_tt_m40, f_tt_125, f_slow_125, g_slow_m40_p12_c7_t45, f_fast_m40 and g_fast125), and the figures at tt's own temperature come from the CI run.
+Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (``signoff sim signoff/pll.toml gate --corner C --at temp=T``, runs h_new_tt, h_new_slow, h_new_fast, k_new_tt, k_new_slow and k_new_fast on commit ad42ebe). The gate bench costs about 770 to 900 CPU s a point on a loaded machine, of which the cold deck takes about 300. At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
 
 Without the pre-amplifiers the buffers gave no clock at slow and -40 C, where their first stage needs 1.725 V of thresholds against 1.71 V (crossings report). min_phase_ps is set by the outputs' duty, not by the gates.
 
@@ -606,7 +601,7 @@ Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspi
      - within the divider's 3,876
      - 987 / 867 / 827
 
-Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left, and the gate bench also runs at -40 and 125 C of each corner. A model of the slot queue, calibrated on that run, estimates about 68 minutes on a machine as loaded and 54 minutes idle with the former buffers, and the CI run of f362913, the first with the pre-amplifier buffers and the gate bench at every temperature, took 4,507 s (75.1 minutes) on this machine, so the item ci_cost stands.
+Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left, the gate bench also runs at -40 and 125 C of each corner, and its cold and settled decks now cost 750 to 900 CPU s a point on a loaded machine (runs h_new_* and k_new_*). A model of the slot queue, calibrated on that run, estimates about 68 minutes on a machine as loaded and 54 minutes idle with the former buffers, and the CI run of f362913, the first with the pre-amplifier buffers and the gate bench at every temperature, took 4,507 s (75.1 minutes) on this machine, so the item ci_cost stands.
 
 Running
 -------

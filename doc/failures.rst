@@ -253,6 +253,10 @@ TSPC chain clocked from the feed's rail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 To stop the feed's NAND and driver, the first TSPC stage took its clock from the feed's rail. At slow the rail's falling edge took 55 ps (80 to 20 %) against 29 to 36 ps for the output, and the chain gave 18 to 24 feed cycles an fb period instead of 16 (gate bench at slow, scratch copies, extracted). A TSPC stage needs a sharp falling clock, so the feed's gate is open again and only the dummy's is shut.
 
+Divider current from the beta multiplier at ss, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Five beta-multiplier branches fed the divider's diode, 85.2 uA at tt but 54.8 uA at ss, -40 C and 1.71 V with high passives, because that current falls as the mobility and the resistor rise (DC runs of the bias, schematic, kit's hsa mode). Each tail then carried about 0.82 mA, the drawn divider's swing collapsed, and with the bias settled the gate bench gave 89.81 ps with the outputs out of order there (settled deck at slow and -40 C, run g_old_slow_m40 on commit f97e764, merged extraction). The gate bench had passed at 297.56 ps for two reasons. It judged the cases within 200 ns of bias_en, while the bias still fell from its start-up overshoot, and its decks ran outside the kit's hsa mode, where the same bias gave 60.4 uA and the settled cases 293.93 ps. The bench now judges the cases with the bias started from its operating point, in the kit's mode, and keeps the cold start in a deck of its own. The divider's reference is now 2.5 times the pump reference's V/R current, whose resistor is the poly of the divider's loads, so I R holds while the current runs from 82.6 to 131.6 uA over the corners at -40 to 125 C, and the settled deck gives 301.20 ps at slow and -40 C and at least 293.67 ps at every corner and temperature (runs h_new_* and k_new_* on commit ad42ebe). That current comes up 30 to 100 ns after bias_en, behind the V/R loop, so the cold deck runs to 100 ns. At slow the quad bench gives 4.64 deg worst of 10 against 4.66 with the former reference (run quad_new_slow, extracted, outside the kit's hsa mode).
+
 Clock buffers and quadrature
 ----------------------------
 
