@@ -554,9 +554,9 @@ Power
      - mW at fast
    * - Clock buffers with pre-amplifiers
      - 6
-     - 17.47
+     - 17.44
      - 14.74
-     - 21.03
+     - 20.92
    * - VCO
      - 1
      - 6.34
@@ -564,9 +564,9 @@ Power
      - 7.34
    * - CML divider
      - 1
-     - 4.75
-     - 4.20
-     - 5.22
+     - 5.31
+     - 4.02
+     - 6.84
    * - Charge pump
      - 1
      - 0.79
@@ -574,9 +574,9 @@ Power
      - 1.12
    * - Bias
      - 1
-     - 0.76
-     - 0.69
-     - 0.87
+     - 0.79
+     - 0.68
+     - 0.93
    * - TSPC dividers
      - 4
      - 0.37
@@ -604,11 +604,11 @@ Power
      - not simulated
    * - Total
      -
-     - 31.02
-     - 26.66
-     - 36.60
+     - 31.57
+     - 26.47
+     - 38.17
 
-Each column is the loop bench in the CI run of f362913, averaged over the ten judged reference periods of its settled transistor run with a supply source for each instance. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The power row is set at tt only, and the fast corner's 36.60 mW at 1.89 V is given for information. The buffers without pre-amplifiers drew 11.56 mW and the IP 25.12 mW at tt (power bench in the CI run of dd20369).
+Each column is the loop bench on the cells of 9c19aa8 (runs loop_new_tt, loop_new_slow and loop_new_fast), averaged over the ten judged reference periods of its settled transistor run with a supply source for each instance. The logic is standard cells and is not in the deck, so the total leaves it out (its budget is 0.5 mW). The power row is set at tt only, and the fast corner's 38.17 mW at 1.89 V is given for information. The buffers without pre-amplifiers drew 11.56 mW and the IP 25.12 mW at tt (power bench in the CI run of dd20369).
 
 .. list-table:: Supply power by clock buffer at tt (mW, loop bench, run loop_new_tt on the cells of 9c19aa8)
    :header-rows: 1

@@ -306,7 +306,7 @@ The logic bench's analog model uses the plan's Kvco, so its steps peak higher th
 Power
 -----
 
-The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). On the cells of 9c19aa8 it gives 31.57 mW at tt (run loop_new_tt, extracted divider and buffers), of which the six buffers draw 17.44 mW and the divider 5.31 mW, and @SLOWMW@ and @FASTMW@ mW at slow and fast (runs loop_new_slow and loop_new_fast). The datasheet gives every block. The bias block draws 0.79 mW against 0.5 mW in the plan, because it also holds the divider's reference and the tail reference (item bias_power).
+The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). On the cells of 9c19aa8 it gives 31.57 mW at tt (run loop_new_tt, extracted divider and buffers), of which the six buffers draw 17.44 mW and the divider 5.31 mW, and 26.47 and 38.17 mW at slow and fast (runs loop_new_slow and loop_new_fast). The datasheet gives every block. The bias block draws 0.79 mW against 0.5 mW in the plan, because it also holds the divider's reference and the tail reference (item bias_power).
 
 Dividers, PFD and filter
 ------------------------
