@@ -311,7 +311,7 @@ The loop bench gives the IP's supply power from its settled transistor run, with
 Dividers, PFD and filter
 ------------------------
 
-The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. Its tail reference comes from the bias block as 2.5 times the pump reference's V/R current, 102.1 uA at tt. That resistor and the divider's loads are the same high_po poly, so the swing (I R) holds over the passives' corners and temperature while the current runs from 82.6 uA (ss, -40 C, 1.71 V, high passives) to 131.6 uA (ff, 125 C, 1.89 V, low passives) (DC runs of the bias at the three corners and at -40, 27 and 125 C, schematic, kit's hsa mode). A beta multiplier's current would fall to 54.8 uA at ss and -40 C, where the drawn divider's swing collapses. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
+The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. Its tail reference comes from the bias block as 2.5 times the pump reference's V/R current, 102.1 uA at tt. That resistor and the divider's loads are the same high_po poly, so the swing (I R) holds over the passives' corners and temperature while the current runs from 82.6 uA (ss, -40 C, 1.71 V, high passives) to 131.6 uA (ff, 125 C, 1.89 V, low passives) (DC runs of the bias, schematic, kit's hsa mode). A beta multiplier's current would fall to 54.8 uA at ss and -40 C. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
 
 Clock buffers and output gates
 ------------------------------
@@ -444,38 +444,27 @@ The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuratio
 
 2.0 degrees is 3.47 ps at 1.6 GHz. The budget allows 0.6 degrees of sigma a spacing, so that the worst of 40 spacings stays within the row, which is 0.737 ps of delay sigma an output, shared as about 0.6 ps for each buffer and 0.43 ps for the divider. A buffer's delay sigma is the rms deviation of the spacings divided by the square root of two. Each stage's share is measured with the mismatch of that group alone, the others at mult=1e6, which the kit's subcircuits use only in their mismatch terms.
 
-.. list-table:: Delay sigma a buffer by stage at tt (quad bench, 10 samples, schematic with estimated wire loads)
+.. list-table:: Delay sigma a buffer by stage at tt with the pre-amplifier (quad bench, 10 samples, schematic with estimated wire loads)
    :header-rows: 1
 
    * - Mismatch on
-     - Former buffer (runs r5_*)
-     - With the pre-amplifier
+     - Delay sigma
    * - every device
-     - 2.43 ps (5.32 deg worst)
      - 0.987 ps (1.605 deg worst)
    * - pre-amplifier
-     -
      - 0.340 ps
    * - first stages, feedback resistors, coupling capacitors and park switches
-     - 1.21 ps
      - 0.853 ps
-   * - wide inverters
-     - 1.33 ps
-     - removed
    * - cross-coupled pair
-     - 0.28 ps
      - 0.115 ps
    * - clock rails
-     - 0.36 ps
      - 0.390 ps
    * - gate latch, NAND, driver and rail inverter
-     - 0.30 ps
      - 0.332 ps
    * - divider, bias, synchroniser, TSPC stage and tree loads
-     - 1.01 ps
      - 0.385 ps
 
-The pre-amplifier column takes the cells of 6cf5f50 for its first two rows and those of c0b56d0, the first pre-amplifier, for the rest. The divider and its loads fall from 1.01 to 0.385 ps, because the pre-amplifier reads the difference of its inputs.
+The first two rows take the cells of 6cf5f50 and the rest those of c0b56d0, the first pre-amplifier. The divider and its loads gave 1.01 ps behind the former buffers, because the pre-amplifier reads the difference of its inputs.
 
 The divider's own share falls about as its current to the -0.56: 0.782, 0.518 and 0.362 ps an output at one, two and four times 1.5 mA a latch, with 4.77, 9.49 and 18.92 mW of divider supply (``make divider-scaling``, mismatch on the divider and bias alone, 20 samples each, runs x1_*, x2_* and x4_*, schematic at tt). A divider share of 0.43 ps needs about 2.9 times the current (2.5 to 3.6 within the fit's error), which puts the IP at about 41 mW at tt against the 36 mW row. The row allows at most 1.9 times the current, which leaves each buffer 0.50 ps. A larger divider also loads the tank with more gate capacitance.
 
@@ -486,16 +475,12 @@ The divider's own share falls about as its current to the -0.56: 0.782, 0.518 an
      - tt
      - slow
      - fast
-   * - without pre-amplifiers, CI run of dd20369, extracted
-     - 4.80 and 0.97
-     - 5.86 and 1.19
-     - 4.17 and 0.89
    * - with the pre-amplifiers, runs q2_tt, q2_slow and q2_fast, schematic
      - 1.605 and 0.168
      - 2.274 and 0.303
      - 1.315 and 0.236
 
-The runs with the pre-amplifiers are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50, with 0.987, 1.380 and 0.717 ps of delay sigma a buffer. At slow four of the ten samples exceed 2.0 degrees, so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs. The quad bench on the extracted cells with the pre-amplifiers gives 3.34, 4.66 and 2.30 deg worst and 0.99, 1.00 and 0.79 deg best at tt, slow and fast (CI run of f362913), so the extraction's mismatch draws spread more than the schematic's.
+The schematic runs are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50. On the extracted cells the bench gives 3.34, 4.66 and 2.30 deg worst and 0.99, 1.00 and 0.79 deg best at tt, slow and fast (CI run of f362913), and 4.64 deg worst at slow with the divider's reference fed from the V/R current (run quad_new_slow), so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs.
 
 Layout
 ------
@@ -576,32 +561,7 @@ Bench cost
 
 Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds both configurations together to eight simulations with the loop bench's decks first in its queue. Each bench runs its own decks and shares no results.
 
-.. list-table:: Wall and CPU time by bench (CI run of dd20369, 4,503 s in all)
-   :header-rows: 1
-
-   * - Bench
-     - Wall, tt / slow / fast (s)
-     - CPU, tt / slow / fast (s)
-   * - loop
-     - 3,160 / 2,788 / 3,414
-     - 3,345 / 3,038 / 3,383
-   * - model
-     - 3,795 / 3,811 / 3,752
-     - 2,217 / 2,214 / 2,808 (its ngspice runs)
-   * - vco
-     - 2,537 / 2,498 / 2,551
-     - 1,662 / 1,675 / 1,915
-   * - pump
-     - 1,832 / 2,006 / 923
-     - 548 / 609 / 648
-   * - gate
-     - 1,023 / 1,019 / 1,052
-     - 394 / 369 / 429
-   * - quad, 10 samples
-     - within the divider's 3,876
-     - 987 / 867 / 827
-
-Each wall time holds the waits for a slot. The run took 75.1 minutes against the 60 aimed at (item ci_cost). The power bench has since left, the gate bench also runs at -40 and 125 C of each corner, and its cold and settled decks now cost 750 to 900 CPU s a point on a loaded machine (runs h_new_* and k_new_*). A model of the slot queue, calibrated on that run, estimates about 68 minutes on a machine as loaded and 54 minutes idle with the former buffers, and the CI run of f362913, the first with the pre-amplifier buffers and the gate bench at every temperature, took 4,507 s (75.1 minutes) on this machine, so the item ci_cost stands.
+The loop, model and vco benches take about 3,000, 2,200 and 1,700 CPU s a corner, the pump bench about 600, and ten quad samples about 900 (CI run of dd20369). The gate bench's cold and settled decks take 750 to 900 CPU s a point on a loaded machine (runs h_new_* and k_new_*), and it runs at nine points and in six fault runs. The CI run of f362913 took 4,507 s (75.1 minutes) against the 60 aimed at (item ci_cost).
 
 Running
 -------
