@@ -372,8 +372,8 @@ Every row of the specification's limits is given below with its figure at each c
      - 1
      - 1
      - 1
-     - met at each corner. Off the corners' temperatures and at the crossings of the ranges the trip leaves the border by 3 to 6 codes (design guide, crossings report).
-     - vco bench, as above, the threshold raised with the band
+     - met at each corner, with little margin (at slow band 6 trips at code 7 against a border at 8). Off the corners' temperatures and at the crossings of the ranges the trip leaves the border by 3 to 6 codes (design guide, crossings report).
+     - vco bench in the CI run of 8e101fa, the threshold raised with the band
    * - trim_border_temperature
      - at most 1 step at -40 and 125 C
      - **4** / **3**

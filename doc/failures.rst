@@ -83,7 +83,7 @@ Amplitude threshold and tail trim
 
 Trim at slow with the pre-amplifier buffers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the pre-amplifier buffers loading the divider in the vco bench, band 6 at slow tripped at code 7 against a border at code 9, so trim_border read 2 steps at slow (CI run of f362913), where the former buffers gave 1 (CI run of dd20369). The threshold from fixed levels holds the border within one code only with little margin, so a change of the divider's load moves it. No fix is made here; the slope search of the design review's L24 replaces the threshold (item pll:spec:trim_border).
+With the pre-amplifier buffers loading the divider in the vco bench, band 6 at slow tripped at code 7 against a border at code 9, so trim_border read 2 steps at slow (CI run of f362913), where the former buffers gave 1 (CI run of dd20369). The threshold from fixed levels holds the border within one code only with little margin, so a change of the divider's load moves it. No fix is made here; the slope search of the design review's L24 replaces the threshold (item pll:spec:trim_border). With the divider's reference fed from the pump reference's V/R current, band 6's border at slow moved to code 8 and the trim reads 1 step there again (CI run of 8e101fa), still with no code to spare.
 
 Amplitude comparator dead at its input level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -24,7 +24,7 @@ Every row of the specification is given below with its figure at each corner, fr
 | vco_high | at least 3.25 GHz | 3.368 | 3.328 | 3.405 | vco bench, as above |
 | vco_ceiling | at most 3.47 GHz | 3.368 | 3.328 | 3.405 | vco bench, as above |
 | band_overlap | at least 30 % | 76.2 | 68.8 | 80.7 | vco bench, as above |
-| trim_border | at most 1 step | 1 | **2** | 1 | vco bench, as above; **unmet** at slow since the pre-amplifier buffers (band 6), met before (CI run of dd20369); not met at the crossings (crossings report) |
+| trim_border | at most 1 step | 1 | 1 | 1 | vco bench in the CI run of 8e101fa, with little margin (at slow band 6 trips at code 7 against a border at 8; the CI run of f362913 gave 2 there); not met at the crossings (crossings report) |
 | trim_border_temperature | at most 1 step at -40 and 125 C | **4** / **3** | **3** / 1 | 1 / **5** | lockpoint bench **not built**; the figures are the vco bench's worst band (`signoff sim signoff/pll.toml vco --corner C --at temp=-40,125`, cells of 8f9fe57), the slow corner's 125 C and the fast corner's -40 C being the corners themselves |
 | bandwidth | 2.0 to 4.5 MHz | 3.45 to 3.89 | 2.78 to 3.05 | 4.25 to 4.39 | model bench, model fitted to block runs, at 98.5, 100 and 101.5 MHz |
 | peaking | at most 1.5 dB | 1.01 | 0.95 | 1.10 | model bench, as above, worst of the three |
