@@ -530,11 +530,11 @@ Every row of the specification's limits is given below with its figure at each c
      - flow bench, routed logic: router DRC, antenna and KLayout DRC
    * - divider quadrature
      - at most 2.0 deg, worst of 10 samples
-     - 3.34
-     - 4.66
-     - 2.30
-     - **unmet** by 2.66 deg (slow). Best samples 0.99, 1.00 and 0.79 deg.
-     - quad bench in the drawn block's own configuration, extracted divider and buffers with the pre-amplifiers (CI run of f362913). The schematic gives 1.605, **2.274** and 1.315 deg worst (runs q2_tt, q2_slow and q2_fast). The buffers without pre-amplifiers gave 4.80, 5.86 and 4.17 deg (CI run of dd20369).
+     - 3.28
+     - 4.64
+     - 2.16
+     - **unmet** by 2.64 deg (slow). Best samples 0.94, 0.94 and 0.74 deg.
+     - quad bench in the drawn block's own configuration, extracted divider and buffers with the pre-amplifiers (CI run of 8e101fa). The schematic gives 1.605, **2.274** and 1.315 deg worst (runs q2_tt, q2_slow and q2_fast). The buffers without pre-amplifiers gave 4.80, 5.86 and 4.17 deg (CI run of dd20369).
 
 The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SIGNOFF PASS needs every row met.
 

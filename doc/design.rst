@@ -480,7 +480,7 @@ The divider's own share falls about as its current to the -0.56: 0.782, 0.518 an
      - 2.274 and 0.303
      - 1.315 and 0.236
 
-The schematic runs are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50. On the extracted cells the bench gives 3.34, 4.66 and 2.30 deg worst and 0.99, 1.00 and 0.79 deg best at tt, slow and fast (CI run of f362913), and 4.64 deg worst at slow with the divider's reference fed from the V/R current (run quad_new_slow), so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs.
+The schematic runs are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50. On the extracted cells, with the divider's reference fed from the V/R current, the bench gives 3.28, 4.64 and 2.16 deg worst and 0.94, 0.94 and 0.74 deg best at tt, slow and fast (CI run of 8e101fa), against 3.34, 4.66 and 2.30 deg worst with the beta multiplier's reference (CI run of f362913), so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs.
 
 Layout
 ------

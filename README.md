@@ -16,7 +16,7 @@ Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller,
 
 ## Results
 
-Every row of the specification is given below with its figure at each corner, from the CI run of commit dd20369 (one `.ci/run` on a clean clone with an empty home, 4,503 s) unless its source names another run. The rows trim_border and quadrature come from the CI run of commit f362913 (4,507 s), the first with the pre-amplifier buffers, in which the IP's configuration ended SIGNOFF FAIL on trim_border alone (2 steps at slow), now an open item. The rows runt, runt_temperature and power come from single bench runs on the cells of commit 9c19aa8, in which the divider's reference follows the pump reference's V/R current. Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF PASS with 21 of 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. Its buffers had no pre-amplifiers. The locked limits have since added the rows at -40 and 125 C of each corner, given as -40 C / 125 C, and the power row is now read from the loop bench. The quadrature figures are the worst of ten mismatch samples at each corner. The datasheet gives the full tables.
+Every row of the specification is given below with its figure at each corner, from the CI run of commit dd20369 (one `.ci/run` on a clean clone with an empty home, 4,503 s) unless its source names another run. The rows trim_border and quadrature come from the CI run of commit 8e101fa, the first with the divider's reference fed from the pump reference's V/R current. The rows runt, runt_temperature and power come from single bench runs on the cells of commit 9c19aa8, in which the divider's reference follows the pump reference's V/R current. Bold figures miss their limit, and their rows stand in `signoff/pending` with their attempts. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic. In that run the IP's configuration ended SIGNOFF PASS with 21 of 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN on quadrature alone, with its DRC, LVS, extraction and layout fault passing. Its buffers had no pre-amplifiers. The locked limits have since added the rows at -40 and 125 C of each corner, given as -40 C / 125 C, and the power row is now read from the loop bench. The quadrature figures are the worst of ten mismatch samples at each corner. The datasheet gives the full tables.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every row of the specification is given below with its figure at each corner, fr
 | jitter | at most 1.5 ps rms | 0.451 | 0.445 | 0.532 | model bench, an estimate from the ISF and .noise through the fitted loop |
 | runt | at least 281 ps | 297.65 | 301.78 | 294.98 | gate bench, settled deck in the kit's hsa mode, extracted divider and buffers, at 101.5 MHz (runs k_new_*, commit ad42ebe) |
 | runt_temperature | at least 281 ps at -40 and 125 C | 293.67 / 303.15 | 301.20 / 301.78 | 294.98 / 304.45 | gate bench at -40 C / 125 C, as above (runs h_new_*, commit ad42ebe) |
-| quadrature | at most 2.0 deg, worst of 10 samples | **3.34** | **4.66** | **2.30** | quad bench in the divider's configuration, extracted divider and buffers with the pre-amplifiers; **unmet**; the schematic gives 1.605, **2.274** and 1.315 (runs q2_tt, q2_slow and q2_fast) |
+| quadrature | at most 2.0 deg, worst of 10 samples | **3.28** | **4.64** | **2.16** | quad bench in the divider's configuration, extracted divider and buffers with the pre-amplifiers (CI run of 8e101fa); **unmet**; the schematic gives 1.605, **2.274** and 1.315 (runs q2_tt, q2_slow and q2_fast) |
 | power | at most 36 mW, tt only | 31.57 |  |  | loop bench in lock, extracted divider and buffers, logic not simulated (run loop_new_tt, cells of 9c19aa8); the six buffers draw 17.44 mW and the divider 5.31 mW |
 | ref_spur (stretch) | at most -42 dBc | -86.39 | -85.20 | -109.58 | pump bench, PFD, pump and filter with the VCO gain measured on transistors |
 | vco_fom (stretch) | at least 174 dB | **168.1** | 176.3 | **161.4** | model bench, an estimate from the ISF and .noise; **unmet** at tt and fast |
