@@ -121,7 +121,7 @@ spur: merged
 # The two runs go side by side, and every ngspice of either goes through
 # sweeps/bin/ngspice, which holds them to SIGNOFF_SLOTS at once, one a core
 # of CI's machine. A bench runs its own decks a few at once (the loop, model
-# and vco benches three, the pump bench two, the gate and quad benches one),
+# and vco benches three, the pump and gate benches two, the quad bench one),
 # so the limiter, not the job counts, holds the total, and its queue keeps
 # every slot busy. signoff starts the runs in the order of the locked rows,
 # which puts the loop bench first, and the loop bench's decks ask at

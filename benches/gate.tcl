@@ -4,6 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] lib spice.tcl]
 source [file join [file dirname [file normalize [info script]]] lib wave.tcl]
 source [file join [file dirname [file normalize [info script]]] lib gating.tcl]
+source [file join [file dirname [file normalize [info script]]] lib vcochar.tcl]
 
 namespace eval gate {
     variable outputs {clk0 clk90 clk180 clk270}
@@ -17,6 +18,9 @@ namespace eval gate {
     variable amplitude 0.7
     variable common 0.7
     variable edge 100e-12
+
+    # Largest time step, in steps a VCO cycle
+    variable steps 25
 
     # Storage nodes that hold an enable of 1, and their levels in that state
     # (1 high, 0 low). The cold start forces them so while bias_en is low, to
@@ -155,13 +159,14 @@ proc gate::tank {plan sign} {
 # Build a deck of either run, cold or settled
 proc gate::deck {header netlist vdd plan kind} {
     variable freq
+    variable steps
     variable columns
     variable divider_feed
     if {$kind ni {cold settled}} {
         error "deck kind '$kind' is neither cold nor settled"
     }
     set cells [spice::standard_cells]
-    set step [expr {1.0 / $freq / 50}]
+    set step [expr {1.0 / $freq / $steps}]
 
     set text "* output gate bench, $kind run\n"
     append text ".include $header\n.include $netlist\n.include $cells\n\n"
@@ -308,17 +313,22 @@ proc gate::report {name value {format %.4f}} {
     puts [wave::format $name [format $format $value]]
 }
 
-# Write and run one deck, and return its log
+# Write both decks and run them side by side, and return their logs
 # Both decks run in the kit's hsa mode, as its ngspice set-up asks, because
 # outside it the multi-finger mirrors of the bias set other currents.
-proc gate::simulate {dir kind header netlist vdd plan} {
-    set deck [spice::write [file join $dir $kind.spice] [deck $header $netlist $vdd $plan $kind]]
-    puts "simulating the $kind deck over [format %.0f [expr {[dict get $plan stop] * 1e9}]] ns"
+proc gate::simulate {dir header netlist vdd cold plan} {
+    set decks {}
+    foreach kind {cold settled} schedule [list $cold $plan] {
+        lappend decks [spice::write [file join $dir $kind.spice] [deck $header $netlist $vdd $schedule $kind]]
+        puts "simulating the $kind deck over [format %.0f [expr {[dict get $schedule stop] * 1e9}]] ns"
+    }
     flush stdout
     set begin [clock milliseconds]
-    set log [spice::run $deck [file join $dir $kind.log] hsa]
-    puts "the $kind deck took [expr {([clock milliseconds] - $begin) / 1000.0}] s"
-    return $log
+    set vcochar::behaviour hsa
+    vcochar::parallel 2
+    set logs [vcochar::run_all $decks]
+    puts "the two decks took [expr {([clock milliseconds] - $begin) / 1000.0}] s"
+    return $logs
 }
 
 proc gate::main {} {
@@ -331,23 +341,16 @@ proc gate::main {} {
     set cold [cold_schedule]
     set plan [schedule]
 
-    # cold start from every latch forced open
-    set begin [spice::cpu_seconds]
-    set log [simulate $dir cold $header $netlist $vdd $cold]
-    check_forced $log [forced $vdd] $vdd
-    set cold_cpu [expr {[spice::cpu_seconds] - $begin}]
+    # the cold start from every latch forced open, and the gate cases with
+    # the bias settled
+    lassign [simulate $dir $header $netlist $vdd $cold $plan] cold_log settled_log
+    check_forced $cold_log [forced $vdd] $vdd
     puts "figures from the cold deck (cold.spice)"
     measure_cold [file join $dir cold.txt] $cold $vdd
-    report cold_cpu_s $cold_cpu %.1f
 
-    # gate cases with the bias settled
-    set begin [spice::cpu_seconds]
-    set log [simulate $dir settled $header $netlist $vdd $plan]
-    set settled_cpu [expr {[spice::cpu_seconds] - $begin}]
     puts "figures from the settled deck (settled.spice, [llength [dict get $plan cases]] gate cases)"
-    report divider_bias_ua [divider_current $log] %.2f
+    report divider_bias_ua [divider_current $settled_log] %.2f
     set quiet [measure [file join $dir settled.txt] $plan $vdd]
-    report settled_cpu_s $settled_cpu %.1f
 
     report bench_cpu_s [spice::cpu_seconds] %.1f
     if {!$quiet} {

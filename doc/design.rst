@@ -411,7 +411,7 @@ The gates are judged in the settled deck. bias_en is high from the operating poi
      - settled
      - out_en dropped, bias_en dropped 8 ns later, and the clock ringing down over 1 ns
 
-min_phase_ps is the shortest high or low phase of the four outputs in the settled deck from 10 ns on, at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period. cold_pulses counts output pulses in the cold deck, which runs until at least four rail cycles after clear_n rises, because the divider's current follows the pump reference's V/R loop and comes up 30 to 100 ns after bias_en. divider_bias_ua is the divider's mean reference current over the cases.
+min_phase_ps is the shortest high or low phase of the four outputs in the settled deck from 10 ns on, at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period. cold_pulses counts output pulses in the cold deck, which runs 100 ns so that it holds at least four rail cycles after clear_n rises and the whole rise of the divider's current, which follows the pump reference's V/R loop and comes up 30 to 100 ns after bias_en. divider_bias_ua is the divider's mean reference current over the cases. The two decks run side by side in the kit's hsa mode, at a largest step of a 25th of the VCO cycle; a 50th moved min_phase_ps by at most 0.08 ps (tt and fast at -40, 27 and 125 C, slow at -40 C).
 
 .. list-table:: Gate bench, settled deck, merged extraction: min_phase_ps (at least 281 ps) and the divider's current
    :header-rows: 1

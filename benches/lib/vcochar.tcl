@@ -20,6 +20,9 @@ namespace eval vcochar {
     variable codes 16
     variable jobs 1
 
+    # ngspice compatibility mode for every deck that run_all starts ("" for none)
+    variable behaviour ""
+
     # Lock-point starts (ns): each runs from the operating point at a fixed
     # vtune for as long as the loop bench's open-loop probe reads its
     # frequency, and takes the frequency over its last 32 cycles, because the tank's frequency creeps
@@ -366,7 +369,8 @@ proc vcochar::headroom {dir code} {
 # spice::run keeps its own checks
 proc vcochar::command {deck} {
     variable script
-    return [list [info nameofexecutable] $script run $deck [file rootname $deck].log]
+    variable behaviour
+    return [list [info nameofexecutable] $script run $deck [file rootname $deck].log $behaviour]
 }
 
 # Run decks, at most jobs at once, and return their logs' text in order
@@ -512,7 +516,7 @@ proc vcochar::preset {dir target_hz} {
 # Child process entry: run one deck through spice::run
 if {[info exists ::argv0] && [file normalize $::argv0] eq $vcochar::script
         && [lindex $::argv 0] eq "run"} {
-    if {[catch {spice::run [lindex $::argv 1] [lindex $::argv 2]} message]} {
+    if {[catch {spice::run [lindex $::argv 1] [lindex $::argv 2] [lindex $::argv 3]} message]} {
         puts stderr $message
         exit 1
     }
