@@ -561,7 +561,7 @@ Bench cost
 
 Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds both configurations together to eight simulations with the loop bench's decks first in its queue. Each bench runs its own decks and shares no results.
 
-The loop, model and vco benches take about 3,000, 2,200 and 1,700 CPU s a corner, the pump bench about 600, and ten quad samples about 900 (CI run of dd20369). The gate bench's cold and settled decks take 750 to 900 CPU s a point on a loaded machine (runs h_new_* and k_new_*), and it runs at nine points and in six fault runs. The CI run of f362913 took 4,507 s (75.1 minutes) against the 60 aimed at (item ci_cost).
+The loop, model and vco benches take about 3,000, 2,200 and 1,700 CPU s a corner, the pump bench about 600, and ten quad samples about 900 (CI run of dd20369). The gate bench's cold and settled decks run side by side, 520 to 585 CPU s and about 350 s of wall time a point (runs g25_*), at nine points and in six fault runs. The model bench alone at tt takes 2,941 CPU s and 1,360 s of wall time, 924 s of it characterising (run m_tt); in a sign-off run it ends last, because each of its fifteen rounds of decks queues for a slot. The CI run of f362913 took 4,507 s (75.1 minutes) against the 60 aimed at (item ci_cost).
 
 Running
 -------
