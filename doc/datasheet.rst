@@ -432,18 +432,18 @@ Every row of the specification's limits is given below with its figure at each c
      - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references
    * - runt
      - at least 281 ps
-     - 297.65
-     - 301.78
-     - 294.98
-     - 13.98 ps (fast)
-     - gate bench, settled deck, extracted divider and buffers, at 101.5 MHz (runs k_new_tt, k_new_slow and k_new_fast on commit ad42ebe)
+     - 297.64
+     - 301.68
+     - 294.95
+     - 13.95 ps (fast)
+     - gate bench, settled deck, extracted divider and buffers, at 101.5 MHz (CI run of 2c03559)
    * - runt_temperature
      - at least 281 ps at -40 and 125 C
-     - 293.67 / 303.15
-     - 301.20 / 301.78
-     - 294.98 / 304.45
-     - 12.67 ps (tt, -40 C)
-     - gate bench at -40 C / 125 C, settled deck, merged extraction of the drawn divider and buffers (runs h_new_tt, h_new_slow and h_new_fast on commit ad42ebe); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. Every point has order_ok 1 and no cold-start pulse.
+     - 293.73 / 303.20
+     - 301.19 / 301.68
+     - 294.95 / 304.37
+     - 12.73 ps (tt, -40 C)
+     - gate bench at -40 C / 125 C, settled deck, merged extraction of the drawn divider and buffers (CI run of 2c03559); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. Every point has order_ok 1 and no cold-start pulse.
    * - power
      - at most 36 mW, tt only
      - 31.57

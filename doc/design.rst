@@ -421,19 +421,19 @@ min_phase_ps is the shortest high or low phase of the four outputs in the settle
      - -40 C
      - 125 C
    * - tt
-     - 297.65 ps, 102.1 uA
-     - 293.67 ps, 99.2 uA
-     - 303.15 ps, 104.6 uA
+     - 297.64 ps, 102.1 uA
+     - 293.73 ps, 99.2 uA
+     - 303.20 ps, 104.6 uA
    * - slow (125 C)
-     - 301.78 ps, 86.5 uA
-     - 301.20 ps, 82.6 uA
+     - 301.68 ps, 86.5 uA
+     - 301.19 ps, 82.6 uA
      - the corner itself
    * - fast (-40 C)
-     - 294.98 ps, 122.9 uA
+     - 294.95 ps, 122.9 uA
      - the corner itself
-     - 304.45 ps, 131.6 uA
+     - 304.37 ps, 131.6 uA
 
-Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (``signoff sim signoff/pll.toml gate --corner C --at temp=T``, runs h_new_tt, h_new_slow, h_new_fast, k_new_tt, k_new_slow and k_new_fast on commit ad42ebe). The gate bench costs about 770 to 900 CPU s a point on a loaded machine, of which the cold deck takes about 300. At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
+Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (CI run of 2c03559). At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
 
 Without the pre-amplifiers the buffers gave no clock at slow and -40 C, where their first stage needs 1.725 V of thresholds against 1.71 V (crossings report). min_phase_ps is set by the outputs' duty, not by the gates.
 
@@ -547,9 +547,9 @@ Each fault is a patch that signoff applies to a copy of the project after every 
    * - Q latch's data pair swapped at the trunks (``layout_q_data_swapped``)
      - LVS of the drawn divider
    * - clock-tree input's wire typed as 500 fF instead of 50 fF (``treeload_wire_tenfold``)
-     - runt, 131.29 ps at tt (gate bench on a patched copy, schematic of fc12a97)
+     - runt, 116.64, 122.99 and 178.22 ps at tt, slow and fast (fault rerun in the CI run of 2c03559, merged extraction)
    * - synchroniser's last slave on its master's clock phases (``ensync_slave_phase``)
-     - runt, 63.13 ps at slow and 248.26 ps at fast (gate bench on a patched copy, merged extraction of the present cells, runs fe2_slow and fe2_fast); the schematic of fc12a97 gave no runt (281.86 ps at worst), only order_ok 0
+     - runt, 60.80 ps at slow and 253.63 ps at fast, not at tt (297.63 ps) (fault rerun in the CI run of 2c03559, merged extraction)
 
 Crossings of the ranges
 -----------------------
@@ -561,7 +561,7 @@ Bench cost
 
 Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds both configurations together to eight simulations with the loop bench's decks first in its queue. Each bench runs its own decks and shares no results.
 
-The loop, model and vco benches take about 3,000, 2,200 and 1,700 CPU s a corner, the pump bench about 600, and ten quad samples about 900 (CI run of dd20369). The gate bench's cold and settled decks run side by side, 520 to 585 CPU s and about 350 s of wall time a point (runs g25_*), at nine points and in six fault runs. The model bench alone at tt takes 2,941 CPU s and 1,360 s of wall time, 924 s of it characterising (run m_tt); in a sign-off run it ends last, because each of its fifteen rounds of decks queues for a slot. The CI run of f362913 took 4,507 s (75.1 minutes) against the 60 aimed at (item ci_cost).
+In the CI run of 2c03559 the loop, model and vco benches took 2,980 to 3,244, 2,421 to 2,926 and 1,770 to 2,004 CPU s a corner, the pump bench 611 to 797, ten quad samples 1,037 to 1,078, and the gate bench, whose cold and settled decks run side by side, 355 to 450 a point, at nine points and in six fault runs. The model bench alone at tt takes 2,941 CPU s and 1,360 s of wall time, 924 s of it characterising (run m_tt); in a sign-off run it ends near the last, because each of its fifteen rounds of decks queues for a slot. That CI run took 77.0 minutes against the 60 aimed at (item ci_cost).
 
 Running
 -------

@@ -678,4 +678,4 @@ The VCO's fixed tank MIM drawn at half its area replaced the C1 fault and was ca
 
 Gate bench's two decks over CI's time limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The settled and cold decks ran one after the other, 142 and 100 ns at a largest step of a 50th of the VCO cycle, in the kit's hsa mode, which alone costs about a third more CPU than outside it (40 ns probes of the cold deck at tt, 133.7 against 100.7 CPU s). A point took 750 to 900 CPU s and about 15 minutes of wall time, the six fault runs after every other check took 1,091 s, and the CI run of f4a68b1 stopped at 7,128 s with the model bench at tt unfinished after 100 minutes. The decks now run side by side at a 25th of the cycle (12.3 ps): 555 to 565 CPU s and about 350 s of wall time a point, with min_phase_ps within 0.08 ps of the 50-step figures at tt and fast at -40, 27 and 125 C and at slow and -40 C (runs g25_tt, g25_fast and g25_sm40). The gate bench drives its clock from a behavioural source, so the step does not pull the clock's frequency as trapezoidal integration pulls the tank's.
+The settled and cold decks ran one after the other, 142 and 100 ns at a largest step of a 50th of the VCO cycle, in the kit's hsa mode, which alone costs about a third more CPU than outside it (40 ns probes of the cold deck at tt, 133.7 against 100.7 CPU s). A point took 750 to 900 CPU s and about 15 minutes of wall time, the six fault runs after every other check took 1,091 s, and the CI run of f4a68b1 stopped at 7,128 s with the model bench at tt unfinished after 100 minutes. The decks now run side by side at a 25th of the cycle (12.3 ps): 555 to 565 CPU s and about 350 s of wall time a point, with min_phase_ps within 0.08 ps of the 50-step figures at tt and fast at -40, 27 and 125 C and at slow and -40 C (runs g25_tt, g25_fast and g25_sm40). The gate bench drives its clock from a behavioural source, so the step does not pull the clock's frequency as trapezoidal integration pulls the tank's. With this and the model bench's time-out at 110 minutes, the CI run of 2c03559 passed in 77.0 minutes, its fault reruns in 415 s, with the runt figures within 0.1 ps of the 50-step runs; CI is still over the 60 minutes aimed at (item ci_cost).

@@ -33,8 +33,8 @@ Every row of the specification is given below with its figure at each corner, fr
 | cold_start | at most 30 us | 16.43 | 15.86 | 16.42 | model bench, model with the RTL |
 | ref_loss | at most 8 periods | 5.93 | 5.82 | 5.86 | model bench, model with the RTL |
 | jitter | at most 1.5 ps rms | 0.451 | 0.445 | 0.532 | model bench, an estimate from the ISF and .noise through the fitted loop |
-| runt | at least 281 ps | 297.65 | 301.78 | 294.98 | gate bench, settled deck in the kit's hsa mode, extracted divider and buffers, at 101.5 MHz (runs k_new_*, commit ad42ebe) |
-| runt_temperature | at least 281 ps at -40 and 125 C | 293.67 / 303.15 | 301.20 / 301.78 | 294.98 / 304.45 | gate bench at -40 C / 125 C, as above (runs h_new_*, commit ad42ebe) |
+| runt | at least 281 ps | 297.64 | 301.68 | 294.95 | gate bench, settled deck in the kit's hsa mode, extracted divider and buffers, at 101.5 MHz (CI run of 2c03559) |
+| runt_temperature | at least 281 ps at -40 and 125 C | 293.73 / 303.20 | 301.19 / 301.68 | 294.95 / 304.37 | gate bench at -40 C / 125 C, as above (CI run of 2c03559) |
 | quadrature | at most 2.0 deg, worst of 10 samples | **3.28** | **4.64** | **2.16** | quad bench in the divider's configuration, extracted divider and buffers with the pre-amplifiers (CI run of 8e101fa); **unmet**; the schematic gives 1.605, **2.274** and 1.315 (runs q2_tt, q2_slow and q2_fast) |
 | power | at most 36 mW, tt only | 31.57 |  |  | loop bench in lock, extracted divider and buffers, logic not simulated (run loop_new_tt, cells of 9c19aa8); the six buffers draw 17.44 mW and the divider 5.31 mW |
 | ref_spur (stretch) | at most -42 dBc | -86.39 | -85.20 | -109.58 | pump bench, PFD, pump and filter with the VCO gain measured on transistors |
