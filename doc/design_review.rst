@@ -332,7 +332,7 @@ The tree in which the sign-off corners met every row but quadrature was reviewed
      - At ss, -40 C and 1.71 V with high passives, the slow corner's process at -40 C, the drawn buffers give no clock. The slicer's first stage (pfet_01v8 8/0.15 over nfet_01v8 4/0.15, self-biased near 0.77 V) needs 1.081 + 0.644 V of thresholds against 1.71 V, and the 0.23 V that reaches its input moves its output only from 0.52 to 0.92 V, so the wide inverters never flip. Low-threshold pfets are modelled only from L = 0.35 um and would cost about five times the gate area.
      - fatal at the slow corner's -40 C
      - A resistively loaded CML pre-amplifier with a standard nfet pair ahead of each slicer. Its gain is about 2 at 1.6 GHz, since the pair limits near I R, and the slicer reads an edge about twice as steep, with ap swinging 0.45 to 1.02 V at slow and -40 C. The first stages drive the cross-coupled pair and rails directly, and the wide inverters are removed.
-     - Bench ``gate`` at -40 and 125 C of every corner (locked row runt_temperature). With the pair at 12/0.25 um and the tail at 45/1 um, so that the drawn buffers do not load the divider's swing away at ss and -40 C, and the divider's reference from the pump's V/R current (L26), the merged extraction meets every point in the settled deck, 293.67 ps at worst at tt and -40 C and 301.20 ps at slow and -40 C (design guide, Gate bench).
+     - Bench ``gate`` at -40 and 125 C of every corner (locked row runt_temperature). With the pair at 12/0.25 um and the tail at 45/1 um, so that the drawn buffers do not load the divider's swing away at ss and -40 C, and the divider's reference from the pump's V/R current (L26), the merged extraction meets every point in the settled deck, 293.73 ps at worst at tt and -40 C and 301.19 ps at slow and -40 C (CI run of 2c03559; design guide, Gate bench).
    * - L22
      - Quadrature cannot pass on the buffers alone. The divider, bias and loads give 1.01 ps of delay sigma an output with no buffer mismatch, which over ten samples of four spacings gives a median worst of 1.92 degrees, so even perfect buffers pass a corner with a chance near 0.58. The first stage's 1.21 ps is the kit's mismatch on an 8/0.15 pfet read at 0.27 ps/mV, and the wide inverters' 1.33 ps would need about 44 times their area. A route to about 0.6 ps in all is estimated at 38 to 45 mW against the 36 mW row.
      - blocking, may be out of reach at 36 mW
