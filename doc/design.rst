@@ -70,7 +70,7 @@ Amplitude threshold and tail trim
 
 The sequencer trims the tail to the border of the oscillator's current- and voltage-limited regimes, which the vco bench defines as the first tail step that gains less than half the slope of the low codes. The amplitude detector (``ip/amp.spice``) compares the peak of lp and ln, through low-threshold followers, with vth through a copy of the same followers. While the comparator is disabled its output is held low, so a stale high state is never read as a trip.
 
-vth is a share of vsat, a level one threshold above vdd less a tail finger's Vsg, since the border amplitude falls with temperature as vsat does. The share rises with the band from 0.559 in band 0 to 0.620 in band 7, since a higher band's tank resistance raises the amplitude at every code while the border stays at codes 7 to 9. The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with four segments: 10.5, 12.5 and 16 um for band bits 0, 1 and 2, and 5.5 um for band 7 alone. Each segment is shorted by a 2/0.15 um nfet while its bit is low (band 7's through a NAND of the three bits). The segments sit at the vss end, so each switch sees nearly the full supply as Vgs and adds about 230 ohm (hand estimate). The weights, fitted over the eight bands at the three corners, are not binary, because the border amplitude grows faster in the upper bands. The sequencer retrims the tail in the band that band search chooses, so each trim reads its own band's threshold.
+vth is a share of vsat, a level one threshold above vdd less a tail finger's Vsg, since the border amplitude falls with temperature as vsat does. The share rises with the band from 0.559 in band 0 to 0.620 in band 7, since a higher band's tank resistance raises the amplitude at every code while the border stays at codes 7 to 9. The bottom of vth's divider is a 155.5 um resistor of xhigh poly in series with four segments: 10.5, 12.5 and 16 um for band bits 0, 1 and 2, and 5.5 um for band 7 alone. Each segment is shorted by a 2/0.15 um nfet while its bit is low (band 7's through a NAND of the three bits). The segments sit at the vss end, so each switch sees nearly the full supply as Vgs and adds about 230 ohm (hand estimate). The weights, fitted over the eight bands at the three corners, are not binary. The sequencer retrims the tail in the band that band search chooses, so each trim reads its own band's threshold.
 
 Off the corners' temperatures the trim misses the border. The table gives the vco bench at -40 and 125 C of each corner (``signoff sim signoff/pll.toml vco --corner C --at temp=-40,125``, cells of 8f9fe57, schematic VCO, extracted divider and buffers). The range rows hold at every point, with at least 0.195 V of tail headroom at code 7.
 
@@ -237,11 +237,11 @@ The bias block's term sets the close-in noise at tt and fast by a path outside t
 Closed loop on transistors
 --------------------------
 
-The loop bench (``benches/loop.tcl``) characterises the blocks at the 100 MHz lock point in its own run, fits the model to them and takes from it the band, tail code, pump trim and vtune of the preset. It then probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency and the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, as they stand before the bias comes up, and every deck runs at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration and the default Sparse solver. The preset is characterised at the same step, since the trapezoidal rule slows the tank by about (omega h)^2/12.
+The loop bench (``benches/loop.tcl``) characterises the blocks at the 100 MHz lock point in its own run, fits the model to them and takes from it the band, tail code, pump trim and vtune of the preset. It then probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency and the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, and every deck runs at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration; the preset is characterised at the same step, since the trapezoidal rule slows the tank by about (omega h)^2/12.
 
 The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 250 ns (450 ns at slow, where its enable moves the phase error most) before the judged window. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
 
-The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 1.98 CPU s per ns), never from the run's own cost, so every run of one tree takes the same method. The whole run is taken up to 40 CPU minutes at tt and 30 at the other corners. In the CI run of dd20369 the whole run at tt was estimated at 53.6 CPU minutes (1,624 simulated ns), so every corner took the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change: after ``make layout merged``, run ``make loop-cost LOOP_COST_OPTIONS=`` on an idle machine, which prints ``cost_cpu_s_per_ns`` and the load average, and copy the figure into ``cpu_s_per_ns`` with the run in the comment above it. The command ends with an error, because the rows report no value in that mode.
+The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 1.98 CPU s per ns), never from the run's own cost, so every run of one tree takes the same method. The whole run is taken up to 40 CPU minutes at tt and 30 at the other corners. In the CI run of dd20369 the whole run at tt was estimated at 53.6 CPU minutes (1,624 simulated ns), so every corner took the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change, with ``make loop-cost LOOP_COST_OPTIONS=`` on an idle machine after ``make layout merged``; it prints ``cost_cpu_s_per_ns`` and ends with an error, since the rows report no value in that mode.
 
 .. list-table:: Loop bench (CI run of dd20369, transistors with the extracted divider and buffers, two-run method)
    :header-rows: 1
@@ -306,12 +306,12 @@ The logic bench's analog model uses the plan's Kvco, so its steps peak higher th
 Power
 -----
 
-The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). On the cells of 9c19aa8 it gives 31.57 mW at tt (run loop_new_tt, extracted divider and buffers), of which the six buffers draw 17.44 mW and the divider 5.31 mW, and 26.47 and 38.17 mW at slow and fast (runs loop_new_slow and loop_new_fast). The datasheet gives every block. The bias block draws 0.79 mW against 0.5 mW in the plan, because it also holds the divider's reference and the tail reference (item bias_power).
+The loop bench gives the IP's supply power from its settled transistor run, with a supply for each instance of ``ip/pll.spice`` averaged over whole reference periods. It prints each block, each instance of a repeated cell and ``total_mw``, which leaves out the logic (standard cells, 0.5 mW in the budget). On the cells of 9c19aa8 it gives 31.57 mW at tt (run loop_new_tt, extracted divider and buffers), of which the six buffers draw 17.44 mW and the divider 5.31 mW, and 26.47 and 38.17 mW at slow and fast (runs loop_new_slow and loop_new_fast). The bias block draws 0.79 mW against 0.5 mW in the plan, because it also holds the divider's reference and the tail reference (item bias_power).
 
 Dividers, PFD and filter
 ------------------------
 
-The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. Its tail reference comes from the bias block as 2.5 times the pump reference's V/R current, 102.1 uA at tt. That resistor and the divider's loads are the same high_po poly, so the swing (I R) holds over the passives' corners and temperature while the current runs from 82.6 uA (ss, -40 C, 1.71 V, high passives) to 131.6 uA (ff, 125 C, 1.89 V, low passives) (DC runs of the bias, schematic, kit's hsa mode). A beta multiplier's current would fall to 54.8 uA at ss and -40 C. The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
+The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. Its tail reference comes from the bias block as 2.5 times the pump reference's V/R current, 102.1 uA at tt. That resistor and the divider's loads are the same high_po poly, so the swing (I R) holds over the passives' corners and temperature while the current runs from 82.6 uA (ss, -40 C, 1.71 V, high passives) to 131.6 uA (ff, 125 C, 1.89 V, low passives) (DC runs of the bias, schematic, kit's hsa mode). The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
 
 Clock buffers and output gates
 ------------------------------
@@ -342,9 +342,9 @@ Six clock buffers (``ip/clkbuf.spice``) sit on the divider's outputs: clk0 to cl
 
 The pre-amplifier inverts, so the drain of the inp device (pn) couples into side A and a1 follows inp. Its tail reference is XRpr, about 12.5 kohm of high_po_0p35, from a pfet switch into the diode-connected XMpm, which gives 65 uA and, by the mirror ratio, a tail of about 0.7 mA at tt. While bias_en is low, XMpsw is off and XMpof pulls the mirror's gate to vss, so the pre-amplifier draws no current, and XMppa holds ap high and XMnpb holds bp low, so a1 idles low, b1 high, cp low and cn high. Every node keeps a DC path. The first stages drive a1 and b1 directly, since the pre-amplifier replaces the wide inverters of the former buffer.
 
-At tt the edge at ap rises at 6.3 to 9.3 mV/ps against 3.7 mV/ps without the pre-amplifier, and at slow and -40 C with the drawn inner-net loads ap swings from 0.45 to 1.02 V against 0.23 V peak to peak before (schematic). A buffer input presents 66.3 fF at 1.6 GHz against 11.5 fF before (AC run at tt, schematic), so each divider output carries about 200 fF of buffers.
+At tt the edge at ap rises at 6.3 to 9.3 mV/ps, and at slow and -40 C with the drawn inner-net loads ap swings from 0.45 to 1.02 V (schematic). A buffer input presents 66.3 fF at 1.6 GHz (AC run at tt, schematic), so each divider output carries about 200 fF of buffers.
 
-At tt the six buffers draw 17.44 mW in lock against 11.56 mW for the former buffers, from 2.32 mW for the dummy to 3.20 mW for clk90 (loop bench, run loop_new_tt on the cells of 9c19aa8, extracted). The pre-amplifier's tail accounts for about 1.3 mW of each by the mirror ratio.
+At tt the six buffers draw 17.44 mW in lock, from 2.32 mW for the dummy to 3.20 mW for clk90 (loop bench, run loop_new_tt on the cells of 9c19aa8, extracted). The pre-amplifier's tail accounts for about 1.3 mW of each by the mirror ratio.
 
 Gates and synchroniser
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -435,7 +435,7 @@ min_phase_ps is the shortest high or low phase of the four outputs in the settle
 
 Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (CI run of 2c03559). At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
 
-Without the pre-amplifiers the buffers gave no clock at slow and -40 C, where their first stage needs 1.725 V of thresholds against 1.71 V (crossings report). min_phase_ps is set by the outputs' duty, not by the gates.
+min_phase_ps is set by the outputs' duty, not by the gates.
 
 Quadrature
 ~~~~~~~~~~
@@ -480,7 +480,7 @@ The divider's own share falls about as its current to the -0.56: 0.782, 0.518 an
      - 2.274 and 0.303
      - 1.315 and 0.236
 
-The schematic runs are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50. On the extracted cells, with the divider's reference fed from the V/R current, the bench gives 3.28, 4.64 and 2.16 deg worst and 0.94, 0.94 and 0.74 deg best at tt, slow and fast (CI run of 8e101fa), against 3.34, 4.66 and 2.30 deg worst with the beta multiplier's reference (CI run of f362913), so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs.
+The schematic runs are ``signoff sim signoff/divider.toml quad --corner C --samples 10 --schematic`` on the cells of 6cf5f50. On the extracted cells the bench gives 3.28, 4.64 and 2.16 deg worst and 0.94, 0.94 and 0.74 deg best at tt, slow and fast (CI run of 4430d89), so the row stays open (item divider:spec:quadrature). The design failures, Clock buffers and quadrature, give the six buffer designs.
 
 Layout
 ------
@@ -561,7 +561,7 @@ Bench cost
 
 Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds both configurations together to eight simulations with the loop bench's decks first in its queue. Each bench runs its own decks and shares no results.
 
-In the CI run of 2c03559 the loop, model and vco benches took 2,980 to 3,244, 2,421 to 2,926 and 1,770 to 2,004 CPU s a corner, the pump bench 611 to 797, ten quad samples 1,037 to 1,078, and the gate bench, whose cold and settled decks run side by side, 355 to 450 a point, at nine points and in six fault runs. The model bench alone at tt takes 2,941 CPU s and 1,360 s of wall time, 924 s of it characterising (run m_tt); in a sign-off run it ends near the last, because each of its fifteen rounds of decks queues for a slot. That CI run took 77.0 minutes against the 60 aimed at (item ci_cost).
+In the CI run of 2c03559 the loop, model and vco benches took 2,980 to 3,244, 2,421 to 2,926 and 1,770 to 2,004 CPU s a corner, the pump bench 611 to 797, ten quad samples 1,037 to 1,078, and the gate bench, whose cold and settled decks run side by side, 355 to 450 a point, at nine points and in six fault runs. The model bench alone at tt takes 2,941 CPU s (run m_tt), but in sign-off each of its fifteen rounds of decks queues for a slot. That CI run took 77.0 minutes against the 60 aimed at (item ci_cost).
 
 Running
 -------

@@ -8,15 +8,15 @@ source [file join $here .. benches lib vcochar.tcl]
 
 # The real command, before the stand-in below replaces it
 test runner-mode-none {a child run takes no compatibility mode unless the bench sets one} -body {
-    lrange [vcochar::command /tmp/runs/a.spice] end-2 end
-} -result {/tmp/runs/a.spice /tmp/runs/a.log {}}
+    lrange [vcochar::command runs/a.spice] end-2 end
+} -result {runs/a.spice runs/a.log {}}
 
 test runner-mode-hsa {a child run takes the mode that the bench sets} -body {
     set vcochar::behaviour hsa
-    lrange [vcochar::command /tmp/runs/a.spice] end-2 end
+    lrange [vcochar::command runs/a.spice] end-2 end
 } -cleanup {
     set vcochar::behaviour ""
-} -result {/tmp/runs/a.spice /tmp/runs/a.log hsa}
+} -result {runs/a.spice runs/a.log hsa}
 
 # Stand-in for ngspice: a child that marks itself running, notes how many
 # others run beside it, writes the number from its deck into its log, and
