@@ -120,17 +120,14 @@ spur: merged
 # Run every sign-off check on every corner, for the IP and the drawn divider
 # The two runs go side by side, and every ngspice of either goes through
 # sweeps/bin/ngspice, which holds them to SIGNOFF_SLOTS at once, one a core
-# of CI's machine. A bench runs its own decks a few at once (the loop, model
-# and vco benches three, the pump and gate benches two, the quad bench one),
-# so the limiter, not the job counts, holds the total, and its queue keeps
-# every slot busy. signoff starts the runs in the order of the locked rows,
-# which puts the loop bench first, and the loop bench's decks ask at
-# priority 0, ahead of the others. Twelve runs of the IP and two of the
-# divider at once keep enough decks queued, while the divider's samples
-# still take their share of the slots and fill them beside the gate bench's
-# fault reruns, which run after every other check of the IP and end CI.
-# More runs of the IP at once start the pump benches earlier but take slots
-# from the model benches, which end last.
+# of CI's machine. A bench runs its own decks a few at once, so the limiter,
+# not the job counts, holds the total. Every run of the IP starts at once, and
+# ten of the divider's mismatch samples, so the queue keeps every slot busy.
+# A deck asks at its bench's priority: the loop bench's closed runs and the
+# model bench's rounds, the longest chains, at 0 and 1, then the vco and pump
+# benches, whose rounds each ask again, at 2 and 3, the gate bench at 4 and
+# the quad samples at 6, which fill the slots that the IP's gate fault
+# reruns, after every other check of the IP, leave free at the end.
 SIGNOFF_SLOTS ?= 8
 SLOT_DIR := $(CURDIR)/$(BUILD)/slots
 # Find the simulator itself, never the limiter, even where sweeps/bin is
@@ -144,10 +141,10 @@ signoff: model layout merged
 	$(MAKE) --no-print-directory -j2 -O signoff-divider signoff-pll
 
 signoff-divider: model layout merged
-	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/divider.toml -j 2 --out $(BUILD)/signoff/divider
+	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/divider.toml -j 10 --out $(BUILD)/signoff/divider
 
 signoff-pll: model layout merged
-	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/pll.toml -j 12
+	$(LIMITED) SWEEP_SLOTS=$(SIGNOFF_SLOTS) signoff run signoff/pll.toml -j 24
 
 # Build, test and sign off, as CI does
 check: model layout test rtl signoff

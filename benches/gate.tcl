@@ -20,7 +20,10 @@ namespace eval gate {
     variable edge 100e-12
 
     # Largest time step, in steps a VCO cycle
-    variable steps 25
+    # Both decks take every step at this bound, so it sets their cost. At 20
+    # steps the settled deck's shortest phase at tt moved by under 0.15 ps
+    # from 25 steps (297.50 against 297.64 ps) for 0.83 times the CPU.
+    variable steps 20
 
     # Storage nodes that hold an enable of 1, and their levels in that state
     # (1 high, 0 low). The cold start forces them so while bias_en is low, to
@@ -334,6 +337,9 @@ proc gate::simulate {dir header netlist vdd cold plan} {
 proc gate::main {} {
     # set up the run
     set dir [spice::rundir]
+
+    # queue behind the benches that run decks in rounds; both decks ask at once
+    set ::env(SWEEP_PRIORITY) 4
     set header [spice::header]
     set netlist [spice::netlist $dir]
     set vdd [spice::vdd $header]

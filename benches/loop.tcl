@@ -47,22 +47,21 @@ namespace eval loop {
     # a preset that the probe finds further off than this is corrected
     variable preset_ppm 100
 
-    # Whole runs above these CPU minutes settle on the model instead. The
-    # loop bench at tt is the critical path of CI, so its limit is what CI's
-    # 60 minutes leave after the build, its own characterisation and probe,
-    # and the planted faults, which signoff runs after every other check.
-    variable whole_limit_min {tt 40 slow 30 fast 30}
+    # Whole runs above these CPU minutes settle on the model instead, as the
+    # specification allows above 30 minutes a corner. The estimate covers
+    # the whole deck, the reference steps after the judged window included.
+    variable whole_limit_min {tt 30 slow 30 fast 30}
     variable default_limit_min 30
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 197.9 CPU
+    # method. A 100 ns open-loop probe of the whole deck at tt took 519.0 CPU
     # s at 40 steps a cycle, with the merged extraction of the drawn divider
-    # and the buffers with narrower output stages and the dummy's gate shut,
-    # on an otherwise idle machine (make loop-cost, load average 1.60 before
-    # and 1.02 after). Measure it again with make loop-cost whenever the
-    # cells or the deck's step or options change.
-    variable cpu_s_per_ns 1.98
+    # and buffers, the pre-amplifier buffers and the buffered PFD, on an
+    # otherwise idle machine (make loop-cost, load average 0.05 before and
+    # 1.08 after). Measure it again with make loop-cost whenever the cells or
+    # the deck's step or options change.
+    variable cpu_s_per_ns 5.19
 
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}
@@ -81,9 +80,15 @@ namespace eval loop {
     variable handover_ppm 20
     variable probes_max 3
 
-    # reference phase step after the judged window
-    variable step_s 100e-12
-    variable response_ns 150
+    # reference phase steps after the judged window, each followed for
+    # response_ns: first a small one, within the few ps of the balance where
+    # the loop works in lock, then a large one. The small step comes first,
+    # so that the large step's tail does not stand in its 10 ps. 100 ns is
+    # about twice the loop's time constant (45 ns at 3.5 MHz), and at 150 ns
+    # the slow corner's closed run, about 900 ns at 4 CPU s per ns under
+    # CI's load, left its bench only minutes inside the 95-minute time-out.
+    variable steps_s {10e-12 100e-12}
+    variable response_ns 100
 
     # top level of the deck, and the supply currents written beside the
     # loop's own vectors, one source a block as {source instance cell}
@@ -410,19 +415,36 @@ proc loop::judge {run window_end prefix} {
     return [dict get $check locked]
 }
 
-# Reference source edges from a first edge: count of them, the later ones
-# moved by a step from a given index on
-proc loop::starts {first count {step_index -1} {step 0.0}} {
+# Reference source edges from a first edge: count of them, each moved by
+# the sum of the steps whose index it has reached
+#   moves: flat list of edge index and step, s
+proc loop::starts {first count {moves {}}} {
     variable period
     set starts {}
     for {set index 0} {$index < $count} {incr index} {
         set time [expr {$first + $index * $period}]
-        if {$step_index >= 0 && $index >= $step_index} {
-            set time [expr {$time + $step}]
+        foreach {step_index step} $moves {
+            if {$index >= $step_index} {
+                set time [expr {$time + $step}]
+            }
         }
         lappend starts $time
     }
     return $starts
+}
+
+# Return the flat list of edge index and step for the reference steps, the
+# first at the edge after the judged window and each later one response
+# periods after the one before
+proc loop::moves {window_index response_periods} {
+    variable steps_s
+    set moves {}
+    set index [expr {$window_index + 1}]
+    foreach step $steps_s {
+        lappend moves $index $step
+        incr index $response_periods
+    }
+    return $moves
 }
 
 # Characterise the blocks at the reference's lock point, fit the model and
@@ -569,7 +591,7 @@ proc loop::closed {dir fit preset} {
     variable preset_ppm
     variable handover_ppm
     variable probes_max
-    variable step_s
+    variable steps_s
     variable response_ns
     variable enable_at
     variable cpu_s_per_ns
@@ -603,7 +625,8 @@ proc loop::closed {dir fit preset} {
     set settle_periods [expr {int(ceil(2 * $settle / $period))}]
     set window_index [expr {$ahead + $settle_periods + $judged}]
     set response_periods [expr {int(ceil($response_ns * 1e-9 / $period))}]
-    set whole_ns [expr {($first + ($window_index + 0.6) * $period) * 1e9}]
+    set steps_after [expr {[dict exists $preset unfitted] ? 0 : [llength $steps_s] * $response_periods}]
+    set whole_ns [expr {($first + ($window_index + $steps_after + 0.6) * $period) * 1e9}]
     set whole_min [expr {$cpu_s_per_ns * $whole_ns / 60}]
     set limit [loop::whole_limit]
     report method_cpu_s_per_ns $cpu_s_per_ns
@@ -621,9 +644,9 @@ proc loop::closed {dir fit preset} {
     puts "loop: method [expr {$fallback ? {two runs} : {whole}}], from [format %.0f $whole_ns] simulated ns at a fixed $cpu_s_per_ns CPU s per ns ([format %.1f $whole_min] CPU minutes against $limit)"
 
     if {!$fallback} {
-        puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, then $response_periods periods after a [format %.0f [expr {$step_s * 1e12}]] ps reference step"
-        set count [expr {$window_index + 1 + $response_periods}]
-        set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
+        puts "loop: whole transistor loop closed from the preset for [format %.0f $whole_ns] ns, which ends with $response_periods periods after each reference step of [join [lmap step $steps_s {format %.0f [expr {$step * 1e12}]}] { and }] ps"
+        set count [expr {$window_index + 1 + [llength $steps_s] * $response_periods}]
+        set starts [loop::starts $first $count [loop::moves $window_index $response_periods]]
         set stop [expr {[lindex $starts end] + 0.6 * $period}]
         # A preset further off than preset_ppm is corrected by the probe's
         # frequency error at the preset's gain, since the charge that a
@@ -670,13 +693,18 @@ proc loop::closed {dir fit preset} {
         set lead [expr {int(ceil([loop::lead] * 1e-9 / $period))}]
         report lead_ns [loop::lead]
         set window_index [expr {$ahead + $lead + $judged}]
-        set count [expr {$window_index + 1 + $response_periods}]
-        set starts [loop::starts $first $count [expr {$window_index + 1}] $step_s]
+        set count [expr {$window_index + 1 + [llength $steps_s] * $response_periods}]
+        set starts [loop::starts $first $count [loop::moves $window_index $response_periods]]
         set stop [expr {[lindex $starts end] + 0.6 * $period}]
         report vtune_start $vtune
     }
     set window_end [expr {[lindex $starts $window_index] + 0.5 * $period}]
-    set step_start [lindex $starts [expr {$window_index + 1}]]
+    set step_starts {}
+    foreach {index step} [loop::moves $window_index $response_periods] {
+        if {$index < [llength $starts]} {
+            lappend step_starts [lindex $starts $index]
+        }
+    }
 
     # Run the transistors closed, pump and reference from the start
     set run_dir [file join $dir closed]
@@ -725,50 +753,76 @@ proc loop::closed {dir fit preset} {
         puts "loop: no power figure is given, since the loop did not hold lock in the judged window"
     }
 
-    return [dict create run $run starts $starts step_start $step_start delay $delay]
+    return [dict create run $run starts $starts step_starts $step_starts delay $delay]
 }
 
-# Compare the transistors' response to the reference step with the model's
+# Compare the transistors' response to each reference step with the model's
+# response to the same step from lock; step_error_pct is the worst of them
 proc loop::compare {dir fit preset closed} {
     variable period
     variable edge
-    variable step_s
+    variable steps_s
     variable response_ns
     set run [dict get $closed run]
-    set step_start [dict get $closed step_start]
     set delay [dict get $closed delay]
     set all [dict get $run ref]
-    set boundary [expr {$step_start + $delay - 0.25 * $period}]
-    set origin [expr {$step_start - $step_s + $edge / 2}]
     set after [wave::phase_errors $all [dict get $run fb]]
-    set transistor [model::response_pairs $all [dict get $after times] [dict get $after values] $boundary $origin]
-    set out [open [file join $dir step_response.csv] w]
-    puts $out "time_since_step_s,transistor_error_s,model_error_s"
-    set model [model::step_response [file join $dir model_step] $fit $preset $step_s [expr {$response_ns * 1e-9}]]
-    foreach pair $transistor other $model {
-        puts $out "[lindex $pair 0],[lindex $pair 1],[lindex $other 1]"
+    set starts [dict get $closed step_starts]
+    if {[llength $starts] != [llength $steps_s]} {
+        error "the run has [llength $starts] reference steps of [llength $steps_s]"
     }
-    close $out
-    report step_first_ps [expr {[lindex $transistor 0 1] * 1e12}]
-    report model_step_first_ps [expr {[lindex $model 0 1] * 1e12}]
-    report step_error_pct [model::step_error $transistor $model $step_s]
+    set worst ""
+    set index 0
+    foreach step_s $steps_s step_start $starts {
+        set tag [format %.0f [expr {$step_s * 1e12}]]ps
+        set boundary [expr {$step_start + $delay - 0.25 * $period}]
+        set origin [expr {$step_start - $step_s + $edge / 2}]
 
-    # early slope and zero crossing of each response
-    set early 50e-9
-    set ours [model::response_figures $transistor $early]
-    set theirs [model::response_figures $model $early]
-    report step_change_50ns_ps [expr {[dict get $ours change_s] * 1e12}]
-    report model_step_change_50ns_ps [expr {[dict get $theirs change_s] * 1e12}]
-    report step_change_ratio [expr {[dict get $ours change_s] / [dict get $theirs change_s]}]
-    report step_half_ns [expr {[dict get $ours half_s] * 1e9}]
-    report model_step_half_ns [expr {[dict get $theirs half_s] * 1e9}]
-    foreach figures [list $ours $theirs] name {step_zero_ns model_step_zero_ns} who {transistor model} {
-        if {[dict get $figures crossing_s] eq ""} {
-            puts "loop: the $who response does not cross zero within $response_ns ns of the step"
-        } else {
-            report $name [expr {[dict get $figures crossing_s] * 1e9}]
+        # the response stops where the next step's starts
+        set times {}
+        set values {}
+        set next [lindex $starts [expr {$index + 1}]]
+        foreach time [dict get $after times] value [dict get $after values] {
+            if {$next eq "" || $time < $next + $delay - 0.25 * $period} {
+                lappend times $time
+                lappend values $value
+            }
         }
+        set transistor [model::response_pairs $all $times $values $boundary $origin]
+        set model [model::step_response [file join $dir model_step_$tag] $fit $preset $step_s [expr {$response_ns * 1e-9}]]
+        set out [open [file join $dir step_response_$tag.csv] w]
+        puts $out "time_since_step_s,transistor_error_s,model_error_s"
+        foreach pair $transistor other $model {
+            puts $out "[lindex $pair 0],[lindex $pair 1],[lindex $other 1]"
+        }
+        close $out
+        set error [model::step_error $transistor $model $step_s]
+        report step_first_ps_$tag [expr {[lindex $transistor 0 1] * 1e12}]
+        report model_step_first_ps_$tag [expr {[lindex $model 0 1] * 1e12}]
+        report step_error_pct_$tag $error
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+        }
+
+        # early slope and zero crossing of each response
+        set early 50e-9
+        set ours [model::response_figures $transistor $early]
+        set theirs [model::response_figures $model $early]
+        report step_change_50ns_ps_$tag [expr {[dict get $ours change_s] * 1e12}]
+        report model_step_change_50ns_ps_$tag [expr {[dict get $theirs change_s] * 1e12}]
+        report step_change_ratio_$tag [expr {[dict get $ours change_s] / [dict get $theirs change_s]}]
+        report step_half_ns_$tag [expr {[dict get $ours half_s] * 1e9}]
+        report model_step_half_ns_$tag [expr {[dict get $theirs half_s] * 1e9}]
+        foreach figures [list $ours $theirs] name [list step_zero_ns_$tag model_step_zero_ns_$tag] who {transistor model} {
+            if {[dict get $figures crossing_s] eq ""} {
+                puts "loop: the $who response to the $tag step does not cross zero within $response_ns ns of it"
+            } else {
+                report $name [expr {[dict get $figures crossing_s] * 1e9}]
+            }
+        }
+        incr index
     }
+    report step_error_pct $worst
 }
 
 
@@ -797,7 +851,9 @@ proc loop::main {} {
         loop::cost $dir $::env(LOOP_COST_NS)
         return
     }
-    puts "loop: at most [vcochar::parallel 3] ngspice at once while characterising, then one"
+    # six decks at once, since the closed run, the longest chain of the
+    # sign-off, waits for the characterisation's rounds
+    puts "loop: at most [vcochar::parallel 6] ngspice at once while characterising, then one"
 
     # put this bench's decks ahead in the slot queue, since it is the critical path
     set ::env(SWEEP_PRIORITY) 0

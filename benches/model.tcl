@@ -101,6 +101,10 @@ proc main {} {
     set started [clock milliseconds]
     set dir [spice::rundir]
 
+    # queue this bench's decks behind the loop bench's and ahead of the
+    # short benches', since its fifteen rounds each wait for their slots
+    set ::env(SWEEP_PRIORITY) 1
+
     # measure the blocks and fit the model
     puts "model: at most [vcochar::parallel 3] ngspice at once"
     set measured [model::characterise $dir]

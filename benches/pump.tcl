@@ -197,6 +197,10 @@ proc refspur::main {} {
     variable fref
     set started [clock milliseconds]
     set dir [spice::rundir]
+
+    # queue behind the vco bench and ahead of the one-round benches, since each
+    # of its rounds asks again at the back of its level
+    set ::env(SWEEP_PRIORITY) 3
     set vdd [model::supply]
     puts "pump: at most [vcochar::parallel 2] ngspice at once"
 

@@ -11,7 +11,10 @@ namespace eval quad {
     # within 10 ns, and the differential slicers before them took longer.
     variable settle 20e-9
     variable cycles 24
-    variable steps_per_cycle 100
+
+    # Largest step, in steps a cycle. At 50 the two samples at tt gave the
+    # same spacings within 0.013 deg as at 100, for 0.55 times the CPU.
+    variable steps_per_cycle 50
     variable names {clk0 clk90 clk180 clk270}
 }
 
@@ -68,6 +71,10 @@ proc quad::main {} {
     variable cycles
     variable names
     set dir [spice::rundir]
+
+    # queue last: each sample is one deck, and the drawn block's configuration
+    # ends apart from the IP's, whose fault reruns leave slots free at the end
+    set ::env(SWEEP_PRIORITY) 6
     set header [spice::header]
     set vdd [spice::vdd $header]
     set paths [spice::completed [spice::netlist $dir] [concat $divider::cells tspc]]

@@ -15,6 +15,10 @@ proc times {started} {
 proc main {} {
     set started [clock milliseconds]
     set dir [spice::rundir]
+
+    # queue behind the loop and model benches and ahead of the one-round benches,
+    # since each of its rounds of band decks asks again at the back of its level
+    set ::env(SWEEP_PRIORITY) 2
     set target 3.2e9
 
     # characterise every band
@@ -100,13 +104,6 @@ proc main {} {
     report preset_vtune $vtune %.3f
     report preset_kvco_mhz_v [expr {[tuning::gain $curve $vtune] / 1e6}] %.1f
 
-    # pushing at the lock point, with the bias filter in as in lock
-    set current 30e-6
-    puts "vco: pushing at band $band, tail code [dict get $result trip], vtune [format %.3f $vtune], tail current moved by +/-[expr {$current * 1e6}] uA"
-    set decks [vcochar::push_decks $dir push $band [dict get $result trip] [format %.4f $vtune] $current]
-    set pushing [vcochar::push_result [vcochar::run_all $decks] [list [expr {-$current}] $current]]
-    report pushing_mhz_per_ma [expr {[dict get $pushing hz_per_a] / 1e9}] %.3f
-    report pushing_tail_ma [expr {[dict get $pushing current] * 1e3}] %.3f
     times $started
 }
 

@@ -206,7 +206,7 @@ The register port is synchronous to the buffered reference. A write takes effect
      - ICP
      - bits 2:0 pump trim
      - by band
-     - Pump trim of the present band, read and written through one table with an entry for each band. The defaults are 4, 4, 4, 4, 3, 3, 3, 3 for bands 0 to 7. A write acts at once.
+     - Pump trim of the present band, read and written through one table with an entry for each band. The defaults are 5, 5, 5, 5, 4, 4, 4, 4 for bands 0 to 7. A write acts at once.
    * - 5 to 7
      -
      -
@@ -321,7 +321,7 @@ out_en enters the clock domain through a three-stage synchroniser clocked by the
 Register overrides
 ~~~~~~~~~~~~~~~~~~
 
-Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued, and once the outputs are gated they are applied with vtune forced to vmid, after which the loop closes as in the start-up sequence. Clearing override restarts the sequence at band search, or at the tail trim if the tail has not been trimmed since the bias came up. An ICP write changes the pump trim of the present band at once, including while locked. The default trims are codes 3 and 4 and hold the bandwidth near 3.5 MHz at tt, so ICP can lower the loop gain by up to about 40 % or raise it by up to 60 %.
+Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued, and once the outputs are gated they are applied with vtune forced to vmid, after which the loop closes as in the start-up sequence. Clearing override restarts the sequence at band search, or at the tail trim if the tail has not been trimmed since the bias came up. An ICP write changes the pump trim of the present band at once, including while locked. The default trims are codes 4 and 5 and hold the bandwidth at 3.1 to 3.5 MHz at tt, so ICP can lower the loop gain by up to about 50 % or raise it by up to 22 to 38 %.
 
 Specification
 -------------
@@ -383,109 +383,109 @@ Every row of the specification's limits is given below with its figure at each c
      - vco bench's worst band at -40 C / 125 C (``signoff sim signoff/pll.toml vco --corner C --at temp=-40,125``, cells of 8f9fe57, schematic VCO with the extracted divider and buffers). The slow corner's 125 C and the fast corner's -40 C are the corners themselves.
    * - bandwidth
      - 2.0 to 4.5 MHz
-     - 3.45 to 3.88
-     - 2.78 to 3.05
-     - 4.25 to 4.39
-     - 0.11 MHz (fast, high end)
-     - model bench, model fitted to block runs with the extracted divider and buffers, at 98.5, 100 and 101.5 MHz
+     - 3.28 to 3.68
+     - 2.68 to 2.92
+     - 3.18 to 4.21
+     - 0.29 MHz (fast, high end)
+     - model bench, model fitted to block runs with the extracted divider and buffers, at 98.5, 100 and 101.5 MHz (CI run of 87854b2). model_agreement is missed at tt and fast: the transistors respond 0.76 to 0.79 times as far as the model in the first 50 ns after the 10 ps step.
    * - peaking
      - at most 1.5 dB
-     - 1.01
-     - 0.95
-     - 1.10
-     - 0.40 dB (fast)
+     - 1.04
+     - 0.97
+     - 1.32
+     - 0.18 dB (fast)
      - model bench, as above
    * - bandwidth_temperature
      - 2.0 to 4.5 MHz at -40 and 125 C
-     - **not built**
-     - **not built**
-     - **not built**
-     - **not judged**. Estimates of about 4.5 to 5.1 MHz at tt and -40 C and 4.7 to 5.2 MHz at slow and -40 C.
-     - lockpoint bench, not built. The estimates come from the vco bench's Kvco at the lock point (design review, Review of the range, L23).
+     - **4.5 to 5.1** at -40 C
+     - **4.7 to 5.2** at -40 C
+     - no figure
+     - **unmet**, failing at tt and slow at -40 C by up to 0.7 MHz.
+     - estimates from the vco bench's Kvco at the lock point with the default trims (cells of 8f9fe57; design review, Review of the range, L23). The lockpoint bench, which will judge the row, is not built.
    * - peaking_temperature
      - at most 1.5 dB at -40 and 125 C
-     - **not built**
-     - **not built**
-     - **not built**
-     - **not judged**. Estimate of about 1.6 to 1.8 dB at fast and 125 C.
-     - lockpoint bench, not built. Estimate as above (L23), and 1.49 to 1.61 dB from the model bench at the crossing fast_hot (crossings report).
+     - no figure
+     - no figure
+     - **1.49 to 1.61** at 125 C
+     - **unmet**, failing at fast and 125 C by up to 0.11 dB.
+     - model bench at the crossing fast_hot (ff, 125 C, 1.71 V, low passives; ``make -k -j3 crossings``, cells of 71563e4, model), and an estimate of 1.6 to 1.8 dB at fast and 125 C (L23). The lockpoint bench, which will judge the row, is not built.
    * - cold_start
      - at most 30 us
-     - 16.43
-     - 15.86
-     - 16.42
-     - 13.6 us (tt)
-     - model bench, model with the RTL, as above
+     - 16.25
+     - 15.79
+     - 16.01
+     - 13.75 us (tt)
+     - model bench, model with the RTL (CI run of 87854b2)
    * - ref_loss
      - at most 8 periods
-     - 5.93
-     - 5.82
-     - 5.86
-     - 2.07 periods (tt)
+     - 5.95
+     - 5.80
+     - 5.91
+     - 2.05 periods (tt)
      - model bench, model with the RTL, as above
    * - jitter
      - at most 1.5 ps rms, 10 kHz to 50 MHz
-     - 0.451
-     - 0.445
-     - 0.532
-     - 0.97 ps (fast)
-     - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references
+     - 0.637
+     - 0.619
+     - 0.710
+     - 0.79 ps (fast)
+     - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references (CI run of 87854b2)
    * - runt
      - at least 281 ps
-     - 297.64
-     - 301.68
-     - 294.95
-     - 13.95 ps (fast)
-     - gate bench, settled deck, extracted divider and buffers, at 101.5 MHz (CI run of 2c03559)
+     - 297.57
+     - 301.54
+     - 294.88
+     - 13.88 ps (fast)
+     - gate bench, settled deck at 20 steps a cycle, extracted divider and buffers, at 101.5 MHz (CI run of 87854b2)
    * - runt_temperature
      - at least 281 ps at -40 and 125 C
-     - 293.73 / 303.20
-     - 301.19 / 301.68
-     - 294.95 / 304.37
-     - 12.73 ps (tt, -40 C)
-     - gate bench at -40 C / 125 C, settled deck, merged extraction of the drawn divider and buffers (CI run of 2c03559); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. Every point has order_ok 1 and no cold-start pulse.
+     - 293.81 / 303.21
+     - 300.85 / 301.54
+     - 294.88 / 304.39
+     - 12.81 ps (tt, -40 C)
+     - gate bench at -40 C / 125 C, settled deck, merged extraction of the drawn divider and buffers (CI run of 87854b2); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. Every point has order_ok 1 and no cold-start pulse.
    * - power
      - at most 36 mW, tt only
-     - 31.57
+     - 31.69
      -
      -
-     - 4.43 mW
-     - loop bench in lock on the cells of 9c19aa8 (run loop_new_tt), extracted divider and buffers, logic not simulated (its budget is 0.5 mW). The six buffers draw 17.44 mW of it and the divider 5.31 mW.
+     - 4.31 mW
+     - loop bench in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW), CI run of 87854b2
    * - ref_spur (stretch)
      - at most -42 dBc
-     - -86.39
-     - -85.20
-     - -109.58
-     - 43.2 dB (slow)
-     - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors
+     - -79.51
+     - -77.20
+     - -76.13
+     - 34.1 dB (fast)
+     - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors (runs p2_* on the cells of dd6da7a)
    * - vco_fom (stretch)
      - at least 174 dB at 1 MHz
      - 168.1
-     - 176.3
-     - 161.4
-     - **unmet** by 12.6 dB (fast) and 5.9 dB (tt). The bias block's term reaches the tank by a path outside the vbp filter.
-     - model bench, an **estimate** from the ISF and .noise
+     - 176.5
+     - 162.8
+     - **unmet** by 11.2 dB (fast) and 5.9 dB (tt). The bias block's term reaches the tank by a path outside the vbp filter.
+     - model bench, an **estimate** from the ISF and .noise (CI run of 87854b2)
    * - lock_typical
      - locked, tt only
      - 1
      -
      -
      - met
-     - loop bench, transistors with the extracted divider and buffers, two-run method (static offset -10.69 ps)
+     - loop bench, transistors with the extracted divider and buffers, two-run method, static offset +4.95 ps (CI run of 87854b2)
    * - lock_corners
      - locked
      - 1
      - 1
      - 1
      - met
-     - loop bench, as above, two-run method at every corner (static offsets -10.69, -20.46 and +0.08 ps)
+     - loop bench, as above, static offsets +4.95, -3.08 and +5.91 ps (CI run of 87854b2)
    * - model_agreement
      - at most 20 %
-     - 9.68
-     - 7.02
-     - 5.56
-     - 10.32 points (tt)
-     - loop bench, model against the same transistors after a 100 ps reference step
+     - **28.5**
+     - 8.2
+     - **25.0**
+     - **unmet** by 8.5 points (tt)
+     - loop bench, model against the same transistors after a 10 ps and then a 100 ps reference step, the worse of the two (CI run of 87854b2; 13.2, 8.2 and 19.5 % on the 100 ps step). The transistors' error falls 0.76 and 0.79 times as far as the model's in the first 50 ns after the 10 ps step at tt and fast; at reltol 1e-4 the transistor deck followed the model within 0.4 ps at tt on the cells of 3063415 (run cl_a).
    * - logic_bench
      - 0 failed checks
      - 0

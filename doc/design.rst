@@ -144,35 +144,35 @@ The pump's outputs are five mirror units a side, so Icp is 25 uA x (4 + trim) at
 
 Icp at vtune 0.9 V rises from 101.1 uA at code 0 to 200.5 uA at code 4 and 274.5 uA at code 7 at tt, from 84.4 to 167.8 and 230.7 uA at slow, and from 122.1 to 241.9 and 330.9 uA at fast (scratch DC deck of the bias and pump, schematic). At tt and trim 4 up and dn are 200.5 and 200.1 uA, within 0.49 % of each other over vtune 0.45 to 1.35 V, the static offset in the loop's setting is -8.2, -5.8 and -21.5 ps at vtune 0.45, 0.9 and 1.35 V (item pump_offset_window), and the pump draws 500 uA in lock (``benches/pump_check.tcl`` at tt, schematic). Slow and fast have not been run on the five-unit pump.
 
-The model's loop gain is the transistors' at the lock point. The model bench starts the VCO at each lock band's trip code, with the divider, buffers, TSPC stages and the loop filter on vtune, at the lock vtune and 50 mV either side, and reads the frequency over the last 32 cycles of a 31 ns start, where the loop bench's probe reads it. The PFD and pump deliver more charge per unit phase error than their DC current, and more while fb lags than while it leads. Eleven balance decks at the lock band's trim measure the charge a period against fb's phase, and the model's pump takes the slope of each sign (1.50 and 1.31 times the DC current, ``signoff sim signoff/pll.toml model --corner tt``, schematic).
+The model's loop gain is the transistors' at the lock point. The model bench starts the VCO at each lock band's trip code, with the divider, buffers, TSPC stages and the loop filter on vtune, at the lock vtune and 50 mV either side, and reads the frequency over the last 32 cycles of a 31 ns start, where the loop bench's probe reads it. In lock the loop works within a few ps of the PFD's balance, so its small-signal gain is the charge slope there. Seven balance decks 25 ps apart at the lock band's trim find the balance, and seven more 5 ps apart within 15 ps of it, at reltol 1e-4, give the charge a period against fb's phase; the model's pump takes each side's slope 2.5 to 10 ps from the balance (1.17 and 1.21, 1.20 and 1.21, and 1.17 and 1.20 times the DC current at tt, slow and fast, CI run of 87854b2, schematic). Because each PFD flop drives one small inverter alone, the later pulse keeps its width within a few ps at any error (design failures, Loop gain at the balance twice the pump's current).
 
-Each band's default pump trim brings the loop gain, the charge per unit phase error times \|Kvco\| at the band's lock point at tt, nearest 41,000 uA MHz/V (``tuning::pump_trim``)::
+Each band's default pump trim brings the loop gain, the charge per unit phase error times \|Kvco\| at the band's lock point at tt, nearest 39,000 uA MHz/V (``tuning::pump_trim``)::
 
-   code = round(41,000 uA MHz/V / (r x 25 uA x |Kvco|)) - 4, held to 0 to 7
+   code = round(39,000 uA MHz/V / (r x 25 uA x |Kvco|)) - 4, held to 0 to 7
 
-Here r is the mean of the two ratios above (1.40). When the VCO changes, run the model bench at tt, update r and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN.
+Here r is the mean of the two ratios at tt, 1.13 in run m2_tt, whose dn chain was scaled up. The present cells give 1.19 (CI run of 87854b2), with which the rule asks for one code less in bands 0 to 3 and 6 and 7; the table has not been changed for it. When the VCO changes, run the model bench at tt, update r and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN.
 
-.. list-table:: Default pump trims (lock points of the model bench at tt, schematic)
+.. list-table:: Default pump trims (lock points of the model bench at tt, run m2_tt, schematic VCO with the extracted divider and buffers)
    :header-rows: 1
 
    * - Band
      - 0 to 3
-     - 4
-     - 5 to 7
+     - 4 and 5
+     - 6 and 7
    * - Lock point at tt
      - 98.5 MHz in band 3, the lower bands take its Kvco
-     - 100 MHz
-     - 101.5 MHz in band 5, the upper bands take its Kvco
+     - 100 MHz in band 4, band 5 takes its Kvco
+     - 101.5 MHz in band 6, band 7 takes its Kvco
    * - Kvco there (MHz/V)
-     - -143.9
-     - -161.4
-     - -171.8
+     - -162.0
+     - -163.8
+     - -175.2
    * - Default trim
+     - 5
      - 4
-     - 3
-     - 3
+     - 4
 
-.. list-table:: Loop dynamics at 98.5, 100 and 101.5 MHz (model bench, CI run of dd20369, model fitted to the transistor blocks)
+.. list-table:: Loop dynamics at 98.5, 100 and 101.5 MHz (model bench, model fitted to the transistor blocks, CI run of 87854b2)
    :header-rows: 1
 
    * - Figure
@@ -182,24 +182,26 @@ Here r is the mean of the two ratios above (1.40). When the VCO changes, run the
      - fast
    * - bandwidth (MHz)
      - 2.0 to 4.5
-     - 3.45 to 3.89
-     - 2.78 to 3.05
-     - 4.25 to 4.39
+     - 3.28 to 3.68
+     - 2.68 to 2.92
+     - 3.18 to 4.21
    * - peaking, worst (dB)
      - at most 1.5
-     - 1.01
-     - 0.95
-     - 1.10
+     - 1.04
+     - 0.97
+     - 1.32
    * - cold start, worst (us)
      - at most 30
-     - 16.43
-     - 15.86
-     - 16.42
+     - 16.25
+     - 15.79
+     - 16.01
    * - reference loss (periods)
      - at most 8
-     - 5.93
-     - 5.82
-     - 5.86
+     - 5.95
+     - 5.80
+     - 5.91
+
+model_agreement is missed beside these figures, at tt and fast: 28.5 and 25.0 % on the 10 ps step, against 4.5 % at slow (CI run of 87854b2, item pll:spec:model_agreement). The transistors' phase error falls 0.76 and 0.79 times as far as the model's in the first 50 ns after the step at tt and fast, and at its default tolerance the transistor deck stalls short of the small step. On the cells of 3063415 the same deck at reltol 1e-4 followed the model within 0.4 ps at tt (run cl_a). At fast the 100 MHz lock point lies in band 4 at vtune 1.09 V, where the fit's band table and the band scan pick neighbouring bands, which is why its bandwidth is the corner's lowest.
 
 One table of trims holds the three corners, but not the temperature range. Kvco at the lock point spans 2.75 times over -40 and 125 C at the corners (-86 to -236 MHz/V, vco bench, cells of 8f9fe57), while the bandwidth window is 2.25 times wide, so the cold bandwidth and the hot peaking leave their rows (design review, Review of the range, L23, estimates). The lockpoint bench that holds those rows is not built yet. The planned fix is a pump reference whose share rises with temperature, so that Icp Kvco spans about 1.6 times.
 
@@ -208,7 +210,7 @@ Noise budget
 
 ngspice has no periodic noise analysis, so jitter and phase noise are estimates. The model bench (``model/noise.tcl``) measures the VCO's impulse sensitivity function at the 100 MHz lock point with 20 charge kicks of 10 fC into one tank node, runs ``.noise`` with the tank held at 12 points of its cycle and ``.noise`` of the pump with up and dn both on. The Python budget (``python3 -m noise``) combines these with the coil's loss and R1's thermal noise through the fitted loop and integrates from 10 kHz to 50 MHz at each reference's lock point. The reference buffer, PFD and dividers are left out.
 
-.. list-table:: Noise estimates (model bench in the CI run of 1e427af, model)
+.. list-table:: Noise estimates (model bench, runs m2_tt, m2_slow and m2_fast on the cells of dd6da7a, model)
    :header-rows: 1
 
    * - Figure
@@ -216,13 +218,13 @@ ngspice has no periodic noise analysis, so jitter and phase noise are estimates.
      - slow
      - fast
    * - jitter, worst of three references (ps rms, at most 1.5)
-     - 0.451
-     - 0.442
-     - 0.532
+     - 0.684
+     - 0.664
+     - 0.803
    * - share from the VCO, the pump and R1 (%)
-     - 31, 64, 5
-     - 10, 85, 6
-     - 64, 34, 2
+     - 16, 82, 2
+     - 4, 93, 3
+     - 33, 66, 1
    * - VCO phase noise at 1 MHz, and the bias block's term (dBc/Hz)
      - -106.0, -106.1
      - -113.7, -114.6
@@ -232,18 +234,18 @@ ngspice has no periodic noise analysis, so jitter and phase noise are estimates.
      - 176.3
      - 161.4
 
-The bias block's term sets the close-in noise at tt and fast by a path outside the vbp filter, most likely the varactor bias (item vco_fom). The tail's and the bias's flicker terms go through the differential ISF, which gives 3.6 to 8.4 times less pushing than the VCO's measured pushing, so those terms are uncertain by more than 10 dB. The jitter meets its row because the loop suppresses the VCO's noise inside its bandwidth. The datasheet plots the phase noise by source.
+The bias block's term sets the close-in noise at tt and fast by a path outside the vbp filter, most likely the varactor bias (item vco_fom). The tail's and the bias's flicker terms go through the differential ISF, which gives 3.6 to 8.4 times less pushing than the VCO's pushing that the model bench measures at the 100 MHz lock point, so those terms are uncertain by more than 10 dB. The jitter meets its row because the loop suppresses the VCO's noise inside its bandwidth. The datasheet plots the phase noise by source.
 
 Closed loop on transistors
 --------------------------
 
-The loop bench (``benches/loop.tcl``) characterises the blocks at the 100 MHz lock point in its own run, fits the model to them and takes from it the band, tail code, pump trim and vtune of the preset. It then probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency and the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, and every deck runs at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration; the preset is characterised at the same step, since the trapezoidal rule slows the tank by about (omega h)^2/12.
+The loop bench (``benches/loop.tcl``) characterises the blocks at the 100 MHz lock point in its own run, fits the model to them and takes from it the band, tail code, pump trim and vtune of the preset. It then probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency and the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, and every deck runs at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration. The band, scan and start decks of every bench take the same largest step (the ISF deck alone runs at 200 steps a cycle for its 10 ps kicks), since the trapezoidal rule slows the tank by about (omega h)^2/12, some 2,000 ppm here, so the preset is characterised at the loop deck's own numerical frequency.
 
-The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 250 ns (450 ns at slow, where its enable moves the phase error most) before the judged window. After the judged window the reference steps 100 ps later, and the transistors' response over 150 ns is compared with the model's from the same settled state (model_agreement).
+The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 250 ns (450 ns at slow, where its enable moves the phase error most) before the judged window. After the judged window the reference steps 10 ps later, within the few ps of the balance where the loop works in lock, and 100 ns after that 100 ps later again; each response over 100 ns, less the line through the ten errors before its step (the loop started in lock may still drift by a few tenths of a ps a period), is compared with the model's response to the same step from lock, and model_agreement takes the worse. The model's step runs take reltol 1e-6, where they converge, since a 10 ps step moves vtune by only about 50 uV a period.
 
-The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 1.98 CPU s per ns), never from the run's own cost, so every run of one tree takes the same method. The whole run is taken up to 40 CPU minutes at tt and 30 at the other corners. In the CI run of dd20369 the whole run at tt was estimated at 53.6 CPU minutes (1,624 simulated ns), so every corner took the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change, with ``make loop-cost LOOP_COST_OPTIONS=`` on an idle machine after ``make layout merged``; it prints ``cost_cpu_s_per_ns`` and ends with an error, since the rows report no value in that mode.
+The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 5.19 CPU s per ns, make loop-cost on the present cells), never from the run's own cost, so every run of one tree takes the same method. The length counts the whole deck, the 100 ns after each reference step included, and the whole run is taken up to 30 CPU minutes at every corner, the specification's limit. With the steps, the whole run comes to about 146, 90 and 134 CPU minutes at tt, slow and fast (whole_run_estimate_min, CI run of 87854b2), so every corner takes the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change, with ``make loop-cost LOOP_COST_OPTIONS=`` on an idle machine after ``make layout merged``; it prints ``cost_cpu_s_per_ns`` and ends with an error, since the rows report no value in that mode.
 
-.. list-table:: Loop bench (CI run of dd20369, transistors with the extracted divider and buffers, two-run method)
+.. list-table:: Loop bench (CI run of 87854b2, transistors with the extracted divider and buffers, two-run method)
    :header-rows: 1
 
    * - Figure
@@ -258,14 +260,19 @@ The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns``
      - 1
    * - static offset at the end (ps)
      -
-     - -10.69
-     - -20.46
-     - +0.08
-   * - step_error_pct
+     - +4.95
+     - -3.08
+     - +5.91
+   * - step_error_pct, 10 ps step
      - at most 20
-     - 9.68
-     - 7.02
-     - 5.56
+     - **28.5**
+     - 4.5
+     - **25.0**
+   * - step_error_pct, 100 ps step
+     - at most 20
+     - 13.2
+     - 8.2
+     - 19.5
 
 .. figure:: lock.png
    :alt: Closed transistor loop and reference step at three corners
@@ -311,7 +318,7 @@ The loop bench gives the IP's supply power from its settled transistor run, with
 Dividers, PFD and filter
 ------------------------
 
-The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. Its tail reference comes from the bias block as 2.5 times the pump reference's V/R current, 102.1 uA at tt. That resistor and the divider's loads are the same high_po poly, so the swing (I R) holds over the passives' corners and temperature while the current runs from 82.6 uA (ss, -40 C, 1.71 V, high passives) to 131.6 uA (ff, 125 C, 1.89 V, low passives) (DC runs of the bias, schematic, kit's hsa mode). The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse of about 180 ps at tt (schematic). The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
+The CML divide-by-2 (``ip/cmldiv.spice``) has two latches of low-threshold clock, data and hold pairs, for headroom in the three-high stack, with 1.5 mA in each tail and 400 ohm loads for a 0.6 V swing. Its tail reference comes from the bias block as 2.5 times the pump reference's V/R current, 102.1 uA at tt. That resistor and the divider's loads are the same high_po poly, so the swing (I R) holds over the passives' corners and temperature while the current runs from 82.6 uA (ss, -40 C, 1.71 V, high passives) to 131.6 uA (ff, 125 C, 1.89 V, low passives) (DC runs of the bias, schematic, kit's hsa mode). The tank is AC-coupled into the clock pairs, which are biased near 0.62 vdd so that the tails stay saturated at the clock crossing. Four TSPC divide-by-2 stages (``ip/tspc.spice``) follow the feed buffer. Weak keepers hold their dynamic nodes while the clock is parked, so the operating point never rests on leakage. The PFD (``ip/pfd.spice``) has identical input buffers on ref and fb, whose first stage is skewed to a strong nfet so that fb's slow TSPC edge and ref's sharp one reach the flops together, and a reset pulse, the later pulse at the pump's switch drive, of 169, 205 and 143 ps at tt, slow and fast (model bench fits in the CI run of 3063415, schematic), inside the plan's 120 to 250 ps. Each flop drives one small inverter alone, which feeds the reset NOR and a second inverter into the switch drivers. The filter (``ip/lf.spice``) is R1 12 kohm of poly with C1 40 pF and C2 0.25 pF of MIM, which with the vtune load makes 0.8 pF.
 
 Clock buffers and output gates
 ------------------------------
@@ -340,7 +347,7 @@ Six clock buffers (``ip/clkbuf.spice``) sit on the divider's outputs: clk0 to cl
      - latch transparent while cp is low, NAND of cp and the latch node, inverter into the clock-tree input
      - a pulse can start only on a rising cp with the latch node settled
 
-The pre-amplifier inverts, so the drain of the inp device (pn) couples into side A and a1 follows inp. Its tail reference is XRpr, about 12.5 kohm of high_po_0p35, from a pfet switch into the diode-connected XMpm, which gives 65 uA and, by the mirror ratio, a tail of about 0.7 mA at tt. While bias_en is low, XMpsw is off and XMpof pulls the mirror's gate to vss, so the pre-amplifier draws no current, and XMppa holds ap high and XMnpb holds bp low, so a1 idles low, b1 high, cp low and cn high. Every node keeps a DC path. The first stages drive a1 and b1 directly, since the pre-amplifier replaces the wide inverters of the former buffer.
+The pre-amplifier inverts, so the drain of the inp device (pn) couples into side A and a1 follows inp. Its tail reference is XRpr, about 12.5 kohm of high_po_0p35, from a pfet switch into the diode-connected XMpm, which gives 65 uA and, by the mirror ratio, a tail of about 0.7 mA at tt. While bias_en is low, XMpsw is off and XMpof pulls the mirror's gate to vss, so the pre-amplifier draws no current, and XMppa holds ap high and XMnpb holds bp low, so a1 idles low, b1 high, cp low and cn high. Every node keeps a DC path.
 
 At tt the edge at ap rises at 6.3 to 9.3 mV/ps, and at slow and -40 C with the drawn inner-net loads ap swings from 0.45 to 1.02 V (schematic). A buffer input presents 66.3 fF at 1.6 GHz (AC run at tt, schematic), so each divider output carries about 200 fF of buffers.
 
@@ -411,7 +418,7 @@ The gates are judged in the settled deck. bias_en is high from the operating poi
      - settled
      - out_en dropped, bias_en dropped 8 ns later, and the clock ringing down over 1 ns
 
-min_phase_ps is the shortest high or low phase of the four outputs in the settled deck from 10 ns on, at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period. cold_pulses counts output pulses in the cold deck, which runs 100 ns so that it holds at least four rail cycles after clear_n rises and the whole rise of the divider's current, which follows the pump reference's V/R loop and comes up 30 to 100 ns after bias_en. divider_bias_ua is the divider's mean reference current over the cases. The two decks run side by side in the kit's hsa mode, at a largest step of a 25th of the VCO cycle; a 50th moved min_phase_ps by at most 0.08 ps (tt and fast at -40, 27 and 125 C, slow at -40 C).
+min_phase_ps is the shortest high or low phase of the four outputs in the settled deck from 10 ns on, at vdd/2, a pulse that a gate cuts counting with its real length. order_ok is 1 when in every case the first rising and last falling edges come in the order 0, 90, 180 and 270 degrees within one output period. cold_pulses counts output pulses in the cold deck, which runs 100 ns so that it holds at least four rail cycles after clear_n rises and the whole rise of the divider's current, which follows the pump reference's V/R loop and comes up 30 to 100 ns after bias_en. divider_bias_ua is the divider's mean reference current over the cases. The two decks run side by side in the kit's hsa mode, at a largest step of a 20th of the VCO cycle. Both decks take every step at that bound. A 50th moved min_phase_ps from a 25th by at most 0.08 ps (tt and fast at -40, 27 and 125 C, slow at -40 C), and a 20th moved it by 0.14 ps at tt for 0.83 times the CPU.
 
 .. list-table:: Gate bench, settled deck, merged extraction: min_phase_ps (at least 281 ps) and the divider's current
    :header-rows: 1
@@ -421,26 +428,26 @@ min_phase_ps is the shortest high or low phase of the four outputs in the settle
      - -40 C
      - 125 C
    * - tt
-     - 297.64 ps, 102.1 uA
-     - 293.73 ps, 99.2 uA
-     - 303.20 ps, 104.6 uA
+     - 297.57 ps, 102.1 uA
+     - 293.81 ps, 99.2 uA
+     - 303.21 ps, 104.6 uA
    * - slow (125 C)
-     - 301.68 ps, 86.5 uA
-     - 301.19 ps, 82.6 uA
+     - 301.54 ps, 86.5 uA
+     - 300.85 ps, 82.6 uA
      - the corner itself
    * - fast (-40 C)
-     - 294.95 ps, 122.9 uA
+     - 294.88 ps, 122.9 uA
      - the corner itself
-     - 304.37 ps, 131.6 uA
+     - 304.39 ps, 131.6 uA
 
-Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (CI run of 2c03559). At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
+Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (CI run of 87854b2, 20 steps a cycle). At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
 
 min_phase_ps is set by the outputs' duty, not by the gates.
 
 Quadrature
 ~~~~~~~~~~
 
-The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuration (``signoff/divider.toml``). It drives the divider from a tank-like clock at 3.2 GHz (0.7 V a side through 100 ohm) with the six buffers enabled, and measures 24 output cycles after 20 ns of settling. Each spacing (clk0 to clk90, and so on to clk270 to clk0) is the mean time between successive outputs' rising mid-supply crossings, in degrees of the mean period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The row takes the worst of ten fixed-seed mismatch samples at each corner.
+The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuration (``signoff/divider.toml``). It drives the divider from a tank-like clock at 3.2 GHz (0.7 V a side through 100 ohm) with the six buffers enabled, and measures 24 output cycles after 20 ns of settling, at a largest step of a 50th of the cycle (a 100th gave the same spacings within 0.013 deg on two samples at tt). Each spacing (clk0 to clk90, and so on to clk270 to clk0) is the mean time between successive outputs' rising mid-supply crossings, in degrees of the mean period, and ``error_deg`` is the largest deviation of the four from 90 degrees. The row takes the worst of ten fixed-seed mismatch samples at each corner.
 
 2.0 degrees is 3.47 ps at 1.6 GHz. The budget allows 0.6 degrees of sigma a spacing, so that the worst of 40 spacings stays within the row, which is 0.737 ps of delay sigma an output, shared as about 0.6 ps for each buffer and 0.43 ps for the divider. A buffer's delay sigma is the rms deviation of the spacings divided by the square root of two. Each stage's share is measured with the mismatch of that group alone, the others at mult=1e6, which the kit's subcircuits use only in their mismatch terms.
 
@@ -464,7 +471,7 @@ The quad bench (``benches/quad.tcl``) runs in the drawn block's own configuratio
    * - divider, bias, synchroniser, TSPC stage and tree loads
      - 0.385 ps
 
-The first two rows take the cells of 6cf5f50 and the rest those of c0b56d0, the first pre-amplifier. The divider and its loads gave 1.01 ps behind the former buffers, because the pre-amplifier reads the difference of its inputs.
+The first two rows take the cells of 6cf5f50 and the rest those of c0b56d0, the first pre-amplifier.
 
 The divider's own share falls about as its current to the -0.56: 0.782, 0.518 and 0.362 ps an output at one, two and four times 1.5 mA a latch, with 4.77, 9.49 and 18.92 mW of divider supply (``make divider-scaling``, mismatch on the divider and bias alone, 20 samples each, runs x1_*, x2_* and x4_*, schematic at tt). A divider share of 0.43 ps needs about 2.9 times the current (2.5 to 3.6 within the fit's error), which puts the IP at about 41 mW at tt against the 36 mW row. The row allows at most 1.9 times the current, which leaves each buffer 0.50 ps. A larger divider also loads the tank with more gate capacitance.
 
@@ -559,9 +566,9 @@ The short benches and the model were run once outside CI at four crossings of th
 Bench cost
 ----------
 
-Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds both configurations together to eight simulations with the loop bench's decks first in its queue. Each bench runs its own decks and shares no results.
+Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds both configurations together to eight simulations, each deck queued at its bench's priority (loop, model, vco, pump, gate, then quad). Each bench runs its own decks and shares no results.
 
-In the CI run of 2c03559 the loop, model and vco benches took 2,980 to 3,244, 2,421 to 2,926 and 1,770 to 2,004 CPU s a corner, the pump bench 611 to 797, ten quad samples 1,037 to 1,078, and the gate bench, whose cold and settled decks run side by side, 355 to 450 a point, at nine points and in six fault runs. The model bench alone at tt takes 2,941 CPU s (run m_tt), but in sign-off each of its fifteen rounds of decks queues for a slot. That CI run took 77.0 minutes against the 60 aimed at (item ci_cost).
+The band, scan and start decks, both gate decks and the quad deck take each time step at their largest step, so the step sets their cost (design failures, Every deck at its largest step). In the CI run of 87854b2 the loop benches took 5,752, 6,302 and 6,177 CPU s at tt, slow and fast, of which the closed runs took 3,227, 3,974 and 3,389, the model benches 4,801, 4,573 and 5,443, and a gate point 600 to 764. Under CI's load a deck takes about a fifth more CPU than alone (the closed run at tt 5.28 CPU s per ns against 4.49 for a 40 ns probe alone). With the vco bench at 2,603 CPU s at slow (single run at 40 steps a cycle), the pump bench at 1,046 and a quad sample at 106 to 119 (single runs at tt), each about a fifth more under load, the whole sign-off comes to about 59,000 CPU s (estimate), some two hours of eight cores against the 60 minutes aimed at (item ci_cost).
 
 Running
 -------

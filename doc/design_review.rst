@@ -216,7 +216,7 @@ Review of the locked loop
    * - L11
      - The model's loop gain was low: after a 100 ps reference step the transistors' phase error fell 1.45 times as fast as the model's over the first 50 ns at fast (1.23 at tt, 1.13 at slow), because the model's Kvco was a quadratic's slope at tail code 7 (-146 MHz/V at fast where the whole deck measured -180 MHz/V) and its Icp the pump's DC current, so the bandwidth row passed on the model while the transistors ran near 6.5 MHz at fast (estimate).
      - blocking
-     - Kvco is the local slope at each lock vtune from 30 ns VCO starts at the trimmed tail code with the top level's loads and the filter, Icp is the charge per unit phase error of each sign from eleven balance decks in the loop's setting (1.13 to 1.53 times the DC current), the preset is solved on that curve, and the default pump trims by band are re-centred on the measured gain (1, 1, 0, 0, 0, 0, 0, 0).
+     - Kvco is the local slope at each lock vtune from 30 ns VCO starts at the trimmed tail code with the top level's loads and the filter, Icp is the charge per unit phase error of each sign from balance decks in the loop's setting (1.13 to 1.53 times the DC current), the preset is solved on that curve, and the default pump trims by band are re-centred on the measured gain (1, 1, 0, 0, 0, 0, 0, 0).
      - Bench ``loop``: the probes find the VCO -14.9, +7.0 and -22.2 ppm off the target at tt, slow and fast with no vtune correction, and step_error_pct is 8.4, 6.8 and 10.9 % (schematic against model, CI run), with the early change and half-way time of both responses printed. Bench ``model``: bandwidth 2.97 to 3.31, 2.54 to 2.77 and 3.45 to 3.72 MHz at tt, slow and fast over 98.5, 100 and 101.5 MHz, peaking at most 1.25 dB (model).
    * - L12
      - The loop bench chose its method from the CPU cost that its probe measured under the machine's load (1.42 to 1.91 CPU s per ns in one CI run), so the same tree ran a corner whole in one run and by the two-run method in another.
@@ -306,12 +306,12 @@ The first tree with every part of the specification built was reviewed from one 
    * - L19
      - vco_fom is 169.5 dB at tt against the stretch 174 dB, set by the bias's flicker noise mirrored into the tail through vbp.
      - risk
-     - 100 kohm of xhigh_po in the bias and 10 pF of MIM beside the tail gates low-pass vbp near 100 kHz (98, 81 and 123 kHz at tt, slow and fast, AC runs). A transmission gate bypasses the resistor while the bias starts and the sequencer steps the tail, so the trim reads the same DC level without microseconds of waiting; the sequencer waits 20 periods after each code step and 16 after the bypass opens, from settling times of 66 ns and 40 ns at worst (schematic). The vco and model benches print the VCO's pushing by the tail current against the ISF's figure.
-     - Bench ``model`` at tt, slow and fast in the CI run of dd20369: cold start and ref_loss met at every corner with the filter's waits, and vco_fom and jitter with the share of each source (design guide, noise; item vco_fom: the bias block's term reaches the tank by a path outside the filter with the low-threshold core). The vco and model benches print the VCO's pushing against the ISF's figure, which reads 3.6 to 8.4 times low at the lock points, so the budget's flicker terms are not trusted to better than 10 dB. The logic bench's case filter_waits checks the waits and fails with the bypass held open.
+     - 100 kohm of xhigh_po in the bias and 10 pF of MIM beside the tail gates low-pass vbp near 100 kHz (98, 81 and 123 kHz at tt, slow and fast, AC runs). A transmission gate bypasses the resistor while the bias starts and the sequencer steps the tail, so the trim reads the same DC level without microseconds of waiting; the sequencer waits 20 periods after each code step and 16 after the bypass opens, from settling times of 66 ns and 40 ns at worst (schematic). The model bench prints the VCO's pushing by the tail current at the 100 MHz lock point against the ISF's figure.
+     - Bench ``model`` at tt, slow and fast in the CI run of dd20369: cold start and ref_loss met at every corner with the filter's waits, and vco_fom and jitter with the share of each source (design guide, noise; item vco_fom: the bias block's term reaches the tank by a path outside the filter with the low-threshold core). The model bench prints the VCO's pushing against the ISF's figure, which reads 3.6 to 8.4 times low at the lock points, so the budget's flicker terms are not trusted to better than 10 dB. The logic bench's case filter_waits checks the waits and fails with the bypass held open.
    * - L20
      - Four benches shared one store of deck results, CI took 94 minutes, the loop runs started last, the quadrature row was judged twice, the C1 fault reran the model bench at three corners, twelve runs shared eight cores, and no whole closed loop ran in CI.
      - rule broken
-     - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault gave way to the VCO's fixed MIM at half area, and that to the synchroniser's last slave on its master's clock phases, so both circuit faults rerun only the gate bench. The transistor loop decks run at 40 steps a VCO cycle, and the loop method is chosen from a fixed cost per simulated ns (1.98), measured on the drawn cells on an idle machine.
+     - The store is removed and every bench runs its own decks. Every ngspice of both configurations goes through one limiter of eight slots, with the loop bench's decks first. Quadrature is judged only in the drawn block's configuration. The C1 fault gave way to the VCO's fixed MIM at half area, and that to the synchroniser's last slave on its master's clock phases, so both circuit faults rerun only the gate bench. The transistor loop decks run at 40 steps a VCO cycle, and the loop method is chosen from a fixed cost per simulated ns (5.19), measured on the present cells on an idle machine.
      - The CI runs of 46b50ad, d82e7e2 and dd20369 (design guide, Bench cost, and design failures, Bench cost and CI), and ``tests/test_runner.tcl`` and ``tests/test_slots.tcl``. CI took 61.2, 69.0 and 75.1 minutes against 60 (item ci_cost), and the whole closed loop at tt, 53.6 CPU minutes at the bench's fixed cost in the run of dd20369, does not fit in CI (item loop_whole_tt).
 
 Review of the range
@@ -358,3 +358,8 @@ The tree in which the sign-off corners met every row but quadrature was reviewed
      - blocking
      - Divider fed from the pump's V/R current, same poly as its loads.
      - Bench ``gate``, settled deck, every corner and temperature.
+   * - L27
+     - Near balance PFD and pump gave twice DC Icp per unit phase at fast; bandwidth 4.8 to 5.4 MHz.
+     - blocking
+     - Buffered flop outputs, NOR reset, trims re-centred.
+     - Bench ``model``, gain within 10 ps; ``loop``, 10 ps step.

@@ -192,6 +192,20 @@ Pump offset in the loop's setting
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the loop's own setting the PFD and pump hold -8.2, -5.8 and -21.5 ps at vtune 0.45, 0.9 and 1.35 V at tt (pump_check bench, five-unit pump, schematic), over the 10 ps aimed at. A wider parking NOR pull-down (-20 to -10.7 ps with ideal clocks), low-threshold sink switches (no gain), skewed input buffers and five output units with the switches at 5/8 of their widths were tried, and none reached 10 ps at the top of the window (item pump_offset_window).
 
+Loop gain at the balance twice the pump's current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each PFD flop's q, the output of its NOR, drove the reset NAND and the switch driver chain, and its series pfets rose slowly under that load. The later pulse reached the pump narrower the further it lagged (113 to 63 ps at the pump's dn drive as fb lagged from 3 to 143 ps at fast), so within 10 ps of the balance, where the loop works in lock, the charge per unit phase was 2.12 and 1.90 times DC Icp at fast, against the 1.53 and 1.26 that the model took from 20 to 80 ps out. Fitted near the balance, the model bench gives 6.07 to 6.26 MHz at fast (run model_fault_fast on the cells of c6d100d, model), over 4.5 MHz; the note above had kept the far slope. Each q now drives one small inverter, and the reset is a NOR of those with 6 um series pfets, so the gain near the balance is 1.15 to 1.22 times DC Icp at the three corners (CI run of 3063415), and the default trims rose by one code. Three designs before it, each from balance decks at fast in 5 ps steps (schematic): two inverters after each q into the NAND reset (1.0 to 1.15 times, but a reset width of 278 ps at slow, over the plan's 250 ps); one inverter, the chain's own first stage, into a NOR reset (1.8 times, since the NOR's inputs carried the chains' load); and the kept design with 8 um pfets (1.3 times, a 135 ps pulse at fast). A fourth, the kept design with the dn chain's first stage and buffer scaled up, moved the balance to -16.7, -32.8 and +1.7 ps at tt, slow and fast (runs m2_*), and at slow the settled loop would hold outside the 25 ps that lock allows; the chains keep their matched sizes.
+
+Model against the transistors on a 10 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the buffered PFD, the transistor loop at tt stalled 4.3 ps short of a 10 ps reference step, where the model crossed zero, so model_agreement read 63.0 % (16.5 % on the 100 ps step; CI run of 3063415, two-run method). At tt the stall is the simulator's, not the circuit's. A 10 ps error moves vtune by about 50 uV a period, and the default reltol lets each node settle to 0.1 % of its voltage, 0.8 mV on vtune. Three sets of runs at tt traced it:
+
+1. The balance decks at 1 ps steps from -46 to +16 ps about the balance (runs fine1_tt and fine2_tt, reltol 1e-4, schematic) give a smooth slope of 180 to 240 uA between neighbours, with no flat stretch near the balance, so the pump has no dead zone there.
+2. With the pump's replica amplifier switched off and its vbn diode fed by a whole unit, the closed deck of that CI run repeated the stall within 0.5 ps (run cl_c), so the replica loop is not the cause.
+3. The same closed deck at reltol 1e-4 (run cl_a, 1.43 times the CPU of the deck at its default, run cl_d) follows the small step smoothly, 6.2 ps left after 50 ns and 0.3 ps after 150 ns less the line through the errors before it, within 0.4 ps of the model's response once the model's own run is converged (runs ms_10ps_*, reltol 1e-6, which 1e-8 repeats within 0.05 ps; at its default the model's response to the 10 ps step was up to 33 % of the step off).
+
+The model's step runs now take reltol 1e-6, at about 1 CPU s each, and model_agreement reads 21.4, 6.0 and 24.7 % on the 10 ps step at tt, slow and fast, and 13.0, 8.1 and 21.7 % on the 100 ps step (CI run of d00fe8b, each step followed for 100 ns). The transistor deck keeps the default tolerance, because at 1e-4 the closed run at slow, 792 ns at the 5.3 CPU s per ns of run cl_a, would take about 70 CPU minutes and its probes 10 more, which with the bench's characterisation passes its 95-minute time-out in CI, so the 10 ps comparison stays open (item pll:spec:model_agreement).
+
 Loop dynamics
 -------------
 
@@ -679,3 +693,13 @@ The VCO's fixed tank MIM drawn at half its area replaced the C1 fault and was ca
 Gate bench's two decks over CI's time limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The settled and cold decks ran one after the other, 142 and 100 ns at a largest step of a 50th of the VCO cycle, in the kit's hsa mode, which alone costs about a third more CPU than outside it (40 ns probes of the cold deck at tt, 133.7 against 100.7 CPU s). A point took 750 to 900 CPU s and about 15 minutes of wall time, the six fault runs after every other check took 1,091 s, and the CI run of f4a68b1 stopped at 7,128 s with the model bench at tt unfinished after 100 minutes. The decks now run side by side at a 25th of the cycle (12.3 ps): 555 to 565 CPU s and about 350 s of wall time a point, with min_phase_ps within 0.08 ps of the 50-step figures at tt and fast at -40, 27 and 125 C and at slow and -40 C (runs g25_tt, g25_fast and g25_sm40). The gate bench drives its clock from a behavioural source, so the step does not pull the clock's frequency as trapezoidal integration pulls the tank's. With this and the model bench's time-out at 110 minutes, the CI run of 2c03559 passed in 77.0 minutes, its fault reruns in 415 s, with the runt figures within 0.1 ps of the 50-step runs; CI is still over the 60 minutes aimed at (item ci_cost).
+
+Step comparison over CI's time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 10 and 100 ps reference steps and the fine balance decks lengthened every loop bench, and at first the whole-run estimate left the steps out, so the slow corner ran the whole loop and its bench ran out of its 95 minutes. With the steps counted and followed for 100 ns, every corner takes two runs, and the closed runs took 2,709, 3,531 and 3,129 CPU s at tt, slow and fast, at 4.4 to 5.1 CPU s per ns under CI's load (CI run of d00fe8b), where a probe on an idle machine now reads 5.19 (the constant had been 1.98, measured on earlier cells). The vco benches then reached their 75-minute time-out and the model benches, whose rounds wait behind the loop decks, their 110-minute time-out in their last deck, the ISF run, and the run took 124 minutes, over CI's 7,200 s (item ci_cost).
+
+Every deck at its largest step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+After the steps, single-bench runs at tt took 4,744 CPU s for the model bench, 3,424 for the vco bench, 731 a gate point, 1,046 for the pump bench and about 205 a quad sample, and in sign-off the short benches' decks queued behind the loop and model decks until their time-outs. The band, scan and start decks, both gate decks and the quad deck take each time step at the largest step allowed (a start deck took 4,968 points in 31 ns at 6.25 ps), so the largest step sets their cost, while KLU saved 6 % and trtol moved nothing. The band, scan and start decks now take the loop deck's 40 steps a cycle (0.78 times a start deck's CPU; the vco bench at slow meets its rows, trim_border 1), the gate decks 20 steps (297.50 against 297.64 ps at tt, 0.83 times the CPU) and the quad deck 50 (spacings within 0.013 deg, 0.55 times). The coarse balance decks, which only place the fine ones, are seven rather than eleven, with the same fine placement at tt. The vco bench no longer measures the pushing that the model bench measures at its own lock point. The model bench's decks stand behind the loop bench's and ahead of the rest in the queue, every run of the IP and ten quad samples start at once, and every time-out is 105 minutes.
+
+In the CI run of that tree (87854b2) the decks of the priority-5 benches queued in the order in which they asked, so the vco and pump benches, whose rounds each ask again, waited behind every gate deck for each round: at 84 minutes the vco benches had run five of their eight band decks and the pump benches two of their rounds, and one gate point of nine had ended, and at 105 minutes both benches reached their time-outs at every corner. The loop, model and gate benches finished, with the figures that the design guide gives, the quad samples at 116 minutes and the fault reruns in 787 s, and the run ended after 7,133 s with rc 2, so with both benches whole it would have run past CI's 7,200 s. Every bench now asks at its own priority (loop 0, model 1, vco 2, pump 3, gate 4, quad 6), the loop bench characterises with six decks at once, and every time-out is 115 minutes, since with every run started at once a short bench's clock runs while it waits.

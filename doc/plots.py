@@ -89,7 +89,7 @@ def lock_plot(folders, run, output):
         loop_axes.plot([e[0] * 1e9 for e in errors], [e[1] * 1e12 for e in errors], ".-", markersize=3,
                        color=COLOURS[corner], label=f"{corner}, {start}")
 
-        step = read_csv(os.path.join(folder, "step_response.csv"),
+        step = read_csv(os.path.join(folder, "step_response_100ps.csv"),
                         ("time_since_step_s", "transistor_error_s", "model_error_s"))
         step_axes.plot([s[0] * 1e9 for s in step], [s[1] * 1e12 for s in step], ".-", markersize=3,
                        color=COLOURS[corner], label=f"{corner}, transistors")

@@ -75,20 +75,31 @@ Cw12 if vss 2f $ estimated wire
 Cw13 bref vss 4f $ estimated wire
 Cw14 bfb vss 4f $ estimated wire
 
-* Phase flops
-Xfup bref qu rst vdd vss dffr
-Xfdn bfb qd rst vdd vss dffr
+* Phase flops, each buffered by two inverters
+* A flop's q is its NOR, whose series pfets rise slowly under load. Each q
+* drives one small inverter alone, so its edge stays sharp and the later
+* pulse keeps its width within a few ps whatever the error; the balance
+* decks' charge per unit phase near the balance is then 1.1 to 1.2 times
+* the pump's DC current, not up to twice it.
+Xfup bref qf rst vdd vss dffr
+Xfdn bfb qg rst vdd vss dffr
+Xqu1 qf quf vdd vss inv wn=1 wp=2 $ least load on q
+Xqu2 quf qu vdd vss inv wn=2 wp=4 $ drives the up chain as the flop did
+Xqd1 qg qdf vdd vss inv wn=1 wp=2 $ as Xqu1
+Xqd2 qdf qd vdd vss inv wn=2 wp=4 $ as Xqu2, so up and dn keep their matched chains
+Cw18 qf vss 2f $ estimated wire
+Cw19 qg vss 2f $ estimated wire
+Cw20 quf vss 2f $ estimated wire
+Cw21 qdf vss 2f $ estimated wire
 Cw1 qu vss 3f $ estimated wire
 Cw2 qd vss 3f $ estimated wire
 
 * Reset delay
-* NAND, one inverter and the flop's NOR set the pulse, about 180 ps at tt
-* with the switch drivers on qu and qd; gate delay spreads about 1.7x from
-* the fast to the slow corner, which fits the 120 to 250 ps window. The
-* NAND and inverter are doubled to carry the 2/4 driver inputs.
-Xr0 qu qd r0 vdd vss nand2 wn=2 wp=2
-Xr1 r0 rst vdd vss inv wn=2 wp=4
-Cw3 r0 vss 2f $ estimated wire
+* A NOR of the first buffers' outputs and the flop's NOR set the pulse,
+* 143 ps at fast and 205 ps at slow, inside the 120 to 250 ps window. The
+* NOR's series pfets set its delay: 4 um gives 251 ps at slow, and 8 um a
+* pulse short enough at fast that the gain near the balance rises again.
+Xrn quf qdf rst vdd vss nor2 wn=1 wp=6
 Cw4 rst vss 4f $ estimated wire
 
 * Pump switch drivers

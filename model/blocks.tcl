@@ -13,11 +13,24 @@ namespace eval model {
     variable pfd_start 6e-9
 
     # balance decks: fb phases after the pin delays' balance, ps
-    # The pump's own balance lies 50 to 60 ps later at tt and the slow corner.
-    variable balance_shifts {-70 -45 -20 5 30 55 80 105 130 155 180}
+    # They only place the fine decks, and their crossing must lie 10 ps
+    # inside their span. It lies about 15 ps after the pin delays' balance
+    # at tt, and the balance that the model bench found moved by 11 ps at
+    # most over the corners (-5.1, +5.4 and +14.0 ps at slow, tt and fast,
+    # CI run of 87854b2).
+    variable balance_shifts {-70 -45 -20 5 30 55 80}
+
+    # fine balance decks: fb phases from the coarse decks' crossing, s, and
+    # their tolerance. At the default reltol the charge a period scattered by
+    # about 0.4 fC from deck to deck, 40 uA over 10 ps; at 1e-4 by about
+    # 0.05 fC, at 1.7 times the CPU (balance decks at fast, schematic).
+    variable fine_errors {-15e-12 -10e-12 -5e-12 0 5e-12 10e-12 15e-12}
+    variable fine_options "reltol=1e-4"
 
     # errors from the balance at which the pump's gain is fitted, s
-    variable gain_errors {20e-12 40e-12 60e-12 80e-12}
+    # In lock the loop works within a few ps of the balance, so its small-
+    # signal gain is the charge slope there, not 20 to 80 ps out.
+    variable gain_errors {2.5e-12 5e-12 7.5e-12 10e-12}
 
     # admittance frequencies, Hz
     variable admittance_points {1e5 1e6 3e6 1e7 3e7 1e8 3e8}
@@ -315,18 +328,24 @@ op
 # count. The VCO's tank does not run here, so the ripple that its varactors
 # draw on vtune is not in these figures.
 #   pfd: from model::pfd_result; trim: pump trim code; vtune: lock point, V
-proc model::balance_decks {dir pfd trim vtune} {
+#   shifts: fb phases from the pin delays' balance, ps (default the coarse
+#   set); name: the decks' name before their index; options: added to the
+#   decks' .options line
+proc model::balance_decks {dir pfd trim vtune {shifts ""} {name balance} {options ""}} {
     variable balance_shifts
     variable edge
+    if {$shifts eq ""} {
+        set shifts $balance_shifts
+    }
     set guess [expr {[dict get $pfd ref_delay] - [dict get $pfd fb_delay]}]
     set ref_pin [expr {1e-9 + $edge / 2 + [dict get $pfd buffer_delay]}]
     set decks {}
     set k 0
-    foreach shift $balance_shifts {
+    foreach shift $shifts {
         set clock [expr {$ref_pin + $guess + $shift * 1e-12 - [dict get $pfd fb_stage_delay] - 50e-12}]
         set body [model::balance_copy $k $clock $trim $vtune]
-        append body {.options method=trap
-.control
+        append body ".options method=trap $options\n"
+        append body {.control
 set num_threads=1
 tran 10p 61n 0 10p
 rusage time
@@ -334,10 +353,29 @@ let half = v(vdd)[0]/2
 }
         append body [model::balance_probes $k]
         append body ".endc"
-        lappend decks [model::deck $dir balance_$k $body]
+        lappend decks [model::deck $dir ${name}_$k $body]
         incr k
     }
     return $decks
+}
+
+# Return the fb shifts, in ps from the pin delays' balance, that place the
+# fine decks at the fine errors from the coarse decks' crossing. A deck's
+# phase at the PFD pins runs one for one with its shift, offset by the fb
+# stage, so the offset is the median of the coarse decks' phase less shift.
+#   result: from model::balance_result of the coarse decks; shifts: theirs, ps
+proc model::fine_shifts {result shifts} {
+    variable fine_errors
+    set phases [dict get $result phases]
+    if {[llength $phases] != [llength $shifts]} {
+        error "fine shifts: [llength $phases] phases for [llength $shifts] shifts"
+    }
+    tuning::numbers "coarse shifts" $shifts
+    set offsets [lsort -real [lmap phase $phases shift $shifts {expr {$phase - $shift * 1e-12}}]]
+    set offset [model::median $offsets]
+    return [lmap error $fine_errors {
+        format %.2f [expr {([dict get $result offset] + $error - $offset) * 1e12}]
+    }]
 }
 
 # Return one balance copy: the reference through 50 ohm and the buffer, fb
@@ -975,7 +1013,18 @@ proc model::characterise {dir {references ""} {start 1}} {
     set balance_count [llength $balances]
     set filter [model::filter_result [lindex $texts end-$balance_count]]
     dict set measured filter $filter
-    set balance [model::balance_result [join [lrange $texts end-[expr {$balance_count - 1}] end] \n] $filter]
+    set coarse_text [join [lrange $texts end-[expr {$balance_count - 1}] end] \n]
+    set coarse [model::balance_result $coarse_text $filter]
+
+    # The offset and gain come from fine decks about the coarse crossing
+    # alone, since the gain is the slope within 10 ps of the balance, the
+    # coarse decks lie 25 ps apart, and only the fine decks run at the
+    # tighter tolerance. They span 15 ps either side, so the crossing that
+    # they find may lie 5 ps from the coarse one.
+    set shifts [model::fine_shifts $coarse $model::balance_shifts]
+    puts "model: the pump's gain near its balance at [format %.1f [expr {[dict get $coarse offset] * 1e12}]] ps, from [llength $shifts] decks within 15 ps of it"
+    set fine [vcochar::run_all [model::balance_decks $dir [dict get $measured pfd] $trim $balance_vtune $shifts balance_fine $model::fine_options]]
+    set balance [model::balance_result [join $fine \n] $filter]
     dict set balance trim $trim
     dict set balance vtune $balance_vtune
     dict set measured balance $balance

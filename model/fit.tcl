@@ -475,12 +475,19 @@ proc model::calibrate {fit fref} {
     dict set fit fb_delay $delay
 
     # Measure the model's own gain as the balance decks measure the
-    # transistors'. The phases are 10 ps apart, because the model's kink
-    # between the up and dn slopes is sharp, and at 25 ps the nearest gain
-    # error interpolated across it and read 4.7 % low at the fast corner.
+    # transistors'. The phases are 2.5 ps apart within 15 ps of the balance,
+    # because the model's kink between the up and dn slopes is sharp and the
+    # gain errors lie within 10 ps of it; at 25 ps the nearest gain error
+    # interpolated across the kink and read 4.7 % low at the fast corner.
     set dir [file join [spice::rundir] gain]
     set shifts {}
-    for {set ps -120} {$ps <= 120} {incr ps 10} {
+    foreach ps {-40 -30 -20} {
+        lappend shifts [expr {$ps * 1e-12}]
+    }
+    for {set step -6} {$step <= 6} {incr step} {
+        lappend shifts [expr {$step * 2.5e-12}]
+    }
+    foreach ps {20 30 40} {
         lappend shifts [expr {$ps * 1e-12}]
     }
     set text [spice::run [model::gain_deck $dir $fit $shifts] [file join $dir gain.log]]

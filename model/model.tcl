@@ -24,6 +24,13 @@ namespace eval model {
 
     # band that the logic holds from reset and trims the tail in
     variable start_band 4
+
+    # relative tolerance of the step-response runs
+    # A 10 ps step moves vtune by about 50 uV a period, far under the 0.8 mV
+    # that the default reltol allows there, and at the default the response
+    # to it left the converged one by up to 33 % of the step. From 1e-6 to
+    # 1e-8 it moves by under 0.05 ps.
+    variable step_reltol 1e-6
 }
 
 # Load the steps in the order the data flows

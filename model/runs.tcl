@@ -138,7 +138,8 @@ proc model::start_phase {frequency ndiv time} {
 # Write a run of the behavioural loop from a preset with static controls; its
 # phase errors are taken at the PFD pins, positive when fb lags
 #   options: lag (fb's start lag past the balance point, s), duration (s),
-#   step_at and step (reference edges from step_at on come later by step)
+#   step_at and step (reference edges from step_at on come later by step),
+#   reltol (the simulator's relative tolerance, its default when absent)
 proc model::transient_deck {dir fit preset options} {
     set dir [file normalize $dir]
     file mkdir $dir
@@ -150,6 +151,7 @@ proc model::transient_deck {dir fit preset options} {
     set step_at [expr {[dict exists $options step_at] ? [dict get $options step_at] : Inf}]
     set step [expr {[dict exists $options step] ? [dict get $options step] : 0.0}]
     set lag [expr {[dict exists $options lag] ? [dict get $options lag] : 0.0}]
+    set tolerance [expr {[dict exists $options reltol] ? "reltol=[dict get $options reltol]" : ""}]
 
     # reference edges, and the first fb crossing at the balance point plus the lag
     set first 5e-9
@@ -193,7 +195,7 @@ Vamp amp_en 0 0
     }
     append text "
 .ic v(vtune)=$vtune v(xlf.zero)=$vtune v(xlf.r1)=$vtune v(xlf.r2)=$vtune v(xlf.r3)=$vtune v(xload.inner)=$vtune
-.options method=trap
+.options method=trap $tolerance
 .control
 set num_threads=1
 set wr_singlescale
@@ -341,7 +343,7 @@ proc model::step_response {dir fit preset step_s duration_s} {
     set before 400e-9
     set step_at [expr {5e-9 + round($before / $period) * $period}]
     set deck [model::transient_deck $dir $fit $preset [dict create duration [expr {$step_at + $duration_s + $period}] \
-        step_at [expr {$step_at - 0.25 * $period}] step $step_s]]
+        step_at [expr {$step_at - 0.25 * $period}] step $step_s reltol $model::step_reltol]]
     spice::run $deck [file join $dir loop.log]
     set errors [model::transient_result $dir $fit $preset]
     return [model::response_pairs [dict get $errors refs] [dict get $errors times] [dict get $errors values] \
@@ -350,8 +352,10 @@ proc model::step_response {dir fit preset step_s duration_s} {
 
 # Return {time_since_step error_less_settled} pairs from reference edges and
 # phase errors, split at a boundary ahead of the first shifted edge and timed
-# from that edge's unshifted time; the settled value is the mean of the last
-# five errors before the step
+# from that edge's unshifted time. The settled value is the line through the
+# last ten errors before the step (five at least), carried on past it: a loop
+# started in lock may still drift by 0.2 ps a period, 3 ps over a 150 ns
+# response, which is 30 % of a 10 ps step.
 proc model::response_pairs {refs times values boundary origin} {
     if {[llength $times] != [llength $values]} {
         error "response: [llength $times] times but [llength $values] errors"
@@ -360,7 +364,7 @@ proc model::response_pairs {refs times values boundary origin} {
     set after {}
     foreach time $times value $values {
         if {$time < $boundary} {
-            lappend settled $value
+            lappend settled [list $time $value]
         } else {
             lappend after [list $time $value]
         }
@@ -368,11 +372,19 @@ proc model::response_pairs {refs times values boundary origin} {
     if {[llength $settled] < 5 || [llength $after] < 2} {
         error "response has [llength $settled] errors before the step and [llength $after] after it"
     }
-    set base [expr {[tcl::mathop::+ {*}[lrange $settled end-4 end]] / 5.0}]
+    # one error a reference period, so the trend a period over the spacing
+    set line [lrange $settled end-9 end]
+    set line_times [lmap sample $line {lindex $sample 0}]
+    set line_values [lmap sample $line {lindex $sample 1}]
+    set mean_t [wave::mean $line_times]
+    set mean_v [wave::mean $line_values]
+    set spacing [expr {([lindex $line_times end] - [lindex $line_times 0]) / ([llength $line] - 1)}]
+    set slope [expr {$spacing > 0 ? [wave::trend $line_values] / $spacing : 0.0}]
     set pairs {}
     foreach sample $after {
         lassign $sample time value
         set ref [model::last_edge $refs [expr {$time + 0.5 * ([lindex $refs 1] - [lindex $refs 0])}]]
+        set base [expr {$mean_v + $slope * ($time - $mean_t)}]
         lappend pairs [list [expr {$ref - $origin}] [expr {$value - $base}]]
     }
     return $pairs

@@ -37,7 +37,7 @@ module pll_regs (
   // tt. Each code comes from tuning::pump_trim with Kvco at the band's lock
   // point at tt, and a band with no lock point there takes its nearest
   // neighbour's (see the loop gain section of the design guide).
-  localparam logic [23:0] ICP_DEFAULT = {3'd3, 3'd3, 3'd3, 3'd3, 3'd4, 3'd4, 3'd4, 3'd4};
+  localparam logic [23:0] ICP_DEFAULT = {3'd4, 3'd4, 3'd4, 3'd4, 3'd5, 3'd5, 3'd5, 3'd5};
 
   logic [23:0] icp_table;
 

@@ -229,19 +229,40 @@ test step-error-zero {a zero step must fail} -body {
     model::step_error {{0 1} {1 2} {2 0}} {{0 1} {1 2} {2 0}} 0
 } -returnCodes error -match glob -result {*nonzero step*}
 
-test response-pairs {errors after the step are timed from it and less the settled value} -body {
+# A response on a baseline that drifts by a given slope a period, with a
+# step of -100 ps at index 12 decaying as 1/k; returns the pairs
+proc drifting {slope} {
     set refs {}
     set times {}
     set values {}
-    for {set k 0} {$k < 10} {incr k} {
+    for {set k 0} {$k < 16} {incr k} {
         lappend refs [expr {$k * 10e-9}]
         lappend times [expr {$k * 10e-9 + 1e-10}]
-        lappend values [expr {$k < 6 ? 20e-12 : 20e-12 - 100e-12 / ($k - 5)}]
+        set value [expr {20e-12 + $slope * $k}]
+        if {$k >= 12} {
+            set value [expr {$value - 100e-12 / ($k - 11)}]
+        }
+        lappend values $value
     }
-    set pairs [model::response_pairs $refs $times $values 57.5e-9 60e-9]
-    list [llength $pairs] [lmap pair $pairs {format %.1f [expr {[lindex $pair 0] * 1e9}]}] \
-        [lmap pair $pairs {format %.1f [expr {[lindex $pair 1] * 1e12}]}]
+    model::response_pairs $refs $times $values 117.5e-9 120e-9
+}
+
+proc pair_errors {pairs} {
+    lmap pair $pairs {format %.1f [expr {[lindex $pair 1] * 1e12}]}
+}
+
+test response-pairs {errors after the step are timed from it and less the settled value} -body {
+    set pairs [drifting 0]
+    list [llength $pairs] [lmap pair $pairs {format %.1f [expr {[lindex $pair 0] * 1e9}]}] [pair_errors $pairs]
 } -result {4 {0.0 10.0 20.0 30.0} {-100.0 -50.0 -33.3 -25.0}}
+
+test response-pairs-drift {a baseline drifting before the step is carried on past it} -body {
+    pair_errors [drifting 0.5e-12]
+} -result {-100.0 -50.0 -33.3 -25.0}
+
+test response-pairs-drift-sign {a baseline drifting the other way is taken off the same way} -body {
+    pair_errors [drifting -0.5e-12]
+} -result {-100.0 -50.0 -33.3 -25.0}
 
 test response-pairs-short {a response with too few settled errors must fail} -body {
     model::response_pairs {0 1e-8 2e-8} {1e-10 1.01e-8 2.01e-8} {0 0 0} 1.5e-8 1.5e-8
@@ -579,9 +600,45 @@ test charge-gain-no-zero {a charge that never crosses zero must fail} -body {
 } -returnCodes error -match glob -result {*crosses zero 0 times*}
 
 test charge-gain-one-side {a side not measured out to the largest gain error must fail} -body {
-    set phases [lmap ps {-32 -12 8 28 48 68} {expr {$ps * 1e-12}}]
+    set phases [lmap ps {-12 8 28 48 68} {expr {$ps * 1e-12}}]
     model::charge_gain $phases [lmap phase $phases {balance_charge $phase}]
-} -returnCodes error -match glob -result {*lead side needs a charge at -52.0 ps*}
+} -returnCodes error -match glob -result {*lead side needs a charge at -14.5 ps*}
+
+# Charge twice as steep within 15 ps of the balance as beyond it, as a PFD
+# whose later pulse narrows as the error grows would give
+proc steep_charge {phase} {
+    set error [expr {$phase + 12e-12}]
+    set near [expr {max(-15e-12, min(15e-12, $error))}]
+    expr {-200e-6 * ($error + $near)}
+}
+
+test charge-gain-near {the gain is the slope within 10 ps of the balance, not beyond} -body {
+    set phases [lmap ps {-92 -72 -52 -32 -22 -17 -12 -7 -2 8 28 48 68} {expr {$ps * 1e-12}}]
+    set result [model::charge_gain $phases [lmap phase $phases {steep_charge $phase}]]
+    list [format %.2f [expr {[dict get $result offset] * 1e12}]] \
+        [format %.1f [expr {[dict get $result up] * 1e6}]] [format %.1f [expr {[dict get $result dn] * 1e6}]]
+} -result {-12.00 400.0 400.0}
+
+test fine-shifts {fine decks land at the fine errors from the crossing} -body {
+    # each deck's phase is its shift plus 30 ps; the crossing at -12 ps
+    set shifts {-70 -45 -20 5 30}
+    set phases [lmap shift $shifts {expr {($shift + 30) * 1e-12}}]
+    model::fine_shifts [dict create offset -12e-12 phases $phases] $shifts
+} -result {-57.00 -52.00 -47.00 -42.00 -37.00 -32.00 -27.00}
+
+test fine-shifts-sign {a later phase for the same shift moves the fine decks earlier} -body {
+    set shifts {-70 -45 -20 5 30}
+    set phases [lmap shift $shifts {expr {($shift + 40) * 1e-12}}]
+    lindex [model::fine_shifts [dict create offset -12e-12 phases $phases] $shifts] 3
+} -result {-52.00}
+
+test fine-shifts-unequal {unequal phases and shifts must fail} -body {
+    model::fine_shifts [dict create offset 0 phases {1e-12 2e-12}] {0 5 10}
+} -returnCodes error -match glob -result {*2 phases for 3 shifts*}
+
+test fine-shifts-garbled {a shift that is not a number must fail} -body {
+    model::fine_shifts [dict create offset 0 phases {1e-12 2e-12}] {0 five}
+} -returnCodes error -match glob -result {*}
 
 test charge-gain-garbled {a charge that is not a number must fail} -body {
     model::charge_gain {-1e-11 0 1e-11} {1e-15 nan -1e-15}

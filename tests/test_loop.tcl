@@ -10,6 +10,19 @@ proc ns {values} {
     lmap value $values {format %.3f [expr {$value * 1e9}]}
 }
 
+test moves {the small step follows the judged window and the large one its response} -body {
+    loop::moves 20 15
+} -result {21 10e-12 36 100e-12}
+
+test starts-steps {each edge moves by the steps it has reached, in ps from a 10 ns grid} -body {
+    set starts [loop::starts 5e-9 5 {1 10e-12 3 100e-12}]
+    lmap start $starts index {0 1 2 3 4} {format %.1f [expr {($start - 5e-9 - $index * 10e-9) * 1e12}]}
+} -result {0.0 10.0 10.0 110.0 110.0}
+
+test starts-none {without steps the edges keep the period} -body {
+    ns [loop::starts 5e-9 3]
+} -result {5.000 15.000 25.000}
+
 test enable-1 {a reference from 7.3 ns gets its pump enable half a period after the third edge} -body {
     lassign [loop::enable 7.3e-9] at ahead
     list [ns $at] $ahead
@@ -41,7 +54,7 @@ proc corner {name} {
 test limit-tt {the typical corner gets its own whole-run limit} -body {
     corner tt
     loop::whole_limit
-} -result 40 -cleanup {corner ""}
+} -result 30 -cleanup {corner ""}
 
 test limit-slow {slow keeps the general limit} -body {
     corner slow

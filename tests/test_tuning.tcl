@@ -92,13 +92,13 @@ check nearest-known {tuning::nearest {3.10e9 3.15e9 3.19e9 3.22e9} 3.2e9} -resul
 check nearest-garbled {tuning::nearest {3.1e9 oops} 3.2e9} -returnCodes error -match glob -result *number*
 
 # pump trim, sign ignored, held to the code range
-check trim-lock-point {tuning::pump_trim -143.9e6} -result 4
-check trim-known {tuning::pump_trim -114e6} -result 6
-check trim-sign {tuning::pump_trim 114e6} -result 6
-check trim-gain-doubled {tuning::pump_trim -228e6} -result 1
-check trim-unit-doubled {tuning::pump_trim -114e6 1.40 50e-6} -result 1
-check trim-ratio-halved {tuning::pump_trim -228e6 0.70} -result 6
-check trim-target-doubled {tuning::pump_trim -228e6 1.40 25e-6 8.2e4} -result 6
+check trim-lock-point {tuning::pump_trim -162.0e6} -result 5
+check trim-known {tuning::pump_trim -140e6} -result 6
+check trim-sign {tuning::pump_trim 140e6} -result 6
+check trim-gain-doubled {tuning::pump_trim -280e6} -result 1
+check trim-unit-doubled {tuning::pump_trim -140e6 1.13 50e-6} -result 1
+check trim-ratio-halved {tuning::pump_trim -280e6 0.565} -result 6
+check trim-target-doubled {tuning::pump_trim -280e6 1.13 25e-6 7.8e4} -result 6
 check trim-ceiling {tuning::pump_trim -61e6} -result 7
 check trim-floor {tuning::pump_trim -400e6} -result 0
 check trim-zero {tuning::pump_trim 0} -returnCodes error -match glob -result *trim*

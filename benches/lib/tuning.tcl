@@ -230,11 +230,12 @@ proc tuning::nearest {values target} {
 }
 
 # Pump trim code that holds the loop gain, effective Icp times |Kvco|, at target
-# Icp is unit x (4 + trim), 25 uA x (4 + trim) at tt, and in the loop the PFD
-# and pump deliver ratio times their DC current per unit phase error (1.40 at
-# tt in the model bench). The target, 41,000 uA MHz/V, gives about 3.4 MHz of
+# Icp is unit x (4 + trim), 25 uA x (4 + trim) at tt, and within 10 ps of
+# the balance, where the loop works in lock, the PFD and pump deliver ratio
+# times their DC current per unit phase error (1.13 at tt in the model
+# bench). The target, 39,000 uA MHz/V, gives about 3.1 to 3.5 MHz of
 # bandwidth at tt. The code is rounded and held to 0 to 7.
-proc tuning::pump_trim {gain {ratio 1.40} {unit 25e-6} {target 4.1e4}} {
+proc tuning::pump_trim {gain {ratio 1.13} {unit 25e-6} {target 3.9e4}} {
     tuning::numbers "pump trim" [list $gain $ratio $unit $target] 4
     if {$gain == 0 || $ratio <= 0 || $target <= 0 || $unit <= 0} {
         error "gain $gain, ratio $ratio, unit $unit or target $target gives no pump trim"

@@ -23,18 +23,26 @@ namespace eval vcochar {
     # ngspice compatibility mode for every deck that run_all starts ("" for none)
     variable behaviour ""
 
+    # Largest step of the band, scan and start decks, ps: 40 steps a cycle
+    # at 3.2 GHz, the transistor loop deck's own step. Trapezoidal
+    # integration runs the tank slow by about (omega h)^2/12, some 2,000 ppm
+    # here against 1,200 at 6 ps, so these decks read the frequency that
+    # the loop deck gives. These decks take every step at this bound, so the
+    # step sets their cost: 6.25 ps took 1.28 times the CPU of a start deck
+    # at 7.8125 ps, while the tail sweep's amplitudes moved by under 0.2 %
+    # and its trip code not at all (band 4 at tt, schematic).
+    variable tank_step 7.8125
+
     # Lock-point starts (ns): each runs from the operating point at a fixed
     # vtune for as long as the loop bench's open-loop probe reads its
-    # frequency, and takes the frequency over its last 32 cycles, because the tank's frequency creeps
-    # for hundreds of ns after the start. The step must be the transistor
-    # loop deck's, since trapezoidal integration runs the tank slow by about
-    # (omega h)^2/12, some 1300 ppm at 50 steps a cycle, and 6 against 6.25 ps
-    # moves it by 110 ppm. 6.25 ps is 50 steps a cycle, and the loop bench
-    # sets its own deck's step before it characterises.
+    # frequency, and takes the frequency over its last 32 cycles, because the
+    # tank's frequency creeps for hundreds of ns after the start. The step
+    # must be the transistor loop deck's, which the loop bench sets before it
+    # characterises.
     variable start_ns 31.0
     variable start_window 11.4
     variable start_cycles 32
-    variable start_step 6.25
+    variable start_step 7.8125
 }
 
 # Set how many decks run at once: the bench's own count, or PLL_JOBS where
@@ -175,7 +183,8 @@ proc vcochar::band_deck {dir band} {
     for {set bit 0} {$bit < 4} {incr bit} {
         append text "Vt$bit tail$bit 0 [vcochar::tail_pwl $bit $end $start]\n"
     }
-    append text ".tran 6p ${stop}n 0 6p\n.control\nset num_threads=1\noption method=trap\nrun\n"
+    variable tank_step
+    append text ".tran ${tank_step}p ${stop}n 0 ${tank_step}p\n.control\nset num_threads=1\noption method=trap\nrun\n"
     append text "let vd = v(lp) - v(ln)\nlet cm = (v(lp) + v(ln)) / 2\n"
     append text "meas tran supply avg v(vdd) from=1n to=${hold}n\n"
 
@@ -314,7 +323,8 @@ proc vcochar::scan_deck {dir} {
     for {set bit 0} {$bit < 4} {incr bit} {
         append text "Vt$bit tail$bit 0 [expr {($ramp_code >> $bit) & 1 ? {{vdd}} : 0}]\n"
     }
-    append text ".tran 6p [expr {8 * $dwell}]n 0 6p\n.control\nset num_threads=1\noption method=trap\nrun\n"
+    variable tank_step
+    append text ".tran ${tank_step}p [expr {8 * $dwell}]n 0 ${tank_step}p\n.control\nset num_threads=1\noption method=trap\nrun\n"
     append text "let vd = v(lp) - v(ln)\n"
     for {set band 0} {$band < 8} {incr band} {
         set td [format %.4g [expr {($band + 1) * $dwell - 0.5 - $cycles / 3.0}]]

@@ -599,7 +599,7 @@ module pll_logic_tb;
     read_reg(BAND, value);
     check("BAND reads the band code", value == {5'b0, band});
     read_reg(ICP, value);
-    check("ICP reads the default trim of band 4", band == 3'd4 && value == 8'h03 && trim == 3'd3);
+    check("ICP reads the default trim of band 4", band == 3'd4 && value == 8'h04 && trim == 3'd4);
     write_reg(ICP, 8'h06);
     read_reg(ICP, value);
     check("ICP write sets the pump trim", value == 8'h06 && trim == 3'd6);
