@@ -55,13 +55,24 @@ namespace eval loop {
 
     # The method is chosen from this fixed cost, never from the cost measured
     # under the machine's load, so every run of one tree takes the same
-    # method. A 100 ns open-loop probe of the whole deck at tt took 519.0 CPU
-    # s at 40 steps a cycle, with the merged extraction of the drawn divider
-    # and buffers, the pre-amplifier buffers and the buffered PFD, on an
-    # otherwise idle machine (make loop-cost, load average 0.05 before and
-    # 1.08 after). Measure it again with make loop-cost whenever the cells or
-    # the deck's step or options change.
-    variable cpu_s_per_ns 5.19
+    # method. A 100 ns open-loop probe of the whole deck at tt took 284.7 CPU
+    # s at 40 steps a cycle and reltol 1e-4, with the merged extraction of
+    # the drawn divider and buffers, the pre-amplifier buffers and the
+    # buffered PFD, on an otherwise idle machine (make loop-cost, load
+    # average 0.08 before and 1.01 after). The same probe at the default
+    # tolerance took 519.0 CPU s on a slower machine, so the figure holds
+    # for the machine it was measured on. Measure it again with make
+    # loop-cost whenever the cells or the deck's step or options change.
+    variable cpu_s_per_ns 2.85
+
+    # Relative tolerance of the transistor decks, probes and closed runs. A
+    # 10 ps step moves vtune by about 50 uV a period, and at ngspice's
+    # default of 1e-3 each Newton solution may stop 0.9 mV from vtune's, so
+    # the closed run at tt stalled short of the step while the model crossed
+    # zero (28.5 % against the model at tt, 4.0 % at 1e-4), at about 1.4, 1.1
+    # and 1.7 times the closed run's CPU at tt, slow and fast (design
+    # failures, Model against the transistors on a 10 ps step).
+    variable reltol 1e-4
 
     # fixed preset of the cost probe, the loop bench's own preset at tt
     variable cost_preset {band 4 tail 5 trim 0 vtune 0.9}
@@ -189,11 +200,11 @@ proc loop::deck {dir name preset vtune starts enable_at stop} {
     append text "* CML divider outputs balanced\n"
     append text ".ic v(xpll.ip)=$middle v(xpll.in)=$middle v(xpll.qp)=$middle v(xpll.qn)=$middle\n\n"
     set saved [concat {v(ref) v(fb) v(lp) v(ln) v(vtune) v(xpll.xlf.zero)} $vectors]
-    # Keep ngspice's default Sparse solver. KLU costs a sixth less at the same
-    # time points, but at the slow corner its gmin stepping took the TSPC
-    # chain to another DC state, with fb low, so fb rose at 1.76 ns and the
-    # probe had no room for a reference edge ahead of it.
-    append text ".option method=trap\n.save [join $saved { }]\n"
+    # Keep ngspice's default Sparse solver. With KLU the 40 ns cost probe at
+    # tt stopped at its first steps (time step too small at a PFD flop's
+    # clock node), and on earlier cells its gmin stepping took the TSPC chain
+    # to another DC state at the slow corner, with fb low.
+    append text ".option method=trap reltol=$loop::reltol\n.save [join $saved { }]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6e $stop] 0 $step\n"
     append text "rusage time\n"

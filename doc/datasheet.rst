@@ -301,7 +301,7 @@ After reset, lor stays high for about 16 reference periods, and the sequencer th
      - out_en rises on the next reference edge.
      -
 
-The cold start from reset to lock takes at most 16.43, 15.86 and 16.42 us at tt, slow and fast over the three references (model bench in the CI run of dd20369, model with the RTL).
+The cold start from reset to lock takes at most 16.25, 15.79 and 16.01 us at tt, slow and fast over the three references (model bench in the CI run of eea2c3b, model with the RTL).
 
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
@@ -326,7 +326,7 @@ Setting override in CTRL gates the outputs. TAIL and BAND writes are then queued
 Specification
 -------------
 
-Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit dd20369 (described under Runs) unless the source names another run, with the low-threshold VCO core behind the vbp filter and the amplitude threshold raised with the band; the README's Results table gives the same run. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``. The rows at -40 and 125 C give two figures at each corner, -40 C / 125 C. The buffers of the CI run of dd20369 had no pre-amplifiers.
+Every row of the specification's limits is given below with its figure at each corner, the margin at the worst corner and the source of the figure. The figures come from the CI run of commit eea2c3b (described under Runs) unless the source names another run; the README's Results table gives the same run. The extracted divider and buffers are Magic's extraction of the drawn cells with their parallel units merged, and every other cell is simulated from its schematic with junction areas and estimated wire loads. A row marked unmet gives its best and worst figures, and its reason is kept in ``signoff/pending``. The rows at -40 and 125 C give two figures at each corner, -40 C / 125 C.
 
 .. list-table:: Specification rows (signoff/pll.limits.toml and signoff/divider.limits.toml)
    :header-rows: 1
@@ -341,30 +341,30 @@ Every row of the specification's limits is given below with its figure at each c
      - Source
    * - vco_low
      - at most 3.15 GHz
-     - 3.003
-     - 2.963
-     - 3.044
-     - 106 MHz (fast)
-     - vco bench, VCO schematic loaded by the extracted divider and buffers
+     - 3.000
+     - 2.961
+     - 3.041
+     - 109 MHz (fast)
+     - vco bench, VCO schematic loaded by the extracted divider and buffers, at 40 steps a cycle
    * - vco_high
      - at least 3.25 GHz
-     - 3.368
-     - 3.328
-     - 3.405
-     - 78 MHz (slow)
+     - 3.365
+     - 3.325
+     - 3.401
+     - 75 MHz (slow)
      - vco bench, as above
    * - vco_ceiling
      - at most 3.47 GHz
-     - 3.368
-     - 3.328
-     - 3.405
-     - 65 MHz (fast)
+     - 3.365
+     - 3.325
+     - 3.401
+     - 69 MHz (fast)
      - vco bench, as above
    * - band_overlap
      - at least 30 %
      - 76.2
      - 68.8
-     - 80.7
+     - 80.8
      - 38.8 points (slow)
      - vco bench, as above
    * - trim_border
@@ -373,7 +373,7 @@ Every row of the specification's limits is given below with its figure at each c
      - 1
      - 1
      - met at each corner, with little margin (at slow band 6 trips at code 7 against a border at 8). Off the corners' temperatures and at the crossings of the ranges the trip leaves the border by 3 to 6 codes (design guide, crossings report).
-     - vco bench in the CI run of 8e101fa, the threshold raised with the band
+     - vco bench, as above; every band trips within one code of its border at every corner
    * - trim_border_temperature
      - at most 1 step at -40 and 125 C
      - **4** / **3**
@@ -387,7 +387,7 @@ Every row of the specification's limits is given below with its figure at each c
      - 2.68 to 2.92
      - 3.18 to 4.21
      - 0.29 MHz (fast, high end)
-     - model bench, model fitted to block runs with the extracted divider and buffers, at 98.5, 100 and 101.5 MHz (CI run of 87854b2). model_agreement is missed at tt and fast: the transistors respond 0.76 to 0.79 times as far as the model in the first 50 ns after the 10 ps step.
+     - model bench, model fitted to block runs with the extracted divider and buffers, at 98.5, 100 and 101.5 MHz.
    * - peaking
      - at most 1.5 dB
      - 1.04
@@ -415,7 +415,7 @@ Every row of the specification's limits is given below with its figure at each c
      - 15.79
      - 16.01
      - 13.75 us (tt)
-     - model bench, model with the RTL (CI run of 87854b2)
+     - model bench, model with the RTL
    * - ref_loss
      - at most 8 periods
      - 5.95
@@ -429,63 +429,63 @@ Every row of the specification's limits is given below with its figure at each c
      - 0.619
      - 0.710
      - 0.79 ps (fast)
-     - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references (CI run of 87854b2)
+     - model bench, an **estimate** from the ISF, .noise of the VCO and pump, and R1, through the fitted loop, worst of the three references
    * - runt
      - at least 281 ps
      - 297.57
      - 301.54
      - 294.88
      - 13.88 ps (fast)
-     - gate bench, settled deck at 20 steps a cycle, extracted divider and buffers, at 101.5 MHz (CI run of 87854b2)
+     - gate bench, settled deck at 20 steps a cycle, extracted divider and buffers, at 101.5 MHz
    * - runt_temperature
      - at least 281 ps at -40 and 125 C
      - 293.81 / 303.21
      - 300.85 / 301.54
      - 294.88 / 304.39
      - 12.81 ps (tt, -40 C)
-     - gate bench at -40 C / 125 C, settled deck, merged extraction of the drawn divider and buffers (CI run of 87854b2); the slow corner's 125 C and the fast corner's -40 C are the corners themselves. Every point has order_ok 1 and no cold-start pulse.
+     - gate bench at -40 C / 125 C, settled deck, merged extraction of the drawn divider and buffers ; the slow corner's 125 C and the fast corner's -40 C are the corners themselves. Every point has order_ok 1 and no cold-start pulse.
    * - power
      - at most 36 mW, tt only
      - 31.69
      -
      -
      - 4.31 mW
-     - loop bench in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW), CI run of 87854b2
+     - loop bench in lock, extracted divider and buffers, logic not simulated (its budget is 0.5 mW), run rt1_tt at reltol 1e-4
    * - ref_spur (stretch)
      - at most -42 dBc
-     - -79.51
-     - -77.20
-     - -76.13
-     - 34.1 dB (fast)
-     - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors (runs p2_* on the cells of dd6da7a)
+     - -83.06
+     - -84.15
+     - -97.27
+     - 41.1 dB (tt)
+     - pump bench, PFD, pump and filter at the balance with the VCO gain measured on transistors
    * - vco_fom (stretch)
      - at least 174 dB at 1 MHz
      - 168.1
      - 176.5
      - 162.8
      - **unmet** by 11.2 dB (fast) and 5.9 dB (tt). The bias block's term reaches the tank by a path outside the vbp filter.
-     - model bench, an **estimate** from the ISF and .noise (CI run of 87854b2)
+     - model bench, an **estimate** from the ISF and .noise
    * - lock_typical
      - locked, tt only
      - 1
      -
      -
      - met
-     - loop bench, transistors with the extracted divider and buffers, two-run method, static offset +4.95 ps (CI run of 87854b2)
+     - loop bench, transistors with the extracted divider and buffers, two-run method, static offset -0.46 ps (run rt1_tt, reltol 1e-4)
    * - lock_corners
      - locked
      - 1
      - 1
      - 1
      - met
-     - loop bench, as above, static offsets +4.95, -3.08 and +5.91 ps (CI run of 87854b2)
+     - loop bench, as above, static offsets -0.46, -5.07 and +2.57 ps (runs rt1_tt, rt1_slow and rt1_fast, reltol 1e-4)
    * - model_agreement
      - at most 20 %
-     - **28.5**
-     - 8.2
-     - **25.0**
-     - **unmet** by 8.5 points (tt)
-     - loop bench, model against the same transistors after a 10 ps and then a 100 ps reference step, the worse of the two (CI run of 87854b2; 13.2, 8.2 and 19.5 % on the 100 ps step). The transistors' error falls 0.76 and 0.79 times as far as the model's in the first 50 ns after the 10 ps step at tt and fast; at reltol 1e-4 the transistor deck followed the model within 0.4 ps at tt on the cells of 3063415 (run cl_a).
+     - 14.4
+     - 8.9
+     - 18.4
+     - 1.6 points (fast)
+     - loop bench, model against the same transistors after a 10 ps and then a 100 ps reference step, the worse of the two; 4.0, 2.2 and 7.8 % on the 10 ps step (runs rt1_tt, rt1_slow and rt1_fast, transistor decks at reltol 1e-4). At the default tolerance (CI run of eea2c3b) the transistor deck stalled short of the 10 ps step, 28.5 and 25.0 % at tt and fast.
    * - logic_bench
      - 0 failed checks
      - 0
@@ -530,11 +530,11 @@ Every row of the specification's limits is given below with its figure at each c
      - flow bench, routed logic: router DRC, antenna and KLayout DRC
    * - divider quadrature
      - at most 2.0 deg, worst of 10 samples
-     - 3.28
-     - 4.64
-     - 2.16
-     - **unmet** by 2.64 deg (slow). Best samples 0.94, 0.94 and 0.74 deg.
-     - quad bench in the drawn block's own configuration, extracted divider and buffers with the pre-amplifiers (CI run of 8e101fa). The schematic gives 1.605, **2.274** and 1.315 deg worst (runs q2_tt, q2_slow and q2_fast). The buffers without pre-amplifiers gave 4.80, 5.86 and 4.17 deg (CI run of dd20369).
+     - 3.29
+     - 4.65
+     - 2.17
+     - **unmet** by 2.65 deg (slow). Best samples 0.93, 0.94 and 0.76 deg.
+     - quad bench in the drawn block's own configuration at 50 steps a cycle, extracted divider and buffers with the pre-amplifiers (3.28, 4.64 and 2.16 deg at 100 steps in the CI run of 8e101fa). The schematic gives 1.605, **2.274** and 1.315 deg worst (runs q2_tt, q2_slow and q2_fast). The buffers without pre-amplifiers gave 4.80, 5.86 and 4.17 deg (CI run of dd20369).
 
 The jitter and vco_fom figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. SIGNOFF PASS needs every row met.
 
@@ -754,16 +754,6 @@ Four faults are planted to show that the checks catch a slip that a designer cou
 Runs
 ----
 
-The CI run of commit dd20369 is one ``.ci/run`` on a clean clone with an empty home, which took 4,503 s (75.1 minutes) on eight cores, against the 60 minutes aimed at. Every bench simulated the merged extraction of the drawn divider and of the buffers, and the VCO, bias and detector from their schematics, with the low-threshold core behind the vbp filter and the amplitude threshold raised with the band. The IP's configuration ended SIGNOFF PASS with its 21 rows met and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. Every loop run took the two-run method.
+The CI run of commit eea2c3b is one ``.ci/run`` on a clean clone with an empty home, which took 3,243 s (54.1 minutes) on eight cores. Every bench simulated the merged extraction of the drawn divider and of the buffers, and every other cell from its schematic. The IP's configuration ended SIGNOFF OPEN with 21 of its 25 rows met (model_agreement and the three rows of the lockpoint bench open) and its three planted faults caught in 335 s, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. Every loop run took the two-run method.
 
-Earlier runs, of earlier circuits, are described below.
-
-The CI run of commit d82e7e2 is one ``.ci/run`` on a clean clone with an empty home, which took 4,140 s (69.0 minutes) on eight cores, with the former standard-threshold VCO core. Every bench simulated the merged extraction of the drawn divider and of the buffers with the narrower output stages and the dummy's gate shut. The IP's configuration ended SIGNOFF OPEN with 20 of its 21 rows met (trim_border open) and its three planted faults caught, and the drawn block's configuration ended SIGNOFF OPEN with quadrature open. Every quadrature sample finished.
-
-The CI run of commit 46b50ad is one ``.ci/run`` on a clean clone with an empty home, which took 3,673 s (61.2 minutes), with the earlier buffers (the dummy's gate open and wider output stages). It ended as the run above, and four of its quadrature samples at tt timed out while they waited for a simulation slot.
-
-The CI run of commit 4f679ef is one ``.ci/run`` on a clean clone with an empty home, which took 3,169 s. It simulated the merged extraction of the drawn divider and buffers in every bench. The IP's configuration ended SIGNOFF FAIL, because the model bench stopped at the slow corner (the fit put the 98.5 MHz lock point in a band that the characterisation had not measured), and its rows that are unmet or not built are open in ``signoff/pending``. The drawn block's configuration ended SIGNOFF OPEN, with quadrature its only open row. The model bench's tt and fast figures are read from its log in that run.
-
-The CI run of commit bc3ba2e is one ``.ci/run`` on a clean clone with an empty home, with the circuits of the run above, the pump bench, the noise decks of the model bench and the planted circuit faults added. It gives the jitter, vco_fom and ref_spur figures, and the same figures as the run above for the rows that both hold. Its flow bench stopped in the floorplan stage (see the specification table), so that run cannot pass.
-
-The slow model run is one ``signoff sim signoff/pll.toml model --corner slow`` of commit 5ca2715 on a clean clone (1,321 CPU s), on the same merged extraction, after the fix by which the nearest measured band serves such a lock point. The circuits of the present tree are those of commit 4f679ef.
+The runs rt1_tt, rt1_slow and rt1_fast are single runs of the loop bench (``signoff sim signoff/pll.toml loop --corner C``) with its transistor decks at reltol 1e-4, as the present tree has them, and give the loop rows: lock, power and model_agreement. They took 3,605, 3,271 and 4,745 CPU s, of which the closed runs took 2,291, 2,123 and 2,941.

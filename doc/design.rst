@@ -144,13 +144,13 @@ The pump's outputs are five mirror units a side, so Icp is 25 uA x (4 + trim) at
 
 Icp at vtune 0.9 V rises from 101.1 uA at code 0 to 200.5 uA at code 4 and 274.5 uA at code 7 at tt, from 84.4 to 167.8 and 230.7 uA at slow, and from 122.1 to 241.9 and 330.9 uA at fast (scratch DC deck of the bias and pump, schematic). At tt and trim 4 up and dn are 200.5 and 200.1 uA, within 0.49 % of each other over vtune 0.45 to 1.35 V, the static offset in the loop's setting is -8.2, -5.8 and -21.5 ps at vtune 0.45, 0.9 and 1.35 V (item pump_offset_window), and the pump draws 500 uA in lock (``benches/pump_check.tcl`` at tt, schematic). Slow and fast have not been run on the five-unit pump.
 
-The model's loop gain is the transistors' at the lock point. The model bench starts the VCO at each lock band's trip code, with the divider, buffers, TSPC stages and the loop filter on vtune, at the lock vtune and 50 mV either side, and reads the frequency over the last 32 cycles of a 31 ns start, where the loop bench's probe reads it. In lock the loop works within a few ps of the PFD's balance, so its small-signal gain is the charge slope there. Seven balance decks 25 ps apart at the lock band's trim find the balance, and seven more 5 ps apart within 15 ps of it, at reltol 1e-4, give the charge a period against fb's phase; the model's pump takes each side's slope 2.5 to 10 ps from the balance (1.17 and 1.21, 1.20 and 1.21, and 1.17 and 1.20 times the DC current at tt, slow and fast, CI run of 87854b2, schematic). Because each PFD flop drives one small inverter alone, the later pulse keeps its width within a few ps at any error (design failures, Loop gain at the balance twice the pump's current).
+The model's loop gain is the transistors' at the lock point. The model bench starts the VCO at each lock band's trip code, with the divider, buffers, TSPC stages and the loop filter on vtune, at the lock vtune and 50 mV either side, and reads the frequency over the last 32 cycles of a 31 ns start, where the loop bench's probe reads it. In lock the loop works within a few ps of the PFD's balance, so its small-signal gain is the charge slope there. Seven balance decks 25 ps apart at the lock band's trim find the balance, and seven more 5 ps apart within 15 ps of it, at reltol 1e-4, give the charge a period against fb's phase; the model's pump takes each side's slope 2.5 to 10 ps from the balance (1.17 and 1.21, 1.20 and 1.21, and 1.17 and 1.20 times the DC current at tt, slow and fast, CI run of eea2c3b, schematic). Because each PFD flop drives one small inverter alone, the later pulse keeps its width within a few ps at any error (design failures, Loop gain at the balance twice the pump's current).
 
 Each band's default pump trim brings the loop gain, the charge per unit phase error times \|Kvco\| at the band's lock point at tt, nearest 39,000 uA MHz/V (``tuning::pump_trim``)::
 
    code = round(39,000 uA MHz/V / (r x 25 uA x |Kvco|)) - 4, held to 0 to 7
 
-Here r is the mean of the two ratios at tt, 1.13 in run m2_tt, whose dn chain was scaled up. The present cells give 1.19 (CI run of 87854b2), with which the rule asks for one code less in bands 0 to 3 and 6 and 7; the table has not been changed for it. When the VCO changes, run the model bench at tt, update r and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN.
+Here r is the mean of the two ratios at tt, 1.13 in run m2_tt, whose dn chain was scaled up. The present cells give 1.19 (CI run of eea2c3b), with which the rule asks for one code less in bands 0 to 3 and 6 and 7; the table has not been changed for it. When the VCO changes, run the model bench at tt, update r and apply the rule to the new lock points. The vco bench prints the rule's code for every band as pump_trim_bN.
 
 .. list-table:: Default pump trims (lock points of the model bench at tt, run m2_tt, schematic VCO with the extracted divider and buffers)
    :header-rows: 1
@@ -172,7 +172,7 @@ Here r is the mean of the two ratios at tt, 1.13 in run m2_tt, whose dn chain wa
      - 4
      - 4
 
-.. list-table:: Loop dynamics at 98.5, 100 and 101.5 MHz (model bench, model fitted to the transistor blocks, CI run of 87854b2)
+.. list-table:: Loop dynamics at 98.5, 100 and 101.5 MHz (model bench, model fitted to the transistor blocks, CI run of eea2c3b)
    :header-rows: 1
 
    * - Figure
@@ -201,7 +201,7 @@ Here r is the mean of the two ratios at tt, 1.13 in run m2_tt, whose dn chain wa
      - 5.80
      - 5.91
 
-model_agreement is missed beside these figures, at tt and fast: 28.5 and 25.0 % on the 10 ps step, against 4.5 % at slow (CI run of 87854b2, item pll:spec:model_agreement). The transistors' phase error falls 0.76 and 0.79 times as far as the model's in the first 50 ns after the step at tt and fast, and at its default tolerance the transistor deck stalls short of the small step. On the cells of 3063415 the same deck at reltol 1e-4 followed the model within 0.4 ps at tt (run cl_a). At fast the 100 MHz lock point lies in band 4 at vtune 1.09 V, where the fit's band table and the band scan pick neighbouring bands, which is why its bandwidth is the corner's lowest.
+model_agreement is met beside these figures: 14.4, 8.9 and 18.4 % at tt, slow and fast, the worse of the 10 and 100 ps steps (loop bench runs rt1_tt, rt1_slow and rt1_fast, transistor decks at reltol 1e-4). At fast the 100 MHz lock point lies in band 4 at vtune 1.09 V, where the fit's band table and the band scan pick neighbouring bands, which is why its bandwidth is the corner's lowest.
 
 One table of trims holds the three corners, but not the temperature range. Kvco at the lock point spans 2.75 times over -40 and 125 C at the corners (-86 to -236 MHz/V, vco bench, cells of 8f9fe57), while the bandwidth window is 2.25 times wide, so the cold bandwidth and the hot peaking leave their rows (design review, Review of the range, L23, estimates). The lockpoint bench that holds those rows is not built yet. The planned fix is a pump reference whose share rises with temperature, so that Icp Kvco spans about 1.6 times.
 
@@ -241,11 +241,11 @@ Closed loop on transistors
 
 The loop bench (``benches/loop.tcl``) characterises the blocks at the 100 MHz lock point in its own run, fits the model to them and takes from it the band, tail code, pump trim and vtune of the preset. It then probes the whole transistor deck open-loop for 40 ns with the pump parked, which gives the VCO's frequency and the first fb edge. The decks start the CML divider's outputs balanced at vdd - 0.2 V, and every deck runs at 40 steps a VCO cycle (7.8125 ps) with trapezoidal integration. The band, scan and start decks of every bench take the same largest step (the ISF deck alone runs at 200 steps a cycle for its 10 ps kicks), since the trapezoidal rule slows the tank by about (omega h)^2/12, some 2,000 ppm here, so the preset is characterised at the loop deck's own numerical frequency.
 
-The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 250 ns (450 ns at slow, where its enable moves the phase error most) before the judged window. After the judged window the reference steps 10 ps later, within the few ps of the balance where the loop works in lock, and 100 ns after that 100 ps later again; each response over 100 ns, less the line through the ten errors before its step (the loop started in lock may still drift by a few tenths of a ps a period), is compared with the model's response to the same step from lock, and model_agreement takes the worse. The model's step runs take reltol 1e-6, where they converge, since a 10 ps step moves vtune by only about 50 uV a period.
+The whole run closes the loop from the preset with the reference 0.3 rad ahead of fb, for twice the model's settling time plus ten judged periods. Locked means that in each of the last ten reference periods the VCO gives exactly 32 cycles and the phase error at the PFD stays within 25 ps and moves less than 2 ps. Where the whole run would take too long, the bench uses the two-run method: the model settles, and the transistors start in lock at the model's offset, with vtune moved by up to three probes until the VCO is within 20 ppm of the target and the pump running 250 ns (450 ns at slow, where its enable moves the phase error most) before the judged window. After the judged window the reference steps 10 ps later, within the few ps of the balance where the loop works in lock, and 100 ns after that 100 ps later again; each response over 100 ns, less the line through the ten errors before its step (the loop started in lock may still drift by a few tenths of a ps a period), is compared with the model's response to the same step from lock, and model_agreement takes the worse. The model's step runs take reltol 1e-6, where they converge, and the transistor decks 1e-4, since a 10 ps step moves vtune by only about 50 uV a period: at ngspice's default of 1e-3 the closed run at tt stalled short of the small step (28.5 % against the model, CI run of eea2c3b).
 
-The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 5.19 CPU s per ns, make loop-cost on the present cells), never from the run's own cost, so every run of one tree takes the same method. The length counts the whole deck, the 100 ns after each reference step included, and the whole run is taken up to 30 CPU minutes at every corner, the specification's limit. With the steps, the whole run comes to about 146, 90 and 134 CPU minutes at tt, slow and fast (whole_run_estimate_min, CI run of 87854b2), so every corner takes the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change, with ``make loop-cost LOOP_COST_OPTIONS=`` on an idle machine after ``make layout merged``; it prints ``cost_cpu_s_per_ns`` and ends with an error, since the rows report no value in that mode.
+The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns`` in ``benches/loop.tcl``, 2.85 CPU s per ns at reltol 1e-4, make loop-cost on the present cells), never from the run's own cost, so every run of one tree takes the same method. The length counts the whole deck, the 100 ns after each reference step included, and the whole run is taken up to 30 CPU minutes at every corner, the specification's limit. With the steps, the whole run comes to about 80, 50 and 74 CPU minutes at tt, slow and fast (the simulated lengths of the runs rt1_tt, rt1_slow and rt1_fast at that cost), so every corner takes the two-run method (item loop_whole_tt). Measure the constant again whenever the cells in the deck change, with ``make loop-cost LOOP_COST_OPTIONS=`` on an idle machine after ``make layout merged``; it prints ``cost_cpu_s_per_ns`` and ends with an error, since the rows report no value in that mode.
 
-.. list-table:: Loop bench (CI run of 87854b2, transistors with the extracted divider and buffers, two-run method)
+.. list-table:: Loop bench (runs rt1_tt, rt1_slow and rt1_fast at reltol 1e-4, transistors with the extracted divider and buffers, two-run method)
    :header-rows: 1
 
    * - Figure
@@ -260,19 +260,19 @@ The method is chosen from the simulated length at a fixed cost (``cpu_s_per_ns``
      - 1
    * - static offset at the end (ps)
      -
-     - +4.95
-     - -3.08
-     - +5.91
+     - -0.46
+     - -5.07
+     - +2.57
    * - step_error_pct, 10 ps step
      - at most 20
-     - **28.5**
-     - 4.5
-     - **25.0**
+     - 4.0
+     - 2.2
+     - 7.8
    * - step_error_pct, 100 ps step
      - at most 20
-     - 13.2
-     - 8.2
-     - 19.5
+     - 14.4
+     - 8.9
+     - 18.4
 
 .. figure:: lock.png
    :alt: Closed transistor loop and reference step at three corners
@@ -440,7 +440,7 @@ min_phase_ps is the shortest high or low phase of the four outputs in the settle
      - the corner itself
      - 304.39 ps, 131.6 uA
 
-Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (CI run of 87854b2, 20 steps a cycle). At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
+Every point has order_ok 1, quiet_ok 1 and no cold-start pulse (CI run of eea2c3b, 20 steps a cycle). At slow and -40 C the TSPC chain gives no fb edge in either deck (fb_phases 0, item fb_slow_cold).
 
 min_phase_ps is set by the outputs' duty, not by the gates.
 
@@ -568,7 +568,7 @@ Bench cost
 
 Every ngspice of a sign-off run goes through the slot limiter ``sweeps/bin/ngspice``, which holds both configurations together to eight simulations, each deck queued at its bench's priority (loop, model, vco, pump, gate, then quad). Each bench runs its own decks and shares no results.
 
-The band, scan and start decks, both gate decks and the quad deck take each time step at their largest step, so the step sets their cost (design failures, Every deck at its largest step). In the CI run of 87854b2 the loop benches took 5,752, 6,302 and 6,177 CPU s at tt, slow and fast, of which the closed runs took 3,227, 3,974 and 3,389, the model benches 4,801, 4,573 and 5,443, and a gate point 600 to 764. Under CI's load a deck takes about a fifth more CPU than alone (the closed run at tt 5.28 CPU s per ns against 4.49 for a 40 ns probe alone). With the vco bench at 2,603 CPU s at slow (single run at 40 steps a cycle), the pump bench at 1,046 and a quad sample at 106 to 119 (single runs at tt), each about a fifth more under load, the whole sign-off comes to about 59,000 CPU s (estimate), some two hours of eight cores against the 60 minutes aimed at (item ci_cost).
+The band, scan and start decks, both gate decks and the quad deck take each time step at their largest step, so the step sets their cost (design failures, Every deck at its largest step). In the CI run of eea2c3b, which took 3,243 s, the loop benches took 2,609, 2,773 and 2,761 CPU s at tt, slow and fast, of which the closed runs took 1,605, 1,899 and 1,690, the model benches 1,783, 1,712 and 2,046, the vco benches 1,027 to 1,115, the pump benches 355 to 467, a gate point 230 to 312 and a quad sample about 65, some 24,000 CPU s in all. The loop bench at slow, 2,743 s of wall time, is the run's longest chain: its characterisation and probe take about 13 minutes before its 792 ns closed run, and the fault reruns follow it. The machine sets the time: the same benches took 7,133 s and ran out of time in the CI run of 87854b2, on a machine where the closed run at tt took 5.28 CPU s per simulated ns against 2.63 here. The transistor decks of the loop bench now take reltol 1e-4, at 1.1 to 1.7 times the closed run's CPU, and the loop bench at fast, 4,313 s of wall time alone (run rt1_fast), becomes the longest chain, which puts the sign-off at about 80 minutes on the machine of that CI run (estimate; item ci_cost).
 
 Running
 -------

@@ -206,6 +206,8 @@ With the buffered PFD, the transistor loop at tt stalled 4.3 ps short of a 10 ps
 
 The model's step runs now take reltol 1e-6, at about 1 CPU s each, and model_agreement reads 21.4, 6.0 and 24.7 % on the 10 ps step at tt, slow and fast, and 13.0, 8.1 and 21.7 % on the 100 ps step (CI run of d00fe8b, each step followed for 100 ns). The transistor deck keeps the default tolerance, because at 1e-4 the closed run at slow, 792 ns at the 5.3 CPU s per ns of run cl_a, would take about 70 CPU minutes and its probes 10 more, which with the bench's characterisation passes its 95-minute time-out in CI, so the 10 ps comparison stays open (item pll:spec:model_agreement).
 
+A third attempt took the loop bench's transistor decks, its probes and closed run, to reltol 1e-4 (runs rt1_tt, rt1_slow and rt1_fast, the tree of eea2c3b with that change). model_agreement reads 4.0, 2.2 and 7.8 % on the 10 ps step and 14.4, 8.9 and 18.4 % on the 100 ps step at tt, slow and fast, against 28.5, 4.5 and 25.0 and 13.2, 8.2 and 19.5 % at the default tolerance (CI run of eea2c3b), so the row is met. The transistors' error now falls 0.94, 0.91 and 1.01 times as far as the model's in the first 50 ns after the small step, and the static offsets moved from +4.95, -3.08 and +5.91 ps to -0.46, -5.07 and +2.57 ps. The closed runs took 2,291, 2,123 and 2,941 CPU s, with two other loop benches beside each, against 1,605, 1,899 and 1,690 under CI's load in that CI run, so the tolerance costs about 1.4, 1.1 and 1.7 times at tt, slow and fast, and the loop bench at fast, 4,313 s of wall time in run rt1_fast, becomes the sign-off's longest chain (item ci_cost).
+
 Loop dynamics
 -------------
 
@@ -702,4 +704,4 @@ Every deck at its largest step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 After the steps, single-bench runs at tt took 4,744 CPU s for the model bench, 3,424 for the vco bench, 731 a gate point, 1,046 for the pump bench and about 205 a quad sample, and in sign-off the short benches' decks queued behind the loop and model decks until their time-outs. The band, scan and start decks, both gate decks and the quad deck take each time step at the largest step allowed (a start deck took 4,968 points in 31 ns at 6.25 ps), so the largest step sets their cost, while KLU saved 6 % and trtol moved nothing. The band, scan and start decks now take the loop deck's 40 steps a cycle (0.78 times a start deck's CPU; the vco bench at slow meets its rows, trim_border 1), the gate decks 20 steps (297.50 against 297.64 ps at tt, 0.83 times the CPU) and the quad deck 50 (spacings within 0.013 deg, 0.55 times). The coarse balance decks, which only place the fine ones, are seven rather than eleven, with the same fine placement at tt. The vco bench no longer measures the pushing that the model bench measures at its own lock point. The model bench's decks stand behind the loop bench's and ahead of the rest in the queue, every run of the IP and ten quad samples start at once, and every time-out is 105 minutes.
 
-In the CI run of that tree (87854b2) the decks of the priority-5 benches queued in the order in which they asked, so the vco and pump benches, whose rounds each ask again, waited behind every gate deck for each round: at 84 minutes the vco benches had run five of their eight band decks and the pump benches two of their rounds, and one gate point of nine had ended, and at 105 minutes both benches reached their time-outs at every corner. The loop, model and gate benches finished, with the figures that the design guide gives, the quad samples at 116 minutes and the fault reruns in 787 s, and the run ended after 7,133 s with rc 2, so with both benches whole it would have run past CI's 7,200 s. Every bench now asks at its own priority (loop 0, model 1, vco 2, pump 3, gate 4, quad 6), the loop bench characterises with six decks at once, and every time-out is 115 minutes, since with every run started at once a short bench's clock runs while it waits.
+In the CI run of that tree (87854b2) the decks of the priority-5 benches queued in the order in which they asked, so the vco and pump benches, whose rounds each ask again, waited behind every gate deck for each round: at 84 minutes the vco benches had run five of their eight band decks and the pump benches two of their rounds, and one gate point of nine had ended, and at 105 minutes both benches reached their time-outs at every corner. The loop, model and gate benches finished, with the figures that the design guide gives, the quad samples at 116 minutes and the fault reruns in 787 s, and the run ended after 7,133 s with rc 2, so with both benches whole it would have run past CI's 7,200 s. Every bench now asks at its own priority (loop 0, model 1, vco 2, pump 3, gate 4, quad 6), the loop bench characterises with six decks at once, and every time-out is 115 minutes, since with every run started at once a short bench's clock runs while it waits. The CI run of eea2c3b, with these priorities, passed in 3,243 s on a machine where the closed run at tt took 2.63 CPU s per simulated ns against 5.28, so the same sign-off takes about twice as long on the slower machine. KLU on the whole loop deck, which had cut a probe's CPU by about 17 % on earlier cells, now stops the 40 ns cost probe at tt at its first steps (time step too small at a PFD flop's clock node, make loop-cost on a scratch copy), so the deck keeps the default solver.

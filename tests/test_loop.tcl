@@ -95,7 +95,7 @@ test step-1 {the deck's step is one VCO cycle over the steps a cycle, at two cou
     set steps
 } -result {6.2500 9.7656} -cleanup {set loop::steps_per_cycle $saved}
 
-test deck-1 {the transistor deck runs at the loop's step with trapezoidal integration and the default solver} -setup {
+test deck-1 {the transistor deck runs at the loop's step with trapezoidal integration, the default solver and reltol 1e-4} -setup {
     set dir [makeDirectory deck]
     set header [makeFile ".param vdd=1.8\n" header.spice $dir]
     set ::env(PLL_HEADER) $header
@@ -104,7 +104,7 @@ test deck-1 {the transistor deck runs at the loop's step with trapezoidal integr
     set in [open $path]
     set text [read $in]
     close $in
-    list [regexp -nocase {klu} $text] [regexp -line {^\.option method=trap$} $text] \
+    list [regexp -nocase {klu} $text] [regexp -line {^\.option method=trap reltol=1e-4$} $text] \
         [regexp -line "^tran [loop::step] 4.000000e-08 0 [loop::step]$" $text]
 } -result {0 1 1} -cleanup {unset -nocomplain ::env(PLL_HEADER)}
 
