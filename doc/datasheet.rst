@@ -1,7 +1,7 @@
 Prairie-Strobe datasheet
 ========================
 
-Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz for the clock trees of the command, data and write-strobe paths. The outputs stay gated until the loop is locked and are gated again when lock or the reference is lost. The gates take their enables from one synchroniser, two enables half a cycle apart, so that the outputs start and stop in order and no output pulse is cut short.
+Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C); at ss, 1.71 V and -40 C the loop does not lock, because the TSPC chain gives no fb edge there (failing, item fb_slow_cold). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz for the clock trees of the command, data and write-strobe paths. The outputs stay gated until the loop is locked and are gated again when lock or the reference is lost. The gates take their enables from one synchroniser, two enables half a cycle apart, so that the outputs start and stop in order and no output pulse is cut short.
 
 The VCO tail current is trimmed at start-up to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, so the tank is meant to run at its best phase noise for the current it draws. The phase noise is an estimate from the model bench's noise budget (the jitter and vco_fom rows). A peak detector and a comparator, whose threshold is taken from a replica of the tail's headroom and rises with the band, report that border to the logic. A sequencer in synthesised logic trims the tail, selects one of eight VCO bands, trims again in that band, closes the loop and ungates the outputs.
 
@@ -14,7 +14,7 @@ The VCO tail current is trimmed at start-up to the border of the oscillator's cu
    * - Supply
      - 1.8 V, 1.71 to 1.89 V
    * - Temperature
-     - -40 to 125 C
+     - -40 to 125 C; at ss, 1.71 V and -40 C the loop does not lock, because the TSPC chain gives no fb edge there (failing, item fb_slow_cold)
    * - Reference
      - 98.5 to 101.5 MHz, through 50 ohm
    * - Division ratio
@@ -721,7 +721,7 @@ The specification's ranges also allow corners that CI's three do not reach. The 
    * - Crossing
      - Result
    * - ss, 1.71 V, -40 C, passives high
-     - The VCO starts and meets its range rows (2.973 to 3.407 GHz, 75.3 % overlap, 0.195 V of tail headroom at code 7). **The drawn buffers without pre-amplifiers do not switch** there (their first stage has too little gain), so no clock reaches the outputs and the gate, quad and model benches give no figure. This is the slow corner's process at -40 C, judged by runt_temperature. Tail trim 3 codes from the border.
+     - The VCO starts and meets its range rows (2.973 to 3.407 GHz, 75.3 % overlap, 0.195 V of tail headroom at code 7). This is the slow corner's process at -40 C. The drawn buffers switch there and runt_temperature is met (300.85 ps, gate bench in the CI run of eea2c3b), but the TSPC chain gives no fb edge (fb_phases 0 in both gate bench decks), so **the loop does not lock there** (failing, item fb_slow_cold). Tail trim 3 codes from the border.
    * - ff, 1.71 V, 125 C, passives low
      - VCO range and overlap, runt (291.39 ps), cold start, loss of reference and jitter met; bandwidth 2.21 to 2.48 MHz met. **Peaking 1.61 dB** (model) and tail trim 3 codes from the border. Quadrature 2.56 degrees, worst of two samples.
    * - ss, 1.80 V, 27 C, passives low

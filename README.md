@@ -1,6 +1,6 @@
 # Prairie-Strobe
 
-Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz. At start-up a sequencer trims the VCO tail to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, searches the eight bands, closes the loop and ungates the outputs once the loop is locked. A peak detector and a comparator with a threshold taken from a replica of the tail's headroom, and raised with the band, report that border. Each output buffer amplifies its CML pair in a resistively loaded CML pre-amplifier and slices it with AC-coupled inverters held at their own trip points, and its gate takes its enable straight from a synchroniser clocked by the 90-degree buffer's rail, so the outputs start and stop in order within one cycle with no cut pulse. The analog blocks are hand-written SPICE subcircuits, the divider and its output buffers are drawn in Magic, and the sequencer, lock detection and registers are SystemVerilog synthesised to sky130_fd_sc_hd.
+Prairie-Strobe is a 3.2 GHz LC clock PLL for the DDR PHY of a memory controller, on SKY130 at 1.8 V (1.71 to 1.89 V, -40 to 125 C); at ss, 1.71 V and -40 C the loop does not lock, because the TSPC chain gives no fb edge there (failing, item fb_slow_cold). It multiplies a 100 MHz reference (98.5 to 101.5 MHz) by 32 and divides the VCO by 2 in a CML divider, which gives four quadrature clocks at 1.6 GHz. At start-up a sequencer trims the VCO tail to the border of the oscillator's current- and voltage-limited regimes, where the amplitude stops growing with current, searches the eight bands, closes the loop and ungates the outputs once the loop is locked. A peak detector and a comparator with a threshold taken from a replica of the tail's headroom, and raised with the band, report that border. Each output buffer amplifies its CML pair in a resistively loaded CML pre-amplifier and slices it with AC-coupled inverters held at their own trip points, and its gate takes its enable straight from a synchroniser clocked by the 90-degree buffer's rail, so the outputs start and stop in order within one cycle with no cut pulse. The analog blocks are hand-written SPICE subcircuits, the divider and its output buffers are drawn in Magic, and the sequencer, lock detection and registers are SystemVerilog synthesised to sky130_fd_sc_hd.
 
 ```
  ref_in --50R--> refbuf --> PFD ==up/dn==> CP --vtune--+--> VCO <== coil (pi model, outside the IP)
